@@ -1,0 +1,83 @@
+"""Shared plumbing of the command benches: where the corner's header, the leaves and the run folder are."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import run as design_run  # noqa: E402
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class SimulationFailed(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Context:
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+    under_signoff: bool
+
+
+def context(default_corner="tt", name="bench"):
+    """Under signoff the environment names everything; by hand we build the same from the locked corners."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Context(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]), Path(os.environ["SIGNOFF_HEADER"]),
+                       Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]), True)
+
+    corner_name = os.environ.get("CORNER", default_corner)
+    corner = design_run.corners()[corner_name]
+    folder = ROOT / "build" / "run" / f"{name}-{corner_name}"
+    folder.mkdir(parents=True, exist_ok=True)
+    design_run.spiceinit(folder)
+    header = folder / "header.spice"
+    header.write_text(design_run.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(path.read_text() + "\n" for path in design_run.leaves()))
+    return Context(corner_name, corner["process"], corner["vdd"], corner["temp"], header, netlist, folder, False)
+
+
+def ngspice(deck_text, folder, name, minutes=30):
+    """Run one deck in folder; return its log. Any error, abort or missing run fails."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in env:
+        design_run.spiceinit(folder)
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = re.search(r"(?m)^.*(Error|error:|aborted|Timestep too small|Fatal).*$", log)
+    if done.returncode != 0 or bad:
+        raise SimulationFailed(f"{name}: ngspice failed: {bad[0].strip() if bad else done.returncode}")
+    return log
+
+
+def measures(log, names):
+    """The named .meas results of a log; a missing or failed one raises."""
+    values = {}
+    for name in names:
+        found = re.search(rf"(?mi)^{re.escape(name)}\s*=\s*({NUMBER})", log)
+        if not found:
+            raise SimulationFailed(f"measure {name} is missing from the log")
+        values[name] = float(found[1])
+    return values

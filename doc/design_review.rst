@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only the specification and the plan.
+Each finding below is a failing case that was worked through by hand and then fixed in the plan. No limit of
+the specification was eased. A second round of cases, also found by reading alone, follows the first. Where
+the covering test or run is not built yet, its row stands in ``signoff/pending``.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The bang-bang gain comes from the ring's own jitter, so the bandwidth goes as (Kp·Kdco)² and spreads
+       1.83 to 1 over corners, more than the 1.67 that 2 MHz ±25% allows.
+     - high
+     - A 3-bit LFSR drives a load DAC on the PFD's reference input in ACQUIRE, spreading the edge evenly over
+       ±a with a ≈ 3 ps, so K_bb = 1/a.
+     - ``pfd_bb`` has the 3-bit dither input and ``bench/pfd.sp`` prints the step. The loop_bandwidth and
+       phase_margin rows need the model, which is not built yet (pending).
+   * - DR-2
+     - A two-flop read of the reference count makes the loss-of-reference flag late: 4.71 periods at N = 14.
+     - high
+     - One flop with a whole div16 cycle to resolve (a timing exception), and k one more than the longest
+       normal gap.
+     - The loss-of-reference detector and its logic bench sweep are not built yet (pending, lor_detect).
+   * - DR-3
+     - A trim of 1/8 code for 128 frames reaches only 16 codes of a ±31 code range, leaving a 3σ part 14 MHz
+       off with no flag.
+     - high
+     - One code a decision for 64 frames, then 1/8 code, leaving on 8 reversals; CAL_FAIL at the rail; a 7-bit
+       trim DAC with a step of 1 ps or less.
+     - ``tests/rtl/tb_logic.sv`` checks the gear change and the exit. The ±4σ and past-the-rail cases need the
+       model around the logic (pending).
+   * - DR-4
+     - The plan swapped the width sensitivities of N = 14 and N = 18.
+     - low
+     - fERR/(N·f_ref²): 1.14, 1.0 and 0.89 ps/MHz at N = 14, 16 and 18.
+     - ``tests/test_measure.py`` tests the conversion at each N.
+   * - DR-5
+     - A ±5 MHz residual alone gives −34 dBc, and −31.7 dBc with the kick in phase.
+     - medium
+     - The residual is budgeted at ±2.5 MHz and the trim bench prints each seed's sideband.
+     - The trim bench is not built yet (pending, residual_offset).
+   * - DR-6
+     - The trim bench as planned needs about three hours.
+     - medium
+     - Per seed, the free ring clocks the PWC and the integrator difference is read at two trim codes.
+     - The trim bench is not built yet (pending).
+   * - DR-7
+     - A loop run started a quarter cycle off sits on the boundary between two lock points half a cycle apart.
+       An EN slot using its closing edge would reverse the FTL's sign at the other lock point.
+     - medium
+     - The loop run starts 30° off, and EN's middle edge is the injected edge.
+     - ``bench/loop.py`` starts the transistor run 30° off; ``bench/pwc_counter.sp`` shows where EN's middle edge
+       lies.
+   * - DR-8
+     - A stopped reference in TRACK reads as slips, returns to ACQUIRE with early stuck and sets CAL_FAIL on a good
+       part.
+     - medium
+     - A HOLD state with priority over every event.
+     - HOLD is not built yet (pending).
+   * - DR-9
+     - Multi-bit registers crossed bit by bit can step the band from 15 to 31 for one period.
+     - medium
+     - One load toggle per write, applied at a frame boundary through the sequencer.
+     - The register block is not built yet (pending).
+   * - DR-10
+     - The MASH 1-1 adds −1 to +2, so an integer of 254 wraps to a −128 MHz step.
+     - medium
+     - The fine integer is held within 1 to 253.
+     - ``tests/rtl/tb_logic.sv`` drives the integral to both rails.
+   * - DR-11
+     - The CPU table did not add up, and the loop run sat at the 30-minute fallback.
+     - medium
+     - The loop run is cut to 36 periods and the table is replaced by measured times.
+     - Measured CPU times are in the README.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - After a reference outage, ACQUIRE restarts at its final gear, which slews 0.48 MHz/µs. A ring 500 MHz off
+       (reset released before the reference starts) or 40 MHz off (drift in HOLD) times out and sets CAL_FAIL on a
+       good part.
+     - high
+     - On return, pick the gear from a measured frequency error, and the first gear if ACQUIRE never completed.
+     - HOLD and the gears are not built yet (pending, with an outage during ACQUIRE and a 40 MHz drift case).
+   * - R2-2
+     - A slip of a few output cycles moves the injected edge out of slot 0, which can reverse the FTL, and the
+       2-count slip rule misses it while lock stays asserted.
+     - high
+     - In TRACK, check the feedback edge against the reference edge to within one output cycle; on a slip drop
+       lock, stop the FTL and realign the frame.
+     - The slip detector is not built yet (pending, with slips of one to four cycles).
+   * - R2-3
+     - A two-period frame always sees the same toggle direction, so a 6 ps asymmetry between rising and falling
+       flips becomes a 6 MHz tracking error that trim can't see.
+     - medium
+     - Alternate slot 0 between odd and even reference periods, so the FTL averages both flips.
+     - Open (pending): the frame control and a bench that characterises both flip directions.
+   * - R2-4
+     - The offset is trimmed only at start-up. A current-based trim scales with bias, so a supply moving from
+       0.665 V to 0.735 V after lock leaves about 6 ps uncancelled.
+     - medium
+     - Keep the start-up trim and insert occasional free-pulse trim frames in TRACK with the FTL paused.
+     - Open (pending): a model case that moves supply and temperature after lock.
+   * - R2-5
+     - Seven signed bits of at most 1 ps reach ±64 ps, which at the slow corner's integrator slope covers 31 mV
+       against a 4σ StrongARM offset of 57 mV. The trim bench reads the integrator difference and misses the
+       StrongARM's own offset.
+     - medium
+     - Size the trim to cover 4σ at the slow corner, and take the residual from StrongARM decisions with the real
+       code limits.
+     - Open (pending): the trim bench over seeds at the slow corner.
+   * - R2-6
+     - An asynchronous ref_dead can cut a reference pulse that restarts just as the flag rises into a runt.
+     - medium
+     - While ref_clk is low its enable is cleared through a latch that closes when ref_clk rises; the forced clear
+       is kept for a reference stuck high.
+     - ``bench/mux.sp`` sweeps the reference's return across ref_dead.
