@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Closed loop of datum-inject on transistors: the command benches `model` and `loop`."""
+"""Closed loop of datum-inject: the command benches `model` and `loop`."""
 
 import argparse
+import re
 import resource
 import sys
 import time
@@ -9,6 +10,7 @@ import time
 import numpy as np
 
 import common
+import pdr
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 
@@ -18,13 +20,22 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 F_TARGET = 4.0e9
 N = 16
-NSEL = {14: 0, 16: 1, 18: 2}
+NSEL = 1
+PDR_PHASES = 8
 START_OFFSET_DEG = 30
 STEP_PS = 30
+
+# transistor run: settle from 30 degrees off, then 8 periods for wander, spur and power
+TRANSISTOR_PERIODS = 12
+WINDOW = 8
+
+# behavioural settling run on the architecture's timeline
 PERIODS = 36
 SETTLE, SPUR, STEP = range(0, 12), range(12, 20), range(20, 36)
-WANDER_PERIODS = 8
+
 LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
+LOGIC_RELEASE = 1e-9
+FREE_STOP = 15e-9
 
 ANALOG_INCLUDES = """.include "{header}"
 .include "{netlist}"
@@ -40,22 +51,63 @@ cclock_tree clk_out 0 20f
 vdd vdd 0 {vdd}
 """
 
+# The ring starts on one side of its latches and the toggle in a known state, so every run of a corner
+# repeats the same free-running history up to the first reference edge.
+START = (".ic v(xdut.p1)=0 v(xdut.n1)={vdd} v(xdut.p2)=0 v(xdut.n2)={vdd} v(xdut.xref_buffer.state)=0 "
+         "v(xdut.xref_buffer.state_b)={vdd} v(xdut.xref_buffer.data)=0 v(xdut.xref_buffer.first)={vdd} "
+         "v(xdut.xref_buffer.second)=0")
+
+SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en"]
+
+
+def operating_point(ctx, text, folder, name, places):
+    """Node voltages of a small deck's operating point, renamed to their places in the whole top."""
+    log = common.ngspice(text, folder, name)
+    values = {}
+    for node, value in re.findall(rf"(?m)^([\w.\[\]]+) = ({common.NUMBER})$", log):
+        for prefix, place in places.items():
+            if node.startswith(prefix) and "#" not in node:
+                values[place + node[len(prefix):]] = float(value)
+    if not values:
+        raise common.SimulationFailed(f"{name}: no node voltages in the operating point")
+    return values
+
+
+def bias_start(ctx, codes):
+    """Analog bias nodes at their operating point, so a run from uic starts settled.
+
+    The whole top has no DC solution of its own (TSPC and latch nodes float), and the DCO's bias filter
+    would take about 100 ns to settle from zero.
+    """
+    folder = ctx.folder / "bias"
+    ring = pdr.deck(ctx, codes["band"], codes["fine"], 1.0, "0", "bias_ring")
+    ring = re.sub(r"(?ms)^\.tran.*?^\.endc", ".control\nop\nprint all\n.endc", ring)
+    ring = re.sub(r"(?m)^\.meas.*$", "", ring)
+    values = operating_point(ctx, ring, folder, "bias_ring",
+                             {"xdco.": "xdut.xdco.", "xcscs.": "xdut.xcscs.", "xbuf.": "xdut.xref_buffer."})
+    trim = " ".join(f"t{i}" for i in range(6, -1, -1))
+    pwc = "\n".join([
+        "* PWC analog at rest",
+        f'.include "{ctx.header}"',
+        f'.include "{ctx.netlist}"',
+        "vdd vdd 0 {vdd}",
+        *(f"vt{i} t{i} 0 0" for i in range(7)),
+        "ven_a en_a 0 0", "ven_b en_b 0 0", "vreset reset 0 {vdd}", "vstrobe strobe 0 0",
+        "xintegrators vdd 0 en_a en_b reset itrim_a itrim_b va vb pwc_integrators",
+        f"xtrim vdd 0 {trim} itrim_a itrim_b trim_dac",
+        ".control", "op", "print all", ".endc", ".end",
+    ])
+    values |= operating_point(ctx, pwc, folder, "bias_pwc",
+                              {"xintegrators.": "xdut.xpwc.xintegrators.", "xtrim.": "xdut.xpwc.xtrim."})
+    return values
+
 
 def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def static_inputs(names_values, vdd):
-    """Logic levels that the sequencer or registers would hold, as sources behind a 1 kOhm output resistance."""
-    lines = []
-    for name, level in names_values:
-        lines.append(f"vs_{name} s_{name} 0 {vdd if level else 0}")
-        lines.append(f"rs_{name} s_{name} {name} 1k")
-    return "\n".join(lines)
-
-
-def reference_source(edges, vdd, hold_low_until=None):
-    """Reference clock with 20 ps edges through a 100 Ohm source, as a PWL of the given rising-edge times."""
+def reference_source(edges, vdd):
+    """Reference with 20 ps edges behind 100 Ohm, as a PWL of rising-edge times; low when there are none."""
     rise = 20e-12
     points = [(0.0, 0.0)]
     for edge in edges:
@@ -65,66 +117,56 @@ def reference_source(edges, vdd, hold_low_until=None):
     return f"vref ref_source 0 PWL({text})\nrref ref_source ref_in 100\n"
 
 
-def ring_start():
-    """The ring starts from one side of its latch, so every run of a corner sees the same edges until injection."""
-    return ".ic v(xdut.p1)=0 v(xdut.n1)={vdd} v(xdut.p2)={vdd} v(xdut.n2)=0\n"
-
-
-# calibration on the whole analog top, injection idle
-
-
-def free_deck(ctx, band, fine, stop):
-    vdd = ctx.vdd
-    levels = [(f"band{i}", b) for i, b in zip(range(4, -1, -1), bits(band, 5))]
-    levels += [(f"fine{i}", b) for i, b in zip(range(7, -1, -1), bits(fine, 8))]
-    levels += [("nsel1", bits(NSEL[N], 2)[0]), ("nsel0", bits(NSEL[N], 2)[1])]
-    levels += [(f"dither{i}", 0) for i in range(3)] + [("inj_en", 0), ("align", 0), ("mode_trim", 0)]
-    levels += [(f"trim{i}", 0) for i in range(7)] + [("sel_pll", 1), ("ref_dead", 0)]
-    return "\n".join([
-        f"* free-running ring, band {band} fine {fine}",
-        ANALOG_INCLUDES.format(header=ctx.header, netlist=ctx.netlist),
-        TOP.format(vdd=vdd),
-        static_inputs(levels, vdd),
-        "vref ref_in 0 0",
-        ring_start().format(vdd=vdd),
-        ".options method=trap",
-        f".tran 1p {stop:.4e} 0 1p uic",
-        f".meas tran t_first when v(xdut.p2)={vdd / 2} rise=8",
-        f".meas tran t_last when v(xdut.p2)={vdd / 2} rise=28",
-        ".meas tran free_hz param='20/(t_last-t_first)'",
-        f".meas tran supply_a avg i(vdd) from={stop / 2:.4e} to={stop:.4e}",
-        ".end",
-    ])
-
-
-def free_frequency(ctx, band, fine):
-    folder = ctx.folder / "calibration"
-    log = common.ngspice(free_deck(ctx, band, fine, 9e-9), folder, f"free_b{band}_f{fine}")
-    return common.measures(log, ["free_hz"])["free_hz"]
+# calibration: the ring with its injection switch and loads, injection idle
 
 
 def calibrate(ctx):
-    """Band and fine code for 4.0 GHz and the fine gain, measured in place with every load of the ring."""
-    import dco
-
-    band, fine, _ = dco.codes_for(ctx, F_TARGET)
-    low, high = max(fine - 32, 8), min(fine + 32, 247)
-    f_low, f_high = free_frequency(ctx, band, low), free_frequency(ctx, band, high)
+    """Band and fine code for 4.0 GHz with the CSCS on the ring, and the fine gain there."""
+    folder = ctx.folder / "calibration"
+    band, fine, frequency = pdr.tune(ctx, folder, F_TARGET)
+    low, high = max(fine - 16, 1), min(fine + 16, 253)
+    f_low = 1 / pdr.free_period(ctx, folder, band, low)[0]
+    f_high = 1 / pdr.free_period(ctx, folder, band, high)[0]
     kdco = (f_high - f_low) / (high - low)
     if kdco <= 0:
-        raise common.SimulationFailed(f"fine gain is {kdco:.3g} Hz a step at band {band}; the DAC does not tune")
-    fine = int(round(low + (F_TARGET - f_low) / kdco))
-    if not 1 <= fine <= 253:
-        raise common.SimulationFailed(f"4.0 GHz needs fine code {fine} in band {band}, outside 1 to 253")
-    f_free = free_frequency(ctx, band, fine)
-    return {"band": band, "fine": fine, "kdco_hz": kdco, "free_hz": f_free}
+        raise common.SimulationFailed(f"fine gain is {kdco:.3g} Hz a step at band {band}: the DAC does not tune")
+    fine = int(np.clip(round(low + (F_TARGET - f_low) / kdco), 1, 253))
+    return {"band": band, "fine": fine, "kdco_hz": kdco}
 
 
-# closed loop with the logic in d_cosim
+def injection(ctx, codes):
+    """Phase-domain response at the calibrated code, the lock phase, and the delay from ref_in to a flip."""
+    folder = ctx.folder / "injection"
+    period, points = pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES)
+    phase, shift = (np.array(column) for column in zip(*sorted(points)))
+
+    # stable lock point: the falling zero of the PDR
+    lock = None
+    for index in range(len(phase)):
+        after = (index + 1) % len(phase)
+        if shift[index] >= 0 > shift[after]:
+            span = (phase[after] - phase[index]) % 360
+            lock = (phase[index] + span * shift[index] / (shift[index] - shift[after])) % 360
+    if lock is None:
+        raise common.SimulationFailed("the PDR has no falling zero, so the ring has no lock point at zero offset")
+
+    edge = 1.5e-9
+    reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
+    t, _, inject, source, _ = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5, reference)
+    flips = np.sort(np.concatenate([pdr.crossings(t, inject, True), pdr.crossings(t, inject, False)]))
+    arrivals = pdr.crossings(t, source - ctx.vdd / 2)
+    if len(flips) != 1 or len(arrivals) != 1:
+        raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
+    ppp, _ = pdr.lock_range(phase, shift)
+    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": float(flips[0] - arrivals[0]),
+            "period": period, "pdr": list(zip(phase, shift))}
 
 
-def logic_block(ctx, codes, release):
-    """The loop's logic, compiled by Icarus, between bridges with every delay set."""
+# closed loop on transistors with the logic in d_cosim
+
+
+def logic_block(ctx, codes):
+    """The loop's logic as compiled by Icarus, between bridges with every delay set."""
     vdd = ctx.vdd
     inputs = ["fb_clk", "rst_n", "early", "dec", "start_track", "nsel1", "nsel0",
               *(f"preset_band{i}" for i in range(4, -1, -1)), *(f"preset_fine{i}" for i in range(7, -1, -1)),
@@ -132,38 +174,44 @@ def logic_block(ctx, codes, release):
     outputs = [*(f"band{i}" for i in range(4, -1, -1)), *(f"fine{i}" for i in range(7, -1, -1)),
                *(f"trim{i}" for i in range(6, -1, -1)), *(f"dither{i}" for i in range(2, -1, -1)),
                "inj_en", "align", "mode_trim", "state2", "state1", "state0"]
-    levels = [("start_track", 1), ("nsel1", bits(NSEL[N], 2)[0]), ("nsel0", bits(NSEL[N], 2)[1])]
+    levels = [("nsel1", bits(NSEL, 2)[0]), ("nsel0", bits(NSEL, 2)[1])]
     levels += [(f"preset_band{i}", b) for i, b in zip(range(4, -1, -1), bits(codes["band"], 5))]
     levels += [(f"preset_fine{i}", b) for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))]
     levels += [(f"preset_trim{i}", b) for i, b in zip(range(6, -1, -1), bits(codes.get("trim", 0) & 0x7F, 7))]
-    lines = [
-        "* logic",
-        f".model to_logic adc_bridge(in_low={0.35 * vdd:.4f} in_high={0.65 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+    analog = {"fb_clk", "early", "dec", "nsel1", "nsel0"}
+    return "\n".join([
+        # One threshold: a band between in_low and in_high gives X mid-edge, which Icarus takes as two edges.
+        f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15e-12 t_fall=15e-12)",
-        f'.model logic d_cosim(simulation="ivlng" sim_args=["{LOGIC_VVP}"])',
-        *(f"vl_{name} l_{name} 0 {vdd if level else 0}" for name, level in levels),
-        f"vl_rst_n l_rst_n 0 PWL(0 0 {release:.4e} 0 {release + 20e-12:.4e} {vdd})",
-        "a_in [" + " ".join(f"l_{name}" if name not in ("fb_clk", "early", "dec") else name for name in inputs)
-        + "] [" + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
-        "a_logic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs) + "] logic",
+        '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
+        *(f"vl_{name} {name if name in analog else 'l_' + name} 0 {vdd if level else 0}" for name, level in levels),
+        f"vl_rst_n l_rst_n 0 PWL(0 0 {LOGIC_RELEASE:.4e} 0 {LOGIC_RELEASE + 20e-12:.4e} {vdd})",
+        # Icarus evaluates only on an input event, so start_track rises at 2 ps to put the presets out at once.
+        f"vl_start_track l_start_track 0 PWL(0 0 2p 0 4p {vdd})",
+        "a_in [" + " ".join(name if name in analog else f"l_{name}" for name in inputs) + "] ["
+        + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
+        "a_logic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
+        + "] logic",
         "a_out [" + " ".join(f"q_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] from_logic",
-        static_inputs([("sel_pll", 1), ("ref_dead", 0)], vdd),
-    ]
-    return "\n".join(lines)
+        f"vsel sel_pll 0 {vdd}",
+        "vdead ref_dead 0 0",
+    ])
 
 
-def loop_deck(ctx, codes, edges, stop, release, title):
-    saves = "v(clk_out) v(ref_in) v(xdut.p2) v(fb_clk) v(dec) v(align) i(vdd) " + " ".join(f"v(fine{i})" for i in range(8))
+def loop_deck(ctx, codes, edges, stop, title):
+    bias = " ".join(f"v({node})={value:.6g}" for node, value in codes["bias"].items())
+    saves = " ".join(f"v({name})" for name in SAVED) + " i(vdd)"
     return "\n".join([
         f"* {title}",
         ANALOG_INCLUDES.format(header=ctx.header, netlist=ctx.netlist),
         TOP.format(vdd=ctx.vdd),
         reference_source(edges, ctx.vdd),
-        logic_block(ctx, codes, release),
-        ring_start().format(vdd=ctx.vdd),
+        logic_block(ctx, codes),
+        f".ic {bias}",
+        START.format(vdd=ctx.vdd),
         ".options method=trap",
         f".save {saves}",
-        f".tran 1p {stop:.4e} 0 1p uic",
+        f".tran 0.5p {stop:.4e} 0 1p uic",
         ".control",
         "run",
         f"wrdata waves.txt {saves}",
@@ -172,30 +220,114 @@ def loop_deck(ctx, codes, edges, stop, release, title):
     ])
 
 
-def read_waves(folder, count):
-    table = measure.read_ngspice_table(folder / "waves.txt")
-    names = ["clk_out", "ref_in", "p2", "fb_clk", "dec", "align", "i_vdd"] + [f"fine{i}" for i in range(8)]
-    if table.shape[1] != 2 * count:
-        raise common.SimulationFailed(f"waves.txt has {table.shape[1]} columns, expected {2 * count}")
-    time_axis = table[:, 0]
-    return time_axis, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
-
-
-def run_loop(ctx, codes, edges, stop, release, name):
+def run_loop(ctx, codes, edges, stop, name):
     folder = ctx.folder / name
     folder.mkdir(parents=True, exist_ok=True)
+    # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
+    link = folder / "logic.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(LOGIC_VVP)
+    (folder / "waves.txt").unlink(missing_ok=True)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    common.ngspice(loop_deck(ctx, codes, edges, stop, release, name), folder, name, minutes=60)
+    common.ngspice(loop_deck(ctx, codes, edges, stop, name), folder, name, minutes=60)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    t, waves = read_waves(folder, 15)
-    return t, waves, cpu
+    t, table = measure.read_ngspice_table(folder / "waves.txt")
+    names = [*SAVED, "i_vdd"]
+    if table.shape[1] != len(names):
+        raise common.SimulationFailed(f"{name}: waves.txt has {table.shape[1]} vectors, expected {len(names)}")
+    return t, {key: table[:, index] for index, key in enumerate(names)}, cpu
 
 
-def fine_code(waves, index, vdd):
-    code = 0
-    for bit in range(8):
-        code |= int(waves[f"fine{bit}"][index] > vdd / 2) << bit
-    return code
+def ring_edges(t, waves):
+    return measure.crossings(t, waves["xdut.p1"] - waves["xdut.n1"], 0.0, rising=True)
+
+
+def plan(ctx, codes):
+    """Free run with the reference held low: the in-place frequency, then where the first edge must fall."""
+    for attempt in range(3):
+        t, waves, cpu = run_loop(ctx, codes, [], FREE_STOP, f"plan_free_{attempt}")
+        ring = ring_edges(t, waves)
+        late = ring[ring > FREE_STOP - 4e-9]
+        if len(late) < 8:
+            raise common.SimulationFailed("the ring runs too slowly or not at all in the free run")
+        frequency = 1 / np.mean(np.diff(late))
+        error = F_TARGET - frequency
+        if abs(error) < codes["kdco_hz"] or attempt == 2:
+            break
+        codes = dict(codes, fine=int(np.clip(codes["fine"] + round(error / codes["kdco_hz"]), 1, 253)))
+    # the first divider edge after which injection is enabled
+    fb = measure.crossings(t, waves["fb_clk"], ctx.vdd / 2, rising=True)
+    enabled = [edge for edge in fb if np.interp(edge + 0.3e-9, t, waves["inj_en"]) > ctx.vdd / 2]
+    if not enabled:
+        raise common.SimulationFailed("injection is still off at the end of the free run")
+    return codes, frequency, ring, enabled[0], cpu
+
+
+def decisions(t, waves, vdd):
+    """dec at each fb_clk edge where align rises, as the logic samples it."""
+    fb = measure.crossings(t, waves["fb_clk"], vdd / 2, rising=True)
+    taken = []
+    for edge in fb:
+        index = int(np.searchsorted(t, edge))
+        before, after = max(index - 40, 0), min(index + 400, len(t) - 1)
+        if waves["align"][before] < vdd / 2 < waves["align"][after]:
+            taken.append(int(waves["dec"][index] > vdd / 2))
+    return taken
+
+
+def transistor_run(ctx, codes, inject, frequency, ring, trigger):
+    """Twelve reference periods on transistors, the first flip 30 degrees off the lock point."""
+    period = 1 / frequency
+    # the ring crossing nearest the divider's edge carries the injection, so EN's middle edge is the injected one
+    candidates = ring[ring > trigger - period / 2]
+    crossing = candidates[0]
+    while crossing + period < trigger + period / 2:
+        crossing += period
+    first = crossing + (inject["lock_deg"] + START_OFFSET_DEG) / 360 * period - inject["flip_delay"] + T_REF
+    edges = [first + k * T_REF for k in range(TRANSISTOR_PERIODS)]
+    t, waves, cpu = run_loop(ctx, codes, edges, edges[-1] + T_REF * 0.9, "closed_loop")
+
+    vdd = ctx.vdd
+    out = measure.crossings(t, waves["clk_out"], vdd / 2, rising=True)
+    refs = measure.crossings(t, waves["ref_in"], vdd / 2, rising=True)
+    if len(refs) != TRANSISTOR_PERIODS:
+        raise common.SimulationFailed(f"{len(refs)} reference edges at ref_in for {TRANSISTOR_PERIODS} periods")
+    window = refs[-WINDOW:]
+
+    # output phase against each reference edge, on one output edge throughout
+    offsets = np.array([out[np.argmin(abs(out - edge))] - edge for edge in refs])
+    centre = float(np.median(offsets[-WINDOW:]))
+    wander = measure.phase_wander_ps(out, window + centre, N, WINDOW)
+
+    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(window[:-1], window[1:])]
+    fb = measure.crossings(t, waves["fb_clk"], vdd / 2, rising=True)
+    fb_counts = [int(np.sum((fb > a) & (fb <= b))) for a, b in zip(window[:-1], window[1:])]
+
+    span = (t >= window[0]) & (t <= window[0] + WINDOW * T_REF)
+    spur = measure.ref_spur_dbc(t[span], waves["clk_out"][span], F_REF, F_TARGET, WINDOW)
+    power = measure.supply_power_mw(t, waves["i_vdd"], vdd, window[0], window[0] + (WINDOW - 1) * T_REF)
+
+    # where the first flip really fell against the lock point the run settled to
+    crossings = ring_edges(t, waves)
+    def ring_phase(edge):
+        before = crossings[crossings < edge + inject["flip_delay"]][-1]
+        return (edge + inject["flip_delay"] - before) / period * 360
+    settled = np.mean([ring_phase(edge) for edge in window])
+    start_error = ((ring_phase(refs[0]) - settled + 180) % 360) - 180
+
+    taken = decisions(t, waves, vdd)
+    return {
+        "lock_wander_ps": wander,
+        "ref_spur_dbc": spur,
+        "power_mw": power,
+        "start_error_deg": start_error,
+        "output_phase_ps": (offsets - centre) * 1e12,
+        "counts": counts,
+        "fb_counts": fb_counts,
+        "decisions": taken,
+        "cpu": cpu,
+        "simulated": edges[-1] + T_REF * 0.9,
+    }
 
 
 def main():
@@ -203,64 +335,42 @@ def main():
     parser.add_argument("bench", choices=["model", "loop"])
     args = parser.parse_args()
     ctx = common.context(name=args.bench)
-    start = time.time()
+    for cell in ("dco_ring", "cscs", "fb_divider", "pwc_counter", "clk_mux"):
+        if f".subckt {cell} " not in ctx.netlist.read_text().lower():
+            raise common.SimulationFailed(f"{ctx.netlist} holds no {cell}")
 
     codes = calibrate(ctx)
+    inject = injection(ctx, codes)
     print(f"cal_band = {codes['band']}")
     print(f"cal_fine = {codes['fine']}")
     print(f"kdco_mhz_per_step = {codes['kdco_hz'] / 1e6:.4f}")
-    print(f"free_offset_mhz = {(codes['free_hz'] - F_TARGET) / 1e6:.3f}")
+    print(f"ppp_deg = {inject['ppp_deg']:.2f}")
+    print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
+    print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
     if args.bench == "model":
         return
 
-    vdd = ctx.vdd
-    period = 1 / codes["free_hz"]
+    codes["bias"] = bias_start(ctx, codes)
+    codes, frequency, ring, trigger, cpu_free = plan(ctx, codes)
+    print(f"run_fine = {codes['fine']}")
+    print(f"free_offset_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
 
-    # free run: where the divider's edges fall, with the reference held low
-    release = 3e-9
-    t, waves, _ = run_loop(ctx, codes, [], 16e-9, release, "plan_free")
-    ring = measure.crossings(t, waves["p2"], vdd / 2, rising=True)
-    fb = measure.crossings(t, waves["fb_clk"], vdd / 2, rising=True)
-    fb = fb[fb > 8e-9]
-    if len(fb) < 1:
-        raise common.SimulationFailed("fb_clk never rose after 8 ns in the free run")
-    trigger = ring[ring < fb[0]][-1]
-
-    # short injected run: where the injection holds the ring's edge
-    first = trigger + T_REF
-    probe = [first + k * T_REF for k in range(8)]
-    t, waves, _ = run_loop(ctx, codes, probe, probe[-1] + T_REF / 2, release, "plan_lock")
-    ring = measure.crossings(t, waves["p2"], vdd / 2, rising=True)
-    offsets = [ring[np.argmin(abs(ring - edge))] - edge for edge in probe[-3:]]
-    lock_offset = float(np.mean(offsets))
-
-    # main run: 30 degrees off the lock point, then a 30 ps reference step at period 20
-    shift = START_OFFSET_DEG / 360 * period
-    edges = [first - lock_offset + shift + k * T_REF + (STEP_PS * 1e-12 if k >= STEP.start else 0) for k in range(PERIODS)]
-    t, waves, cpu = run_loop(ctx, codes, edges, edges[-1] + T_REF, release, "closed_loop")
-
-    out = measure.crossings(t, waves["clk_out"], vdd / 2, rising=True)
-    ref = np.array(edges)
-    wander = measure.phase_wander_ps(out, ref[-WANDER_PERIODS:], N, WANDER_PERIODS)
-    spur_window = (t >= edges[SPUR.start]) & (t <= edges[SPUR.stop])
-    spur = measure.ref_spur_dbc(t[spur_window], waves["clk_out"][spur_window], F_REF, F_TARGET, len(SPUR))
-    power = measure.supply_power_mw(t, waves["i_vdd"], vdd, edges[SPUR.start], edges[SPUR.stop])
-    fines = [fine_code(waves, int(np.searchsorted(t, edge)), vdd) for edge in edges]
-    phase = [(out[np.argmin(abs(out - edge))] - edge) * 1e12 for edge in edges]
-
-    print(f"lock_offset_ps = {lock_offset * 1e12:.2f}")
-    print(f"lock_wander_ps = {wander:.3f}")
-    print(f"ref_spur_dbc = {spur:.2f}")
-    print(f"power_mw = {power:.4f}")
-    print(f"fine_start = {fines[0]}")
-    print(f"fine_end = {fines[-1]}")
-    print(f"settle_phase_ps = {phase[SETTLE.stop - 1] - phase[SETTLE.start]:.3f}")
-    print(f"step_response_pct = {100 * (phase[-1] - phase[STEP.start - 1]) / STEP_PS:.2f}")
-    print(f"loop_cpu_s = {cpu:.1f}")
-    print(f"ngspice_ns_per_cpu_s = {(edges[-1] + T_REF) * 1e9 / max(cpu, 1e-9):.4f}")
-    print(f"bench_wall_s = {time.time() - start:.1f}")
-    for k, (edge_phase, code) in enumerate(zip(phase, fines)):
-        print(f"* period {k}: output minus reference {edge_phase:.2f} ps, fine {code}")
+    result = transistor_run(ctx, codes, inject, frequency, ring, trigger)
+    ones = sum(result["decisions"])
+    print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
+    print(f"ref_spur_dbc = {result['ref_spur_dbc']:.2f}")
+    print(f"power_mw = {result['power_mw']:.4f}")
+    print(f"start_error_deg = {result['start_error_deg']:.1f}")
+    print(f"cycles_per_period_min = {min(result['counts'])}")
+    print(f"cycles_per_period_max = {max(result['counts'])}")
+    print(f"fb_edges_per_period_min = {min(result['fb_counts'])}")
+    print(f"fb_edges_per_period_max = {max(result['fb_counts'])}")
+    print(f"decisions = {len(result['decisions'])}")
+    print(f"decisions_fast = {ones}")
+    print(f"loop_cpu_s = {result['cpu'] + cpu_free:.1f}")
+    print(f"ngspice_ns_per_cpu_s = {(result['simulated']) * 1e9 / max(result['cpu'], 1e-9):.5f}")
+    for k, phase in enumerate(result["output_phase_ps"]):
+        print(f"# period {k:2d}: output phase {phase:8.2f} ps")
 
 
 if __name__ == "__main__":

@@ -34,6 +34,7 @@ def spiceinit(folder):
     lines = [
         "set num_threads=1",
         "set ng_nomodcheck",
+        "set norefvalue",
         "set numdgt=10",
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi",
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )",

@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Tuning-curve bench of the DCO."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+
+TARGETS_HZ = (3.5e9, 4.0e9, 4.5e9)
+BANDS = 32
+FINE_TOP = 255
+KDCO_SPAN = 16
+
+SETTLE_NS = 0.8
+CYCLES = 3
+FINE_CYCLES = 8
+MAX_STEP_PS = 5.0
+SLOWEST_HZ = 1.6e9
+
+_measured = {}
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def deck(ctx, band, fine, stop_ns, max_step_ps, cycles):
+    drive = []
+    for name, value, width in (("band", band, 5), ("fine", fine, 8)):
+        for index, bit in zip(reversed(range(width)), bits(value, width)):
+            drive.append(f"r{name}{index} {'vdd' if bit else '0'} {name}{index} 1k")
+    ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
+    return f"""DCO band {band} fine {fine}
+.include {ctx.header}
+.include {ctx.netlist}
+.include spice/dco.sp
+.options method=trap
+
+vdd vdd 0 {{vdd}}
+vload vload 0 {{vdd}}
+{chr(10).join(drive)}
+xdco vdd 0 {ports} p1 n1 p2 n2 dco
+
+.subckt load_inverter in supply
+Np out in supply supply pmos_lvt l=20n nfin=2
+Nn out in 0 0 nmos_lvt l=20n nfin=2
+Cw out 0 {{wire_cap}}
+.ends
+xp1 p2 vload load_inverter
+xp2 p2 vload load_inverter
+xp3 p2 vload load_inverter
+xn1 n2 vload load_inverter
+xn2 n2 vload load_inverter
+xn3 n2 vload load_inverter
+
+* the injection switch loads stage 1 whether it flips or not
+rinjp vdd inj_p 1k
+rinjn 0 inj_n 1k
+xcscs vdd 0 p1 n1 inj_p inj_n cscs
+
+.ic v(p1)=0.4 v(n1)=0 v(p2)=0 v(n2)=0.4
+.tran {max_step_ps / 2}p {stop_ns}n 0 {max_step_ps}p
+
+.meas tran t_start when v(p2)=v(n2) rise=1 td={SETTLE_NS}n
+.meas tran t_end when v(p2)=v(n2) rise={cycles + 1} td={SETTLE_NS}n
+.meas tran idd avg i(vdd) from={SETTLE_NS}n to={stop_ns}n
+.end
+"""
+
+
+def _run(ctx, band, fine, folder, cycles=CYCLES):
+    key = (str(folder), band, fine, cycles)
+    if key not in _measured:
+        # leave room for every cycle of the slowest band after the settling time
+        stop_ns = round(SETTLE_NS + (cycles + 1.5) / SLOWEST_HZ * 1e9, 2)
+        text = deck(ctx, band, fine, stop_ns, MAX_STEP_PS, cycles)
+        log = common.ngspice(text, Path(folder), f"band{band:02d}_fine{fine:03d}_{cycles}")
+        values = common.measures(log, ["t_start", "t_end", "idd"])
+        period = (values["t_end"] - values["t_start"]) / cycles
+        _measured[key] = (1.0 / period, -values["idd"] * ctx.vdd)
+    return _measured[key]
+
+
+def frequency(ctx, band, fine, folder):
+    """Free-running frequency in Hz at one code."""
+    return _run(ctx, band, fine, folder)[0]
+
+
+def best_band(curve, target_hz):
+    """The band that holds target_hz farthest from both fine ends, and that distance (negative if outside)."""
+    inside = [min(target_hz - bottom, top - target_hz) for bottom, top in curve]
+    band = max(range(len(curve)), key=inside.__getitem__)
+    return band, inside[band]
+
+
+def codes_for(ctx, target_hz, folder=None, curve=None):
+    """Band, fine code and local fine gain (Hz a step) that put the ring nearest target_hz."""
+    folder = Path(folder or ctx.folder)
+
+    # without a swept curve, find the band by bisection at mid fine and look at its neighbours
+    if curve is None:
+        low, high = 0, BANDS - 1
+        while low < high:
+            middle = (low + high) // 2
+            if frequency(ctx, middle, 128, folder) < target_hz:
+                low = middle + 1
+            else:
+                high = middle
+        near = range(max(0, low - 1), min(BANDS, low + 2))
+        ends = {band: (frequency(ctx, band, 0, folder), frequency(ctx, band, FINE_TOP, folder)) for band in near}
+        band = near[best_band([ends[band] for band in near], target_hz)[0]]
+    else:
+        band = best_band(curve, target_hz)[0]
+        ends = {band: curve[band]}
+    bottom, top = ends[band]
+
+    # fine by interpolation, then corrected with the local gain over a few more cycles
+    fine = round((target_hz - bottom) / (top - bottom) * FINE_TOP)
+    fine = min(FINE_TOP - KDCO_SPAN, max(KDCO_SPAN, fine))
+    lower = _run(ctx, band, fine - KDCO_SPAN, folder, FINE_CYCLES)[0]
+    upper = _run(ctx, band, fine + KDCO_SPAN, folder, FINE_CYCLES)[0]
+    gain = (upper - lower) / (2 * KDCO_SPAN)
+    fine = min(FINE_TOP, max(0, fine + round((target_hz - (lower + upper) / 2) / gain)))
+    return band, fine, gain
+
+
+def sweep(ctx, folder):
+    return [(frequency(ctx, band, 0, folder), frequency(ctx, band, FINE_TOP, folder)) for band in range(BANDS)]
+
+
+def summary(ctx, curve, folder):
+    """Figures of the tuning curve; curve is [(f at fine 0, f at fine 255)] by band."""
+    inside = [best_band(curve, target)[1] for target in TARGETS_HZ]
+    overlaps = []
+    for (bottom, top), (next_bottom, _) in zip(curve, curve[1:]):
+        overlaps.append(100.0 * (top - next_bottom) / (top - bottom))
+    band, fine, gain = codes_for(ctx, 4.0e9, folder, curve)
+    power = _run(ctx, band, fine, folder, FINE_CYCLES)[1]
+    return {
+        "target_inside_mhz": min(inside) / 1e6,
+        "band_overlap_pct": min(overlaps),
+        "kdco_mhz_per_step": gain / 1e6,
+        "f_min_ghz": min(bottom for bottom, _ in curve) / 1e9,
+        "f_max_ghz": max(top for _, top in curve) / 1e9,
+        "power_mw": power * 1e3,
+        "band_4ghz": band,
+        "fine_4ghz": fine,
+    }
+
+
+def main():
+    ctx = common.context(name="dco")
+    if "dco_ring" not in ctx.netlist.read_text().lower():
+        raise common.SimulationFailed(f"{ctx.netlist} holds no dco_ring")
+    folder = ctx.folder / "dco"
+    curve = sweep(ctx, folder)
+    for band, (bottom, top) in enumerate(curve):
+        print(f"# band {band:2d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz", file=sys.stderr)
+    for name, value in summary(ctx, curve, folder).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except common.SimulationFailed as error:
+        sys.exit(f"dco: {error}")

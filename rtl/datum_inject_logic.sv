@@ -1,0 +1,135 @@
+`timescale 1ns / 1ps
+
+// Loop logic on fb_clk. The sequencer runs the PI filter (with its spill into
+// the band), the FTL and the trim loop in turn, and the MASH 1-1 drives the
+// fine DAC. While the sequencer sits in its load state the preset codes pass
+// straight to the DACs, so the DCO runs on them from the first instant.
+module datum_inject_logic (
+  input  logic       fb_clk,
+  input  logic       rst_n,
+  input  logic       early,
+  input  logic       dec,
+  input  logic       start_track,
+  input  logic [1:0] nsel,
+  input  logic [4:0] preset_band,
+  input  logic [7:0] preset_fine,
+  input  logic [6:0] preset_trim,
+  output logic [4:0] band,
+  output logic [7:0] fine,
+  output logic [6:0] trim,
+  output logic [2:0] dither,
+  output logic       inj_en,
+  output logic       align,
+  output logic       mode_trim,
+  output logic [2:0] state
+);
+
+  logic        rst_sync_n;
+  logic        load;
+  logic        restart;
+  logic        pi_enable;
+  logic        ftl_enable;
+  logic        trim_enable;
+  logic [1:0]  boost;
+  logic        dither_enable;
+  logic        spilled;
+  logic        trim_done;
+  logic        frame_tick;
+  logic        decision_valid;
+  logic [4:0]  band_code;
+  logic [23:0] word;
+  logic [7:0]  fine_code;
+  logic [6:0]  trim_code;
+  logic [7:0]  preset_fine_held;
+
+  // N matters only to the lock and LOR detectors, which come later
+  logic unused_nsel;
+  assign unused_nsel = ^nsel;
+
+  reset_sync reset_sync (
+    .clk        (fb_clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (rst_sync_n)
+  );
+
+  sequencer sequencer (
+    .clk           (fb_clk),
+    .rst_n         (rst_sync_n),
+    .start_track   (start_track),
+    .early         (early),
+    .spilled       (spilled),
+    .trim_done     (trim_done),
+    .state         (state),
+    .load          (load),
+    .restart       (restart),
+    .pi_enable     (pi_enable),
+    .ftl_enable    (ftl_enable),
+    .trim_enable   (trim_enable),
+    .boost         (boost),
+    .dither_enable (dither_enable),
+    .inj_en        (inj_en),
+    .mode_trim     (mode_trim)
+  );
+
+  pwc_frame pwc_frame (
+    .clk            (fb_clk),
+    .rst_n          (rst_sync_n),
+    .run            (!load),
+    .restart        (restart),
+    .align          (align),
+    .frame_tick     (frame_tick),
+    .decision_valid (decision_valid)
+  );
+
+  loop_filter loop_filter (
+    .clk            (fb_clk),
+    .rst_n          (rst_sync_n),
+    .load           (load),
+    .preset_band    (preset_band),
+    .preset_fine    (preset_fine),
+    .pi_enable      (pi_enable),
+    .spill_enable   (pi_enable),
+    .boost          (boost),
+    .early          (early),
+    .ftl_enable     (ftl_enable),
+    .decision_valid (decision_valid),
+    .dec            (dec),
+    .band           (band_code),
+    .word           (word),
+    .spilled        (spilled)
+  );
+
+  mash11 mash11 (
+    .clk   (fb_clk),
+    .rst_n (rst_sync_n),
+    .word  (word),
+    .code  (fine_code)
+  );
+
+  trim_loop trim_loop (
+    .clk            (fb_clk),
+    .rst_n          (rst_sync_n),
+    .load           (load),
+    .preset_trim    (preset_trim),
+    .enable         (trim_enable),
+    .frame_tick     (frame_tick),
+    .decision_valid (decision_valid),
+    .dec            (dec),
+    .trim           (trim_code),
+    .done           (trim_done)
+  );
+
+  dither_lfsr dither_lfsr (
+    .clk    (fb_clk),
+    .rst_n  (rst_sync_n),
+    .enable (dither_enable),
+    .dither (dither)
+  );
+
+  // preset codes pass through until the first load edge
+  assign preset_fine_held = preset_fine == 8'd0 ? 8'd1 : preset_fine > 8'd253 ? 8'd253 : preset_fine;
+  assign band = load ? preset_band : band_code;
+  assign fine = load ? preset_fine_held : fine_code;
+  assign trim = load ? preset_trim : trim_code;
+
+endmodule

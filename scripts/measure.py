@@ -1,0 +1,155 @@
+"""Measurements on ngspice transient output, shared by the benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+SAMPLES_PER_CYCLE = 64
+
+
+def _series(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and values must be one-dimensional")
+    if t.size < 2 or v.size < 2:
+        raise ValueError("need at least two samples")
+    if t.size != v.size:
+        raise ValueError(f"time has {t.size} samples but values have {v.size}")
+    if np.isnan(t).any() or np.isnan(v).any():
+        raise ValueError("NaN in the waveform")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not strictly increasing")
+    return t, v
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level, interpolated linearly between samples."""
+    t, v = _series(t, v)
+    above = v >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def phase_wander_ps(out_edges, ref_edges, n, periods):
+    """Peak-to-peak output phase against the reference over the last periods reference edges.
+
+    For each of those reference edges we take the nearest output edge and keep the difference.
+    An output edge farther than half an output period (T_ref / 2n) means edges are missing.
+    """
+    out_edges = np.sort(np.asarray(out_edges, dtype=float))
+    ref_edges = np.sort(np.asarray(ref_edges, dtype=float))
+    if periods < 2:
+        raise ValueError("the wander needs at least two reference periods")
+    if ref_edges.size < max(periods, 2) or out_edges.size < 2:
+        raise ValueError(f"{ref_edges.size} reference and {out_edges.size} output edges are too few")
+    if np.isnan(out_edges).any() or np.isnan(ref_edges).any():
+        raise ValueError("NaN in the edge lists")
+
+    t_out = np.median(np.diff(ref_edges)) / n
+    errors = []
+    for edge in ref_edges[-periods:]:
+        nearest = out_edges[np.argmin(np.abs(out_edges - edge))]
+        if abs(nearest - edge) > t_out / 2:
+            raise ValueError(f"no output edge within half an output period of the reference edge at {edge:.4e} s")
+        errors.append(nearest - edge)
+    return (max(errors) - min(errors)) * 1e12
+
+
+def ref_spur_dbc(t, v, f_ref, f_out, periods):
+    """Larger reference sideband (f_out - f_ref or f_out + f_ref) against the carrier, in dBc.
+
+    The last periods reference periods of the record are resampled uniformly, so every
+    frequency of interest falls on an FFT bin and no window is needed.
+    """
+    t, v = _series(t, v)
+    span = periods / f_ref
+    if periods < 1 or t[-1] - t[0] < span * (1 - 1e-9):
+        raise ValueError(f"the record is shorter than {periods} reference periods")
+    if f_out <= f_ref:
+        raise ValueError("the carrier must lie above the reference")
+
+    # Average over each sample interval instead of picking points: the box filter keeps the
+    # harmonics of a square wave from folding onto the sidebands. An odd count that is no
+    # multiple of periods also moves the remaining folded tones off the reference bins.
+    count = int(math.ceil(span * f_out * SAMPLES_PER_CYCLE)) | 1
+    if count % periods == 0:
+        count += 2
+    area = np.concatenate(([0.0], np.cumsum((v[1:] + v[:-1]) / 2 * np.diff(t))))
+    bounds = t[-1] - span + np.arange(count + 1) * (span / count)
+    samples = np.diff(np.interp(bounds, t, area)) * (count / span)
+    spectrum = np.abs(np.fft.rfft(samples - samples.mean()))
+
+    resolution = 1 / span
+    carrier = int(round(f_out / resolution))
+    offset = int(round(f_ref / resolution))
+    if spectrum[carrier] == 0:
+        raise ValueError("no carrier at f_out")
+    sideband = max(spectrum[carrier - offset], spectrum[carrier + offset])
+    return 20 * math.log10(max(sideband, 1e-300) / spectrum[carrier])
+
+
+def supply_power_mw(t, i, vdd, t0, t1):
+    """Average power drawn from a supply over [t0, t1] (ngspice current: into the + terminal)."""
+    t, i = _series(t, i)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError(f"window {t0:.4e} to {t1:.4e} s lies outside the record")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    current = np.interp(times, t, i)
+    charge = np.sum((current[1:] + current[:-1]) / 2 * np.diff(times))
+    return -charge * vdd / (t1 - t0) * 1e3
+
+
+def width_per_mhz_ps(n, f_ref):
+    """PWC width change per MHz of free-running error, in ps."""
+    return 1e12 * 1e6 / (n * f_ref**2)
+
+
+def error_mhz(width_ps, n, f_ref):
+    """Free-running error in MHz that gives a width change of width_ps."""
+    return width_ps / width_per_mhz_ps(n, f_ref)
+
+
+def read_ngspice_table(path):
+    """Time and value columns of a wrdata file.
+
+    wrdata writes a time column before every vector unless wr_singlescale is set, so
+    repeated copies of the time column are dropped. A header line of vector names is skipped.
+    """
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if lines and not _numeric(lines[0][0]):
+        lines = lines[1:]
+    if not lines:
+        raise ValueError(f"{path}: no data")
+    width = len(lines[0])
+    if width < 2 or any(len(row) != width for row in lines):
+        raise ValueError(f"{path}: rows of unequal width or a single column")
+    try:
+        table = np.array(lines, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: not numeric") from error
+    if np.isnan(table).any():
+        raise ValueError(f"{path}: NaN in the data")
+
+    t = table[:, 0]
+    if width % 2 == 0 and width > 2 and all(np.array_equal(table[:, k], t) for k in range(2, width, 2)):
+        values = table[:, 1::2]
+    else:
+        values = table[:, 1:]
+    if t.size > 1 and not np.all(np.diff(t) > 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    return t, values
+
+
+def _numeric(token):
+    try:
+        float(token)
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,188 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import measure  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+F_REF = 250e6
+
+
+# crossings
+
+def test_crossings_of_a_triangle_are_exact():
+    t = np.arange(0, 41) * 1e-12
+    v = np.abs(((t / 10e-12) % 2) - 1)  # 1 at t = 0, 0 at 10 ps, 1 at 20 ps
+    rising = measure.crossings(t, v, 0.25)
+    falling = measure.crossings(t, v, 0.25, rising=False)
+    assert rising == pytest.approx([12.5e-12, 32.5e-12], abs=1e-18)
+    assert falling == pytest.approx([7.5e-12, 27.5e-12], abs=1e-18)
+
+
+def test_crossings_interpolate_between_coarse_samples():
+    t = np.linspace(0, 2e-9, 301)
+    v = np.sin(2 * np.pi * 1e9 * t + 0.3)
+    expected = (2 * np.pi - 0.3) / (2 * np.pi * 1e9)
+    assert measure.crossings(t, v, 0.0)[0] == pytest.approx(expected, abs=0.05e-12)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 1.0, 2.0], [0.0, float("nan"), 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 1.0], [0.0, 1.0, 0.0]),
+])
+def test_crossings_reject_bad_input(t, v):
+    with pytest.raises(ValueError):
+        measure.crossings(t, v, 0.5)
+
+
+# phase wander
+
+def _edges(shifts_ps, n=16, lead=4):
+    """Reference edges and n output edges a period, the output moved by one shift each period."""
+    t_ref = 1 / F_REF
+    ref = np.arange(lead + len(shifts_ps)) * t_ref
+    shifts = np.concatenate((np.zeros(lead), shifts_ps)) * 1e-12
+    out = (ref[:, None] + shifts[:, None] + np.arange(n) * t_ref / n).ravel()
+    return out, ref
+
+
+@pytest.mark.parametrize("shifts, expected", [
+    ([0, 3, -2, 1], 5.0),
+    ([0, -2, 3, 1], 5.0),
+    ([1, 1, -6, 0], 7.0),
+])
+def test_phase_wander_is_max_minus_min(shifts, expected):
+    out, ref = _edges(shifts)
+    assert measure.phase_wander_ps(out, ref, 16, len(shifts)) == pytest.approx(expected, abs=1e-6)
+
+
+def test_phase_wander_uses_only_the_last_periods():
+    out, ref = _edges([40, 0, 2, 1, 0])
+    assert measure.phase_wander_ps(out, ref, 16, 4) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_phase_wander_fails_on_too_few_edges():
+    out, ref = _edges([0, 1])
+    with pytest.raises(ValueError):
+        measure.phase_wander_ps(out, ref[:1], 16, 4)
+    with pytest.raises(ValueError):
+        measure.phase_wander_ps(out[:1], ref, 16, 2)
+
+
+def test_phase_wander_fails_when_output_edges_are_missing():
+    out, ref = _edges([0, 0, 0, 0])
+    kept = out[out < ref[-2] - 100e-12]
+    with pytest.raises(ValueError):
+        measure.phase_wander_ps(kept, ref, 16, 4)
+
+
+# reference spur
+
+def _phase_modulated(m, square=False, n=16, periods=8, f_sideband=F_REF):
+    f_out = n * F_REF
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.6e-12, 1.0e-12, size=int(periods / F_REF / 0.8e-12) + 100)
+    t = np.cumsum(steps)
+    v = np.sin(2 * np.pi * f_out * t + m * np.sin(2 * np.pi * f_sideband * t))
+    if square:
+        v = 0.7 * (v > 0)
+    return t, v, f_out
+
+
+@pytest.mark.parametrize("square", [False, True])
+def test_ref_spur_of_phase_modulation(square):
+    m = 0.02
+    t, v, f_out = _phase_modulated(m, square)
+    expected = 20 * math.log10(m / 2)  # -40 dBc
+    assert measure.ref_spur_dbc(t, v, F_REF, f_out, 8) == pytest.approx(expected, abs=0.3)
+
+
+def test_ref_spur_ignores_a_tone_off_the_reference():
+    t, v, f_out = _phase_modulated(0.2, f_sideband=2 * F_REF)
+    assert measure.ref_spur_dbc(t, v, F_REF, f_out, 8) < -80
+
+
+@pytest.mark.parametrize("lower, upper", [(0.02, 0.005), (0.005, 0.02)])
+def test_ref_spur_takes_the_larger_sideband(lower, upper):
+    f_out = 16 * F_REF
+    t = np.linspace(0, 8 / F_REF, 200001)
+    v = (np.sin(2 * np.pi * f_out * t) + lower * np.sin(2 * np.pi * (f_out - F_REF) * t)
+         + upper * np.sin(2 * np.pi * (f_out + F_REF) * t))
+    assert measure.ref_spur_dbc(t, v, F_REF, f_out, 8) == pytest.approx(20 * math.log10(0.02), abs=0.05)
+
+
+def test_ref_spur_fails_on_a_short_record():
+    t, v, f_out = _phase_modulated(0.02, periods=4)
+    with pytest.raises(ValueError):
+        measure.ref_spur_dbc(t, v, F_REF, f_out, 8)
+
+
+# supply power
+
+def test_supply_power_sign_and_window():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where(t < 5e-9, -1e-3, -3e-3)  # a supply sourcing current reads negative
+    assert measure.supply_power_mw(t, i, 0.7, 0, 4e-9) == pytest.approx(0.7, rel=1e-9)
+    assert measure.supply_power_mw(t, i, 0.7, 6e-9, 10e-9) == pytest.approx(2.1, rel=1e-9)
+    assert measure.supply_power_mw(t, -i, 0.7, 0, 4e-9) == pytest.approx(-0.7, rel=1e-9)
+
+
+def test_supply_power_averages_over_time_not_samples():
+    # 4 mA sampled densely for 1 ns, then 2 mA with two samples: 3 mW at 1 V over 2 ns
+    t = np.concatenate((np.linspace(0, 1e-9, 1001), [1.000001e-9, 2e-9]))
+    i = np.concatenate((np.full(1001, -4e-3), [-2e-3, -2e-3]))
+    assert measure.supply_power_mw(t, i, 1.0, 0, 2e-9) == pytest.approx(3.0, rel=1e-4)
+
+
+def test_supply_power_rejects_a_window_outside_the_record():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        measure.supply_power_mw(t, -np.ones(11), 0.7, 0.5e-9, 2e-9)
+
+
+# width conversion
+
+@pytest.mark.parametrize("n, expected", [(14, 1.142857), (16, 1.0), (18, 0.888889)])
+def test_width_per_mhz(n, expected):
+    assert measure.width_per_mhz_ps(n, F_REF) == pytest.approx(expected, rel=1e-6)
+    assert measure.error_mhz(2 * expected, n, F_REF) == pytest.approx(2.0, rel=1e-5)
+
+
+# wrdata tables
+
+def test_read_wrdata_with_repeated_time_columns():
+    t, values = measure.read_ngspice_table(CASES / "wrdata_two_vectors.txt")
+    assert values.shape == (t.size, 2)
+    assert t[0] == 0 and np.all(np.diff(t) > 0)
+    assert values[-1, 0] == pytest.approx(0.7, abs=1e-3)
+    assert values[-1, 1] == pytest.approx(-0.7, abs=1e-3)
+
+
+def test_read_single_scale_table(tmp_path):
+    path = tmp_path / "single.txt"
+    path.write_text("0 1 2\n1e-12 3 4\n2e-12 5 6\n")
+    t, values = measure.read_ngspice_table(path)
+    assert t.tolist() == [0, 1e-12, 2e-12]
+    assert values[:, 1].tolist() == [2, 4, 6]
+
+
+@pytest.mark.parametrize("text", ["", "\n\n", "0 1\n1 abc\n", "0 1 2\n1 2\n", "0 1\n1 nan\n", "0 1\n0 2\n", "0\n1\n"])
+def test_read_rejects_garbled_tables(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        measure.read_ngspice_table(path)
+
+
+def test_read_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_ngspice_table(tmp_path / "absent.txt")

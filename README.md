@@ -1,0 +1,86 @@
+# datum-inject
+
+datum-inject is a sub-harmonically injection-locked ring PLL for the clock generator of a system on chip. It
+multiplies a 250 MHz reference by N = 14, 16 or 18 to 3.5, 4.0 or 4.5 GHz on ASAP7 low-threshold FinFETs at
+0.7 V. A two-stage pseudo-differential ring is injection-locked to every rising reference edge through a
+charge-stored complementary switch (CSCS), so the ring's phase error is cleaned up every 4 ns. Injection hides
+the ring's frequency error from a phase detector, so a pulse-width comparator (PWC) measures it and a
+frequency-tracking loop (FTL) trims the DCO until the injected cycle is as long as a free one. A bang-bang PLL
+acquires frequency at start-up. The analog blocks are transistor-level xschem schematics, the levels above them
+are SPICE, and the logic is synthesisable SystemVerilog.
+
+```
+ ref_clk ──┬──► ref_buffer ─inj_p/inj_n─► cscs ══╗                      ┌──────────► clk_mux ─► clk_out
+           │    (toggle on rising edges)          ║                      │   ref_clk ──►  ▲
+           │                                   ┌──╨───────┐  p2/n2   ┌────┴─────┐          │ sel_pll, ref_dead
+           │        band[4:0] ──► band_dac ──► │ dco_ring │ ───────► │out_buffer│          │
+           │        fine[7:0] ──► fine_dac ──► │ (vring)  │          └──────────┘          │
+           │                                   └──┬───────┘                                │
+           │                  ┌───────────────────┼───────────────┐                        │
+           │                  ▼                   ▼               ▼                        │
+           │            fb_divider ÷N       pwc_counter ÷4     (÷16) div16_clk ──► LOR, clock switch
+           │                  │ fb_clk        │ slots                                      │
+           └──────► pfd_bb ◄──┘               ▼                                            │
+                      │ early          pwc_integrators + trim_dac ─► strongarm ─► dec      │
+                      ▼                                                          │         │
+      logic (SV): PI filter + spill, MASH 1-1, FTL, trim loop, sequencer, lock, LOR, clock switch, registers
+```
+
+## Results
+
+RESULTS_TABLE
+
+Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads; nothing is drawn
+on ASAP7, so no figure comes from an extracted layout. Rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints.
+
+## Getting started
+
+The project needs these tools on the machine: ngspice 45 with its XSPICE code models and the Icarus bridge
+(`ivlng.so`), xschem, Icarus Verilog, Verilator, Python 3.11 with NumPy and pytest, the ASAP7 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off command of this workplace. `signoff run` judges the project against the
+locked limits in `signoff/datum_inject.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+Two commands do all the set-up and work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop-tt` | netlists the schematics, builds the logic, and runs the closed loop at the typical corner, printing its figures |
+| `bash .ci/run` | installs the Python packages, builds everything, runs the unit tests (`make test`) and then `signoff run signoff/datum_inject.toml` |
+
+The test command is `make check`. It builds everything from source, runs the measurement tests (pytest) and the
+logic testbench (Icarus), prints `signoff/pending` and then runs sign-off.
+
+While designing, one bench runs at one corner with `signoff sim signoff/datum_inject.toml BENCH --corner tt`, and a
+plain deck with `python3 bench/run.py bench/DECK.sp --corner tt`.
+
+## How the loop is run
+
+The `loop` bench first calibrates the ring at the corner. It finds the band and fine code for 4.0 GHz with the
+CSCS and its loads on the ring, measures the fine gain there, and sweeps one injection kick over the ring's phase
+to find the lock point and the peak-to-peak pulling. The whole analog top then runs on transistors with the logic
+in ngspice's d_cosim (Icarus), starting in TRACK from those codes. A free run with the reference held low shows
+where the divider's edges fall. The closed run then places the first reference edge 30° off the lock point, on
+the ring edge that also clocks the divider, so the PWC's EN slot has the injected edge in its middle.
+
+A transistor run of the whole 36-period timeline would take over an hour of CPU a corner, so the loop is run as
+the specification's fallback: a transistor run of twelve reference periods from 30° off, whose last eight give
+the phase wander, the spur and the power, and a behavioural settling run for the phase-step response. Each
+figure names its run.
+
+## CPU time
+
+CPU_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | analog leaves, one schematic a block, and the project's device symbols |
+| `spice/` | the SPICE levels above the leaves: `dco`, `pwc` and `datum_inject_analog` |
+| `rtl/` | the loop logic in SystemVerilog |
+| `bench/` | ngspice decks, the command benches and the behavioural stand-ins |
+| `scripts/` | measurement code, with its tests in `tests/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes and plots |

@@ -1,0 +1,142 @@
+# Behavioural stand-ins
+
+The stand-ins in bench/behavioural/ let us close the loop before every analog leaf exists, and they carry the fitted oscillator and divider of the specification's fallback settling run. Each one is a `.subckt` with the name and port order of the real block, so a deck picks the transistor or the behavioural version by what it includes first. They live with the benches and never enter the IP netlist.
+
+Internal state is kept as plain numbers on nodes (0/1 for logic, integers for counts, cycles for phase). Registers on a timing path are master-slave pairs of gated RC trackers, written with B-sources. Every transition of such a register is the same exponential, so a pulse width taken from two of them is exactly the time between the two clock edges that made it. The PWC's decision and align sample and its divide by 16, whose timing nobody measures, are XSPICE flops, which cost less, and so is the PFD's sample (see the open points). Inputs are read against the parameter `vdd` with `vss` at ground, and outputs swing between the `vss` and `vdd` pins with an edge of about 15 ps.
+
+## Blocks and ports
+
+| Stand-in of | File | Subckt and ports |
+|---|---|---|
+| DCO level | dco.sp | `dco vdd vss band[4] band[3] band[2] band[1] band[0] fine[7] ... fine[0] p1 n1 p2 n2` |
+| reference buffer | ref_buffer.sp | `ref_buffer vdd vss ref_in inj_en inj_p inj_n` |
+| injection switch | cscs.sp | `cscs vdd vss osc oscb inj_p inj_n` |
+| feedback divider | fb_divider.sp | `fb_divider vdd vss clk nsel[1] nsel[0] fb_clk` |
+| bang-bang PFD | pfd_bb.sp | `pfd_bb vdd vss ref fb dither[2] dither[1] dither[0] early` |
+| PWC level | pwc.sp | `pwc vdd vss clk align mode_trim trim[6] ... trim[0] dec div16_clk` |
+| output buffer | out_buffer.sp | `out_buffer vdd vss in out` |
+| clock mux | clk_mux.sp | `clk_mux vdd vss clk_ref clk_pll sel_pll ref_dead clk_out` |
+| loop logic (TRACK only) | logic.sp | `datum_inject_logic vdd vss` + the RTL top's ports in its order (below) |
+| loop logic in d_cosim | logic_cosim.sp | the same ports, wrapping the RTL through bridges |
+
+The two logic files share the port list `vdd vss fb_clk rst_n early dec start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[6:0] band[4:0] fine[7:0] trim[6:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
+
+## Fitted parameters
+
+A fit overrides these with `.param` lines placed after the includes (the last definition of a parameter wins).
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `dco_f0`, `dco_band_step`, `dco_kdco` | 2.336 GHz, 100 MHz, 0.5 MHz | free-running frequency f = dco_f0 + dco_band_step·band + dco_kdco·fine |
+| `dco_fphase` | 4 GHz | phase reference; the integrator holds only the phase against it, so keep it near the running frequency |
+| `dco_phase`, `dco_start` | 0°, 0 | phase of p2 at the start, and the time the ring starts to turn |
+| `dco_edge` | 15 ps | 10-90% edge of the ring outputs |
+| `inj_ppp` | 70° | peak-to-peak pulling of the PDR, in degrees of ring phase |
+| `inj_lock` | 0° | phase of p2 at the kick where the kick moves nothing (0 = p2 rising) |
+| `inj_lobes` | 2 | PDR periods per ring cycle; 2 because every flip pulls the nearest crossing of either polarity |
+| `inj_table`, `inj_pdr0` ... `inj_pdr23` | 0, 0 | with inj_table = 1, a measured PDR (shift in degrees at θ = 0, 15, ... 345°) replaces the sine |
+| `inj_charge`, `inj_vsat` | 10 fC, 20 mV | charge of one flip of the injection switch, and the differential voltage over which a packet fades and the sensing ramps |
+| `div_delay`, `div_count` | 30 ps, 0 | ring edge to fb_clk rise, and the divider count at the start |
+| `pfd_dither_step` | 6/7 ps | ref delay per dither code |
+| `pwc_center`, `pwc_offset`, `pwc_trim_step` | 16, 0 ps, 0.5 ps | count of the injected edge after align rises, comparator offset and trim step, both in ps of width |
+| `refbuf_delay` | 47 ps | ref_in to inj_p, both at vdd/2 (the transistor ref_buffer at tt) |
+| `out_delay` | 25 ps | output buffer delay |
+| `logic_kf`, `logic_delay` | 1/16, 50 ps | FTL step of the logic stand-in and its align delay |
+
+The PDR is a sine: one kick moves the ring by −inj_ppp/2 · sin(inj_lobes · (θ − inj_lock)), where θ is the phase of p2 at the kick. With one kick per reference period the lock range is f_out · Ppp/(2π·N), which gives 48.6 MHz at 4.0 GHz, N = 16 and Ppp = 70°. Note that the slope at the lock point is inj_lobes · inj_ppp/2 in radians per radian, so with two lobes a Ppp above 115° over-corrects by more than the error it removes and the loop rings in alternate periods.
+
+## How the injection reaches the ring
+
+The real switch dumps charge onto a pair of ring nodes, so the stand-ins talk through the same nodes. The cscs stand-in moves a packet of exactly `inj_charge` from the higher of osc/oscb to the lower one on every flip of inj_p/inj_n, and the packet fades as the two nodes meet. The dco stand-in drives p1, n1, p2 and n2 from ideal sources through 0 V sensors and reads the current that leaves one node of a pair and enters the other. It projects that current onto the sign of v(p1,n1), through a ramp 20 mV wide (`inj_vsat`), which ignores the load currents that flow at the ring's own crossings, and divides it by `inj_charge`, so one packet counts as one kick. The PDR shift is applied as the charge arrives, with the phase frozen at its value before the kick.
+
+This gives four combinations:
+
+| dco | cscs | What happens |
+|---|---|---|
+| stand-in | stand-in | each flip moves the ring by the fitted PDR exactly |
+| transistors | stand-in | a packet of `inj_charge` is pushed between the real ring nodes, and the PDR is whatever the ring makes of it |
+| stand-in | transistors | does not work (below) |
+| transistors | transistors | the IP |
+
+The transistor cscs keeps CCS across osc/oscb through its switches between flips, and CCS charges and discharges through them all the time (its plates were still moving 0.8 ns after the start in the swap check, tt). That current flows in the equalising direction, so the sensing reads it as a steady train of kicks (10^10 to 4·10^10 kicks a second) and the stand-in ring runs away. The dco stand-in is therefore swapped together with the cscs stand-in. The cscs stand-in can drive the transistor ring on its own.
+
+In datum_inject_analog the switch sits on p1/n1, and the dividers and the output buffer hang on p2/n2. The stand-in senses p1/n1 only.
+
+## Demonstration deck
+
+bench/behavioural_loop.sp instantiates spice/datum_inject_analog.sp with every analog block a stand-in and the RTL in d_cosim, at N = 16, band 16, fine 128 and trim 0 (the parameters `n_div`, `preset_band` and `preset_fine`). The free ring is 2 MHz fast at these codes. The logic goes from reset straight to TRACK (start_track high), which takes three fb_clk edges, so the first kick comes on the fourth reference edge, at 13 ns. The ring's starting phase is planned so that p2 is 30° ahead of the lock point at that kick (θ is taken at the middle of the charge packet, 3.5 ps after inj_p crosses), and the divider's starting count so that fb_clk follows the ring edge next to each kick. The deck then measures the clk_out rising edge nearest to each of the next 40 reference edges.
+
+Run it from the project root:
+
+```
+mkdir -p build/run/behavioural
+python3 -c 'import sys, pathlib; sys.path.insert(0, "bench"); import run; run.spiceinit(pathlib.Path("build/run/behavioural"))'
+iverilog -g2012 -s datum_inject_logic -o build/run/behavioural/datum_inject_logic.vvp rtl/*.sv
+cd build/run/behavioural && ngspice -b ../../../bench/behavioural_loop.sp
+```
+
+The second line writes the `.spiceinit` that sets one thread and the project root as the source path. To run without the RTL, change the include of logic_cosim.sp to logic.sp. The logic stand-in runs TRACK only, with a first-order modulator in place of the MASH 1-1, and enters TRACK on the same edge as the RTL.
+
+## Swapping in transistor blocks
+
+ngspice keeps the first definition of a subckt and ignores the later ones with a warning. A deck therefore includes a transistor leaf (with the models and the corner header) ahead of its stand-in, or leaves the stand-in out. For the DCO and PWC levels, include spice/dco.sp or spice/pwc.sp in place of the stand-in file. bench/run.py puts every netlisted leaf ahead of the deck, so under run.py the leaves always replace stand-ins of the same name; run the deck with ngspice directly to keep a stand-in.
+
+Nets that reach the d_cosim logic must carry no brackets, because XSPICE reads brackets as vectors. The deck uses `band4` and so on, as bench/loop.py does.
+
+## Results
+
+Every figure here comes from the stand-ins, with no transistors and no corner (vdd = 0.7 V, default parameters, not fitted to any corner yet), except the swap check, which uses the tt header and the DCO schematic. The loop figures come from bench/behavioural_loop.sp. The block checks are short decks run by hand in build/run/behavioural/check and are not kept.
+
+| Run | Figure | Value |
+|---|---|---|
+| bench/behavioural_loop.sp, RTL in d_cosim | start, output phase at the first kick against the settled phase | −30.4° |
+| same | periods until the output phase is within 1 ps of settled | 2 |
+| same | `wander_ps`, last 8 reference periods | 1.06 ps |
+| same | free-running offset, first and last 8 periods | 1.94 and 1.44 MHz |
+| same | CPU time (8 cores shared with other runs, load 5 to 6) | 30 to 43 s user, 35 to 63 s wall |
+| same, N = 14 (band 11) and N = 18 (band 21) | start, `wander_ps` | −30.5° and 1.20 ps, −30.4° and 0.94 ps |
+| bench/behavioural_loop.sp with logic.sp | start, settle, `wander_ps` | −30.4°, 2 periods, 0.96 ps |
+| same | CPU time | 43 s |
+| one kick at θ from −80° to +80° (dco, cscs and ref_buffer stand-ins), θ taken 3.5 ps after inj_p crosses | largest difference from −35·sin(2θ) | 0.3° |
+| the same with inj_table = 1 and the sine in the table | largest difference from −35·sin(2θ) | 0.9° (straight lines between 15° points) |
+| fb_divider stand-in, nsel = 1, ideal 4 GHz clock | ratio | 16 |
+| pfd_bb stand-in, dither 0 and 7 | skew where early flips | 0.5 to 1 ps of ref lag, and 5 to 6 ps of ref lead |
+| pwc stand-in, trim frame, equal free pulses | dec at trim −1 and +1 | 1 and 0 |
+| transistor ref_buffer (tt) on the cscs and dco stand-ins, one kick at θ = 30° | charge sensed, shift, ref_in to inj_p | 0.999 of `inj_charge`, −31.4°, 47 ps |
+| cscs and ref_buffer stand-ins on the transistor DCO (tt, band 12, fine 60, 20 fC packets) | move of the ring after one kick, against a free run | 0.71 cycle, modulo one cycle, at one kick phase; no PDR taken |
+
+The wander comes from the fine code. The MASH 1-1 moves the code by a step or two from one period to the next, and each step of 0.5 MHz held for a period moves the ring by 0.5 ps before the next kick takes it back. The FTL sees the 2 MHz offset as EN about 2 ps wider than ON, so dec stays at 1 and the code walks down by Kf a frame, 0.5 MHz over the 40 periods.
+
+Where the time goes, from short runs of each block on its own: d_cosim costs about 90 µs a time step whatever its inputs do (about 16 s of the run), the bridges about 5 s, the DCO stand-in about 7 s and the PWC stand-in about 6 s.
+
+A quick deck of the transistor DCO started from `.ic p1=0 n1=vdd p2=vdd n2=0` with `uic` ran at 7.9 GHz in a harmonic mode at the 4.0 GHz code, while the same deck started from its operating point ran at 4.07 GHz. The swap check above therefore starts from the operating point.
+
+## Design failures
+
+**The PDR came out a quarter short.** The first DCO stand-in let every part of a kick read the ring phase as it moved, so a kick integrated the curve instead of applying the map. A kick at 30° moved the ring by 22.8° instead of 30.3°. The PDR is a map from the phase before a kick to the shift it causes, so the kick now reads a copy of the phase that is held while charge flows.
+
+**abs(ddt()) made kicks of 1.2 to 25 units.** The first cscs stand-in took its packet from the rectified derivative of the flip. Trapezoidal integration rings on the derivative of a fast edge, and the rectifier turned the ringing into extra charge. The packet is now the current of a 2 ps RC that follows the flip, which integrates to exactly one step under the trapezoidal rule, with the RC kept slower than the 1 ps time step so its error never changes sign.
+
+**An abs() kink doubled the Newton iterations.** With the flip and its follower sitting together between kicks, abs() sat on its kink and Newton chattered (4.9 iterations a point). A rounded abs cut it back to 2.6.
+
+**The run took 140 s.** B-source evaluation set the run time, in proportion to the size of each expression. We replaced tanh steps by clipped ramps, shared the clock gates of a domain, read full-swing buses and normalised inputs with linear sources, and moved the PWC's windows to XSPICE pwl tables and its slow flops to d_dff. XSPICE devices cut trtol to 1 unless `xtrtol=7` is set. An XSPICE multiplier register was tried and dropped, because it was no cheaper than the B-source form once the gates were shared.
+
+**An XSPICE pwl table ran away.** The pwl model extrapolates its end segments, so a window of (0 1 0) went strongly negative outside its range and the run stopped with a time step of zero. Every table now has flat ends far outside the count range.
+
+**Measured phases were quantised to 0.1 ps.** A `meas ... when` returns its time with seven digits, which is 0.1 ps at 150 ns. Each phase is now one trig/targ pair, which returns the difference directly.
+
+**The divider counted one ring edge too many.** The planned start phase came out negative, so the count of ring edges before the first kick was one short. The start phase is now wrapped into 0 to 360° before the count is taken from it.
+
+**The RTL showed band 0 and fine 0 until its first clock.** Icarus evaluates the logic only on an input event, so the codes read 0 until the first fb_clk edge and the ring ran 1.6 GHz slow for that time. The deck gives the logic's clock one pulse at 10 ps, in reset, and starts the stand-in ring at 100 ps (`dco_start`) once the codes show the presets.
+
+**Bracketed nets broke the bridges.** ngspice substitutes the actual net names into the XSPICE vectors of a subckt, so `band[4]` inside `[ ... ]` was read as a vector in a vector. The nets that reach the logic are now `band4` and so on.
+
+**The stand-in ring cannot take the transistor cscs.** See the table of combinations above. The DCO and injection stand-ins are swapped as a pair.
+
+## Open points
+
+- No parameter is fitted to a corner yet. The fit needs f0, band step and Kdco from bench/dco.py and Ppp, the lock phase and the charge of a flip from the PDR bench.
+- The PFD stand-in decides on XSPICE edges, which sit on the first time step past each crossing, so its decision point moves by up to 1 ps. That is a third of the dither amplitude a and matters for ACQUIRE runs only.
+- The logic stand-in runs TRACK only, with a first-order modulator, and costs as much CPU as d_cosim.
+- The PWC stand-in centres EN on the injected edge N ring edges after align rises and decides before the next rise of align, where the logic takes the decision. bench/pwc_counter.sp measures the transistor counter's EN around the edge at which the next align rises, which may add a frame of latency. The two have not been compared in one loop.
+- Only N = 14, 16 and 18 at the codes above have been run, all with the free ring 2 MHz fast.

@@ -1,0 +1,62 @@
+# Ring-rate counters
+
+Two leaves run from the ring's p2 node: the feedback divider `fb_divider` and the frame counter of the pulse-width comparator `pwc_counter`. Both enter the ring clock through one 2-fin inverter, so the ring node sees about the load of one small gate. Every flop that sets a timing edge is a clocked-CMOS (C2MOS) master-slave flop, because the nine-device TSPC flop dips its output at every clock edge while it holds a one. TSPC is kept only in toggle stages, where the output changes on every edge and the dip cannot happen.
+
+## Feedback divider
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| clk | in | ring clock (p2) |
+| nsel[1:0] | in | division ratio, table below |
+| fb_clk | out | to the PFD and the logic bridge |
+
+A TSPC toggle divides the ring clock by 2. Its output is buffered into `d2` and `d2n`, which clock a walking-one ring of eight C2MOS flops and one retiming flop. A one enters stage 1 only when every stage in use is empty, so the ring passes through M = 7, 8 or 9 states of `d2` and flushes any extra ones by itself after power-up. The OR of stages 1 to 4 is sampled by the retiming flop on `d2`. The rising edge of `fb_clk` therefore comes a fixed delay after one rising ring edge, whatever the ring counter's own logic delay is. `fb_clk` is high for 8 ring cycles and low for N - 8.
+
+| nsel[1:0] | M | N |
+|---|---|---|
+| 0 | 7 | 14 |
+| 1 | 8 | 16 |
+| 2 | 9 | 18 |
+| 3 | 9 | 18 |
+
+## Frame counter
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | |
+| clk | in | ring clock (p2) |
+| align | in | frame marker from the logic, fb_clk domain |
+| mode_trim | in | high: compare two free pulses |
+| en_a, en_b | out | integrator switches |
+| strobe | out | StrongARM clock |
+| reset | out | integrator reset |
+| div16_clk | out | free-running ring clock / 16 |
+
+The EN pulse has to start one ring cycle before the injected edge that it straddles. A divide-by-4 that is started by `align` cannot do this, because the only injected edge that `align` marks has already passed, and the distance to the next one is N cycles, which the counter is not told. We measure it instead. `align` is sampled on every rising ring edge, and a 5-bit counter counts ring cycles up while the sample is high and down while it is low. Since `align` is high for one reference period and low for the next, the count comes back to zero exactly at the next rise of `align`, and its last steps down (2 and 1) mark the two cycles before that injected edge. The count is cleared on every sampled rise, which brings it into step after power-up, and it stops at 0 and at 24 so that a stopped `align` leaves every output quiet. The two low count bits play the part of the divide-by-4 after the rise, and the upper bits number the slots.
+
+### Timing
+
+Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. Then the outputs are high between the ring edges below, each delayed by the output delay of its flop and driver.
+
+| Output | mode_trim low | mode_trim high |
+|---|---|---|
+| en_a | E - 1 to E + 1 | E + 3 to E + 5 |
+| en_b | E + 3 to E + 5 | E + 7 to E + 9 |
+| strobe | E + 7 to E + 9 | E + 11 to E + 13 |
+| reset | E + 11 to E + 13 | E - 1 to E + 1 |
+
+In normal operation en_a is the EN pulse, whose middle edge is E, and en_b is a free ON pulse. In trim mode the integrators are reset in the EN slot, so both compared pulses are free ones, and the comparator result stays on the integrators until the next frame.
+
+The latency from E to the rise of `align` is the divider's clk-to-fb_clk delay plus the logic's own clock-to-output delay and bridges. With the figures below the logic may add up to about WINDOW ps. A latency of more than one cycle moves the frame one cycle late (EN would no longer be centred), and one that is too short is taken at E itself, which moves it one cycle early.
+
+The first rise of `align` after it has been idle has no measured period behind it, so that frame has no en_a pulse in normal mode, and its decision must be dropped. Every later frame is complete.
+
+## Simulation notes
+
+- Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. The benches set `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate. A deck that includes these leaves needs the same option (or `uic` with initial conditions).
+- The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. A cycle simulation of the gate list now checks the logic before each netlist, and no net in either leaf is a gate input without a driver.
+
+## Results
+
+RESULTS

@@ -1,0 +1,94 @@
+# Injection path design notes
+
+The reference reaches the ring through two leaves. `ref_buffer` squares the reference and toggles a pair of complementary switch drives on every rising edge. `cscs` uses those drives to swap a charge-storing capacitor (CCS) across one pair of ring nodes. The technique is the charge-stored complementary switch of "A 285-fsrms Integrated Jitter Injection-Locked Ring PLL with Charge-Stored Complementary Switch Injection Technique" (Section II.1). Every figure below comes from the schematic.
+
+| Leaf | Ports (netlist order) |
+|---|---|
+| ref_buffer | vdd vss ref_in inj_en inj_p inj_n |
+| cscs | vdd vss osc oscb inj_p inj_n |
+
+Connect `osc` to `p1` and `oscb` to `n1`. Stage 2 already carries the divider, the PWC counter and the output buffer, so putting the CSCS on stage 1 spreads the load over both stages.
+
+## ref_buffer
+
+Two inverters square `ref_in` into the clock of a TSPC flop. The flop's data comes from a small transmission-gate mux. With `inj_en` high it takes the flop's inverted output, so the flop toggles on each rising reference edge. With `inj_en` low it takes the true output, so every edge reloads the same state and the outputs hold still. The dynamic nodes are therefore refreshed every reference period in both modes. `inj_en` enters through two inverters of its own.
+
+The TSPC output node floats for the whole 2 ns low phase of the reference, so a weak keeper (nfin 1, l 60n) holds it. The true side reaches `inj_p` through an always-on transmission gate and the complement reaches `inj_n` through an inverter, which gives both the same delay ahead of the tapered drivers (nfin 7, then 28). A cross-coupled pair (nfin 7) between `inj_p` and `inj_n` pulls their crossings together. The skew between the two is about 2 ps at tt, and the delay from `ref_in` to the flip is about 50 ps.
+
+## cscs
+
+The capacitor (22 fF) sits between two plates. Each plate has one transmission gate to `osc` and one to `oscb`, and `inj_p`/`inj_n` decide which one conducts. With `inj_p` high, plate A follows `osc` and plate B follows `oscb`. A flip swaps the plates, so the charge that CCS holds at that instant lands on the opposite nodes and pulls the pair toward a crossing. During the flip both gates of a plate conduct for a few picoseconds, which adds the plain complementary-switch short of the same paper.
+
+The switches are sized for resistance (NMOS 28 fins, PMOS 14). CCS charges through two gates in series, and if that RC is a noticeable part of the ring period, the capacitor's voltage lags the ring. The swap then has its null away from the ring's crossing, while the short of the flip keeps its null at the crossing, and the PDR stops crossing zero. The ring swings from 0 to about 0.45 V, so the NMOS does most of the work and the PMOS only helps at the top of the swing.
+
+### Load on the ring
+
+CCS stays across the ring pair between flips, so it loads the ring all the time, whether injection is enabled or not. This load is the price of the pulling strength. A larger kick and a heavier load both come from the same tracked capacitance, and a resistance that hides the capacitor from the ring also delays its charge. The table gives the top code (band 31, fine 255) of the ring from `bench/pdr.py`'s free-running deck.
+
+| Corner | No CSCS | Switches only (24/12, no CCS) | CCS 20f, switches 12/12 | CCS 20f, switches 24/12 | CCS 22f, switches 28/14 |
+|---|---|---|---|---|---|
+| tt | 5.59 GHz | | | | 4.09 GHz |
+| ss | 5.07 GHz | 4.97 GHz | 4.35 GHz | 3.90 GHz | about 3.85 GHz |
+| ff | 5.68 GHz | | | | 4.18 GHz |
+
+So the DCO's tuning curve must be taken with the CSCS attached. With the present DCO, 4.0 GHz needs band 30 at tt and is out of reach at ss. An extra 180 µA into `vring` (an ideal source added in a design run only) puts 4.0 GHz at band 28, fine 132 at ss, which is about ten of today's band steps.
+
+## Lock range from the PDR
+
+Let phi be the ring's phase at a flip, measured from the rising crossing of `osc - oscb`, and PDR(phi) the phase advance that one kick leaves once the ring has settled. Between two kicks a free-running offset fERR adds 360 fERR/f_ref degrees, so at the next kick the phase is phi + PDR(phi) + 360 fERR/f_ref. A lock point needs PDR(phi) = -360 fERR/f_ref, and it is stable where the PDR falls with a slope between -2 and 0. The ring therefore locks for
+
+    -f_ref Pmax/360 <= fERR <= -f_ref Pmin/360,    lock range = f_ref Ppp/360
+
+as long as the falling branch joins Pmax to Pmin within that slope. At f_ref = 250 MHz a Ppp of 70 degrees is 48.6 MHz. This is the published relation fLR = f0 Ppp/(2 pi N) with f0/N = f_ref. The bench prints the Ppp figure and the span of the sampled falling branches, and `lock_range_mhz` is the latter.
+
+The PDR repeats every 180 degrees, because the two flip directions are the same circuit mirrored. It need not be centred on zero. A kick that reduces the ring's swing also shortens the next few cycles while the swing recovers (about two cycles of time constant in this ring), so every kick carries some advance. The centre of the lock range (`lock_center_mhz`) shows it. The FTL can only settle at zero offset if the PDR crosses zero on its falling branch, and the spur grows with the PDR value at the lock point, so a PDR that never crosses zero is a failure even with a large Ppp.
+
+## Benches
+
+`bench/pdr.py` is a command bench (`common.context(name="pdr")`). It does the following:
+
+1. Finds the band and fine code that put the ring nearest 4.0 GHz, with the CSCS on `p1`/`n1` and three inverter inputs (nfin 2) on each of `p2`/`n2`. It fails when the ring cannot get within 20 MHz.
+2. Runs the free ring once and then once per kick phase (24 over one cycle, `--phases` to change). Each kick is one rising reference edge through 200 ohms with a 20 ps edge. The shift is read 2 ns after the kick and must have settled within 2 degrees, or the run fails.
+3. Prints `ppp_deg`, `pdr_min_deg`, `pdr_max_deg`, `lock_range_ppp_mhz`, `lock_range_mhz` and `lock_center_mhz`.
+
+`python3 bench/pdr.py --closed` checks the toggle alone (four enabled edges, then three with `inj_en` low) and then runs 20 reference periods with the ring set 10 MHz above 4.0 GHz. It prints the spread of the ring edge half a period after each reference edge over the last 8 periods (`phase_wander_ps`), the locked ring frequency, the buffer's power and a spur estimate. The estimate takes the f_ref harmonic of every ring edge's deviation from a straight line over those 8 periods and applies narrowband PM, so it says nothing about noise.
+
+Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. A sweep of 24 phases takes about 15 CPU-minutes and the closed run about 14.
+
+## Results
+
+Final sizes (CCS 22 fF, switches 28/14, drivers 28), schematic:
+
+| Run | Corner | Code | f_free | Ppp | PDR min / max | Lock range | Centre |
+|---|---|---|---|---|---|---|---|
+| `bench/pdr.py` (24 phases) | tt | band 30, fine 176 | 3.9996 GHz | 124.7 deg | -61.2 / 63.5 deg | 86.6 MHz | -0.8 MHz |
+| `bench/pdr.py --phases 8`, DCO widened by an ideal 180 µA into `vring` | ss | band 28, fine 132 | 4.0001 GHz | 74.6 deg | -15.0 / 59.6 deg | 51.8 MHz | -15.5 MHz |
+| `bench/pdr.py` (real DCO) | ss | none | fails, 4.0 GHz out of reach | | | | |
+
+CLOSED_RESULTS
+
+Earlier sizes, for comparison (schematic):
+
+| Sizes | Run | Corner | Ppp | Lock range | Centre |
+|---|---|---|---|---|---|
+| CCS 20f, switches 12/12 | `bench/pdr.py --phases 8` | tt | 72.7 deg | 50.5 MHz | -11.0 MHz |
+| CCS 20f, switches 12/12 | `bench/pdr.py` (24 phases) | ss | 41.6 deg, no zero crossing | 28.9 MHz | -16.4 MHz |
+| CCS 20f, switches 24/12, DCO widened by 100 µA | `bench/pdr.py --phases 8` | ss | 65.7 deg | 45.6 MHz | -16.2 MHz |
+| CCS 24f, switches 32/16, DCO widened by 150 µA (3.93 GHz) | `bench/pdr.py --phases 8` | ss | 84.6 deg | 58.8 MHz | -14.7 MHz |
+
+## Design failures
+
+**A 1 fF CCS stopped the ring.** On an early small ring (l 40n, a few fins), 1 fF with one-fin switches was already a strong kick, and some kick phases left the ring latched. The ring has since grown to about 60 fF a node, and CCS was scaled to match.
+
+**PDR without a zero crossing.** With 6 to 8 fin switches and 30 fF, the PDR ran from +23 to +64 degrees at tt, a lock range entirely below N f_ref with no lock at zero offset. With 12-fin switches the same happened at ss (+2.8 to +44.3 degrees), where the switches are weaker. The cause is the RC lag of CCS behind the ring. Switches of 28/14 fins put the minimum well below zero at ss.
+
+**CCS loading moved the tuning curve.** 30 fF with 16-fin switches cut the top of the DCO from 5.5 GHz to 3.85 GHz at tt. We could not cut the load without losing the pulling strength, so 22 fF with 28/14 switches is the smallest that holds Ppp above 70 degrees at ss, and the DCO must grow its range (see above).
+
+**Stale waveforms.** An early sweep script read the previous run's waveform file after ngspice had failed. The bench now deletes every waveform after reading it and fails on any ngspice error or missing measure.
+
+## Open points
+
+- The ss figures need a DCO whose range covers the CSCS load. Until then `bench/pdr.py` fails at ss with "out of reach", and the ss row stands on the design run with an ideal current added to `vring`.
+- The DCO's tuning curve (`bench/dco.py`) is taken with 0.5 fF on `p2`/`n2` for the injection switch. The real load is the CSCS on `p1`/`n1`, which lowers a code's frequency by about a quarter.
+- At tt the PDR is much larger than the row needs (Ppp 125 degrees), because the switches are sized for ss. The spur at zero offset has not been measured on the closed loop.
+- ff and the temperature crossings have not been run.

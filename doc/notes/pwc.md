@@ -1,0 +1,77 @@
+# PWC analog and bang-bang PFD
+
+## Pulse-width comparator
+
+One NMOS current source (about 40 uA, mirrored from a resistor reference) is steered into the a integrator while en_a is high, into the b integrator while en_b is high, and into vdd otherwise. Both integrators are 50 fF capacitors (`{50f*cap_scale}`) reset to vdd by PMOS switches while `reset` is high, so they ramp down from vdd and a wider pulse leaves a lower voltage. Because the same device supplies both slots, the source has no mismatch term, and both integrators follow the same trajectory whenever the widths match.
+
+The dump switch is driven by two NOR gates with their PMOS stacks in opposite order and their outputs tied. A single NOR has a faster input and a slower one, so the dump would take over the current at a slightly different time after each slot.
+
+The comparator is a PMOS-input StrongARM, because the integrators end near 0.3 V where an NMOS pair would barely conduct. Each input device is split into four units so the 10 mV per-device threshold mismatch averages as it would on a larger device. A NAND SR latch behind the StrongARM holds `dec` between strobes.
+
+In `spice/pwc.sp` the comparator's positive input is vb and its negative input is va. dec is high when the positive input is higher, so dec = 1 exactly when en_a was wider than en_b (after trim).
+
+| Leaf | Ports |
+|---|---|
+| pwc_integrators | vdd vss en_a en_b reset itrim_a itrim_b va vb |
+| trim_dac | vdd vss trim[6:0] itrim_a itrim_b |
+| strongarm | vdd vss clk inp inn dec |
+| pwc (SPICE) | vdd vss clk align mode_trim trim[6:0] dec div16_clk |
+
+## Trim DAC
+
+The trim code is two's complement, -64 to +63. The DAC is an array of 128 equal sinks (l = 200n, about 35 nA each) mirrored from 16 reference units, and every unit always flows to one of the two outputs. Bits 0 to 5 send their 2^k units to itrim_b when set. The sign bit sends its 64 units to itrim_a when set. One fixed unit always goes to itrim_a. Code v then puts 64 + v units on b and 64 - v units on a, so the difference is 2v units and code 0 is balanced.
+
+Inside the integrator block each trim current is switched onto its own capacitor only while its slot is on, and dumped to vdd otherwise. The trim therefore acts as a fraction of the slot width, which is the same in normal and trim modes whatever the frame timing. A trim sink adds discharge, so a higher code makes the b slot look wider and dec = 1 less likely.
+
+A cascode on each output (gate at about 0.4 V from a divider) keeps the group nodes still while va and vb ramp. Without it the group nodes followed va in the last 100 mV of the ramp, their capacitance discharged through the integrators unequally, and code 0 gave a 2 ps offset.
+
+## Bang-bang PFD
+
+Both inputs pass through the same two inverters. On the reference side the first inverter drives a load of seven unit cells (a transmission gate and a 0.03 fF capacitor each), and dither bit k switches 2^k units in. The fb side carries seven units that are always off, so the two paths match at code 0. The units are copies of one cell, and each uses a full transmission gate. NMOS-only switches left the capacitor at vdd - Vth, and that made the steps uneven by a factor of ten.
+
+UP and DN come from static edge-triggered flip-flops (six NAND gates each, D tied high) with an active-low clear. The clear is the NAND of UP and DN delayed by eight inverters. A NAND mutual-exclusion latch on UP and DN decides which edge came first. Its output is sampled by a static flip-flop clocked by DN delayed through four inverters, before the clear arrives, so `early` changes only just after the fb edge and holds for the whole period. early = 1 when ref leads fb.
+
+| Leaf | Ports |
+|---|---|
+| pfd_bb | vdd vss ref fb dither[2:0] early |
+
+The PFD latches have no unique DC solution, so bench/pfd.sp starts from zero with `uic`.
+
+## Results
+
+All figures come from the schematic. The typical corner is tt, 0.7 V, 25 C.
+
+| Figure | tt | ss | ff | Deck |
+|---|---|---|---|---|
+| Integrator slope (mV/ps) | 0.757 | 0.533 | 0.981 | bench/pwc.sp |
+| Integrator level at strobe, 500 ps slot (V) | 0.317 | 0.399 | 0.164 | bench/pwc.sp |
+| Offset at trim 0, positive when a looks wider (ps) | -0.06 | -1.20 | -0.09 | bench/pwc.sp |
+| Trim step (ps/code) | 0.81 | 0.87 | 0.77 | bench/pwc.sp |
+| Trim range (ps) | -51.9 to +50.6 | -55.5 to +56.6 | -49.1 to +47.8 | bench/pwc.sp |
+| dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | bench/pwc.sp |
+| Supply current of integrators, DAC and comparator (uA) | 55 | 45 | 71 | bench/pwc.sp |
+| early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
+| Dither step (ps) | 0.87 | 1.11 | 0.67 | bench/pfd.sp |
+| Dither half range a (ps) | 3.04 | 3.89 | 2.35 | bench/pfd.sp |
+| PFD supply current (uA) | 4.1 | 4.2 | 4.7 | bench/pfd.sp |
+
+The StrongARM offset was estimated in a one-off run that is not kept in the project, with the comparator alone at tt and 16 fixed seeds that give every device a `delvtrand` drawn with a 10 mV sigma. The sigma came out at 7.1 mV (2 mV resolution), which is 9.3 ps of width at the tt slope. Four sigma is then 37 ps against a trim range of about +-51 ps. The other offset terms (switch thresholds on 15 ps edges, reset charge injection) are well under 1 ps each. The slot counter's own pulse-width mismatch adds to this, and it has not been included.
+
+At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. It is drain leakage of the reset PMOS at 125 C, which charges va for one slot longer than vb, so an untrimmed 1 ps difference is not resolved there. Trim mode keeps the same slot spacing (en_a on slot 1, en_b on slot 2, strobe on slot 3), so this offset is trimmed out with the rest. Fewer reset fins would leak less, but a 4-fin switch left 3 mV of the previous frame on the capacitor after a 420 ps reset, which is a signal-dependent error the trim cannot remove.
+
+## Design failures
+
+- The first integrator showed a 2.4 ps offset at trim 0. Mirroring the NOR that drives the dump switch did not move it. Disconnecting the trim DAC removed it, and the cause was the DAC group nodes following va in the last part of the ramp. Output cascodes fixed it (-0.06 ps).
+- The first dither load used NMOS switches with binary-sized capacitors. The capacitors only charged to vdd - Vth and the switch capacitance did not scale with fin count, so the steps ran from 0.3 to 3 ps. Seven identical transmission-gate units behind a stronger input inverter gave steps of 0.79 to 0.93 ps at tt.
+- The PFD deck failed its operating point (the cleared flip-flops and the reset loop have no unique DC state). The deck now starts with `uic`.
+- A 4-fin reset switch, tried to cut the hot leakage, left 3 mV of the previous frame on the capacitor after a 420 ps reset. The switch went back to 8 fins.
+
+## Timing the counter must give
+
+The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and en_a must start no sooner than 150 ps after reset falls. The StrongARM decides within about 50 ps of the strobe's rising edge, and dec then holds until the next strobe. Between the end of en_b and the strobe, va and vb only droop by leakage (about 0.15 mV/ns at tt).
+
+## Open points
+
+- The trim DAC units run in weak inversion (about 35 nA on l = 200n), where 10 mV of threshold mismatch is roughly 30% of a unit's current. At the sign-bit transition (code -1 to 0) the 64-unit group swaps with the other 64 units, so the step there can be off by a few codes over mismatch. The trim loop dithers between neighbouring codes and only needs the average, but the step is not guaranteed monotonic there. This has not been simulated.
+- The dither half range a follows the gate delay, from 2.35 ps at ff to 3.89 ps at ss (about +-25% around 3.1 ps). The loop's bandwidth spread takes this on top of the spread in Kdco.
+- spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
