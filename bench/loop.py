@@ -26,7 +26,7 @@ START_OFFSET_DEG = 30
 STEP_PS = 30
 
 # transistor run: settle from 30 degrees off, then 8 periods for wander, spur and power
-TRANSISTOR_PERIODS = 12
+TRANSISTOR_PERIODS = 10
 WINDOW = 8
 
 # behavioural settling run on the architecture's timeline
@@ -36,6 +36,8 @@ SETTLE, SPUR, STEP = range(0, 12), range(12, 20), range(20, 36)
 LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
 LOGIC_RELEASE = 1e-9
 FREE_STOP = 15e-9
+# the free-running error that the run accepts before injection; the PDR pulls about 20 MHz either way
+LOCK_MARGIN = 5e6
 
 ANALOG_INCLUDES = """.include "{header}"
 .include "{netlist}"
@@ -51,54 +53,45 @@ cclock_tree clk_out 0 20f
 vdd vdd 0 {vdd}
 """
 
-# The ring starts on one side of its latches and the toggle in a known state, so every run of a corner
-# repeats the same free-running history up to the first reference edge.
-START = (".ic v(xdut.p1)=0 v(xdut.n1)={vdd} v(xdut.p2)=0 v(xdut.n2)={vdd} v(xdut.xref_buffer.state)=0 "
-         "v(xdut.xref_buffer.state_b)={vdd} v(xdut.xref_buffer.data)=0 v(xdut.xref_buffer.first)={vdd} "
-         "v(xdut.xref_buffer.second)=0")
+# TSPC and latch nodes with no DC path: held at 0 for the operating point, then released
+DYNAMIC = {"fb_divider": "xdut.xfb_divider", "pfd_bb": "xdut.xpfd", "pwc_counter": "xdut.xpwc.xcounter",
+           "clk_mux": "xdut.xclk_mux", "strongarm": "xdut.xpwc.xcomparator"}
 
 SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en"]
 
 
-def operating_point(ctx, text, folder, name, places):
-    """Node voltages of a small deck's operating point, renamed to their places in the whole top."""
-    log = common.ngspice(text, folder, name)
-    values = {}
-    for node, value in re.findall(rf"(?m)^([\w.\[\]]+) = ({common.NUMBER})$", log):
-        for prefix, place in places.items():
-            if node.startswith(prefix) and "#" not in node:
-                values[place + node[len(prefix):]] = float(value)
-    if not values:
-        raise common.SimulationFailed(f"{name}: no node voltages in the operating point")
-    return values
+def internal_nets(netlist, cell):
+    """Nets of a leaf that are not its ports."""
+    body = re.search(rf"(?msi)^\.subckt {cell} (.*?)$(.*?)^\.ends", netlist)
+    if not body:
+        raise common.SimulationFailed(f"the netlist holds no {cell}")
+    ports, nets = set(body[1].split()), set()
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            nets.update(words[1:5])
+        elif kind in "rc":
+            nets.update(words[1:3])
+        elif kind == "x":
+            nets.update(word for word in words[1:-1] if "=" not in word)
+    return sorted(nets - ports - {"0", "vdd", "vss"})
 
 
-def bias_start(ctx, codes):
-    """Analog bias nodes at their operating point, so a run from uic starts settled.
+def start_state(ctx, codes):
+    """Initial conditions for the operating point of the whole top.
 
-    The whole top has no DC solution of its own (TSPC and latch nodes float), and the DCO's bias filter
-    would take about 100 ns to settle from zero.
+    The ring starts on one side of its latches, as in the injection bench, which puts it in its fundamental
+    mode. Every internal net of the TSPC and latch leaves is held at 0 for the operating point, since those
+    nets have no DC path of their own, and is released at time zero.
     """
-    folder = ctx.folder / "bias"
-    ring = pdr.deck(ctx, codes["band"], codes["fine"], 1.0, "0", "bias_ring")
-    ring = re.sub(r"(?ms)^\.tran.*?^\.endc", ".control\nop\nprint all\n.endc", ring)
-    ring = re.sub(r"(?m)^\.meas.*$", "", ring)
-    values = operating_point(ctx, ring, folder, "bias_ring",
-                             {"xdco.": "xdut.xdco.", "xcscs.": "xdut.xcscs.", "xbuf.": "xdut.xref_buffer."})
-    trim = " ".join(f"t{i}" for i in range(6, -1, -1))
-    pwc = "\n".join([
-        "* PWC analog at rest",
-        f'.include "{ctx.header}"',
-        f'.include "{ctx.netlist}"',
-        "vdd vdd 0 {vdd}",
-        *(f"vt{i} t{i} 0 0" for i in range(7)),
-        "ven_a en_a 0 0", "ven_b en_b 0 0", "vreset reset 0 {vdd}", "vstrobe strobe 0 0",
-        "xintegrators vdd 0 en_a en_b reset itrim_a itrim_b va vb pwc_integrators",
-        f"xtrim vdd 0 {trim} itrim_a itrim_b trim_dac",
-        ".control", "op", "print all", ".endc", ".end",
-    ])
-    values |= operating_point(ctx, pwc, folder, "bias_pwc",
-                              {"xintegrators.": "xdut.xpwc.xintegrators.", "xtrim.": "xdut.xpwc.xtrim."})
+    vdd = ctx.vdd
+    values = {"xdut.p1": 0.0, "xdut.n1": vdd, "xdut.p2": 0.0, "xdut.n2": vdd}
+    netlist = ctx.netlist.read_text()
+    for cell, path in DYNAMIC.items():
+        values |= {f"{path}.{net}": 0.0 for net in internal_nets(netlist, cell)}
     return values
 
 
@@ -131,7 +124,10 @@ def calibrate(ctx):
     if kdco <= 0:
         raise common.SimulationFailed(f"fine gain is {kdco:.3g} Hz a step at band {band}: the DAC does not tune")
     fine = int(np.clip(round(low + (F_TARGET - f_low) / kdco), 1, 253))
-    return {"band": band, "fine": fine, "kdco_hz": kdco}
+    neighbour = band - 1 if band > 0 else band + 1
+    f_band = 1 / pdr.free_period(ctx, folder, neighbour, high)[0]
+    band_codes = abs(f_high - f_band) / kdco
+    return {"band": band, "fine": fine, "kdco_hz": kdco, "band_codes": band_codes}
 
 
 def injection(ctx, codes):
@@ -179,6 +175,8 @@ def logic_block(ctx, codes):
     levels += [(f"preset_fine{i}", b) for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))]
     levels += [(f"preset_trim{i}", b) for i, b in zip(range(6, -1, -1), bits(codes.get("trim", 0) & 0x7F, 7))]
     analog = {"fb_clk", "early", "dec", "nsel1", "nsel0"}
+    held = {f"band{i}": b for i, b in zip(range(4, -1, -1), bits(codes["band"], 5))}
+    held |= {f"fine{i}": b for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))}
     return "\n".join([
         # One threshold: a band between in_low and in_high gives X mid-edge, which Icarus takes as two edges.
         f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
@@ -192,14 +190,18 @@ def logic_block(ctx, codes):
         + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
         "a_logic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
         + "] logic",
-        "a_out [" + " ".join(f"q_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] from_logic",
+        "a_out [" + " ".join(f"q_{name}" for name in outputs) + "] ["
+        + " ".join(f"b_{name}" if name in held else name for name in outputs) + "] from_logic",
+        # Icarus puts nothing out before its first input event, so for the first 40 ps the DAC inputs take the
+        # preset levels the logic will show, and the ring keeps its running start.
+        *(f"bhold_{name} {name} 0 V=time < 40p ? {vdd if level else 0} : v(b_{name})" for name, level in held.items()),
         f"vsel sel_pll 0 {vdd}",
         "vdead ref_dead 0 0",
     ])
 
 
 def loop_deck(ctx, codes, edges, stop, title):
-    bias = " ".join(f"v({node})={value:.6g}" for node, value in codes["bias"].items())
+    state = " ".join(f"v({node})={value:.6g}" for node, value in codes["start"].items())
     saves = " ".join(f"v({name})" for name in SAVED) + " i(vdd)"
     return "\n".join([
         f"* {title}",
@@ -207,11 +209,11 @@ def loop_deck(ctx, codes, edges, stop, title):
         TOP.format(vdd=ctx.vdd),
         reference_source(edges, ctx.vdd),
         logic_block(ctx, codes),
-        f".ic {bias}",
-        START.format(vdd=ctx.vdd),
-        ".options method=trap",
+        f".ic {state}",
+        # A gigaohm from every node to ground gives the floating TSPC nodes a DC solution.
+        ".options method=trap rshunt=1e9",
         f".save {saves}",
-        f".tran 0.5p {stop:.4e} 0 1p uic",
+        f".tran 0.5p {stop:.4e} 0 1p",
         ".control",
         "run",
         f"wrdata waves.txt {saves}",
@@ -242,9 +244,17 @@ def ring_edges(t, waves):
     return measure.crossings(t, waves["xdut.p1"] - waves["xdut.n1"], 0.0, rising=True)
 
 
+def retune(codes, error):
+    """Move band and fine together by a frequency error, with a band worth band_codes fine steps."""
+    total = codes["band"] * codes["band_codes"] + codes["fine"] + error / codes["kdco_hz"]
+    band = int(np.clip(round((total - 128) / codes["band_codes"]), 0, 31))
+    fine = int(np.clip(round(total - band * codes["band_codes"]), 1, 253))
+    return dict(codes, band=band, fine=fine)
+
+
 def plan(ctx, codes):
-    """Free run with the reference held low: the in-place frequency, then where the first edge must fall."""
-    for attempt in range(3):
+    """Free run with the reference held low: the frequency in place, then where the first edge must fall."""
+    for attempt in range(2):
         t, waves, cpu = run_loop(ctx, codes, [], FREE_STOP, f"plan_free_{attempt}")
         ring = ring_edges(t, waves)
         late = ring[ring > FREE_STOP - 4e-9]
@@ -252,9 +262,14 @@ def plan(ctx, codes):
             raise common.SimulationFailed("the ring runs too slowly or not at all in the free run")
         frequency = 1 / np.mean(np.diff(late))
         error = F_TARGET - frequency
-        if abs(error) < codes["kdco_hz"] or attempt == 2:
+        print(f"# free run {attempt}: band {codes['band']} fine {codes['fine']} at {frequency / 1e9:.5f} GHz", flush=True)
+        if abs(error) < LOCK_MARGIN:
             break
-        codes = dict(codes, fine=int(np.clip(codes["fine"] + round(error / codes["kdco_hz"]), 1, 253)))
+        codes = retune(codes, error)
+    else:
+        raise common.SimulationFailed(f"in place the ring runs {-error / 1e6:.1f} MHz off 4.0 GHz after a retune, "
+                                      "outside the injection's pull")
+
     # the first divider edge after which injection is enabled
     fb = measure.crossings(t, waves["fb_clk"], ctx.vdd / 2, rising=True)
     enabled = [edge for edge in fb if np.interp(edge + 0.3e-9, t, waves["inj_en"]) > ctx.vdd / 2]
@@ -344,14 +359,16 @@ def main():
     print(f"cal_band = {codes['band']}")
     print(f"cal_fine = {codes['fine']}")
     print(f"kdco_mhz_per_step = {codes['kdco_hz'] / 1e6:.4f}")
+    print(f"band_step_codes = {codes['band_codes']:.1f}")
     print(f"ppp_deg = {inject['ppp_deg']:.2f}")
     print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
     if args.bench == "model":
         return
 
-    codes["bias"] = bias_start(ctx, codes)
+    codes["start"] = start_state(ctx, codes)
     codes, frequency, ring, trigger, cpu_free = plan(ctx, codes)
+    print(f"run_band = {codes['band']}")
     print(f"run_fine = {codes['fine']}")
     print(f"free_offset_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
 

@@ -346,55 +346,93 @@ C {lab_pin.sym} 880 2600 0 0 {name=l222 lab=vss}
 C {lab_pin.sym} 920 2630 0 0 {name=l223 lab=twin}
 C {lab_pin.sym} 920 2600 0 0 {name=l224 lab=vdd}
 T {twin of N27} 945 2590 0 0 0.2 0.2 {}
-C {wcap.sym} 0 3050 0 0 {name=Cw1}
-C {lab_pin.sym} 0 3050 0 0 {name=l225 lab=ref_b}
-C {wcap.sym} 150 3050 0 0 {name=Cw2}
-C {lab_pin.sym} 150 3050 0 0 {name=l226 lab=clk}
-C {wcap.sym} 300 3050 0 0 {name=Cw3}
-C {lab_pin.sym} 300 3050 0 0 {name=l227 lab=en_b}
-C {wcap.sym} 450 3050 0 0 {name=Cw4}
-C {lab_pin.sym} 450 3050 0 0 {name=l228 lab=en}
-C {wcap.sym} 600 3050 0 0 {name=Cw5}
-C {lab_pin.sym} 600 3050 0 0 {name=l229 lab=stack1}
-C {wcap.sym} 750 3050 0 0 {name=Cw6}
-C {lab_pin.sym} 750 3050 0 0 {name=l230 lab=first}
-C {wcap.sym} 900 3050 0 0 {name=Cw7}
-C {lab_pin.sym} 900 3050 0 0 {name=l231 lab=second}
-C {wcap.sym} 1050 3050 0 0 {name=Cw8}
-C {lab_pin.sym} 1050 3050 0 0 {name=l232 lab=stack2}
-C {wcap.sym} 1200 3050 0 0 {name=Cw9}
-C {lab_pin.sym} 1200 3050 0 0 {name=l233 lab=state}
-C {wcap.sym} 1350 3050 0 0 {name=Cw10}
-C {lab_pin.sym} 1350 3050 0 0 {name=l234 lab=stack3}
-C {wcap.sym} 1500 3050 0 0 {name=Cw11}
-C {lab_pin.sym} 1500 3050 0 0 {name=l235 lab=state_b}
-C {wcap.sym} 1650 3050 0 0 {name=Cw12}
-C {lab_pin.sym} 1650 3050 0 0 {name=l236 lab=data}
-C {wcap.sym} 1800 3050 0 0 {name=Cw13}
-C {lab_pin.sym} 1800 3050 0 0 {name=l237 lab=delayed}
-C {wcap.sym} 1950 3050 0 0 {name=Cw14}
-C {lab_pin.sym} 1950 3050 0 0 {name=l238 lab=drive_p}
-C {wcap.sym} 2100 3050 0 0 {name=Cw15}
-C {lab_pin.sym} 2100 3050 0 0 {name=l239 lab=drive_n}
-C {wcap.sym} 2250 3050 0 0 {name=Cw16}
-C {lab_pin.sym} 2250 3050 0 0 {name=l240 lab=inj_p}
-C {wcap.sym} 2400 3050 0 0 {name=Cw17}
-C {lab_pin.sym} 2400 3050 0 0 {name=l241 lab=inj_n}
-C {wcap.sym} 2550 3050 0 0 {name=Cw18}
-C {lab_pin.sym} 2550 3050 0 0 {name=l242 lab=data_b}
-C {wcap.sym} 2700 3050 0 0 {name=Cw19}
-C {lab_pin.sym} 2700 3050 0 0 {name=l243 lab=stack4}
-C {wcap.sym} 2850 3050 0 0 {name=Cw20}
-C {lab_pin.sym} 2850 3050 0 0 {name=l244 lab=first_b}
-C {wcap.sym} 3000 3050 0 0 {name=Cw21}
-C {lab_pin.sym} 3000 3050 0 0 {name=l245 lab=second_b}
-C {wcap.sym} 3150 3050 0 0 {name=Cw22}
-C {lab_pin.sym} 3150 3050 0 0 {name=l246 lab=stack5}
-C {wcap.sym} 3300 3050 0 0 {name=Cw23}
-C {lab_pin.sym} 3300 3050 0 0 {name=l247 lab=twin}
-C {wcap.sym} 3450 3050 0 0 {name=Cw24}
-C {lab_pin.sym} 3450 3050 0 0 {name=l248 lab=stack6}
-C {wcap.sym} 3600 3050 0 0 {name=Cw25}
-C {lab_pin.sym} 3600 3050 0 0 {name=l249 lab=twin_b}
-C {wcap.sym} 3750 3050 0 0 {name=Cw26}
-C {lab_pin.sym} 3750 3050 0 0 {name=l250 lab=delayed_b}
+C {nfet.sym} 0 2800 0 0 {name=N57 l=20n nfin=1}
+C {lab_pin.sym} 20 2770 0 0 {name=l225 lab=twin_load}
+C {lab_pin.sym} -20 2800 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 20 2830 0 0 {name=l227 lab=twin}
+C {lab_pin.sym} 20 2800 0 0 {name=l228 lab=vss}
+T {copies the mux load on state} 45 2790 0 0 0.2 0.2 {}
+C {pfet.sym} 300 2800 0 0 {name=N58 l=20n nfin=1}
+C {lab_pin.sym} 320 2770 0 0 {name=l229 lab=twin_load}
+C {lab_pin.sym} 280 2800 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 320 2830 0 0 {name=l231 lab=twin}
+C {lab_pin.sym} 320 2800 0 0 {name=l232 lab=vdd}
+T {copies the mux load on state} 345 2790 0 0 0.2 0.2 {}
+C {pfet.sym} 600 2800 0 0 {name=N59 l=20n nfin=2}
+C {lab_pin.sym} 620 2770 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 580 2800 0 0 {name=l234 lab=twin_load}
+C {lab_pin.sym} 620 2830 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 620 2800 0 0 {name=l236 lab=vdd}
+T {dummy gate, copies N9} 645 2790 0 0 0.2 0.2 {}
+C {nfet.sym} 900 2800 0 0 {name=N60 l=20n nfin=1}
+C {lab_pin.sym} 920 2770 0 0 {name=l237 lab=vss}
+C {lab_pin.sym} 880 2800 0 0 {name=l238 lab=twin_load}
+C {lab_pin.sym} 920 2830 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 920 2800 0 0 {name=l240 lab=vss}
+T {dummy gate, copies N11} 945 2790 0 0 0.2 0.2 {}
+C {pfet.sym} 0 3000 0 0 {name=N61 l=20n nfin=1}
+C {lab_pin.sym} 20 2970 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} -20 3000 0 0 {name=l242 lab=twin_load}
+C {lab_pin.sym} 20 3030 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 20 3000 0 0 {name=l244 lab=vdd}
+T {dummy gate, copies N40} 45 2990 0 0 0.2 0.2 {}
+C {nfet.sym} 300 3000 0 0 {name=N62 l=20n nfin=1}
+C {lab_pin.sym} 320 2970 0 0 {name=l245 lab=vss}
+C {lab_pin.sym} 280 3000 0 0 {name=l246 lab=twin_load}
+C {lab_pin.sym} 320 3030 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 320 3000 0 0 {name=l248 lab=vss}
+T {dummy gate, copies N41} 345 2990 0 0 0.2 0.2 {}
+C {wcap.sym} 0 3450 0 0 {name=Cw1}
+C {lab_pin.sym} 0 3450 0 0 {name=l249 lab=ref_b}
+C {wcap.sym} 150 3450 0 0 {name=Cw2}
+C {lab_pin.sym} 150 3450 0 0 {name=l250 lab=clk}
+C {wcap.sym} 300 3450 0 0 {name=Cw3}
+C {lab_pin.sym} 300 3450 0 0 {name=l251 lab=en_b}
+C {wcap.sym} 450 3450 0 0 {name=Cw4}
+C {lab_pin.sym} 450 3450 0 0 {name=l252 lab=en}
+C {wcap.sym} 600 3450 0 0 {name=Cw5}
+C {lab_pin.sym} 600 3450 0 0 {name=l253 lab=stack1}
+C {wcap.sym} 750 3450 0 0 {name=Cw6}
+C {lab_pin.sym} 750 3450 0 0 {name=l254 lab=first}
+C {wcap.sym} 900 3450 0 0 {name=Cw7}
+C {lab_pin.sym} 900 3450 0 0 {name=l255 lab=second}
+C {wcap.sym} 1050 3450 0 0 {name=Cw8}
+C {lab_pin.sym} 1050 3450 0 0 {name=l256 lab=stack2}
+C {wcap.sym} 1200 3450 0 0 {name=Cw9}
+C {lab_pin.sym} 1200 3450 0 0 {name=l257 lab=state}
+C {wcap.sym} 1350 3450 0 0 {name=Cw10}
+C {lab_pin.sym} 1350 3450 0 0 {name=l258 lab=stack3}
+C {wcap.sym} 1500 3450 0 0 {name=Cw11}
+C {lab_pin.sym} 1500 3450 0 0 {name=l259 lab=state_b}
+C {wcap.sym} 1650 3450 0 0 {name=Cw12}
+C {lab_pin.sym} 1650 3450 0 0 {name=l260 lab=data}
+C {wcap.sym} 1800 3450 0 0 {name=Cw13}
+C {lab_pin.sym} 1800 3450 0 0 {name=l261 lab=delayed}
+C {wcap.sym} 1950 3450 0 0 {name=Cw14}
+C {lab_pin.sym} 1950 3450 0 0 {name=l262 lab=drive_p}
+C {wcap.sym} 2100 3450 0 0 {name=Cw15}
+C {lab_pin.sym} 2100 3450 0 0 {name=l263 lab=drive_n}
+C {wcap.sym} 2250 3450 0 0 {name=Cw16}
+C {lab_pin.sym} 2250 3450 0 0 {name=l264 lab=inj_p}
+C {wcap.sym} 2400 3450 0 0 {name=Cw17}
+C {lab_pin.sym} 2400 3450 0 0 {name=l265 lab=inj_n}
+C {wcap.sym} 2550 3450 0 0 {name=Cw18}
+C {lab_pin.sym} 2550 3450 0 0 {name=l266 lab=data_b}
+C {wcap.sym} 2700 3450 0 0 {name=Cw19}
+C {lab_pin.sym} 2700 3450 0 0 {name=l267 lab=stack4}
+C {wcap.sym} 2850 3450 0 0 {name=Cw20}
+C {lab_pin.sym} 2850 3450 0 0 {name=l268 lab=first_b}
+C {wcap.sym} 3000 3450 0 0 {name=Cw21}
+C {lab_pin.sym} 3000 3450 0 0 {name=l269 lab=second_b}
+C {wcap.sym} 3150 3450 0 0 {name=Cw22}
+C {lab_pin.sym} 3150 3450 0 0 {name=l270 lab=stack5}
+C {wcap.sym} 3300 3450 0 0 {name=Cw23}
+C {lab_pin.sym} 3300 3450 0 0 {name=l271 lab=twin}
+C {wcap.sym} 3450 3450 0 0 {name=Cw24}
+C {lab_pin.sym} 3450 3450 0 0 {name=l272 lab=stack6}
+C {wcap.sym} 3600 3450 0 0 {name=Cw25}
+C {lab_pin.sym} 3600 3450 0 0 {name=l273 lab=twin_b}
+C {wcap.sym} 3750 3450 0 0 {name=Cw26}
+C {lab_pin.sym} 3750 3450 0 0 {name=l274 lab=delayed_b}
+C {wcap.sym} 3900 3450 0 0 {name=Cw27}
+C {lab_pin.sym} 3900 3450 0 0 {name=l275 lab=twin_load}

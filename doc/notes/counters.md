@@ -48,15 +48,42 @@ Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge 
 
 In normal operation en_a is the EN pulse, whose middle edge is E, and en_b is a free ON pulse. In trim mode the integrators are reset in the EN slot, so both compared pulses are free ones, and the comparator result stays on the integrators until the next frame.
 
-The latency from E to the rise of `align` is the divider's clk-to-fb_clk delay plus the logic's own clock-to-output delay and bridges. With the figures below the logic may add up to about WINDOW ps. A latency of more than one cycle moves the frame one cycle late (EN would no longer be centred), and one that is too short is taken at E itself, which moves it one cycle early.
+The latency from E to the rise of `align` is the divider's clk-to-fb_clk delay (62 ps at tt) plus the logic's own clock-to-output delay and bridges. Both edges of `align` must have the same latency, because the counter measures the reference period as the time between them. A latency that is too short is sampled at E itself, and one that is too long is first seen at E + 2. Either moves the frame a cycle off, and a latency near one of the limits, where rise and fall are sampled on different edges, moves EN by two cycles.
 
 The first rise of `align` after it has been idle has no measured period behind it, so that frame has no en_a pulse in normal mode, and its decision must be dropped. Every later frame is complete.
 
 ## Simulation notes
 
 - Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. The benches set `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate. A deck that includes these leaves needs the same option (or `uic` with initial conditions).
-- The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. A cycle simulation of the gate list now checks the logic before each netlist, and no net in either leaf is a gate input without a driver.
+- The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's walking-one ring was checked the same way from 200 random start states for each nsel.
+- With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The four output flops now have their own clock pair from the input inverter, and the difference is below 0.04 ps.
 
 ## Results
 
-RESULTS
+All figures are from the schematic at the tt corner (0.7 V, 25 C, wire loads of 0.15 fF on every local net), with the ring clock from an ideal pulse through two inverters, a 1 kOhm series resistor and 1 fF of ring node load, and each output loaded by two 2-fin inverters.
+
+Feedback divider, bench/divider.sp:
+
+| Ring clock | N | Output period / input period | clk to fb_clk rise | Power |
+|---|---|---|---|---|
+| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.0 ps | 7.1, 6.9, 6.8 uW |
+| 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.0 ps | 8.9, 8.6, 8.5 uW |
+| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.0 ps | 11.0, 10.8, 10.6 uW |
+
+Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E:
+
+| Figure | N = 14, 3.5 GHz | N = 16, 4.0 GHz | N = 18, 4.5 GHz |
+|---|---|---|---|
+| en_a width (normal mode) | 577.1 ps | 505.7 ps | 450.1 ps |
+| en_a rise after E | -0.851 cycles | -0.830 cycles | -0.809 cycles |
+| en_a middle edge after E | 45.3 ps | 45.3 ps | 45.3 ps |
+| en_a minus en_b width, normal mode | -0.039 ps | -0.035 ps | -0.035 ps |
+| en_a minus en_b width, trim mode | 0.000 ps | -0.005 ps | 0.006 ps |
+| div16_clk period / ring period | 16.00 | 16.00 | 15.99 |
+| Power | 23.9 uW | 26.7 uW | 31.0 uW |
+
+Every slot pulse is two ring cycles plus 5.7 ps wide, because the output's fall delay is that much longer than its rise delay. The same holds for en_a and en_b, so it cancels in the comparison. The strobe and reset pulses start 7.17 and 11.17 cycles after E in normal mode, and the trim-mode slots fall where the timing table puts them.
+
+ALIGNWINDOW
+
+Not run yet: the slow and fast corners, both temperature ends, and the doubled wire loads.
