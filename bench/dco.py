@@ -16,7 +16,7 @@ SETTLE_NS = 0.8
 CYCLES = 3
 FINE_CYCLES = 8
 MAX_STEP_PS = 5.0
-SLOWEST_HZ = 1.6e9
+SLOWEST_HZ = 1.0e9
 
 _measured = {}
 
