@@ -280,6 +280,8 @@ def main():
     if args.closed:
         band, fine, free_hz = tune(ctx, folder, TARGET_HZ + args.offset_mhz * 1e6)
         enabled, held = hold(ctx, folder)
+        if (enabled, held) != (4, 0):
+            raise common.SimulationFailed(f"toggle flipped {enabled} times enabled and {held} times held, not 4 and 0")
         result = closed(ctx, folder, band, fine, args.periods, 8)
         figures = {"flips_enabled": enabled, "flips_held": held, "band": band, "fine": fine,
                    "free_offset_mhz": (free_hz - TARGET_HZ) / 1e6,

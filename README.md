@@ -28,7 +28,27 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (ngspice on the xschem netlists with estimated wire loads), run by
+`signoff sim` on a clean clone of this revision. Nothing is drawn on ASAP7, so no figure comes from an extracted
+layout, and the real-number model is not built yet.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| band_targets | ≥ 0 MHz inside a band | −229 MHz (tt, 125 °C), −758 MHz (ss, 125 °C), −382 MHz (ff, −40 °C), +19.9 MHz (ff, 125 °C); unmet | `dco` bench, ring with the CSCS attached |
+| band_overlap | ≥ 20% | 36.2% (tt, 125 °C), 35.1% (ss, 125 °C), 33.7% (ff, −40 °C), 37.2% (ff, 125 °C); no value at tt and ss −40 °C | `dco` bench |
+| lock_range | ≥ 40 MHz at ss | not measured: 4.0 GHz is out of the ring's reach at ss | `pdr` bench, ss |
+| mux_min_pulse | ≥ 40% | 49.1% (tt), 49.8% (ss); the deck's operating point fails at ff | `mux` deck |
+| lock_typical, power, ref_spur | 10 ps, 8 mW, −32 dBc | the first transistor loop run was still running when this table was written | `loop` bench, tt |
+| model rows, residual_offset, logic rows | | not built yet | |
+
+Calibration at tt from the `loop` bench (ring deck with the CSCS and the loads of stage 2): band 30, fine 177 for
+4.0 GHz, a fine gain of 0.359 MHz a step, a band step of 168 fine codes, a PDR with 107° peak to peak, a lock phase of
+199° after the rising crossing of p1 − n1, and 53 ps from `ref_in` to a flip.
+
+The behavioural loop (`bench/behavioural_loop.sp`, every analog block a stand-in, the logic in d_cosim, tt)
+locks from 30° off in two periods at N = 14, 16 and 18 with about 1 ps of wander. Fitted to the tt calibration
+above and started 16.5° off, it settles with 2.1 ps of wander over periods 12 to 19, and follows the 30 ps
+reference step at period 20 to 100% within seven periods (the settling run of `bench/loop.py`, run by hand).
 
 Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads; nothing is drawn
 on ASAP7, so no figure comes from an extracted layout. Rows that are not met or not built yet are listed in
@@ -71,7 +91,20 @@ figure names its run.
 
 ## CPU time
 
-CPU_TABLE
+Measured on this machine, one ngspice thread a run. The whole analog top has about 1,300 transistors and runs at
+about 0.02 ns of simulated time per CPU-second at tt, so the architecture's 36-period transistor run would take
+about two hours a corner and the loop uses the specification's fallback.
+
+| Bench | Runs in CI | CPU each |
+|---|---|---|
+| dco | 6 (3 corners × 2 temperatures) | 3 to 5 min |
+| pdr | 3 | under 2 min where 4.0 GHz is out of reach, about 8 min otherwise |
+| mux | 3 | 5 to 6 min |
+| model | 3 | about 7 min (calibration and an eight-phase PDR) |
+| loop | 3 | about 7 min of calibration and PDR, 12 min for each 15 ns free run, and about 45 min for the ten-period closed run |
+
+The loop bench therefore sets CI's length, at roughly 80 minutes on 8 cores against an aim of 30. The PWC
+counter's 474 transistors are the first place to save.
 
 ## Layout of the repository
 

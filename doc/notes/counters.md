@@ -37,7 +37,7 @@ The EN pulse has to start one ring cycle before the injected edge that it stradd
 
 ### Timing
 
-Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. Then the outputs are high between the ring edges below, each delayed by the output delay of its flop and driver.
+Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. The measured limits are 0.06 and 0.96 of a ring cycle after E (table below), so we aim at about 110 ps, which is 62 ps of divider delay plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the output delay of its flop and driver.
 
 | Output | mode_trim low | mode_trim high |
 |---|---|---|
@@ -84,6 +84,14 @@ Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E:
 
 Every slot pulse is two ring cycles plus 5.7 ps wide, because the output's fall delay is that much longer than its rise delay. The same holds for en_a and en_b, so it cancels in the comparison. The strobe and reset pulses start 7.17 and 11.17 cycles after E in normal mode, and the trim-mode slots fall where the timing table puts them.
 
-ALIGNWINDOW
+The align window was found with seven counters side by side in one run at N = 16, 4.0 GHz, tt, each with its own align delay (a copy of bench/pwc_counter.sp). EN is right when the sample at E + 1 is the first to see `align` high. The rows at -0.089 to 0.011 and 0.761 to 0.911 were run before the output flops got their own clock pair, which moves en_a by 0.01 cycle and leaves the sampling as it was.
+
+| align after E (cycles) | en_a rise after E (cycles) | Frame |
+|---|---|---|
+| -0.089, -0.039 | -1.82 | one cycle early |
+| 0.011 | -2.82 | two cycles early, rise and fall sampled on different edges |
+| 0.061, 0.111, 0.211, 0.761 to 0.961 | -0.81 to -0.82 | correct |
+| 1.011 | -1.81 | one cycle early, rise and fall sampled on different edges |
+| 1.061, 1.111 | 0.19 | one cycle late |
 
 Not run yet: the slow and fast corners, both temperature ends, and the doubled wire loads.
