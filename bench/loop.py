@@ -182,11 +182,17 @@ def logic_block(ctx, codes):
         f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15e-12 t_fall=15e-12)",
         '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
-        *(f"vl_{name} {name if name in analog else 'l_' + name} 0 {vdd if level else 0}" for name, level in levels),
+        # d_cosim takes no event from the operating point, so every static input that is high rises at 2 ps
+        *(f"vl_{name} {name if name in analog else 'l_' + name} 0 " + (f"PWL(0 0 2p 0 4p {vdd})" if level else "0")
+          for name, level in levels),
         f"vl_rst_n l_rst_n 0 PWL(0 0 {LOGIC_RELEASE:.4e} 0 {LOGIC_RELEASE + 20e-12:.4e} {vdd})",
-        # Icarus evaluates only on an input event, so start_track rises at 2 ps to put the presets out at once.
         f"vl_start_track l_start_track 0 PWL(0 0 2p 0 4p {vdd})",
-        "a_in [" + " ".join(name if name in analog else f"l_{name}" for name in inputs) + "] ["
+        # After an operating point the logic's outputs move only once its clock has had an edge, so the clock
+        # input gets one pulse, in reset, before fb_clk takes over.
+        f"vboot boot 0 PWL(0 0 10p 0 25p {vdd} 40p {vdd} 55p 0)",
+        "blogic_clock logic_clock 0 V=time < 60p ? v(boot) : v(fb_clk)",
+        "a_in [" + " ".join({"fb_clk": "logic_clock"}.get(name, name) if name in analog else f"l_{name}"
+                            for name in inputs) + "] ["
         + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
         "a_logic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
         + "] logic",
