@@ -38,7 +38,7 @@ layout, and the real-number model is not built yet.
 | band_overlap | ≥ 20% | 36.2% (tt, 125 °C), 35.1% (ss, 125 °C), 33.7% (ff, −40 °C), 37.2% (ff, 125 °C); no value at tt and ss −40 °C | `dco` bench |
 | lock_range | ≥ 40 MHz at ss | not measured: 4.0 GHz is out of the ring's reach at ss | `pdr` bench, ss |
 | mux_min_pulse | ≥ 40% | 49.1% (tt), 49.8% (ss); the deck's operating point fails at ff | `mux` deck |
-| lock_typical, power, ref_spur | 10 ps, 8 mW, −32 dBc | the first transistor loop run was still running when this table was written | `loop` bench, tt |
+| lock_typical, power, ref_spur | 10 ps, 8 mW, −32 dBc | not measured yet: the first transistor loop run stopped in its free run, where the DACs read band 0 after the operating point (mended since, not rerun in full) | `loop` bench, tt |
 | model rows, residual_offset, logic rows | | not built yet | |
 
 Calibration at tt from the `loop` bench (ring deck with the CSCS and the loads of stage 2): band 30, fine 177 for

@@ -23,7 +23,7 @@ logic in d_cosim, in two transistor runs:
 | transistor `ref_buffer` into the behavioural ring | one flip is 0.999 of a kick, 47 ps from `ref_in` |
 | transistor `cscs` with the behavioural DCO | fails: the stand-in reads the CSCS's steady plate current as kicks, so the DCO and the CSCS are swapped as a pair |
 | transistor DCO and CSCS (`bench/pdr.py --closed`, tt) | locked at 3.9995 GHz over 20 periods from 9.8 MHz off |
-| whole top on transistors (`bench/loop.py loop`, tt) | see the README's results |
+| whole top on transistors (`bench/loop.py loop`, tt) | free run at 2.52 GHz (band 0 read by the DACs, see below); the closed run was not reached |
 
 ## Design failures met while closing the loop
 
@@ -39,9 +39,11 @@ so a `uic` start always kicks the ring. The loop deck therefore starts from the 
 stable modes is a fault of the DCO itself, because a part could power up in the slow one. It stays open in the
 pending list until the DCO has a start-up check or a latch ratio that leaves one mode.
 
-**The logic puts nothing out before its first event.** Icarus evaluates only when an input moves, so the DAC
-inputs read 0 for the first picoseconds and the ring's supply collapsed at time zero. The start_track input now
-rises at 2 ps, and the band and fine inputs take the preset levels for the first 40 ps.
+**The logic puts nothing out before its first event.** Icarus evaluates only when an input moves, and d_cosim
+takes no event from the operating point. After an operating point the band and fine inputs therefore read 0, and
+the ring ran at 2.52 GHz (band 0) instead of near 4.0 GHz. Every static input of the logic that is high now rises
+at 2 ps, the logic's clock input gets one pulse in reset before `fb_clk` takes over, and the band and fine inputs
+take the preset levels for the first 40 ps while the bridges catch up.
 
 **The division ratio floated.** The first loop deck drove `nsel` into the logic but not into the divider, which
 then divided by 18. Both now take the same source.
