@@ -81,3 +81,27 @@ def measures(log, names):
             raise SimulationFailed(f"measure {name} is missing from the log")
         values[name] = float(found[1])
     return values
+
+
+def dco_at_code(band, fine, load_supply):
+    """The DCO at one code, its bits through 1 kOhm, with three small inverters on each side of stage 2.
+
+    The inverters stand for the divider, the PWC counter and the output buffer.
+    """
+    drive = []
+    for bus, value, width in (("band", band, 5), ("fine", fine, 8)):
+        for index in reversed(range(width)):
+            drive.append(f"r{bus}{index} {'vdd' if (value >> index) & 1 else '0'} {bus}{index} 1k")
+    ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
+    loads = [f"x{side}{count} {side}2 {load_supply} load_inverter" for side in "pn" for count in (1, 2, 3)]
+    return "\n".join([
+        *drive,
+        f"xdco vdd 0 {ports} p1 n1 p2 n2 dco",
+        "",
+        ".subckt load_inverter in supply",
+        "Np out in supply supply pmos_lvt l=20n nfin=2",
+        "Nn out in 0 0 nmos_lvt l=20n nfin=2",
+        "Cw out 0 {wire_cap}",
+        ".ends",
+        *loads,
+    ])

@@ -21,16 +21,7 @@ SLOWEST_HZ = 1.0e9
 _measured = {}
 
 
-def bits(value, width):
-    return [(value >> index) & 1 for index in reversed(range(width))]
-
-
 def deck(ctx, band, fine, stop_ns, max_step_ps, cycles):
-    drive = []
-    for name, value, width in (("band", band, 5), ("fine", fine, 8)):
-        for index, bit in zip(reversed(range(width)), bits(value, width)):
-            drive.append(f"r{name}{index} {'vdd' if bit else '0'} {name}{index} 1k")
-    ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
     return f"""DCO band {band} fine {fine}
 .include {ctx.header}
 .include {ctx.netlist}
@@ -39,20 +30,7 @@ def deck(ctx, band, fine, stop_ns, max_step_ps, cycles):
 
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
-{chr(10).join(drive)}
-xdco vdd 0 {ports} p1 n1 p2 n2 dco
-
-.subckt load_inverter in supply
-Np out in supply supply pmos_lvt l=20n nfin=2
-Nn out in 0 0 nmos_lvt l=20n nfin=2
-Cw out 0 {{wire_cap}}
-.ends
-xp1 p2 vload load_inverter
-xp2 p2 vload load_inverter
-xp3 p2 vload load_inverter
-xn1 n2 vload load_inverter
-xn2 n2 vload load_inverter
-xn3 n2 vload load_inverter
+{common.dco_at_code(band, fine, "vload")}
 
 * the injection switch loads stage 1 whether it flips or not
 rinjp vdd inj_p 1k

@@ -30,11 +30,6 @@ INITIAL = TOGGLE_INITIAL + " v(p1)=0 v(n1)={high} v(p2)=0 v(n2)={high}"
 
 
 def deck(ctx, band, fine, stop_ns, reference, name):
-    drive = []
-    for bus, value, width in (("band", band, 5), ("fine", fine, 8)):
-        for index in reversed(range(width)):
-            drive.append(f"r{bus}{index} {'vdd' if (value >> index) & 1 else '0'} {bus}{index} 1k")
-    ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
     return f"""injected ring, band {band} fine {fine}
 .include {ctx.header}
 .include {ctx.netlist}
@@ -43,21 +38,9 @@ def deck(ctx, band, fine, stop_ns, reference, name):
 
 vdd vdd 0 {{vdd}}
 vinj vinj 0 {{vdd}}
-{chr(10).join(drive)}
-xdco vdd 0 {ports} p1 n1 p2 n2 dco
 
 * divider, PWC counter and output buffer on each side of stage 2
-.subckt load_inverter in supply
-Np out in supply supply pmos_lvt l=20n nfin=2
-Nn out in 0 0 nmos_lvt l=20n nfin=2
-Cw out 0 {{wire_cap}}
-.ends
-xp1 p2 vdd load_inverter
-xp2 p2 vdd load_inverter
-xp3 p2 vdd load_inverter
-xn1 n2 vdd load_inverter
-xn2 n2 vdd load_inverter
-xn3 n2 vdd load_inverter
+{common.dco_at_code(band, fine, "vdd")}
 
 * reference through its source resistance, injection enabled
 vref ref_source 0 {reference}
