@@ -61,7 +61,7 @@ T {mirror of N4} 945 190 0 0 0.2 0.2 {}
 C {capa.sym} 0 500 0 0 {name=C1 m=1 value="\{22f*cap_scale\}"}
 C {lab_pin.sym} 0 470 0 0 {name=l33 lab=plate_a}
 C {lab_pin.sym} 0 530 0 0 {name=l34 lab=plate_b}
-T {CCS, Ppp about 75 deg at ss} 45 490 0 0 0.2 0.2 {}
+T {CCS, Ppp near 70 deg at ss} 45 490 0 0 0.2 0.2 {}
 C {wcap.sym} 0 650 0 0 {name=Cw1}
 C {lab_pin.sym} 0 650 0 0 {name=l35 lab=plate_a}
 C {wcap.sym} 150 650 0 0 {name=Cw2}

@@ -21,7 +21,7 @@ Each TSPC output node floats for the whole 2 ns low phase of the reference, so a
 
 The capacitor (22 fF) sits between two plates. Each plate has one transmission gate to `osc` and one to `oscb`, and `inj_p`/`inj_n` decide which one conducts. With `inj_p` high, plate A follows `osc` and plate B follows `oscb`. A flip swaps the plates, so the charge that CCS holds at that instant lands on the opposite nodes and pulls the pair toward a crossing. During the flip both gates of a plate conduct for a few picoseconds, which adds the plain complementary-switch short of the same paper.
 
-The switches are sized for resistance (NMOS 28 fins, PMOS 14). CCS charges through two gates in series, and if that RC is a noticeable part of the ring period, the capacitor's voltage lags the ring. The swap then has its null away from the ring's crossing, while the short of the flip keeps its null at the crossing, and the PDR stops crossing zero. The ring swings from 0 to about 0.45 V, so the NMOS does most of the work and the PMOS only helps at the top of the swing.
+The switches are sized for resistance (NMOS 28 fins, PMOS 14), and 22 fF is the capacitor that keeps Ppp near 70 degrees at ss. CCS charges through two gates in series, and if that RC is a noticeable part of the ring period, the capacitor's voltage lags the ring. The swap then has its null away from the ring's crossing, while the short of the flip keeps its null at the crossing, and the PDR stops crossing zero. The ring swings from 0 to about 0.45 V, so the NMOS does most of the work and the PMOS only helps at the top of the swing.
 
 ### Load on the ring
 
@@ -30,10 +30,10 @@ CCS stays across the ring pair between flips, so it loads the ring all the time,
 | Corner | No CSCS | Switches only (24/12, no CCS) | CCS 20f, switches 12/12 | CCS 20f, switches 24/12 | CCS 22f, switches 28/14 |
 |---|---|---|---|---|---|
 | tt | 5.59 GHz | | | | 4.09 GHz |
-| ss | 5.07 GHz | 4.97 GHz | 4.35 GHz | 3.90 GHz | about 3.85 GHz |
+| ss | 5.07 GHz | 4.97 GHz | 4.35 GHz | 3.90 GHz | 3.76 GHz |
 | ff | 5.68 GHz | | | | 4.18 GHz |
 
-So the DCO's tuning curve must be taken with the CSCS attached. With the present DCO, 4.0 GHz needs band 30 at tt and is out of reach at ss. An extra 180 µA into `vring` (an ideal source added in a design run only) puts 4.0 GHz at band 28, fine 132 at ss, which is about ten of today's band steps.
+So the DCO's tuning curve must be taken with the CSCS attached. With the present DCO, 4.0 GHz needs band 30 at tt and is out of reach at ss. An extra 180 µA into `vring` (an ideal source added in a design run only) puts 4.0 GHz at band 28, fine 138 at ss, which is about ten of today's band steps.
 
 ## Lock range from the PDR
 
@@ -53,44 +53,63 @@ The PDR repeats every 180 degrees, because the two flip directions are the same 
 2. Runs the free ring once and then once per kick phase (24 over one cycle, `--phases` to change). Each kick is one rising reference edge through 200 ohms with a 20 ps edge. The shift is read 2 ns after the kick and must have settled within 2 degrees, or the run fails.
 3. Prints `ppp_deg`, `pdr_min_deg`, `pdr_max_deg`, `lock_range_ppp_mhz`, `lock_range_mhz` and `lock_center_mhz`.
 
-`python3 bench/pdr.py --closed` checks the toggle alone (four enabled edges, then three with `inj_en` low) and then runs 20 reference periods with the ring set 10 MHz above 4.0 GHz. It prints the spread of the ring edge half a period after each reference edge over the last 8 periods (`phase_wander_ps`), the locked ring frequency, the buffer's power and a spur estimate. The estimate takes the f_ref harmonic of every ring edge's deviation from a straight line over those 8 periods and applies narrowband PM, so it says nothing about noise.
+`python3 bench/pdr.py --closed` checks the toggle alone (four enabled edges, then three with `inj_en` low) and then runs 20 reference periods with the ring set 10 MHz above 4.0 GHz. It prints the spread of the ring edge half a period after each reference edge over the last 8 periods (`phase_wander_ps`), the even/odd alternation of that edge, the locked ring frequency, the buffer's power and spur estimates at f_ref and f_ref/2. It fails unless the toggle flips on all four enabled edges and on none of the held ones. The estimates take the f_ref and f_ref/2 harmonics of every ring edge's deviation from a straight line over those 8 periods and apply narrowband PM, so they say nothing about noise.
 
-Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. A sweep of 24 phases takes about 15 CPU-minutes and the closed run about 14.
+Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. With the search for 4.0 GHz, a sweep of 24 phases takes about 20 CPU-minutes at tt, and the closed run about 18.
 
 ## Results
 
-Final sizes (CCS 22 fF, switches 28/14, drivers 28), schematic:
+Final sizes (CCS 22 fF, switches 28/14, drivers 28, twin flop), schematic:
 
 | Run | Corner | Code | f_free | Ppp | PDR min / max | Lock range | Centre |
 |---|---|---|---|---|---|---|---|
-| `bench/pdr.py` (24 phases) | tt | band 30, fine 176 | 3.9996 GHz | 124.7 deg | -61.2 / 63.5 deg | 86.6 MHz | -0.8 MHz |
-| `bench/pdr.py --phases 8`, DCO widened by an ideal 180 µA into `vring` | ss | band 28, fine 132 | 4.0001 GHz | 74.6 deg | -15.0 / 59.6 deg | 51.8 MHz | -15.5 MHz |
+| `bench/pdr.py` (24 phases) | tt | band 30, fine 176 | 3.9996 GHz | 113.1 deg | -50.0 / 63.2 deg | 78.6 MHz | -4.6 MHz |
+| `bench/pdr.py --phases 24 --codes 28,138`, DCO widened by an ideal 180 µA into `vring` | ss | band 28, fine 138 | 4.0000 GHz | 66.2 deg | -6.1 / 60.1 deg | 46.0 MHz | -18.8 MHz |
 | `bench/pdr.py` (real DCO) | ss | none | fails, 4.0 GHz out of reach | | | | |
 
-CLOSED_RESULTS
+`bench/pdr.py --closed` at tt (ring 9.9 MHz above 4.0 GHz in its short tuning run, band 30, fine 204):
 
-Earlier sizes, for comparison (schematic):
+| Figure | Value |
+|---|---|
+| flips with `inj_en` high / low | 4 / 0 |
+| ring over the last 8 periods | 3.99968 GHz, 128 edges in 8 periods (no slip) |
+| phase wander, last 8 periods | 2.25 ps peak to peak |
+| even/odd alternation of that edge | 0.85 ps |
+| spur estimate at f_ref / at f_ref/2 | -37.3 / -46.7 dBc |
+| ref_buffer power | 2.1 µW |
+
+The edge half a period after each reference edge still creeps by about 0.5 ps a period at the end of the run. The ring's own bias is still settling (the DCO's bias filter is 100 kΩ and 1 pF), so the free-running offset during the closed run is not quite the 9.9 MHz of the short tuning run.
+
+Earlier sizes, for comparison (schematic, single toggle flop):
 
 | Sizes | Run | Corner | Ppp | Lock range | Centre |
 |---|---|---|---|---|---|
 | CCS 20f, switches 12/12 | `bench/pdr.py --phases 8` | tt | 72.7 deg | 50.5 MHz | -11.0 MHz |
 | CCS 20f, switches 12/12 | `bench/pdr.py` (24 phases) | ss | 41.6 deg, no zero crossing | 28.9 MHz | -16.4 MHz |
 | CCS 20f, switches 24/12, DCO widened by 100 µA | `bench/pdr.py --phases 8` | ss | 65.7 deg | 45.6 MHz | -16.2 MHz |
+| CCS 22f, switches 28/14, DCO widened by 180 µA | `bench/pdr.py --phases 8` | ss | 74.6 deg | 51.8 MHz | -15.5 MHz |
 | CCS 24f, switches 32/16, DCO widened by 150 µA (3.93 GHz) | `bench/pdr.py --phases 8` | ss | 84.6 deg | 58.8 MHz | -14.7 MHz |
+| CCS 22f, switches 28/14 | `bench/pdr.py` (24 phases) | tt | 124.7 deg | 86.6 MHz | -0.8 MHz |
+
+Eight phases are too coarse at ss, where the PDR's minimum is narrow. The same circuit gave 74.6 and 57.7 degrees from two eight-point runs whose samples fell 9 degrees apart, so only 24-point figures count.
 
 ## Design failures
 
 **A 1 fF CCS stopped the ring.** On an early small ring (l 40n, a few fins), 1 fF with one-fin switches was already a strong kick, and some kick phases left the ring latched. The ring has since grown to about 60 fF a node, and CCS was scaled to match.
 
-**PDR without a zero crossing.** With 6 to 8 fin switches and 30 fF, the PDR ran from +23 to +64 degrees at tt, a lock range entirely below N f_ref with no lock at zero offset. With 12-fin switches the same happened at ss (+2.8 to +44.3 degrees), where the switches are weaker. The cause is the RC lag of CCS behind the ring. Switches of 28/14 fins put the minimum well below zero at ss.
+**PDR without a zero crossing.** With 6 to 8 fin switches and 30 fF, the PDR ran from +23 to +64 degrees at tt, a lock range entirely below N f_ref with no lock at zero offset. With 12-fin switches the same happened at ss (+2.8 to +44.3 degrees), where the switches are weaker. The cause is the RC lag of CCS behind the ring. Switches of 28/14 fins put the minimum below zero at ss.
 
-**CCS loading moved the tuning curve.** 30 fF with 16-fin switches cut the top of the DCO from 5.5 GHz to 3.85 GHz at tt. We could not cut the load without losing the pulling strength, so 22 fF with 28/14 switches is the smallest that holds Ppp above 70 degrees at ss, and the DCO must grow its range (see above).
+**CCS loading moved the tuning curve.** 30 fF with 16-fin switches cut the top of the DCO from 5.5 GHz to 3.85 GHz at tt. We could not cut the load without losing the pulling strength, so 22 fF with 28/14 switches was kept, and the DCO must grow its range (see above).
 
-**Stale waveforms.** An early sweep script read the previous run's waveform file after ngspice had failed. The bench now deletes every waveform after reading it and fails on any ngspice error or missing measure.
+**Every other reference period locked 8 ps apart.** The first closed run at tt held the ring, but the ring edge alternated by 8 ps between even and odd periods, an estimated -24.6 dBc spur at f_ref/2. Both drives came from one TSPC output, whose rising edge is one stage slower than its falling edge, and a single-kick PDR taken with the other flip direction sat about 7 degrees lower. The twin flop and its dummy load bring the two directions within about 1 ps, and the alternation fell to 0.85 ps (-46.7 dBc).
+
+**Stale waveforms and arbitrary start states.** An early sweep script read the previous run's waveform file after ngspice had failed, and the TSPC settled in either state from one run to the next. The bench now deletes every waveform after reading it, fails on any ngspice error or missing measure, and starts both flops and the ring from one `.ic`.
 
 ## Open points
 
+- At ss (widened DCO) the lock range of 46.0 MHz meets the specification's 40 MHz, but Ppp is 66 degrees against the 70 we aimed for, and the range runs from -41.7 to +4.2 MHz. A ring at zero offset then locks within 4 MHz of the upper edge. Wider switches move the range up and raise Ppp, at the cost of more load on the ring.
 - The ss figures need a DCO whose range covers the CSCS load. Until then `bench/pdr.py` fails at ss with "out of reach", and the ss row stands on the design run with an ideal current added to `vring`.
-- The DCO's tuning curve (`bench/dco.py`) is taken with 0.5 fF on `p2`/`n2` for the injection switch. The real load is the CSCS on `p1`/`n1`, which lowers a code's frequency by about a quarter.
-- At tt the PDR is much larger than the row needs (Ppp 125 degrees), because the switches are sized for ss. The spur at zero offset has not been measured on the closed loop.
-- ff and the temperature crossings have not been run.
+- The DCO's tuning curve (`bench/dco.py`) now carries the CSCS on `p1`/`n1`, which lowers a code's frequency by about a quarter, so the band rows judge the ring as it is used.
+- At tt the PDR is much larger than the row needs (Ppp 113 degrees), because the switches are sized for ss. Its falling branch has a slope of about -1.15, well clear of the -2 at which lock turns into a two-period cycle, but ff has not been checked.
+- ff, the temperature crossings and mismatch have not been run. The spur at zero offset has not been measured on the closed loop.
+- The measurement code in `bench/pdr.py` (crossings, lock range, spur estimate) has no unit tests yet.
