@@ -23,7 +23,7 @@ logic in d_cosim, in two transistor runs:
 | transistor `ref_buffer` into the behavioural ring | one flip is 0.999 of a kick, 47 ps from `ref_in` |
 | transistor `cscs` with the behavioural DCO | fails: the stand-in reads the CSCS's steady plate current as kicks, so the DCO and the CSCS are swapped as a pair |
 | transistor DCO and CSCS (`bench/pdr.py --closed`, tt) | locked at 3.9995 GHz over 20 periods from 9.8 MHz off |
-| whole top on transistors (`bench/loop.py loop`, tt) | free run at 2.52 GHz (band 0 read by the DACs, see below); the closed run was not reached |
+| whole top on transistors (`bench/loop.py loop`, tt) | first run: free run at 2.52 GHz (band 0 read by the DACs, see below); second run, with the presets held: ngspice stopped at the free run's last time point with a time step too small on the source that holds `fine0`. The closed run was not reached |
 
 ## Design failures met while closing the loop
 
@@ -57,3 +57,9 @@ simulated time per CPU-second at tt (the free run of 13 ns took 11 CPU-minutes).
 run would take about two hours a corner, so the loop uses the specification's fallback: ten transistor periods,
 and a behavioural run for the long timeline. The PWC counter alone holds 474 transistors and is the first place
 to save.
+
+**The free run stops at its last time point.** With the preset levels held by behavioural sources for the first
+40 ps, the 15 ns free run at tt ran to its end and then stopped with "timestep too small" at 15 ns, on the branch
+of the source that holds `fine0`. Its waveforms are therefore not used, and the closed run was not reached. This is
+still open. A likely cause is a bridge edge that lands on the stop time; the hold could instead be made by the
+logic itself (presets on its outputs while in reset) so that no source sits between the bridges and the DACs.
