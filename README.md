@@ -98,7 +98,7 @@ about two hours a corner and the loop uses the specification's fallback.
 | Bench | Runs in CI | CPU each |
 |---|---|---|
 | dco | 6 (3 corners × 2 temperatures) | 3 to 5 min |
-| pdr | 3 | under 2 min where 4.0 GHz is out of reach, about 8 min otherwise |
+| pdr | 3 | a few minutes where 4.0 GHz is out of reach (ss), about 20 min for the 24-phase sweep at tt |
 | mux | 3 | 5 to 6 min |
 | model | 3 | about 7 min (calibration and an eight-phase PDR) |
 | loop | 3 | about 7 min of calibration and PDR, 12 min for each 15 ns free run, and about 45 min for the ten-period closed run |
