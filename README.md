@@ -103,7 +103,7 @@ about two hours a corner and the loop uses the specification's fallback.
 | model | 3 | about 7 min (calibration and an eight-phase PDR) |
 | loop | 3 | about 7 min of calibration and PDR, 12 min for each 15 ns free run, and about 45 min for the ten-period closed run |
 
-The loop bench therefore sets CI's length, at roughly 80 minutes on 8 cores against an aim of 30. The PWC
+The loop bench therefore sets CI's length, at roughly 80 minutes on 8 cores against an aim of 30. One whole `.ci/run` on 4 cores, in which the loop bench stopped after its two free runs at each corner, took about 65 minutes. The PWC
 counter's 474 transistors are the first place to save.
 
 ## Layout of the repository
