@@ -297,7 +297,7 @@ def decisions(t, waves, vdd):
 
 
 def transistor_run(ctx, codes, inject, frequency, ring, trigger):
-    """Twelve reference periods on transistors, the first flip 30 degrees off the lock point."""
+    """Ten reference periods on transistors, the first flip 30 degrees off the lock point."""
     period = 1 / frequency
     # the ring crossing nearest the divider's edge carries the injection, so EN's middle edge is the injected one
     candidates = ring[ring > trigger - period / 2]
@@ -306,7 +306,9 @@ def transistor_run(ctx, codes, inject, frequency, ring, trigger):
         crossing += period
     first = crossing + (inject["lock_deg"] + START_OFFSET_DEG) / 360 * period - inject["flip_delay"] + T_REF
     edges = [first + k * T_REF for k in range(TRANSISTOR_PERIODS)]
-    t, waves, cpu = run_loop(ctx, codes, edges, edges[-1] + T_REF * 0.9, "closed_loop")
+    # one whole period after the last edge, so the spur's FFT has eight whole periods
+    stop = edges[-1] + T_REF * 1.05
+    t, waves, cpu = run_loop(ctx, codes, edges, stop, "closed_loop")
 
     vdd = ctx.vdd
     out = measure.crossings(t, waves["clk_out"], vdd / 2, rising=True)
@@ -333,7 +335,7 @@ def transistor_run(ctx, codes, inject, frequency, ring, trigger):
     def ring_phase(edge):
         before = crossings[crossings < edge + inject["flip_delay"]][-1]
         return (edge + inject["flip_delay"] - before) / period * 360
-    settled = np.mean([ring_phase(edge) for edge in window])
+    settled = np.degrees(np.angle(np.mean(np.exp(1j * np.radians([ring_phase(edge) for edge in window])))))
     start_error = ((ring_phase(refs[0]) - settled + 180) % 360) - 180
 
     taken = decisions(t, waves, vdd)
@@ -347,7 +349,7 @@ def transistor_run(ctx, codes, inject, frequency, ring, trigger):
         "fb_counts": fb_counts,
         "decisions": taken,
         "cpu": cpu,
-        "simulated": edges[-1] + T_REF * 0.9,
+        "simulated": stop,
     }
 
 
