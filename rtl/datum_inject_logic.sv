@@ -2,8 +2,9 @@
 
 // Loop logic on fb_clk. The sequencer runs the PI filter (with its spill into
 // the band), the FTL and the trim loop in turn, and the MASH 1-1 drives the
-// fine DAC. While the sequencer sits in its load state the preset codes pass
-// straight to the DACs, so the DCO runs on them from the first instant.
+// fine DAC. While rst_n is low or the sequencer sits in its load state, every
+// output shows its preset or rest value straight from the inputs, so the DCO
+// runs on the preset codes from the first instant, before any clock edge.
 module datum_inject_logic (
   input  logic       fb_clk,
   input  logic       rst_n,
@@ -24,6 +25,12 @@ module datum_inject_logic (
   output logic [2:0] state
 );
 
+  logic        preset_start;
+  logic [2:0]  state_code;
+  logic [2:0]  dither_code;
+  logic        inj_en_code;
+  logic        align_code;
+  logic        mode_trim_code;
   logic        rst_sync_n;
   logic        load;
   logic        restart;
@@ -59,7 +66,7 @@ module datum_inject_logic (
     .early         (early),
     .spilled       (spilled),
     .trim_done     (trim_done),
-    .state         (state),
+    .state         (state_code),
     .load          (load),
     .restart       (restart),
     .pi_enable     (pi_enable),
@@ -67,8 +74,8 @@ module datum_inject_logic (
     .trim_enable   (trim_enable),
     .boost         (boost),
     .dither_enable (dither_enable),
-    .inj_en        (inj_en),
-    .mode_trim     (mode_trim)
+    .inj_en        (inj_en_code),
+    .mode_trim     (mode_trim_code)
   );
 
   pwc_frame pwc_frame (
@@ -76,7 +83,7 @@ module datum_inject_logic (
     .rst_n          (rst_sync_n),
     .run            (!load),
     .restart        (restart),
-    .align          (align),
+    .align          (align_code),
     .frame_tick     (frame_tick),
     .decision_valid (decision_valid)
   );
@@ -123,13 +130,24 @@ module datum_inject_logic (
     .clk    (fb_clk),
     .rst_n  (rst_sync_n),
     .enable (dither_enable),
-    .dither (dither)
+    .dither (dither_code)
   );
 
-  // preset codes pass through until the first load edge
+  // Outputs straight from the inputs while the part is held. The flops take
+  // their reset only on an edge of rst_n or fb_clk, and a part that powers up
+  // with rst_n already low may see neither before the DCO must run.
+  assign preset_start     = !rst_n || load;
   assign preset_fine_held = preset_fine == 8'd0 ? 8'd1 : preset_fine > 8'd253 ? 8'd253 : preset_fine;
-  assign band = load ? preset_band : band_code;
-  assign fine = load ? preset_fine_held : fine_code;
-  assign trim = load ? preset_trim : trim_code;
+
+  assign band      = preset_start ? preset_band : band_code;
+  assign fine      = preset_start ? preset_fine_held : fine_code;
+  assign trim      = preset_start ? preset_trim : trim_code;
+  assign dither    = preset_start ? 3'd0 : dither_code;
+  assign align     = preset_start ? 1'b0 : align_code;
+  assign mode_trim = preset_start ? 1'b0 : mode_trim_code;
+  assign state     = !rst_n ? 3'd0 : state_code;
+
+  // a preset start injects from the first reference edge
+  assign inj_en = preset_start ? start_track : inj_en_code;
 
 endmodule

@@ -106,6 +106,27 @@ module tb_logic;
 
   wire [28:0] outputs = {band, fine, trim, dither, inj_en, align, mode_trim, state};
 
+  // A second copy powers up with rst_n already low and never sees an edge of
+  // rst_n or its clock, as in a transistor run that starts from its operating
+  // point. Declaration values make no event.
+  logic       held_clk = 1'b0;
+  logic       held_rst_n = 1'b0;
+  logic [4:0] held_band;
+  logic [7:0] held_fine;
+  logic [6:0] held_trim;
+  logic [2:0] held_dither;
+  logic       held_inj_en;
+  logic       held_align;
+  logic       held_mode_trim;
+  logic [2:0] held_state;
+
+  datum_inject_logic held (
+    .fb_clk (held_clk), .rst_n (held_rst_n), .early (1'b0), .dec (1'b0), .start_track (start_track),
+    .nsel (nsel), .preset_band (preset_band), .preset_fine (preset_fine), .preset_trim (preset_trim),
+    .band (held_band), .fine (held_fine), .trim (held_trim), .dither (held_dither), .inj_en (held_inj_en),
+    .align (held_align), .mode_trim (held_mode_trim), .state (held_state)
+  );
+
   function automatic int integer_part(input logic [23:0] value);
     return int'(value) / ONE_STEP;
   endfunction
@@ -283,6 +304,24 @@ module tb_logic;
       rst_n = 1'b1;
     end
     check("reset_no_unknown_output", ok);
+
+    // presets reach the DACs with no reset edge and no clock
+    ok = held_band == preset_band && held_fine == preset_fine && held_trim == preset_trim;
+    ok &= held_dither == 3'd0 && held_inj_en == start_track && !held_align && !held_mode_trim;
+    ok &= held_state == START;
+    start_track = 1'b0;
+    preset_fine = 8'd0;
+    #1;
+    ok &= held_fine == 8'd1 && !held_inj_en;
+    preset_fine = 8'd255;
+    #1;
+    ok &= held_fine == 8'd253;
+    preset_fine = 8'd100;
+    start_track = 1'b1;
+    #1;
+    check("presets_without_reset_edge", ok,
+          $sformatf("band %0d fine %0d trim %0d inj_en %b state %0d", held_band, held_fine, held_trim, held_inj_en,
+                    held_state));
     rst_n = 1'b0;
 
     unit_rst_n = 1'b1;
