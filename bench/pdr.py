@@ -10,6 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 
+sys.path.insert(0, str(common.ROOT / "scripts"))
+import measure  # noqa: E402
+
 F_REF = 250e6
 N = 16
 TARGET_HZ = N * F_REF
@@ -39,7 +42,7 @@ def deck(ctx, band, fine, stop_ns, reference, name):
 vdd vdd 0 {{vdd}}
 vinj vinj 0 {{vdd}}
 
-* divider, PWC counter and output buffer on each side of stage 2
+* the loads that the top puts on stage 2
 {common.dco_at_code(band, fine, "vdd")}
 
 * reference through its source resistance, injection enabled
@@ -51,9 +54,11 @@ xcscs vdd 0 p1 n1 inj_p inj_n cscs
 
 {INITIAL.format(high=ctx.vdd)}
 .tran 0.5p {stop_ns:.4f}n 0 1p
-.meas tran iinj avg i(vinj) from={SETTLE_NS}n to={stop_ns:.4f}n
+
+* A .meas line beside a control block would make ngspice run the transient twice.
 .control
 run
+meas tran iinj avg i(vinj) from={SETTLE_NS}n to={stop_ns:.4f}n
 wrdata {name}.txt v(p1,n1) v(inj_p,inj_n) v(ref_in)
 .endc
 .end
@@ -61,13 +66,7 @@ wrdata {name}.txt v(p1,n1) v(inj_p,inj_n) v(ref_in)
 
 
 def crossings(time, signal, rising=True):
-    """Linearly interpolated zero crossings of one sign."""
-    if rising:
-        index = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
-    else:
-        index = np.where((signal[:-1] > 0) & (signal[1:] <= 0))[0]
-    step = signal[index + 1] - signal[index]
-    return time[index] - signal[index] * (time[index + 1] - time[index]) / step
+    return measure.crossings(time, signal, 0.0, rising)
 
 
 def simulate(ctx, folder, name, band, fine, stop_ns, reference="0", keep=False):
@@ -120,35 +119,6 @@ def tune(ctx, folder, target_hz):
     return band, fine, reached
 
 
-def wrap(degrees):
-    return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
-
-
-def circular_mean(degrees):
-    return float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(degrees))))))
-
-
-def lock_range(phase_in, shift):
-    """Peak-to-peak pulling and the span of shifts on stable branches, both in degrees.
-
-    With one kick a reference period the ring's phase at the next kick is phi + PDR(phi) + 360 fERR/f_ref, so a
-    lock point needs PDR(phi) = -360 fERR/f_ref and is stable where the PDR falls with a slope between -2 and 0.
-    """
-    order = np.argsort(phase_in)
-    phase = np.asarray(phase_in)[order]
-    value = np.asarray(shift)[order]
-    ppp = float(value.max() - value.min())
-    stable = []
-    for index in range(len(phase)):
-        after = (index + 1) % len(phase)
-        step = (phase[after] - phase[index]) % 360.0
-        slope = (value[after] - value[index]) / step
-        if -2.0 < slope <= 0.0:
-            stable.extend([value[index], value[after]])
-    span = float(max(stable) - min(stable)) if stable else 0.0
-    return ppp, span
-
-
 def pdr(ctx, folder, band, fine, phases):
     stop_ns = SETTLE_NS + 1e9 / TARGET_HZ + RECOVER_NS + MEASURE_NS
     period, free_edges = free_period(ctx, folder, band, fine, stop_ns)
@@ -167,9 +137,9 @@ def pdr(ctx, folder, band, fine, phases):
         edges = edges[edges > (stop_ns - MEASURE_NS) * 1e-9]
         if len(edges) < 2:
             raise common.SimulationFailed(f"kick {index}: ring stopped after the kick")
-        shifts = wrap(360.0 * (origin - edges) / period)
-        shift = circular_mean(shifts)
-        spread = float(np.ptp(wrap(shifts - shift)))
+        shifts = measure.wrap_deg(360.0 * (origin - edges) / period)
+        shift = measure.circular_mean_deg(shifts)
+        spread = float(np.ptp(measure.wrap_deg(shifts - shift)))
         if spread > 2.0:
             raise common.SimulationFailed(f"kick {index}: ring not settled ({spread:.1f} degrees over the window)")
         points.append((phase_in, shift))
@@ -200,16 +170,13 @@ def closed(ctx, folder, band, fine, periods, window):
         raise common.SimulationFailed(f"closed run: {len(last)} ring edges in {window} periods, not locked at N = {N}")
     count = np.arange(len(last))
     fit = np.polyfit(count, last, 1)
-    deviation = 2 * np.pi * (last - np.polyval(fit, count)) / fit[0]
-    harmonic = 2 * np.abs(np.mean(deviation * np.exp(-2j * np.pi * count / N)))
-    subharmonic = 2 * np.abs(np.mean(deviation * np.exp(-1j * np.pi * count / N)))
     return {
         "wander_ps": float(np.ptp(offsets)) * 1e12,
         "edge_offset_ps": float(np.mean(offsets - half)) * 1e12,
         "deviation_pp_ps": float(np.ptp(last - np.polyval(fit, count))) * 1e12,
         "ring_ghz": 1e-9 / fit[0],
-        "spur_dbc": float(20 * np.log10(max(harmonic / 2, 1e-12))),
-        "half_spur_dbc": float(20 * np.log10(max(subharmonic / 2, 1e-12))),
+        "spur_dbc": measure.edge_sideband_dbc(last, N),
+        "half_spur_dbc": measure.edge_sideband_dbc(last, 2 * N),
         "alternation_ps": float(abs(np.mean(offsets[::2]) - np.mean(offsets[1::2]))) * 1e12,
         "inj_power_uw": current * ctx.vdd * 1e6,
     }
@@ -283,7 +250,7 @@ def main():
             band, fine, _ = tune(ctx, folder, TARGET_HZ)
         period, points = pdr(ctx, folder, band, fine, args.phases)
         phase_in, shift = (np.array(column) for column in zip(*points))
-        ppp, span = lock_range(phase_in, shift)
+        ppp, span = measure.injection_lock_range_deg(phase_in, shift)
         figures = {
             "f_free_ghz": 1e-9 / period,
             "band": band,
@@ -298,6 +265,7 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

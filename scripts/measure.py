@@ -106,6 +106,91 @@ def supply_power_mw(t, i, vdd, t0, t1):
     return -charge * vdd / (t1 - t0) * 1e3
 
 
+def wrap_deg(degrees):
+    """Angles folded into [-180, 180)."""
+    return (np.asarray(degrees, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def circular_mean_deg(degrees):
+    """Mean direction of a set of angles, so that 359 and 1 average to 0."""
+    degrees = np.asarray(degrees, dtype=float)
+    if degrees.size == 0 or np.isnan(degrees).any():
+        raise ValueError("the angles are empty or hold NaN")
+    vector = np.mean(np.exp(1j * np.radians(degrees)))
+    if abs(vector) < 1e-9:
+        raise ValueError("the angles cancel, so they have no mean direction")
+    return float(np.degrees(np.angle(vector)))
+
+
+def _pdr_table(phase_in, shift):
+    phase = np.asarray(phase_in, dtype=float)
+    value = np.asarray(shift, dtype=float)
+    if phase.ndim != 1 or phase.shape != value.shape or phase.size < 3:
+        raise ValueError("the PDR needs at least three phases, each with one shift")
+    if np.isnan(phase).any() or np.isnan(value).any():
+        raise ValueError("NaN in the PDR")
+    order = np.argsort(phase % 360.0)
+    phase = phase[order] % 360.0
+    if np.any(np.diff(phase) <= 0):
+        raise ValueError("two kicks at the same phase")
+    return phase, value[order]
+
+
+def injection_lock_range_deg(phase_in, shift):
+    """Peak-to-peak pulling and the span of shifts on stable branches of a PDR, both in degrees.
+
+    With one kick a reference period the ring's phase at the next kick is phi + PDR(phi) + 360 fERR/f_ref,
+    so a lock point needs PDR(phi) = -360 fERR/f_ref and is stable where the PDR falls with a slope between
+    -2 and 0.
+    """
+    phase, value = _pdr_table(phase_in, shift)
+    stable = []
+    for index in range(len(phase)):
+        after = (index + 1) % len(phase)
+        step = (phase[after] - phase[index]) % 360.0
+        slope = (value[after] - value[index]) / step
+        if -2.0 < slope <= 0.0:
+            stable.extend([value[index], value[after]])
+    span = float(max(stable) - min(stable)) if stable else 0.0
+    return float(value.max() - value.min()), span
+
+
+def injection_lock_phases_deg(phase_in, shift):
+    """Ring phases of the stable lock points at zero offset: the PDR's falling zeros, interpolated, in order.
+
+    A flip pulls the nearest ring crossing of either polarity, so a PDR over one ring cycle usually has two
+    falling zeros about half a cycle apart.
+    """
+    phase, value = _pdr_table(phase_in, shift)
+    zeros = []
+    for index in range(len(phase)):
+        after = (index + 1) % len(phase)
+        if value[index] >= 0 > value[after]:
+            span = (phase[after] - phase[index]) % 360.0
+            zeros.append((phase[index] + span * value[index] / (value[index] - value[after])) % 360.0)
+    if not zeros:
+        raise ValueError("the PDR has no falling zero, so the ring has no lock point at zero offset")
+    return sorted(float(zero) for zero in zeros)
+
+
+def edge_sideband_dbc(edges, n, harmonic=1):
+    """Sideband of a clock at harmonic/n of its own rate, estimated from its edge times (narrowband PM).
+
+    Edge deviations from a straight line are taken as phase in radians, and the sideband is half the
+    amplitude of their component at that rate. The record must hold whole periods of the sideband.
+    """
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size < 2 * n or np.isnan(edges).any():
+        raise ValueError(f"{edges.size} edges are too few for a sideband at 1/{n} of the clock")
+    if (edges.size * harmonic) % n:
+        raise ValueError(f"{edges.size} edges do not hold whole periods of 1/{n} of the clock")
+    count = np.arange(edges.size)
+    fit = np.polyfit(count, edges, 1)
+    deviation = 2 * np.pi * (edges - np.polyval(fit, count)) / fit[0]
+    amplitude = 2 * np.abs(np.mean(deviation * np.exp(-2j * np.pi * harmonic * count / n)))
+    return float(20 * np.log10(max(amplitude / 2, 1e-15)))
+
+
 def width_per_mhz_ps(n, f_ref):
     """PWC width change per MHz of free-running error, in ps."""
     return 1e12 * 1e6 / (n * f_ref**2)

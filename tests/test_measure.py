@@ -186,3 +186,107 @@ def test_read_rejects_garbled_tables(tmp_path, text):
 def test_read_fails_on_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_ngspice_table(tmp_path / "absent.txt")
+
+
+# angles and the injection PDR
+
+def test_wrap_folds_into_half_open_range():
+    assert measure.wrap_deg([190.0, -190.0, 180.0, 540.0]) == pytest.approx([-170.0, 170.0, -180.0, 180.0 - 360.0])
+
+
+@pytest.mark.parametrize("angles, expected", [
+    ([350.0, 10.0], 0.0),
+    ([10.0, 350.0], 0.0),
+    ([20.0, 40.0], 30.0),
+    ([170.0, -170.0], 180.0),
+])
+def test_circular_mean(angles, expected):
+    assert measure.wrap_deg(measure.circular_mean_deg(angles) - expected) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("angles", [[], [0.0, 180.0], [10.0, float("nan")]])
+def test_circular_mean_rejects_bad_input(angles):
+    with pytest.raises(ValueError):
+        measure.circular_mean_deg(angles)
+
+
+def _sine_pdr(amplitude, lock, points=24, harmonic=1):
+    phase = np.arange(points) * 360.0 / points
+    return phase, -amplitude * np.sin(np.radians(harmonic * (phase - lock)))
+
+
+def test_lock_range_of_a_sine_pdr():
+    phase, shift = _sine_pdr(50.0, 30.0)
+    ppp, span = measure.injection_lock_range_deg(phase, shift)
+    assert ppp == pytest.approx(100.0, abs=1.0)
+    assert span == pytest.approx(100.0, abs=1.0)
+
+
+def test_lock_range_leaves_out_steep_branches():
+    # falls at -3 degrees a degree, so every kick overshoots and no point is stable
+    phase = np.arange(0.0, 360.0, 15.0)
+    shift = np.where(phase < 180.0, -3.0 * phase + 270.0, 3.0 * (phase - 180.0) - 270.0)
+    ppp, span = measure.injection_lock_range_deg(phase, shift)
+    assert ppp == pytest.approx(540.0)
+    assert span == 0.0
+
+
+@pytest.mark.parametrize("lock", [30.0, 200.0])
+def test_lock_phase_is_the_falling_zero(lock):
+    phase, shift = _sine_pdr(50.0, lock)
+    assert measure.injection_lock_phases_deg(phase, shift) == pytest.approx([lock], abs=1.0)
+    # a PDR of the other sign locks half a cycle away
+    assert measure.injection_lock_phases_deg(phase, -shift) == pytest.approx([(lock + 180.0) % 360.0], abs=1.0)
+
+
+def test_lock_phases_in_any_order_and_both_polarities():
+    phase, shift = _sine_pdr(40.0, 30.0, harmonic=2)
+    order = np.random.default_rng(3).permutation(phase.size)
+    assert measure.injection_lock_phases_deg(phase[order], shift[order]) == pytest.approx([30.0, 210.0], abs=1.0)
+
+
+@pytest.mark.parametrize("phase, shift", [
+    ([0.0, 120.0], [1.0, -1.0]),
+    ([0.0, 120.0, 240.0], [1.0, -1.0]),
+    ([0.0, 120.0, 240.0], [1.0, float("nan"), 0.0]),
+    ([0.0, 120.0, 120.0], [1.0, -1.0, 0.0]),
+])
+def test_pdr_rejects_bad_input(phase, shift):
+    with pytest.raises(ValueError):
+        measure.injection_lock_range_deg(phase, shift)
+    with pytest.raises(ValueError):
+        measure.injection_lock_phases_deg(phase, shift)
+
+
+def test_pdr_without_a_falling_zero_fails():
+    with pytest.raises(ValueError):
+        measure.injection_lock_phases_deg([0.0, 120.0, 240.0], [5.0, 6.0, 7.0])
+
+
+# sideband from edge times
+
+def _pm_edges(beta, n=16, periods=8, harmonic=1, period=250e-12):
+    count = np.arange(n * periods)
+    phase = beta * np.cos(2 * np.pi * harmonic * count / n + 0.4)
+    return count * period + phase / (2 * np.pi) * period
+
+
+@pytest.mark.parametrize("beta, expected", [(0.02, -40.0), (0.002, -60.0), (0.04, 20 * math.log10(0.02))])
+def test_edge_sideband_of_known_modulation(beta, expected):
+    assert measure.edge_sideband_dbc(_pm_edges(beta), 16) == pytest.approx(expected, abs=0.05)
+
+
+def test_edge_sideband_tells_the_rates_apart():
+    edges = _pm_edges(0.02, harmonic=1)
+    assert measure.edge_sideband_dbc(edges, 16) == pytest.approx(-40.0, abs=0.05)
+    assert measure.edge_sideband_dbc(edges, 32) < -80.0
+    half = _pm_edges(0.02, n=32, periods=4)
+    assert measure.edge_sideband_dbc(half, 32) == pytest.approx(-40.0, abs=0.05)
+    assert measure.edge_sideband_dbc(half, 16) < -80.0
+
+
+@pytest.mark.parametrize("edges", [np.arange(20) * 250e-12, np.arange(100) * 250e-12,
+                                   np.append(np.arange(127) * 250e-12, float("nan"))])
+def test_edge_sideband_rejects_partial_records(edges):
+    with pytest.raises(ValueError):
+        measure.edge_sideband_dbc(edges, 16)
