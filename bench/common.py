@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -50,6 +51,12 @@ def context(default_corner="tt", name="bench"):
     return Context(corner_name, corner["process"], corner["vdd"], corner["temp"], header, netlist, folder, False)
 
 
+def cpu_seconds():
+    """CPU time of every simulation this bench has run so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def ngspice(deck_text, folder, name, minutes=30):
     """Run one deck in folder; return its log. Any error, abort or missing run fails."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,16 +91,16 @@ def measures(log, names):
 
 
 def dco_at_code(band, fine, load_supply):
-    """The DCO at one code, its bits through 1 kOhm, with three small inverters on each side of stage 2.
+    """The DCO at one code, its bits through 1 kOhm, with the loads that the top puts on stage 2.
 
-    The inverters stand for the divider, the PWC counter and the output buffer.
+    p2 clocks the feedback divider and the PWC's frame counter, each through a 2-fin inverter, and n2 feeds
+    the output buffer, whose output drives the clock mux's input inverter.
     """
     drive = []
     for bus, value, width in (("band", band, 5), ("fine", fine, 8)):
         for index in reversed(range(width)):
             drive.append(f"r{bus}{index} {'vdd' if (value >> index) & 1 else '0'} {bus}{index} 1k")
     ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
-    loads = [f"x{side}{count} {side}2 {load_supply} load_inverter" for side in "pn" for count in (1, 2, 3)]
     return "\n".join([
         *drive,
         f"xdco vdd 0 {ports} p1 n1 p2 n2 dco",
@@ -103,5 +110,8 @@ def dco_at_code(band, fine, load_supply):
         "Nn out in 0 0 nmos_lvt l=20n nfin=2",
         "Cw out 0 {wire_cap}",
         ".ends",
-        *loads,
+        f"xdivider_input p2 {load_supply} load_inverter",
+        f"xcounter_input p2 {load_supply} load_inverter",
+        f"xbuffer {load_supply} 0 n2 clk_pll out_buffer",
+        f"xmux_input clk_pll {load_supply} load_inverter",
     ])

@@ -137,6 +137,7 @@ def main():
         print(f"# band {band:2d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz", file=sys.stderr)
     for name, value in summary(ctx, curve, folder).items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

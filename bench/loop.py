@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import resource
 import sys
 import time
 
@@ -34,10 +33,13 @@ PERIODS = 36
 SETTLE, SPUR, STEP = range(0, 12), range(12, 20), range(20, 36)
 
 LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
-LOGIC_RELEASE = 1e-9
-FREE_STOP = 15e-9
+# the start run reaches the second divider edge and leaves 2 ns of settled ring for its frequency
+START_STOP = 7e-9
+FIRST_EDGE_AFTER = 0.6e-9
 # the free-running error that the run accepts before injection; the PDR pulls about 20 MHz either way
 LOCK_MARGIN = 5e6
+# 200 steps a cycle where edges are timed
+MAX_STEP = 1.25e-12
 
 ANALOG_INCLUDES = """.include "{header}"
 .include "{netlist}"
@@ -48,7 +50,7 @@ ANALOG_INCLUDES = """.include "{header}"
 
 TOP = """xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0 inj_en align mode_trim
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sel_pll ref_dead fb_clk early dec div16_clk datum_inject_analog
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sel_pll ref_dead fb_clk early dec div16_clk {top}
 cclock_tree clk_out 0 20f
 vdd vdd 0 {vdd}
 """
@@ -57,7 +59,30 @@ vdd vdd 0 {vdd}
 DYNAMIC = {"fb_divider": "xdut.xfb_divider", "pfd_bb": "xdut.xpfd", "pwc_counter": "xdut.xpwc.xcounter",
            "clk_mux": "xdut.xclk_mux", "strongarm": "xdut.xpwc.xcomparator"}
 
-SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en"]
+# the reference toggle starts in the state of the injection bench
+TOGGLE = {"state": 0, "state_b": 1, "data": 0, "first": 1, "twin": 1, "data_b": 1, "first_b": 0}
+
+# Blocks of the top that do not load the ring. The start run leaves them out and puts the frame counter's
+# input inverter on p2 in place of the whole PWC.
+OFF_RING = ("xpfd", "xpwc", "xclk_mux")
+COUNTER_INPUT = """xcounter_input vdd vss p2 counter_input_load
+.subckt counter_input_load vdd vss in
+Np out in vdd vdd pmos_lvt l=20n nfin=2
+Nn out in vss vss nmos_lvt l=20n nfin=2
+Cw out vss {wire_cap}
+.ends
+"""
+
+SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en",
+         "xdut.xdco.vbias"]
+
+# The operating point sees band and fine at 0, because d_cosim puts nothing out before its first input event.
+# When the codes arrive some 20 ps later, the DAC sources' drains drop from vdd to vring and kick vbias through
+# their gate-drain capacitance, and the bias filter (100 kOhm, 1 pF) would take several hundred ns to recover.
+# The start run measures the kick once the ring runs, and vbias is preset by the opposite amount.
+KICK_AT = 0.3e-9
+KICK_LEFT = 20e-6
+START_RUNS = 3
 
 
 def internal_nets(netlist, cell):
@@ -80,18 +105,44 @@ def internal_nets(netlist, cell):
     return sorted(nets - ports - {"0", "vdd", "vss"})
 
 
-def start_state(ctx, codes):
-    """Initial conditions for the operating point of the whole top.
+def start_subckt():
+    """The top without the blocks that do not load the ring, under its own name and with the same ports."""
+    text = (common.ROOT / "spice" / "datum_inject_analog.sp").read_text()
+    lines, dropping = [], False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                lines.append(line)
+            continue
+        dropping = line.split()[0].lower() in OFF_RING if line.strip() else False
+        if line.lower().startswith(".ends"):
+            lines.append(COUNTER_INPUT.split(".subckt")[0].strip())
+        if not dropping:
+            lines.append(line)
+    body = "\n".join(lines).replace(".subckt datum_inject_analog ", ".subckt datum_inject_start ")
+    if body.count(".subckt datum_inject_start ") != 1 or "xcounter_input" not in body:
+        raise common.SimulationFailed("spice/datum_inject_analog.sp does not have the expected subcircuit")
+    return body + "\n" + ".subckt" + COUNTER_INPUT.split(".subckt", 1)[1]
+
+
+def start_state(ctx, whole, vbias=None):
+    """Initial conditions for the operating point of the run.
 
     The ring starts on one side of its latches, as in the injection bench, which puts it in its fundamental
-    mode. Every internal net of the TSPC and latch leaves is held at 0 for the operating point, since those
-    nets have no DC path of their own, and is released at time zero.
+    mode, and the reference toggle starts as it does there. Every internal net of the TSPC and latch leaves is
+    held at 0 for the operating point, since those nets have no DC path of their own, and is released at time
+    zero. The start run and the whole top start from the same state, so the ring and the divider follow the
+    same path in both.
     """
     vdd = ctx.vdd
     values = {"xdut.p1": 0.0, "xdut.n1": vdd, "xdut.p2": 0.0, "xdut.n2": vdd}
+    values |= {f"xdut.xref_buffer.{net}": level * vdd for net, level in TOGGLE.items()}
+    if vbias is not None:
+        values["xdut.xdco.vbias"] = vbias
     netlist = ctx.netlist.read_text()
     for cell, path in DYNAMIC.items():
-        values |= {f"{path}.{net}": 0.0 for net in internal_nets(netlist, cell)}
+        if whole or path.split(".")[1] not in OFF_RING:
+            values |= {f"{path}.{net}": 0.0 for net in internal_nets(netlist, cell)}
     return values
 
 
@@ -135,16 +186,11 @@ def injection(ctx, codes):
     folder = ctx.folder / "injection"
     period, points = pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES)
     phase, shift = (np.array(column) for column in zip(*sorted(points)))
-
-    # stable lock point: the falling zero of the PDR
-    lock = None
-    for index in range(len(phase)):
-        after = (index + 1) % len(phase)
-        if shift[index] >= 0 > shift[after]:
-            span = (phase[after] - phase[index]) % 360
-            lock = (phase[index] + span * shift[index] / (shift[index] - shift[after])) % 360
-    if lock is None:
-        raise common.SimulationFailed("the PDR has no falling zero, so the ring has no lock point at zero offset")
+    try:
+        # the lock point last in phase, as every run of this bench takes it
+        lock = measure.injection_lock_phases_deg(phase, shift)[-1]
+    except ValueError as error:
+        raise common.SimulationFailed(str(error)) from error
 
     edge = 1.5e-9
     reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
@@ -153,7 +199,7 @@ def injection(ctx, codes):
     arrivals = pdr.crossings(t, source - ctx.vdd / 2)
     if len(flips) != 1 or len(arrivals) != 1:
         raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
-    ppp, _ = pdr.lock_range(phase, shift)
+    ppp, _ = measure.injection_lock_range_deg(phase, shift)
     return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": float(flips[0] - arrivals[0]),
             "period": period, "pdr": list(zip(phase, shift))}
 
@@ -161,8 +207,12 @@ def injection(ctx, codes):
 # closed loop on transistors with the logic in d_cosim
 
 
-def logic_block(ctx, codes):
-    """The loop's logic as compiled by Icarus, between bridges with every delay set."""
+def logic_block(ctx, codes, release):
+    """The loop's logic as compiled by Icarus, between bridges with every delay set.
+
+    rst_n is low from the start and rises at release (never, if None). The logic shows the preset codes while
+    it is held, from its first input event.
+    """
     vdd = ctx.vdd
     inputs = ["fb_clk", "rst_n", "early", "dec", "start_track", "nsel1", "nsel0",
               *(f"preset_band{i}" for i in range(4, -1, -1)), *(f"preset_fine{i}" for i in range(7, -1, -1)),
@@ -170,56 +220,47 @@ def logic_block(ctx, codes):
     outputs = [*(f"band{i}" for i in range(4, -1, -1)), *(f"fine{i}" for i in range(7, -1, -1)),
                *(f"trim{i}" for i in range(6, -1, -1)), *(f"dither{i}" for i in range(2, -1, -1)),
                "inj_en", "align", "mode_trim", "state2", "state1", "state0"]
-    levels = [("nsel1", bits(NSEL, 2)[0]), ("nsel0", bits(NSEL, 2)[1])]
+    levels = [("start_track", 1), ("nsel1", bits(NSEL, 2)[0]), ("nsel0", bits(NSEL, 2)[1])]
     levels += [(f"preset_band{i}", b) for i, b in zip(range(4, -1, -1), bits(codes["band"], 5))]
     levels += [(f"preset_fine{i}", b) for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))]
     levels += [(f"preset_trim{i}", b) for i, b in zip(range(6, -1, -1), bits(codes.get("trim", 0) & 0x7F, 7))]
-    analog = {"fb_clk", "early", "dec", "nsel1", "nsel0"}
-    held = {f"band{i}": b for i, b in zip(range(4, -1, -1), bits(codes["band"], 5))}
-    held |= {f"fine{i}": b for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))}
+    analog = {"fb_clk", "early", "dec"}
+    rise = "" if release is None else f" {release:.4e} 0 {release + 20e-12:.4e} {vdd}"
     return "\n".join([
         # One threshold: a band between in_low and in_high gives X mid-edge, which Icarus takes as two edges.
         f".model to_logic adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12)",
         f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=15e-12 t_fall=15e-12)",
         '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
-        # d_cosim takes no event from the operating point, so every static input that is high rises at 2 ps
-        *(f"vl_{name} {name if name in analog else 'l_' + name} 0 " + (f"PWL(0 0 2p 0 4p {vdd})" if level else "0")
-          for name, level in levels),
-        f"vl_rst_n l_rst_n 0 PWL(0 0 {LOGIC_RELEASE:.4e} 0 {LOGIC_RELEASE + 20e-12:.4e} {vdd})",
-        f"vl_start_track l_start_track 0 PWL(0 0 2p 0 4p {vdd})",
-        # After an operating point the logic's outputs move only once its clock has had an edge, so the clock
-        # input gets one pulse, in reset, before fb_clk takes over.
-        f"vboot boot 0 PWL(0 0 10p 0 25p {vdd} 40p {vdd} 55p 0)",
-        "blogic_clock logic_clock 0 V=time < 60p ? v(boot) : v(fb_clk)",
-        "a_in [" + " ".join({"fb_clk": "logic_clock"}.get(name, name) if name in analog else f"l_{name}"
-                            for name in inputs) + "] ["
+        # d_cosim takes no event from the operating point, so the static inputs that are high rise at 2 ps
+        *(f"vl_{name} l_{name} 0 " + (f"PWL(0 0 2p 0 4p {vdd})" if level else "0") for name, level in levels),
+        f"vl_rst_n l_rst_n 0 PWL(0 0{rise})",
+        # the divider takes its ratio as a steady level
+        *(f"vnsel{index} nsel{index} 0 {vdd if level else 0}" for index, level in zip((1, 0), bits(NSEL, 2))),
+        "a_in [" + " ".join(name if name in analog else f"l_{name}" for name in inputs) + "] ["
         + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
         "a_logic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
         + "] logic",
-        "a_out [" + " ".join(f"q_{name}" for name in outputs) + "] ["
-        + " ".join(f"b_{name}" if name in held else name for name in outputs) + "] from_logic",
-        # Icarus puts nothing out before its first input event, so for the first 40 ps the DAC inputs take the
-        # preset levels the logic will show, and the ring keeps its running start.
-        *(f"bhold_{name} {name} 0 V=time < 40p ? {vdd if level else 0} : v(b_{name})" for name, level in held.items()),
+        "a_out [" + " ".join(f"q_{name}" for name in outputs) + "] [" + " ".join(outputs) + "] from_logic",
         f"vsel sel_pll 0 {vdd}",
         "vdead ref_dead 0 0",
     ])
 
 
-def loop_deck(ctx, codes, edges, stop, title):
-    state = " ".join(f"v({node})={value:.6g}" for node, value in codes["start"].items())
+def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None):
+    state = " ".join(f"v({node})={value:.6g}" for node, value in start_state(ctx, whole, codes.get("vbias")).items())
     saves = " ".join(f"v({name})" for name in SAVED) + " i(vdd)"
     return "\n".join([
         f"* {title}",
         ANALOG_INCLUDES.format(header=ctx.header, netlist=ctx.netlist),
-        TOP.format(vdd=ctx.vdd),
+        "" if whole else start_subckt(),
+        TOP.format(vdd=ctx.vdd, top="datum_inject_analog" if whole else "datum_inject_start"),
         reference_source(edges, ctx.vdd),
-        logic_block(ctx, codes),
+        logic_block(ctx, codes, release),
         f".ic {state}",
         # A gigaohm from every node to ground gives the floating TSPC nodes a DC solution.
         ".options method=trap rshunt=1e9",
         f".save {saves}",
-        f".tran 0.5p {stop:.4e} 0 1p",
+        f".tran {MAX_STEP / 2:.4e} {stop:.4e} 0 {MAX_STEP:.4e}",
         ".control",
         "run",
         f"wrdata waves.txt {saves}",
@@ -228,7 +269,7 @@ def loop_deck(ctx, codes, edges, stop, title):
     ])
 
 
-def run_loop(ctx, codes, edges, stop, name):
+def run_loop(ctx, codes, edges, stop, name, whole=True, release=None):
     folder = ctx.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
@@ -236,13 +277,15 @@ def run_loop(ctx, codes, edges, stop, name):
     link.unlink(missing_ok=True)
     link.symlink_to(LOGIC_VVP)
     (folder / "waves.txt").unlink(missing_ok=True)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    common.ngspice(loop_deck(ctx, codes, edges, stop, name), folder, name, minutes=60)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    started = common.cpu_seconds()
+    common.ngspice(loop_deck(ctx, codes, edges, stop, name, whole, release), folder, name, minutes=60)
+    cpu = common.cpu_seconds() - started
     t, table = measure.read_ngspice_table(folder / "waves.txt")
     names = [*SAVED, "i_vdd"]
     if table.shape[1] != len(names):
         raise common.SimulationFailed(f"{name}: waves.txt has {table.shape[1]} vectors, expected {len(names)}")
+    if t[-1] < stop * (1 - 1e-6):
+        raise common.SimulationFailed(f"{name}: the run stopped at {t[-1]:.4e} s of {stop:.4e} s")
     return t, {key: table[:, index] for index, key in enumerate(names)}, cpu
 
 
@@ -259,29 +302,44 @@ def retune(codes, error):
 
 
 def plan(ctx, codes):
-    """Free run with the reference held low: the frequency in place, then where the first edge must fall."""
-    for attempt in range(2):
-        t, waves, cpu = run_loop(ctx, codes, [], FREE_STOP, f"plan_free_{attempt}")
+    """Start runs of the ring with the CSCS and its loads: the bias preset, the frequency in place and the
+    divider's edges.
+
+    The logic is held in reset throughout, so the DACs see the preset codes exactly as in the whole top. The
+    first run starts from the bias's own operating point and gives the kick; every later run presets vbias
+    against it and retunes the code until the ring runs within LOCK_MARGIN of 4.0 GHz.
+    """
+    cpu, natural = 0.0, None
+    for attempt in range(START_RUNS):
+        t, waves, spent = run_loop(ctx, codes, [], START_STOP, f"start_{attempt}", whole=False)
+        cpu += spent
+        bias = waves["xdut.xdco.vbias"]
+        if natural is None:
+            natural = float(bias[0])
+        kick = float(np.interp(KICK_AT, t, bias)) - natural
         ring = ring_edges(t, waves)
-        late = ring[ring > FREE_STOP - 4e-9]
-        if len(late) < 8:
-            raise common.SimulationFailed("the ring runs too slowly or not at all in the free run")
+        late = ring[ring > START_STOP - 2e-9]
+        if len(late) < 6:
+            raise common.SimulationFailed("the ring runs too slowly or not at all in the start run")
         frequency = 1 / np.mean(np.diff(late))
         error = F_TARGET - frequency
-        print(f"# free run {attempt}: band {codes['band']} fine {codes['fine']} at {frequency / 1e9:.5f} GHz", flush=True)
-        if abs(error) < LOCK_MARGIN:
+        print(f"# start run {attempt}: band {codes['band']} fine {codes['fine']} at {frequency / 1e9:.5f} GHz, "
+              f"vbias {1e3 * (float(bias[0]) - natural):+.3f} mV at the start and {1e3 * kick:+.3f} mV "
+              f"after the codes arrive", flush=True)
+        if attempt > 0 and abs(error) < LOCK_MARGIN and abs(kick) < KICK_LEFT:
             break
-        codes = retune(codes, error)
+        codes = dict(codes, vbias=float(bias[0]) - kick)
+        if attempt > 0 or abs(error) > 5 * LOCK_MARGIN:
+            codes = retune(codes, error)
     else:
-        raise common.SimulationFailed(f"in place the ring runs {-error / 1e6:.1f} MHz off 4.0 GHz after a retune, "
-                                      "outside the injection's pull")
+        raise common.SimulationFailed(f"after {START_RUNS} start runs the ring runs {-error / 1e6:.1f} MHz off "
+                                      f"4.0 GHz with {1e3 * kick:+.3f} mV of bias kick left")
 
-    # the first divider edge after which injection is enabled
     fb = measure.crossings(t, waves["fb_clk"], ctx.vdd / 2, rising=True)
-    enabled = [edge for edge in fb if np.interp(edge + 0.3e-9, t, waves["inj_en"]) > ctx.vdd / 2]
-    if not enabled:
-        raise common.SimulationFailed("injection is still off at the end of the free run")
-    return codes, frequency, ring, enabled[0], cpu
+    if len(fb) < 2:
+        raise common.SimulationFailed(f"the divider gave {len(fb)} edges in the {START_STOP * 1e9:.0f} ns start run")
+    codes["bias_kick_mv"] = 1e3 * (natural - codes["vbias"])
+    return codes, frequency, ring, fb, cpu
 
 
 def decisions(t, waves, vdd):
@@ -296,20 +354,32 @@ def decisions(t, waves, vdd):
     return taken
 
 
-def transistor_run(ctx, codes, inject, frequency, ring, trigger):
-    """Ten reference periods on transistors, the first flip 30 degrees off the lock point."""
+def transistor_run(ctx, codes, inject, frequency, ring, fb):
+    """Ten reference periods on transistors, the first flip 30 degrees off the lock point.
+
+    The first reference edge falls on the ring edge that launches a divider edge, so the PWC's EN slot has the
+    injected edge in its middle. The logic leaves reset after the first divider edge, which its flops need to
+    take their reset.
+    """
     period = 1 / frequency
-    # the ring crossing nearest the divider's edge carries the injection, so EN's middle edge is the injected one
-    candidates = ring[ring > trigger - period / 2]
-    crossing = candidates[0]
-    while crossing + period < trigger + period / 2:
-        crossing += period
-    first = crossing + (inject["lock_deg"] + START_OFFSET_DEG) / 360 * period - inject["flip_delay"] + T_REF
+    for trigger in fb:
+        candidates = ring[ring > trigger - period / 2]
+        crossing = candidates[0]
+        first = crossing + (inject["lock_deg"] + START_OFFSET_DEG) / 360 * period - inject["flip_delay"]
+        if first > FIRST_EDGE_AFTER:
+            break
+    else:
+        raise common.SimulationFailed("the start run holds no divider edge late enough for the first reference edge")
+    release = fb[0] + 0.3e-9
     edges = [first + k * T_REF for k in range(TRANSISTOR_PERIODS)]
     # one whole period after the last edge, so the spur's FFT has eight whole periods
     stop = edges[-1] + T_REF * 1.05
-    t, waves, cpu = run_loop(ctx, codes, edges, stop, "closed_loop")
+    t, waves, cpu = run_loop(ctx, codes, edges, stop, "closed_loop", release=release)
+    return dict(closed_figures(ctx, t, waves, inject, period), cpu=cpu, simulated=stop)
 
+
+def closed_figures(ctx, t, waves, inject, period):
+    """Wander, spur, power, counts and decisions of the closed run's waveforms."""
     vdd = ctx.vdd
     out = measure.crossings(t, waves["clk_out"], vdd / 2, rising=True)
     refs = measure.crossings(t, waves["ref_in"], vdd / 2, rising=True)
@@ -326,8 +396,10 @@ def transistor_run(ctx, codes, inject, frequency, ring, trigger):
     fb = measure.crossings(t, waves["fb_clk"], vdd / 2, rising=True)
     fb_counts = [int(np.sum((fb > a) & (fb <= b))) for a, b in zip(window[:-1], window[1:])]
 
-    span = (t >= window[0]) & (t <= window[0] + WINDOW * T_REF)
-    spur = measure.ref_spur_dbc(t[span], waves["clk_out"][span], F_REF, F_TARGET, WINDOW)
+    # one sample beyond each end, so the record spans the whole window
+    low = max(int(np.searchsorted(t, window[0])) - 1, 0)
+    high = int(np.searchsorted(t, window[0] + WINDOW * T_REF)) + 1
+    spur = measure.ref_spur_dbc(t[low:high], waves["clk_out"][low:high], F_REF, F_TARGET, WINDOW)
     power = measure.supply_power_mw(t, waves["i_vdd"], vdd, window[0], window[0] + (WINDOW - 1) * T_REF)
 
     # where the first flip really fell against the lock point the run settled to
@@ -348,8 +420,6 @@ def transistor_run(ctx, codes, inject, frequency, ring, trigger):
         "counts": counts,
         "fb_counts": fb_counts,
         "decisions": taken,
-        "cpu": cpu,
-        "simulated": stop,
     }
 
 
@@ -412,10 +482,11 @@ def main():
     print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
     if args.bench == "model":
+        print(f"cpu_s = {common.cpu_seconds():.1f}")
         return
 
-    codes["start"] = start_state(ctx, codes)
-    codes, frequency, ring, trigger, cpu_free = plan(ctx, codes)
+    codes, frequency, ring, fb, cpu_start = plan(ctx, codes)
+    print(f"bias_kick_mv = {codes['bias_kick_mv']:.4f}")
     print(f"run_band = {codes['band']}")
     print(f"run_fine = {codes['fine']}")
     print(f"free_offset_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
@@ -426,7 +497,7 @@ def main():
     print(f"settling_step_response_pct = {settling['step_response_pct']:.1f}")
     print(f"settling_step_periods = {settling['step_settle_periods']}")
 
-    result = transistor_run(ctx, codes, inject, frequency, ring, trigger)
+    result = transistor_run(ctx, codes, inject, frequency, ring, fb)
     ones = sum(result["decisions"])
     print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
     print(f"ref_spur_dbc = {result['ref_spur_dbc']:.2f}")
@@ -438,10 +509,12 @@ def main():
     print(f"fb_edges_per_period_max = {max(result['fb_counts'])}")
     print(f"decisions = {len(result['decisions'])}")
     print(f"decisions_fast = {ones}")
-    print(f"loop_cpu_s = {result['cpu'] + cpu_free:.1f}")
-    print(f"ngspice_ns_per_cpu_s = {(result['simulated']) * 1e9 / max(result['cpu'], 1e-9):.5f}")
+    print(f"start_run_cpu_s = {cpu_start:.1f}")
+    print(f"closed_run_cpu_s = {result['cpu']:.1f}")
+    print(f"ngspice_ns_per_cpu_s = {result['simulated'] * 1e9 / max(result['cpu'], 1e-9):.5f}")
     for k, phase in enumerate(result["output_phase_ps"]):
         print(f"# period {k:2d}: output phase {phase:8.2f} ps")
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
