@@ -27,15 +27,35 @@ A cascode on each output (gate at about 0.4 V from a divider) keeps the group no
 
 ## Bang-bang PFD
 
-Both inputs pass through the same two inverters. On the reference side the first inverter drives a load of seven unit cells (a transmission gate and a 0.03 fF capacitor each), and dither bit k switches 2^k units in. The fb side carries seven units that are always off, so the two paths match at code 0. The units are copies of one cell, and each uses a full transmission gate. NMOS-only switches left the capacitor at vdd - Vth, and that made the steps uneven by a factor of ten.
+Both inputs pass through the same two inverters. On the reference side the first inverter drives a 3-bit load DAC. Bit k is one transmission gate of 2^k fins in front of 2^k unit capacitors of 0.024 fF. The net behind the gate carries one wire load per unit capacitor, because the wire load (0.15 fF) is larger than the unit capacitor and a single wire load on the bit-2 net would make that bit about half as heavy as four units. The fb side carries one 7-fin transmission gate that is always off, with seven units behind it, so the two paths match at code 0. The switches are full transmission gates. NMOS-only switches left the capacitor at vdd - Vth, and that made the steps uneven by a factor of ten.
 
-UP and DN come from static edge-triggered flip-flops (six NAND gates each, D tied high) with an active-low clear. The clear is the NAND of UP and DN delayed by eight inverters. A NAND mutual-exclusion latch on UP and DN decides which edge came first. Its output is sampled by a static flip-flop clocked by DN delayed through four inverters, before the clear arrives, so `early` changes only just after the fb edge and holds for the whole period. early = 1 when ref leads fb.
+UP and DN come from static flip-flops with D tied high and an active-low clear. Each has an arm latch of two NAND gates, which is set while its clock is low and cleared by `clear_n`, and one complex gate that sets the output on the rising clock edge while armed and then holds it. `clear_n` acts on that gate directly, so UP and DN fall two gate delays after it whatever the clocks are doing, and a clock that is still high cannot set the output again. A NAND mutual-exclusion latch on UP and DN decides which edge came first. Its output is sampled by a transmission-gate master-slave flip-flop clocked by DN delayed through six inverters, so `early` changes only just after the fb edge and holds for the whole period. early = 1 when ref leads fb.
+
+The clear starts from the NAND of UP and the sampling clock and passes two inverters. It therefore always follows the sample, and it lasts until UP has fallen. The first inverter of the sampling delay has its N doubled, so DN carries the same gate load as UP, which drives that NAND.
 
 | Leaf | Ports |
 |---|---|
 | pfd_bb | vdd vss ref fb dither[2:0] early |
 
 The PFD latches have no unique DC solution, so bench/pfd.sp starts from zero with `uic`.
+
+The detector used to have 178 devices, with seven separate dither units, six-NAND flip-flops and an eight-inverter reset delay. The table compares both, from the schematics, with bench/pfd.sp run once at each corner. The step spread is the smallest and the largest of the seven steps divided by their mean.
+
+| Figure | 178 devices, tt / ss / ff | 106 devices, tt / ss / ff |
+|---|---|---|
+| early correct at +-1, +-2 and +-20 ps and at full dither | yes / yes / yes | yes / yes / yes |
+| Dither step (ps) | 0.868 / 1.111 / 0.671 | 0.874 / 1.114 / 0.679 |
+| Step spread | 0.91 to 1.07 / 0.91 to 1.07 / 0.89 to 1.07 | 0.94 to 1.03 / 0.94 to 1.03 / 0.92 to 1.03 |
+| Dither half range a (ps) | 3.04 / 3.89 / 2.35 | 3.06 / 3.90 / 2.38 |
+| Supply current (uA) | 4.07 / 4.15 / 4.67 | 3.03 / 3.13 / 3.46 |
+| Bench CPU time (s) | 335 / 309 / 259 | 172 / 186 / 188 |
+
+With equal edges and code 0, early now reads 1 at ff where it read 0 before. The decision point at ff therefore lies between -1 and 0 ps instead of between 0 and +1 ps. The bench does not check that case.
+
+Two things went wrong on the way to 106 devices.
+
+- With the sampling clock four inverters after DN, as before, early came out 0 at +1 and +2 ps at tt. ref_first reached the master latch only as the sampling edge arrived, and the keeper pulled the master back. Two more delay inverters fixed it.
+- With 0.03 fF units the step came out 0.891 ps at tt, 2.7% above the old figure, although the bit-0 cell was unchanged. We did not isolate the cause. A 0.024 fF unit brings the step back to within 1.2% of the old figure at every corner.
 
 ## Results
 
@@ -51,9 +71,9 @@ All figures come from the schematic. The typical corner is tt, 0.7 V, 25 C.
 | dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | bench/pwc.sp |
 | Supply current of integrators, DAC and comparator (uA) | 55 | 45 | 71 | bench/pwc.sp |
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
-| Dither step (ps) | 0.87 | 1.11 | 0.67 | bench/pfd.sp |
-| Dither half range a (ps) | 3.04 | 3.89 | 2.35 | bench/pfd.sp |
-| PFD supply current (uA) | 4.1 | 4.2 | 4.7 | bench/pfd.sp |
+| Dither step (ps) | 0.87 | 1.11 | 0.68 | bench/pfd.sp |
+| Dither half range a (ps) | 3.06 | 3.90 | 2.38 | bench/pfd.sp |
+| PFD supply current (uA) | 3.0 | 3.1 | 3.5 | bench/pfd.sp |
 
 The StrongARM offset was estimated in a one-off run that is not kept in the project, with the comparator alone at tt and 16 fixed seeds that give every device a `delvtrand` drawn with a 10 mV sigma. The sigma came out at 7.1 mV (2 mV resolution), which is 9.3 ps of width at the tt slope. Four sigma is then 37 ps against a trim range of about +-51 ps. The other offset terms (switch thresholds on 15 ps edges, reset charge injection) are well under 1 ps each. The slot counter's own pulse-width mismatch adds to this, and it has not been included.
 
