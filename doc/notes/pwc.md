@@ -19,11 +19,30 @@ In `spice/pwc.sp` the comparator's positive input is vb and its negative input i
 
 ## Trim DAC
 
-The trim code is two's complement, -64 to +63. The DAC is an array of 128 equal sinks (l = 200n, about 35 nA each) mirrored from 16 reference units, and every unit always flows to one of the two outputs. Bits 0 to 5 send their 2^k units to itrim_b when set. The sign bit sends its 64 units to itrim_a when set. One fixed unit always goes to itrim_a. Code v then puts 64 + v units on b and 64 - v units on a, so the difference is 2v units and code 0 is balanced.
+The trim code is two's complement, -64 to +63. The DAC holds 128 equal unit fins (l = 200n, about 35 nA each) mirrored from a 16-fin reference, and every unit always flows to one of the two outputs. Each bit's group is a single sink with one fin per unit, from 1 fin for bit 0 to 64 fins for the sign bit. Bits 0 to 5 send their 2^k units to itrim_b when set. The sign bit sends its 64 units to itrim_a when set. One fixed single-fin sink always goes to itrim_a. Code v then puts 64 + v units on b and 64 - v units on a, so the difference is 2v units and code 0 is balanced.
 
 Inside the integrator block each trim current is switched onto its own capacitor only while its slot is on, and dumped to vdd otherwise. The trim therefore acts as a fraction of the slot width, which is the same in normal and trim modes whatever the frame timing. A trim sink adds discharge, so a higher code makes the b slot look wider and dec = 1 less likely.
 
 A cascode on each output (gate at about 0.4 V from a divider) keeps the group nodes still while va and vb ramp. Without it the group nodes followed va in the last 100 mV of the ramp, their capacitance discharged through the integrators unequally, and code 0 gave a 2 ps offset.
+
+Each group has a pair of steering switches whose fins follow the group current (1 fin for groups 0 to 3, then 2, 4 and 8). One switch of the pair is gated by the trim input itself and the other by a minimum inverter, because the code only changes between frames. The leaf has 39 transistors.
+
+BSIM-CMG scales a device's current and capacitance with nfin, so in a nominal run a 64-fin sink behaves as 64 one-fin units. A mismatch run is different. One instance gets one threshold shift, so to stand for independent units its sigma must be divided by the square root of its fin count.
+
+The table compares the grouped sinks with the earlier schematic, which drew every unit and the reference as separate one-fin devices and buffered each bit with two inverters (188 transistors). Both come from the schematic with bench/pwc.sp at each corner. The two step rows come from a one-off deck, not kept in the project, that runs the pwc bench's circuit at equal widths through codes 0, -1, 0, 31, 32, +16 and -16 and divides each step in va - vb by the mean step from -16 to +16.
+
+| Figure | tt, units | tt, grouped | ss, units | ss, grouped | ff, units | ff, grouped |
+|---|---|---|---|---|---|---|
+| Offset at trim 0 (ps) | -0.059 | -0.059 | -1.198 | -1.198 | -0.093 | -0.093 |
+| Trim step (ps/code) | 0.806 | 0.806 | 0.873 | 0.872 | 0.765 | 0.765 |
+| Trim range (ps) | -51.86 to +50.55 | -51.87 to +50.56 | -55.54 to +56.64 | -55.54 to +56.65 | -49.05 to +47.81 | -49.06 to +47.81 |
+| dec follows a 1 ps difference, both orders | yes | yes | no | no | yes | yes |
+| Supply current of integrators, DAC and comparator (uA) | 55.2 | 55.2 | 44.9 | 44.8 | 70.8 | 70.8 |
+| Step at code -1 to 0 over the mean step | 1.075 | 1.075 | 1.011 | 1.010 | 1.405 | 1.411 |
+| Step at code 31 to 32 over the mean step | 1.101 | 1.101 | 1.330 | 1.330 | 1.336 | 1.335 |
+| CPU time of bench/pwc.sp (s) | 369 | 157 | 316 | 154 | 305 | 159 |
+
+The two schematics agree within 0.01 ps and 0.1 uA at every corner, and the bench takes less than half the CPU time. Note that even without mismatch the steps at the sign-bit transition and at code 31 to 32 are up to 41% larger than the mean step (ff). Both schematics show this, so it does not come from the grouping.
 
 ## Bang-bang PFD
 
