@@ -114,10 +114,13 @@ cload_restart_late18 out_restart_late18 0 20f
 * The buffer's first stage is self-biased, so without a start value its whole chain would sit
 * at mid-rail. Start the bias node at the bottom of its steady swing instead.
 .ic v(xbuffer.bias)={vdd/2-vring/2} v(xbuffer_tree.bias)={vdd/2-vring/2}
-.ic v(xphase0.en_ref)=0 v(xphase0.dead_hold)=0 v(xphase0.armed_pll)={vdd} v(xphase0.en_pll)={vdd} v(xphase0.pll_b_m1)={vdd}
-.ic v(xphase1.en_ref)=0 v(xphase1.dead_hold)=0 v(xphase1.armed_pll)={vdd} v(xphase1.en_pll)={vdd} v(xphase1.pll_b_m1)={vdd}
-.ic v(xphase2.en_ref)=0 v(xphase2.dead_hold)=0 v(xphase2.armed_pll)={vdd} v(xphase2.en_pll)={vdd} v(xphase2.pll_b_m1)={vdd}
-.ic v(xphase3.en_ref)=0 v(xphase3.dead_hold)=0 v(xphase3.armed_pll)={vdd} v(xphase3.en_pll)={vdd} v(xphase3.pll_b_m1)={vdd}
+* Each mux starts with the states that are held at time zero: the reference flop's slave (en_ref)
+* and the ref_dead latch, both closed while the reference is high, and the ring side's dynamic
+* latch (armed_pll), closed while the ring clock is low, with en_pll to match.
+.ic v(xphase0.en_ref)=0 v(xphase0.dead_hold)=0 v(xphase0.armed_pll)={vdd} v(xphase0.en_pll)={vdd}
+.ic v(xphase1.en_ref)=0 v(xphase1.dead_hold)=0 v(xphase1.armed_pll)={vdd} v(xphase1.en_pll)={vdd}
+.ic v(xphase2.en_ref)=0 v(xphase2.dead_hold)=0 v(xphase2.armed_pll)={vdd} v(xphase2.en_pll)={vdd}
+.ic v(xphase3.en_ref)=0 v(xphase3.dead_hold)=0 v(xphase3.armed_pll)={vdd} v(xphase3.en_pll)={vdd}
 .ic v(xdead_low.en_ref)={vdd} v(xdead_low.dead_hold)=0 v(xdead_low.armed_pll)=0 v(xdead_low.en_pll)=0
 .ic v(xdead_high.en_ref)={vdd} v(xdead_high.dead_hold)=0 v(xdead_high.armed_pll)=0 v(xdead_high.en_pll)=0
 .ic v(xrestart_early40.en_ref)={vdd} v(xrestart_early40.dead_hold)=0 v(xrestart_early40.armed_pll)=0 v(xrestart_early40.en_pll)=0
@@ -125,7 +128,9 @@ cload_restart_late18 out_restart_late18 0 20f
 .ic v(xrestart_late08.en_ref)={vdd} v(xrestart_late08.dead_hold)=0 v(xrestart_late08.armed_pll)=0 v(xrestart_late08.en_pll)=0
 .ic v(xrestart_late18.en_ref)={vdd} v(xrestart_late18.dead_hold)=0 v(xrestart_late18.armed_pll)=0 v(xrestart_late18.en_pll)=0
 
-.options method=trap
+* rshunt gives every latch and dynamic node a DC path, so the operating point converges at
+* every corner.
+.options method=trap rshunt=1e9
 .tran 0.5p 5.8n 0 1p
 
 .control
