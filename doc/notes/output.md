@@ -28,7 +28,7 @@ Each side has an enable, and a side's clock reaches the output gate only while i
 - PLL side: `want_pll = sel_pll & !en_ref` passes a rising-edge flop on the ring clock and then a latch that is open while the ring clock is low. The flop gives a metastable sample half a ring period to resolve before the enable moves.
 - Because each request waits for the other side's enable to fall, the output always stays low for at least one low phase of the incoming clock at a switchover.
 
-The leaf has 78 transistors. Both clocks enter through inverters, and `sel_pll` and `ref_dead` go straight to the gates that use them. One AOI22 gate merges the two gated clocks and drives a 16/14-fin output inverter. Its pull-up network is shared by both sides, so the enable pMOS are wide (8 fins) and the reference clock's pMOS is small (2 fins), and a reference edge then hardly moves the ring's pulses. In both nMOS stacks the enable sits next to the output node, where it shields that node from the idle clock.
+The leaf has 78 transistors. Both clocks enter through inverters, and `sel_pll` and `ref_dead` go straight to the gates that use them. One AOI22 gate merges the two gated clocks and drives a 16/14-fin output inverter. Its pull-up network is shared by both sides, so the enable pMOS are wide (8 fins) and the reference clock's pMOS is small (2 fins). A stopped reference then moves the ring's pulses by 0.2 ps at tt and 1.2 ps at ss, depending on the level it stops at. In both nMOS stacks the enable sits next to the output node, where it shields that node from the idle clock.
 
 The reference flop and the `ref_dead` latch are static, because the reference can stop at either level. On the ring side only the sampling latch is static, since it must regenerate a metastable sample. The two latches after it (`armed_pll`, then `en_pll`) are dynamic and are rewritten every half ring period. Note that they hold only while the ring runs. A stopped ring leaves `out_buffer` near mid-rail, where no latch of this mux would hold a defined state anyway.
 
