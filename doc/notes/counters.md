@@ -11,7 +11,13 @@ Two leaves run from the ring's p2 node: the feedback divider `fb_divider` and th
 | nsel[1:0] | in | division ratio, table below |
 | fb_clk | out | to the PFD and the logic bridge |
 
-A TSPC toggle divides the ring clock by 2. Its output is buffered into `d2` and `d2n`, which clock a walking-one ring of eight C2MOS flops and one retiming flop. A one enters stage 1 only when every stage in use is empty, so the ring passes through M = 7, 8 or 9 states of `d2` and flushes any extra ones by itself after power-up. The OR of stages 1 to 4 is sampled by the retiming flop on `d2`. The rising edge of `fb_clk` therefore comes a fixed delay after one rising ring edge, whatever the ring counter's own logic delay is. `fb_clk` is high for 8 ring cycles and low for N - 8.
+A TSPC toggle divides the ring clock by 2. Its output is buffered into `d2` and `d2n`, which clock a shift register of five C2MOS flops (`q1` to `q5`). One complex gate computes the next value of `q1` from the other four stages and the select bits:
+
+    nxt = !(q4 & (q2 | q3 | q5 & nsel[0]) | q5 & nsel[1])
+
+This makes the register a Johnson counter of M = 7, 8 or 9 states of `d2`, in which every stage is high for 4 states and low for M - 4. The terms were chosen so that each of the 32 register states runs into the main cycle, within 16 cycles of `d2` at the worst, so the counter needs no reset and flushes a bad state by itself after power-up.
+
+Stage 1 is also the retiming flop. It samples the gate on `d2` and drives only the output buffer and stage 2, so the rising edge of `fb_clk` comes a fixed delay after one rising ring edge, whatever the delay of the gate. `fb_clk` is high for 8 ring cycles and low for N - 8.
 
 | nsel[1:0] | M | N |
 |---|---|---|
@@ -19,6 +25,27 @@ A TSPC toggle divides the ring clock by 2. Its output is buffered into `d2` and 
 | 1 | 8 | 16 |
 | 2 | 9 | 18 |
 | 3 | 9 | 18 |
+
+The walking-one ring that came before had 147 instances: eight ring flops, a separate retiming flop and an OR gate in front of it, and its own select decoding. The Johnson counter has 77 and keeps the ratio, the output delay and the duty cycle. The figures below are from the schematic, bench/divider.sp, at tt where no corner is named. Powers are given for N = 14, 16 and 18.
+
+| Figure | Walking-one ring | Johnson counter |
+|---|---|---|
+| Instances | 147 | 77 |
+| Ratio at 3.2, 4.0 and 5.0 GHz, tt | 14, 16, 18 | 14, 16, 18 |
+| Ratio at 3.2, 4.0 and 5.0 GHz, ss and ff | not run | 14, 16, 18 |
+| clk to fb_clk rise, every N and frequency | 61.9 to 62.0 ps | 62.3 to 62.4 ps |
+| clk to fb_clk rise at ss, ff | not run | 85.7 ps, 47.1 ps |
+| Power at 3.2 GHz | 7.1, 6.9, 6.8 uW | 5.7, 5.6, 5.5 uW |
+| Power at 4.0 GHz | 8.9, 8.6, 8.5 uW | 7.2, 7.0, 6.9 uW |
+| Power at 5.0 GHz | 11.0, 10.8, 10.6 uW | 8.9, 8.7, 8.6 uW |
+| CPU time of the bench at tt | 933 s | 437 s |
+| CPU time of the bench at ss, ff | not run | 456 s, 417 s |
+
+The output delay is 0.3 ps longer than before. In the tt run `d2` rises 1.0 ps earlier under its lighter clock load, and the path from `d2` to `fb_clk` is 1.3 ps longer, now that stage 1 also drives stage 2.
+
+The first feedback gate we tried, `!(q4 & (q3 | nsel[0] | nsel[1]) | q5 & nsel[1])`, gives the right cycle at every nsel but was not self-correcting. In the cycle model of the register it kept a second cycle of 8 states at nsel = 1 (the usual lock-up of a plain Johnson counter) and one of 3 states at nsel = 2 and 3. We then searched every gate of up to four product terms of up to three inputs in that model and took the cheapest one that leaves a single cycle at every nsel, which is the gate above (14 devices, with no select inverters).
+
+Start-up was run at nsel = 1, 4.0 GHz and tt with a copy of bench/divider.sp, from every internal net at 0 (as the loop bench starts it) and from three random states with fixed seeds. In each case `fb_clk` ran with a period of 16 ring cycles and a high time of 8 cycles from the 15th ring cycle on.
 
 ## Frame counter
 
@@ -55,7 +82,7 @@ The first rise of `align` after it has been idle has no measured period behind i
 ## Simulation notes
 
 - Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. The benches set `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate. A deck that includes these leaves needs the same option (or `uic` with initial conditions).
-- The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's walking-one ring was checked the same way from 200 random start states for each nsel.
+- The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's next-state gate was checked at switch level from its netlist, in a cycle simulation from all 32 states of the shift register for each nsel.
 - With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The four output flops now have their own clock pair from the input inverter, and the difference is below 0.04 ps.
 
 ## Results
@@ -66,9 +93,9 @@ Feedback divider, bench/divider.sp:
 
 | Ring clock | N | Output period / input period | clk to fb_clk rise | Power |
 |---|---|---|---|---|
-| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.0 ps | 7.1, 6.9, 6.8 uW |
-| 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.0 ps | 8.9, 8.6, 8.5 uW |
-| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.0 ps | 11.0, 10.8, 10.6 uW |
+| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 5.7, 5.6, 5.5 uW |
+| 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 7.2, 7.0, 6.9 uW |
+| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 8.9, 8.7, 8.6 uW |
 
 Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E:
 
