@@ -136,3 +136,96 @@ Second round
      - While ref_clk is low its enable is cleared through a latch that closes when ref_clk rises; the forced clear
        is kept for a reference stuck high.
      - ``bench/mux.sp`` sweeps the reference's return across ref_dead.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed as a whole design, with its figures from a clean-clone CI run. Rows marked open
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1-1
+     - The whole transistor loop never reached its closed run: the DACs read band 0 after the operating point,
+       and a behavioural hold between the bridges and the DACs stopped the run with a time step too small.
+     - high
+     - The logic shows its preset codes and rest values straight from its inputs while ``rst_n`` is low, and
+       nothing sits between the bridges and the DACs. ``rst_n`` stays low over the first divider edge.
+     - ``tests/rtl/tb_logic.sv`` case ``presets_without_reset_edge``; the ``loop`` bench at tt (lock_typical).
+   * - L1-2
+     - The loop bench cost about 70 CPU-minutes a corner.
+     - high
+     - The first edge is placed from start runs of the ring with the CSCS and its loads, the whole top runs
+       once, the step ceiling is 1.25 ps, the PDR deck runs its transient once, and the counters, PFD, trim DAC
+       and clock mux were cut to lean first cuts. The top is still above the plan's 700 instances (open).
+     - The ``loop`` bench prints ``cpu_s``, the CPU of its start and closed runs and the rate; the README's CPU
+       table comes from CI.
+   * - L1-3
+     - With the CSCS on, the top code misses 4.5 GHz everywhere but ff hot and 4.0 GHz at ss.
+     - high
+     - Open: the ring and DACs are to be re-planned with the CSCS and every stage-2 load on. The DCO bench
+       now carries the same stage-2 loads as the top.
+     - ``dco`` bench rows; ``pdr`` at ss (pending).
+   * - L1-4
+     - The ring can run in a second, slower mode.
+     - high
+     - Open.
+     - ``dco`` bench with seeded random starts (pending).
+   * - L1-5
+     - The ``dco`` bench loses codes at −40 °C and the ``mux`` deck its operating point at ff.
+     - medium
+     - The ``mux`` deck now gives every held net a defined start (``rshunt`` and ``.ic``). The ``dco`` bench is
+       open.
+     - ``mux_min_pulse`` at every corner; ``band_overlap`` (pending).
+   * - L1-6
+     - The fine DAC is not monotonic under 10 mV threshold mismatch.
+     - high
+     - Open.
+     - A fine-DAC sweep over 16 seeds (pending).
+   * - L1-7
+     - At ss the lock point sits 4 MHz from the lock range's upper edge, and the trim covers about 4σ only at tt.
+     - medium
+     - Open.
+     - ``pdr`` and the trim bench at ss (pending).
+   * - L1-8
+     - The PDR's measurement code had no tests.
+     - medium
+     - Lock range, lock phases, circular mean and the edge sideband moved to ``scripts/measure.py``.
+     - ``tests/test_measure.py``.
+   * - L1-9
+     - Two pending rows used wildcards.
+     - low
+     - One exact row each, with its own reason.
+     - ``signoff/pending``.
+   * - L1-10
+     - Kdco/a spreads about 2.1 to 1 over corners.
+     - high
+     - Open.
+     - ``model`` bench at every corner (pending).
+   * - L1-11
+     - No figure has junction capacitance.
+     - high
+     - Open.
+     - Every bench, once the symbols carry junction areas (pending).
+   * - L1-12
+     - A trim bench that searches per seed is slow and returns the loop's own null.
+     - medium
+     - Open.
+     - Trim bench, residual_offset (pending).
+   * - L1-13
+     - Loss of reference takes 5 to 7 periods below 3.2 GHz.
+     - medium
+     - Open.
+     - Logic bench, lor_detect (pending).
+   * - L1-14
+     - The CPU budgets did not price every run CI makes.
+     - medium
+     - Every command bench prints ``cpu_s`` and the README prices every run from CI's own figures.
+     - README CPU table.

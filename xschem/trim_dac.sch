@@ -9,7 +9,7 @@ C {iopin.sym} -600 40 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 80 0 0 {name=p3 lab=trim[6:0]}
 C {opin.sym} -600 120 0 0 {name=p4 lab=itrim_a}
 C {opin.sym} -600 160 0 0 {name=p5 lab=itrim_b}
-T {complement of each bit, the true side is the input itself} 0 0 0 0 0.2 0.2 {}
+T {two inverters a bit, so the input sees one small gate} 0 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 200 0 0 {name=N1 l=20n nfin=1}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=bit0_n}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=trim[0]}
@@ -186,7 +186,7 @@ T {cascode b} 1080 1340 0 0 0.2 0.2 {}
 T {steering: a one sends its group to b, except the sign bit} 0 1600 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1800 0 0 {name=N26 l=20n nfin=1}
 C {lab_pin.sym} 20 1770 0 0 {name=l111 lab=sum_b}
-C {lab_pin.sym} -20 1800 0 0 {name=l112 lab=trim[0]}
+C {lab_pin.sym} -20 1800 0 0 {name=l112 lab=bit0_p}
 C {lab_pin.sym} 20 1830 0 0 {name=l113 lab=group0}
 C {lab_pin.sym} 20 1800 0 0 {name=l114 lab=vss}
 T {fins follow group current} 40 1740 0 0 0.2 0.2 {}
@@ -198,7 +198,7 @@ C {lab_pin.sym} 280 1800 0 0 {name=l118 lab=vss}
 T {fins follow group current} 300 1740 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1800 0 0 {name=N28 l=20n nfin=1}
 C {lab_pin.sym} 540 1770 0 0 {name=l119 lab=sum_b}
-C {lab_pin.sym} 500 1800 0 0 {name=l120 lab=trim[1]}
+C {lab_pin.sym} 500 1800 0 0 {name=l120 lab=bit1_p}
 C {lab_pin.sym} 540 1830 0 0 {name=l121 lab=group1}
 C {lab_pin.sym} 540 1800 0 0 {name=l122 lab=vss}
 T {fins follow group current} 560 1740 0 0 0.2 0.2 {}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 800 1800 0 0 {name=l126 lab=vss}
 T {fins follow group current} 820 1740 0 0 0.2 0.2 {}
 C {nfet.sym} 1040 1800 0 0 {name=N30 l=20n nfin=1}
 C {lab_pin.sym} 1060 1770 0 0 {name=l127 lab=sum_b}
-C {lab_pin.sym} 1020 1800 0 0 {name=l128 lab=trim[2]}
+C {lab_pin.sym} 1020 1800 0 0 {name=l128 lab=bit2_p}
 C {lab_pin.sym} 1060 1830 0 0 {name=l129 lab=group2}
 C {lab_pin.sym} 1060 1800 0 0 {name=l130 lab=vss}
 T {fins follow group current} 1080 1740 0 0 0.2 0.2 {}
@@ -222,7 +222,7 @@ C {lab_pin.sym} 1320 1800 0 0 {name=l134 lab=vss}
 T {fins follow group current} 1340 1740 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 1800 0 0 {name=N32 l=20n nfin=1}
 C {lab_pin.sym} 1580 1770 0 0 {name=l135 lab=sum_b}
-C {lab_pin.sym} 1540 1800 0 0 {name=l136 lab=trim[3]}
+C {lab_pin.sym} 1540 1800 0 0 {name=l136 lab=bit3_p}
 C {lab_pin.sym} 1580 1830 0 0 {name=l137 lab=group3}
 C {lab_pin.sym} 1580 1800 0 0 {name=l138 lab=vss}
 T {fins follow group current} 1600 1740 0 0 0.2 0.2 {}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1840 1800 0 0 {name=l142 lab=vss}
 T {fins follow group current} 1860 1740 0 0 0.2 0.2 {}
 C {nfet.sym} 2080 1800 0 0 {name=N34 l=20n nfin=2}
 C {lab_pin.sym} 2100 1770 0 0 {name=l143 lab=sum_b}
-C {lab_pin.sym} 2060 1800 0 0 {name=l144 lab=trim[4]}
+C {lab_pin.sym} 2060 1800 0 0 {name=l144 lab=bit4_p}
 C {lab_pin.sym} 2100 1830 0 0 {name=l145 lab=group4}
 C {lab_pin.sym} 2100 1800 0 0 {name=l146 lab=vss}
 T {fins follow group current} 2120 1740 0 0 0.2 0.2 {}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 2360 1800 0 0 {name=l150 lab=vss}
 T {fins follow group current} 2380 1740 0 0 0.2 0.2 {}
 C {nfet.sym} 2600 1800 0 0 {name=N36 l=20n nfin=4}
 C {lab_pin.sym} 2620 1770 0 0 {name=l151 lab=sum_b}
-C {lab_pin.sym} 2580 1800 0 0 {name=l152 lab=trim[5]}
+C {lab_pin.sym} 2580 1800 0 0 {name=l152 lab=bit5_p}
 C {lab_pin.sym} 2620 1830 0 0 {name=l153 lab=group5}
 C {lab_pin.sym} 2620 1800 0 0 {name=l154 lab=vss}
 T {fins follow group current} 2640 1740 0 0 0.2 0.2 {}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 3140 1800 0 0 {name=l162 lab=vss}
 T {sign bit, set sends 64 to a} 3160 1740 0 0 0.2 0.2 {}
 C {nfet.sym} 3380 1800 0 0 {name=N39 l=20n nfin=8}
 C {lab_pin.sym} 3400 1770 0 0 {name=l163 lab=sum_a}
-C {lab_pin.sym} 3360 1800 0 0 {name=l164 lab=trim[6]}
+C {lab_pin.sym} 3360 1800 0 0 {name=l164 lab=bit6_p}
 C {lab_pin.sym} 3400 1830 0 0 {name=l165 lab=group6}
 C {lab_pin.sym} 3400 1800 0 0 {name=l166 lab=vss}
 T {sign bit, set sends 64 to a} 3420 1740 0 0 0.2 0.2 {}
@@ -308,3 +308,102 @@ C {wcap.sym} 2080 2280 0 0 {name=Cw19}
 C {lab_pin.sym} 2080 2280 0 0 {name=l185 lab=itrim_b}
 C {wcap.sym} 2340 2280 0 0 {name=Cw20}
 C {lab_pin.sym} 2340 2280 0 0 {name=l186 lab=sum_b}
+T {true bits for the steering switches} 0 2500 0 0 0.2 0.2 {}
+C {pfet.sym} 0 2600 0 0 {name=N40 l=20n nfin=1}
+C {lab_pin.sym} 20 2570 0 0 {name=l187 lab=bit0_p}
+C {lab_pin.sym} -20 2600 0 0 {name=l188 lab=bit0_n}
+C {lab_pin.sym} 20 2630 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 20 2600 0 0 {name=l190 lab=vdd}
+T {restores the true bit} 40 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 260 2600 0 0 {name=N41 l=20n nfin=1}
+C {lab_pin.sym} 280 2570 0 0 {name=l191 lab=bit0_p}
+C {lab_pin.sym} 240 2600 0 0 {name=l192 lab=bit0_n}
+C {lab_pin.sym} 280 2630 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 280 2600 0 0 {name=l194 lab=vss}
+T {inverter pull-down} 300 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 0 2800 0 0 {name=Cw21}
+C {lab_pin.sym} 0 2800 0 0 {name=l195 lab=bit0_p}
+C {pfet.sym} 520 2600 0 0 {name=N42 l=20n nfin=1}
+C {lab_pin.sym} 540 2570 0 0 {name=l196 lab=bit1_p}
+C {lab_pin.sym} 500 2600 0 0 {name=l197 lab=bit1_n}
+C {lab_pin.sym} 540 2630 0 0 {name=l198 lab=vdd}
+C {lab_pin.sym} 540 2600 0 0 {name=l199 lab=vdd}
+T {restores the true bit} 560 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 780 2600 0 0 {name=N43 l=20n nfin=1}
+C {lab_pin.sym} 800 2570 0 0 {name=l200 lab=bit1_p}
+C {lab_pin.sym} 760 2600 0 0 {name=l201 lab=bit1_n}
+C {lab_pin.sym} 800 2630 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 800 2600 0 0 {name=l203 lab=vss}
+T {inverter pull-down} 820 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 520 2800 0 0 {name=Cw22}
+C {lab_pin.sym} 520 2800 0 0 {name=l204 lab=bit1_p}
+C {pfet.sym} 1040 2600 0 0 {name=N44 l=20n nfin=1}
+C {lab_pin.sym} 1060 2570 0 0 {name=l205 lab=bit2_p}
+C {lab_pin.sym} 1020 2600 0 0 {name=l206 lab=bit2_n}
+C {lab_pin.sym} 1060 2630 0 0 {name=l207 lab=vdd}
+C {lab_pin.sym} 1060 2600 0 0 {name=l208 lab=vdd}
+T {restores the true bit} 1080 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 2600 0 0 {name=N45 l=20n nfin=1}
+C {lab_pin.sym} 1320 2570 0 0 {name=l209 lab=bit2_p}
+C {lab_pin.sym} 1280 2600 0 0 {name=l210 lab=bit2_n}
+C {lab_pin.sym} 1320 2630 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 1320 2600 0 0 {name=l212 lab=vss}
+T {inverter pull-down} 1340 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 1040 2800 0 0 {name=Cw23}
+C {lab_pin.sym} 1040 2800 0 0 {name=l213 lab=bit2_p}
+C {pfet.sym} 1560 2600 0 0 {name=N46 l=20n nfin=1}
+C {lab_pin.sym} 1580 2570 0 0 {name=l214 lab=bit3_p}
+C {lab_pin.sym} 1540 2600 0 0 {name=l215 lab=bit3_n}
+C {lab_pin.sym} 1580 2630 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 1580 2600 0 0 {name=l217 lab=vdd}
+T {restores the true bit} 1600 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 2600 0 0 {name=N47 l=20n nfin=1}
+C {lab_pin.sym} 1840 2570 0 0 {name=l218 lab=bit3_p}
+C {lab_pin.sym} 1800 2600 0 0 {name=l219 lab=bit3_n}
+C {lab_pin.sym} 1840 2630 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 1840 2600 0 0 {name=l221 lab=vss}
+T {inverter pull-down} 1860 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 1560 2800 0 0 {name=Cw24}
+C {lab_pin.sym} 1560 2800 0 0 {name=l222 lab=bit3_p}
+C {pfet.sym} 2080 2600 0 0 {name=N48 l=20n nfin=1}
+C {lab_pin.sym} 2100 2570 0 0 {name=l223 lab=bit4_p}
+C {lab_pin.sym} 2060 2600 0 0 {name=l224 lab=bit4_n}
+C {lab_pin.sym} 2100 2630 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} 2100 2600 0 0 {name=l226 lab=vdd}
+T {restores the true bit} 2120 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 2340 2600 0 0 {name=N49 l=20n nfin=1}
+C {lab_pin.sym} 2360 2570 0 0 {name=l227 lab=bit4_p}
+C {lab_pin.sym} 2320 2600 0 0 {name=l228 lab=bit4_n}
+C {lab_pin.sym} 2360 2630 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 2360 2600 0 0 {name=l230 lab=vss}
+T {inverter pull-down} 2380 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 2080 2800 0 0 {name=Cw25}
+C {lab_pin.sym} 2080 2800 0 0 {name=l231 lab=bit4_p}
+C {pfet.sym} 2600 2600 0 0 {name=N50 l=20n nfin=1}
+C {lab_pin.sym} 2620 2570 0 0 {name=l232 lab=bit5_p}
+C {lab_pin.sym} 2580 2600 0 0 {name=l233 lab=bit5_n}
+C {lab_pin.sym} 2620 2630 0 0 {name=l234 lab=vdd}
+C {lab_pin.sym} 2620 2600 0 0 {name=l235 lab=vdd}
+T {restores the true bit} 2640 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 2860 2600 0 0 {name=N51 l=20n nfin=1}
+C {lab_pin.sym} 2880 2570 0 0 {name=l236 lab=bit5_p}
+C {lab_pin.sym} 2840 2600 0 0 {name=l237 lab=bit5_n}
+C {lab_pin.sym} 2880 2630 0 0 {name=l238 lab=vss}
+C {lab_pin.sym} 2880 2600 0 0 {name=l239 lab=vss}
+T {inverter pull-down} 2900 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 2600 2800 0 0 {name=Cw26}
+C {lab_pin.sym} 2600 2800 0 0 {name=l240 lab=bit5_p}
+C {pfet.sym} 3120 2600 0 0 {name=N52 l=20n nfin=1}
+C {lab_pin.sym} 3140 2570 0 0 {name=l241 lab=bit6_p}
+C {lab_pin.sym} 3100 2600 0 0 {name=l242 lab=bit6_n}
+C {lab_pin.sym} 3140 2630 0 0 {name=l243 lab=vdd}
+C {lab_pin.sym} 3140 2600 0 0 {name=l244 lab=vdd}
+T {restores the true bit} 3160 2540 0 0 0.2 0.2 {}
+C {nfet.sym} 3380 2600 0 0 {name=N53 l=20n nfin=1}
+C {lab_pin.sym} 3400 2570 0 0 {name=l245 lab=bit6_p}
+C {lab_pin.sym} 3360 2600 0 0 {name=l246 lab=bit6_n}
+C {lab_pin.sym} 3400 2630 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 3400 2600 0 0 {name=l248 lab=vss}
+T {inverter pull-down} 3420 2540 0 0 0.2 0.2 {}
+C {wcap.sym} 3120 2800 0 0 {name=Cw27}
+C {lab_pin.sym} 3120 2800 0 0 {name=l249 lab=bit6_p}

@@ -1,19 +1,27 @@
 # Closed-loop notes
 
-The loop is closed in `bench/loop.py`, which serves the command benches `model` and `loop`. Both calibrate
-the ring first. The ring deck of `bench/pdr.py` (DCO, CSCS, reference buffer and the loads of stage 2) finds the
-band and fine code for 4.0 GHz, the fine gain there and the size of a band step in fine codes. One injection
-kick swept over eight ring phases gives the PDR, its falling zero (the lock phase) and the delay from `ref_in` to
-a flip. The `loop` bench then runs the whole analog top (`spice/datum_inject_analog.sp`) on transistors with the
-logic in d_cosim, in two transistor runs:
+The loop is closed in `bench/loop.py`, which serves the command benches `model` and `loop`. Both calibrate the
+ring first, on the injection bench's deck (DCO, CSCS, reference buffer and the loads that the top puts on stage 2).
+That finds the band and fine code for 4.0 GHz, the fine gain there and the size of a band step in fine codes. One
+injection kick swept over eight ring phases gives the PDR, its falling zero (the lock phase) and the delay from
+`ref_in` to a flip. The `loop` bench then runs two kinds of transistor deck with the logic in d_cosim:
 
-1. A free run of 15 ns with the reference held low. It gives the ring's frequency in place and the first
-   `fb_clk` edge after which the sequencer has turned injection on. If the ring is more than 5 MHz off, band and
-   fine are moved together and the free run is repeated once.
-2. The closed run. Its first reference edge is placed on the ring edge that also clocks the divider, 30° past
-   the lock phase, so the PWC's EN slot has the injected edge in its middle. Ten reference periods follow. The
-   last eight give the output phase wander, the reference spur (FFT over whole periods of `clk_out`) and the
-   supply power.
+1. Start runs of 7 ns on the ring alone with the CSCS, the reference buffer, the feedback divider, the output
+   buffer and the frame counter's input inverter (about a quarter of the top's instances), with the logic held
+   in reset and the reference low. They give the ring's frequency in place, the divider's first edges and the
+   bias preset described below. If the ring is more than 5 MHz off, band and fine move together by the measured
+   error and the run is repeated, three runs at most.
+2. The closed run of the whole analog top. The logic shows the preset codes from its first input event and
+   leaves reset just after the first divider edge, which its flops need to take their reset. With `start_track`
+   set it injects from the start and enters TRACK three divider edges after the release. The first reference
+   edge is placed on the ring edge that launches the first divider edge, 30° past the lock phase, so the PWC's
+   EN slot has the injected edge in its middle. Ten reference periods follow. The last eight give the output
+   phase wander, the reference spur (FFT over whole periods of `clk_out`) and the supply power. The run also
+   prints the output cycles in each period and the FTL's decisions.
+
+Both kinds of deck start from the same state (ring on one side of its latches, reference toggle as in the
+injection bench, TSPC and latch nets at 0 V for the operating point), so the ring and the divider follow the same
+path in both. At tt the divider's first edge came 1.6 ps apart between the start run and the whole top.
 
 ## Swaps from the behavioural loop
 
@@ -23,7 +31,7 @@ logic in d_cosim, in two transistor runs:
 | transistor `ref_buffer` into the behavioural ring | one flip is 0.999 of a kick, 47 ps from `ref_in` |
 | transistor `cscs` with the behavioural DCO | fails: the stand-in reads the CSCS's steady plate current as kicks, so the DCO and the CSCS are swapped as a pair |
 | transistor DCO and CSCS (`bench/pdr.py --closed`, tt) | locked at 3.9995 GHz over 20 periods from 9.8 MHz off |
-| whole top on transistors (`bench/loop.py loop`, tt) | first run: free run at 2.52 GHz (band 0 read by the DACs, see below); second run, with the presets held: ngspice stopped at the free run's last time point with a time step too small on the source that holds `fine0`. The closed run was not reached |
+| whole top on transistors, no bias preset (`loop` bench, tt, first closed run) | locked, 16 output cycles in every period, but the output phase walked from −3.3 to +3.7 ps over the last eight periods (8.6 ps of wander) and the spur read −30.9 dBc, because the DCO's bias was still recovering from the codes' arrival (below) |
 
 ## Design failures met while closing the loop
 
@@ -39,27 +47,33 @@ so a `uic` start always kicks the ring. The loop deck therefore starts from the 
 stable modes is a fault of the DCO itself, because a part could power up in the slow one. It stays open in the
 pending list until the DCO has a start-up check or a latch ratio that leaves one mode.
 
-**The logic puts nothing out before its first event.** Icarus evaluates only when an input moves, and d_cosim
-takes no event from the operating point. After an operating point the band and fine inputs therefore read 0, and
-the ring ran at 2.52 GHz (band 0) instead of near 4.0 GHz. Every static input of the logic that is high now rises
-at 2 ps, the logic's clock input gets one pulse in reset before `fb_clk` takes over, and the band and fine inputs
-take the preset levels for the first 40 ps while the bridges catch up.
+**The logic put nothing out before its first event.** Icarus evaluates only when an input moves, and d_cosim
+takes no event from the operating point, so the DACs read band 0 and the ring ran at 2.52 GHz. Its flops also
+never took their reset, because `rst_n` starts low in Icarus with no edge. A first mend held the DAC inputs with
+behavioural sources for 40 ps and pulsed the logic's clock once. The run then stopped with "timestep too small"
+on one of those sources. We now let the logic show the preset codes, zero dither, `align` and `mode_trim` low and
+`inj_en` equal to `start_track` straight from its inputs while `rst_n` is low or the sequencer is in its load
+state, and nothing sits between the bridges and the DACs. The static inputs that are high rise at 2 ps, which is
+the one input event the logic needs, and the codes reach the DACs about 20 ps into the run. `rst_n` stays low
+over the first divider edge, so every flop takes its reset on that clock edge. The logic bench checks the preset
+outputs on a copy of the logic that sees no edge of `rst_n` or its clock at all.
 
-**The division ratio floated.** The first loop deck drove `nsel` into the logic but not into the divider, which
-then divided by 18. Both now take the same source.
+**The DCO's bias remembers the codes' arrival.** The operating point sees band and fine at 0. When the codes
+arrive, the drains of the band and fine DAC sources fall from vdd to vring and pull vbias through their
+gate-drain capacitance. At tt vbias moved by about 0.5 mV, which is 18 MHz, and the bias filter (100 kΩ and 1 pF)
+takes about 100 ns to recover. The first closed run therefore saw the free-running frequency fall by about 9 MHz
+over its 40 ns, and the injected phase drifted with it. The start run now measures vbias 0.3 ns into the run, once
+the codes have arrived, and the next run presets vbias by the opposite amount (the specification lets the run
+start from preset voltages), so the bias is settled when the codes arrive. In operation the same coupling moves
+vbias by about 1/30 of this on a band spill, which the loop tracks. The bias filter's long memory is noted for
+the DCO's re-plan.
 
-**The CSCS moves the tuning curve.** CCS and its switches load stage 1 all the time, and lowered the code for
-4.0 GHz from band 11 to band 28 at tt. The DCO bench now carries the CSCS, so its band rows judge the ring as it
-is used.
+**The calibration decks ran every transient twice.** A `.meas` line in a deck that also has a control block
+with `run` makes ngspice run the analysis in batch and again in the control block. The PDR deck's current
+measure now sits in the control block, which halved the calibration's CPU time.
 
-**The top is slow to simulate.** The whole analog top has about 1,300 transistors and runs at about 0.02 ns of
-simulated time per CPU-second at tt (the free run of 13 ns took 11 CPU-minutes). The architecture's 36-period
-run would take about two hours a corner, so the loop uses the specification's fallback: ten transistor periods,
-and a behavioural run for the long timeline. The PWC counter alone holds 474 transistors and is the first place
-to save.
-
-**The free run stops at its last time point.** With the preset levels held by behavioural sources for the first
-40 ps, the 15 ns free run at tt ran to its end and then stopped with "timestep too small" at 15 ns, on the branch
-of the source that holds `fine0`. Its waveforms are therefore not used, and the closed run was not reached. This is
-still open. A likely cause is a bridge edge that lands on the stop time; the hold could instead be made by the
-logic itself (presets on its outputs while in reset) so that no source sits between the bridges and the DACs.
+**The top is slow to simulate.** The whole analog top had about 1,350 instances and ran at about 0.02 ns of
+simulated time per CPU-second at tt, with a 2-minute operating point (gmin stepping). Each time point took about
+3.5 Newton iterations, and almost all of the time went into loading the devices, so the cost goes with instances
+times time steps. The time step is held at 1.25 ps, 200 steps an output cycle. The lean counters, PFD, trim DAC
+and clock mux bring the top to about 1,000 instances.

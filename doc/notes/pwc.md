@@ -25,7 +25,7 @@ Inside the integrator block each trim current is switched onto its own capacitor
 
 A cascode on each output (gate at about 0.4 V from a divider) keeps the group nodes still while va and vb ramp. Without it the group nodes followed va in the last 100 mV of the ramp, their capacitance discharged through the integrators unequally, and code 0 gave a 2 ps offset.
 
-Each group has a pair of steering switches whose fins follow the group current (1 fin for groups 0 to 3, then 2, 4 and 8). One switch of the pair is gated by the trim input itself and the other by a minimum inverter, because the code only changes between frames. The leaf has 39 transistors.
+Each group has a pair of steering switches whose fins follow the group current (1 fin for groups 0 to 3, then 2, 4 and 8). Each trim input drives one minimum inverter, whose output gates one switch of the pair and a second minimum inverter that gates the other, so the logic sees one small gate a bit. The leaf has 53 transistors.
 
 BSIM-CMG scales a device's current and capacitance with nfin, so in a nominal run a 64-fin sink behaves as 64 one-fin units. A mismatch run is different. One instance gets one threshold shift, so to stand for independent units its sigma must be divided by the square root of its fin count.
 
@@ -42,7 +42,7 @@ The table compares the grouped sinks with the earlier schematic, which drew ever
 | Step at code 31 to 32 over the mean step | 1.101 | 1.101 | 1.330 | 1.330 | 1.336 | 1.335 |
 | CPU time of bench/pwc.sp (s) | 369 | 157 | 316 | 154 | 305 | 159 |
 
-The two schematics agree within 0.01 ps and 0.1 uA at every corner, and the bench takes less than half the CPU time. Note that even without mismatch the steps at the sign-bit transition and at code 31 to 32 are up to 41% larger than the mean step (ff). Both schematics show this, so it does not come from the grouping.
+The grouped columns were run with one inverter a bit (39 transistors). The second inverter a bit was added afterwards, and bench/pwc.sp at tt gave the same offset (-0.059 ps), step (0.806 ps a code) and range (-51.86 to +50.55 ps). The two schematics agree within 0.01 ps and 0.1 uA at every corner, and the bench takes less than half the CPU time. Note that even without mismatch the steps at the sign-bit transition and at code 31 to 32 are up to 41% larger than the mean step (ff). Both schematics show this, so it does not come from the grouping.
 
 ## Bang-bang PFD
 
