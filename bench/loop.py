@@ -78,10 +78,12 @@ SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_cl
 
 # The operating point sees band and fine at 0, because d_cosim puts nothing out before its first input event.
 # When the codes arrive some 20 ps later, the DAC sources' drains drop from vdd to vring and kick vbias through
-# their gate-drain capacitance, and the bias filter (100 kOhm, 1 pF) would take several hundred ns to recover.
-# The start run measures the kick once the ring runs, and vbias is preset by the opposite amount.
-KICK_AT = 0.3e-9
-KICK_LEFT = 20e-6
+# their gate-drain capacitance. Most of the kick is gone within a few ns, but the rest sits behind the bias
+# filter (100 kOhm, 1 pF) for several hundred ns. The start run measures what is left at 5 ns, and vbias is
+# preset by the opposite amount.
+KICK_AT = 5e-9
+# about 3 MHz of the ring's frequency at tt
+KICK_LEFT = 0.1e-3
 START_RUNS = 3
 
 
@@ -316,7 +318,8 @@ def plan(ctx, codes):
         bias = waves["xdut.xdco.vbias"]
         if natural is None:
             natural = float(bias[0])
-        kick = float(np.interp(KICK_AT, t, bias)) - natural
+        settled = (t > KICK_AT - 0.5e-9) & (t < KICK_AT + 0.5e-9)
+        kick = float(np.mean(bias[settled])) - natural
         ring = ring_edges(t, waves)
         late = ring[ring > START_STOP - 2e-9]
         if len(late) < 6:
@@ -325,7 +328,7 @@ def plan(ctx, codes):
         error = F_TARGET - frequency
         print(f"# start run {attempt}: band {codes['band']} fine {codes['fine']} at {frequency / 1e9:.5f} GHz, "
               f"vbias {1e3 * (float(bias[0]) - natural):+.3f} mV at the start and {1e3 * kick:+.3f} mV "
-              f"after the codes arrive", flush=True)
+              f"at {KICK_AT * 1e9:.0f} ns", flush=True)
         if attempt > 0 and abs(error) < LOCK_MARGIN and abs(kick) < KICK_LEFT:
             break
         codes = dict(codes, vbias=float(bias[0]) - kick)

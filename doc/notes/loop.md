@@ -9,9 +9,9 @@ injection kick swept over eight ring phases gives the PDR, its falling zero (the
 1. Start runs of 7 ns on the ring alone with the CSCS, the reference buffer, the feedback divider, the output
    buffer and the frame counter's input inverter (about a quarter of the top's instances), with the logic held
    in reset and the reference low. They give the ring's frequency in place, the divider's first edges and the
-   bias preset described below. If the ring is more than 5 MHz off, band and fine move together by the measured
-   error and the run is repeated, three runs at most.
-2. The closed run of the whole analog top. The logic shows the preset codes from its first input event and
+   bias preset described below. Until the ring runs within 5 MHz of 4.0 GHz with less than 0.1 mV of bias kick
+   left, band and fine move together by the measured error and the run is repeated, three runs at most.
+2. The closed run of the whole analog top, from the last start run's codes and bias preset. The logic shows the preset codes from its first input event and
    leaves reset just after the first divider edge, which its flops need to take their reset. With `start_track`
    set it injects from the start and enters TRACK three divider edges after the release. The first reference
    edge is placed on the ring edge that launches the first divider edge, 30° past the lock phase, so the PWC's
@@ -58,15 +58,20 @@ the one input event the logic needs, and the codes reach the DACs about 20 ps in
 over the first divider edge, so every flop takes its reset on that clock edge. The logic bench checks the preset
 outputs on a copy of the logic that sees no edge of `rst_n` or its clock at all.
 
-**The DCO's bias remembers the codes' arrival.** The operating point sees band and fine at 0. When the codes
-arrive, the drains of the band and fine DAC sources fall from vdd to vring and pull vbias through their
-gate-drain capacitance. At tt vbias moved by about 0.5 mV, which is 18 MHz, and the bias filter (100 kΩ and 1 pF)
-takes about 100 ns to recover. The first closed run therefore saw the free-running frequency fall by about 9 MHz
-over its 40 ns, and the injected phase drifted with it. The start run now measures vbias 0.3 ns into the run, once
-the codes have arrived, and the next run presets vbias by the opposite amount (the specification lets the run
-start from preset voltages), so the bias is settled when the codes arrive. In operation the same coupling moves
-vbias by about 1/30 of this on a band spill, which the loop tracks. The bias filter's long memory is noted for
-the DCO's re-plan.
+**The DCO's bias remembers how the ring started.** The operating point sees band and fine at 0 and the ring held
+on one side of its latches. When the codes arrive and the ring starts, the drains of the band and fine DAC sources
+move from their operating-point levels to vring and pull vbias through their gate-drain capacitance. At tt vbias
+fell by about 1.4 mV, and the bias filter (100 kΩ and 1 pF) holds most of that for about 100 ns. The ring's
+frequency moves by about 33 MHz per mV of vbias, so the first closed run saw the free-running frequency fall by
+about 9 MHz over its 40 ns as vbias recovered, and the injected phase drifted with it. The start runs now measure
+what is left of the kick at 5 ns, and the next run presets vbias by the opposite amount (the specification lets
+the run start from preset voltages), so the bias is settled once the ring runs. With the kick cancelled, the ring
+at band 30, fine 171 ran at 3.972 GHz at tt instead of 4.017 GHz.
+
+The calibration decks of the `dco` and `pdr` benches start the ring from an operating point with the codes
+already applied, but the ring's own start still kicks vbias by about 1 mV, so their short runs read the ring
+about 29 MHz fast at tt. The loop's start runs retune for this in place. A band spill in ACQUIRE kicks the bias the
+same way on a smaller scale. The bias filter's long memory is listed for the DCO's re-plan.
 
 **The calibration decks ran every transient twice.** A `.meas` line in a deck that also has a control block
 with `run` makes ngspice run the analysis in batch and again in the control block. The PDR deck's current
