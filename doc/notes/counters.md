@@ -33,7 +33,20 @@ A TSPC toggle divides the ring clock by 2. Its output is buffered into `d2` and 
 | reset | out | integrator reset |
 | div16_clk | out | free-running ring clock / 16 |
 
-The EN pulse has to start one ring cycle before the injected edge that it straddles. A divide-by-4 that is started by `align` cannot do this, because the only injected edge that `align` marks has already passed, and the distance to the next one is N cycles, which the counter is not told. We measure it instead. `align` is sampled on every rising ring edge, and a 5-bit counter counts ring cycles up while the sample is high and down while it is low. Since `align` is high for one reference period and low for the next, the count comes back to zero exactly at the next rise of `align`, and its last steps down (2 and 1) mark the two cycles before that injected edge. The count is cleared on every sampled rise, which brings it into step after power-up, and it stops at 0 and at 24 so that a stopped `align` leaves every output quiet. The two low count bits play the part of the divide-by-4 after the rise, and the upper bits number the slots.
+The EN pulse has to start one ring cycle before the injected edge that it straddles. A divide-by-4 that is started by `align` cannot do this, because the only injected edge that `align` marks has already passed, and the distance to the next one is N cycles, which the counter is not told. We measure it instead. `align` is sampled on every rising ring edge (a1), and a second flop keeps the sample before it (a2). A sampled rise (a1 high, a2 low) clears the counter, which brings it into step at the first rise after power-up from any state.
+
+N is even for every divider setting, and every slot begins an even number of cycles after the rise, so we count pairs of ring cycles. The pair flop c0 toggles on every ring edge and is cleared by a sampled rise. The pair count p is a 5-bit Johnson (twisted-ring) code with ten states. Its masters are clocked only in the second cycle of a pair, or in the rise cycle, through the gated clock NAND(ck0, c0 or rise), so p steps once a pair. It steps up when the first cycle of the pair sampled `align` high (a2) and down when it sampled it low. Since `align` is high for one reference period and low for the next, p climbs to N/2 and comes back to 1 in the last pair before the next rise. Down steps stop at 0, so an `align` that stops low, which is how the logic leaves it, keeps every output quiet. Up steps do not stop, and an `align` held high would wrap the count after ten pairs. The logic never holds it high.
+
+Each slot is decoded from a1 and two adjacent Johnson bits, in the two cycles before the output flop edges of the timing table below:
+
+| Slot | Decoded in the cycles starting at | Condition |
+|---|---|---|
+| S0 | E - 2, E - 1 | a1 low, p = 2 |
+| S1 | E + 2, E + 3 | a1 and a2 high, p = 0 |
+| S2 | E + 6, E + 7 | a1 high, p = 2 |
+| S3 | E + 10, E + 11 | a1 high, p = 4 |
+
+Transmission gates give en_a, en_b, strobe and reset the slots S0, S1, S2, S3 with mode_trim low and S1, S2, S3, S0 with mode_trim high. The gated pair clock cannot glitch, because c0 and the rise change only while ck0 is low. The free-running divide-by-16 is a chain of four C2MOS toggle stages, each clocked by the output pair of the stage before it.
 
 ### Timing
 
@@ -57,6 +70,9 @@ The first rise of `align` after it has been idle has no measured period behind i
 - Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. The benches set `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate. A deck that includes these leaves needs the same option (or `uic` with initial conditions).
 - The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's walking-one ring was checked the same way from 200 random start states for each nsel.
 - With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The four output flops now have their own clock pair from the input inverter, and the difference is below 0.04 ps.
+- The pair count was first clocked on c0 alone, so its clear needed c0 high in the rise cycle. The operating point of bench/pwc_counter.sp left c0 in the other phase, the first frame was never cleared, and en_a was missing from the first full frame (N = 16, tt). The pair clock now also opens on a sampled rise.
+- The gate of the pair clock hangs on ck0, which made every output edge 1.2 ps later. The ck inverter went from 6 to 4 fins to give ck0 its earlier load back, and the outputs now come 0.7 ps earlier than in the 478-device cut.
+- Before the transistor runs, the netlist of the pair counter was run as a switch-level simulation from the all-zero state at N = 14, 16 and 18 in both modes, and its logic was run as a cycle model from random start states. It is in step from the first sampled rise. The loop bench releases every net from 0 V with `align` low, so its first frame has the slots after the rise, and every frame from the second rise on is complete.
 
 ## Results
 
@@ -74,24 +90,36 @@ Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E:
 
 | Figure | N = 14, 3.5 GHz | N = 16, 4.0 GHz | N = 18, 4.5 GHz |
 |---|---|---|---|
-| en_a width (normal mode) | 577.1 ps | 505.7 ps | 450.1 ps |
-| en_a rise after E | -0.851 cycles | -0.830 cycles | -0.809 cycles |
-| en_a middle edge after E | 45.3 ps | 45.3 ps | 45.3 ps |
-| en_a minus en_b width, normal mode | -0.039 ps | -0.035 ps | -0.035 ps |
-| en_a minus en_b width, trim mode | 0.000 ps | -0.005 ps | 0.006 ps |
-| div16_clk period / ring period | 16.00 | 16.00 | 15.99 |
-| Power | 23.9 uW | 26.7 uW | 31.0 uW |
+| en_a width (normal mode) | 577.2 ps | 505.7 ps | 450.2 ps |
+| en_a rise after E | -0.854 cycles | -0.833 cycles | -0.812 cycles |
+| en_a middle edge after E | 44.7 ps | 44.7 ps | 44.7 ps |
+| en_a minus en_b width, normal mode | -0.014 ps | -0.012 ps | -0.015 ps |
+| en_a minus en_b width, trim mode | 0.000 ps | -0.005 ps | 0.008 ps |
+| div16_clk period / ring period | 16.00 | 16.00 | 16.00 |
+| Power | 16.0 uW | 18.1 uW | 20.1 uW |
 
 Every slot pulse is two ring cycles plus 5.7 ps wide, because the output's fall delay is that much longer than its rise delay. The same holds for en_a and en_b, so it cancels in the comparison. The strobe and reset pulses start 7.17 and 11.17 cycles after E in normal mode, and the trim-mode slots fall where the timing table puts them.
 
-The align window was found with seven counters side by side in one run at N = 16, 4.0 GHz, tt, each with its own align delay (a copy of bench/pwc_counter.sp). EN is right when the sample at E + 1 is the first to see `align` high. The rows at -0.089 to 0.011 and 0.761 to 0.911 were run before the output flops got their own clock pair, which moves en_a by 0.01 cycle and leaves the sampling as it was.
+The 478-device cut (a binary up/down count in static gates) and the current 278-device cut side by side, both from bench/pwc_counter.sp at tt. CPU time is the ngspice user time of the whole bench on one thread.
 
-| align after E (cycles) | en_a rise after E (cycles) | Frame |
+| Figure | 478 devices | 278 devices |
 |---|---|---|
-| -0.089, -0.039 | -1.82 | one cycle early |
-| 0.011 | -2.82 | two cycles early, rise and fall sampled on different edges |
-| 0.061, 0.111, 0.211, 0.761 to 0.961 | -0.81 to -0.82 | correct |
-| 1.011 | -1.81 | one cycle early, rise and fall sampled on different edges |
-| 1.061, 1.111 | 0.19 | one cycle late |
+| en_a width, N = 14 / 16 / 18 | 577.1 / 505.7 / 450.1 ps | 577.2 / 505.7 / 450.2 ps |
+| en_a middle edge after E | 45.3 ps | 44.7 ps |
+| en_a minus en_b width, normal mode | -0.039 / -0.035 / -0.035 ps | -0.014 / -0.012 / -0.015 ps |
+| en_a minus en_b width, trim mode | 0.000 / -0.005 / 0.006 ps | 0.000 / -0.005 / 0.008 ps |
+| div16_clk period / ring period | 16.00 / 16.00 / 15.99 | 16.00 / 16.00 / 16.00 |
+| Power | 23.9 / 26.7 / 31.0 uW | 16.0 / 18.1 / 20.1 uW |
+| CPU time of the bench | 1534 s | 800 s |
+
+The align window was found with seven counters side by side in one run at N = 16, 4.0 GHz, tt, each with its own align delay (a copy of bench/pwc_counter.sp). EN is right when the sample at E + 1 is the first to see `align` high. The rows at -0.089 to 0.011 and 0.761 to 0.911 were run before the output flops got their own clock pair, which moves en_a by 0.01 cycle and leaves the sampling as it was. That scan was made on the 478-device cut. The 278-device cut keeps the sampling flop, and its window ends were run again with four counters in a copy of bench/pwc_counter.sp (N = 16, tt, last column).
+
+| align after E (cycles) | en_a rise after E (cycles), 478 devices | 278 devices | Frame |
+|---|---|---|---|
+| -0.089, -0.039 | -1.82 | -1.83 at -0.042 | one cycle early |
+| 0.011 | -2.82 | | two cycles early, rise and fall sampled on different edges |
+| 0.061, 0.111, 0.211, 0.761 to 0.961 | -0.81 to -0.82 | -0.83 at 0.058 and 0.958 | correct |
+| 1.011 | -1.81 | | one cycle early, rise and fall sampled on different edges |
+| 1.061, 1.111 | 0.19 | 0.17 at 1.058 | one cycle late |
 
 Not run yet: the slow and fast corners, both temperature ends, and the doubled wire loads.
