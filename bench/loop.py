@@ -461,7 +461,9 @@ def behavioural_run(ctx, codes, inject, frequency):
 
     # output phase against the reference grid before the step, as a share of the step
     moved = [100 * (phase[k] + STEP_PS - phase[STEP.start - 1]) / STEP_PS for k in STEP]
-    settle = next(index for index in range(len(moved)) if all(abs(value - 100) < 10 for value in moved[index:]))
+    # periods until the response stays within 10% of the step; None if it never does within the run
+    settle = next((index for index in range(len(moved)) if all(abs(value - 100) < 10 for value in moved[index:])),
+                  None)
     return {"first_error_deg": phase[0] * 1e-12 * F_TARGET * 360, "step_response_pct": moved[-1],
             "step_settle_periods": settle, "wander_ps": float(np.ptp(phase[SPUR.start:SPUR.stop]))}
 
@@ -498,9 +500,14 @@ def main():
     print(f"settling_first_error_deg = {settling['first_error_deg']:.1f}")
     print(f"settling_wander_ps = {settling['wander_ps']:.3f}")
     print(f"settling_step_response_pct = {settling['step_response_pct']:.1f}")
-    print(f"settling_step_periods = {settling['step_settle_periods']}")
+    if settling["step_settle_periods"] is None:
+        print(f"# the settling run's phase-step response stays outside 100 +- 10% to its last period")
+    else:
+        print(f"settling_step_periods = {settling['step_settle_periods']}")
 
     result = transistor_run(ctx, codes, inject, frequency, ring, fb)
+    if set(result["counts"]) != {N}:
+        raise common.SimulationFailed(f"output cycles in the last periods: {result['counts']}, not {N} in each")
     ones = sum(result["decisions"])
     print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
     print(f"ref_spur_dbc = {result['ref_spur_dbc']:.2f}")
