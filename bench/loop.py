@@ -35,7 +35,7 @@ SETTLE, SPUR, STEP = range(0, 12), range(12, 20), range(20, 36)
 LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
 # the start run reaches the second divider edge and leaves 2 ns of settled ring for its frequency
 START_STOP = 7e-9
-FIRST_EDGE_AFTER = 0.6e-9
+FIRST_EDGE_AFTER = 0.3e-9
 # the free-running error that the run accepts before injection; the PDR pulls about 20 MHz either way
 LOCK_MARGIN = 5e6
 # 200 steps a cycle where edges are timed
@@ -286,7 +286,7 @@ def run_loop(ctx, codes, edges, stop, name, whole=True, release=None):
     names = [*SAVED, "i_vdd"]
     if table.shape[1] != len(names):
         raise common.SimulationFailed(f"{name}: waves.txt has {table.shape[1]} vectors, expected {len(names)}")
-    if t[-1] < stop * (1 - 1e-6):
+    if t[-1] < float(f"{stop:.4e}") - 1e-13:
         raise common.SimulationFailed(f"{name}: the run stopped at {t[-1]:.4e} s of {stop:.4e} s")
     return t, {key: table[:, index] for index, key in enumerate(names)}, cpu
 
