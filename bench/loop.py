@@ -36,7 +36,7 @@ LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
 # the start run reaches the second divider edge and leaves 2 ns of settled ring for its frequency
 START_STOP = 7e-9
 FIRST_EDGE_AFTER = 0.3e-9
-# the free-running error that the run accepts before injection; the PDR pulls about 20 MHz either way
+# the free-running error that the run accepts before injection, well inside the injection's pull
 LOCK_MARGIN = 5e6
 # 200 steps a cycle where edges are timed
 MAX_STEP = 1.25e-12
@@ -76,15 +76,15 @@ Cw out vss {wire_cap}
 SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en",
          "xdut.xdco.vbias"]
 
-# The operating point sees band and fine at 0, because d_cosim puts nothing out before its first input event.
-# When the codes arrive some 20 ps later, the DAC sources' drains drop from vdd to vring and kick vbias through
-# their gate-drain capacitance. Most of the kick is gone within a few ns, but the rest sits behind the bias
-# filter (100 kOhm, 1 pF) for several hundred ns. The start run measures what is left at 5 ns, and vbias is
-# preset by the opposite amount.
+# The operating point sees band and fine at 0 (d_cosim puts nothing out before its first input event) and the
+# ring held on one side of its latches. When the codes arrive and the ring starts, the DAC sources' drains move
+# to vring and kick vbias through their gate-drain capacitance, and the bias filter (100 kOhm, 1 pF) holds the
+# kick for several hundred ns. The start run measures it at 5 ns, once the ring runs steadily, and the next run
+# presets vbias by the opposite amount.
 KICK_AT = 5e-9
-# about 3 MHz of the ring's frequency at tt
-KICK_LEFT = 0.1e-3
-START_RUNS = 3
+# about 5 MHz of the ring's frequency at tt
+KICK_LEFT = 0.15e-3
+START_RUNS = 4
 
 
 def internal_nets(netlist, cell):
