@@ -93,8 +93,9 @@ def measures(log, names):
 def dco_at_code(band, fine, load_supply):
     """The DCO at one code, its bits through 1 kOhm, with the loads that the top puts on stage 2.
 
-    p2 clocks the feedback divider and the PWC's frame counter, each through a 2-fin inverter, and n2 feeds
-    the output buffer, whose output drives the clock mux's input inverter.
+    p2 clocks the feedback divider and the PWC's frame counter, each through a 2-fin inverter. n2 feeds the
+    output buffer, which a 2-fin inverter stands for here: the buffer's self-biased chain sits at mid-rail while
+    the ring's swing is small in the low bands, and there it stopped the tuning sweep with a time step too small.
     """
     drive = []
     for bus, value, width in (("band", band, 5), ("fine", fine, 8)):
@@ -112,6 +113,5 @@ def dco_at_code(band, fine, load_supply):
         ".ends",
         f"xdivider_input p2 {load_supply} load_inverter",
         f"xcounter_input p2 {load_supply} load_inverter",
-        f"xbuffer {load_supply} 0 n2 clk_pll out_buffer",
-        f"xmux_input clk_pll {load_supply} load_inverter",
+        f"xbuffer_input n2 {load_supply} load_inverter",
     ])
