@@ -181,8 +181,10 @@ stand in ``signoff/pending``.
    * - L1-5
      - The ``dco`` bench loses codes at −40 °C and the ``mux`` deck its operating point at ff.
      - medium
-     - The ``mux`` deck now gives every held net a defined start (``rshunt`` and ``.ic``). The ``dco`` bench is
-       open.
+     - The ``mux`` deck now gives every held net a defined start (``rshunt`` and ``.ic``) and runs at every
+       corner. In CI the ``dco`` bench ran every code at both ends of the temperature range at every corner once
+       its stage-2 loads became the top's, but its deck got no defined start of its own, so the cause is not
+       understood and the ``dco`` part stays open.
      - ``mux_min_pulse`` at every corner; ``band_overlap`` (pending).
    * - L1-6
      - The fine DAC is not monotonic under 10 mV threshold mismatch.

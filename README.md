@@ -28,31 +28,40 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 ## Results
 
-Every figure below comes from the schematic (ngspice on the xschem netlists with estimated wire loads), run by
-`signoff sim` on a clean clone of this revision. Nothing is drawn on ASAP7, so no figure comes from an extracted
-layout, and the real-number model is not built yet.
+Every figure below comes from the schematic (ngspice on the xschem netlists with estimated wire loads of
+0.15 fF a net), in the CI run of this revision (`signoff run` on a clean clone). Nothing is drawn on ASAP7, so no
+figure comes from an extracted layout, and the real-number model is not built yet. The device symbols pass no
+junction areas yet, so BSIM-CMG sees no drain or source junction capacitance.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| band_targets | ≥ 0 MHz inside a band | −229 MHz (tt, 125 °C), −758 MHz (ss, 125 °C), −382 MHz (ff, −40 °C), +19.9 MHz (ff, 125 °C); unmet | `dco` bench, ring with the CSCS attached |
-| band_overlap | ≥ 20% | 36.2% (tt, 125 °C), 35.1% (ss, 125 °C), 33.7% (ff, −40 °C), 37.2% (ff, 125 °C); no value at tt and ss −40 °C | `dco` bench |
-| lock_range | ≥ 40 MHz at ss | not measured: 4.0 GHz is out of the ring's reach at ss | `pdr` bench, ss |
-| mux_min_pulse | ≥ 40% | 49.1% (tt), 49.8% (ss); the deck's operating point fails at ff | `mux` deck |
-| lock_typical, power, ref_spur | 10 ps, 8 mW, −32 dBc | not measured yet: the first transistor loop run stopped in its free run, where the DACs read band 0 after the operating point (mended since, not rerun in full) | `loop` bench, tt |
-| model rows, residual_offset, logic rows | | not built yet | |
+| lock_typical | ≤ 10 ps | 0.79 ps; met | `loop` bench, tt, ten-period transistor run |
+| lock_corners | ≤ 10 ps | 0.79 ps (tt), 0.42 ps (ff); not measured at ss, where 4.0 GHz is out of the ring's reach | `loop` bench |
+| ref_spur | ≤ −32 dBc | −46.5 dBc (tt), −40.8 dBc (ff); not measured at ss | `loop` bench, FFT of `clk_out` over the last eight periods |
+| power | ≤ 8 mW | 0.66 mW (analog top alone); met | `loop` bench, tt, supply of the whole analog top over the last eight periods |
+| band_targets | ≥ 0 MHz inside a band | +25.5 MHz at ff 125 °C; −220 MHz (tt, 125 °C), −887 MHz (tt, −40 °C), −751 MHz (ss, 125 °C), −1366 MHz (ss, −40 °C), −373 MHz (ff, −40 °C); unmet | `dco` bench, ring with the CSCS and stage-2 loads |
+| band_overlap | ≥ 20% | 30.4% (ss, −40 °C) to 37.1% (ff, 125 °C), every corner and both temperatures; met | `dco` bench |
+| lock_range | ≥ 40 MHz at ss | not measured: 4.0 GHz is out of the ring's reach at ss (3.765 GHz at band 31, fine 255) | `pdr` bench, ss |
+| mux_min_pulse | ≥ 40% | 49.8% (tt), 49.1% (ss), 49.4% (ff); met | `mux` deck |
+| model rows, model_agreement, residual_offset, logic rows | | not built yet | |
 
-Calibration at tt from the `loop` bench (ring deck with the CSCS and the loads of stage 2): band 30, fine 177 for
-4.0 GHz, a fine gain of 0.359 MHz a step, a band step of 168 fine codes, a PDR with 107° peak to peak, a lock phase of
-199° after the rising crossing of p1 − n1, and 53 ps from `ref_in` to a flip.
+The ten-period transistor run at tt started 32.8° off the lock point at band 31, fine 82, with the ring
+2.0 MHz slow in place. The output phase against the reference was −22.5 ps in the first period, +3.3 ps in the
+second and within ±0.7 ps after that, so injection removed nearly all of the start error in one kick. Every
+period held exactly 16 output cycles. The alternation of about 0.6 ps from one period to the next matches the two
+flip directions of the CSCS (R2-3 in doc/design_review.rst). The ff run (band 30, fine 91, 3.0 MHz slow) behaved
+the same way with 0.42 ps of wander. In both runs the FTL took four decisions, three of which raised the code, as
+a slow ring needs. The behavioural settling run fitted to each corner
+settled with 1.6 ps (tt) and 1.8 ps (ff) of wander over periods 12 to 19, and its response to the 30 ps
+reference step came within 10% of the step after 10 periods (tt) and 5 periods (ff), reaching 94.7% and 95.0%
+by its last period.
 
-The behavioural loop (`bench/behavioural_loop.sp`, every analog block a stand-in, the logic in d_cosim, tt)
-locks from 30° off in two periods at N = 14, 16 and 18 with about 1 ps of wander. Fitted to the tt calibration
-above and started 16.5° off, it settles with 2.1 ps of wander over periods 12 to 19, and follows the 30 ps
-reference step at period 20 to 100% within seven periods (the settling run of `bench/loop.py`, run by hand).
+Calibration at tt (`model` bench, the injection bench's deck): band 30, fine 155 for 4.0 GHz, a fine gain of
+0.360 MHz a step, a band step of 168 fine codes, a PDR with 107.6° peak to peak, a lock phase of 198.6° after the
+rising crossing of p1 − n1, and 53.1 ps from `ref_in` to a flip. In place, with the DCO's bias settled, the same
+ring needs band 31, fine 82 (doc/notes/loop.md explains the difference).
 
-Figures marked *schematic* come from ngspice on the xschem netlists with estimated wire loads; nothing is drawn
-on ASAP7, so no figure comes from an extracted layout. Rows that are not met or not built yet are listed in
-`signoff/pending`, which CI prints.
+Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -96,20 +105,21 @@ run fitted to the corner for the phase-step response. Each figure names its run.
 
 ## CPU time
 
-Measured on this machine, one ngspice thread a run. The whole analog top has about 1,300 transistors and runs at
-about 0.02 ns of simulated time per CPU-second at tt, so the architecture's 36-period transistor run would take
-about two hours a corner and the loop uses the specification's fallback.
+Measured in the CI run of this revision, one ngspice thread a run. After the lean cuts the analog top has 813
+BSIM-CMG instances and the closed run went at 0.036 ns of simulated time a CPU-second at tt (0.035 at ff), with a
+1.25 ps step ceiling, so the architecture's 36-period transistor run would take about an hour a corner and the
+loop uses the specification's fallback.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 3 to 5 min |
-| pdr | 3 | a few minutes where 4.0 GHz is out of reach (ss), about 20 min for the 24-phase sweep at tt |
-| mux | 3 | 5 to 6 min |
-| model | 3 | about 7 min (calibration and an eight-phase PDR) |
-| loop | 3 | about 7 min of calibration and PDR, 12 min for each 15 ns free run, and about 45 min for the ten-period closed run |
+| dco | 6 (3 corners × 2 temperatures) | 230 to 265 s |
+| pdr | 1 (ss) | stops after about 3 minutes of wall time, because 4.0 GHz is out of reach at ss |
+| mux | 3 | 219 to 233 s of wall time (the deck prints no CPU time) |
+| model | 3 | 347 s (tt), 315 s (ff); ss stops after about 2 minutes of wall time |
+| loop | 3 | 1,753 s at tt (164 s of start runs, 1,222 s of closed run, the rest calibration), 1,871 s at ff; ss stops after about 2.5 minutes of wall time |
 
-The loop bench therefore sets CI's length, at roughly 80 minutes on 8 cores against an aim of 30. One whole `.ci/run` on 4 cores, in which the loop bench stopped after its two free runs at each corner, took about 65 minutes. The PWC
-counter's 474 transistors are the first place to save.
+The loop bench sets CI's length. One whole `.ci/run` on a clean clone with 8 cores took 42.6 minutes, against an
+aim of 30 and a ceiling of 45. The model bench repeats the loop's calibration, which is the next place to save.
 
 ## Layout of the repository
 

@@ -32,6 +32,7 @@ path in both. At tt the divider's first edge came 1.6 ps apart between the start
 | transistor `cscs` with the behavioural DCO | fails: the stand-in reads the CSCS's steady plate current as kicks, so the DCO and the CSCS are swapped as a pair |
 | transistor DCO and CSCS (`bench/pdr.py --closed`, tt) | locked at 3.9995 GHz over 20 periods from 9.8 MHz off |
 | whole top on transistors, no bias preset (`loop` bench, tt, first closed run) | locked, 16 output cycles in every period, but the output phase walked from −3.3 to +3.7 ps over the last eight periods (8.6 ps of wander) and the spur read −30.9 dBc, because the DCO's bias was still recovering from the codes' arrival (below) |
+| whole top on transistors with the bias preset (`loop` bench in CI, tt and ff) | locked from 33° off within two periods, 16 output cycles in every period, 0.79 ps (tt) and 0.42 ps (ff) of wander, spur −46.5 dBc (tt) and −40.8 dBc (ff), 0.66 mW at tt |
 
 ## Design failures met while closing the loop
 
@@ -81,4 +82,4 @@ measure now sits in the control block, which halved the calibration's CPU time.
 simulated time per CPU-second at tt, with a 2-minute operating point (gmin stepping). Each time point took about
 3.5 Newton iterations, and almost all of the time went into loading the devices, so the cost goes with instances
 times time steps. The time step is held at 1.25 ps, 200 steps an output cycle. The lean counters, PFD, trim DAC
-and clock mux bring the top to about 1,000 instances.
+and clock mux bring the top to 813 instances, and the closed run then went at 0.036 ns a CPU-second at tt.
