@@ -112,5 +112,5 @@ The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and
 ## Open points
 
 - The trim DAC units run in weak inversion (about 35 nA on l = 200n), where 10 mV of threshold mismatch is roughly 30% of a unit's current. At the sign-bit transition (code -1 to 0) the 64-unit group swaps with the other 64 units, so the step there can be off by a few codes over mismatch. The trim loop dithers between neighbouring codes and only needs the average, but the step is not guaranteed monotonic there. This has not been simulated.
-- The dither half range a follows the gate delay, from 2.38 ps at ff to 3.90 ps at ss (bench/pfd.sp, lean PFD) (about +-25% around 3.1 ps). The loop's bandwidth spread takes this on top of the spread in Kdco.
+- The dither half range a follows the gate delay, from 2.38 ps at ff to 3.90 ps at ss in bench/pfd.sp, about +-25% around 3.1 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
 - spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
