@@ -112,14 +112,14 @@ loop uses the specification's fallback.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 230 to 265 s |
+| dco | 6 (3 corners × 2 temperatures) | 238 to 282 s |
 | pdr | 1 (ss) | stops after about 3 minutes of wall time, because 4.0 GHz is out of reach at ss |
 | mux | 3 | 219 to 233 s of wall time (the deck prints no CPU time) |
-| model | 3 | 347 s (tt), 315 s (ff); ss stops after about 2 minutes of wall time |
-| loop | 3 | 1,753 s at tt (164 s of start runs, 1,222 s of closed run, the rest calibration), 1,871 s at ff; ss stops after about 2.5 minutes of wall time |
+| model | 3 | 362 s (tt), 325 s (ff); ss stops after about 2 minutes of wall time |
+| loop | 3 | 1,690 s at tt (117 s of start runs, 1,213 s of closed run, the rest calibration), 1,802 s at ff (171 s and 1,274 s); ss stops after about 2.5 minutes of wall time |
 
-The loop bench sets CI's length. One whole `.ci/run` on a clean clone with 8 cores took 42.6 minutes, against an
-aim of 30 and a ceiling of 45. The model bench repeats the loop's calibration, which is the next place to save.
+The loop bench sets CI's length. One whole `.ci/run` on a clean clone with 8 cores and an empty HOME took 38.1
+minutes (111 CPU-minutes), against an aim of 30 and a ceiling of 45. The model bench repeats the loop's calibration, which is the next place to save.
 
 ## Layout of the repository
 
