@@ -60,8 +60,9 @@ First round
        An EN slot using its closing edge would reverse the FTL's sign at the other lock point.
      - medium
      - The loop run starts 30° off, and EN's middle edge is the injected edge.
-     - ``bench/loop.py`` starts the transistor run 30° off; ``bench/pwc_counter.sp`` shows where EN's middle edge
-       lies.
+     - ``bench/loop.py`` starts the transistor run 30° off on the ring edge that launches a divider edge and
+       prints the start error it measured (32.8° at tt, 33.6° at ff in CI); ``bench/pwc_counter.sp`` shows where
+       EN's middle edge lies.
    * - DR-8
      - A stopped reference in TRACK reads as slips, returns to ACQUIRE with early stuck and sets CAL_FAIL on a good
        part.
@@ -115,7 +116,9 @@ Second round
        flips becomes a 6 MHz tracking error that trim can't see.
      - medium
      - Alternate slot 0 between odd and even reference periods, so the FTL averages both flips.
-     - Open (pending): the frame control and a bench that characterises both flip directions.
+     - Open (pending): the frame control and a bench that characterises both flip directions. The ``loop``
+       bench's transistor run at tt shows the output phase alternating by about 0.6 ps from one reference period
+       to the next, which fits the two flip directions.
    * - R2-4
      - The offset is trimmed only at start-up. A current-based trim scales with bias, so a supply moving from
        0.665 V to 0.735 V after lock leaves about 6 ps uncancelled.
