@@ -1,7 +1,7 @@
 v {xschem version=3.4.6 file_version=1.2}
 G {}
 K {type=nmos
-format="@name @pinlist nmos_lvt l=@l nfin=@nfin"
+format="@name @pinlist nmos_lvt l=@l nfin=@nfin adej=\{@nfin *9.18e-16\} asej=\{@nfin *9.18e-16\} pdej=\{@nfin *27e-9+68e-9\} psej=\{@nfin *27e-9+68e-9\}"
 template="name=N1 l=20n nfin=2"}
 V {}
 S {}
