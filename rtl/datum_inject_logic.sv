@@ -6,23 +6,39 @@
 // output shows its preset or rest value straight from the inputs, so the DCO
 // runs on the preset codes from the first instant, before any clock edge.
 module datum_inject_logic (
-  input  logic       fb_clk,
-  input  logic       rst_n,
-  input  logic       early,
-  input  logic       dec,
-  input  logic       start_track,
-  input  logic [1:0] nsel,
-  input  logic [4:0] preset_band,
-  input  logic [7:0] preset_fine,
-  input  logic [6:0] preset_trim,
-  output logic [4:0] band,
-  output logic [7:0] fine,
-  output logic [6:0] trim,
-  output logic [2:0] dither,
-  output logic       inj_en,
-  output logic       align,
-  output logic       mode_trim,
-  output logic [2:0] state
+  input  logic        fb_clk,
+  input  logic        div16_clk,
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic        dec,
+  input  logic        start_track,
+  input  logic [1:0]  preset_nsel,
+  input  logic [4:0]  preset_band,
+  input  logic [7:0]  preset_fine,
+  input  logic [6:0]  preset_trim,
+  input  logic        pclk,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [5:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [4:0]  band,
+  output logic [7:0]  fine,
+  output logic [6:0]  trim,
+  output logic [2:0]  dither,
+  output logic        inj_en,
+  output logic        align,
+  output logic        mode_trim,
+  output logic [1:0]  nsel,
+  output logic        sel_pll,
+  output logic        ref_dead,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        lock,
+  output logic        lor,
+  output logic        cal_fail,
+  output logic [2:0]  state
 );
 
   logic        preset_start;
@@ -49,9 +65,16 @@ module datum_inject_logic (
   logic [6:0]  trim_code;
   logic [7:0]  preset_fine_held;
 
-  // N matters only to the lock and LOR detectors, which come later
-  logic unused_nsel;
-  assign unused_nsel = ^nsel;
+  // placeholders until the reference count, LOR detector, clock switch and registers land
+  logic unused_periph;
+  assign unused_periph = ^{div16_clk, ref_clk, pclk, psel, penable, pwrite, paddr, pwdata};
+  assign sel_pll  = 1'b0;
+  assign ref_dead = 1'b0;
+  assign prdata   = 32'd0;
+  assign pready   = 1'b1;
+  assign lock     = 1'b0;
+  assign lor      = 1'b0;
+  assign cal_fail = 1'b0;
 
   reset_sync reset_sync (
     .clk        (fb_clk),
@@ -145,6 +168,7 @@ module datum_inject_logic (
   assign dither    = preset_start ? 3'd0 : dither_code;
   assign align     = preset_start ? 1'b0 : align_code;
   assign mode_trim = preset_start ? 1'b0 : mode_trim_code;
+  assign nsel      = preset_nsel;
   assign state     = !rst_n ? 3'd0 : state_code;
 
   // a preset start injects from the first reference edge

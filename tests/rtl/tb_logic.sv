@@ -97,14 +97,35 @@ module tb_logic;
   logic       mode_trim;
   logic [2:0] state;
 
+  logic        div16_clk;
+  logic        ref_clk;
+  logic        pclk;
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [5:0]  paddr;
+  logic [31:0] pwdata;
+  logic [1:0]  nsel_out;
+  logic        sel_pll;
+  logic        ref_dead;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        lock;
+  logic        lor;
+  logic        cal_fail;
+
   datum_inject_logic dut (
-    .fb_clk (clk), .rst_n (rst_n), .early (early), .dec (dec), .start_track (start_track), .nsel (nsel),
-    .preset_band (preset_band), .preset_fine (preset_fine), .preset_trim (preset_trim),
+    .fb_clk (clk), .div16_clk (div16_clk), .ref_clk (ref_clk), .rst_n (rst_n), .early (early), .dec (dec),
+    .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band), .preset_fine (preset_fine),
+    .preset_trim (preset_trim), .pclk (pclk), .psel (psel), .penable (penable), .pwrite (pwrite),
+    .paddr (paddr), .pwdata (pwdata),
     .band (band), .fine (fine), .trim (trim), .dither (dither), .inj_en (inj_en), .align (align),
-    .mode_trim (mode_trim), .state (state)
+    .mode_trim (mode_trim), .nsel (nsel_out), .sel_pll (sel_pll), .ref_dead (ref_dead), .prdata (prdata),
+    .pready (pready), .lock (lock), .lor (lor), .cal_fail (cal_fail), .state (state)
   );
 
-  wire [28:0] outputs = {band, fine, trim, dither, inj_en, align, mode_trim, state};
+  wire [68:0] outputs = {band, fine, trim, dither, inj_en, align, mode_trim, nsel_out, sel_pll, ref_dead, prdata,
+                         pready, lock, lor, cal_fail, state};
 
   // A second copy powers up with rst_n already low and never sees an edge of
   // rst_n or its clock, as in a transistor run that starts from its operating
@@ -120,11 +141,16 @@ module tb_logic;
   logic       held_mode_trim;
   logic [2:0] held_state;
 
+  logic [1:0] held_nsel;
+
   datum_inject_logic held (
-    .fb_clk (held_clk), .rst_n (held_rst_n), .early (1'b0), .dec (1'b0), .start_track (start_track),
-    .nsel (nsel), .preset_band (preset_band), .preset_fine (preset_fine), .preset_trim (preset_trim),
+    .fb_clk (held_clk), .div16_clk (1'b0), .ref_clk (1'b0), .rst_n (held_rst_n), .early (1'b0), .dec (1'b0),
+    .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band), .preset_fine (preset_fine),
+    .preset_trim (preset_trim), .pclk (1'b0), .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (6'd0),
+    .pwdata (32'd0),
     .band (held_band), .fine (held_fine), .trim (held_trim), .dither (held_dither), .inj_en (held_inj_en),
-    .align (held_align), .mode_trim (held_mode_trim), .state (held_state)
+    .align (held_align), .mode_trim (held_mode_trim), .nsel (held_nsel), .sel_pll (), .ref_dead (), .prdata (),
+    .pready (), .lock (), .lor (), .cal_fail (), .state (held_state)
   );
 
   function automatic int integer_part(input logic [23:0] value);
@@ -276,6 +302,14 @@ module tb_logic;
     rst_n       = 1'b0;
     early       = 1'b0;
     dec         = 1'b0;
+    div16_clk   = 1'b0;
+    ref_clk     = 1'b0;
+    pclk        = 1'b0;
+    psel        = 1'b0;
+    penable     = 1'b0;
+    pwrite      = 1'b0;
+    paddr       = 6'd0;
+    pwdata      = 32'd0;
     start_track = 1'b0;
     nsel        = 2'd1;
     preset_band = 5'd12;
