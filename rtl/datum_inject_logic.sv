@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
-// Loop logic on fb_clk. The sequencer runs the PI filter (with its spill into
-// the band), the FTL and the trim loop in turn, and the MASH 1-1 drives the
-// fine DAC. While rst_n is low or the sequencer sits in its load state, every
-// output shows its preset or rest value straight from the inputs, so the DCO
-// runs on the preset codes from the first instant, before any clock edge.
+// Loop logic. On fb_clk the sequencer runs the PI filter (with its spill into
+// the band and the loop-gain calibration), the FTL and the trim loop in turn,
+// watches for slips, and the MASH 1-1 drives the fine DAC. While rst_n is low
+// or the sequencer sits in its load state, every code shows its preset or rest
+// value straight from the inputs, so the DCO runs on the preset codes from the
+// first instant, before any clock edge.
 module datum_inject_logic (
   input  logic        fb_clk,
   input  logic        div16_clk,
@@ -41,40 +42,86 @@ module datum_inject_logic (
   output logic [2:0]  state
 );
 
-  logic        preset_start;
-  logic [2:0]  state_code;
-  logic [2:0]  dither_code;
-  logic        inj_en_code;
-  logic        align_code;
-  logic        mode_trim_code;
   logic        rst_sync_n;
+  logic        preset_start;
+  logic [1:0]  ref_gray;
+  logic [1:0]  ref_step;
+  logic        lor_meta;
+  logic        lor_fb;
+
+  logic [2:0]  state_code;
   logic        load;
   logic        restart;
+  logic        hold;
   logic        pi_enable;
   logic        ftl_enable;
   logic        trim_enable;
+  logic        background;
+  logic        realign;
+  logic        calibrate;
   logic [1:0]  boost;
   logic        dither_enable;
-  logic        spilled;
-  logic        trim_done;
+  logic        inj_en_code;
+  logic        mode_trim_state;
+  logic [1:0]  nsel_code;
+  logic        lock_code;
+  logic        cal_fail_code;
+
+  logic        align_code;
   logic        frame_tick;
   logic        decision_valid;
+  logic        trim_frame;
+  logic        parity;
+  logic        ftl_decision;
+  logic        trim_decision;
+
+  logic [9:0]  gain;
+  logic signed [2:0] wave;
+  logic        cal_busy;
+  logic        cal_done;
+
+  logic        slip;
+  logic        short_slip;
+  logic        spilled;
+  logic        fine_rail;
+  logic        band_fine_rail;
+  logic        trim_done;
+  logic        trim_rail;
   logic [4:0]  band_code;
   logic [23:0] word;
   logic [7:0]  fine_code;
   logic [6:0]  trim_code;
+  logic [2:0]  dither_code;
   logic [7:0]  preset_fine_held;
+
+  logic        write_nsel;
+  logic [1:0]  write_nsel_value;
+  logic        write_band;
+  logic [4:0]  write_band_value;
+  logic        write_fine;
+  logic [7:0]  write_fine_value;
 
   // placeholders until the reference count, LOR detector, clock switch and registers land
   logic unused_periph;
-  assign unused_periph = ^{div16_clk, ref_clk, pclk, psel, penable, pwrite, paddr, pwdata};
-  assign sel_pll  = 1'b0;
-  assign ref_dead = 1'b0;
-  assign prdata   = 32'd0;
-  assign pready   = 1'b1;
-  assign lock     = 1'b0;
-  assign lor      = 1'b0;
-  assign cal_fail = 1'b0;
+  assign unused_periph = ^{div16_clk, pclk, psel, penable, pwrite, paddr, pwdata, cal_busy, parity};
+  assign sel_pll          = 1'b0;
+  assign ref_dead         = 1'b0;
+  assign prdata           = 32'd0;
+  assign pready           = 1'b1;
+  assign lor              = 1'b0;
+  assign write_nsel       = 1'b0;
+  assign write_nsel_value = 2'd0;
+  assign write_band       = 1'b0;
+  assign write_band_value = 5'd0;
+  assign write_fine       = 1'b0;
+  assign write_fine_value = 8'd0;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      ref_gray <= 2'b00;
+    else
+      ref_gray <= {ref_gray[0], !ref_gray[1]};
+  end
 
   reset_sync reset_sync (
     .clk        (fb_clk),
@@ -82,51 +129,132 @@ module datum_inject_logic (
     .rst_sync_n (rst_sync_n)
   );
 
+  // reference and LOR into fb_clk
+  ref_count_sync ref_count_sync (
+    .clk      (fb_clk),
+    .rst_n    (rst_sync_n),
+    .ref_gray (ref_gray),
+    .ref_step (ref_step)
+  );
+
+  always_ff @(posedge fb_clk or negedge rst_sync_n) begin
+    if (!rst_sync_n) begin
+      lor_meta <= 1'b0;
+      lor_fb   <= 1'b0;
+    end else begin
+      lor_meta <= lor;
+      lor_fb   <= lor_meta;
+    end
+  end
+
   sequencer sequencer (
-    .clk           (fb_clk),
-    .rst_n         (rst_sync_n),
-    .start_track   (start_track),
-    .early         (early),
-    .spilled       (spilled),
-    .trim_done     (trim_done),
-    .state         (state_code),
-    .load          (load),
-    .restart       (restart),
-    .pi_enable     (pi_enable),
-    .ftl_enable    (ftl_enable),
-    .trim_enable   (trim_enable),
-    .boost         (boost),
-    .dither_enable (dither_enable),
-    .inj_en        (inj_en_code),
-    .mode_trim     (mode_trim_code)
+    .clk              (fb_clk),
+    .rst_n            (rst_sync_n),
+    .start_track      (start_track),
+    .preset_nsel      (preset_nsel),
+    .early            (early),
+    .spilled          (spilled),
+    .trim_done        (trim_done),
+    .lor              (lor_fb),
+    .ref_step         (ref_step),
+    .slip             (slip),
+    .short_slip       (short_slip),
+    .ftl_decision     (ftl_decision),
+    .dec              (dec),
+    .fine_rail        (fine_rail),
+    .band_fine_rail   (band_fine_rail),
+    .trim_rail        (trim_rail),
+    .cal_done         (cal_done),
+    .frame_tick       (frame_tick),
+    .write_nsel       (write_nsel),
+    .write_nsel_value (write_nsel_value),
+    .state            (state_code),
+    .load             (load),
+    .restart          (restart),
+    .hold             (hold),
+    .pi_enable        (pi_enable),
+    .ftl_enable       (ftl_enable),
+    .trim_enable      (trim_enable),
+    .background       (background),
+    .realign          (realign),
+    .calibrate        (calibrate),
+    .boost            (boost),
+    .dither_enable    (dither_enable),
+    .inj_en           (inj_en_code),
+    .mode_trim        (mode_trim_state),
+    .nsel             (nsel_code),
+    .lock             (lock_code),
+    .cal_fail         (cal_fail_code)
   );
 
   pwc_frame pwc_frame (
     .clk            (fb_clk),
     .rst_n          (rst_sync_n),
-    .run            (!load),
+    .run            (!load && !hold),
     .restart        (restart),
+    .realign        (realign),
+    .background     (background),
     .align          (align_code),
     .frame_tick     (frame_tick),
-    .decision_valid (decision_valid)
+    .decision_valid (decision_valid),
+    .trim_frame     (trim_frame),
+    .parity         (parity)
+  );
+
+  // each decision goes to the loop whose frame made it
+  assign ftl_decision  = decision_valid && ftl_enable && !trim_frame;
+  assign trim_decision = decision_valid && (trim_enable || background && trim_frame);
+
+  slip_detector slip_detector (
+    .clk             (fb_clk),
+    .rst_n           (rst_sync_n),
+    .arm             (restart || realign),
+    .mask            (hold || lor_fb),
+    .ref_step        (ref_step),
+    .watch_side      (ftl_enable),
+    .early           (early),
+    .watch_decisions (lock_code),
+    .decision_valid  (ftl_decision),
+    .dec             (dec),
+    .slip            (slip),
+    .short_slip      (short_slip)
+  );
+
+  gain_cal gain_cal (
+    .clk       (fb_clk),
+    .rst_n     (rst_sync_n),
+    .calibrate (calibrate),
+    .early     (early),
+    .wave      (wave),
+    .busy      (cal_busy),
+    .done      (cal_done),
+    .gain      (gain)
   );
 
   loop_filter loop_filter (
-    .clk            (fb_clk),
-    .rst_n          (rst_sync_n),
-    .load           (load),
-    .preset_band    (preset_band),
-    .preset_fine    (preset_fine),
-    .pi_enable      (pi_enable),
-    .spill_enable   (pi_enable),
-    .boost          (boost),
-    .early          (early),
-    .ftl_enable     (ftl_enable),
-    .decision_valid (decision_valid),
-    .dec            (dec),
-    .band           (band_code),
-    .word           (word),
-    .spilled        (spilled)
+    .clk              (fb_clk),
+    .rst_n            (rst_sync_n),
+    .load             (load),
+    .preset_band      (preset_band),
+    .preset_fine      (preset_fine),
+    .pi_enable        (pi_enable),
+    .spill_enable     (pi_enable),
+    .boost            (boost),
+    .gain             (gain),
+    .wave             (wave),
+    .early            (early),
+    .ftl_enable       (ftl_enable),
+    .decision_valid   (ftl_decision),
+    .dec              (dec),
+    .write_band       (write_band),
+    .write_band_value (write_band_value),
+    .write_fine       (write_fine),
+    .write_fine_value (write_fine_value),
+    .band             (band_code),
+    .word             (word),
+    .spilled          (spilled),
+    .fine_rail        (fine_rail),
+    .band_fine_rail   (band_fine_rail)
   );
 
   mash11 mash11 (
@@ -142,11 +270,13 @@ module datum_inject_logic (
     .load           (load),
     .preset_trim    (preset_trim),
     .enable         (trim_enable),
+    .background     (background),
     .frame_tick     (frame_tick),
-    .decision_valid (decision_valid),
+    .decision_valid (trim_decision),
     .dec            (dec),
     .trim           (trim_code),
-    .done           (trim_done)
+    .done           (trim_done),
+    .at_rail        (trim_rail)
   );
 
   dither_lfsr dither_lfsr (
@@ -167,8 +297,10 @@ module datum_inject_logic (
   assign trim      = preset_start ? preset_trim : trim_code;
   assign dither    = preset_start ? 3'd0 : dither_code;
   assign align     = preset_start ? 1'b0 : align_code;
-  assign mode_trim = preset_start ? 1'b0 : mode_trim_code;
-  assign nsel      = preset_nsel;
+  assign mode_trim = preset_start ? 1'b0 : mode_trim_state || trim_frame;
+  assign nsel      = preset_start ? preset_nsel : nsel_code;
+  assign lock      = rst_n && lock_code;
+  assign cal_fail  = rst_n && cal_fail_code;
   assign state     = !rst_n ? 3'd0 : state_code;
 
   // a preset start injects from the first reference edge

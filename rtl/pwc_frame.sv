@@ -1,34 +1,79 @@
 `timescale 1ns / 1ps
 
-// PWC frame timing. Align is high for one fb_clk period in two, and dec is
-// taken at the edge where align rises again, so it belongs to the frame just
-// finished. The first decision after a restart is dropped because its frame
-// was measured partly in the previous state.
-module pwc_frame (
+// PWC frame timing. Align is high for one fb_clk period and low for the next,
+// and dec is taken at the edge where align rises again, so it belongs to the
+// frame just finished. Every PARITY_FRAMES frames align stays low for one more
+// period, which moves slot 0 to the other reference period and so to the other
+// flip direction of the injection. In TRACK a burst of TRIM_FRAMES trim-mode
+// frames comes every TRIM_INTERVAL frames.
+module pwc_frame #(
+  parameter int PARITY_FRAMES = 32,
+  parameter int TRIM_INTERVAL = 128,
+  parameter int TRIM_FRAMES   = 8
+) (
   input  logic clk,
   input  logic rst_n,
   input  logic run,
   input  logic restart,
+  input  logic realign,
+  input  logic background,
   output logic align,
   output logic frame_tick,
-  output logic decision_valid
+  output logic decision_valid,
+  output logic trim_frame,
+  output logic parity
 );
 
-  logic armed;
+  logic [1:0] idle;
+  logic [1:0] drop;
+  logic [1:0] drop_shifted;
+  logic [6:0] frames;
+  logic [6:0] frames_next;
+  logic       trim_frame_next;
 
-  assign frame_tick     = run && !align;
-  assign decision_valid = frame_tick && armed;
+  assign frame_tick      = run && !align && idle == 2'd0;
+  assign decision_valid  = frame_tick && !drop[0];
+  assign frames_next     = frames + 7'd1;
+  assign trim_frame_next = background && frames_next >= 7'(TRIM_INTERVAL - TRIM_FRAMES);
+  assign drop_shifted    = {1'b0, drop[1]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      align <= 1'b0;
-      armed <= 1'b0;
+      align      <= 1'b0;
+      idle       <= 2'd0;
+      drop       <= 2'b01;
+      frames     <= 7'd0;
+      trim_frame <= 1'b0;
+      parity     <= 1'b0;
+    end else if (realign || !run) begin
+      align      <= 1'b0;
+      idle       <= realign ? 2'd2 : 2'd0;
+      drop       <= 2'b11;
+      frames     <= 7'd0;
+      trim_frame <= 1'b0;
     end else begin
-      align <= run && !align;
-      if (restart)
-        armed <= 1'b0;
-      else if (frame_tick)
-        armed <= 1'b1;
+      if (align) begin
+        align <= 1'b0;
+        if (frames % 7'(PARITY_FRAMES) == 7'(PARITY_FRAMES - 1))
+          idle <= 2'd1;
+      end else if (idle != 2'd0) begin
+        // the frame after an idle period has no EN pulse behind it
+        idle   <= idle - 2'd1;
+        drop   <= drop | 2'b10;
+        parity <= !parity;
+      end else begin
+        align      <= 1'b1;
+        frames     <= frames_next;
+        trim_frame <= trim_frame_next;
+        drop       <= drop_shifted | {1'b0, trim_frame_next != trim_frame};
+      end
+
+      if (restart) begin
+        drop   <= 2'b01;
+        frames <= 7'd0;
+        if (!background)
+          trim_frame <= 1'b0;
+      end
     end
   end
 

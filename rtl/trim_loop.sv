@@ -5,7 +5,7 @@
 // after that, and a first-order modulator turns the fraction into a dither of
 // the 7-bit code once a frame. A higher code makes dec = 1 less likely, so
 // dec = 1 raises the trim. TRIM is done after enough decision reversals in the
-// fine gear.
+// fine gear. The occasional trim frames in TRACK step in the fine gear only.
 module trim_loop #(
   parameter int FAST_DECISIONS = 64,
   parameter int REVERSALS      = 8
@@ -15,11 +15,13 @@ module trim_loop #(
   input  logic       load,
   input  logic [6:0] preset_trim,
   input  logic       enable,
+  input  logic       background,
   input  logic       frame_tick,
   input  logic       decision_valid,
   input  logic       dec,
   output logic [6:0] trim,
-  output logic       done
+  output logic       done,
+  output logic       at_rail
 );
 
   localparam logic signed [9:0] TRIM_LOW  = -10'sd512;
@@ -38,8 +40,9 @@ module trim_loop #(
   logic               fine_gear;
   logic               step;
 
-  assign fine_gear = fast_count == 7'(FAST_DECISIONS);
-  assign step      = enable && decision_valid;
+  assign fine_gear = fast_count == 7'(FAST_DECISIONS) || background;
+  assign step      = (enable || background) && decision_valid;
+  assign at_rail   = accumulator == TRIM_LOW || accumulator == TRIM_HIGH;
 
   always_comb begin
     accumulator_sum = 11'(accumulator);

@@ -51,11 +51,24 @@ module tb_logic;
   logic [23:0] lf_word;
   logic        lf_spilled;
 
+  logic [9:0]  lf_gain;
+  logic signed [2:0] lf_wave;
+  logic        lf_write_band;
+  logic [4:0]  lf_write_band_value;
+  logic        lf_write_fine;
+  logic [7:0]  lf_write_fine_value;
+  logic        lf_fine_rail;
+  logic        lf_band_fine_rail;
+
   loop_filter lf (
     .clk (clk), .rst_n (unit_rst_n), .load (lf_load), .preset_band (lf_preset_band),
     .preset_fine (lf_preset_fine), .pi_enable (lf_pi), .spill_enable (lf_pi), .boost (lf_boost),
+    .gain (lf_gain), .wave (lf_wave),
     .early (lf_early), .ftl_enable (lf_ftl), .decision_valid (lf_valid), .dec (lf_dec),
-    .band (lf_band), .word (lf_word), .spilled (lf_spilled)
+    .write_band (lf_write_band), .write_band_value (lf_write_band_value), .write_fine (lf_write_fine),
+    .write_fine_value (lf_write_fine_value),
+    .band (lf_band), .word (lf_word), .spilled (lf_spilled), .fine_rail (lf_fine_rail),
+    .band_fine_rail (lf_band_fine_rail)
   );
 
   logic [7:0] lf_code;
@@ -74,9 +87,13 @@ module tb_logic;
   logic [6:0] tl_trim;
   logic       tl_done;
 
+  logic       tl_background;
+  logic       tl_rail;
+
   trim_loop tl (
     .clk (clk), .rst_n (unit_rst_n), .load (tl_load), .preset_trim (tl_preset), .enable (tl_enable),
-    .frame_tick (tl_tick), .decision_valid (tl_valid), .dec (tl_dec), .trim (tl_trim), .done (tl_done)
+    .background (tl_background), .frame_tick (tl_tick), .decision_valid (tl_valid), .dec (tl_dec),
+    .trim (tl_trim), .done (tl_done), .at_rail (tl_rail)
   );
 
   // top module
@@ -142,6 +159,7 @@ module tb_logic;
   logic [2:0] held_state;
 
   logic [1:0] held_nsel;
+  logic [37:0] held_other;
 
   datum_inject_logic held (
     .fb_clk (held_clk), .div16_clk (1'b0), .ref_clk (1'b0), .rst_n (held_rst_n), .early (1'b0), .dec (1'b0),
@@ -149,8 +167,9 @@ module tb_logic;
     .preset_trim (preset_trim), .pclk (1'b0), .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (6'd0),
     .pwdata (32'd0),
     .band (held_band), .fine (held_fine), .trim (held_trim), .dither (held_dither), .inj_en (held_inj_en),
-    .align (held_align), .mode_trim (held_mode_trim), .nsel (held_nsel), .sel_pll (), .ref_dead (), .prdata (),
-    .pready (), .lock (), .lor (), .cal_fail (), .state (held_state)
+    .align (held_align), .mode_trim (held_mode_trim), .nsel (held_nsel), .sel_pll (held_other[0]),
+    .ref_dead (held_other[1]), .prdata (held_other[33:2]), .pready (held_other[34]), .lock (held_other[35]),
+    .lor (held_other[36]), .cal_fail (held_other[37]), .state (held_state)
   );
 
   function automatic int integer_part(input logic [23:0] value);
@@ -178,6 +197,24 @@ module tb_logic;
   int   seed;
   logic early_pending;
 
+  // Reference edges: one a period, and one more or one fewer each time the
+  // model's unwrapped lag passes a whole period. ref_stopped kills them.
+  real total_lag_ps = 0.0;
+  int  ref_pulses = 1;
+  bit  ref_stopped = 0;
+
+  initial begin
+    forever begin
+      @(posedge clk);
+      if (ref_stopped)
+        continue;
+      for (int pulse = 0; pulse < ref_pulses; pulse++) begin
+        #0.6 ref_clk = 1'b1;
+        #0.6 ref_clk = 1'b0;
+      end
+    end
+  end
+
   initial begin
     real error_steps;
     real dither_ps;
@@ -187,14 +224,19 @@ module tb_logic;
     early_pending = 1'b0;
     forever begin
       @(negedge clk);
+      ref_pulses = 1;
       if (!model_on)
         continue;
 
       error_steps = real'(int'(band) * BAND_STEP + int'(fine) - target_code);
       if (inj_en)
         fb_lag_ps = 0.0;
-      else
+      else begin
         fb_lag_ps = fb_lag_ps - 0.5 * error_steps;
+        ref_pulses = 1 - int'($floor(total_lag_ps / 4000.0));
+        total_lag_ps = total_lag_ps - 0.5 * error_steps;
+        ref_pulses += int'($floor(total_lag_ps / 4000.0));
+      end
       if (fb_lag_ps > 4000.0)
         fb_lag_ps = 4000.0;
       if (fb_lag_ps < -4000.0)
@@ -231,6 +273,7 @@ module tb_logic;
     target_code = 12 * BAND_STEP + 180;
     offset_ps   = offset;
     fb_lag_ps   = 0.0;
+    total_lag_ps = 0.0;
     model_on    = 1;
     cycles(2);
     rst_n = 1'b1;
@@ -291,6 +334,13 @@ module tb_logic;
     lf_ftl         = 1'b0;
     lf_valid       = 1'b0;
     lf_dec         = 1'b0;
+    lf_gain        = 10'd256;
+    lf_wave        = 3'sd0;
+    lf_write_band  = 1'b0;
+    lf_write_fine  = 1'b0;
+    lf_write_band_value = 5'd0;
+    lf_write_fine_value = 8'd0;
+    tl_background  = 1'b0;
     mash_word      = 24'd0;
     tl_load        = 1'b0;
     tl_preset      = 7'd0;
@@ -577,20 +627,24 @@ module tb_logic;
     integral_start = int'(dut.loop_filter.integral);
     ok &= integral_start == 100 * ONE_STEP;
     decisions = 0;
-    for (int period = 0; period < 200; period++) begin
-      if (dut.decision_valid) decisions++;
+    for (int period = 0; period < 64; period++) begin
+      if (dut.ftl_decision) decisions++;
       cycles(1);
     end
-    ok &= decisions == 99;
+    ok &= decisions == 30;
     ok &= int'(dut.loop_filter.integral) == integral_start - decisions * KF_STEP;
+    // frames 32 to 130: three idle periods and their dropped decisions, and a
+    // burst of eight trim frames with the first FTL decision after it dropped
     dec = 1'b0;
+    reversals = 0;
     repeat (200) begin
-      if (dut.decision_valid) decisions--;
+      if (dut.ftl_decision) reversals++;
       cycles(1);
     end
-    ok &= int'(dut.loop_filter.integral) == integral_start - decisions * KF_STEP;
-    ok &= decisions == -1;
-    check("ftl_sign_in_track", ok, $sformatf("decisions %0d integral %h", decisions, dut.loop_filter.integral));
+    ok &= int'(dut.loop_filter.integral) == integral_start - (decisions - reversals) * KF_STEP;
+    ok &= reversals == 86;
+    check("ftl_sign_in_track", ok, $sformatf("decisions %0d then %0d integral %h", decisions, reversals,
+                                             dut.loop_filter.integral));
 
     // align is high one period in two
     ok = 1'b1;
