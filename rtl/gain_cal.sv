@@ -10,7 +10,7 @@ module gain_cal #(
   parameter int AMPLITUDE   = 2,
   parameter int HALF_PERIOD = 5,
   parameter int CYCLES      = 93,
-  parameter int DELAY       = 1,
+  parameter int DELAY       = 2,
   parameter int TARGET      = 8400
 ) (
   input  logic              clk,

@@ -9,6 +9,7 @@ module tb_logic;
   localparam logic [2:0] INJECT  = 3'd2;
   localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] TRACK   = 3'd4;
+  localparam logic [2:0] HOLD    = 3'd5;
 
   localparam int ONE_STEP  = 1 << 16;
   localparam int KP_STEP   = (19 << 16) >> 6;
@@ -94,6 +95,87 @@ module tb_logic;
     .clk (clk), .rst_n (unit_rst_n), .load (tl_load), .preset_trim (tl_preset), .enable (tl_enable),
     .background (tl_background), .frame_tick (tl_tick), .decision_valid (tl_valid), .dec (tl_dec),
     .trim (tl_trim), .done (tl_done), .at_rail (tl_rail)
+  );
+
+  // sequencer, slip detector and frames on their own
+  logic       sq_start_track;
+  logic       sq_early;
+  logic       sq_spilled;
+  logic       sq_trim_done;
+  logic       sq_lor;
+  logic [1:0] sq_ref_step;
+  logic       sq_slip;
+  logic       sq_short_slip;
+  logic       sq_decision;
+  logic       sq_dec;
+  logic       sq_fine_rail;
+  logic       sq_band_fine_rail;
+  logic       sq_trim_rail;
+  logic       sq_cal_done;
+  logic       sq_frame_tick;
+  logic       sq_write_nsel;
+  logic [1:0] sq_write_nsel_value;
+  logic [2:0] sq_state;
+  logic       sq_load;
+  logic       sq_restart;
+  logic       sq_hold;
+  logic       sq_pi_enable;
+  logic       sq_ftl_enable;
+  logic       sq_trim_enable;
+  logic       sq_background;
+  logic       sq_realign;
+  logic       sq_calibrate;
+  logic [1:0] sq_boost;
+  logic       sq_dither_enable;
+  logic       sq_inj_en;
+  logic       sq_mode_trim;
+  logic [1:0] sq_nsel;
+  logic       sq_lock;
+  logic       sq_cal_fail;
+
+  sequencer sq (
+    .clk (clk), .rst_n (unit_rst_n), .start_track (sq_start_track), .preset_nsel (2'd1), .early (sq_early),
+    .spilled (sq_spilled), .trim_done (sq_trim_done), .lor (sq_lor), .ref_step (sq_ref_step), .slip (sq_slip),
+    .short_slip (sq_short_slip), .ftl_decision (sq_decision), .dec (sq_dec), .fine_rail (sq_fine_rail),
+    .band_fine_rail (sq_band_fine_rail), .trim_rail (sq_trim_rail), .cal_done (sq_cal_done),
+    .frame_tick (sq_frame_tick), .write_nsel (sq_write_nsel), .write_nsel_value (sq_write_nsel_value),
+    .state (sq_state), .load (sq_load), .restart (sq_restart), .hold (sq_hold), .pi_enable (sq_pi_enable),
+    .ftl_enable (sq_ftl_enable), .trim_enable (sq_trim_enable), .background (sq_background),
+    .realign (sq_realign), .calibrate (sq_calibrate), .boost (sq_boost), .dither_enable (sq_dither_enable),
+    .inj_en (sq_inj_en), .mode_trim (sq_mode_trim), .nsel (sq_nsel), .lock (sq_lock), .cal_fail (sq_cal_fail)
+  );
+
+  logic       sd_arm;
+  logic       sd_mask;
+  logic [1:0] sd_ref_step;
+  logic       sd_watch_side;
+  logic       sd_early;
+  logic       sd_watch_decisions;
+  logic       sd_valid;
+  logic       sd_dec;
+  logic       sd_slip;
+  logic       sd_short_slip;
+
+  slip_detector sd (
+    .clk (clk), .rst_n (unit_rst_n), .arm (sd_arm), .mask (sd_mask), .ref_step (sd_ref_step),
+    .watch_side (sd_watch_side), .early (sd_early), .watch_decisions (sd_watch_decisions),
+    .decision_valid (sd_valid), .dec (sd_dec), .slip (sd_slip), .short_slip (sd_short_slip)
+  );
+
+  logic pf_run;
+  logic pf_restart;
+  logic pf_realign;
+  logic pf_background;
+  logic pf_align;
+  logic pf_tick;
+  logic pf_valid;
+  logic pf_trim_frame;
+  logic pf_parity;
+
+  pwc_frame pf (
+    .clk (clk), .rst_n (unit_rst_n), .run (pf_run), .restart (pf_restart), .realign (pf_realign),
+    .background (pf_background), .align (pf_align), .frame_tick (pf_tick), .decision_valid (pf_valid),
+    .trim_frame (pf_trim_frame), .parity (pf_parity)
   );
 
   // top module
@@ -184,13 +266,22 @@ module tb_logic;
 
   // behavioural loop
   // The DCO runs at band * 160 + fine in fine steps against a target, and each
-  // step of error moves the feedback edge by 0.5 ps a period (0.5 MHz a step at
-  // 4 GHz). The PFD range is held to one period, and its flop adds a period of
-  // latency. The PWC sees a comparator offset that a higher trim code cancels,
-  // plus the free ring's error when injection holds the ring. The model works on
-  // the falling edge, so it never races the logic's flops.
+  // step of error moves the feedback edge by g_ps a period (0.5 ps is 0.5 MHz a
+  // step at 4 GHz) and the PWC's EN width by the same amount. The PFD's dither
+  // spreads the reference over +-a_ps in eight steps, its range is held to one
+  // period, and its flop adds a period of latency. The PWC sees a comparator
+  // offset that a higher trim code cancels, the free ring's error when
+  // injection holds the ring, and +-flip_ps from the two flip directions. With
+  // injection on the feedback edge sits lock_side_ps behind the reference, and
+  // slip_ps moves it by whole ring cycles. The model works on the falling edge,
+  // so it never races the logic's flops.
   bit   model_on = 0;
   int   target_code;
+  real  g_ps = 0.5;
+  real  a_ps = 3.0;
+  real  flip_ps = 0.0;
+  real  lock_side_ps = 0.0;
+  real  slip_ps = 0.0;
   real  fb_lag_ps;
   real  offset_ps;
   real  noise_ps;
@@ -230,26 +321,31 @@ module tb_logic;
 
       error_steps = real'(int'(band) * BAND_STEP + int'(fine) - target_code);
       if (inj_en)
-        fb_lag_ps = 0.0;
+        fb_lag_ps = lock_side_ps + slip_ps;
       else begin
-        fb_lag_ps = fb_lag_ps - 0.5 * error_steps;
+        fb_lag_ps = fb_lag_ps - g_ps * error_steps;
         ref_pulses = 1 - int'($floor(total_lag_ps / 4000.0));
-        total_lag_ps = total_lag_ps - 0.5 * error_steps;
+        total_lag_ps = total_lag_ps - g_ps * error_steps;
         ref_pulses += int'($floor(total_lag_ps / 4000.0));
       end
       if (fb_lag_ps > 4000.0)
         fb_lag_ps = 4000.0;
       if (fb_lag_ps < -4000.0)
         fb_lag_ps = -4000.0;
-      dither_ps     = real'(dither) * 6.0 / 7.0;
+      dither_ps     = (real'(dither) - 3.5) * a_ps / 3.5;
       early         = early_pending;
       early_pending = dither_ps < fb_lag_ps;
 
       noise_ps = (real'($urandom(seed) % 1001) - 500.0) / 1000.0;
       seed     = seed + 1;
       width_ps = offset_ps - real'($signed(trim)) + noise_ps;
-      if (!mode_trim)
-        width_ps = width_ps + 0.5 * error_steps;
+      if (!mode_trim) begin
+        width_ps += g_ps * error_steps;
+        width_ps += dut.pwc_frame.parity ? flip_ps : -flip_ps;
+        // an injected edge out of slot 0 leaves EN wide
+        if (slip_ps != 0.0)
+          width_ps += 20.0;
+      end
       if (!align)
         dec = width_ps > 0.0;
     end
@@ -257,55 +353,72 @@ module tb_logic;
 
   // Start-up from reset through every state against the behavioural loop
   logic [2:0] visited [$];
+  int  periods_to_track;
+  int  periods_to_lock;
+  real mean_code;
 
-  task automatic cold_start(input string name, input logic [4:0] band_start, input logic [7:0] fine_start,
-                            input real offset);
-    int         cycle_count;
-    int         code_sum;
-    int         trim_expected;
-    bit         ok;
+  task automatic start_up(input logic [4:0] band_start, input logic [7:0] fine_start, input real offset,
+                          input int settle);
+    int code_sum;
 
-    rst_n       = 1'b0;
-    start_track = 1'b0;
-    preset_band = band_start;
-    preset_fine = fine_start;
-    preset_trim = 7'd0;
-    target_code = 12 * BAND_STEP + 180;
-    offset_ps   = offset;
-    fb_lag_ps   = 0.0;
+    rst_n        = 1'b0;
+    start_track  = 1'b0;
+    preset_band  = band_start;
+    preset_fine  = fine_start;
+    preset_trim  = 7'd0;
+    target_code  = 12 * BAND_STEP + 180;
+    offset_ps    = offset;
+    fb_lag_ps    = 0.0;
     total_lag_ps = 0.0;
-    model_on    = 1;
+    slip_ps      = 0.0;
+    model_on     = 1;
     cycles(2);
     rst_n = 1'b1;
 
-    cycle_count = 0;
+    periods_to_track = 0;
+    periods_to_lock  = 0;
     visited.delete();
-    while (state != TRACK && cycle_count < 40000) begin
+    while (state != TRACK && periods_to_track < 40000) begin
       if (visited.size() == 0 || visited[$] != state)
         visited.push_back(state);
       cycles(1);
-      cycle_count++;
+      periods_to_track++;
     end
     visited.push_back(state);
-    $display("      %s: TRACK after %0d periods, band %0d, trim %0d", name, cycle_count, band, $signed(trim));
+    periods_to_lock = periods_to_track;
+    while (!lock && periods_to_lock < 40000) begin
+      cycles(1);
+      periods_to_lock++;
+    end
 
     code_sum = 0;
-    repeat (4096) begin
+    repeat (settle) begin
       cycles(1);
       code_sum += int'(band) * BAND_STEP + int'(fine);
     end
+    mean_code = real'(code_sum) / real'(settle);
+    $display("      TRACK after %0d periods, lock after %0d, band %0d, trim %0d, gain %0d/256, mean code %0.2f",
+             periods_to_track, periods_to_lock, band, $signed(trim), dut.gain, mean_code - target_code);
+  endtask
+
+  task automatic cold_start(input string name, input logic [4:0] band_start, input logic [7:0] fine_start,
+                            input real offset);
+    int  trim_expected;
+    bit  ok;
+
+    start_up(band_start, fine_start, offset, 4096);
 
     // trim lands on the offset, and the FTL holds the code near the target
     trim_expected = int'(offset);
-    ok = state == TRACK && cycle_count < 40000 && band == 5'd12;
+    ok = state == TRACK && periods_to_track < 40000 && band == 5'd12 && lock && !cal_fail;
     ok &= visited.size() == 5;
     if (visited.size() == 5)
       ok &= visited[0] == START && visited[1] == ACQUIRE && visited[2] == INJECT && visited[3] == TRIM
             && visited[4] == TRACK;
     ok &= int'($signed(trim)) >= trim_expected - 2 && int'($signed(trim)) <= trim_expected + 2;
-    ok &= code_sum >= 4096 * (target_code - 4) && code_sum <= 4096 * (target_code + 4);
-    check(name, ok, $sformatf("state %0d band %0d trim %0d mean code %0.2f", state, band, $signed(trim),
-                              real'(code_sum) / 4096.0));
+    ok &= mean_code >= real'(target_code - 4) && mean_code <= real'(target_code + 4);
+    check(name, ok, $sformatf("state %0d band %0d trim %0d mean code %0.2f lock %b cal_fail %b", state, band,
+                              $signed(trim), mean_code, lock, cal_fail));
     model_on = 0;
   endtask
 
@@ -341,6 +454,35 @@ module tb_logic;
     lf_write_band_value = 5'd0;
     lf_write_fine_value = 8'd0;
     tl_background  = 1'b0;
+    sq_start_track = 1'b0;
+    sq_early       = 1'b0;
+    sq_spilled     = 1'b0;
+    sq_trim_done   = 1'b0;
+    sq_lor         = 1'b0;
+    sq_ref_step    = 2'd1;
+    sq_slip        = 1'b0;
+    sq_short_slip  = 1'b0;
+    sq_decision    = 1'b0;
+    sq_dec         = 1'b0;
+    sq_fine_rail   = 1'b0;
+    sq_band_fine_rail = 1'b0;
+    sq_trim_rail   = 1'b0;
+    sq_cal_done    = 1'b0;
+    sq_frame_tick  = 1'b0;
+    sq_write_nsel  = 1'b0;
+    sq_write_nsel_value = 2'd0;
+    sd_arm         = 1'b0;
+    sd_mask        = 1'b0;
+    sd_ref_step    = 2'd1;
+    sd_watch_side  = 1'b0;
+    sd_early       = 1'b0;
+    sd_watch_decisions = 1'b0;
+    sd_valid       = 1'b0;
+    sd_dec         = 1'b0;
+    pf_run         = 1'b0;
+    pf_restart     = 1'b0;
+    pf_realign     = 1'b0;
+    pf_background  = 1'b0;
     mash_word      = 24'd0;
     tl_load        = 1'b0;
     tl_preset      = 7'd0;
@@ -613,6 +755,305 @@ module tb_logic;
     tl_tick   = 1'b0;
     tl_valid  = 1'b0;
 
+    // sequencer on its own: lock, then a dead reference with slips read meanwhile
+    sq_start_track = 1'b1;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(3);
+    ok = sq_state == TRACK && !sq_lock;
+    low = 0;
+    while (!sq_lock && low < 600) begin
+      sq_decision = low[0];
+      sq_dec      = low[1];
+      cycles(1);
+      low++;
+    end
+    sq_decision = 1'b0;
+    ok &= sq_lock && low >= 250 && low <= 260;
+    sq_lor      = 1'b1;
+    sq_slip     = 1'b1;
+    sq_ref_step = 2'd0;
+    cycles(1);
+    sq_slip = 1'b0;
+    ok &= sq_state == HOLD && !sq_lock && !sq_pi_enable && !sq_ftl_enable && !sq_trim_enable && !sq_background;
+    cycles(1);
+    ok &= !sq_inj_en && !sq_dither_enable;
+    repeat (20000) begin
+      cycles(1);
+      ok &= sq_state == HOLD && !sq_cal_fail;
+    end
+    sq_lor      = 1'b0;
+    sq_ref_step = 2'd1;
+    high = 0;
+    while (sq_state == HOLD && high < 200) begin
+      cycles(1);
+      high++;
+    end
+    // a part that never finished ACQUIRE starts again in the first gear
+    // 64 periods of edges, and the state changes on the next
+    ok &= high == 65 && sq_state == ACQUIRE && sq_boost == 2'd2 && sq_pi_enable && !sq_cal_fail;
+    check("hold_has_priority_and_masks_timers", ok, $sformatf("lock after %0d, HOLD left after %0d", low, high));
+
+    // full pass, then two outages: the gear comes from the measured error
+    sq_start_track = 1'b0;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    ok = 1'b1;
+    low = 0;
+    while (sq_state != TRACK && low < 5000) begin
+      sq_early     = low[0];
+      sq_cal_done  = sq_calibrate && low % 100 == 99;
+      sq_trim_done = sq_state == TRIM && low % 50 == 49;
+      cycles(1);
+      low++;
+    end
+    sq_cal_done  = 1'b0;
+    sq_trim_done = 1'b0;
+    ok &= sq_state == TRACK && !sq_cal_fail;
+    for (int outage = 0; outage < 2; outage++) begin
+      sq_lor = 1'b1;
+      sq_ref_step = 2'd0;
+      cycles(100);
+      sq_lor = 1'b0;
+      sq_ref_step = 2'd1;
+      while (sq_state == HOLD) cycles(1);
+      ok &= sq_state == ACQUIRE && !sq_pi_enable;
+      // on the second return the ring is slow: an extra reference edge every eighth period
+      for (int period = 0; period < 256; period++) begin
+        sq_ref_step = outage == 1 && period % 8 == 0 ? 2'd2 : 2'd1;
+        cycles(1);
+      end
+      sq_ref_step = 2'd1;
+      cycles(1);
+      ok &= sq_pi_enable && sq_boost == (outage == 0 ? 2'd1 : 2'd2);
+      if (!ok) $display("      outage %0d: boost %0d pi %b", outage, sq_boost, sq_pi_enable);
+      sq_lor = 1'b1;
+      cycles(5);
+      sq_lor = 1'b0;
+      while (sq_state == HOLD) cycles(1);
+    end
+    check("hold_return_gear_from_error", ok);
+
+    // budgets: ACQUIRE that never balances, then TRACK that never locks
+    unit_rst_n = 1'b0;
+    sq_early   = 1'b1;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(2);
+    ok = sq_state == ACQUIRE;
+    cycles(7990);
+    ok &= !sq_cal_fail;
+    cycles(20);
+    ok &= sq_cal_fail && sq_state == ACQUIRE;
+    sq_start_track = 1'b1;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(2);
+    ok &= sq_state == TRACK;
+    cycles(1990);
+    ok &= !sq_cal_fail;
+    cycles(20);
+    ok &= sq_cal_fail;
+    check("state_budgets_set_cal_fail", ok);
+
+    // band and fine at a rail for a whole window, and the trim at its rail
+    sq_start_track = 1'b0;
+    sq_early   = 1'b0;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(2);
+    sq_band_fine_rail = 1'b1;
+    cycles(250);
+    sq_band_fine_rail = 1'b0;
+    cycles(1);
+    ok = !sq_cal_fail;
+    sq_band_fine_rail = 1'b1;
+    cycles(257);
+    ok &= sq_cal_fail;
+    sq_band_fine_rail = 1'b0;
+    sq_start_track = 1'b1;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(10);
+    ok &= !sq_cal_fail;
+    sq_trim_rail = 1'b1;
+    cycles(2);
+    ok &= sq_cal_fail;
+    sq_trim_rail = 1'b0;
+    check("rails_set_cal_fail", ok);
+
+    // loss of lock: a slip, then the fine code at a rail
+    ok = 1'b1;
+    for (int cause = 0; cause < 2; cause++) begin
+      unit_rst_n = 1'b0;
+      cycles(1);
+      unit_rst_n = 1'b1;
+      cycles(2);
+      low = 0;
+      while (!sq_lock && low < 600) begin
+        sq_decision = low[0];
+        sq_dec      = low[1];
+        cycles(1);
+        low++;
+      end
+      sq_decision = 1'b0;
+      ok &= sq_lock;
+      sq_slip      = cause == 0;
+      sq_fine_rail = cause == 1;
+      cycles(1);
+      sq_slip      = 1'b0;
+      sq_fine_rail = 1'b0;
+      ok &= sq_state == ACQUIRE && !sq_lock;
+    end
+    check("slip_or_fine_rail_loses_lock", ok);
+
+    // a write of N waits for the frame boundary and forces ACQUIRE
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(3);
+    ok = sq_state == TRACK && sq_nsel == 2'd1;
+    sq_write_nsel = 1'b1;
+    sq_write_nsel_value = 2'd2;
+    cycles(1);
+    sq_write_nsel = 1'b0;
+    sq_write_nsel_value = 2'd3;
+    cycles(5);
+    ok &= sq_state == TRACK && sq_nsel == 2'd1;
+    sq_frame_tick = 1'b1;
+    cycles(1);
+    sq_frame_tick = 1'b0;
+    ok &= sq_state == ACQUIRE && sq_nsel == 2'd2;
+    check("nsel_write_at_frame_boundary", ok, $sformatf("state %0d nsel %0d", sq_state, sq_nsel));
+    sq_start_track = 1'b0;
+
+    // long slip check: a drift of one passes, two is flagged after the confirmation
+    sd_arm = 1'b1;
+    cycles(1);
+    sd_arm = 1'b0;
+    ok = 1'b1;
+    cycles(20);
+    sd_ref_step = 2'd0;
+    cycles(1);
+    sd_ref_step = 2'd1;
+    repeat (300) begin
+      cycles(1);
+      ok &= !sd_slip;
+    end
+    for (int direction = 0; direction < 2; direction++) begin
+      sd_ref_step = direction == 0 ? 2'd0 : 2'd2;
+      cycles(2);
+      sd_ref_step = 2'd1;
+      low = 0;
+      while (!sd_slip && low < 40) begin
+        cycles(1);
+        low++;
+      end
+      ok &= low >= 7 && low <= 9;
+      sd_arm = 1'b1;
+      cycles(1);
+      sd_arm = 1'b0;
+    end
+    sd_ref_step = 2'd0;
+    cycles(4);
+    sd_mask = 1'b1;
+    repeat (20) begin
+      cycles(1);
+      ok &= !sd_slip;
+    end
+    sd_mask = 1'b0;
+    sd_ref_step = 2'd1;
+    check("long_slip_two_counts", ok, $sformatf("flagged after %0d", low));
+
+    // short slip: the feedback edge changes side for 8 periods
+    sd_watch_side = 1'b1;
+    sd_early = 1'b1;
+    ok = 1'b1;
+    repeat (40) begin
+      cycles(1);
+      ok &= !sd_short_slip;
+    end
+    sd_early = 1'b0;
+    repeat (7) begin
+      cycles(1);
+      ok &= !sd_short_slip;
+    end
+    sd_early = 1'b1;
+    repeat (4) begin
+      cycles(1);
+      ok &= !sd_short_slip;
+    end
+    sd_early = 1'b0;
+    low = 0;
+    while (!sd_short_slip && low < 20) begin
+      cycles(1);
+      low++;
+    end
+    ok &= low >= 8 && low <= 9;
+    sd_watch_side = 1'b0;
+    cycles(2);
+    check("short_slip_side_change", ok, $sformatf("flagged after %0d", low));
+
+    // short slip once locked: 32 FTL decisions of one sign
+    sd_watch_side = 1'b1;
+    sd_early = 1'b0;
+    sd_watch_decisions = 1'b1;
+    ok = 1'b1;
+    for (int run = 0; run < 2; run++) begin
+      high = 0;
+      for (int frame = 0; frame < 40; frame++) begin
+        sd_valid = 1'b1;
+        sd_dec   = run == 0 ? frame != 30 : 1'b1;
+        cycles(1);
+        if (sd_short_slip) high++;
+        sd_valid = 1'b0;
+        cycles(1);
+      end
+      ok &= run == 0 ? high == 0 : high == 1;
+      if (!ok) $display("      run %0d flags %0d", run, high);
+    end
+    sd_watch_side = 1'b0;
+    sd_watch_decisions = 1'b0;
+    check("short_slip_decision_run", ok);
+
+    // frames: an idle period every 32 frames and eight trim frames in 128
+    pf_restart = 1'b1;
+    cycles(1);
+    pf_restart    = 1'b0;
+    pf_run        = 1'b1;
+    pf_background = 1'b1;
+    ok = 1'b1;
+    sum = 0;
+    low = 0;
+    high = 0;
+    word_before = 0;
+    for (int period = 0; period < 530; period++) begin
+      if (pf_tick) begin
+        sum++;
+        if (!pf_valid) low++;
+        if (pf_trim_frame) high++;
+      end
+      band_before = int'(pf_parity);
+      cycles(1);
+      if (int'(pf_parity) != band_before) word_before++;
+    end
+    // 530 periods hold eight idle periods and 260 frames after the first
+    ok &= sum == 260 && word_before == 8;
+    // Dropped: the first frame after the restart, one after each idle and one at
+    // each edge of the two trim bursts. Each burst ends where an idle falls, so
+    // those two drops coincide.
+    ok &= low == 1 + 8 + 4 - 2;
+    ok &= high == 16;
+    pf_run = 1'b0;
+    pf_background = 1'b0;
+    check("frame_parity_and_trim_frames", ok, $sformatf("frames %0d dropped %0d trim %0d parity changes %0d",
+                                                        sum, low, high, word_before));
+
     // top: frames, FTL sign and the first decision dropped with start_track
     start_track = 1'b1;
     preset_band = 5'd12;
@@ -674,6 +1115,33 @@ module tb_logic;
     // cold start against the behavioural loop, in the target band and one below
     cold_start("cold_start_in_band", 5'd12, 8'd40, 9.3);
     cold_start("cold_start_with_spill", 5'd11, 8'd200, -14.6);
+
+    // loop-gain calibration over the measured spread of Kdco and a
+    begin
+      real corner_g [5];
+      real corner_a [5];
+      real expected;
+      real worst;
+      corner_g = '{0.27, 0.35, 0.43, 0.27, 0.43};
+      corner_a = '{3.89, 3.06, 2.35, 2.35, 3.89};
+      ok = 1'b1;
+      worst = 0.0;
+      foreach (corner_g[index]) begin
+        g_ps = corner_g[index];
+        a_ps = corner_a[index];
+        start_up(5'd12, 8'd100, 0.0, 16);
+        expected = 256.0 * (0.5 / 3.0) / (g_ps / a_ps);
+        if ($abs(real'(dut.gain) / expected - 1.0) > worst)
+          worst = $abs(real'(dut.gain) / expected - 1.0);
+        ok &= lock && !cal_fail;
+      end
+      g_ps = 0.5;
+      a_ps = 3.0;
+      model_on = 0;
+      ok &= worst <= 0.10;
+      check("gain_calibration_over_corners", ok, $sformatf("worst error %0.1f%%", 100.0 * worst));
+      $display("      worst gain error %0.1f%%", 100.0 * worst);
+    end
 
     $display("logic: %0d passed, %0d failed", passed, failed);
     if (failed != 0)
