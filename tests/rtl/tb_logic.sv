@@ -1131,8 +1131,10 @@ module tb_logic;
         a_ps = corner_a[index];
         start_up(5'd12, 8'd100, 0.0, 16);
         expected = 256.0 * (0.5 / 3.0) / (g_ps / a_ps);
-        if ($abs(real'(dut.gain) / expected - 1.0) > worst)
-          worst = $abs(real'(dut.gain) / expected - 1.0);
+        if (real'(dut.gain) / expected - 1.0 > worst)
+          worst = real'(dut.gain) / expected - 1.0;
+        if (1.0 - real'(dut.gain) / expected > worst)
+          worst = 1.0 - real'(dut.gain) / expected;
         ok &= lock && !cal_fail;
       end
       g_ps = 0.5;
