@@ -2,6 +2,38 @@
 
 The loop logic runs on `fb_clk`, the 250 MHz divided ring clock, and drives the DCO's band and fine DACs, the trim DAC, the PFD dither and the PWC's frame signals. A sequencer steps it through ACQUIRE, INJECT, TRIM and TRACK after reset. `rst_n` clears every flop asynchronously and its release is synchronised by two flops, so the first state change comes three `fb_clk` edges after `rst_n` rises.
 
+## Reference, clock-switch and register blocks
+
+Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray count (`ref_gray_count`), `div16_clk` clocks the loss-of-reference detector (`lor_detector`) and the mux select (`clock_switch`), and `pclk` clocks the APB registers (`apb_registers`, which holds its own `fb_clk` receiver, `register_receiver`). The top instantiates them with these ports.
+
+| Module | Port | Dir | Width | Domain | Use |
+|---|---|---|---|---|---|
+| `ref_gray_count` | `ref_clk`, `rst_n` | in | 1 | | reference, asynchronous reset |
+| | `count` | out | 2 | ref_clk | Gray count of rising reference edges |
+| `lor_detector` | `div16_clk`, `rst_n` | in | 1 | | |
+| | `arm` | in | 1 | div16_clk | low holds `lor` and the gap counter at zero (tie high, or drive from a synchronised sequencer bit) |
+| | `ref_count` | in | 2 | ref_clk | `count` of `ref_gray_count`, read through one flop |
+| | `lor` | out | 1 | div16_clk | loss of reference, a flop |
+| `clock_switch` | `div16_clk`, `rst_n` | in | 1 | | |
+| | `lock` | in | 1 | fb_clk | synchronised inside |
+| | `bypass` | in | 1 | pclk | from `apb_registers`, synchronised inside |
+| | `lor` | in | 1 | div16_clk | from `lor_detector` |
+| | `sel_pll`, `ref_dead` | out | 1 | div16_clk | to the `clk_mux` leaf, both flops |
+| `apb_registers` | `pclk`, `fb_clk`, `rst_n` | in | 1 | | |
+| | `psel`, `penable`, `pwrite`, `paddr[5:0]`, `pwdata[31:0]` | in | | pclk | APB |
+| | `prdata[31:0]`, `pready` | out | | pclk | APB |
+| | `preset_nsel` | in | 2 | static | N until the CONTROL register is first written |
+| | `bypass` | out | 1 | pclk | to `clock_switch` |
+| | `frame_boundary` | in | 1 | fb_clk | a pending write is taken at an edge where this is high |
+| | `load` | out | 1 | fb_clk | high for one cycle once the values below hold the new write |
+| | `written` | out | 6 | fb_clk | which register that write went to, one bit per address 0 to 5 |
+| | `nsel` | out | 2 | fb_clk | N register (`preset_nsel` until written) |
+| | `kp_mantissa`, `kp_shift`, `ki_mantissa`, `ki_shift`, `kf_mantissa`, `kf_shift` | out | 5, 4 each | fb_clk | loop gains, gain = mantissa / 2^shift fine steps |
+| | `gear_count`, `kp_gear_bits`, `ki_gear_bits` | out | 2, 3, 3 | fb_clk | gears |
+| | `manual_band`, `manual_fine`, `manual_trim` | out | 5, 8, 7 | fb_clk | codes of the last CODES write |
+| | `state`, `lock`, `cal_fail`, `band`, `fine`, `trim`, `gain_factor[15:0]` | in | | fb_clk | read back through a snapshot handshake |
+| | `lor`, `sel_pll`, `ref_dead` | in | 1 each | div16_clk | read back through two-flop synchronisers |
+
 | Module | File | Job |
 |---|---|---|
 | `datum_inject_logic` | rtl/datum_inject_logic.sv | top, preset pass-through during load |
@@ -12,6 +44,11 @@ The loop logic runs on `fb_clk`, the 250 MHz divided ring clock, and drives the 
 | `trim_loop` | rtl/trim_loop.sv | trim accumulator, gear change, reversal count, first-order modulator |
 | `pwc_frame` | rtl/pwc_frame.sv | `align` and the decision sample |
 | `dither_lfsr` | rtl/dither_lfsr.sv | 3-bit dither code for the PFD load DAC |
+| `ref_gray_count` | rtl/ref_gray_count.sv | Gray count of reference edges |
+| `lor_detector` | rtl/lor_detector.sv | loss-of-reference flag on `div16_clk` |
+| `clock_switch` | rtl/clock_switch.sv | `sel_pll` and `ref_dead` for the clock mux |
+| `apb_registers` | rtl/apb_registers.sv | APB register block on `pclk` |
+| `register_receiver` | rtl/register_receiver.sv | `fb_clk` side of the register crossing |
 
 ## Ports
 
