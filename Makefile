@@ -9,7 +9,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test test-python test-rtl loop-tt signoff check clean
+.PHONY: all netlists rtl test test-python test-rtl logic-bench loop-tt signoff check clean
 
 all: netlists rtl
 
@@ -36,6 +36,9 @@ test-rtl: $(RTL) $(wildcard tests/rtl/*.sv)
 	@mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -s tb_logic -o $(BUILD)/rtl/tb_logic.vvp $(RTL) tests/rtl/tb_logic.sv
 	cd $(BUILD)/rtl && vvp -n tb_logic.vvp
+
+logic-bench: $(RTL) bench/logic_bench.sv bench/logic.py
+	$(PYTHON) bench/logic.py
 
 loop-tt: all
 	signoff sim $(CONFIG) loop --corner tt

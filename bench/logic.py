@@ -1,0 +1,144 @@
+#!/usr/bin/env python3
+"""Logic bench: the real logic top closed around the block models in Icarus, one case a run."""
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from logic_results import misses, parse_case, summarise  # noqa: E402
+
+MODEL_FILES = ["model_params.sv", "dco_model.sv", "injection_model.sv", "divider_model.sv", "pfd_model.sv",
+               "pwc_model.sv"]
+
+# Block-model parameters of the bench. The logic has no corner, so these are
+# round numbers near the first landing's tt figures, chosen so that 3.5 to
+# 4.5 GHz lie inside the bands and band 0 reaches down to 2.3 GHz.
+TRIM_STEP = 0.9e-12
+OFFSET_SIGMA = 7.0e-12
+NOMINAL = {
+    "ref_hz": 250e6,
+    "dco_freq_hz": 4.0e9,
+    "dco_band": 20,
+    "dco_fine": 128,
+    "dco_kdco_hz": 0.5e6,
+    "dco_band_codes": 160,
+    "dco_start_cycles": 0.1,
+    "inj_flip_delay_s": 20e-12,
+    "pfd_dither_step_s": 6e-12 / 7,
+    "pwc_offset_s": 5e-12,
+    "pwc_trim_step_s": TRIM_STEP,
+    "pwc_sign": 1,
+}
+
+# Phase response of one flip, -40 degrees times sin(2 phi): lock points half a
+# cycle apart, each with a slope of -1.4.
+PDR_POINTS = 16
+for index in range(PDR_POINTS):
+    phase = 360.0 * index / PDR_POINTS
+    NOMINAL[f"inj_pdr_phase_{index}"] = phase
+    NOMINAL[f"inj_pdr_shift_{index}"] = -40.0 * math.sin(math.radians(2.0 * phase))
+NOMINAL["inj_pdr_points"] = PDR_POINTS
+
+# case name and the parameters it changes
+CASES = [
+    ("reset", {}),
+    ("lor_sweep", {}),
+    ("lowest_ring", {}),
+    ("dead_reference", {}),
+    ("register_writes", {}),
+    ("cold_start", {}),
+    ("trim_plus_4sigma", {"pwc_offset_s": 4.0 * OFFSET_SIGMA}),
+    ("trim_minus_4sigma", {"pwc_offset_s": -4.0 * OFFSET_SIGMA}),
+    # one code past what +63 codes can cancel
+    ("trim_past_rail", {"pwc_offset_s": 64.0 * TRIM_STEP}),
+    ("ftl_rail_low", {}),
+    ("ftl_rail_high", {}),
+    # top code 4.29 GHz, so N = 18 can't be reached
+    ("band_rail", {"dco_freq_hz": 3.35e9}),
+    ("n_change", {}),
+    ("outage_acquire", {}),
+    ("outage_drift_hold", {}),
+    ("slip_1", {}),
+    ("slip_2", {}),
+    ("slip_3", {}),
+    ("slip_4", {}),
+]
+
+
+def write_params(path, changes):
+    values = dict(NOMINAL, **changes)
+    path.write_text("".join(f"{name} {value!r}\n" for name, value in values.items()))
+
+
+def compile_bench(folder):
+    sources = [ROOT / "model" / name for name in MODEL_FILES]
+    sources += sorted((ROOT / "rtl").glob("*.sv"))
+    sources.append(ROOT / "bench" / "logic_bench.sv")
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise FileNotFoundError(f"logic bench sources missing: {', '.join(missing)}")
+    command = ["iverilog", "-g2012", "-s", "logic_bench", "-o", str(folder / "logic_bench.vvp")]
+    command += [str(path) for path in sources]
+    subprocess.run(command, check=True, cwd=folder)
+
+
+def run_case(folder, name, changes):
+    params = folder / f"params_{name}.txt"
+    write_params(params, changes)
+    completed = subprocess.run(["vvp", "-n", "logic_bench.vvp", f"+model_params={params.name}", f"+case={name}"],
+                               cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(completed.stdout + completed.stderr)
+    if completed.returncode != 0:
+        raise RuntimeError(f"case {name}: vvp exited with {completed.returncode}")
+    return parse_case(completed.stdout + completed.stderr, name)
+
+
+def main():
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist:
+        # The logic uses no transistor, but signoff asks every bench to read the circuit it judges.
+        cells = Path(netlist).read_text()
+        print(f"netlist_lines = {len(cells.splitlines())}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
+    folder.mkdir(parents=True, exist_ok=True)
+
+    compile_bench(folder)
+    selected = sys.argv[1:] or [name for name, _ in CASES]
+    unknown = set(selected) - {name for name, _ in CASES}
+    if unknown:
+        raise SystemExit(f"unknown cases: {', '.join(sorted(unknown))}")
+
+    results = {}
+    broken = []
+    for name, changes in CASES:
+        if name not in selected:
+            continue
+        try:
+            results[name] = run_case(folder, name, changes)
+        except (RuntimeError, ValueError) as error:
+            broken.append(str(error))
+            print(f"case {name} did not run: {error}")
+            continue
+        failed = sum(1 for check in results[name]["checks"] if not check[1])
+        print(f"case {name}: {len(results[name]['checks']) - failed} passed, {failed} failed")
+
+    for miss in misses(results):
+        print(f"miss {miss}")
+    figures = summarise(results)
+    print(f"failures = {figures['failures']}")
+    print(f"reset_unknown_outputs = {figures['reset_unknown_outputs']}")
+    print(f"lor_detect_periods = {figures['lor_detect_periods']:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    if broken:
+        raise SystemExit(f"{len(broken)} case(s) did not run")
+
+
+if __name__ == "__main__":
+    main()

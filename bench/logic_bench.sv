@@ -1,0 +1,914 @@
+`timescale 1ps / 1fs
+
+// Logic sign-off bench: the real logic top closed around the block models of
+// model/, plus a detector harness that sweeps the reference's death over every
+// div16 phase. One case runs per simulation, chosen by +case=NAME, and every
+// check prints one line that bench/logic.py reads.
+module logic_bench;
+
+  import model_params::*;
+
+  localparam logic [2:0] START   = 3'd0;
+  localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam logic [2:0] TRACK   = 3'd4;
+  localparam logic [2:0] HOLD    = 3'd5;
+
+  localparam real PCLK_HALF_PS = 5000.0;
+
+  // register addresses
+  localparam logic [5:0] CONTROL = 6'h00;
+  localparam logic [5:0] KP      = 6'h01;
+  localparam logic [5:0] KI      = 6'h02;
+  localparam logic [5:0] KF      = 6'h03;
+  localparam logic [5:0] GEARS   = 6'h04;
+  localparam logic [5:0] CODES   = 6'h05;
+  localparam logic [5:0] STATUS  = 6'h08;
+
+  string case_name;
+  int    checks;
+  int    failures;
+
+  real ref_hz;
+  real ref_period;
+  real dco_freq_hz;
+  real dco_kdco_hz;
+  real dco_band_codes;
+  int  dco_band_cal;
+  int  dco_fine_cal;
+
+  task automatic check(input string name, input bit ok, input string detail = "");
+    checks++;
+    if (ok) begin
+      $display("check %s %s pass %s", case_name, name, detail);
+    end else begin
+      failures++;
+      $display("check %s %s FAIL %s", case_name, name, detail);
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // reference source
+  logic ref_clk;
+  bit   ref_enable;
+  bit   ref_stop_pending;
+  bit   ref_stop_high;
+  real  ref_last_rise;
+  real  ref_first_missing;
+  int   ref_edges;
+
+  initial begin
+    ref_clk    = 1'b0;
+    ref_enable = 1'b0;
+    ref_edges  = 0;
+    wait (ref_period > 0.0);
+    forever begin
+      if (!ref_enable) begin
+        @(ref_enable);
+        if (ref_clk) begin
+          ref_clk = 1'b0;
+          #(ref_period / 2.0);
+        end
+      end else begin
+        ref_clk       = 1'b1;
+        ref_last_rise = $realtime;
+        ref_edges++;
+        #(ref_period / 2.0);
+        if (ref_stop_pending) begin
+          ref_enable        = 1'b0;
+          ref_stop_pending  = 1'b0;
+          ref_first_missing = ref_last_rise + ref_period;
+          if (!ref_stop_high)
+            ref_clk = 1'b0;
+        end else begin
+          ref_clk = 1'b0;
+          #(ref_period / 2.0);
+        end
+      end
+    end
+  end
+
+  // Stops the reference after its next rising edge, at the given level.
+  task automatic stop_reference(input bit high);
+    ref_stop_high    = high;
+    ref_stop_pending = 1'b1;
+    wait (!ref_enable);
+  endtask
+
+  // -------------------------------------------------------------------------
+  // closed loop: block models around the real logic
+  logic        rst_n;
+  logic        start_track;
+  logic [1:0]  preset_nsel;
+  logic [4:0]  preset_band;
+  logic [7:0]  preset_fine;
+  logic [6:0]  preset_trim;
+  logic        pclk;
+  logic        psel;
+  logic        penable;
+  logic        pwrite;
+  logic [5:0]  paddr;
+  logic [31:0] pwdata;
+
+  logic        fb_clk;
+  logic        div16_clk;
+  logic        early;
+  logic        dec;
+  logic [4:0]  band;
+  logic [7:0]  fine;
+  logic [6:0]  trim;
+  logic [2:0]  dither;
+  logic        inj_en;
+  logic        align;
+  logic        mode_trim;
+  logic [1:0]  nsel;
+  logic        sel_pll;
+  logic        ref_dead;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        lock;
+  logic        lor;
+  logic        cal_fail;
+  logic [2:0]  state;
+
+  logic        ring_clk;
+  real         frequency;
+  logic        injection_event;
+  real         injection_kick;
+  logic        slip_event;
+  real         slip_cycles;
+  bit          slip_active;
+  logic        kick_event;
+  real         kick;
+
+  // drift of the free-running ring, in fine codes, added between logic and DCO
+  int          drift_codes;
+  int          drifted_code;
+  logic [4:0]  dco_band;
+  logic [7:0]  dco_fine;
+
+  assign kick_event = injection_event ^ slip_event;
+  assign kick       = slip_active ? slip_cycles : injection_kick;
+
+  always @* begin
+    drifted_code = 0;
+    dco_band     = band;
+    dco_fine     = fine;
+    if (drift_codes != 0) begin
+      drifted_code = int'(fine) + drift_codes;
+      dco_band     = band;
+      while (drifted_code > 255 && dco_band != 5'd31) begin
+        dco_band     = dco_band + 5'd1;
+        drifted_code = drifted_code - int'(dco_band_codes);
+      end
+      while (drifted_code < 0 && dco_band != 5'd0) begin
+        dco_band     = dco_band - 5'd1;
+        drifted_code = drifted_code + int'(dco_band_codes);
+      end
+      dco_fine = drifted_code > 255 ? 8'd255 : drifted_code < 0 ? 8'd0 : 8'(drifted_code);
+    end
+  end
+
+  dco_model dco (
+    .band       (dco_band),
+    .fine       (dco_fine),
+    .kick_event (kick_event),
+    .kick       (kick),
+    .ring_clk   (ring_clk),
+    .frequency  (frequency)
+  );
+
+  injection_model injection (
+    .ref_clk    (ref_clk),
+    .inj_en     (inj_en),
+    .ring_clk   (ring_clk),
+    .frequency  (frequency),
+    .kick_event (injection_event),
+    .kick       (injection_kick)
+  );
+
+  divider_model divider (
+    .ring_clk  (ring_clk),
+    .nsel      (nsel),
+    .fb_clk    (fb_clk),
+    .div16_clk (div16_clk)
+  );
+
+  pfd_model pfd (
+    .ref_clk (ref_clk),
+    .fb_clk  (fb_clk),
+    .dither  (dither),
+    .early   (early)
+  );
+
+  pwc_model pwc (
+    .align     (align),
+    .mode_trim (mode_trim),
+    .inj_en    (inj_en),
+    .trim      (trim),
+    .nsel      (nsel),
+    .frequency (frequency),
+    .dec       (dec)
+  );
+
+  datum_inject_logic dut (
+    .fb_clk      (fb_clk),
+    .div16_clk   (div16_clk),
+    .ref_clk     (ref_clk),
+    .rst_n       (rst_n),
+    .early       (early),
+    .dec         (dec),
+    .start_track (start_track),
+    .preset_nsel (preset_nsel),
+    .preset_band (preset_band),
+    .preset_fine (preset_fine),
+    .preset_trim (preset_trim),
+    .pclk        (pclk),
+    .psel        (psel),
+    .penable     (penable),
+    .pwrite      (pwrite),
+    .paddr       (paddr),
+    .pwdata      (pwdata),
+    .band        (band),
+    .fine        (fine),
+    .trim        (trim),
+    .dither      (dither),
+    .inj_en      (inj_en),
+    .align       (align),
+    .mode_trim   (mode_trim),
+    .nsel        (nsel),
+    .sel_pll     (sel_pll),
+    .ref_dead    (ref_dead),
+    .prdata      (prdata),
+    .pready      (pready),
+    .lock        (lock),
+    .lor         (lor),
+    .cal_fail    (cal_fail),
+    .state       (state)
+  );
+
+  // pclk, parked low and restarted to place a write against fb_clk
+  bit pclk_run;
+
+  initial begin
+    pclk     = 1'b0;
+    pclk_run = 1'b1;
+    forever begin
+      wait (pclk_run);
+      #(PCLK_HALF_PS);
+      pclk = pclk_run ? !pclk : 1'b0;
+    end
+  end
+
+  task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    penable <= 1'b0;
+    pwrite  <= 1'b1;
+    paddr   <= address;
+    pwdata  <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    do @(posedge pclk); while (!pready);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [5:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+    paddr   <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    do @(posedge pclk); while (!pready);
+    data = prdata;
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  // -------------------------------------------------------------------------
+  // loop helpers
+
+  function automatic int ratio_of(input logic [1:0] select);
+    return select == 2'd0 ? 14 : select == 2'd1 ? 16 : 18;
+  endfunction
+
+  // band and fine that put the free ring at N times the reference
+  task automatic locked_codes(input logic [1:0] select, output logic [4:0] band_code,
+                              output logic [7:0] fine_code);
+    real total;
+    int  band_index;
+    total = (ratio_of(select) * ref_hz - dco_freq_hz) / dco_kdco_hz
+            + dco_band_cal * dco_band_codes + dco_fine_cal;
+    band_index = int'($floor((total - 128.0) / dco_band_codes + 0.5));
+    if (band_index < 0)
+      band_index = 0;
+    if (band_index > 31)
+      band_index = 31;
+    band_code = 5'(band_index);
+    fine_code = 8'(int'($floor(total - band_index * dco_band_codes + 0.5)));
+  endtask
+
+  task automatic start_loop(input logic [1:0] select, input logic [4:0] band_code,
+                            input logic [7:0] fine_code, input bit track);
+    rst_n        = 1'b0;
+    start_track  = track;
+    preset_nsel  = select;
+    preset_band  = band_code;
+    preset_fine  = fine_code;
+    preset_trim  = 7'd0;
+    ref_enable   = 1'b1;
+    #(4.0 * ref_period);
+    rst_n = 1'b1;
+  endtask
+
+  // waits for lock or the deadline, whichever comes first
+  task automatic wait_lock(input real deadline_ps, output bit locked);
+    fork : waiting
+      wait (lock === 1'b1);
+      #(deadline_ps);
+    join_any
+    disable waiting;
+    locked = lock === 1'b1;
+  endtask
+
+  task automatic wait_lor(input real deadline_ps, output bit seen);
+    fork : waiting
+      wait (lor === 1'b1);
+      #(deadline_ps);
+    join_any
+    disable waiting;
+    seen = lor === 1'b1;
+  endtask
+
+  // A wrap of the fine code (254 emitting 256) shows as a jump of more than
+  // half the range. The first gear's proportional step moves it by up to 41
+  // codes, so smaller jumps are normal in ACQUIRE.
+  int  fine_wraps;
+  int  cal_fail_rises;
+  int  lock_falls;
+  logic [7:0] fine_last;
+
+  always @(posedge fb_clk) begin
+    if (rst_n === 1'b1 && !$isunknown(fine_last) && !$isunknown(fine)) begin
+      if (int'(fine) - int'(fine_last) > 128 || int'(fine_last) - int'(fine) > 128)
+        if (state !== START)
+          fine_wraps++;
+    end
+    fine_last <= fine;
+  end
+
+  always @(posedge cal_fail) cal_fail_rises++;
+  always @(negedge lock) lock_falls++;
+
+  // output moves counted while a case watches them
+  bit         watching;
+  logic [4:0] band_watched;
+  int         band_moves;
+  int         track_exits;
+  int         sel_pll_edges;
+  int         ref_dead_edges;
+
+  always @(band)
+    if (watching && band !== band_watched)
+      band_moves++;
+  always @(state or lock)
+    if (watching && (state !== TRACK || lock !== 1'b1))
+      track_exits++;
+  always @(sel_pll)
+    if (watching)
+      sel_pll_edges++;
+  always @(ref_dead)
+    if (watching)
+      ref_dead_edges++;
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic int unknown_outputs();
+    int count = 0;
+    if ($isunknown(band))      count++;
+    if ($isunknown(fine))      count++;
+    if ($isunknown(trim))      count++;
+    if ($isunknown(dither))    count++;
+    if ($isunknown(inj_en))    count++;
+    if ($isunknown(align))     count++;
+    if ($isunknown(mode_trim)) count++;
+    if ($isunknown(nsel))      count++;
+    if ($isunknown(sel_pll))   count++;
+    if ($isunknown(ref_dead))  count++;
+    if ($isunknown(prdata))    count++;
+    if ($isunknown(pready))    count++;
+    if ($isunknown(lock))      count++;
+    if ($isunknown(lor))       count++;
+    if ($isunknown(cal_fail))  count++;
+    if ($isunknown(state))     count++;
+    return count;
+  endfunction
+
+  // -------------------------------------------------------------------------
+  // detector harness: an ideal locked ring and the reference, sweeping the
+  // div16 phase ring cycle by ring cycle on each side of the reference edge
+  logic       sweep_rst_n;
+  logic       sweep_ring;
+  logic [1:0] sweep_nsel;
+  logic       sweep_fb_clk;
+  logic       sweep_div16;
+  logic [1:0] sweep_count;
+  logic       sweep_lor;
+  logic       sweep_sel_pll;
+  logic       sweep_ref_dead;
+
+  divider_model sweep_divider (
+    .ring_clk  (sweep_ring),
+    .nsel      (sweep_nsel),
+    .fb_clk    (sweep_fb_clk),
+    .div16_clk (sweep_div16)
+  );
+
+  ref_gray_count sweep_gray (
+    .ref_clk (ref_clk),
+    .rst_n   (sweep_rst_n),
+    .count   (sweep_count)
+  );
+
+  lor_detector sweep_detector (
+    .div16_clk (sweep_div16),
+    .rst_n     (sweep_rst_n),
+    .arm       (1'b1),
+    .ref_count (sweep_count),
+    .lor       (sweep_lor)
+  );
+
+  clock_switch sweep_switch (
+    .div16_clk (sweep_div16),
+    .rst_n     (sweep_rst_n),
+    .lock      (1'b0),
+    .bypass    (1'b0),
+    .lor       (sweep_lor),
+    .sel_pll   (sweep_sel_pll),
+    .ref_dead  (sweep_ref_dead)
+  );
+
+  real worst_periods;
+  bit  sweep_ring_run;
+  real sweep_ring_period;
+
+  initial begin
+    sweep_ring     = 1'b0;
+    sweep_ring_run = 1'b0;
+    forever begin
+      wait (sweep_ring_run);
+      while (sweep_ring_run) begin
+        sweep_ring = 1'b1;
+        #(sweep_ring_period / 2.0);
+        sweep_ring = 1'b0;
+        #(sweep_ring_period / 2.0);
+      end
+    end
+  end
+
+  task automatic note_periods(input string name, input real periods);
+    $display("lor %s %s %.3f", case_name, name, periods);
+    if (periods > worst_periods)
+      worst_periods = periods;
+  endtask
+
+  // One death of the reference with the ring at ring_hz. The ring's first edge
+  // is placed so that div16 rises offset ring cycles after a reference edge,
+  // shifted by skew_ps.
+  task automatic sweep_one(input logic [1:0] select, input real ring_hz, input int offset,
+                           input real skew_ps, input bit high);
+    string name;
+    int    count_now;
+    int    edges_to_rise;
+    real   t_lor;
+    real   t_ref_dead;
+    real   periods;
+    bit    false_flag;
+
+    name = $sformatf("n%0d_offset%0d_skew%0d_stop%0d", ratio_of(select), offset, int'(skew_ps), high);
+    sweep_ring_run    = 1'b0;
+    ref_enable        = 1'b0;
+    sweep_rst_n       = 1'b0;
+    sweep_nsel        = select;
+    sweep_ring_period = 1e12 / ring_hz;
+    #(2.0 * ref_period);
+    ref_enable = 1'b1;
+    @(posedge ref_clk);
+
+    // the ring edge that brings div16 high lands offset ring cycles after this edge
+    count_now     = sweep_divider.count16;
+    edges_to_rise = (16 - count_now) % 16;
+    if (edges_to_rise == 0)
+      edges_to_rise = 16;
+    #(2.0 * ref_period + offset * sweep_ring_period + skew_ps - (edges_to_rise - 1) * sweep_ring_period);
+    sweep_ring_run = 1'b1;
+    sweep_rst_n    = 1'b1;
+
+    // learn for 150 reference periods, watching for false flags
+    false_flag = 1'b0;
+    fork : learning
+      #(150.0 * ref_period);
+      begin
+        @(posedge sweep_lor);
+        false_flag = 1'b1;
+      end
+    join_any
+    disable learning;
+
+    stop_reference(high);
+    fork : flagging
+      @(posedge sweep_lor);
+      #(20.0 * ref_period);
+    join_any
+    disable flagging;
+    t_lor = $realtime;
+    fork : switching
+      @(posedge sweep_ref_dead);
+      #(20.0 * ref_period);
+    join_any
+    disable switching;
+    t_ref_dead = $realtime;
+
+    periods = (t_lor - ref_first_missing) / ref_period;
+    check({"no_false_flag_", name}, !false_flag);
+    check({"lor_", name}, sweep_lor === 1'b1 && periods > 0.0 && periods <= 4.0,
+          $sformatf("%.3f periods", periods));
+    check({"switch_", name}, sweep_ref_dead === 1'b1 && sweep_sel_pll === 1'b1
+          && t_ref_dead - t_lor <= 1.01 * 16.0 * sweep_ring_period,
+          $sformatf("ref_dead %.0f ps after lor", t_ref_dead - t_lor));
+    if (sweep_lor === 1'b1)
+      note_periods(name, periods);
+    else
+      note_periods(name, 99.0);
+    sweep_ring_run = 1'b0;
+  endtask
+
+  task automatic case_lor_sweep();
+    logic [1:0] select;
+    for (int n = 0; n < 3; n++) begin
+      select = 2'(n);
+      for (int offset = 0; offset < 16; offset++)
+        for (int side = 0; side < 2; side++)
+          for (int level = 0; level < 2; level++)
+            sweep_one(select, ratio_of(select) * ref_hz, offset, side == 0 ? 20.0 : -20.0, level == 1);
+    end
+  endtask
+
+  // -------------------------------------------------------------------------
+  // closed-loop cases
+
+  task automatic case_reset();
+    int unknown_during;
+    int unknown_after;
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    locked_codes(2'd1, band_code, fine_code);
+    for (int track = 0; track < 2; track++) begin
+      start_track = track;
+      rst_n       = 1'b0;
+      preset_nsel = 2'd1;
+      preset_band = band_code;
+      preset_fine = fine_code;
+      preset_trim = 7'd0;
+      ref_enable  = 1'b1;
+      #(10.0 * ref_period);
+      unknown_during = unknown_outputs();
+      rst_n = 1'b1;
+      #(20.0 * ref_period);
+      unknown_after = unknown_outputs();
+      $display("unknown %s start_track%0d %0d", case_name, track, unknown_during + unknown_after);
+      check($sformatf("no_unknown_start_track%0d", track), unknown_during + unknown_after == 0,
+            $sformatf("%0d during reset, %0d after release", unknown_during, unknown_after));
+    end
+  endtask
+
+  // cold start in ACQUIRE, for the trim offsets and the plain start
+  task automatic case_cold_start(input logic [1:0] select, input bit expect_cal_fail);
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         locked;
+    locked_codes(select, band_code, fine_code);
+    start_loop(select, band_code >= 5'd2 ? band_code - 5'd2 : 5'd0, fine_code, 1'b0);
+    wait_lock(25e6, locked);
+    #(2.0e6);
+    if (expect_cal_fail) begin
+      check("cal_fail_set", cal_fail === 1'b1);
+      check("trim_at_rail", $signed(trim) >= 62 || $signed(trim) <= -63, $sformatf("trim %0d", $signed(trim)));
+      check("codes_known", unknown_outputs() == 0);
+    end else begin
+      check("locked_within_25us", locked, $sformatf("state %0d", state));
+      check("no_cal_fail", cal_fail_rises == 0);
+      check("trim_cancels_offset",
+            magnitude(real'($signed(trim)) - get("pwc_offset_s") / get("pwc_trim_step_s")) <= 2.0,
+            $sformatf("trim %0d", $signed(trim)));
+    end
+    check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
+  endtask
+
+  // register writes at 16 phases of fb_clk while locked
+  task automatic case_register_writes();
+    logic [4:0]  band_code;
+    logic [7:0]  fine_code;
+    logic [31:0] data;
+    bit          locked;
+    int          readback_errors;
+    real         fb_period;
+
+    locked_codes(2'd1, band_code, fine_code);
+    start_loop(2'd1, band_code, fine_code, 1'b1);
+    wait_lock(10e6, locked);
+    check("locked_before_writes", locked);
+    band_watched = band;
+    band_moves   = 0;
+    track_exits  = 0;
+    readback_errors = 0;
+    fb_period = ref_period;
+    watching  = 1'b1;
+
+    for (int phase = 0; phase < 16; phase++) begin
+      for (int register_index = 0; register_index < 4; register_index++) begin
+        logic [5:0]  address;
+        logic [31:0] value;
+        case (register_index)
+          0: begin address = KP;    value = 32'h0000_0613 + 32'(phase % 2); end
+          1: begin address = KF;    value = 32'h0000_0401 + 32'(phase % 2); end
+          2: begin address = GEARS; value = 32'h0000_0333; end
+          default: begin address = CODES; value = {9'd0, trim, fine, 3'd0, band}; end
+        endcase
+
+        // The write completes on the fifth pclk edge after the restart, placed
+        // (phase + 0.5) / 16 of fb_clk after an fb_clk edge.
+        pclk_run = 1'b0;
+        #(2.0 * PCLK_HALF_PS + 1.0);
+        @(posedge fb_clk);
+        #((phase + 0.5) * fb_period / 16.0 + 7.0 * fb_period - 5.0 * PCLK_HALF_PS);
+        pclk_run = 1'b1;
+        apb_write(address, value);
+        apb_read(address, data);
+        if (address != CODES && data !== value)
+          readback_errors++;
+        #(20.0 * ref_period);
+      end
+    end
+    watching = 1'b0;
+    check("band_never_moves", band_moves == 0, $sformatf("%0d band changes", band_moves));
+    check("lock_held", track_exits == 0 && lock === 1'b1, $sformatf("%0d state or lock changes", track_exits));
+    check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
+    check("readback", readback_errors == 0, $sformatf("%0d errors", readback_errors));
+    apb_read(STATUS, data);
+    check("status_reads_track_and_lock", data[2:0] == TRACK && data[4] == 1'b1, $sformatf("status %08h", data));
+  endtask
+
+  // the FTL pushed to a rail by a free ring off by more than the fine range
+  task automatic case_ftl_rail(input bit high);
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         locked;
+    bit         left_track;
+    locked_codes(2'd1, band_code, fine_code);
+    start_loop(2'd1, band_code, fine_code, 1'b1);
+    wait_lock(10e6, locked);
+    check("locked_before_drift", locked);
+    lock_falls = 0;
+    drift_codes = high ? -400 : 400;
+    fork : leaving
+      wait (state !== TRACK);
+      #(40e6);
+    join_any
+    disable leaving;
+    left_track = state !== TRACK;
+    check("loss_of_lock_at_rail", left_track && lock_falls > 0, $sformatf("state %0d fine %0d", state, fine));
+    check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
+    wait_lock(60e6, locked);
+    check("relocks", locked);
+    check("no_cal_fail", cal_fail_rises == 0);
+  endtask
+
+  // band and fine both at a rail with the ring still too slow
+  task automatic case_band_rail();
+    bit locked;
+    start_loop(2'd2, 5'd31, 8'd200, 1'b0);
+    #(20e6);
+    check("cal_fail_set", cal_fail === 1'b1, $sformatf("band %0d fine %0d", band, fine));
+    check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
+    check("codes_known", unknown_outputs() == 0);
+  endtask
+
+  task automatic case_n_change();
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         locked;
+    bit         acquired;
+    locked_codes(2'd1, band_code, fine_code);
+    start_loop(2'd1, band_code, fine_code, 1'b1);
+    wait_lock(10e6, locked);
+    check("locked_at_16", locked);
+    apb_write(CONTROL, 32'h0000_0000);
+    fork : acquiring
+      wait (state === ACQUIRE);
+      #(1e6);
+    join_any
+    disable acquiring;
+    acquired = state === ACQUIRE;
+    check("new_n_forces_acquire", acquired, $sformatf("state %0d nsel %0d", state, nsel));
+    wait_lock(40e6, locked);
+    check("locked_at_14", locked && nsel === 2'd0, $sformatf("nsel %0d", nsel));
+    check("no_cal_fail", cal_fail_rises == 0);
+    check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
+  endtask
+
+  // reference dies while it is the selected output
+  task automatic case_dead_reference_selected();
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         seen;
+    real        t_lor;
+    locked_codes(2'd1, band_code, fine_code);
+    start_loop(2'd1, band_code, fine_code, 1'b0);
+    #(1e6);
+    check("reference_selected", sel_pll === 1'b0 && ref_dead === 1'b0);
+    sel_pll_edges  = 0;
+    ref_dead_edges = 0;
+    watching       = 1'b1;
+
+    stop_reference(1'b0);
+    wait_lor(20.0 * ref_period, seen);
+    t_lor = $realtime;
+    note_periods("selected", (t_lor - ref_first_missing) / ref_period);
+    #(10.0 * ref_period);
+    check("lor_flagged", seen);
+    check("ref_dead_and_ring_selected", ref_dead === 1'b1 && sel_pll === 1'b1);
+    check("hold_entered", state === HOLD, $sformatf("state %0d", state));
+    ref_enable = 1'b1;
+    #(200.0 * ref_period);
+    watching = 1'b0;
+    check("lor_clears", lor === 1'b0 && ref_dead === 1'b0 && sel_pll === 1'b0);
+    check("one_clean_switch_each_way", sel_pll_edges == 2 && ref_dead_edges == 2,
+          $sformatf("sel_pll %0d edges, ref_dead %0d edges", sel_pll_edges, ref_dead_edges));
+  endtask
+
+  // L1-13: the reference dies with the ring at the lowest frequency the sequencer leaves it at
+  task automatic case_lowest_ring();
+    bit  seen;
+    real ring_hz;
+    start_loop(2'd1, 5'd0, 8'd1, 1'b0);
+    #(200.0 * ref_period);
+    ring_hz = frequency;
+    stop_reference(1'b1);
+    wait_lor(20.0 * ref_period, seen);
+    $display("ring %s %.0f", case_name, ring_hz);
+    check("lor_flagged_within_4", seen && ($realtime - ref_first_missing) / ref_period <= 4.0,
+          $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, ($realtime - ref_first_missing) / ref_period));
+    note_periods("lowest_ring", seen ? ($realtime - ref_first_missing) / ref_period : 99.0);
+  endtask
+
+  // R2-1: an outage during ACQUIRE, and one with a 40 MHz drift in HOLD
+  task automatic case_outage(input bit in_acquire);
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         locked;
+    bit         seen;
+    locked_codes(2'd1, band_code, fine_code);
+    if (in_acquire) begin
+      start_loop(2'd1, band_code >= 5'd1 ? band_code - 5'd1 : 5'd0, fine_code, 1'b0);
+      #(2e6);
+      check("in_acquire_at_outage", state === ACQUIRE, $sformatf("state %0d", state));
+    end else begin
+      start_loop(2'd1, band_code, fine_code, 1'b1);
+      wait_lock(10e6, locked);
+      check("locked_before_outage", locked);
+    end
+    stop_reference(1'b0);
+    wait_lor(20.0 * ref_period, seen);
+    note_periods(in_acquire ? "outage_acquire" : "outage_hold", seen ? ($realtime - ref_first_missing) / ref_period : 99.0);
+    #(10.0 * ref_period);
+    check("hold_entered", state === HOLD, $sformatf("state %0d", state));
+    if (!in_acquire)
+      drift_codes = int'(40e6 / dco_kdco_hz);
+    #(2e6);
+    ref_enable = 1'b1;
+    wait_lock(in_acquire ? 50e6 : 40e6, locked);
+    check("relocks", locked, $sformatf("state %0d", state));
+    check("no_cal_fail", cal_fail_rises == 0);
+    check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
+  endtask
+
+  // R2-2: slips of one to four output cycles in TRACK
+  task automatic case_slip(input int cycles);
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         locked;
+    logic [7:0] fine_before;
+    locked_codes(2'd1, band_code, fine_code);
+    start_loop(2'd1, band_code, fine_code, 1'b1);
+    wait_lock(10e6, locked);
+    check("locked_before_slip", locked);
+    fine_before = fine;
+    lock_falls  = 0;
+    @(negedge ref_clk);
+    slip_cycles = -real'(cycles);
+    slip_active = 1'b1;
+    #0.001;
+    slip_event  = !slip_event;
+    #1;
+    slip_active = 1'b0;
+    #(2000.0 * ref_period);
+    check("lock_dropped", lock_falls > 0);
+    wait_lock(20e6, locked);
+    check("relocks", locked);
+    check("no_cal_fail", cal_fail_rises == 0);
+    check("fine_kept", magnitude(real'(fine) - real'(fine_before)) <= 16.0,
+          $sformatf("fine %0d before, %0d after", fine_before, fine));
+  endtask
+
+  // -------------------------------------------------------------------------
+  initial begin
+    checks         = 0;
+    failures       = 0;
+    worst_periods  = 0.0;
+    drift_codes    = 0;
+    slip_event     = 1'b0;
+    slip_active    = 1'b0;
+    slip_cycles    = 0.0;
+    fine_wraps     = 0;
+    cal_fail_rises = 0;
+    lock_falls     = 0;
+    watching       = 1'b0;
+    rst_n          = 1'b0;
+    sweep_rst_n    = 1'b0;
+    sweep_nsel     = 2'd1;
+    sweep_ring_period = 250.0;
+    start_track    = 1'b0;
+    preset_nsel    = 2'd1;
+    preset_band    = 5'd16;
+    preset_fine    = 8'd128;
+    preset_trim    = 7'd0;
+    psel           = 1'b0;
+    penable        = 1'b0;
+    pwrite         = 1'b0;
+    paddr          = 6'd0;
+    pwdata         = 32'd0;
+
+    ref_hz         = get("ref_hz");
+    dco_freq_hz    = get("dco_freq_hz");
+    dco_kdco_hz    = get("dco_kdco_hz");
+    dco_band_codes = get("dco_band_codes");
+    dco_band_cal   = get_int("dco_band");
+    dco_fine_cal   = get_int("dco_fine");
+    ref_period     = 1e12 / ref_hz;
+
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic_bench: no +case=NAME");
+
+    if (case_name == "lor_sweep")
+      case_lor_sweep();
+    else if (case_name == "lowest_ring")
+      case_lowest_ring();
+    else if (case_name == "reset")
+      case_reset();
+    else if (case_name == "cold_start")
+      case_cold_start(2'd1, 1'b0);
+    else if (case_name == "trim_plus_4sigma")
+      case_cold_start(2'd1, 1'b0);
+    else if (case_name == "trim_minus_4sigma")
+      case_cold_start(2'd1, 1'b0);
+    else if (case_name == "trim_past_rail")
+      case_cold_start(2'd1, 1'b1);
+    else if (case_name == "register_writes")
+      case_register_writes();
+    else if (case_name == "ftl_rail_low")
+      case_ftl_rail(1'b0);
+    else if (case_name == "ftl_rail_high")
+      case_ftl_rail(1'b1);
+    else if (case_name == "band_rail")
+      case_band_rail();
+    else if (case_name == "n_change")
+      case_n_change();
+    else if (case_name == "dead_reference")
+      case_dead_reference_selected();
+    else if (case_name == "outage_acquire")
+      case_outage(1'b1);
+    else if (case_name == "outage_drift_hold")
+      case_outage(1'b0);
+    else if (case_name == "slip_1")
+      case_slip(1);
+    else if (case_name == "slip_2")
+      case_slip(2);
+    else if (case_name == "slip_3")
+      case_slip(3);
+    else if (case_name == "slip_4")
+      case_slip(4);
+    else
+      $fatal(1, "logic_bench: unknown case %s", case_name);
+
+    $display("worst %s %.3f", case_name, worst_periods);
+    $display("done %s checks %0d failures %0d", case_name, checks, failures);
+    $finish;
+  end
+
+endmodule
