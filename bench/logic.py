@@ -130,7 +130,10 @@ def main():
 
     for miss in misses(results):
         print(f"miss {miss}")
-    figures = summarise(results)
+    try:
+        figures = summarise(results)
+    except ValueError as error:
+        raise SystemExit(f"no figures: {error}")
     print(f"failures = {figures['failures']}")
     print(f"reset_unknown_outputs = {figures['reset_unknown_outputs']}")
     print(f"lor_detect_periods = {figures['lor_detect_periods']:.3f}")

@@ -344,20 +344,23 @@ module logic_bench;
   endtask
 
   // A wrap of the fine code (254 emitting 256) shows as a jump of more than
-  // half the range. The first gear's proportional step moves it by up to 41
-  // codes, so smaller jumps are normal in ACQUIRE.
+  // half the range with the band standing still. A spill moves fine by a band
+  // step too, but one cycle after the band, since the MASH output is a flop.
   int  fine_wraps;
   int  cal_fail_rises;
   int  lock_falls;
   logic [7:0] fine_last;
+  logic [4:0] band_last;
+  logic [4:0] band_before;
 
   always @(posedge fb_clk) begin
-    if (rst_n === 1'b1 && !$isunknown(fine_last) && !$isunknown(fine)) begin
-      if (int'(fine) - int'(fine_last) > 128 || int'(fine_last) - int'(fine) > 128)
-        if (state !== START)
-          fine_wraps++;
-    end
-    fine_last <= fine;
+    if (rst_n === 1'b1 && state !== START && !$isunknown({fine_last, fine, band, band_last, band_before}))
+      if ((int'(fine) - int'(fine_last) > 128 || int'(fine_last) - int'(fine) > 128)
+          && band == band_last && band_last == band_before)
+        fine_wraps++;
+    fine_last   <= fine;
+    band_last   <= band;
+    band_before <= band_last;
   end
 
   always @(posedge cal_fail) cal_fail_rises++;
@@ -419,6 +422,7 @@ module logic_bench;
   logic       sweep_div16;
   logic [1:0] sweep_count;
   logic       sweep_lor;
+  logic       sweep_below_floor;
   logic       sweep_sel_pll;
   logic       sweep_ref_dead;
 
@@ -439,8 +443,9 @@ module logic_bench;
     .div16_clk (sweep_div16),
     .rst_n     (sweep_rst_n),
     .arm       (1'b1),
-    .ref_count (sweep_count),
-    .lor       (sweep_lor)
+    .ref_count   (sweep_count),
+    .lor         (sweep_lor),
+    .below_floor (sweep_below_floor)
   );
 
   clock_switch sweep_switch (
@@ -489,6 +494,7 @@ module logic_bench;
     real   t_ref_dead;
     real   periods;
     bit    false_flag;
+    logic  floor_flag;
 
     name = $sformatf("n%0d_offset%0d_skew%0d_stop%0d", ratio_of(select), offset, int'(skew_ps), high);
     sweep_ring_run    = 1'b0;
@@ -519,6 +525,7 @@ module logic_bench;
       end
     join_any
     disable learning;
+    floor_flag = sweep_below_floor;
 
     stop_reference(high);
     fork : flagging
@@ -536,6 +543,8 @@ module logic_bench;
 
     periods = (t_lor - ref_first_missing) / ref_period;
     check({"no_false_flag_", name}, !false_flag);
+    if (ring_hz < 2.4e9 || ring_hz > 2.5e9)
+      check({"below_floor_", name}, floor_flag === (ring_hz < 2.4e9), $sformatf("below_floor %b", floor_flag));
     check({"lor_", name}, sweep_lor === 1'b1 && periods > 0.0 && periods <= 4.0,
           $sformatf("%.3f periods", periods));
     check({"switch_", name}, sweep_ref_dead === 1'b1 && sweep_sel_pll === 1'b1
@@ -752,19 +761,26 @@ module logic_bench;
           $sformatf("sel_pll %0d edges, ref_dead %0d edges", sel_pll_edges, ref_dead_edges));
   endtask
 
-  // L1-13: the reference dies with the ring at the lowest frequency the sequencer leaves it at
+  // L1-13: the reference dies with the ring at the lowest frequency the
+  // sequencer leaves it at. The closed loop gives one death phase, so the
+  // harness then repeats the death at that ring frequency over every phase.
   task automatic case_lowest_ring();
     bit  seen;
     real ring_hz;
+    real periods;
     start_loop(2'd1, 5'd0, 8'd1, 1'b0);
-    #(200.0 * ref_period);
+    #(300.0 * ref_period);
     ring_hz = frequency;
     stop_reference(1'b1);
     wait_lor(20.0 * ref_period, seen);
+    periods = seen ? ($realtime - ref_first_missing) / ref_period : 99.0;
     $display("ring %s %.0f", case_name, ring_hz);
-    check("lor_flagged_within_4", seen && ($realtime - ref_first_missing) / ref_period <= 4.0,
-          $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, ($realtime - ref_first_missing) / ref_period));
-    note_periods("lowest_ring", seen ? ($realtime - ref_first_missing) / ref_period : 99.0);
+    check("loop_lor_within_4", seen && periods <= 4.0,
+          $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, periods));
+    note_periods("loop", periods);
+    for (int offset = 0; offset < 16; offset++)
+      for (int side = 0; side < 2; side++)
+        sweep_one(2'd1, ring_hz, offset, side == 0 ? 20.0 : -20.0, side == 1);
   endtask
 
   // R2-1: an outage during ACQUIRE, and one with a 40 MHz drift in HOLD

@@ -3,14 +3,17 @@
 // Loss-of-reference detector on div16_clk. The reference's Gray count is read
 // through one flop, and a counter of div16 cycles without movement flags lor at
 // k, where k is one more than the longest gap between moves over the last 64 to
-// 128 cycles. The flag clears after 64 cycles in a row with the count moving
-// normally again.
+// 128 cycles. A ring slow enough that every div16 cycle holds a reference edge
+// with room to spare flags at k = 1 instead. The flag clears after 64 moves in
+// a row with no gap reaching k. below_floor tells the sequencer that the ring
+// runs too slow for the flag to come within 4 reference periods.
 module lor_detector (
   input  logic       div16_clk,
   input  logic       rst_n,
   input  logic       arm,
   input  logic [1:0] ref_count,
-  output logic       lor
+  output logic       lor,
+  output logic       below_floor
 );
 
   localparam int WINDOW = 64;
@@ -21,8 +24,19 @@ module lor_detector (
   localparam logic [2:0] GAP_START   = 3'd2;
   localparam logic [2:0] GAP_LONGEST = 3'd3;
 
+  // 72 reference edges in 64 div16 cycles puts a div16 cycle at 1.125
+  // reference periods or more (ring at 3.56 GHz or less), so a late sample of
+  // an edge near a div16 edge can never leave a cycle empty.
+  localparam logic [6:0] SLOW_STEPS = 7'd72;
+
+  // At k = 1 the flag can come 3 div16 cycles less one reference period after
+  // the first missing edge, which is 4 periods at 2.4 GHz. More than 104 edges
+  // in a window (ring below 2.46 GHz) leaves too little margin.
+  localparam logic [6:0] FLOOR_STEPS = 7'd104;
+
   logic [1:0] ref_sample;
   logic [1:0] ref_last;
+  logic [1:0] step;
   logic       moved;
   logic [2:0] quiet;
   logic [2:0] quiet_next;
@@ -32,8 +46,17 @@ module lor_detector (
   logic [2:0] longest;
   logic [2:0] limit;
   logic [5:0] window_count;
+  logic       window_end;
+  logic [6:0] steps_now;
+  logic [6:0] steps_total;
+  logic       slow;
   logic [5:0] steady_count;
+  logic       started;
   logic       lor_next;
+
+  function automatic logic [1:0] binary(input logic [1:0] gray);
+    return {gray[1], gray[1] ^ gray[0]};
+  endfunction
 
   // one-flop read of the reference count (timing exception in the SDC)
   always_ff @(posedge div16_clk or negedge rst_n) begin
@@ -43,10 +66,13 @@ module lor_detector (
       ref_sample <= ref_count;
   end
 
-  assign moved   = ref_sample != ref_last;
-  assign gap     = quiet >= GAP_LONGEST ? GAP_LONGEST : quiet + 3'd1;
-  assign longest = longest_now > longest_last ? longest_now : longest_last;
-  assign limit   = longest + 3'd1;
+  assign step        = binary(ref_sample) - binary(ref_last);
+  assign moved       = step != 2'd0;
+  assign gap         = quiet >= GAP_LONGEST ? GAP_LONGEST : quiet + 3'd1;
+  assign longest     = longest_now > longest_last ? longest_now : longest_last;
+  assign limit       = slow && longest == 3'd1 ? 3'd1 : longest + 3'd1;
+  assign window_end  = window_count == 6'(WINDOW - 1);
+  assign steps_total = steps_now > 7'd124 ? 7'd127 : steps_now + 7'(step);
 
   always_comb begin
     quiet_next = quiet;
@@ -74,24 +100,40 @@ module lor_detector (
       longest_now  <= 3'd0;
       longest_last <= GAP_START;
       window_count <= 6'd0;
+      steps_now    <= 7'd0;
+      slow         <= 1'b0;
+      below_floor  <= 1'b0;
       steady_count <= 6'd0;
+      started      <= 1'b0;
     end else begin
       ref_last <= ref_sample;
       quiet    <= quiet_next;
       lor      <= lor_next;
 
-      // longest normal gap, learned only while the reference runs
-      if (arm && !lor) begin
+      // The first gap after reset or arming starts at an arbitrary point, so
+      // gaps count only from the first move.
+      if (!arm)
+        started <= 1'b0;
+      else if (moved)
+        started <= 1'b1;
+
+      // longest normal gap and the edge count, learned only while the reference runs
+      if (arm && started && !lor) begin
         window_count <= window_count + 6'd1;
-        if (window_count == 6'(WINDOW - 1)) begin
+        if (window_end) begin
           longest_last <= moved && gap > longest_now ? gap : longest_now;
           longest_now  <= 3'd0;
-        end else if (moved && gap > longest_now) begin
-          longest_now <= gap;
+          slow         <= steps_total >= SLOW_STEPS;
+          below_floor  <= steps_total > FLOOR_STEPS;
+          steps_now    <= 7'd0;
+        end else begin
+          if (moved && gap > longest_now)
+            longest_now <= gap;
+          steps_now <= steps_total;
         end
       end
 
-      // cycles in a row with a normal gap after an outage
+      // moves in a row after an outage
       if (!lor || quiet_next >= limit)
         steady_count <= 6'd0;
       else if (moved && steady_count != 6'(WINDOW - 1))
