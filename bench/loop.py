@@ -519,6 +519,15 @@ def main():
     print(f"fb_edges_per_period_max = {max(result['fb_counts'])}")
     print(f"decisions = {len(result['decisions'])}")
     print(f"decisions_fast = {ones}")
+
+    # dec = 1 asks the FTL for a lower code, which is right when the free ring runs fast
+    offset = frequency - F_TARGET
+    agreeing = sum(1 for value in result["decisions"] if value == int(offset > 0))
+    print(f"decisions_agreeing = {agreeing}")
+    print(f"# FTL decisions {' '.join(str(value) for value in result['decisions'])} (1 = lower the code); "
+          f"free-running offset at the run's code {offset / 1e6:+.3f} MHz, so each should be {int(offset > 0)}")
+    for k, count in enumerate(result["counts"]):
+        print(f"# last periods, {k + 1}: {count} output cycles")
     print(f"start_run_cpu_s = {cpu_start:.1f}")
     print(f"closed_run_cpu_s = {result['cpu']:.1f}")
     print(f"ngspice_ns_per_cpu_s = {result['simulated'] * 1e9 / max(result['cpu'], 1e-9):.5f}")
