@@ -395,9 +395,11 @@ def closed_figures(ctx, t, waves, inject, period):
     centre = float(np.median(offsets[-WINDOW:]))
     wander = measure.phase_wander_ps(out, window + centre, N, WINDOW)
 
-    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(window[:-1], window[1:])]
+    # each of the last eight periods, the one after the last reference edge included
+    bounds = np.append(window, window[-1] + T_REF)
+    counts = [int(np.sum((out > a) & (out <= b))) for a, b in zip(bounds[:-1], bounds[1:])]
     fb = measure.crossings(t, waves["fb_clk"], vdd / 2, rising=True)
-    fb_counts = [int(np.sum((fb > a) & (fb <= b))) for a, b in zip(window[:-1], window[1:])]
+    fb_counts = [int(np.sum((fb > a) & (fb <= b))) for a, b in zip(bounds[:-1], bounds[1:])]
 
     # one sample beyond each end, so the record spans the whole window
     low = max(int(np.searchsorted(t, window[0])) - 1, 0)
