@@ -30,8 +30,7 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 Every figure below comes from the schematic (ngspice on the xschem netlists with estimated wire loads of
 0.15 fF a net), in the CI run of this revision (`signoff run` on a clean clone). Nothing is drawn on ASAP7, so no
-figure comes from an extracted layout, and the real-number model is not built yet. The device symbols pass no
-junction areas yet, so BSIM-CMG sees no drain or source junction capacitance.
+figure comes from an extracted layout, and the real-number model is not built yet.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
@@ -62,6 +61,16 @@ rising crossing of p1 − n1, and 53.1 ps from `ref_in` to a flip. In place, wit
 ring needs band 31, fine 82 (doc/notes/loop.md explains the difference).
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+## Devices
+
+Every transistor is an ASAP7 LVT FinFET (`nmos_lvt`, `pmos_lvt`) given by its length and fin count. The device
+symbols also pass the drain and source junction areas and perimeters (BSIM-CMG's ADEJ, ASEJ, PDEJ and PSEJ) from
+the fin count, by one diffusion rule: each drain and source is a rectangle nfin fin pitches wide (27 nm each) and
+34 nm long (a contacted gate pitch of 54 nm less the 20 nm gate), and its perimeter is the three sides away from
+the gate. A 160-fin drain thus has 0.147 µm² and 4.39 µm. The kit's model card gives no junction parameters, so
+BSIM-CMG's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, 1 V built-in potential),
+which gives that drain about 2.3 fF at zero bias.
 
 ## Getting started
 
