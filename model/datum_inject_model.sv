@@ -14,6 +14,7 @@ module datum_inject_model;
   real    first_edge;
   real    release_time;
   real    stop;
+  real    hold;
   integer report_periods;
   logic   expect_cal_fail;
 
@@ -137,6 +138,7 @@ module datum_inject_model;
     first_edge      = get("case_first_edge_s") * 1e12;
     release_time         = get("case_release_s") * 1e12;
     stop            = get("case_stop_s") * 1e12;
+    hold            = get("case_hold_s") * 1e12;
     report_periods  = get_int("case_report_periods");
     expect_cal_fail = get_int("case_expect_cal_fail") != 0;
     start_track     = get_int("case_start_track") != 0;
@@ -195,6 +197,18 @@ module datum_inject_model;
     end
   end
 
+  // The loop-gain figures need the gains of ACQUIRE's final gear, read inside the logic as ACQUIRE ends.
+  localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam real FINE_ONE = 65536.0;
+  logic [2:0] last_state = 3'd0;
+
+  always @(state) begin
+    if (last_state == ACQUIRE && state != ACQUIRE)
+      $display("gains kp %.9g ki %.9g", real'(logic_top.loop_filter.kp) / FINE_ONE,
+               real'(logic_top.loop_filter.ki) / FINE_ONE);
+    last_state = state;
+  end
+
   always @(state)
     $display("state %.6e %0d band %0d fine %0d trim %0d", $realtime * 1e-12, state, band, fine, $signed(trim));
 
@@ -244,8 +258,15 @@ module datum_inject_model;
   always @(posedge cal_fail) if (rst_n && !expect_cal_fail)
     fail("cal_fail was set in a case that expects calibration to succeed");
 
+  // end at the stop time, or once lock has held for case_hold_s
   initial begin
-    #(stop);
+    fork
+      #(stop);
+      begin
+        wait (locked_once);
+        #(hold);
+      end
+    join_any
     if (expect_cal_fail && cal_fail !== 1'b1)
       fail("cal_fail was never set in a case that expects it");
     $display("end %.6e state %0d band %0d fine %0d trim %0d frequency %.6e flips %0d", $realtime * 1e-12, state,
