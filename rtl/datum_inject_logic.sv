@@ -95,33 +95,103 @@ module datum_inject_logic (
   logic [7:0]  preset_fine_held;
 
   logic        write_nsel;
-  logic [1:0]  write_nsel_value;
-  logic        write_band;
-  logic [4:0]  write_band_value;
-  logic        write_fine;
-  logic [7:0]  write_fine_value;
+  logic        write_codes;
+  logic        bypass;
+  logic        register_load;
+  logic [5:0]  written;
+  logic [1:0]  register_nsel;
+  logic [4:0]  kp_mantissa;
+  logic [3:0]  kp_shift;
+  logic [4:0]  ki_mantissa;
+  logic [3:0]  ki_shift;
+  logic [4:0]  kf_mantissa;
+  logic [3:0]  kf_shift;
+  logic [1:0]  gear_count;
+  logic [2:0]  kp_gear_bits;
+  logic [2:0]  ki_gear_bits;
+  logic [4:0]  manual_band;
+  logic [7:0]  manual_fine;
+  logic [6:0]  manual_trim;
+  logic        lor_div16;
+  logic        below_floor;
+  logic [1:0]  floor_sync;
 
-  // placeholders until the reference count, LOR detector, clock switch and registers land
-  logic unused_periph;
-  assign unused_periph = ^{div16_clk, pclk, psel, penable, pwrite, paddr, pwdata, cal_busy, parity};
-  assign sel_pll          = 1'b0;
-  assign ref_dead         = 1'b0;
-  assign prdata           = 32'd0;
-  assign pready           = 1'b1;
-  assign lor              = 1'b0;
-  assign write_nsel       = 1'b0;
-  assign write_nsel_value = 2'd0;
-  assign write_band       = 1'b0;
-  assign write_band_value = 5'd0;
-  assign write_fine       = 1'b0;
-  assign write_fine_value = 8'd0;
+  logic unused;
+  assign unused = ^{cal_busy, parity, written[4:1]};
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n)
-      ref_gray <= 2'b00;
-    else
-      ref_gray <= {ref_gray[0], !ref_gray[1]};
-  end
+  // reference, loss of reference and clock switch
+  ref_gray_count ref_gray_count (
+    .ref_clk (ref_clk),
+    .rst_n   (rst_n),
+    .count   (ref_gray)
+  );
+
+  lor_detector lor_detector (
+    .div16_clk   (div16_clk),
+    .rst_n       (rst_n),
+    .arm         (1'b1),
+    .ref_count   (ref_gray),
+    .lor         (lor_div16),
+    .below_floor (below_floor)
+  );
+
+  clock_switch clock_switch (
+    .div16_clk (div16_clk),
+    .rst_n     (rst_n),
+    .lock      (lock_code),
+    .bypass    (bypass),
+    .lor       (lor_div16),
+    .sel_pll   (sel_pll),
+    .ref_dead  (ref_dead)
+  );
+
+  assign lor = lor_div16;
+
+  apb_registers apb_registers (
+    .pclk           (pclk),
+    .fb_clk         (fb_clk),
+    .rst_n          (rst_n),
+    .psel           (psel),
+    .penable        (penable),
+    .pwrite         (pwrite),
+    .paddr          (paddr),
+    .pwdata         (pwdata),
+    .prdata         (prdata),
+    .pready         (pready),
+    .preset_nsel    (preset_nsel),
+    .bypass         (bypass),
+    .frame_boundary (frame_tick),
+    .load           (register_load),
+    .written        (written),
+    .nsel           (register_nsel),
+    .kp_mantissa    (kp_mantissa),
+    .kp_shift       (kp_shift),
+    .ki_mantissa    (ki_mantissa),
+    .ki_shift       (ki_shift),
+    .kf_mantissa    (kf_mantissa),
+    .kf_shift       (kf_shift),
+    .gear_count     (gear_count),
+    .kp_gear_bits   (kp_gear_bits),
+    .ki_gear_bits   (ki_gear_bits),
+    .manual_band    (manual_band),
+    .manual_fine    (manual_fine),
+    .manual_trim    (manual_trim),
+    .state          (state),
+    .lock           (lock),
+    .cal_fail       (cal_fail),
+    .band           (band),
+    .fine           (fine),
+    .trim           (trim),
+    .gain_factor    ({6'd0, gain}),
+    .lor            (lor_div16),
+    .sel_pll        (sel_pll),
+    .ref_dead       (ref_dead)
+  );
+
+  // Writes arrive at a frame boundary. Only a new N restarts the loop, so a
+  // CONTROL write that changes bypass alone leaves it running.
+  assign write_nsel  = register_load && written[0] && register_nsel != nsel_code;
+  assign write_codes = register_load && written[5];
 
   reset_sync reset_sync (
     .clk        (fb_clk),
@@ -139,11 +209,13 @@ module datum_inject_logic (
 
   always_ff @(posedge fb_clk or negedge rst_sync_n) begin
     if (!rst_sync_n) begin
-      lor_meta <= 1'b0;
-      lor_fb   <= 1'b0;
+      lor_meta   <= 1'b0;
+      lor_fb     <= 1'b0;
+      floor_sync <= 2'b00;
     end else begin
-      lor_meta <= lor;
-      lor_fb   <= lor_meta;
+      lor_meta   <= lor_div16;
+      lor_fb     <= lor_meta;
+      floor_sync <= {floor_sync[0], below_floor};
     end
   end
 
@@ -152,6 +224,7 @@ module datum_inject_logic (
     .rst_n            (rst_sync_n),
     .start_track      (start_track),
     .preset_nsel      (preset_nsel),
+    .gear_count       (gear_count),
     .early            (early),
     .spilled          (spilled),
     .trim_done        (trim_done),
@@ -167,7 +240,7 @@ module datum_inject_logic (
     .cal_done         (cal_done),
     .frame_tick       (frame_tick),
     .write_nsel       (write_nsel),
-    .write_nsel_value (write_nsel_value),
+    .write_nsel_value (register_nsel),
     .state            (state_code),
     .load             (load),
     .restart          (restart),
@@ -239,6 +312,15 @@ module datum_inject_logic (
     .preset_fine      (preset_fine),
     .pi_enable        (pi_enable),
     .spill_enable     (pi_enable),
+    .band_floor       (floor_sync[1]),
+    .kp_mantissa      (kp_mantissa),
+    .kp_shift         (kp_shift),
+    .ki_mantissa      (ki_mantissa),
+    .ki_shift         (ki_shift),
+    .kf_mantissa      (kf_mantissa),
+    .kf_shift         (kf_shift),
+    .kp_gear_bits     (kp_gear_bits),
+    .ki_gear_bits     (ki_gear_bits),
     .boost            (boost),
     .gain             (gain),
     .wave             (wave),
@@ -246,10 +328,10 @@ module datum_inject_logic (
     .ftl_enable       (ftl_enable),
     .decision_valid   (ftl_decision),
     .dec              (dec),
-    .write_band       (write_band),
-    .write_band_value (write_band_value),
-    .write_fine       (write_fine),
-    .write_fine_value (write_fine_value),
+    .write_band       (write_codes),
+    .write_band_value (manual_band),
+    .write_fine       (write_codes),
+    .write_fine_value (manual_fine),
     .band             (band_code),
     .word             (word),
     .spilled          (spilled),
@@ -271,6 +353,8 @@ module datum_inject_logic (
     .preset_trim    (preset_trim),
     .enable         (trim_enable),
     .background     (background),
+    .write          (write_codes),
+    .write_value    (manual_trim),
     .frame_tick     (frame_tick),
     .decision_valid (trim_decision),
     .dec            (dec),

@@ -7,7 +7,6 @@
 // back to ACQUIRE, a lost reference to HOLD, and CAL_FAIL is raised on a rail
 // or a state that outlasts four times its budget.
 module sequencer #(
-  parameter int GEARS             = 3,
   parameter int BALANCE_TOLERANCE = 16,
   parameter int INJECT_PERIODS    = 64,
   parameter int HOLD_PERIODS      = 64,
@@ -22,6 +21,7 @@ module sequencer #(
   input  logic       rst_n,
   input  logic       start_track,
   input  logic [1:0] preset_nsel,
+  input  logic [1:0] gear_count,
   input  logic       early,
   input  logic       spilled,
   input  logic       trim_done,
@@ -64,9 +64,10 @@ module sequencer #(
   localparam logic [2:0] TRACK   = 3'd4;
   localparam logic [2:0] HOLD    = 3'd5;
 
-  localparam logic [1:0] LAST_GEAR   = 2'(GEARS - 1);
   localparam logic [8:0] HALF_WINDOW = 9'd128;
 
+  logic [1:0]  last_gear;
+  logic        final_gear;
   logic [2:0]  state_next;
   logic [7:0]  period;
   logic        window_end;
@@ -98,6 +99,8 @@ module sequencer #(
   logic        hold_exit;
   logic        enter_acquire;
 
+  assign last_gear  = gear_count == 2'd0 ? 2'd0 : gear_count - 2'd1;
+  assign final_gear = gear >= last_gear;
   assign load       = state == START;
   assign hold       = state == HOLD;
   assign restart    = state_next != state || enter_acquire;
@@ -105,8 +108,8 @@ module sequencer #(
   assign ftl_enable = state == TRACK && pause == 6'd0;
   assign background = ftl_enable;
   assign trim_enable = state == TRIM;
-  assign calibrate  = state == ACQUIRE && !measuring && gear == LAST_GEAR && !gain_ready;
-  assign boost      = LAST_GEAR - gear;
+  assign calibrate  = state == ACQUIRE && !measuring && final_gear && !gain_ready;
+  assign boost      = final_gear ? 2'd0 : last_gear - gear;
 
   // windows of 256 periods
   assign window_end  = period == 8'd255;
@@ -139,7 +142,7 @@ module sequencer #(
     state_next = state;
     case (state)
       START:   state_next = start_track ? TRACK : ACQUIRE;
-      ACQUIRE: if (window_end && balanced && gear == LAST_GEAR && gain_ready && !measuring) state_next = INJECT;
+      ACQUIRE: if (window_end && balanced && final_gear && gain_ready && !measuring) state_next = INJECT;
       INJECT:  if (period == 8'(INJECT_PERIODS - 1)) state_next = TRIM;
       TRIM:    if (trim_done) state_next = TRACK;
       TRACK:   ;
@@ -248,16 +251,16 @@ module sequencer #(
         if (window_end) begin
           measuring <= 1'b0;
           // within one edge in 256 the error is below 16 MHz, which the second gear slews in 4 us
-          gear      <= ref_edges_next >= 10'd255 && ref_edges_next <= 10'd257 ? 2'd1 : 2'd0;
+          gear      <= ref_edges_next >= 10'd255 && ref_edges_next <= 10'd257 && last_gear != 2'd0 ? 2'd1 : 2'd0;
         end
-      end else if (state == ACQUIRE && window_end && balanced && gear != LAST_GEAR) begin
+      end else if (state == ACQUIRE && window_end && balanced && !final_gear) begin
         gear <= gear + 2'd1;
       end
       if (state == ACQUIRE && state_next == INJECT)
         acquired <= 1'b1;
       if (cal_done)
         gain_ready <= 1'b1;
-      if (state == ACQUIRE && gear != LAST_GEAR)
+      if (state == ACQUIRE && !final_gear)
         gain_ready <= 1'b0;
 
       // reference back for HOLD_PERIODS periods, with no gap of four

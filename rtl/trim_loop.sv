@@ -16,6 +16,8 @@ module trim_loop #(
   input  logic [6:0] preset_trim,
   input  logic       enable,
   input  logic       background,
+  input  logic       write,
+  input  logic [6:0] write_value,
   input  logic       frame_tick,
   input  logic       decision_valid,
   input  logic       dec,
@@ -83,6 +85,10 @@ module trim_loop #(
       reversal_count <= 4'd0;
       have_last      <= 1'b0;
       done           <= 1'b0;
+    end else if (write) begin
+      accumulator <= {write_value, 3'd0};
+      residue     <= 3'd0;
+      trim        <= write_value;
     end else begin
       accumulator <= accumulator_next;
 

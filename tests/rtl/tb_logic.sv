@@ -63,7 +63,9 @@ module tb_logic;
 
   loop_filter lf (
     .clk (clk), .rst_n (unit_rst_n), .load (lf_load), .preset_band (lf_preset_band),
-    .preset_fine (lf_preset_fine), .pi_enable (lf_pi), .spill_enable (lf_pi), .boost (lf_boost),
+    .preset_fine (lf_preset_fine), .pi_enable (lf_pi), .spill_enable (lf_pi), .band_floor (1'b0),
+    .kp_mantissa (5'd19), .kp_shift (4'd6), .ki_mantissa (5'd1), .ki_shift (4'd8), .kf_mantissa (5'd1),
+    .kf_shift (4'd4), .kp_gear_bits (3'd3), .ki_gear_bits (3'd3), .boost (lf_boost),
     .gain (lf_gain), .wave (lf_wave),
     .early (lf_early), .ftl_enable (lf_ftl), .decision_valid (lf_valid), .dec (lf_dec),
     .write_band (lf_write_band), .write_band_value (lf_write_band_value), .write_fine (lf_write_fine),
@@ -93,7 +95,7 @@ module tb_logic;
 
   trim_loop tl (
     .clk (clk), .rst_n (unit_rst_n), .load (tl_load), .preset_trim (tl_preset), .enable (tl_enable),
-    .background (tl_background), .frame_tick (tl_tick), .decision_valid (tl_valid), .dec (tl_dec),
+    .background (tl_background), .write (1'b0), .write_value (7'd0), .frame_tick (tl_tick), .decision_valid (tl_valid), .dec (tl_dec),
     .trim (tl_trim), .done (tl_done), .at_rail (tl_rail)
   );
 
@@ -134,7 +136,8 @@ module tb_logic;
   logic       sq_cal_fail;
 
   sequencer sq (
-    .clk (clk), .rst_n (unit_rst_n), .start_track (sq_start_track), .preset_nsel (2'd1), .early (sq_early),
+    .clk (clk), .rst_n (unit_rst_n), .start_track (sq_start_track), .preset_nsel (2'd1), .gear_count (2'd3),
+    .early (sq_early),
     .spilled (sq_spilled), .trim_done (sq_trim_done), .lor (sq_lor), .ref_step (sq_ref_step), .slip (sq_slip),
     .short_slip (sq_short_slip), .ftl_decision (sq_decision), .dec (sq_dec), .fine_rail (sq_fine_rail),
     .band_fine_rail (sq_band_fine_rail), .trim_rail (sq_trim_rail), .cal_done (sq_cal_done),
