@@ -229,6 +229,31 @@ module tb_logic;
   wire [68:0] outputs = {band, fine, trim, dither, inj_en, align, mode_trim, nsel_out, sel_pll, ref_dead, prdata,
                          pready, lock, lor, cal_fail, state};
 
+  // At N = 16 the ring's divide-by-16 runs at fb_clk's rate. It is on only
+  // where a test needs the LOR detector.
+  bit div16_on = 0;
+  always @(clk) div16_clk <= #1 div16_on ? clk : 1'b0;
+
+  initial begin
+    pclk = 1'b0;
+    forever #5 pclk = ~pclk;
+  end
+
+  task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    pwrite  <= 1'b1;
+    paddr   <= address;
+    pwdata  <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    while (!pready) @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
   // A second copy powers up with rst_n already low and never sees an edge of
   // rst_n or its clock, as in a transistor run that starts from its operating
   // point. Declaration values make no event.
@@ -413,7 +438,8 @@ module tb_logic;
 
     // trim lands on the offset, and the FTL holds the code near the target
     trim_expected = int'(offset);
-    ok = state == TRACK && periods_to_track < 40000 && band == 5'd12 && lock && !cal_fail;
+    // lock within the specification's 25 us from reset release
+    ok = state == TRACK && periods_to_lock <= 6250 && band == 5'd12 && lock && !cal_fail;
     ok &= visited.size() == 5;
     if (visited.size() == 5)
       ok &= visited[0] == START && visited[1] == ACQUIRE && visited[2] == INJECT && visited[3] == TRIM
@@ -497,9 +523,7 @@ module tb_logic;
     rst_n       = 1'b0;
     early       = 1'b0;
     dec         = 1'b0;
-    div16_clk   = 1'b0;
     ref_clk     = 1'b0;
-    pclk        = 1'b0;
     psel        = 1'b0;
     penable     = 1'b0;
     pwrite      = 1'b0;
@@ -1048,9 +1072,9 @@ module tb_logic;
     // 530 periods hold eight idle periods and 260 frames after the first
     ok &= sum == 260 && word_before == 8;
     // Dropped: the first frame after the restart, one after each idle and one at
-    // each edge of the two trim bursts. Each burst ends where an idle falls, so
-    // those two drops coincide.
-    ok &= low == 1 + 8 + 4 - 2;
+    // each edge of the two trim bursts, which straddle the idles at frames 128
+    // and 256.
+    ok &= low == 1 + 8 + 4;
     ok &= high == 16;
     pf_run = 1'b0;
     pf_background = 1'b0;
@@ -1077,8 +1101,9 @@ module tb_logic;
     end
     ok &= decisions == 30;
     ok &= int'(dut.loop_filter.integral) == integral_start - decisions * KF_STEP;
-    // frames 32 to 130: three idle periods and their dropped decisions, and a
-    // burst of eight trim frames with the first FTL decision after it dropped
+    // Frames 32 to 130: three idle periods, with the first decision after each
+    // dropped, and the first seven frames of a trim burst. The third drop falls
+    // on a trim frame.
     dec = 1'b0;
     reversals = 0;
     repeat (200) begin
@@ -1086,7 +1111,7 @@ module tb_logic;
       cycles(1);
     end
     ok &= int'(dut.loop_filter.integral) == integral_start - (decisions - reversals) * KF_STEP;
-    ok &= reversals == 86;
+    ok &= reversals == 89;
     check("ftl_sign_in_track", ok, $sformatf("decisions %0d then %0d integral %h", decisions, reversals,
                                              dut.loop_filter.integral));
 
@@ -1118,6 +1143,112 @@ module tb_logic;
     // cold start against the behavioural loop, in the target band and one below
     cold_start("cold_start_in_band", 5'd12, 8'd40, 9.3);
     cold_start("cold_start_with_spill", 5'd11, 8'd200, -14.6);
+
+
+    // frames alternate between the two flip directions, so a 3 ps asymmetry averages out
+    flip_ps = 3.0;
+    start_up(5'd12, 8'd60, 0.0, 4096);
+    flip_ps = 0.0;
+    model_on = 0;
+    check("flip_asymmetry_averaged", lock && mean_code >= real'(target_code) - 1.5
+                                     && mean_code <= real'(target_code) + 1.5,
+          $sformatf("mean code %0.2f steps off, one direction alone gives 6", mean_code - real'(target_code)));
+
+    // the trim follows an offset that moves after lock, through the trim frames in TRACK
+    start_up(5'd12, 8'd60, 5.0, 256);
+    offset_ps = 11.0;
+    repeat (6000) cycles(1);
+    low = 0;
+    repeat (1024) begin
+      cycles(1);
+      low += int'(band) * BAND_STEP + int'(fine) - target_code;
+    end
+    model_on = 0;
+    ok = state == TRACK && lock && int'($signed(trim)) >= 9 && int'($signed(trim)) <= 13;
+    ok &= low >= -4 * 1024 && low <= 4 * 1024;
+    check("background_trim_follows_offset", ok, $sformatf("trim %0d mean code %0.2f", $signed(trim),
+                                                          real'(low) / 1024.0));
+
+    // A slip of one output cycle either way. Early puts the feedback edge on the
+    // other side of the reference, late keeps its side and is seen by the FTL's
+    // decisions of one sign once locked.
+    lock_side_ps = 100.0;
+    ok = 1'b1;
+    for (int direction = 0; direction < 2; direction++) begin
+      bit paused;
+      int idle_run;
+      int longest_idle;
+      start_up(5'd12, 8'd60, 0.0, 256);
+      ok &= lock;
+      slip_ps = direction == 0 ? -250.0 : 250.0;
+      low = 0;
+      while (lock && low < 200) begin
+        cycles(1);
+        low++;
+      end
+      paused = 1'b0;
+      idle_run = 0;
+      longest_idle = 0;
+      repeat (40) begin
+        paused |= !dut.ftl_enable;
+        idle_run = align ? 0 : idle_run + 1;
+        if (idle_run > longest_idle) longest_idle = idle_run;
+        cycles(1);
+      end
+      ok &= !lock && low < (direction == 0 ? 12 : 100) && paused && longest_idle >= 3;
+      $display("      slip %0s: lock dropped after %0d periods, align idle for %0d", direction == 0 ? "early" : "late",
+               low, longest_idle);
+    end
+    slip_ps = 0.0;
+    lock_side_ps = 0.0;
+    model_on = 0;
+    check("short_slip_drops_lock_and_realigns", ok);
+
+    // an offset past the trim's reach raises CAL_FAIL
+    start_up(5'd12, 8'd60, 80.0, 16);
+    model_on = 0;
+    check("trim_past_rail_sets_cal_fail", cal_fail && $signed(trim) >= 7'sd62, $sformatf("trim %0d", $signed(trim)));
+
+    // the reference stops in TRACK for 20 us and returns: HOLD, then lock again and no CAL_FAIL
+    div16_on = 1;
+    start_up(5'd12, 8'd60, 0.0, 256);
+    ok = lock && !lor;
+    ref_stopped = 1;
+    low = 0;
+    while (state != HOLD && low < 100) begin
+      cycles(1);
+      low++;
+    end
+    cycles(2);
+    ok &= state == HOLD && lor && !lock && !inj_en && dither == 3'd0;
+    word_before = int'(dut.loop_filter.integral);
+    band_before = int'(band);
+    repeat (5000) cycles(1);
+    ok &= state == HOLD && int'(dut.loop_filter.integral) == word_before && int'(band) == band_before;
+    ref_stopped = 0;
+    high = 0;
+    while (!lock && high < 8000) begin
+      cycles(1);
+      high++;
+    end
+    ok &= lock && !cal_fail && !lor;
+    div16_on = 0;
+    model_on = 0;
+    check("hold_in_track_and_relock", ok, $sformatf("HOLD after %0d periods, lock again after %0d", low, high));
+
+    // a new N written over APB reaches the divider at a frame boundary and restarts ACQUIRE
+    start_up(5'd12, 8'd60, 0.0, 16);
+    ok = lock && nsel_out == 2'd1;
+    apb_write(6'h00, 32'd2);
+    low = 0;
+    while (nsel_out == 2'd1 && low < 200) begin
+      high = int'(align);
+      cycles(1);
+      low++;
+    end
+    ok &= nsel_out == 2'd2 && state == ACQUIRE && !lock;
+    model_on = 0;
+    check("nsel_write_forces_acquire", ok, $sformatf("nsel %0d state %0d after %0d periods", nsel_out, state, low));
 
     // loop-gain calibration over the measured spread of Kdco and a
     begin
