@@ -241,17 +241,20 @@ module tb_logic;
 
   task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
     @(posedge pclk);
-    psel    <= 1'b1;
-    pwrite  <= 1'b1;
-    paddr   <= address;
-    pwdata  <= data;
+    #1;
+    psel   = 1'b1;
+    pwrite = 1'b1;
+    paddr  = address;
+    pwdata = data;
     @(posedge pclk);
-    penable <= 1'b1;
+    #1;
+    penable = 1'b1;
     @(posedge pclk);
     while (!pready) @(posedge pclk);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
+    #1;
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
   endtask
 
   // A second copy powers up with rst_n already low and never sees an edge of
@@ -281,6 +284,10 @@ module tb_logic;
     .ref_dead (held_other[1]), .prdata (held_other[33:2]), .pready (held_other[34]), .lock (held_other[35]),
     .lor (held_other[36]), .cal_fail (held_other[37]), .state (held_state)
   );
+
+  // outputs no check reads
+  wire tb_unused = ^{sq_load, sq_restart, sq_hold, sq_realign,
+                     sq_mode_trim, pf_align, held_nsel, held_other};
 
   function automatic int integer_part(input logic [23:0] value);
     return int'(value) / ONE_STEP;
@@ -630,6 +637,7 @@ module tb_logic;
       cycles(1);
     end
     ok &= lf_band == 5'd31 && integer_part(lf.integral) == 253 && high == 255 && low >= 252;
+    ok &= lf_fine_rail && lf_band_fine_rail;
     check("rail_high_held", ok, $sformatf("band %0d code %0d..%0d", lf_band, low, high));
 
     // spill and rail, downward
@@ -657,6 +665,7 @@ module tb_logic;
       cycles(1);
     end
     ok &= lf_band == 5'd0 && lf.integral == 24'h01_0000 && low == 0 && high <= 3;
+    ok &= lf_fine_rail && lf_band_fine_rail;
     check("rail_low_held", ok, $sformatf("band %0d code %0d..%0d", lf_band, low, high));
     lf_pi    = 1'b0;
     lf_boost = 2'd0;
@@ -777,6 +786,7 @@ module tb_logic;
       ok &= $signed(tl_trim) <= 7'sd63;
     end
     ok &= tl_trim == 7'h40;
+    ok &= tl_rail;
     check("trim_held_at_rails", ok);
     tl_enable = 1'b0;
     tl_tick   = 1'b0;
