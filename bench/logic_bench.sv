@@ -690,6 +690,7 @@ module logic_bench;
       #(40e6);
     join_any
     disable leaving;
+    #(ref_period);
     left_track = state !== TRACK;
     check("loss_of_lock_at_rail", left_track && lock_falls > 0, $sformatf("state %0d fine %0d", state, fine));
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));

@@ -2,6 +2,22 @@
 
 The loop logic runs on `fb_clk`, the 250 MHz divided ring clock, and drives the DCO's band and fine DACs, the trim DAC, the PFD dither and the PWC's frame signals. A sequencer steps it through ACQUIRE, INJECT, TRIM and TRACK after reset. `rst_n` clears every flop asynchronously and its release is synchronised by two flops, so the first state change comes three `fb_clk` edges after `rst_n` rises.
 
+| Module | File | Job |
+|---|---|---|
+| `datum_inject_logic` | rtl/datum_inject_logic.sv | top, preset pass-through during load |
+| `reset_sync` | rtl/reset_sync.sv | asynchronous assert, synchronised release |
+| `sequencer` | rtl/sequencer.sv | states, gears, early/late balance, output enables |
+| `loop_filter` | rtl/loop_filter.sv | PI filter, FTL, spill into the band, fine limits |
+| `mash11` | rtl/mash11.sv | MASH 1-1 on the 16 fraction bits |
+| `trim_loop` | rtl/trim_loop.sv | trim accumulator, gear change, reversal count, first-order modulator |
+| `pwc_frame` | rtl/pwc_frame.sv | `align` and the decision sample |
+| `dither_lfsr` | rtl/dither_lfsr.sv | 3-bit dither code for the PFD load DAC |
+| `ref_gray_count` | rtl/ref_gray_count.sv | Gray count of reference edges |
+| `lor_detector` | rtl/lor_detector.sv | loss-of-reference flag on `div16_clk` |
+| `clock_switch` | rtl/clock_switch.sv | `sel_pll` and `ref_dead` for the clock mux |
+| `apb_registers` | rtl/apb_registers.sv | APB register block on `pclk` |
+| `register_receiver` | rtl/register_receiver.sv | `fb_clk` side of the register crossing |
+
 ## Reference, clock-switch and register blocks
 
 Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray count (`ref_gray_count`), `div16_clk` clocks the loss-of-reference detector (`lor_detector`) and the mux select (`clock_switch`), and `pclk` clocks the APB registers (`apb_registers`, which holds its own `fb_clk` receiver, `register_receiver`). The top instantiates them with these ports.
@@ -14,6 +30,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `arm` | in | 1 | div16_clk | low holds `lor` and the gap counter at zero (tie high, or drive from a synchronised sequencer bit) |
 | | `ref_count` | in | 2 | ref_clk | `count` of `ref_gray_count`, read through one flop |
 | | `lor` | out | 1 | div16_clk | loss of reference, a flop |
+| | `below_floor` | out | 1 | div16_clk | the ring ran below 2.46 GHz over the last window, too slow for a 4-period flag (for a band floor in the sequencer) |
 | `clock_switch` | `div16_clk`, `rst_n` | in | 1 | | |
 | | `lock` | in | 1 | fb_clk | synchronised inside |
 | | `bypass` | in | 1 | pclk | from `apb_registers`, synchronised inside |
@@ -33,22 +50,6 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `manual_band`, `manual_fine`, `manual_trim` | out | 5, 8, 7 | fb_clk | codes of the last CODES write |
 | | `state`, `lock`, `cal_fail`, `band`, `fine`, `trim`, `gain_factor[15:0]` | in | | fb_clk | read back through a snapshot handshake |
 | | `lor`, `sel_pll`, `ref_dead` | in | 1 each | div16_clk | read back through two-flop synchronisers |
-
-| Module | File | Job |
-|---|---|---|
-| `datum_inject_logic` | rtl/datum_inject_logic.sv | top, preset pass-through during load |
-| `reset_sync` | rtl/reset_sync.sv | asynchronous assert, synchronised release |
-| `sequencer` | rtl/sequencer.sv | states, gears, early/late balance, output enables |
-| `loop_filter` | rtl/loop_filter.sv | PI filter, FTL, spill into the band, fine limits |
-| `mash11` | rtl/mash11.sv | MASH 1-1 on the 16 fraction bits |
-| `trim_loop` | rtl/trim_loop.sv | trim accumulator, gear change, reversal count, first-order modulator |
-| `pwc_frame` | rtl/pwc_frame.sv | `align` and the decision sample |
-| `dither_lfsr` | rtl/dither_lfsr.sv | 3-bit dither code for the PFD load DAC |
-| `ref_gray_count` | rtl/ref_gray_count.sv | Gray count of reference edges |
-| `lor_detector` | rtl/lor_detector.sv | loss-of-reference flag on `div16_clk` |
-| `clock_switch` | rtl/clock_switch.sv | `sel_pll` and `ref_dead` for the clock mux |
-| `apb_registers` | rtl/apb_registers.sv | APB register block on `pclk` |
-| `register_receiver` | rtl/register_receiver.sv | `fb_clk` side of the register crossing |
 
 ## Ports
 
@@ -179,3 +180,88 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | bench/cosim_smoke.sp | mean fine code after 0.5 µs of `dec` = 1 | 124.47 |
 | bench/cosim_smoke.sp | mean fine code after a further 0.5 µs of `dec` = 0 | 128.06 |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
+
+## Loss of reference
+
+The reference clocks nothing but `ref_gray_count`, a 2-bit Gray count of its rising edges. `lor_detector` reads that count on `div16_clk` through a single flop (`ref_sample`) and compares each sample with the one before. A sample that differs is a move. The detector counts the `div16_clk` cycles since the last move and sets `lor` when the count reaches k.
+
+We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so k is 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point.
+
+When every div16 cycle is well over a reference period long, a late sample of an edge near a div16 edge can't leave a cycle empty, so a single empty cycle already means the reference has stopped. The detector also counts the reference's steps over each window, and with 72 or more (a div16 cycle of at least 1.125 reference periods, which is a ring at 3.56 GHz or below, N = 14 included) it flags at k = 1. The flag clears after 64 moves in a row with no gap reaching k.
+
+### Latency
+
+The last edge is sampled up to one div16 cycle after it happens. The comparison is registered at the next edge, and the counter reaches k at k edges after that. Measured from the first missing edge, the worst case is therefore (2 + k) div16 cycles less one reference period. With T16 the div16 period and T the reference period:
+
+| Ring | T16 / T | k | Worst latency |
+|---|---|---|---|
+| 3.5 GHz, N = 14, locked | 1.143 | 1 | 3 T16 − T = 2.43 T |
+| 4.0 GHz, N = 16, locked | 1.0 | 2 | 4 T16 − T = 3.0 T |
+| 4.5 GHz, N = 18, locked | 0.889 | 3 | 5 T16 − T = 3.44 T |
+| 3.2 GHz, off lock | 1.25 | 1 | 2.75 T |
+| 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
+| 2.36 GHz (band 0 in the logic bench) | 1.695 | 1 | 4.08 T |
+
+Every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the sequencer must keep the ring at 2.4 GHz or above while the detector is armed. `below_floor` helps with that. It is set when a window held more than 104 reference edges, which is a ring below 2.46 GHz, and it clears on the first window that held fewer. The band DACs' reach moves with the corner, so a floor taken from this flag holds where a fixed floor band would not.
+
+### Timing exception
+
+`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path from `ref_sample` to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
+
+## Clock switch
+
+`clock_switch` drives the `clk_mux` leaf's `sel_pll` and `ref_dead` from `div16_clk`. The output starts on the reference. It moves to the ring the first time `lock` is seen with the bypass bit clear and stays there through later losses of lock, HOLD included. Setting bypass brings it back to the reference, and clearing bypass moves it to the ring again once `lock` is high. `lock` and `bypass` enter through two-flop synchronisers.
+
+If the reference dies while it is selected, the mux's reference-side enable flop gets no more edges and could never hand over. So when `lor` rises with the reference selected, `ref_dead` and `sel_pll` rise together at the next `div16_clk` edge. The mux clears its reference side asynchronously and starts the ring side. Both fall again when `lor` clears, and the reference returns through the mux's own flop on a falling reference edge. Both outputs are flops, because a glitch on `ref_dead` would cut a live reference pulse.
+
+| Situation | `sel_pll` | `ref_dead` |
+|---|---|---|
+| after reset, before the first lock | 0 | 0 |
+| locked once, bypass clear | 1 | 0 |
+| bypass set, reference running | 0 | 0 |
+| reference dead while selected | 1 | 1 |
+| reference dead while the ring is selected | 1 | 0 |
+
+## Registers
+
+`apb_registers` is an APB slave on `pclk` with word addresses. A write to addresses 0 to 5 completes at once when no earlier write is in flight, toggles `config_toggle` and holds the whole configuration still until `register_receiver` on `fb_clk` returns the toggle. A second write in that time waits with `pready` low, for two to four `fb_clk` cycles and two `pclk` cycles. Reads never wait. The receiver takes a pending write at an `fb_clk` edge where `frame_boundary` is high, so the core sees `load` for one cycle with every value already updated and `written` naming the register. A CONTROL write carries N and bypass together, so the sequencer compares N with its own before restarting ACQUIRE.
+
+Status flows the other way through a second toggle pair. The `pclk` side asks for a snapshot as soon as the last one has arrived, and the receiver captures the fb_clk status in one cycle and holds it, so a read of STATUS, LIVE or GAIN_CAL returns one coherent set a few cycles old. `lor`, `sel_pll` and `ref_dead` come from `div16_clk` through their own two-flop synchronisers.
+
+| Address | Name | Access | Bits | Reset |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | [1:0] N select (0, 1, 2 for N = 14, 16, 18), [4] bypass | `preset_nsel` until written, bypass 0 |
+| 0x01 | KP | rw | [4:0] mantissa, [11:8] shift | 19, 6 |
+| 0x02 | KI | rw | [4:0] mantissa, [11:8] shift | 1, 8 |
+| 0x03 | KF | rw | [4:0] mantissa, [11:8] shift | 1, 4 |
+| 0x04 | GEARS | rw | [1:0] number of gears, [6:4] Kp bits a gear, [10:8] Ki bits a gear | 3, 3, 3 |
+| 0x05 | CODES | rw | [4:0] band, [15:8] fine, [22:16] trim | 16, 128, 0 |
+| 0x08 | STATUS | r | [2:0] state, [4] lock, [5] lor, [6] cal_fail, [8] sel_pll, [9] ref_dead, [12] write in flight | |
+| 0x09 | LIVE | r | [4:0] band, [15:8] fine, [22:16] trim, [25:24] N select | |
+| 0x0a | GAIN_CAL | r | [15:0] loop-gain calibration factor as the core gives it | |
+
+A gain is mantissa / 2^shift fine steps. Unused bits read 0, and writes to read-only or unused addresses are ignored. The reset values equal the loop's built-in gains, so a part that is never written runs as before.
+
+## Logic bench
+
+bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv with the block models of model/ and every file in rtl/, then runs one case a simulation, each with its own parameter file written from the script's table. Every case prints one line a check, and the script prints the failed checks as `miss` lines, then `failures`, `reset_unknown_outputs`, `lor_detect_periods` (the worst latency over every LOR case, from the first missing edge to `lor`) and `cpu_s`. A case that does not finish, prints a simulator error or a line that does not parse stops the bench with a non-zero exit. scripts/logic_results.py reads the output, and tests/test_logic_results.py tests it. `make logic-bench` runs it outside signoff.
+
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.36 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart.
+
+| Case | What it does | Passes when |
+|---|---|---|
+| reset | all outputs during reset and 20 periods after release, `start_track` low and high | no X or Z |
+| lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
+| lowest_ring | loop started on band 0, fine 1, reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
+| dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
+| register_writes | locked at N = 16, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk` | band never moves, lock and TRACK held, read-back and STATUS right |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±28 ps | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
+| trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output |
+| ftl_rail_low, ftl_rail_high | locked, then the free ring moved 200 MHz so the FTL runs into a fine rail | loss of lock, no fine wrap, lock again, no CAL_FAIL |
+| band_rail | N = 18 with the top band 200 MHz short | CAL_FAIL, no fine wrap |
+| n_change | locked at N = 16, CONTROL written to N = 14 | ACQUIRE, lock at N = 14, no CAL_FAIL |
+| outage_acquire | reference stopped 2 µs into ACQUIRE for 2 µs | HOLD, lock afterwards, no CAL_FAIL |
+| outage_drift_hold | reference stopped in TRACK, ring moved 40 MHz during HOLD | HOLD, lock afterwards, no CAL_FAIL |
+| slip_1 to slip_4 | locked, ring retarded by one to four output cycles | lock drops, lock again, fine within 16 codes |
+
+A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band.
