@@ -51,6 +51,7 @@ CASES = [
     ("lor_sweep", {}),
     ("lowest_ring", {}),
     ("dead_reference", {}),
+    ("register_map", {}),
     ("register_writes", {}),
     ("cold_start", {}),
     ("trim_plus_4sigma", {"pwc_offset_s": 4.0 * OFFSET_SIGMA}),

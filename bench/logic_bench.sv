@@ -23,6 +23,7 @@ module logic_bench;
   localparam logic [5:0] GEARS   = 6'h04;
   localparam logic [5:0] CODES   = 6'h05;
   localparam logic [5:0] STATUS  = 6'h08;
+  localparam logic [5:0] LIVE    = 6'h09;
 
   string case_name;
   int    checks;
@@ -673,6 +674,78 @@ module logic_bench;
     check("status_reads_track_and_lock", data[2:0] == TRACK && data[4] == 1'b1, $sformatf("status %08h", data));
   endtask
 
+  // reset values, read-back, a write that must wait, live codes and bypass
+  task automatic case_register_map();
+    logic [4:0]  band_code;
+    logic [7:0]  fine_code;
+    logic [31:0] data;
+    bit          locked;
+    int          waits;
+
+    locked_codes(2'd1, band_code, fine_code);
+    start_loop(2'd1, band_code, fine_code, 1'b1);
+    #(50.0 * ref_period);
+    apb_read(CONTROL, data);
+    check("control_reset", data === 32'h0000_0001, $sformatf("%08h", data));
+    apb_read(KP, data);
+    check("kp_reset", data === 32'h0000_0613, $sformatf("%08h", data));
+    apb_read(KI, data);
+    check("ki_reset", data === 32'h0000_0801, $sformatf("%08h", data));
+    apb_read(KF, data);
+    check("kf_reset", data === 32'h0000_0401, $sformatf("%08h", data));
+    apb_read(GEARS, data);
+    check("gears_reset", data === 32'h0000_0333, $sformatf("%08h", data));
+    apb_read(CODES, data);
+    check("codes_reset", data === 32'h0000_8010, $sformatf("%08h", data));
+
+    // back-to-back writes: the second waits for the first acknowledge
+    apb_write(KI, 32'h0000_0902);
+    @(posedge pclk);
+    psel    <= 1'b1;
+    penable <= 1'b0;
+    pwrite  <= 1'b1;
+    paddr   <= KF;
+    pwdata  <= 32'h0000_0502;
+    @(posedge pclk);
+    penable <= 1'b1;
+    waits = 0;
+    @(posedge pclk);
+    while (!pready) begin
+      waits++;
+      @(posedge pclk);
+    end
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+    check("second_write_waits", waits > 0 && waits < 20, $sformatf("%0d pclk cycles", waits));
+    apb_read(KI, data);
+    check("ki_readback", data === 32'h0000_0902, $sformatf("%08h", data));
+    apb_read(KF, data);
+    check("kf_readback", data === 32'h0000_0502, $sformatf("%08h", data));
+    apb_write(STATUS, 32'hffff_ffff);
+    apb_read(STATUS, data);
+    check("status_write_ignored", data[12] === 1'b0 && !$isunknown(data), $sformatf("%08h", data));
+
+    // live codes while the loop runs
+    wait_lock(10e6, locked);
+    check("locked", locked);
+    #(100.0 * ref_period);
+    apb_read(LIVE, data);
+    check("live_codes", data[4:0] === band && data[25:24] === nsel
+          && magnitude(real'(data[15:8]) - real'(fine)) <= 3.0,
+          $sformatf("%08h against band %0d fine %0d", data, band, fine));
+
+    // bypass back to the reference and out again
+    #(100.0 * ref_period);
+    check("on_ring_after_lock", sel_pll === 1'b1);
+    apb_write(CONTROL, 32'h0000_0011);
+    #(20.0 * ref_period);
+    check("bypass_selects_reference", sel_pll === 1'b0 && ref_dead === 1'b0 && state === TRACK);
+    apb_write(CONTROL, 32'h0000_0001);
+    #(20.0 * ref_period);
+    check("bypass_cleared_returns_to_ring", sel_pll === 1'b1 && state === TRACK);
+  endtask
+
   // the FTL pushed to a rail by a free ring off by more than the fine range
   task automatic case_ftl_rail(input bit high);
     logic [4:0] band_code;
@@ -896,6 +969,8 @@ module logic_bench;
       case_cold_start(2'd1, 1'b0);
     else if (case_name == "trim_past_rail")
       case_cold_start(2'd1, 1'b1);
+    else if (case_name == "register_map")
+      case_register_map();
     else if (case_name == "register_writes")
       case_register_writes();
     else if (case_name == "ftl_rail_low")

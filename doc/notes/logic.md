@@ -254,6 +254,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
 | lowest_ring | loop started on band 0, fine 1, reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
+| register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
 | register_writes | locked at N = 16, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk` | band never moves, lock and TRACK held, read-back and STATUS right |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±28 ps | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
 | trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output |
