@@ -104,8 +104,7 @@ def main():
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         # The logic uses no transistor, but signoff asks every bench to read the circuit it judges.
-        cells = Path(netlist).read_text()
-        print(f"netlist_lines = {len(cells.splitlines())}")
+        Path(netlist).read_text()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
 
