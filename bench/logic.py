@@ -65,10 +65,14 @@ CASES = [
     ("n_change", {}),
     ("outage_acquire", {}),
     ("outage_drift_hold", {}),
-    ("slip_1", {}),
-    ("slip_2", {}),
-    ("slip_3", {}),
-    ("slip_4", {}),
+    ("slip_advance_1", {}),
+    ("slip_advance_2", {}),
+    ("slip_advance_3", {}),
+    ("slip_advance_4", {}),
+    ("slip_retard_1", {}),
+    ("slip_retard_2", {}),
+    ("slip_retard_3", {}),
+    ("slip_retard_4", {}),
 ]
 
 

@@ -544,8 +544,8 @@ module logic_bench;
 
     periods = (t_lor - ref_first_missing) / ref_period;
     check({"no_false_flag_", name}, !false_flag);
-    if (ring_hz < 2.4e9 || ring_hz > 2.5e9)
-      check({"below_floor_", name}, floor_flag === (ring_hz < 2.4e9), $sformatf("below_floor %b", floor_flag));
+    if (ring_hz < 2.55e9 || ring_hz > 2.65e9)
+      check({"below_floor_", name}, floor_flag === (ring_hz < 2.55e9), $sformatf("below_floor %b", floor_flag));
     check({"lor_", name}, sweep_lor === 1'b1 && periods > 0.0 && periods <= 4.0,
           $sformatf("%.3f periods", periods));
     check({"switch_", name}, sweep_ref_dead === 1'b1 && sweep_sel_pll === 1'b1
@@ -888,12 +888,16 @@ module logic_bench;
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
-  // R2-2: slips of one to four output cycles in TRACK
+  // R2-2: slips of one to four output cycles in TRACK, either way. The slip is
+  // given as kicks of 0.4 cycles 10 ps apart, because one large advance would
+  // make the DCO emit several edges at one instant, which the divider can't count.
   task automatic case_slip(input int cycles);
     logic [4:0] band_code;
     logic [7:0] fine_code;
     bit         locked;
     logic [7:0] fine_before;
+    real        left;
+    real        piece;
     locked_codes(2'd1, band_code, fine_code);
     start_loop(2'd1, band_code, fine_code, 1'b1);
     wait_lock(10e6, locked);
@@ -901,12 +905,18 @@ module logic_bench;
     fine_before = fine;
     lock_falls  = 0;
     @(negedge ref_clk);
-    slip_cycles = -real'(cycles);
-    slip_active = 1'b1;
-    #0.001;
-    slip_event  = !slip_event;
-    #1;
-    slip_active = 1'b0;
+    left = real'(cycles);
+    while (magnitude(left) > 1e-9) begin
+      piece = magnitude(left) > 0.4 ? (left > 0.0 ? 0.4 : -0.4) : left;
+      slip_cycles = piece;
+      slip_active = 1'b1;
+      #0.001;
+      slip_event  = !slip_event;
+      #1;
+      slip_active = 1'b0;
+      left = left - piece;
+      #9;
+    end
     #(2000.0 * ref_period);
     check("lock_dropped", lock_falls > 0);
     wait_lock(20e6, locked);
@@ -987,14 +997,22 @@ module logic_bench;
       case_outage(1'b1);
     else if (case_name == "outage_drift_hold")
       case_outage(1'b0);
-    else if (case_name == "slip_1")
+    else if (case_name == "slip_advance_1")
       case_slip(1);
-    else if (case_name == "slip_2")
+    else if (case_name == "slip_advance_2")
       case_slip(2);
-    else if (case_name == "slip_3")
+    else if (case_name == "slip_advance_3")
       case_slip(3);
-    else if (case_name == "slip_4")
+    else if (case_name == "slip_advance_4")
       case_slip(4);
+    else if (case_name == "slip_retard_1")
+      case_slip(-1);
+    else if (case_name == "slip_retard_2")
+      case_slip(-2);
+    else if (case_name == "slip_retard_3")
+      case_slip(-3);
+    else if (case_name == "slip_retard_4")
+      case_slip(-4);
     else
       $fatal(1, "logic_bench: unknown case %s", case_name);
 

@@ -30,9 +30,10 @@ module lor_detector (
   localparam logic [6:0] SLOW_STEPS = 7'd72;
 
   // At k = 1 the flag can come 3 div16 cycles less one reference period after
-  // the first missing edge, which is 4 periods at 2.4 GHz. More than 104 edges
-  // in a window (ring below 2.46 GHz) leaves too little margin.
-  localparam logic [6:0] FLOOR_STEPS = 7'd104;
+  // the first missing edge, which is 4 periods at 2.4 GHz. The floor is set at
+  // 2.6 GHz (more than 98 edges in a window), so that a band step and a
+  // window's lag below it still leave the ring above 2.4 GHz.
+  localparam logic [6:0] FLOOR_STEPS = 7'd98;
 
   logic [1:0] ref_sample;
   logic [1:0] ref_last;

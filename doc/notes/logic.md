@@ -30,7 +30,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `arm` | in | 1 | div16_clk | low holds `lor` and the gap counter at zero (tie high, or drive from a synchronised sequencer bit) |
 | | `ref_count` | in | 2 | ref_clk | `count` of `ref_gray_count`, read through one flop |
 | | `lor` | out | 1 | div16_clk | loss of reference, a flop |
-| | `below_floor` | out | 1 | div16_clk | the ring ran below 2.46 GHz over the last window, too slow for a 4-period flag (for a band floor in the sequencer) |
+| | `below_floor` | out | 1 | div16_clk | the ring ran below 2.6 GHz over the last window, close to too slow for a 4-period flag (for a band floor in the sequencer) |
 | `clock_switch` | `div16_clk`, `rst_n` | in | 1 | | |
 | | `lock` | in | 1 | fb_clk | synchronised inside |
 | | `bypass` | in | 1 | pclk | from `apb_registers`, synchronised inside |
@@ -202,7 +202,7 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
 | 2.36 GHz (band 0 in the logic bench) | 1.695 | 1 | 4.08 T |
 
-Every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the sequencer must keep the ring at 2.4 GHz or above while the detector is armed. `below_floor` helps with that. It is set when a window held more than 104 reference edges, which is a ring below 2.46 GHz, and it clears on the first window that held fewer. The band DACs' reach moves with the corner, so a floor taken from this flag holds where a fixed floor band would not.
+Every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set. A ring that reaches the floor can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring started from a preset band below the floor is not covered, because the floor only stops the ring from going lower, so the preset band must lie above it (ACQUIRE starts from above).
 
 ### Timing exception
 
@@ -252,7 +252,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 |---|---|---|
 | reset | all outputs during reset and 20 periods after release, `start_track` low and high | no X or Z |
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
-| lowest_ring | loop started on band 0, fine 1, reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
+| lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
 | register_writes | locked at N = 16, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk` | band never moves, lock and TRACK held, read-back and STATUS right |
@@ -263,6 +263,6 @@ The block models take round numbers near the first landing's tt figures, and no 
 | n_change | locked at N = 16, CONTROL written to N = 14 | ACQUIRE, lock at N = 14, no CAL_FAIL |
 | outage_acquire | reference stopped 2 µs into ACQUIRE for 2 µs | HOLD, lock afterwards, no CAL_FAIL |
 | outage_drift_hold | reference stopped in TRACK, ring moved 40 MHz during HOLD | HOLD, lock afterwards, no CAL_FAIL |
-| slip_1 to slip_4 | locked, ring retarded by one to four output cycles | lock drops, lock again, fine within 16 codes |
+| slip_advance_1 to 4, slip_retard_1 to 4 | locked, ring moved by one to four output cycles either way, in kicks of 0.4 cycles 10 ps apart | lock drops, lock again, fine within 16 codes |
 
 A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band.
