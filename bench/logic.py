@@ -52,7 +52,8 @@ CASES = [
     ("lowest_ring", {}),
     ("dead_reference", {}),
     ("register_map", {}),
-    ("register_writes", {}),
+    # 4.0 GHz at band 16, fine 80, which band 15, fine 240 spells too
+    ("register_writes", {"dco_band": 16, "dco_fine": 80}),
     ("cold_start", {}),
     ("trim_plus_4sigma", {"pwc_offset_s": 4.0 * OFFSET_SIGMA}),
     ("trim_minus_4sigma", {"pwc_offset_s": -4.0 * OFFSET_SIGMA}),

@@ -344,6 +344,14 @@ module logic_bench;
     seen = lor === 1'b1;
   endtask
 
+  // output moves counted while a case watches them
+  bit         watching;
+  int         code_jumps;
+  int         code_step;
+  int         track_exits;
+  int         sel_pll_edges;
+  int         ref_dead_edges;
+
   // A wrap of the fine code (254 emitting 256) shows as a jump of more than
   // half the range with the band standing still. A spill moves fine by a band
   // step too, but one cycle after the band, since the MASH output is a flop.
@@ -359,6 +367,11 @@ module logic_bench;
       if ((int'(fine) - int'(fine_last) > 128 || int'(fine_last) - int'(fine) > 128)
           && band == band_last && band_last == band_before)
         fine_wraps++;
+    if (watching && !$isunknown({fine_last, fine, band, band_last})) begin
+      code_step = (int'(band) - int'(band_last)) * int'(dco_band_codes) + int'(fine) - int'(fine_last);
+      if (code_step > 5 || code_step < -5)
+        code_jumps++;
+    end
     fine_last   <= fine;
     band_last   <= band;
     band_before <= band_last;
@@ -367,17 +380,7 @@ module logic_bench;
   always @(posedge cal_fail) cal_fail_rises++;
   always @(negedge lock) lock_falls++;
 
-  // output moves counted while a case watches them
-  bit         watching;
-  logic [4:0] band_watched;
-  int         band_moves;
-  int         track_exits;
-  int         sel_pll_edges;
-  int         ref_dead_edges;
 
-  always @(band)
-    if (watching && band !== band_watched)
-      band_moves++;
   always @(state or lock)
     if (watching && (state !== TRACK || lock !== 1'b1))
       track_exits++;
@@ -620,22 +623,28 @@ module logic_bench;
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
-  // register writes at 16 phases of fb_clk while locked
+  // Register writes at 16 phases of fb_clk while locked. The CODES writes
+  // swap between two spellings of the same frequency, band 16 with fine F and
+  // band 15 with fine F + 160, so every band bit and most fine bits change
+  // while the DCO should see no step at all.
   task automatic case_register_writes();
     logic [4:0]  band_code;
     logic [7:0]  fine_code;
     logic [31:0] data;
     bit          locked;
     int          readback_errors;
+    int          band_errors;
     real         fb_period;
 
     locked_codes(2'd1, band_code, fine_code);
+    check("lock_code_has_two_spellings", band_code == 5'd16 && fine_code <= 8'd85,
+          $sformatf("band %0d fine %0d", band_code, fine_code));
     start_loop(2'd1, band_code, fine_code, 1'b1);
     wait_lock(10e6, locked);
     check("locked_before_writes", locked);
-    band_watched = band;
-    band_moves   = 0;
-    track_exits  = 0;
+    code_jumps      = 0;
+    track_exits     = 0;
+    band_errors     = 0;
     readback_errors = 0;
     fb_period = ref_period;
     watching  = 1'b1;
@@ -648,7 +657,13 @@ module logic_bench;
           0: begin address = KP;    value = 32'h0000_0613 + 32'(phase % 2); end
           1: begin address = KF;    value = 32'h0000_0401 + 32'(phase % 2); end
           2: begin address = GEARS; value = 32'h0000_0333; end
-          default: begin address = CODES; value = {9'd0, trim, fine, 3'd0, band}; end
+          default: begin
+            address = CODES;
+            if (band == 5'd16)
+              value = {9'd0, trim, fine + 8'd160, 3'd0, 5'd15};
+            else
+              value = {9'd0, trim, fine - 8'd160, 3'd0, 5'd16};
+          end
         endcase
 
         // The write completes on the fifth pclk edge after the restart, placed
@@ -660,13 +675,16 @@ module logic_bench;
         pclk_run = 1'b1;
         apb_write(address, value);
         apb_read(address, data);
-        if (address != CODES && data !== value)
+        if (data !== value)
           readback_errors++;
         #(20.0 * ref_period);
+        if (address == CODES && band !== value[4:0])
+          band_errors++;
       end
     end
     watching = 1'b0;
-    check("band_never_moves", band_moves == 0, $sformatf("%0d band changes", band_moves));
+    check("band_takes_each_write", band_errors == 0, $sformatf("%0d writes not applied", band_errors));
+    check("dco_code_never_steps", code_jumps == 0, $sformatf("%0d steps over 5 codes", code_jumps));
     check("lock_held", track_exits == 0 && lock === 1'b1, $sformatf("%0d state or lock changes", track_exits));
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
     check("readback", readback_errors == 0, $sformatf("%0d errors", readback_errors));

@@ -255,7 +255,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 | lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
-| register_writes | locked at N = 16, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk` | band never moves, lock and TRACK held, read-back and STATUS right |
+| register_writes | locked at N = 16 on band 16, fine 80, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±28 ps | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
 | trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output |
 | ftl_rail_low, ftl_rail_high | locked, then the free ring moved 200 MHz so the FTL runs into a fine rail | loss of lock, no fine wrap, lock again, no CAL_FAIL |
@@ -265,4 +265,4 @@ The block models take round numbers near the first landing's tt figures, and no 
 | outage_drift_hold | reference stopped in TRACK, ring moved 40 MHz during HOLD | HOLD, lock afterwards, no CAL_FAIL |
 | slip_advance_1 to 4, slip_retard_1 to 4 | locked, ring moved by one to four output cycles either way, in kicks of 0.4 cycles 10 ps apart | lock drops, lock again, fine within 16 codes |
 
-A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band.
+A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band. The two spellings in register_writes make every band bit change (16 to 15 and back) with no change in frequency, so a write applied to band and fine in different cycles, or a code that arrives mixed, shows as a step of a band. RTL simulation gives every bit of a bus the same delay, so the case cannot show a crossing that relies on equal bit delays. That safety rests on the design instead, since the data is held still until the toggle, the only signal that passes a synchroniser, has come back.
