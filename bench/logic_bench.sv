@@ -572,6 +572,59 @@ module logic_bench;
     end
   endtask
 
+  // The reference's first edge after reset comes anywhere in its first
+  // period, with reset released just before a div16 edge at the shortest
+  // div16 cycle (N = 18): no flag. Then a reference
+  // that never starts must be flagged.
+  task automatic case_lor_start();
+    bit  false_flag;
+    bit  seen;
+    real released;
+    for (int step = 0; step < 16; step++) begin
+      sweep_ring_run    = 1'b0;
+      ref_enable        = 1'b0;
+      sweep_rst_n       = 1'b0;
+      sweep_nsel        = 2'd2;
+      sweep_ring_period = 1e12 / (18.0 * ref_hz);
+      #(4.0 * ref_period);
+      sweep_ring_run = 1'b1;
+
+      // release 10 ps before a div16 edge, the worst place for a late edge
+      @(posedge sweep_div16);
+      #(16.0 * sweep_ring_period - 10.0);
+      sweep_rst_n = 1'b1;
+      #((step + 0.5) * ref_period / 16.0);
+      ref_enable = 1'b1;
+      false_flag = 1'b0;
+      fork : watching_start
+        #(150.0 * ref_period);
+        begin
+          @(posedge sweep_lor);
+          false_flag = 1'b1;
+        end
+      join_any
+      disable watching_start;
+      check($sformatf("no_flag_reference_late_%0d_16", step), !false_flag);
+    end
+
+    sweep_ring_run = 1'b0;
+    ref_enable     = 1'b0;
+    sweep_rst_n    = 1'b0;
+    #(4.0 * ref_period);
+    sweep_ring_run = 1'b1;
+    sweep_rst_n    = 1'b1;
+    released       = $realtime;
+    fork : waiting_dead
+      @(posedge sweep_lor);
+      #(20.0 * ref_period);
+    join_any
+    disable waiting_dead;
+    seen = sweep_lor === 1'b1;
+    check("flag_reference_never_started", seen,
+          $sformatf("%.2f periods after reset", ($realtime - released) / ref_period));
+    sweep_ring_run = 1'b0;
+  endtask
+
   // -------------------------------------------------------------------------
   // closed-loop cases
 
@@ -985,6 +1038,8 @@ module logic_bench;
 
     if (case_name == "lor_sweep")
       case_lor_sweep();
+    else if (case_name == "lor_start")
+      case_lor_start();
     else if (case_name == "lowest_ring")
       case_lowest_ring();
     else if (case_name == "reset")

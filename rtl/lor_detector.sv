@@ -24,6 +24,11 @@ module lor_detector (
   localparam logic [2:0] GAP_START   = 3'd2;
   localparam logic [2:0] GAP_LONGEST = 3'd3;
 
+  // The first reference edge after reset can come a whole period late and is
+  // seen two div16 edges after that, so before the first move we wait 7
+  // cycles. A reference that never starts is still flagged.
+  localparam logic [2:0] QUIET_START = 3'd7;
+
   // 72 reference edges in 64 div16 cycles puts a div16 cycle at 1.125
   // reference periods or more (ring at 3.56 GHz or less), so a late sample of
   // an edge near a div16 edge can never leave a cycle empty.
@@ -71,7 +76,7 @@ module lor_detector (
   assign moved       = step != 2'd0;
   assign gap         = quiet >= GAP_LONGEST ? GAP_LONGEST : quiet + 3'd1;
   assign longest     = longest_now > longest_last ? longest_now : longest_last;
-  assign limit       = slow && longest == 3'd1 ? 3'd1 : longest + 3'd1;
+  assign limit       = !started ? QUIET_START : slow && longest == 3'd1 ? 3'd1 : longest + 3'd1;
   assign window_end  = window_count == 6'(WINDOW - 1);
   assign steps_total = steps_now > 7'd124 ? 7'd127 : steps_now + 7'(step);
 

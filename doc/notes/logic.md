@@ -185,7 +185,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 
 The reference clocks nothing but `ref_gray_count`, a 2-bit Gray count of its rising edges. `lor_detector` reads that count on `div16_clk` through a single flop (`ref_sample`) and compares each sample with the one before. A sample that differs is a move. The detector counts the `div16_clk` cycles since the last move and sets `lor` when the count reaches k.
 
-We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so k is 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point.
+We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so k is 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point. Before that first move the detector waits 7 cycles. The reference's first edge can come almost a period after reset and is seen up to two div16 edges later, so with k = 3 a healthy reference could be flagged at start-up (the `lor_start` case shows it). A reference that never starts is still flagged, about 6 periods after reset at N = 18.
 
 When every div16 cycle is well over a reference period long, a late sample of an edge near a div16 edge can't leave a cycle empty, so a single empty cycle already means the reference has stopped. The detector also counts the reference's steps over each window, and with 72 or more (a div16 cycle of at least 1.125 reference periods, which is a ring at 3.56 GHz or below, N = 14 included) it flags at k = 1. The flag clears after 64 moves in a row with no gap reaching k.
 
@@ -252,6 +252,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 |---|---|---|
 | reset | all outputs during reset and 20 periods after release, `start_track` low and high | no X or Z |
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
+| lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
 | lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
