@@ -202,7 +202,7 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
 | 2.36 GHz (band 0 in the logic bench) | 1.695 | 1 | 4.08 T |
 
-Every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set. A ring that reaches the floor can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring started from a preset band below the floor is not covered, because the floor only stops the ring from going lower, so the preset band must lie above it (ACQUIRE starts from above).
+During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set. A ring that reaches the floor can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring started from a preset band below the floor is not covered, because the floor only stops the ring from going lower, so the preset band must lie above it (ACQUIRE starts from above).
 
 ### Timing exception
 
@@ -267,3 +267,30 @@ The block models take round numbers near the first landing's tt figures, and no 
 | slip_advance_1 to 4, slip_retard_1 to 4 | locked, ring moved by one to four output cycles either way, in kicks of 0.4 cycles 10 ps apart | lock drops, lock again, fine within 16 codes |
 
 A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band. The two spellings in register_writes make every band bit change (16 to 15 and back) with no change in frequency, so a write applied to band and fine in different cycles, or a code that arrives mixed, shows as a step of a band. RTL simulation gives every bit of a bus the same delay, so the case cannot show a crossing that relies on equal bit delays. That safety rests on the design instead, since the data is held still until the toggle, the only signal that passes a synchroniser, has come back.
+
+### Results
+
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 105 CPU-seconds for all 29 cases. The LOR latencies are from the first missing reference edge to `lor`.
+
+| Case | Checks passed | Failed | Figures |
+|---|---|---|---|
+| reset | 2 | 0 | no unknown output |
+| lor_sweep | 768 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
+| lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
+| lowest_ring | 126 | 3 | ring at 2.37 GHz, 3.94 periods in the loop, worst 4.06 over the 32 harness phases |
+| dead_reference | 6 | 0 | 3.01 periods |
+| register_map | 15 | 0 | the second write waits one `pclk` cycle |
+| register_writes | 8 | 0 | |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 5, 31 and −31 codes against offsets of 5.6, 31.1 and −31.1 codes |
+| trim_past_rail | 4 | 0 | CAL_FAIL set, trim at its rail |
+| ftl_rail_low, ftl_rail_high | 5 each | 0 | |
+| band_rail | 3 | 0 | CAL_FAIL set |
+| n_change | 5 | 0 | |
+| outage_acquire, outage_drift_hold | 5 each | 0 | 2.16 and 2.01 periods |
+| slip_advance_1 to 4 | 5 each | 0 | |
+| slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
+
+The bench printed `failures = 7`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.061`. The misses stay in the bench as listed misses.
+
+- lowest_ring. A cold start on band 0, fine 1 leaves the ring at 2.37 GHz in the bench's model, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
+- slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
