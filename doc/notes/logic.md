@@ -293,4 +293,4 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 The bench printed `failures = 7`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.061`. The misses stay in the bench as listed misses.
 
 - lowest_ring. A cold start on band 0, fine 1 leaves the ring at 2.37 GHz in the bench's model, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
-- slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+- slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
