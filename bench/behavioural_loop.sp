@@ -63,7 +63,7 @@ Vsel_pll sel_pll 0 {vdd}
 Vref_dead ref_dead 0 0
 
 * Logic: straight to TRACK from the preset codes, trim 0
-Xlogic vdd 0 logic_clock rst_n early dec start_track nsel1 nsel0
+Xlogic vdd 0 logic_clock ref_in rst_n early dec start_track nsel1 nsel0
 + preset_band4 preset_band3 preset_band2 preset_band1 preset_band0
 + preset_fine7 preset_fine6 preset_fine5 preset_fine4 preset_fine3 preset_fine2 preset_fine1 preset_fine0
 + preset_trim6 preset_trim5 preset_trim4 preset_trim3 preset_trim2 preset_trim1 preset_trim0

@@ -216,17 +216,29 @@ def logic_block(ctx, codes, release):
     it is held, from its first input event.
     """
     vdd = ctx.vdd
-    inputs = ["fb_clk", "rst_n", "early", "dec", "start_track", "nsel1", "nsel0",
+    inputs = ["fb_clk", "div16_clk", "ref_clk", "rst_n", "early", "dec", "start_track", "preset_nsel1",
+              "preset_nsel0",
               *(f"preset_band{i}" for i in range(4, -1, -1)), *(f"preset_fine{i}" for i in range(7, -1, -1)),
-              *(f"preset_trim{i}" for i in range(6, -1, -1))]
+              *(f"preset_trim{i}" for i in range(6, -1, -1)), "pclk", "psel", "penable", "pwrite",
+              *(f"paddr{i}" for i in range(5, -1, -1)), *(f"pwdata{i}" for i in range(31, -1, -1))]
     outputs = [*(f"band{i}" for i in range(4, -1, -1)), *(f"fine{i}" for i in range(7, -1, -1)),
                *(f"trim{i}" for i in range(6, -1, -1)), *(f"dither{i}" for i in range(2, -1, -1)),
-               "inj_en", "align", "mode_trim", "state2", "state1", "state0"]
-    levels = [("start_track", 1), ("nsel1", bits(NSEL, 2)[0]), ("nsel0", bits(NSEL, 2)[1])]
+               "inj_en", "align", "mode_trim", "logic_nsel1", "logic_nsel0", "logic_sel_pll", "logic_ref_dead",
+               *(f"prdata{i}" for i in range(31, -1, -1)), "pready", "lock", "lor", "cal_fail",
+               "state2", "state1", "state0"]
+    levels = [("start_track", 1), ("preset_nsel1", bits(NSEL, 2)[0]), ("preset_nsel0", bits(NSEL, 2)[1])]
     levels += [(f"preset_band{i}", b) for i, b in zip(range(4, -1, -1), bits(codes["band"], 5))]
     levels += [(f"preset_fine{i}", b) for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))]
     levels += [(f"preset_trim{i}", b) for i, b in zip(range(6, -1, -1), bits(codes.get("trim", 0) & 0x7F, 7))]
+    # The loss-of-reference detector, the clock switch and the registers stay idle in this run, and the mux
+    # takes its select from the sources below. div16_clk and pclk get one edge while rst_n is low, so the
+    # flops of their domains take their reset, and the APB inputs are held low.
+    levels += [(name, 0) for name in ("psel", "penable", "pwrite")]
+    levels += [(f"paddr{i}", 0) for i in range(6)] + [(f"pwdata{i}", 0) for i in range(32)]
+    pulsed = ("div16_clk", "pclk")
     analog = {"fb_clk", "early", "dec"}
+    # the reference count that the slip check reads is taken at the reference buffer's input
+    tapped = {"ref_clk": "ref_in"}
     rise = "" if release is None else f" {release:.4e} 0 {release + 20e-12:.4e} {vdd}"
     return "\n".join([
         # One threshold: a band between in_low and in_high gives X mid-edge, which Icarus takes as two edges.
@@ -235,10 +247,11 @@ def logic_block(ctx, codes, release):
         '.model logic d_cosim simulation="ivlng" sim_args=["logic.vvp"] delay=1e-12',
         # d_cosim takes no event from the operating point, so the static inputs that are high rise at 2 ps
         *(f"vl_{name} l_{name} 0 " + (f"PWL(0 0 2p 0 4p {vdd})" if level else "0") for name, level in levels),
+        *(f"vl_{name} l_{name} 0 PWL(0 0 2p 0 4p {vdd} 6p {vdd} 8p 0)" for name in pulsed),
         f"vl_rst_n l_rst_n 0 PWL(0 0{rise})",
         # the divider takes its ratio as a steady level
         *(f"vnsel{index} nsel{index} 0 {vdd if level else 0}" for index, level in zip((1, 0), bits(NSEL, 2))),
-        "a_in [" + " ".join(name if name in analog else f"l_{name}" for name in inputs) + "] ["
+        "a_in [" + " ".join(name if name in analog else tapped.get(name, f"l_{name}") for name in inputs) + "] ["
         + " ".join(f"d_{name}" for name in inputs) + "] to_logic",
         "a_logic [" + " ".join(f"d_{name}" for name in inputs) + "] [" + " ".join(f"q_{name}" for name in outputs)
         + "] logic",

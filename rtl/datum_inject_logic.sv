@@ -46,6 +46,7 @@ module datum_inject_logic (
   logic        preset_start;
   logic [1:0]  ref_gray;
   logic [1:0]  ref_step;
+  logic        ref_valid;
   logic        lor_meta;
   logic        lor_fb;
 
@@ -204,7 +205,8 @@ module datum_inject_logic (
     .clk      (fb_clk),
     .rst_n    (rst_sync_n),
     .ref_gray (ref_gray),
-    .ref_step (ref_step)
+    .ref_step (ref_step),
+    .valid    (ref_valid)
   );
 
   always_ff @(posedge fb_clk or negedge rst_sync_n) begin
@@ -282,7 +284,7 @@ module datum_inject_logic (
     .clk             (fb_clk),
     .rst_n           (rst_sync_n),
     .arm             (restart || realign),
-    .mask            (hold || lor_fb),
+    .mask            (hold || lor_fb || !ref_valid),
     .ref_step        (ref_step),
     .watch_side      (ftl_enable),
     .early           (early),

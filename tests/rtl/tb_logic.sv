@@ -181,6 +181,12 @@ module tb_logic;
     .trim_frame (pf_trim_frame), .parity (pf_parity)
   );
 
+  logic [1:0] rc_gray;
+  logic [1:0] rc_step;
+  logic       rc_valid;
+
+  ref_count_sync rc (.clk (clk), .rst_n (unit_rst_n), .ref_gray (rc_gray), .ref_step (rc_step), .valid (rc_valid));
+
   // top module
   logic       rst_n;
   logic       early;
@@ -519,6 +525,7 @@ module tb_logic;
     pf_restart     = 1'b0;
     pf_realign     = 1'b0;
     pf_background  = 1'b0;
+    rc_gray        = 2'b10;
     mash_word      = 24'd0;
     tl_load        = 1'b0;
     tl_preset      = 7'd0;
@@ -791,6 +798,36 @@ module tb_logic;
     tl_enable = 1'b0;
     tl_tick   = 1'b0;
     tl_valid  = 1'b0;
+
+    // reference edges a period from the Gray count, with the count at reset release taken as the start
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    ok = 1'b1;
+    repeat (3) begin
+      ok &= rc_step == 2'd0 && !rc_valid;
+      cycles(1);
+    end
+    ok &= rc_valid && rc_step == 2'd0;
+    begin
+      int edges_list [6];
+      edges_list = '{1, 1, 2, 0, 3, 1};
+      foreach (edges_list[index]) begin
+        repeat (edges_list[index]) rc_gray = {rc_gray[0], !rc_gray[1]};
+        cycles(3);
+        ok &= int'(rc_step) == 0;
+        if (!ok) $display("      %0d edges read as %0d", edges_list[index], rc_step);
+      end
+      foreach (edges_list[index]) begin
+        repeat (edges_list[index]) rc_gray = {rc_gray[0], !rc_gray[1]};
+        cycles(2);
+        ok &= int'(rc_step) == edges_list[index];
+        cycles(1);
+        ok &= rc_step == 2'd0;
+        if (!ok) $display("      %0d edges read as %0d", edges_list[index], rc_step);
+      end
+    end
+    check("ref_step_counts_edges", ok);
 
     // sequencer on its own: lock, then a dead reference with slips read meanwhile
     sq_start_track = 1'b1;
@@ -1090,6 +1127,21 @@ module tb_logic;
     pf_background = 1'b0;
     check("frame_parity_and_trim_frames", ok, $sformatf("frames %0d dropped %0d trim %0d parity changes %0d",
                                                         sum, low, high, word_before));
+
+    // Bring-up path as the transistor loop bench runs it: reset held for a few
+    // periods while the reference already runs, then TRACK on the presets for good.
+    start_track = 1'b1;
+    dec         = 1'b0;
+    rst_n       = 1'b0;
+    cycles(6);
+    rst_n = 1'b1;
+    cycles(4);
+    ok = state == TRACK && inj_en;
+    repeat (1000) begin
+      cycles(1);
+      ok &= state == TRACK && inj_en && !dut.restart;
+    end
+    check("start_track_stays_in_track", ok, $sformatf("state %0d", state));
 
     // top: frames, FTL sign and the first decision dropped with start_track
     start_track = 1'b1;

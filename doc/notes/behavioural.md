@@ -16,10 +16,10 @@ Internal state is kept as plain numbers on nodes (0/1 for logic, integers for co
 | PWC level | pwc.sp | `pwc vdd vss clk align mode_trim trim[6] ... trim[0] dec div16_clk` |
 | output buffer | out_buffer.sp | `out_buffer vdd vss in out` |
 | clock mux | clk_mux.sp | `clk_mux vdd vss clk_ref clk_pll sel_pll ref_dead clk_out` |
-| loop logic (TRACK only) | logic.sp | `datum_inject_logic vdd vss` + the RTL top's ports in its order (below) |
+| loop logic (TRACK only) | logic.sp | `datum_inject_logic vdd vss` + the loop's share of the RTL top's ports (below) |
 | loop logic in d_cosim | logic_cosim.sp | the same ports, wrapping the RTL through bridges |
 
-The two logic files share the port list `vdd vss fb_clk rst_n early dec start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[6:0] band[4:0] fine[7:0] trim[6:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
+The two logic files share the port list `vdd vss fb_clk ref_clk rst_n early dec start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[6:0] band[4:0] fine[7:0] trim[6:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. The d_cosim wrapper holds the RTL top's other inputs (div16_clk, pclk and the APB) itself and leaves its other outputs inside. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
 
 ## Fitted parameters
 
