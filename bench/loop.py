@@ -535,6 +535,20 @@ def main():
     print(f"ngspice_ns_per_cpu_s = {result['simulated'] * 1e9 / max(result['cpu'], 1e-9):.5f}")
     for k, phase in enumerate(result["output_phase_ps"]):
         print(f"# period {k:2d}: output phase {phase:8.2f} ps")
+
+    # the model's replay of the same start, from the same codes
+    import model
+    import model_compare
+    params = model.corner_parameters(codes, inject, model.pfd_step(ctx), model.pwc_figures(ctx))
+    replayed = model.replay(params, dict(codes, frequency=frequency), result["start_error_deg"], TRANSISTOR_PERIODS,
+                            ctx.folder / "replay", inject["lock_deg"])
+    transistor = model_compare.centred_phase_ps(result["output_phase_ps"], 1e12 / frequency, WINDOW)
+    start_ps = result["start_error_deg"] / 360 / frequency * 1e12
+    print(f"model_error_pct = {model_compare.model_error_pct(replayed['phase_ps'], transistor, start_ps):.2f}")
+    print(f"first_kick_share_model = {replayed['first_kick_share']:.3f}")
+    print(f"first_kick_share_transistor = {model_compare.first_kick_share(transistor):.3f}")
+    for k, phase in enumerate(replayed["phase_ps"]):
+        print(f"# period {k:2d}: model output phase {phase:8.2f} ps")
     print(f"cpu_s = {common.cpu_seconds():.1f}")
 
 

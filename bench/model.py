@@ -1,0 +1,390 @@
+#!/usr/bin/env python3
+"""The `model` command bench: block figures on transistors, then the real-number model built from them."""
+
+import math
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import common
+import loop
+
+sys.path.insert(0, str(common.ROOT / "scripts"))
+
+import loop_gain  # noqa: E402
+import measure  # noqa: E402
+import model_compare  # noqa: E402
+
+F_REF = loop.F_REF
+F_TARGET = loop.F_TARGET
+NSEL = loop.NSEL
+N = loop.N
+FINE_CENTRE = 128
+
+MODEL = common.ROOT / "model"
+RTL = common.ROOT / "rtl"
+
+# cold start: reset released at 0.5 us, run to 60 us unless lock has held for 2 us first
+RELEASE = 0.5e-6
+COLD_STOP = 60e-6
+LOCK_HOLD = 2e-6
+# The largest comparator offset the cold start carries: 7/8 of the trim's positive reach, the most the
+# trim can cancel and still dither clear of its rail.
+TRIM_REACH_CODES = 56
+
+# reference delay per dither code, 4 ns frames
+PFD_DECK = """PFD dither step
+.include {header}
+.include {netlist}
+.options method=trap
+
+vdd vdd 0 {{vdd}}
+
+* two-inverter driver behind 1k
+.subckt drive in out vdd vss
+Rsrc in in_r {{1k*res_scale}}
+Np1 mid in_r vdd vdd pmos_lvt l=20n nfin=2
+Nn1 mid in_r vss vss nmos_lvt l=20n nfin=1
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2
+Cw mid 0 {{wire_cap}}
+.ends
+
+* reference and feedback together at 2, 6 and 10 ns; the dither goes from 0 to 7 at 6.5 ns
+vref src_ref 0 PULSE(0 {{vdd}} 2n 20p 20p 1980p 4n)
+vfb src_fb 0 PULSE(0 {{vdd}} 2n 20p 20p 1980p 4n)
+vdither src_dither 0 PWL(0 0 6.5n 0 6.52n {{vdd}})
+xdref src_ref ref vdd 0 drive
+xdfb src_fb fb vdd 0 drive
+xdd src_dither dither vdd 0 drive
+xpfd vdd 0 ref fb dither dither dither early pfd_bb
+
+* logic input load on early
+Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
+Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
+Cl earlyb 0 {{wire_cap}}
+
+* the PFD latches have no unique DC state, so the run starts from zero
+.tran 0.5p 11n 0 1p uic
+.meas tran delay_low trig v(ref) val={{vdd/2}} rise=1 td=5n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=5n
+.meas tran delay_high trig v(ref) val={{vdd/2}} rise=1 td=9n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=9n
+.end
+"""
+
+# slot widths of each 4 ns frame (a, b in ps) and its trim code
+PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 500, 16), (500, 500, -16)]
+
+PWC_DECK = """PWC level: offset, trim step and decision sign
+.include {header}
+.include {netlist}
+.options method=trap
+
+vdd vdd 0 {{vdd}}
+
+* two-inverter driver behind 1k, standing in for the slot counter
+.subckt drive in out vdd vss
+Rsrc in in_r {{1k*res_scale}}
+Np1 mid in_r vdd vdd pmos_lvt l=20n nfin=2
+Nn1 mid in_r vss vss nmos_lvt l=20n nfin=1
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2
+Cw mid 0 {{wire_cap}}
+.ends
+
+{level}
+
+* frames of 4 ns: reset 0.3 to 0.72, en_a from 1.0, en_b from 2.0, strobe 3.0 to 3.5
+{sources}
+vsr src_reset 0 PULSE(0 {{vdd}} 0.3n 20p 20p 420p 4n)
+vss src_strobe 0 PULSE(0 {{vdd}} 3n 20p 20p 480p 4n)
+xda src_a en_a vdd 0 drive
+xdb src_b en_b vdd 0 drive
+xdr src_reset reset vdd 0 drive
+xds src_strobe strobe vdd 0 drive
+{trim_drivers}
+xlevel vdd 0 en_a en_b strobe reset {trim_nets} dec pwc_slots
+
+* logic input load on dec
+Nlp decb dec vdd vdd pmos_lvt l=20n nfin=2
+Nln decb dec 0 0 nmos_lvt l=20n nfin=1
+Cl decb 0 {{wire_cap}}
+
+.tran 0.5p {stop}n 0 1p
+{measures}
+.end
+"""
+
+
+def pfd_step(ctx):
+    """Reference delay added by one dither code, from codes 0 and 7."""
+    folder = ctx.folder / "pfd"
+    log = common.ngspice(PFD_DECK.format(header=ctx.header, netlist=ctx.netlist), folder, "pfd")
+    delays = common.measures(log, ["delay_low", "delay_high"])
+    step = (delays["delay_high"] - delays["delay_low"]) / 7
+    if not 0 < step < 10e-12:
+        raise common.SimulationFailed(f"dither step of {step * 1e12:.3f} ps")
+    return step
+
+
+def pwc_level():
+    """The PWC level of spice/pwc.sp with its slot counter taken out, so the slots can be driven.
+
+    Everything else in the level, the comparator's connection included, stays as written.
+    """
+    text = (common.ROOT / "spice" / "pwc.sp").read_text()
+    found = re.search(r"(?msi)^\.subckt pwc (.*?)$(.*?)^\.ends", text)
+    if not found:
+        raise common.SimulationFailed("spice/pwc.sp holds no pwc subcircuit")
+    ports = found[1].split()
+    trims = [port for port in ports if port.lower().startswith("trim[")]
+    body = [line for line in found[2].splitlines() if not line.lower().startswith("xcounter ")]
+    if len(body) != len(found[2].splitlines()) - 1 or len(trims) != 7:
+        raise common.SimulationFailed("spice/pwc.sp: no single counter instance, or not seven trim bits")
+    text = "\n".join(body)
+    for net in ("en_a", "en_b", "strobe", "reset", "dec"):
+        if not re.search(rf"\b{net}\b", text):
+            raise common.SimulationFailed(f"spice/pwc.sp: the level no longer uses {net}")
+    header = f".subckt pwc_slots vdd vss en_a en_b strobe reset {' '.join(trims)} dec"
+    return header + text + "\n.ends pwc_slots", trims
+
+
+def pulse_source(name, starts, widths):
+    """A PWL of one pulse a frame, rising at each start (ns) with 20 ps edges."""
+    points = ["0 0"]
+    for start, width in zip(starts, widths):
+        end = start + width / 1000
+        points += [f"{start:.4f}n 0", f"{start + 0.02:.4f}n {{vdd}}", f"{end:.4f}n {{vdd}}", f"{end + 0.02:.4f}n 0"]
+    return f"{name} 0 PWL({' '.join(points)})"
+
+
+def pwc_figures(ctx):
+    """Offset, trim step and the decision sign of the PWC level, with the slots driven as widths."""
+    level, trims = pwc_level()
+    frames = len(PWC_FRAMES)
+    starts = [4 * k for k in range(frames)]
+    sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in PWC_FRAMES]),
+               pulse_source("vsb src_b", [s + 2 for s in starts], [b for _, b, _ in PWC_FRAMES])]
+    drivers, nets = [], []
+    for bit in range(6, -1, -1):
+        points = ["0 0"]
+        level_now = 0
+        for k, (_, _, code) in enumerate(PWC_FRAMES):
+            value = (code & 0x7F) >> bit & 1
+            if value != level_now:
+                edge = 4 * k + 0.2
+                points += [f"{edge:.2f}n {'{vdd}' if level_now else 0}", f"{edge + 0.02:.2f}n {'{vdd}' if value else 0}"]
+                level_now = value
+        sources.append(f"vt{bit} src_t{bit} 0 PWL({' '.join(points)})")
+        drivers.append(f"xdt{bit} src_t{bit} trim{bit} vdd 0 drive")
+        nets.append(f"trim{bit}")
+    measures = []
+    for k in range(frames):
+        measures += [f".meas tran va{k} find v(xlevel.va) at={4 * k + 2.95:.2f}n",
+                     f".meas tran vb{k} find v(xlevel.vb) at={4 * k + 2.95:.2f}n",
+                     f".meas tran dec{k} find v(dec) at={4 * k + 3.9:.2f}n"]
+    deck = PWC_DECK.format(header=ctx.header, netlist=ctx.netlist, level=level, sources="\n".join(sources),
+                           trim_drivers="\n".join(drivers), trim_nets=" ".join(nets), stop=4 * frames,
+                           measures="\n".join(measures))
+    log = common.ngspice(deck, ctx.folder / "pwc", "pwc")
+    names = [f"{kind}{k}" for k in range(frames) for kind in ("va", "vb", "dec")]
+    value = common.measures(log, names)
+
+    # 100 ps apart on a, the integrator's slope in V/s (a falls as it integrates)
+    slope = (value["va2"] - value["va3"]) / 100e-12
+    if slope <= 0:
+        raise common.SimulationFailed(f"the a integrator does not fall with width (slope {slope:.3g} V/s)")
+    # positive when a looks wider at equal widths
+    offset = (value["vb1"] - value["va1"]) / slope
+    trim_step = ((value["va4"] - value["vb4"]) - (value["va5"] - value["vb5"])) / 32 / slope
+    half = ctx.vdd / 2
+    narrower, wider = value["dec2"] > half, value["dec3"] > half
+    if wider and not narrower:
+        sign = 1
+    elif narrower and not wider:
+        sign = -1
+    else:
+        raise common.SimulationFailed(f"dec is {int(narrower)} for a narrower and {int(wider)} for a wider slot a")
+    return {"offset": offset, "trim_step": trim_step, "sign": sign, "slope": slope}
+
+
+# model
+
+
+def corner_parameters(codes, inject, dither_step, pwc):
+    """The block models' parameters, in SI units, from the corner's transistor figures."""
+    params = {
+        "ref_hz": F_REF,
+        "dco_freq_hz": 1 / inject["period"],
+        "dco_band": codes["band"],
+        "dco_fine": codes["fine"],
+        "dco_kdco_hz": codes["kdco_hz"],
+        "dco_band_codes": codes["band_codes"],
+        "dco_start_cycles": 0.0,
+        "inj_flip_delay_s": inject["flip_delay"],
+        "inj_pdr_points": len(inject["pdr"]),
+        "pfd_dither_step_s": dither_step,
+        "pwc_offset_s": pwc["offset"],
+        "pwc_trim_step_s": pwc["trim_step"],
+        "pwc_sign": pwc["sign"],
+    }
+    for k, (phase, shift) in enumerate(sorted(inject["pdr"])):
+        params[f"inj_pdr_phase_{k}"] = float(phase) % 360
+        params[f"inj_pdr_shift_{k}"] = float(shift)
+    return params
+
+
+def build(folder):
+    """The model with the real logic, compiled by Icarus beside the run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [MODEL / "model_params.sv", *sorted(p for p in MODEL.glob("*.sv") if p.name != "model_params.sv"),
+               *sorted(RTL.glob("*.sv"))]
+    target = folder / "model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", "datum_inject_model", "-o", str(target), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise common.SimulationFailed(f"iverilog: {(done.stdout + done.stderr).strip()[:400]}")
+    return target
+
+
+def run_case(vvp, folder, name, params):
+    """One model run; returns what it printed, read."""
+    path = folder / f"{name}.txt"
+    path.write_text("".join(f"{key} {float(value):.12g}\n" for key, value in params.items()))
+    done = subprocess.run(["vvp", "-n", str(vvp), f"+model_params={path}"], cwd=folder, capture_output=True,
+                          text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise common.SimulationFailed(f"model run {name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    try:
+        return model_compare.parse_model_log(done.stdout)
+    except ValueError as error:
+        raise common.SimulationFailed(f"model run {name}: {error}") from error
+
+
+def cold_start(vvp, folder, params, band, offset_codes):
+    """From reset release at a start band, with a comparator offset worth offset_codes trim codes."""
+    case = dict(params, pwc_offset_s=params["pwc_offset_s"] + offset_codes * params["pwc_trim_step_s"],
+                case_first_edge_s=1e-9, case_release_s=RELEASE, case_stop_s=COLD_STOP, case_hold_s=LOCK_HOLD,
+                case_report_periods=0, case_expect_cal_fail=0, case_start_track=0, case_nsel=NSEL,
+                case_preset_band=band, case_preset_fine=FINE_CENTRE, case_preset_trim=0)
+    return run_case(vvp, folder, f"cold_band{band}_offset{offset_codes:+d}", case)
+
+
+def settled_phase_deg(pdr, lock_deg, offset_hz):
+    """The ring's phase at the flip once injection has pulled it in: PDR(phi) = -360 fERR / f_ref on the
+    falling branch nearest the zero-offset lock phase."""
+    phase, shift = (np.array(column, dtype=float) for column in zip(*sorted(pdr)))
+    zeros = measure.injection_lock_phases_deg(phase, shift + 360 * offset_hz / F_REF)
+    return min(zeros, key=lambda zero: abs(measure.wrap_deg(zero - lock_deg)))
+
+
+def replay(params, codes, start_error_deg, periods, folder, lock_deg):
+    """The model in TRACK from the transistor run's codes, the first flip start_error_deg past the
+    injected ring's settled phase. Returns the output phase a period (ps, centred on the last eight) and
+    the share of the start error the first kick removes.
+
+    params are the corner's model parameters, codes the run's band, fine and trim with the ring's
+    free-running frequency there (codes["frequency"]).
+    """
+    frequency = codes["frequency"]
+    period = 1 / frequency
+    settled = settled_phase_deg([(params[f"inj_pdr_phase_{k}"], params[f"inj_pdr_shift_{k}"])
+                                 for k in range(int(params["inj_pdr_points"]))],
+                                lock_deg, frequency - N * F_REF)
+
+    # the first flip on the ring edge that launches the second divider edge, as in the transistor run
+    crossing = (N + 1) * period
+    first = crossing + (settled + start_error_deg) / 360 * period - params["inj_flip_delay_s"]
+    case = dict(params, dco_band=codes["band"], dco_fine=codes["fine"], dco_freq_hz=frequency,
+                dco_start_cycles=0.0, case_first_edge_s=first, case_release_s=period + 0.3e-9,
+                case_stop_s=first + (periods - 0.5) * (1 / F_REF), case_hold_s=1.0, case_report_periods=periods,
+                case_expect_cal_fail=0, case_start_track=1, case_nsel=NSEL, case_preset_band=codes["band"],
+                case_preset_fine=codes["fine"], case_preset_trim=codes.get("trim", 0))
+    vvp = build(folder)
+    run = run_case(vvp, folder, "replay", case)
+    if len(run["periods"]) != periods:
+        raise common.SimulationFailed(f"replay printed {len(run['periods'])} periods of {periods}")
+    if run["failures"]:
+        raise common.SimulationFailed(f"replay: {'; '.join(run['failures_listed'][:3])}")
+    offsets = [1e12 * offset for _, offset in run["periods"]]
+    phase = model_compare.centred_phase_ps(offsets, 1e12 * period, min(8, periods))
+    return {"phase_ps": list(phase), "first_kick_share": model_compare.first_kick_share(phase)}
+
+
+def main():
+    ctx = common.context(name="model")
+    netlist = ctx.netlist.read_text().lower()
+    for cell in ("dco_ring", "cscs", "ref_buffer", "pfd_bb", "pwc_integrators", "trim_dac", "strongarm"):
+        if f".subckt {cell} " not in netlist:
+            raise common.SimulationFailed(f"{ctx.netlist} holds no {cell}")
+
+    codes = loop.calibrate(ctx)
+    inject = loop.injection(ctx, codes)
+    dither_step = pfd_step(ctx)
+    pwc = pwc_figures(ctx)
+    params = corner_parameters(codes, inject, dither_step, pwc)
+
+    print(f"cal_band = {codes['band']}")
+    print(f"cal_fine = {codes['fine']}")
+    print(f"kdco_mhz_per_step = {codes['kdco_hz'] / 1e6:.4f}")
+    print(f"band_step_codes = {codes['band_codes']:.1f}")
+    print(f"ppp_deg = {inject['ppp_deg']:.2f}")
+    print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
+    print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
+    print(f"dither_step_ps = {dither_step * 1e12:.4f}")
+    print(f"dither_a_ps = {dither_step * 3.5e12:.4f}")
+    print(f"kdco_over_a = {codes['kdco_hz'] / 1e6 / (dither_step * 3.5e12):.4f}")
+    print(f"pwc_offset_ps = {pwc['offset'] * 1e12:.3f}")
+    print(f"pwc_trim_step_ps = {pwc['trim_step'] * 1e12:.4f}")
+    print(f"pwc_decision_sign = {pwc['sign']}")
+
+    folder = ctx.folder / "model"
+    vvp = build(folder)
+    (folder / "parameters.txt").write_text("".join(f"{key} {float(value):.12g}\n" for key, value in params.items()))
+
+    # ACQUIRE starts from above, so the farthest start band is the top one
+    far_band = 31
+    runs = {}
+    for offset_codes in (TRIM_REACH_CODES, -TRIM_REACH_CODES):
+        runs[offset_codes] = cold_start(vvp, folder, params, far_band, offset_codes)
+    failures = sum(run["failures"] for run in runs.values())
+    for offset_codes, run in runs.items():
+        for line in run["failures_listed"][:5]:
+            print(f"# cold start, offset {offset_codes:+d} codes: {line}")
+        states = " ".join(f"{state}@{time * 1e6:.2f}us" for time, state in run["states"])
+        end = run["end"]
+        print(f"# cold start from band {far_band}, offset {offset_codes:+d} trim codes: states {states}; "
+              f"end band {end['band']} fine {end['fine']} trim {end['trim']} at {end['frequency'] / 1e9:.5f} GHz")
+
+    gains = {run["gains"] for run in runs.values()}
+    if len(gains) != 1 or None in gains:
+        raise common.SimulationFailed(f"the cold starts read final-gear gains {gains}")
+    kp, ki = gains.pop()
+    try:
+        bandwidth, margin = loop_gain.crossover(kp, ki, codes["kdco_hz"], dither_step, F_TARGET, F_REF)
+    except ValueError as error:
+        raise common.SimulationFailed(f"loop gain: {error}") from error
+    print(f"kp_steps = {kp:.6g}")
+    print(f"ki_steps = {ki:.6g}")
+    print(f"loop_bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+
+    never = [offset for offset, run in runs.items() if run["lock_time"] is None]
+    if never:
+        # the run's own length is a lower bound on a lock that never came
+        print(f"# no lock within {COLD_STOP * 1e6:.0f} us of reset release for offsets {never} trim codes")
+        lock_time = COLD_STOP - RELEASE
+    else:
+        lock_time = max(run["lock_time"] for run in runs.values())
+    print(f"lock_time_us = {lock_time * 1e6:.3f}")
+    print(f"model_assert_failures = {failures}")
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (common.SimulationFailed, ValueError) as error:
+        sys.exit(f"model: {error}")
