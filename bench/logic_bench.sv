@@ -665,7 +665,7 @@ module logic_bench;
     if (expect_cal_fail) begin
       check("cal_fail_set", cal_fail === 1'b1);
       check("trim_at_rail", $signed(trim) >= 62 || $signed(trim) <= -63, $sformatf("trim %0d", $signed(trim)));
-      check("codes_known", unknown_outputs() == 0);
+      check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", state, sel_pll));
     end else begin
       check("locked_within_25us", locked, $sformatf("state %0d", state));
       check("no_cal_fail", cal_fail_rises == 0);

@@ -282,7 +282,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 5, 31 and −31 codes against offsets of 5.6, 31.1 and −31.1 codes |
-| trim_past_rail | 4 | 0 | CAL_FAIL set, trim at its rail |
+| trim_past_rail | 4 | 0 | CAL_FAIL set, trim at its rail, the sequencer still in TRIM after 27 µs and the output on the reference |
 | ftl_rail_low, ftl_rail_high | 5 each | 0 | |
 | band_rail | 3 | 0 | CAL_FAIL set |
 | n_change | 5 | 0 | |
