@@ -14,5 +14,6 @@ set_clock_groups -asynchronous -group {fb_clk} -group {div16_clk} -group {ref_cl
 # single flop (ref_sample), because a second flop would add a div16 cycle and
 # miss the 4-period flag at N = 14. The sample may go metastable, so its fan-out
 # is held to 500 ps, which leaves at least 1.5 ns of the 2 ns cycle for it to
-# resolve before the next edge.
-set_max_delay 500 -from [get_cells -hierarchical *ref_sample*]
+# resolve before the next edge. Synthesis renames the flops, so the paths are
+# taken through the sample's nets, which keep their names.
+set_max_delay 500 -through [get_nets -hierarchical *ref_sample*]

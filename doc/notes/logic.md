@@ -206,7 +206,7 @@ During the first window after reset k is 3, so a reference that dies then can ta
 
 ### Timing exception
 
-`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path from `ref_sample` to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
+`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path through the `ref_sample` nets to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. In a trial synthesis with Yosys and the kit's slow LVT cells, read by OpenSTA with no placement, the constraint found both sample nets and their paths took 85 ps. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
 
 ## Clock switch
 
