@@ -12,7 +12,7 @@ set_clock_groups -asynchronous -group {fb_clk} -group {div16_clk} -group {ref_cl
 
 # Loss-of-reference read. The reference's Gray count enters div16_clk through a
 # single flop (ref_sample), because a second flop would add a div16 cycle and
-# miss the 4-period flag at N = 14. The sample may go metastable, so its fan-out
+# miss the 4-period flag at N = 18. The sample may go metastable, so its fan-out
 # is held to 500 ps, which leaves at least 1.5 ns of the 2 ns cycle for it to
 # resolve before the next edge. Synthesis renames the flops, so the paths are
 # taken through the sample's nets, which keep their names.
