@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
 // Loss-of-reference detector on div16_clk. The reference's Gray count is read
-// through one flop, and a counter of div16 cycles without movement flags lor at
-// k, where k is one more than the longest gap between moves over the last 64 to
-// 128 cycles. A ring slow enough that every div16 cycle holds a reference edge
-// with room to spare flags at k = 1 instead. The flag clears after 64 moves in
-// a row with no gap reaching k. below_floor tells the sequencer that the ring
-// runs too slow for the flag to come within 4 reference periods.
+// through one flop, and lor rises after k div16 cycles without a move, where k
+// is one more than the longest gap between moves over the last 64 to 128
+// cycles, or 1 on a ring slow enough that every cycle holds an edge with room
+// to spare. The flag clears after 64 moves in a row with no gap reaching k, and
+// below_floor tells the sequencer when the ring is too slow for a 4-period flag.
 module lor_detector (
   input  logic       div16_clk,
   input  logic       rst_n,
