@@ -645,8 +645,13 @@ module logic_bench;
       #(10.0 * ref_period);
       unknown_during = unknown_outputs();
       rst_n = 1'b1;
-      #(20.0 * ref_period);
-      unknown_after = unknown_outputs();
+      unknown_after = 0;
+      repeat (20) begin
+        @(posedge fb_clk);
+        #(ref_period / 2.0);
+        if (unknown_outputs() > unknown_after)
+          unknown_after = unknown_outputs();
+      end
       $display("unknown %s start_track%0d %0d", case_name, track, unknown_during + unknown_after);
       check($sformatf("no_unknown_start_track%0d", track), unknown_during + unknown_after == 0,
             $sformatf("%0d during reset, %0d after release", unknown_during, unknown_after));

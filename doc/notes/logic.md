@@ -250,7 +250,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 
 | Case | What it does | Passes when |
 |---|---|---|
-| reset | all outputs during reset and 20 periods after release, `start_track` low and high | no X or Z |
+| reset | all outputs 10 periods into reset and half a period after each of the first 20 `fb_clk` edges after release, `start_track` low and high | no X or Z |
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
 | lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
 | lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
