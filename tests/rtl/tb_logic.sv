@@ -53,6 +53,7 @@ module tb_logic;
   logic        lf_spilled;
 
   logic [9:0]  lf_gain;
+  logic        lf_band_floor;
   logic signed [2:0] lf_wave;
   logic        lf_write_band;
   logic [4:0]  lf_write_band_value;
@@ -63,7 +64,7 @@ module tb_logic;
 
   loop_filter lf (
     .clk (clk), .rst_n (unit_rst_n), .load (lf_load), .preset_band (lf_preset_band),
-    .preset_fine (lf_preset_fine), .pi_enable (lf_pi), .spill_enable (lf_pi), .band_floor (1'b0),
+    .preset_fine (lf_preset_fine), .pi_enable (lf_pi), .spill_enable (lf_pi), .band_floor (lf_band_floor),
     .kp_mantissa (5'd19), .kp_shift (4'd6), .ki_mantissa (5'd1), .ki_shift (4'd8), .kf_mantissa (5'd1),
     .kf_shift (4'd4), .kp_gear_bits (3'd3), .ki_gear_bits (3'd3), .boost (lf_boost),
     .gain (lf_gain), .wave (lf_wave),
@@ -490,6 +491,7 @@ module tb_logic;
     lf_valid       = 1'b0;
     lf_dec         = 1'b0;
     lf_gain        = 10'd256;
+    lf_band_floor  = 1'b0;
     lf_wave        = 3'sd0;
     lf_write_band  = 1'b0;
     lf_write_fine  = 1'b0;
@@ -646,6 +648,19 @@ module tb_logic;
     ok &= lf_band == 5'd31 && integer_part(lf.integral) == 253 && high == 255 && low >= 252;
     ok &= lf_fine_rail && lf_band_fine_rail;
     check("rail_high_held", ok, $sformatf("band %0d code %0d..%0d", lf_band, low, high));
+
+    // the band floor holds the band where it is, and the fine integer at its low rail
+    lf_band_floor = 1'b1;
+    lf_early = 1'b0;
+    band_before = int'(lf_band);
+    ok = 1'b1;
+    repeat (3000) begin
+      cycles(1);
+      ok &= int'(lf_band) == band_before && !lf_spilled;
+    end
+    ok &= lf.integral == 24'h01_0000 && lf_fine_rail && !lf_band_fine_rail;
+    check("band_floor_stops_spill_down", ok, $sformatf("band %0d integral %h", lf_band, lf.integral));
+    lf_band_floor = 1'b0;
 
     // spill and rail, downward
     lf_early = 1'b0;
