@@ -1,22 +1,59 @@
 # Loop logic
 
-The loop logic runs on `fb_clk`, the 250 MHz divided ring clock, and drives the DCO's band and fine DACs, the trim DAC, the PFD dither and the PWC's frame signals. A sequencer steps it through ACQUIRE, INJECT, TRIM and TRACK after reset. `rst_n` clears every flop asynchronously and its release is synchronised by two flops, so the first state change comes three `fb_clk` edges after `rst_n` rises.
+The loop logic drives the DCO's band and fine DACs, the trim DAC, the PFD dither, the PWC's frame signals, the divider select and the clock mux. Most of it runs on `fb_clk`, the 250 MHz divided ring clock: a sequencer steps the loop through ACQUIRE, INJECT, TRIM and TRACK after reset, watches for slips and a lost reference, and raises `lock` and `cal_fail`. Three small blocks sit in their own domains (the reference's Gray count on `ref_clk`, the loss-of-reference detector and clock switch on `div16_clk`, the APB registers on `pclk`). `rst_n` clears every flop asynchronously, and its release into `fb_clk` is synchronised by two flops, so the first state change comes three `fb_clk` edges after `rst_n` rises.
 
 | Module | File | Job |
 |---|---|---|
-| `datum_inject_logic` | rtl/datum_inject_logic.sv | top, preset pass-through during load |
+| `datum_inject_logic` | rtl/datum_inject_logic.sv | top, preset pass-through during load, crossings into `fb_clk` |
 | `reset_sync` | rtl/reset_sync.sv | asynchronous assert, synchronised release |
-| `sequencer` | rtl/sequencer.sv | states, gears, early/late balance, output enables |
-| `loop_filter` | rtl/loop_filter.sv | PI filter, FTL, spill into the band, fine limits |
+| `sequencer` | rtl/sequencer.sv | states, gears, balance windows, HOLD, lock, timers, CAL_FAIL, N writes |
+| `slip_detector` | rtl/slip_detector.sv | long and short slip checks |
+| `ref_count_sync` | rtl/ref_count_sync.sv | reference edges a period, from the Gray count |
+| `gain_cal` | rtl/gain_cal.sv | loop-gain calibration in ACQUIRE's last gear |
+| `loop_filter` | rtl/loop_filter.sv | PI filter, FTL, spill into the band, band floor, fine limits |
 | `mash11` | rtl/mash11.sv | MASH 1-1 on the 16 fraction bits |
 | `trim_loop` | rtl/trim_loop.sv | trim accumulator, gear change, reversal count, first-order modulator |
-| `pwc_frame` | rtl/pwc_frame.sv | `align` and the decision sample |
+| `pwc_frame` | rtl/pwc_frame.sv | `align`, the decision sample, flip-direction alternation, trim frames in TRACK |
 | `dither_lfsr` | rtl/dither_lfsr.sv | 3-bit dither code for the PFD load DAC |
 | `ref_gray_count` | rtl/ref_gray_count.sv | Gray count of reference edges |
 | `lor_detector` | rtl/lor_detector.sv | loss-of-reference flag on `div16_clk` |
 | `clock_switch` | rtl/clock_switch.sv | `sel_pll` and `ref_dead` for the clock mux |
 | `apb_registers` | rtl/apb_registers.sv | APB register block on `pclk` |
 | `register_receiver` | rtl/register_receiver.sv | `fb_clk` side of the register crossing |
+
+## Ports
+
+The port list is the agreed one and has not changed. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 71 input bits and 69 output bits.
+
+| Port | Dir | Width | Domain | Use |
+|---|---|---|---|---|
+| `fb_clk` | in | 1 | | divided ring clock (250 MHz), main loop clock |
+| `div16_clk` | in | 1 | | ring / 16, clocks the LOR detector and the clock switch |
+| `ref_clk` | in | 1 | | reference, clocks only the 2-bit Gray count |
+| `rst_n` | in | 1 | async | active-low reset |
+| `early` | in | 1 | fb_clk | PFD bit, 1 when the reference leads the feedback |
+| `dec` | in | 1 | fb_clk | PWC decision, 1 when EN is wider than the free pulse |
+| `start_track` | in | 1 | static | bring-up strap, from reset straight to TRACK on the preset codes |
+| `preset_nsel` | in | 2 | static | reset value of the N register |
+| `preset_band` | in | 5 | static | reset value of the band |
+| `preset_fine` | in | 8 | static | reset value of the fine integer, held within 1 to 253 |
+| `preset_trim` | in | 7 | static | reset value of the trim (two's complement) |
+| `pclk`, `psel`, `penable`, `pwrite` | in | 1 each | pclk | APB |
+| `paddr` | in | 6 | pclk | APB word address |
+| `pwdata` | in | 32 | pclk | APB |
+| `band` | out | 5 | fb_clk | band DAC code |
+| `fine` | out | 8 | fb_clk | fine DAC code from the MASH 1-1 |
+| `trim` | out | 7 | fb_clk | trim DAC code, −64 to +63 |
+| `dither` | out | 3 | fb_clk | PFD load DAC code, 0 outside ACQUIRE |
+| `inj_en`, `align`, `mode_trim` | out | 1 each | fb_clk | injection enable, PWC frame start, PWC trim mode |
+| `nsel` | out | 2 | fb_clk | divider select |
+| `sel_pll`, `ref_dead` | out | 1 each | div16_clk | clock mux select and dead-reference clear |
+| `prdata` | out | 32 | pclk | APB |
+| `pready` | out | 1 | pclk | APB |
+| `lock`, `lor`, `cal_fail` | out | 1 each | fb_clk, div16_clk, fb_clk | status |
+| `state` | out | 3 | fb_clk | sequencer state (START 0, ACQUIRE 1, INJECT 2, TRIM 3, TRACK 4, HOLD 5) |
+
+Every output is a flop or a mux of flops and static inputs. While `rst_n` is low or the sequencer is in START, `band`, `fine`, `trim`, `nsel`, `dither`, `align`, `mode_trim` and `inj_en` come straight from the straps, so the DCO runs on the preset codes from time zero and nothing steps when the registers take over. The pass-through applies the same 1 to 253 limit to `preset_fine` as the load does.
 
 ## Reference, clock-switch and register blocks
 
@@ -51,70 +88,140 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `state`, `lock`, `cal_fail`, `band`, `fine`, `trim`, `gain_factor[15:0]` | in | | fb_clk | read back through a snapshot handshake |
 | | `lor`, `sel_pll`, `ref_dead` | in | 1 each | div16_clk | read back through two-flop synchronisers |
 
-## Ports
+## Sequencer
 
-The port order below is the order d_cosim maps, inputs first. Each bus is listed MSB first, which is also the bit order the Icarus shim uses.
+| Code | State | What runs | Leaves when | Budget | CAL_FAIL after |
+|---|---|---|---|---|---|
+| 0 | START | presets loaded, outputs show the presets | next edge, to TRACK with `start_track`, else ACQUIRE | | |
+| 1 | ACQUIRE | PI filter with gears, spill, dither, then the loop-gain calibration | a balanced, slip-free window in the last gear after the calibration | 8 µs | 8000 periods |
+| 2 | INJECT | filter frozen, dither off, `inj_en` high | 64 periods | 0.3 µs | 300 periods |
+| 3 | TRIM | trim loop, `mode_trim` high | 8 decision reversals after the trim's gear change | 1.5 µs | 1500 periods |
+| 4 | TRACK | FTL, trim frames now and then, slip checks, lock | a slip or the fine integer at a rail (to ACQUIRE) | 2 µs to lock | 2000 periods without lock |
+| 5 | HOLD | nothing, every code frozen, injection off | the reference has moved for 64 periods | | |
 
-| Port | Dir | Width | Use |
-|---|---|---|---|
-| `fb_clk` | in | 1 | 250 MHz divided ring clock |
-| `rst_n` | in | 1 | asynchronous reset, active low |
-| `early` | in | 1 | PFD bit, 1 when the reference leads the feedback |
-| `dec` | in | 1 | PWC decision, 1 when EN is wider than the free pulse |
-| `start_track` | in | 1 | static, go from reset straight to TRACK on the preset codes |
-| `nsel` | in | 2 | divide ratio (not used yet) |
-| `preset_band` | in | 5 | band loaded at reset release |
-| `preset_fine` | in | 8 | fine integer loaded at reset release, held within 1 to 253 |
-| `preset_trim` | in | 7 | trim code loaded at reset release (two's complement) |
-| `band` | out | 5 | band DAC code |
-| `fine` | out | 8 | fine DAC code from the MASH 1-1 |
-| `trim` | out | 7 | trim DAC code, two's complement, −64 to +63 |
-| `dither` | out | 3 | PFD load DAC code, 0 outside ACQUIRE |
-| `inj_en` | out | 1 | injection on in INJECT, TRIM and TRACK |
-| `align` | out | 1 | PWC frame start, high one period in two |
-| `mode_trim` | out | 1 | PWC compares two free pulses (TRIM) |
-| `state` | out | 3 | sequencer state |
+The state timer counts `fb_clk` periods from each entry and is held in HOLD. In TRACK it counts only while `lock` is low, so the limit applies to the time to lock and to any later time without lock. A timeout sets `cal_fail` and the sequencer carries on, since a slow part can still lock.
 
-Every output is a flop or a mux of flops and static inputs. While the sequencer is in its load state (which includes reset) `band`, `fine` and `trim` show the preset inputs directly, so the DCO runs on the preset codes from time zero and nothing steps when the registers take over. The pass-through applies the same 1 to 253 limit to `preset_fine` as the load does.
+ACQUIRE counts `early` over windows of 256 periods. A window is balanced when its count lies within 128 ± 16, the band did not spill and the long slip check stayed quiet. Each balanced window moves the PI filter down one gear (three by default, Kp and Ki ×8 a gear). When the last gear is reached the loop-gain calibration runs for 1034 periods, and after it a fresh balanced window ends ACQUIRE.
 
-## States
+### Returning to ACQUIRE
 
-| Code | State | What runs | Leaves when |
-|---|---|---|---|
-| 0 | START | presets loaded, outputs show the presets | next edge, to TRACK if `start_track` is high, else ACQUIRE |
-| 1 | ACQUIRE | PI filter with gears, spill, dither | a balanced window in the final gear |
-| 2 | INJECT | filter frozen, `inj_en` high | 64 periods |
-| 3 | TRIM | trim loop, `mode_trim` high | 8 decision reversals after the trim's gear change |
-| 4 | TRACK | FTL, trim modulator keeps running | (lock and loss of lock not built yet) |
+ACQUIRE is entered again after HOLD, after a loss of lock and after a new N. If ACQUIRE has never completed (a cold start cut short, or a part brought up with `start_track`), it starts over in the first gear. Otherwise it first measures the ring for one window with the filter and the dither stopped. It counts reference edges against the window's 256 `fb_clk` periods, and one edge in 256 is 15.6 MHz at 4 GHz. Within one edge it continues in the second gear, which slews about 4 MHz/µs, and otherwise in the first gear, which slews about 31 MHz/µs. The final gear alone slews 0.5 MHz/µs, so a ring that drifted 40 MHz in HOLD would otherwise need 80 µs.
 
-ACQUIRE counts `early` over windows of 256 periods. A window is balanced when its count lies within 128 ± 16 and the band did not spill during it. Each balanced window moves the PI filter down one gear, and a balanced window in the final gear ends ACQUIRE. We use this in place of a cycle-slip test, because the slip detector needs the reference-domain count, which comes with the LOR detector. A tri-state PFD that slips keeps giving the same sign, so a slipping loop never shows a balanced window.
+### HOLD
+
+HOLD has priority over every other event. It is entered on `lor` (from `div16_clk` through two flops) from any state but START. The detector's `arm` input is tied high, so it watches the reference from reset on. The integral, band and trim stop, the dither and injection are off, `align` stops low, and the slip checks, window counters and state timer are held. The MASH keeps modulating the frozen word, so the fine code keeps its average. The output stays on the ring, which the clock switch sees from `lor`. HOLD is left once `lor` is low and the reference count has moved in 64 periods with no gap of four periods, and ACQUIRE then starts with a fresh timer as above. A dead reference also reads as slips on the long check, so that check confirms a drift for 8 periods before acting, which is longer than the detector's 4-period flag.
+
+### Lock and loss of lock
+
+Lock is asserted in TRACK at the end of a 256-period window with no long or short slip, the FTL not paused, and FTL decisions that dither: at least 16 of them, with a quarter to three quarters at 1. A long slip in INJECT, TRIM or TRACK, or the fine integer at 1.0 or 253.FFFF in TRACK, is a loss of lock and returns to ACQUIRE from the current codes. A short slip in TRACK drops `lock`, pauses the FTL (and the trim frames) for 32 periods and realigns the PWC frame, and lock must then be earned again over a full window.
+
+### CAL_FAIL
+
+`cal_fail` is sticky until reset.
+
+| Cause | Test |
+|---|---|
+| band and fine both at a rail | band 31 with the integral at 253.FFFF, or band 0 with it at 1.0, for 256 periods in a row in ACQUIRE |
+| trim at its rail | trim accumulator at −64.0 or +63.0 in TRIM or TRACK |
+| a state outlasts four times its budget | the timer limits in the state table |
+
+### Register writes
+
+Writes come from `apb_registers` as one `load` pulse at a frame boundary (`frame_boundary` is `pwc_frame`'s `frame_tick`), with every value already held. A CODES write moves band, fine integer and trim at once, in any state but START and HOLD, where no frame runs and the write waits. A CONTROL write whose N differs from the sequencer's is held until the next frame boundary, then changes `nsel` and restarts ACQUIRE. The gain registers (KP, KI, KF, GEARS) feed the loop filter and sequencer directly, and the register block already takes them at a frame boundary.
+
+## Slip checks
+
+`slip_detector` has only `early`, the decisions and the reference count to work with.
+
+The long check counts reference edges against `fb_clk` periods. `ref_count_sync` reads the reference's 2-bit Gray count through two flops and gives the number of edges a period. Its first count after reset only sets the starting point, and the check waits for it, because the reference may have run while `fb_clk` was held in reset. The drift (edges less periods) restarts at every state change and every 256 periods, and a drift of 2 is flagged after 8 more periods unless HOLD has begun.
+
+The short check runs in TRACK while the FTL runs. It first learns on which side of the reference the feedback edge sits, from 32 periods of the same `early`. If `early` is not steady, it keeps trying and the side check stays off. Once learned, 8 periods in a row on the other side are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
+
+With injection on, the feedback edge trails the reference by the injection path and the divider (about 110 ps at tt), so `early` reads 1.
+
+| Slip | Seen by | Within |
+|---|---|---|
+| ring gains one or more output cycles (feedback edge moves 250 ps earlier or more, to the reference's other side) | side check | about 9 periods |
+| ring loses cycles and the PWC decisions then keep one sign (the injected edge has left EN's middle) | decision run, only once locked | 32 decisions, about 70 to 90 periods |
+| ring loses cycles and the decisions still dither | not seen | |
+| a drift of 2 reference edges in a window (a lost or a far-off ring) | long check | 8 periods after the drift |
+
+The third row is the gap. A feedback edge that moves later stays on the same side of the reference, and when the injected edge lands outside EN both PWC slots hold free pulses, so the decisions dither on the trimmed offset and look like lock. The FTL then stops steering without any flag. The logic bench's slip cases, which retard the ring by one to four cycles in a model whose decisions keep dithering, show exactly this and stay listed as misses.
 
 ## Loop filter
 
-The integral accumulator has 8 integer and 16 fraction bits. The word passed to the MASH is the next integral plus the proportional term, so the fine code answers `early` in the same cycle (one `fb_clk` of latency from the `early` sample to the DAC). Both the integral and the word are held within 1.0 and 253.FFFF, because the MASH 1-1 adds −1 to +2 and 254 would emit 256.
+The integral accumulator has 8 integer and 16 fraction bits. The word passed to the MASH is the next integral plus the proportional term and the calibration wave, so the fine code answers `early` one `fb_clk` edge later. Both the integral and the word are held within 1.0 and 253.FFFF, because the MASH 1-1 adds −1 to +2 and 254 would emit 256.
 
-| Parameter | Default | Value in fine steps |
+The gains come from the registers as mantissa / 2^shift fine steps. Kp and Ki are multiplied by the loop-gain factor (8 fraction bits, 1.0 until the first calibration) and shifted up by the gear bits for each gear above the last.
+
+| Register field | Reset | Value in fine steps |
 |---|---|---|
-| `KP_MANTISSA`, `KP_SHIFT` | 19, 6 | Kp = 0.297 |
-| `KI_MANTISSA`, `KI_SHIFT` | 1, 8 | Ki = 0.0039 per period |
-| `KF_MANTISSA`, `KF_SHIFT` | 1, 4 | Kf = 1/16 per decision |
-| `BAND_STEP` | 160 | one band in fine codes |
-| `KP_GEAR_BITS`, `KI_GEAR_BITS` | 3, 3 | each gear above the last multiplies Kp and Ki by 8 |
-| `GEARS` (sequencer) | 3 | Kp = 19 and Ki = 0.25 in the first gear |
+| KP mantissa, shift | 19, 6 | Kp = 0.297 |
+| KI mantissa, shift | 1, 8 | Ki = 0.0039 per period |
+| KF mantissa, shift | 1, 4 | Kf = 1/16 per decision |
+| GEARS gears, Kp bits, Ki bits | 3, 3, 3 | Kp = 19 and Ki = 0.25 in the first gear |
+| `BAND_STEP` (parameter) | 160 | one band in fine codes |
 
-Early = 1 means the reference leads, so the DCO must speed up and the code rises. In ACQUIRE, when the integer would pass 253 the band steps up by one and the integral drops by `BAND_STEP`, and below 1 the band steps down and the integral rises by the same amount. At band 0 or 31 the integral is simply held. The spill is enabled in ACQUIRE only. In TRACK a band step would be a large frequency jump in the middle of lock, so the FTL is held at the fine limits instead.
+Early = 1 means the reference leads, so the DCO must speed up and the code rises. In ACQUIRE, when the integer would pass 253 the band steps up by one and the integral drops by `BAND_STEP`, and below 1 the band steps down and the integral rises by the same amount. At band 0 or 31 the integral is simply held. The spill is enabled in ACQUIRE only, because in TRACK a band step would be a large frequency jump in the middle of lock.
+
+Downward spills also stop while the LOR detector reports `below_floor` (through two flops), which keeps the ring fast enough for the detector's 4-period flag. The ring can then still go down by the fine range of its band, about a band step.
 
 In TRACK each valid decision moves the integral by Kf. A decision of 1 means the EN pulse, which holds the injected edge, was wider than the free pulse, so the free ring runs fast and the code falls.
 
+## Loop-gain calibration
+
+The bandwidth of the PI loop is f_c = Kp·Kdco/(2π·a·f_out) with K_bb = 1/a from the dither. Kdco (0.27 to 0.43 MHz a step) and a (2.35 to 3.89 ps) move together over corners and would spread f_c about 2.1 to 1. We measure Kdco/a in the last gear and scale Kp and Ki so that the loop sees its nominal value.
+
+Write g = Kdco/(f_out·f_ref) for the move of the feedback edge per fine step and reference period (0.5 ps at 0.5 MHz a step and 4 GHz). Then f_c = Kp·(g/a)·f_ref/(2π), so holding g/a holds f_c at every N. Kp = 19/64 was sized for Kdco = 0.5 MHz and a = 3 ps, so the nominal is (g/a)₀ = 1/6 and f_c = 1.97 MHz.
+
+`gain_cal` adds a square wave to the fine word: +A for P periods, −A for P periods and 0 for one period, with A = 2 steps and P = 5. The odd period of 11 never lines up with the dither's period of 8, so every point of the wave sees all eight dither codes. At 22.7 MHz the wave is eleven times the crossover, and the loop takes back less than 1% of it. The wave leaves a triangle on the feedback edge, g·A·t(j), with t = 1, 2, 3, 4, 5, 4, 3, 2, 1, 0, 0 over the wave period. Its centred peaks are +2.73·A·g and −2.27·A·g. At the fast corner (g = 0.43 ps) the upper peak is 2.35 ps, level with a there, so the triangle just stays within ±a.
+
+While the dithered detector is linear, the mean of 2·early − 1 is the edge's offset over a. We correlate it with the triangle's centred shape, using the integer weights w(j) = P² − (2P+1)·t(j) (14, 3, −8, −19, −30, −19, −8, 3, 14, 25, 25, which sum to zero). The weights are taken two periods late, the time from the code to `early` reaching the logic. Over M = 93 wave periods the sum is
+
+C = Σ (2·early − 1)·w = η·(g/a)·A·M·Σw²/(2P+1) = η·(g/a)·57 660,
+
+where η (about 0.87) is what the detector's latency and the dither's eight levels leave of the ideal correlation. The factor is gain = 256·TARGET/C with TARGET = 8400, which sets gain = 256 at the nominal g/a with η = 0.874. The division is done one quotient bit a period, and C is floored at TARGET/4, so the gain runs from 0.25 to 4.0. The gain is kept through HOLD and later passes, and every pass through the last gear measures it again. It is readable as GAIN_CAL (status `gain_factor`, 256 = 1.0).
+
+The whole calibration takes one settling wave period, 1023 periods of correlation and 10 periods of division, 4.2 µs in all. The testbench's behavioural loop at five pairs of Kdco and a gave the table below, so f_c lands within −4% and +9% of 1.97 MHz in that model, a spread of 1.14 to 1.
+
+| Kdco (MHz a step), a (ps) | Gain expected, 256·(1/6)/(g/a) | Gain measured | Error |
+|---|---|---|---|
+| 0.27, 3.89 | 615 | 669 | +8.8% |
+| 0.35, 3.06 | 373 | 375 | +0.5% |
+| 0.43, 2.35 | 233 | 238 | +2.0% |
+| 0.27, 2.35 | 371 | 375 | +1.0% |
+| 0.43, 3.89 | 386 | 369 | −4.4% |
+
+The slow corner's error is the largest because its triangle spans only about 2.4 dither steps, so the eight levels still show. A larger A would help there but push the fast corner's triangle past a.
+
 ## PWC frames and trim
 
-`align` toggles on every `fb_clk` edge outside START. `dec` is sampled at the edge where `align` rises, so it belongs to the frame that just ended. The first sample after any state change is dropped because its frame was measured partly under the old state. We sample `dec` through one flop. The StrongARM settles it at slot 2, more than a reference period before the sample, and it stays put until the next strobe.
+`align` is high for one period and low for the next, outside START and HOLD. `dec` is sampled at the edge where `align` rises, so it belongs to the frame that just ended. Decisions are dropped where their frame is incomplete: the first after a state change, the first two after `align` has been idle (the first rise has no EN pulse behind it), the first after an idle period, and the first after every change of `mode_trim`.
+
+Every 32 frames `align` stays low for one more period. Slot 0 then moves to the other reference period, whose rising edge flips the CSCS the other way, so the FTL sees both flip directions for equal numbers of frames and averages any asymmetry between them.
+
+In TRACK a burst of 8 trim-mode frames comes every 128 frames, with the FTL paused. Their decisions go to the trim loop in its fine gear (1/8 code each), which follows an offset that moves with supply or temperature after lock at about 0.85 codes a µs. The burst is centred on an idle period, so each flip direction loses four FTL frames. With the burst at the end of one direction, the testbench's loop settled 3.5 steps off under a 3 ps asymmetry.
 
 The trim accumulator is signed with 7 integer and 3 fraction bits. For the first 64 decisions in TRIM each decision moves it by one code, then by 1/8 code. A decision of 1 raises the trim, because a higher code makes a 1 less likely. A reversal is a decision that differs from the one before it, and TRIM ends on the eighth reversal after the gear change. A first-order modulator adds the fraction's carry to the integer once a frame, and the accumulator is held within −64.0 and +63.0 so the code never wraps.
 
 ## Dither
 
-A plain 3-bit LFSR never shows 000, which would leave the dither one step short of ±a and off centre. We flip the feedback when the two kept bits are zero, which splices 000 into the sequence, so all eight codes come once every eight periods. The dither is 0 outside ACQUIRE.
+A plain 3-bit LFSR never shows 000, which would leave the dither one step short of ±a and off centre. We flip the feedback when the two kept bits are zero, which splices 000 into the sequence, so all eight codes come once every eight periods. The dither is 0 outside ACQUIRE and while ACQUIRE measures the ring's frequency.
+
+## Timing of each path
+
+| Path | Latency in `fb_clk` periods |
+|---|---|
+| `early` to the fine code | 1 |
+| `dec` to the fine code | sampled where `align` rises, code 1 later |
+| reference edge to `ref_step` | 3 (two synchroniser flops and the difference) |
+| long slip, drift of 2 to ACQUIRE | 9 |
+| short slip, side change to `lock` low | 9 |
+| `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
+| `below_floor` to the spill floor | 2 |
+| register write to `load` | two `fb_clk` flops, then the next frame boundary (up to 3 periods) |
+| `load` with a new N to `nsel` and ACQUIRE | the next frame boundary (up to 3 periods) |
+| TRACK entry to `lock` | 256 at least, one clean window |
 
 ## d_cosim
 
@@ -130,56 +237,9 @@ iverilog -g2012 -s datum_inject_logic -o datum_inject_logic.vvp rtl/*.sv
 .model to_analog dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 input_load=1f t_rise=10p t_fall=10p)
 ```
 
-The instance lists the 27 input bits, then the 29 output bits, each bus MSB first (bench/cosim_smoke.sp has the full lines). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
+The instance lists the 71 input bits, then the 69 output bits, each bus MSB first (bench/cosim_smoke.sp has the full lines). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
 
-## Testbench
-
-tests/rtl/tb_logic.sv drives the loop filter, the MASH and the trim loop on their own, then the top module. For the start-up it closes the loop around a small behavioural DCO, PFD and PWC. The DCO runs at `band` × 160 + `fine` fine steps, each step of error moves the feedback edge by 0.5 ps a period, the PFD's memory is held to one period, and the PWC sees a comparator offset that the trim must cancel. It prints one line per check and a closing line, and ends with `$fatal` when a check fails.
-
-| Check | What it shows |
-|---|---|
-| `reset_no_unknown_output` | no X or Z on any output during reset and after release, with `start_track` low and high |
-| `pi_early_raises_code`, `pi_late_lowers_code` | Ki into the integral and Kp into the word, each with the right sign |
-| `spill_up_one_band`, `spill_down_one_band` | band ±1 and the integral moved back by 160 codes |
-| `rail_high_held`, `rail_low_held` | at band 31 and band 0 the integer stays in 1 to 253 and the code in 252 to 255 or 0 to 3 |
-| `ftl_dec_lowers_fine` | Kf per decision, dec = 1 lowers the code |
-| `mash_mean_equals_fraction` | over 2^16 cycles the code's mean is the fraction within one count, and every code is within −1 to +2 |
-| `trim_gear_change`, `trim_exit_on_eight_reversals` | one code a decision for 64 decisions, then 1/8, and done on the eighth reversal |
-| `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator and never wraps |
-| `ftl_sign_in_track` | with `start_track` the first decision is dropped and the rest move the code by Kf |
-| `align_every_second_period`, `dither_covers_eight_codes` | frame timing and the dither sequence |
-| `cold_start_in_band`, `cold_start_with_spill` | START, ACQUIRE, INJECT, TRIM and TRACK in order, trim within 2 codes of the offset, code within 4 steps of the target |
-
-```
-iverilog -g2012 -o tb_logic.vvp rtl/*.sv tests/rtl/tb_logic.sv && vvp -n tb_logic.vvp
-verilator --lint-only -Wall --top-module datum_inject_logic rtl/*.sv
-verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb_logic.sv
-```
-
-## Design failures
-
-**Double clocking through adc_bridge.** The first smoke run moved the fine code twice as fast as Kf allows. The bridge had `in_low = 0.3` and `in_high = 0.4`, and between them it outputs X. Icarus takes both 0 to X and X to 1 as rising edges, so every `fb_clk` edge clocked the logic twice. The fix is a single threshold (`in_low = in_high = 0.35`) on every bridge into the logic.
-
-**Slow, ringing acquisition.** With Kp doubled and Ki quadrupled per gear, the behavioural loop in the testbench took 16 000 periods to leave ACQUIRE from 70 MHz off. With a bang-bang detector the loop slews at Ki per period, overshoots by the phase that the tri-state PFD remembers, and only Kp removes energy at each crossing, so it rang for many windows before a window balanced. Raising Kp with Ki (×8 each per gear, three gears) cut this to about 2 000 periods. These gear settings are first guesses that the model must confirm against the measured Kdco and dither step.
-
-**Testbench crash in Icarus.** vvp stopped with a segmentation fault before its first line when a queue was declared inside an automatic task. The queue now lives at module level and is cleared at the start of each run.
-
-**Icarus sensitivity warnings.** Icarus reports "constant selects in always_* processes are not fully supported" for part-selects inside `always_comb`. The affected expressions were moved to continuous assignments or casts, so the build is quiet.
-
-## Results
-
-All figures come from RTL simulation, with no corner, since the logic has no transistors.
-
-| Run | Figure | Value |
-|---|---|---|
-| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 18 passed, 0 failed` |
-| tests/rtl/tb_logic.sv, behavioural loop, start 140 fine steps low in the target band | periods from reset to TRACK | 2017 |
-| tests/rtl/tb_logic.sv, behavioural loop, start 140 fine steps low one band below | periods from reset to TRACK | 2011 |
-| tests/rtl/tb_logic.sv, behavioural loop, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −14 |
-| bench/cosim_smoke.sp, ngspice 45 d_cosim | mean fine code before the first decisions (preset 128) | 127.75 |
-| bench/cosim_smoke.sp | mean fine code after 0.5 µs of `dec` = 1 | 124.47 |
-| bench/cosim_smoke.sp | mean fine code after a further 0.5 µs of `dec` = 0 | 128.06 |
-| verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
+A domain whose clock never ticks and whose reset never falls keeps unknown flops in simulation, and an unknown `lor` or register load spreads into the loop. Decks that leave the LOR detector and the registers idle therefore give `div16_clk` and `pclk` one edge while `rst_n` is low (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp do). The slip check needs the reference, so these decks feed `ref_clk` from the reference buffer's input.
 
 ## Loss of reference
 
@@ -266,3 +326,87 @@ The block models take round numbers near the first landing's tt figures, and no 
 | slip_1 to slip_4 | locked, ring retarded by one to four output cycles | lock drops, lock again, fine within 16 codes |
 
 A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band.
+
+## Testbench
+
+tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the reference count, the sequencer, the slip checks and the frame timing on their own, then the top module with the real LOR detector, clock switch and registers. For the start-up cases it closes the loop around a small behavioural DCO, PFD and PWC. The DCO runs at `band` × 160 + `fine` fine steps, and each step of error moves the feedback edge by g (0.5 ps by default) a period and the EN width by the same amount. The PFD's dither spreads the reference over ±a (3 ps by default) in eight steps, its memory is held to one period, and its flop adds a period of latency. The PWC sees a comparator offset that the trim must cancel, and optionally a flip asymmetry that alternates with the frame's parity. With injection on, the feedback edge sits a set distance behind the reference, and a slip moves it by whole ring cycles and (when the edge has left EN) adds 20 ps to EN. The reference edges come from the model's unwrapped phase, one a period plus or minus one for each whole period of drift, and can be stopped. It prints one line a check and a closing line, and ends with `$fatal` when a check fails.
+
+| Check | What it shows |
+|---|---|
+| `reset_no_unknown_output` | no X or Z on any of the 69 output bits during reset and after release, with `start_track` low and high |
+| `presets_without_reset_edge` | with no edge on `rst_n` or any clock, the straps reach the DACs and the fine preset is held within 1 to 253 |
+| `pi_early_raises_code`, `pi_late_lowers_code` | Ki into the integral and Kp into the word, each with the right sign |
+| `spill_up_one_band`, `spill_down_one_band` | band ±1 and the integral moved back by 160 codes |
+| `rail_high_held`, `rail_low_held` | at band 31 and band 0 the integer stays in 1 to 253, the code in 252 to 255 or 0 to 3, and both rail flags are up |
+| `band_floor_stops_spill_down` | with the floor up the band stays and the integral rests at 1.0 |
+| `ftl_dec_lowers_fine` | Kf per decision, dec = 1 lowers the code |
+| `mash_mean_equals_fraction` | over 2^16 cycles the code's mean is the fraction within one count, and every code is within −1 to +2 |
+| `trim_gear_change`, `trim_exit_on_eight_reversals` | one code a decision for 64 decisions, then 1/8, and done on the eighth reversal |
+| `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator, never wraps, and the rail flag is up at −64 |
+| `ref_step_counts_edges` | 0, 1, 2 and 3 edges a period read right, and the count at reset release is taken as the start |
+| `hold_has_priority_and_masks_timers` | lock after one window, HOLD at once on `lor` even with a slip, 20 000 periods in HOLD with no CAL_FAIL, HOLD left 64 periods after the reference returns, first gear when ACQUIRE never completed |
+| `hold_return_gear_from_error` | after a full pass, a return with the ring on frequency measures and takes the second gear, and one with an extra edge every eighth period takes the first |
+| `state_budgets_set_cal_fail` | CAL_FAIL not at 7990 and set by 8010 periods of an unbalanced ACQUIRE, and likewise at 2000 periods of TRACK without lock |
+| `rails_set_cal_fail` | band and fine at a rail for 250 periods leave CAL_FAIL clear and for 257 set it, and the trim rail in TRACK sets it |
+| `slip_or_fine_rail_loses_lock` | a long slip and the fine rail each drop lock and return to ACQUIRE |
+| `nsel_write_at_frame_boundary` | a new N waits for the frame boundary, with later data ignored, then restarts ACQUIRE |
+| `long_slip_two_counts` | a drift of one passes, two either way is flagged 8 periods later, and HOLD masks it |
+| `short_slip_side_change` | 7 periods on the other side pass, 8 are flagged |
+| `short_slip_decision_run` | 31 decisions of one sign pass, 32 are flagged |
+| `frame_parity_and_trim_frames` | over 530 periods, 8 idle periods, 260 frames, 16 trim frames and 13 dropped decisions, each counted from the schedule |
+| `start_track_stays_in_track` | with reset held while the reference runs, the bring-up path enters TRACK and stays there for 1000 periods |
+| `ftl_sign_in_track` | with `start_track` the first two decisions are dropped, the next 30 lower the code by Kf each, and the following 200 periods raise it by exactly the 89 FTL decisions the schedule leaves |
+| `align_every_second_period`, `dither_covers_eight_codes` | frame timing and the dither sequence |
+| `cold_start_in_band`, `cold_start_with_spill` | START, ACQUIRE, INJECT, TRIM and TRACK in order, lock within 6250 periods (25 µs), trim within 2 codes of the offset, mean code within 4 steps of the target, no CAL_FAIL |
+| `flip_asymmetry_averaged` | a ±3 ps flip asymmetry leaves the mean code within 1.5 steps of the target (one direction alone would give 6) |
+| `background_trim_follows_offset` | an offset that moves 6 ps after lock is followed by the trim within 2 codes, with lock held |
+| `short_slip_drops_lock_and_realigns` | a slip of one cycle earlier drops lock within 12 periods, one later within 100, each with the FTL paused and `align` idle |
+| `trim_past_rail_sets_cal_fail` | an 80 ps offset leaves the trim at its rail with CAL_FAIL |
+| `hold_in_track_and_relock` | the reference stopped in TRACK for 20 µs: HOLD with injection and dither off and the codes frozen, then lock again with no CAL_FAIL |
+| `nsel_write_forces_acquire` | a CONTROL write over APB changes `nsel` and restarts ACQUIRE |
+| `gain_calibration_over_corners` | at five pairs of Kdco and a, the gain within 10% of 256·(1/6)/(g/a), with lock and no CAL_FAIL |
+
+```
+make test-rtl
+verilator --lint-only -Wall --top-module datum_inject_logic rtl/*.sv
+verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb_logic.sv
+```
+
+## Design failures
+
+**Double clocking through adc_bridge.** The first smoke run moved the fine code twice as fast as Kf allows. The bridge had `in_low = 0.3` and `in_high = 0.4`, and between them it outputs X. Icarus takes both 0 to X and X to 1 as rising edges, so every `fb_clk` edge clocked the logic twice. The fix is a single threshold (`in_low = in_high = 0.35`) on every bridge into the logic.
+
+**Slow, ringing acquisition.** With Kp doubled and Ki quadrupled per gear, the behavioural loop in the testbench took 16 000 periods to leave ACQUIRE from 70 MHz off. With a bang-bang detector the loop slews at Ki per period, overshoots by the phase that the tri-state PFD remembers, and only Kp removes energy at each crossing, so it rang for many windows before a window balanced. Raising Kp with Ki (×8 each per gear, three gears) cut this to about 2 000 periods.
+
+**Testbench crash in Icarus.** vvp stopped with a segmentation fault before its first line when a queue was declared inside an automatic task. The queue now lives at module level and is cleared at the start of each run.
+
+**Icarus sensitivity warnings.** Icarus reports "constant selects in always_* processes are not fully supported" for part-selects inside `always_comb`. The affected expressions were moved to continuous assignments or casts, so the build is quiet.
+
+**Bring-up path left TRACK.** In the first d_cosim smoke run with the slip check, the logic left TRACK for ACQUIRE 12 periods after reset. The reference count reads 0 edges for the periods that its synchroniser needs after reset, so the drift reached 2 before the first edge was counted. The check now waits until the count is valid, and `start_track_stays_in_track` holds reset for several periods with the reference running, as the loop bench does.
+
+**Unknown flops in idle domains.** With `div16_clk` and `pclk` held low and `rst_n` low from time zero, the LOR detector and the register block never saw a reset, and their unknown `lor` and `load` reached the sequencer. The decks now give those clocks one edge in reset.
+
+**Trim frames on one flip direction.** The first trim bursts sat at the end of a 128-frame cycle, inside one flip direction, so that direction lost eight FTL decisions in 64. Under a ±3 ps flip asymmetry the loop settled 3.5 steps off. Centring each burst on a direction change gives both the same count.
+
+**Calibration aligned to the wrong period.** With the weights taken one period late, the gain came out 29% off at the slow corner. Two periods, the code-to-`early` latency of the loop, gives the largest correlation and the 8.8% above.
+
+## Results
+
+All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
+
+| Run | Figure | Value |
+|---|---|---|
+| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 39 passed, 0 failed` |
+| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 3079 and 3335 (13.3 µs) |
+| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 3065 and 3321 |
+| same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −15 |
+| same, ±3 ps flip asymmetry | mean code against the target | −0.13 steps |
+| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 85 |
+| same, five pairs of Kdco and a | worst gain error | +8.8% (0.27 MHz a step, 3.89 ps) |
+| verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
+| bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
+| same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
+| bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
+| same, with the RTL before this change | same figures | −21.68°, 0.74 ps, 1.94 and 1.44 MHz |
+
+The behavioural loop's wander moves because the logic now drops the decision of the first frame after `align` starts, which has no EN pulse behind it. The FTL's first step then comes one frame later and the MASH's pattern over the last eight periods differs. With that one decision kept, the same deck gives the earlier figures exactly.
