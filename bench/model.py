@@ -26,9 +26,9 @@ FINE_CENTRE = 128
 MODEL = common.ROOT / "model"
 RTL = common.ROOT / "rtl"
 
-# cold start: reset released at 0.5 us, run to 60 us unless lock has held for 2 us first
+# cold start: reset released at 0.5 us, run to 40 us unless lock has held for 2 us first
 RELEASE = 0.5e-6
-COLD_STOP = 60e-6
+COLD_STOP = 40e-6
 LOCK_HOLD = 2e-6
 # The largest comparator offset the cold start carries: 7/8 of the trim's positive reach, the most the
 # trim can cancel and still dither clear of its rail.

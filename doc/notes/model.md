@@ -1,11 +1,15 @@
 # Real-number model
 
-The model is a set of event-driven SystemVerilog block models (`real` quantities, Icarus `-g2012`, time
-unit 1 ps and precision 1 fs) placed around the real loop logic. Each block reads its corner parameters by
-name from one file, given on the command line as `+model_params=FILE`, with one name and one number in SI
-units a line. A missing or unreadable entry stops the run with `$fatal`.
+The model is a set of event-driven SystemVerilog block models placed around the real loop logic
+(`rtl/datum_inject_logic.sv`) and run in Icarus (`-g2012`, time unit 1 ps, precision 1 fs). The ring is a phase
+accumulator in cycles, the injection is a phase step taken from the transistor PDR, and the dividers, PFD and PWC
+turn ring edges and codes into the bits the logic reads. Every corner figure the blocks use comes from a short
+transistor run that the `model` bench makes at the same corner, so the model follows the circuit as it changes.
 
-## Block models
+Each block reads its parameters by name from one file, given on the command line as `+model_params=FILE`, with
+one name and one number in SI units a line. A missing or unreadable entry stops the run with `$fatal`.
+
+## Blocks and equations
 
 | Module | File | Stands for |
 |---|---|---|
@@ -17,7 +21,44 @@ units a line. A missing or unreadable entry stops the run with `$fatal`.
 | `model_params` | model/model_params.sv | package that reads the parameter file |
 | `datum_inject_model` | model/datum_inject_model.sv | top: reference, reset, the blocks, the logic and the checks |
 
-### Ports
+**DCO.** The free-running frequency is linear in the codes around the calibrated one,
+
+    f = f_cal + Kdco · ((band − band_cal) · band_codes + fine − fine_cal)
+
+and the phase θ (in cycles) integrates f. `ring_clk` rises at every whole cycle, which is the rising crossing of
+p1 − n1, and falls half a cycle later. A current-starved ring runs at a frequency close to proportional to its
+current, and both DACs add current, so a straight line is a fair fit across the bands. A kick adds to θ at once.
+A retarding kick never takes back an edge already given, so the next edge simply comes later.
+
+**Injection.** Each rising reference edge with `inj_en` high flips the switch after the flip delay. The ring's
+phase at the flip, φ, is read from the last rising crossing and the present frequency, and the flip adds
+PDR(φ)/360 cycles to θ. The PDR is the transistor table, read with straight lines between its points and repeated
+every 360°. The lock phase is therefore not a parameter of the block. It is where the table crosses
+−360 · fERR / f_ref on its falling branch, exactly as in the ring.
+
+**Dividers.** `fb_clk` rises on one ring edge in N (14, 16, 18 for `nsel` 0, 1, 2, and 18 for 3) and stays high
+for 8 ring cycles, as the Johnson counter does. `div16_clk` divides the ring by 16 and runs freely.
+
+**PFD.** The reference edge is delayed by `dither` × the dither step. A reference edge sets UP, a feedback edge
+sets DN and both together clear, so a large frequency error keeps giving the same bit. `early` is what the
+feedback edge finds (1 when the delayed reference came first). It changes 30 ps after the feedback edge, so the
+logic, which samples on that same edge, takes the bit of the period before, as it does on transistors.
+
+**PWC.** A frame starts where `align` rises. Under injection the EN slot carries the ring's free-running error
+accumulated over the reference period before it,
+
+    w_EN − w_free = (f̄ − N · f_ref) / (N · f_ref²)
+
+where f̄ is the mean free-running frequency over that period (integrated from `frequency`, so the MASH's steps
+count). The comparator sees
+
+    d = (w_EN − w_free) + offset − trim · trim_step
+
+and `dec` = 1 when sign · d > 0, 1.5 ns into the frame (the strobe at slot 2). In trim mode two free slots are
+compared, so only the offset and the trim are left. With `inj_en` low there is no injected edge and the width
+term is zero. An error of 1 MHz is 1.0 ps at N = 16.
+
+## Ports
 
 | Module | Port | Dir | Type | Use |
 |---|---|---|---|---|
@@ -28,28 +69,161 @@ units a line. A missing or unreadable entry stops the run with `$fatal`.
 | `injection_model` | `ref_clk`, `inj_en` | in | logic | reference at `ref_in`, injection enable |
 | | `ring_clk`, `frequency` | in | logic, real | from `dco_model` |
 | | `kick_event`, `kick` | out | logic, real | to `dco_model` |
-| `divider_model` | `ring_clk`, `nsel` | in | logic, logic [1:0] | N = 14, 16, 18 for nsel 0, 1, 2 (3 gives 18) |
-| | `fb_clk`, `div16_clk` | out | logic | feedback clock (high for 8 ring cycles), ring / 16 |
+| `divider_model` | `ring_clk`, `nsel` | in | logic, logic [1:0] | |
+| | `fb_clk`, `div16_clk` | out | logic | feedback clock, ring / 16 |
 | `pfd_model` | `ref_clk`, `fb_clk`, `dither` | in | logic, logic, logic [2:0] | |
-| | `early` | out | logic | 1 when the reference (delayed by the dither) came first, updated 30 ps after the fb edge |
-| `pwc_model` | `align`, `mode_trim`, `inj_en`, `trim`, `nsel` | in | logic | from the logic; `trim` is two's complement |
+| | `early` | out | logic | 1 when the delayed reference came first |
+| `pwc_model` | `align`, `mode_trim`, `inj_en`, `trim`, `nsel` | in | logic | from the logic, `trim` in two's complement |
 | | `frequency` | in | real | from `dco_model` |
-| | `dec` | out | logic | 1 when EN (or slot 1 in trim mode) is wider after offset and trim |
+| | `dec` | out | logic | 1 when EN (slot 1 in trim mode) is wider after offset and trim |
 
-### Parameters
+## Parameters and where they come from
 
-| Name | Unit | Used by | Meaning |
+The `model` bench (`bench/model.py`) measures every corner parameter on the transistor netlists it is given.
+The calibration and the PDR are the loop bench's own functions (`calibrate()` and `injection()` in
+`bench/loop.py`), so both benches build the model from the same kind of run.
+
+| Name | Unit | Meaning | Run |
 |---|---|---|---|
-| `dco_freq_hz` | Hz | dco | free-running frequency at the calibrated code |
-| `dco_band`, `dco_fine` | code | dco | the calibrated code |
-| `dco_kdco_hz` | Hz | dco | frequency step of one fine code |
-| `dco_band_codes` | fine codes | dco | one band step in fine codes |
-| `dco_start_cycles` | cycles | dco | ring phase at time zero |
-| `inj_flip_delay_s` | s | injection | `ref_in` to the switch's flip |
-| `inj_pdr_points` | | injection | number of PDR points (3 to 64) |
-| `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | injection | PDR point K: ring phase at the flip and the phase advance it leaves |
-| `pfd_dither_step_s` | s | pfd | reference delay per dither code |
-| `ref_hz` | Hz | pwc, top | reference frequency |
-| `pwc_offset_s` | s | pwc | comparator offset, positive when slot a (EN) looks wider |
-| `pwc_trim_step_s` | s | pwc | width moved by one trim code |
-| `pwc_sign` | +1 or −1 | pwc | measured decision sign, +1 when dec rises for a wider slot a |
+| `dco_freq_hz` | Hz | free-running frequency at the calibrated code | free run of the PDR deck at that code |
+| `dco_band`, `dco_fine` | code | calibrated code for 4.0 GHz | `calibrate()`: DCO with the CSCS and the stage-2 loads |
+| `dco_kdco_hz` | Hz | one fine step, from fine ± 16 around the code | `calibrate()` |
+| `dco_band_codes` | fine codes | one band step, from the neighbouring band at the same fine code | `calibrate()` |
+| `dco_start_cycles` | cycles | ring phase at time zero | set by the case |
+| `inj_flip_delay_s` | s | `ref_in` to the switch's flip | `injection()`: one reference edge |
+| `inj_pdr_points`, `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | PDR, eight kicks over one ring cycle | `injection()` |
+| `pfd_dither_step_s` | s | reference delay per dither code, (code 7 − code 0) / 7 | short PFD run, 11 ns |
+| `pwc_offset_s` | s | offset at trim 0, positive when slot a (EN) looks wider | short PWC run, 24 ns |
+| `pwc_trim_step_s` | s | width moved by one trim code, from codes ±16 | short PWC run |
+| `pwc_sign` | ±1 | +1 when `dec` rises for a wider slot a (550 against 500 ps) and falls for a narrower one | short PWC run |
+| `ref_hz` | Hz | reference frequency, 250 MHz | |
+
+The PWC run drives the level of `spice/pwc.sp` with its slot counter taken out, so every other line of the level
+(the comparator's connection included) is simulated as written. The slots come from ideal pulses behind two
+inverters and 1 kΩ, six frames of 4 ns: two at equal widths, a at 450 and 550 ps against 500 ps, and trim ±16 at
+equal widths. The slope of the a integrator turns voltages into widths.
+
+## Top and its checks
+
+`datum_inject_model` drives a 250 MHz reference from `case_first_edge_s`, releases `rst_n` at `case_release_s`
+and ties the APB inputs low. The case entries of the parameter file set the straps (`case_start_track`,
+`case_nsel`, `case_preset_band`, `case_preset_fine`, `case_preset_trim`) and the run (`case_stop_s`,
+`case_hold_s`, `case_report_periods`, `case_expect_cal_fail`). The run ends at the stop time or once `lock` has
+held for `case_hold_s`. It prints one line for each event (state changes, lock, the gains of ACQUIRE's final
+gear, the output phase against the first reference edges) and ends with `failures N`.
+
+| Check | Fails when |
+|---|---|
+| outputs known | any logic output is X or Z at an `fb_clk` edge after reset release |
+| codes within rails | `fine` jumps by more than 192 codes with no band step (a wrap), or `trim` moves by more than 2 codes |
+| lock held | `lock` falls after it was first asserted |
+| no slip in TRACK | reference and feedback edges counted since TRACK began differ by more than 1 |
+| CAL_FAIL only where expected | `cal_fail` rises in a case that expects calibration to succeed, or never rises in one that expects it to fail |
+
+Icarus 13 takes any result of `$isunknown` as true inside an `if`, so the first check reduces the outputs with
+XOR and compares with X instead.
+
+## The model bench
+
+`python3 bench/model.py` runs at one corner under `signoff sim ... model` or by hand (`CORNER=tt`). It:
+
+1. calibrates the ring and takes the PDR and the flip delay (about 6 CPU-minutes),
+2. runs the short PFD and PWC decks (about 30 and 100 CPU-seconds at tt),
+3. writes the corner's parameters to `model/parameters.txt` in its run folder and compiles the model with the
+   logic,
+4. runs two cold starts from reset release at band 31 and fine 128, with the comparator offset moved by +56 and
+   by −56 trim codes, and
+5. computes the loop's crossover and phase margin.
+
+ACQUIRE starts from above (the logic keeps the ring over its band floor), so band 31 is the farthest start band.
+56 codes is 7/8 of the trim's positive reach, the largest offset the trim can cancel and still dither clear of
+its rail. `lock_time_us` is the later of the two locks. A cold start that never locks prints the run's own length
+from reset release (39.5 µs) as a lower bound, with a comment line, so a lock that never comes fails the row
+instead of stopping the bench.
+
+| Figure | Meaning |
+|---|---|
+| `kdco_mhz_per_step`, `band_step_codes`, `ppp_deg`, `lock_phase_deg`, `flip_delay_ps` | calibration |
+| `dither_step_ps`, `dither_a_ps` | one dither code, and half the spread of the eight codes (3.5 steps) |
+| `kdco_over_a` | Kdco / a in MHz per ps |
+| `pwc_offset_ps`, `pwc_trim_step_ps`, `pwc_decision_sign` | PWC level |
+| `kp_steps`, `ki_steps` | gains of ACQUIRE's final gear, after the logic's loop-gain calibration |
+| `loop_bw_mhz`, `phase_margin_deg` | crossover of the open loop and the phase margin there |
+| `lock_time_us` | reset release to lock, the worse of the two cold starts |
+| `model_assert_failures` | failed checks over both cold starts (a goal of 0 in the sign-off configuration) |
+
+### Loop gain
+
+`scripts/loop_gain.py` treats the loop in ACQUIRE's final gear as sampled once a reference period. With the
+dither on, the mean of `early` (as ±1) rises by 2/8 at each dither step, so the detector's gain is 1/(4 · step)
+per second of phase error. That is a spread of ±4 steps, not the ±3.5 steps between the outer codes that
+`dither_a_ps` reports. The open loop is
+
+    L(z) = Kdco / (4 · step · f_out · f_ref) · (Kp + Ki / (1 − z⁻¹)) · z⁻¹ / (1 − z⁻¹) · z⁻¹
+
+with one period of latency because the logic takes the PFD's bit of the period before. `loop_bw_mhz` is the
+frequency where |L| = 1, which for a proportional loop is Kp · Kdco / (2π · 4 · step · f_out), the
+architecture's f_c. The phase margin is taken there, factor by factor, so no phase is unwrapped.
+
+## Replay for the loop bench
+
+`replay()` in `bench/model.py` runs the model in TRACK (`start_track`) from the transistor run's codes and
+free-running frequency, with the first flip placed the transistor run's start error past the phase at which the
+injected ring settles (the PDR's falling crossing of −360 · fERR / f_ref nearest the lock phase). The first flip
+falls on the ring edge that launches the second divider edge, as in the transistor run. It returns the output
+phase at each of the ten reference edges, centred on the median of the last eight and folded into one output
+period, and the share of the first error that the first kick removes. The `loop` bench prints
+`model_error_pct` (the largest per-period difference from the transistor run over the ten periods, as a share of
+the start error), `first_kick_share_model` and `first_kick_share_transistor`. The measurement code is in
+`scripts/model_compare.py`. The loop bench runs the short PFD and PWC decks again for the replay's parameters,
+because benches share no results.
+
+## Fault
+
+`tests/faults/pwc_inputs_swapped.patch` swaps the comparator's inputs in `spice/pwc.sp`. The PWC run then reads a
+decision sign of −1, the trim runs away from the offset to its rail and the FTL pushes the ring away from
+4.0 GHz, so the cold starts never lock and `lock_time` fails. The integrator slope, offset and trim step come
+from va and vb directly and do not change.
+
+## Results
+
+Every figure here is from the model, built from schematic figures (ngspice on the xschem netlists). Nothing is
+from an extracted layout.
+
+At this revision the ring with the CSCS and its junction capacitance tops out at 3.75 GHz at tt (band 31,
+fine 255), so `calibrate()` fails with 4.0 GHz out of reach and the `model` bench gives no figure at any corner
+(`signoff sim signoff/datum_inject.toml model --corner tt`). To check the bench's own path, we ran it once by
+hand at tt with the target moved to 3.6 GHz and the reference to 225 MHz (N = 16), a development run whose
+figures judge no row:
+
+| Figure | tt, 3.6 GHz development run |
+|---|---|
+| calibrated code | band 29, fine 154 |
+| Kdco | 0.3426 MHz a step |
+| band step | 167.3 fine codes |
+| Ppp, lock phase, flip delay | 106.3°, 198.1°, 64.3 ps |
+| dither step, a | 1.007 ps, 3.52 ps |
+| PWC offset, trim step, decision sign | −0.065 ps, 0.809 ps, +1 |
+| final-gear gains after the loop-gain calibration | Kp 0.430, Ki 0.00566 |
+| crossover, phase margin | 1.69 MHz, 70.5° |
+| cold start from band 31 (±56 codes of offset) | ACQUIRE 0.51 to 16.48 µs, TRACK at 17.47 µs, lock 18.1 µs after reset release |
+| failed checks | 0 |
+| CPU | 488 s |
+
+The replay of a 30° start from those parameters (ring at its calibrated code, no offset) gave output phases of
+−23.2, −1.6, +0.1 ps and then 0 over the ten periods, so the first kick removed 0.93 of the error, and 1.08 for a
+start of −30°.
+
+## What the model leaves out
+
+- Noise of every kind. The ring, the reference and the detectors are noiseless, so the model gives no jitter
+  and its bang-bang loop sees only the dither.
+- The DCO's own dynamics. A code acts on the frequency at once, with no DAC settling and no memory in the bias
+  filter, and the band and fine steps are the same at every code.
+- The kick's transient. The PDR is the settled shift 2 ns after a kick, applied at the flip, so the few
+  cycles in which the ring's swing recovers are not modelled. The PDR is taken at one code and one offset, and
+  from eight points, so its sharp step is a straight line.
+- Delays between the ring and the dividers, the PFD's own offset and the clock mux. The PFD and the PWC take
+  their decisions at fixed times in the period.
+- The PWC's counter and its slot mismatch, and any signal dependence of the comparator. The PWC sees only the
+  mean frequency of the period before each frame.
