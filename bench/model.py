@@ -13,8 +13,8 @@ import loop
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 
+import block_figures  # noqa: E402
 import loop_gain  # noqa: E402
-import measure  # noqa: E402
 import model_compare  # noqa: E402
 
 F_REF = loop.F_REF
@@ -122,10 +122,10 @@ def pfd_step(ctx):
     folder = ctx.folder / "pfd"
     log = common.ngspice(PFD_DECK.format(header=ctx.header, netlist=ctx.netlist), folder, "pfd")
     delays = common.measures(log, ["delay_low", "delay_high"])
-    step = (delays["delay_high"] - delays["delay_low"]) / 7
-    if not 0 < step < 10e-12:
-        raise common.SimulationFailed(f"dither step of {step * 1e12:.3f} ps")
-    return step
+    try:
+        return block_figures.dither_step_s(delays["delay_low"], delays["delay_high"])
+    except ValueError as error:
+        raise common.SimulationFailed(f"pfd: {error}") from error
 
 
 def pwc_level():
@@ -189,24 +189,10 @@ def pwc_figures(ctx):
                            measures="\n".join(measures))
     log = common.ngspice(deck, ctx.folder / "pwc", "pwc")
     names = [f"{kind}{k}" for k in range(frames) for kind in ("va", "vb", "dec")]
-    value = common.measures(log, names)
-
-    # 100 ps apart on a, the integrator's slope in V/s (a falls as it integrates)
-    slope = (value["va2"] - value["va3"]) / 100e-12
-    if slope <= 0:
-        raise common.SimulationFailed(f"the a integrator does not fall with width (slope {slope:.3g} V/s)")
-    # positive when a looks wider at equal widths
-    offset = (value["vb1"] - value["va1"]) / slope
-    trim_step = ((value["va4"] - value["vb4"]) - (value["va5"] - value["vb5"])) / 32 / slope
-    half = ctx.vdd / 2
-    narrower, wider = value["dec2"] > half, value["dec3"] > half
-    if wider and not narrower:
-        sign = 1
-    elif narrower and not wider:
-        sign = -1
-    else:
-        raise common.SimulationFailed(f"dec is {int(narrower)} for a narrower and {int(wider)} for a wider slot a")
-    return {"offset": offset, "trim_step": trim_step, "sign": sign, "slope": slope}
+    try:
+        return block_figures.pwc_figures(common.measures(log, names), ctx.vdd)
+    except ValueError as error:
+        raise common.SimulationFailed(f"pwc: {error}") from error
 
 
 # model
@@ -272,14 +258,6 @@ def cold_start(vvp, folder, params, band, offset_codes):
     return run_case(vvp, folder, f"cold_band{band}_offset{offset_codes:+d}", case)
 
 
-def settled_phase_deg(pdr, lock_deg, offset_hz):
-    """The ring's phase at the flip once injection has pulled it in: PDR(phi) = -360 fERR / f_ref on the
-    falling branch nearest the zero-offset lock phase."""
-    phase, shift = (np.array(column, dtype=float) for column in zip(*sorted(pdr)))
-    zeros = measure.injection_lock_phases_deg(phase, shift + 360 * offset_hz / F_REF)
-    return min(zeros, key=lambda zero: abs(measure.wrap_deg(zero - lock_deg)))
-
-
 def replay(params, codes, start_error_deg, periods, folder, lock_deg):
     """The model in TRACK from the transistor run's codes, the first flip start_error_deg past the
     injected ring's settled phase. Returns the output phase a period (ps, centred on the last eight) and
@@ -290,9 +268,11 @@ def replay(params, codes, start_error_deg, periods, folder, lock_deg):
     """
     frequency = codes["frequency"]
     period = 1 / frequency
-    settled = settled_phase_deg([(params[f"inj_pdr_phase_{k}"], params[f"inj_pdr_shift_{k}"])
-                                 for k in range(int(params["inj_pdr_points"]))],
-                                lock_deg, frequency - N * F_REF)
+    table = [(params[f"inj_pdr_phase_{k}"], params[f"inj_pdr_shift_{k}"]) for k in range(int(params["inj_pdr_points"]))]
+    try:
+        settled = model_compare.settled_phase_deg(table, lock_deg, frequency - N * F_REF, F_REF)
+    except ValueError as error:
+        raise common.SimulationFailed(f"replay: {error}") from error
 
     # the first flip on the ring edge that launches the second divider edge, as in the transistor run
     crossing = (N + 1) * period

@@ -5,6 +5,8 @@ import re
 
 import numpy as np
 
+import measure
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 LINES = {
@@ -101,3 +103,13 @@ def model_error_pct(model_ps, transistor_ps, start_error_ps):
     if not (math.isfinite(start_error_ps) and abs(start_error_ps) > 0):
         raise ValueError(f"start error {start_error_ps} ps")
     return float(np.max(np.abs(model - transistor)) / abs(start_error_ps) * 100)
+
+
+def settled_phase_deg(pdr, lock_deg, offset_hz, f_ref):
+    """Ring phase at the flip once injection has pulled a ring offset_hz fast: PDR(phi) = -360 fERR / f_ref on
+    the falling branch nearest the zero-offset lock phase lock_deg. pdr is a list of (phase, shift) in degrees."""
+    if not (math.isfinite(offset_hz) and math.isfinite(lock_deg) and f_ref > 0):
+        raise ValueError("offset, lock phase and reference must be numbers")
+    phase, shift = (np.array(column, dtype=float) for column in zip(*sorted(pdr)))
+    zeros = measure.injection_lock_phases_deg(phase, shift + 360 * offset_hz / f_ref)
+    return min(zeros, key=lambda zero: abs(float(measure.wrap_deg(zero - lock_deg))))

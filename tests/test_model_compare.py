@@ -96,3 +96,32 @@ def test_model_error_takes_the_largest_difference_in_either_order():
 def test_model_error_rejects_bad_input(model, transistor, start):
     with pytest.raises(ValueError):
         model_compare.model_error_pct(model, transistor, start)
+
+
+def sine_pdr(lock_deg, ppp_deg, points=24):
+    """Falling zeros at lock_deg and lock_deg + 180, slope -ppp * pi / 180 there."""
+    phases = [360.0 * k / points for k in range(points)]
+    return [(phase, -ppp_deg / 2 * np.sin(np.radians(2 * (phase - lock_deg)))) for phase in phases]
+
+
+def test_settled_phase_at_zero_offset_is_the_lock_phase():
+    pdr = sine_pdr(60.0, 80.0)
+    assert model_compare.settled_phase_deg(pdr, 60.0, 0.0, 250e6) == pytest.approx(60.0, abs=0.5)
+    assert model_compare.settled_phase_deg(pdr, 235.0, 0.0, 250e6) == pytest.approx(240.0, abs=0.5)
+
+
+def test_settled_phase_moves_with_the_offset_either_way():
+    pdr = sine_pdr(60.0, 80.0, points=72)
+    # a ring 2 MHz fast needs PDR = -2.88 degrees, which the falling branch gives after the zero
+    expected = 60.0 + np.degrees(np.arcsin(2.88 / 40.0)) / 2
+    fast = model_compare.settled_phase_deg(pdr, 60.0, 2e6, 250e6)
+    slow = model_compare.settled_phase_deg(pdr, 60.0, -2e6, 250e6)
+    assert fast == pytest.approx(expected, abs=0.1)
+    assert slow == pytest.approx(120.0 - expected, abs=0.1)
+
+
+def test_settled_phase_fails_outside_the_lock_range():
+    with pytest.raises(ValueError):
+        model_compare.settled_phase_deg(sine_pdr(60.0, 80.0), 60.0, 80e6, 250e6)
+    with pytest.raises(ValueError):
+        model_compare.settled_phase_deg(sine_pdr(60.0, 80.0), float("nan"), 0.0, 250e6)

@@ -1,0 +1,49 @@
+"""Block figures of the model's short transistor runs, from their measured voltages and delays."""
+
+import math
+
+TRIM_CODES_APART = 32
+
+
+def dither_step_s(delay_low_s, delay_high_s, codes_apart=7):
+    """Reference delay per dither code, from the delays at two codes."""
+    for value in (delay_low_s, delay_high_s):
+        if not (isinstance(value, float) and math.isfinite(value)):
+            raise ValueError(f"delay {value!r} is not a number")
+    step = (delay_high_s - delay_low_s) / codes_apart
+    if not 0 < step < 10e-12:
+        raise ValueError(f"a dither step of {step * 1e12:.3f} ps is no load DAC's")
+    return step
+
+
+def pwc_figures(values, vdd, width_apart_s=100e-12):
+    """Slope, offset, trim step and decision sign of the PWC level.
+
+    values holds va, vb and dec of each frame as va1, vb1, dec1 and so on: frame 1 at equal widths, frames 2
+    and 3 with slot a narrower and wider by width_apart_s / 2, frames 4 and 5 at equal widths with trim
+    +16 and -16. Integrators fall as they integrate, so a wider slot leaves a lower voltage.
+    """
+    names = [f"{kind}{frame}" for frame in range(1, 6) for kind in ("va", "vb", "dec")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)}")
+    if any(not math.isfinite(values[name]) for name in names):
+        raise ValueError("a measured value is not a number")
+
+    slope = (values["va2"] - values["va3"]) / width_apart_s
+    if slope <= 0:
+        raise ValueError(f"the a integrator does not fall with width (slope {slope:.3g} V/s)")
+    # positive when a looks wider at equal widths
+    offset = (values["vb1"] - values["va1"]) / slope
+    trim_step = ((values["va4"] - values["vb4"]) - (values["va5"] - values["vb5"])) / TRIM_CODES_APART / slope
+    if trim_step <= 0:
+        raise ValueError(f"a higher trim code makes slot b look narrower ({trim_step * 1e12:.3f} ps a code)")
+
+    narrower, wider = values["dec2"] > vdd / 2, values["dec3"] > vdd / 2
+    if wider and not narrower:
+        sign = 1
+    elif narrower and not wider:
+        sign = -1
+    else:
+        raise ValueError(f"dec is {int(narrower)} for a narrower and {int(wider)} for a wider slot a")
+    return {"slope": slope, "offset": offset, "trim_step": trim_step, "sign": sign}
