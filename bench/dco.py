@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
 """Tuning-curve bench of the DCO."""
 
+import random
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+
+sys.path.insert(0, str(common.ROOT / "scripts"))
+import measure  # noqa: E402
 
 TARGETS_HZ = (3.5e9, 4.0e9, 4.5e9)
 BANDS = 32
@@ -16,17 +20,39 @@ SETTLE_NS = 0.8
 CYCLES = 3
 FINE_CYCLES = 8
 MAX_STEP_PS = 5.0
-SLOWEST_HZ = 1.0e9
+SLOWEST_HZ = 1.6e9
+
+# random starts of the ring, judged over the last part of each run
+START_SEEDS = range(1, 9)
+START_NS = 10.0
+START_JUDGED_NS = 5.0
+MODE_TOLERANCE = 0.01
+
+# a long run at the 4 GHz code: the frequency early in the run against its settled value
+SETTLE_WINDOWS_NS = ((1.0, 3.0), (12.0, 16.0))
+SETTLE_STEP_PS = 1.0
 
 _measured = {}
 
 
-def deck(ctx, band, fine, stop_ns, max_step_ps, cycles):
+RING_START = ".ic v(p1)=0.4 v(n1)=0 v(p2)=0 v(n2)=0.4"
+
+
+def deck(ctx, band, fine, stop_ns, max_step_ps, cycles, initial=None, measures=True):
+    # Every node gets 1 GOhm to ground, so the operating point is defined where a DAC cell is switched off.
+    probe = f"""
+.meas tran t_start when v(p2)=v(n2) rise=1 td={SETTLE_NS}n
+.meas tran t_end when v(p2)=v(n2) rise={cycles + 1} td={SETTLE_NS}n
+.meas tran idd avg i(vdd) from={SETTLE_NS}n to={stop_ns}n""" if measures else """
+.control
+run
+wrdata ring.txt v(p2,n2)
+.endc"""
     return f"""DCO band {band} fine {fine}
 .include {ctx.header}
 .include {ctx.netlist}
 .include spice/dco.sp
-.options method=trap
+.options method=trap rshunt=1e9
 
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
@@ -37,12 +63,9 @@ rinjp vdd inj_p 1k
 rinjn 0 inj_n 1k
 xcscs vdd 0 p1 n1 inj_p inj_n cscs
 
-.ic v(p1)=0.4 v(n1)=0 v(p2)=0 v(n2)=0.4
+{initial or RING_START}
 .tran {max_step_ps / 2}p {stop_ns}n 0 {max_step_ps}p
-
-.meas tran t_start when v(p2)=v(n2) rise=1 td={SETTLE_NS}n
-.meas tran t_end when v(p2)=v(n2) rise={cycles + 1} td={SETTLE_NS}n
-.meas tran idd avg i(vdd) from={SETTLE_NS}n to={stop_ns}n
+{probe}
 .end
 """
 
@@ -103,6 +126,61 @@ def codes_for(ctx, target_hz, folder=None, curve=None):
     return band, fine, gain
 
 
+def ring_edges(ctx, band, fine, folder, name, stop_ns, max_step_ps, initial=None):
+    """Rising crossings of p2 - n2 in one run that writes its waveform."""
+    text = deck(ctx, band, fine, stop_ns, max_step_ps, 0, initial, measures=False)
+    common.ngspice(text, Path(folder), name)
+    path = Path(folder) / "ring.txt"
+    if not path.exists():
+        raise common.SimulationFailed(f"{name}: no waveform written")
+    t, values = measure.read_ngspice_table(path)
+    path.unlink()
+    return measure.crossings(t, values[:, 0], 0.0)
+
+
+def random_state(ctx, seed):
+    """Every ring node and vring at a seeded random level, for the operating point only."""
+    draw = random.Random(seed)
+    levels = {node: draw.uniform(0.0, ctx.vdd) for node in ("p1", "n1", "p2", "n2")}
+    levels["xdco.vring"] = draw.uniform(0.0, 0.8 * ctx.vdd)
+    return ".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items())
+
+
+def starts(ctx, codes, folder):
+    """How many of the seeded random starts end in the mode of the ordinary start at the same code."""
+    reference = {}
+    for band, fine in codes:
+        edges = ring_edges(ctx, band, fine, folder, f"start_b{band}_f{fine}_ref", START_NS, MAX_STEP_PS)
+        edges = edges[edges > START_JUDGED_NS * 1e-9]
+        if measure.oscillation_mode(edges, (edges[-1] - edges[0]) / max(len(edges) - 1, 1)) != "fundamental":
+            raise common.SimulationFailed(f"band {band} fine {fine}: the ordinary start gives no steady oscillation")
+        reference[band, fine] = (edges[-1] - edges[0]) / (len(edges) - 1)
+
+    fundamental = 0
+    for seed in START_SEEDS:
+        band, fine = codes[seed % len(codes)]
+        edges = ring_edges(ctx, band, fine, folder, f"start_seed{seed}", START_NS, MAX_STEP_PS,
+                           random_state(ctx, seed))
+        mode = measure.oscillation_mode(edges[edges > START_JUDGED_NS * 1e-9], reference[band, fine],
+                                        MODE_TOLERANCE)
+        print(f"# start seed {seed}: band {band} fine {fine}: {mode}", file=sys.stderr)
+        fundamental += mode == "fundamental"
+    return fundamental
+
+
+def settling_error(ctx, band, fine, folder):
+    """Frequency early in a run minus its settled value, in Hz: what the bias's memory of the start costs."""
+    stop_ns = SETTLE_WINDOWS_NS[-1][1]
+    edges = ring_edges(ctx, band, fine, folder, f"settle_b{band}_f{fine}", stop_ns, SETTLE_STEP_PS)
+    rates = []
+    for begin, end in SETTLE_WINDOWS_NS:
+        inside = edges[(edges >= begin * 1e-9) & (edges <= end * 1e-9)]
+        if len(inside) < 4:
+            raise common.SimulationFailed(f"band {band} fine {fine}: {len(inside)} edges in {begin} to {end} ns")
+        rates.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return rates[0] - rates[-1]
+
+
 def sweep(ctx, folder):
     return [(frequency(ctx, band, 0, folder), frequency(ctx, band, FINE_TOP, folder)) for band in range(BANDS)]
 
@@ -135,7 +213,11 @@ def main():
     curve = sweep(ctx, folder)
     for band, (bottom, top) in enumerate(curve):
         print(f"# band {band:2d}: {bottom / 1e9:.4f} to {top / 1e9:.4f} GHz", file=sys.stderr)
-    for name, value in summary(ctx, curve, folder).items():
+    figures = summary(ctx, curve, folder)
+    codes = [(0, 0), (figures["band_4ghz"], figures["fine_4ghz"]), (BANDS - 1, FINE_TOP)]
+    figures["fundamental_starts"] = starts(ctx, codes, folder)
+    figures["start_error_mhz"] = settling_error(ctx, figures["band_4ghz"], figures["fine_4ghz"], folder) / 1e6
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"cpu_s = {common.cpu_seconds():.1f}")
 

@@ -37,7 +37,7 @@ def deck(ctx, band, fine, stop_ns, reference, name):
 .include {ctx.header}
 .include {ctx.netlist}
 .include spice/dco.sp
-.options method=trap
+.options method=trap rshunt=1e9
 
 vdd vdd 0 {{vdd}}
 vinj vinj 0 {{vdd}}
@@ -187,7 +187,7 @@ def hold(ctx, folder):
     text = f"""toggle and hold
 .include {ctx.header}
 .include {ctx.netlist}
-.options method=trap
+.options method=trap rshunt=1e9
 vdd vdd 0 {{vdd}}
 vref ref_source 0 PULSE(0 {{vdd}} 1n {EDGE_PS}p {EDGE_PS}p 1.98n 4n)
 rref ref_source ref_in 200
@@ -261,6 +261,7 @@ def main():
             "lock_range_ppp_mhz": F_REF * ppp / 360.0 / 1e6,
             "lock_range_mhz": F_REF * span / 360.0 / 1e6,
             "lock_center_mhz": -F_REF * (shift.max() + shift.min()) / 2 / 360.0 / 1e6,
+            "lock_centre_pct": measure.lock_position_pct(phase_in, shift),
         }
 
     for name, value in figures.items():
@@ -271,5 +272,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except common.SimulationFailed as error:
+    except (common.SimulationFailed, ValueError) as error:
         sys.exit(f"pdr: {error}")

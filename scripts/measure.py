@@ -144,6 +144,12 @@ def injection_lock_range_deg(phase_in, shift):
     -2 and 0.
     """
     phase, value = _pdr_table(phase_in, shift)
+    stable = _stable_shifts(phase, value)
+    span = float(max(stable) - min(stable)) if stable else 0.0
+    return float(value.max() - value.min()), span
+
+
+def _stable_shifts(phase, value):
     stable = []
     for index in range(len(phase)):
         after = (index + 1) % len(phase)
@@ -151,8 +157,21 @@ def injection_lock_range_deg(phase_in, shift):
         slope = (value[after] - value[index]) / step
         if -2.0 < slope <= 0.0:
             stable.extend([value[index], value[after]])
-    span = float(max(stable) - min(stable)) if stable else 0.0
-    return float(value.max() - value.min()), span
+    return stable
+
+
+def lock_position_pct(phase_in, shift):
+    """Where a ring at zero offset sits in the lock range, in percent from its low-frequency edge.
+
+    The stable branches span shifts from Smin to Smax, so the ring locks for fERR from -f_ref Smax/360 to
+    -f_ref Smin/360, and zero offset lies Smax / (Smax - Smin) of the way up. 50 is the centre, and a value
+    outside 0 to 100 means the ring can't lock at zero offset at all.
+    """
+    phase, value = _pdr_table(phase_in, shift)
+    stable = _stable_shifts(phase, value)
+    if not stable or max(stable) == min(stable):
+        raise ValueError("the PDR has no stable branch")
+    return 100.0 * max(stable) / (max(stable) - min(stable))
 
 
 def injection_lock_phases_deg(phase_in, shift):
@@ -238,3 +257,42 @@ def _numeric(token):
     except ValueError:
         return False
     return True
+
+
+def oscillation_mode(edges, reference_period, tolerance=0.01):
+    """'fundamental' when the periods between edges all lie within tolerance of reference_period.
+
+    A ring with fewer than three edges has stopped; any other set of periods is a second mode.
+    """
+    if not reference_period > 0:
+        raise ValueError("the reference period must be positive")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or np.isnan(edges).any():
+        raise ValueError("edges must be a one-dimensional list of times")
+    if edges.size < 3:
+        return "stopped"
+    periods = np.diff(edges)
+    if np.any(periods <= 0):
+        raise ValueError("edge times are not increasing")
+    if np.all(np.abs(periods / reference_period - 1.0) <= tolerance):
+        return "fundamental"
+    return "other"
+
+
+def worst_step_lsb(currents):
+    """Smallest step of a DAC's output over its codes, in units of its mean step.
+
+    Returns (worst step, code below it). A DAC whose output does not rise from the first code to
+    the last has no positive mean step and is refused.
+    """
+    currents = np.asarray(currents, dtype=float)
+    if currents.ndim != 1 or currents.size < 3:
+        raise ValueError("need the output at three codes or more")
+    if np.isnan(currents).any():
+        raise ValueError("NaN in the DAC output")
+    lsb = (currents[-1] - currents[0]) / (currents.size - 1)
+    if not lsb > 0:
+        raise ValueError("the DAC output does not rise over its codes")
+    steps = np.diff(currents) / lsb
+    code = int(np.argmin(steps))
+    return float(steps[code]), code

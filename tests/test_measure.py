@@ -290,3 +290,97 @@ def test_edge_sideband_tells_the_rates_apart():
 def test_edge_sideband_rejects_partial_records(edges):
     with pytest.raises(ValueError):
         measure.edge_sideband_dbc(edges, 16)
+
+
+# oscillation mode
+
+def test_oscillation_mode_accepts_the_reference_period():
+    edges = 1e-9 + 250e-12 * np.arange(8)
+    assert measure.oscillation_mode(edges, 250e-12) == "fundamental"
+
+
+def test_oscillation_mode_rejects_a_period_off_by_two_percent():
+    edges = 1e-9 + 255e-12 * np.arange(8)
+    assert measure.oscillation_mode(edges, 250e-12) == "other"
+    assert measure.oscillation_mode(1e-9 + 250e-12 * np.arange(8), 255e-12) == "other"
+
+
+def test_oscillation_mode_rejects_a_wobbling_period():
+    periods = np.array([240, 260, 240, 260, 240, 260]) * 1e-12
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    assert measure.oscillation_mode(edges, 250e-12) == "other"
+
+
+def test_oscillation_mode_of_a_halted_ring():
+    assert measure.oscillation_mode([1e-9, 1.25e-9], 250e-12) == "stopped"
+    assert measure.oscillation_mode([], 250e-12) == "stopped"
+
+
+def test_oscillation_mode_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        measure.oscillation_mode([1e-9, np.nan, 1.5e-9], 250e-12)
+    with pytest.raises(ValueError):
+        measure.oscillation_mode([1.5e-9, 1.25e-9, 1e-9], 250e-12)
+    with pytest.raises(ValueError):
+        measure.oscillation_mode([0, 1e-10, 2e-10], 0.0)
+
+
+# DAC steps
+
+def test_worst_step_of_a_linear_dac_is_one_lsb():
+    step, _ = measure.worst_step_lsb(0.1e-6 * np.arange(256) + 20e-6)
+    assert step == pytest.approx(1.0)
+
+
+def test_worst_step_finds_a_major_carry_that_falls_back():
+    currents = np.arange(256, dtype=float)
+    currents[128:] -= 3.0  # the MSB is 3 LSB short, so 127 to 128 steps back by 2 LSB
+    step, code = measure.worst_step_lsb(currents)
+    assert code == 127
+    assert step == pytest.approx(-2.0 * 255 / 252)
+
+
+def test_worst_step_picks_the_smallest_step_in_either_order():
+    low_first = np.array([0.0, 0.5, 2.0, 3.0, 4.0])
+    low_last = np.array([0.0, 1.0, 2.0, 3.5, 4.0])
+    assert measure.worst_step_lsb(low_first) == (pytest.approx(0.5), 0)
+    assert measure.worst_step_lsb(low_last) == (pytest.approx(0.5), 3)
+
+
+def test_worst_step_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        measure.worst_step_lsb([1.0, 2.0])
+    with pytest.raises(ValueError):
+        measure.worst_step_lsb([1.0, np.nan, 3.0])
+    with pytest.raises(ValueError):
+        measure.worst_step_lsb([3.0, 2.0, 1.0])
+    with pytest.raises(ValueError):
+        measure.worst_step_lsb([[1.0, 2.0, 3.0]])
+
+
+# where zero offset sits in the lock range
+
+def test_lock_position_of_a_centred_pdr_is_fifty():
+    phase, shift = _sine_pdr(50.0, 30.0)
+    assert measure.lock_position_pct(phase, shift) == pytest.approx(50.0, abs=0.5)
+
+
+@pytest.mark.parametrize("offset, expected", [(20.0, 70.0), (-20.0, 30.0)])
+def test_lock_position_follows_the_pdr_offset(offset, expected):
+    # a PDR from -30 to +70 degrees puts zero offset 70% of the way up from the low edge
+    phase, shift = _sine_pdr(50.0, 30.0)
+    assert measure.lock_position_pct(phase, shift + offset) == pytest.approx(expected, abs=0.5)
+
+
+def test_lock_position_outside_the_range():
+    phase, shift = _sine_pdr(20.0, 30.0)
+    assert measure.lock_position_pct(phase, shift + 30.0) == pytest.approx(125.0, abs=0.5)
+
+
+def test_lock_position_refuses_a_pdr_without_a_stable_branch():
+    phase = np.arange(0.0, 360.0, 15.0)
+    shift = np.where(phase < 180.0, -3.0 * phase + 270.0, 3.0 * (phase - 180.0) - 270.0)
+    with pytest.raises(ValueError):
+        measure.lock_position_pct(phase, shift)
+    with pytest.raises(ValueError):
+        measure.lock_position_pct([0.0, 120.0, 240.0], [1.0, float("nan"), 0.0])
