@@ -1,6 +1,6 @@
 Bang-bang PFD: early on small phase errors and the dither step
 
-.option method=trap
+.options method=trap rshunt=1e9
 
 Vdd vdd 0 {vdd}
 
@@ -65,8 +65,8 @@ Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
 Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
 Cl earlyb 0 {wire_cap}
 
-* the PFD latches have no unique DC state, so the run starts from zero (uic)
-.tran 0.5p 72.0n 0 1p uic
+* rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
+.tran 0.5p 72.0n 0 1p
 
 .meas tran early1 find v(early) at=7.6n
 .meas tran early2 find v(early) at=11.6n

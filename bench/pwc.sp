@@ -1,6 +1,6 @@
 PWC integrators, trim DAC and StrongARM on known pulse widths
 
-.option method=trap
+.options method=trap rshunt=1e9
 
 Vdd vdd 0 {vdd}
 
