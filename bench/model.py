@@ -38,7 +38,7 @@ TRIM_REACH_CODES = 56
 PFD_DECK = """PFD dither step
 .include {header}
 .include {netlist}
-.options method=trap
+.options method=trap rshunt=1e9
 
 vdd vdd 0 {{vdd}}
 
@@ -66,8 +66,8 @@ Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
 Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
 Cl earlyb 0 {{wire_cap}}
 
-* the PFD latches have no unique DC state, so the run starts from zero
-.tran 0.5p 11n 0 1p uic
+* rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
+.tran 0.5p 11n 0 1p
 .meas tran delay_low trig v(ref) val={{vdd/2}} rise=1 td=5n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=5n
 .meas tran delay_high trig v(ref) val={{vdd/2}} rise=1 td=9n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=9n
 .end
@@ -79,7 +79,7 @@ PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 
 PWC_DECK = """PWC level: offset, trim step and decision sign
 .include {header}
 .include {netlist}
-.options method=trap
+.options method=trap rshunt=1e9
 
 vdd vdd 0 {{vdd}}
 
