@@ -245,7 +245,7 @@ A domain whose clock never ticks and whose reset never falls keeps unknown flops
 
 The reference clocks nothing but `ref_gray_count`, a 2-bit Gray count of its rising edges. `lor_detector` reads that count on `div16_clk` through a single flop (`ref_sample`) and compares each sample with the one before. A sample that differs is a move. The detector counts the `div16_clk` cycles since the last move and sets `lor` when the count reaches k.
 
-We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so k is 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point. Before that first move the detector waits 7 cycles. The reference's first edge can come almost a period after reset and is seen up to two div16 edges later, so with k = 3 a healthy reference could be flagged at start-up (the `lor_start` case shows it). A reference that never starts is still flagged, about 6 periods after reset at N = 18.
+We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so this rule gives k = 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point. Before that first move the detector waits 7 cycles. The reference's first edge can come almost a period after reset and is seen up to two div16 edges later, so with k = 3 a healthy reference could be flagged at start-up (the `lor_start` case shows it). A reference that never starts is still flagged, about 6 periods after reset at N = 18.
 
 When every div16 cycle is well over a reference period long, a late sample of an edge near a div16 edge can't leave a cycle empty, so a single empty cycle already means the reference has stopped. The detector also counts the reference's steps over each window, and with 72 or more (a div16 cycle of at least 1.125 reference periods, which is a ring at 3.56 GHz or below, N = 14 included) it flags at k = 1. The flag clears after 64 moves in a row with no gap reaching k.
 
@@ -260,7 +260,7 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 4.5 GHz, N = 18, locked | 0.889 | 3 | 5 T16 − T = 3.44 T |
 | 3.2 GHz, off lock | 1.25 | 1 | 2.75 T |
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
-| 2.36 GHz (band 0 in the logic bench) | 1.695 | 1 | 4.08 T |
+| 2.37 GHz (lowest_ring in the logic bench) | 1.689 | 1 | 4.07 T |
 
 During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set. A ring that reaches the floor can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring started from a preset band below the floor is not covered, because the floor only stops the ring from going lower, so the preset band must lie above it (ACQUIRE starts from above).
 
@@ -284,7 +284,7 @@ If the reference dies while it is selected, the mux's reference-side enable flop
 
 ## Registers
 
-`apb_registers` is an APB slave on `pclk` with word addresses. A write to addresses 0 to 5 completes at once when no earlier write is in flight, toggles `config_toggle` and holds the whole configuration still until `register_receiver` on `fb_clk` returns the toggle. A second write in that time waits with `pready` low, for two to four `fb_clk` cycles and two `pclk` cycles. Reads never wait. The receiver takes a pending write at an `fb_clk` edge where `frame_boundary` is high, so the core sees `load` for one cycle with every value already updated and `written` naming the register. A CONTROL write carries N and bypass together, so the sequencer compares N with its own before restarting ACQUIRE.
+`apb_registers` is an APB slave on `pclk` with word addresses. A write to addresses 0 to 5 completes at once when no earlier write is in flight, toggles `config_toggle` and holds the whole configuration still until `register_receiver` on `fb_clk` returns the toggle. A second write in that time waits with `pready` low until the acknowledge is back, which takes two to four `fb_clk` cycles and two `pclk` cycles from the end of the first write. Reads never wait. The receiver takes a pending write at an `fb_clk` edge where `frame_boundary` is high, so the core sees `load` for one cycle with every value already updated and `written` naming the register. A CONTROL write carries N and bypass together, so the sequencer compares N with its own before restarting ACQUIRE.
 
 Status flows the other way through a second toggle pair. The `pclk` side asks for a snapshot as soon as the last one has arrived, and the receiver captures the fb_clk status in one cycle and holds it, so a read of STATUS, LIVE or GAIN_CAL returns one coherent set a few cycles old. `lor`, `sel_pll` and `ref_dead` come from `div16_clk` through their own two-flop synchronisers.
 
@@ -306,7 +306,7 @@ A gain is mantissa / 2^shift fine steps. Unused bits read 0, and writes to read-
 
 bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv with the block models of model/ and every file in rtl/, then runs one case a simulation, each with its own parameter file written from the script's table. Every case prints one line a check, and the script prints the failed checks as `miss` lines, then `failures`, `reset_unknown_outputs`, `lor_detect_periods` (the worst latency over every LOR case, from the first missing edge to `lor`) and `cpu_s`. A case that does not finish, prints a simulator error or a line that does not parse stops the bench with a non-zero exit. scripts/logic_results.py reads the output, and tests/test_logic_results.py tests it. `make logic-bench` runs it outside signoff.
 
-The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.36 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart.
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart.
 
 | Case | What it does | Passes when |
 |---|---|---|
@@ -352,7 +352,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 The bench printed `failures = 7`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.061`. The misses stay in the bench as listed misses.
 
-- lowest_ring. A cold start on band 0, fine 1 leaves the ring at 2.37 GHz in the bench's model, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
+- lowest_ring. After a cold start on band 0, fine 1 the ring runs at 2.37 GHz in the bench's model 300 periods after reset, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
 - slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
