@@ -49,6 +49,7 @@ NOMINAL["inj_pdr_points"] = PDR_POINTS
 CASES = [
     ("reset", {}),
     ("lor_sweep", {}),
+    ("lor_offlock", {}),
     ("lor_start", {}),
     ("lowest_ring", {}),
     ("dead_reference", {}),

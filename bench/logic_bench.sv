@@ -500,7 +500,8 @@ module logic_bench;
     bit    false_flag;
     logic  floor_flag;
 
-    name = $sformatf("n%0d_offset%0d_skew%0d_stop%0d", ratio_of(select), offset, int'(skew_ps), high);
+    name = $sformatf("n%0d_ring%0d_offset%0d_skew%0d_stop%0d", ratio_of(select), int'(ring_hz * 1e-6), offset,
+                     int'(skew_ps), high);
     sweep_ring_run    = 1'b0;
     ref_enable        = 1'b0;
     sweep_rst_n       = 1'b0;
@@ -623,6 +624,19 @@ module logic_bench;
     check("flag_reference_never_started", seen,
           $sformatf("%.2f periods after reset", ($realtime - released) / ref_period));
     sweep_ring_run = 1'b0;
+  endtask
+
+  // Off lock the ring runs at any frequency the bands reach, so the death is
+  // repeated at ring frequencies from 2.45 to 4.94 GHz on the N = 16 divider,
+  // near the k = 1 threshold (3.56 GHz) and around 4 GHz, where gaps of 2
+  // begin.
+  task automatic case_lor_offlock();
+    real rings_hz[14] = '{2.45e9, 2.6e9, 2.8e9, 3.0e9, 3.2e9, 3.4e9, 3.54e9, 3.58e9, 3.8e9, 3.95e9, 4.05e9,
+                          4.2e9, 4.5e9, 4.94e9};
+    foreach (rings_hz[index])
+      for (int offset = 0; offset < 16; offset += 2)
+        for (int side = 0; side < 2; side++)
+          sweep_one(2'd1, rings_hz[index], offset + side, side == 0 ? 20.0 : -20.0, offset % 4 == 0);
   endtask
 
   // -------------------------------------------------------------------------
@@ -1043,6 +1057,8 @@ module logic_bench;
 
     if (case_name == "lor_sweep")
       case_lor_sweep();
+    else if (case_name == "lor_offlock")
+      case_lor_offlock();
     else if (case_name == "lor_start")
       case_lor_start();
     else if (case_name == "lowest_ring")

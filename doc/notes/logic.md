@@ -312,6 +312,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 |---|---|---|
 | reset | all outputs 10 periods into reset and half a period after each of the first 20 `fb_clk` edges after release, `start_track` low and high | no X or Z |
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
+| lor_offlock | detector harness on the N = 16 divider with the ring off lock at 14 frequencies from 2.45 to 4.94 GHz, including both sides of the k = 1 threshold (3.54 and 3.58 GHz) and of 4 GHz, 16 deaths each | as lor_sweep, `below_floor` high at 2.45 GHz and low from 2.8 GHz |
 | lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
 | lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
@@ -330,12 +331,13 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 95 CPU-seconds for all 25 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` gave the same three figures. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 146 CPU-seconds for all 26 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` gave the same three figures before the lor_offlock case was added. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
 | reset | 2 | 0 | no unknown output |
 | lor_sweep | 768 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
+| lor_offlock | 880 | 0 | worst 3.88 periods (2.45 GHz), 3.87 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
 | lowest_ring | 126 | 3 | ring at 2.37 GHz, 3.94 periods in the loop, worst 4.06 over the 32 harness phases |
 | dead_reference | 6 | 0 | 3.01 periods |
