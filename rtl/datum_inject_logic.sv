@@ -60,6 +60,7 @@ module datum_inject_logic (
   logic        background;
   logic        realign;
   logic        calibrate;
+  logic        band_raise;
   logic [1:0]  boost;
   logic        dither_enable;
   logic        inj_en_code;
@@ -231,6 +232,7 @@ module datum_inject_logic (
     .spilled          (spilled),
     .trim_done        (trim_done),
     .lor              (lor_fb),
+    .below_floor      (floor_sync[1]),
     .ref_step         (ref_step),
     .slip             (slip),
     .short_slip       (short_slip),
@@ -253,6 +255,7 @@ module datum_inject_logic (
     .background       (background),
     .realign          (realign),
     .calibrate        (calibrate),
+    .band_raise       (band_raise),
     .boost            (boost),
     .dither_enable    (dither_enable),
     .inj_en           (inj_en_code),
@@ -315,6 +318,7 @@ module datum_inject_logic (
     .pi_enable        (pi_enable),
     .spill_enable     (pi_enable),
     .band_floor       (floor_sync[1]),
+    .band_raise       (band_raise),
     .kp_mantissa      (kp_mantissa),
     .kp_shift         (kp_shift),
     .ki_mantissa      (ki_mantissa),

@@ -3,11 +3,11 @@
 // Integral accumulator of the DCO code (8 integer and 16 fraction bits) and the
 // band above it. In ACQUIRE the bang-bang PI filter adds Ki per period to the
 // integral and Kp to the word only, and the integral spills into the band when
-// the fine integer would leave 1 to 253, except downwards while the band floor
-// holds. Kp and Ki are scaled by the loop-gain factor. In TRACK each PWC
-// decision moves the integral by Kf. The word for the
-// MASH 1-1 is the next integral plus the proportional term and the calibration
-// wave, held within 1.0 and 253.FFFF so the code never wraps.
+// the fine integer would leave 1 to 253 (downwards only while the band floor is
+// clear). Kp and Ki are scaled by the loop-gain factor. In TRACK each PWC
+// decision moves the integral by Kf. The word for the MASH 1-1 is the next
+// integral plus the proportional term and the calibration wave, held within
+// 1.0 and 253.FFFF so the code never wraps.
 module loop_filter #(
   parameter int BAND_STEP = 160
 ) (
@@ -19,6 +19,7 @@ module loop_filter #(
   input  logic        pi_enable,
   input  logic        spill_enable,
   input  logic        band_floor,
+  input  logic        band_raise,
   input  logic [4:0]  kp_mantissa,
   input  logic [3:0]  kp_shift,
   input  logic [4:0]  ki_mantissa,
@@ -111,6 +112,10 @@ module loop_filter #(
       band_next    = band - 5'd1;
       integral_sum = integral_sum + SPILL;
       spilled      = 1'b1;
+    end
+    if (band_raise && !spilled && band != 5'd31) begin
+      band_next = band + 5'd1;
+      spilled   = 1'b1;
     end
     integral_next = limit(integral_sum);
 

@@ -26,6 +26,7 @@ module sequencer #(
   input  logic       spilled,
   input  logic       trim_done,
   input  logic       lor,
+  input  logic       below_floor,
   input  logic [1:0] ref_step,
   input  logic       slip,
   input  logic       short_slip,
@@ -48,6 +49,7 @@ module sequencer #(
   output logic       background,
   output logic       realign,
   output logic       calibrate,
+  output logic       band_raise,
   output logic [1:0] boost,
   output logic       dither_enable,
   output logic       inj_en,
@@ -110,6 +112,9 @@ module sequencer #(
   assign trim_enable = state == TRIM;
   assign calibrate  = state == ACQUIRE && !measuring && final_gear && !gain_ready;
   assign boost      = final_gear ? 2'd0 : last_gear - gear;
+
+  // a ring too slow for the LOR flag is lifted a band every 64 periods
+  assign band_raise = state == ACQUIRE && !measuring && below_floor && period[5:0] == 6'd63;
 
   // windows of 256 periods
   assign window_end  = period == 8'd255;

@@ -54,6 +54,7 @@ module tb_logic;
 
   logic [9:0]  lf_gain;
   logic        lf_band_floor;
+  logic        lf_band_raise;
   logic signed [2:0] lf_wave;
   logic        lf_write_band;
   logic [4:0]  lf_write_band_value;
@@ -65,6 +66,7 @@ module tb_logic;
   loop_filter lf (
     .clk (clk), .rst_n (unit_rst_n), .load (lf_load), .preset_band (lf_preset_band),
     .preset_fine (lf_preset_fine), .pi_enable (lf_pi), .spill_enable (lf_pi), .band_floor (lf_band_floor),
+    .band_raise (lf_band_raise),
     .kp_mantissa (5'd19), .kp_shift (4'd6), .ki_mantissa (5'd1), .ki_shift (4'd8), .kf_mantissa (5'd1),
     .kf_shift (4'd4), .kp_gear_bits (3'd3), .ki_gear_bits (3'd3), .boost (lf_boost),
     .gain (lf_gain), .wave (lf_wave),
@@ -128,6 +130,8 @@ module tb_logic;
   logic       sq_background;
   logic       sq_realign;
   logic       sq_calibrate;
+  logic       sq_band_raise;
+  logic       sq_below_floor;
   logic [1:0] sq_boost;
   logic       sq_dither_enable;
   logic       sq_inj_en;
@@ -138,14 +142,15 @@ module tb_logic;
 
   sequencer sq (
     .clk (clk), .rst_n (unit_rst_n), .start_track (sq_start_track), .preset_nsel (2'd1), .gear_count (2'd3),
-    .early (sq_early),
+    .early (sq_early), .below_floor (sq_below_floor),
     .spilled (sq_spilled), .trim_done (sq_trim_done), .lor (sq_lor), .ref_step (sq_ref_step), .slip (sq_slip),
     .short_slip (sq_short_slip), .ftl_decision (sq_decision), .dec (sq_dec), .fine_rail (sq_fine_rail),
     .band_fine_rail (sq_band_fine_rail), .trim_rail (sq_trim_rail), .cal_done (sq_cal_done),
     .frame_tick (sq_frame_tick), .write_nsel (sq_write_nsel), .write_nsel_value (sq_write_nsel_value),
     .state (sq_state), .load (sq_load), .restart (sq_restart), .hold (sq_hold), .pi_enable (sq_pi_enable),
     .ftl_enable (sq_ftl_enable), .trim_enable (sq_trim_enable), .background (sq_background),
-    .realign (sq_realign), .calibrate (sq_calibrate), .boost (sq_boost), .dither_enable (sq_dither_enable),
+    .realign (sq_realign), .calibrate (sq_calibrate), .band_raise (sq_band_raise), .boost (sq_boost),
+    .dither_enable (sq_dither_enable),
     .inj_en (sq_inj_en), .mode_trim (sq_mode_trim), .nsel (sq_nsel), .lock (sq_lock), .cal_fail (sq_cal_fail)
   );
 
@@ -492,6 +497,8 @@ module tb_logic;
     lf_dec         = 1'b0;
     lf_gain        = 10'd256;
     lf_band_floor  = 1'b0;
+    lf_band_raise  = 1'b0;
+    sq_below_floor = 1'b0;
     lf_wave        = 3'sd0;
     lf_write_band  = 1'b0;
     lf_write_fine  = 1'b0;
@@ -659,6 +666,12 @@ module tb_logic;
       ok &= int'(lf_band) == band_before && !lf_spilled;
     end
     ok &= lf.integral == 24'h01_0000 && lf_fine_rail && !lf_band_fine_rail;
+    lf_band_raise = 1'b1;
+    cycles(1);
+    lf_band_raise = 1'b0;
+    cycles(1);
+    // band 31 is the top, so a raise leaves it there
+    ok &= int'(lf_band) == 31 && band_before == 31 && lf.integral == 24'h01_0000;
     check("band_floor_stops_spill_down", ok, $sformatf("band %0d integral %h", lf_band, lf.integral));
     lf_band_floor = 1'b0;
 
@@ -672,6 +685,13 @@ module tb_logic;
     end
     ok &= int'(lf_band) == band_before - 1;
     ok &= int'(lf.integral) == word_before - (KI_STEP << 6) + BAND_STEP * ONE_STEP;
+    band_before = int'(lf_band);
+    word_before = int'(lf.integral);
+    lf_band_raise = 1'b1;
+    cycles(1);
+    lf_band_raise = 1'b0;
+    // a raise lifts the band and leaves the integral to the filter
+    ok &= int'(lf_band) == band_before + 1 && int'(lf.integral) == word_before - (KI_STEP << 6);
     check("spill_down_one_band", ok);
 
     ok = 1'b1;
@@ -947,6 +967,37 @@ module tb_logic;
     cycles(20);
     ok &= sq_cal_fail;
     check("state_budgets_set_cal_fail", ok);
+
+    // a ring below the LOR detector's floor is lifted a band every 64 periods in ACQUIRE only
+    sq_start_track = 1'b0;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    cycles(2);
+    sq_below_floor = 1'b1;
+    low = 0;
+    repeat (512) begin
+      cycles(1);
+      if (sq_band_raise) low++;
+    end
+    sq_below_floor = 1'b0;
+    high = 0;
+    repeat (512) begin
+      cycles(1);
+      if (sq_band_raise) high++;
+    end
+    ok = sq_state == ACQUIRE && low == 8 && high == 0;
+    sq_start_track = 1'b1;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    sq_below_floor = 1'b1;
+    repeat (512) begin
+      cycles(1);
+      ok &= !sq_band_raise;
+    end
+    sq_below_floor = 1'b0;
+    check("band_raised_below_floor", ok, $sformatf("%0d raises with the flag, %0d without", low, high));
 
     // band and fine at a rail for a whole window, and the trim at its rail
     sq_start_track = 1'b0;
