@@ -164,7 +164,7 @@ The gains come from the registers as mantissa / 2^shift fine steps. Kp and Ki ar
 
 Early = 1 means the reference leads, so the DCO must speed up and the code rises. In ACQUIRE, when the integer would pass 253 the band steps up by one and the integral drops by `BAND_STEP`, and below 1 the band steps down and the integral rises by the same amount. At band 0 or 31 the integral is simply held. The spill is enabled in ACQUIRE only, because in TRACK a band step would be a large frequency jump in the middle of lock.
 
-Downward spills also stop while the LOR detector reports `below_floor` (through two flops), which keeps the ring fast enough for the detector's 4-period flag. The ring can then still go down by the fine range of its band, about a band step.
+The LOR detector's flag comes within 4 periods only while the ring runs at 2.46 GHz or more, and it reports `below_floor` (taken through two flops) when the ring is slower. While that flag is up, downward spills stop, and in ACQUIRE the sequencer lifts the band by one every 64 periods (`band_raise`, counted as a spill so that window is not balanced). A ring preset to band 0 is therefore brought above the floor within a few hundred periods, and the PI loop can still go down by the fine range of its band below it.
 
 In TRACK each valid decision moves the integral by Kf. A decision of 1 means the EN pulse, which holds the injected edge, was wider than the free pulse, so the free ring runs fast and the code falls.
 
@@ -218,7 +218,7 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | long slip, drift of 2 to ACQUIRE | 9 |
 | short slip, side change to `lock` low | 9 |
 | `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
-| `below_floor` to the spill floor | 2 |
+| `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
 | register write to `load` | two `fb_clk` flops, then the next frame boundary (up to 3 periods) |
 | `load` with a new N to `nsel` and ACQUIRE | the next frame boundary (up to 3 periods) |
 | TRACK entry to `lock` | 256 at least, one clean window |
@@ -336,9 +336,10 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `reset_no_unknown_output` | no X or Z on any of the 69 output bits during reset and after release, with `start_track` low and high |
 | `presets_without_reset_edge` | with no edge on `rst_n` or any clock, the straps reach the DACs and the fine preset is held within 1 to 253 |
 | `pi_early_raises_code`, `pi_late_lowers_code` | Ki into the integral and Kp into the word, each with the right sign |
-| `spill_up_one_band`, `spill_down_one_band` | band ±1 and the integral moved back by 160 codes |
+| `spill_up_one_band`, `spill_down_one_band` | band ±1 and the integral moved back by 160 codes, and a raise lifts the band alone |
 | `rail_high_held`, `rail_low_held` | at band 31 and band 0 the integer stays in 1 to 253, the code in 252 to 255 or 0 to 3, and both rail flags are up |
-| `band_floor_stops_spill_down` | with the floor up the band stays and the integral rests at 1.0 |
+| `band_floor_stops_spill_down` | with the floor up the band stays and the integral rests at 1.0, and a raise at band 31 leaves it there |
+| `band_raised_below_floor` | with `below_floor` the band is raised 8 times in 512 periods of ACQUIRE, never without it and never in TRACK |
 | `ftl_dec_lowers_fine` | Kf per decision, dec = 1 lowers the code |
 | `mash_mean_equals_fraction` | over 2^16 cycles the code's mean is the fraction within one count, and every code is within −1 to +2 |
 | `trim_gear_change`, `trim_exit_on_eight_reversals` | one code a decision for 64 decisions, then 1/8, and done on the eighth reversal |
@@ -396,7 +397,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 
 | Run | Figure | Value |
 |---|---|---|
-| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 39 passed, 0 failed` |
+| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 40 passed, 0 failed` |
 | same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 3079 and 3335 (13.3 µs) |
 | same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 3065 and 3321 |
 | same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −15 |
@@ -404,6 +405,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | same, slip of one cycle earlier and later | periods to `lock` low | 10 and 85 |
 | same, five pairs of Kdco and a | worst gain error | +8.8% (0.27 MHz a step, 3.89 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
+| bench/logic.py (logic bench around the block models, 20 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 4 (slip_1 to slip_4, `lock_dropped`), 3.857, 73.6 |
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
 | bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
