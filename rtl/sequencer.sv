@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Start-up and lock sequencer. After reset it loads the preset codes and runs
-// ACQUIRE (PI loop with dither, gears stepping up on each balanced window, the
+// ACQUIRE (PI loop with dither, gears stepping down on each balanced window, the
 // loop-gain calibration in the last gear), INJECT, TRIM and TRACK, where lock
 // is asserted after a clean window. A slip or the fine code at a rail sends it
 // back to ACQUIRE, a lost reference to HOLD, and CAL_FAIL is raised on a rail
@@ -255,8 +255,10 @@ module sequencer #(
         ref_edges <= ref_edges_next;
         if (window_end) begin
           measuring <= 1'b0;
-          // within one edge in 256 the error is below 16 MHz, which the second gear slews in 4 us
-          gear      <= ref_edges_next >= 10'd255 && ref_edges_next <= 10'd257 && last_gear != 2'd0 ? 2'd1 : 2'd0;
+          // Within one edge in 256 the error is below 16 MHz, which the second
+          // gear slews in 4 us. Anything more takes the first gear.
+          gear      <= ref_edges_next >= 10'd255 && ref_edges_next <= 10'd257 && last_gear != 2'd0
+                       ? 2'd1 : 2'd0;
         end
       end else if (state == ACQUIRE && window_end && balanced && !final_gear) begin
         gear <= gear + 2'd1;
@@ -287,10 +289,12 @@ module sequencer #(
       else if (state == TRACK && window_end && !slip_seen && !slip && !short_seen && pause == 6'd0 && dithering)
         lock <= 1'b1;
       if (state == TRACK && short_slip) begin
-        pause      <= 6'(PAUSE_PERIODS);
-        realign    <= 1'b1;
-        period     <= 8'd0;
-        short_seen <= 1'b0;
+        pause         <= 6'(PAUSE_PERIODS);
+        realign       <= 1'b1;
+        period        <= 8'd0;
+        short_seen    <= 1'b0;
+        decisions     <= 8'd0;
+        decision_ones <= 8'd0;
       end else if (pause != 6'd0) begin
         pause <= pause - 6'd1;
       end

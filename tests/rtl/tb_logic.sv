@@ -98,7 +98,8 @@ module tb_logic;
 
   trim_loop tl (
     .clk (clk), .rst_n (unit_rst_n), .load (tl_load), .preset_trim (tl_preset), .enable (tl_enable),
-    .background (tl_background), .write (1'b0), .write_value (7'd0), .frame_tick (tl_tick), .decision_valid (tl_valid), .dec (tl_dec),
+    .background (tl_background), .write (1'b0), .write_value (7'd0), .frame_tick (tl_tick),
+    .decision_valid (tl_valid), .dec (tl_dec),
     .trim (tl_trim), .done (tl_done), .at_rail (tl_rail)
   );
 
