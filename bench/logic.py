@@ -49,10 +49,12 @@ NOMINAL["inj_pdr_points"] = PDR_POINTS
 CASES = [
     ("reset", {}),
     ("lor_sweep", {}),
+    ("lor_start", {}),
     ("lowest_ring", {}),
     ("dead_reference", {}),
     ("register_map", {}),
-    ("register_writes", {}),
+    # 4.0 GHz at band 16, fine 80, which band 15, fine 240 spells too
+    ("register_writes", {"dco_band": 16, "dco_fine": 80}),
     ("cold_start", {}),
     ("trim_plus_4sigma", {"pwc_offset_s": 4.0 * OFFSET_SIGMA}),
     ("trim_minus_4sigma", {"pwc_offset_s": -4.0 * OFFSET_SIGMA}),
@@ -65,10 +67,14 @@ CASES = [
     ("n_change", {}),
     ("outage_acquire", {}),
     ("outage_drift_hold", {}),
-    ("slip_1", {}),
-    ("slip_2", {}),
-    ("slip_3", {}),
-    ("slip_4", {}),
+    ("slip_advance_1", {}),
+    ("slip_advance_2", {}),
+    ("slip_advance_3", {}),
+    ("slip_advance_4", {}),
+    ("slip_retard_1", {}),
+    ("slip_retard_2", {}),
+    ("slip_retard_3", {}),
+    ("slip_retard_4", {}),
 ]
 
 

@@ -344,6 +344,14 @@ module logic_bench;
     seen = lor === 1'b1;
   endtask
 
+  // output moves counted while a case watches them
+  bit         watching;
+  int         code_jumps;
+  int         code_step;
+  int         track_exits;
+  int         sel_pll_edges;
+  int         ref_dead_edges;
+
   // A wrap of the fine code (254 emitting 256) shows as a jump of more than
   // half the range with the band standing still. A spill moves fine by a band
   // step too, but one cycle after the band, since the MASH output is a flop.
@@ -359,6 +367,11 @@ module logic_bench;
       if ((int'(fine) - int'(fine_last) > 128 || int'(fine_last) - int'(fine) > 128)
           && band == band_last && band_last == band_before)
         fine_wraps++;
+    if (watching && !$isunknown({fine_last, fine, band, band_last})) begin
+      code_step = (int'(band) - int'(band_last)) * int'(dco_band_codes) + int'(fine) - int'(fine_last);
+      if (code_step > 5 || code_step < -5)
+        code_jumps++;
+    end
     fine_last   <= fine;
     band_last   <= band;
     band_before <= band_last;
@@ -367,17 +380,7 @@ module logic_bench;
   always @(posedge cal_fail) cal_fail_rises++;
   always @(negedge lock) lock_falls++;
 
-  // output moves counted while a case watches them
-  bit         watching;
-  logic [4:0] band_watched;
-  int         band_moves;
-  int         track_exits;
-  int         sel_pll_edges;
-  int         ref_dead_edges;
 
-  always @(band)
-    if (watching && band !== band_watched)
-      band_moves++;
   always @(state or lock)
     if (watching && (state !== TRACK || lock !== 1'b1))
       track_exits++;
@@ -544,8 +547,8 @@ module logic_bench;
 
     periods = (t_lor - ref_first_missing) / ref_period;
     check({"no_false_flag_", name}, !false_flag);
-    if (ring_hz < 2.4e9 || ring_hz > 2.5e9)
-      check({"below_floor_", name}, floor_flag === (ring_hz < 2.4e9), $sformatf("below_floor %b", floor_flag));
+    if (ring_hz < 2.55e9 || ring_hz > 2.65e9)
+      check({"below_floor_", name}, floor_flag === (ring_hz < 2.55e9), $sformatf("below_floor %b", floor_flag));
     check({"lor_", name}, sweep_lor === 1'b1 && periods > 0.0 && periods <= 4.0,
           $sformatf("%.3f periods", periods));
     check({"switch_", name}, sweep_ref_dead === 1'b1 && sweep_sel_pll === 1'b1
@@ -569,6 +572,59 @@ module logic_bench;
     end
   endtask
 
+  // The reference's first edge after reset comes anywhere in its first
+  // period, with reset released just before a div16 edge at the shortest
+  // div16 cycle (N = 18): no flag. Then a reference
+  // that never starts must be flagged.
+  task automatic case_lor_start();
+    bit  false_flag;
+    bit  seen;
+    real released;
+    for (int step = 0; step < 16; step++) begin
+      sweep_ring_run    = 1'b0;
+      ref_enable        = 1'b0;
+      sweep_rst_n       = 1'b0;
+      sweep_nsel        = 2'd2;
+      sweep_ring_period = 1e12 / (18.0 * ref_hz);
+      #(4.0 * ref_period);
+      sweep_ring_run = 1'b1;
+
+      // release 10 ps before a div16 edge, the worst place for a late edge
+      @(posedge sweep_div16);
+      #(16.0 * sweep_ring_period - 10.0);
+      sweep_rst_n = 1'b1;
+      #((step + 0.5) * ref_period / 16.0);
+      ref_enable = 1'b1;
+      false_flag = 1'b0;
+      fork : watching_start
+        #(150.0 * ref_period);
+        begin
+          @(posedge sweep_lor);
+          false_flag = 1'b1;
+        end
+      join_any
+      disable watching_start;
+      check($sformatf("no_flag_reference_late_%0d_16", step), !false_flag);
+    end
+
+    sweep_ring_run = 1'b0;
+    ref_enable     = 1'b0;
+    sweep_rst_n    = 1'b0;
+    #(4.0 * ref_period);
+    sweep_ring_run = 1'b1;
+    sweep_rst_n    = 1'b1;
+    released       = $realtime;
+    fork : waiting_dead
+      @(posedge sweep_lor);
+      #(20.0 * ref_period);
+    join_any
+    disable waiting_dead;
+    seen = sweep_lor === 1'b1;
+    check("flag_reference_never_started", seen,
+          $sformatf("%.2f periods after reset", ($realtime - released) / ref_period));
+    sweep_ring_run = 1'b0;
+  endtask
+
   // -------------------------------------------------------------------------
   // closed-loop cases
 
@@ -589,8 +645,13 @@ module logic_bench;
       #(10.0 * ref_period);
       unknown_during = unknown_outputs();
       rst_n = 1'b1;
-      #(20.0 * ref_period);
-      unknown_after = unknown_outputs();
+      unknown_after = 0;
+      repeat (20) begin
+        @(posedge fb_clk);
+        #(ref_period / 2.0);
+        if (unknown_outputs() > unknown_after)
+          unknown_after = unknown_outputs();
+      end
       $display("unknown %s start_track%0d %0d", case_name, track, unknown_during + unknown_after);
       check($sformatf("no_unknown_start_track%0d", track), unknown_during + unknown_after == 0,
             $sformatf("%0d during reset, %0d after release", unknown_during, unknown_after));
@@ -609,7 +670,7 @@ module logic_bench;
     if (expect_cal_fail) begin
       check("cal_fail_set", cal_fail === 1'b1);
       check("trim_at_rail", $signed(trim) >= 62 || $signed(trim) <= -63, $sformatf("trim %0d", $signed(trim)));
-      check("codes_known", unknown_outputs() == 0);
+      check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", state, sel_pll));
     end else begin
       check("locked_within_25us", locked, $sformatf("state %0d", state));
       check("no_cal_fail", cal_fail_rises == 0);
@@ -620,22 +681,28 @@ module logic_bench;
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
-  // register writes at 16 phases of fb_clk while locked
+  // Register writes at 16 phases of fb_clk while locked. The CODES writes
+  // swap between two spellings of the same frequency, band 16 with fine F and
+  // band 15 with fine F + 160, so every band bit and most fine bits change
+  // while the DCO should see no step at all.
   task automatic case_register_writes();
     logic [4:0]  band_code;
     logic [7:0]  fine_code;
     logic [31:0] data;
     bit          locked;
     int          readback_errors;
+    int          band_errors;
     real         fb_period;
 
     locked_codes(2'd1, band_code, fine_code);
+    check("lock_code_has_two_spellings", band_code == 5'd16 && fine_code <= 8'd85,
+          $sformatf("band %0d fine %0d", band_code, fine_code));
     start_loop(2'd1, band_code, fine_code, 1'b1);
     wait_lock(10e6, locked);
     check("locked_before_writes", locked);
-    band_watched = band;
-    band_moves   = 0;
-    track_exits  = 0;
+    code_jumps      = 0;
+    track_exits     = 0;
+    band_errors     = 0;
     readback_errors = 0;
     fb_period = ref_period;
     watching  = 1'b1;
@@ -648,7 +715,13 @@ module logic_bench;
           0: begin address = KP;    value = 32'h0000_0613 + 32'(phase % 2); end
           1: begin address = KF;    value = 32'h0000_0401 + 32'(phase % 2); end
           2: begin address = GEARS; value = 32'h0000_0333; end
-          default: begin address = CODES; value = {9'd0, trim, fine, 3'd0, band}; end
+          default: begin
+            address = CODES;
+            if (band == 5'd16)
+              value = {9'd0, trim, fine + 8'd160, 3'd0, 5'd15};
+            else
+              value = {9'd0, trim, fine - 8'd160, 3'd0, 5'd16};
+          end
         endcase
 
         // The write completes on the fifth pclk edge after the restart, placed
@@ -660,13 +733,16 @@ module logic_bench;
         pclk_run = 1'b1;
         apb_write(address, value);
         apb_read(address, data);
-        if (address != CODES && data !== value)
+        if (data !== value)
           readback_errors++;
         #(20.0 * ref_period);
+        if (address == CODES && band !== value[4:0])
+          band_errors++;
       end
     end
     watching = 1'b0;
-    check("band_never_moves", band_moves == 0, $sformatf("%0d band changes", band_moves));
+    check("band_takes_each_write", band_errors == 0, $sformatf("%0d writes not applied", band_errors));
+    check("dco_code_never_steps", code_jumps == 0, $sformatf("%0d steps over 5 codes", code_jumps));
     check("lock_held", track_exits == 0 && lock === 1'b1, $sformatf("%0d state or lock changes", track_exits));
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
     check("readback", readback_errors == 0, $sformatf("%0d errors", readback_errors));
@@ -888,12 +964,16 @@ module logic_bench;
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
-  // R2-2: slips of one to four output cycles in TRACK
+  // R2-2: slips of one to four output cycles in TRACK, either way. The slip is
+  // given as kicks of 0.4 cycles 10 ps apart, because one large advance would
+  // make the DCO emit several edges at one instant, which the divider can't count.
   task automatic case_slip(input int cycles);
     logic [4:0] band_code;
     logic [7:0] fine_code;
     bit         locked;
     logic [7:0] fine_before;
+    real        left;
+    real        piece;
     locked_codes(2'd1, band_code, fine_code);
     start_loop(2'd1, band_code, fine_code, 1'b1);
     wait_lock(10e6, locked);
@@ -901,12 +981,18 @@ module logic_bench;
     fine_before = fine;
     lock_falls  = 0;
     @(negedge ref_clk);
-    slip_cycles = -real'(cycles);
-    slip_active = 1'b1;
-    #0.001;
-    slip_event  = !slip_event;
-    #1;
-    slip_active = 1'b0;
+    left = real'(cycles);
+    while (magnitude(left) > 1e-9) begin
+      piece = magnitude(left) > 0.4 ? (left > 0.0 ? 0.4 : -0.4) : left;
+      slip_cycles = piece;
+      slip_active = 1'b1;
+      #0.001;
+      slip_event  = !slip_event;
+      #1;
+      slip_active = 1'b0;
+      left = left - piece;
+      #9;
+    end
     #(2000.0 * ref_period);
     check("lock_dropped", lock_falls > 0);
     wait_lock(20e6, locked);
@@ -957,6 +1043,8 @@ module logic_bench;
 
     if (case_name == "lor_sweep")
       case_lor_sweep();
+    else if (case_name == "lor_start")
+      case_lor_start();
     else if (case_name == "lowest_ring")
       case_lowest_ring();
     else if (case_name == "reset")
@@ -987,14 +1075,22 @@ module logic_bench;
       case_outage(1'b1);
     else if (case_name == "outage_drift_hold")
       case_outage(1'b0);
-    else if (case_name == "slip_1")
+    else if (case_name == "slip_advance_1")
       case_slip(1);
-    else if (case_name == "slip_2")
+    else if (case_name == "slip_advance_2")
       case_slip(2);
-    else if (case_name == "slip_3")
+    else if (case_name == "slip_advance_3")
       case_slip(3);
-    else if (case_name == "slip_4")
+    else if (case_name == "slip_advance_4")
       case_slip(4);
+    else if (case_name == "slip_retard_1")
+      case_slip(-1);
+    else if (case_name == "slip_retard_2")
+      case_slip(-2);
+    else if (case_name == "slip_retard_3")
+      case_slip(-3);
+    else if (case_name == "slip_retard_4")
+      case_slip(-4);
     else
       $fatal(1, "logic_bench: unknown case %s", case_name);
 

@@ -1,12 +1,11 @@
 `timescale 1ns / 1ps
 
 // Loss-of-reference detector on div16_clk. The reference's Gray count is read
-// through one flop, and a counter of div16 cycles without movement flags lor at
-// k, where k is one more than the longest gap between moves over the last 64 to
-// 128 cycles. A ring slow enough that every div16 cycle holds a reference edge
-// with room to spare flags at k = 1 instead. The flag clears after 64 moves in
-// a row with no gap reaching k. below_floor tells the sequencer that the ring
-// runs too slow for the flag to come within 4 reference periods.
+// through one flop, and lor rises after k div16 cycles without a move, where k
+// is one more than the longest gap between moves over the last 64 to 128
+// cycles, or 1 on a ring slow enough that every cycle holds an edge with room
+// to spare. The flag clears after 64 moves in a row with no gap reaching k, and
+// below_floor tells the sequencer when the ring is too slow for a 4-period flag.
 module lor_detector (
   input  logic       div16_clk,
   input  logic       rst_n,
@@ -24,15 +23,21 @@ module lor_detector (
   localparam logic [2:0] GAP_START   = 3'd2;
   localparam logic [2:0] GAP_LONGEST = 3'd3;
 
+  // The first reference edge after reset can come a whole period late and is
+  // seen two div16 edges after that, so before the first move we wait 7
+  // cycles. A reference that never starts is still flagged.
+  localparam logic [2:0] QUIET_START = 3'd7;
+
   // 72 reference edges in 64 div16 cycles puts a div16 cycle at 1.125
   // reference periods or more (ring at 3.56 GHz or less), so a late sample of
   // an edge near a div16 edge can never leave a cycle empty.
   localparam logic [6:0] SLOW_STEPS = 7'd72;
 
   // At k = 1 the flag can come 3 div16 cycles less one reference period after
-  // the first missing edge, which is 4 periods at 2.4 GHz. More than 104 edges
-  // in a window (ring below 2.46 GHz) leaves too little margin.
-  localparam logic [6:0] FLOOR_STEPS = 7'd104;
+  // the first missing edge, which is 4 periods at 2.4 GHz. The floor is set at
+  // 2.6 GHz (more than 98 edges in a window), so that a band step and a
+  // window's lag below it still leave the ring above 2.4 GHz.
+  localparam logic [6:0] FLOOR_STEPS = 7'd98;
 
   logic [1:0] ref_sample;
   logic [1:0] ref_last;
@@ -70,7 +75,7 @@ module lor_detector (
   assign moved       = step != 2'd0;
   assign gap         = quiet >= GAP_LONGEST ? GAP_LONGEST : quiet + 3'd1;
   assign longest     = longest_now > longest_last ? longest_now : longest_last;
-  assign limit       = slow && longest == 3'd1 ? 3'd1 : longest + 3'd1;
+  assign limit       = !started ? QUIET_START : slow && longest == 3'd1 ? 3'd1 : longest + 3'd1;
   assign window_end  = window_count == 6'(WINDOW - 1);
   assign steps_total = steps_now > 7'd124 ? 7'd127 : steps_now + 7'(step);
 

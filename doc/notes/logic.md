@@ -67,7 +67,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `arm` | in | 1 | div16_clk | low holds `lor` and the gap counter at zero (tie high, or drive from a synchronised sequencer bit) |
 | | `ref_count` | in | 2 | ref_clk | `count` of `ref_gray_count`, read through one flop |
 | | `lor` | out | 1 | div16_clk | loss of reference, a flop |
-| | `below_floor` | out | 1 | div16_clk | the ring ran below 2.46 GHz over the last window, too slow for a 4-period flag (for a band floor in the sequencer) |
+| | `below_floor` | out | 1 | div16_clk | the ring ran below 2.6 GHz over the last window, close to too slow for a 4-period flag (for a band floor in the sequencer) |
 | `clock_switch` | `div16_clk`, `rst_n` | in | 1 | | |
 | | `lock` | in | 1 | fb_clk | synchronised inside |
 | | `bypass` | in | 1 | pclk | from `apb_registers`, synchronised inside |
@@ -245,7 +245,7 @@ A domain whose clock never ticks and whose reset never falls keeps unknown flops
 
 The reference clocks nothing but `ref_gray_count`, a 2-bit Gray count of its rising edges. `lor_detector` reads that count on `div16_clk` through a single flop (`ref_sample`) and compares each sample with the one before. A sample that differs is a move. The detector counts the `div16_clk` cycles since the last move and sets `lor` when the count reaches k.
 
-We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so k is 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point.
+We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so this rule gives k = 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point. Before that first move the detector waits 7 cycles. The reference's first edge can come almost a period after reset and is seen up to two div16 edges later, so with k = 3 a healthy reference could be flagged at start-up (the `lor_start` case shows it). A reference that never starts is still flagged, about 6 periods after reset at N = 18.
 
 When every div16 cycle is well over a reference period long, a late sample of an edge near a div16 edge can't leave a cycle empty, so a single empty cycle already means the reference has stopped. The detector also counts the reference's steps over each window, and with 72 or more (a div16 cycle of at least 1.125 reference periods, which is a ring at 3.56 GHz or below, N = 14 included) it flags at k = 1. The flag clears after 64 moves in a row with no gap reaching k.
 
@@ -260,13 +260,13 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 4.5 GHz, N = 18, locked | 0.889 | 3 | 5 T16 − T = 3.44 T |
 | 3.2 GHz, off lock | 1.25 | 1 | 2.75 T |
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
-| 2.36 GHz (band 0 in the logic bench) | 1.695 | 1 | 4.08 T |
+| 2.37 GHz (lowest_ring in the logic bench) | 1.689 | 1 | 4.07 T |
 
-Every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the sequencer must keep the ring at 2.4 GHz or above while the detector is armed. `below_floor` helps with that. It is set when a window held more than 104 reference edges, which is a ring below 2.46 GHz, and it clears on the first window that held fewer. The band DACs' reach moves with the corner, so a floor taken from this flag holds where a fixed floor band would not.
+During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set. A ring that reaches the floor can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring started from a preset band below the floor is not covered, because the floor only stops the ring from going lower, so the preset band must lie above it (ACQUIRE starts from above).
 
 ### Timing exception
 
-`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path from `ref_sample` to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
+`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path through the `ref_sample` nets to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. In a trial synthesis with Yosys and the kit's slow LVT cells, read by OpenSTA with no placement, the constraint found both sample nets and their paths took 85 ps. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
 
 ## Clock switch
 
@@ -284,7 +284,7 @@ If the reference dies while it is selected, the mux's reference-side enable flop
 
 ## Registers
 
-`apb_registers` is an APB slave on `pclk` with word addresses. A write to addresses 0 to 5 completes at once when no earlier write is in flight, toggles `config_toggle` and holds the whole configuration still until `register_receiver` on `fb_clk` returns the toggle. A second write in that time waits with `pready` low, for two to four `fb_clk` cycles and two `pclk` cycles. Reads never wait. The receiver takes a pending write at an `fb_clk` edge where `frame_boundary` is high, so the core sees `load` for one cycle with every value already updated and `written` naming the register. A CONTROL write carries N and bypass together, so the sequencer compares N with its own before restarting ACQUIRE.
+`apb_registers` is an APB slave on `pclk` with word addresses. A write to addresses 0 to 5 completes at once when no earlier write is in flight, toggles `config_toggle` and holds the whole configuration still until `register_receiver` on `fb_clk` returns the toggle. A second write in that time waits with `pready` low until the acknowledge is back, which takes two to four `fb_clk` cycles and two `pclk` cycles from the end of the first write. Reads never wait. The receiver takes a pending write at an `fb_clk` edge where `frame_boundary` is high, so the core sees `load` for one cycle with every value already updated and `written` naming the register. A CONTROL write carries N and bypass together, so the sequencer compares N with its own before restarting ACQUIRE.
 
 Status flows the other way through a second toggle pair. The `pclk` side asks for a snapshot as soon as the last one has arrived, and the receiver captures the fb_clk status in one cycle and holds it, so a read of STATUS, LIVE or GAIN_CAL returns one coherent set a few cycles old. `lor`, `sel_pll` and `ref_dead` come from `div16_clk` through their own two-flop synchronisers.
 
@@ -306,16 +306,17 @@ A gain is mantissa / 2^shift fine steps. Unused bits read 0, and writes to read-
 
 bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv with the block models of model/ and every file in rtl/, then runs one case a simulation, each with its own parameter file written from the script's table. Every case prints one line a check, and the script prints the failed checks as `miss` lines, then `failures`, `reset_unknown_outputs`, `lor_detect_periods` (the worst latency over every LOR case, from the first missing edge to `lor`) and `cpu_s`. A case that does not finish, prints a simulator error or a line that does not parse stops the bench with a non-zero exit. scripts/logic_results.py reads the output, and tests/test_logic_results.py tests it. `make logic-bench` runs it outside signoff.
 
-The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.36 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart.
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart.
 
 | Case | What it does | Passes when |
 |---|---|---|
-| reset | all outputs during reset and 20 periods after release, `start_track` low and high | no X or Z |
+| reset | all outputs 10 periods into reset and half a period after each of the first 20 `fb_clk` edges after release, `start_track` low and high | no X or Z |
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
-| lowest_ring | loop started on band 0, fine 1, reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
+| lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
+| lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
-| register_writes | locked at N = 16, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk` | band never moves, lock and TRACK held, read-back and STATUS right |
+| register_writes | locked at N = 16 on band 16, fine 80, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±28 ps | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
 | trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output |
 | ftl_rail_low, ftl_rail_high | locked, then the free ring moved 200 MHz so the FTL runs into a fine rail | loss of lock, no fine wrap, lock again, no CAL_FAIL |
@@ -323,9 +324,36 @@ The block models take round numbers near the first landing's tt figures, and no 
 | n_change | locked at N = 16, CONTROL written to N = 14 | ACQUIRE, lock at N = 14, no CAL_FAIL |
 | outage_acquire | reference stopped 2 µs into ACQUIRE for 2 µs | HOLD, lock afterwards, no CAL_FAIL |
 | outage_drift_hold | reference stopped in TRACK, ring moved 40 MHz during HOLD | HOLD, lock afterwards, no CAL_FAIL |
-| slip_1 to slip_4 | locked, ring retarded by one to four output cycles | lock drops, lock again, fine within 16 codes |
+| slip_advance_1 to 4, slip_retard_1 to 4 | locked, ring moved by one to four output cycles either way, in kicks of 0.4 cycles 10 ps apart | lock drops, lock again, fine within 16 codes |
 
-A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band.
+A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band. The two spellings in register_writes make every band bit change (16 to 15 and back) with no change in frequency, so a write applied to band and fine in different cycles, or a code that arrives mixed, shows as a step of a band. RTL simulation gives every bit of a bus the same delay, so the case cannot show a crossing that relies on equal bit delays. That safety rests on the design instead, since the data is held still until the toggle, the only signal that passes a synchroniser, has come back.
+
+### Logic bench results
+
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 95 CPU-seconds for all 25 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` gave the same three figures. The LOR latencies are from the first missing reference edge to `lor`.
+
+| Case | Checks passed | Failed | Figures |
+|---|---|---|---|
+| reset | 2 | 0 | no unknown output |
+| lor_sweep | 768 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
+| lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
+| lowest_ring | 126 | 3 | ring at 2.37 GHz, 3.94 periods in the loop, worst 4.06 over the 32 harness phases |
+| dead_reference | 6 | 0 | 3.01 periods |
+| register_map | 15 | 0 | the second write waits one `pclk` cycle |
+| register_writes | 8 | 0 | |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 5, 31 and −31 codes against offsets of 5.6, 31.1 and −31.1 codes |
+| trim_past_rail | 4 | 0 | CAL_FAIL set, trim at its rail, the sequencer still in TRIM after 27 µs and the output on the reference |
+| ftl_rail_low, ftl_rail_high | 5 each | 0 | |
+| band_rail | 3 | 0 | CAL_FAIL set |
+| n_change | 5 | 0 | |
+| outage_acquire, outage_drift_hold | 5 each | 0 | 2.16 and 2.01 periods |
+| slip_advance_1 to 4 | 5 each | 0 | |
+| slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
+
+The bench printed `failures = 7`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.061`. The misses stay in the bench as listed misses.
+
+- lowest_ring. After a cold start on band 0, fine 1 the ring runs at 2.37 GHz in the bench's model 300 periods after reset, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
+- slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
 
