@@ -22,6 +22,9 @@ F_TARGET = loop.F_TARGET
 NSEL = loop.NSEL
 N = loop.N
 FINE_CENTRE = 128
+# The ring's frequency goes about as the square root of its DAC current (the DCO notes' sweep gives powers of
+# 0.44 to 0.5), so the model's f^2 is linear in the codes.
+DCO_POWER = 2
 
 MODEL = common.ROOT / "model"
 RTL = common.ROOT / "rtl"
@@ -207,6 +210,7 @@ def corner_parameters(codes, inject, dither_step, pwc):
         "dco_fine": codes["fine"],
         "dco_kdco_hz": codes["kdco_hz"],
         "dco_band_codes": codes["band_codes"],
+        "dco_power": DCO_POWER,
         "dco_start_cycles": 0.0,
         "inj_flip_delay_s": inject["flip_delay"],
         "inj_pdr_points": len(inject["pdr"]),

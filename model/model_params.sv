@@ -32,6 +32,31 @@ package model_params;
     return 0.0;
   endfunction
 
+  // an entry that may be left out of the file
+  function automatic real get_or(input string name, input real fallback);
+    string  path;
+    string  key;
+    real    value;
+    integer file;
+    integer count;
+
+    if (!$value$plusargs("model_params=%s", path))
+      $fatal(1, "model: no +model_params=FILE on the command line");
+    file = $fopen(path, "r");
+    if (file == 0)
+      $fatal(1, "model: cannot open %s", path);
+
+    while (!$feof(file)) begin
+      count = $fscanf(file, "%s %f\n", key, value);
+      if (count == 2 && key == name) begin
+        $fclose(file);
+        return value;
+      end
+    end
+    $fclose(file);
+    return fallback;
+  endfunction
+
   function automatic integer get_int(input string name);
     real value;
     value = get(name);

@@ -21,14 +21,16 @@ one name and one number in SI units a line. A missing or unreadable entry stops 
 | `model_params` | model/model_params.sv | package that reads the parameter file |
 | `datum_inject_model` | model/datum_inject_model.sv | top: reference, reset, the blocks, the logic and the checks |
 
-**DCO.** The free-running frequency is linear in the codes around the calibrated one,
+**DCO.** The DACs' current is linear in the codes, and the ring's frequency goes as a power 1/p of its current,
+so f^p is linear in the codes around the calibrated one:
 
-    f = f_cal + Kdco · ((band − band_cal) · band_codes + fine − fine_cal)
+    f^p = f_cal^p + p · f_cal^(p−1) · Kdco · ((band − band_cal) · band_codes + fine − fine_cal)
 
-and the phase θ (in cycles) integrates f. `ring_clk` rises at every whole cycle, which is the rising crossing of
-p1 − n1, and falls half a cycle later. A current-starved ring runs at a frequency close to proportional to its
-current, and both DACs add current, so a straight line is a fair fit across the bands. A kick adds to θ at once.
-A retarding kick never takes back an edge already given, so the next edge simply comes later.
+This has the measured slope Kdco at the calibrated code. The DCO notes' sweep gives frequency as current to the
+power 0.44 to 0.5, so the bench sets p = 2 (`dco_power`), and the model then puts band 0 and band 31 within
+about 5% of the swept tuning curve at tt. The phase θ (in cycles) integrates f. `ring_clk` rises at every whole
+cycle, which is the rising crossing of p1 − n1, and falls half a cycle later. A kick adds to θ at once. A
+retarding kick never takes back an edge already given, so the next edge simply comes later.
 
 **Injection.** Each rising reference edge with `inj_en` high flips the switch after the flip delay. The ring's
 phase at the flip, φ, is read from the last rising crossing and the present frequency, and the flip adds
@@ -89,6 +91,7 @@ The calibration and the PDR are the loop bench's own functions (`calibrate()` an
 | `dco_band`, `dco_fine` | code | calibrated code for 4.0 GHz | `calibrate()`: DCO with the CSCS and the stage-2 loads |
 | `dco_kdco_hz` | Hz | one fine step, from fine ± 16 around the code | `calibrate()` |
 | `dco_band_codes` | fine codes | one band step, from the neighbouring band at the same fine code | `calibrate()` |
+| `dco_power` | | p of the tuning law, 1 when left out | 2, from the DCO notes' sweep |
 | `dco_start_cycles` | cycles | ring phase at time zero | set by the case |
 | `inj_flip_delay_s` | s | `ref_in` to the switch's flip | `injection()`: one reference edge |
 | `inj_pdr_points`, `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | PDR, eight kicks over one ring cycle | `injection()` |
@@ -219,7 +222,8 @@ start of −30°.
 - Noise of every kind. The ring, the reference and the detectors are noiseless, so the model gives no jitter
   and its bang-bang loop sees only the dither.
 - The DCO's own dynamics. A code acts on the frequency at once, with no DAC settling and no memory in the bias
-  filter, and the band and fine steps are the same at every code.
+  filter. The tuning law is one power law through the calibrated code, so the DACs' own step errors are left
+  out.
 - The kick's transient. The PDR is the settled shift 2 ns after a kick, applied at the flip, so the few
   cycles in which the ring's swing recovers are not modelled. The PDR is taken at one code and one offset, and
   from eight points, so its sharp step is a straight line.
