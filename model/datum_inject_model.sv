@@ -10,6 +10,7 @@ module datum_inject_model;
   localparam logic [2:0] TRACK = 3'd4;
 
   // case
+  logic   configured = 1'b0;
   real    ref_period;
   real    first_edge;
   real    release_time;
@@ -136,7 +137,7 @@ module datum_inject_model;
   initial begin
     ref_period      = 1.0 / get("ref_hz") * 1e12;
     first_edge      = get("case_first_edge_s") * 1e12;
-    release_time         = get("case_release_s") * 1e12;
+    release_time    = get("case_release_s") * 1e12;
     stop            = get("case_stop_s") * 1e12;
     hold            = get("case_hold_s") * 1e12;
     report_periods  = get_int("case_report_periods");
@@ -146,11 +147,13 @@ module datum_inject_model;
     preset_band     = 5'(get_int("case_preset_band"));
     preset_fine     = 8'(get_int("case_preset_fine"));
     preset_trim     = 7'(get_int("case_preset_trim"));
+    configured      = 1'b1;
   end
 
   // reference with its first rising edge at case_first_edge_s
   initial begin
     ref_clk = 1'b0;
+    wait (configured);
     #(first_edge);
     forever begin
       ref_clk = 1'b1;
@@ -162,6 +165,7 @@ module datum_inject_model;
 
   initial begin
     rst_n = 1'b0;
+    wait (configured);
     #(release_time);
     rst_n = 1'b1;
   end
@@ -260,6 +264,7 @@ module datum_inject_model;
 
   // end at the stop time, or once lock has held for case_hold_s
   initial begin
+    wait (configured);
     fork
       #(stop);
       begin
