@@ -260,9 +260,9 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 4.5 GHz, N = 18, locked | 0.889 | 3 | 5 T16 − T = 3.44 T |
 | 3.2 GHz, off lock | 1.25 | 1 | 2.75 T |
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
-| 2.37 GHz (lowest_ring in the logic bench) | 1.689 | 1 | 4.07 T |
+| 2.34 GHz (band 0 in the logic bench) | 1.709 | 1 | 4.13 T |
 
-During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set. A ring that reaches the floor can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring started from a preset band below the floor is not covered, because the floor only stops the ring from going lower, so the preset band must lie above it (ACQUIRE starts from above).
+During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set, and in ACQUIRE it raises the band. A ring that reaches the floor from above can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring preset below the floor spends its first windows there. In the logic bench a start on band 0 (2.34 GHz) gets its first band raise 222 periods after reset, and a reference that dies before that takes up to 7.5 periods during the first window (k = 3) and 4.1 after it. The bench's lowest_ring case kills the reference 300 periods after reset, so this start-up stretch is not covered by a case.
 
 ### Timing exception
 
@@ -331,15 +331,15 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 146 CPU-seconds for all 26 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` gave the same three figures before the lor_offlock case was added. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 133 CPU-seconds for all 26 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
 | reset | 2 | 0 | no unknown output |
 | lor_sweep | 768 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
-| lor_offlock | 880 | 0 | worst 3.88 periods (2.45 GHz), 3.87 (4.05 GHz) |
+| lor_offlock | 880 | 0 | worst 3.88 periods (2.45 GHz) and 3.87 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
-| lowest_ring | 126 | 3 | ring at 2.37 GHz, 3.94 periods in the loop, worst 4.06 over the 32 harness phases |
+| lowest_ring | 129 | 0 | ring at 2.45 GHz after the sequencer's band raises, 2.86 periods in the loop, worst 3.86 over the 32 harness phases |
 | dead_reference | 6 | 0 | 3.01 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
@@ -352,10 +352,9 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | slip_advance_1 to 4 | 5 each | 0 | |
 | slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
 
-The bench printed `failures = 7`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.061`. The misses stay in the bench as listed misses.
+The bench printed `failures = 4`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.883`. The misses stay in the bench as listed misses.
 
-- lowest_ring. After a cold start on band 0, fine 1 the ring runs at 2.37 GHz in the bench's model 300 periods after reset, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
-- slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+The four misses are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
 
