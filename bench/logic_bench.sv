@@ -486,44 +486,51 @@ module logic_bench;
       worst_periods = periods;
   endtask
 
-  // One death of the reference with the ring at ring_hz. The ring's first edge
-  // is placed so that div16 rises offset ring cycles after a reference edge,
-  // shifted by skew_ps.
-  task automatic sweep_one(input logic [1:0] select, input real ring_hz, input int offset,
-                           input real skew_ps, input bit high);
+  // One death of the reference with the ring at ring_hz. The last reference
+  // edge comes 152 periods after the harness starts, and the ring is started
+  // so that the first div16 edge after it follows by delta_ps, which sets how
+  // long the dead reference goes unsampled.
+  task automatic sweep_one(input logic [1:0] select, input real ring_hz, input real delta_ps, input bit high);
     string name;
     int    count_now;
     int    edges_to_rise;
+    real   period16;
+    real   t_last;
+    real   t_div16;
     real   t_lor;
     real   t_ref_dead;
     real   periods;
     bit    false_flag;
     logic  floor_flag;
 
-    name = $sformatf("n%0d_ring%0d_offset%0d_skew%0d_stop%0d", ratio_of(select), int'(ring_hz * 1e-6), offset,
-                     int'(skew_ps), high);
+    name = $sformatf("n%0d_ring%0d_delta%0d_stop%0d", ratio_of(select), int'(ring_hz * 1e-6), int'(delta_ps), high);
     sweep_ring_run    = 1'b0;
     ref_enable        = 1'b0;
     sweep_rst_n       = 1'b0;
     sweep_nsel        = select;
     sweep_ring_period = 1e12 / ring_hz;
+    period16          = 16.0 * sweep_ring_period;
     #(2.0 * ref_period);
     ref_enable = 1'b1;
     @(posedge ref_clk);
+    t_last = $realtime + 152.0 * ref_period;
 
-    // the ring edge that brings div16 high lands offset ring cycles after this edge
+    // a div16 edge at t_last + delta_ps, placed a whole number of div16
+    // cycles back to a start in the next two reference periods
     count_now     = sweep_divider.count16;
     edges_to_rise = (16 - count_now) % 16;
     if (edges_to_rise == 0)
       edges_to_rise = 16;
-    #(2.0 * ref_period + offset * sweep_ring_period + skew_ps - (edges_to_rise - 1) * sweep_ring_period);
+    t_div16 = t_last + delta_ps;
+    t_div16 = t_div16 - period16 * $floor((t_div16 - $realtime - 2.0 * ref_period) / period16);
+    #(t_div16 - $realtime - (edges_to_rise - 1) * sweep_ring_period);
     sweep_ring_run = 1'b1;
     sweep_rst_n    = 1'b1;
 
-    // learn for 150 reference periods, watching for false flags
+    // learn until just before the last edge, watching for false flags
     false_flag = 1'b0;
     fork : learning
-      #(150.0 * ref_period);
+      #(t_last - ref_period / 4.0 - $realtime);
       begin
         @(posedge sweep_lor);
         false_flag = 1'b1;
@@ -548,6 +555,8 @@ module logic_bench;
 
     periods = (t_lor - ref_first_missing) / ref_period;
     check({"no_false_flag_", name}, !false_flag);
+    check({"death_placed_", name}, ref_first_missing - ref_period > t_last - 1.0 && ref_first_missing - ref_period < t_last + 1.0,
+          $sformatf("last edge %.0f ps from plan", ref_first_missing - ref_period - t_last));
     if (ring_hz < 2.55e9 || ring_hz > 2.65e9)
       check({"below_floor_", name}, floor_flag === (ring_hz < 2.55e9), $sformatf("below_floor %b", floor_flag));
     check({"lor_", name}, sweep_lor === 1'b1 && periods > 0.0 && periods <= 4.0,
@@ -562,15 +571,33 @@ module logic_bench;
     sweep_ring_run = 1'b0;
   endtask
 
+  // Injection holds a ring edge near every reference edge, so on a locked
+  // ring a div16 edge follows the last reference edge by a whole number of
+  // ring cycles, give or take 20 ps (the -20 ps of cycle 0 is a div16 edge
+  // just before the reference edge, the longest wait).
   task automatic case_lor_sweep();
     logic [1:0] select;
+    real        cycle;
     for (int n = 0; n < 3; n++) begin
       select = 2'(n);
+      cycle  = 1e12 / (ratio_of(select) * ref_hz);
       for (int offset = 0; offset < 16; offset++)
         for (int side = 0; side < 2; side++)
           for (int level = 0; level < 2; level++)
-            sweep_one(select, ratio_of(select) * ref_hz, offset, side == 0 ? 20.0 : -20.0, level == 1);
+            sweep_one(select, ratio_of(select) * ref_hz,
+                      side == 0 ? offset * cycle + 20.0 : (offset == 0 ? 16.0 * cycle : offset * cycle) - 20.0,
+                      level == 1);
     end
+  endtask
+
+  // Off lock a div16 edge can fall anywhere after the last reference edge,
+  // so delta is swept over the div16 cycle in 16 steps, the first 5 ps short
+  // of a whole cycle (the longest wait).
+  task automatic sweep_phases(input real ring_hz);
+    real period16;
+    period16 = 16e12 / ring_hz;
+    for (int step = 0; step < 16; step++)
+      sweep_one(2'd1, ring_hz, step == 0 ? period16 - 5.0 : step * period16 / 16.0, step % 2 == 1);
   endtask
 
   // The reference's first edge after reset comes anywhere in its first
@@ -634,9 +661,7 @@ module logic_bench;
     real rings_hz[14] = '{2.45e9, 2.6e9, 2.8e9, 3.0e9, 3.2e9, 3.4e9, 3.54e9, 3.58e9, 3.8e9, 3.95e9, 4.05e9,
                           4.2e9, 4.5e9, 4.94e9};
     foreach (rings_hz[index])
-      for (int offset = 0; offset < 16; offset += 2)
-        for (int side = 0; side < 2; side++)
-          sweep_one(2'd1, rings_hz[index], offset + side, side == 0 ? 20.0 : -20.0, offset % 4 == 0);
+      sweep_phases(rings_hz[index]);
   endtask
 
   // -------------------------------------------------------------------------
@@ -926,14 +951,17 @@ module logic_bench;
   endtask
 
   // L1-13: the reference dies with the ring at the lowest frequency the
-  // sequencer leaves it at. The closed loop gives one death phase, so the
-  // harness then repeats the death at that ring frequency over every phase.
+  // sequencer leaves it at, a start on the lowest code, once the detector has
+  // seen its first window (150 periods) and before the sequencer's first band
+  // raise. The closed loop gives one death phase, so the harness then repeats
+  // the death at that ring frequency over every phase.
   task automatic case_lowest_ring();
     bit  seen;
     real ring_hz;
     real periods;
     start_loop(2'd1, 5'd0, 8'd1, 1'b0);
-    #(300.0 * ref_period);
+    #(150.0 * ref_period);
+    check("band_not_raised_yet", band === 5'd0, $sformatf("band %0d", band));
     ring_hz = frequency;
     stop_reference(1'b1);
     wait_lor(20.0 * ref_period, seen);
@@ -942,9 +970,7 @@ module logic_bench;
     check("loop_lor_within_4", seen && periods <= 4.0,
           $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, periods));
     note_periods("loop", periods);
-    for (int offset = 0; offset < 16; offset++)
-      for (int side = 0; side < 2; side++)
-        sweep_one(2'd1, ring_hz, offset, side == 0 ? 20.0 : -20.0, side == 1);
+    sweep_phases(ring_hz);
   endtask
 
   // R2-1: an outage during ACQUIRE, and one with a 40 MHz drift in HOLD

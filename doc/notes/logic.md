@@ -262,7 +262,7 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
 | 2.34 GHz (band 0 in the logic bench) | 1.709 | 1 | 4.13 T |
 
-During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set, and in ACQUIRE it raises the band. A ring that reaches the floor from above can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring preset below the floor spends its first windows there. In the logic bench a start on band 0 (2.34 GHz) gets its first band raise 222 periods after reset, and a reference that dies before that takes up to 7.5 periods during the first window (k = 3) and 4.1 after it. The bench's lowest_ring case kills the reference 300 periods after reset, so this start-up stretch is not covered by a case.
+During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set, and in ACQUIRE it raises the band. A ring that reaches the floor from above can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring preset below the floor spends its first windows there. In the logic bench a start on band 0 (2.34 GHz) gets its first band raise 222 periods after reset, and a reference that dies before that takes up to 7.5 periods during the first window (k = 3) and 4.1 after it. The lowest_ring case kills the reference in that stretch, 150 periods after reset, and misses by 0.09 periods. A preset band above the floor, or a raise that starts before the first window ends, would remove the stretch.
 
 ### Timing exception
 
@@ -311,10 +311,10 @@ The block models take round numbers near the first landing's tt figures, and no 
 | Case | What it does | Passes when |
 |---|---|---|
 | reset | all outputs 10 periods into reset and half a period after each of the first 20 `fb_clk` edges after release, `start_track` low and high | no X or Z |
-| lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the div16 edge placed at each of 16 ring cycles 20 ps after and before a reference edge, the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
-| lor_offlock | detector harness on the N = 16 divider with the ring off lock at 14 frequencies from 2.45 to 4.94 GHz, including both sides of the k = 1 threshold (3.54 and 3.58 GHz) and of 4 GHz, 16 deaths each | as lor_sweep, `below_floor` high at 2.45 GHz and low from 2.8 GHz |
+| lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the first div16 edge after the last reference edge placed 0 to 15 ring cycles later, 20 ps either side (the longest wait is a div16 edge 20 ps before the reference edge), the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
+| lor_offlock | detector harness on the N = 16 divider with the ring off lock at 14 frequencies from 2.45 to 4.94 GHz, including both sides of the k = 1 threshold (3.54 and 3.58 GHz) and of 4 GHz, the first div16 edge after the last reference edge swept over a div16 cycle in 16 steps, the first 5 ps short of a whole cycle | as lor_sweep, `below_floor` high at 2.45 GHz and low from 2.8 GHz |
 | lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
-| lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped after 300 periods, then the harness at that ring frequency over 32 death phases | `lor` within 4 periods, `below_floor` high |
+| lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped 150 periods after reset, before the sequencer's first band raise, then the harness at that ring frequency as in lor_offlock | `lor` within 4 periods, `below_floor` high |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
 | register_writes | locked at N = 16 on band 16, fine 80, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
@@ -331,15 +331,15 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 133 CPU-seconds for all 26 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 109 CPU-seconds for all 26 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
 | reset | 2 | 0 | no unknown output |
-| lor_sweep | 768 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
-| lor_offlock | 880 | 0 | worst 3.88 periods (2.45 GHz) and 3.87 (4.05 GHz) |
+| lor_sweep | 960 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
+| lor_offlock | 1104 | 0 | worst 3.90 periods (2.45 GHz) and 3.94 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
-| lowest_ring | 129 | 0 | ring at 2.45 GHz after the sequencer's band raises, 2.86 periods in the loop, worst 3.86 over the 32 harness phases |
+| lowest_ring | 81 | 1 | ring at 2.36 GHz on band 0, 3.25 periods in the loop, worst 4.09 over the 16 harness phases |
 | dead_reference | 6 | 0 | 3.01 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
@@ -352,9 +352,9 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | slip_advance_1 to 4 | 5 each | 0 | |
 | slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
 
-The bench printed `failures = 4`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.883`. The misses stay in the bench as listed misses.
+The bench printed `failures = 5`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.092`. The misses stay in the bench as listed misses.
 
-The four misses are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+One miss is the lowest_ring death with the longest wait, 4.09 periods at 2.36 GHz, which the latency section explains. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
 
