@@ -146,7 +146,7 @@ With injection on, the feedback edge trails the reference by the injection path 
 | ring loses cycles and the decisions still dither | not seen | |
 | a drift of 2 reference edges in a window (a lost or a far-off ring) | long check | 8 periods after the drift |
 
-The third row is the gap. A feedback edge that moves later stays on the same side of the reference, and when the injected edge lands outside EN both PWC slots hold free pulses, so the decisions dither on the trimmed offset and look like lock. The FTL then stops steering without any flag. The logic bench's slip cases, which retard the ring by one to four cycles in a model whose decisions keep dithering, show exactly this and stay listed as misses.
+The third row is the gap. A feedback edge that moves later stays on the same side of the reference, and when the injected edge lands outside EN both PWC slots hold free pulses, so the decisions dither on the trimmed offset and look like lock. The FTL then stops steering without any flag. The logic bench's slip_retard cases, which retard the ring by one to four cycles in a model whose decisions keep dithering, show exactly this and stay listed as misses, while its slip_advance cases are caught.
 
 ## Loop filter
 
@@ -330,14 +330,14 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 95 CPU-seconds for all 25 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` gave the same three figures. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` with the band raise below the LOR floor in the sequencer, Icarus 13.0, RTL around the block models (no corner, no transistors), 108.5 CPU-seconds for all 25 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
 | reset | 2 | 0 | no unknown output |
 | lor_sweep | 768 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
-| lowest_ring | 126 | 3 | ring at 2.37 GHz, 3.94 periods in the loop, worst 4.06 over the 32 harness phases |
+| lowest_ring | 129 | 0 | ring at 2.45 GHz, worst 3.86 periods over the loop and the 32 harness phases |
 | dead_reference | 6 | 0 | 3.01 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
@@ -350,9 +350,9 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | slip_advance_1 to 4 | 5 each | 0 | |
 | slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
 
-The bench printed `failures = 7`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.061`. The misses stay in the bench as listed misses.
+The bench printed `failures = 4`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.857`. The misses stay in the bench as listed misses.
 
-- lowest_ring. After a cold start on band 0, fine 1 the ring runs at 2.37 GHz in the bench's model 300 periods after reset, where a div16 cycle is 1.69 reference periods and the slowest death phases take 4.01 to 4.06 periods. The floor only stops the sequencer from taking the ring lower, so a preset band must lie above the floor.
+- lowest_ring. Before the band raise, a cold start on band 0, fine 1 left the ring at 2.37 GHz 300 periods after reset, where the slowest death phases took 4.01 to 4.06 periods. The sequencer now lifts the band while `below_floor` is up, and the ring is at 2.45 GHz when the reference dies.
 - slip_retard. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
@@ -433,7 +433,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | same, slip of one cycle earlier and later | periods to `lock` low | 10 and 85 |
 | same, five pairs of Kdco and a | worst gain error | +8.8% (0.27 MHz a step, 3.89 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| bench/logic.py (logic bench around the block models, 20 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 4 (slip_1 to slip_4, `lock_dropped`), 3.857, 73.6 |
+| bench/logic.py (logic bench around the block models, 25 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 4 (slip_retard_1 to 4, `lock_dropped`), 3.857, 108.5 |
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
 | bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
