@@ -137,7 +137,7 @@ The long check counts reference edges against `fb_clk` periods. `ref_count_sync`
 
 The short check runs in TRACK while the FTL runs. It first learns on which side of the reference the feedback edge sits, from 32 periods of the same `early`. If `early` is not steady, it keeps trying and the side check stays off. Once learned, 8 periods in a row on the other side are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
 
-With injection on, the feedback edge trails the reference by the injection path and the divider (about 110 ps at tt), so `early` reads 1.
+With injection on, the feedback edge trails the reference by the flip delay and the divider's delay (about 50 ps and 62 ps at tt, from the injection and counter notes), so `early` reads 1.
 
 | Slip | Seen by | Within |
 |---|---|---|
@@ -146,7 +146,7 @@ With injection on, the feedback edge trails the reference by the injection path 
 | ring loses cycles and the decisions still dither | not seen | |
 | a drift of 2 reference edges in a window (a lost or a far-off ring) | long check | 8 periods after the drift |
 
-The third row is the gap. A feedback edge that moves later stays on the same side of the reference, and when the injected edge lands outside EN both PWC slots hold free pulses, so the decisions dither on the trimmed offset and look like lock. The FTL then stops steering without any flag. The logic bench's slip_retard cases, which retard the ring by one to four cycles in a model whose decisions keep dithering, show exactly this and stay listed as misses, while its slip_advance cases are caught.
+The third row is the gap. A feedback edge that moves later stays on the same side of the reference, and when the injected edge lands outside EN both PWC slots hold free pulses, so the decisions dither on the trimmed offset and look like lock. The FTL then stops steering without any flag. Closing the gap needs a second PFD bit that compares the feedback edge with the reference delayed by about one output cycle, so that the edge is held inside a one-cycle window from both sides. The logic bench's slip_retard cases, which retard the ring by one to four cycles in a model whose decisions keep dithering, show exactly this and stay listed as misses, while its slip_advance cases are caught.
 
 ## Loop filter
 
