@@ -331,7 +331,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 109 CPU-seconds for all 26 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 109 CPU-seconds for all 26 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` on the same logic gave lor_detect 4.092 periods, logic_bench 5 and logic_reset 0. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
