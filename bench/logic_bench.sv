@@ -674,7 +674,7 @@ module logic_bench;
     logic [7:0] fine_code;
     locked_codes(2'd1, band_code, fine_code);
     for (int track = 0; track < 2; track++) begin
-      start_track = track;
+      start_track = 1'(track);
       rst_n       = 1'b0;
       preset_nsel = 2'd1;
       preset_band = band_code;
@@ -889,7 +889,6 @@ module logic_bench;
 
   // band and fine both at a rail with the ring still too slow
   task automatic case_band_rail();
-    bit locked;
     start_loop(2'd2, 5'd31, 8'd200, 1'b0);
     #(20e6);
     check("cal_fail_set", cal_fail === 1'b1, $sformatf("band %0d fine %0d", band, fine));
