@@ -29,9 +29,10 @@ First round
    * - DR-2
      - A two-flop read of the reference count makes the loss-of-reference flag late: 4.71 periods at N = 14.
      - high
-     - One flop with a whole div16 cycle to resolve (a timing exception), and k one more than the longest
-       normal gap.
-     - The loss-of-reference detector and its logic bench sweep are not built yet (pending, lor_detect).
+     - One flop with most of a div16 cycle to resolve (a max-delay exception in flow/datum_inject_logic.sdc),
+       and k one more than the longest normal gap, or 1 on a ring at 3.56 GHz or below.
+     - Logic bench ``lor_sweep``: 192 deaths over every div16 phase at N = 14, 16, 18, stopped high and low,
+       worst 2.42, 3.00 and 3.44 periods (RTL). ``lor_detect`` row.
    * - DR-3
      - A trim of 1/8 code for 128 frames reaches only 16 codes of a ±31 code range, leaving a 3σ part 14 MHz
        off with no flag.
@@ -73,7 +74,8 @@ First round
      - Multi-bit registers crossed bit by bit can step the band from 15 to 31 for one period.
      - medium
      - One load toggle per write, applied at a frame boundary through the sequencer.
-     - The register block is not built yet (pending).
+     - Logic bench ``register_writes``: writes at 16 phases of ``fb_clk`` while locked, band swapped between
+       16 and 15 with fine moved by a band, no step in the DCO code and lock held (RTL).
    * - DR-10
      - The MASH 1-1 adds −1 to +2, so an integer of 254 wraps to a −128 MHz step.
      - medium
@@ -227,8 +229,10 @@ stand in ``signoff/pending``.
    * - L1-13
      - Loss of reference takes 5 to 7 periods below 3.2 GHz.
      - medium
-     - Open.
-     - Logic bench, lor_detect (pending).
+     - The detector flags at k = 1 on a slow ring, which holds 4 periods down to 2.4 GHz, and reports
+       ``below_floor`` under 2.6 GHz, where the sequencer stops spilling down and raises the band.
+     - Logic bench ``lor_offlock`` (2.45 to 4.94 GHz, worst 3.94 periods) and ``lowest_ring``, which still
+       misses: 4.09 periods on band 0 at 2.36 GHz before the first band raise (pending, lor_detect).
    * - L1-14
      - The CPU budgets did not price every run CI makes.
      - medium
