@@ -324,7 +324,12 @@ def main():
     print(f"pwc_trim_step_ps = {pwc['trim_step'] * 1e12:.4f}")
     print(f"pwc_decision_sign = {pwc['sign']}")
 
-    folder = ctx.folder / "model"
+    run_model(ctx.folder / "model", params)
+    print(f"cpu_s = {common.cpu_seconds():.1f}")
+
+
+def run_model(folder, params):
+    """Cold starts, the start at the calibrated code and the loop gain, printed as figures."""
     vvp = build(folder)
     (folder / "parameters.txt").write_text("".join(f"{key} {float(value):.12g}\n" for key, value in params.items()))
 
@@ -342,12 +347,24 @@ def main():
         print(f"# cold start from band {far_band}, offset {offset_codes:+d} trim codes: states {states}; "
               f"end band {end['band']} fine {end['fine']} trim {end['trim']} at {end['frequency'] / 1e9:.5f} GHz")
 
-    gains = {run["gains"] for run in runs.values()}
-    if len(gains) != 1 or None in gains:
-        raise common.SimulationFailed(f"the cold starts read final-gear gains {gains}")
-    kp, ki = gains.pop()
+    # the final gear's gains, after the loop-gain calibration, from a start at the calibrated code
+    near = run_case(vvp, folder, "calibrated_start", dict(
+        params, case_first_edge_s=1e-9, case_release_s=RELEASE, case_stop_s=COLD_STOP, case_hold_s=0.5e-6,
+        case_report_periods=0, case_expect_cal_fail=0, case_start_track=0, case_nsel=NSEL,
+        case_preset_band=params["dco_band"], case_preset_fine=params["dco_fine"], case_preset_trim=0))
+    states = " ".join(f"{state}@{time * 1e6:.2f}us" for time, state in near["states"])
+    print(f"# start at the calibrated code: states {states}; lock "
+          + ("never" if near["lock_time"] is None else f"{near['lock_time'] * 1e6:.2f} us after reset release"))
+    failures += near["failures"]
+    for line in near["failures_listed"][:5]:
+        print(f"# start at the calibrated code: {line}")
+    if near["gains"] is None:
+        raise common.SimulationFailed("ACQUIRE never ended from the calibrated code, so the final gear's gains "
+                                      "were never read")
+    kp, ki = near["gains"]
     try:
-        bandwidth, margin = loop_gain.crossover(kp, ki, codes["kdco_hz"], dither_step, F_TARGET, F_REF)
+        bandwidth, margin = loop_gain.crossover(kp, ki, params["dco_kdco_hz"], params["pfd_dither_step_s"],
+                                                params["dco_freq_hz"], params["ref_hz"])
     except ValueError as error:
         raise common.SimulationFailed(f"loop gain: {error}") from error
     print(f"kp_steps = {kp:.6g}")
@@ -364,7 +381,6 @@ def main():
         lock_time = max(run["lock_time"] for run in runs.values())
     print(f"lock_time_us = {lock_time * 1e6:.3f}")
     print(f"model_assert_failures = {failures}")
-    print(f"cpu_s = {common.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
