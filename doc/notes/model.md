@@ -27,8 +27,9 @@ so f^p is linear in the codes around the calibrated one:
     f^p = f_cal^p + p · f_cal^(p−1) · Kdco · ((band − band_cal) · band_codes + fine − fine_cal)
 
 This has the measured slope Kdco at the calibrated code. The DCO notes' sweep gives frequency as current to the
-power 0.44 to 0.5, so the bench sets p = 2 (`dco_power`), and the model then puts band 0 and band 31 within
-about 5% of the swept tuning curve at tt. The phase θ (in cycles) integrates f. `ring_clk` rises at every whole
+power 0.44 to 0.5, so the bench sets p = 2 (`dco_power`). With the tt development run's figures below, the law
+puts band 0, fine 0 at 2.41 GHz and band 31, fine 255 at 5.80 GHz, against 2.49 and 5.52 GHz in the DCO notes'
+tt sweep. The phase θ (in cycles) integrates f. `ring_clk` rises at every whole
 cycle, which is the rising crossing of p1 − n1, and falls half a cycle later. A kick adds to θ at once. A
 retarding kick never takes back an edge already given, so the next edge simply comes later.
 
@@ -135,8 +136,10 @@ XOR and compares with X instead.
 3. writes the corner's parameters to `model/parameters.txt` in its run folder and compiles the model with the
    logic,
 4. runs two cold starts from reset release at band 31 and fine 128, with the comparator offset moved by +56 and
-   by −56 trim codes, and
-5. computes the loop's crossover and phase margin.
+   by −56 trim codes,
+5. runs one start at the calibrated code, whose final gear gives Kp and Ki after the logic's loop-gain
+   calibration, and
+6. computes the loop's crossover and phase margin from those gains, Kdco and the dither step.
 
 ACQUIRE starts from above (the logic keeps the ring over its band floor), so band 31 is the farthest start band.
 56 codes is 7/8 of the trim's positive reach, the largest offset the trim can cancel and still dither clear of
@@ -150,10 +153,10 @@ instead of stopping the bench.
 | `dither_step_ps`, `dither_a_ps` | one dither code, and half the spread of the eight codes (3.5 steps) |
 | `kdco_over_a` | Kdco / a in MHz per ps |
 | `pwc_offset_ps`, `pwc_trim_step_ps`, `pwc_decision_sign` | PWC level |
-| `kp_steps`, `ki_steps` | gains of ACQUIRE's final gear, after the logic's loop-gain calibration |
+| `kp_steps`, `ki_steps` | gains of ACQUIRE's final gear after the logic's loop-gain calibration, from the start at the calibrated code |
 | `loop_bw_mhz`, `phase_margin_deg` | crossover of the open loop and the phase margin there |
 | `lock_time_us` | reset release to lock, the worse of the two cold starts |
-| `model_assert_failures` | failed checks over both cold starts (a goal of 0 in the sign-off configuration) |
+| `model_assert_failures` | failed checks over the three runs (a goal of 0 in the sign-off configuration) |
 
 ### Loop gain
 
@@ -193,29 +196,37 @@ from va and vb directly and do not change.
 Every figure here is from the model, built from schematic figures (ngspice on the xschem netlists). Nothing is
 from an extracted layout.
 
-At this revision the ring with the CSCS and its junction capacitance tops out at 3.75 GHz at tt (band 31,
-fine 255), so `calibrate()` fails with 4.0 GHz out of reach and the `model` bench gives no figure at any corner
-(`signoff sim signoff/datum_inject.toml model --corner tt`). To check the bench's own path, we ran it once by
-hand at tt with the target moved to 3.6 GHz and the reference to 225 MHz (N = 16), a development run whose
-figures judge no row:
+With the re-planned DCO, `signoff sim signoff/datum_inject.toml model --corner tt` stops in the PDR sweep of
+`injection()`, because the ring has not settled within 2° two nanoseconds after kick 1 (2.3° over the window).
+The bench therefore gives no figure at tt. To see the rest of the path, we ran the same bench by hand at tt
+with that settling test widened to 5°. The figures of this development run judge no row.
 
-| Figure | tt, 3.6 GHz development run |
+| Figure | tt, development run (settling test at 5°) |
 |---|---|
-| calibrated code | band 29, fine 154 |
-| Kdco | 0.3426 MHz a step |
-| band step | 167.3 fine codes |
-| Ppp, lock phase, flip delay | 106.3°, 198.1°, 64.3 ps |
-| dither step, a | 1.007 ps, 3.52 ps |
-| PWC offset, trim step, decision sign | −0.065 ps, 0.809 ps, +1 |
-| final-gear gains after the loop-gain calibration | Kp 0.430, Ki 0.00566 |
-| crossover, phase margin | 1.69 MHz, 70.5° |
-| cold start from band 31 (±56 codes of offset) | ACQUIRE 0.51 to 16.48 µs, TRACK at 17.47 µs, lock 18.1 µs after reset release |
-| failed checks | 0 |
-| CPU | 488 s |
+| calibrated code | band 11, fine 150 |
+| Kdco | 0.5945 MHz a step |
+| band step | 180.7 fine codes |
+| Ppp, lock phase, flip delay | 74.8°, 198.3°, 63.8 ps |
+| dither step, a, Kdco / a | 1.006 ps, 3.52 ps, 0.169 MHz/ps |
+| PWC offset, trim step, decision sign | −0.065 ps, 0.808 ps, +1 |
+| final-gear gains after the loop-gain calibration | Kp 0.284, Ki 0.00374 |
+| crossover, phase margin | 1.76 MHz, 69.7° |
+| start at the calibrated code | ACQUIRE 0.51 to 8.79 µs, TRACK at 9.68 µs, lock 10.2 µs after reset release |
+| cold start from band 31 (±56 codes of offset) | still in ACQUIRE at band 12 after 40 µs, `cal_fail` set, no lock |
+| failed checks | 2 (`cal_fail` in both cold starts) |
 
-The replay of a 30° start from those parameters (ring at its calibrated code, no offset) gave output phases of
-−23.2, −1.6, +0.1 ps and then 0 over the ten periods, so the first kick removed 0.93 of the error, and 1.08 for a
-start of −30°.
+The cold start fails because ACQUIRE spills down one band about every 2 µs (one band is 181 fine codes at
+the first gear's Ki), and the 4.0 GHz code now sits 20 bands below the top. ACQUIRE outlasts four times its
+8 µs budget before it gets there, and the sequencer sets `cal_fail`. A start from above therefore needs a
+faster way down the bands than the integral's spill.
+
+Before the DCO re-plan (ring with junction areas, old DACs) the ring topped out at 3.75 GHz at tt, and a
+development run aimed at 3.6 GHz with a 225 MHz reference gave band 29, fine 154, Kdco 0.343 MHz a step, Ppp
+106.3°, a crossover of 1.69 MHz with 70.5° of margin and a lock 18.1 µs after reset release from band 31. The
+replay of a 30° start from those parameters gave output phases of −23.2, −1.6, +0.1 ps and then 0, so the
+first kick removed 0.93 of the error (1.08 for −30°). The same development run on a copy with
+`tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1, drove the trim to −64 and +63, set
+`cal_fail` in TRIM and never locked.
 
 ## What the model leaves out
 
