@@ -216,9 +216,9 @@ with that settling test widened to 5°. The figures of this development run judg
 | failed checks | 2 (`cal_fail` in both cold starts) |
 
 The cold start fails because ACQUIRE spills down one band about every 2 µs (one band is 181 fine codes at
-the first gear's Ki), and the 4.0 GHz code now sits 20 bands below the top. ACQUIRE outlasts four times its
-8 µs budget before it gets there, and the sequencer sets `cal_fail`. A start from above therefore needs a
-faster way down the bands than the integral's spill.
+the first gear's Ki), and the 4.0 GHz code now sits 20 bands below the top. The sequencer sets `cal_fail`
+24.5 µs after reset release with ACQUIRE still running, and the ring reaches band 12 by the end of the run. A
+start from above therefore needs a faster way down the bands than the integral's spill.
 
 Before the DCO re-plan (ring with junction areas, old DACs) the ring topped out at 3.75 GHz at tt, and a
 development run aimed at 3.6 GHz with a 225 MHz reference gave band 29, fine 154, Kdco 0.343 MHz a step, Ppp
