@@ -272,14 +272,15 @@ def replay(params, codes, start_error_deg, periods, folder, lock_deg):
     """
     frequency = codes["frequency"]
     period = 1 / frequency
-    table = [(params[f"inj_pdr_phase_{k}"], params[f"inj_pdr_shift_{k}"]) for k in range(int(params["inj_pdr_points"]))]
+    points = int(params["inj_pdr_points"])
+    table = [(params[f"inj_pdr_phase_{k}"], params[f"inj_pdr_shift_{k}"]) for k in range(points)]
     try:
         settled = model_compare.settled_phase_deg(table, lock_deg, frequency - N * F_REF, F_REF)
     except ValueError as error:
         raise common.SimulationFailed(f"replay: {error}") from error
 
     # the first flip on the ring edge that launches the second divider edge, as in the transistor run
-    crossing = (N + 1) * period
+    crossing = N * period
     first = crossing + (settled + start_error_deg) / 360 * period - params["inj_flip_delay_s"]
     case = dict(params, dco_band=codes["band"], dco_fine=codes["fine"], dco_freq_hz=frequency,
                 dco_start_cycles=0.0, case_first_edge_s=first, case_release_s=period + 0.3e-9,
