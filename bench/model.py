@@ -177,7 +177,8 @@ def pwc_figures(ctx):
             value = (code & 0x7F) >> bit & 1
             if value != level_now:
                 edge = 4 * k + 0.2
-                points += [f"{edge:.2f}n {'{vdd}' if level_now else 0}", f"{edge + 0.02:.2f}n {'{vdd}' if value else 0}"]
+                high_before, high_after = ("{vdd}" if level else "0" for level in (level_now, value))
+                points += [f"{edge:.2f}n {high_before}", f"{edge + 0.02:.2f}n {high_after}"]
                 level_now = value
         sources.append(f"vt{bit} src_t{bit} 0 PWL({' '.join(points)})")
         drivers.append(f"xdt{bit} src_t{bit} trim{bit} vdd 0 drive")

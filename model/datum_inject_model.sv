@@ -220,7 +220,8 @@ module datum_inject_model;
   always @(posedge fb_clk) if (rst_n) begin
     // Icarus 13 takes any $isunknown result as true inside an if, so the check is a reduction to x
     if (^{band, fine, trim, dither, inj_en, align, mode_trim, nsel, lock, lor, cal_fail, state} === 1'bx)
-      fail($sformatf("a logic output is unknown after reset release: band %b fine %b trim %b dither %b inj_en %b align %b mode_trim %b nsel %b lock %b lor %b cal_fail %b state %b",
+      fail($sformatf({"a logic output is unknown after reset release: band %b fine %b trim %b dither %b ",
+                      "inj_en %b align %b mode_trim %b nsel %b lock %b lor %b cal_fail %b state %b"},
                      band, fine, trim, dither, inj_en, align, mode_trim, nsel, lock, lor, cal_fail, state));
 
     // a code that jumps by most of its range has wrapped
