@@ -196,10 +196,31 @@ from va and vb directly and do not change.
 Every figure here is from the model, built from schematic figures (ngspice on the xschem netlists). Nothing is
 from an extracted layout.
 
-With the re-planned DCO, `signoff sim signoff/datum_inject.toml model --corner tt` stops in the PDR sweep of
-`injection()`, because the ring has not settled within 2° two nanoseconds after kick 1 (2.3° over the window).
-The bench therefore gives no figure at tt. To see the rest of the path, we ran the same bench by hand at tt
-with that settling test widened to 5°. The figures of this development run judge no row.
+With the re-planned DCO the bench was run under `signoff sim signoff/datum_inject.toml model --corner C` at each
+corner. At ff it ran through (table below). At tt it stops in the PDR sweep of `injection()`, because the ring
+has not settled within 2° two nanoseconds after kick 1 (2.3° over the window). At ss it stops because the
+eight-point PDR has no falling zero, so the ring has no lock point at zero offset. To see the rest of the path
+at tt, we ran the same bench by hand with that settling test widened to 5°. The figures of this development run
+judge no row.
+
+| Figure | ff, `signoff sim` |
+|---|---|
+| calibrated code | band 7, fine 138 |
+| Kdco | 0.764 MHz a step |
+| band step | 179.1 fine codes |
+| Ppp, lock phase, flip delay | 104.8°, 190.0°, 51.4 ps |
+| dither step, a, Kdco / a | 0.778 ps, 2.72 ps, 0.281 MHz/ps |
+| PWC offset, trim step, decision sign | −0.14 ps, 0.764 ps, +1 |
+| final-gear gains after the loop-gain calibration | Kp 0.196, Ki 0.00258 |
+| `loop_bw_mhz`, `phase_margin_deg` | 1.995 MHz, 71.1° (both rows met at ff) |
+| start at the calibrated code | TRACK at 9.69 µs, lock 10.2 µs after reset release |
+| cold start from band 31 (±56 codes of offset) | still in ACQUIRE at band 10 after 40 µs, `cal_fail` set, no lock |
+| `lock_time_us` | 39.5 (the run's length, a lower bound), missed |
+| `model_assert_failures` | 2 (`cal_fail` in both cold starts) |
+| `cpu_s` | 449 |
+
+The loop-gain calibration holds the crossover well: Kdco / a is 0.169 MHz/ps at tt and 0.281 at ff, 1.66 to 1,
+and the calibrated Kp moves the other way (0.284 and 0.196), so the crossover moves only from 1.76 to 2.00 MHz.
 
 | Figure | tt, development run (settling test at 5°) |
 |---|---|
