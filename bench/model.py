@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 """The `model` command bench: block figures on transistors, then the real-number model built from them."""
 
-import math
 import re
 import subprocess
 import sys
-
-import numpy as np
 
 import common
 import loop
