@@ -7,7 +7,8 @@ turn ring edges and codes into the bits the logic reads. Every corner figure the
 transistor run that the `model` bench makes at the same corner, so the model follows the circuit as it changes.
 
 Each block reads its parameters by name from one file, given on the command line as `+model_params=FILE`, with
-one name and one number in SI units a line. A missing or unreadable entry stops the run with `$fatal`.
+one name and one number in SI units a line. Every entry but `dco_power` must be there, and a missing or unreadable
+entry stops the run with `$fatal`.
 
 ## Blocks and equations
 
@@ -248,6 +249,15 @@ replay of a 30° start from those parameters gave output phases of −23.2, −1
 first kick removed 0.93 of the error (1.08 for −30°). The same development run on a copy with
 `tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1, drove the trim to −64 and +63, set
 `cal_fail` in TRIM and never locked.
+
+## Tests
+
+| File | What it checks |
+|---|---|
+| tests/test_loop_gain.py | crossover and margin of a proportional loop against its exact answer at three latencies, the PI zero's angle, Kdco doubled, Kp and Ki swapped, garbled gains |
+| tests/test_block_figures.py | offset, trim step and slope of a PWC level with known widths, the decision sign in both orders, a comparator that ignores the width, the dither step |
+| tests/test_model_compare.py | the model's log, folding and centring of the output phase, the first kick's share, `model_error_pct` in both orders, the settled phase of a sine PDR |
+| tests/test_model_run.py | the model in Icarus: the first kick of a sine PDR against start + PDR(lock + start) for ±30°, and the trim running to the offset with sign +1 and to its rail, with `cal_fail` and no lock, with sign −1 |
 
 ## What the model leaves out
 
