@@ -220,6 +220,11 @@ judge no row.
 | `model_assert_failures` | 2 (`cal_fail` in both cold starts) |
 | `cpu_s` | 449 |
 
+The same `signoff sim` at ff on a copy with `tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1,
+and the start at the calibrated code then set `cal_fail` in TRIM and never locked (`model_assert_failures` 3
+against 2 on the clean copy, 393 CPU-seconds). `lock_time_us` read 39.5 on both copies, because the cold start
+misses without the fault too, so the fault cannot yet show as a row that it turns from met to missed.
+
 The loop-gain calibration holds the crossover well: Kdco / a is 0.169 MHz/ps at tt and 0.281 at ff, 1.66 to 1,
 and the calibrated Kp moves the other way (0.284 and 0.196), so the crossover moves only from 1.76 to 2.00 MHz.
 
