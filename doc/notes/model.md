@@ -7,7 +7,8 @@ turn ring edges and codes into the bits the logic reads. Every corner figure the
 transistor run that the `model` bench makes at the same corner, so the model follows the circuit as it changes.
 
 Each block reads its parameters by name from one file, given on the command line as `+model_params=FILE`, with
-one name and one number in SI units a line. A missing or unreadable entry stops the run with `$fatal`.
+one name and one number in SI units a line. Every entry but `dco_power` must be there, and a missing or unreadable
+entry stops the run with `$fatal`.
 
 ## Blocks and equations
 
@@ -196,10 +197,36 @@ from va and vb directly and do not change.
 Every figure here is from the model, built from schematic figures (ngspice on the xschem netlists). Nothing is
 from an extracted layout.
 
-With the re-planned DCO, `signoff sim signoff/datum_inject.toml model --corner tt` stops in the PDR sweep of
-`injection()`, because the ring has not settled within 2° two nanoseconds after kick 1 (2.3° over the window).
-The bench therefore gives no figure at tt. To see the rest of the path, we ran the same bench by hand at tt
-with that settling test widened to 5°. The figures of this development run judge no row.
+With the re-planned DCO the bench was run under `signoff sim signoff/datum_inject.toml model --corner C` at each
+corner. At ff it ran through (table below). At tt it stops in the PDR sweep of `injection()`, because the ring
+has not settled within 2° two nanoseconds after kick 1 (2.3° over the window). At ss it stops because the
+eight-point PDR has no falling zero, so the ring has no lock point at zero offset. To see the rest of the path
+at tt, we ran the same bench by hand with that settling test widened to 5°. The figures of this development run
+judge no row.
+
+| Figure | ff, `signoff sim` |
+|---|---|
+| calibrated code | band 7, fine 138 |
+| Kdco | 0.764 MHz a step |
+| band step | 179.1 fine codes |
+| Ppp, lock phase, flip delay | 104.8°, 190.0°, 51.4 ps |
+| dither step, a, Kdco / a | 0.778 ps, 2.72 ps, 0.281 MHz/ps |
+| PWC offset, trim step, decision sign | −0.14 ps, 0.764 ps, +1 |
+| final-gear gains after the loop-gain calibration | Kp 0.196, Ki 0.00258 |
+| `loop_bw_mhz`, `phase_margin_deg` | 1.995 MHz, 71.1° (both rows met at ff) |
+| start at the calibrated code | TRACK at 9.69 µs, lock 10.2 µs after reset release |
+| cold start from band 31 (±56 codes of offset) | still in ACQUIRE at band 10 after 40 µs, `cal_fail` set, no lock |
+| `lock_time_us` | 39.5 (the run's length, a lower bound), missed |
+| `model_assert_failures` | 2 (`cal_fail` in both cold starts) |
+| `cpu_s` | 449 |
+
+The same `signoff sim` at ff on a copy with `tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1,
+and the start at the calibrated code then set `cal_fail` in TRIM and never locked (`model_assert_failures` 3
+against 2 on the clean copy, 393 CPU-seconds). `lock_time_us` read 39.5 on both copies, because the cold start
+misses without the fault too, so the fault cannot yet show as a row that it turns from met to missed.
+
+The loop-gain calibration holds the crossover well: Kdco / a is 0.169 MHz/ps at tt and 0.281 at ff, 1.66 to 1,
+and the calibrated Kp moves the other way (0.284 and 0.196), so the crossover moves only from 1.76 to 2.00 MHz.
 
 | Figure | tt, development run (settling test at 5°) |
 |---|---|
@@ -227,6 +254,15 @@ replay of a 30° start from those parameters gave output phases of −23.2, −1
 first kick removed 0.93 of the error (1.08 for −30°). The same development run on a copy with
 `tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1, drove the trim to −64 and +63, set
 `cal_fail` in TRIM and never locked.
+
+## Tests
+
+| File | What it checks |
+|---|---|
+| tests/test_loop_gain.py | crossover and margin of a proportional loop against its exact answer at three latencies, the PI zero's angle, Kdco doubled, Kp and Ki swapped, garbled gains |
+| tests/test_block_figures.py | offset, trim step and slope of a PWC level with known widths, the decision sign in both orders, a comparator that ignores the width, the dither step |
+| tests/test_model_compare.py | the model's log, folding and centring of the output phase, the first kick's share, `model_error_pct` in both orders, the settled phase of a sine PDR |
+| tests/test_model_run.py | the model in Icarus: the first kick of a sine PDR against start + PDR(lock + start) for ±30°, and the trim running to the offset with sign +1 and to its rail, with `cal_fail` and no lock, with sign −1 |
 
 ## What the model leaves out
 
