@@ -513,42 +513,42 @@ C {lab_pin.sym} 240 3400 0 0 {name=l326 lab=down}
 C {lab_pin.sym} 280 3430 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 280 3400 0 0 {name=l328 lab=vss}
 T {inverter pull-down} 300 3340 0 0 0.2 0.2 {}
-C {pfet.sym} 520 3400 0 0 {name=N81 l=20n nfin=1}
+C {pfet.sym} 520 3400 0 0 {name=N81 l=40n nfin=1}
 C {lab_pin.sym} 540 3370 0 0 {name=l329 lab=sample2}
 C {lab_pin.sym} 500 3400 0 0 {name=l330 lab=sample1}
 C {lab_pin.sym} 540 3430 0 0 {name=l331 lab=vdd}
 C {lab_pin.sym} 540 3400 0 0 {name=l332 lab=vdd}
-T {sampling delay, arbiter settles} 560 3340 0 0 0.2 0.2 {}
-C {nfet.sym} 780 3400 0 0 {name=N82 l=20n nfin=1}
+T {sampling delay, 40 nm for the master to settle first} 560 3340 0 0 0.2 0.2 {}
+C {nfet.sym} 780 3400 0 0 {name=N82 l=40n nfin=1}
 C {lab_pin.sym} 800 3370 0 0 {name=l333 lab=sample2}
 C {lab_pin.sym} 760 3400 0 0 {name=l334 lab=sample1}
 C {lab_pin.sym} 800 3430 0 0 {name=l335 lab=vss}
 C {lab_pin.sym} 800 3400 0 0 {name=l336 lab=vss}
-T {inverter pull-down} 820 3340 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 3400 0 0 {name=N83 l=20n nfin=1}
+T {inverter pull-down, 40 nm} 820 3340 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 3400 0 0 {name=N83 l=40n nfin=1}
 C {lab_pin.sym} 1060 3370 0 0 {name=l337 lab=sample3}
 C {lab_pin.sym} 1020 3400 0 0 {name=l338 lab=sample2}
 C {lab_pin.sym} 1060 3430 0 0 {name=l339 lab=vdd}
 C {lab_pin.sym} 1060 3400 0 0 {name=l340 lab=vdd}
-T {sampling delay stage} 1080 3340 0 0 0.2 0.2 {}
-C {nfet.sym} 1300 3400 0 0 {name=N84 l=20n nfin=1}
+T {sampling delay, 40 nm for the master to settle first} 1080 3340 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 3400 0 0 {name=N84 l=40n nfin=1}
 C {lab_pin.sym} 1320 3370 0 0 {name=l341 lab=sample3}
 C {lab_pin.sym} 1280 3400 0 0 {name=l342 lab=sample2}
 C {lab_pin.sym} 1320 3430 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 1320 3400 0 0 {name=l344 lab=vss}
-T {inverter pull-down} 1340 3340 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 3400 0 0 {name=N85 l=20n nfin=1}
+T {inverter pull-down, 40 nm} 1340 3340 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 3400 0 0 {name=N85 l=40n nfin=1}
 C {lab_pin.sym} 1580 3370 0 0 {name=l345 lab=sample4}
 C {lab_pin.sym} 1540 3400 0 0 {name=l346 lab=sample3}
 C {lab_pin.sym} 1580 3430 0 0 {name=l347 lab=vdd}
 C {lab_pin.sym} 1580 3400 0 0 {name=l348 lab=vdd}
-T {sampling delay stage} 1600 3340 0 0 0.2 0.2 {}
-C {nfet.sym} 1820 3400 0 0 {name=N86 l=20n nfin=1}
+T {sampling delay, 40 nm for the master to settle first} 1600 3340 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 3400 0 0 {name=N86 l=40n nfin=1}
 C {lab_pin.sym} 1840 3370 0 0 {name=l349 lab=sample4}
 C {lab_pin.sym} 1800 3400 0 0 {name=l350 lab=sample3}
 C {lab_pin.sym} 1840 3430 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 1840 3400 0 0 {name=l352 lab=vss}
-T {inverter pull-down} 1860 3340 0 0 0.2 0.2 {}
+T {inverter pull-down, 40 nm} 1860 3340 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 3400 0 0 {name=N87 l=20n nfin=2}
 C {lab_pin.sym} 2100 3370 0 0 {name=l353 lab=sample5}
 C {lab_pin.sym} 2060 3400 0 0 {name=l354 lab=sample4}
