@@ -74,18 +74,18 @@ C {lab_pin.sym} 240 400 0 0 {name=l38 lab=en_b_p}
 C {lab_pin.sym} 280 430 0 0 {name=l39 lab=idle_s8_1}
 C {lab_pin.sym} 280 400 0 0 {name=l40 lab=vdd}
 T {NOR stack, fins doubled} 300 340 0 0 0.2 0.2 {}
-C {nfet.sym} 520 400 0 0 {name=N11 l=20n nfin=1}
+C {nfet.sym} 520 400 0 0 {name=N11 l=20n nfin=2}
 C {lab_pin.sym} 540 370 0 0 {name=l41 lab=idle}
 C {lab_pin.sym} 500 400 0 0 {name=l42 lab=en_a_p}
 C {lab_pin.sym} 540 430 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 540 400 0 0 {name=l44 lab=vss}
-T {NOR parallel pull-down} 560 340 0 0 0.2 0.2 {}
-C {nfet.sym} 780 400 0 0 {name=N12 l=20n nfin=1}
+T {pull-down of both NORs, en_a} 560 340 0 0 0.2 0.2 {}
+C {nfet.sym} 780 400 0 0 {name=N12 l=20n nfin=2}
 C {lab_pin.sym} 800 370 0 0 {name=l45 lab=idle}
 C {lab_pin.sym} 760 400 0 0 {name=l46 lab=en_b_p}
 C {lab_pin.sym} 800 430 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 800 400 0 0 {name=l48 lab=vss}
-T {NOR parallel pull-down} 820 340 0 0 0.2 0.2 {}
+T {pull-down of both NORs, en_b} 820 340 0 0 0.2 0.2 {}
 C {pfet.sym} 1040 400 0 0 {name=N13 l=20n nfin=2}
 C {lab_pin.sym} 1060 370 0 0 {name=l49 lab=idle_s12_1}
 C {lab_pin.sym} 1020 400 0 0 {name=l50 lab=en_b_p}
@@ -98,18 +98,6 @@ C {lab_pin.sym} 1280 400 0 0 {name=l54 lab=en_a_p}
 C {lab_pin.sym} 1320 430 0 0 {name=l55 lab=idle_s12_1}
 C {lab_pin.sym} 1320 400 0 0 {name=l56 lab=vdd}
 T {NOR stack, fins doubled} 1340 340 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 400 0 0 {name=N15 l=20n nfin=1}
-C {lab_pin.sym} 1580 370 0 0 {name=l57 lab=idle}
-C {lab_pin.sym} 1540 400 0 0 {name=l58 lab=en_b_p}
-C {lab_pin.sym} 1580 430 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1580 400 0 0 {name=l60 lab=vss}
-T {NOR parallel pull-down} 1600 340 0 0 0.2 0.2 {}
-C {nfet.sym} 1820 400 0 0 {name=N16 l=20n nfin=1}
-C {lab_pin.sym} 1840 370 0 0 {name=l61 lab=idle}
-C {lab_pin.sym} 1800 400 0 0 {name=l62 lab=en_a_p}
-C {lab_pin.sym} 1840 430 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 1840 400 0 0 {name=l64 lab=vss}
-T {NOR parallel pull-down} 1860 340 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 400 0 0 {name=N17 l=20n nfin=4}
 C {lab_pin.sym} 2100 370 0 0 {name=l65 lab=reset_n}
 C {lab_pin.sym} 2060 400 0 0 {name=l66 lab=reset}
