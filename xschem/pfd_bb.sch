@@ -108,10 +108,6 @@ C {lab_pin.sym} 1800 600 0 0 {name=l62 lab=dither0_n}
 C {lab_pin.sym} 1840 630 0 0 {name=l63 lab=ref_cap0}
 C {lab_pin.sym} 1840 600 0 0 {name=l64 lab=vdd}
 T {full swing onto the cap} 1860 540 0 0 0.2 0.2 {}
-C {capa.sym} 2080 600 0 0 {name=C1 m=1 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 2080 570 0 0 {name=l65 lab=ref_cap0}
-C {lab_pin.sym} 2080 630 0 0 {name=l66 lab=vss}
-T {1 x 0.024 fF, trims the unit step} 2110 560 0 0 0.2 0.2 {}
 C {nfet.sym} 2340 600 0 0 {name=N17 l=20n nfin=2}
 C {lab_pin.sym} 2360 570 0 0 {name=l67 lab=ref_load}
 C {lab_pin.sym} 2320 600 0 0 {name=l68 lab=dither[1]}
@@ -124,10 +120,6 @@ C {lab_pin.sym} -20 800 0 0 {name=l72 lab=dither1_n}
 C {lab_pin.sym} 20 830 0 0 {name=l73 lab=ref_cap1}
 C {lab_pin.sym} 20 800 0 0 {name=l74 lab=vdd}
 T {full swing onto the cap} 40 740 0 0 0.2 0.2 {}
-C {capa.sym} 260 800 0 0 {name=C2 m=2 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 260 770 0 0 {name=l75 lab=ref_cap1}
-C {lab_pin.sym} 260 830 0 0 {name=l76 lab=vss}
-T {2 x 0.024 fF, trims the unit step} 290 760 0 0 0.2 0.2 {}
 C {nfet.sym} 520 800 0 0 {name=N19 l=20n nfin=4}
 C {lab_pin.sym} 540 770 0 0 {name=l77 lab=ref_load}
 C {lab_pin.sym} 500 800 0 0 {name=l78 lab=dither[2]}
@@ -140,10 +132,6 @@ C {lab_pin.sym} 760 800 0 0 {name=l82 lab=dither2_n}
 C {lab_pin.sym} 800 830 0 0 {name=l83 lab=ref_cap2}
 C {lab_pin.sym} 800 800 0 0 {name=l84 lab=vdd}
 T {full swing onto the cap} 820 740 0 0 0.2 0.2 {}
-C {capa.sym} 1040 800 0 0 {name=C3 m=4 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 1040 770 0 0 {name=l85 lab=ref_cap2}
-C {lab_pin.sym} 1040 830 0 0 {name=l86 lab=vss}
-T {4 x 0.024 fF, trims the unit step} 1070 760 0 0 0.2 0.2 {}
 C {nfet.sym} 1300 800 0 0 {name=N21 l=20n nfin=7}
 C {lab_pin.sym} 1320 770 0 0 {name=l87 lab=fb_load}
 C {lab_pin.sym} 1280 800 0 0 {name=l88 lab=vss}
@@ -156,11 +144,6 @@ C {lab_pin.sym} 1540 800 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 1580 830 0 0 {name=l93 lab=fb_cap}
 C {lab_pin.sym} 1580 800 0 0 {name=l94 lab=vdd}
 T {always off} 1600 740 0 0 0.2 0.2 {}
-C {capa.sym} 1820 800 0 0 {name=C4 m=7 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 1820 770 0 0 {name=l95 lab=fb_cap}
-C {lab_pin.sym} 1820 830 0 0 {name=l96 lab=vss}
-T {matches the ref side} 1850 760 0 0 0.2 0.2 {}
-T {up flop, armed while ref_clk is low and set on its rising edge} 0 1000 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1200 0 0 {name=N23 l=20n nfin=1}
 C {lab_pin.sym} 20 1170 0 0 {name=l97 lab=up_arm_n}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=up_arm}
