@@ -358,30 +358,18 @@ C {lab_pin.sym} 280 2800 0 0 {name=l230 lab=vss}
 C {lab_pin.sym} 320 2830 0 0 {name=l231 lab=twin}
 C {lab_pin.sym} 320 2800 0 0 {name=l232 lab=vdd}
 T {copies the mux load on state} 345 2790 0 0 0.2 0.2 {}
-C {pfet.sym} 600 2800 0 0 {name=N59 l=20n nfin=2}
+C {pfet.sym} 600 2800 0 0 {name=N59 l=20n nfin=3}
 C {lab_pin.sym} 620 2770 0 0 {name=l233 lab=vdd}
 C {lab_pin.sym} 580 2800 0 0 {name=l234 lab=twin_load}
 C {lab_pin.sym} 620 2830 0 0 {name=l235 lab=vdd}
 C {lab_pin.sym} 620 2800 0 0 {name=l236 lab=vdd}
-T {dummy gate, copies N9} 645 2790 0 0 0.2 0.2 {}
-C {nfet.sym} 900 2800 0 0 {name=N60 l=20n nfin=1}
+T {dummy gate, copies N9 and N40} 645 2790 0 0 0.2 0.2 {}
+C {nfet.sym} 900 2800 0 0 {name=N60 l=20n nfin=2}
 C {lab_pin.sym} 920 2770 0 0 {name=l237 lab=vss}
 C {lab_pin.sym} 880 2800 0 0 {name=l238 lab=twin_load}
 C {lab_pin.sym} 920 2830 0 0 {name=l239 lab=vss}
 C {lab_pin.sym} 920 2800 0 0 {name=l240 lab=vss}
-T {dummy gate, copies N11} 945 2790 0 0 0.2 0.2 {}
-C {pfet.sym} 0 3000 0 0 {name=N61 l=20n nfin=1}
-C {lab_pin.sym} 20 2970 0 0 {name=l241 lab=vdd}
-C {lab_pin.sym} -20 3000 0 0 {name=l242 lab=twin_load}
-C {lab_pin.sym} 20 3030 0 0 {name=l243 lab=vdd}
-C {lab_pin.sym} 20 3000 0 0 {name=l244 lab=vdd}
-T {dummy gate, copies N40} 45 2990 0 0 0.2 0.2 {}
-C {nfet.sym} 300 3000 0 0 {name=N62 l=20n nfin=1}
-C {lab_pin.sym} 320 2970 0 0 {name=l245 lab=vss}
-C {lab_pin.sym} 280 3000 0 0 {name=l246 lab=twin_load}
-C {lab_pin.sym} 320 3030 0 0 {name=l247 lab=vss}
-C {lab_pin.sym} 320 3000 0 0 {name=l248 lab=vss}
-T {dummy gate, copies N41} 345 2990 0 0 0.2 0.2 {}
+T {dummy gate, copies N11 and N41} 945 2790 0 0 0.2 0.2 {}
 C {wcap.sym} 0 3450 0 0 {name=Cw1}
 C {lab_pin.sym} 0 3450 0 0 {name=l249 lab=ref_b}
 C {wcap.sym} 150 3450 0 0 {name=Cw2}
