@@ -13,7 +13,7 @@ Connect `osc` to `p1` and `oscb` to `n1`. Stage 2 already carries the divider, t
 
 Two inverters square `ref_in` into the clock of two TSPC flops. The first flop's data comes from a small transmission-gate mux. With `inj_en` high it takes the flop's inverted output, so the flop toggles on each rising reference edge. With `inj_en` low it takes the true output, so every edge reloads the same state and the outputs hold still. The dynamic nodes are therefore refreshed every reference period in both modes. `inj_en` enters through two inverters of its own.
 
-The second (twin) flop samples the complement of the same data, so its output is always the inverse of the first. `inj_p` comes from the first flop and `inj_n` from the twin, each through an always-on transmission gate and two tapered inverters (nfin 7, then 28). A TSPC output rises one stage later than it falls, and with both outputs taken from one flop every other flip came about 4 ps late. With two flops each flip has one rising and one falling line, so both flip directions cross at the same time. The twin also carries a dummy copy of the mux and data load that the first flop drives, because without it `inj_n` rose 3.5 ps earlier than it fell. The dummy gates are one 3-fin PMOS and one 2-fin NMOS, each standing for the two gates it copies. Before they were merged (four devices), a one-off deck with the buffer alone at tt (reference through 1 kOhm, 10 fF on each output, not kept in the project) gave the same inj_p and inj_n crossings within 0.001 ps: 67.2 and 68.85 ps after the reference for inj_p, 68.34 and 65.79 ps for inj_n, on alternate edges.
+The second (twin) flop samples the complement of the same data, so its output is always the inverse of the first. `inj_p` comes from the first flop and `inj_n` from the twin, each through an always-on transmission gate and two tapered inverters (nfin 7, then 28). A TSPC output rises one stage later than it falls, and with both outputs taken from one flop every other flip came about 4 ps late. With two flops each flip has one rising and one falling line, so both flip directions cross at the same time. The twin also carries a dummy copy of the mux and data load that the first flop drives, because without it `inj_n` rose 3.5 ps earlier than it fell. The dummy gates are one 3-fin PMOS and one 2-fin NMOS, each standing for the two gates it copies. A one-off deck with the buffer alone at tt (reference through 1 kOhm, 10 fF on each output, not kept in the project) gave the same crossings with the four separate dummy devices and with the two merged ones, within 0.001 ps: inj_p 67.2 and 68.85 ps after the reference edge and inj_n 68.34 and 65.79 ps, on alternate edges.
 
 Each TSPC output node floats for the whole 2 ns low phase of the reference, so a weak keeper (nfin 1, l 60n) holds it. A cross-coupled pair (nfin 7) between `inj_p` and `inj_n` pulls their crossings together. The two flip directions now land within about 1 ps of each other at tt, and the delay from `ref_in` to the flip is about 52 ps.
 
