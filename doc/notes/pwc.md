@@ -4,9 +4,9 @@
 
 One NMOS current source (about 40 uA, mirrored from a resistor reference) is steered into the a integrator while en_a is high, into the b integrator while en_b is high, and into vdd otherwise. Both integrators are 50 fF capacitors (`{50f*cap_scale}`) reset to vdd by PMOS switches while `reset` is high, so they ramp down from vdd and a wider pulse leaves a lower voltage. Because the same device supplies both slots, the source has no mismatch term, and both integrators follow the same trajectory whenever the widths match.
 
-The dump switch is driven by two NOR gates with their PMOS stacks in opposite order and their outputs tied. A single NOR has a faster input and a slower one, so the dump would take over the current at a slightly different time after each slot.
+The dump switch is driven by two NOR gates with their PMOS stacks in opposite order and their outputs tied. A single NOR has a faster input and a slower one, so the dump would take over the current at a slightly different time after each slot. The two NORs share their pull-downs, so each input has one 2-fin pull-down device.
 
-The comparator is a PMOS-input StrongARM, because the integrators end near 0.3 V where an NMOS pair would barely conduct. Each input device is split into four units so the 10 mV per-device threshold mismatch averages as it would on a larger device. A NAND SR latch behind the StrongARM holds `dec` between strobes.
+The comparator is a PMOS-input StrongARM, because the integrators end near 0.3 V where an NMOS pair would barely conduct. Each input is one 8-fin device standing for four 2-fin units. A mismatch run must give it a threshold shift drawn with 10 mV / sqrt(4) = 5 mV, so that it varies as four independent units would. A NAND SR latch behind the StrongARM holds `dec` between strobes.
 
 In `spice/pwc.sp` the comparator's positive input is vb and its negative input is va. dec is high when the positive input is higher, so dec = 1 exactly when en_a was wider than en_b (after trim).
 
@@ -46,7 +46,7 @@ The grouped columns were run with one inverter a bit (39 transistors). The secon
 
 ## Bang-bang PFD
 
-Both inputs pass through the same two inverters. On the reference side the first inverter drives a 3-bit load DAC. Bit k is one transmission gate of 2^k fins in front of 2^k unit capacitors of 0.024 fF. The net behind the gate carries one wire load per unit capacitor, because the wire load (0.15 fF) is larger than the unit capacitor and a single wire load on the bit-2 net would make that bit about half as heavy as four units. The fb side carries one 7-fin transmission gate that is always off, with seven units behind it, so the two paths match at code 0. The switches are full transmission gates. NMOS-only switches left the capacitor at vdd - Vth, and that made the steps uneven by a factor of ten.
+Both inputs pass through the same two inverters. On the reference side the first inverter drives a 3-bit load DAC. Bit k is one transmission gate of 2^k fins in front of 2^k unit loads. A unit is one wire load (0.15 fF) on the net behind the gate, together with the gate's own junction on that side, because a single wire load on the bit-2 net would make that bit about half as heavy as four units. The fb side carries one 7-fin transmission gate that is always off, with seven units behind it, so the two paths match at code 0. The switches are full transmission gates. NMOS-only switches left the capacitor at vdd - Vth, and that made the steps uneven by a factor of ten.
 
 UP and DN come from static flip-flops with D tied high and an active-low clear. Each has an arm latch of two NAND gates, which is set while its clock is low and cleared by `clear_n`, and one complex gate that sets the output on the rising clock edge while armed and then holds it. `clear_n` acts on that gate directly, so UP and DN fall two gate delays after it whatever the clocks are doing, and a clock that is still high cannot set the output again. A NAND mutual-exclusion latch on UP and DN decides which edge came first. Its output is sampled by a transmission-gate master-slave flip-flop clocked by DN delayed through six inverters, so `early` changes only just after the fb edge and holds for the whole period. early = 1 when ref leads fb.
 
@@ -56,7 +56,7 @@ The clear starts from the NAND of UP and the sampling clock and passes two inver
 |---|---|
 | pfd_bb | vdd vss ref fb dither[2:0] early |
 
-The PFD latches have no unique DC solution, so bench/pfd.sp starts from zero with `uic`.
+The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and the first edges set the latches.
 
 The detector used to have 178 devices, with seven separate dither units, six-NAND flip-flops and an eight-inverter reset delay. The table compares both, from the schematics, with bench/pfd.sp run once at each corner. The step spread is the smallest and the largest of the seven steps divided by their mean.
 
@@ -68,6 +68,25 @@ The detector used to have 178 devices, with seven separate dither units, six-NAN
 | Dither half range a (ps) | 3.04 / 3.89 / 2.35 | 3.06 / 3.90 / 2.38 |
 | Supply current (uA) | 4.07 / 4.15 / 4.67 | 3.03 / 3.13 / 3.46 |
 | Bench CPU time (s) | 335 / 309 / 259 | 172 / 186 / 188 |
+
+### With junction capacitance
+
+Once the device symbols carried drain and source junctions, bench/pfd.sp at tt read early = 0 at +1, +2 and +10 ps (the last with the dither at full scale) and was right only at +20 ps. The arbiter still decided within about 8 ps, but `ref_first` now charged the master latch more slowly, and at +2 ps the master output had only reached mid-supply when the sampling clock closed the latch, so the keeper pulled it back. The three middle inverters of the sampling delay now have 40 nm channels, which delays the sample by about 11 ps and leaves the master 13 ps to settle at +2 ps (tt). The same deck started with `uic` instead of `rshunt` gave the same early pattern, step and a, so the start scheme played no part.
+
+The junctions also made the dither 17% stronger at every corner (a = 3.56 ps at tt), because each bit's transmission gate adds the junction of its capacitor side. At ss the full dither then delayed the reference by 9.1 ps, and the bench's case of fb 10 ps late at code 7 left the reference only 0.9 ps ahead, so early read 0 there. The 0.024 fF unit capacitors were only a trim on top of the wire load of each unit (0.15 fF), and the junctions now add more than they did, so they were removed on both inputs. That brings a back to within 8% of the figure without junctions. Note that the part of a junction set by its fixed perimeter does not scale with the bit's fins, so the units of bit 0 are heavier than those of bit 2, and the steps now spread from 0.75 to 1.12 of their mean.
+
+The table gives the figures from the schematic, bench/pfd.sp run once at each corner. With the 20 nm sampling delay and junctions the tt run gave the same step, a and spread as the 40 nm column, with early wrong at +1, +2 and +10 ps.
+
+| Figure | No junctions, tt / ss / ff | Junctions, unit capacitors, tt / ss / ff | Junctions, no unit capacitors, tt / ss / ff |
+|---|---|---|---|
+| early correct at +-1, +-2 and +-20 ps and at full dither | yes / yes / yes | yes / no (full dither) / yes | yes / yes / yes |
+| Dither step (ps) | 0.874 / 1.114 / 0.679 | 1.016 / 1.300 / 0.787 | 0.946 / 1.197 / 0.741 |
+| Step spread | 0.94 to 1.03 / 0.94 to 1.03 / 0.92 to 1.03 | 0.79 to 1.11 / 0.79 to 1.12 / 0.78 to 1.11 | 0.75 to 1.12 / 0.75 to 1.12 / 0.75 to 1.12 |
+| Dither half range a (ps) | 3.06 / 3.90 / 2.38 | 3.56 / 4.55 / 2.75 | 3.31 / 4.19 / 2.59 |
+| Supply current (uA) | 3.03 / 3.13 / 3.46 | 4.07 / 4.12 / 4.58 | 4.07 / 4.12 / 4.58 |
+| Bench CPU time (s) | 172 / 186 / 188 | 178 / 212 / 194 | 188 / 181 / 183 |
+
+The last column is the circuit in xschem/pfd_bb.sch. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner.
 
 With equal edges and code 0, early now reads 1 at ff where it read 0 before. The decision point at ff therefore lies between -1 and 0 ps instead of between 0 and +1 ps. The bench does not check that case.
 
@@ -90,11 +109,11 @@ All figures come from the schematic. The typical corner is tt, 0.7 V, 25 C.
 | dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | bench/pwc.sp |
 | Supply current of integrators, DAC and comparator (uA) | 55 | 45 | 71 | bench/pwc.sp |
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
-| Dither step (ps) | 0.87 | 1.11 | 0.68 | bench/pfd.sp |
-| Dither half range a (ps) | 3.06 | 3.90 | 2.38 | bench/pfd.sp |
-| PFD supply current (uA) | 3.0 | 3.1 | 3.5 | bench/pfd.sp |
+| Dither step (ps) | 0.95 | 1.20 | 0.74 | bench/pfd.sp |
+| Dither half range a (ps) | 3.31 | 4.19 | 2.59 | bench/pfd.sp |
+| PFD supply current (uA) | 4.1 | 4.1 | 4.6 | bench/pfd.sp |
 
-The StrongARM offset was estimated in a one-off run that is not kept in the project, with the comparator alone at tt and 16 fixed seeds that give every device a `delvtrand` drawn with a 10 mV sigma. The sigma came out at 7.1 mV (2 mV resolution), which is 9.3 ps of width at the tt slope. Four sigma is then 37 ps against a trim range of about +-51 ps. The other offset terms (switch thresholds on 15 ps edges, reset charge injection) are well under 1 ps each. The slot counter's own pulse-width mismatch adds to this, and it has not been included.
+The StrongARM offset was estimated in a one-off run that is not kept in the project, with the comparator alone at tt and 16 fixed seeds that give every device a `delvtrand` drawn with a 10 mV sigma. That run had the four input units drawn separately, before they became one device, and had no junction capacitance. The sigma came out at 7.1 mV (2 mV resolution), which is 9.3 ps of width at the tt slope. Four sigma is then 37 ps against a trim range of about +-51 ps. The other offset terms (switch thresholds on 15 ps edges, reset charge injection) are well under 1 ps each. The slot counter's own pulse-width mismatch adds to this, and it has not been included.
 
 At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. It is drain leakage of the reset PMOS at 125 C, which charges va for one slot longer than vb, so an untrimmed 1 ps difference is not resolved there. Trim mode keeps the same slot spacing (en_a on slot 1, en_b on slot 2, strobe on slot 3), so this offset is trimmed out with the rest. Fewer reset fins would leak less, but a 4-fin switch left 3 mV of the previous frame on the capacitor after a 420 ps reset, which is a signal-dependent error the trim cannot remove.
 
@@ -112,5 +131,5 @@ The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and
 ## Open points
 
 - The trim DAC units run in weak inversion (about 35 nA on l = 200n), where 10 mV of threshold mismatch is roughly 30% of a unit's current. At the sign-bit transition (code -1 to 0) the 64-unit group swaps with the other 64 units, so the step there can be off by a few codes over mismatch. The trim loop dithers between neighbouring codes and only needs the average, but the step is not guaranteed monotonic there. This has not been simulated.
-- The dither half range a follows the gate delay, from 2.38 ps at ff to 3.90 ps at ss in bench/pfd.sp, about +-25% around 3.1 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
+- The dither half range a follows the gate delay, from 2.59 ps at ff to 4.19 ps at ss in bench/pfd.sp with junctions, about +-24% around 3.4 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
 - spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
