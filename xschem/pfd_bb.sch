@@ -59,7 +59,7 @@ C {lab_pin.sym} 1800 200 0 0 {name=l30 lab=fb_load}
 C {lab_pin.sym} 1840 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1840 200 0 0 {name=l32 lab=vss}
 T {inverter pull-down} 1860 140 0 0 0.2 0.2 {}
-T {dither DAC, one switch per bit and a unit capacitor with its own wire per step} 0 400 0 0 0.2 0.2 {}
+T {dither DAC, one switch per bit, a unit is one wire load and the switch junction} 0 400 0 0 0.2 0.2 {}
 C {pfet.sym} 0 600 0 0 {name=N9 l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 0 {name=l33 lab=dither0_n}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=dither[0]}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 1840 570 0 0 {name=l61 lab=ref_load}
 C {lab_pin.sym} 1800 600 0 0 {name=l62 lab=dither0_n}
 C {lab_pin.sym} 1840 630 0 0 {name=l63 lab=ref_cap0}
 C {lab_pin.sym} 1840 600 0 0 {name=l64 lab=vdd}
-T {full swing onto the cap} 1860 540 0 0 0.2 0.2 {}
+T {full swing onto the unit loads} 1860 540 0 0 0.2 0.2 {}
 C {nfet.sym} 2340 600 0 0 {name=N17 l=20n nfin=2}
 C {lab_pin.sym} 2360 570 0 0 {name=l67 lab=ref_load}
 C {lab_pin.sym} 2320 600 0 0 {name=l68 lab=dither[1]}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l71 lab=ref_load}
 C {lab_pin.sym} -20 800 0 0 {name=l72 lab=dither1_n}
 C {lab_pin.sym} 20 830 0 0 {name=l73 lab=ref_cap1}
 C {lab_pin.sym} 20 800 0 0 {name=l74 lab=vdd}
-T {full swing onto the cap} 40 740 0 0 0.2 0.2 {}
+T {full swing onto the unit loads} 40 740 0 0 0.2 0.2 {}
 C {nfet.sym} 520 800 0 0 {name=N19 l=20n nfin=4}
 C {lab_pin.sym} 540 770 0 0 {name=l77 lab=ref_load}
 C {lab_pin.sym} 500 800 0 0 {name=l78 lab=dither[2]}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 800 770 0 0 {name=l81 lab=ref_load}
 C {lab_pin.sym} 760 800 0 0 {name=l82 lab=dither2_n}
 C {lab_pin.sym} 800 830 0 0 {name=l83 lab=ref_cap2}
 C {lab_pin.sym} 800 800 0 0 {name=l84 lab=vdd}
-T {full swing onto the cap} 820 740 0 0 0.2 0.2 {}
+T {full swing onto the unit loads} 820 740 0 0 0.2 0.2 {}
 C {nfet.sym} 1300 800 0 0 {name=N21 l=20n nfin=7}
 C {lab_pin.sym} 1320 770 0 0 {name=l87 lab=fb_load}
 C {lab_pin.sym} 1280 800 0 0 {name=l88 lab=vss}
@@ -652,7 +652,7 @@ C {lab_pin.sym} 1800 3800 0 0 {name=l430 lab=sample_clk}
 C {lab_pin.sym} 1840 3830 0 0 {name=l431 lab=slave_in}
 C {lab_pin.sym} 1840 3800 0 0 {name=l432 lab=vdd}
 T {TG pair} 1860 3740 0 0 0.2 0.2 {}
-T {wire load on every local net, one per unit capacitor on the DAC nets} 0 4000 0 0 0.2 0.2 {}
+T {wire load on every local net, one per unit on the DAC nets} 0 4000 0 0 0.2 0.2 {}
 C {wcap.sym} 0 4200 0 0 {name=Cw1}
 C {lab_pin.sym} 0 4200 0 0 {name=l433 lab=ref_load}
 C {wcap.sym} 260 4200 0 0 {name=Cw2}
