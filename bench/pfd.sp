@@ -65,7 +65,10 @@ Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
 Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
 Cl earlyb 0 {wire_cap}
 
-* rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
+* rshunt gives every node a DC path. The flops and the early latch are bistable, so they start in
+* the state they hold with both inputs low: up and down cleared, early low.
+.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down_n)={vdd}
+.ic v(early)=0 v(xpfd.slave_in)={vdd}
 .tran 0.5p 72.0n 0 1p
 
 .meas tran early1 find v(early) at=7.6n
