@@ -167,7 +167,11 @@ stand in ``signoff/pending``.
      - high
      - The first edge is placed from start runs of the ring with the CSCS and its loads, the whole top runs
        once, the step ceiling is 1.25 ps, the PDR deck runs its transient once, and the counters, PFD, trim DAC
-       and clock mux were cut to lean first cuts. The top is still above the plan's 700 instances (open).
+       and clock mux were cut to lean first cuts. A second cut merged the StrongARM's input units, the
+       integrators' NOR pull-downs and the reference buffer's dummy gates into single devices with ``nfin``,
+       and took the frame counter to 252 devices (outputs from the flop slaves, the divide-by-16 started from
+       the pair flop). The top went from 813 to 777 instances, still above the plan's 700, and the frame
+       counter above its 180 (open).
      - The ``loop`` bench prints ``cpu_s``, the CPU of its start and closed runs and the rate; the README's CPU
        table comes from CI.
    * - L1-3
@@ -184,11 +188,13 @@ stand in ``signoff/pending``.
    * - L1-5
      - The ``dco`` bench loses codes at −40 °C and the ``mux`` deck its operating point at ff.
      - medium
-     - The ``mux`` deck now gives every held net a defined start (``rshunt`` and ``.ic``) and runs at every
-       corner. In CI the ``dco`` bench ran every code at both ends of the temperature range at every corner once
+     - Every block deck (``pfd``, ``divider``, ``pwc``, ``pwc_counter``, ``mux``) starts the same way:
+       ``rshunt`` gives every node a DC path, and ``.ic`` is set only where a case needs a held state (the
+       ``mux`` deck). The ``pfd`` deck no longer starts with ``uic``. In CI the ``dco`` bench ran every code at both ends of the temperature range at every corner once
        its stage-2 loads became the top's, but its deck got no defined start of its own, so the cause is not
        understood and the ``dco`` part stays open.
-     - ``mux_min_pulse`` at every corner; ``band_overlap`` (pending).
+     - ``mux_min_pulse`` at every corner; short runs of each block deck at tt, ss and ff, each at −40 and
+       125 °C; ``band_overlap`` (pending).
    * - L1-6
      - The fine DAC is not monotonic under 10 mV threshold mismatch.
      - high
@@ -217,8 +223,11 @@ stand in ``signoff/pending``.
    * - L1-11
      - No figure has junction capacitance.
      - high
-     - Open.
-     - Every bench, once the symbols carry junction areas (pending).
+     - The device symbols pass junction areas and perimeters from ``nfin``. The block decks were run again
+       with them, and each design note gives the figures beside the ones without junctions. With junctions the
+       PFD missed ``early`` at +1 and +2 ps until its sampling delay was made longer. The ``dco``, ``pdr``,
+       ``model`` and ``loop`` benches have not been run with junctions yet (open).
+     - The block decks at tt, ss and ff; the ``dco`` and ``loop`` benches (pending).
    * - L1-12
      - A trim bench that searches per seed is slow and returns the loop's own null.
      - medium

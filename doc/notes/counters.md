@@ -73,7 +73,9 @@ Each slot is decoded from a1 and two adjacent Johnson bits, in the two cycles be
 | S2 | E + 6, E + 7 | a1 high, p = 2 |
 | S3 | E + 10, E + 11 | a1 high, p = 4 |
 
-Transmission gates give en_a, en_b, strobe and reset the slots S0, S1, S2, S3 with mode_trim low and S1, S2, S3, S0 with mode_trim high. The gated pair clock cannot glitch, because c0 and the rise change only while ck0 is low. The free-running divide-by-16 is a chain of four C2MOS toggle stages, each clocked by the output pair of the stage before it.
+Transmission gates give en_a, en_b, strobe and reset the slots S0, S1, S2, S3 with mode_trim low and S1, S2, S3, S0 with mode_trim high. The slave of each output flop (2 fins) drives the 4-fin output inverter directly. The gated pair clock cannot glitch, because c0 and the rise change only while ck0 is low.
+
+The free-running divide-by-16 takes c0 as its first divide-by-2 and adds three C2MOS toggle stages, each clocked by the output pair of the stage before it. A sampled rise clears c0, but a frame lasts 2N ring cycles, an even number, so once the counter is in step the clear finds c0 already low and the divider never sees it. Only a rise that moves the frame (the first one after power-up, or one after a slip) can stretch a single div16_clk period by one ring cycle.
 
 ### Timing
 
@@ -94,7 +96,7 @@ The first rise of `align` after it has been idle has no measured period behind i
 
 ## Simulation notes
 
-- Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. The benches set `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate. A deck that includes these leaves needs the same option (or `uic` with initial conditions).
+- Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. Every block deck (bench/divider.sp, pwc_counter.sp, pfd.sp, pwc.sp and mux.sp) sets `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate, and adds `.ic` only where a bistable state must start one way (the PFD's flops, the mux's latches). A deck that includes these leaves needs the same option (or `uic` with initial conditions). The circuit of each deck was run for 10 ps at tt, ss and ff, each at -40 C and 125 C, in a one-off check that is not kept in the project, and the operating point converged in all 30 runs. In some of them the first Newton attempt met a singular matrix and dynamic gmin stepping completed it.
 - The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's next-state gate was checked at switch level from its netlist, in a cycle simulation from all 32 states of the shift register for each nsel.
 - With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The four output flops now have their own clock pair from the input inverter, and the difference is below 0.04 ps.
 - The pair count was first clocked on c0 alone, so its clear needed c0 high in the rise cycle. The operating point of bench/pwc_counter.sp left c0 in the other phase, the first frame was never cleared, and en_a was missing from the first full frame (N = 16, tt). The pair clock now also opens on a sampled rise.

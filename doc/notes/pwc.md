@@ -56,7 +56,7 @@ The clear starts from the NAND of UP and the sampling clock and passes two inver
 |---|---|
 | pfd_bb | vdd vss ref fb dither[2:0] early |
 
-The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and the first edges set the latches.
+The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and starts the UP and DN flops and the early latch in the state they hold with both inputs low (`.ic`: UP and DN low, early low). Without that `.ic` the operating point failed at ss and -40 C.
 
 The detector used to have 178 devices, with seven separate dither units, six-NAND flip-flops and an eight-inverter reset delay. The table compares both, from the schematics, with bench/pfd.sp run once at each corner. The step spread is the smallest and the largest of the seven steps divided by their mean.
 
