@@ -59,7 +59,7 @@ C {lab_pin.sym} 1800 200 0 0 {name=l30 lab=fb_load}
 C {lab_pin.sym} 1840 230 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 1840 200 0 0 {name=l32 lab=vss}
 T {inverter pull-down} 1860 140 0 0 0.2 0.2 {}
-T {dither DAC, one switch per bit and a unit capacitor with its own wire per step} 0 400 0 0 0.2 0.2 {}
+T {dither DAC, one switch per bit, a unit is one wire load and the switch junction} 0 400 0 0 0.2 0.2 {}
 C {pfet.sym} 0 600 0 0 {name=N9 l=20n nfin=1}
 C {lab_pin.sym} 20 570 0 0 {name=l33 lab=dither0_n}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=dither[0]}
@@ -107,11 +107,7 @@ C {lab_pin.sym} 1840 570 0 0 {name=l61 lab=ref_load}
 C {lab_pin.sym} 1800 600 0 0 {name=l62 lab=dither0_n}
 C {lab_pin.sym} 1840 630 0 0 {name=l63 lab=ref_cap0}
 C {lab_pin.sym} 1840 600 0 0 {name=l64 lab=vdd}
-T {full swing onto the cap} 1860 540 0 0 0.2 0.2 {}
-C {capa.sym} 2080 600 0 0 {name=C1 m=1 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 2080 570 0 0 {name=l65 lab=ref_cap0}
-C {lab_pin.sym} 2080 630 0 0 {name=l66 lab=vss}
-T {1 x 0.024 fF, trims the unit step} 2110 560 0 0 0.2 0.2 {}
+T {full swing onto the unit loads} 1860 540 0 0 0.2 0.2 {}
 C {nfet.sym} 2340 600 0 0 {name=N17 l=20n nfin=2}
 C {lab_pin.sym} 2360 570 0 0 {name=l67 lab=ref_load}
 C {lab_pin.sym} 2320 600 0 0 {name=l68 lab=dither[1]}
@@ -123,11 +119,7 @@ C {lab_pin.sym} 20 770 0 0 {name=l71 lab=ref_load}
 C {lab_pin.sym} -20 800 0 0 {name=l72 lab=dither1_n}
 C {lab_pin.sym} 20 830 0 0 {name=l73 lab=ref_cap1}
 C {lab_pin.sym} 20 800 0 0 {name=l74 lab=vdd}
-T {full swing onto the cap} 40 740 0 0 0.2 0.2 {}
-C {capa.sym} 260 800 0 0 {name=C2 m=2 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 260 770 0 0 {name=l75 lab=ref_cap1}
-C {lab_pin.sym} 260 830 0 0 {name=l76 lab=vss}
-T {2 x 0.024 fF, trims the unit step} 290 760 0 0 0.2 0.2 {}
+T {full swing onto the unit loads} 40 740 0 0 0.2 0.2 {}
 C {nfet.sym} 520 800 0 0 {name=N19 l=20n nfin=4}
 C {lab_pin.sym} 540 770 0 0 {name=l77 lab=ref_load}
 C {lab_pin.sym} 500 800 0 0 {name=l78 lab=dither[2]}
@@ -139,11 +131,7 @@ C {lab_pin.sym} 800 770 0 0 {name=l81 lab=ref_load}
 C {lab_pin.sym} 760 800 0 0 {name=l82 lab=dither2_n}
 C {lab_pin.sym} 800 830 0 0 {name=l83 lab=ref_cap2}
 C {lab_pin.sym} 800 800 0 0 {name=l84 lab=vdd}
-T {full swing onto the cap} 820 740 0 0 0.2 0.2 {}
-C {capa.sym} 1040 800 0 0 {name=C3 m=4 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 1040 770 0 0 {name=l85 lab=ref_cap2}
-C {lab_pin.sym} 1040 830 0 0 {name=l86 lab=vss}
-T {4 x 0.024 fF, trims the unit step} 1070 760 0 0 0.2 0.2 {}
+T {full swing onto the unit loads} 820 740 0 0 0.2 0.2 {}
 C {nfet.sym} 1300 800 0 0 {name=N21 l=20n nfin=7}
 C {lab_pin.sym} 1320 770 0 0 {name=l87 lab=fb_load}
 C {lab_pin.sym} 1280 800 0 0 {name=l88 lab=vss}
@@ -156,11 +144,6 @@ C {lab_pin.sym} 1540 800 0 0 {name=l92 lab=vdd}
 C {lab_pin.sym} 1580 830 0 0 {name=l93 lab=fb_cap}
 C {lab_pin.sym} 1580 800 0 0 {name=l94 lab=vdd}
 T {always off} 1600 740 0 0 0.2 0.2 {}
-C {capa.sym} 1820 800 0 0 {name=C4 m=7 value="\{0.024f*cap_scale\}"}
-C {lab_pin.sym} 1820 770 0 0 {name=l95 lab=fb_cap}
-C {lab_pin.sym} 1820 830 0 0 {name=l96 lab=vss}
-T {matches the ref side} 1850 760 0 0 0.2 0.2 {}
-T {up flop, armed while ref_clk is low and set on its rising edge} 0 1000 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1200 0 0 {name=N23 l=20n nfin=1}
 C {lab_pin.sym} 20 1170 0 0 {name=l97 lab=up_arm_n}
 C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=up_arm}
@@ -513,42 +496,42 @@ C {lab_pin.sym} 240 3400 0 0 {name=l326 lab=down}
 C {lab_pin.sym} 280 3430 0 0 {name=l327 lab=vss}
 C {lab_pin.sym} 280 3400 0 0 {name=l328 lab=vss}
 T {inverter pull-down} 300 3340 0 0 0.2 0.2 {}
-C {pfet.sym} 520 3400 0 0 {name=N81 l=20n nfin=1}
+C {pfet.sym} 520 3400 0 0 {name=N81 l=40n nfin=1}
 C {lab_pin.sym} 540 3370 0 0 {name=l329 lab=sample2}
 C {lab_pin.sym} 500 3400 0 0 {name=l330 lab=sample1}
 C {lab_pin.sym} 540 3430 0 0 {name=l331 lab=vdd}
 C {lab_pin.sym} 540 3400 0 0 {name=l332 lab=vdd}
-T {sampling delay, arbiter settles} 560 3340 0 0 0.2 0.2 {}
-C {nfet.sym} 780 3400 0 0 {name=N82 l=20n nfin=1}
+T {sampling delay, 40 nm for the master to settle first} 560 3340 0 0 0.2 0.2 {}
+C {nfet.sym} 780 3400 0 0 {name=N82 l=40n nfin=1}
 C {lab_pin.sym} 800 3370 0 0 {name=l333 lab=sample2}
 C {lab_pin.sym} 760 3400 0 0 {name=l334 lab=sample1}
 C {lab_pin.sym} 800 3430 0 0 {name=l335 lab=vss}
 C {lab_pin.sym} 800 3400 0 0 {name=l336 lab=vss}
-T {inverter pull-down} 820 3340 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 3400 0 0 {name=N83 l=20n nfin=1}
+T {inverter pull-down, 40 nm} 820 3340 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 3400 0 0 {name=N83 l=40n nfin=1}
 C {lab_pin.sym} 1060 3370 0 0 {name=l337 lab=sample3}
 C {lab_pin.sym} 1020 3400 0 0 {name=l338 lab=sample2}
 C {lab_pin.sym} 1060 3430 0 0 {name=l339 lab=vdd}
 C {lab_pin.sym} 1060 3400 0 0 {name=l340 lab=vdd}
-T {sampling delay stage} 1080 3340 0 0 0.2 0.2 {}
-C {nfet.sym} 1300 3400 0 0 {name=N84 l=20n nfin=1}
+T {sampling delay, 40 nm for the master to settle first} 1080 3340 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 3400 0 0 {name=N84 l=40n nfin=1}
 C {lab_pin.sym} 1320 3370 0 0 {name=l341 lab=sample3}
 C {lab_pin.sym} 1280 3400 0 0 {name=l342 lab=sample2}
 C {lab_pin.sym} 1320 3430 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 1320 3400 0 0 {name=l344 lab=vss}
-T {inverter pull-down} 1340 3340 0 0 0.2 0.2 {}
-C {pfet.sym} 1560 3400 0 0 {name=N85 l=20n nfin=1}
+T {inverter pull-down, 40 nm} 1340 3340 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 3400 0 0 {name=N85 l=40n nfin=1}
 C {lab_pin.sym} 1580 3370 0 0 {name=l345 lab=sample4}
 C {lab_pin.sym} 1540 3400 0 0 {name=l346 lab=sample3}
 C {lab_pin.sym} 1580 3430 0 0 {name=l347 lab=vdd}
 C {lab_pin.sym} 1580 3400 0 0 {name=l348 lab=vdd}
-T {sampling delay stage} 1600 3340 0 0 0.2 0.2 {}
-C {nfet.sym} 1820 3400 0 0 {name=N86 l=20n nfin=1}
+T {sampling delay, 40 nm for the master to settle first} 1600 3340 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 3400 0 0 {name=N86 l=40n nfin=1}
 C {lab_pin.sym} 1840 3370 0 0 {name=l349 lab=sample4}
 C {lab_pin.sym} 1800 3400 0 0 {name=l350 lab=sample3}
 C {lab_pin.sym} 1840 3430 0 0 {name=l351 lab=vss}
 C {lab_pin.sym} 1840 3400 0 0 {name=l352 lab=vss}
-T {inverter pull-down} 1860 3340 0 0 0.2 0.2 {}
+T {inverter pull-down, 40 nm} 1860 3340 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 3400 0 0 {name=N87 l=20n nfin=2}
 C {lab_pin.sym} 2100 3370 0 0 {name=l353 lab=sample5}
 C {lab_pin.sym} 2060 3400 0 0 {name=l354 lab=sample4}
@@ -669,7 +652,7 @@ C {lab_pin.sym} 1800 3800 0 0 {name=l430 lab=sample_clk}
 C {lab_pin.sym} 1840 3830 0 0 {name=l431 lab=slave_in}
 C {lab_pin.sym} 1840 3800 0 0 {name=l432 lab=vdd}
 T {TG pair} 1860 3740 0 0 0.2 0.2 {}
-T {wire load on every local net, one per unit capacitor on the DAC nets} 0 4000 0 0 0.2 0.2 {}
+T {wire load on every local net, one per unit on the DAC nets} 0 4000 0 0 0.2 0.2 {}
 C {wcap.sym} 0 4200 0 0 {name=Cw1}
 C {lab_pin.sym} 0 4200 0 0 {name=l433 lab=ref_load}
 C {wcap.sym} 260 4200 0 0 {name=Cw2}
