@@ -121,7 +121,8 @@ def tune(ctx, folder, target_hz):
 
 def pdr(ctx, folder, band, fine, phases):
     stop_ns = SETTLE_NS + 1e9 / TARGET_HZ + RECOVER_NS + MEASURE_NS
-    period, free_edges = free_period(ctx, folder, band, fine, stop_ns)
+    # the free run goes on two cycles longer, so that a late edge of a kicked run still has free edges around it
+    period, free_edges = free_period(ctx, folder, band, fine, stop_ns + 2e9 / TARGET_HZ)
     origin = free_edges[0]
 
     points = []
@@ -134,10 +135,10 @@ def pdr(ctx, folder, band, fine, phases):
             raise common.SimulationFailed(f"kick {index}: {len(flips)} switch flips instead of one")
         phase_in = float(((flips[0] - origin) / period % 1.0) * 360.0)
         edges = crossings(time, ring)
-        edges = edges[edges > (stop_ns - MEASURE_NS) * 1e-9]
+        edges = edges[(edges > (stop_ns - MEASURE_NS) * 1e-9) & (edges < free_edges[-1])]
         if len(edges) < 2:
             raise common.SimulationFailed(f"kick {index}: ring stopped after the kick")
-        shifts = measure.wrap_deg(360.0 * (origin - edges) / period)
+        shifts = measure.phase_shift_deg(free_edges, edges)
         shift = measure.circular_mean_deg(shifts)
         spread = float(np.ptp(measure.wrap_deg(shifts - shift)))
         if spread > 2.0:

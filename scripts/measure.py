@@ -296,3 +296,25 @@ def worst_step_lsb(currents):
     steps = np.diff(currents) / lsb
     code = int(np.argmin(steps))
     return float(steps[code]), code
+
+
+def phase_shift_deg(free_edges, edges):
+    """Phase of each edge against the free-running edge train of the same start, in degrees (advance positive).
+
+    Each edge is placed between the two free edges around it, so a frequency that still drifts in both runs
+    alike drops out.
+    """
+    free = np.asarray(free_edges, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if free.ndim != 1 or edges.ndim != 1 or free.size < 2 or edges.size < 1:
+        raise ValueError("need two free edges or more and one edge or more")
+    if np.isnan(free).any() or np.isnan(edges).any():
+        raise ValueError("NaN in the edge times")
+    if np.any(np.diff(free) <= 0):
+        raise ValueError("free edge times are not increasing")
+    if edges.min() < free[0] or edges.max() >= free[-1]:
+        raise ValueError("an edge lies outside the free-running record")
+    after = np.searchsorted(free, edges, side="right")
+    before = free[after - 1]
+    delay = (edges - before) / (free[after] - before)
+    return wrap_deg(-360.0 * delay)

@@ -384,3 +384,31 @@ def test_lock_position_refuses_a_pdr_without_a_stable_branch():
         measure.lock_position_pct(phase, shift)
     with pytest.raises(ValueError):
         measure.lock_position_pct([0.0, 120.0, 240.0], [1.0, float("nan"), 0.0])
+
+
+# phase against the free-running edges
+
+@pytest.mark.parametrize("delay_ps, expected", [(10.0, -14.4), (-10.0, 14.4), (0.0, 0.0)])
+def test_phase_shift_sign_and_size(delay_ps, expected):
+    free = 1e-9 + 250e-12 * np.arange(12)
+    edges = free[4:8] + delay_ps * 1e-12
+    assert measure.phase_shift_deg(free, edges) == pytest.approx([expected] * 4, abs=1e-6)
+
+
+def test_phase_shift_ignores_a_drift_shared_by_both_runs():
+    periods = 250e-12 * (1.0 + 0.002 * np.arange(20))  # the free ring still slows down
+    free = np.concatenate(([1e-9], 1e-9 + np.cumsum(periods)))
+    edges = free[10:15] - 0.05 * periods[9:14]  # advanced by 5% of the period each edge falls in
+    assert measure.phase_shift_deg(free, edges) == pytest.approx([18.0] * 5, abs=1e-6)
+
+
+def test_phase_shift_refuses_edges_outside_the_record():
+    free = 1e-9 + 250e-12 * np.arange(8)
+    with pytest.raises(ValueError):
+        measure.phase_shift_deg(free, [free[-1] + 1e-12])
+    with pytest.raises(ValueError):
+        measure.phase_shift_deg(free, [free[0] - 1e-12])
+    with pytest.raises(ValueError):
+        measure.phase_shift_deg(free, [np.nan])
+    with pytest.raises(ValueError):
+        measure.phase_shift_deg(free[::-1], [free[3]])

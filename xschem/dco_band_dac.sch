@@ -20,13 +20,13 @@ C {lab_pin.sym} -20 120 0 0 {name=l6 lab=band[0]}
 C {lab_pin.sym} 20 150 0 0 {name=l7 lab=0}
 C {lab_pin.sym} 20 120 0 0 {name=l8 lab=0}
 T {input inverter, minimum} 45 110 0 0 0.2 0.2 {}
-C {pfet.sym} 0 300 0 0 {name=N3 l=40n nfin=16}
+C {pfet.sym} 0 300 0 0 {name=N3 l=40n nfin=17}
 C {lab_pin.sym} 20 270 0 0 {name=l9 lab=source0}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=vbias}
 C {lab_pin.sym} 20 330 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l12 lab=vdd}
 T {one band unit, mirrors bias} 45 290 0 0 0.2 0.2 {}
-C {pfet.sym} 0 420 0 0 {name=N4 l=20n nfin=16}
+C {pfet.sym} 0 420 0 0 {name=N4 l=20n nfin=17}
 C {lab_pin.sym} 20 390 0 0 {name=l13 lab=vring}
 C {lab_pin.sym} -20 420 0 0 {name=l14 lab=band_b0}
 C {lab_pin.sym} 20 450 0 0 {name=l15 lab=source0}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 380 120 0 0 {name=l24 lab=band[1]}
 C {lab_pin.sym} 420 150 0 0 {name=l25 lab=0}
 C {lab_pin.sym} 420 120 0 0 {name=l26 lab=0}
 T {input inverter, minimum} 445 110 0 0 0.2 0.2 {}
-C {pfet.sym} 400 300 0 0 {name=N7 l=40n nfin=32}
+C {pfet.sym} 400 300 0 0 {name=N7 l=40n nfin=34}
 C {lab_pin.sym} 420 270 0 0 {name=l27 lab=source1}
 C {lab_pin.sym} 380 300 0 0 {name=l28 lab=vbias}
 C {lab_pin.sym} 420 330 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 420 300 0 0 {name=l30 lab=vdd}
 T {2 band units, mirror bias} 445 290 0 0 0.2 0.2 {}
-C {pfet.sym} 400 420 0 0 {name=N8 l=20n nfin=32}
+C {pfet.sym} 400 420 0 0 {name=N8 l=20n nfin=34}
 C {lab_pin.sym} 420 390 0 0 {name=l31 lab=vring}
 C {lab_pin.sym} 380 420 0 0 {name=l32 lab=band_b1}
 C {lab_pin.sym} 420 450 0 0 {name=l33 lab=source1}
@@ -76,13 +76,13 @@ C {lab_pin.sym} 780 120 0 0 {name=l42 lab=band[2]}
 C {lab_pin.sym} 820 150 0 0 {name=l43 lab=0}
 C {lab_pin.sym} 820 120 0 0 {name=l44 lab=0}
 T {input inverter, minimum} 845 110 0 0 0.2 0.2 {}
-C {pfet.sym} 800 300 0 0 {name=N11 l=40n nfin=64}
+C {pfet.sym} 800 300 0 0 {name=N11 l=40n nfin=68}
 C {lab_pin.sym} 820 270 0 0 {name=l45 lab=source2}
 C {lab_pin.sym} 780 300 0 0 {name=l46 lab=vbias}
 C {lab_pin.sym} 820 330 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 820 300 0 0 {name=l48 lab=vdd}
 T {4 band units, mirror bias} 845 290 0 0 0.2 0.2 {}
-C {pfet.sym} 800 420 0 0 {name=N12 l=20n nfin=64}
+C {pfet.sym} 800 420 0 0 {name=N12 l=20n nfin=68}
 C {lab_pin.sym} 820 390 0 0 {name=l49 lab=vring}
 C {lab_pin.sym} 780 420 0 0 {name=l50 lab=band_b2}
 C {lab_pin.sym} 820 450 0 0 {name=l51 lab=source2}
@@ -104,13 +104,13 @@ C {lab_pin.sym} 1180 120 0 0 {name=l60 lab=band[3]}
 C {lab_pin.sym} 1220 150 0 0 {name=l61 lab=0}
 C {lab_pin.sym} 1220 120 0 0 {name=l62 lab=0}
 T {input inverter, minimum} 1245 110 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 300 0 0 {name=N15 l=40n nfin=128}
+C {pfet.sym} 1200 300 0 0 {name=N15 l=40n nfin=136}
 C {lab_pin.sym} 1220 270 0 0 {name=l63 lab=source3}
 C {lab_pin.sym} 1180 300 0 0 {name=l64 lab=vbias}
 C {lab_pin.sym} 1220 330 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 1220 300 0 0 {name=l66 lab=vdd}
 T {8 band units, mirror bias} 1245 290 0 0 0.2 0.2 {}
-C {pfet.sym} 1200 420 0 0 {name=N16 l=20n nfin=128}
+C {pfet.sym} 1200 420 0 0 {name=N16 l=20n nfin=136}
 C {lab_pin.sym} 1220 390 0 0 {name=l67 lab=vring}
 C {lab_pin.sym} 1180 420 0 0 {name=l68 lab=band_b3}
 C {lab_pin.sym} 1220 450 0 0 {name=l69 lab=source3}
@@ -132,13 +132,13 @@ C {lab_pin.sym} 1580 120 0 0 {name=l78 lab=band[4]}
 C {lab_pin.sym} 1620 150 0 0 {name=l79 lab=0}
 C {lab_pin.sym} 1620 120 0 0 {name=l80 lab=0}
 T {input inverter, minimum} 1645 110 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 300 0 0 {name=N19 l=40n nfin=256}
+C {pfet.sym} 1600 300 0 0 {name=N19 l=40n nfin=272}
 C {lab_pin.sym} 1620 270 0 0 {name=l81 lab=source4}
 C {lab_pin.sym} 1580 300 0 0 {name=l82 lab=vbias}
 C {lab_pin.sym} 1620 330 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 1620 300 0 0 {name=l84 lab=vdd}
 T {16 band units, mirror bias} 1645 290 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 420 0 0 {name=N20 l=20n nfin=256}
+C {pfet.sym} 1600 420 0 0 {name=N20 l=20n nfin=272}
 C {lab_pin.sym} 1620 390 0 0 {name=l85 lab=vring}
 C {lab_pin.sym} 1580 420 0 0 {name=l86 lab=band_b4}
 C {lab_pin.sym} 1620 450 0 0 {name=l87 lab=source4}
@@ -148,7 +148,7 @@ C {wcap.sym} 1600 560 0 0 {name=Cw9}
 C {lab_pin.sym} 1600 560 0 0 {name=l89 lab=band_b4}
 C {wcap.sym} 1700 560 0 0 {name=Cw10}
 C {lab_pin.sym} 1700 560 0 0 {name=l90 lab=source4}
-C {pfet.sym} 2000 300 0 0 {name=N21 l=40n nfin=200}
+C {pfet.sym} 2000 300 0 0 {name=N21 l=40n nfin=185}
 C {lab_pin.sym} 2020 270 0 0 {name=l91 lab=vring}
 C {lab_pin.sym} 1980 300 0 0 {name=l92 lab=vbias}
 C {lab_pin.sym} 2020 330 0 0 {name=l93 lab=vdd}

@@ -24,13 +24,13 @@ C {res.sym} 800 0 0 0 {name=R1 value="\{13.75k*res_scale\}" m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l9 lab=gate_n}
 C {lab_pin.sym} 800 30 0 0 {name=l10 lab=vss}
 T {current = Vgs(N1)/R1, about 24 uA} 825 -10 0 0 0.2 0.2 {}
-C {pfet.sym} 0 300 0 0 {name=N3 l=40n nfin=24}
+C {pfet.sym} 0 300 0 0 {name=N3 l=40n nfin=20}
 C {lab_pin.sym} 20 270 0 0 {name=l11 lab=drive}
 C {lab_pin.sym} -20 300 0 0 {name=l12 lab=vbias}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 20 300 0 0 {name=l14 lab=vdd}
 T {mirror into N1, same as the diode} 45 290 0 0 0.2 0.2 {}
-C {pfet.sym} 400 300 0 0 {name=N4 l=40n nfin=24}
+C {pfet.sym} 400 300 0 0 {name=N4 l=40n nfin=20}
 C {lab_pin.sym} 420 270 0 0 {name=l15 lab=vbias}
 C {lab_pin.sym} 380 300 0 0 {name=l16 lab=vbias}
 C {lab_pin.sym} 420 330 0 0 {name=l17 lab=vdd}
