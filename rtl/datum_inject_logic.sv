@@ -61,6 +61,15 @@ module datum_inject_logic (
   logic        realign;
   logic        calibrate;
   logic        band_raise;
+  logic        search;
+  logic        searching;
+  logic        search_write;
+  logic [4:0]  search_band;
+  logic [7:0]  search_fine;
+  logic        write_band;
+  logic [4:0]  write_band_value;
+  logic        write_fine;
+  logic [7:0]  write_fine_value;
   logic [1:0]  boost;
   logic        dither_enable;
   logic        inj_en_code;
@@ -242,6 +251,7 @@ module datum_inject_logic (
     .band_fine_rail   (band_fine_rail),
     .trim_rail        (trim_rail),
     .cal_done         (cal_done),
+    .searching        (searching),
     .frame_tick       (frame_tick),
     .write_nsel       (write_nsel),
     .write_nsel_value (register_nsel),
@@ -256,6 +266,7 @@ module datum_inject_logic (
     .realign          (realign),
     .calibrate        (calibrate),
     .band_raise       (band_raise),
+    .search           (search),
     .boost            (boost),
     .dither_enable    (dither_enable),
     .inj_en           (inj_en_code),
@@ -309,6 +320,24 @@ module datum_inject_logic (
     .gain      (gain)
   );
 
+  band_search band_search (
+    .clk      (fb_clk),
+    .rst_n    (rst_sync_n),
+    .start    (search),
+    .abort    (restart || hold),
+    .ref_step (ref_step),
+    .busy     (searching),
+    .write    (search_write),
+    .band     (search_band),
+    .fine     (search_fine)
+  );
+
+  // the search's codes take the register write path into the filter
+  assign write_band       = write_codes || search_write;
+  assign write_band_value = search_write ? search_band : manual_band;
+  assign write_fine       = write_codes || search_write;
+  assign write_fine_value = search_write ? search_fine : manual_fine;
+
   loop_filter loop_filter (
     .clk              (fb_clk),
     .rst_n            (rst_sync_n),
@@ -334,10 +363,10 @@ module datum_inject_logic (
     .ftl_enable       (ftl_enable),
     .decision_valid   (ftl_decision),
     .dec              (dec),
-    .write_band       (write_codes),
-    .write_band_value (manual_band),
-    .write_fine       (write_codes),
-    .write_fine_value (manual_fine),
+    .write_band       (write_band),
+    .write_band_value (write_band_value),
+    .write_fine       (write_fine),
+    .write_fine_value (write_fine_value),
     .band             (band_code),
     .word             (word),
     .spilled          (spilled),

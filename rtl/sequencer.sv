@@ -3,9 +3,10 @@
 // Start-up and lock sequencer. After reset it loads the preset codes and runs
 // ACQUIRE (PI loop with dither, gears stepping down on each balanced window, the
 // loop-gain calibration in the last gear), INJECT, TRIM and TRACK, where lock
-// is asserted after a clean window. A slip or the fine code at a rail sends it
-// back to ACQUIRE, a lost reference to HOLD, and CAL_FAIL is raised on a rail
-// or a state that outlasts four times its budget.
+// is asserted after a clean window. ACQUIRE's first gear begins with a band
+// search. A slip or the fine code at a rail sends it back to ACQUIRE, a lost
+// reference to HOLD, and CAL_FAIL is raised on a rail or a state that outlasts
+// four times its budget.
 module sequencer #(
   parameter int BALANCE_TOLERANCE = 16,
   parameter int INJECT_PERIODS    = 64,
@@ -36,6 +37,7 @@ module sequencer #(
   input  logic       band_fine_rail,
   input  logic       trim_rail,
   input  logic       cal_done,
+  input  logic       searching,
   input  logic       frame_tick,
   input  logic       write_nsel,
   input  logic [1:0] write_nsel_value,
@@ -50,6 +52,7 @@ module sequencer #(
   output logic       realign,
   output logic       calibrate,
   output logic       band_raise,
+  output logic       search,
   output logic [1:0] boost,
   output logic       dither_enable,
   output logic       inj_en,
@@ -84,6 +87,7 @@ module sequencer #(
   logic        measuring;
   logic [9:0]  ref_edges;
   logic [9:0]  ref_edges_next;
+  logic        ref_edges_close;
   logic        gain_ready;
   logic [13:0] timer;
   logic        timeout;
@@ -106,15 +110,15 @@ module sequencer #(
   assign load       = state == START;
   assign hold       = state == HOLD;
   assign restart    = state_next != state || enter_acquire;
-  assign pi_enable  = state == ACQUIRE && !measuring;
+  assign pi_enable  = state == ACQUIRE && !measuring && !searching;
   assign ftl_enable = state == TRACK && pause == 6'd0;
   assign background = ftl_enable;
   assign trim_enable = state == TRIM;
-  assign calibrate  = state == ACQUIRE && !measuring && final_gear && !gain_ready;
+  assign calibrate  = pi_enable && final_gear && !gain_ready;
   assign boost      = final_gear ? 2'd0 : last_gear - gear;
 
   // a ring too slow for the LOR flag is lifted a band every 64 periods
-  assign band_raise = state == ACQUIRE && !measuring && below_floor && period[5:0] == 6'd63;
+  assign band_raise = pi_enable && below_floor && period[5:0] == 6'd63;
 
   // windows of 256 periods
   assign window_end  = period == 8'd255;
@@ -125,6 +129,12 @@ module sequencer #(
   assign dithering   = decisions >= 8'd16 && {decision_ones, 2'b00} >= {2'b00, decisions}
                        && {decision_ones, 2'b00} <= {2'b00, decisions} + {1'b0, decisions, 1'b0};
   assign ref_edges_next = ref_edges + {8'd0, ref_step};
+
+  // Within one edge in 256 the error is below 16 MHz, which the second gear
+  // slews in 4 us. Anything more takes the first gear and a band search.
+  assign ref_edges_close = ref_edges_next >= 10'd255 && ref_edges_next <= 10'd257 && last_gear != 2'd0;
+  assign search          = state_next == ACQUIRE
+                           && (restart ? !acquired : state == ACQUIRE && measuring && window_end && !ref_edges_close);
 
   // a write of N waits for the frame boundary, and a lost reference for nothing
   assign nsel_apply    = nsel_pending && frame_tick && state != START && state != HOLD;
@@ -147,7 +157,8 @@ module sequencer #(
     state_next = state;
     case (state)
       START:   state_next = start_track ? TRACK : ACQUIRE;
-      ACQUIRE: if (window_end && balanced && final_gear && gain_ready && !measuring) state_next = INJECT;
+      ACQUIRE: if (window_end && balanced && final_gear && gain_ready && !measuring && !searching)
+                 state_next = INJECT;
       INJECT:  if (period == 8'(INJECT_PERIODS - 1)) state_next = TRIM;
       TRIM:    if (trim_done) state_next = TRACK;
       TRACK:   ;
@@ -190,7 +201,7 @@ module sequencer #(
       realign       <= 1'b0;
     end else begin
       state         <= state_next;
-      dither_enable <= state_next == ACQUIRE && !(restart ? acquired : measuring);
+      dither_enable <= state_next == ACQUIRE && !(restart ? acquired : measuring) && !search && !searching;
       inj_en        <= state_next == INJECT || state_next == TRIM || state_next == TRACK;
       mode_trim     <= state_next == TRIM;
       realign       <= 1'b0;
@@ -224,11 +235,12 @@ module sequencer #(
       if (rail_periods == 9'(RAIL_PERIODS - 1) || (state == TRIM || state == TRACK) && trim_rail)
         cal_fail <= 1'b1;
 
-      // window counters
-      if (restart || window_end || state == HOLD || cal_done) begin
+      // Window counters. The search leaves the PFD's phase anywhere, so the
+      // first window after it is marked as spilled and never balances.
+      if (restart || window_end || state == HOLD || cal_done || searching) begin
         period        <= 8'd0;
         early_count   <= 9'd0;
-        spill_seen    <= 1'b0;
+        spill_seen    <= searching;
         slip_seen     <= 1'b0;
         short_seen    <= 1'b0;
         decisions     <= 8'd0;
@@ -255,10 +267,7 @@ module sequencer #(
         ref_edges <= ref_edges_next;
         if (window_end) begin
           measuring <= 1'b0;
-          // Within one edge in 256 the error is below 16 MHz, which the second
-          // gear slews in 4 us. Anything more takes the first gear.
-          gear      <= ref_edges_next >= 10'd255 && ref_edges_next <= 10'd257 && last_gear != 2'd0
-                       ? 2'd1 : 2'd0;
+          gear      <= ref_edges_close ? 2'd1 : 2'd0;
         end
       end else if (state == ACQUIRE && window_end && balanced && !final_gear) begin
         gear <= gear + 2'd1;

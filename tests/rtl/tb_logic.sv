@@ -132,6 +132,8 @@ module tb_logic;
   logic       sq_realign;
   logic       sq_calibrate;
   logic       sq_band_raise;
+  logic       sq_search;
+  logic       sq_searching = 1'b0;
   logic       sq_below_floor;
   logic [1:0] sq_boost;
   logic       sq_dither_enable;
@@ -147,10 +149,12 @@ module tb_logic;
     .spilled (sq_spilled), .trim_done (sq_trim_done), .lor (sq_lor), .ref_step (sq_ref_step), .slip (sq_slip),
     .short_slip (sq_short_slip), .ftl_decision (sq_decision), .dec (sq_dec), .fine_rail (sq_fine_rail),
     .band_fine_rail (sq_band_fine_rail), .trim_rail (sq_trim_rail), .cal_done (sq_cal_done),
+    .searching (sq_searching),
     .frame_tick (sq_frame_tick), .write_nsel (sq_write_nsel), .write_nsel_value (sq_write_nsel_value),
     .state (sq_state), .load (sq_load), .restart (sq_restart), .hold (sq_hold), .pi_enable (sq_pi_enable),
     .ftl_enable (sq_ftl_enable), .trim_enable (sq_trim_enable), .background (sq_background),
-    .realign (sq_realign), .calibrate (sq_calibrate), .band_raise (sq_band_raise), .boost (sq_boost),
+    .realign (sq_realign), .calibrate (sq_calibrate), .band_raise (sq_band_raise), .search (sq_search),
+    .boost (sq_boost),
     .dither_enable (sq_dither_enable),
     .inj_en (sq_inj_en), .mode_trim (sq_mode_trim), .nsel (sq_nsel), .lock (sq_lock), .cal_fail (sq_cal_fail)
   );
@@ -187,6 +191,21 @@ module tb_logic;
     .background (pf_background), .align (pf_align), .frame_tick (pf_tick), .decision_valid (pf_valid),
     .trim_frame (pf_trim_frame), .parity (pf_parity)
   );
+
+  logic       bs_start = 1'b0;
+  logic       bs_abort = 1'b0;
+  logic [1:0] bs_step = 2'd1;
+  logic       bs_busy;
+  logic       bs_write;
+  logic [4:0] bs_band;
+  logic [7:0] bs_fine;
+
+  band_search bs (
+    .clk (clk), .rst_n (unit_rst_n), .start (bs_start), .abort (bs_abort), .ref_step (bs_step),
+    .busy (bs_busy), .write (bs_write), .band (bs_band), .fine (bs_fine)
+  );
+
+  int sq_searches;
 
   logic [1:0] rc_gray;
   logic [1:0] rc_step;
@@ -299,7 +318,7 @@ module tb_logic;
   );
 
   // outputs no check reads
-  wire tb_unused = ^{sq_load, sq_restart, sq_hold, sq_realign,
+  wire tb_unused = ^{sq_load, sq_restart, sq_hold, sq_realign, bs_fine,
                      sq_mode_trim, pf_align, held_nsel, held_other};
 
   function automatic int integer_part(input logic [23:0] value);
@@ -398,6 +417,42 @@ module tb_logic;
         dec = width_ps > 0.0;
     end
   end
+
+  // Band search against a ring at band * 160 + fine steps. Reference edges
+  // come as in the behavioural loop, one a period plus one for each 4 ns of lag
+  // that g_ps a step of error builds up, from a start phase of lag_ps.
+  int search_writes;
+  int search_periods;
+  int search_code;
+
+  task automatic run_search(input int target, input real lag_ps, input int abort_after);
+    real total;
+    int  pulses;
+    total = lag_ps;
+    search_writes  = 0;
+    search_periods = 0;
+    search_code    = -1;
+    bs_start = 1'b1;
+    cycles(1);
+    bs_start = 1'b0;
+    forever begin
+      if (bs_write) begin
+        search_writes++;
+        search_code = int'(bs_band) * BAND_STEP + int'(bs_fine);
+      end
+      if (!bs_busy || search_periods > 3000)
+        break;
+      pulses = 1 - int'($floor(total / 4000.0));
+      total  = total + g_ps * real'(target - search_code);
+      pulses += int'($floor(total / 4000.0));
+      bs_step = 2'(pulses);
+      bs_abort = search_periods == abort_after;
+      cycles(1);
+      search_periods++;
+    end
+    bs_abort = 1'b0;
+    bs_step  = 2'd1;
+  endtask
 
   // Start-up from reset through every state against the behavioural loop
   logic [2:0] visited [$];
@@ -865,6 +920,42 @@ module tb_logic;
     end
     check("ref_step_counts_edges", ok);
 
+    // Band search: the chosen band puts the target 32 to 223 steps above the
+    // band's bottom, within the window's resolution of 31.25 steps. Targets
+    // 100 steps up have one right band, and those past either end take the end.
+    begin
+      int targets [8];
+      int expected [8];
+      int band_found;
+      int fine_target;
+      targets  = '{100, 1700, 2020, 2100, 2127, 5060, -400, 5600};
+      expected = '{0, 10, 12, 12, -1, 31, 0, 31};
+      ok = 1'b1;
+      foreach (targets[index]) begin
+        for (int phase = 0; phase < 4; phase++) begin
+          run_search(targets[index], 1000.0 * phase, -1);
+          band_found  = int'(bs_band);
+          fine_target = targets[index] - band_found * BAND_STEP;
+          ok &= !bs_busy && search_writes == 6 && search_periods == 5 * 272 && bs_fine == 8'd128;
+          if (expected[index] >= 0)
+            ok &= band_found == expected[index];
+          else
+            ok &= fine_target >= 32 && fine_target < 224;
+          if (!ok)
+            $display("      target %0d phase %0d: band %0d, %0d writes in %0d periods", targets[index], phase,
+                     band_found, search_writes, search_periods);
+        end
+      end
+
+      // a stop part-way leaves the codes of the last trial and writes nothing more
+      run_search(2100, 0.0, 600);
+      ok &= !bs_busy && search_writes == 3 && search_periods == 601;
+      band_found = search_code;
+      cycles(200);
+      ok &= !bs_busy && !bs_write && search_code == band_found;
+      check("band_search_finds_band", ok);
+    end
+
     // sequencer on its own: lock, then a dead reference with slips read meanwhile
     sq_start_track = 1'b1;
     unit_rst_n = 1'b0;
@@ -905,14 +996,16 @@ module tb_logic;
     ok &= high == 65 && sq_state == ACQUIRE && sq_boost == 2'd2 && sq_pi_enable && !sq_cal_fail;
     check("hold_has_priority_and_masks_timers", ok, $sformatf("lock after %0d, HOLD left after %0d", low, high));
 
-    // full pass, then two outages: the gear comes from the measured error
+    // full pass, then two outages: the gear comes from the measured error, and the first gear searches
     sq_start_track = 1'b0;
     unit_rst_n = 1'b0;
     cycles(1);
+    sq_searches = 0;
     unit_rst_n = 1'b1;
     ok = 1'b1;
     low = 0;
     while (sq_state != TRACK && low < 5000) begin
+      sq_searches += int'(sq_search);
       sq_early     = low[0];
       sq_cal_done  = sq_calibrate && low % 100 == 99;
       sq_trim_done = sq_state == TRIM && low % 50 == 49;
@@ -921,24 +1014,30 @@ module tb_logic;
     end
     sq_cal_done  = 1'b0;
     sq_trim_done = 1'b0;
-    ok &= sq_state == TRACK && !sq_cal_fail;
+    ok &= sq_state == TRACK && !sq_cal_fail && sq_searches == 1;
     for (int outage = 0; outage < 2; outage++) begin
+      sq_searches = 0;
       sq_lor = 1'b1;
       sq_ref_step = 2'd0;
       cycles(100);
       sq_lor = 1'b0;
       sq_ref_step = 2'd1;
-      while (sq_state == HOLD) cycles(1);
+      while (sq_state == HOLD) begin
+        sq_searches += int'(sq_search);
+        cycles(1);
+      end
       ok &= sq_state == ACQUIRE && !sq_pi_enable;
       // on the second return the ring is slow: an extra reference edge every eighth period
       for (int period = 0; period < 256; period++) begin
         sq_ref_step = outage == 1 && period % 8 == 0 ? 2'd2 : 2'd1;
+        sq_searches += int'(sq_search);
         cycles(1);
       end
       sq_ref_step = 2'd1;
+      sq_searches += int'(sq_search);
       cycles(1);
-      ok &= sq_pi_enable && sq_boost == (outage == 0 ? 2'd1 : 2'd2);
-      if (!ok) $display("      outage %0d: boost %0d pi %b", outage, sq_boost, sq_pi_enable);
+      ok &= sq_pi_enable && sq_boost == (outage == 0 ? 2'd1 : 2'd2) && sq_searches == outage;
+      if (!ok) $display("      outage %0d: boost %0d pi %b searches %0d", outage, sq_boost, sq_pi_enable, sq_searches);
       sq_lor = 1'b1;
       cycles(5);
       sq_lor = 1'b0;
@@ -1253,25 +1352,77 @@ module tb_logic;
     end
     check("align_every_second_period", ok);
 
-    // dither in ACQUIRE walks all eight codes in eight periods
+    // dither in ACQUIRE walks all eight codes in eight periods, once the band search is done
     start_track = 1'b0;
     rst_n       = 1'b0;
     cycles(2);
     rst_n = 1'b1;
     while (state != ACQUIRE) cycles(1);
+    ok = 1'b1;
+    while (dut.searching) begin
+      ok &= dither == 3'd0;
+      cycles(1);
+    end
     cycles(1);
     foreach (seen[code]) seen[code] = 1'b0;
     repeat (8) begin
       seen[dither] = 1'b1;
       cycles(1);
     end
-    ok = 1'b1;
     foreach (seen[code]) ok &= seen[code];
     check("dither_covers_eight_codes", ok);
 
     // cold start against the behavioural loop, in the target band and one below
     cold_start("cold_start_in_band", 5'd12, 8'd40, 9.3);
     cold_start("cold_start_with_spill", 5'd11, 8'd200, -14.6);
+
+    // the band search brings a start from either end of the bands to the target band
+    cold_start("cold_start_from_top_band", 5'd31, 8'd128, 5.0);
+    cold_start("cold_start_from_bottom_band", 5'd0, 8'd1, -5.0);
+
+    // The reference stops part-way through the search: HOLD stops it and
+    // freezes the codes, and the return searches again from the start.
+    div16_on     = 1;
+    rst_n        = 1'b0;
+    start_track  = 1'b0;
+    preset_band  = 5'd31;
+    preset_fine  = 8'd128;
+    preset_trim  = 7'd0;
+    target_code  = 12 * BAND_STEP + 180;
+    offset_ps    = 0.0;
+    fb_lag_ps    = 0.0;
+    total_lag_ps = 0.0;
+    model_on     = 1;
+    cycles(2);
+    rst_n = 1'b1;
+    cycles(600);
+    ok = state == ACQUIRE && dut.searching;
+    ref_stopped = 1;
+    low = 0;
+    while (state != HOLD && low < 100) begin
+      cycles(1);
+      low++;
+    end
+    cycles(1);
+    ok &= state == HOLD && !dut.searching;
+    word_before = int'(band) * BAND_STEP + int'(fine);
+    repeat (2000) begin
+      cycles(1);
+      ok &= state == HOLD && int'(band) * BAND_STEP + int'(fine) == word_before;
+    end
+    ref_stopped = 0;
+    high = 0;
+    sum = 0;
+    while (!lock && high < 8000) begin
+      sum += int'(dut.search);
+      cycles(1);
+      high++;
+    end
+    ok &= lock && !cal_fail && sum == 1 && band == 5'd12;
+    div16_on = 0;
+    model_on = 0;
+    check("reference_stop_during_search", ok, $sformatf("HOLD after %0d periods, %0d searches, lock after %0d",
+                                                        low, sum, high));
 
 
     // frames alternate between the two flip directions, so a 3 ps asymmetry averages out
