@@ -10,6 +10,7 @@ module logic_bench;
 
   localparam logic [2:0] START   = 3'd0;
   localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] TRACK   = 3'd4;
   localparam logic [2:0] HOLD    = 3'd5;
 
@@ -358,6 +359,7 @@ module logic_bench;
   int  fine_wraps;
   int  cal_fail_rises;
   int  lock_falls;
+  int  lock_rises;
   logic [7:0] fine_last;
   logic [4:0] band_last;
   logic [4:0] band_before;
@@ -379,6 +381,7 @@ module logic_bench;
 
   always @(posedge cal_fail) cal_fail_rises++;
   always @(negedge lock) lock_falls++;
+  always @(posedge lock) lock_rises++;
 
 
   always @(state or lock)
@@ -448,6 +451,7 @@ module logic_bench;
     .rst_n     (sweep_rst_n),
     .arm       (1'b1),
     .ref_count   (sweep_count),
+    .relearn     (1'b0),
     .lor         (sweep_lor),
     .below_floor (sweep_below_floor)
   );
@@ -710,6 +714,11 @@ module logic_bench;
       check("cal_fail_set", cal_fail === 1'b1);
       check("trim_at_rail", $signed(trim) >= 62 || $signed(trim) <= -63, $sformatf("trim %0d", $signed(trim)));
       check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", state, sel_pll));
+      // a failed trim keeps trying in TRIM, never locks and leaves the output on the reference
+      check("stays_in_trim", state === TRIM, $sformatf("state %0d", state));
+      check("never_locked", lock_rises == 0 && lock === 1'b0, $sformatf("%0d lock rises", lock_rises));
+      check("output_on_reference", sel_pll === 1'b0 && ref_dead === 1'b0,
+            $sformatf("sel_pll %b ref_dead %b", sel_pll, ref_dead));
     end else begin
       check("locked_within_25us", locked, $sformatf("state %0d", state));
       check("no_cal_fail", cal_fail_rises == 0);

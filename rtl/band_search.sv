@@ -5,9 +5,12 @@
 // half band below mid-range. Each trial band settles, then the reference edges
 // over a window of fb_clk periods tell the sign of the frequency error: more
 // edges than periods means the ring is slow and the trial bit stays. The last
-// write puts the chosen band out with the fine code at mid-range.
+// write puts the chosen band out with the fine code at mid-range. A trial that
+// raises the ring is written a few periods after a toggle of relearn, which
+// tells the LOR detector to drop what it learned from the slower ring.
 module band_search #(
   parameter int BAND_STEP = 160,
+  parameter int LEAD      = 6,
   parameter int SETTLE    = 16,
   parameter int WINDOW    = 256
 ) (
@@ -17,6 +20,7 @@ module band_search #(
   input  logic       abort,
   input  logic [1:0] ref_step,
   output logic       busy,
+  output logic       relearn,
   output logic       write,
   output logic [4:0] band,
   output logic [7:0] fine
@@ -29,7 +33,11 @@ module band_search #(
   localparam logic [7:0] CENTRE_FINE = 8'd128;
   localparam logic [7:0] SEARCH_FINE = 8'(128 - BAND_STEP / 2 - 16);
 
-  localparam logic [8:0] LAST_PERIOD = 9'(SETTLE + WINDOW - 1);
+  // The relearn toggle crosses two flops on div16_clk, whose period is at
+  // most 18/14 of fb_clk's, so LEAD periods are enough for it to land first.
+  localparam logic [8:0] WRITE_PERIOD = 9'(LEAD - 1);
+  localparam logic [8:0] FIRST_COUNT  = 9'(LEAD + SETTLE);
+  localparam logic [8:0] LAST_PERIOD  = 9'(LEAD + SETTLE + WINDOW - 1);
 
   logic [2:0] bit_index;
   logic [4:0] chosen;
@@ -40,7 +48,7 @@ module band_search #(
   logic       ring_slow;
 
   assign trial      = chosen | 5'(5'd1 << bit_index);
-  assign edges_next = elapsed >= 9'(SETTLE) ? edges + {8'd0, ref_step} : edges;
+  assign edges_next = elapsed >= FIRST_COUNT ? edges + {8'd0, ref_step} : edges;
   assign ring_slow  = edges_next > 10'(WINDOW);
 
   assign band = busy ? trial : chosen;
@@ -49,6 +57,7 @@ module band_search #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy      <= 1'b0;
+      relearn   <= 1'b0;
       write     <= 1'b0;
       bit_index <= 3'd4;
       chosen    <= 5'd0;
@@ -57,9 +66,10 @@ module band_search #(
     end else begin
       write <= 1'b0;
 
+      // the first trial may raise the ring from anywhere
       if (start) begin
         busy      <= 1'b1;
-        write     <= 1'b1;
+        relearn   <= !relearn;
         bit_index <= 3'd4;
         chosen    <= 5'd0;
         elapsed   <= 9'd0;
@@ -69,18 +79,25 @@ module band_search #(
       end else if (busy) begin
         elapsed <= elapsed + 9'd1;
         edges   <= edges_next;
+        if (elapsed == WRITE_PERIOD)
+          write <= 1'b1;
 
-        // decide this bit, then try the next or put out the result
+        // Decide this bit, then try the next or put out the result. Only a
+        // slow ring's next trial is higher. The result is never above the last
+        // trial by more than the fine code's rise to mid-range.
         if (elapsed == LAST_PERIOD) begin
           elapsed <= 9'd0;
           edges   <= 10'd0;
-          write   <= 1'b1;
           if (ring_slow)
             chosen <= trial;
-          if (bit_index == 3'd0)
-            busy <= 1'b0;
-          else
+          if (bit_index == 3'd0) begin
+            busy  <= 1'b0;
+            write <= 1'b1;
+          end else begin
             bit_index <= bit_index - 3'd1;
+            if (ring_slow)
+              relearn <= !relearn;
+          end
         end
       end
     end

@@ -63,6 +63,7 @@ module datum_inject_logic (
   logic        band_raise;
   logic        search;
   logic        searching;
+  logic        search_relearn;
   logic        search_write;
   logic [4:0]  search_band;
   logic [7:0]  search_fine;
@@ -142,6 +143,7 @@ module datum_inject_logic (
     .rst_n       (rst_n),
     .arm         (1'b1),
     .ref_count   (ref_gray),
+    .relearn     (search_relearn),
     .lor         (lor_div16),
     .below_floor (below_floor)
   );
@@ -327,6 +329,7 @@ module datum_inject_logic (
     .abort    (restart || hold),
     .ref_step (ref_step),
     .busy     (searching),
+    .relearn  (search_relearn),
     .write    (search_write),
     .band     (search_band),
     .fine     (search_fine)

@@ -6,11 +6,14 @@
 // cycles, or 1 on a ring slow enough that every cycle holds an edge with room
 // to spare. The flag clears after 64 moves in a row with no gap reaching k, and
 // below_floor tells the sequencer when the ring is too slow for a 4-period flag.
+// A toggle of relearn, sent before the band search raises the ring, drops the
+// slow ring's k = 1 and starts a fresh window.
 module lor_detector (
   input  logic       div16_clk,
   input  logic       rst_n,
   input  logic       arm,
   input  logic [1:0] ref_count,
+  input  logic       relearn,
   output logic       lor,
   output logic       below_floor
 );
@@ -58,6 +61,8 @@ module lor_detector (
   logic [5:0] steady_count;
   logic       started;
   logic       lor_next;
+  logic [2:0] relearn_sync;
+  logic       fresh;
 
   function automatic logic [1:0] binary(input logic [1:0] gray);
     return {gray[1], gray[1] ^ gray[0]};
@@ -71,6 +76,15 @@ module lor_detector (
       ref_sample <= ref_count;
   end
 
+  // relearn comes from fb_clk as a toggle
+  always_ff @(posedge div16_clk or negedge rst_n) begin
+    if (!rst_n)
+      relearn_sync <= 3'b000;
+    else
+      relearn_sync <= {relearn_sync[1:0], relearn};
+  end
+
+  assign fresh       = relearn_sync[2] != relearn_sync[1];
   assign step        = binary(ref_sample) - binary(ref_last);
   assign moved       = step != 2'd0;
   assign gap         = quiet >= GAP_LONGEST ? GAP_LONGEST : quiet + 3'd1;
@@ -122,8 +136,24 @@ module lor_detector (
       else if (moved)
         started <= 1'b1;
 
-      // longest normal gap and the edge count, learned only while the reference runs
-      if (arm && started && !lor) begin
+      // Longest normal gap and the edge count, learned only while the reference
+      // runs. While lor is up the edge count still runs, so a ring that sped up
+      // under k = 1 can lose its slow flag and let lor clear.
+      if (fresh) begin
+        window_count <= 6'd0;
+        longest_now  <= 3'd0;
+        steps_now    <= 7'd0;
+        slow         <= 1'b0;
+      end else if (arm && started && lor) begin
+        window_count <= window_count + 6'd1;
+        if (window_end) begin
+          if (steps_total != 7'd0)
+            slow <= steps_total >= SLOW_STEPS;
+          steps_now <= 7'd0;
+        end else begin
+          steps_now <= steps_total;
+        end
+      end else if (arm && started) begin
         window_count <= window_count + 6'd1;
         if (window_end) begin
           longest_last <= moved && gap > longest_now ? gap : longest_now;

@@ -196,13 +196,14 @@ module tb_logic;
   logic       bs_abort = 1'b0;
   logic [1:0] bs_step = 2'd1;
   logic       bs_busy;
+  logic       bs_relearn;
   logic       bs_write;
   logic [4:0] bs_band;
   logic [7:0] bs_fine;
 
   band_search bs (
     .clk (clk), .rst_n (unit_rst_n), .start (bs_start), .abort (bs_abort), .ref_step (bs_step),
-    .busy (bs_busy), .write (bs_write), .band (bs_band), .fine (bs_fine)
+    .busy (bs_busy), .relearn (bs_relearn), .write (bs_write), .band (bs_band), .fine (bs_fine)
   );
 
   int sq_searches;
@@ -424,20 +425,36 @@ module tb_logic;
   int search_writes;
   int search_periods;
   int search_code;
+  int search_relearns;
+  int search_early_raises;
 
   task automatic run_search(input int target, input real lag_ps, input int abort_after);
     real total;
     int  pulses;
+    logic relearn_last;
+    int   relearn_period;
     total = lag_ps;
     search_writes  = 0;
     search_periods = 0;
     search_code    = -1;
+    search_relearns = 0;
+    search_early_raises = 0;
+    relearn_last   = bs_relearn;
+    relearn_period = -100;
     bs_start = 1'b1;
     cycles(1);
     bs_start = 1'b0;
     forever begin
+      if (bs_relearn != relearn_last) begin
+        search_relearns++;
+        relearn_period = search_periods;
+        relearn_last   = bs_relearn;
+      end
+      // a write that raises the band comes at least five periods after a relearn toggle
       if (bs_write) begin
         search_writes++;
+        if (search_code < 0 || int'(bs_band) * BAND_STEP + int'(bs_fine) > search_code + BAND_STEP)
+          search_early_raises += int'(search_periods - relearn_period < 5);
         search_code = int'(bs_band) * BAND_STEP + int'(bs_fine);
       end
       if (!bs_busy || search_periods > 3000)
@@ -923,6 +940,7 @@ module tb_logic;
     // Band search: the chosen band puts the target 32 to 223 steps above the
     // band's bottom, within the window's resolution of 31.25 steps. Targets
     // 100 steps up have one right band, and those past either end take the end.
+    // Every raise of the band follows a relearn toggle.
     begin
       int targets [8];
       int expected [8];
@@ -936,14 +954,19 @@ module tb_logic;
           run_search(targets[index], 1000.0 * phase, -1);
           band_found  = int'(bs_band);
           fine_target = targets[index] - band_found * BAND_STEP;
-          ok &= !bs_busy && search_writes == 6 && search_periods == 5 * 272 && bs_fine == 8'd128;
+          ok &= !bs_busy && search_writes == 6 && search_periods == 5 * 278 && bs_fine == 8'd128;
+          ok &= search_early_raises == 0;
+          // 2020 is band 12, 01100: the start and the two kept bits before the last
+          if (targets[index] == 2020)
+            ok &= search_relearns == 3;
           if (expected[index] >= 0)
             ok &= band_found == expected[index];
           else
             ok &= fine_target >= 32 && fine_target < 224;
           if (!ok)
-            $display("      target %0d phase %0d: band %0d, %0d writes in %0d periods", targets[index], phase,
-                     band_found, search_writes, search_periods);
+            $display("      target %0d phase %0d: band %0d, %0d writes in %0d periods, %0d relearns, %0d early",
+                     targets[index], phase, band_found, search_writes, search_periods, search_relearns,
+                     search_early_raises);
         end
       end
 
