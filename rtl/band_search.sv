@@ -5,9 +5,9 @@
 // half band below mid-range. Each trial band settles, then the reference edges
 // over a window of fb_clk periods tell the sign of the frequency error: more
 // edges than periods means the ring is slow and the trial bit stays. The last
-// write puts the chosen band out with the fine code at mid-range. A trial that
-// raises the ring is written a few periods after a toggle of relearn, which
-// tells the LOR detector to drop what it learned from the slower ring.
+// write puts the chosen band out with the fine code at mid-range. Every trial is
+// written a few periods after a toggle of relearn, which tells the LOR detector
+// to drop what it learned from the ring before.
 module band_search #(
   parameter int BAND_STEP = 160,
   parameter int LEAD      = 6,
@@ -82,21 +82,20 @@ module band_search #(
         if (elapsed == WRITE_PERIOD)
           write <= 1'b1;
 
-        // Decide this bit, then try the next or put out the result. Only a
-        // slow ring's next trial is higher. The result is never above the last
-        // trial by more than the fine code's rise to mid-range.
+        // Decide this bit, then try the next or put out the result. The result
+        // is never above the last trial by more than the fine code's rise to
+        // mid-range, so it needs no lead.
         if (elapsed == LAST_PERIOD) begin
           elapsed <= 9'd0;
           edges   <= 10'd0;
           if (ring_slow)
             chosen <= trial;
+          relearn <= !relearn;
           if (bit_index == 3'd0) begin
             busy  <= 1'b0;
             write <= 1'b1;
           end else begin
             bit_index <= bit_index - 3'd1;
-            if (ring_slow)
-              relearn <= !relearn;
           end
         end
       end

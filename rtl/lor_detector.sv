@@ -6,8 +6,8 @@
 // cycles, or 1 on a ring slow enough that every cycle holds an edge with room
 // to spare. The flag clears after 64 moves in a row with no gap reaching k, and
 // below_floor tells the sequencer when the ring is too slow for a 4-period flag.
-// A toggle of relearn, sent before the band search raises the ring, drops the
-// slow ring's k = 1 and starts a fresh window.
+// A toggle of relearn, sent at every step of the band search, restarts the
+// learning from k = 2, which no ring below 8 GHz can trip.
 module lor_detector (
   input  logic       div16_clk,
   input  logic       rst_n,
@@ -35,6 +35,11 @@ module lor_detector (
   // reference periods or more (ring at 3.56 GHz or less), so a late sample of
   // an edge near a div16 edge can never leave a cycle empty.
   localparam logic [6:0] SLOW_STEPS = 7'd72;
+
+  // 37 edges in the first 32 cycles of a window is the same bound with one
+  // edge to spare, so a ring moved below 3.5 GHz gets k = 1 half a window
+  // after a relearn.
+  localparam logic [6:0] SLOW_STEPS_HALF = 7'd37;
 
   // At k = 1 the flag can come 3 div16 cycles less one reference period after
   // the first missing edge, which is 4 periods at 2.4 GHz. The floor is set at
@@ -142,6 +147,7 @@ module lor_detector (
       if (fresh) begin
         window_count <= 6'd0;
         longest_now  <= 3'd0;
+        longest_last <= 3'd1;
         steps_now    <= 7'd0;
         slow         <= 1'b0;
       end else if (arm && started && lor) begin
@@ -164,6 +170,8 @@ module lor_detector (
         end else begin
           if (moved && gap > longest_now)
             longest_now <= gap;
+          if (window_count == 6'd31 && steps_total >= SLOW_STEPS_HALF)
+            slow <= 1'b1;
           steps_now <= steps_total;
         end
       end

@@ -940,7 +940,7 @@ module tb_logic;
     // Band search: the chosen band puts the target 32 to 223 steps above the
     // band's bottom, within the window's resolution of 31.25 steps. Targets
     // 100 steps up have one right band, and those past either end take the end.
-    // Every raise of the band follows a relearn toggle.
+    // Every trial follows a relearn toggle, and the result comes with one.
     begin
       int targets [8];
       int expected [8];
@@ -956,9 +956,7 @@ module tb_logic;
           fine_target = targets[index] - band_found * BAND_STEP;
           ok &= !bs_busy && search_writes == 6 && search_periods == 5 * 278 && bs_fine == 8'd128;
           ok &= search_early_raises == 0;
-          // 2020 is band 12, 01100: the start and the two kept bits before the last
-          if (targets[index] == 2020)
-            ok &= search_relearns == 3;
+          ok &= search_relearns == 6;
           if (expected[index] >= 0)
             ok &= band_found == expected[index];
           else
