@@ -208,6 +208,60 @@ module tb_logic;
 
   int sq_searches;
 
+  // LOR detector on its own, with a div16 period set against a 4 ns reference
+  logic       ld_div16 = 1'b0;
+  logic       ld_ref = 1'b0;
+  logic       ld_rst_n = 1'b0;
+  logic       ld_relearn = 1'b0;
+  logic [1:0] ld_count;
+  logic       ld_lor;
+  logic       ld_floor;
+  bit         ld_fast = 0;
+  bit         ld_ref_on = 0;
+
+  // div16 at 5.2 ns (a ring at 3.08 GHz) or 3.6 ns (4.44 GHz)
+  initial forever begin
+    if (ld_fast)
+      #1.8;
+    else
+      #2.6;
+    ld_div16 = ~ld_div16;
+  end
+
+  initial forever begin
+    if (ld_ref_on) begin
+      ld_ref = 1'b1;
+      #2;
+      ld_ref = 1'b0;
+      #2;
+    end else begin
+      #1;
+    end
+  end
+
+  ref_gray_count ld_gray (.ref_clk (ld_ref), .rst_n (ld_rst_n), .count (ld_count));
+
+  lor_detector ld (
+    .div16_clk (ld_div16), .rst_n (ld_rst_n), .arm (1'b1), .ref_count (ld_count), .relearn (ld_relearn),
+    .lor (ld_lor), .below_floor (ld_floor)
+  );
+
+  // Learns a ring at 3.08 GHz (div16 at 5.2 ns), then the ring jumps to
+  // 4.44 GHz (3.6 ns), with or without a relearn toggle a few cycles before.
+  task automatic ring_jump(input bit relearn_first);
+    ld_rst_n        = 1'b0;
+    ld_ref_on       = 1;
+    ld_fast   = 0;
+    #20;
+    ld_rst_n = 1'b1;
+    repeat (300) @(posedge ld_div16);
+    if (relearn_first) begin
+      ld_relearn = !ld_relearn;
+      repeat (4) @(posedge ld_div16);
+    end
+    ld_fast = 1;
+  endtask
+
   logic [1:0] rc_gray;
   logic [1:0] rc_step;
   logic       rc_valid;
@@ -319,7 +373,7 @@ module tb_logic;
   );
 
   // outputs no check reads
-  wire tb_unused = ^{sq_load, sq_restart, sq_hold, sq_realign, bs_fine,
+  wire tb_unused = ^{sq_load, sq_restart, sq_hold, sq_realign, bs_fine, ld_floor,
                      sq_mode_trim, pf_align, held_nsel, held_other};
 
   function automatic int integer_part(input logic [23:0] value);
@@ -976,6 +1030,49 @@ module tb_logic;
       ok &= !bs_busy && !bs_write && search_code == band_found;
       check("band_search_finds_band", ok);
     end
+
+    // LOR detector: a jump up from a ring with k = 1 flags a live reference
+    // unless a relearn comes first, and the flag clears once the edge count
+    // shows the faster ring
+    ring_jump(1'b0);
+    ok = ld.slow;
+    low = 0;
+    while (!ld_lor && low < 300) begin
+      @(posedge ld_div16);
+      low++;
+    end
+    ok &= ld_lor;
+    high = 0;
+    while (ld_lor && high < 400) begin
+      @(posedge ld_div16);
+      high++;
+    end
+    ok &= !ld_lor;
+    ring_jump(1'b1);
+    sum = 0;
+    repeat (400) begin
+      @(posedge ld_div16);
+      sum += int'(ld_lor);
+    end
+    ok &= sum == 0;
+    // a dead reference is still flagged within k = 3 cycles and two more
+    ld_ref_on = 0;
+    sum = 0;
+    while (!ld_lor && sum < 20) begin
+      @(posedge ld_div16);
+      sum++;
+    end
+    ok &= ld_lor && sum <= 5;
+    // back to the slow ring: k = 1 half a window after a relearn
+    ld_ref_on = 1;
+    ld_fast   = 0;
+    repeat (300) @(posedge ld_div16);
+    ld_relearn = !ld_relearn;
+    repeat (36) @(posedge ld_div16);
+    ok &= !ld_lor && ld.slow;
+    check("lor_relearn_after_ring_jump", ok, $sformatf("flag after %0d cycles without relearn, cleared after %0d",
+                                                       low, high));
+    cycles(1);
 
     // sequencer on its own: lock, then a dead reference with slips read meanwhile
     sq_start_track = 1'b1;
