@@ -7,6 +7,7 @@ The loop logic drives the DCO's band and fine DACs, the trim DAC, the PFD dither
 | `datum_inject_logic` | rtl/datum_inject_logic.sv | top, preset pass-through during load, crossings into `fb_clk` |
 | `reset_sync` | rtl/reset_sync.sv | asynchronous assert, synchronised release |
 | `sequencer` | rtl/sequencer.sv | states, gears, balance windows, HOLD, lock, timers, CAL_FAIL, N writes |
+| `band_search` | rtl/band_search.sv | coarse band search at the start of ACQUIRE's first gear |
 | `slip_detector` | rtl/slip_detector.sv | long and short slip checks |
 | `ref_count_sync` | rtl/ref_count_sync.sv | reference edges a period, from the Gray count |
 | `gain_cal` | rtl/gain_cal.sv | loop-gain calibration in ACQUIRE's last gear |
@@ -66,6 +67,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | `lor_detector` | `div16_clk`, `rst_n` | in | 1 | | |
 | | `arm` | in | 1 | div16_clk | low holds `lor` and the gap counter at zero (tie high, or drive from a synchronised sequencer bit) |
 | | `ref_count` | in | 2 | ref_clk | `count` of `ref_gray_count`, read through one flop |
+| | `relearn` | in | 1 | fb_clk | a toggle drops the learned k and starts a fresh window (from `band_search`, synchronised inside) |
 | | `lor` | out | 1 | div16_clk | loss of reference, a flop |
 | | `below_floor` | out | 1 | div16_clk | the ring ran below 2.6 GHz over the last window, close to too slow for a 4-period flag (for a band floor in the sequencer) |
 | `clock_switch` | `div16_clk`, `rst_n` | in | 1 | | |
@@ -93,7 +95,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | Code | State | What runs | Leaves when | Budget | CAL_FAIL after |
 |---|---|---|---|---|---|
 | 0 | START | presets loaded, outputs show the presets | next edge, to TRACK with `start_track`, else ACQUIRE | | |
-| 1 | ACQUIRE | PI filter with gears, spill, dither, then the loop-gain calibration | a balanced, slip-free window in the last gear after the calibration | 8 µs | 8000 periods |
+| 1 | ACQUIRE | band search, then the PI filter with gears, spill, dither, then the loop-gain calibration | a balanced, slip-free window in the last gear after the calibration | 8 µs | 8000 periods |
 | 2 | INJECT | filter frozen, dither off, `inj_en` high | 64 periods | 0.3 µs | 300 periods |
 | 3 | TRIM | trim loop, `mode_trim` high | 8 decision reversals after the trim's gear change | 1.5 µs | 1500 periods |
 | 4 | TRACK | FTL, trim frames now and then, slip checks, lock | a slip or the fine integer at a rail (to ACQUIRE) | 2 µs to lock | 2000 periods without lock |
@@ -101,15 +103,32 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 
 The state timer counts `fb_clk` periods from each entry and is held in HOLD. In TRACK it counts only while `lock` is low, so the limit applies to the time to lock and to any later time without lock. A timeout sets `cal_fail` and the sequencer carries on, since a slow part can still lock.
 
-ACQUIRE counts `early` over windows of 256 periods. A window is balanced when its count lies within 128 ± 16, the band did not spill and the long slip check stayed quiet. Each balanced window moves the PI filter down one gear (three by default, Kp and Ki ×8 a gear). When the last gear is reached the loop-gain calibration runs for 1034 periods, and after it a fresh balanced window ends ACQUIRE.
+ACQUIRE begins with a band search (below), then counts `early` over windows of 256 periods. A window is balanced when its count lies within 128 ± 16, the band did not spill and the long slip check stayed quiet. Each balanced window moves the PI filter down one gear (three by default, Kp and Ki ×8 a gear). When the last gear is reached the loop-gain calibration runs for 1034 periods, and after it a fresh balanced window ends ACQUIRE.
+
+### Band search
+
+The DCO's 32 bands reach from about 2.3 GHz to well above 5 GHz, and the fine range covers only about 1.3 band steps. The first gear's integral spills one band about every 2 µs, so a PI loop started far from the target band would need tens of microseconds. ACQUIRE's first gear therefore begins with a successive-approximation search over the band, MSB first, in `band_search`. The PI filter and the dither are stopped while it runs.
+
+Each trial writes the band with the fine code held at 32 (128 less half a band less 16), lets it settle for 16 periods and then counts reference edges over 256 `fb_clk` periods. More edges than periods means the ring is slow, so the trial bit is kept. A tie counts as fast, so a ring slow by less than one edge in the window can lose its bit. One edge in 256 is 31 fine steps at 0.5 MHz a step and 58 at 0.27 MHz, and the fine code of 32 puts that margin above the trial, so the target ends 32 to about 250 steps up the chosen band. The last write sets the chosen band with the fine code at 128, and the PI loop starts there in the first gear. The first window after the search is counted as spilled, because the search leaves the PFD's phase anywhere and such a window can look balanced by accident.
+
+For example, with 4.0 GHz at band 20, fine 128 and 160 fine steps a band, the trials are 16 (slow, kept), 24 (fast), 20 (slow, kept), 22 (fast) and 21 (fast), and the loop starts on band 20 at fine 128.
+
+| Item | Value |
+|---|---|
+| lead before each write | 6 periods (the relearn toggle below) |
+| settling after each write | 16 periods |
+| counting window | 256 periods |
+| whole search | 5 × 278 = 1390 periods, 5.6 µs |
+
+Every trial is written 6 periods after a toggle of `relearn` to the LOR detector, and the result comes with one too. The detector then restarts its learning from k = 2 (see Loss of reference). A search runs at every fresh start of ACQUIRE that has never completed, and after the frequency check on a return to ACQUIRE whenever that check picks the first gear. A restart or HOLD stops it where it is, and the codes of its last trial are kept. When ACQUIRE starts again the search starts from the top bit.
 
 ### Returning to ACQUIRE
 
-ACQUIRE is entered again after HOLD, after a loss of lock and after a new N. If ACQUIRE has never completed (a cold start cut short, or a part brought up with `start_track`), it starts over in the first gear. Otherwise it first measures the ring for one window with the filter and the dither stopped. It counts reference edges against the window's 256 `fb_clk` periods, and one edge in 256 is 15.6 MHz at 4 GHz. Within one edge it continues in the second gear, which slews about 4 MHz/µs, and otherwise in the first gear, which slews about 31 MHz/µs. The final gear alone slews 0.5 MHz/µs, so a ring that drifted 40 MHz in HOLD would otherwise need 80 µs.
+ACQUIRE is entered again after HOLD, after a loss of lock and after a new N. If ACQUIRE has never completed (a cold start cut short, or a part brought up with `start_track`), it starts over with the band search and the first gear. Otherwise it first measures the ring for one window with the filter and the dither stopped. It counts reference edges against the window's 256 `fb_clk` periods, and one edge in 256 is 15.6 MHz at 4 GHz. Within one edge it continues in the second gear, which slews about 4 MHz/µs, and otherwise it runs the band search and the first gear, which slews about 31 MHz/µs. The final gear alone slews 0.5 MHz/µs, so a ring that drifted 40 MHz in HOLD would otherwise need 80 µs.
 
 ### HOLD
 
-HOLD has priority over every other event. It is entered on `lor` (from `div16_clk` through two flops) from any state but START. The detector's `arm` input is tied high, so it watches the reference from reset on. The integral, band and trim stop, the dither and injection are off, `align` stops low, and the slip checks, window counters and state timer are held. The MASH keeps modulating the frozen word, so the fine code keeps its average. The output stays on the ring, which the clock switch sees from `lor`. HOLD is left once `lor` is low and the reference count has moved in 64 periods with no gap of four periods, and ACQUIRE then starts with a fresh timer as above. A dead reference also reads as slips on the long check, so that check confirms a drift for 8 periods before acting, which is longer than the detector's 4-period flag.
+HOLD has priority over every other event. It is entered on `lor` (from `div16_clk` through two flops) from any state but START. The detector's `arm` input is tied high, so it watches the reference from reset on, the band search included. The integral, band and trim stop, the dither and injection are off, `align` stops low, and the slip checks, window counters and state timer are held. The MASH keeps modulating the frozen word, so the fine code keeps its average. The output stays on the ring, which the clock switch sees from `lor`. HOLD is left once `lor` is low and the reference count has moved in 64 periods with no gap of four periods, and ACQUIRE then starts with a fresh timer as above. A dead reference also reads as slips on the long check, so that check confirms a drift for 8 periods before acting, which is longer than the detector's 4-period flag.
 
 ### Lock and loss of lock
 
@@ -124,6 +143,8 @@ Lock is asserted in TRACK at the end of a 256-period window with no long or shor
 | band and fine both at a rail | band 31 with the integral at 253.FFFF, or band 0 with it at 1.0, for 256 periods in a row in ACQUIRE |
 | trim at its rail | trim accumulator at −64.0 or +63.0 in TRIM or TRACK |
 | a state outlasts four times its budget | the timer limits in the state table |
+
+A part whose trim ends at its rail stays in TRIM for good. The trim loop keeps running, so if the comparator's offset comes back within reach (with temperature, say) the reversals come and the sequencer moves on to TRACK. Until then `lock` stays low and the clock switch keeps the output on the reference. We prefer this to going on to TRACK. The FTL would then steer the ring on whatever part of the comparator's offset lies past the trim's reach (1 ps of width left over is 1 MHz of residual offset at N = 16, against a ±10 MHz row), nothing in the logic measures how much that is, and a `lock` would move the output onto a ring whose offset and spur are unknown. The clean reference with `cal_fail` set is the safer thing to hand over, and the system can still set bypass or write CODES. The logic bench's trim_past_rail case checks this.
 
 ### Register writes
 
@@ -164,7 +185,7 @@ The gains come from the registers as mantissa / 2^shift fine steps. Kp and Ki ar
 
 Early = 1 means the reference leads, so the DCO must speed up and the code rises. In ACQUIRE, when the integer would pass 253 the band steps up by one and the integral drops by `BAND_STEP`, and below 1 the band steps down and the integral rises by the same amount. At band 0 or 31 the integral is simply held. The spill is enabled in ACQUIRE only, because in TRACK a band step would be a large frequency jump in the middle of lock.
 
-The LOR detector's flag comes within 4 periods only while the ring runs at 2.46 GHz or more, and it reports `below_floor` (taken through two flops) when the ring is slower. While that flag is up, downward spills stop, and in ACQUIRE the sequencer lifts the band by one every 64 periods (`band_raise`, counted as a spill so that window is not balanced). A ring preset to band 0 is therefore brought above the floor within a few hundred periods, and the PI loop can still go down by the fine range of its band below it.
+The LOR detector's flag comes within 4 periods only while the ring runs at 2.46 GHz or more, and it reports `below_floor` (taken through two flops) when the ring is slower. While that flag is up, downward spills stop, and while the PI filter runs in ACQUIRE the sequencer lifts the band by one every 64 periods (`band_raise`, counted as a spill so that window is not balanced). The band search already takes a ring preset to band 0 off its preset three periods after reset release, so this floor now matters only for a PI loop that drifts down on its own, and the PI loop can still go down by the fine range of its band below it.
 
 In TRACK each valid decision moves the integral by Kf. A decision of 1 means the EN pulse, which holds the injected edge, was wider than the free pulse, so the free ring runs fast and the code falls.
 
@@ -182,17 +203,17 @@ C = Σ (2·early − 1)·w = η·(g/a)·A·M·Σw²/(2P+1) = η·(g/a)·57 660,
 
 where η (about 0.87) is what the detector's latency and the dither's eight levels leave of the ideal correlation. The factor is gain = 256·TARGET/C with TARGET = 8400, which sets gain = 256 at the nominal g/a with η = 0.874. The division is done one quotient bit a period, and C is floored at TARGET/4, so the gain runs from 0.25 to 4.0. The gain is kept through HOLD and later passes, and every pass through the last gear measures it again. It is readable as GAIN_CAL (status `gain_factor`, 256 = 1.0).
 
-The whole calibration takes one settling wave period, 1023 periods of correlation and 10 periods of division, 4.2 µs in all. The testbench's behavioural loop at five pairs of Kdco and a gave the table below, so f_c lands within −4% and +9% of 1.97 MHz in that model, a spread of 1.14 to 1.
+The whole calibration takes one settling wave period, 1023 periods of correlation and 10 periods of division, 4.2 µs in all. The testbench's behavioural loop at five pairs of Kdco and a gave the table below, so f_c lands within −2% and +3% of 1.97 MHz in that model, a spread of 1.05 to 1. Before the band search the same five pairs gave −4% to +9%, with the largest error at the slow corner, so the spread depends on where ACQUIRE's gears happen to start and the table is one sample of it.
 
 | Kdco (MHz a step), a (ps) | Gain expected, 256·(1/6)/(g/a) | Gain measured | Error |
 |---|---|---|---|
-| 0.27, 3.89 | 615 | 669 | +8.8% |
-| 0.35, 3.06 | 373 | 375 | +0.5% |
-| 0.43, 2.35 | 233 | 238 | +2.0% |
-| 0.27, 2.35 | 371 | 375 | +1.0% |
-| 0.43, 3.89 | 386 | 369 | −4.4% |
+| 0.27, 3.89 | 615 | 604 | −1.7% |
+| 0.35, 3.06 | 373 | 373 | 0.0% |
+| 0.43, 2.35 | 233 | 240 | +2.9% |
+| 0.27, 2.35 | 371 | 368 | −0.9% |
+| 0.43, 3.89 | 386 | 389 | +0.8% |
 
-The slow corner's error is the largest because its triangle spans only about 2.4 dither steps, so the eight levels still show. A larger A would help there but push the fast corner's triangle past a.
+At the slow corner the triangle spans only about 2.4 dither steps, so the eight levels still show. A larger A would help there but push the fast corner's triangle past a.
 
 ## PWC frames and trim
 
@@ -219,6 +240,9 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | short slip, side change to `lock` low | 9 |
 | `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
 | `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
+| start of ACQUIRE's first gear to the first band trial | 6 |
+| band search, start to the chosen band | 1390 |
+| `relearn` toggle to the LOR detector | 3 `div16_clk` edges, ahead of every trial's write |
 | register write to `load` | two `fb_clk` flops, then the next frame boundary (up to 3 periods) |
 | `load` with a new N to `nsel` and ACQUIRE | the next frame boundary (up to 3 periods) |
 | TRACK entry to `lock` | 256 at least, one clean window |
@@ -247,7 +271,13 @@ The reference clocks nothing but `ref_gray_count`, a 2-bit Gray count of its ris
 
 We learn k from the reference itself. A gap is the number of div16 cycles from one move to the next, and k is one more than the longest gap seen over the last one to two windows of 64 cycles. A locked ring gives gaps of 1 at N = 14 and 16 and of 1 and 2 at N = 18, so this rule gives k = 2, 2 and 3. Until the first window has been seen we assume a gap of 2, and gaps count only from the first move after reset, because the first one starts at an arbitrary point. Before that first move the detector waits 7 cycles. The reference's first edge can come almost a period after reset and is seen up to two div16 edges later, so with k = 3 a healthy reference could be flagged at start-up (the `lor_start` case shows it). A reference that never starts is still flagged, about 6 periods after reset at N = 18.
 
-When every div16 cycle is well over a reference period long, a late sample of an edge near a div16 edge can't leave a cycle empty, so a single empty cycle already means the reference has stopped. The detector also counts the reference's steps over each window, and with 72 or more (a div16 cycle of at least 1.125 reference periods, which is a ring at 3.56 GHz or below, N = 14 included) it flags at k = 1. The flag clears after 64 moves in a row with no gap reaching k.
+When every div16 cycle is well over a reference period long, a late sample of an edge near a div16 edge can't leave a cycle empty, so a single empty cycle already means the reference has stopped. The detector also counts the reference's steps over each window, and with 72 or more (a div16 cycle of at least 1.125 reference periods, which is a ring at 3.56 GHz or below, N = 14 included) it flags at k = 1. 37 steps in the first 32 cycles of a window give the same verdict half a window early. The flag clears after 64 moves in a row with no gap reaching k. While `lor` is up the gaps are not learned, but the step count still runs, and a window with some steps and fewer than 72 clears the k = 1 verdict.
+
+### Band search steps
+
+The learned k suits only the ring it was learned on. When the band search raises a ring that had k = 1 to one faster than the reference over 16, a cycle with no edge is normal there, so the detector would flag a live reference. We saw this in the logic bench's ftl_rail_high case before `relearn` existed. The search put the ring on band 16 (3.43 GHz, k = 1), then raised it to band 24 (4.07 GHz), and `lor` rose. HOLD froze the ring there, the learning stood still while `lor` was up, and `lor` never cleared, so the part sat in HOLD for good. Two changes close this. The step count now runs while `lor` is up (above), so such a flag clears again. And `band_search` toggles `relearn` 6 `fb_clk` periods before every trial's write (the toggle reaches the detector in 3 `div16_clk` edges), after which the detector starts a fresh window with k = 2 and no slow verdict. At k = 2 only two empty cycles in a row flag, which no ring below 8 GHz gives with a live reference.
+
+k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. A search visits such a band only when the target lies a few bands above it, for example trial band 8 on the way to 3.5 GHz at N = 14 (3.0 GHz in the logic bench's DCO, 4.3 periods at k = 2). A reference that dies in those 40 periods after such a step can therefore take up to 4.3 periods. No bench case kills the reference there, so this stretch has no measured figure.
 
 ### Latency
 
@@ -262,7 +292,9 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 | 2.4 GHz, off lock | 1.667 | 1 | 4.0 T |
 | 2.34 GHz (band 0 in the logic bench) | 1.709 | 1 | 4.13 T |
 
-During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set, and in ACQUIRE it raises the band. A ring that reaches the floor from above can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz. A ring preset below the floor spends its first windows there. In the logic bench a start on band 0 (2.34 GHz) gets its first band raise 222 periods after reset, and a reference that dies before that takes up to 7.5 periods during the first window (k = 3) and 4.1 after it. The lowest_ring case kills the reference in that stretch, 150 periods after reset, and misses by 0.09 periods. A preset band above the floor, or a raise that starts before the first window ends, would remove the stretch.
+During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set, and while the PI filter runs in ACQUIRE it raises the band. A ring that reaches the floor from above can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz.
+
+A ring preset below the floor now leaves it with the band search's first trial (band 16), about ten periods after reset release. In the logic bench a start on band 0, fine 1 (2.34 GHz) is on band 16 at 3.63 GHz long before the reference dies 150 periods after reset, and the lowest_ring case flags that death in 2.84 periods. Its check `band_not_raised_yet`, which expects the ring still on band 0 at that point, now fails, and it stays in the bench as a listed miss. The ring still runs on its preset band during reset and for the few periods after release, while the detector is in its first window.
 
 ### Timing exception
 
@@ -319,7 +351,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
 | register_writes | locked at N = 16 on band 16, fine 80, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±28 ps | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
-| trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output |
+| trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output, still in TRIM, `lock` never asserted, output on the reference |
 | ftl_rail_low, ftl_rail_high | locked, then the free ring moved 200 MHz so the FTL runs into a fine rail | loss of lock, no fine wrap, lock again, no CAL_FAIL |
 | band_rail | N = 18 with the top band 200 MHz short | CAL_FAIL, no fine wrap |
 | n_change | locked at N = 16, CONTROL written to N = 14 | ACQUIRE, lock at N = 14, no CAL_FAIL |
@@ -331,7 +363,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 109 CPU-seconds for all 26 cases. `signoff sim signoff/datum_inject.toml logic --corner tt` on the same logic gave lor_detect 4.092 periods, logic_bench 5 and logic_reset 0. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 92 CPU-seconds for all 26 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
@@ -339,22 +371,24 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | lor_sweep | 960 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
 | lor_offlock | 1104 | 0 | worst 3.90 periods (2.45 GHz) and 3.94 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
-| lowest_ring | 81 | 1 | ring at 2.36 GHz on band 0, 3.25 periods in the loop, worst 4.09 over the 16 harness phases |
-| dead_reference | 6 | 0 | 3.01 periods |
+| lowest_ring | 81 | 1 | ring already on band 16 (3.63 GHz) when the reference dies, 2.10 periods in the loop, worst 3.40 over the 16 harness phases, `band_not_raised_yet` fails |
+| dead_reference | 6 | 0 | 2.39 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 5, 31 and −31 codes against offsets of 5.6, 31.1 and −31.1 codes |
-| trim_past_rail | 4 | 0 | CAL_FAIL set, trim at its rail, the sequencer still in TRIM after 27 µs and the output on the reference |
+| trim_past_rail | 7 | 0 | CAL_FAIL set, trim at +63, still in TRIM, no lock, output on the reference |
 | ftl_rail_low, ftl_rail_high | 5 each | 0 | |
 | band_rail | 3 | 0 | CAL_FAIL set |
 | n_change | 5 | 0 | |
-| outage_acquire, outage_drift_hold | 5 each | 0 | 2.16 and 2.01 periods |
+| outage_acquire, outage_drift_hold | 5 each | 0 | 3.57 and 2.01 periods |
 | slip_advance_1 to 4 | 5 each | 0 | |
 | slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
 
-The bench printed `failures = 5`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.092`. The misses stay in the bench as listed misses.
+The bench printed `failures = 5`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`. The misses stay in the bench as listed misses.
 
-One miss is the lowest_ring death with the longest wait, 4.09 periods at 2.36 GHz, which the latency section explains. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+One miss is lowest_ring's `band_not_raised_yet`. The case was written to kill the reference while a start on band 0 still ran there, and the band search now leaves band 0 about ten periods after reset release, so the check's premise no longer holds. Its death is flagged in 2.10 periods and the sweep at that ring in 3.40. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+
+No case kills the reference within 40 periods of a band search step onto a ring below 3.2 GHz (see Band search steps), so `lor_detect_periods` does not cover that stretch.
 
 ## Testbench
 
@@ -374,8 +408,10 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `trim_gear_change`, `trim_exit_on_eight_reversals` | one code a decision for 64 decisions, then 1/8, and done on the eighth reversal |
 | `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator, never wraps, and the rail flag is up at −64 |
 | `ref_step_counts_edges` | 0, 1, 2 and 3 edges a period read right, and the count at reset release is taken as the start |
+| `band_search_finds_band` | against a ring model at g = 0.5 ps and four start phases, targets 100 steps up a band give exactly that band, one in the tie zone lands 32 to 223 steps up, targets past either end give band 0 or 31, 6 writes in 1390 periods with fine 128 last, a relearn toggle before every trial and every raise at least 5 periods after it, and a stop part-way writes nothing more |
+| `lor_relearn_after_ring_jump` | the LOR detector alone: a ring at 3.08 GHz (k = 1) raised to 4.44 GHz flags a live reference, and the flag clears again; with a relearn first no flag in 400 cycles, a dead reference then flagged within 5 cycles, and k = 1 back 36 cycles after a relearn on the slow ring |
 | `hold_has_priority_and_masks_timers` | lock after one window, HOLD at once on `lor` even with a slip, 20 000 periods in HOLD with no CAL_FAIL, HOLD left 64 periods after the reference returns, first gear when ACQUIRE never completed |
-| `hold_return_gear_from_error` | after a full pass, a return with the ring on frequency measures and takes the second gear, and one with an extra edge every eighth period takes the first |
+| `hold_return_gear_from_error` | after a full pass with one band search, a return with the ring on frequency measures and takes the second gear with no search, and one with an extra edge every eighth period takes the first gear after one search |
 | `state_budgets_set_cal_fail` | CAL_FAIL not at 7990 and set by 8010 periods of an unbalanced ACQUIRE, and likewise at 2000 periods of TRACK without lock |
 | `rails_set_cal_fail` | band and fine at a rail for 250 periods leave CAL_FAIL clear and for 257 set it, and the trim rail in TRACK sets it |
 | `slip_or_fine_rail_loses_lock` | a long slip and the fine rail each drop lock and return to ACQUIRE |
@@ -386,8 +422,9 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `frame_parity_and_trim_frames` | over 530 periods, 8 idle periods, 260 frames, 16 trim frames and 13 dropped decisions, each counted from the schedule |
 | `start_track_stays_in_track` | with reset held while the reference runs, the bring-up path enters TRACK and stays there for 1000 periods |
 | `ftl_sign_in_track` | with `start_track` the first two decisions are dropped, the next 30 lower the code by Kf each, and the following 200 periods raise it by exactly the 89 FTL decisions the schedule leaves |
-| `align_every_second_period`, `dither_covers_eight_codes` | frame timing and the dither sequence |
-| `cold_start_in_band`, `cold_start_with_spill` | START, ACQUIRE, INJECT, TRIM and TRACK in order, lock within 6250 periods (25 µs), trim within 2 codes of the offset, mean code within 4 steps of the target, no CAL_FAIL |
+| `align_every_second_period`, `dither_covers_eight_codes` | frame timing, and the dither at 0 through the band search and then over all eight codes |
+| `cold_start_in_band`, `cold_start_with_spill`, `cold_start_from_top_band`, `cold_start_from_bottom_band` | from band 12, 11, 31 and 0: START, ACQUIRE, INJECT, TRIM and TRACK in order, lock within 6250 periods (25 µs) on band 12, trim within 2 codes of the offset, mean code within 4 steps of the target, no CAL_FAIL |
+| `reference_stop_during_search` | the reference stopped 600 periods into a search from band 31: HOLD, the search stopped and the codes frozen for 2000 periods, then one new search and lock on band 12 with no CAL_FAIL |
 | `flip_asymmetry_averaged` | a ±3 ps flip asymmetry leaves the mean code within 1.5 steps of the target (one direction alone would give 6) |
 | `background_trim_follows_offset` | an offset that moves 6 ps after lock is followed by the trim within 2 codes, with lock held |
 | `short_slip_drops_lock_and_realigns` | a slip of one cycle earlier drops lock within 12 periods, one later within 100, each with the FTL paused and `align` idle |
@@ -420,24 +457,34 @@ verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb
 
 **Calibration aligned to the wrong period.** With the weights taken one period late, the gain came out 29% off at the slow corner. Two periods, the code-to-`early` latency of the loop, gives the largest correlation and the 8.8% above.
 
+**False loss of reference after a band search step.** The first band search sent ftl_rail_high into HOLD for good. The detector had learned k = 1 on a trial at 3.43 GHz, the next trial raised the ring to 4.07 GHz, where a div16 cycle with no reference edge is normal, and `lor` rose. The learning stood still while `lor` was up, so the slow verdict stayed and `lor` never cleared. The search now toggles `relearn` before every trial, and the detector keeps counting edges while `lor` is up.
+
+**Balanced by accident after the search.** With the gain calibration at 0.35 MHz a step and 3.06 ps, one start spent 26 µs in ACQUIRE and set CAL_FAIL. The first window after the search counted 124 of 256 as early, because the PFD's phase was still recovering from the search's large errors, and the loop dropped to the second gear 50 codes from its target. The first window after a search is now counted as spilled.
+
 ## Results
 
 All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
 
 | Run | Figure | Value |
 |---|---|---|
-| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 40 passed, 0 failed` |
-| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 3079 and 3335 (13.3 µs) |
-| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 3065 and 3321 |
+| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 45 passed, 0 failed` |
+| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 4207 and 4463 (17.9 µs) |
+| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 4199 and 4455 |
+| same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4463 and 4467 |
 | same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −15 |
 | same, ±3 ps flip asymmetry | mean code against the target | −0.13 steps |
-| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 85 |
-| same, five pairs of Kdco and a | worst gain error | +8.8% (0.27 MHz a step, 3.89 ps) |
+| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 87 |
+| same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| bench/logic.py (logic bench around the block models, 26 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 5 (lowest_ring once, slip_retard_1 to 4 `lock_dropped`), 4.092, 108.6 |
+| bench/logic.py (logic bench around the block models, 26 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 5 (lowest_ring `band_not_raised_yet`, slip_retard_1 to 4 `lock_dropped`), 3.937, 91.9 |
+| the model's cold starts (model/ on this branch's logic, parameters of a tt development run of bench/model.py, see below) | reset release to lock, band 31 with +56 and −56 trim codes of offset, and from the calibrated code | 16.87, 16.87 and 15.86 µs |
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
 | bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
 | same, with the RTL before this change | same figures | −21.68°, 0.74 ps, 1.94 and 1.44 MHz |
+
+The cosim_smoke and behavioural_loop rows come from the logic before the band search and were not run again. Both decks start with `start_track`, which never enters ACQUIRE, so the search does not run there, but the LOR detector's changes do.
+
+The model row uses the parameter file written by a tt development run of bench/model.py with its PDR settling test widened to 5°, which holds the figures of model.md's tt development run (band 11, fine 150, Kdco 0.5945 MHz a step, 180.7 fine codes a band). We compiled model/ with this branch's rtl/ and ran its three cases with vvp, as bench/model.py does, with no transistor run. From band 31 the search chose band 11 and ACQUIRE took 15.0 µs (5.6 µs of search, then the gears and the 4.2 µs calibration), and both starts locked 16.87 µs after reset release. The start on the calibrated code now runs the search too and locks 15.86 µs after release, against 10.2 µs before. So `lock_time` would read 16.87 µs at tt, within the 25 µs limit and above the plan's 12 µs. No other corner was run.
 
 The behavioural loop's wander moves because the logic now drops the decision of the first frame after `align` starts, which has no EN pulse behind it. The FTL's first step then comes one frame later and the MASH's pattern over the last eight periods differs. With that one decision kept, the same deck gives the earlier figures exactly.
