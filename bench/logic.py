@@ -52,6 +52,7 @@ CASES = [
     ("lor_offlock", {}),
     ("lor_start", {}),
     ("lowest_ring", {}),
+    ("search_step_low", {}),
     ("dead_reference", {}),
     ("register_map", {}),
     # 4.0 GHz at band 16, fine 80, which band 15, fine 240 spells too

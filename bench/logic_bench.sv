@@ -981,6 +981,30 @@ module logic_bench;
     sweep_phases(ring_hz);
   endtask
 
+  // A death just after the band search steps down onto a ring below 3.2 GHz.
+  // At N = 14 from band 31 the second trial is band 8 (2.99 GHz), reached from
+  // band 16 (3.62 GHz), and the detector runs at k = 2 until its half-window
+  // verdict. Each death comes 12 periods after the step, a sixteenth of a
+  // div16 cycle later each time.
+  task automatic case_search_step_low();
+    bit  seen;
+    real ring_hz;
+    real periods;
+    for (int phase = 0; phase < 16; phase++) begin
+      start_loop(2'd0, 5'd31, 8'd128, 1'b0);
+      wait (band === 5'd8);
+      #1;
+      ring_hz = frequency;
+      #(12.0 * ref_period + phase * 16e12 / ring_hz / 16.0);
+      stop_reference(1'b1);
+      wait_lor(20.0 * ref_period, seen);
+      periods = seen ? ($realtime - ref_first_missing) / ref_period : 99.0;
+      note_periods($sformatf("phase%0d", phase), periods);
+      check($sformatf("lor_within_4_phase%0d", phase), seen && periods <= 4.0,
+            $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, periods));
+    end
+  endtask
+
   // R2-1: an outage during ACQUIRE, and one with a 40 MHz drift in HOLD
   task automatic case_outage(input bit in_acquire);
     logic [4:0] band_code;
@@ -1097,6 +1121,8 @@ module logic_bench;
       case_lor_start();
     else if (case_name == "lowest_ring")
       case_lowest_ring();
+    else if (case_name == "search_step_low")
+      case_search_step_low();
     else if (case_name == "reset")
       case_reset();
     else if (case_name == "cold_start")
