@@ -233,11 +233,11 @@ stand in ``signoff/pending``.
        ``below_floor`` under 2.6 GHz, where the sequencer stops spilling down and raises the band. The band
        search at the start of ACQUIRE takes a ring preset to band 0 to band 16 about ten periods after reset
        release, and relearns the detector before each of its steps. For about 40 periods after a search step
-       onto a ring below 3.2 GHz the detector runs at k = 2, which can take up to 4.3 periods, and no bench
-       case kills the reference there.
+       onto a ring below 3.2 GHz the detector runs at k = 2, which can take up to 4.3 periods.
      - Logic bench ``lor_offlock`` (2.45 to 4.94 GHz, worst 3.94 periods) and ``lowest_ring``, whose death
        now comes on band 16 at 3.63 GHz and is flagged in 2.10 periods (3.40 over the harness phases); its
-       check that the ring is still on band 0 fails (pending, logic_bench).
+       check that the ring is still on band 0 fails (pending, logic_bench). ``search_step_low`` misses: up to
+       4.11 periods 12 periods after a search step from 3.62 to 2.99 GHz (pending, lor_detect).
    * - L1-14
      - The CPU budgets did not price every run CI makes.
      - medium

@@ -277,7 +277,9 @@ When every div16 cycle is well over a reference period long, a late sample of an
 
 The learned k suits only the ring it was learned on. When the band search raises a ring that had k = 1 to one faster than the reference over 16, a cycle with no edge is normal there, so the detector would flag a live reference. We saw this in the logic bench's ftl_rail_high case before `relearn` existed. The search put the ring on band 16 (3.43 GHz, k = 1), then raised it to band 24 (4.07 GHz), and `lor` rose. HOLD froze the ring there, the learning stood still while `lor` was up, and `lor` never cleared, so the part sat in HOLD for good. Two changes close this. The step count now runs while `lor` is up (above), so such a flag clears again. And `band_search` toggles `relearn` 6 `fb_clk` periods before every trial's write (the toggle reaches the detector in 3 `div16_clk` edges), after which the detector starts a fresh window with k = 2 and no slow verdict. At k = 2 only two empty cycles in a row flag, which no ring below 8 GHz gives with a live reference.
 
-k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. A search visits such a band only when the target lies a few bands above it, for example trial band 8 on the way to 3.5 GHz at N = 14 (3.0 GHz in the logic bench's DCO, 4.3 periods at k = 2). A reference that dies in those 40 periods after such a step can therefore take up to 4.3 periods. No bench case kills the reference there, so this stretch has no measured figure.
+k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. A search visits such a band only when the target lies a few bands above it, for example trial band 8 on the way to 3.5 GHz at N = 14 (2.99 GHz in the logic bench's DCO, 4.3 periods at k = 2 by the formula). The logic bench's search_step_low case kills the reference 12 periods after that step at 16 phases and measures up to 4.11 periods, so `lor_detect` is missed there.
+
+The fix we would try next is a staircase descent. A search step that lowers the band by more than two bands would go down two bands at a time, each held about 40 periods, and a relearn on a lowering step would keep the slow verdict. A ring that is not slow (above 3.56 GHz) would then never land below about 3.2 GHz in one step, and a slow ring would keep k = 1. The catch is the time, up to about 2 µs more per search when every lowering step is split.
 
 ### Latency
 
@@ -347,6 +349,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 | lor_offlock | detector harness on the N = 16 divider with the ring off lock at 14 frequencies from 2.45 to 4.94 GHz, including both sides of the k = 1 threshold (3.54 and 3.58 GHz) and of 4 GHz, the first div16 edge after the last reference edge swept over a div16 cycle in 16 steps, the first 5 ps short of a whole cycle | as lor_sweep, `below_floor` high at 2.45 GHz and low from 2.8 GHz |
 | lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
 | lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped 150 periods after reset, before the sequencer's first band raise, then the harness at that ring frequency as in lor_offlock | `lor` within 4 periods, `below_floor` high |
+| search_step_low | cold start at N = 14 from band 31, reference stopped 12 periods after the band search's step from band 16 (3.62 GHz) to band 8 (2.99 GHz), then again from reset with the death a sixteenth of a div16 cycle later, 16 times | `lor` within 4 periods each time |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
 | register_writes | locked at N = 16 on band 16, fine 80, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
@@ -363,7 +366,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 92 CPU-seconds for all 26 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 123 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
@@ -372,6 +375,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | lor_offlock | 1104 | 0 | worst 3.90 periods (2.45 GHz) and 3.94 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
 | lowest_ring | 81 | 1 | ring already on band 16 (3.63 GHz) when the reference dies, 2.10 periods in the loop, worst 3.40 over the 16 harness phases, `band_not_raised_yet` fails |
+| search_step_low | 8 | 8 | 3.03 to 4.11 periods at 2.99 GHz, eight deaths over 4 |
 | dead_reference | 6 | 0 | 2.39 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
@@ -384,11 +388,9 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | slip_advance_1 to 4 | 5 each | 0 | |
 | slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
 
-The bench printed `failures = 5`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`. The misses stay in the bench as listed misses.
+The bench printed `failures = 13`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.111`. Without search_step_low the same run gives 5 and 3.937. The misses stay in the bench as listed misses.
 
-One miss is lowest_ring's `band_not_raised_yet`. The case was written to kill the reference while a start on band 0 still ran there, and the band search now leaves band 0 about ten periods after reset release, so the check's premise no longer holds. Its death is flagged in 2.10 periods and the sweep at that ring in 3.40. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
-
-No case kills the reference within 40 periods of a band search step onto a ring below 3.2 GHz (see Band search steps), so `lor_detect_periods` does not cover that stretch.
+One miss is lowest_ring's `band_not_raised_yet`. The case was written to kill the reference while a start on band 0 still ran there, and the band search now leaves band 0 about ten periods after reset release, so the check's premise no longer holds. Its death is flagged in 2.10 periods and the sweep at that ring in 3.40. Eight are search_step_low's deaths, which the Band search steps section explains. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
 
@@ -476,7 +478,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | same, slip of one cycle earlier and later | periods to `lock` low | 10 and 87 |
 | same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| bench/logic.py (logic bench around the block models, 26 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 5 (lowest_ring `band_not_raised_yet`, slip_retard_1 to 4 `lock_dropped`), 3.937, 91.9 |
+| bench/logic.py (logic bench around the block models, 27 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 13 (lowest_ring `band_not_raised_yet`, eight search_step_low deaths, slip_retard_1 to 4 `lock_dropped`), 4.111, 122.8 |
 | the model's cold starts (model/ on this branch's logic, parameters of a tt development run of bench/model.py, see below) | reset release to lock, band 31 with +56 and −56 trim codes of offset, and from the calibrated code | 16.87, 16.87 and 15.86 µs |
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
