@@ -452,6 +452,7 @@ module logic_bench;
     .arm       (1'b1),
     .ref_count   (sweep_count),
     .relearn     (1'b0),
+    .relearn_up  (1'b0),
     .lor         (sweep_lor),
     .below_floor (sweep_below_floor)
   );

@@ -5,12 +5,14 @@
 // half band below mid-range. Each trial band settles, then the reference edges
 // over a window of fb_clk periods tell the sign of the frequency error: more
 // edges than periods means the ring is slow and the trial bit stays. The last
-// write puts the chosen band out with the fine code at mid-range. Every trial is
-// written a few periods after a toggle of relearn, which tells the LOR detector
-// to drop what it learned from the ring before.
+// write puts the chosen band out with the fine code at mid-range. Every write
+// comes a few periods after a toggle of relearn, which tells the LOR detector
+// to drop what it learned from the ring before, and the band never falls by
+// more than two bands in one write.
 module band_search #(
   parameter int BAND_STEP = 160,
   parameter int LEAD      = 6,
+  parameter int STAY      = 40,
   parameter int SETTLE    = 16,
   parameter int WINDOW    = 256
 ) (
@@ -18,9 +20,11 @@ module band_search #(
   input  logic       rst_n,
   input  logic       start,
   input  logic       abort,
+  input  logic [4:0] band_now,
   input  logic [1:0] ref_step,
   output logic       busy,
   output logic       relearn,
+  output logic       relearn_up,
   output logic       write,
   output logic [4:0] band,
   output logic [7:0] fine
@@ -35,69 +39,117 @@ module band_search #(
 
   // The relearn toggle crosses two flops on div16_clk, whose period is at
   // most 18/14 of fb_clk's, so LEAD periods are enough for it to land first.
+  // A band reached on the way down is held for STAY periods, long enough for
+  // the detector's half-window verdict on a slow ring.
   localparam logic [8:0] WRITE_PERIOD = 9'(LEAD - 1);
-  localparam logic [8:0] FIRST_COUNT  = 9'(LEAD + SETTLE);
-  localparam logic [8:0] LAST_PERIOD  = 9'(LEAD + SETTLE + WINDOW - 1);
+  localparam logic [8:0] STAY_PERIOD  = 9'(STAY - 1);
+  localparam logic [8:0] FIRST_COUNT  = 9'(SETTLE);
+  localparam logic [8:0] LAST_PERIOD  = 9'(SETTLE + WINDOW - 1);
 
+  typedef enum logic [1:0] {
+    LEADING,
+    STAYING,
+    MEASURING
+  } phase_t;
+
+  phase_t     phase;
   logic [2:0] bit_index;
   logic [4:0] chosen;
+  logic [4:0] chosen_next;
   logic [4:0] trial;
+  logic [4:0] trial_next;
+  logic [4:0] written;
+  logic [4:0] step_to;
   logic [8:0] elapsed;
   logic [9:0] edges;
   logic [9:0] edges_next;
   logic       ring_slow;
 
-  assign trial      = chosen | 5'(5'd1 << bit_index);
-  assign edges_next = elapsed >= FIRST_COUNT ? edges + {8'd0, ref_step} : edges;
-  assign ring_slow  = edges_next > 10'(WINDOW);
+  assign trial       = chosen | 5'(5'd1 << bit_index);
+  assign edges_next  = elapsed >= FIRST_COUNT ? edges + {8'd0, ref_step} : edges;
+  assign ring_slow   = edges_next > 10'(WINDOW);
+  assign chosen_next = ring_slow ? trial : chosen;
+  assign trial_next  = chosen_next | 5'(5'd1 << (bit_index - 3'd1));
 
-  assign band = busy ? trial : chosen;
+  // A fall of more than two bands would take a ring that is not yet slow for
+  // the detector below 3.2 GHz, where k = 2 is too long, so it goes in steps.
+  assign step_to = {1'b0, written} > {1'b0, trial} + 6'd2 ? written - 5'd2 : trial;
+
+  assign band = busy ? written : chosen;
   assign fine = busy ? SEARCH_FINE : CENTRE_FINE;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      busy      <= 1'b0;
-      relearn   <= 1'b0;
-      write     <= 1'b0;
-      bit_index <= 3'd4;
-      chosen    <= 5'd0;
-      elapsed   <= 9'd0;
-      edges     <= 10'd0;
+      busy       <= 1'b0;
+      phase      <= LEADING;
+      relearn    <= 1'b0;
+      relearn_up <= 1'b0;
+      write      <= 1'b0;
+      bit_index  <= 3'd4;
+      chosen     <= 5'd0;
+      written    <= 5'd0;
+      elapsed    <= 9'd0;
+      edges      <= 10'd0;
     end else begin
       write <= 1'b0;
 
-      // the first trial may raise the ring from anywhere
       if (start) begin
-        busy      <= 1'b1;
-        relearn   <= !relearn;
-        bit_index <= 3'd4;
-        chosen    <= 5'd0;
-        elapsed   <= 9'd0;
-        edges     <= 10'd0;
+        busy       <= 1'b1;
+        phase      <= LEADING;
+        relearn    <= !relearn;
+        relearn_up <= band_now < 5'd16;
+        bit_index  <= 3'd4;
+        chosen     <= 5'd0;
+        written    <= band_now;
+        elapsed    <= 9'd0;
+        edges      <= 10'd0;
       end else if (abort) begin
         busy <= 1'b0;
       end else if (busy) begin
         elapsed <= elapsed + 9'd1;
-        edges   <= edges_next;
-        if (elapsed == WRITE_PERIOD)
-          write <= 1'b1;
+        case (phase)
+          LEADING:
+            if (elapsed == WRITE_PERIOD) begin
+              write   <= 1'b1;
+              written <= step_to;
+              elapsed <= 9'd0;
+              edges   <= 10'd0;
+              if (step_to == trial)
+                phase <= MEASURING;
+              else
+                phase <= STAYING;
+            end
 
-        // Decide this bit, then try the next or put out the result. The result
-        // is never above the last trial by more than the fine code's rise to
-        // mid-range, so it needs no lead.
-        if (elapsed == LAST_PERIOD) begin
-          elapsed <= 9'd0;
-          edges   <= 10'd0;
-          if (ring_slow)
-            chosen <= trial;
-          relearn <= !relearn;
-          if (bit_index == 3'd0) begin
-            busy  <= 1'b0;
-            write <= 1'b1;
-          end else begin
-            bit_index <= bit_index - 3'd1;
+          STAYING:
+            if (elapsed == STAY_PERIOD) begin
+              relearn    <= !relearn;
+              relearn_up <= 1'b0;
+              elapsed    <= 9'd0;
+              phase      <= LEADING;
+            end
+
+          default: begin
+            edges <= edges_next;
+
+            // decide this bit, then try the next or put out the result
+            if (elapsed == LAST_PERIOD) begin
+              chosen  <= chosen_next;
+              relearn <= !relearn;
+              elapsed <= 9'd0;
+              if (bit_index == 3'd0) begin
+                // the result is the last trial or one band below, so it falls
+                // by at most one band and needs no lead
+                busy       <= 1'b0;
+                write      <= 1'b1;
+                relearn_up <= 1'b0;
+              end else begin
+                bit_index  <= bit_index - 3'd1;
+                relearn_up <= trial_next > written;
+                phase      <= LEADING;
+              end
+            end
           end
-        end
+        endcase
       end
     end
   end

@@ -64,6 +64,7 @@ module datum_inject_logic (
   logic        search;
   logic        searching;
   logic        search_relearn;
+  logic        search_relearn_up;
   logic        search_write;
   logic [4:0]  search_band;
   logic [7:0]  search_fine;
@@ -144,6 +145,7 @@ module datum_inject_logic (
     .arm         (1'b1),
     .ref_count   (ref_gray),
     .relearn     (search_relearn),
+    .relearn_up  (search_relearn_up),
     .lor         (lor_div16),
     .below_floor (below_floor)
   );
@@ -322,17 +324,20 @@ module datum_inject_logic (
     .gain      (gain)
   );
 
+  // band_now is the DAC's code, which in START is still the preset
   band_search band_search (
-    .clk      (fb_clk),
-    .rst_n    (rst_sync_n),
-    .start    (search),
-    .abort    (restart || hold),
-    .ref_step (ref_step),
-    .busy     (searching),
-    .relearn  (search_relearn),
-    .write    (search_write),
-    .band     (search_band),
-    .fine     (search_fine)
+    .clk        (fb_clk),
+    .rst_n      (rst_sync_n),
+    .start      (search),
+    .abort      (restart || hold),
+    .band_now   (band),
+    .ref_step   (ref_step),
+    .busy       (searching),
+    .relearn    (search_relearn),
+    .relearn_up (search_relearn_up),
+    .write      (search_write),
+    .band       (search_band),
+    .fine       (search_fine)
   );
 
   // the search's codes take the register write path into the filter

@@ -7,13 +7,15 @@
 // to spare. The flag clears after 64 moves in a row with no gap reaching k, and
 // below_floor tells the sequencer when the ring is too slow for a 4-period flag.
 // A toggle of relearn, sent at every step of the band search, restarts the
-// learning from k = 2, which no ring below 8 GHz can trip.
+// learning from k = 2, which no ring below 8 GHz can trip. A step down keeps
+// the slow ring's k = 1, since the ring only gets slower.
 module lor_detector (
   input  logic       div16_clk,
   input  logic       rst_n,
   input  logic       arm,
   input  logic [1:0] ref_count,
   input  logic       relearn,
+  input  logic       relearn_up,
   output logic       lor,
   output logic       below_floor
 );
@@ -149,7 +151,8 @@ module lor_detector (
         longest_now  <= 3'd0;
         longest_last <= 3'd1;
         steps_now    <= 7'd0;
-        slow         <= 1'b0;
+        if (relearn_up)
+          slow <= 1'b0;
       end else if (arm && started && lor) begin
         window_count <= window_count + 6'd1;
         if (window_end) begin

@@ -197,13 +197,16 @@ module tb_logic;
   logic [1:0] bs_step = 2'd1;
   logic       bs_busy;
   logic       bs_relearn;
+  logic       bs_relearn_up;
+  logic [4:0] bs_band_now = 5'd31;
   logic       bs_write;
   logic [4:0] bs_band;
   logic [7:0] bs_fine;
 
   band_search bs (
     .clk (clk), .rst_n (unit_rst_n), .start (bs_start), .abort (bs_abort), .ref_step (bs_step),
-    .busy (bs_busy), .relearn (bs_relearn), .write (bs_write), .band (bs_band), .fine (bs_fine)
+    .band_now (bs_band_now), .busy (bs_busy), .relearn (bs_relearn), .relearn_up (bs_relearn_up),
+    .write (bs_write), .band (bs_band), .fine (bs_fine)
   );
 
   int sq_searches;
@@ -213,6 +216,7 @@ module tb_logic;
   logic       ld_ref = 1'b0;
   logic       ld_rst_n = 1'b0;
   logic       ld_relearn = 1'b0;
+  logic       ld_relearn_up = 1'b1;
   logic [1:0] ld_count;
   logic       ld_lor;
   logic       ld_floor;
@@ -243,7 +247,7 @@ module tb_logic;
 
   lor_detector ld (
     .div16_clk (ld_div16), .rst_n (ld_rst_n), .arm (1'b1), .ref_count (ld_count), .relearn (ld_relearn),
-    .lor (ld_lor), .below_floor (ld_floor)
+    .relearn_up (ld_relearn_up), .lor (ld_lor), .below_floor (ld_floor)
   );
 
   // Learns a ring at 3.08 GHz (div16 at 5.2 ns), then the ring jumps to
@@ -480,21 +484,27 @@ module tb_logic;
   int search_periods;
   int search_code;
   int search_relearns;
-  int search_early_raises;
+  int search_early_writes;
+  int search_big_falls;
+  int search_wrong_direction;
 
   task automatic run_search(input int target, input real lag_ps, input int abort_after);
     real total;
     int  pulses;
     logic relearn_last;
     int   relearn_period;
+    int   band_before;
     total = lag_ps;
     search_writes  = 0;
     search_periods = 0;
     search_code    = -1;
     search_relearns = 0;
-    search_early_raises = 0;
+    search_early_writes = 0;
+    search_big_falls = 0;
+    search_wrong_direction = 0;
     relearn_last   = bs_relearn;
     relearn_period = -100;
+    band_before    = int'(bs_band_now);
     bs_start = 1'b1;
     cycles(1);
     bs_start = 1'b0;
@@ -504,11 +514,17 @@ module tb_logic;
         relearn_period = search_periods;
         relearn_last   = bs_relearn;
       end
-      // a write that raises the band comes at least five periods after a relearn toggle
+      // Every trial comes at least five periods after a relearn toggle that
+      // tells its direction, and no write lowers the band by more than two.
+      // The result comes with its toggle and lowers the band by one at most.
       if (bs_write) begin
         search_writes++;
-        if (search_code < 0 || int'(bs_band) * BAND_STEP + int'(bs_fine) > search_code + BAND_STEP)
-          search_early_raises += int'(search_periods - relearn_period < 5);
+        if (bs_busy) begin
+          search_early_writes    += int'(search_periods - relearn_period < 5);
+          search_wrong_direction += int'(bs_relearn_up != (int'(bs_band) > band_before));
+        end
+        search_big_falls += int'(band_before - int'(bs_band) > 2);
+        band_before = int'(bs_band);
         search_code = int'(bs_band) * BAND_STEP + int'(bs_fine);
       end
       if (!bs_busy || search_periods > 3000)
@@ -994,7 +1010,8 @@ module tb_logic;
     // Band search: the chosen band puts the target 32 to 223 steps above the
     // band's bottom, within the window's resolution of 31.25 steps. Targets
     // 100 steps up have one right band, and those past either end take the end.
-    // Every trial follows a relearn toggle, and the result comes with one.
+    // Each of the five trials takes 278 periods, and each extra write on the
+    // way down 46 more. Every write follows a relearn toggle.
     begin
       int targets [8];
       int expected [8];
@@ -1005,26 +1022,31 @@ module tb_logic;
       ok = 1'b1;
       foreach (targets[index]) begin
         for (int phase = 0; phase < 4; phase++) begin
+          bs_band_now = phase == 0 ? 5'd31 : phase == 1 ? 5'd0 : phase == 2 ? 5'd16 : 5'd20;
           run_search(targets[index], 1000.0 * phase, -1);
           band_found  = int'(bs_band);
           fine_target = targets[index] - band_found * BAND_STEP;
-          ok &= !bs_busy && search_writes == 6 && search_periods == 5 * 278 && bs_fine == 8'd128;
-          ok &= search_early_raises == 0;
-          ok &= search_relearns == 6;
+          ok &= !bs_busy && search_writes >= 6 && search_periods == 5 * 278 + 46 * (search_writes - 6);
+          ok &= bs_fine == 8'd128 && search_relearns == search_writes;
+          ok &= search_early_writes == 0 && search_big_falls == 0 && search_wrong_direction == 0;
+          // from band 31 the first trial is reached through 29, 27, ... 17
+          if (phase == 0)
+            ok &= search_writes >= 13;
           if (expected[index] >= 0)
             ok &= band_found == expected[index];
           else
             ok &= fine_target >= 32 && fine_target < 224;
           if (!ok)
-            $display("      target %0d phase %0d: band %0d, %0d writes in %0d periods, %0d relearns, %0d early",
+            $display("      target %0d phase %0d: band %0d, %0d writes in %0d periods, %0d relearns, %0d early, %0d falls, %0d wrong",
                      targets[index], phase, band_found, search_writes, search_periods, search_relearns,
-                     search_early_raises);
+                     search_early_writes, search_big_falls, search_wrong_direction);
         end
       end
 
       // a stop part-way leaves the codes of the last trial and writes nothing more
+      bs_band_now = 5'd16;
       run_search(2100, 0.0, 600);
-      ok &= !bs_busy && search_writes == 3 && search_periods == 601;
+      ok &= !bs_busy && search_writes >= 2 && search_periods == 601;
       band_found = search_code;
       cycles(200);
       ok &= !bs_busy && !bs_write && search_code == band_found;
