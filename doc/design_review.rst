@@ -232,12 +232,12 @@ stand in ``signoff/pending``.
      - The detector flags at k = 1 on a slow ring, which holds 4 periods down to 2.4 GHz, and reports
        ``below_floor`` under 2.6 GHz, where the sequencer stops spilling down and raises the band. The band
        search at the start of ACQUIRE takes a ring preset to band 0 to band 16 about ten periods after reset
-       release, and relearns the detector before each of its steps. For about 40 periods after a search step
-       onto a ring below 3.2 GHz the detector runs at k = 2, which can take up to 4.3 periods.
-     - Logic bench ``lor_offlock`` (2.45 to 4.94 GHz, worst 3.94 periods) and ``lowest_ring``, whose death
-       now comes on band 16 at 3.63 GHz and is flagged in 2.10 periods (3.40 over the harness phases); its
-       check that the ring is still on band 0 fails (pending, logic_bench). ``search_step_low`` misses: up to
-       4.11 periods 12 periods after a search step from 3.62 to 2.99 GHz (pending, lor_detect).
+       release, relearns the detector before each of its writes and goes down at most two bands a write, so
+       a ring that is not yet slow for the detector never lands below about 3.2 GHz.
+     - Logic bench ``lor_offlock`` (2.45 to 4.94 GHz, worst 3.94 periods), ``search_step_low`` (deaths just
+       after the search reaches 2.99 GHz, worst 3.00 periods) and ``lowest_ring``, whose death now comes on
+       band 16 at 3.63 GHz and is flagged in 2.10 periods (3.40 over the harness phases); its check that the
+       ring is still on band 0 fails (pending, logic_bench).
    * - L1-14
      - The CPU budgets did not price every run CI makes.
      - medium

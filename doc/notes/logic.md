@@ -68,6 +68,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `arm` | in | 1 | div16_clk | low holds `lor` and the gap counter at zero (tie high, or drive from a synchronised sequencer bit) |
 | | `ref_count` | in | 2 | ref_clk | `count` of `ref_gray_count`, read through one flop |
 | | `relearn` | in | 1 | fb_clk | a toggle drops the learned k and starts a fresh window (from `band_search`, synchronised inside) |
+| | `relearn_up` | in | 1 | fb_clk | held with each toggle, high when the ring is about to rise, which also drops the slow verdict |
 | | `lor` | out | 1 | div16_clk | loss of reference, a flop |
 | | `below_floor` | out | 1 | div16_clk | the ring ran below 2.6 GHz over the last window, close to too slow for a 4-period flag (for a band floor in the sequencer) |
 | `clock_switch` | `div16_clk`, `rst_n` | in | 1 | | |
@@ -111,16 +112,21 @@ The DCO's 32 bands reach from about 2.3 GHz to well above 5 GHz, and the fine ra
 
 Each trial writes the band with the fine code held at 32 (128 less half a band less 16), lets it settle for 16 periods and then counts reference edges over 256 `fb_clk` periods. More edges than periods means the ring is slow, so the trial bit is kept. A tie counts as fast, so a ring slow by less than one edge in the window can lose its bit. One edge in 256 is 31 fine steps at 0.5 MHz a step and 58 at 0.27 MHz, and the fine code of 32 puts that margin above the trial, so the target ends 32 to about 250 steps up the chosen band. The last write sets the chosen band with the fine code at 128, and the PI loop starts there in the first gear. The first window after the search is counted as spilled, because the search leaves the PFD's phase anywhere and such a window can look balanced by accident.
 
-For example, with 4.0 GHz at band 20, fine 128 and 160 fine steps a band, the trials are 16 (slow, kept), 24 (fast), 20 (slow, kept), 22 (fast) and 21 (fast), and the loop starts on band 20 at fine 128.
+The band never falls by more than two bands in one write. A trial more than two bands below the present band is reached in steps of two, each held 40 periods, because of the LOR detector (see Band search steps). Rises go in one write.
+
+For example, with 4.0 GHz at band 20, fine 128 and 160 fine steps a band, the trials are 16 (slow, kept), 24 (fast), 20 (slow, kept), 22 (fast) and 21 (fast), and the loop starts on band 20 at fine 128. From a preset band of 31, band 16 is reached through 29, 27 and so on down to 17, and the step from 24 to 20 goes through 22.
 
 | Item | Value |
 |---|---|
 | lead before each write | 6 periods (the relearn toggle below) |
-| settling after each write | 16 periods |
+| each band on the way down | 40 periods |
+| settling after each trial's write | 16 periods |
 | counting window | 256 periods |
-| whole search | 5 × 278 = 1390 periods, 5.6 µs |
+| five trials | 5 × 278 = 1390 periods, 5.6 µs |
+| each extra write on the way down | 46 periods |
+| whole search | 1390 to 1896 periods (at most 11 extra writes), 5.6 to 7.6 µs |
 
-Every trial is written 6 periods after a toggle of `relearn` to the LOR detector, and the result comes with one too. The detector then restarts its learning from k = 2 (see Loss of reference). A search runs at every fresh start of ACQUIRE that has never completed, and after the frequency check on a return to ACQUIRE whenever that check picks the first gear. A restart or HOLD stops it where it is, and the codes of its last trial are kept. When ACQUIRE starts again the search starts from the top bit.
+Every write comes 6 periods after a toggle of `relearn` to the LOR detector, with `relearn_up` telling whether the band rises, and the result comes with a toggle too. The detector then restarts its learning from k = 2, and keeps a slow ring's k = 1 when the band falls (see Loss of reference). A search runs at every fresh start of ACQUIRE that has never completed, and after the frequency check on a return to ACQUIRE whenever that check picks the first gear. A restart or HOLD stops it where it is, and the codes of its last trial are kept. When ACQUIRE starts again the search starts from the top bit.
 
 ### Returning to ACQUIRE
 
@@ -241,8 +247,8 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
 | `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
 | start of ACQUIRE's first gear to the first band trial | 6 |
-| band search, start to the chosen band | 1390 |
-| `relearn` toggle to the LOR detector | 3 `div16_clk` edges, ahead of every trial's write |
+| band search, start to the chosen band | 1390 to 1896 |
+| `relearn` toggle to the LOR detector | 3 `div16_clk` edges, ahead of every band write |
 | register write to `load` | two `fb_clk` flops, then the next frame boundary (up to 3 periods) |
 | `load` with a new N to `nsel` and ACQUIRE | the next frame boundary (up to 3 periods) |
 | TRACK entry to `lock` | 256 at least, one clean window |
@@ -275,11 +281,9 @@ When every div16 cycle is well over a reference period long, a late sample of an
 
 ### Band search steps
 
-The learned k suits only the ring it was learned on. When the band search raises a ring that had k = 1 to one faster than the reference over 16, a cycle with no edge is normal there, so the detector would flag a live reference. We saw this in the logic bench's ftl_rail_high case before `relearn` existed. The search put the ring on band 16 (3.43 GHz, k = 1), then raised it to band 24 (4.07 GHz), and `lor` rose. HOLD froze the ring there, the learning stood still while `lor` was up, and `lor` never cleared, so the part sat in HOLD for good. Two changes close this. The step count now runs while `lor` is up (above), so such a flag clears again. And `band_search` toggles `relearn` 6 `fb_clk` periods before every trial's write (the toggle reaches the detector in 3 `div16_clk` edges), after which the detector starts a fresh window with k = 2 and no slow verdict. At k = 2 only two empty cycles in a row flag, which no ring below 8 GHz gives with a live reference.
+The learned k suits only the ring it was learned on. When the band search raises a ring that had k = 1 to one faster than the reference over 16, a cycle with no edge is normal there, so the detector would flag a live reference. We saw this in the logic bench's ftl_rail_high case before `relearn` existed. The search put the ring on band 16 (3.43 GHz, k = 1), then raised it to band 24 (4.07 GHz), and `lor` rose. HOLD froze the ring there, the learning stood still while `lor` was up, and `lor` never cleared, so the part sat in HOLD for good. Two changes close this. The step count now runs while `lor` is up (above), so such a flag clears again. And `band_search` toggles `relearn` 6 `fb_clk` periods before every band write (the toggle reaches the detector in 3 `div16_clk` edges), after which the detector starts a fresh window with k = 2. A rise (`relearn_up` high) also drops the slow verdict. At k = 2 only two empty cycles in a row flag, which no ring below 8 GHz gives with a live reference.
 
-k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. A search visits such a band only when the target lies a few bands above it, for example trial band 8 on the way to 3.5 GHz at N = 14 (2.99 GHz in the logic bench's DCO, 4.3 periods at k = 2 by the formula). The logic bench's search_step_low case kills the reference 12 periods after that step at 16 phases and measures up to 4.11 periods, so `lor_detect` is missed there.
-
-The fix we would try next is a staircase descent. A search step that lowers the band by more than two bands would go down two bands at a time, each held about 40 periods, and a relearn on a lowering step would keep the slow verdict. A ring that is not slow (above 3.56 GHz) would then never land below about 3.2 GHz in one step, and a slow ring would keep k = 1. The catch is the time, up to about 2 µs more per search when every lowering step is split.
+k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. With the search jumping straight from trial to trial, the step from band 16 (3.62 GHz) to band 8 (2.99 GHz) on the way to 3.5 GHz at N = 14 left the detector at k = 2 on a ring where that takes up to 4.3 periods, and the logic bench's search_step_low case measured up to 4.11 periods for deaths 12 periods after the step. The search therefore goes down at most two bands a write and holds each band for 40 periods. A fall keeps the slow verdict, so once a ring is slow it stays at k = 1 all the way down. A ring that is not slow (above 3.56 GHz) falls by two bands to no less than about 3.2 GHz, where k = 2 still flags within 4 periods, and in the 40 periods there the half-window verdict comes if that ring is slow. Two bands is about 5% of the frequency near 3.5 GHz in the logic bench's DCO and about 7% on the re-planned DCO at tt (bands about 120 MHz apart there), so the 10% from 3.56 down to 3.2 GHz is not crossed in one write. The descent adds up to 11 writes, 2.0 µs, to a search.
 
 ### Latency
 
@@ -366,7 +370,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 123 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 117 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
@@ -375,8 +379,8 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | lor_offlock | 1104 | 0 | worst 3.90 periods (2.45 GHz) and 3.94 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
 | lowest_ring | 81 | 1 | ring already on band 16 (3.63 GHz) when the reference dies, 2.10 periods in the loop, worst 3.40 over the 16 harness phases, `band_not_raised_yet` fails |
-| search_step_low | 8 | 8 | 3.03 to 4.11 periods at 2.99 GHz, eight deaths over 4 |
-| dead_reference | 6 | 0 | 2.39 periods |
+| search_step_low | 16 | 0 | 3.00 periods worst at 2.99 GHz |
+| dead_reference | 6 | 0 | 2.45 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
 | register_writes | 8 | 0 | |
 | cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 5, 31 and −31 codes against offsets of 5.6, 31.1 and −31.1 codes |
@@ -384,13 +388,13 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | ftl_rail_low, ftl_rail_high | 5 each | 0 | |
 | band_rail | 3 | 0 | CAL_FAIL set |
 | n_change | 5 | 0 | |
-| outage_acquire, outage_drift_hold | 5 each | 0 | 3.57 and 2.01 periods |
+| outage_acquire, outage_drift_hold | 5 each | 0 | 3.51 and 2.01 periods |
 | slip_advance_1 to 4 | 5 each | 0 | |
 | slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
 
-The bench printed `failures = 13`, `reset_unknown_outputs = 0` and `lor_detect_periods = 4.111`. Without search_step_low the same run gives 5 and 3.937. The misses stay in the bench as listed misses.
+The bench printed `failures = 5`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`. The misses stay in the bench as listed misses.
 
-One miss is lowest_ring's `band_not_raised_yet`. The case was written to kill the reference while a start on band 0 still ran there, and the band search now leaves band 0 about ten periods after reset release, so the check's premise no longer holds. Its death is flagged in 2.10 periods and the sweep at that ring in 3.40. Eight are search_step_low's deaths, which the Band search steps section explains. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+One miss is lowest_ring's `band_not_raised_yet`. The case was written to kill the reference while a start on band 0 still ran there, and the band search now leaves band 0 about ten periods after reset release, so the check's premise no longer holds. Its death is flagged in 2.10 periods and the sweep at that ring in 3.40. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
 
 ## Testbench
 
@@ -410,7 +414,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `trim_gear_change`, `trim_exit_on_eight_reversals` | one code a decision for 64 decisions, then 1/8, and done on the eighth reversal |
 | `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator, never wraps, and the rail flag is up at −64 |
 | `ref_step_counts_edges` | 0, 1, 2 and 3 edges a period read right, and the count at reset release is taken as the start |
-| `band_search_finds_band` | against a ring model at g = 0.5 ps and four start phases, targets 100 steps up a band give exactly that band, one in the tie zone lands 32 to 223 steps up, targets past either end give band 0 or 31, 6 writes in 1390 periods with fine 128 last, a relearn toggle before every trial and every raise at least 5 periods after it, and a stop part-way writes nothing more |
+| `band_search_finds_band` | against a ring model at g = 0.5 ps, four start phases and start bands 31, 0, 16 and 20, targets 100 steps up a band give exactly that band, one in the tie zone lands 32 to 223 steps up, targets past either end give band 0 or 31, 1390 periods plus 46 for each write past six, fine 128 last, no write lowers the band by more than two, one relearn toggle for each write, every write but the last at least 5 periods after its toggle with `relearn_up` matching its direction, from band 31 at least 13 writes, and a stop part-way writes nothing more |
 | `lor_relearn_after_ring_jump` | the LOR detector alone: a ring at 3.08 GHz (k = 1) raised to 4.44 GHz flags a live reference, and the flag clears again; with a relearn first no flag in 400 cycles, a dead reference then flagged within 5 cycles, and k = 1 back 36 cycles after a relearn on the slow ring |
 | `hold_has_priority_and_masks_timers` | lock after one window, HOLD at once on `lor` even with a slip, 20 000 periods in HOLD with no CAL_FAIL, HOLD left 64 periods after the reference returns, first gear when ACQUIRE never completed |
 | `hold_return_gear_from_error` | after a full pass with one band search, a return with the ring on frequency measures and takes the second gear with no search, and one with an extra edge every eighth period takes the first gear after one search |
@@ -461,6 +465,8 @@ verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb
 
 **False loss of reference after a band search step.** The first band search sent ftl_rail_high into HOLD for good. The detector had learned k = 1 on a trial at 3.43 GHz, the next trial raised the ring to 4.07 GHz, where a div16 cycle with no reference edge is normal, and `lor` rose. The learning stood still while `lor` was up, so the slow verdict stayed and `lor` never cleared. The search now toggles `relearn` before every trial, and the detector keeps counting edges while `lor` is up.
 
+**Late flag after a search step down.** With `relearn` in place, the logic bench's search_step_low case took up to 4.11 periods to flag deaths 12 periods after the search stepped from 3.62 to 2.99 GHz, where the detector ran at k = 2. The search now goes down two bands a write and a fall keeps the slow verdict, and the same case gives 3.00 periods at worst.
+
 **Balanced by accident after the search.** With the gain calibration at 0.35 MHz a step and 3.06 ps, one start spent 26 µs in ACQUIRE and set CAL_FAIL. The first window after the search counted 124 of 256 as early, because the PFD's phase was still recovering from the search's large errors, and the loop dropped to the second gear 50 codes from its target. The first window after a search is now counted as spilled.
 
 ## Results
@@ -470,23 +476,23 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | Run | Figure | Value |
 |---|---|---|
 | tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 45 passed, 0 failed` |
-| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 4207 and 4463 (17.9 µs) |
-| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 4199 and 4455 |
-| same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4463 and 4467 |
-| same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −15 |
+| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 4353 and 4609 (18.4 µs) |
+| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 4353 and 4609 |
+| same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4918 and 4615 |
+| same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 10 and −15 |
 | same, ±3 ps flip asymmetry | mean code against the target | −0.13 steps |
-| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 87 |
+| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 85 |
 | same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| bench/logic.py (logic bench around the block models, 27 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 13 (lowest_ring `band_not_raised_yet`, eight search_step_low deaths, slip_retard_1 to 4 `lock_dropped`), 4.111, 122.8 |
-| the model's cold starts (model/ on this branch's logic, parameters of a tt development run of bench/model.py, see below) | reset release to lock, band 31 with +56 and −56 trim codes of offset, and from the calibrated code | 16.87, 16.87 and 15.86 µs |
+| bench/logic.py (logic bench around the block models, 27 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 5 (lowest_ring `band_not_raised_yet`, slip_retard_1 to 4 `lock_dropped`), 3.937, 116.8 |
+| the model's cold starts (model/ on this branch's logic, parameters of a tt development run of bench/model.py, see below) | reset release to lock, band 31 with +56 and −56 trim codes of offset, and from the calibrated code | 18.44, 18.44 and 17.43 µs |
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
 | bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
 | same, with the RTL before this change | same figures | −21.68°, 0.74 ps, 1.94 and 1.44 MHz |
 
-The cosim_smoke row was run again on this branch's logic (`python3 bench/run.py bench/cosim_smoke.sp --corner tt`) and gave the same four figures. The behavioural_loop rows come from the logic before the band search and were not run again. Both decks start with `start_track`, which never enters ACQUIRE, so the search does not run there.
+The cosim_smoke row was run again on this branch's logic before the descent in steps of two bands (`python3 bench/run.py bench/cosim_smoke.sp --corner tt`) and gave the same four figures. The descent and `relearn_up` act only while a search runs, and that deck never starts one. The behavioural_loop rows come from the logic before the band search and were not run again. Both decks start with `start_track`, which never enters ACQUIRE, so the search does not run there.
 
-The model row uses the parameter file written by a tt development run of bench/model.py with its PDR settling test widened to 5°, which holds the figures of model.md's tt development run (band 11, fine 150, Kdco 0.5945 MHz a step, 180.7 fine codes a band). We compiled model/ with this branch's rtl/ and ran its three cases with vvp, as bench/model.py does, with no transistor run. From band 31 the search chose band 11 and ACQUIRE took 15.0 µs (5.6 µs of search, then the gears and the 4.2 µs calibration), and both starts locked 16.87 µs after reset release. The start on the calibrated code now runs the search too and locks 15.86 µs after release, against 10.2 µs before. So `lock_time` would read 16.87 µs at tt, within the 25 µs limit and above the plan's 12 µs. No other corner was run.
+The model row uses the parameter file written by a tt development run of bench/model.py with its PDR settling test widened to 5°, which holds the figures of model.md's tt development run (band 11, fine 150, Kdco 0.5945 MHz a step, 180.7 fine codes a band). We compiled model/ with this branch's rtl/ and ran its three cases with vvp, as bench/model.py does, with no transistor run. From band 31 the search chose band 11 and ACQUIRE took 16.5 µs (7.4 µs of search with ten extra writes on the way down, then the gears and the 4.2 µs calibration), and both starts locked 18.44 µs after reset release. The start on the calibrated code now runs the search too and locks 17.43 µs after release, against 10.2 µs before. So `lock_time` would read 18.44 µs at tt, within the 25 µs limit and above the plan's 12 µs. Before the descent in steps of two bands the same runs gave 16.87 and 15.86 µs. No other corner was run.
 
 The behavioural loop's wander moves because the logic now drops the decision of the first frame after `align` starts, which has no EN pulse behind it. The FTL's first step then comes one frame later and the MASH's pattern over the last eight periods differs. With that one decision kept, the same deck gives the earlier figures exactly.
