@@ -491,7 +491,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
 | same, with the RTL before this change | same figures | −21.68°, 0.74 ps, 1.94 and 1.44 MHz |
 
-The cosim_smoke row was run again on this branch's logic before the descent in steps of two bands (`python3 bench/run.py bench/cosim_smoke.sp --corner tt`) and gave the same four figures. The descent and `relearn_up` act only while a search runs, and that deck never starts one. The behavioural_loop rows come from the logic before the band search and were not run again. Both decks start with `start_track`, which never enters ACQUIRE, so the search does not run there.
+The cosim_smoke row was run again on this branch's final logic (`python3 bench/run.py bench/cosim_smoke.sp --corner tt`) and gave the same four figures. The behavioural_loop rows come from the logic before the band search and were not run again. Both decks start with `start_track`, which never enters ACQUIRE, so the search does not run there.
 
 The model row uses the parameter file written by a tt development run of bench/model.py with its PDR settling test widened to 5°, which holds the figures of model.md's tt development run (band 11, fine 150, Kdco 0.5945 MHz a step, 180.7 fine codes a band). We compiled model/ with this branch's rtl/ and ran its three cases with vvp, as bench/model.py does, with no transistor run. From band 31 the search chose band 11 and ACQUIRE took 16.5 µs (7.4 µs of search with ten extra writes on the way down, then the gears and the 4.2 µs calibration), and both starts locked 18.44 µs after reset release. The start on the calibrated code now runs the search too and locks 17.43 µs after release, against 10.2 µs before. So `lock_time` would read 18.44 µs at tt, within the 25 µs limit and above the plan's 12 µs. Before the descent in steps of two bands the same runs gave 16.87 and 15.86 µs. No other corner was run.
 
