@@ -10,6 +10,7 @@ module logic_bench;
 
   localparam logic [2:0] START   = 3'd0;
   localparam logic [2:0] ACQUIRE = 3'd1;
+  localparam logic [2:0] TRIM    = 3'd3;
   localparam logic [2:0] TRACK   = 3'd4;
   localparam logic [2:0] HOLD    = 3'd5;
 
@@ -358,6 +359,7 @@ module logic_bench;
   int  fine_wraps;
   int  cal_fail_rises;
   int  lock_falls;
+  int  lock_rises;
   logic [7:0] fine_last;
   logic [4:0] band_last;
   logic [4:0] band_before;
@@ -379,6 +381,7 @@ module logic_bench;
 
   always @(posedge cal_fail) cal_fail_rises++;
   always @(negedge lock) lock_falls++;
+  always @(posedge lock) lock_rises++;
 
 
   always @(state or lock)
@@ -448,6 +451,8 @@ module logic_bench;
     .rst_n     (sweep_rst_n),
     .arm       (1'b1),
     .ref_count   (sweep_count),
+    .relearn     (1'b0),
+    .relearn_up  (1'b0),
     .lor         (sweep_lor),
     .below_floor (sweep_below_floor)
   );
@@ -710,6 +715,11 @@ module logic_bench;
       check("cal_fail_set", cal_fail === 1'b1);
       check("trim_at_rail", $signed(trim) >= 62 || $signed(trim) <= -63, $sformatf("trim %0d", $signed(trim)));
       check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", state, sel_pll));
+      // a failed trim keeps trying in TRIM, never locks and leaves the output on the reference
+      check("stays_in_trim", state === TRIM, $sformatf("state %0d", state));
+      check("never_locked", lock_rises == 0 && lock === 1'b0, $sformatf("%0d lock rises", lock_rises));
+      check("output_on_reference", sel_pll === 1'b0 && ref_dead === 1'b0,
+            $sformatf("sel_pll %b ref_dead %b", sel_pll, ref_dead));
     end else begin
       check("locked_within_25us", locked, $sformatf("state %0d", state));
       check("no_cal_fail", cal_fail_rises == 0);
@@ -972,6 +982,30 @@ module logic_bench;
     sweep_phases(ring_hz);
   endtask
 
+  // A death just after the band search steps down onto a ring below 3.2 GHz.
+  // At N = 14 from band 31 the second trial is band 8 (2.99 GHz), reached from
+  // band 16 (3.62 GHz), and the detector runs at k = 2 until its half-window
+  // verdict. Each death comes 12 periods after the step, a sixteenth of a
+  // div16 cycle later each time.
+  task automatic case_search_step_low();
+    bit  seen;
+    real ring_hz;
+    real periods;
+    for (int phase = 0; phase < 16; phase++) begin
+      start_loop(2'd0, 5'd31, 8'd128, 1'b0);
+      wait (band === 5'd8);
+      #1;
+      ring_hz = frequency;
+      #(12.0 * ref_period + phase * 16e12 / ring_hz / 16.0);
+      stop_reference(1'b1);
+      wait_lor(20.0 * ref_period, seen);
+      periods = seen ? ($realtime - ref_first_missing) / ref_period : 99.0;
+      note_periods($sformatf("phase%0d", phase), periods);
+      check($sformatf("lor_within_4_phase%0d", phase), seen && periods <= 4.0,
+            $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, periods));
+    end
+  endtask
+
   // R2-1: an outage during ACQUIRE, and one with a 40 MHz drift in HOLD
   task automatic case_outage(input bit in_acquire);
     logic [4:0] band_code;
@@ -1088,6 +1122,8 @@ module logic_bench;
       case_lor_start();
     else if (case_name == "lowest_ring")
       case_lowest_ring();
+    else if (case_name == "search_step_low")
+      case_search_step_low();
     else if (case_name == "reset")
       case_reset();
     else if (case_name == "cold_start")
