@@ -33,9 +33,10 @@ PERIODS = 36
 SETTLE, SPUR, STEP = range(0, 12), range(12, 20), range(20, 36)
 
 LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
-# the start run reaches the second divider edge and leaves 2 ns of settled ring for its frequency
-START_STOP = 7e-9
-FIRST_EDGE_AFTER = 0.3e-9
+# The closed run's ring and bias settle over its first 5 ns or so, so the first reference edge comes after
+# that, on the third divider edge. The start run reaches that edge and leaves 2 ns of settled ring.
+START_STOP = 11e-9
+FIRST_EDGE_AFTER = 6e-9
 # the free-running error that the run accepts before injection, well inside the injection's pull
 LOCK_MARGIN = 5e6
 # 200 steps a cycle where edges are timed
@@ -373,15 +374,19 @@ def decisions(t, waves, vdd):
 def transistor_run(ctx, codes, inject, frequency, ring, fb):
     """Ten reference periods on transistors, the first flip 30 degrees off the lock point.
 
-    The first reference edge falls on the ring edge that launches a divider edge, so the PWC's EN slot has the
-    injected edge in its middle. The logic leaves reset after the first divider edge, which its flops need to
+    The start goes to the side of the lock point that the PDR pulls back harder, since the unstable zero can sit
+    closer than 30 degrees on the other. The first reference edge falls on the ring edge that launches a divider
+    edge, so the PWC's EN slot has the injected edge in its middle. The logic leaves reset after the first divider edge, which its flops need to
     take their reset.
     """
     period = 1 / frequency
+    phase, shift = zip(*inject["pdr"])
+    side = measure.pull_in_side(phase, shift, inject["lock_deg"], START_OFFSET_DEG)
+    print(f"start_side = {side}")
     for trigger in fb:
         candidates = ring[ring > trigger - period / 2]
         crossing = candidates[0]
-        first = crossing + (inject["lock_deg"] + START_OFFSET_DEG) / 360 * period - inject["flip_delay"]
+        first = crossing + (inject["lock_deg"] + side * START_OFFSET_DEG) / 360 * period - inject["flip_delay"]
         if first > FIRST_EDGE_AFTER:
             break
     else:

@@ -149,6 +149,25 @@ def injection_lock_range_deg(phase_in, shift):
     return float(value.max() - value.min()), span
 
 
+def pdr_at_deg(phase_in, shift, at_deg):
+    """The PDR's shift at a phase, by linear interpolation around the circle."""
+    phase, value = _pdr_table(phase_in, shift)
+    return float(np.interp(at_deg % 360.0, phase, value, period=360.0))
+
+
+def pull_in_side(phase_in, shift, lock_deg, offset_deg):
+    """+1 or -1: the side of a lock point where a start offset_deg away is pulled back harder.
+
+    A kick that moves the phase towards the lock point is restoring, so past the lock point (side +1) the shift
+    must be negative and before it (side -1) positive. Near an unstable zero the restoring shift is small.
+    """
+    if not 0.0 < offset_deg < 180.0:
+        raise ValueError(f"start offset of {offset_deg} degrees")
+    late = -pdr_at_deg(phase_in, shift, lock_deg + offset_deg)
+    early = pdr_at_deg(phase_in, shift, lock_deg - offset_deg)
+    return 1 if late >= early else -1
+
+
 def _stable_shifts(phase, value):
     stable = []
     for index in range(len(phase)):

@@ -412,3 +412,30 @@ def test_phase_shift_refuses_edges_outside_the_record():
         measure.phase_shift_deg(free, [np.nan])
     with pytest.raises(ValueError):
         measure.phase_shift_deg(free[::-1], [free[3]])
+
+
+def test_pdr_at_deg_interpolates_around_the_circle():
+    phase = [0.0, 90.0, 180.0, 270.0]
+    shift = [0.0, 10.0, 0.0, -10.0]
+    assert measure.pdr_at_deg(phase, shift, 45.0) == pytest.approx(5.0)
+    # between the last point and 360
+    assert measure.pdr_at_deg(phase, shift, 315.0) == pytest.approx(-5.0)
+    assert measure.pdr_at_deg(phase, shift, -45.0) == pytest.approx(-5.0)
+
+
+def test_pull_in_side_picks_the_side_away_from_a_near_unstable_zero():
+    # lock point at 200 (falling zero); unstable (rising) zero only 35 degrees above it
+    phase = [110.0, 160.0, 200.0, 235.0, 290.0, 340.0, 20.0, 55.0]
+    shift = [60.0, 35.0, 0.0, -5.0, 60.0, 35.0, 0.0, -5.0]
+    assert measure.pull_in_side(phase, shift, 200.0, 30.0) == -1
+    # the mirror image: the near unstable zero below the lock point
+    mirrored_phase = [(400.0 - value) % 360.0 for value in phase]
+    mirrored_shift = [-value for value in shift]
+    assert measure.pull_in_side(mirrored_phase, mirrored_shift, 200.0, 30.0) == 1
+
+
+def test_pull_in_side_refuses_a_bad_offset_or_table():
+    with pytest.raises(ValueError):
+        measure.pull_in_side([0.0, 90.0, 180.0], [1.0, 0.0, -1.0], 90.0, 0.0)
+    with pytest.raises(ValueError):
+        measure.pull_in_side([0.0, 90.0], [1.0, 0.0], 90.0, 30.0)
