@@ -84,9 +84,9 @@ The table gives the figures from the schematic, bench/pfd.sp run once at each co
 | Step spread | 0.94 to 1.03 / 0.94 to 1.03 / 0.92 to 1.03 | 0.79 to 1.11 / 0.79 to 1.12 / 0.78 to 1.11 | 0.75 to 1.12 / 0.75 to 1.12 / 0.75 to 1.12 |
 | Dither half range a (ps) | 3.06 / 3.90 / 2.38 | 3.56 / 4.55 / 2.75 | 3.31 / 4.19 / 2.59 |
 | Supply current (uA) | 3.03 / 3.13 / 3.46 | 4.07 / 4.12 / 4.58 | 4.07 / 4.12 / 4.58 |
-| Bench CPU time (s) | 172 / 186 / 188 | 178 / 212 / 194 | 188 / 181 / 183 |
+| Bench CPU time (s) | 172 / 186 / 188 | 178 / 212 / 194 | 126 / 146 / 152 |
 
-The last column is the circuit in xschem/pfd_bb.sch. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner.
+The last column is the circuit in xschem/pfd_bb.sch with the deck's `.ic` start. Started from `rshunt` alone, the same circuit gave the same figures in 181 to 188 s of CPU, and its operating point failed at ss and -40 C. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner.
 
 With equal edges and code 0, early now reads 1 at ff where it read 0 before. The decision point at ff therefore lies between -1 and 0 ps instead of between 0 and +1 ps. The bench does not check that case.
 
