@@ -69,11 +69,18 @@ The detector used to have 178 devices, with seven separate dither units, six-NAN
 | Supply current (uA) | 4.07 / 4.15 / 4.67 | 3.03 / 3.13 / 3.46 |
 | Bench CPU time (s) | 335 / 309 / 259 | 172 / 186 / 188 |
 
+With equal edges and code 0, early now reads 1 at ff where it read 0 before. The decision point at ff therefore lies between -1 and 0 ps instead of between 0 and +1 ps. The bench does not check that case.
+
+Two things went wrong on the way to 106 devices.
+
+- With the sampling clock four inverters after DN, as before, early came out 0 at +1 and +2 ps at tt. ref_first reached the master latch only as the sampling edge arrived, and the keeper pulled the master back. Two more delay inverters fixed it.
+- With 0.03 fF units the step came out 0.891 ps at tt, 2.7% above the old figure, although the bit-0 cell was unchanged. We did not isolate the cause. A 0.024 fF unit brings the step back to within 1.2% of the old figure at every corner.
+
 ### With junction capacitance
 
 Once the device symbols carried drain and source junctions, bench/pfd.sp at tt read early = 0 at +1, +2 and +10 ps (the last with the dither at full scale) and was right only at +20 ps. The arbiter still decided within about 8 ps, but `ref_first` now charged the master latch more slowly, and at +2 ps the master output had only reached mid-supply when the sampling clock closed the latch, so the keeper pulled it back. The three middle inverters of the sampling delay now have 40 nm channels, which delays the sample by about 11 ps and leaves the master 13 ps to settle at +2 ps (tt). The same deck started with `uic` instead of `rshunt` gave the same early pattern, step and a, so the start scheme played no part.
 
-The junctions also made the dither 17% stronger at every corner (a = 3.56 ps at tt), because each bit's transmission gate adds the junction of its capacitor side. At ss the full dither then delayed the reference by 9.1 ps, and the bench's case of fb 10 ps late at code 7 left the reference only 0.9 ps ahead, so early read 0 there. The 0.024 fF unit capacitors were only a trim on top of the wire load of each unit (0.15 fF), and the junctions now add more than they did, so they were removed on both inputs. That brings a back to within 8% of the figure without junctions. Note that the part of a junction set by its fixed perimeter does not scale with the bit's fins, so the units of bit 0 are heavier than those of bit 2, and the steps now spread from 0.75 to 1.12 of their mean.
+The junctions also made the dither 17% stronger at every corner (a = 3.56 ps at tt), because each bit's transmission gate adds the junction of its capacitor side. At ss the full dither then delayed the reference by 9.1 ps, and the bench's case of fb 10 ps late at code 7 left the reference only 0.9 ps ahead, so early read 0 there. The 0.024 fF unit capacitors were only a trim on top of the wire load of each unit (0.15 fF), and the junctions now add more than that trim did, so the capacitors were removed on both inputs. That brings a back to within 8% of the figure without junctions. Note that the part of a junction set by its fixed perimeter does not scale with the bit's fins, so the units of bit 0 are heavier than those of bit 2, and the steps now spread from 0.75 to 1.12 of their mean.
 
 The table gives the figures from the schematic, bench/pfd.sp run once at each corner. With the 20 nm sampling delay and junctions the tt run gave the same step, a and spread as the 40 nm column, with early wrong at +1, +2 and +10 ps.
 
@@ -86,14 +93,7 @@ The table gives the figures from the schematic, bench/pfd.sp run once at each co
 | Supply current (uA) | 3.03 / 3.13 / 3.46 | 4.07 / 4.12 / 4.58 | 4.07 / 4.12 / 4.58 |
 | Bench CPU time (s) | 172 / 186 / 188 | 178 / 212 / 194 | 126 / 146 / 152 |
 
-The last column is the circuit in xschem/pfd_bb.sch with the deck's `.ic` start. Started from `rshunt` alone, the same circuit gave the same figures in 181 to 188 s of CPU, and its operating point failed at ss and -40 C. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner.
-
-With equal edges and code 0, early now reads 1 at ff where it read 0 before. The decision point at ff therefore lies between -1 and 0 ps instead of between 0 and +1 ps. The bench does not check that case.
-
-Two things went wrong on the way to 106 devices.
-
-- With the sampling clock four inverters after DN, as before, early came out 0 at +1 and +2 ps at tt. ref_first reached the master latch only as the sampling edge arrived, and the keeper pulled the master back. Two more delay inverters fixed it.
-- With 0.03 fF units the step came out 0.891 ps at tt, 2.7% above the old figure, although the bit-0 cell was unchanged. We did not isolate the cause. A 0.024 fF unit brings the step back to within 1.2% of the old figure at every corner.
+The last column is the circuit in xschem/pfd_bb.sch with the deck's `.ic` start. Started from `rshunt` alone, the same circuit gave the same figures in 181 to 188 s of CPU, and its operating point failed at ss and -40 C. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner. With equal edges at code 0, early now reads 0 at every corner, so the decision point lies between 0 and +1 ps at ff as well.
 
 ## Results
 
