@@ -39,7 +39,8 @@ RING_START = ".ic v(p1)=0.4 v(n1)=0 v(p2)=0 v(n2)=0.4"
 
 
 def deck(ctx, band, fine, stop_ns, max_step_ps, cycles, initial=None, measures=True):
-    # Every node gets 1 GOhm to ground, so the operating point is defined where a DAC cell is switched off.
+    # Every node gets 1 TOhm to ground, so the operating point is defined where a DAC cell is switched off.
+    # At 1 GOhm the first time point after a random start failed once (ff, 125 C, seed 7).
     probe = f"""
 .meas tran t_start when v(p2)=v(n2) rise=1 td={SETTLE_NS}n
 .meas tran t_end when v(p2)=v(n2) rise={cycles + 1} td={SETTLE_NS}n
@@ -52,7 +53,7 @@ wrdata ring.txt v(p2,n2)
 .include {ctx.header}
 .include {ctx.netlist}
 .include spice/dco.sp
-.options method=trap rshunt=1e9
+.options method=trap rshunt=1e12
 
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
@@ -152,9 +153,12 @@ def starts(ctx, codes, folder):
     for band, fine in codes:
         edges = ring_edges(ctx, band, fine, folder, f"start_b{band}_f{fine}_ref", START_NS, MAX_STEP_PS)
         edges = edges[edges > START_JUDGED_NS * 1e-9]
-        if measure.oscillation_mode(edges, (edges[-1] - edges[0]) / max(len(edges) - 1, 1)) != "fundamental":
-            raise common.SimulationFailed(f"band {band} fine {fine}: the ordinary start gives no steady oscillation")
-        reference[band, fine] = (edges[-1] - edges[0]) / (len(edges) - 1)
+        if len(edges) < 3:
+            raise common.SimulationFailed(f"band {band} fine {fine}: the ordinary start does not oscillate")
+        period = (edges[-1] - edges[0]) / (len(edges) - 1)
+        if measure.oscillation_mode(edges, period, MODE_TOLERANCE) != "fundamental":
+            raise common.SimulationFailed(f"band {band} fine {fine}: the ordinary start gives no steady period")
+        reference[band, fine] = period
 
     fundamental = 0
     for seed in START_SEEDS:

@@ -60,7 +60,8 @@ def deck(ctx, cells, vring):
 .include {ctx.header}
 {cells}
 * At the default reltol the operating point's own error is about half an LSB on top of the standing current.
-.options rshunt=1e9 reltol=1e-6 abstol=1e-15 vntol=1e-9
+* gmin of 0.1 nS adds the same few pA to every code and lets more codes converge at ff, -40 C.
+.options rshunt=1e9 gmin=1e-10 reltol=1e-6 abstol=1e-15 vntol=1e-9
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vbias drive dco_bias
 xfine vdd 0 drive {bits} out dco_fine_dac

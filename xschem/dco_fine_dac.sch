@@ -26,7 +26,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=vring}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=mirror}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=vdd}
-T {output, 2.4x like the band cells against the bias diode} 845 -10 0 0 0.2 0.2 {}
+T {output, 2.56x, scaled with the band unit} 845 -10 0 0 0.2 0.2 {}
 C {res.sym} 1200 0 0 0 {name=R0 value="\{28.5k*res_scale\}" m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l13 lab=legs}
 C {lab_pin.sym} 1200 30 0 0 {name=l14 lab=vss}

@@ -1,57 +1,94 @@
 # DCO design notes
 
-The DCO is a two-stage pseudo-differential ring whose only supply is the node vring. Two PMOS current DACs and a fixed base current feed vring, and the ring settles at whatever voltage lets it draw that current, so the code sets the frequency. All figures below come from the schematic.
+The DCO is a two-stage pseudo-differential ring whose only supply is the node vring. A base current, a binary band DAC and a resistor fine DAC feed vring, and the ring settles at whatever voltage lets it draw that current, so the code sets the frequency. Over the range we use, the ring's frequency is close to proportional to its current and nearly the same at every corner for the same current, so the corner spread of the tuning curve is the spread of the bias current. Every figure below comes from the schematic, with junction areas on every device, the CSCS on p1/n1 and the stage-2 loads of `common.dco_at_code` on p2/n2.
 
 ## Structure
 
 | Leaf | Ports | Contents |
 |---|---|---|
-| dco_ring | vring vss p1 n1 p2 n2 | four main inverters (nfin 160, l 120n) and two latches of half size, p1 = not n2, n1 = not p2 |
-| dco_band_dac | vdd vbias band[4:0] vring | base source of 80 fins, binary sources of 10 to 160 fins (l 40n), switches as wide as their sources, one input inverter a bit |
-| dco_fine_dac | vdd vbias fine[7:0] vring | local bias scaled by 1/19, binary sources of 1 to 128 fins, switches of 1 to 16 fins, one input inverter a bit |
-| dco_bias | vdd vss vbias | weak-inversion beta multiplier (8:1, R = 5k), start-up, 100k and 1p filter |
+| dco_ring | vring vss p1 n1 p2 n2 | four main inverters (nfin 128, l 60n) and two latches at 3/4 of their size (nfin 96), p1 = not n2, n1 = not p2 |
+| dco_band_dac | vdd vbias band[4:0] vring | base source of 185 fins, binary sources of 17 to 272 fins (l 40n), switches as wide as their sources, one input inverter a bit |
+| dco_fine_dac | vdd vss drive fine[7:0] vring | follower (1600 fins) holding the legs near Vgs of the bias reference, a standing leg and eight binary resistor legs (57k to 7.3meg) switched to vss, a 1:2.56 PMOS mirror into vring |
+| dco_bias | vdd vss vbias drive | Vgs-referenced current of about 24 µA (N1 in moderate inversion, 13.75k), 20-fin output diode with 0.5 pF, start-up from a sense copy |
 
-The level above is spice/dco.sp (`dco vdd vss band[4:0] fine[7:0] p1 n1 p2 n2`, buses MSB first).
+The level above is spice/dco.sp (`dco vdd vss band[4:0] fine[7:0] p1 n1 p2 n2`, buses MSB first). The bias hands the fine DAC its follower gate (`drive`) as well as vbias. The DCO has 54 BSIM-CMG instances (ring 16, band DAC 21, fine DAC 11, bias 6), and the CSCS 8, against 87 and 8 before.
 
-One DAC fin carries about 1.8 µA at tt. A band step is 10 fins (18 µA) and the whole fine range is 255/19 fins (24 µA), so the fine range is 1.34 band steps in current at every corner. Because the ring's frequency goes roughly as the square root of its current, both steps shrink in Hz towards the top bands, but their ratio holds.
+One band unit is about 19.8 µA at tt and the fine range 1.43 to 1.45 band units at every corner and temperature (DC operating points of the bias and both DACs into vring held at 0.4 V), so adjacent bands overlap by about 30%. The 4.0 GHz code draws about 0.54 mA.
+
+### Sizes before and after the re-plan
+
+| Leaf | Before (no junctions, CSCS 22f) | Now |
+|---|---|---|
+| dco_ring | l 120n, main 160 fins, latch 80 (1/2) | l 60n, main 128 fins, latch 96 (3/4) |
+| dco_band_dac | base 80 fins, unit 10 fins | base 185 fins, unit 17 fins |
+| dco_fine_dac | binary PMOS cells of 1 to 128 fins at 1/19 of a band fin | binary resistor legs behind one follower and one mirror |
+| dco_bias | PTAT beta multiplier, 100k and 1p filter on vbias | Vgs/R reference, 0.5p straight on the diode |
+| cscs | CCS 22f, switches 28/14 | CCS 16f, switches 64/32 (see the injection notes) |
+
+## How the bias sets the spread
+
+With a current-fed ring the tuning curve moves with the bias current only. We measured the ring alone on an ideal current (design runs, l 60n): at 450 µA it ran at 4.14 to 4.36 GHz at ss and ff, -40 and 125 C, within ±3%. The old PTAT beta multiplier, on the other hand, gives 1.7 times more current at 125 C than at -40 C, and the resistor spread adds 1.15/0.85. That would have needed bands about 2.5 times wider than the fine DAC can cover at 0.5 MHz a step.
+
+The new reference puts Vgs of N1 across R1 through the follower N2. N1 runs at about 2 µA a fin, close to its zero-temperature-coefficient point, so the current is nearly flat over temperature, and its threshold term partly offsets the resistor spread. The bias current times res_scale stays within ±5% over every corner and temperature, so what is left is mostly the resistor's own ±15%. The top code at ss and the bottom code at ff set the DAC, and with this spread Kdco at the 4.0 GHz code lies between 0.44 and 0.85 MHz a step.
+
+The fine DAC draws its current from resistors held at Vgs(N1) by a second follower on `drive`, so its current is Vgs(N1) over a resistor, exactly as the bias is. The fine range therefore tracks the band unit to within ±0.5% over corners and temperatures. The follower has twice the fins of the bias follower at about the same current density, which is where the tracking over temperature came out flat.
 
 ## Results
 
-Tuning curve from the sweep in `bench/dco.py`, schematic. The tt row at 25 C is the default run (`python3 bench/dco.py`), and the other rows are the same sweep with the corner's header at each end of the temperature range.
+Tuning curves from `signoff sim signoff/datum_inject.toml dco --corner C --at temp=T`, schematic. The sweep runs every band at fine 0 and 255, three cycles after 1.5 ns at a 5 ps step ceiling. `fundamental_starts` counts eight starts from seeded random levels of p1, n1, p2, n2 and vring at the bottom code, the 4.0 GHz code and the top code, each judged over 5 to 10 ns against an ordinary start of the same code (1% on every period). `start_error_mhz` is the frequency at the 4.0 GHz code over 1 to 3 ns minus its value over 12 to 16 ns.
 
-| Corner | target_inside_mhz | band_overlap_pct | kdco_mhz_per_step | f_min_ghz | f_max_ghz | 4.0 GHz code | power_mw |
-|---|---|---|---|---|---|---|---|
-| tt, 25 C | 28.1 | 32.2 | 0.574 | 2.49 | 5.52 | band 11, fine 206 | 0.287 |
-| tt, -40 C | 40.2 | 31.1 | 0.550 | 2.20 | 5.38 | band 14, fine 142 | 0.250 |
-| tt, 125 C | 50.9 | 35.8 | 0.570 | 2.77 | 5.41 | band 10, fine 89 | 0.359 |
-| ss, -40 C | 22.0 | 29.0 | 0.485 | 2.05 | 5.12 | band 16, fine 210 | 0.220 |
-| ss, 125 C | 22.2 | 34.9 | 0.477 | 2.59 | 5.03 | band 13, fine 84 | 0.317 |
-| ff, -40 C | 37.5 | 29.7 | 0.604 | 2.36 | 5.59 | band 12, fine 128 | 0.290 |
-| ff, 125 C | 33.7 | 36.9 | 0.631 | 2.94 | 5.65 | band 8, fine 96 | 0.417 |
+| Corner | Temperature | target_inside_mhz | band_overlap_pct | Bottom code | Top code | 4.0 GHz code | kdco_mhz_per_step | power_mw | fundamental_starts | start_error_mhz | cpu_s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 0.665 V | -40 C | 32.7 | 29.5 | 2.165 GHz | 5.556 GHz | band 15, fine 148 | 0.572 | 0.359 | 8 | -0.07 | 158 |
+| ss, 0.665 V | 125 C | 46.3 | 30.2 | 2.343 GHz | 5.007 GHz | band 17, fine 139 | 0.436 | 0.377 | 8 | 1.94 | 177 |
+| tt, 0.7 V | -40 C | 76.0 | 30.3 | 2.517 GHz | 6.359 GHz | band 10, fine 121 | 0.712 | 0.377 | 8 | 1.27 | 212 |
+| tt, 0.7 V | 125 C | 26.8 | 29.5 | 2.664 GHz | 5.624 GHz | band 11, fine 205 | 0.519 | 0.377 | 8 | 3.66 | 179 |
+| ff, 0.735 V | -40 C | 41.5 | 29.4 | 2.885 GHz | 7.165 GHz | band 6, fine 153 | 0.849 | 0.396 | 8 | 1.54 | 164 |
+| ff, 0.735 V | 125 C | 25.6 | 29.1 | 3.058 GHz | 6.328 GHz | band 7, fine 39 | 0.678 | 0.375 | 8 | 4.23 | 144 |
 
-Kdco at the 4.0 GHz code therefore stays within 0.48 to 0.63 MHz a step, which is ±14% around 0.55.
+So the top code at ss is 5.007 GHz at the slower end (125 C) and the bottom code at ff is 3.058 GHz at the end that is faster there (125 C), both inside the plan's 4.95 and 3.2 GHz. Every pair of adjacent bands overlaps by 29.1 to 31.6%, with a spread of at most 2% along one curve. The DCO draws 0.36 to 0.40 mW at its 4.0 GHz code (tt at 25 C was not run), and all 48 random starts ended in the fundamental mode.
 
-Single-code deck `bench/dco.sp` (band 11, fine 206, tt, 0.5 ps steps, 20 cycles after 4 ns): 4.001 GHz, 0.287 mW, vring 0.40 V, swing 0.39 V.
+The rows of the specification are `band_targets` (target_inside_mhz ≥ 0) and `band_overlap` (≥ 20%). The plan's margins are a top code of 4.95 GHz or more at ss at the slower temperature and a bottom code of 3.2 GHz or less at ff at the faster one.
 
-The sweep takes about 3 CPU-minutes a corner. It runs coarse 5 ps steps over three cycles a code, which agrees with the 0.5 ps deck within 2 MHz. The Kdco and power points use eight cycles.
+Before the re-plan, with the CSCS but no junctions, the last CI run gave a top code of 4.28 GHz (tt, 125 C), 3.61 GHz (tt, -40 C), 3.75 GHz (ss, 125 C), 3.13 GHz (ss, -40 C) and 4.13 GHz (ff, -40 C), so 4.5 GHz was out of reach almost everywhere.
+
+### Fine DAC under mismatch
+
+`bench/fine_dac.py` (command bench `fine_dac`) sweeps all 256 codes at DC, with the bias and the fine DAC into vring held at 0.57 vdd. Every one of their 17 transistors gets BSIM-CMG's DELVTRAND drawn with a 10 mV sigma, for seeds 1 to 16.
+
+| Run | LSB | Worst step, nominal | Worst step, 16 seeds | Monotonic seeds | Range spread | cpu_s |
+|---|---|---|---|---|---|---|
+| `signoff sim ... fine_dac --corner tt` | 112.4 nA | 0.960 LSB | 0.932 LSB | 16 of 16 | ±29.9% | 34.5 |
+| `signoff sim ... fine_dac --corner ss` | 95.0 nA | 0.912 LSB | 0.818 LSB | 16 of 16 | ±24.4% | 34.8 |
+| `signoff sim ... fine_dac --corner ff` | fails: the operating point of one code of seed 6 does not converge | | | | | |
+
+At ff, -40 C the operating points from scratch stop converging at a few codes of some seeds, with ngspice reporting a singular matrix at the thermal and drain nodes of the output PMOS. A gmin of 0.1 nS, a series resistor to the vring source and looser tolerances each moved the failure to another seed, and a DC sweep of a decoded code voltage converged but returned a wrong point at one code (seed 3, -8 LSB at 147 to 148, where separate operating points give +1 LSB). Mismatch runs at the typical corner elsewhere in the project, so we run this bench at tt and ss, and the ff case stays open.
+
+Each code's current is set by resistor ratios, and a threshold offset only moves the follower, the mirror or a switch. The first two scale every code alike, and the switches are sized so that their on-resistance is at most 1% of their leg. The range itself moves by about ±25 to ±30% from seed to seed, mostly from the mirror pair in weak inversion.
 
 ## Design failures and fixes
 
-**Ring far too fast at l = 40n.** A ring of 40n devices ran at 10 GHz with vring held at 0.45 V (ring alone, tt) and needed vring near 0.3 V for 4 GHz, deep in the starved region. We lengthened every ring device to 120n, which puts 4 GHz at vring = 0.40 V and also cuts flicker. The width then sets power and node capacitance (about 0.29 mW at 4 GHz).
+**The top code fell far short once the CSCS and junctions were on.** The l 120n ring had been sized to slow a bare ring, and the CSCS's 22 fF plus about 10 fF of junctions on a node cut its top to 3.1 to 4.3 GHz. At l 60n the ring reaches 5 GHz at ss with vring near 0.42 V, which leaves the DAC about 0.24 V of headroom at 0.665 V. The CSCS was scaled to the smaller node.
 
-**Frequency goes as current to the power 0.44 to 0.5.** A linear binary DAC therefore gives 290 MHz bands at the bottom and 60 MHz bands at the top. We put 4.0 GHz near band 11 rather than 16, because the range above 4 GHz is the one that runs short at ss and 125 C. The fine DAC scales with the band DAC in current, so the overlap is the same in every band.
+**The ring latched up with a latch of half size.** Started from seeded random levels, some runs settled at p1 = n1 = 0.32 V and p2 = n2 = 0.05 V and stayed there (ss, 125 C, ring on an ideal 450 µA in a design run). With p1 and n1 equal, the four main inverters form a non-inverting loop that holds, and a half-size latch is too weak to break the tie. At 3/4 every one of the same starts oscillated, and at 1/1 the ring lost 18% of its speed. The old second mode at 3.61 GHz was the same weakness.
 
-**Diode and resistor bias spread the frequency from 0.81 to 1.19 of tt** (bench/dco.py code runs at band 16, fine 128, every corner at both temperatures). With I = (vdd - Vsg)/R the current falls at low supply and high R, while the ring itself is slowest per microampere when hot. That spread needed more than 31 bands at Kdco = 0.5 MHz. A beta multiplier in weak inversion gives a current close to PTAT over R, which rises where the ring is slow (hot) and falls where it is fast (cold). At band 13, fine 0 the spread became 0.89 to 1.08 in the same runs.
+**A PTAT bias spread the curve 3:1.** See above. The Vgs reference replaced it.
 
-**Start-up resistor was 2 milliohms.** It was written `2M`, which SPICE reads as milli, so the start-up device stayed fully on and doubled the bias current. It is now `2meg`.
+**A resistor across the beta multiplier's diode had three operating points.** Our first attempt to flatten the PTAT current put a resistor across the unit diode. That made an unstable middle state at about 2 µA between the zero and the working state, so the start-up either never turned off (its current then set the bias) or turned off too early and left the bias at a tenth of its current. The Vgs reference has only the zero state, and its start-up senses a copy of the output current.
 
-**Fine MSB switch of one fin starved its source.** The nominal fine DAC stepped back by 5 LSB at code 127 to 128, because a one-fin switch could not pass the 12 µA of the MSB without pushing its source into triode. The switches now scale with their bits (1 to 16 fins), and the band switches are as wide as their sources. The nominal steps now lie within 0.97 to 1.03 LSB (DC sweep into vring held at 0.40 V, tt).
+**The binary fine DAC was not monotonic under mismatch.** Each binary cell was one device in weak inversion, so 10 mV moved a whole bit by about 30% (worst steps of -3.5 to -113 LSB over five seeds). Resistor legs fix the ratios, and the transistors only scale the whole range.
 
-**Top bands lost headroom at ss.** At 0.665 V and 125 C vring climbs past 0.55 V on the top bands, and DAC cells with 3 fins a unit dropped out of saturation (f_max 4.63 GHz, bench/dco.py code run at band 31, fine 255). We doubled the fins per unit current, which lowers Vsg and Vdsat. f_max at ss and 125 C is now 5.03 GHz.
+**Fine range and band unit drifted apart with temperature.** With the fine follower at eight times the bias follower's fins the ratio ran from 1.43 (ss, -40 C) to 1.26 (ff, 125 C), and the overlap fell to 21.6% at ss, 125 C. At twice the fins it holds 1.43 to 1.45.
+
+**The mismatch sweep read its own solver error.** At ngspice's default reltol the operating point's error on 40 µA of standing current is about half an LSB, and two seeds showed false steps of -1.4 and 0.42 LSB. The sweep now runs with reltol 1e-6.
+
+**The DCO's bias remembered the ring's start.** The 100 kΩ and 1 pF filter held the gate-drain kick of the DAC cells for about 100 ns, and short tuning runs read the ring about 29 MHz fast at tt. The filter resistor is gone, the diode carries 24 µA so its 1/gm is low, and 0.5 pF sits on the diode itself. At tt the error over 1 to 3 ns fell to about 3 MHz and is below 0.2 MHz after 5 ns. The price is bias noise up to about 100 MHz instead of 1.6 MHz, at four times the bias current.
+
+**The three-cycle sweep misread one code.** At ff, -40 C, band 30 fine 255 read 10 MHz low when measured from 0.8 ns, which made band 30's overlap look like 23.6% instead of 29.6%. The sweep now starts measuring at 1.5 ns.
 
 ## Open points
 
-- The DAC leaves have no vss port, so their input inverters, the fine DAC's local sink mirror and the wire loads return to the global node 0. This is correct wherever vss is node 0.
-- Each binary cell is one device, so one threshold offset scales a whole bit. The fine cells run near 0.1 µA a fin, in weak inversion, where 10 mV moves a cell's current by about 30%. A DC sweep with 10 mV sigma on every device (seeds 1 to 5, tt) gave LSBs from 42 to 171 nA and worst steps from -3.5 to -113 LSB, mostly at code 127 to 128. The fine DAC is therefore not monotonic under mismatch, and its gain spreads widely from part to part. Longer fine devices (800n) helped little. A fix needs resistors, which carry no mismatch here, or unary unit cells for the upper bits.
-- From I/(4·V·f) at the 4 GHz code, each ring node carries at most about 60 fF. The injection capacitor must be sized against that.
-- Noise has not been simulated. The ring burns about 0.29 mW of the 1.5 mW budget, which leaves room for a wider ring if the jitter estimate asks for it.
+- The band DAC still has one device a binary cell, so under mismatch its bands are not monotonic and the overlap is not held. The fine range itself moves by about ±25% from part to part. Neither is checked by a bench yet.
+- Kdco at the 4.0 GHz code spreads from 0.44 (ss, 125 C) to 0.85 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
+- Noise has not been simulated. The bias noise now reaches the ring up to about 100 MHz.
+- The band DAC has no vss port, so its input inverters return to the global node 0.
