@@ -27,7 +27,7 @@ One band unit is about 19.8 µA at tt and the fine range 1.43 to 1.45 band units
 
 ## How the bias sets the spread
 
-With a current-fed ring the tuning curve moves with the bias current only. We measured the ring alone on an ideal current (design runs, l 60n): at 450 µA it ran at 4.14 to 4.36 GHz at ss and ff, -40 and 125 C, within ±3%. The old PTAT beta multiplier, on the other hand, gives 1.7 times more current at 125 C than at -40 C, and the resistor spread adds 1.15/0.85. That would have needed bands about 2.5 times wider than the fine DAC can cover at 0.5 MHz a step.
+With a current-fed ring the tuning curve moves with the bias current only. We measured the ring alone on an ideal current (design runs, l 60n): at 450 µA it ran at 4.14 to 4.36 GHz at ss and ff, -40 and 125 C, within ±3%. The old PTAT beta multiplier, on the other hand, gives 1.7 times more current at 125 C than at -40 C, and the resistor spread adds 1.15/0.85. Over the plan's ends (top code at ss, bottom code at ff) that is a spread of about 3 to 1 at one code, which would have needed bands more than twice as wide as a fine DAC of about 0.5 MHz a step can cover.
 
 The new reference puts Vgs of N1 across R1 through the follower N2. N1 runs at about 2 µA a fin, close to its zero-temperature-coefficient point, so the current is nearly flat over temperature, and its threshold term partly offsets the resistor spread. The bias current times res_scale stays within ±5% over every corner and temperature, so what is left is mostly the resistor's own ±15%. The top code at ss and the bottom code at ff set the DAC, and with this spread Kdco at the 4.0 GHz code lies between 0.44 and 0.85 MHz a step.
 
@@ -70,7 +70,7 @@ Each code's current is set by resistor ratios, and a threshold offset only moves
 
 **The top code fell far short once the CSCS and junctions were on.** The l 120n ring had been sized to slow a bare ring, and the CSCS's 22 fF plus about 10 fF of junctions on a node cut its top to 3.1 to 4.3 GHz. At l 60n the ring reaches 5 GHz at ss with vring near 0.42 V, which leaves the DAC about 0.24 V of headroom at 0.665 V. The CSCS was scaled to the smaller node.
 
-**The ring latched up with a latch of half size.** Started from seeded random levels, some runs settled at p1 = n1 = 0.32 V and p2 = n2 = 0.05 V and stayed there (ss, 125 C, ring on an ideal 450 µA in a design run). With p1 and n1 equal, the four main inverters form a non-inverting loop that holds, and a half-size latch is too weak to break the tie. At 3/4 every one of the same starts oscillated, and at 1/1 the ring lost 18% of its speed. The old second mode at 3.61 GHz was the same weakness.
+**The ring latched up with a latch of half size.** Started from seeded random levels, some runs settled at p1 = n1 = 0.32 V and p2 = n2 = 0.05 V and stayed there (ss, 125 C, ring on an ideal 450 µA in a design run). With p1 and n1 equal, the four main inverters form a non-inverting loop that holds, and a half-size latch is too weak to break the tie. At 3/4 every one of the same starts oscillated, and at 1/1 the ring lost 18% of its speed. The old second mode at 3.61 GHz came with the same half-size latch.
 
 **A PTAT bias spread the curve 3:1.** See above. The Vgs reference replaced it.
 
@@ -82,7 +82,7 @@ Each code's current is set by resistor ratios, and a threshold offset only moves
 
 **The mismatch sweep read its own solver error.** At ngspice's default reltol the operating point's error on 40 µA of standing current is about half an LSB, and two seeds showed false steps of -1.4 and 0.42 LSB. The sweep now runs with reltol 1e-6.
 
-**The DCO's bias remembered the ring's start.** The 100 kΩ and 1 pF filter held the gate-drain kick of the DAC cells for about 100 ns, and short tuning runs read the ring about 29 MHz fast at tt. The filter resistor is gone, the diode carries 24 µA so its 1/gm is low, and 0.5 pF sits on the diode itself. At tt the error over 1 to 3 ns fell to about 3 MHz and is below 0.2 MHz after 5 ns. The price is bias noise up to about 100 MHz instead of 1.6 MHz, at four times the bias current.
+**The DCO's bias remembered the ring's start.** The 100 kΩ and 1 pF filter held the gate-drain kick of the DAC cells for about 100 ns, and short tuning runs read the ring about 29 MHz fast at tt. The filter resistor is gone, the diode carries 24 µA so its 1/gm is low, and 0.5 pF sits on the diode itself. At tt the error over 1 to 3 ns fell to about 3 MHz and is below 0.2 MHz after 5 ns. The price is bias noise up to about 100 MHz instead of 1.6 MHz, at about twice the old bias current.
 
 **The three-cycle sweep misread one code.** At ff, -40 C, band 30 fine 255 read 10 MHz low when measured from 0.8 ns, which made band 30's overlap look like 23.6% instead of 29.6%. The sweep now starts measuring at 1.5 ns.
 
