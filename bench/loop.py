@@ -376,8 +376,8 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb):
 
     The start goes to the side of the lock point that the PDR pulls back harder, since the unstable zero can sit
     closer than 30 degrees on the other. The first reference edge falls on the ring edge that launches a divider
-    edge, so the PWC's EN slot has the injected edge in its middle. The logic leaves reset after the first divider edge, which its flops need to
-    take their reset.
+    edge, so the PWC's EN slot has the injected edge in its middle. The logic leaves reset just after that edge,
+    so its flops have taken their reset on the divider edges before it.
     """
     period = 1 / frequency
     phase, shift = zip(*inject["pdr"])
@@ -391,7 +391,8 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb):
             break
     else:
         raise common.SimulationFailed("the start run holds no divider edge late enough for the first reference edge")
-    release = fb[0] + 0.3e-9
+    # held in reset until the first reference edge, so the LOR detector never sees the reference missing
+    release = trigger + 0.3e-9
     edges = [first + k * T_REF for k in range(TRANSISTOR_PERIODS)]
     # one whole period after the last edge, so the spur's FFT has eight whole periods
     stop = edges[-1] + T_REF * 1.05
