@@ -79,7 +79,7 @@ The free-running divide-by-16 takes c0 as its first divide-by-2 and adds three C
 
 ### Timing
 
-Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. The measured limits are 0.06 and 0.96 of a ring cycle after E (table below), so we aim at about 110 ps, which is 62 ps of divider delay plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the output delay of its flop and driver.
+Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. The measured limits are 0.06 and 0.96 of a ring cycle after E (table below), so we aim at about 125 ps, which is 76 ps of divider delay (tt, with junctions) plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the output delay of its flop and driver.
 
 | Output | mode_trim low | mode_trim high |
 |---|---|---|
@@ -90,7 +90,7 @@ Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge 
 
 In normal operation en_a is the EN pulse, whose middle edge is E, and en_b is a free ON pulse. In trim mode the integrators are reset in the EN slot, so both compared pulses are free ones, and the comparator result stays on the integrators until the next frame.
 
-The latency from E to the rise of `align` is the divider's clk-to-fb_clk delay (62 ps at tt) plus the logic's own clock-to-output delay and bridges. Both edges of `align` must have the same latency, because the counter measures the reference period as the time between them. A latency that is too short is sampled at E itself, and one that is too long is first seen at E + 2. Either moves the frame a cycle off, and a latency near one of the limits, where rise and fall are sampled on different edges, moves EN by two cycles.
+The latency from E to the rise of `align` is the divider's clk-to-fb_clk delay (76 ps at tt) plus the logic's own clock-to-output delay and bridges. Both edges of `align` must have the same latency, because the counter measures the reference period as the time between them. A latency that is too short is sampled at E itself, and one that is too long is first seen at E + 2. Either moves the frame a cycle off, and a latency near one of the limits, where rise and fall are sampled on different edges, moves EN by two cycles.
 
 The first rise of `align` after it has been idle has no measured period behind it, so that frame has no en_a pulse in normal mode, and its decision must be dropped. Every later frame is complete.
 
@@ -105,31 +105,37 @@ The first rise of `align` after it has been idle has no measured period behind i
 
 ## Results
 
-All figures are from the schematic at the tt corner (0.7 V, 25 C, wire loads of 0.15 fF on every local net), with the ring clock from an ideal pulse through two inverters, a 1 kOhm series resistor and 1 fF of ring node load, and each output loaded by two 2-fin inverters.
+All figures are from the schematic, with the ring clock from an ideal pulse through two inverters, a 1 kOhm series resistor and 1 fF of ring node load, and each output loaded by two 2-fin inverters. The device symbols now pass drain and source junction areas, so both benches were run again. Figures without junctions come from the runs made before that change, at tt (0.7 V, 25 C, wire loads of 0.15 fF on every local net) where no corner is named. CPU times are the ngspice time of the whole bench on one thread.
 
-Feedback divider, bench/divider.sp:
+Feedback divider, bench/divider.sp at tt:
 
-| Ring clock | N | Output period / input period | clk to fb_clk rise | Power |
-|---|---|---|---|---|
-| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 5.7, 5.6, 5.5 uW |
-| 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 7.2, 7.0, 6.9 uW |
-| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 8.9, 8.7, 8.6 uW |
+| Ring clock | N | Output period / input period | clk to fb_clk rise, no junctions | With junctions | Power, no junctions | With junctions |
+|---|---|---|---|---|---|---|
+| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 76.0 / 76.1 ps | 5.7, 5.6, 5.5 uW | 7.2, 7.0, 6.9 uW |
+| 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 76.0 ps | 7.2, 7.0, 6.9 uW | 9.0, 8.7, 8.6 uW |
+| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 75.9 / 76.0 ps | 8.9, 8.7, 8.6 uW | 11.2, 10.9, 10.7 uW |
 
-Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E:
+The junctions lengthen clk to fb_clk by 14 ps and raise the power by about a quarter, and the ratio stays exact. The bench took 414 s of CPU at tt (437 s without junctions). The divider was not run again at ss and ff.
 
-| Figure | N = 14, 3.5 GHz | N = 16, 4.0 GHz | N = 18, 4.5 GHz |
-|---|---|---|---|
-| en_a width (normal mode) | 577.2 ps | 505.7 ps | 450.2 ps |
-| en_a rise after E | -0.854 cycles | -0.833 cycles | -0.812 cycles |
-| en_a middle edge after E | 44.7 ps | 44.7 ps | 44.7 ps |
-| en_a minus en_b width, normal mode | -0.014 ps | -0.012 ps | -0.015 ps |
-| en_a minus en_b width, trim mode | 0.000 ps | -0.005 ps | 0.008 ps |
-| div16_clk period / ring period | 16.00 | 16.00 | 16.00 |
-| Power | 16.0 uW | 18.1 uW | 20.1 uW |
+Since the divider is slower, the `align` latency the timing section aims at grew from about 110 ps to about 125 ps. That is 0.50 of a ring cycle at 4.0 GHz and 0.56 at 4.5 GHz, still inside the window of 0.06 to 0.96 cycles, which was measured without junctions and has not been measured again.
 
-Every slot pulse is two ring cycles plus 5.7 ps wide, because the output's fall delay is that much longer than its rise delay. The same holds for en_a and en_b, so it cancels in the comparison. The strobe and reset pulses start 7.17 and 11.17 cycles after E in normal mode, and the trim-mode slots fall where the timing table puts them.
+Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E. The 278-device cut is the one this note described before, and the 252-device cut is the current schematic. Triples are for N = 14, 16 and 18 (3.5, 4.0 and 4.5 GHz), and the middle edge is for N = 16.
 
-The 478-device cut (a binary up/down count in static gates) and the current 278-device cut side by side, both from bench/pwc_counter.sp at tt. CPU time is the ngspice user time of the whole bench on one thread.
+| Figure | 278, no junctions, tt | 278, tt | 252, tt | 278, ss | 252, ss | 278, ff | 252, ff |
+|---|---|---|---|---|---|---|---|
+| en_a width, N = 14 / 16 / 18 (ps) | 577.2 / 505.7 / 450.2 | 578.8 / 507.4 / 451.8 | 579.7 / 508.3 / 452.7 | 582.8 / 511.4 / 455.9 | 583.5 / 512.1 / 456.6 | 576.6 / 505.2 / 449.6 | 577.4 / 506.0 / 450.5 |
+| en_a rise after E (cycles) | -0.854 / -0.833 / -0.812 | -0.826 / -0.801 / -0.777 | -0.880 / -0.863 / -0.846 | -0.760 / -0.726 / -0.693 | -0.836 / -0.813 / -0.789 | -0.870 / -0.852 / -0.833 | -0.910 / -0.897 / -0.884 |
+| en_a middle edge after E (ps) | 44.7 | 53.4 | 38.4 | 74.1 | 52.9 | 39.6 | 28.8 |
+| en_a minus en_b width, normal mode (ps) | -0.014 / -0.012 / -0.015 | -0.022 / -0.029 / -0.038 | -0.021 / -0.026 / -0.032 | -0.047 / -0.085 / -0.028 | -0.050 / -0.074 / -0.049 | -0.017 / -0.016 / -0.019 | -0.012 / -0.012 / -0.014 |
+| en_a minus en_b width, trim mode (ps) | 0.000 / -0.005 / 0.008 | 0.010 / 0.016 / 0.023 | 0.000 / 0.017 / 0.019 | 0.030 / 0.051 / 0.011 | 0.030 / 0.048 / 0.026 | 0.010 / 0.008 / 0.004 | 0.000 / 0.000 / 0.006 |
+| strobe and reset start after E, N = 16 (cycles) | 7.17, 11.17 | 7.20, 11.20 | 7.14, 11.14 | 7.27, 11.27 | 7.19, 11.19 | 7.15, 11.15 | 7.10, 11.10 |
+| div16_clk period / ring period | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 |
+| Power (uW) | 16.0 / 18.1 / 20.1 | 20.0 / 22.5 / 25.0 | 18.4 / 20.7 / 23.0 | 18.0 / 20.3 / 22.5 | 16.6 / 18.6 / 20.7 | 23.6 / 26.6 / 29.5 | 21.8 / 24.6 / 27.3 |
+| CPU time of the bench (s) | 800 | 835 (wall) | 874 (wall) | 839 | 618 | 837 | 701 |
+
+The 252-device cut drops two inverters from each output chain and the first toggle stage of the divide-by-16, whose place c0 takes. Every output edge therefore comes earlier, by 15 ps at tt, 21 ps at ss and 11 ps at ff, and the en_a middle edge now sits 38 ps after E at tt. Each slot pulse is two ring cycles plus 8.3 ps wide at tt (N = 16), about 1 ps wider than before, because the output's fall delay is that much longer than its rise delay. The same holds for en_a and en_b, so it cancels in the comparison. The en_a minus en_b difference stays within 0.09 ps in both modes, at every corner and in both cuts, and the trim-mode slots fall where the timing table puts them. The divide-by-16 keeps its exact ratio. The 252-device cut draws about 8% less power than the 278-device one at every corner, and its bench runs faster at ss and ff.
+
+The 478-device cut (a binary up/down count in static gates) and the 278-device cut side by side, both from bench/pwc_counter.sp at tt without junctions. CPU time is the ngspice user time of the whole bench on one thread.
 
 | Figure | 478 devices | 278 devices |
 |---|---|---|
@@ -151,4 +157,4 @@ The align window was found with seven counters side by side in one run at N = 16
 | 1.011 | -1.81 | | one cycle early, rise and fall sampled on different edges |
 | 1.061, 1.111 | 0.19 | 0.17 at 1.058 | one cycle late |
 
-Not run yet: the slow and fast corners, both temperature ends, and the doubled wire loads.
+Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, and the align window with junctions. The 252 devices are still above the 180 planned for this leaf. The count pairs, the align samples and the pair clock alone take 144 devices in static C2MOS logic, so a cut to 180 needs a different counter, not a leaner one.
