@@ -44,6 +44,21 @@ The table compares the grouped sinks with the earlier schematic, which drew ever
 
 The grouped columns were run with one inverter a bit (39 transistors). The second inverter a bit was added afterwards, and bench/pwc.sp at tt gave the same offset (-0.059 ps), step (0.806 ps a code) and range (-51.86 to +50.55 ps). The two schematics agree within 0.01 ps and 0.1 uA at every corner, and the bench takes less than half the CPU time. Note that even without mismatch the steps at the sign-bit transition and at code 31 to 32 are up to 41% larger than the mean step (ff). Both schematics show this, so it does not come from the grouping.
 
+### Merged units and junctions
+
+The StrongARM's input units and the shared NOR pull-downs of the integrators are now single devices with `nfin`, which takes the comparator from 35 to 29 devices and the integrators from 29 to 27. The device symbols also pass junction areas now. The table gives bench/pwc.sp on the schematic at each corner, before the junctions, with junctions and the separate units, and with junctions and the merged devices.
+
+| Figure, tt / ss / ff | No junctions | Junctions, separate units | Junctions, merged |
+|---|---|---|---|
+| Integrator slope (mV/ps) | 0.757 / 0.533 / 0.981 | 0.749 / 0.529 / 0.978 | 0.749 / 0.529 / 0.978 |
+| Offset at trim 0 (ps) | -0.059 / -1.198 / -0.093 | -0.065 / -1.192 / -0.140 | -0.064 / -1.190 / -0.131 |
+| Trim step (ps/code) | 0.806 / 0.872 / 0.765 | 0.808 / 0.873 / 0.764 | 0.808 / 0.873 / 0.764 |
+| Trim range (ps) | -51.87 to +50.56 / -55.54 to +56.65 / -49.06 to +47.81 | -52.05 to +50.73 / -55.63 to +56.61 / -48.93 to +47.85 | -52.05 to +50.73 / -55.63 to +56.61 / -48.93 to +47.83 |
+| dec follows a 1 ps difference, both orders | yes / no / yes | yes / no / yes | yes / no / yes |
+| dec follows the trim sign | not recorded | yes / yes / yes | yes / yes / yes |
+| Supply current (uA) | 55.2 / 44.8 / 70.8 | 55.9 / 45.5 / 71.5 | 55.8 / 45.4 / 71.5 |
+| CPU time of the bench (s) | 157 / 154 / 159 | 199 / 118 / 153 | 191 / 137 / 138 |
+
 ## Bang-bang PFD
 
 Both inputs pass through the same two inverters. On the reference side the first inverter drives a 3-bit load DAC. Bit k is one transmission gate of 2^k fins in front of 2^k unit loads. A unit is one wire load (0.15 fF) on the net behind the gate, together with the gate's own junction on that side, because a single wire load on the bit-2 net would make that bit about half as heavy as four units. The fb side carries one 7-fin transmission gate that is always off, with seven units behind it, so the two paths match at code 0. The switches are full transmission gates. NMOS-only switches left the capacitor at vdd - Vth, and that made the steps uneven by a factor of ten.
@@ -97,17 +112,17 @@ The last column is the circuit in xschem/pfd_bb.sch with the deck's `.ic` start.
 
 ## Results
 
-All figures come from the schematic. The typical corner is tt, 0.7 V, 25 C.
+All figures come from the schematic with junction capacitance, in the circuits of xschem/. The typical corner is tt, 0.7 V, 25 C.
 
 | Figure | tt | ss | ff | Deck |
 |---|---|---|---|---|
-| Integrator slope (mV/ps) | 0.757 | 0.533 | 0.981 | bench/pwc.sp |
-| Integrator level at strobe, 500 ps slot (V) | 0.317 | 0.399 | 0.164 | bench/pwc.sp |
-| Offset at trim 0, positive when a looks wider (ps) | -0.06 | -1.20 | -0.09 | bench/pwc.sp |
-| Trim step (ps/code) | 0.81 | 0.87 | 0.77 | bench/pwc.sp |
-| Trim range (ps) | -51.9 to +50.6 | -55.5 to +56.6 | -49.1 to +47.8 | bench/pwc.sp |
+| Integrator slope (mV/ps) | 0.749 | 0.529 | 0.978 | bench/pwc.sp |
+| Integrator level at strobe, 500 ps slot (V) | 0.321 | 0.402 | 0.170 | bench/pwc.sp |
+| Offset at trim 0, positive when a looks wider (ps) | -0.06 | -1.19 | -0.13 | bench/pwc.sp |
+| Trim step (ps/code) | 0.81 | 0.87 | 0.76 | bench/pwc.sp |
+| Trim range (ps) | -52.0 to +50.7 | -55.6 to +56.6 | -48.9 to +47.8 | bench/pwc.sp |
 | dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | bench/pwc.sp |
-| Supply current of integrators, DAC and comparator (uA) | 55 | 45 | 71 | bench/pwc.sp |
+| Supply current of integrators, DAC and comparator (uA) | 56 | 45 | 71 | bench/pwc.sp |
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
 | Dither step (ps) | 0.95 | 1.20 | 0.74 | bench/pfd.sp |
 | Dither half range a (ps) | 3.31 | 4.19 | 2.59 | bench/pfd.sp |
