@@ -111,9 +111,9 @@ Feedback divider, bench/divider.sp at tt:
 
 | Ring clock | N | Output period / input period | clk to fb_clk rise, no junctions | With junctions | Power, no junctions | With junctions |
 |---|---|---|---|---|---|---|
-| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 76.0 / 76.1 ps | 5.7, 5.6, 5.5 uW | 7.2, 7.0, 6.9 uW |
+| 3.2 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 76.0 to 76.1 ps | 5.7, 5.6, 5.5 uW | 7.2, 7.0, 6.9 uW |
 | 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 76.0 ps | 7.2, 7.0, 6.9 uW | 9.0, 8.7, 8.6 uW |
-| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 75.9 / 76.0 ps | 8.9, 8.7, 8.6 uW | 11.2, 10.9, 10.7 uW |
+| 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 75.9 to 76.0 ps | 8.9, 8.7, 8.6 uW | 11.2, 10.9, 10.7 uW |
 
 The junctions lengthen clk to fb_clk by 14 ps and raise the power by about a quarter, and the ratio stays exact. The bench took 414 s of CPU at tt (437 s without junctions). The divider was not run again at ss and ff.
 
