@@ -54,7 +54,7 @@ The latch output and the forced term meet in one AOI21 gate. Its output `clear_b
 
 ## Testbench
 
-bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 200 Ω into an `out_buffer`, which feeds every mux as in the IP. Each mux has its own reference, `sel_pll` and `ref_dead` sources (500 Ω and 1 kΩ, 15 to 20 ps edges) and a 20 fF load. All cases run side by side in one 5.8 ns transient. `.options rshunt=1e9` gives every latch and dynamic node a DC path, and `.ic` starts each mux in the state its case needs (`en_ref`, `dead_hold`, `armed_pll` and `en_pll`), so no mux spends a reference period settling and the operating point converges at tt, ss and ff.
+bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 200 Ω into an `out_buffer`, which feeds every mux as in the IP. Each mux has its own reference, `sel_pll` and `ref_dead` sources (500 Ω and 1 kΩ, 15 to 20 ps edges) and a 20 fF load. All cases run side by side in one 5.8 ns transient. `.options rshunt=1e9` gives every latch and dynamic node a DC path, and `.ic` starts each mux in the state its case needs (`en_ref`, `dead_hold`, `armed_pll` and `en_pll`), so no mux spends a reference period settling and the operating point converges at tt, ss and ff, each at -40 C and 125 C as well (a one-off check with 10 ps runs of the deck's circuit).
 
 | Instances | Case |
 |---|---|
@@ -66,13 +66,16 @@ bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 
 
 The deck prints each instance's shortest pulse (`pulse_ps_NAME`), then `min_pulse_pct`, the shortest high or low output pulse after 0.3 ns as a percent of 222.2 ps. A case that stalls counts as a zero-width pulse, so every instance must toggle at least twice after 5 ns (all cases end on the ring), and the phase cases must be high at 4 ns, in the middle of their reference pulse. The deck also prints the mux's supply power with the ring selected and a second `out_buffer` on its own supply into 20 fF.
 
-| Figure | Value | Run |
-|---|---|---|
-| min_pulse_pct | 49.8 % (110.6 ps) at tt, 49.1 % (109.2 ps) at ss, 49.4 % (109.8 ps) at ff | bench/mux.sp, tt, ss and ff, schematic |
-| mux_power_uw (4.5 GHz, ring selected) | 56.2 µW | bench/mux.sp, tt, schematic |
-| buffer_power_uw (4.5 GHz into 20 fF) | 60.6 µW | bench/mux.sp, tt, schematic |
-| buffer_rise_ps, buffer_fall_ps (20 to 80 %) | 13.5, 10.9 ps | bench/mux.sp, tt, schematic |
-| buffer_duty_pct | 50.6 % | bench/mux.sp, tt, schematic |
+The device symbols now pass drain and source junction areas, and the deck was run again at every corner. Figures without junctions come from the runs before that change.
+
+| Figure | No junctions | With junctions | Run |
+|---|---|---|---|
+| min_pulse_pct | 49.8 % (110.6 ps) at tt, 49.1 % (109.2 ps) at ss, 49.4 % (109.8 ps) at ff | 49.7 % (110.4 ps) at tt, 49.1 % (109.2 ps) at ss, 49.5 % (110.0 ps) at ff | bench/mux.sp, tt, ss and ff, schematic |
+| mux_power_uw (4.5 GHz, ring selected) | 56.2 µW | 58.8 µW | bench/mux.sp, tt, schematic |
+| buffer_power_uw (4.5 GHz into 20 fF) | 60.6 µW | 63.4 µW | bench/mux.sp, tt, schematic |
+| buffer_rise_ps, buffer_fall_ps (20 to 80 %) | 13.5, 10.9 ps | 13.9, 11.3 ps | bench/mux.sp, tt, schematic |
+| buffer_duty_pct | 50.6 % | 50.7 % | bench/mux.sp, tt, schematic |
+| CPU time of the bench | 171 s at tt, 186 s at ss, 204 s at ff | 213 s at tt, 138 s at ss, 174 s at ff | bench/mux.sp, one ngspice thread |
 
 The shortest pulse comes from the ring clock's own duty cycle, not from a switchover.
 
