@@ -115,7 +115,7 @@ Feedback divider, bench/divider.sp at tt:
 | 4.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 76.0 ps | 7.2, 7.0, 6.9 uW | 9.0, 8.7, 8.6 uW |
 | 5.0 GHz | 14, 16, 18 | 14, 16, 18 | 62.3 ps | 75.9 to 76.0 ps | 8.9, 8.7, 8.6 uW | 11.2, 10.9, 10.7 uW |
 
-The junctions lengthen clk to fb_clk by 14 ps and raise the power by about a quarter, and the ratio stays exact. The bench took 414 s of CPU at tt (437 s without junctions). The divider was not run again at ss and ff.
+The junctions lengthen clk to fb_clk by 14 ps and raise the power by about a quarter, and the ratio stays exact. The bench took 414 s of CPU at tt (437 s without junctions). At ss and ff with junctions the ratio is right at every N and frequency, and clk to fb_clk is 105.9 to 106.0 ps and 56.4 ps at 4.0 GHz (85.7 and 47.1 ps without junctions). The bench took 439 s and 333 s of CPU there.
 
 Since the divider is slower, the `align` latency the timing section aims at grew from about 110 ps to about 125 ps. That is 0.50 of a ring cycle at 4.0 GHz and 0.56 at 4.5 GHz, still inside the window of 0.06 to 0.96 cycles, which was measured without junctions and has not been measured again.
 
