@@ -83,10 +83,11 @@ Present sizes (CCS 16 fF, switches 64/32, drivers 28, twin flop) on the l 60n ri
 | Corner | Code | f_free | Ppp | PDR min / max | lock_range_mhz | lock_center_mhz | lock_centre_pct | cpu_s |
 |---|---|---|---|---|---|---|---|---|
 | ss, 0.665 V, 125 C | band 17, fine 66 | 3.9939 GHz | 92.6 deg | -25.8 / 66.8 deg | 64.3 | -14.2 | 72.1% | 506 |
+| ss, 0.665 V, -40 C (`--at temp=-40`) | band 15, fine 106 | 3.9947 GHz | 135.8 deg | -64.7 / 71.1 deg | 94.3 | -2.2 | 52.4% | 419 |
 | tt, 0.7 V, 25 C | band 10, fine 144 | 3.9918 GHz | 121.0 deg | -57.3 / 63.7 deg | 84.0 | -2.2 | 52.6% | 506 |
 | ff, 0.735 V, -40 C | band 6, fine 136 | 3.9926 GHz | 127.1 deg | -64.6 / 62.5 deg | 88.3 | +0.7 | 49.2% | 498 |
 
-At ss the row `lock_range` (40 MHz) is met with 64.3 MHz, Ppp is above the 70 degrees we aimed for, and a ring at zero offset sits at 72% of the lock range, inside the middle half but close to its upper quarter. The PDR falls through zero at about 198 and 18 degrees of ring phase at ss. The PDR was not taken at the other end of the temperature range. The closed run (`--closed`) has not been repeated on the new ring, so the table below still describes the old one.
+At ss the row `lock_range` (40 MHz) is met with 64.3 MHz, Ppp is above the 70 degrees we aimed for, and a ring at zero offset sits at 72% of the lock range, inside the middle half but close to its upper quarter. The PDR falls through zero at about 198 and 18 degrees of ring phase at ss, 125 C. Cold, the same corner pulls much harder, so 125 C is the end that sets the row. The closed run (`--closed`) has not been repeated on the new ring, so the table below still describes the old one.
 
 Before the re-plan (CCS 22 fF, switches 28/14, l 120n ring, no junction areas), schematic:
 
@@ -142,5 +143,5 @@ Eight phases are too coarse at ss, where the PDR's minimum is narrow. The same c
 
 - At ss a ring at zero offset sits at 72% of the lock range, so the margin to the upper quarter is small. Wider switches move it further down at the cost of load (the sizing table), and the DCO would then need more current again.
 - The falling branches stay clear of the slope of -2 at which lock turns into a two-period cycle: their steepest sampled segment is about -1.2 at ff and tt.
-- ss at -40 C, the other temperature crossings and mismatch have not been run for the PDR. The closed injection run and the spur at zero offset have not been repeated on the new ring.
+- tt and ff at their other temperatures and mismatch have not been run for the PDR. The closed injection run and the spur at zero offset have not been repeated on the new ring.
 - The CSCS loads stage 1 with 16 fF and 96 switch fins, so the DCO's tuning curve must always be taken with it (`bench/dco.py` does).
