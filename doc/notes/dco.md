@@ -62,7 +62,7 @@ Before the re-plan, with the CSCS but no junctions, the last CI run gave a top c
 | `signoff sim ... fine_dac --corner ss` | 95.0 nA | 0.912 LSB | 0.818 LSB | 16 of 16 | ±24.4% | 34.8 |
 | `signoff sim ... fine_dac --corner ff` | fails: the operating point of one code of seed 6 does not converge | | | | | |
 
-At ff, -40 C the operating points from scratch stop converging at a few codes of some seeds, with ngspice reporting a singular matrix at the thermal and drain nodes of the output PMOS. A gmin of 0.1 nS, a series resistor to the vring source and looser tolerances each moved the failure to another seed, and a DC sweep of a decoded code voltage converged but returned a wrong point at one code (seed 3, -8 LSB at 147 to 148, where separate operating points give +1 LSB). Mismatch runs at the typical corner elsewhere in the project, so we run this bench at tt and ss, and the ff case stays open.
+At ff, -40 C the operating points from scratch stop converging at a few codes of some seeds, with ngspice reporting a singular matrix at the thermal and drain nodes of the output PMOS. We tried four ways around it. A gmin of 0.1 nS (kept), a series resistor to the vring source and looser tolerances each moved the failure to another seed. Stepping the codes in Gray order changed nothing. A DC sweep of a decoded code voltage converged everywhere but returned a wrong point at ff (seed 3, -8 LSB at 147 to 148, where separate operating points give +1 LSB), and a `.nodeset` of the nominal levels made every seed converge at ff but returned a wrong point at tt (seed 3, -30 LSB at 175 to 176, with the leg of a closed switch left at 0.65 V). Mismatch runs at the typical corner elsewhere in the project, so we run this bench at tt and ss, and the ff case stays open.
 
 Each code's current is set by resistor ratios, and a threshold offset only moves the follower, the mirror or a switch. The first two scale every code alike, and the switches are sized so that their on-resistance is at most 1% of their leg. The range itself moves by about ±25 to ±30% from seed to seed, mostly from the mirror pair in weak inversion.
 
