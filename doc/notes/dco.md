@@ -90,6 +90,8 @@ Each code's current is set by resistor ratios, and a threshold offset only moves
 
 ## Open points
 
+- The loop bench stops at ss (`signoff sim ... loop --corner ss`): after four start runs the ring ran 1.2 MHz below 4.0 GHz, well inside the bench's 5 MHz, but 0.25 mV of "bias kick" was left against its limit of 0.15 mV. The bench presets vbias against the kick it measured at 5 ns, on the assumption that the bias remembers the ring's start. The new bias recovers from a preset within about 1 ns, and at ss, 125 C vbias sits 0.25 to 0.47 mV below its operating-point level for as long as the ring runs (0.10 mV at tt, 0.01 mV at ff), so no preset can cancel it. The preset and its criterion in `bench/loop.py` no longer fit this DCO.
+
 - The band DAC still has one device a binary cell, so under mismatch its bands are not monotonic and the overlap is not held. The fine range itself moves by about ±25% from part to part. Neither is checked by a bench yet.
 - Kdco at the 4.0 GHz code spreads from 0.44 (ss, 125 C) to 0.85 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
 - Noise has not been simulated. The bias noise now reaches the ring up to about 100 MHz.
