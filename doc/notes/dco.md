@@ -52,6 +52,8 @@ The rows of the specification are `band_targets` (target_inside_mhz ≥ 0) and `
 
 Before the re-plan, with the CSCS but no junctions, the last CI run gave a top code of 4.28 GHz (tt, 125 C), 3.61 GHz (tt, -40 C), 3.75 GHz (ss, 125 C), 3.13 GHz (ss, -40 C) and 4.13 GHz (ff, -40 C), so 4.5 GHz was out of reach almost everywhere.
 
+The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) calibrated this DCO at band 10, fine 142 (Kdco 0.643 MHz a step, a band worth 179.4 fine codes), and its start runs retuned it to band 10, fine 185 at 0.25 MHz below 4.0 GHz with 0.10 mV of bias kick left, against 1.4 mV before. The closed run then held 16 output cycles in every period with 1.62 ps of wander and a reference spur of -49.3 dBc, at 0.526 mW for the analog top and 0.0453 ns of simulated time a CPU-second (896 CPU-s for the closed run, 1245 for the bench). The calibration read the ring 28 MHz faster than the start runs did. We have not separated the causes, but the bias now settles to within a few MHz in 3 ns, so the likely one is the stage-2 load: `common.dco_at_code` puts 2-fin inverters where the top has the real divider and output buffer.
+
 ### Fine DAC under mismatch
 
 `bench/fine_dac.py` (command bench `fine_dac`) sweeps all 256 codes at DC, with the bias and the fine DAC into vring held at 0.57 vdd. Every one of their 17 transistors gets BSIM-CMG's DELVTRAND drawn with a 10 mV sigma, for seeds 1 to 16.
@@ -62,7 +64,7 @@ Before the re-plan, with the CSCS but no junctions, the last CI run gave a top c
 | `signoff sim ... fine_dac --corner ss` | 95.0 nA | 0.912 LSB | 0.818 LSB | 16 of 16 | ±24.4% | 34.8 |
 | `signoff sim ... fine_dac --corner ff` | fails: the operating point of one code of seed 6 does not converge | | | | | |
 
-At ff, -40 C the operating points from scratch stop converging at a few codes of some seeds, with ngspice reporting a singular matrix at the thermal and drain nodes of the output PMOS. A gmin of 0.1 nS, a series resistor to the vring source and looser tolerances each moved the failure to another seed, and a DC sweep of a decoded code voltage converged but returned a wrong point at one code (seed 3, -8 LSB at 147 to 148, where separate operating points give +1 LSB). Mismatch runs at the typical corner elsewhere in the project, so we run this bench at tt and ss, and the ff case stays open.
+At ff, -40 C the operating points from scratch stop converging at a few codes of some seeds, with ngspice reporting a singular matrix at the thermal and drain nodes of the output PMOS. We tried four ways around it. A gmin of 0.1 nS (kept), a series resistor to the vring source and looser tolerances each moved the failure to another seed. Stepping the codes in Gray order changed nothing. A DC sweep of a decoded code voltage converged everywhere but returned a wrong point at ff (seed 3, -8 LSB at 147 to 148, where separate operating points give +1 LSB), and a `.nodeset` of the nominal levels made every seed converge at ff but returned a wrong point at tt (seed 3, -30 LSB at 175 to 176, with the leg of a closed switch left at 0.65 V). Mismatch runs at the typical corner elsewhere in the project, so we run this bench at tt and ss, and the ff case stays open.
 
 Each code's current is set by resistor ratios, and a threshold offset only moves the follower, the mirror or a switch. The first two scale every code alike, and the switches are sized so that their on-resistance is at most 1% of their leg. The range itself moves by about ±25 to ±30% from seed to seed, mostly from the mirror pair in weak inversion.
 
@@ -87,6 +89,8 @@ Each code's current is set by resistor ratios, and a threshold offset only moves
 **The three-cycle sweep misread one code.** At ff, -40 C, band 30 fine 255 read 10 MHz low when measured from 0.8 ns, which made band 30's overlap look like 23.6% instead of 29.6%. The sweep now starts measuring at 1.5 ns.
 
 ## Open points
+
+- The loop bench stops at ss (`signoff sim ... loop --corner ss`): after four start runs the ring ran 1.2 MHz below 4.0 GHz, well inside the bench's 5 MHz, but 0.25 mV of "bias kick" was left against its limit of 0.15 mV. The bench presets vbias against the kick it measured at 5 ns, on the assumption that the bias remembers the ring's start. The new bias recovers from a preset within about 1 ns, and at ss, 125 C vbias sits 0.25 to 0.47 mV below its operating-point level for as long as the ring runs (0.10 mV at tt, 0.01 mV at ff), so no preset can cancel it. The preset and its criterion in `bench/loop.py` no longer fit this DCO.
 
 - The band DAC still has one device a binary cell, so under mismatch its bands are not monotonic and the overlap is not held. The fine range itself moves by about ±25% from part to part. Neither is checked by a bench yet.
 - Kdco at the 4.0 GHz code spreads from 0.44 (ss, 125 C) to 0.85 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
