@@ -49,7 +49,7 @@ def test_first_kick_removes_what_the_pdr_says(tmp_path, start):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_decision_sign_sets_the_way_the_trim_runs(tmp_path, sign):
     params = dict(corner(), pwc_sign=sign, pwc_offset_s=20 * 0.8e-12, case_first_edge_s=1e-9,
-                  case_release_s=0.5e-6, case_stop_s=16e-6, case_hold_s=0.5e-6, case_report_periods=0,
+                  case_release_s=0.5e-6, case_stop_s=30e-6, case_hold_s=0.5e-6, case_report_periods=0,
                   case_expect_cal_fail=0, case_start_track=0, case_nsel=1, case_preset_band=16,
                   case_preset_fine=128, case_preset_trim=0)
     vvp = model.build(tmp_path)
