@@ -24,8 +24,8 @@ First round
      - high
      - A 3-bit LFSR drives a load DAC on the PFD's reference input in ACQUIRE, spreading the edge evenly over
        ±a with a ≈ 3 ps, so K_bb = 1/a.
-     - ``pfd_bb`` has the 3-bit dither input and ``bench/pfd.sp`` prints the step. The loop_bandwidth and
-       phase_margin rows need the model, which is not built yet (pending).
+     - ``bench/pfd.sp`` prints the step at every corner. The ``model`` bench measures Kdco and a at each corner,
+       prints them with their ratio, and judges loop_bandwidth and phase_margin (see L1-10).
    * - DR-2
      - A two-flop read of the reference count makes the loss-of-reference flag late: 4.71 periods at N = 14.
      - high
@@ -39,8 +39,8 @@ First round
      - high
      - One code a decision for 64 frames, then 1/8 code, leaving on 8 reversals; CAL_FAIL at the rail; a 7-bit
        trim DAC with a step of 1 ps or less.
-     - ``tests/rtl/tb_logic.sv`` checks the gear change and the exit. The ±4σ and past-the-rail cases need the
-       model around the logic (pending).
+     - ``tests/rtl/tb_logic.sv`` checks the gear change and the exit. Logic bench ``trim_plus_4sigma``,
+       ``trim_minus_4sigma`` and ``trim_past_rail`` (CAL_FAIL set, the part stays in TRIM on the reference).
    * - DR-4
      - The plan swapped the width sensitivities of N = 14 and N = 18.
      - low
@@ -69,7 +69,7 @@ First round
        part.
      - medium
      - A HOLD state with priority over every event.
-     - HOLD is not built yet (pending).
+     - Logic bench ``dead_reference``, ``outage_acquire`` and ``outage_drift_hold`` (no CAL_FAIL, relock).
    * - DR-9
      - Multi-bit registers crossed bit by bit can step the band from 15 to 31 for one period.
      - medium
@@ -80,7 +80,8 @@ First round
      - The MASH 1-1 adds −1 to +2, so an integer of 254 wraps to a −128 MHz step.
      - medium
      - The fine integer is held within 1 to 253.
-     - ``tests/rtl/tb_logic.sv`` drives the integral to both rails.
+     - ``tests/rtl/tb_logic.sv`` drives the integral to both rails; logic bench ``ftl_rail_high`` and
+       ``ftl_rail_low``.
    * - DR-11
      - The CPU table did not add up, and the loop run sat at the 30-minute fallback.
      - medium
@@ -105,28 +106,33 @@ Second round
        good part.
      - high
      - On return, pick the gear from a measured frequency error, and the first gear if ACQUIRE never completed.
-     - HOLD and the gears are not built yet (pending, with an outage during ACQUIRE and a 40 MHz drift case).
+     - The sequencer counts reference edges against feedback edges for one window on return and picks the
+       gear from it. Logic bench ``outage_acquire`` and ``outage_drift_hold``.
    * - R2-2
      - A slip of a few output cycles moves the injected edge out of slot 0, which can reverse the FTL, and the
        2-count slip rule misses it while lock stays asserted.
      - high
      - In TRACK, check the feedback edge against the reference edge to within one output cycle; on a slip drop
        lock, stop the FTL and realign the frame.
-     - The slip detector is not built yet (pending, with slips of one to four cycles).
+     - Logic bench ``slip_advance_1`` to ``_4`` drop lock and realign the frame. ``slip_retard_1`` to ``_4`` are
+       missed: the feedback edge already sits after the reference in TRACK, so a later edge changes neither
+       ``early`` nor the decisions (pending, r2-2-short-slips and logic_bench).
    * - R2-3
      - A two-period frame always sees the same toggle direction, so a 6 ps asymmetry between rising and falling
        flips becomes a 6 MHz tracking error that trim can't see.
      - medium
      - Alternate slot 0 between odd and even reference periods, so the FTL averages both flips.
-     - Open (pending): the frame control and a bench that characterises both flip directions. The ``loop``
-       bench's transistor run at tt shows the output phase alternating by about 0.6 ps from one reference period
-       to the next, which fits the two flip directions.
+     - ``pwc_frame`` inserts an idle period every 32 frames, so the FTL sees both flip directions
+       (``tests/rtl/tb_logic.sv``). No bench characterises the two directions on transistors (pending). The
+       ``loop`` bench's transistor run at tt shows the output phase alternating by about 1.7 ps from one
+       reference period to the next.
    * - R2-4
      - The offset is trimmed only at start-up. A current-based trim scales with bias, so a supply moving from
        0.665 V to 0.735 V after lock leaves about 6 ps uncancelled.
      - medium
      - Keep the start-up trim and insert occasional free-pulse trim frames in TRACK with the FTL paused.
-     - Open (pending): a model case that moves supply and temperature after lock.
+     - Trim bursts of 8 frames every 128 frames in TRACK with the FTL paused; ``tests/rtl/tb_logic.sv`` follows a
+       6 ps offset step. No model case moves supply and temperature after lock (pending).
    * - R2-5
      - Seven signed bits of at most 1 ps reach ±64 ps, which at the slow corner's integrator slope covers 31 mV
        against a 4σ StrongARM offset of 57 mV. The trim bench reads the integrator difference and misses the
@@ -179,34 +185,39 @@ stand in ``signoff/pending``.
    * - L1-3
      - With the CSCS on, the top code misses 4.5 GHz everywhere but ff hot and 4.0 GHz at ss.
      - high
-     - Open: the ring and DACs are to be re-planned with the CSCS and every stage-2 load on. The DCO bench
-       now carries the same stage-2 loads as the top.
-     - ``dco`` bench rows; ``pdr`` at ss (pending).
+     - Ring at l 60n with 128-fin inverters, a Vgs-referenced bias so the curve moves with the resistor alone, DAC
+       currents raised for the 16 fF CSCS. Top code 5.007 GHz at ss 125 °C, bottom code 3.058 GHz at ff 125 °C,
+       overlap 29.1 to 31.6% (doc/notes/dco.md).
+     - ``dco`` bench rows band_targets and band_overlap at every corner and both temperatures; ``pdr`` at ss
+       (lock_range).
    * - L1-4
      - The ring can run in a second, slower mode.
      - high
-     - Open.
-     - ``dco`` bench with seeded random starts (pending).
+     - Latch at 3/4 of the main inverters, which breaks the tie that held p1 = n1 (doc/notes/dco.md).
+     - ``dco`` bench ``fundamental_starts``: eight seeded random starts at the bottom, 4.0 GHz and top codes,
+       8 of 8 at every corner and temperature in the design runs.
    * - L1-5
      - The ``dco`` bench loses codes at −40 °C and the ``mux`` deck its operating point at ff.
      - medium
      - Every block deck (``pfd``, ``divider``, ``pwc``, ``pwc_counter``, ``mux``) starts the same way:
        ``rshunt`` gives every node a DC path, and ``.ic`` is set only where a case needs a held state (the
-       ``mux`` deck). The ``pfd`` deck no longer starts with ``uic``. In CI the ``dco`` bench ran every code at both ends of the temperature range at every corner once
-       its stage-2 loads became the top's, but its deck got no defined start of its own, so the cause is not
-       understood and the ``dco`` part stays open.
+       ``mux`` deck). The ``pfd`` deck no longer starts with ``uic``. The ``dco`` and ``pdr`` decks give every node a
+       DC path with ``rshunt`` and start the ring from ``.ic`` levels.
      - ``mux_min_pulse`` at every corner; short runs of each block deck at tt, ss and ff, each at −40 and
        125 °C; ``band_overlap`` (pending).
    * - L1-6
      - The fine DAC is not monotonic under 10 mV threshold mismatch.
      - high
-     - Open.
-     - A fine-DAC sweep over 16 seeds (pending).
+     - Binary resistor legs held at Vgs of the bias reference and one mirror into vring, so a threshold offset
+       scales every code alike.
+     - ``fine_dac`` bench: 16 seeds, worst step 0.932 LSB at tt and 0.818 LSB at ss, monotonic in every seed.
+       At ff its operating point fails at one code of one seed (open, doc/notes/dco.md).
    * - L1-7
      - At ss the lock point sits 4 MHz from the lock range's upper edge, and the trim covers about 4σ only at tt.
      - medium
-     - Open.
-     - ``pdr`` and the trim bench at ss (pending).
+     - CSCS switches of 64/32 fins on 16 fF, sized for the lock point at ss (doc/notes/injection.md). The trim
+       range at ss is left to the trim bench.
+     - ``pdr`` at ss: lock range 64.3 MHz, zero offset at 72% of the range. Trim bench at ss (pending).
    * - L1-8
      - The PDR's measurement code had no tests.
      - medium
@@ -220,16 +231,18 @@ stand in ``signoff/pending``.
    * - L1-10
      - Kdco/a spreads about 2.1 to 1 over corners.
      - high
-     - Open.
-     - ``model`` bench at every corner (pending).
+     - A loop-gain calibration in ACQUIRE's last gear: a ±2-step square wave on the fine code, correlated with
+       ``early`` over 1023 periods, scales Kp and Ki (doc/notes/logic.md).
+     - ``tests/rtl/tb_logic.sv`` over five Kdco and a pairs; ``model`` bench at every corner prints Kdco, a,
+       their ratio and the calibrated gains, and judges loop_bandwidth.
    * - L1-11
      - No figure has junction capacitance.
      - high
      - The device symbols pass junction areas and perimeters from ``nfin``. The block decks were run again
        with them, and each design note gives the figures beside the ones without junctions. With junctions the
        PFD missed ``early`` at +1 and +2 ps until its sampling delay was made longer. The ``dco``, ``pdr``,
-       ``model`` and ``loop`` benches have not been run with junctions yet (open).
-     - The block decks at tt, ss and ff; the ``dco`` and ``loop`` benches (pending).
+       ``model`` and ``loop`` benches ran with them in CI.
+     - Every bench; the README states the diffusion rule.
    * - L1-12
      - A trim bench that searches per seed is slow and returns the loop's own null.
      - medium
