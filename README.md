@@ -98,19 +98,24 @@ plain deck with `python3 bench/run.py bench/DECK.sp --corner tt`.
 The `loop` bench first calibrates the ring at the corner on the injection bench's deck (DCO, CSCS, reference
 buffer and the stage-2 loads of the top). It finds the band and fine code for 4.0 GHz, measures the fine gain
 there, and sweeps one injection kick over eight ring phases to find the lock phase, the peak-to-peak pulling and
-the delay from `ref_in` to a flip. Start runs of 7 ns on the ring with its CSCS, reference buffer, divider, output
-buffer and counter input (the logic in d_cosim, held in reset) then give the frequency in place, the divider's
-first edge and a preset for the DCO's bias, which would otherwise keep the kick of the ring's start for about
-100 ns (doc/notes/loop.md). The code is retuned until the ring runs within 5 MHz of 4.0 GHz.
+the delay from `ref_in` to a flip. Start runs of 11 ns on the ring with its CSCS, reference buffer, divider,
+output buffer and counter input (the logic in d_cosim, held in reset) then give the frequency in place, the
+divider's edges and a preset for the DCO's bias. The code is retuned until the ring runs within 5 MHz of
+4.0 GHz.
 
 The whole analog top then runs on transistors with the logic in d_cosim (Icarus). The logic shows the preset codes
-from its first input event, injects from the start, leaves reset after the first divider edge and enters TRACK
-three divider edges later. The first reference edge falls 30° past the lock phase on the ring edge that launches
-the first divider edge, so the PWC's EN slot has the injected edge in its middle. A transistor run of the
-architecture's 36-period timeline would take over an hour of CPU a corner, so the loop uses the specification's
-fallback: ten reference periods on transistors, whose last eight give the phase wander, the spur, the power, the
-16 output cycles of every period (a wrong count fails the run) and the FTL's decisions, and a behavioural settling
-run fitted to the corner for the phase-step response. Each figure names its run.
+from its first input event and injects from the start. The ring and its bias settle over the first few
+nanoseconds, so the first reference edge comes on the third divider edge, 30° off the lock phase on the ring edge
+that launches it, so the PWC's EN slot has the injected edge in its middle. The start goes to the side of the lock
+point that the measured PDR pulls back harder, because the unstable zero of the PDR can lie closer than 30° on
+the other side. The logic leaves reset just after that edge and enters TRACK three divider edges later. A
+transistor run of the architecture's 36-period timeline would take over an hour of CPU a corner, so the loop uses
+the specification's fallback: ten reference periods on transistors, whose last eight give the phase wander, the
+spur, the power, the 16 output cycles of every period (a wrong count fails the run) and the FTL's decisions beside
+the sign of the free-running offset, and a behavioural settling run fitted to the corner for the phase-step
+response. The real-number model then replays the transistor run's start from the same codes and start error, and
+`model_error_pct` is the largest difference of the per-period output phase between the two, as a share of the start
+error. Each figure names its run.
 
 ## CPU time
 
