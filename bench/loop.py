@@ -78,13 +78,9 @@ SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_cl
          "xdut.xdco.vbias"]
 
 # The operating point sees band and fine at 0 (d_cosim puts nothing out before its first input event) and the
-# ring held on one side of its latches. When the codes arrive and the ring starts, the DAC sources' drains move
-# to vring and kick vbias through their gate-drain capacitance, and the bias filter (100 kOhm, 1 pF) holds the
-# kick for several hundred ns. The start run measures it at 5 ns, once the ring runs steadily, and the next run
-# presets vbias by the opposite amount.
+# ring held on one side of its latches. When the codes arrive and the ring starts, vbias moves and settles again
+# within a few ns; the start run prints how far it stands from its starting level at 5 ns.
 KICK_AT = 5e-9
-# about 5 MHz of the ring's frequency at tt
-KICK_LEFT = 0.15e-3
 START_RUNS = 4
 
 
@@ -128,7 +124,7 @@ def start_subckt():
     return body + "\n" + ".subckt" + COUNTER_INPUT.split(".subckt", 1)[1]
 
 
-def start_state(ctx, whole, vbias=None):
+def start_state(ctx, whole):
     """Initial conditions for the operating point of the run.
 
     The ring starts on one side of its latches, as in the injection bench, which puts it in its fundamental
@@ -140,8 +136,6 @@ def start_state(ctx, whole, vbias=None):
     vdd = ctx.vdd
     values = {"xdut.p1": 0.0, "xdut.n1": vdd, "xdut.p2": 0.0, "xdut.n2": vdd}
     values |= {f"xdut.xref_buffer.{net}": level * vdd for net, level in TOGGLE.items()}
-    if vbias is not None:
-        values["xdut.xdco.vbias"] = vbias
     netlist = ctx.netlist.read_text()
     for cell, path in DYNAMIC.items():
         if whole or path.split(".")[1] not in OFF_RING:
@@ -263,7 +257,7 @@ def logic_block(ctx, codes, release):
 
 
 def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None):
-    state = " ".join(f"v({node})={value:.6g}" for node, value in start_state(ctx, whole, codes.get("vbias")).items())
+    state = " ".join(f"v({node})={value:.6g}" for node, value in start_state(ctx, whole).items())
     saves = " ".join(f"v({name})" for name in SAVED) + " i(vdd)"
     return "\n".join([
         f"* {title}",
@@ -318,22 +312,18 @@ def retune(codes, error):
 
 
 def plan(ctx, codes):
-    """Start runs of the ring with the CSCS and its loads: the bias preset, the frequency in place and the
-    divider's edges.
+    """Start runs of the ring with the CSCS and its loads: the frequency in place and the divider's edges.
 
-    The logic is held in reset throughout, so the DACs see the preset codes exactly as in the whole top. The
-    first run starts from the bias's own operating point and gives the kick; every later run presets vbias
-    against it and retunes the code until the ring runs within LOCK_MARGIN of 4.0 GHz.
+    The logic is held in reset throughout, so the DACs see the preset codes exactly as in the whole top. The code
+    is retuned until the ring runs within LOCK_MARGIN of 4.0 GHz.
     """
-    cpu, natural = 0.0, None
+    cpu = 0.0
     for attempt in range(START_RUNS):
         t, waves, spent = run_loop(ctx, codes, [], START_STOP, f"start_{attempt}", whole=False)
         cpu += spent
         bias = waves["xdut.xdco.vbias"]
-        if natural is None:
-            natural = float(bias[0])
         settled = (t > KICK_AT - 0.5e-9) & (t < KICK_AT + 0.5e-9)
-        kick = float(np.mean(bias[settled])) - natural
+        kick = float(np.mean(bias[settled])) - float(bias[0])
         ring = ring_edges(t, waves)
         late = ring[ring > START_STOP - 2e-9]
         if len(late) < 6:
@@ -341,21 +331,18 @@ def plan(ctx, codes):
         frequency = 1 / np.mean(np.diff(late))
         error = F_TARGET - frequency
         print(f"# start run {attempt}: band {codes['band']} fine {codes['fine']} at {frequency / 1e9:.5f} GHz, "
-              f"vbias {1e3 * (float(bias[0]) - natural):+.3f} mV at the start and {1e3 * kick:+.3f} mV "
-              f"at {KICK_AT * 1e9:.0f} ns", flush=True)
-        if attempt > 0 and abs(error) < LOCK_MARGIN and abs(kick) < KICK_LEFT:
+              f"vbias {1e3 * kick:+.3f} mV from its start at {KICK_AT * 1e9:.0f} ns", flush=True)
+        if abs(error) < LOCK_MARGIN:
             break
-        codes = dict(codes, vbias=float(bias[0]) - kick)
-        if attempt > 0 or abs(error) > 5 * LOCK_MARGIN:
-            codes = retune(codes, error)
+        codes = retune(codes, error)
     else:
         raise common.SimulationFailed(f"after {START_RUNS} start runs the ring runs {-error / 1e6:.1f} MHz off "
-                                      f"4.0 GHz with {1e3 * kick:+.3f} mV of bias kick left")
+                                      f"4.0 GHz")
 
     fb = measure.crossings(t, waves["fb_clk"], ctx.vdd / 2, rising=True)
     if len(fb) < 2:
         raise common.SimulationFailed(f"the divider gave {len(fb)} edges in the {START_STOP * 1e9:.0f} ns start run")
-    codes["bias_kick_mv"] = 1e3 * (natural - codes["vbias"])
+    codes["bias_kick_mv"] = 1e3 * kick
     return codes, frequency, ring, fb, cpu
 
 
