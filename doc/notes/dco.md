@@ -52,7 +52,7 @@ The rows of the specification are `band_targets` (target_inside_mhz ≥ 0) and `
 
 Before the re-plan, with the CSCS but no junctions, the last CI run gave a top code of 4.28 GHz (tt, 125 C), 3.61 GHz (tt, -40 C), 3.75 GHz (ss, 125 C), 3.13 GHz (ss, -40 C) and 4.13 GHz (ff, -40 C), so 4.5 GHz was out of reach almost everywhere.
 
-The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) calibrated this DCO at band 10, fine 142 (Kdco 0.643 MHz a step, a band worth 179.4 fine codes), and its start runs retuned it to band 10, fine 185 at 0.25 MHz below 4.0 GHz with 0.10 mV of bias kick left, against 1.4 mV before. The closed run then held 16 output cycles in every period with 1.62 ps of wander and a reference spur of -49.3 dBc, at 0.526 mW for the analog top and 0.0453 ns of simulated time a CPU-second (896 CPU-s for the closed run, 1245 for the bench). The calibration read the ring 28 MHz faster than the start runs did. We have not separated the causes, but the bias now settles to within a few MHz in 3 ns, so the likely one is the stage-2 load: `common.dco_at_code` puts 2-fin inverters where the top has the real divider and output buffer.
+The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) calibrated this DCO at band 10, fine 142 (Kdco 0.643 MHz a step, a band worth 179.4 fine codes), and its start runs retuned it to band 10, fine 185 at 0.25 MHz below 4.0 GHz with 0.10 mV of bias kick left, against 1.4 mV before. The closed run then held 16 output cycles in every period with 1.62 ps of wander and a reference spur of -49.3 dBc, at 0.526 mW for the analog top and 0.0453 ns of simulated time a CPU-second (896 CPU-s for the closed run, 1245 for the bench). At ff (`--corner ff`) the same bench locked with 16 output cycles in every period, 1.45 ps of wander and a spur of -44.5 dBc at 0.582 mW (band 6, fine 163; 947 CPU-s for the closed run). At tt the calibration read the ring 28 MHz faster than the start runs did. We have not separated the causes, but the bias now settles to within a few MHz in 3 ns, so the likely one is the stage-2 load: `common.dco_at_code` puts 2-fin inverters where the top has the real divider and output buffer.
 
 ### Fine DAC under mismatch
 
