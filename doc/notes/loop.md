@@ -6,18 +6,23 @@ That finds the band and fine code for 4.0 GHz, the fine gain there and the size 
 injection kick swept over eight ring phases gives the PDR, its falling zero (the lock phase) and the delay from
 `ref_in` to a flip. The `loop` bench then runs two kinds of transistor deck with the logic in d_cosim:
 
-1. Start runs of 7 ns on the ring alone with the CSCS, the reference buffer, the feedback divider, the output
+1. Start runs of 11 ns on the ring alone with the CSCS, the reference buffer, the feedback divider, the output
    buffer and the frame counter's input inverter (about a quarter of the top's instances), with the logic held
-   in reset and the reference low. They give the ring's frequency in place, the divider's first edges and the
-   bias preset described below. Until the ring runs within 5 MHz of 4.0 GHz with less than 0.1 mV of bias kick
-   left, band and fine move together by the measured error and the run is repeated, three runs at most.
-2. The closed run of the whole analog top, from the last start run's codes and bias preset. The logic shows the preset codes from its first input event and
-   leaves reset just after the first divider edge, which its flops need to take their reset. With `start_track`
-   set it injects from the start and enters TRACK three divider edges after the release. The first reference
-   edge is placed on the ring edge that launches the first divider edge, 30° past the lock phase, so the PWC's
-   EN slot has the injected edge in its middle. Ten reference periods follow. The last eight give the output
-   phase wander, the reference spur (FFT over whole periods of `clk_out`) and the supply power. The run also
-   prints the output cycles in each period and the FTL's decisions.
+   in reset and the reference low. They give the ring's frequency in place and the divider's edges. Until the
+   ring runs within 5 MHz of 4.0 GHz, band and fine move together by the measured error and the run is
+   repeated, four runs at most.
+2. The closed run of the whole analog top, from the last start run's codes. The logic shows the preset codes from
+   its first input event and injects from the start (`start_track` set). The first reference edge is placed on
+   the ring edge that launches the third divider edge, 30° off the lock phase, so the ring and its bias have
+   settled and the PWC's EN slot has the injected edge in its middle. The logic leaves reset just after that
+   edge, so its flops have taken their reset on the divider edges before, and enters TRACK three divider edges
+   later. Ten reference periods follow. The last eight give the output phase wander, the reference spur (FFT
+   over whole periods of `clk_out`) and the supply power. The run also prints the output cycles in each of the
+   last eight periods, the output phase of every period and the FTL's decisions beside the sign of the
+   free-running offset at the run's code.
+3. The real-number model replays the closed run from the same codes and the same start error
+   (`bench/model.py`), and `model_error_pct` is the largest per-period difference of output phase, as a share of
+   the start error. Both runs also print the share of the start error that the first kick removes.
 
 Both kinds of deck start from the same state (ring on one side of its latches, reference toggle as in the
 injection bench, TSPC and latch nets at 0 V for the operating point), so the ring and the divider follow the same
@@ -45,8 +50,9 @@ and holds the internal nets of those leaves at 0 V for the operating point.
 3.61 to 3.67 GHz with a wobbling period, where the same code runs at 3.87 GHz when the ring starts from its
 operating point with one side of each latch pulled. The BSIM-CMG internal nodes can't be given initial conditions,
 so a `uic` start always kicks the ring. The loop deck therefore starts from the operating point. A ring with two
-stable modes is a fault of the DCO itself, because a part could power up in the slow one. It stays open in the
-pending list until the DCO has a start-up check or a latch ratio that leaves one mode.
+stable modes is a fault of the DCO itself, because a part could power up in the slow one. The re-planned ring's
+latch at 3/4 of the main inverters leaves one mode, and the `dco` bench starts it from eight seeded random states
+at every corner (doc/notes/dco.md).
 
 **The logic put nothing out before its first event.** Icarus evaluates only when an input moves, and d_cosim
 takes no event from the operating point, so the DACs read band 0 and the ring ran at 2.52 GHz. Its flops also
@@ -59,20 +65,30 @@ the one input event the logic needs, and the codes reach the DACs about 20 ps in
 over the first divider edge, so every flop takes its reset on that clock edge. The logic bench checks the preset
 outputs on a copy of the logic that sees no edge of `rst_n` or its clock at all.
 
-**The DCO's bias remembers how the ring started.** The operating point sees band and fine at 0 and the ring held
-on one side of its latches. When the codes arrive and the ring starts, the drains of the band and fine DAC sources
-move from their operating-point levels to vring and pull vbias through their gate-drain capacitance. At tt vbias
-fell by about 1.4 mV, and the bias filter (100 kΩ and 1 pF) holds most of that for about 100 ns. The ring's
-frequency moves by about 33 MHz per mV of vbias, so the first closed run saw the free-running frequency fall by
-about 9 MHz over its 40 ns as vbias recovered, and the injected phase drifted with it. The start runs now measure
-what is left of the kick at 5 ns, and the next run presets vbias by the opposite amount (the specification lets
-the run start from preset voltages), so the bias is settled once the ring runs. With the kick cancelled, the ring
-at band 30, fine 171 ran at 3.972 GHz at tt instead of 4.017 GHz.
+**The DCO's bias remembered how the ring started.** With the first DCO, the codes' arrival and the ring's start
+pulled vbias by about 1.4 mV through the DAC sources' gate-drain capacitance, and the 100 kΩ, 1 pF bias filter held
+that for about 100 ns (about 33 MHz per mV at tt). The first closed run saw the free-running frequency fall by
+about 9 MHz over its 40 ns, and the start runs then preset vbias against the kick. The re-planned DCO has a
+Vgs-referenced bias with 0.5 pF on its output diode and settles within a few ns (doc/notes/dco.md), so the preset
+is gone. At ss 125 °C vbias runs 0.25 to 0.47 mV below its operating-point level while the ring oscillates, which
+no preset can cancel, and the preset's 0.15 mV test stopped the ss loop after four start runs.
 
-The calibration decks of the `dco` and `pdr` benches start the ring from an operating point with the codes
-already applied, but the ring's own start still kicks vbias by about 1 mV, so their short runs read the ring
-about 29 MHz fast at tt. The loop's start runs retune for this in place. A band spill in ACQUIRE kicks the bias the
-same way on a smaller scale. The bias filter's long memory is listed for the DCO's re-plan.
+**The first reference edge came while the ring was still settling.** With the fast bias the closed run's ring ran
+28 MHz fast for its first nanosecond and settled over about 5 ns, while the first reference edge came at 0.4 ns. The
+first kick then seemed to go the wrong way (output phase −8.5 ps, then −30.4 ps, then −5.2 ps; `loop` bench at tt),
+the wander over the last eight periods read 6.7 ps and the model's replay disagreed by 61%. The first edge now
+comes on the third divider edge, about 8 ns into the run.
+
+**The logic flagged a dead reference before the first edge.** Released from reset at the first divider edge, the
+logic then waited about 8 ns for a reference edge, so its loss-of-reference detector flagged, HOLD turned
+injection off, and the run stopped with a time step too small at the first reference edge. The logic now stays in
+reset until just after the first reference edge, as it did when that edge came first.
+
+**A start 30° past the lock point sat next to the unstable zero.** On the re-planned CSCS the PDR at tt falls
+through zero at 198° and rises through zero again about 37° later, so a start 30° past the lock point was pulled
+back by only a few degrees a kick, and the model took four periods to settle. The bench now starts on the side of
+the lock point that the measured PDR pulls back harder (`measure.pull_in_side`), which at tt is 30° before it.
+With these three changes the tt run settled within one period and the model agreed within 4.4%.
 
 **The calibration decks ran every transient twice.** A `.meas` line in a deck that also has a control block
 with `run` makes ngspice run the analysis in batch and again in the control block. The PDR deck's current
@@ -82,7 +98,8 @@ measure now sits in the control block, which halved the calibration's CPU time.
 simulated time per CPU-second at tt, with a 2-minute operating point (gmin stepping). Each time point took about
 3.5 Newton iterations, and almost all of the time went into loading the devices, so the cost goes with instances
 times time steps. The time step is held at 1.25 ps, 200 steps an output cycle. The lean counters, PFD, trim DAC
-and clock mux bring the top to 813 instances, and the closed run then went at 0.036 ns a CPU-second at tt.
+and clock mux brought the top to 813 instances (0.036 ns a CPU-second at tt), and the second leaf cut and the DCO
+re-plan to 752 (0.051 ns a CPU-second at tt).
 
 ## Bench failures met on the way
 
