@@ -124,8 +124,8 @@ Second round
      - Alternate slot 0 between odd and even reference periods, so the FTL averages both flips.
      - ``pwc_frame`` inserts an idle period every 32 frames, so the FTL sees both flip directions
        (``tests/rtl/tb_logic.sv``). No bench characterises the two directions on transistors (pending). The
-       ``loop`` bench's transistor run at tt shows the output phase alternating by about 1.7 ps from one
-       reference period to the next.
+       ``loop`` bench's transistor runs show the output phase alternating by about 1.4 ps (tt and ff) and
+       2.2 ps (ss) from one reference period to the next.
    * - R2-4
      - The offset is trimmed only at start-up. A current-based trim scales with bias, so a supply moving from
        0.665 V to 0.735 V after lock leaves about 6 ps uncancelled.
@@ -178,8 +178,9 @@ stand in ``signoff/pending``.
        and clock mux were cut to lean first cuts. A second cut merged the StrongARM's input units, the
        integrators' NOR pull-downs and the reference buffer's dummy gates into single devices with ``nfin``,
        and took the frame counter to 252 devices (outputs from the flop slaves, the divide-by-16 started from
-       the pair flop). The top went from 813 to 777 instances, still above the plan's 700, and the frame
-       counter above its 180 (open).
+       the pair flop). With the re-planned DCO (54 devices against 87) the top went from 813 to 752 instances,
+       still above the plan's 700, and the frame counter above its 180 (open). The first reference edge now
+       comes on the third divider edge, after the ring and its bias settle.
      - The ``loop`` bench prints ``cpu_s``, the CPU of its start and closed runs and the rate; the README's CPU
        table comes from CI.
    * - L1-3
@@ -263,5 +264,6 @@ stand in ``signoff/pending``.
    * - L1-14
      - The CPU budgets did not price every run CI makes.
      - medium
-     - Every command bench prints ``cpu_s`` and the README prices every run from CI's own figures.
+     - Every command bench prints ``cpu_s`` and the README prices every run from CI's own figures, faults
+       included. The ``loop`` bench took 26 to 27 CPU-minutes a corner and the ``model`` bench 5 to 6.
      - README CPU table.

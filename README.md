@@ -28,39 +28,52 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 ## Results
 
-Every figure below comes from the schematic (ngspice on the xschem netlists with estimated wire loads of
-0.15 fF a net), in the CI run of this revision (`signoff run` on a clean clone). Nothing is drawn on ASAP7, so no
-figure comes from an extracted layout, and the real-number model is not built yet.
+Every transistor figure below comes from the schematic (ngspice on the xschem netlists, junction areas on every
+device and estimated wire loads of 0.15 fF a net), and the model rows from the real-number model built from that
+corner's block runs, all in the CI run of this revision (`signoff run` on a clean clone). Nothing is drawn on
+ASAP7, so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and
+ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 °C.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| lock_typical | ≤ 10 ps | 0.79 ps; met | `loop` bench, tt, ten-period transistor run |
-| lock_corners | ≤ 10 ps | 0.79 ps (tt), 0.42 ps (ff); not measured at ss, where 4.0 GHz is out of the ring's reach | `loop` bench |
-| ref_spur | ≤ −32 dBc | −46.5 dBc (tt), −40.8 dBc (ff); not measured at ss | `loop` bench, FFT of `clk_out` over the last eight periods |
-| power | ≤ 8 mW | 0.66 mW (analog top alone); met | `loop` bench, tt, supply of the whole analog top over the last eight periods |
-| band_targets | ≥ 0 MHz inside a band | +25.5 MHz at ff 125 °C; −220 MHz (tt, 125 °C), −887 MHz (tt, −40 °C), −751 MHz (ss, 125 °C), −1366 MHz (ss, −40 °C), −373 MHz (ff, −40 °C); unmet | `dco` bench, ring with the CSCS and stage-2 loads |
-| band_overlap | ≥ 20% | 30.4% (ss, −40 °C) to 37.1% (ff, 125 °C), every corner and both temperatures; met | `dco` bench |
-| lock_range | ≥ 40 MHz at ss | not measured: 4.0 GHz is out of the ring's reach at ss (3.765 GHz at band 31, fine 255) | `pdr` bench, ss |
-| mux_min_pulse | ≥ 40% | 49.8% (tt), 49.1% (ss), 49.4% (ff); met | `mux` deck |
-| model rows, model_agreement, residual_offset, logic rows | | not built yet | |
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| band_targets | ≥ 0 MHz | 76.0 / 26.8 | 32.7 / 46.3 | 41.5 / 25.6 | `dco` bench, −40 / 125 °C, schematic |
+| band_overlap | ≥ 20% | 30.3 / 29.5 | 29.5 / 30.2 | 29.4 / 29.1 | `dco` bench, −40 / 125 °C, schematic |
+| lock_range | ≥ 40 MHz | | 64.3 MHz | | `pdr` bench, 24 kick phases, schematic |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.84 | 1.75 | 2.25 | `model` bench, model |
+| phase_margin | ≥ 45° | 70.3 | 69.6 | 72.1 | `model` bench, model |
+| lock_time | ≤ 25 µs | 18.2 | 19.0 | 17.1 | `model` bench, cold start from band 31 at ±56 trim codes, model |
+| lock_typical | ≤ 10 ps | 1.62 ps | | | `loop` bench, ten-period transistor run, schematic |
+| lock_corners | ≤ 10 ps | 1.62 ps | 2.31 ps | 1.82 ps | `loop` bench, schematic |
+| ref_spur | ≤ −32 dBc | −43.4 | −54.6 | −45.5 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
+| power | ≤ 8 mW | 0.52 mW | | | `loop` bench, analog top over the last eight periods, schematic |
+| model_agreement | ≤ 20% | 13.4% | 22.2%, missed | 10.6% | `loop` bench, model replay against the transistor run |
+| mux_min_pulse | ≥ 40% | 49.7% | 49.1% | 49.5% | `mux` deck, schematic |
+| lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
+| logic_reset | 0 | 0 | | | `logic` bench, RTL |
+| logic_bench | 0 failures | 5, missed | | | `logic` bench, RTL |
+| residual_offset, jitter, flow rows | | not built yet | | | |
 
-The ten-period transistor run at tt started 32.8° off the lock point at band 31, fine 82, with the ring
-2.0 MHz slow in place. The output phase against the reference was −22.5 ps in the first period, +3.3 ps in the
-second and within ±0.7 ps after that, so injection removed nearly all of the start error in one kick. Every
-period held exactly 16 output cycles. The alternation of about 0.6 ps from one period to the next matches the two
-flip directions of the CSCS (R2-3 in doc/design_review.rst). The ff run (band 30, fine 91, 3.0 MHz slow) behaved
-the same way with 0.42 ps of wander. In both runs the FTL took four decisions, three of which raised the code, as
-a slow ring needs. The behavioural settling run fitted to each corner
-settled with 1.6 ps (tt) and 1.8 ps (ff) of wander over periods 12 to 19, and its response to the 30 ps
-reference step came within 10% of the step after 10 periods (tt) and 5 periods (ff), reaching 94.7% and 95.0%
-by its last period.
+The project's own rows: every ring started from eight seeded random states ended in the fundamental mode at every
+corner and temperature (`dco` bench), the fine DAC's worst step over 16 mismatch seeds is 0.93 LSB with every
+seed monotonic (`fine_dac` bench, tt), and a ring at zero offset sits at 72% of the lock range at ss (`pdr`
+bench, inside the 25 to 75% we aim for). The model's own checks (codes within rails, lock held, no slip in TRACK,
+CAL_FAIL only where a case expects it) found no failure at any corner. Rows not met or not built yet stand in
+`signoff/pending`, which CI prints.
 
-Calibration at tt (`model` bench, the injection bench's deck): band 30, fine 155 for 4.0 GHz, a fine gain of
-0.360 MHz a step, a band step of 168 fine codes, a PDR with 107.6° peak to peak, a lock phase of 198.6° after the
-rising crossing of p1 − n1, and 53.1 ps from `ref_in` to a flip. In place, with the DCO's bias settled, the same
-ring needs band 31, fine 82 (doc/notes/loop.md explains the difference).
+The ten-period transistor runs started 28° (tt), 24° (ss) and 28° (ff) before the lock point, the side the measured PDR
+pulls back harder. At tt the output phase against the reference was +19.5 ps in the first period, −2.6 ps in the
+second and within ±0.9 ps after that; the model's replay of the same start removed the same share of the error
+with its first kick (1.00 against 1.13 on transistors). Every period of every run held exactly 16 output cycles.
+The alternation of about 1.4 ps (tt), 2.2 ps (ss) and 1.4 ps (ff) from one period to the next is the two flip directions of the
+CSCS (R2-3 in doc/design_review.rst), and it sets the wander. The FTL took four decisions in each run. The free-running
+offset at the run's code was only +0.06 MHz (tt), −0.17 MHz (ss) and −0.28 MHz (ff), which is 0.06 to 0.28 ps of
+EN width, well below a trim step of 0.81 ps at tt, so the decisions dither (one of four lowered the code at tt,
+three of four raised it at ss and ff) and their signs are not a test of the FTL's direction. The logic bench and the model's cold
+starts, which lock from the farthest band, check that direction.
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The model bench measures Kdco of 0.64 (tt), 0.45 (ss) and 0.86 (ff) MHz a step at the 4.0 GHz code and a dither
+half-range a of 3.28, 4.15 and 2.56 ps, so Kdco/a spreads 3.1 to 1. The logic's loop-gain calibration scales Kp
+and Ki so that the bandwidth stays within 1.75 to 2.25 MHz.
 
 ## Devices
 
@@ -119,21 +132,38 @@ error. Each figure names its run.
 
 ## CPU time
 
-Measured in the CI run of this revision, one ngspice thread a run. After the lean cuts the analog top has 813
-BSIM-CMG instances and the closed run went at 0.036 ns of simulated time a CPU-second at tt (0.035 at ff), with a
-1.25 ps step ceiling, so the architecture's 36-period transistor run would take about an hour a corner and the
-loop uses the specification's fallback.
+Measured in the CI run of this revision, one ngspice thread a run. The analog top has 752 BSIM-CMG instances and
+the closed run went at 0.045 ns of simulated time a CPU-second at tt and ss (0.042 at ff), with a 1.25 ps step
+ceiling, so the architecture's 36-period transistor run would take about 55 CPU-minutes a corner and the loop uses
+the specification's fallback.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 238 to 282 s |
-| pdr | 1 (ss) | stops after about 3 minutes of wall time, because 4.0 GHz is out of reach at ss |
-| mux | 3 | 219 to 233 s of wall time (the deck prints no CPU time) |
-| model | 3 | 362 s (tt), 325 s (ff); ss stops after about 2 minutes of wall time |
-| loop | 3 | 1,690 s at tt (117 s of start runs, 1,213 s of closed run, the rest calibration), 1,802 s at ff (171 s and 1,274 s); ss stops after about 2.5 minutes of wall time |
+| dco | 6 (3 corners × 2 temperatures) | 188 to 203 s |
+| pdr | 1 (ss) | 377 s |
+| fine_dac | 1 (tt, 16 seeds) | 27 s |
+| mux | 3 | the deck prints no CPU time |
+| model | 3 | 313 s (tt), 318 s (ss), 341 s (ff) |
+| loop | 3 | 1,553 s (tt), 1,549 s (ss), 1,633 s (ff); of which start runs 98 to 106 s and the closed run 1,075 to 1,158 s |
+| logic | 1 | 118 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 340 s (tt), 338 s (ss), 347 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 158 s |
 
-The loop bench sets CI's length. One whole `.ci/run` on a clean clone with 8 cores and an empty HOME took 38.1
-minutes (111 CPU-minutes), against an aim of 30 and a ceiling of 45. The model bench repeats the loop's calibration, which is the next place to save.
+The loop bench sets CI's length, and signoff runs the faults after the rows. One whole `.ci/run` on a clean clone
+with 8 cores and an empty HOME took 37.8 minutes (151 CPU-minutes), against an aim of 30 and a ceiling of 45.
+
+## Faults
+
+Two planted faults check that the rows catch a designer's slip. Each is a patch that signoff applies to a copy of
+the project, and its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `pwc_inputs_swapped` | the StrongARM's inputs swapped in the PWC level, so every decision is reversed | `lock_time`: the model bench reads the reversed decision and the model's cold start never locks |
+| `clock_switch_unreset_state` | the clock switch's state flop left without its reset | `logic_reset`: `sel_pll` is unknown after reset |
+
+The specification's layout fault needs a drawn block, and nothing is drawn on ASAP7, so there is none here. A
+second circuit fault is still to come (`signoff/pending`).
 
 ## Layout of the repository
 
@@ -142,7 +172,9 @@ minutes (111 CPU-minutes), against an aim of 30 and a ceiling of 45. The model b
 | `xschem/` | analog leaves, one schematic a block, and the project's device symbols |
 | `spice/` | the SPICE levels above the leaves: `dco`, `pwc` and `datum_inject_analog` |
 | `rtl/` | the loop logic in SystemVerilog |
-| `bench/` | ngspice decks, the command benches and the behavioural stand-ins |
-| `scripts/` | measurement code, with its tests in `tests/` |
+| `model/` | the real-number block models around the logic, with their assertions |
+| `flow/` | timing constraints of the logic, with the loss-of-reference read's exception |
+| `bench/` | ngspice decks, the command benches, the logic bench and the behavioural stand-ins |
+| `scripts/` | measurement code, with its tests in `tests/`; `tests/faults/` holds the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes and plots |
