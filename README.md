@@ -150,7 +150,10 @@ the specification's fallback.
 | fault clock_switch_unreset_state | 1 (the logic bench) | 158 s |
 
 The loop bench sets CI's length, and signoff runs the faults after the rows. One whole `.ci/run` on a clean clone
-with 8 cores and an empty HOME took 37.8 minutes (151 CPU-minutes), against an aim of 30 and a ceiling of 45.
+with 8 cores and an empty HOME took 41.9 minutes (171 CPU-minutes) on revision 6fa05d7 and ended SIGNOFF OPEN, against an aim of 30 and a
+ceiling of 45. The bench figures above are from that run's predecessor (37.8 minutes), which ran the same
+circuits, benches and logic and differed only in `signoff/pending` and one row of the configuration; the
+figures of the two runs agree.
 
 ## Faults
 
