@@ -61,9 +61,10 @@ First round
        An EN slot using its closing edge would reverse the FTL's sign at the other lock point.
      - medium
      - The loop run starts 30° off, and EN's middle edge is the injected edge.
-     - ``bench/loop.py`` starts the transistor run 30° off on the ring edge that launches a divider edge and
-       prints the start error it measured (32.8° at tt, 33.6° at ff in CI); ``bench/pwc_counter.sp`` shows where
-       EN's middle edge lies.
+     - ``bench/loop.py`` starts the transistor run 30° off, on the side of the lock point that the measured PDR
+       pulls back harder, on the ring edge that launches a divider edge, and prints the start error it measured
+       (−28.1° at tt, −24.0° at ss, −28.0° at ff in CI); ``bench/pwc_counter.sp`` shows where EN's middle edge
+       lies.
    * - DR-8
      - A stopped reference in TRACK reads as slips, returns to ACQUIRE with early stuck and sets CAL_FAIL on a good
        part.

@@ -132,28 +132,28 @@ error. Each figure names its run.
 
 ## CPU time
 
-Measured in the CI run of this revision, one ngspice thread a run. The analog top has 752 BSIM-CMG instances and
-the closed run went at 0.045 ns of simulated time a CPU-second at tt and ss (0.042 at ff), with a 1.25 ps step
-ceiling, so the architecture's 36-period transistor run would take about 55 CPU-minutes a corner and the loop uses
-the specification's fallback.
+Measured in the CI run of revision 6fa05d7 on a clean clone, one ngspice thread a run, with 8 cores shared by every
+bench. The analog top has 752 BSIM-CMG instances and the closed run went at 0.040 ns (tt), 0.041 ns (ss) and
+0.040 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
+transistor run would take about an hour a corner and the loop uses the specification's fallback.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 188 to 203 s |
-| pdr | 1 (ss) | 377 s |
-| fine_dac | 1 (tt, 16 seeds) | 27 s |
+| dco | 6 (3 corners × 2 temperatures) | 219 to 259 s |
+| pdr | 1 (ss) | 457 s |
+| fine_dac | 1 (tt, 16 seeds) | 35 s |
 | mux | 3 | the deck prints no CPU time |
-| model | 3 | 313 s (tt), 318 s (ss), 341 s (ff) |
-| loop | 3 | 1,553 s (tt), 1,549 s (ss), 1,633 s (ff); of which start runs 98 to 106 s and the closed run 1,075 to 1,158 s |
-| logic | 1 | 118 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 340 s (tt), 338 s (ss), 347 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 158 s |
+| model | 3 | 398 s (tt), 364 s (ss), 395 s (ff) |
+| loop | 3 | 1,719 s (tt), 1,719 s (ss), 1,806 s (ff); of which start runs 136 to 161 s and the closed run 1,176 to 1,217 s |
+| logic | 1 | 168 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 357 s (tt), 335 s (ss), 340 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 135 s |
 
-The loop bench sets CI's length, and signoff runs the faults after the rows. One whole `.ci/run` on a clean clone
-with 8 cores and an empty HOME took 41.9 minutes (171 CPU-minutes) on revision 6fa05d7 and ended SIGNOFF OPEN, against an aim of 30 and a
-ceiling of 45. The bench figures above are from that run's predecessor (37.8 minutes), which ran the same
-circuits, benches and logic and differed only in `signoff/pending` and one row of the configuration; the
-figures of the two runs agree.
+The loop bench sets CI's length, and signoff runs the faults after the rows. That whole `.ci/run` with an empty
+HOME took 41.9 minutes (171 CPU-minutes) and ended SIGNOFF OPEN, against an aim of 30 and a ceiling of 45. The
+loop bench at ff took 30.1 CPU-minutes there, just over its budget of 30; the run before it, with less load on
+the machine, took 1,549 to 1,633 s a corner. The results above come from the same run, and agree with the run
+before it figure for figure.
 
 ## Faults
 

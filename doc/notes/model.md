@@ -278,3 +278,10 @@ first kick removed 0.93 of the error (1.08 for −30°). The same development ru
   their decisions at fixed times in the period.
 - The PWC's counter and its slot mismatch, and any signal dependence of the comparator. The PWC sees only the
   mean frequency of the period before each frame.
+
+## Bench failures met
+
+**A model test ran out of time once the band search came in.** `tests/test_model_run.py` runs the model from band
+16 and expects a lock (decision sign +1) or the trim at its rail (sign −1) within 16 µs. The band search at the
+start of ACQUIRE adds 5.6 to 7.6 µs, so the first clean-clone CI after it stopped in pytest with no lock and the
+trim at −50. The test now runs for 30 µs and checks the same outcomes.
