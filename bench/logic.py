@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from logic_results import misses, parse_case, summarise  # noqa: E402
 
 MODEL_FILES = ["model_params.sv", "dco_model.sv", "injection_model.sv", "divider_model.sv", "pfd_model.sv",
-               "pwc_model.sv"]
+               "pwc_model.sv", "datum_inject_model.sv"]
 
 # Block-model parameters of the bench. The logic has no corner, so these are
 # round numbers near the first landing's tt figures, chosen so that 3.5 to
@@ -31,6 +31,9 @@ NOMINAL = {
     "dco_start_cycles": 0.1,
     "inj_flip_delay_s": 20e-12,
     "pfd_dither_step_s": 6e-12 / 7,
+    # No PFD with a late output has been simulated yet. 230 ps is the agreed design value, about one
+    # output cycle at 4 GHz less the lock offset, so a ring one cycle late at 4.5 GHz still passes it.
+    "pfd_late_window_s": 230e-12,
     "pwc_offset_s": 5e-12,
     "pwc_trim_step_s": TRIM_STEP,
     "pwc_sign": 1,
@@ -51,7 +54,8 @@ CASES = [
     ("lor_sweep", {}),
     ("lor_offlock", {}),
     ("lor_start", {}),
-    ("lowest_ring", {}),
+    # band 1 at fine 32 is 3.52 GHz, so the search at N = 14 finds every trial fast and ends on band 0
+    ("lowest_ring", {"dco_freq_hz": 5.088e9}),
     ("search_step_low", {}),
     ("dead_reference", {}),
     ("register_map", {}),

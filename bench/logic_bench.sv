@@ -1,9 +1,9 @@
 `timescale 1ps / 1fs
 
-// Logic sign-off bench: the real logic top closed around the block models of
-// model/, plus a detector harness that sweeps the reference's death over every
-// div16 phase. One case runs per simulation, chosen by +case=NAME, and every
-// check prints one line that bench/logic.py reads.
+// Logic sign-off bench: the model top (the real logic closed around the block
+// models of model/) plus a detector harness that sweeps the reference's death
+// over every div16 phase. One case runs per simulation, chosen by +case=NAME,
+// and every check prints one line that bench/logic.py reads.
 module logic_bench;
 
   import model_params::*;
@@ -49,245 +49,49 @@ module logic_bench;
   endtask
 
   // -------------------------------------------------------------------------
-  // reference source
-  logic ref_clk;
-  bit   ref_enable;
-  bit   ref_stop_pending;
-  bit   ref_stop_high;
-  real  ref_last_rise;
-  real  ref_first_missing;
-  int   ref_edges;
-
-  initial begin
-    ref_clk    = 1'b0;
-    ref_enable = 1'b0;
-    ref_edges  = 0;
-    wait (ref_period > 0.0);
-    forever begin
-      if (!ref_enable) begin
-        @(ref_enable);
-        if (ref_clk) begin
-          ref_clk = 1'b0;
-          #(ref_period / 2.0);
-        end
-      end else begin
-        ref_clk       = 1'b1;
-        ref_last_rise = $realtime;
-        ref_edges++;
-        #(ref_period / 2.0);
-        if (ref_stop_pending) begin
-          ref_enable        = 1'b0;
-          ref_stop_pending  = 1'b0;
-          ref_first_missing = ref_last_rise + ref_period;
-          if (!ref_stop_high)
-            ref_clk = 1'b0;
-        end else begin
-          ref_clk = 1'b0;
-          #(ref_period / 2.0);
-        end
-      end
-    end
-  end
-
-  // Stops the reference after its next rising edge, at the given level.
-  task automatic stop_reference(input bit high);
-    ref_stop_high    = high;
-    ref_stop_pending = 1'b1;
-    wait (!ref_enable);
-  endtask
-
-  // -------------------------------------------------------------------------
-  // closed loop: block models around the real logic
-  logic        rst_n;
-  logic        start_track;
-  logic [1:0]  preset_nsel;
-  logic [4:0]  preset_band;
-  logic [7:0]  preset_fine;
-  logic [6:0]  preset_trim;
-  logic        pclk;
-  logic        psel;
-  logic        penable;
-  logic        pwrite;
-  logic [5:0]  paddr;
-  logic [31:0] pwdata;
-
-  logic        fb_clk;
-  logic        div16_clk;
-  logic        early;
-  logic        dec;
-  logic [4:0]  band;
-  logic [7:0]  fine;
-  logic [6:0]  trim;
-  logic [2:0]  dither;
-  logic        inj_en;
-  logic        align;
-  logic        mode_trim;
-  logic [1:0]  nsel;
-  logic        sel_pll;
-  logic        ref_dead;
-  logic [31:0] prdata;
-  logic        pready;
-  logic        lock;
-  logic        lor;
-  logic        cal_fail;
-  logic [2:0]  state;
-
-  logic        ring_clk;
-  real         frequency;
-  logic        injection_event;
-  real         injection_kick;
-  logic        slip_event;
-  real         slip_cycles;
-  bit          slip_active;
-  logic        kick_event;
-  real         kick;
-
-  // drift of the free-running ring, in fine codes, added between logic and DCO
-  int          drift_codes;
-  int          drifted_code;
-  logic [4:0]  dco_band;
-  logic [7:0]  dco_fine;
-
-  assign kick_event = injection_event ^ slip_event;
-  assign kick       = slip_active ? slip_cycles : injection_kick;
-
-  always @* begin
-    drifted_code = 0;
-    dco_band     = band;
-    dco_fine     = fine;
-    if (drift_codes != 0) begin
-      drifted_code = int'(fine) + drift_codes;
-      dco_band     = band;
-      while (drifted_code > 255 && dco_band != 5'd31) begin
-        dco_band     = dco_band + 5'd1;
-        drifted_code = drifted_code - int'(dco_band_codes);
-      end
-      while (drifted_code < 0 && dco_band != 5'd0) begin
-        dco_band     = dco_band - 5'd1;
-        drifted_code = drifted_code + int'(dco_band_codes);
-      end
-      dco_fine = drifted_code > 255 ? 8'd255 : drifted_code < 0 ? 8'd0 : 8'(drifted_code);
-    end
-  end
-
-  dco_model dco (
-    .band       (dco_band),
-    .fine       (dco_fine),
-    .kick_event (kick_event),
-    .kick       (kick),
-    .ring_clk   (ring_clk),
-    .frequency  (frequency)
-  );
-
-  injection_model injection (
-    .ref_clk    (ref_clk),
-    .inj_en     (inj_en),
-    .ring_clk   (ring_clk),
-    .frequency  (frequency),
-    .kick_event (injection_event),
-    .kick       (injection_kick)
-  );
-
-  divider_model divider (
-    .ring_clk  (ring_clk),
-    .nsel      (nsel),
-    .fb_clk    (fb_clk),
-    .div16_clk (div16_clk)
-  );
-
-  pfd_model pfd (
-    .ref_clk (ref_clk),
-    .fb_clk  (fb_clk),
-    .dither  (dither),
-    .early   (early)
-  );
-
-  pwc_model pwc (
-    .align     (align),
-    .mode_trim (mode_trim),
-    .inj_en    (inj_en),
-    .trim      (trim),
-    .nsel      (nsel),
-    .frequency (frequency),
-    .dec       (dec)
-  );
-
-  datum_inject_logic dut (
-    .fb_clk      (fb_clk),
-    .div16_clk   (div16_clk),
-    .ref_clk     (ref_clk),
-    .rst_n       (rst_n),
-    .early       (early),
-    .dec         (dec),
-    .start_track (start_track),
-    .preset_nsel (preset_nsel),
-    .preset_band (preset_band),
-    .preset_fine (preset_fine),
-    .preset_trim (preset_trim),
-    .pclk        (pclk),
-    .psel        (psel),
-    .penable     (penable),
-    .pwrite      (pwrite),
-    .paddr       (paddr),
-    .pwdata      (pwdata),
-    .band        (band),
-    .fine        (fine),
-    .trim        (trim),
-    .dither      (dither),
-    .inj_en      (inj_en),
-    .align       (align),
-    .mode_trim   (mode_trim),
-    .nsel        (nsel),
-    .sel_pll     (sel_pll),
-    .ref_dead    (ref_dead),
-    .prdata      (prdata),
-    .pready      (pready),
-    .lock        (lock),
-    .lor         (lor),
-    .cal_fail    (cal_fail),
-    .state       (state)
-  );
+  // closed loop: the model top, driven through its own names
+  datum_inject_model #(.OWN_CASE(1'b0)) model ();
 
   // pclk, parked low and restarted to place a write against fb_clk
   bit pclk_run;
 
   initial begin
-    pclk     = 1'b0;
-    pclk_run = 1'b1;
+    model.pclk = 1'b0;
+    pclk_run   = 1'b1;
     forever begin
       wait (pclk_run);
       #(PCLK_HALF_PS);
-      pclk = pclk_run ? !pclk : 1'b0;
+      model.pclk = pclk_run ? !model.pclk : 1'b0;
     end
   end
 
   task automatic apb_write(input logic [5:0] address, input logic [31:0] data);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    penable <= 1'b0;
-    pwrite  <= 1'b1;
-    paddr   <= address;
-    pwdata  <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    do @(posedge pclk); while (!pready);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
+    @(posedge model.pclk);
+    model.psel    <= 1'b1;
+    model.penable <= 1'b0;
+    model.pwrite  <= 1'b1;
+    model.paddr   <= address;
+    model.pwdata  <= data;
+    @(posedge model.pclk);
+    model.penable <= 1'b1;
+    do @(posedge model.pclk); while (!model.pready);
+    model.psel    <= 1'b0;
+    model.penable <= 1'b0;
+    model.pwrite  <= 1'b0;
   endtask
 
   task automatic apb_read(input logic [5:0] address, output logic [31:0] data);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
-    paddr   <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    do @(posedge pclk); while (!pready);
-    data = prdata;
-    psel    <= 1'b0;
-    penable <= 1'b0;
+    @(posedge model.pclk);
+    model.psel    <= 1'b1;
+    model.penable <= 1'b0;
+    model.pwrite  <= 1'b0;
+    model.paddr   <= address;
+    @(posedge model.pclk);
+    model.penable <= 1'b1;
+    do @(posedge model.pclk); while (!model.pready);
+    data = model.prdata;
+    model.psel    <= 1'b0;
+    model.penable <= 1'b0;
   endtask
 
   // -------------------------------------------------------------------------
@@ -315,34 +119,34 @@ module logic_bench;
 
   task automatic start_loop(input logic [1:0] select, input logic [4:0] band_code,
                             input logic [7:0] fine_code, input bit track);
-    rst_n        = 1'b0;
-    start_track  = track;
-    preset_nsel  = select;
-    preset_band  = band_code;
-    preset_fine  = fine_code;
-    preset_trim  = 7'd0;
-    ref_enable   = 1'b1;
+    model.rst_n       = 1'b0;
+    model.start_track = track;
+    model.preset_nsel = select;
+    model.preset_band = band_code;
+    model.preset_fine = fine_code;
+    model.preset_trim = 7'd0;
+    model.ref_enable  = 1'b1;
     #(4.0 * ref_period);
-    rst_n = 1'b1;
+    model.rst_n = 1'b1;
   endtask
 
   // waits for lock or the deadline, whichever comes first
   task automatic wait_lock(input real deadline_ps, output bit locked);
     fork : waiting
-      wait (lock === 1'b1);
+      wait (model.lock === 1'b1);
       #(deadline_ps);
     join_any
     disable waiting;
-    locked = lock === 1'b1;
+    locked = model.lock === 1'b1;
   endtask
 
   task automatic wait_lor(input real deadline_ps, output bit seen);
     fork : waiting
-      wait (lor === 1'b1);
+      wait (model.lor === 1'b1);
       #(deadline_ps);
     join_any
     disable waiting;
-    seen = lor === 1'b1;
+    seen = model.lor === 1'b1;
   endtask
 
   // output moves counted while a case watches them
@@ -364,33 +168,34 @@ module logic_bench;
   logic [4:0] band_last;
   logic [4:0] band_before;
 
-  always @(posedge fb_clk) begin
-    if (rst_n === 1'b1 && state !== START && !$isunknown({fine_last, fine, band, band_last, band_before}))
-      if ((int'(fine) - int'(fine_last) > 128 || int'(fine_last) - int'(fine) > 128)
-          && band == band_last && band_last == band_before)
+  always @(posedge model.fb_clk) begin
+    if (model.rst_n === 1'b1 && model.state !== START
+        && !$isunknown({fine_last, model.fine, model.band, band_last, band_before}))
+      if ((int'(model.fine) - int'(fine_last) > 128 || int'(fine_last) - int'(model.fine) > 128)
+          && model.band == band_last && band_last == band_before)
         fine_wraps++;
-    if (watching && !$isunknown({fine_last, fine, band, band_last})) begin
-      code_step = (int'(band) - int'(band_last)) * int'(dco_band_codes) + int'(fine) - int'(fine_last);
+    if (watching && !$isunknown({fine_last, model.fine, model.band, band_last})) begin
+      code_step = (int'(model.band) - int'(band_last)) * int'(dco_band_codes) + int'(model.fine) - int'(fine_last);
       if (code_step > 5 || code_step < -5)
         code_jumps++;
     end
-    fine_last   <= fine;
-    band_last   <= band;
+    fine_last   <= model.fine;
+    band_last   <= model.band;
     band_before <= band_last;
   end
 
-  always @(posedge cal_fail) cal_fail_rises++;
-  always @(negedge lock) lock_falls++;
-  always @(posedge lock) lock_rises++;
+  always @(posedge model.cal_fail) cal_fail_rises++;
+  always @(negedge model.lock) lock_falls++;
+  always @(posedge model.lock) lock_rises++;
 
 
-  always @(state or lock)
-    if (watching && (state !== TRACK || lock !== 1'b1))
+  always @(model.state or model.lock)
+    if (watching && (model.state !== TRACK || model.lock !== 1'b1))
       track_exits++;
-  always @(sel_pll)
+  always @(model.sel_pll)
     if (watching)
       sel_pll_edges++;
-  always @(ref_dead)
+  always @(model.ref_dead)
     if (watching)
       ref_dead_edges++;
 
@@ -400,22 +205,22 @@ module logic_bench;
 
   function automatic int unknown_outputs();
     int count = 0;
-    if ($isunknown(band))      count++;
-    if ($isunknown(fine))      count++;
-    if ($isunknown(trim))      count++;
-    if ($isunknown(dither))    count++;
-    if ($isunknown(inj_en))    count++;
-    if ($isunknown(align))     count++;
-    if ($isunknown(mode_trim)) count++;
-    if ($isunknown(nsel))      count++;
-    if ($isunknown(sel_pll))   count++;
-    if ($isunknown(ref_dead))  count++;
-    if ($isunknown(prdata))    count++;
-    if ($isunknown(pready))    count++;
-    if ($isunknown(lock))      count++;
-    if ($isunknown(lor))       count++;
-    if ($isunknown(cal_fail))  count++;
-    if ($isunknown(state))     count++;
+    if ($isunknown(model.band))       count++;
+    if ($isunknown(model.fine))       count++;
+    if ($isunknown(model.trim))       count++;
+    if ($isunknown(model.dither))     count++;
+    if ($isunknown(model.inj_en))     count++;
+    if ($isunknown(model.align))      count++;
+    if ($isunknown(model.mode_trim))  count++;
+    if ($isunknown(model.nsel))       count++;
+    if ($isunknown(model.sel_pll))    count++;
+    if ($isunknown(model.ref_dead))   count++;
+    if ($isunknown(model.prdata))     count++;
+    if ($isunknown(model.pready))     count++;
+    if ($isunknown(model.lock))       count++;
+    if ($isunknown(model.lor))        count++;
+    if ($isunknown(model.cal_fail))   count++;
+    if ($isunknown(model.state))      count++;
     return count;
   endfunction
 
@@ -441,7 +246,7 @@ module logic_bench;
   );
 
   ref_gray_count sweep_gray (
-    .ref_clk (ref_clk),
+    .ref_clk (model.ref_clk),
     .rst_n   (sweep_rst_n),
     .count   (sweep_count)
   );
@@ -510,14 +315,14 @@ module logic_bench;
 
     name = $sformatf("n%0d_ring%0d_delta%0d_stop%0d", ratio_of(select), int'(ring_hz * 1e-6), int'(delta_ps), high);
     sweep_ring_run    = 1'b0;
-    ref_enable        = 1'b0;
+    model.ref_enable  = 1'b0;
     sweep_rst_n       = 1'b0;
     sweep_nsel        = select;
     sweep_ring_period = 1e12 / ring_hz;
     period16          = 16.0 * sweep_ring_period;
     #(2.0 * ref_period);
-    ref_enable = 1'b1;
-    @(posedge ref_clk);
+    model.ref_enable = 1'b1;
+    @(posedge model.ref_clk);
     t_last = $realtime + 152.0 * ref_period;
 
     // a div16 edge at t_last + delta_ps, placed a whole number of div16
@@ -544,7 +349,7 @@ module logic_bench;
     disable learning;
     floor_flag = sweep_below_floor;
 
-    stop_reference(high);
+    model.stop_reference(high);
     fork : flagging
       @(posedge sweep_lor);
       #(20.0 * ref_period);
@@ -558,10 +363,11 @@ module logic_bench;
     disable switching;
     t_ref_dead = $realtime;
 
-    periods = (t_lor - ref_first_missing) / ref_period;
+    periods = (t_lor - model.ref_first_missing) / ref_period;
     check({"no_false_flag_", name}, !false_flag);
-    check({"death_placed_", name}, ref_first_missing - ref_period > t_last - 1.0 && ref_first_missing - ref_period < t_last + 1.0,
-          $sformatf("last edge %.0f ps from plan", ref_first_missing - ref_period - t_last));
+    check({"death_placed_", name}, model.ref_first_missing - ref_period > t_last - 1.0
+          && model.ref_first_missing - ref_period < t_last + 1.0,
+          $sformatf("last edge %.0f ps from plan", model.ref_first_missing - ref_period - t_last));
     if (ring_hz < 2.55e9 || ring_hz > 2.65e9)
       check({"below_floor_", name}, floor_flag === (ring_hz < 2.55e9), $sformatf("below_floor %b", floor_flag));
     check({"lor_", name}, sweep_lor === 1'b1 && periods > 0.0 && periods <= 4.0,
@@ -615,7 +421,7 @@ module logic_bench;
     real released;
     for (int step = 0; step < 16; step++) begin
       sweep_ring_run    = 1'b0;
-      ref_enable        = 1'b0;
+      model.ref_enable  = 1'b0;
       sweep_rst_n       = 1'b0;
       sweep_nsel        = 2'd2;
       sweep_ring_period = 1e12 / (18.0 * ref_hz);
@@ -627,8 +433,8 @@ module logic_bench;
       #(16.0 * sweep_ring_period - 10.0);
       sweep_rst_n = 1'b1;
       #((step + 0.5) * ref_period / 16.0);
-      ref_enable = 1'b1;
-      false_flag = 1'b0;
+      model.ref_enable = 1'b1;
+      false_flag       = 1'b0;
       fork : watching_start
         #(150.0 * ref_period);
         begin
@@ -640,9 +446,9 @@ module logic_bench;
       check($sformatf("no_flag_reference_late_%0d_16", step), !false_flag);
     end
 
-    sweep_ring_run = 1'b0;
-    ref_enable     = 1'b0;
-    sweep_rst_n    = 1'b0;
+    sweep_ring_run   = 1'b0;
+    model.ref_enable = 1'b0;
+    sweep_rst_n      = 1'b0;
     #(4.0 * ref_period);
     sweep_ring_run = 1'b1;
     sweep_rst_n    = 1'b1;
@@ -679,19 +485,19 @@ module logic_bench;
     logic [7:0] fine_code;
     locked_codes(2'd1, band_code, fine_code);
     for (int track = 0; track < 2; track++) begin
-      start_track = 1'(track);
-      rst_n       = 1'b0;
-      preset_nsel = 2'd1;
-      preset_band = band_code;
-      preset_fine = fine_code;
-      preset_trim = 7'd0;
-      ref_enable  = 1'b1;
+      model.start_track = 1'(track);
+      model.rst_n       = 1'b0;
+      model.preset_nsel = 2'd1;
+      model.preset_band = band_code;
+      model.preset_fine = fine_code;
+      model.preset_trim = 7'd0;
+      model.ref_enable  = 1'b1;
       #(10.0 * ref_period);
       unknown_during = unknown_outputs();
-      rst_n = 1'b1;
-      unknown_after = 0;
+      model.rst_n    = 1'b1;
+      unknown_after  = 0;
       repeat (20) begin
-        @(posedge fb_clk);
+        @(posedge model.fb_clk);
         #(ref_period / 2.0);
         if (unknown_outputs() > unknown_after)
           unknown_after = unknown_outputs();
@@ -712,20 +518,21 @@ module logic_bench;
     wait_lock(25e6, locked);
     #(2.0e6);
     if (expect_cal_fail) begin
-      check("cal_fail_set", cal_fail === 1'b1);
-      check("trim_at_rail", $signed(trim) >= 62 || $signed(trim) <= -63, $sformatf("trim %0d", $signed(trim)));
-      check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", state, sel_pll));
+      check("cal_fail_set", model.cal_fail === 1'b1);
+      check("trim_at_rail", $signed(model.trim) >= 62 || $signed(model.trim) <= -63,
+            $sformatf("trim %0d", $signed(model.trim)));
+      check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", model.state, model.sel_pll));
       // a failed trim keeps trying in TRIM, never locks and leaves the output on the reference
-      check("stays_in_trim", state === TRIM, $sformatf("state %0d", state));
-      check("never_locked", lock_rises == 0 && lock === 1'b0, $sformatf("%0d lock rises", lock_rises));
-      check("output_on_reference", sel_pll === 1'b0 && ref_dead === 1'b0,
-            $sformatf("sel_pll %b ref_dead %b", sel_pll, ref_dead));
+      check("stays_in_trim", model.state === TRIM, $sformatf("state %0d", model.state));
+      check("never_locked", lock_rises == 0 && model.lock === 1'b0, $sformatf("%0d lock rises", lock_rises));
+      check("output_on_reference", model.sel_pll === 1'b0 && model.ref_dead === 1'b0,
+            $sformatf("sel_pll %b ref_dead %b", model.sel_pll, model.ref_dead));
     end else begin
-      check("locked_within_25us", locked, $sformatf("state %0d", state));
+      check("locked_within_25us", locked, $sformatf("state %0d", model.state));
       check("no_cal_fail", cal_fail_rises == 0);
       check("trim_cancels_offset",
-            magnitude(real'($signed(trim)) - get("pwc_offset_s") / get("pwc_trim_step_s")) <= 2.0,
-            $sformatf("trim %0d", $signed(trim)));
+            magnitude(real'($signed(model.trim)) - get("pwc_offset_s") / get("pwc_trim_step_s")) <= 2.0,
+            $sformatf("trim %0d", $signed(model.trim)));
     end
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
@@ -766,10 +573,10 @@ module logic_bench;
           2: begin address = GEARS; value = 32'h0000_0333; end
           default: begin
             address = CODES;
-            if (band == 5'd16)
-              value = {9'd0, trim, fine + 8'd160, 3'd0, 5'd15};
+            if (model.band == 5'd16)
+              value = {9'd0, model.trim, model.fine + 8'd160, 3'd0, 5'd15};
             else
-              value = {9'd0, trim, fine - 8'd160, 3'd0, 5'd16};
+              value = {9'd0, model.trim, model.fine - 8'd160, 3'd0, 5'd16};
           end
         endcase
 
@@ -777,7 +584,7 @@ module logic_bench;
         // (phase + 0.5) / 16 of fb_clk after an fb_clk edge.
         pclk_run = 1'b0;
         #(2.0 * PCLK_HALF_PS + 1.0);
-        @(posedge fb_clk);
+        @(posedge model.fb_clk);
         #((phase + 0.5) * fb_period / 16.0 + 7.0 * fb_period - 5.0 * PCLK_HALF_PS);
         pclk_run = 1'b1;
         apb_write(address, value);
@@ -785,14 +592,14 @@ module logic_bench;
         if (data !== value)
           readback_errors++;
         #(20.0 * ref_period);
-        if (address == CODES && band !== value[4:0])
+        if (address == CODES && model.band !== value[4:0])
           band_errors++;
       end
     end
     watching = 1'b0;
     check("band_takes_each_write", band_errors == 0, $sformatf("%0d writes not applied", band_errors));
     check("dco_code_never_steps", code_jumps == 0, $sformatf("%0d steps over 5 codes", code_jumps));
-    check("lock_held", track_exits == 0 && lock === 1'b1, $sformatf("%0d state or lock changes", track_exits));
+    check("lock_held", track_exits == 0 && model.lock === 1'b1, $sformatf("%0d state or lock changes", track_exits));
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
     check("readback", readback_errors == 0, $sformatf("%0d errors", readback_errors));
     apb_read(STATUS, data);
@@ -825,23 +632,23 @@ module logic_bench;
 
     // back-to-back writes: the second waits for the first acknowledge
     apb_write(KI, 32'h0000_0902);
-    @(posedge pclk);
-    psel    <= 1'b1;
-    penable <= 1'b0;
-    pwrite  <= 1'b1;
-    paddr   <= KF;
-    pwdata  <= 32'h0000_0502;
-    @(posedge pclk);
-    penable <= 1'b1;
-    waits = 0;
-    @(posedge pclk);
-    while (!pready) begin
+    @(posedge model.pclk);
+    model.psel    <= 1'b1;
+    model.penable <= 1'b0;
+    model.pwrite  <= 1'b1;
+    model.paddr   <= KF;
+    model.pwdata  <= 32'h0000_0502;
+    @(posedge model.pclk);
+    model.penable <= 1'b1;
+    waits         = 0;
+    @(posedge model.pclk);
+    while (!model.pready) begin
       waits++;
-      @(posedge pclk);
+      @(posedge model.pclk);
     end
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
+    model.psel    <= 1'b0;
+    model.penable <= 1'b0;
+    model.pwrite  <= 1'b0;
     check("second_write_waits", waits > 0 && waits < 20, $sformatf("%0d pclk cycles", waits));
     apb_read(KI, data);
     check("ki_readback", data === 32'h0000_0902, $sformatf("%08h", data));
@@ -856,19 +663,19 @@ module logic_bench;
     check("locked", locked);
     #(100.0 * ref_period);
     apb_read(LIVE, data);
-    check("live_codes", data[4:0] === band && data[25:24] === nsel
-          && magnitude(real'(data[15:8]) - real'(fine)) <= 3.0,
-          $sformatf("%08h against band %0d fine %0d", data, band, fine));
+    check("live_codes", data[4:0] === model.band && data[25:24] === model.nsel
+          && magnitude(real'(data[15:8]) - real'(model.fine)) <= 3.0,
+          $sformatf("%08h against band %0d fine %0d", data, model.band, model.fine));
 
     // bypass back to the reference and out again
     #(100.0 * ref_period);
-    check("on_ring_after_lock", sel_pll === 1'b1);
+    check("on_ring_after_lock", model.sel_pll === 1'b1);
     apb_write(CONTROL, 32'h0000_0011);
     #(20.0 * ref_period);
-    check("bypass_selects_reference", sel_pll === 1'b0 && ref_dead === 1'b0 && state === TRACK);
+    check("bypass_selects_reference", model.sel_pll === 1'b0 && model.ref_dead === 1'b0 && model.state === TRACK);
     apb_write(CONTROL, 32'h0000_0001);
     #(20.0 * ref_period);
-    check("bypass_cleared_returns_to_ring", sel_pll === 1'b1 && state === TRACK);
+    check("bypass_cleared_returns_to_ring", model.sel_pll === 1'b1 && model.state === TRACK);
   endtask
 
   // the FTL pushed to a rail by a free ring off by more than the fine range
@@ -881,16 +688,17 @@ module logic_bench;
     start_loop(2'd1, band_code, fine_code, 1'b1);
     wait_lock(10e6, locked);
     check("locked_before_drift", locked);
-    lock_falls = 0;
-    drift_codes = high ? -400 : 400;
+    lock_falls        = 0;
+    model.drift_codes = high ? -400 : 400;
     fork : leaving
-      wait (state !== TRACK);
+      wait (model.state !== TRACK);
       #(40e6);
     join_any
     disable leaving;
     #(ref_period);
-    left_track = state !== TRACK;
-    check("loss_of_lock_at_rail", left_track && lock_falls > 0, $sformatf("state %0d fine %0d", state, fine));
+    left_track = model.state !== TRACK;
+    check("loss_of_lock_at_rail", left_track && lock_falls > 0,
+          $sformatf("state %0d fine %0d", model.state, model.fine));
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
     wait_lock(60e6, locked);
     check("relocks", locked);
@@ -901,7 +709,7 @@ module logic_bench;
   task automatic case_band_rail();
     start_loop(2'd2, 5'd31, 8'd200, 1'b0);
     #(20e6);
-    check("cal_fail_set", cal_fail === 1'b1, $sformatf("band %0d fine %0d", band, fine));
+    check("cal_fail_set", model.cal_fail === 1'b1, $sformatf("band %0d fine %0d", model.band, model.fine));
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
     check("codes_known", unknown_outputs() == 0);
   endtask
@@ -917,14 +725,14 @@ module logic_bench;
     check("locked_at_16", locked);
     apb_write(CONTROL, 32'h0000_0000);
     fork : acquiring
-      wait (state === ACQUIRE);
+      wait (model.state === ACQUIRE);
       #(1e6);
     join_any
     disable acquiring;
-    acquired = state === ACQUIRE;
-    check("new_n_forces_acquire", acquired, $sformatf("state %0d nsel %0d", state, nsel));
+    acquired = model.state === ACQUIRE;
+    check("new_n_forces_acquire", acquired, $sformatf("state %0d nsel %0d", model.state, model.nsel));
     wait_lock(40e6, locked);
-    check("locked_at_14", locked && nsel === 2'd0, $sformatf("nsel %0d", nsel));
+    check("locked_at_14", locked && model.nsel === 2'd0, $sformatf("nsel %0d", model.nsel));
     check("no_cal_fail", cal_fail_rises == 0);
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
@@ -938,43 +746,57 @@ module logic_bench;
     locked_codes(2'd1, band_code, fine_code);
     start_loop(2'd1, band_code, fine_code, 1'b0);
     #(1e6);
-    check("reference_selected", sel_pll === 1'b0 && ref_dead === 1'b0);
+    check("reference_selected", model.sel_pll === 1'b0 && model.ref_dead === 1'b0);
     sel_pll_edges  = 0;
     ref_dead_edges = 0;
     watching       = 1'b1;
 
-    stop_reference(1'b0);
+    model.stop_reference(1'b0);
     wait_lor(20.0 * ref_period, seen);
     t_lor = $realtime;
-    note_periods("selected", (t_lor - ref_first_missing) / ref_period);
+    note_periods("selected", (t_lor - model.ref_first_missing) / ref_period);
     #(10.0 * ref_period);
     check("lor_flagged", seen);
-    check("ref_dead_and_ring_selected", ref_dead === 1'b1 && sel_pll === 1'b1);
-    check("hold_entered", state === HOLD, $sformatf("state %0d", state));
-    ref_enable = 1'b1;
+    check("ref_dead_and_ring_selected", model.ref_dead === 1'b1 && model.sel_pll === 1'b1);
+    check("hold_entered", model.state === HOLD, $sformatf("state %0d", model.state));
+    model.ref_enable = 1'b1;
     #(200.0 * ref_period);
     watching = 1'b0;
-    check("lor_clears", lor === 1'b0 && ref_dead === 1'b0 && sel_pll === 1'b0);
+    check("lor_clears", model.lor === 1'b0 && model.ref_dead === 1'b0 && model.sel_pll === 1'b0);
     check("one_clean_switch_each_way", sel_pll_edges == 2 && ref_dead_edges == 2,
           $sformatf("sel_pll %0d edges, ref_dead %0d edges", sel_pll_edges, ref_dead_edges));
   endtask
 
   // L1-13: the reference dies with the ring at the lowest frequency the
-  // sequencer leaves it at, a start on the lowest code, once the detector has
-  // seen its first window (150 periods) and before the sequencer's first band
-  // raise. The closed loop gives one death phase, so the harness then repeats
-  // the death at that ring frequency over every phase.
+  // sequencer leaves it at. A start on the lowest code leaves band 0 with the
+  // search's first trial, so the case runs on a fast DCO whose band 1 lies just
+  // above 3.5 GHz, where the search at N = 14 ends on band 0 and the PI loop
+  // holds the ring there. The death comes 150 periods after the search's last
+  // write, once the detector has seen a window, and before any band raise.
+  // The closed loop gives one death phase, so the harness then repeats the
+  // death at that ring frequency over every phase.
   task automatic case_lowest_ring();
     bit  seen;
+    bit  searched;
     real ring_hz;
     real periods;
-    start_loop(2'd1, 5'd0, 8'd1, 1'b0);
+    start_loop(2'd0, 5'd0, 8'd1, 1'b0);
+    fork : searching
+      begin
+        wait (model.logic_top.searching === 1'b1);
+        wait (model.logic_top.searching === 1'b0);
+      end
+      #(3000.0 * ref_period);
+    join_any
+    disable searching;
+    searched = model.logic_top.searching === 1'b0 && model.state === ACQUIRE;
+    check("search_ended", searched, $sformatf("state %0d band %0d", model.state, model.band));
     #(150.0 * ref_period);
-    check("band_not_raised_yet", band === 5'd0, $sformatf("band %0d", band));
-    ring_hz = frequency;
-    stop_reference(1'b1);
+    check("band_not_raised_yet", model.band === 5'd0, $sformatf("band %0d", model.band));
+    ring_hz = model.frequency;
+    model.stop_reference(1'b1);
     wait_lor(20.0 * ref_period, seen);
-    periods = seen ? ($realtime - ref_first_missing) / ref_period : 99.0;
+    periods = seen ? ($realtime - model.ref_first_missing) / ref_period : 99.0;
     $display("ring %s %.0f", case_name, ring_hz);
     check("loop_lor_within_4", seen && periods <= 4.0,
           $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, periods));
@@ -993,13 +815,13 @@ module logic_bench;
     real periods;
     for (int phase = 0; phase < 16; phase++) begin
       start_loop(2'd0, 5'd31, 8'd128, 1'b0);
-      wait (band === 5'd8);
+      wait (model.band === 5'd8);
       #1;
-      ring_hz = frequency;
+      ring_hz = model.frequency;
       #(12.0 * ref_period + phase * 16e12 / ring_hz / 16.0);
-      stop_reference(1'b1);
+      model.stop_reference(1'b1);
       wait_lor(20.0 * ref_period, seen);
-      periods = seen ? ($realtime - ref_first_missing) / ref_period : 99.0;
+      periods = seen ? ($realtime - model.ref_first_missing) / ref_period : 99.0;
       note_periods($sformatf("phase%0d", phase), periods);
       check($sformatf("lor_within_4_phase%0d", phase), seen && periods <= 4.0,
             $sformatf("ring %.3f GHz, %.3f periods", ring_hz * 1e-9, periods));
@@ -1016,92 +838,69 @@ module logic_bench;
     if (in_acquire) begin
       start_loop(2'd1, band_code >= 5'd1 ? band_code - 5'd1 : 5'd0, fine_code, 1'b0);
       #(2e6);
-      check("in_acquire_at_outage", state === ACQUIRE, $sformatf("state %0d", state));
+      check("in_acquire_at_outage", model.state === ACQUIRE, $sformatf("state %0d", model.state));
     end else begin
       start_loop(2'd1, band_code, fine_code, 1'b1);
       wait_lock(10e6, locked);
       check("locked_before_outage", locked);
     end
-    stop_reference(1'b0);
+    model.stop_reference(1'b0);
     wait_lor(20.0 * ref_period, seen);
-    note_periods(in_acquire ? "outage_acquire" : "outage_hold", seen ? ($realtime - ref_first_missing) / ref_period : 99.0);
+    note_periods(in_acquire ? "outage_acquire" : "outage_hold",
+                 seen ? ($realtime - model.ref_first_missing) / ref_period : 99.0);
     #(10.0 * ref_period);
-    check("hold_entered", state === HOLD, $sformatf("state %0d", state));
+    check("hold_entered", model.state === HOLD, $sformatf("state %0d", model.state));
     if (!in_acquire)
-      drift_codes = int'(40e6 / dco_kdco_hz);
+      model.drift_codes = int'(40e6 / dco_kdco_hz);
     #(2e6);
-    ref_enable = 1'b1;
+    model.ref_enable = 1'b1;
     wait_lock(in_acquire ? 50e6 : 40e6, locked);
-    check("relocks", locked, $sformatf("state %0d", state));
+    check("relocks", locked, $sformatf("state %0d", model.state));
     check("no_cal_fail", cal_fail_rises == 0);
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
-  // R2-2: slips of one to four output cycles in TRACK, either way. The slip is
-  // given as kicks of 0.4 cycles 10 ps apart, because one large advance would
-  // make the DCO emit several edges at one instant, which the divider can't count.
+  // R2-2: slips of one to four output cycles in TRACK, either way
   task automatic case_slip(input int cycles);
     logic [4:0] band_code;
     logic [7:0] fine_code;
     bit         locked;
     logic [7:0] fine_before;
-    real        left;
-    real        piece;
     locked_codes(2'd1, band_code, fine_code);
     start_loop(2'd1, band_code, fine_code, 1'b1);
     wait_lock(10e6, locked);
     check("locked_before_slip", locked);
-    fine_before = fine;
+    fine_before = model.fine;
     lock_falls  = 0;
-    @(negedge ref_clk);
-    left = real'(cycles);
-    while (magnitude(left) > 1e-9) begin
-      piece = magnitude(left) > 0.4 ? (left > 0.0 ? 0.4 : -0.4) : left;
-      slip_cycles = piece;
-      slip_active = 1'b1;
-      #0.001;
-      slip_event  = !slip_event;
-      #1;
-      slip_active = 1'b0;
-      left = left - piece;
-      #9;
-    end
+    @(negedge model.ref_clk);
+    model.slip(real'(cycles));
     #(2000.0 * ref_period);
     check("lock_dropped", lock_falls > 0);
     wait_lock(20e6, locked);
     check("relocks", locked);
     check("no_cal_fail", cal_fail_rises == 0);
-    check("fine_kept", magnitude(real'(fine) - real'(fine_before)) <= 16.0,
-          $sformatf("fine %0d before, %0d after", fine_before, fine));
+    check("fine_kept", magnitude(real'(model.fine) - real'(fine_before)) <= 16.0,
+          $sformatf("fine %0d before, %0d after", fine_before, model.fine));
   endtask
 
   // -------------------------------------------------------------------------
   initial begin
-    checks         = 0;
-    failures       = 0;
-    worst_periods  = 0.0;
-    drift_codes    = 0;
-    slip_event     = 1'b0;
-    slip_active    = 1'b0;
-    slip_cycles    = 0.0;
-    fine_wraps     = 0;
-    cal_fail_rises = 0;
-    lock_falls     = 0;
-    watching       = 1'b0;
-    rst_n          = 1'b0;
-    sweep_rst_n    = 1'b0;
-    sweep_nsel     = 2'd1;
+    checks            = 0;
+    failures          = 0;
+    worst_periods     = 0.0;
+    fine_wraps        = 0;
+    cal_fail_rises    = 0;
+    lock_falls        = 0;
+    watching          = 1'b0;
+    model.rst_n       = 1'b0;
+    sweep_rst_n       = 1'b0;
+    sweep_nsel        = 2'd1;
     sweep_ring_period = 250.0;
-    start_track    = 1'b0;
-    preset_nsel    = 2'd1;
-    preset_band    = 5'd16;
-    preset_fine    = 8'd128;
-    preset_trim    = 7'd0;
-    psel           = 1'b0;
-    penable        = 1'b0;
-    pwrite         = 1'b0;
-    paddr          = 6'd0;
-    pwdata         = 32'd0;
+    model.start_track = 1'b0;
+    model.preset_nsel = 2'd1;
+    model.preset_band = 5'd16;
+    model.preset_fine = 8'd128;
+    model.preset_trim = 7'd0;
 
     ref_hz         = get("ref_hz");
     dco_freq_hz    = get("dco_freq_hz");

@@ -3,7 +3,11 @@
 // Real-number model of datum-inject: the block models around the real loop logic, with a reference
 // source, a reset release and the checks a designer watches. The run is set by the case_* entries of
 // the parameter file, and the model prints its events and figures one a line for the bench to read.
-module datum_inject_model;
+// With OWN_CASE at 0 a testbench around the model drives the reference, reset, straps and APB through
+// hierarchical names instead, and the model reads no case entry, runs no check and never ends the run.
+module datum_inject_model #(
+  parameter bit OWN_CASE = 1'b1
+);
 
   import model_params::*;
 
@@ -11,7 +15,7 @@ module datum_inject_model;
 
   // case
   logic   configured = 1'b0;
-  real    ref_period;
+  real    ref_period = 0.0;
   real    first_edge;
   real    release_time;
   real    stop;
@@ -20,22 +24,44 @@ module datum_inject_model;
   logic   expect_cal_fail;
 
   // stimulus and straps
-  logic       ref_clk;
-  logic       rst_n;
-  logic       start_track;
-  logic [1:0] preset_nsel;
-  logic [4:0] preset_band;
-  logic [7:0] preset_fine;
-  logic [6:0] preset_trim;
+  logic        ref_clk = 1'b0;
+  logic        ref_enable = 1'b0;
+  logic        rst_n;
+  logic        start_track;
+  logic [1:0]  preset_nsel;
+  logic [4:0]  preset_band;
+  logic [7:0]  preset_fine;
+  logic [6:0]  preset_trim;
+  logic        pclk = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [5:0]  paddr = 6'd0;
+  logic [31:0] pwdata = 32'd0;
+
+  // drift of the free-running ring in fine codes, added between the logic and the DCO
+  integer      drift_codes = 0;
+  real         band_codes;
+  integer      drifted_code;
+  logic [4:0]  dco_band;
+  logic [7:0]  dco_fine;
+
+  // slip kicks beside the injection's
+  logic        slip_event = 1'b0;
+  real         slip_cycles = 0.0;
+  logic        slip_active = 1'b0;
 
   // analog blocks
   logic ring_clk;
   real  frequency;
+  logic injection_event;
+  real  injection_kick;
   logic kick_event;
   real  kick;
   logic fb_clk;
   logic div16_clk;
   logic early;
+  logic late;
   logic dec;
 
   // logic
@@ -56,9 +82,32 @@ module datum_inject_model;
   logic        cal_fail;
   logic [2:0]  state;
 
+  assign kick_event = injection_event ^ slip_event;
+  assign kick       = slip_active ? slip_cycles : injection_kick;
+
+  initial band_codes = get("dco_band_codes");
+
+  always @* begin
+    drifted_code = 0;
+    dco_band     = band;
+    dco_fine     = fine;
+    if (drift_codes != 0) begin
+      drifted_code = int'(fine) + drift_codes;
+      while (drifted_code > 255 && dco_band != 5'd31) begin
+        dco_band     = dco_band + 5'd1;
+        drifted_code = drifted_code - int'(band_codes);
+      end
+      while (drifted_code < 0 && dco_band != 5'd0) begin
+        dco_band     = dco_band - 5'd1;
+        drifted_code = drifted_code + int'(band_codes);
+      end
+      dco_fine = drifted_code > 255 ? 8'd255 : drifted_code < 0 ? 8'd0 : 8'(drifted_code);
+    end
+  end
+
   dco_model dco (
-    .band       (band),
-    .fine       (fine),
+    .band       (dco_band),
+    .fine       (dco_fine),
     .kick_event (kick_event),
     .kick       (kick),
     .ring_clk   (ring_clk),
@@ -70,8 +119,8 @@ module datum_inject_model;
     .inj_en     (inj_en),
     .ring_clk   (ring_clk),
     .frequency  (frequency),
-    .kick_event (kick_event),
-    .kick       (kick)
+    .kick_event (injection_event),
+    .kick       (injection_kick)
   );
 
   divider_model divider (
@@ -85,7 +134,8 @@ module datum_inject_model;
     .ref_clk (ref_clk),
     .fb_clk  (fb_clk),
     .dither  (dither),
-    .early   (early)
+    .early   (early),
+    .late    (late)
   );
 
   pwc_model pwc (
@@ -105,17 +155,18 @@ module datum_inject_model;
     .rst_n       (rst_n),
     .early       (early),
     .dec         (dec),
+    .late        (late),
     .start_track (start_track),
     .preset_nsel (preset_nsel),
     .preset_band (preset_band),
     .preset_fine (preset_fine),
     .preset_trim (preset_trim),
-    .pclk        (1'b0),
-    .psel        (1'b0),
-    .penable     (1'b0),
-    .pwrite      (1'b0),
-    .paddr       (6'd0),
-    .pwdata      (32'd0),
+    .pclk        (pclk),
+    .psel        (psel),
+    .penable     (penable),
+    .pwrite      (pwrite),
+    .paddr       (paddr),
+    .pwdata      (pwdata),
     .band        (band),
     .fine        (fine),
     .trim        (trim),
@@ -135,35 +186,89 @@ module datum_inject_model;
   );
 
   initial begin
-    ref_period      = 1.0 / get("ref_hz") * 1e12;
-    first_edge      = get("case_first_edge_s") * 1e12;
-    release_time    = get("case_release_s") * 1e12;
-    stop            = get("case_stop_s") * 1e12;
-    hold            = get("case_hold_s") * 1e12;
-    report_periods  = get_int("case_report_periods");
-    expect_cal_fail = get_int("case_expect_cal_fail") != 0;
-    start_track     = get_int("case_start_track") != 0;
-    preset_nsel     = 2'(get_int("case_nsel"));
-    preset_band     = 5'(get_int("case_preset_band"));
-    preset_fine     = 8'(get_int("case_preset_fine"));
-    preset_trim     = 7'(get_int("case_preset_trim"));
-    configured      = 1'b1;
-  end
-
-  // reference with its first rising edge at case_first_edge_s
-  initial begin
-    ref_clk = 1'b0;
-    wait (configured);
-    #(first_edge);
-    forever begin
-      ref_clk = 1'b1;
-      #(ref_period / 2.0);
-      ref_clk = 1'b0;
-      #(ref_period / 2.0);
+    ref_period = 1.0 / get("ref_hz") * 1e12;
+    if (OWN_CASE) begin
+      first_edge      = get("case_first_edge_s") * 1e12;
+      release_time    = get("case_release_s") * 1e12;
+      stop            = get("case_stop_s") * 1e12;
+      hold            = get("case_hold_s") * 1e12;
+      report_periods  = get_int("case_report_periods");
+      expect_cal_fail = get_int("case_expect_cal_fail") != 0;
+      start_track     = get_int("case_start_track") != 0;
+      preset_nsel     = 2'(get_int("case_nsel"));
+      preset_band     = 5'(get_int("case_preset_band"));
+      preset_fine     = 8'(get_int("case_preset_fine"));
+      preset_trim     = 7'(get_int("case_preset_trim"));
+      configured      = 1'b1;
     end
   end
 
+  // reference, rising as soon as it is enabled
+  bit  ref_stop_pending = 1'b0;
+  bit  ref_stop_high = 1'b0;
+  real ref_last_rise;
+  real ref_first_missing;
+
   initial begin
+    wait (ref_period > 0.0);
+    forever begin
+      if (!ref_enable) begin
+        @(ref_enable);
+        if (ref_clk) begin
+          ref_clk = 1'b0;
+          #(ref_period / 2.0);
+        end
+      end else begin
+        ref_clk       = 1'b1;
+        ref_last_rise = $realtime;
+        #(ref_period / 2.0);
+        if (ref_stop_pending) begin
+          ref_enable        = 1'b0;
+          ref_stop_pending  = 1'b0;
+          ref_first_missing = ref_last_rise + ref_period;
+          if (!ref_stop_high)
+            ref_clk = 1'b0;
+        end else begin
+          ref_clk = 1'b0;
+          #(ref_period / 2.0);
+        end
+      end
+    end
+  end
+
+  // stops the reference after its next rising edge, at the given level
+  task automatic stop_reference(input bit high);
+    ref_stop_high    = high;
+    ref_stop_pending = 1'b1;
+    wait (!ref_enable);
+  endtask
+
+  // A slip is given as kicks of 0.4 cycles 10 ps apart, because one large advance would make the DCO
+  // emit several edges at one instant, which the divider can't count.
+  task automatic slip(input real cycles);
+    real left;
+    real piece;
+    left = cycles;
+    while (left > 1e-9 || left < -1e-9) begin
+      piece = left > 0.4 ? 0.4 : left < -0.4 ? -0.4 : left;
+      slip_cycles = piece;
+      slip_active = 1'b1;
+      #0.001;
+      slip_event  = !slip_event;
+      #1;
+      slip_active = 1'b0;
+      left = left - piece;
+      #9;
+    end
+  endtask
+
+  initial if (OWN_CASE) begin
+    wait (configured);
+    #(first_edge);
+    ref_enable = 1'b1;
+  end
+
+  initial if (OWN_CASE) begin
     rst_n = 1'b0;
     wait (configured);
     #(release_time);
@@ -192,7 +297,7 @@ module datum_inject_model;
     last_rise = $realtime;
 
   // output phase against each reference edge, from the nearest rising ring crossing
-  always @(posedge ref_clk) begin
+  always @(posedge ref_clk) if (OWN_CASE) begin
     ref_edges++;
     if (ref_edges <= report_periods) begin
       offset = $realtime - last_rise;
@@ -206,18 +311,18 @@ module datum_inject_model;
   localparam real FINE_ONE = 65536.0;
   logic [2:0] last_state = 3'd0;
 
-  always @(state) begin
+  always @(state) if (OWN_CASE) begin
     if (last_state == ACQUIRE && state != ACQUIRE)
       $display("gains kp %.9g ki %.9g", real'(logic_top.loop_filter.kp) / FINE_ONE,
                real'(logic_top.loop_filter.ki) / FINE_ONE);
     last_state = state;
   end
 
-  always @(state)
+  always @(state) if (OWN_CASE)
     $display("state %.6e %0d band %0d fine %0d trim %0d", $realtime * 1e-12, state, band, fine, $signed(trim));
 
   // checks
-  always @(posedge fb_clk) if (rst_n) begin
+  always @(posedge fb_clk) if (OWN_CASE && rst_n) begin
     // Icarus 13 takes any $isunknown result as true inside an if, so the check is a reduction to x
     if (^{band, fine, trim, dither, inj_en, align, mode_trim, nsel, lock, lor, cal_fail, state} === 1'bx)
       fail($sformatf({"a logic output is unknown after reset release: band %b fine %b trim %b dither %b ",
@@ -237,7 +342,7 @@ module datum_inject_model;
       fb_edges_in_track++;
   end
 
-  always @(posedge ref_clk) if (state == TRACK && rst_n) begin
+  always @(posedge ref_clk) if (OWN_CASE && state == TRACK && rst_n) begin
     ref_edges_in_track++;
     if (ref_edges_in_track - fb_edges_in_track > 1 || fb_edges_in_track - ref_edges_in_track > 1)
       fail($sformatf("slip in TRACK: %0d reference and %0d feedback edges", ref_edges_in_track,
@@ -249,7 +354,7 @@ module datum_inject_model;
     fb_edges_in_track  = 0;
   end
 
-  always @(posedge lock) begin
+  always @(posedge lock) if (OWN_CASE) begin
     if (!locked_once) begin
       lock_time   = $realtime - release_time;
       locked_once = 1'b1;
@@ -257,14 +362,14 @@ module datum_inject_model;
     end
   end
 
-  always @(negedge lock) if (locked_once)
+  always @(negedge lock) if (OWN_CASE && locked_once)
     fail("lock fell after it was asserted");
 
-  always @(posedge cal_fail) if (rst_n && !expect_cal_fail)
+  always @(posedge cal_fail) if (OWN_CASE && rst_n && !expect_cal_fail)
     fail("cal_fail was set in a case that expects calibration to succeed");
 
   // end at the stop time, or once lock has held for case_hold_s
-  initial begin
+  initial if (OWN_CASE) begin
     wait (configured);
     fork
       #(stop);

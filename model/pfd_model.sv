@@ -2,12 +2,15 @@
 
 // Tri-state bang-bang PFD. The reference edge is delayed by the dither code times the measured dither
 // step. A reference edge sets up, a feedback edge sets down, and both together clear. early is what
-// the feedback edge finds, 1 when the delayed reference came first.
+// the feedback edge finds, 1 when the delayed reference came first. late comes from a second tri-state
+// whose reference is delayed by the window pfd_late_window_s from the ref pin instead, so it is 1 when
+// the feedback edge trails its reference edge by more than the window.
 module pfd_model (
   input  logic       ref_clk,
   input  logic       fb_clk,
   input  logic [2:0] dither,
-  output logic       early
+  output logic       early,
+  output logic       late
 );
 
   import model_params::*;
@@ -18,14 +21,27 @@ module pfd_model (
 
   real  dither_step;
   real  ref_delay;
+  real  late_window;
+  logic has_late;
   logic up;
   logic down;
+  logic late_up;
+  logic late_down;
 
+  // The transistor PFD measured so far has no late output. Without the entry the model leaves late at
+  // 0 and says so, rather than make up a window.
   initial begin
     dither_step = get("pfd_dither_step_s") * 1e12;
-    up    = 1'b0;
-    down  = 1'b0;
-    early = 1'b0;
+    late_window = get_or("pfd_late_window_s", -1.0) * 1e12;
+    has_late    = late_window > 0.0;
+    if (!has_late)
+      $display("WARNING: no pfd_late_window_s in the parameter file, so late stays 0");
+    up        = 1'b0;
+    down      = 1'b0;
+    late_up   = 1'b0;
+    late_down = 1'b0;
+    early     = 1'b0;
+    late      = 1'b0;
   end
 
   always @(posedge ref_clk) begin
@@ -41,12 +57,26 @@ module pfd_model (
     join_none
   end
 
+  // the window is shorter than a reference period, so one delayed edge is pending at a time
+  always @(posedge ref_clk) if (has_late) begin
+    #(late_window);
+    if (late_down)
+      late_down = 1'b0;
+    else
+      late_up = 1'b1;
+  end
+
   always @(posedge fb_clk) begin
     early <= #(EARLY_DELAY_PS) up;
+    late  <= #(EARLY_DELAY_PS) late_up;
     if (up)
       up = 1'b0;
     else
       down = 1'b1;
+    if (late_up)
+      late_up = 1'b0;
+    else if (has_late)
+      late_down = 1'b1;
   end
 
 endmodule

@@ -3,9 +3,10 @@
 // Cycle slips against the reference. The long check counts reference edges
 // against fb_clk periods and flags a drift of two within a window, confirmed a
 // few periods later so that a dead reference reaches HOLD first. The short
-// check learns on which side of the reference the feedback edge sits after
-// arm and flags a persistent change, and once locked it also flags a long run
-// of FTL decisions of one sign.
+// check learns where the feedback edge sits after arm (before the reference,
+// within the PFD's late window or past it, from early and late) and flags a
+// persistent move to another zone, and once locked it also flags a long run of
+// FTL decisions of one sign.
 module slip_detector #(
   parameter int WINDOW       = 256,
   parameter int CONFIRM      = 8,
@@ -20,6 +21,7 @@ module slip_detector #(
   input  logic [1:0] ref_step,
   input  logic       watch_side,
   input  logic       early,
+  input  logic       late,
   input  logic       watch_decisions,
   input  logic       decision_valid,
   input  logic       dec,
@@ -34,13 +36,14 @@ module slip_detector #(
   logic       drifted;
 
   logic [5:0] learn;
-  logic       side;
-  logic       side_steady;
-  logic       side_known;
-  logic [3:0] other_side;
+  logic [1:0] edge_zone;
+  logic [1:0] zone;
+  logic       zone_steady;
+  logic       zone_known;
+  logic [3:0] other_zone;
   logic [5:0] run_length;
   logic       last_dec;
-  logic       side_slip;
+  logic       zone_slip;
   logic       decision_slip;
 
   // long check
@@ -77,45 +80,46 @@ module slip_detector #(
   end
 
   // short check
-  assign side_slip     = side_known && watch_side && other_side == 4'(SIDE_PERIODS - 1) && early != side;
+  assign edge_zone     = {early, late};
+  assign zone_slip     = zone_known && watch_side && other_zone == 4'(SIDE_PERIODS - 1) && edge_zone != zone;
   assign decision_slip = watch_decisions && decision_valid && dec == last_dec
                          && run_length == 6'(DECISION_RUN - 1);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       learn       <= 6'd0;
-      side        <= 1'b0;
-      side_steady <= 1'b0;
-      side_known  <= 1'b0;
-      other_side  <= 4'd0;
+      zone        <= 2'b00;
+      zone_steady <= 1'b0;
+      zone_known  <= 1'b0;
+      other_zone  <= 4'd0;
       run_length  <= 6'd0;
       last_dec    <= 1'b0;
       short_slip  <= 1'b0;
     end else begin
-      short_slip <= side_slip || decision_slip;
-      if (arm || mask || side_slip || decision_slip || !watch_side) begin
+      short_slip <= zone_slip || decision_slip;
+      if (arm || mask || zone_slip || decision_slip || !watch_side) begin
         learn       <= 6'd0;
-        side_steady <= 1'b0;
-        side_known  <= 1'b0;
-        other_side  <= 4'd0;
+        zone_steady <= 1'b0;
+        zone_known  <= 1'b0;
+        other_zone  <= 4'd0;
         run_length  <= 6'd0;
       end else begin
-        // side of the reference
-        if (!side_known) begin
+        // zone of the feedback edge
+        if (!zone_known) begin
           learn <= learn + 6'd1;
           if (learn == 6'd0) begin
-            side        <= early;
-            side_steady <= 1'b1;
-          end else if (early != side) begin
-            side_steady <= 1'b0;
+            zone        <= edge_zone;
+            zone_steady <= 1'b1;
+          end else if (edge_zone != zone) begin
+            zone_steady <= 1'b0;
           end
-          side_known <= learn == 6'(LEARN - 1) && side_steady && early == side;
+          zone_known <= learn == 6'(LEARN - 1) && zone_steady && edge_zone == zone;
           if (learn == 6'(LEARN - 1))
             learn <= 6'd0;
-        end else if (early != side) begin
-          other_side <= other_side + 4'd1;
+        end else if (edge_zone != zone) begin
+          other_zone <= other_zone + 4'd1;
         end else begin
-          other_side <= 4'd0;
+          other_zone <= 4'd0;
         end
 
         // one-sign decisions

@@ -164,6 +164,7 @@ module tb_logic;
   logic [1:0] sd_ref_step;
   logic       sd_watch_side;
   logic       sd_early;
+  logic       sd_late;
   logic       sd_watch_decisions;
   logic       sd_valid;
   logic       sd_dec;
@@ -172,7 +173,7 @@ module tb_logic;
 
   slip_detector sd (
     .clk (clk), .rst_n (unit_rst_n), .arm (sd_arm), .mask (sd_mask), .ref_step (sd_ref_step),
-    .watch_side (sd_watch_side), .early (sd_early), .watch_decisions (sd_watch_decisions),
+    .watch_side (sd_watch_side), .early (sd_early), .late (sd_late), .watch_decisions (sd_watch_decisions),
     .decision_valid (sd_valid), .dec (sd_dec), .slip (sd_slip), .short_slip (sd_short_slip)
   );
 
@@ -275,6 +276,7 @@ module tb_logic;
   // top module
   logic       rst_n;
   logic       early;
+  logic       late;
   logic       dec;
   logic       start_track;
   logic [1:0] nsel;
@@ -309,9 +311,9 @@ module tb_logic;
 
   datum_inject_logic dut (
     .fb_clk (clk), .div16_clk (div16_clk), .ref_clk (ref_clk), .rst_n (rst_n), .early (early), .dec (dec),
-    .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band), .preset_fine (preset_fine),
-    .preset_trim (preset_trim), .pclk (pclk), .psel (psel), .penable (penable), .pwrite (pwrite),
-    .paddr (paddr), .pwdata (pwdata),
+    .late (late), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
+    .preset_fine (preset_fine), .preset_trim (preset_trim), .pclk (pclk), .psel (psel), .penable (penable),
+    .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata),
     .band (band), .fine (fine), .trim (trim), .dither (dither), .inj_en (inj_en), .align (align),
     .mode_trim (mode_trim), .nsel (nsel_out), .sel_pll (sel_pll), .ref_dead (ref_dead), .prdata (prdata),
     .pready (pready), .lock (lock), .lor (lor), .cal_fail (cal_fail), .state (state)
@@ -367,9 +369,9 @@ module tb_logic;
 
   datum_inject_logic held (
     .fb_clk (held_clk), .div16_clk (1'b0), .ref_clk (1'b0), .rst_n (held_rst_n), .early (1'b0), .dec (1'b0),
-    .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band), .preset_fine (preset_fine),
-    .preset_trim (preset_trim), .pclk (1'b0), .psel (1'b0), .penable (1'b0), .pwrite (1'b0), .paddr (6'd0),
-    .pwdata (32'd0),
+    .late (1'b0), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
+    .preset_fine (preset_fine), .preset_trim (preset_trim), .pclk (1'b0), .psel (1'b0), .penable (1'b0),
+    .pwrite (1'b0), .paddr (6'd0), .pwdata (32'd0),
     .band (held_band), .fine (held_fine), .trim (held_trim), .dither (held_dither), .inj_en (held_inj_en),
     .align (held_align), .mode_trim (held_mode_trim), .nsel (held_nsel), .sel_pll (held_other[0]),
     .ref_dead (held_other[1]), .prdata (held_other[33:2]), .pready (held_other[34]), .lock (held_other[35]),
@@ -399,8 +401,9 @@ module tb_logic;
   // offset that a higher trim code cancels, the free ring's error when
   // injection holds the ring, and +-flip_ps from the two flip directions. With
   // injection on the feedback edge sits lock_side_ps behind the reference, and
-  // slip_ps moves it by whole ring cycles. The model works on the falling edge,
-  // so it never races the logic's flops.
+  // slip_ps moves it by whole ring cycles. late is 1 when the feedback edge
+  // trails by more than late_window_ps. The model works on the falling edge, so
+  // it never races the logic's flops.
   bit   model_on = 0;
   int   target_code;
   real  g_ps = 0.5;
@@ -408,11 +411,13 @@ module tb_logic;
   real  flip_ps = 0.0;
   real  lock_side_ps = 0.0;
   real  slip_ps = 0.0;
+  real  late_window_ps = 230.0;
   real  fb_lag_ps;
   real  offset_ps;
   real  noise_ps;
   int   seed;
   logic early_pending;
+  logic late_pending;
 
   // Reference edges: one a period, and one more or one fewer each time the
   // model's unwrapped lag passes a whole period. ref_stopped kills them.
@@ -439,6 +444,7 @@ module tb_logic;
 
     seed = 7;
     early_pending = 1'b0;
+    late_pending  = 1'b0;
     forever begin
       @(negedge clk);
       ref_pulses = 1;
@@ -461,6 +467,8 @@ module tb_logic;
       dither_ps     = (real'(dither) - 3.5) * a_ps / 3.5;
       early         = early_pending;
       early_pending = dither_ps < fb_lag_ps;
+      late          = late_pending;
+      late_pending  = fb_lag_ps > late_window_ps;
 
       noise_ps = (real'($urandom(seed) % 1001) - 500.0) / 1000.0;
       seed     = seed + 1;
@@ -670,6 +678,7 @@ module tb_logic;
     sd_ref_step    = 2'd1;
     sd_watch_side  = 1'b0;
     sd_early       = 1'b0;
+    sd_late        = 1'b0;
     sd_watch_decisions = 1'b0;
     sd_valid       = 1'b0;
     sd_dec         = 1'b0;
@@ -688,6 +697,7 @@ module tb_logic;
 
     rst_n       = 1'b0;
     early       = 1'b0;
+    late        = 1'b0;
     dec         = 1'b0;
     ref_clk     = 1'b0;
     psel        = 1'b0;
@@ -1379,6 +1389,46 @@ module tb_logic;
     cycles(2);
     check("short_slip_side_change", ok, $sformatf("flagged after %0d", low));
 
+    // short slip: the feedback edge leaves the late window, or comes back into it
+    sd_early = 1'b1;
+    ok = 1'b1;
+    for (int learned = 0; learned < 2; learned++) begin
+      sd_late = 1'(learned);
+      sd_watch_side = 1'b1;
+      repeat (40) begin
+        cycles(1);
+        ok &= !sd_short_slip;
+      end
+      repeat (20) begin
+        sd_late = !sd_late;
+        cycles(1);
+        ok &= !sd_short_slip;
+      end
+      sd_late = !1'(learned);
+      repeat (7) begin
+        cycles(1);
+        ok &= !sd_short_slip;
+      end
+      sd_late = 1'(learned);
+      repeat (4) begin
+        cycles(1);
+        ok &= !sd_short_slip;
+      end
+      sd_late = !1'(learned);
+      low = 0;
+      while (!sd_short_slip && low < 20) begin
+        cycles(1);
+        low++;
+      end
+      ok &= low >= 8 && low <= 9;
+      if (!ok) $display("      learned late %0d: flagged after %0d", learned, low);
+      sd_watch_side = 1'b0;
+      cycles(2);
+    end
+    sd_late  = 1'b0;
+    sd_early = 1'b0;
+    check("short_slip_late_window", ok, $sformatf("flagged after %0d", low));
+
     // short slip once locked: 32 FTL decisions of one sign
     sd_watch_side = 1'b1;
     sd_early = 1'b0;
@@ -1590,8 +1640,7 @@ module tb_logic;
                                                           real'(low) / 1024.0));
 
     // A slip of one output cycle either way. Early puts the feedback edge on the
-    // other side of the reference, late keeps its side and is seen by the FTL's
-    // decisions of one sign once locked.
+    // other side of the reference, late takes it past the late window.
     lock_side_ps = 100.0;
     ok = 1'b1;
     for (int direction = 0; direction < 2; direction++) begin
@@ -1615,7 +1664,7 @@ module tb_logic;
         if (idle_run > longest_idle) longest_idle = idle_run;
         cycles(1);
       end
-      ok &= !lock && low < (direction == 0 ? 12 : 100) && paused && longest_idle >= 3;
+      ok &= !lock && low < 12 && paused && longest_idle >= 3;
       $display("      slip %0s: lock dropped after %0d periods, align idle for %0d", direction == 0 ? "early" : "late",
                low, longest_idle);
     end

@@ -24,7 +24,7 @@ The loop logic drives the DCO's band and fine DACs, the trim DAC, the PFD dither
 
 ## Ports
 
-The port list is the agreed one and has not changed. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 71 input bits and 69 output bits.
+The port list is the agreed one. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 72 input bits and 69 output bits.
 
 | Port | Dir | Width | Domain | Use |
 |---|---|---|---|---|
@@ -34,6 +34,7 @@ The port list is the agreed one and has not changed. The order below is the orde
 | `rst_n` | in | 1 | async | active-low reset |
 | `early` | in | 1 | fb_clk | PFD bit, 1 when the reference leads the feedback |
 | `dec` | in | 1 | fb_clk | PWC decision, 1 when EN is wider than the free pulse |
+| `late` | in | 1 | fb_clk | PFD bit, 1 when the feedback edge trails the reference edge by more than the PFD's late window |
 | `start_track` | in | 1 | static | bring-up strap, from reset straight to TRACK on the preset codes |
 | `preset_nsel` | in | 2 | static | reset value of the N register |
 | `preset_band` | in | 5 | static | reset value of the band |
@@ -158,22 +159,22 @@ Writes come from `apb_registers` as one `load` pulse at a frame boundary (`frame
 
 ## Slip checks
 
-`slip_detector` has only `early`, the decisions and the reference count to work with.
+`slip_detector` has only `early`, `late`, the decisions and the reference count to work with.
 
 The long check counts reference edges against `fb_clk` periods. `ref_count_sync` reads the reference's 2-bit Gray count through two flops and gives the number of edges a period. Its first count after reset only sets the starting point, and the check waits for it, because the reference may have run while `fb_clk` was held in reset. The drift (edges less periods) restarts at every state change and every 256 periods, and a drift of 2 is flagged after 8 more periods unless HOLD has begun.
 
-The short check runs in TRACK while the FTL runs. It first learns on which side of the reference the feedback edge sits, from 32 periods of the same `early`. If `early` is not steady, it keeps trying and the side check stays off. Once learned, 8 periods in a row on the other side are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
+The short check runs in TRACK while the FTL runs. The PFD's two bits place the feedback edge in one of three zones: before the reference (`early` 0), within the late window behind it (`early` 1, `late` 0) or past the window (`late` 1). The check first learns the zone from 32 periods of the same pair of bits. If they are not steady, it keeps trying and the zone check stays off. Once learned, 8 periods in a row in any other zone are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
 
-With injection on, the feedback edge trails the reference by the flip delay and the divider's delay (about 50 ps and 62 ps at tt, from the injection and counter notes), so `early` reads 1.
+With injection on, the feedback edge trails the reference by the flip delay and the divider's delay (about 50 ps and 62 ps at tt, from the injection and counter notes), so it sits within the window. The window W is about one output cycle less that offset, so a slip of one cycle either way moves the edge out of its zone. The logic bench's PFD model takes W = 230 ps, a design value, since no PFD with a late output has been simulated yet.
 
 | Slip | Seen by | Within |
 |---|---|---|
-| ring gains one or more output cycles (feedback edge moves 250 ps earlier or more, to the reference's other side) | side check | about 9 periods |
+| ring gains one or more output cycles (feedback edge moves to the reference's other side) | zone check, `early` | about 9 periods |
+| ring loses one or more output cycles (feedback edge moves past the window) | zone check, `late` | about 9 periods |
 | ring loses cycles and the PWC decisions then keep one sign (the injected edge has left EN's middle) | decision run, only once locked | 32 decisions, about 70 to 90 periods |
-| ring loses cycles and the decisions still dither | not seen | |
 | a drift of 2 reference edges in a window (a lost or a far-off ring) | long check | 8 periods after the drift |
 
-The third row is the gap. A feedback edge that moves later stays on the same side of the reference, and when the injected edge lands outside EN both PWC slots hold free pulses, so the decisions dither on the trimmed offset and look like lock. The FTL then stops steering without any flag. Closing the gap needs a second PFD bit that compares the feedback edge with the reference delayed by about one output cycle, so that the edge is held inside a one-cycle window from both sides. The logic bench's slip_retard cases, which retard the ring by one to four cycles in a model whose decisions keep dithering, show exactly this and stay listed as misses, while its slip_advance cases are caught.
+Injection holds the ring's phase and nothing moves the divider back, so after a slip the feedback edge stays in its new zone. The check learns that zone afresh after the realignment, and lock is earned again there. From the zone past the window a further retard is not seen by the zone check, since `late` stays 1, and only the decision run is left to catch it. A return into the window is seen as usual.
 
 ## Loop filter
 
@@ -243,7 +244,7 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | `dec` to the fine code | sampled where `align` rises, code 1 later |
 | reference edge to `ref_step` | 3 (two synchroniser flops and the difference) |
 | long slip, drift of 2 to ACQUIRE | 9 |
-| short slip, side change to `lock` low | 9 |
+| short slip, change of zone (`early` or `late`) to `lock` low | 9 |
 | `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
 | `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
 | start of ACQUIRE's first gear to the first band trial | 6 |
@@ -267,7 +268,7 @@ iverilog -g2012 -s datum_inject_logic -o datum_inject_logic.vvp rtl/*.sv
 .model to_analog dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 input_load=1f t_rise=10p t_fall=10p)
 ```
 
-The instance lists the 71 input bits, then the 69 output bits, each bus MSB first (bench/cosim_smoke.sp has the full lines). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
+The instance lists the 72 input bits, then the 69 output bits, each bus MSB first (bench/cosim_smoke.sp has the full lines). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
 
 A domain whose clock never ticks and whose reset never falls keeps unknown flops in simulation, and an unknown `lor` or register load spreads into the loop. Decks that leave the LOR detector and the registers idle therefore give `div16_clk` and `pclk` one edge while `rst_n` is low (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp do). The slip check needs the reference, so these decks feed `ref_clk` from the reference buffer's input.
 
@@ -300,7 +301,7 @@ The last edge is sampled up to one div16 cycle after it happens. The comparison 
 
 During the first window after reset k is 3, so a reference that dies then can take up to 5 T16 − T (4.7 periods at N = 14). Once a window has been seen, every ring at 2.4 GHz or more is flagged within 4 reference periods. Below that a div16 cycle is too long, so the ring must stay at 2.4 GHz or above while the detector is armed. `below_floor` gives the sequencer a floor that follows the corner, where a fixed floor band would not. It is set when a window held more than 98 reference edges, which is a ring below 2.61 GHz, and it clears on the first window that held fewer. The sequencer stops spilling the band down while it is set, and while the PI filter runs in ACQUIRE it raises the band. A ring that reaches the floor from above can still be one band step and one window's drift below it, and the 2.6 GHz setting leaves room for a band step of up to 200 MHz.
 
-A ring preset below the floor now leaves it with the band search's first trial (band 16), about ten periods after reset release. In the logic bench a start on band 0, fine 1 (2.34 GHz) is on band 16 at 3.63 GHz long before the reference dies 150 periods after reset, and the lowest_ring case flags that death in 2.84 periods. Its check `band_not_raised_yet`, which expects the ring still on band 0 at that point, now fails, and it stays in the bench as a listed miss. The ring still runs on its preset band during reset and for the few periods after release, while the detector is in its first window.
+A ring preset below the floor leaves it with the band search's first trial (band 16), about ten periods after reset release, so it runs on its preset band only during reset and for those few periods, while the detector is in its first window. The search's trials go lower than where it finally leaves the ring, down to about eight bands under the target (2.99 GHz at N = 14 in the logic bench's search_step_low case). The search ends on band 0 only when band 1 is already fast, so the slowest ring it leaves there sits at the target itself, 3.5 GHz at N = 14, where k = 1. The logic bench's lowest_ring case builds exactly that part (a fast DCO with band 1 at 3.52 GHz) and kills the reference 150 periods after the search's last write.
 
 ### Timing exception
 
@@ -342,9 +343,11 @@ A gain is mantissa / 2^shift fine steps. Unused bits read 0, and writes to read-
 
 ## Logic bench
 
-bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv with the block models of model/ and every file in rtl/, then runs one case a simulation, each with its own parameter file written from the script's table. Every case prints one line a check, and the script prints the failed checks as `miss` lines, then `failures`, `reset_unknown_outputs`, `lor_detect_periods` (the worst latency over every LOR case, from the first missing edge to `lor`) and `cpu_s`. A case that does not finish, prints a simulator error or a line that does not parse stops the bench with a non-zero exit. scripts/logic_results.py reads the output, and tests/test_logic_results.py tests it. `make logic-bench` runs it outside signoff.
+bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv with model/ and every file in rtl/, then runs one case a simulation, each with its own parameter file written from the script's table. Every case prints one line a check, and the script prints the failed checks as `miss` lines, then `failures`, `reset_unknown_outputs`, `lor_detect_periods` (the worst latency over every LOR case, from the first missing edge to `lor`) and `cpu_s`. A case that does not finish, prints a simulator error or a line that does not parse stops the bench with a non-zero exit. scripts/logic_results.py reads the output, and tests/test_logic_results.py tests it. `make logic-bench` runs it outside signoff.
 
-The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart.
+The closed loop is the model top, `datum_inject_model` with `OWN_CASE` at 0 (see the model notes), so the bench holds no block connection of its own. The cases drive the reset, straps, APB and reference through the top's names and use its `stop_reference`, `drift_codes` and `slip` hooks. The detector harness is separate and wires its own divider, Gray count, LOR detector and clock switch.
+
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart. The PFD's late window is 230 ps, a design value, because no PFD with a late output has been simulated yet. With a 20 ps flip delay, a feedback edge one cycle late then passes the window at every N (242 ps at 4.5 GHz).
 
 | Case | What it does | Passes when |
 |---|---|---|
@@ -352,7 +355,7 @@ The block models take round numbers near the first landing's tt figures, and no 
 | lor_sweep | detector harness with an ideal locked ring at N = 14, 16, 18, the first div16 edge after the last reference edge placed 0 to 15 ring cycles later, 20 ps either side (the longest wait is a div16 edge 20 ps before the reference edge), the reference stopped high and low (192 deaths) | no false flag, `lor` within 4 periods, `ref_dead` and `sel_pll` one div16 cycle later, `below_floor` low |
 | lor_offlock | detector harness on the N = 16 divider with the ring off lock at 14 frequencies from 2.45 to 4.94 GHz, including both sides of the k = 1 threshold (3.54 and 3.58 GHz) and of 4 GHz, the first div16 edge after the last reference edge swept over a div16 cycle in 16 steps, the first 5 ps short of a whole cycle | as lor_sweep, `below_floor` high at 2.45 GHz and low from 2.8 GHz |
 | lor_start | detector harness at N = 18, reset released 10 ps before a div16 edge and the reference's first edge 1/32 to 31/32 of a period later (16 starts), then a reference that never starts | no flag in 150 periods, then a flag within 20 periods |
-| lowest_ring | loop started on band 0, fine 1 (the lowest code), reference stopped 150 periods after reset, before the sequencer's first band raise, then the harness at that ring frequency as in lor_offlock | `lor` within 4 periods, `below_floor` high |
+| lowest_ring | a fast DCO (5.088 GHz at band 20, fine 128, so band 1 at fine 32 is 3.52 GHz), loop started at N = 14 on band 0, fine 1, the search ending on band 0, reference stopped 150 periods after its last write, then the harness at that ring frequency as in lor_offlock | search over, band still 0, `lor` within 4 periods |
 | search_step_low | cold start at N = 14 from band 31, reference stopped 12 periods after the band search's step from band 16 (3.62 GHz) to band 8 (2.99 GHz), then again from reset with the death a sixteenth of a div16 cycle later, 16 times | `lor` within 4 periods each time |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
@@ -370,7 +373,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`make logic-bench` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 117 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`signoff sim signoff/datum_inject.toml logic --corner tt` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 160 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
@@ -378,7 +381,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | lor_sweep | 960 | 0 | worst 2.42, 3.00 and 3.44 periods at N = 14, 16, 18 |
 | lor_offlock | 1104 | 0 | worst 3.90 periods (2.45 GHz) and 3.94 (4.05 GHz) |
 | lor_start | 17 | 0 | a reference that never starts is flagged 5.4 periods after reset |
-| lowest_ring | 81 | 1 | ring already on band 16 (3.63 GHz) when the reference dies, 2.10 periods in the loop, worst 3.40 over the 16 harness phases, `band_not_raised_yet` fails |
+| lowest_ring | 83 | 0 | ring on band 0 at 3.495 GHz when the reference dies, 1.62 periods in the loop, worst 2.43 over the 16 harness phases |
 | search_step_low | 16 | 0 | 3.00 periods worst at 2.99 GHz |
 | dead_reference | 6 | 0 | 2.45 periods |
 | register_map | 15 | 0 | the second write waits one `pclk` cycle |
@@ -390,15 +393,15 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | n_change | 5 | 0 | |
 | outage_acquire, outage_drift_hold | 5 each | 0 | 3.51 and 2.01 periods |
 | slip_advance_1 to 4 | 5 each | 0 | |
-| slip_retard_1 to 4 | 4 each | 1 each | lock never drops |
+| slip_retard_1 to 4 | 5 each | 0 | lock drops and comes back, fine within 9 codes of its value before |
 
-The bench printed `failures = 5`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`. The misses stay in the bench as listed misses.
+The bench printed `failures = 0`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`.
 
-One miss is lowest_ring's `band_not_raised_yet`. The case was written to kill the reference while a start on band 0 still ran there, and the band search now leaves band 0 about ten periods after reset release, so the check's premise no longer holds. Its death is flagged in 2.10 periods and the sweep at that ring in 3.40. The other four are the retarding slips. In the model the feedback edge sits after the reference edge at lock (`early` is 1 in nearly every period), so a slip that retards the ring keeps it on the same side and the side check does not see it. The second check, a long run of FTL decisions of one sign, cannot act in this bench, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing. Slips that advance the ring are caught.
+The retarding slips are caught by the late window. Without it (the same bench with `pfd_late_window_s` left out, so `late` stays 0) every case gave the same check lines as the bench before it used the model top, including the old five misses: lowest_ring's `band_not_raised_yet`, from the old stimulus, and `lock_dropped` in slip_retard_1 to 4. A retarded feedback edge stays on the same side of the reference, and the decision run can't act here, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing.
 
 ## Testbench
 
-tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the reference count, the sequencer, the slip checks and the frame timing on their own, then the top module with the real LOR detector, clock switch and registers. For the start-up cases it closes the loop around a small behavioural DCO, PFD and PWC. The DCO runs at `band` × 160 + `fine` fine steps, and each step of error moves the feedback edge by g (0.5 ps by default) a period and the EN width by the same amount. The PFD's dither spreads the reference over ±a (3 ps by default) in eight steps, its memory is held to one period, and its flop adds a period of latency. The PWC sees a comparator offset that the trim must cancel, and optionally a flip asymmetry that alternates with the frame's parity. With injection on, the feedback edge sits a set distance behind the reference, and a slip moves it by whole ring cycles and (when the edge has left EN) adds 20 ps to EN. The reference edges come from the model's unwrapped phase, one a period plus or minus one for each whole period of drift, and can be stopped. It prints one line a check and a closing line, and ends with `$fatal` when a check fails.
+tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the reference count, the sequencer, the slip checks and the frame timing on their own, then the top module with the real LOR detector, clock switch and registers. For the start-up cases it closes the loop around a small behavioural DCO, PFD and PWC. The DCO runs at `band` × 160 + `fine` fine steps, and each step of error moves the feedback edge by g (0.5 ps by default) a period and the EN width by the same amount. The PFD's dither spreads the reference over ±a (3 ps by default) in eight steps, its memory is held to one period, and its flop adds a period of latency. Its `late` reads 1 when the feedback edge trails by more than 230 ps. The PWC sees a comparator offset that the trim must cancel, and optionally a flip asymmetry that alternates with the frame's parity. With injection on, the feedback edge sits a set distance behind the reference, and a slip moves it by whole ring cycles and (when the edge has left EN) adds 20 ps to EN. The reference edges come from the model's unwrapped phase, one a period plus or minus one for each whole period of drift, and can be stopped. It prints one line a check and a closing line, and ends with `$fatal` when a check fails.
 
 | Check | What it shows |
 |---|---|
@@ -424,6 +427,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `nsel_write_at_frame_boundary` | a new N waits for the frame boundary, with later data ignored, then restarts ACQUIRE |
 | `long_slip_two_counts` | a drift of one passes, two either way is flagged 8 periods later, and HOLD masks it |
 | `short_slip_side_change` | 7 periods on the other side pass, 8 are flagged |
+| `short_slip_late_window` | with the zone learned inside the window and again past it, 20 periods of `late` toggling and 7 in the other zone pass, 8 are flagged |
 | `short_slip_decision_run` | 31 decisions of one sign pass, 32 are flagged |
 | `frame_parity_and_trim_frames` | over 530 periods, 8 idle periods, 260 frames, 16 trim frames and 13 dropped decisions, each counted from the schedule |
 | `start_track_stays_in_track` | with reset held while the reference runs, the bring-up path enters TRACK and stays there for 1000 periods |
@@ -433,7 +437,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `reference_stop_during_search` | the reference stopped 600 periods into a search from band 31: HOLD, the search stopped and the codes frozen for 2000 periods, then one new search and lock on band 12 with no CAL_FAIL |
 | `flip_asymmetry_averaged` | a ±3 ps flip asymmetry leaves the mean code within 1.5 steps of the target (one direction alone would give 6) |
 | `background_trim_follows_offset` | an offset that moves 6 ps after lock is followed by the trim within 2 codes, with lock held |
-| `short_slip_drops_lock_and_realigns` | a slip of one cycle earlier drops lock within 12 periods, one later within 100, each with the FTL paused and `align` idle |
+| `short_slip_drops_lock_and_realigns` | a slip of one cycle earlier or later (feedback edge 100 ps behind the reference, window 230 ps) drops lock within 12 periods, with the FTL paused and `align` idle |
 | `trim_past_rail_sets_cal_fail` | an 80 ps offset leaves the trim at its rail with CAL_FAIL |
 | `hold_in_track_and_relock` | the reference stopped in TRACK for 20 µs: HOLD with injection and dither off and the codes frozen, then lock again with no CAL_FAIL |
 | `nsel_write_forces_acquire` | a CONTROL write over APB changes `nsel` and restarts ACQUIRE |
@@ -475,16 +479,16 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 
 | Run | Figure | Value |
 |---|---|---|
-| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 45 passed, 0 failed` |
+| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 46 passed, 0 failed` |
 | same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 4353 and 4609 (18.4 µs) |
 | same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 4353 and 4609 |
 | same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4918 and 4615 |
 | same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 10 and −15 |
 | same, ±3 ps flip asymmetry | mean code against the target | −0.13 steps |
-| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 85 |
+| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 10 |
 | same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| bench/logic.py (logic bench around the block models, 27 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 5 (lowest_ring `band_not_raised_yet`, slip_retard_1 to 4 `lock_dropped`), 3.937, 116.8 |
+| bench/logic.py under `signoff sim` (logic bench around the model top, 27 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 0, 3.937, 159.5 |
 | the model's cold starts (model/ on this branch's logic, parameters of a tt development run of bench/model.py, see below) | reset release to lock, band 31 with +56 and −56 trim codes of offset, and from the calibrated code | 18.44, 18.44 and 17.43 µs |
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |

@@ -7,8 +7,10 @@ turn ring edges and codes into the bits the logic reads. Every corner figure the
 transistor run that the `model` bench makes at the same corner, so the model follows the circuit as it changes.
 
 Each block reads its parameters by name from one file, given on the command line as `+model_params=FILE`, with
-one name and one number in SI units a line. Every entry but `dco_power` must be there, and a missing or unreadable
-entry stops the run with `$fatal`.
+one name and one number in SI units a line. Every entry but `dco_power` and `pfd_late_window_s` must be there,
+and a missing or unreadable entry stops the run with `$fatal`. The PFD measured so far on transistors has no late
+output, so `bench/model.py` writes no window yet. Without it the PFD model prints a `WARNING` line and holds
+`late` at 0, which is how the present circuit behaves.
 
 ## Blocks and equations
 
@@ -17,10 +19,10 @@ entry stops the run with `$fatal`.
 | `dco_model` | model/dco_model.sv | DCO level (bias, band and fine DACs, ring) |
 | `injection_model` | model/injection_model.sv | `ref_buffer` and `cscs` |
 | `divider_model` | model/divider_model.sv | `fb_divider`, and the free-running divide-by-16 of `pwc_counter` |
-| `pfd_model` | model/pfd_model.sv | `pfd_bb` with its dither load |
+| `pfd_model` | model/pfd_model.sv | `pfd_bb` with its dither load and its late bit |
 | `pwc_model` | model/pwc_model.sv | PWC level (counter slots, integrators, trim DAC, StrongARM) |
 | `model_params` | model/model_params.sv | package that reads the parameter file |
-| `datum_inject_model` | model/datum_inject_model.sv | top: reference, reset, the blocks, the logic and the checks |
+| `datum_inject_model` | model/datum_inject_model.sv | top: reference, reset, the blocks, the logic and the checks, also the closed loop of the logic bench |
 
 **DCO.** The DACs' current is linear in the codes, and the ring's frequency goes as a power 1/p of its current,
 so f^p is linear in the codes around the calibrated one:
@@ -47,6 +49,13 @@ for 8 ring cycles, as the Johnson counter does. `div16_clk` divides the ring by 
 sets DN and both together clear, so a large frequency error keeps giving the same bit. `early` is what the
 feedback edge finds (1 when the delayed reference came first). It changes 30 ps after the feedback edge, so the
 logic, which samples on that same edge, takes the bit of the period before, as it does on transistors.
+
+`late` comes from a second tri-state of the same kind, whose reference is the reference pin delayed by the window
+`pfd_late_window_s` (with no dither). It is 1 when the feedback edge trails the reference edge it pairs with by
+more than the window, and it changes 30 ps after the feedback edge like `early`. The tri-state's memory pairs the
+edges, so a feedback edge that leads the reference reads 0 rather than the remainder of the period before. For
+example, with the window at 230 ps, a feedback edge 20 ps behind the reference reads `early` 1 and `late` 0, and
+the same edge one 4 GHz cycle later (270 ps) reads `late` 1.
 
 **PWC.** A frame starts where `align` rises. Under injection the EN slot carries the ring's free-running error
 accumulated over the reference period before it,
@@ -77,6 +86,7 @@ term is zero. An error of 1 MHz is 1.0 ps at N = 16.
 | | `fb_clk`, `div16_clk` | out | logic | feedback clock, ring / 16 |
 | `pfd_model` | `ref_clk`, `fb_clk`, `dither` | in | logic, logic, logic [2:0] | |
 | | `early` | out | logic | 1 when the delayed reference came first |
+| | `late` | out | logic | 1 when the feedback edge trails its reference edge by more than the window |
 | `pwc_model` | `align`, `mode_trim`, `inj_en`, `trim`, `nsel` | in | logic | from the logic, `trim` in two's complement |
 | | `frequency` | in | real | from `dco_model` |
 | | `dec` | out | logic | 1 when EN (slot 1 in trim mode) is wider after offset and trim |
@@ -98,6 +108,7 @@ The calibration and the PDR are the loop bench's own functions (`calibrate()` an
 | `inj_flip_delay_s` | s | `ref_in` to the switch's flip | `injection()`: one reference edge |
 | `inj_pdr_points`, `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | PDR, eight kicks over one ring cycle | `injection()` |
 | `pfd_dither_step_s` | s | reference delay per dither code, (code 7 − code 0) / 7 | short PFD run, 11 ns |
+| `pfd_late_window_s` | s | reference edge at the PFD's ref pin to feedback edge at its fb pin beyond which `late` reads 1 | not measured yet (may be left out, see above) |
 | `pwc_offset_s` | s | offset at trim 0, positive when slot a (EN) looks wider | short PWC run, 24 ns |
 | `pwc_trim_step_s` | s | width moved by one trim code, from codes ±16 | short PWC run |
 | `pwc_sign` | ±1 | +1 when `dec` rises for a wider slot a (550 against 500 ps) and falls for a narrower one | short PWC run |
@@ -127,6 +138,26 @@ gear, the output phase against the first reference edges) and ends with `failure
 
 Icarus 13 takes any result of `$isunknown` as true inside an `if`, so the first check reduces the outputs with
 XOR and compares with X instead.
+
+### Driven from a testbench
+
+The logic bench (`bench/logic_bench.sv`) instantiates the same top with `OWN_CASE` at 0, so every block
+connection of the closed loop is written once, here. The model then reads no case entry, runs none of the checks
+above and never ends the run. The testbench drives the stimulus through hierarchical names, with these hooks.
+
+| Hook | Kind | Use |
+|---|---|---|
+| `rst_n`, `start_track`, `preset_nsel`, `preset_band`, `preset_fine`, `preset_trim` | variables | reset and straps |
+| `pclk`, `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | variables, low by default | APB |
+| `ref_enable` | variable | the reference rises as soon as it is set, and a period after every rise while it stays set |
+| `stop_reference(high)` | task | stops the reference after its next rising edge, parked high or low, and sets `ref_first_missing` |
+| `drift_codes` | variable, 0 by default | fine codes added between the logic and the DCO, carried into the band by `dco_band_codes` |
+| `slip(cycles)` | task | moves the ring by whole or part cycles, in kicks of at most 0.4 cycles 10 ps apart |
+
+The slip comes in small kicks because one large advance would make the DCO give several edges at one instant,
+which the divider can't count. With `OWN_CASE` at 1 the hooks stay idle, and the three runs of a round corner
+(from band 16, from band 31, and from `start_track`) gave the same output, line for line, as the top before the
+hooks were added.
 
 ## The model bench
 
