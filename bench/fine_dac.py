@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fine DAC over threshold mismatch: DC sweep of every code for each seed."""
+"""Fine and band DAC over threshold mismatch: DC current of every code into vring for each seed."""
 
 import re
 import sys
@@ -13,18 +13,22 @@ import common  # noqa: E402
 sys.path.insert(0, str(common.ROOT / "scripts"))
 import measure  # noqa: E402
 
-# Every transistor of the bias and the fine DAC gets its own threshold offset through BSIM-CMG's
+# Every transistor of the bias and both DACs gets its own threshold offset through BSIM-CMG's
 # instance parameter DELVTRAND, drawn with a 10 mV sigma from a fixed seed.
 SEEDS = range(1, 17)
 SIGMA_V = 0.010
-CELLS = ("dco_bias", "dco_fine_dac")
-CODES = 256
+# The bias and fine DAC come first, so their draws are the same as before the band DAC joined.
+CELLS = ("dco_bias", "dco_fine_dac", "dco_band_dac")
+WIDTHS = {"fine": 8, "band": 5}
+FINE_CODES = 2 ** WIDTHS["fine"]
+BAND_CODES = 2 ** WIDTHS["band"]
 # vring near the 4 GHz code, where the fine DAC works
 VRING_FRACTION = 0.57
+BIAS_NODES = ("drive", "vbias", "xbias.gate_n", "xbias.sense")
 
 
 def leaves(netlist):
-    """The text of the bias and fine DAC subcircuits."""
+    """The text of the bias and both DAC subcircuits."""
     blocks = []
     for cell in CELLS:
         found = re.search(rf"(?msi)^\.subckt {cell} .*?^\.ends", netlist)
@@ -45,68 +49,183 @@ def with_mismatch(blocks, seed):
                 devices += 1
             lines.append(line)
     if devices == 0:
-        raise common.SimulationFailed("no transistor found in the bias and fine DAC")
+        raise common.SimulationFailed("no transistor found in the bias and the DACs")
     return "\n".join(lines), devices
 
 
-def deck(ctx, cells, vring):
-    sweep = []
-    for code in range(CODES):
-        sweep += [f"alter vfine{bit} {ctx.vdd if (code >> bit) & 1 else 0}" for bit in range(8)]
-        sweep += ["op", "print vring#branch"]
-    sources = "\n".join(f"vfine{bit} fine{bit} 0 0" for bit in range(8))
-    bits = " ".join(f"fine{bit}" for bit in reversed(range(8)))
-    return f"""fine DAC sweep with threshold mismatch
-.include {ctx.header}
-{cells}
-* At the default reltol the operating point's own error is about half an LSB on top of the standing current.
-* gmin of 0.1 nS adds the same few pA to every code and lets more codes converge at ff, -40 C.
-.options rshunt=1e9 gmin=1e-10 reltol=1e-6 abstol=1e-15 vntol=1e-9
-vdd vdd 0 {{vdd}}
-xbias vdd 0 vbias drive dco_bias
-xfine vdd 0 drive {bits} out dco_fine_dac
-vring out 0 {vring:.4f}
-{sources}
+def circuit(ctx, cells, vring, sweep=None):
+    """The bias with the swept DAC, or with no DAC when sweep is None."""
+    lines = [f".include {ctx.header}", cells,
+             "* At the default reltol the operating point's error is about half an LSB on the standing current.",
+             ".options rshunt=1e9 reltol=1e-6 abstol=1e-15 vntol=1e-9",
+             "vdd vdd 0 {vdd}",
+             "xbias vdd 0 vbias drive dco_bias"]
+    if sweep == "fine":
+        bits = " ".join(f"fine{bit}" for bit in reversed(range(8)))
+        lines.append(f"xfine vdd 0 drive {bits} fine_out dco_fine_dac")
+    elif sweep == "band":
+        bits = " ".join(f"band{bit}" for bit in reversed(range(5)))
+        lines.append(f"xband vdd vbias {bits} band_out dco_band_dac")
+    if sweep is not None:
+        lines.append(f"v{sweep}_out {sweep}_out 0 {vring:.4f}")
+        lines += [f"v{sweep}{bit} {sweep}{bit} 0 0" for bit in range(WIDTHS[sweep])]
+    return "\n".join(lines) + "\n"
+
+
+def bias_deck(ctx, cells, vring):
+    return f"""bias levels for the DAC sweeps
+{circuit(ctx, cells, vring)}
 .control
-{chr(10).join(sweep)}
+op
+print {" ".join(BIAS_NODES)}
 .endc
 .end
 """
 
 
-def sweep(ctx, cells, folder, name):
-    log = common.ngspice(deck(ctx, cells, VRING_FRACTION * ctx.vdd), folder, name)
-    values = [float(value) for value in re.findall(rf"(?m)^vring#branch\s*=\s*({common.NUMBER})", log)]
-    if len(values) != CODES:
-        raise common.SimulationFailed(f"{name}: {len(values)} operating points instead of {CODES}")
-    return np.array(values)
+def sweep_deck(ctx, cells, vring, bias, sweep):
+    """Every code of one DAC, one operating point each."""
+    steps = []
+    for code in range(2 ** WIDTHS[sweep]):
+        steps += [f"alter v{sweep}{bit} {ctx.vdd if (code >> bit) & 1 else 0}" for bit in range(WIDTHS[sweep])]
+        steps += ["destroy all", f"echo point {sweep} {code}", "op", f"print v{sweep}_out#branch"]
+    nodeset = " ".join(f"v({node})={level:.6f}" for node, level in bias.items())
+    return f"""{sweep} DAC sweep with threshold mismatch
+{circuit(ctx, cells, vring, sweep)}
+* Start every code from the nominal bias levels. From an all-zero start the bias needs gmin stepping, and at
+* ff, -40 C a few codes of some seeds end in NaN there.
+.nodeset {nodeset}
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def read_points(log, sweep, count):
+    """The current of every code of one sweep, each printed after its own marker.
+
+    A code whose operating point failed prints nothing after its marker, because every point starts from an
+    empty plot, and is refused. The transient operating point is refused too: it returns wherever its fixed
+    run time ends, settled or not.
+    """
+    if re.search(r"(?m)^Note: Transient op started", log):
+        raise ValueError(f"{sweep}: an operating point fell back to the transient operating point")
+    values = {}
+    for found in re.finditer(rf"(?ms)^point {sweep} (\d+)\n(.*?)(?=^point |\Z)", log):
+        value = re.search(rf"(?m)^v{sweep}_out#branch\s*=\s*({common.NUMBER})\s*$", found[2])
+        code = int(found[1])
+        if value is None:
+            raise ValueError(f"{sweep}: no operating point at code {code}")
+        if code in values:
+            raise ValueError(f"{sweep}: code {code} printed twice")
+        values[code] = float(value[1])
+    missing = [code for code in range(count) if code not in values]
+    if missing:
+        raise ValueError(f"{sweep}: no operating point at codes {missing[:8]}")
+    if len(values) != count:
+        raise ValueError(f"{sweep}: {len(values)} codes instead of {count}")
+    return np.array([values[code] for code in range(count)])
+
+
+def band_steps(band, nominal_step):
+    """Smallest and largest step between adjacent bands as shares of the nominal step.
+
+    Returns (smallest, band below it, largest, band below it).
+    """
+    band = np.asarray(band, dtype=float)
+    if band.ndim != 1 or band.size < 2:
+        raise ValueError("need the current of two bands or more")
+    if not np.isfinite(band).all() or not np.isfinite(nominal_step) or not nominal_step > 0:
+        raise ValueError("band currents and the nominal step must be finite, the step positive")
+    shares = np.diff(band) / nominal_step
+    low, high = int(np.argmin(shares)), int(np.argmax(shares))
+    return float(shares[low]), low, float(shares[high]), high
+
+
+def band_overlap(band, fine_range):
+    """Worst overlap of adjacent bands in units of the fine range, and the band below it.
+
+    Band k spans its own current plus 0 to fine_range, so band k and k + 1 overlap by the fine range less
+    the step between them. A step wider than the fine range leaves a gap, a negative overlap.
+    """
+    band = np.asarray(band, dtype=float)
+    if band.ndim != 1 or band.size < 2:
+        raise ValueError("need the current of two bands or more")
+    if not np.isfinite(band).all() or not np.isfinite(fine_range) or not fine_range > 0:
+        raise ValueError("band currents and the fine range must be finite, the range positive")
+    overlaps = 1.0 - np.diff(band) / fine_range
+    code = int(np.argmin(overlaps))
+    return float(overlaps[code]), code
+
+
+def run_seed(ctx, cells, folder, name, vring, bias):
+    currents = []
+    for sweep in WIDTHS:
+        log = common.ngspice(sweep_deck(ctx, cells, vring, bias, sweep), folder, f"{name}_{sweep}")
+        try:
+            currents.append(read_points(log, sweep, 2 ** WIDTHS[sweep]))
+        except ValueError as error:
+            raise common.SimulationFailed(f"{name}: {error}") from error
+    return currents
 
 
 def main():
     ctx = common.context(name="fine_dac")
     blocks = leaves(ctx.netlist.read_text())
     folder = ctx.folder / "fine_dac"
+    vring = VRING_FRACTION * ctx.vdd
+    nominal_cells = "\n".join(blocks)
 
-    nominal = sweep(ctx, "\n".join(blocks), folder, "nominal")
-    nominal_step, _ = measure.worst_step_lsb(nominal)
+    log = common.ngspice(bias_deck(ctx, nominal_cells, vring), folder, "bias")
+    bias = {}
+    for node in BIAS_NODES:
+        found = re.search(rf"(?m)^{re.escape(node)}\s*=\s*({common.NUMBER})\s*$", log)
+        if not found:
+            raise common.SimulationFailed(f"bias: no level of {node}")
+        bias[node] = float(found[1])
+
+    fine, band = run_seed(ctx, nominal_cells, folder, "nominal", vring, bias)
+    nominal_step, _ = measure.worst_step_lsb(fine)
+    fine_range = fine[-1] - fine[0]
+    unit = (band[-1] - band[0]) / (BAND_CODES - 1)
+    nominal_overlap, _ = band_overlap(band, fine_range)
 
     worst, seeds_monotonic, gains = None, 0, []
+    smallest, largest, overlap, bands_monotonic = None, None, None, 0
     for seed in SEEDS:
         cells, devices = with_mismatch(blocks, seed)
-        currents = sweep(ctx, cells, folder, f"seed{seed:02d}")
-        step, code = measure.worst_step_lsb(currents)
-        gains.append((currents[-1] - currents[0]) / (nominal[-1] - nominal[0]))
-        print(f"# seed {seed:2d}: {devices} devices, worst step {step:.3f} LSB at code {code} to {code + 1}, "
-              f"range {1e6 * (currents[-1] - currents[0]):.2f} uA", file=sys.stderr)
+        fine_seed, band_seed = run_seed(ctx, cells, folder, f"seed{seed:02d}", vring, bias)
+        step, code = measure.worst_step_lsb(fine_seed)
+        range_seed = fine_seed[-1] - fine_seed[0]
+        gains.append(range_seed / fine_range)
         seeds_monotonic += step > 0
         worst = step if worst is None else min(worst, step)
 
+        low, low_band, high, high_band = band_steps(band_seed, unit)
+        gap, gap_band = band_overlap(band_seed, range_seed)
+        bands_monotonic += low > 0
+        smallest = low if smallest is None else min(smallest, low)
+        largest = high if largest is None else max(largest, high)
+        overlap = gap if overlap is None else min(overlap, gap)
+        print(f"# seed {seed:2d}: {devices} devices, fine worst step {step:.3f} LSB at {code} to {code + 1}, "
+              f"fine range {1e6 * range_seed:.2f} uA, band steps {low:.3f} ({low_band} to {low_band + 1}) "
+              f"to {high:.3f} ({high_band} to {high_band + 1}) of a unit, worst overlap {100 * gap:.1f}% "
+              f"({gap_band} to {gap_band + 1})", file=sys.stderr)
+
     figures = {
-        "fine_lsb_na": 1e9 * (nominal[-1] - nominal[0]) / (CODES - 1),
+        "fine_lsb_na": 1e9 * fine_range / (FINE_CODES - 1),
         "fine_nominal_worst_step_lsb": nominal_step,
         "fine_worst_step_lsb": worst,
         "fine_monotonic_seeds": seeds_monotonic,
         "fine_range_spread_pct": 100.0 * (max(gains) - min(gains)) / 2,
+        "band_unit_ua": 1e6 * unit,
+        "band_fine_range_units": fine_range / unit,
+        "band_nominal_overlap_pct": 100.0 * nominal_overlap,
+        "band_smallest_step_pct": 100.0 * smallest,
+        "band_largest_step_pct": 100.0 * largest,
+        "band_monotonic_seeds": bands_monotonic,
+        "band_worst_overlap_pct": 100.0 * overlap,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -54,19 +54,27 @@ Before the re-plan, with the CSCS but no junctions, the last CI run gave a top c
 
 The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) calibrated this DCO at band 10, fine 142 (Kdco 0.643 MHz a step, a band worth 179.4 fine codes), and its start runs retuned it to band 10, fine 185 at 0.25 MHz below 4.0 GHz with 0.10 mV of bias kick left, against 1.4 mV before. The closed run then held 16 output cycles in every period with 1.62 ps of wander and a reference spur of -49.3 dBc, at 0.526 mW for the analog top and 0.0453 ns of simulated time a CPU-second (896 CPU-s for the closed run, 1245 for the bench). At ff (`--corner ff`) the same bench locked with 16 output cycles in every period, 1.45 ps of wander and a spur of -44.5 dBc at 0.582 mW (band 6, fine 163; 947 CPU-s for the closed run). At tt the calibration read the ring 28 MHz faster than the start runs did. We have not separated the causes, but the bias now settles to within a few MHz in 3 ns, so the likely one is the stage-2 load: `common.dco_at_code` puts 2-fin inverters where the top has the real divider and output buffer.
 
-### Fine DAC under mismatch
+### DACs under mismatch
 
-`bench/fine_dac.py` (command bench `fine_dac`) sweeps all 256 codes at DC, with the bias and the fine DAC into vring held at 0.57 vdd. Every one of their 17 transistors gets BSIM-CMG's DELVTRAND drawn with a 10 mV sigma, for seeds 1 to 16.
+`bench/fine_dac.py` (command bench `fine_dac`) solves the DC current into vring, held at 0.57 vdd, for every code of each DAC in turn: the bias with the fine DAC for all 256 fine codes, then the bias with the band DAC for all 32 band codes. Every one of the 38 transistors of the bias and both DACs gets BSIM-CMG's DELVTRAND drawn with a 10 mV sigma, for seeds 1 to 16. The bias and fine DAC draw first, so their offsets are the same as in the earlier runs of this bench without the band DAC. The cpu_s column is for the whole bench, both DACs.
 
 | Run | LSB | Worst step, nominal | Worst step, 16 seeds | Monotonic seeds | Range spread | cpu_s |
 |---|---|---|---|---|---|---|
-| `signoff sim ... fine_dac --corner tt` | 112.4 nA | 0.960 LSB | 0.932 LSB | 16 of 16 | ±29.9% | 34.5 |
-| `signoff sim ... fine_dac --corner ss` | 95.0 nA | 0.912 LSB | 0.818 LSB | 16 of 16 | ±24.4% | 34.8 |
-| `signoff sim ... fine_dac --corner ff` | fails: the operating point of one code of seed 6 does not converge | | | | | |
+| `signoff sim ... fine_dac --corner tt` | 112.4 nA | 0.960 LSB | 0.932 LSB | 16 of 16 | ±29.9% | 47.4 |
+| `signoff sim ... fine_dac --corner ss` | 95.0 nA | 0.912 LSB | 0.818 LSB | 16 of 16 | ±24.4% | 41.4 |
+| `signoff sim ... fine_dac --corner ff` | 133.2 nA | 0.970 LSB | 0.939 LSB | 16 of 16 | ±36.0% | 43.4 |
 
-At ff, -40 C the operating points from scratch stop converging at a few codes of some seeds, with ngspice reporting a singular matrix at the thermal and drain nodes of the output PMOS. We tried four ways around it. A gmin of 0.1 nS (kept), a series resistor to the vring source and looser tolerances each moved the failure to another seed. Stepping the codes in Gray order changed nothing. A DC sweep of a decoded code voltage converged everywhere but returned a wrong point at ff (seed 3, -8 LSB at 147 to 148, where separate operating points give +1 LSB), and a `.nodeset` of the nominal levels made every seed converge at ff but returned a wrong point at tt (seed 3, -30 LSB at 175 to 176, with the leg of a closed switch left at 0.65 V). Mismatch runs at the typical corner elsewhere in the project, so we run this bench at tt and ss, and the ff case stays open.
+The fine DAC is monotonic at every corner. Each code's current is set by resistor ratios, and a threshold offset only moves the follower, the mirror or a switch. The first two scale every code alike, and the switches are sized so that their on-resistance is at most 1% of their leg. The range itself moves by ±24 to ±36% from seed to seed, mostly from the mirror pair in weak inversion, and most at ff, -40 C. At tt and ss the figures equal those of the earlier from-scratch sweeps to the last digit printed.
 
-Each code's current is set by resistor ratios, and a threshold offset only moves the follower, the mirror or a switch. The first two scale every code alike, and the switches are sized so that their on-resistance is at most 1% of their leg. The range itself moves by about ±25 to ±30% from seed to seed, mostly from the mirror pair in weak inversion.
+For the band DAC the steps are given as shares of the nominal band unit (the mean step of the nominal sweep). The overlap of bands k and k + 1 is the seed's own fine range less the step between them, as a share of that fine range, so it is 1 - 1/1.43, about 30%, for an ideal DAC, and a negative overlap is a gap that no code reaches.
+
+| Run | Band unit | Fine range | Nominal overlap | Smallest step | Largest step | Monotonic seeds | Worst overlap | Seeds with overlap > 0 |
+|---|---|---|---|---|---|---|---|---|
+| `signoff sim ... fine_dac --corner tt` | 19.80 µA | 1.447 units | 30.9% | -240% | 892% | 8 of 16 | -487% | 2 of 16 |
+| `signoff sim ... fine_dac --corner ss` | 16.75 µA | 1.446 units | 30.8% | -164% | 689% | 10 of 16 | -353% | 4 of 16 |
+| `signoff sim ... fine_dac --corner ff` | 23.49 µA | 1.446 units | 30.8% | -318% | 1109% | 5 of 16 | -631% | 2 of 16 |
+
+The band DAC does not hold its overlap under this mismatch at any corner. Its worst steps are at the major carries (15 to 16, 7 to 8, 23 to 24), where the 272-fin source takes over from the four below it. Each binary source is one device at about 1.2 µA a fin with some 38 mV of overdrive, and its gm/Id is 18 /V at tt (DC operating point of the nominal deck at band 31), so 10 mV moves a source by about 18%. At the middle carry the errors of five sources add up to a sigma of about 3.3 band units, against the 0.43 units of margin that a fine range of 1.43 bands leaves. Keeping three sigma inside that margin would take a gm/Id below 1 /V, which no current source reaches, so resizing the sources cannot fix it. A band DAC whose steps are set by ratios, as in the fine DAC, would be needed. Note that the project's mismatch benches give a 272-fin source the same 10 mV as a 1-fin switch. An area-scaled draw would shrink the offsets of the wide sources, and we have not run one.
 
 ## Design failures and fixes
 
@@ -82,6 +90,10 @@ Each code's current is set by resistor ratios, and a threshold offset only moves
 
 **Fine range and band unit drifted apart with temperature.** With the fine follower at eight times the bias follower's fins the ratio ran from 1.43 (ss, -40 C) to 1.26 (ff, 125 C), and the overlap fell to 21.6% at ss, 125 C. At twice the fins it holds 1.43 to 1.45.
 
+**The mismatch sweep stopped at ff.** At ff, -40 C, ngspice's direct Newton iteration from its all-zero start failed at nearly every code, and gmin stepping rescued all but a few codes of some seeds. At code 55 of seed 6 the iterates ended in NaN, reported as a singular matrix at the output PMOS N3, and source stepping and the transient operating point failed after them. The circuit has one operating point there. A supply ramp from 0 over 1 ns with the code applied settled at 26.267 µA, and a start from the bias levels reached 26.2677 µA, between codes 54 (26.183 µA) and 56 (26.352 µA). The trouble is the start. The fine DAC alone, with its follower gate on a fixed source at the bias level, converges directly at that code, while the bias alone needs gmin stepping from the all-zero start at ff. So the hard part of the solve is finding the bias, and the NaN only lands in the fine DAC's output device. The sweep now solves the nominal bias once and gives its four nodes (drive, vbias, gate_n and sense) as a `.nodeset` to every code of every seed, and the fine DAC then converges by direct iteration at every code at all three corners. Where both converged, seed 6 at ff agrees with the from-scratch sweep to within 0.0002 LSB. The band DAC runs in a deck of its own, because its input inverters also start from zero and stopped one fine code of seed 13 at tt when both DACs shared a deck. Its codes still need gmin stepping, and every one converges.
+
+ngspice's last fallback, the transient operating point, runs for a fixed time and reports success wherever it stops. At code 55, with the other methods switched off and a run of 2 ns, it returned 231 µA instead of 26.3 µA. The bench therefore refuses any sweep in which it ran. Each code also starts from an empty plot and must print its own current, because the old sweep printed 256 currents in a run where three codes had failed. We did not check whether the wrong points of the earlier work-arounds (a DC sweep of a decoded code and a `.nodeset` on every node, each of which moved a step by 8 to 30 LSB) came from it.
+
 **The mismatch sweep read its own solver error.** At ngspice's default reltol the operating point's error on 40 µA of standing current is about half an LSB, and two seeds showed false steps of -1.4 and 0.42 LSB. The sweep now runs with reltol 1e-6.
 
 **The DCO's bias remembered the ring's start.** The 100 kΩ and 1 pF filter held the gate-drain kick of the DAC cells for about 100 ns, and short tuning runs read the ring about 29 MHz fast at tt. The filter resistor is gone, the diode carries 24 µA so its 1/gm is low, and 0.5 pF sits on the diode itself. At tt the error over 1 to 3 ns fell to about 3 MHz and is below 0.2 MHz after 5 ns. The price is bias noise up to about 100 MHz instead of 1.6 MHz, at about twice the old bias current.
@@ -92,7 +104,7 @@ Each code's current is set by resistor ratios, and a threshold offset only moves
 
 - The loop bench stops at ss (`signoff sim ... loop --corner ss`): after four start runs the ring ran 1.2 MHz below 4.0 GHz, well inside the bench's 5 MHz, but 0.25 mV of "bias kick" was left against its limit of 0.15 mV. The bench presets vbias against the kick it measured at 5 ns, on the assumption that the bias remembers the ring's start. The new bias recovers from a preset within about 1 ns, and at ss, 125 C vbias sits 0.25 to 0.47 mV below its operating-point level for as long as the ring runs (0.10 mV at tt, 0.01 mV at ff), so no preset can cancel it. The preset and its criterion in `bench/loop.py` no longer fit this DCO.
 
-- The band DAC still has one device a binary cell, so under mismatch its bands are not monotonic and the overlap is not held. The fine range itself moves by about ±25% from part to part. Neither is checked by a bench yet.
+- The band DAC is not monotonic under 10 mV of threshold mismatch, and adjacent bands leave gaps of up to 3.5 (ss) to 6.3 (ff) fine ranges (`fine_dac` bench, all three corners, see above). No row checks it yet. The fine range itself moves by ±24 to ±36% from part to part.
 - Kdco at the 4.0 GHz code spreads from 0.44 (ss, 125 C) to 0.85 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
 - Noise has not been simulated. The bias noise now reaches the ring up to about 100 MHz.
 - The band DAC has no vss port, so its input inverters return to the global node 0.
