@@ -74,7 +74,7 @@ For the band DAC the steps are given as shares of the nominal band unit (the mea
 | `signoff sim ... fine_dac --corner ss` | 16.75 µA | 1.446 units | 30.8% | -164% | 689% | 10 of 16 | -353% | 4 of 16 |
 | `signoff sim ... fine_dac --corner ff` | 23.49 µA | 1.446 units | 30.8% | -318% | 1109% | 5 of 16 | -631% | 2 of 16 |
 
-The band DAC does not hold its overlap under this mismatch at any corner. Its worst steps are at the major carries (15 to 16, 7 to 8, 23 to 24), where the 272-fin source takes over from the four below it. Each binary source is one device at about 1.2 µA a fin with some 38 mV of overdrive, and its gm/Id is 18 /V at tt (DC operating point of the nominal deck at band 31), so 10 mV moves a source by about 18%. At the middle carry the errors of five sources add up to a sigma of about 3.3 band units, against the 0.43 units of margin that a fine range of 1.43 bands leaves. Keeping three sigma inside that margin would take a gm/Id below 1 /V, which no current source reaches, so resizing the sources cannot fix it. A band DAC whose steps are set by ratios, as in the fine DAC, would be needed. Note that the project's mismatch benches give a 272-fin source the same 10 mV as a 1-fin switch. An area-scaled draw would shrink the offsets of the wide sources, and we have not run one.
+The band DAC does not hold its overlap under this mismatch at any corner. Its worst steps are at the major carries (15 to 16, 7 to 8, 23 to 24), where one wide source takes over from all those below it (the 272-fin source from the other four at 15 to 16). Each binary source is one device at about 1.2 µA a fin with some 38 mV of overdrive, and its gm/Id is 18 /V at tt (operating point of the nominal band deck at band 31, run outside the bench), so 10 mV moves a source by about 18%. At the middle carry the errors of five sources add up to a sigma of about 3.3 band units, against the 0.43 units of margin that a fine range of 1.43 bands leaves. Keeping three sigma inside that margin would take a gm/Id below 1 /V, which no current source reaches, so resizing the sources cannot fix it. A band DAC whose steps are set by ratios, as in the fine DAC, would be needed. Note that the project's mismatch benches give a 272-fin source the same 10 mV as a 1-fin switch. An area-scaled draw would shrink the offsets of the wide sources, and we have not run one.
 
 ## Design failures and fixes
 
