@@ -72,8 +72,17 @@ rdead_dead_high dead_src_dead_high dead_dead_high 1k
 xdead_high vdd 0 ref_dead_high pll sel_dead_high dead_dead_high out_dead_high clk_mux
 cload_dead_high out_dead_high 0 20f
 
-* reference stopped low restarts around the rise of ref_dead: 40 and 20 ps before it, where an
-* unguarded clear cuts a runt, and 8 and 18 ps after it, where the latch decides at tt
+* reference stopped low restarts around the rise of ref_dead: 80, 40 and 20 ps before it, where an
+* unguarded clear can cut a runt, and 8 and 18 ps after it, on either side of where the latch decides
+vref_restart_early80 ref_src_restart_early80 0 pwl(0 {vdd} 500.0p {vdd} 515.0p 0 1420.0p 0 1435.0p {vdd} 3420.0p {vdd} 3435.0p 0 5420.0p 0 5435.0p {vdd})
+rref_restart_early80 ref_src_restart_early80 ref_restart_early80 500
+vsel_restart_early80 sel_src_restart_early80 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_restart_early80 sel_src_restart_early80 sel_restart_early80 1k
+vdead_restart_early80 dead_src_restart_early80 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_restart_early80 dead_src_restart_early80 dead_restart_early80 1k
+xrestart_early80 vdd 0 ref_restart_early80 pll sel_restart_early80 dead_restart_early80 out_restart_early80 clk_mux
+cload_restart_early80 out_restart_early80 0 20f
+
 vref_restart_early40 ref_src_restart_early40 0 pwl(0 {vdd} 500.0p {vdd} 515.0p 0 1460.0p 0 1475.0p {vdd} 3460.0p {vdd} 3475.0p 0 5460.0p 0 5475.0p {vdd})
 rref_restart_early40 ref_src_restart_early40 ref_restart_early40 500
 vsel_restart_early40 sel_src_restart_early40 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
@@ -115,18 +124,19 @@ cload_restart_late18 out_restart_late18 0 20f
 * at mid-rail. Start the bias node at the bottom of its steady swing instead.
 .ic v(xbuffer.bias)={vdd/2-vring/2} v(xbuffer_tree.bias)={vdd/2-vring/2}
 * Each mux starts with the states that are held at time zero: the reference flop's slave (en_ref)
-* and the ref_dead latch, both closed while the reference is high, and the ring side's dynamic
-* latch (armed_pll), closed while the ring clock is low, with en_pll to match.
-.ic v(xphase0.en_ref)=0 v(xphase0.dead_hold)=0 v(xphase0.armed_pll)={vdd} v(xphase0.en_pll)={vdd}
-.ic v(xphase1.en_ref)=0 v(xphase1.dead_hold)=0 v(xphase1.armed_pll)={vdd} v(xphase1.en_pll)={vdd}
-.ic v(xphase2.en_ref)=0 v(xphase2.dead_hold)=0 v(xphase2.armed_pll)={vdd} v(xphase2.en_pll)={vdd}
-.ic v(xphase3.en_ref)=0 v(xphase3.dead_hold)=0 v(xphase3.armed_pll)={vdd} v(xphase3.en_pll)={vdd}
-.ic v(xdead_low.en_ref)={vdd} v(xdead_low.dead_hold)=0 v(xdead_low.armed_pll)=0 v(xdead_low.en_pll)=0
-.ic v(xdead_high.en_ref)={vdd} v(xdead_high.dead_hold)=0 v(xdead_high.armed_pll)=0 v(xdead_high.en_pll)=0
-.ic v(xrestart_early40.en_ref)={vdd} v(xrestart_early40.dead_hold)=0 v(xrestart_early40.armed_pll)=0 v(xrestart_early40.en_pll)=0
-.ic v(xrestart_early20.en_ref)={vdd} v(xrestart_early20.dead_hold)=0 v(xrestart_early20.armed_pll)=0 v(xrestart_early20.en_pll)=0
-.ic v(xrestart_late08.en_ref)={vdd} v(xrestart_late08.dead_hold)=0 v(xrestart_late08.armed_pll)=0 v(xrestart_late08.en_pll)=0
-.ic v(xrestart_late18.en_ref)={vdd} v(xrestart_late18.dead_hold)=0 v(xrestart_late18.armed_pll)=0 v(xrestart_late18.en_pll)=0
+* and the ref_dead latch, both closed while the reference is high, and the last stage of the ring
+* flop (en_pll_b), which floats while the ring clock is high, with en_pll to match.
+.ic v(xphase0.en_ref)=0 v(xphase0.dead_hold)=0 v(xphase0.en_pll_b)=0 v(xphase0.en_pll)={vdd}
+.ic v(xphase1.en_ref)=0 v(xphase1.dead_hold)=0 v(xphase1.en_pll_b)=0 v(xphase1.en_pll)={vdd}
+.ic v(xphase2.en_ref)=0 v(xphase2.dead_hold)=0 v(xphase2.en_pll_b)=0 v(xphase2.en_pll)={vdd}
+.ic v(xphase3.en_ref)=0 v(xphase3.dead_hold)=0 v(xphase3.en_pll_b)=0 v(xphase3.en_pll)={vdd}
+.ic v(xdead_low.en_ref)={vdd} v(xdead_low.dead_hold)=0 v(xdead_low.en_pll_b)={vdd} v(xdead_low.en_pll)=0
+.ic v(xdead_high.en_ref)={vdd} v(xdead_high.dead_hold)=0 v(xdead_high.en_pll_b)={vdd} v(xdead_high.en_pll)=0
+.ic v(xrestart_early80.en_ref)={vdd} v(xrestart_early80.dead_hold)=0 v(xrestart_early80.en_pll_b)={vdd} v(xrestart_early80.en_pll)=0
+.ic v(xrestart_early40.en_ref)={vdd} v(xrestart_early40.dead_hold)=0 v(xrestart_early40.en_pll_b)={vdd} v(xrestart_early40.en_pll)=0
+.ic v(xrestart_early20.en_ref)={vdd} v(xrestart_early20.dead_hold)=0 v(xrestart_early20.en_pll_b)={vdd} v(xrestart_early20.en_pll)=0
+.ic v(xrestart_late08.en_ref)={vdd} v(xrestart_late08.dead_hold)=0 v(xrestart_late08.en_pll_b)={vdd} v(xrestart_late08.en_pll)=0
+.ic v(xrestart_late18.en_ref)={vdd} v(xrestart_late18.dead_hold)=0 v(xrestart_late18.en_pll_b)={vdd} v(xrestart_late18.en_pll)=0
 
 * rshunt gives every latch and dynamic node a DC path, so the operating point converges at
 * every corner.
@@ -151,7 +161,7 @@ foreach name phase0 phase1 phase2 phase3
   end
 end
 
-foreach name phase0 phase1 phase2 phase3 dead_low dead_high restart_early40 restart_early20 restart_late08 restart_late18
+foreach name phase0 phase1 phase2 phase3 dead_low dead_high restart_early80 restart_early40 restart_early20 restart_late08 restart_late18
   let above = v(out_$name) gt threshold
   let count = length(above)
   let edges = floor(mean(abs(above[1,count-1] - above[0,count-2])) * (count - 1) + 0.5)
@@ -206,5 +216,22 @@ let buffer_duty_pct = buffer_high * 4.5e9 * 100
 echo buffer_rise_ps = $&buffer_rise_ps
 echo buffer_fall_ps = $&buffer_fall_ps
 echo buffer_duty_pct = $&buffer_duty_pct
+
+* the mux's own drive into its 20 fF, on the ring
+meas tran mux_rise_start when v(out_dead_low)=$&low rise=1 td=3n
+meas tran mux_rise_end when v(out_dead_low)=$&high rise=1 td=$&mux_rise_start
+meas tran mux_fall_start when v(out_dead_low)=$&high fall=1 td=3n
+meas tran mux_fall_end when v(out_dead_low)=$&low fall=1 td=$&mux_fall_start
+meas tran mux_up when v(out_dead_low)=$&threshold rise=1 td=3n
+meas tran mux_down when v(out_dead_low)=$&threshold fall=1 td=$&mux_up
+let mux_rise = mux_rise_end - mux_rise_start
+let mux_fall = mux_fall_end - mux_fall_start
+let mux_high = mux_down - mux_up
+let mux_rise_ps = mux_rise * 1e12
+let mux_fall_ps = mux_fall * 1e12
+let mux_duty_pct = mux_high * 4.5e9 * 100
+echo mux_rise_ps = $&mux_rise_ps
+echo mux_fall_ps = $&mux_fall_ps
+echo mux_duty_pct = $&mux_duty_pct
 .endc
 .end

@@ -24,58 +24,85 @@ Note that a self-biased chain has no DC logic state. In a plain operating point,
 
 Each side has an enable, and a side's clock reaches the output gate only while its enable is high. An enable changes only while its own clock is low, so no pulse is ever cut or started part-way.
 
-- Reference side: `want_ref = !sel_pll & !en_pll` is taken by one falling-edge flop on the reference. Its input can only go metastable near a reference fall, and it has the whole 2 ns low phase to settle.
-- PLL side: `want_pll = sel_pll & !en_ref` passes a rising-edge flop on the ring clock and then a latch that is open while the ring clock is low. The flop gives a metastable sample half a ring period to resolve before the enable moves.
+- Reference side: `want_ref = !sel_pll & !en_pll` is taken by a static falling-edge flop on the reference. Its input can only go metastable near a reference fall, and the master has the whole 2 ns low phase to settle.
+- Ring side: `want_pll = sel_pll & !en_ref` is taken on the fall of `clk_pll` by a single-phase (TSPC) flop, and one inverter after it gives `en_pll`. The request's NAND is the flop's first stage.
 - Because each request waits for the other side's enable to fall, the output always stays low for at least one low phase of the incoming clock at a switchover.
 
-The leaf has 78 transistors. Both clocks enter through inverters, and `sel_pll` and `ref_dead` go straight to the gates that use them. One AOI22 gate merges the two gated clocks and drives a 16/14-fin output inverter. Its pull-up network is shared by both sides, so the enable pMOS are wide (8 fins) and the reference clock's pMOS is small (2 fins). A stopped reference then moves the ring's pulses by 0.2 ps at tt and 1.2 ps at ss, depending on the level it stops at. In both nMOS stacks the enable sits next to the output node, where it shields that node from the idle clock.
+The leaf has 55 transistors. The reference enters through one inverter (`ref_b`) and then a long-channel (40 nm) inverter (`ref_late`), which drives the output gate, the flop and the RC of the forced clear. A third inverter gives the flop's complement `ref_late_b`, which therefore lags `ref_late`. The ring clock goes straight to the output gate and the flop, with no inverters of its own. One AOI22 gate merges the two gated clocks and drives a 16/15-fin output inverter. Its pull-up network is shared by both sides, so the enable pMOS are wide (11 fins for `en_ref`, 8 for `en_pll`) and the reference clock's pMOS has a single fin. In both nMOS stacks the enable sits next to the output node, where it shields that node from the idle clock.
 
-The reference flop and the `ref_dead` latch are static, because the reference can stop at either level. On the ring side only the sampling latch is static, since it must regenerate a metastable sample. The two latches after it (`armed_pll`, then `en_pll`) are dynamic and are rewritten every half ring period. Note that they hold only while the ring runs. A stopped ring leaves `out_buffer` near mid-rail, where no latch of this mux would hold a defined state anyway.
+### Reference flop
 
-| Figure | Previous circuit (134 transistors) | This circuit (78 transistors) |
-|---|---|---|
-| min_pulse_pct, tt | 49.1 % (109.2 ps) | 49.8 % (110.6 ps) |
-| min_pulse_pct, ss | 49.8 % | 49.1 % (109.2 ps) |
-| min_pulse_pct, ff | operating point fails | 49.4 % (109.8 ps) |
-| mux_power_uw, tt | 58.6 µW | 56.2 µW |
-| bench CPU time, tt | 401 s | 171 s |
-| bench CPU time, ss and ff | not measured | 186 s and 204 s |
+The master is a static latch (pass gate, two inverters and clocked feedback) that is open while `ref_late` is high. The slave's input is a single pMOS gated by `ref_late`, so the slave opens only once `ref_late` has fallen, and a new enable cannot reach the gate while the reference is still high there. The pMOS passes a low `ref_m2` only down to about its threshold, which still holds `en_ref` high. The slave's clocked feedback restores a full low when the reference rises.
 
-Every figure in this table comes from bench/mux.sp on the schematic, one ngspice thread. The previous circuit's tt figures and CPU time come from a rerun of the deck before the change (49.14 %), and its ss figure from the earlier ss run.
+The gate after the slave also takes the clear:
+
+    en_ref = !(ref_s | dead_hold | ref_dead & stuck)
+
+Its pull-up is two pMOS in series (`ref_s` and `dead_hold`), so `en_ref` rises slowly, but it only ever rises in a 2 ns low phase. `en_ref_b`, one inverter later, feeds the slave's feedback, the ring-side request and the `ref_dead` latch. That inverter has a 3-fin pMOS against a 1-fin nMOS, so its trip point is low and `en_ref_b` rises as soon as `en_ref` sags (see the design notes).
+
+Only the slave is cleared. The master keeps its last sample, so a `ref_dead` that falls during a low phase lets `en_ref` take that sample at once instead of at the next fall. This can only happen while the reference is low, so the output sees no partial pulse, and the sample is `want_ref`, which is low whenever `sel_pll` or `en_pll` is high.
+
+### Ring flop
+
+The flop is clocked by `clk_pll` itself. Its first stage is the request NAND with a clocked pull-down (`sample_b`, which can fall only while the ring clock is high). The second stage (`eval`) is discharged while the ring clock is high and charges through two pMOS while it is low. The third stage drives `en_pll_b` while the ring clock is low and floats while it is high. So `en_pll` moves right after a fall of the ring clock and holds through the high phase in which the gate uses it. The inverter keeps the floating node away from the 12 fins of `en_pll` in the gate, whose drains swing with the ring clock and would couple into it.
+
+At each fall, the third stage pulls `en_pll_b` up for a moment before `eval` arrives, so `en_pll` dips when it stays high. The dip comes while the ring clock is low, where the gate ignores `en_pll`, and only after the flop has taken `want_pll` high. `sel_pll` is then high, so `want_ref` stays low through the dip.
+
+The flop is dynamic and has no regenerating latch. A sample taken while `en_ref` or `sel_pll` moves is decided by how far `eval` charges in the low phase, and `en_pll` is used only at the next rise, about 110 ps later. The previous circuit held such a sample for half a ring period in a static latch. We have not simulated this window. Like the previous circuit's ring-side latches, the flop holds only while the ring runs. A stopped ring leaves `out_buffer` near mid-rail, where no latch of this mux would hold a defined state anyway.
 
 ### Dead reference
 
 When the reference stops, its flop gets no more edges, so `ref_dead` must clear `en_ref` by itself. Clearing it asynchronously is safe only if the reference is really stopped. If the reference restarts with a rising edge just as `ref_dead` rises, an unguarded clear would cut that first pulse into a runt. We handle the two ways a reference can stop separately:
 
-1. Stopped low: `ref_dead` goes through a latch that is open while the reference is low and closes on its rising edge. The latch is clocked by `clk_ref` itself and one inverter, while the flop and the output gate see the reference four inverters later (`ref_late`), through one long-channel (60 nm) stage. A clear that gets through the latch therefore reaches `en_ref` before the reference does at the gate, and a clear that arrives after the rising edge waits in the closed latch.
-2. Stopped high: the latch is closed, so a forced term clears when `ref_dead` is high and `ref_late` has been high for longer than an RC delay (20 kΩ, 10 fF, about 150 ps). A long high pulse is then ended early, which is harmless. A reference that restarts just before `ref_dead` rises finds the latch closed, and its first pulse lasts until the forced clear (211 ps at tt), well above the 89 ps limit.
+1. Stopped low: `ref_dead` goes through a latch (`dead_hold`) that is open while the reference is low and closes on its rising edge. The latch is clocked by `clk_ref` and `ref_b`, while the flop and the output gate see the reference two inverters later (`ref_late`), through the long-channel stage. `dead_hold` drives the gate in front of `en_ref` directly, so a clear that gets through the latch reaches `en_ref` after one gate, before the reference reaches the output gate. A clear that arrives after the rising edge waits in the closed latch.
+2. Stopped high: the latch is closed, so two nMOS in series (`ref_dead` and `stuck`) pull `en_ref` low when `ref_dead` is high and `ref_late` has been high for longer than an RC delay (20 kΩ, 10 fF, about 150 ps). They have no pMOS partners. They overpower the gate's pull-up (two 2-fin pMOS in series against two 3-fin nMOS in series), and once `en_ref` falls, the slave's feedback and the latch's feedback both take up the high `en_ref_b` and hold the clear, so current flows only until `en_ref` has flipped. A long high pulse is then ended early, which is harmless. A reference that restarts just before `ref_dead` rises finds the latch closed, and its first pulse lasts until the forced clear (190 ps at tt), well above the 89 ps limit. Only a restart within about 0.1 ps of the latch's deciding offset shortens it (see the design notes).
 
-The latch output and the forced term meet in one AOI21 gate. Its output `clear_b` resets the master of the reference flop, and `clear`, one inverter later, resets the slave. The forced term has no reference input of its own. It outlasts a reference fall by the RC delay, but the latch is open then and passes `ref_dead` anyway. The latch holds through `clear`, so a forced clear also sets it, and the clear ends only once the reference is low with `ref_dead` low. The flop resets to zero, so releasing `ref_dead` never re-enables the reference by itself. It comes back only through the flop on a falling edge.
+The latch holds through one pMOS from `en_ref_b`, which conducts while the reference is high. It passes a clear (a high `en_ref_b`) at full swing, so a clear caught part-way at the rising edge regenerates through `en_ref` and the low-threshold inverter. A low `en_ref_b` would reach `dead_hold` only as a pMOS threshold, but in that case the latch's input has already left `dead_hold` at ground in the low phase. A forced clear therefore also sets the latch, and the clear ends only once the reference is low with `ref_dead` low.
+
+### Figures against the previous circuit
+
+| Figure | Previous circuit (78 transistors) | This circuit (55 transistors) |
+|---|---|---|
+| min_pulse_pct, tt | 49.7 % (110.4 ps) | 49.8 % (110.6 ps) |
+| min_pulse_pct, ss | 49.1 % (109.2 ps) | 49.3 % (109.5 ps) |
+| min_pulse_pct, ff | 49.5 % (110.0 ps) | 49.4 % (109.7 ps) |
+| mux_power_uw, tt (4.5 GHz, ring selected) | 58.8 µW | 56.2 µW |
+| mux_rise_ps, mux_fall_ps, tt | 21.6, 19.3 ps | 21.7, 18.5 ps |
+| mux_duty_pct, tt | 49.7 % | 49.9 % |
+| BSIM-CMG instances in the bench | 796 (ten muxes, two `out_buffer`) | 621 (eleven muxes, two `out_buffer`) |
+| bench CPU time, tt | 213 s, and 183 s in a rerun | 143 s |
+| bench CPU time, ss and ff | 138 s and 174 s | 138 s and 149 s |
+
+Every figure in this table comes from bench/mux.sp on the schematic, with junctions, one ngspice thread. The previous circuit's figures come from its runs with junctions, except the drive figures and the rerun's CPU time, which come from its deck with the drive measures added (tt). The deck for this circuit has one more case (restart_early80, see the design notes). `out_buffer`'s own figures did not change.
 
 ## Testbench
 
-bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 200 Ω into an `out_buffer`, which feeds every mux as in the IP. Each mux has its own reference, `sel_pll` and `ref_dead` sources (500 Ω and 1 kΩ, 15 to 20 ps edges) and a 20 fF load. All cases run side by side in one 5.8 ns transient. `.options rshunt=1e9` gives every latch and dynamic node a DC path, and `.ic` starts each mux in the state its case needs (`en_ref`, `dead_hold`, `armed_pll` and `en_pll`), so no mux spends a reference period settling and the operating point converges at tt, ss and ff, each at -40 C and 125 C as well (a one-off check with 10 ps runs of the deck's circuit).
+bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 200 Ω into an `out_buffer`, which feeds every mux as in the IP. It drives eleven muxes here against one in the IP, so `clk_pll` has slower edges and a less even duty cycle than in the IP, and the ring's pulses at the output follow it. Each mux has its own reference, `sel_pll` and `ref_dead` sources (500 Ω and 1 kΩ, 15 to 20 ps edges) and a 20 fF load. All cases run side by side in one 5.8 ns transient. `.options rshunt=1e9` gives every latch and dynamic node a DC path, and `.ic` starts each mux in the state its case needs (`en_ref`, `dead_hold`, `en_pll_b` and `en_pll`), so no mux spends a reference period settling and the operating point converges at tt, ss and ff, each at -40 C and 125 C as well (see the design notes).
 
 | Instances | Case |
 |---|---|
 | phase0 to phase3 | start on the ring, switch to the reference and back, with the reference and the fall of `sel_pll` each moved by a quarter ring period from one instance to the next |
 | dead_low | reference stops low, then `ref_dead` and `sel_pll` rise |
 | dead_high | reference stops high for 1 ns, then `ref_dead` and `sel_pll` rise |
-| restart_early40, restart_early20 | reference stopped low restarts 40 or 20 ps before `ref_dead` starts to rise |
-| restart_late08, restart_late18 | the restart comes 8 or 18 ps after `ref_dead` (the latch decides near 11 ps at tt, so the two cases fall on either side) |
+| restart_early80, restart_early40, restart_early20 | reference stopped low restarts 80, 40 or 20 ps before `ref_dead` starts to rise |
+| restart_late08, restart_late18 | the restart comes 8 or 18 ps after `ref_dead` (the latch decides between 9.7 and 12 ps at every corner, so the two cases fall on either side) |
 
-The deck prints each instance's shortest pulse (`pulse_ps_NAME`), then `min_pulse_pct`, the shortest high or low output pulse after 0.3 ns as a percent of 222.2 ps. A case that stalls counts as a zero-width pulse, so every instance must toggle at least twice after 5 ns (all cases end on the ring), and the phase cases must be high at 4 ns, in the middle of their reference pulse. The deck also prints the mux's supply power with the ring selected and a second `out_buffer` on its own supply into 20 fF.
+The deck prints each instance's shortest pulse (`pulse_ps_NAME`), then `min_pulse_pct`, the shortest high or low output pulse after 0.3 ns as a percent of 222.2 ps. A case that stalls counts as a zero-width pulse, so every instance must toggle at least twice after 5 ns (all cases end on the ring), and the phase cases must be high at 4 ns, in the middle of their reference pulse. The deck also prints the mux's supply power with the ring selected, the mux's own edges and duty cycle into its 20 fF on the ring (`mux_rise_ps`, `mux_fall_ps` and `mux_duty_pct`, on dead_low after 3 ns), and a second `out_buffer` on its own supply into 20 fF.
 
-The device symbols now pass drain and source junction areas, and the deck was run again at every corner. Figures without junctions come from the runs before that change.
+Every figure below comes from bench/mux.sp on the schematic, with drain and source junctions, one ngspice thread.
 
-| Figure | No junctions | With junctions | Run |
+| Figure | tt | ss | ff |
 |---|---|---|---|
-| min_pulse_pct | 49.8 % (110.6 ps) at tt, 49.1 % (109.2 ps) at ss, 49.4 % (109.8 ps) at ff | 49.7 % (110.4 ps) at tt, 49.1 % (109.2 ps) at ss, 49.5 % (110.0 ps) at ff | bench/mux.sp, tt, ss and ff, schematic |
-| mux_power_uw (4.5 GHz, ring selected) | 56.2 µW | 58.8 µW | bench/mux.sp, tt, schematic |
-| buffer_power_uw (4.5 GHz into 20 fF) | 60.6 µW | 63.4 µW | bench/mux.sp, tt, schematic |
-| buffer_rise_ps, buffer_fall_ps (20 to 80 %) | 13.5, 10.9 ps | 13.9, 11.3 ps | bench/mux.sp, tt, schematic |
-| buffer_duty_pct | 50.6 % | 50.7 % | bench/mux.sp, tt, schematic |
-| CPU time of the bench | 171 s at tt, 186 s at ss, 204 s at ff | 213 s at tt, 138 s at ss, 174 s at ff | bench/mux.sp, one ngspice thread |
+| min_pulse_pct | 49.8 % (110.6 ps) | 49.3 % (109.5 ps) | 49.4 % (109.7 ps) |
+| mux_power_uw (4.5 GHz, ring selected) | 56.2 µW | 50.3 µW | 63.2 µW |
+| mux_rise_ps, mux_fall_ps (20 to 80 %, into 20 fF) | 21.7, 18.5 ps | 32.5, 26.2 ps | 15.0, 13.5 ps |
+| mux_duty_pct | 49.9 % | 49.3 % | 50.5 % |
+| buffer_power_uw (4.5 GHz into 20 fF) | 63.4 µW | 57.1 µW | 72.5 µW |
+| buffer_rise_ps, buffer_fall_ps | 13.9, 11.3 ps | 21.0, 15.9 ps | 9.5, 8.2 ps |
+| buffer_duty_pct | 50.7 % | 50.0 % | 51.2 % |
+| CPU time of the bench | 143 s | 138 s | 149 s |
+
+The CPU times vary by 10 to 20 % from run to run on the shared machine (the same deck took 147 s at tt in an earlier run).
 
 The shortest pulse comes from the ring clock's own duty cycle, not from a switchover.
 
@@ -83,35 +110,52 @@ The shortest pulse comes from the ring clock's own duty cycle, not from a switch
 
 **Buffer duty cycle on the real ring.** The first buffer was a DC-coupled chain. On the ring (the band 16, fine 128 deck of the DCO bench at tt, with the buffer on `n2`) its output was high for 75 ps of 227 ps, because the ring swings only to `vring` and the inverter's trip point sat well above the middle of that swing. The AC-coupled, self-biased first stage fixed it (110.6 ps of 227 ps on the same deck).
 
-**Runt margin at a reference restart.** The previous circuit clocked the latch two inverters after `clk_ref` and needed eight more inverters before the gate clock. With four, the restart at the deciding offset cleared `en_ref` 9 ps after the gate clock had risen. The clear path from the latch (pass gate, AOI21, inverter, NOR into `en_ref`) is as deep now as it was then. The long-channel stage is slow enough that four inverters from `clk_ref` to `ref_late` give the clear a larger lead than the previous ten did. We swept the restart of the restart_late08 case in 0.2 ps steps around the deciding offset (2.4 ns runs, tt, schematic) and measured how far the fall of `en_ref` leads the rise of `ref_late`.
+**Where the 23 transistors went.** The reference flop, the `ref_dead` latch and the clear shared their work more closely, and the ring side became one single-phase flop.
 
-| Restart past the deciding offset | Previous circuit (decides at 17.9 ps) | This circuit (decides at 11.1 ps) |
+| Group | Previous circuit | This circuit |
 |---|---|---|
-| under 0.2 ps | 5.4 ps | 10.4 ps |
-| about 1 ps | 14.1 ps | 17.8 ps |
-| about 2 ps | 16.8 ps | 20.0 ps |
+| reference clock inverters | 8 (four inverters) | 6 (three inverters) |
+| ring clock inverters | 4 | 0 |
+| requests | 8 (NOR2, NAND2) | 4 (NOR2, the NAND2 is the ring flop's first stage) |
+| reference flop | 20 (clear on master and slave) | 19 (clear on the slave only, clear terms in the slave's gate) |
+| `ref_dead` latch and clear | 12 (pass gate, feedback pass gate, AOI21, inverter) | 3 (pass gate, one feedback pMOS) |
+| ring enable | 16 (static latch and two dynamic latches) | 13 (TSPC flop and inverter) |
+| output gate and driver | 10 | 10 |
 
-At ss and ff we swept the same case in 1 ps steps. The latch decides between 11 and 12 ps at ss and between 10 and 11 ps at ff, and at the first offset past that the clear leads by 12.2 ps (ss) and 13.7 ps (ff). A restart just before the deciding offset meets a closed latch, and its first pulse ends at the forced clear after 283 ps (ss) and 152 ps (ff).
+**Ring clock without inverters.** With `clk_pll` going straight into the gate, the ring's pulses at the output follow the edges of `out_buffer`, which in the testbench drives eleven muxes. With the previous circuit's gate sizes (a 5-fin ring pMOS), the high pulses at ss were 108.6 ps, because the pMOS stack of the gate is slow at ss and the output inverter's trip point then matters more. Every size we tried (ring pMOS, enable pMOS, ring nMOS and either output device) moved the ss pulses about twice as far as the ff pulses, so we centred the two corners instead of balancing one. A 4-fin ring pMOS, an 11-fin `en_ref` pMOS and a 15-fin output nMOS leave the short pulses at 109.5 ps at ss (high pulses) and 109.7 ps at ff (low pulses) in the deck. We chose the sizes in one-off 2.4 ns runs of one mux among ten on the buffer (ring selected, schematic) and checked them with the full deck at every corner.
 
-**Weak keepers.** The first lean cut held every latch with a weak long-channel inverter instead of clocked feedback. At 60 nm a keeper still carries about two thirds of a minimum device's current, so the ring side's pass gates could not overwrite it. `armed_pll` stuck near 0.3 V at tt and the dead_low case never reached the ring. The latches that must hold now use clocked feedback.
+**Reference edges in the ring's pulses.** The reference's clock pMOS sits in parallel with the `en_ref` pMOS in the shared pull-up, so the level of the reference moves the ring's pulses. With a 2-fin clock pMOS and an 8-fin enable, the cases that end with a high reference lost 0.7 ps at ff against dead_low in the deck. With one fin against nine, a high reference cost 0.3 ps in the one-off runs above. A single-fin clock pMOS against the 11-fin enable keeps this small, and the reference's own falling edge, which that pMOS alone pulls up, is 2 ns from the next edge anyway.
 
-**Holding a latch through the next one.** We then held each static latch through the output of the latch after it, which is open in the other phase. At the clock edge that loop still carries the old value, and it overwrote the fresh sample, so `armed_pll` never rose. Every static latch now holds through its own feedback inverter.
+**Runt margin at a reference restart.** The clear from the latch now passes one gate (`dead_hold` into the gate in front of `en_ref`) where the previous circuit needed an AOI21, an inverter and a NOR. The reference therefore needs only two inverters from `clk_ref` to `ref_late`, one of them at 40 nm. We swept the restart of the restart_late08 case around the deciding offset (single-mux 2.2 ns runs with the testbench's sources, schematic) and measured how far the fall of `en_ref` leads the rise of `ref_late`, both at half the supply.
 
-**Reference edges in the ring's pulses.** With all AOI22 devices at 4 fins the ring's low pulses were 107.1 ps at tt, because the stacked pull-up was slower than the pull-down. Once a wider ring pMOS had balanced them, the reference still moved the ring's pulses, by about 2 ps between a high and a low reference, since its clock pMOS sits in parallel with the enable pMOS in the shared pull-up. The restart cases dropped to 107.3 ps at tt. An 8-fin enable pMOS against a 2-fin clock pMOS, the enables on top of the nMOS stacks, a 5-fin ring pMOS and a 16-fin output pMOS brought the shortest pulse to 110.6 ps.
+| Restart offset at tt | Previous circuit (decides at 11.1 ps) | This circuit (decides between 11.0 and 11.5 ps) |
+|---|---|---|
+| under 0.2 ps past the deciding offset | 10.4 ps | not resolved |
+| 11.5 ps | not run | 6.4 ps |
+| 12 ps (about 12.1 ps for the previous circuit) | 17.8 ps | 9.0 ps |
+| 13 ps (about 13.1 ps for the previous circuit) | 20.0 ps | 12.1 ps |
+| 14 ps | not run | 14.3 ps |
 
-**Why the restart cases sit where they do.** To check that the bench can see the runt that the latch prevents, we ran its restart cases at tt on a copy of the netlist with the latch held transparent, so that `ref_dead` cleared `en_ref` directly. A reference restarting 20, 40 and 60 ps before `ref_dead` then gave runts of 13, 42 and 64 ps, while restarts after `ref_dead` stayed clean. The bench's first restart cases (8, 18 and 28 ps after) would have passed that broken mux, so two early restarts replaced the latest one.
+The clear in this circuit leads by less, because the reference reaches the gate through two inverters instead of four, but it still leads at every offset past the deciding one. At ss the latch decides between 11 and 12 ps and the clear leads by 11.1, 14.8 and 19.0 ps at 13, 14 and 16 ps. At ff it decides between 9.70 and 9.75 ps and leads by 3.5, 8.1 and 10.5 ps at 10, 11 and 12 ps. A restart before the deciding offset meets a closed latch, and its first pulse ends at the forced clear, after 190 ps at tt (10.5 ps), 270 ps at ss (11 ps) and 123 ps at ff (9 ps). Closer to the deciding offset that pulse shortens, as the next note describes.
 
-**Simulation time.** The BSIM-CMG model costs about 7 µs a device evaluation. One mux of the previous circuit over a full 32 ns switchover sequence took 158 s at tt, so the bench runs all cases in parallel instances over 5.8 ns, started from `.ic` instead of real start-up sequences. We also dropped a second reference-side flop, which the 2 ns low phase makes unnecessary. On the ring side the second flop's first latch (open while the ring clock is high) followed the first flop's own latch of the same phase, so it added nothing and was dropped too.
+**A clear caught part-way.** With a minimum inverter for `en_ref_b`, a restart just past the deciding offset left `dead_hold` at about 0.38 V at ff and `en_ref` at about 0.33 V. `en_ref_b` reached only 0.15 V, which the feedback pMOS cannot pass, so `dead_hold` drifted back down, `en_ref` recovered, and the first pulse started late and ended at the forced clear. In single-mux runs at ff the first pulse was shorter than 109 ps for restarts from 10.0 to about 10.45 ps (87.8 ps at 10.4 ps). A 3-fin pMOS in that inverter narrowed the range to about 0.1 ps (106.7 ps at 9.65 ps, 91.5 ps at 9.70 ps, and no pulse from 9.75 ps). A pulse below 89 ps then needs a restart between 9.70 and 9.75 ps, a range we did not resolve further.
 
-**Operating point with the self-biased buffer.** Setting `.ic` on every master and slave node as well as on the buffer's bias made the operating point fail (gmin and source stepping both gave up). A `.nodeset` converged, but it let the reference flop fall into the wrong state. Without `rshunt` the deck's operating point also failed at ff, where latch and flop nodes had no DC path. The deck now sets `rshunt` and puts `.ic` only on the bias node and on the states that are held at time zero (the reference flop's slave and the `ref_dead` latch, closed while the reference is high, and `armed_pll`, closed while the ring clock is low).
+**Why the restart cases sit where they do.** To check that the bench can see the runt that the latch prevents, we ran the deck on a copy of the netlist with the latch held transparent (both pass devices on and the feedback pMOS off), so that `ref_dead` cleared `en_ref` directly. A reference restarting 80 ps before `ref_dead` then gave runts of 62 ps at tt, 42 ps at ss and 69 ps at ff. One restarting 40 ps before gave 8.3 ps at tt and 28 ps at ff, but none at ss, because the clear now arrives through one gate and beats the pulse there. The restart 20 ps before and the restarts after `ref_dead` stayed clean at every corner. The copy's min_pulse_pct was 3.7 % at tt, 18.9 % at ss and 12.5 % at ff, so the deck fails it at every corner. The restart 80 ps before was added for this circuit. The previous circuit's slower clear gave runts already at 20 and 40 ps (13 and 42 ps at tt), and those cases stay in the deck. The operating point of the deck's circuit converges at tt, ss and ff, each at -40 C and 125 C (a one-off check with 10 ps runs, dynamic gmin stepping in every run).
+
+**Keepers.** An earlier cut held every latch with a weak long-channel inverter instead of clocked feedback. At 60 nm a keeper still carries about two thirds of a minimum device's current, so the pass gates could not overwrite it. Holding each latch through the output of the next one failed as well, because at the clock edge that loop still carries the old value and overwrites the fresh sample. Every static latch here holds through its own clocked feedback. The `ref_dead` latch holds through a pMOS from `en_ref_b`, which is part of its own loop.
+
+**Simulation time.** The BSIM-CMG model costs about 7 µs a device evaluation. One mux of an earlier circuit over a full 32 ns switchover sequence took 158 s at tt, so the bench runs all cases in parallel instances over 5.8 ns, started from `.ic` instead of real start-up sequences.
+
+**Operating point with the self-biased buffer.** Setting `.ic` on every master and slave node as well as on the buffer's bias made the operating point fail (gmin and source stepping both gave up). A `.nodeset` converged, but it let the reference flop fall into the wrong state. Without `rshunt` the deck's operating point also failed at ff, where latch and flop nodes had no DC path. The deck now sets `rshunt` and puts `.ic` only on the bias node and on the states that are held at time zero (the reference flop's slave and the `ref_dead` latch, closed while the reference is high, and the ring flop's last stage, which floats while the ring clock is high).
 
 **ngspice control blocks.** In `let`, the character `>` is taken as output redirection, so `v(out) > x` silently writes a file. The deck uses `gt` and `lt`.
 
 ## Open items
 
-- The deciding offset lies between 10 and 12 ps at every corner, so restart_late08 always meets a closed latch and restart_late18 an open one. The bench itself does not run a restart at the deciding offset. The margin there comes from the sweeps in the design notes.
-- A restart that lands within the latch's metastable window (well under 1 ps) can still end the first pulse at an arbitrary time. The bench does not hit it.
-- The bench takes about 3 CPU-minutes a corner, still more than the 2 minutes planned for the mux in CI.
+- The deciding offset lies between 9.7 and 12 ps at every corner, so restart_late08 always meets a closed latch and restart_late18 an open one. The bench itself does not run a restart at the deciding offset. The margin there comes from the sweeps in the design notes.
+- A restart that lands within the latch's metastable window can still end the first pulse at an arbitrary time. At ff the first pulse is shorter than 109 ps for restarts within about 0.1 ps before the deciding offset (design notes). tt and ss were not swept that finely, and the bench does not hit the window.
+- The ring flop has no regenerating stage (see Ring flop). Its window for a sample taken while `en_ref` or `sel_pll` moves has not been simulated.
+- The bench takes 2.3 to 2.5 CPU-minutes a corner, still more than the 2 minutes planned for the mux in CI. The restart_early80 case added about a tenth.
 
 ## Measurement library
 
