@@ -57,13 +57,13 @@ Cref ref_in 0 2f
 Xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0
 + inj_en align mode_trim trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ sel_pll ref_dead fb_clk early dec div16_clk datum_inject_analog
++ sel_pll ref_dead fb_clk early late dec div16_clk datum_inject_analog
 Cclock_tree clk_out 0 20f
 Vsel_pll sel_pll 0 {vdd}
 Vref_dead ref_dead 0 0
 
 * Logic: straight to TRACK from the preset codes, trim 0
-Xlogic vdd 0 logic_clock ref_in rst_n early dec start_track nsel1 nsel0
+Xlogic vdd 0 logic_clock ref_in rst_n early dec late start_track nsel1 nsel0
 + preset_band4 preset_band3 preset_band2 preset_band1 preset_band0
 + preset_fine7 preset_fine6 preset_fine5 preset_fine4 preset_fine3 preset_fine2 preset_fine1 preset_fine0
 + preset_trim6 preset_trim5 preset_trim4 preset_trim3 preset_trim2 preset_trim1 preset_trim0

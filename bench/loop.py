@@ -41,6 +41,8 @@ FIRST_EDGE_AFTER = 6e-9
 LOCK_MARGIN = 5e6
 # 200 steps a cycle where edges are timed
 MAX_STEP = 1.25e-12
+# fb edge to a settled late: the sampling delay and the flop, 140 ps at ss
+LATE_SETTLE = 0.2e-9
 
 ANALOG_INCLUDES = """.include "{header}"
 .include "{netlist}"
@@ -51,7 +53,7 @@ ANALOG_INCLUDES = """.include "{header}"
 
 TOP = """xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0 inj_en align mode_trim
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sel_pll ref_dead fb_clk early dec div16_clk {top}
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sel_pll ref_dead fb_clk early late dec div16_clk {top}
 cclock_tree clk_out 0 20f
 vdd vdd 0 {vdd}
 """
@@ -75,7 +77,7 @@ Cw out vss {wire_cap}
 """
 
 SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en",
-         "xdut.xdco.vbias"]
+         "xdut.xdco.vbias", "late"]
 
 # The operating point sees band and fine at 0 (d_cosim puts nothing out before its first input event) and the
 # ring held on one side of its latches. When the codes arrive and the ring starts, vbias moves and settles again
@@ -211,7 +213,7 @@ def logic_block(ctx, codes, release):
     it is held, from its first input event.
     """
     vdd = ctx.vdd
-    inputs = ["fb_clk", "div16_clk", "ref_clk", "rst_n", "early", "dec", "start_track", "preset_nsel1",
+    inputs = ["fb_clk", "div16_clk", "ref_clk", "rst_n", "early", "dec", "late", "start_track", "preset_nsel1",
               "preset_nsel0",
               *(f"preset_band{i}" for i in range(4, -1, -1)), *(f"preset_fine{i}" for i in range(7, -1, -1)),
               *(f"preset_trim{i}" for i in range(6, -1, -1)), "pclk", "psel", "penable", "pwrite",
@@ -231,7 +233,7 @@ def logic_block(ctx, codes, release):
     levels += [(name, 0) for name in ("psel", "penable", "pwrite")]
     levels += [(f"paddr{i}", 0) for i in range(6)] + [(f"pwdata{i}", 0) for i in range(32)]
     pulsed = ("div16_clk", "pclk")
-    analog = {"fb_clk", "early", "dec"}
+    analog = {"fb_clk", "early", "dec", "late"}
     # the reference count that the slip check reads is taken at the reference buffer's input
     tapped = {"ref_clk": "ref_in"}
     rise = "" if release is None else f" {release:.4e} 0 {release + 20e-12:.4e} {vdd}"
@@ -387,6 +389,26 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb):
     return dict(closed_figures(ctx, t, waves, inject, period), cpu=cpu, simulated=stop)
 
 
+def late_readings(t, late, fb, refs, periods, vdd):
+    """late as the logic takes it, half a period after each fb edge of the last periods, and each edge's lag
+    behind the nearest reference edge (negative when fb leads).
+
+    The run may end less than half a period after the last fb edge, so that edge is read at the end of the run,
+    and left out when the run ends within LATE_SETTLE of it.
+    """
+    if len(refs) < periods or len(fb) == 0 or len(t) != len(late):
+        raise common.SimulationFailed(f"late readings: {len(refs)} reference and {len(fb)} fb edges, "
+                                      f"{len(t)} times for {len(late)} samples")
+    window = refs[-periods:]
+    last = fb[(fb > window[0]) & (fb <= window[-1] + T_REF) & (fb + LATE_SETTLE <= t[-1])]
+    if len(last) == 0:
+        raise common.SimulationFailed("late readings: no fb edge in the last periods")
+    readings = [int(np.interp(min(edge + T_REF / 2, t[-1]), t, late) > vdd / 2) for edge in last]
+    grid = np.append(refs, refs[-1] + T_REF)
+    lags = [float(edge - grid[np.argmin(abs(grid - edge))]) for edge in last]
+    return readings, lags
+
+
 def closed_figures(ctx, t, waves, inject, period):
     """Wander, spur, power, counts and decisions of the closed run's waveforms."""
     vdd = ctx.vdd
@@ -422,6 +444,8 @@ def closed_figures(ctx, t, waves, inject, period):
     start_error = ((ring_phase(refs[0]) - settled + 180) % 360) - 180
 
     taken = decisions(t, waves, vdd)
+
+    late, lag = late_readings(t, waves["late"], fb, refs, WINDOW, vdd)
     return {
         "lock_wander_ps": wander,
         "ref_spur_dbc": spur,
@@ -431,6 +455,8 @@ def closed_figures(ctx, t, waves, inject, period):
         "counts": counts,
         "fb_counts": fb_counts,
         "decisions": taken,
+        "late": late,
+        "fb_lag_ps": [1e12 * value for value in lag],
     }
 
 
@@ -532,6 +558,12 @@ def main():
     offset = frequency - F_TARGET
     agreeing = sum(1 for value in result["decisions"] if value == int(offset > 0))
     print(f"decisions_agreeing = {agreeing}")
+    # a nonzero count is a figure to read against the window, not a failure of the run
+    print(f"late_periods = {sum(result['late'])}")
+    print(f"late_samples = {len(result['late'])}")
+    if result["fb_lag_ps"]:
+        print(f"fb_lag_ps_min = {min(result['fb_lag_ps']):.2f}")
+        print(f"fb_lag_ps_max = {max(result['fb_lag_ps']):.2f}")
     print(f"# FTL decisions {' '.join(str(value) for value in result['decisions'])} (1 = lower the code); "
           f"free-running offset at the run's code {offset / 1e6:+.3f} MHz, so each should be {int(offset > 0)}")
     for k, count in enumerate(result["counts"]):
@@ -545,7 +577,8 @@ def main():
     # the model's replay of the same start, from the same codes
     import model
     import model_compare
-    params = model.corner_parameters(codes, inject, model.pfd_step(ctx), model.pwc_figures(ctx))
+    params = model.corner_parameters(codes, inject, model.pfd_step(ctx), model.late_window(ctx),
+                                      model.pwc_figures(ctx))
     replayed = model.replay(params, dict(codes, frequency=frequency), result["start_error_deg"], TRANSISTOR_PERIODS,
                             ctx.folder / "replay", inject["lock_deg"])
     transistor = model_compare.centred_phase_ps(result["output_phase_ps"], 1e12 / frequency, WINDOW)

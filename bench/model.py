@@ -34,6 +34,16 @@ LOCK_HOLD = 2e-6
 # trim can cancel and still dither clear of its rail.
 TRIM_REACH_CODES = 56
 
+# two-inverter driver behind 1k
+DRIVER = """.subckt drive in out vdd vss
+Rsrc in in_r {1k*res_scale}
+Np1 mid in_r vdd vdd pmos_lvt l=20n nfin=2
+Nn1 mid in_r vss vss nmos_lvt l=20n nfin=1
+Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
+Nn2 out mid vss vss nmos_lvt l=20n nfin=2
+Cw mid 0 {wire_cap}
+.ends"""
+
 # reference delay per dither code, 4 ns frames
 PFD_DECK = """PFD dither step
 .include {header}
@@ -42,15 +52,7 @@ PFD_DECK = """PFD dither step
 
 vdd vdd 0 {{vdd}}
 
-* two-inverter driver behind 1k
-.subckt drive in out vdd vss
-Rsrc in in_r {{1k*res_scale}}
-Np1 mid in_r vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in_r vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Cw mid 0 {{wire_cap}}
-.ends
+{driver}
 
 * reference and feedback together at 2, 6 and 10 ns; the dither goes from 0 to 7 at 6.5 ns
 vref src_ref 0 PULSE(0 {{vdd}} 2n 20p 20p 1980p 4n)
@@ -59,17 +61,54 @@ vdither src_dither 0 PWL(0 0 6.5n 0 6.52n {{vdd}})
 xdref src_ref ref vdd 0 drive
 xdfb src_fb fb vdd 0 drive
 xdd src_dither dither vdd 0 drive
-xpfd vdd 0 ref fb dither dither dither early pfd_bb
+xpfd vdd 0 ref fb dither dither dither early late pfd_bb
 
-* logic input load on early
-Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
-Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
-Cl earlyb 0 {{wire_cap}}
+{loads}
 
 * rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
 .tran 0.5p 11n 0 1p
 .meas tran delay_low trig v(ref) val={{vdd/2}} rise=1 td=5n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=5n
 .meas tran delay_high trig v(ref) val={{vdd/2}} rise=1 td=9n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=9n
+.end
+"""
+
+# logic input loads on early and late
+LOADS = """Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
+Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
+Cl earlyb 0 {wire_cap}
+Nlpl lateb late vdd vdd pmos_lvt l=20n nfin=2
+Nlnl lateb late 0 0 nmos_lvt l=20n nfin=1
+Cll lateb 0 {wire_cap}"""
+
+# Late window: one reference edge every 2 ns from 2 ns, the feedback edge lagging it by one lag a period
+# after a first period at zero lag. A coarse sweep finds the 50 ps step where late turns on, and a fine one
+# splits that step into 10 ps. The window's slowest node settles within about 0.5 ns at ss, so half the
+# reference period gives the same window at half the cost.
+LATE_COARSE_PS = list(range(100, 501, 50))
+LATE_FINE_PS = 10
+LATE_DECK = """PFD late window
+.include {header}
+.include {netlist}
+.options method=trap rshunt=1e9
+
+vdd vdd 0 {{vdd}}
+
+{driver}
+
+vref src_ref 0 PULSE(0 {{vdd}} 2n 20p 20p 980p 2n)
+{feedback}
+vdither src_dither 0 0
+xdref src_ref ref vdd 0 drive
+xdfb src_fb fb vdd 0 drive
+xdd src_dither dither vdd 0 drive
+xpfd vdd 0 ref fb dither dither dither early late pfd_bb
+
+{loads}
+
+.ic v(xpfd.up)=0 v(xpfd.up_n)={{vdd}} v(xpfd.down)=0 v(xpfd.down_n)={{vdd}}
+.ic v(early)=0 v(xpfd.slave_in)={{vdd}} v(late)=0 v(xpfd.late_slave_in)={{vdd}}
+.tran 1p {stop}n 0 2p
+{measures}
 .end
 """
 
@@ -83,15 +122,8 @@ PWC_DECK = """PWC level: offset, trim step and decision sign
 
 vdd vdd 0 {{vdd}}
 
-* two-inverter driver behind 1k, standing in for the slot counter
-.subckt drive in out vdd vss
-Rsrc in in_r {{1k*res_scale}}
-Np1 mid in_r vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in_r vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Cw mid 0 {{wire_cap}}
-.ends
+* the slot counter's place
+{driver}
 
 {level}
 
@@ -120,12 +152,66 @@ Cl decb 0 {{wire_cap}}
 def pfd_step(ctx):
     """Reference delay added by one dither code, from codes 0 and 7."""
     folder = ctx.folder / "pfd"
-    log = common.ngspice(PFD_DECK.format(header=ctx.header, netlist=ctx.netlist), folder, "pfd")
+    log = common.ngspice(PFD_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, loads=LOADS), folder,
+                         "pfd")
     delays = common.measures(log, ["delay_low", "delay_high"])
     try:
         return block_figures.dither_step_s(delays["delay_low"], delays["delay_high"])
     except ValueError as error:
         raise common.SimulationFailed(f"pfd: {error}") from error
+
+
+def late_run(ctx, name, lags_ps):
+    """late after each lag of one run, a first period at zero lag ahead of them."""
+    points = ["0 0"]
+    for k, lag in enumerate([0, *lags_ps]):
+        rise = 2 + 2 * k + lag / 1000
+        points += [f"{rise:.4f}n 0", f"{rise + 0.02:.4f}n {{vdd}}", f"{rise + 1:.4f}n {{vdd}}",
+                   f"{rise + 1.02:.4f}n 0"]
+    measures = [f".meas tran late{k} find v(late) at={2 * k + 3.6:.1f}n" for k in range(1, len(lags_ps) + 1)]
+    deck = LATE_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, loads=LOADS,
+                            feedback=f"vfb src_fb 0 PWL({' '.join(points)})", stop=2 * (len(lags_ps) + 2),
+                            measures="\n".join(measures))
+    log = common.ngspice(deck, ctx.folder / "late", name)
+    found = common.measures(log, [f"late{k}" for k in range(1, len(lags_ps) + 1)])
+    return [found[f"late{k}"] for k in range(1, len(lags_ps) + 1)]
+
+
+def late_step(lags_s, lates, vdd):
+    """The lags on either side of where late turns on, from late read after each lag (in volts).
+
+    late must read 0 up to one lag and 1 from the next on, with both present; anything else raises.
+    """
+    if len(lags_s) != len(lates) or len(lags_s) < 2:
+        raise ValueError(f"{len(lates)} late readings for {len(lags_s)} lags")
+    if any(b <= a for a, b in zip(lags_s, lags_s[1:])):
+        raise ValueError("the lags do not rise")
+    if any(not vdd * 0.1 > value > -vdd * 0.1 and not vdd * 1.1 > value > vdd * 0.9 for value in lates):
+        raise ValueError(f"late is not at a logic level: {lates}")
+    high = [value > vdd / 2 for value in lates]
+    if not any(high) or all(high):
+        raise ValueError(f"late does not turn on within {lags_s[0] * 1e12:.0f} to {lags_s[-1] * 1e12:.0f} ps")
+    first = high.index(True)
+    if not all(high[first:]):
+        raise ValueError(f"late turns on at {lags_s[first] * 1e12:.0f} ps and off again")
+    if first == 0:
+        raise ValueError(f"late is already on at {lags_s[0] * 1e12:.0f} ps")
+    return lags_s[first - 1], lags_s[first]
+
+
+def late_window(ctx):
+    """Feedback lag, from pin to pin, beyond which late reads 1: the middle of a 10 ps step."""
+    coarse = late_run(ctx, "late_coarse", LATE_COARSE_PS)
+    try:
+        low, high = late_step([lag * 1e-12 for lag in LATE_COARSE_PS], coarse, ctx.vdd)
+        fine_ps = [round(low * 1e12) + LATE_FINE_PS / 2 + LATE_FINE_PS * k
+                   for k in range(round((high - low) * 1e12 / LATE_FINE_PS))]
+        fine = late_run(ctx, "late_fine", fine_ps)
+        lags = [low, *(lag * 1e-12 for lag in fine_ps), high]
+        low, high = late_step(lags, [0.0, *fine, ctx.vdd], ctx.vdd)
+    except ValueError as error:
+        raise common.SimulationFailed(f"late window: {error}") from error
+    return (low + high) / 2
 
 
 def pwc_level():
@@ -185,7 +271,7 @@ def pwc_figures(ctx):
         measures += [f".meas tran va{k} find v(xlevel.va) at={4 * k + 2.95:.2f}n",
                      f".meas tran vb{k} find v(xlevel.vb) at={4 * k + 2.95:.2f}n",
                      f".meas tran dec{k} find v(dec) at={4 * k + 3.9:.2f}n"]
-    deck = PWC_DECK.format(header=ctx.header, netlist=ctx.netlist, level=level, sources="\n".join(sources),
+    deck = PWC_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, level=level, sources="\n".join(sources),
                            trim_drivers="\n".join(drivers), trim_nets=" ".join(nets), stop=4 * frames,
                            measures="\n".join(measures))
     log = common.ngspice(deck, ctx.folder / "pwc", "pwc")
@@ -199,7 +285,7 @@ def pwc_figures(ctx):
 # model
 
 
-def corner_parameters(codes, inject, dither_step, pwc):
+def corner_parameters(codes, inject, dither_step, late, pwc):
     """The block models' parameters, in SI units, from the corner's transistor figures."""
     params = {
         "ref_hz": F_REF,
@@ -213,6 +299,7 @@ def corner_parameters(codes, inject, dither_step, pwc):
         "inj_flip_delay_s": inject["flip_delay"],
         "inj_pdr_points": len(inject["pdr"]),
         "pfd_dither_step_s": dither_step,
+        "pfd_late_window_s": late,
         "pwc_offset_s": pwc["offset"],
         "pwc_trim_step_s": pwc["trim_step"],
         "pwc_sign": pwc["sign"],
@@ -306,8 +393,9 @@ def main():
     codes = loop.calibrate(ctx)
     inject = loop.injection(ctx, codes)
     dither_step = pfd_step(ctx)
+    late = late_window(ctx)
     pwc = pwc_figures(ctx)
-    params = corner_parameters(codes, inject, dither_step, pwc)
+    params = corner_parameters(codes, inject, dither_step, late, pwc)
 
     print(f"cal_band = {codes['band']}")
     print(f"cal_fine = {codes['fine']}")
@@ -318,6 +406,7 @@ def main():
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
     print(f"dither_step_ps = {dither_step * 1e12:.4f}")
     print(f"dither_a_ps = {dither_step * 3.5e12:.4f}")
+    print(f"late_window_ps = {late * 1e12:.1f}")
     print(f"kdco_over_a = {codes['kdco_hz'] / 1e6 / (dither_step * 3.5e12):.4f}")
     print(f"pwc_offset_ps = {pwc['offset'] * 1e12:.3f}")
     print(f"pwc_trim_step_ps = {pwc['trim_step'] * 1e12:.4f}")

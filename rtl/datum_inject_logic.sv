@@ -13,6 +13,10 @@ module datum_inject_logic (
   input  logic        rst_n,
   input  logic        early,
   input  logic        dec,
+  // PFD late bit, not read yet
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic        late,
+  /* verilator lint_on UNUSEDSIGNAL */
   input  logic        start_track,
   input  logic [1:0]  preset_nsel,
   input  logic [4:0]  preset_band,

@@ -10,6 +10,7 @@ C {ipin.sym} -600 80 0 0 {name=p3 lab=ref}
 C {ipin.sym} -600 120 0 0 {name=p4 lab=fb}
 C {ipin.sym} -600 160 0 0 {name=p5 lab=dither[2:0]}
 C {opin.sym} -600 200 0 0 {name=p6 lab=early}
+C {opin.sym} -600 240 0 0 {name=p7 lab=late}
 T {input buffers, dither load on the reference side} 0 0 0 0 0.2 0.2 {}
 C {pfet.sym} 0 200 0 0 {name=N1 l=20n nfin=6}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=ref_load}
@@ -775,3 +776,184 @@ C {wcap.sym} 2340 4600 0 0 {name=Cw60}
 C {lab_pin.sym} 2340 4600 0 0 {name=l492 lab=early}
 C {wcap.sym} 0 4680 0 0 {name=Cw61}
 C {lab_pin.sym} 0 4680 0 0 {name=l493 lab=slave_fb}
+T {late window, a delayed copy of the reference sampled on the same clock as early} 0 4900 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5100 0 0 {name=N107 l=20n nfin=1}
+C {lab_pin.sym} 20 5070 0 0 {name=l494 lab=late_a}
+C {lab_pin.sym} -20 5100 0 0 {name=l495 lab=ref}
+C {lab_pin.sym} 20 5130 0 0 {name=l496 lab=vdd}
+C {lab_pin.sym} 20 5100 0 0 {name=l497 lab=vdd}
+T {tap at the pin, clear of the dither load} 40 5040 0 0 0.2 0.2 {}
+C {nfet.sym} 260 5100 0 0 {name=N108 l=20n nfin=1}
+C {lab_pin.sym} 280 5070 0 0 {name=l498 lab=late_a}
+C {lab_pin.sym} 240 5100 0 0 {name=l499 lab=ref}
+C {lab_pin.sym} 280 5130 0 0 {name=l500 lab=vss}
+C {lab_pin.sym} 280 5100 0 0 {name=l501 lab=vss}
+T {inverter pull-down} 300 5040 0 0 0.2 0.2 {}
+C {pfet.sym} 520 5100 0 0 {name=N109 l=200n nfin=1}
+C {lab_pin.sym} 540 5070 0 0 {name=l502 lab=late_b}
+C {lab_pin.sym} 500 5100 0 0 {name=l503 lab=late_a}
+C {lab_pin.sym} 540 5130 0 0 {name=l504 lab=vdd}
+C {lab_pin.sym} 540 5100 0 0 {name=l505 lab=vdd}
+T {200 nm, weak drive sets the window} 560 5040 0 0 0.2 0.2 {}
+C {nfet.sym} 780 5100 0 0 {name=N110 l=200n nfin=1}
+C {lab_pin.sym} 800 5070 0 0 {name=l506 lab=late_b}
+C {lab_pin.sym} 760 5100 0 0 {name=l507 lab=late_a}
+C {lab_pin.sym} 800 5130 0 0 {name=l508 lab=vss}
+C {lab_pin.sym} 800 5100 0 0 {name=l509 lab=vss}
+T {inverter pull-down, 200 nm} 820 5040 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 5100 0 0 {name=N111 l=200n nfin=7}
+C {lab_pin.sym} 1060 5070 0 0 {name=l510 lab=late_c}
+C {lab_pin.sym} 1020 5100 0 0 {name=l511 lab=late_b}
+C {lab_pin.sym} 1060 5130 0 0 {name=l512 lab=vdd}
+C {lab_pin.sym} 1060 5100 0 0 {name=l513 lab=vdd}
+T {its gate is the window capacitor} 1080 5040 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 5100 0 0 {name=N112 l=200n nfin=7}
+C {lab_pin.sym} 1320 5070 0 0 {name=l514 lab=late_c}
+C {lab_pin.sym} 1280 5100 0 0 {name=l515 lab=late_b}
+C {lab_pin.sym} 1320 5130 0 0 {name=l516 lab=vss}
+C {lab_pin.sym} 1320 5100 0 0 {name=l517 lab=vss}
+T {inverter pull-down, 200 nm} 1340 5040 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 5100 0 0 {name=N113 l=20n nfin=1}
+C {lab_pin.sym} 1580 5070 0 0 {name=l518 lab=ref_late}
+C {lab_pin.sym} 1540 5100 0 0 {name=l519 lab=late_c}
+C {lab_pin.sym} 1580 5130 0 0 {name=l520 lab=vdd}
+C {lab_pin.sym} 1580 5100 0 0 {name=l521 lab=vdd}
+T {squares the edge} 1600 5040 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 5100 0 0 {name=N114 l=20n nfin=1}
+C {lab_pin.sym} 1840 5070 0 0 {name=l522 lab=ref_late}
+C {lab_pin.sym} 1800 5100 0 0 {name=l523 lab=late_c}
+C {lab_pin.sym} 1840 5130 0 0 {name=l524 lab=vss}
+C {lab_pin.sym} 1840 5100 0 0 {name=l525 lab=vss}
+T {inverter pull-down} 1860 5040 0 0 0.2 0.2 {}
+C {pfet.sym} 2080 5100 0 0 {name=N115 l=20n nfin=1}
+C {lab_pin.sym} 2100 5070 0 0 {name=l526 lab=fb_tap}
+C {lab_pin.sym} 2060 5100 0 0 {name=l527 lab=fb}
+C {lab_pin.sym} 2100 5130 0 0 {name=l528 lab=vdd}
+C {lab_pin.sym} 2100 5100 0 0 {name=l529 lab=vdd}
+T {matches the late tap's load on ref} 2120 5040 0 0 0.2 0.2 {}
+C {nfet.sym} 2340 5100 0 0 {name=N116 l=20n nfin=1}
+C {lab_pin.sym} 2360 5070 0 0 {name=l530 lab=fb_tap}
+C {lab_pin.sym} 2320 5100 0 0 {name=l531 lab=fb}
+C {lab_pin.sym} 2360 5130 0 0 {name=l532 lab=vss}
+C {lab_pin.sym} 2360 5100 0 0 {name=l533 lab=vss}
+T {inverter pull-down} 2380 5040 0 0 0.2 0.2 {}
+T {late flop, a copy of the early flop} 0 5500 0 0 0.2 0.2 {}
+C {nfet.sym} 0 5700 0 0 {name=N117 l=20n nfin=1}
+C {lab_pin.sym} 20 5670 0 0 {name=l534 lab=ref_late}
+C {lab_pin.sym} -20 5700 0 0 {name=l535 lab=sample5}
+C {lab_pin.sym} 20 5730 0 0 {name=l536 lab=late_master_in}
+C {lab_pin.sym} 20 5700 0 0 {name=l537 lab=vss}
+T {master open while the clock is low} 40 5640 0 0 0.2 0.2 {}
+C {pfet.sym} 260 5700 0 0 {name=N118 l=20n nfin=1}
+C {lab_pin.sym} 280 5670 0 0 {name=l538 lab=ref_late}
+C {lab_pin.sym} 240 5700 0 0 {name=l539 lab=sample_clk}
+C {lab_pin.sym} 280 5730 0 0 {name=l540 lab=late_master_in}
+C {lab_pin.sym} 280 5700 0 0 {name=l541 lab=vdd}
+T {TG pair} 300 5640 0 0 0.2 0.2 {}
+C {pfet.sym} 520 5700 0 0 {name=N119 l=20n nfin=1}
+C {lab_pin.sym} 540 5670 0 0 {name=l542 lab=late_master_out}
+C {lab_pin.sym} 500 5700 0 0 {name=l543 lab=late_master_in}
+C {lab_pin.sym} 540 5730 0 0 {name=l544 lab=vdd}
+C {lab_pin.sym} 540 5700 0 0 {name=l545 lab=vdd}
+T {master latch} 560 5640 0 0 0.2 0.2 {}
+C {nfet.sym} 780 5700 0 0 {name=N120 l=20n nfin=1}
+C {lab_pin.sym} 800 5670 0 0 {name=l546 lab=late_master_out}
+C {lab_pin.sym} 760 5700 0 0 {name=l547 lab=late_master_in}
+C {lab_pin.sym} 800 5730 0 0 {name=l548 lab=vss}
+C {lab_pin.sym} 800 5700 0 0 {name=l549 lab=vss}
+T {inverter pull-down} 820 5640 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 5700 0 0 {name=N121 l=20n nfin=1}
+C {lab_pin.sym} 1060 5670 0 0 {name=l550 lab=late_master_fb}
+C {lab_pin.sym} 1020 5700 0 0 {name=l551 lab=late_master_out}
+C {lab_pin.sym} 1060 5730 0 0 {name=l552 lab=vdd}
+C {lab_pin.sym} 1060 5700 0 0 {name=l553 lab=vdd}
+T {master keeper} 1080 5640 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 5700 0 0 {name=N122 l=20n nfin=1}
+C {lab_pin.sym} 1320 5670 0 0 {name=l554 lab=late_master_fb}
+C {lab_pin.sym} 1280 5700 0 0 {name=l555 lab=late_master_out}
+C {lab_pin.sym} 1320 5730 0 0 {name=l556 lab=vss}
+C {lab_pin.sym} 1320 5700 0 0 {name=l557 lab=vss}
+T {inverter pull-down} 1340 5640 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 5700 0 0 {name=N123 l=20n nfin=1}
+C {lab_pin.sym} 1580 5670 0 0 {name=l558 lab=late_master_fb}
+C {lab_pin.sym} 1540 5700 0 0 {name=l559 lab=sample_clk}
+C {lab_pin.sym} 1580 5730 0 0 {name=l560 lab=late_master_in}
+C {lab_pin.sym} 1580 5700 0 0 {name=l561 lab=vss}
+T {keeper closes on the edge} 1600 5640 0 0 0.2 0.2 {}
+C {pfet.sym} 1820 5700 0 0 {name=N124 l=20n nfin=1}
+C {lab_pin.sym} 1840 5670 0 0 {name=l562 lab=late_master_fb}
+C {lab_pin.sym} 1800 5700 0 0 {name=l563 lab=sample5}
+C {lab_pin.sym} 1840 5730 0 0 {name=l564 lab=late_master_in}
+C {lab_pin.sym} 1840 5700 0 0 {name=l565 lab=vdd}
+T {TG pair} 1860 5640 0 0 0.2 0.2 {}
+C {nfet.sym} 2080 5700 0 0 {name=N125 l=20n nfin=1}
+C {lab_pin.sym} 2100 5670 0 0 {name=l566 lab=late_master_out}
+C {lab_pin.sym} 2060 5700 0 0 {name=l567 lab=sample_clk}
+C {lab_pin.sym} 2100 5730 0 0 {name=l568 lab=late_slave_in}
+C {lab_pin.sym} 2100 5700 0 0 {name=l569 lab=vss}
+T {slave open while the clock is high} 2120 5640 0 0 0.2 0.2 {}
+C {pfet.sym} 2340 5700 0 0 {name=N126 l=20n nfin=1}
+C {lab_pin.sym} 2360 5670 0 0 {name=l570 lab=late_master_out}
+C {lab_pin.sym} 2320 5700 0 0 {name=l571 lab=sample5}
+C {lab_pin.sym} 2360 5730 0 0 {name=l572 lab=late_slave_in}
+C {lab_pin.sym} 2360 5700 0 0 {name=l573 lab=vdd}
+T {TG pair} 2380 5640 0 0 0.2 0.2 {}
+C {pfet.sym} 0 5900 0 0 {name=N127 l=20n nfin=2}
+C {lab_pin.sym} 20 5870 0 0 {name=l574 lab=late}
+C {lab_pin.sym} -20 5900 0 0 {name=l575 lab=late_slave_in}
+C {lab_pin.sym} 20 5930 0 0 {name=l576 lab=vdd}
+C {lab_pin.sym} 20 5900 0 0 {name=l577 lab=vdd}
+T {drives the logic input} 40 5840 0 0 0.2 0.2 {}
+C {nfet.sym} 260 5900 0 0 {name=N128 l=20n nfin=1}
+C {lab_pin.sym} 280 5870 0 0 {name=l578 lab=late}
+C {lab_pin.sym} 240 5900 0 0 {name=l579 lab=late_slave_in}
+C {lab_pin.sym} 280 5930 0 0 {name=l580 lab=vss}
+C {lab_pin.sym} 280 5900 0 0 {name=l581 lab=vss}
+T {inverter pull-down} 300 5840 0 0 0.2 0.2 {}
+C {pfet.sym} 520 5900 0 0 {name=N129 l=20n nfin=1}
+C {lab_pin.sym} 540 5870 0 0 {name=l582 lab=late_slave_fb}
+C {lab_pin.sym} 500 5900 0 0 {name=l583 lab=late}
+C {lab_pin.sym} 540 5930 0 0 {name=l584 lab=vdd}
+C {lab_pin.sym} 540 5900 0 0 {name=l585 lab=vdd}
+T {slave keeper} 560 5840 0 0 0.2 0.2 {}
+C {nfet.sym} 780 5900 0 0 {name=N130 l=20n nfin=1}
+C {lab_pin.sym} 800 5870 0 0 {name=l586 lab=late_slave_fb}
+C {lab_pin.sym} 760 5900 0 0 {name=l587 lab=late}
+C {lab_pin.sym} 800 5930 0 0 {name=l588 lab=vss}
+C {lab_pin.sym} 800 5900 0 0 {name=l589 lab=vss}
+T {inverter pull-down} 820 5840 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 5900 0 0 {name=N131 l=20n nfin=1}
+C {lab_pin.sym} 1060 5870 0 0 {name=l590 lab=late_slave_fb}
+C {lab_pin.sym} 1020 5900 0 0 {name=l591 lab=sample5}
+C {lab_pin.sym} 1060 5930 0 0 {name=l592 lab=late_slave_in}
+C {lab_pin.sym} 1060 5900 0 0 {name=l593 lab=vss}
+T {keeper holds late for the period} 1080 5840 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 5900 0 0 {name=N132 l=20n nfin=1}
+C {lab_pin.sym} 1320 5870 0 0 {name=l594 lab=late_slave_fb}
+C {lab_pin.sym} 1280 5900 0 0 {name=l595 lab=sample_clk}
+C {lab_pin.sym} 1320 5930 0 0 {name=l596 lab=late_slave_in}
+C {lab_pin.sym} 1320 5900 0 0 {name=l597 lab=vdd}
+T {TG pair} 1340 5840 0 0 0.2 0.2 {}
+T {wire load on the late nets} 0 6300 0 0 0.2 0.2 {}
+C {wcap.sym} 0 6500 0 0 {name=Cw62}
+C {lab_pin.sym} 0 6500 0 0 {name=l598 lab=fb_tap}
+C {wcap.sym} 260 6500 0 0 {name=Cw63}
+C {lab_pin.sym} 260 6500 0 0 {name=l599 lab=late_a}
+C {wcap.sym} 520 6500 0 0 {name=Cw64}
+C {lab_pin.sym} 520 6500 0 0 {name=l600 lab=late_b}
+C {wcap.sym} 780 6500 0 0 {name=Cw65}
+C {lab_pin.sym} 780 6500 0 0 {name=l601 lab=late_c}
+C {wcap.sym} 1040 6500 0 0 {name=Cw66}
+C {lab_pin.sym} 1040 6500 0 0 {name=l602 lab=ref_late}
+C {wcap.sym} 1300 6500 0 0 {name=Cw67}
+C {lab_pin.sym} 1300 6500 0 0 {name=l603 lab=late_master_in}
+C {wcap.sym} 1560 6500 0 0 {name=Cw68}
+C {lab_pin.sym} 1560 6500 0 0 {name=l604 lab=late_master_out}
+C {wcap.sym} 1820 6500 0 0 {name=Cw69}
+C {lab_pin.sym} 1820 6500 0 0 {name=l605 lab=late_master_fb}
+C {wcap.sym} 2080 6500 0 0 {name=Cw70}
+C {lab_pin.sym} 2080 6500 0 0 {name=l606 lab=late_slave_in}
+C {wcap.sym} 2340 6500 0 0 {name=Cw71}
+C {lab_pin.sym} 2340 6500 0 0 {name=l607 lab=late}
+C {wcap.sym} 0 6580 0 0 {name=Cw72}
+C {lab_pin.sym} 0 6580 0 0 {name=l608 lab=late_slave_fb}

@@ -2,11 +2,11 @@
 
 * It shows the preset codes from time zero and enters TRACK on the third fb_clk edge after
 * rst_n rises, as the RTL does with start_track high; injection and align start there.
-* The PI filter, ACQUIRE, TRIM, the PFD input and ref_clk are left out, and the modulator is first
+* The PI filter, ACQUIRE, TRIM, the PFD inputs and ref_clk are left out, and the modulator is first
 * order where the RTL has a MASH 1-1. state reads 0 (START) or 4 (TRACK).
 .param logic_kf=0.0625 logic_delay=50p
 
-.subckt datum_inject_logic vdd vss fb_clk ref_clk rst_n early dec start_track nsel[1] nsel[0] preset_band[4]
+.subckt datum_inject_logic vdd vss fb_clk ref_clk rst_n early dec late start_track nsel[1] nsel[0] preset_band[4]
 + preset_band[3] preset_band[2] preset_band[1] preset_band[0] preset_fine[7] preset_fine[6]
 + preset_fine[5] preset_fine[4] preset_fine[3] preset_fine[2] preset_fine[1] preset_fine[0]
 + preset_trim[6] preset_trim[5] preset_trim[4] preset_trim[3] preset_trim[2] preset_trim[1]
