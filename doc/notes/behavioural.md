@@ -12,14 +12,14 @@ Internal state is kept as plain numbers on nodes (0/1 for logic, integers for co
 | reference buffer | ref_buffer.sp | `ref_buffer vdd vss ref_in inj_en inj_p inj_n` |
 | injection switch | cscs.sp | `cscs vdd vss osc oscb inj_p inj_n` |
 | feedback divider | fb_divider.sp | `fb_divider vdd vss clk nsel[1] nsel[0] fb_clk` |
-| bang-bang PFD | pfd_bb.sp | `pfd_bb vdd vss ref fb dither[2] dither[1] dither[0] early` |
+| bang-bang PFD | pfd_bb.sp | `pfd_bb vdd vss ref fb dither[2] dither[1] dither[0] early late` |
 | PWC level | pwc.sp | `pwc vdd vss clk align mode_trim trim[6] ... trim[0] dec div16_clk` |
 | output buffer | out_buffer.sp | `out_buffer vdd vss in out` |
 | clock mux | clk_mux.sp | `clk_mux vdd vss clk_ref clk_pll sel_pll ref_dead clk_out` |
 | loop logic (TRACK only) | logic.sp | `datum_inject_logic vdd vss` + the loop's share of the RTL top's ports (below) |
 | loop logic in d_cosim | logic_cosim.sp | the same ports, wrapping the RTL through bridges |
 
-The two logic files share the port list `vdd vss fb_clk ref_clk rst_n early dec start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[6:0] band[4:0] fine[7:0] trim[6:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. The d_cosim wrapper holds the RTL top's other inputs (div16_clk, pclk and the APB) itself and leaves its other outputs inside. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
+The two logic files share the port list `vdd vss fb_clk ref_clk rst_n early dec late start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[6:0] band[4:0] fine[7:0] trim[6:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. The d_cosim wrapper holds the RTL top's other inputs (div16_clk, pclk and the APB) itself and leaves its other outputs inside. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
 
 ## Fitted parameters
 
@@ -38,6 +38,7 @@ A fit overrides these with `.param` lines placed after the includes (the last de
 | `inj_charge`, `inj_vsat` | 10 fC, 20 mV | charge of one flip of the injection switch, and the differential voltage over which a packet fades and the sensing ramps |
 | `div_delay`, `div_count` | 30 ps, 0 | ring edge to fb_clk rise, and the divider count at the start |
 | `pfd_dither_step` | 6/7 ps | ref delay per dither code |
+| `pfd_late_window` | 230 ps | fb lag beyond which late reads 1, a lag on ref alone |
 | `pwc_center`, `pwc_offset`, `pwc_trim_step` | 16, 0 ps, 0.5 ps | count of the injected edge after align rises, comparator offset and trim step, both in ps of width |
 | `refbuf_delay` | 47 ps | ref_in to inj_p, both at vdd/2 (the transistor ref_buffer at tt) |
 | `out_delay` | 25 ps | output buffer delay |

@@ -19,7 +19,10 @@ injection kick swept over eight ring phases gives the PDR, its falling zero (the
    later. Ten reference periods follow. The last eight give the output phase wander, the reference spur (FFT
    over whole periods of `clk_out`) and the supply power. The run also prints the output cycles in each of the
    last eight periods, the output phase of every period and the FTL's decisions beside the sign of the
-   free-running offset at the run's code.
+   free-running offset at the run's code. It reads the PFD's `late` half a period after each `fb_clk` edge of the
+   last eight periods and prints how many read 1 (`late_periods`, 0 at lock), with the lag of each of those edges
+   behind the nearest `ref_in` edge (`fb_lag_ps_min`, `fb_lag_ps_max`, negative when `fb_clk` leads). A nonzero
+   count is printed, not failed.
 3. The real-number model replays the closed run from the same codes and the same start error
    (`bench/model.py`), and `model_error_pct` is the largest per-period difference of output phase, as a share of
    the start error. Both runs also print the share of the start error that the first kick removes.

@@ -65,13 +65,15 @@ Both inputs pass through the same two inverters. On the reference side the first
 
 UP and DN come from static flip-flops with D tied high and an active-low clear. Each has an arm latch of two NAND gates, which is set while its clock is low and cleared by `clear_n`, and one complex gate that sets the output on the rising clock edge while armed and then holds it. `clear_n` acts on that gate directly, so UP and DN fall two gate delays after it whatever the clocks are doing, and a clock that is still high cannot set the output again. A NAND mutual-exclusion latch on UP and DN decides which edge came first. Its output is sampled by a transmission-gate master-slave flip-flop clocked by DN delayed through six inverters, so `early` changes only just after the fb edge and holds for the whole period. early = 1 when ref leads fb.
 
+`late` = 1 when the fb edge trails the ref edge by more than a window W of about one output cycle. A second path taps the ref pin through its own minimum inverter, so the dither load does not reach it, and delays the edge in a 200 nm inverter whose load is the 7-fin, 200 nm gate of the next inverter. A last inverter squares the edge (`ref_late`), and a copy of the early flop samples it on the same sampling clock, so both bits change together just after the fb edge. The fb pin carries a matching minimum inverter with nothing behind it, so both pins see the same load. Every delay in the window is a gate delay, so W follows the divider and flip delays that set the locked lag from corner to corner. The section "Late window" below gives the figures.
+
 The clear starts from the NAND of UP and the sampling clock and passes two inverters. It therefore always follows the sample, and it lasts until UP has fallen. The first inverter of the sampling delay has its N doubled, so DN carries the same gate load as UP, which drives that NAND.
 
 | Leaf | Ports |
 |---|---|
-| pfd_bb | vdd vss ref fb dither[2:0] early |
+| pfd_bb | vdd vss ref fb dither[2:0] early late |
 
-The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and starts the UP and DN flops and the early latch in the state they hold with both inputs low (`.ic`: UP and DN low, early low). Without that `.ic` the operating point failed at ss and -40 C.
+The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and starts the UP and DN flops and the early and late latches in the state they hold with both inputs low (`.ic`: UP and DN low, early and late low). Without that `.ic` the operating point failed at ss and -40 C.
 
 The detector used to have 178 devices, with seven separate dither units, six-NAND flip-flops and an eight-inverter reset delay. The table compares both, from the schematics, with bench/pfd.sp run once at each corner. The step spread is the smallest and the largest of the seven steps divided by their mean.
 
@@ -108,7 +110,40 @@ The table gives the figures from the schematic, bench/pfd.sp run once at each co
 | Supply current (uA) | 3.03 / 3.13 / 3.46 | 4.07 / 4.12 / 4.58 | 4.07 / 4.12 / 4.58 |
 | Bench CPU time (s) | 172 / 186 / 188 | 178 / 212 / 194 | 126 / 146 / 152 |
 
-The last column is the circuit in xschem/pfd_bb.sch with the deck's `.ic` start. Started from `rshunt` alone, the same circuit gave the same figures in 181 to 188 s of CPU, and its operating point failed at ss and -40 C. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner. With equal edges at code 0, early now reads 0 at every corner, so the decision point lies between 0 and +1 ps at ff as well.
+The last column was the circuit in xschem/pfd_bb.sch, before `late` was added, with the deck's `.ic` start. Started from `rshunt` alone, the same circuit gave the same figures in 181 to 188 s of CPU, and its operating point failed at ss and -40 C. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner. With equal edges at code 0, early now reads 0 at every corner, so the decision point lies between 0 and +1 ps at ff as well.
+
+### Late window
+
+The window W is the delay from the ref pin to `ref_late` less the delay from the fb pin to the sampling clock, with a few ps more for the master to settle. bench/pfd.sp finds it by sweeping the fb lag from +140 to +400 ps in 20 ps steps (one reference period each, dither at code 7) and reading `late` after each. The model bench splits the same step into 10 ps (`pfd_late_window_s`, see doc/notes/model.md), and both agree. All figures are from the schematic.
+
+| Figure | tt | ss | ff | Run |
+|---|---|---|---|---|
+| late 0 at lags of -2, 0, +60, +100 and +140 ps, 1 at +400 ps, one flip in the sweep | yes | yes | yes | bench/pfd.sp |
+| W, 20 ps sweep (ps) | 200 to 220 | 280 to 300 | 140 to 160 | bench/pfd.sp |
+| W, 10 ps sweep at 500 MHz, dither 0 (ps) | 215 to 225 | 295 to 300 | 155 to 165 | model bench method, one-off runs of `late_window` |
+| ref pin to `ref_late` (ps) | 276 | 379 | 204 | bench/pfd.sp |
+| Move of `ref_late` from dither code 0 to 7 (ps) | -0.15 | -0.20 | -0.11 | bench/pfd.sp |
+
+The window was sized for a locked lag of about 125 ps at tt (175 ps at ss, 95 ps at ff), the flip delay plus the divider delay, and for a ring that has lost one cycle at 4.5 GHz, which adds 222 ps (286 ps at 3.5 GHz). With those lags the margins are about 92 ps below W and 130 ps above it at tt, 122 and 100 ps at ss, and 62 and 160 ps at ff. The window follows gate delay, by 1.37 at ss and 0.72 at ff against tt, about as those estimated lags do. The size of W is set by the fins of the 200 nm load inverter (N111, N112). At tt, 9 fins gave W between 260 and 280 ps and 7 fins give 200 to 220 ps.
+
+The loop bench's closed run at tt does not lock there, though. It takes the lock point of the injection's PDR that lies last in phase (188 degrees), and with it `fb_clk` settles 9 to 11 ps ahead of `ref_in` in each of the last eight periods, so `early` reads 0 and `late` reads 0 (0 of 8 periods). A ring that then loses one cycle at 4.5 GHz moves the fb edge to about +212 ps, which is inside W at tt, and `late` would not flag it. At 4.0 GHz the same slip lands at about +240 ps, only 20 to 25 ps beyond W. The PDR's other lock point lies half a ring cycle (125 ps at 4.0 GHz) later, which would put the fb edge at about +115 ps, close to the lag W was sized for. That figure is estimated from the measured lag and has not been run. Which of the two lock points the loop settles on has to be fixed before W can be final.
+
+Adding `late` costs 26 devices: 8 in the delay, 2 for the matching inverter on the fb pin and 16 in the flop. The detector now has 132 BSIM-CMG instances, against an aim of 90 or fewer. We kept the UP and DN flops with their arm latches and the clear (44 devices), because they give `early` its tri-state behaviour. With the ring slow, two reference edges can fall between feedback edges and `early` stays 1, which model/pfd_model.sv describes. An arbiter fed straight from `ref_clk` and `fb_clk` would save those 44 devices, but it would only compare edges within half a reference period. We have not simulated it. A dither load of three MOS capacitors, which would save 10 devices, has not been tried either.
+
+The table puts the detector before and after `late` side by side, from bench/pfd.sp. The 106-device figures of sampling and reset are from a 32 ns run of the old deck at each corner, which is not kept in the project.
+
+| Figure | 106 devices, tt / ss / ff | 132 devices, tt / ss / ff |
+|---|---|---|
+| early correct at +-1, +-2 and +-20 ps and at full dither | yes / yes / yes | yes / yes / yes |
+| Dither step (ps) | 0.946 / 1.197 / 0.741 | 0.952 / 1.207 / 0.745 |
+| Step spread | 0.75 to 1.12 at every corner | 0.75 to 1.12 at every corner |
+| Dither half range a (ps) | 3.31 / 4.19 / 2.59 | 3.33 / 4.22 / 2.61 |
+| fb pin to sampling clock (ps) | 76.1 / 105.7 / 56.2 | 79.0 / 109.3 / 58.5 |
+| fb pin to the end of DN (reset) (ps) | 130.4 / 180.9 / 97.1 | 133.6 / 185.0 / 99.7 |
+| Supply current (uA) | 4.07 / 4.12 / 4.58 | 5.74 / 5.67 / 6.66 |
+| Bench CPU time (s) | 126 / 146 / 152, 72 ns | 396 / 590 / 455, 136 ns |
+
+The late flop's clock gates load the sampling clock, so the sample and the reset come 2 to 4 ps later. That gives the early master a little more time to settle. The extra supply current is the window's slow 200 nm edges.
 
 ## Results
 
@@ -124,9 +159,10 @@ All figures come from the schematic with junction capacitance, in the circuits o
 | dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | bench/pwc.sp |
 | Supply current of integrators, DAC and comparator (uA) | 56 | 45 | 71 | bench/pwc.sp |
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
-| Dither step (ps) | 0.95 | 1.20 | 0.74 | bench/pfd.sp |
-| Dither half range a (ps) | 3.31 | 4.19 | 2.59 | bench/pfd.sp |
-| PFD supply current (uA) | 4.1 | 4.1 | 4.6 | bench/pfd.sp |
+| Dither step (ps) | 0.95 | 1.21 | 0.75 | bench/pfd.sp |
+| Dither half range a (ps) | 3.33 | 4.22 | 2.61 | bench/pfd.sp |
+| late window W (ps) | 215 to 220 | 295 to 300 | 155 to 160 | bench/pfd.sp and the model bench method |
+| PFD supply current (uA) | 5.7 | 5.7 | 6.7 | bench/pfd.sp |
 
 The StrongARM offset was estimated in a one-off run that is not kept in the project, with the comparator alone at tt and 16 fixed seeds that give every device a `delvtrand` drawn with a 10 mV sigma. That run had the four input units drawn separately, before they became one device, and had no junction capacitance. The sigma came out at 7.1 mV (2 mV resolution), which is 9.3 ps of width at the tt slope. Four sigma is then 37 ps against a trim range of about +-51 ps. The other offset terms (switch thresholds on 15 ps edges, reset charge injection) are well under 1 ps each. The slot counter's own pulse-width mismatch adds to this, and it has not been included.
 
@@ -146,5 +182,5 @@ The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and
 ## Open points
 
 - The trim DAC units run in weak inversion (about 35 nA on l = 200n), where 10 mV of threshold mismatch is roughly 30% of a unit's current. At the sign-bit transition (code -1 to 0) the 64-unit group swaps with the other 64 units, so the step there can be off by a few codes over mismatch. The trim loop dithers between neighbouring codes and only needs the average, but the step is not guaranteed monotonic there. This has not been simulated.
-- The dither half range a follows the gate delay, from 2.59 ps at ff to 4.19 ps at ss in bench/pfd.sp with junctions, about +-24% around 3.4 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
+- The dither half range a follows the gate delay, from 2.61 ps at ff to 4.22 ps at ss in bench/pfd.sp with junctions, about +-24% around 3.4 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
 - spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
