@@ -120,7 +120,7 @@ The window W is the delay from the ref pin to `ref_late` less the delay from the
 |---|---|---|---|---|
 | late 0 at lags of -2, 0, +60, +100 and +140 ps, 1 at +400 ps, one flip in the sweep | yes | yes | yes | bench/pfd.sp |
 | W, 20 ps sweep (ps) | 200 to 220 | 280 to 300 | 140 to 160 | bench/pfd.sp |
-| W, 10 ps sweep at 500 MHz, dither 0 (ps) | 215 to 225 | 295 to 300 | 155 to 165 | model bench method, one-off runs of `late_window` |
+| W, 10 ps sweep at 500 MHz, dither 0 (ps) | 215 to 225 | 295 to 300 | 155 to 165 | model bench (`late_window_ps` 220, 297.5, 160) |
 | ref pin to `ref_late` (ps) | 276 | 379 | 204 | bench/pfd.sp |
 | Move of `ref_late` from dither code 0 to 7 (ps) | -0.15 | -0.20 | -0.11 | bench/pfd.sp |
 
