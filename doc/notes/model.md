@@ -98,7 +98,7 @@ The calibration and the PDR are the loop bench's own functions (`calibrate()` an
 | `inj_flip_delay_s` | s | `ref_in` to the switch's flip | `injection()`: one reference edge |
 | `inj_pdr_points`, `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | PDR, eight kicks over one ring cycle | `injection()` |
 | `pfd_dither_step_s` | s | reference delay per dither code, (code 7 − code 0) / 7 | short PFD run, 11 ns |
-| `pfd_late_window_s` | s | feedback lag from the PFD's `ref` pin to its `fb` pin beyond which `late` reads 1, to 10 ps | two PFD runs at 500 MHz, 22 and 14 ns |
+| `pfd_late_window_s` | s | feedback lag from the PFD's `ref` pin to its `fb` pin beyond which `late` reads 1, to 10 ps (`pfd_model` does not read it yet) | two PFD runs at 500 MHz, 22 and 14 ns |
 | `pwc_offset_s` | s | offset at trim 0, positive when slot a (EN) looks wider | short PWC run, 24 ns |
 | `pwc_trim_step_s` | s | width moved by one trim code, from codes ±16 | short PWC run |
 | `pwc_sign` | ±1 | +1 when `dec` rises for a wider slot a (550 against 500 ps) and falls for a narrower one | short PWC run |
