@@ -31,9 +31,8 @@ NOMINAL = {
     "dco_start_cycles": 0.1,
     "inj_flip_delay_s": 20e-12,
     "pfd_dither_step_s": 6e-12 / 7,
-    # No PFD with a late output has been simulated yet. 230 ps is the agreed design value, about one
-    # output cycle at 4 GHz less the lock offset, so a ring one cycle late at 4.5 GHz still passes it.
-    "pfd_late_window_s": 230e-12,
+    # the window the model bench measures at tt
+    "pfd_late_window_s": 220e-12,
     "pwc_offset_s": 5e-12,
     "pwc_trim_step_s": TRIM_STEP,
     "pwc_sign": 1,

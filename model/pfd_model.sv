@@ -22,20 +22,14 @@ module pfd_model (
   real  dither_step;
   real  ref_delay;
   real  late_window;
-  logic has_late;
   logic up;
   logic down;
   logic late_up;
   logic late_down;
 
-  // The transistor PFD measured so far has no late output. Without the entry the model leaves late at
-  // 0 and says so, rather than make up a window.
   initial begin
     dither_step = get("pfd_dither_step_s") * 1e12;
-    late_window = get_or("pfd_late_window_s", -1.0) * 1e12;
-    has_late    = late_window > 0.0;
-    if (!has_late)
-      $display("WARNING: no pfd_late_window_s in the parameter file, so late stays 0");
+    late_window = get("pfd_late_window_s") * 1e12;
     up        = 1'b0;
     down      = 1'b0;
     late_up   = 1'b0;
@@ -58,7 +52,7 @@ module pfd_model (
   end
 
   // the window is shorter than a reference period, so one delayed edge is pending at a time
-  always @(posedge ref_clk) if (has_late) begin
+  always @(posedge ref_clk) begin
     #(late_window);
     if (late_down)
       late_down = 1'b0;
@@ -75,7 +69,7 @@ module pfd_model (
       down = 1'b1;
     if (late_up)
       late_up = 1'b0;
-    else if (has_late)
+    else
       late_down = 1'b1;
   end
 

@@ -22,7 +22,7 @@ def corner():
     """A round corner: 4.0 GHz at band 16, fine 128, and a PDR of -20 sin(2 (phi - 60)) degrees."""
     params = {"ref_hz": 250e6, "dco_freq_hz": F_OUT, "dco_band": 16, "dco_fine": 128, "dco_kdco_hz": 0.5e6,
               "dco_band_codes": 160, "dco_power": 2, "dco_start_cycles": 0.0, "inj_flip_delay_s": 50e-12,
-              "pfd_dither_step_s": 0.8e-12, "pwc_offset_s": 0.0, "pwc_trim_step_s": 0.8e-12, "pwc_sign": 1,
+              "pfd_dither_step_s": 0.8e-12, "pfd_late_window_s": 220e-12, "pwc_offset_s": 0.0, "pwc_trim_step_s": 0.8e-12, "pwc_sign": 1,
               "inj_pdr_points": POINTS}
     for index in range(POINTS):
         phase = 360.0 * index / POINTS

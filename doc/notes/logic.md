@@ -165,7 +165,9 @@ The long check counts reference edges against `fb_clk` periods. `ref_count_sync`
 
 The short check runs in TRACK while the FTL runs. The PFD's two bits place the feedback edge in one of three zones: before the reference (`early` 0), within the late window behind it (`early` 1, `late` 0) or past the window (`late` 1). The check first learns the zone from 32 periods of the same pair of bits. If they are not steady, it keeps trying and the zone check stays off. Once learned, 8 periods in a row in any other zone are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
 
-With injection on, the feedback edge trails the reference by the flip delay and the divider's delay (about 50 ps and 62 ps at tt, from the injection and counter notes), so it sits within the window. The window W is about one output cycle less that offset, so a slip of one cycle either way moves the edge out of its zone. The logic bench's PFD model takes W = 230 ps, a design value, since no PFD with a late output has been simulated yet.
+The PFD's window W is measured on the schematic at 200 to 220 ps (tt), 280 to 300 ps (ss) and 140 to 160 ps (ff) (bench/pfd.sp, doc/notes/pwc.md). The zones work when the locked feedback edge sits inside the window, so that a slip of one cycle either way leaves it. That is what the logic bench's model does, where the edge trails the reference by a set distance and W is the tt figure of 220 ps.
+
+On transistors it is not where the edge sits. ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip. The loop bench at tt locked with `fb_clk` 9 to 11 ps ahead of the reference, so `early` reads 0 at lock. From there a retarding slip is seen (the edge crosses to `early` 1), but a slip that advances the ring keeps `early` at 0 and `late` at 0 and is not seen. Where the ring locks behind the reference (we expect this at ss from the divider and flip delays, not yet run), both directions are seen. A window that straddles the lock point from both sides, with a third threshold about half a cycle ahead of the reference and `late` brought to about half a cycle behind it, would close the gap at every corner. It is not built (signoff/pending, r2-2).
 
 | Slip | Seen by | Within |
 |---|---|---|
@@ -347,7 +349,7 @@ bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv w
 
 The closed loop is the model top, `datum_inject_model` with `OWN_CASE` at 0 (see the model notes), so the bench holds no block connection of its own. The cases drive the reset, straps, APB and reference through the top's names and use its `stop_reference`, `drift_codes` and `slip` hooks. The detector harness is separate and wires its own divider, Gray count, LOR detector and clock switch.
 
-The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart. The PFD's late window is 230 ps, a design value, because no PFD with a late output has been simulated yet. With a 20 ps flip delay, a feedback edge one cycle late then passes the window at every N (242 ps at 4.5 GHz).
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart. The PFD's late window is 220 ps, the model bench's figure at tt. With a 20 ps flip delay, a feedback edge one cycle late then passes the window at every N (242 ps at 4.5 GHz).
 
 | Case | What it does | Passes when |
 |---|---|---|

@@ -7,10 +7,8 @@ turn ring edges and codes into the bits the logic reads. Every corner figure the
 transistor run that the `model` bench makes at the same corner, so the model follows the circuit as it changes.
 
 Each block reads its parameters by name from one file, given on the command line as `+model_params=FILE`, with
-one name and one number in SI units a line. Every entry but `dco_power` and `pfd_late_window_s` must be there,
-and a missing or unreadable entry stops the run with `$fatal`. The PFD measured so far on transistors has no late
-output, so `bench/model.py` writes no window yet. Without it the PFD model prints a `WARNING` line and holds
-`late` at 0, which is how the present circuit behaves.
+one name and one number in SI units a line. Every entry but `dco_power` must be there,
+and a missing or unreadable entry stops the run with `$fatal`.
 
 ## Blocks and equations
 
@@ -54,7 +52,7 @@ logic, which samples on that same edge, takes the bit of the period before, as i
 `pfd_late_window_s` (with no dither). It is 1 when the feedback edge trails the reference edge it pairs with by
 more than the window, and it changes 30 ps after the feedback edge like `early`. The tri-state's memory pairs the
 edges, so a feedback edge that leads the reference reads 0 rather than the remainder of the period before. For
-example, with the window at 230 ps, a feedback edge 20 ps behind the reference reads `early` 1 and `late` 0, and
+example, with the window at 220 ps, a feedback edge 20 ps behind the reference reads `early` 1 and `late` 0, and
 the same edge one 4 GHz cycle later (270 ps) reads `late` 1.
 
 **PWC.** A frame starts where `align` rises. Under injection the EN slot carries the ring's free-running error
@@ -108,7 +106,7 @@ The calibration and the PDR are the loop bench's own functions (`calibrate()` an
 | `inj_flip_delay_s` | s | `ref_in` to the switch's flip | `injection()`: one reference edge |
 | `inj_pdr_points`, `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | PDR, eight kicks over one ring cycle | `injection()` |
 | `pfd_dither_step_s` | s | reference delay per dither code, (code 7 − code 0) / 7 | short PFD run, 11 ns |
-| `pfd_late_window_s` | s | reference edge at the PFD's ref pin to feedback edge at its fb pin beyond which `late` reads 1 | not measured yet (may be left out, see above) |
+| `pfd_late_window_s` | s | feedback lag from the PFD's `ref` pin to its `fb` pin beyond which `late` reads 1, to 10 ps | two PFD runs at 500 MHz, 22 and 14 ns |
 | `pwc_offset_s` | s | offset at trim 0, positive when slot a (EN) looks wider | short PWC run, 24 ns |
 | `pwc_trim_step_s` | s | width moved by one trim code, from codes ±16 | short PWC run |
 | `pwc_sign` | ±1 | +1 when `dec` rises for a wider slot a (550 against 500 ps) and falls for a narrower one | short PWC run |
