@@ -62,24 +62,30 @@ Start-up was run at nsel = 1, 4.0 GHz and tt with a copy of bench/divider.sp, fr
 
 The EN pulse has to start one ring cycle before the injected edge that it straddles. A divide-by-4 that is started by `align` cannot do this, because the only injected edge that `align` marks has already passed, and the distance to the next one is N cycles, which the counter is not told. We measure it instead. `align` is sampled on every rising ring edge (a1), and a second flop keeps the sample before it (a2). A sampled rise (a1 high, a2 low) clears the counter, which brings it into step at the first rise after power-up from any state.
 
-N is even for every divider setting, and every slot begins an even number of cycles after the rise, so we count pairs of ring cycles. The pair flop c0 toggles on every ring edge and is cleared by a sampled rise. The pair count p is a 5-bit Johnson (twisted-ring) code with ten states. Its masters are clocked only in the second cycle of a pair, or in the rise cycle, through the gated clock NAND(ck0, c0 or rise), so p steps once a pair. It steps up when the first cycle of the pair sampled `align` high (a2) and down when it sampled it low. Since `align` is high for one reference period and low for the next, p climbs to N/2 and comes back to 1 in the last pair before the next rise. Down steps stop at 0, so an `align` that stops low, which is how the logic leaves it, keeps every output quiet. Up steps do not stop, and an `align` held high would wrap the count after ten pairs. The logic never holds it high.
+N is even for every divider setting, and every slot begins an even number of cycles after the rise, so we count pairs of ring cycles. The pair flop c0 toggles on every ring edge and is cleared by a sampled rise. The pair count p is a 5-bit Johnson (twisted-ring) code with ten states. Its masters are open only in the second half of the second cycle of a pair, or of the rise cycle, through the gated clock OAI(ck0, c0 or rise), so p steps once a pair, at the even edges after E. It steps up when the first cycle of the pair sampled `align` high (a2) and down when it sampled it low. Since `align` is high for one reference period and low for the next, p climbs to N/2 and comes back to 1 in the last pair before the next rise. Down steps stop at 0, so an `align` that stops low, which is how the logic leaves it, keeps every output quiet. Up steps do not stop, and an `align` held high would wrap the count after ten pairs. The logic never holds it high.
 
-Each slot is decoded from a1 and two adjacent Johnson bits, in the two cycles before the output flop edges of the timing table below:
+Every output edge comes from one flop, the window phase w. It is a divide-by-4 of the ring clock that toggles at the end of each even cycle (the next w is w xnor c0), so it is high from E - 1 to E + 1, from E + 3 to E + 5 and so on. A sampled rise clears w as it clears c0. A frame lasts 2N ring cycles, a multiple of four, so once the counter is in step the clear finds w already low. The slave of w drives wb, and the inverter wd after it is the source of four PMOS switches, one for each output. A switch is on only while its output's window is selected, and an NMOS on wb pulls the output down at the falling edge. An output whose window is off is held low by a small NMOS on its select line.
 
-| Slot | Decoded in the cycles starting at | Condition |
+The windows are four ring cycles long and change at even edges, or half a cycle before one, so none of them switches within half a cycle of an edge of w. en_a and en_b therefore take both edges from the same flop through the same devices, whatever the decode's delay.
+
+| Window | Ring cycles | Condition |
 |---|---|---|
-| S0 | E - 2, E - 1 | a1 low, p = 2 |
-| S1 | E + 2, E + 3 | a1 and a2 high, p = 0 |
-| S2 | E + 6, E + 7 | a1 high, p = 2 |
-| S3 | E + 10, E + 11 | a1 high, p = 4 |
+| W0 | E - 2 to E + 2 | a2 low, p = 1 or 2 |
+| W1 | E + 2 to E + 6 | a2 high, p = 0 or 1 |
+| W2 | E + 6 to E + 10 | a2 high, p = 2 or 3 |
+| W3 | E + 10 to E + 14 | a2 high, p = 4 or 5 |
 
-Transmission gates give en_a, en_b, strobe and reset the slots S0, S1, S2, S3 with mode_trim low and S1, S2, S3, S0 with mode_trim high. The slave of each output flop (2 fins) drives the 4-fin output inverter directly. The gated pair clock cannot glitch, because c0 and the rise change only while ck0 is low.
+Each window is a 3-input NAND of a2 or its complement and two Johnson bits. Transmission gates give en_a, en_b, strobe and reset the windows W0, W1, W2, W3 with mode_trim low and W1, W2, W3, W0 with mode_trim high. The three negated bits the windows need are read from the masters of pair stages 1 to 3 instead of from inverters. A master holds the complement of its stage except in the half cycle in which it is open, and that half cycle comes just before the stage changes. W0 therefore opens, and W1 and W2 close, half a cycle early, which still leaves half a cycle to the nearest edge of w. The gated pair clock cannot glitch, because c0 and the rise change only while ck0 is low.
 
-The free-running divide-by-16 takes c0 as its first divide-by-2 and adds three C2MOS toggle stages, each clocked by the output pair of the stage before it. A sampled rise clears c0, but a frame lasts 2N ring cycles, an even number, so once the counter is in step the clear finds c0 already low and the divider never sees it. Only a rise that moves the frame (the first one after power-up, or one after a slip) can stretch a single div16_clk period by one ring cycle.
+The input inverter ck0 feeds three branches. ckp, ckn and ck clock the eight C2MOS flops (a1, a2, c0 and the five pair stages), cko and ckon clock w alone, and ck0 itself gates the pair clock. The buffer ckp keeps the pair stages' load on ckn and ck, which changes with the count, away from ck0 and so from the edges of w.
+
+The free-running divide-by-16 is w followed by two TSPC toggle stages. They are clocked from the master of w, which changes in the second half of a cycle, so their load never reaches wb near an output edge. Only a rise that moves the frame (the first one after power-up, or one after a slip) can change the length of a single div16_clk period, by up to a few ring cycles either way.
+
+At the first sampled rise after idle, w can be cleared at E + 2, just as W1 opens. The path of W1 through a2 and its NAND is about three gates longer than that of w, so W1 opens after wd has fallen, and en_b (en_a in trim mode) stays low.
 
 ### Timing
 
-Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. The measured limits are 0.06 and 0.96 of a ring cycle after E (table below), so we aim at about 125 ps, which is 76 ps of divider delay (tt, with junctions) plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the output delay of its flop and driver.
+Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. The measured limits lie between 0.003 and 0.043 and between 0.992 and 1.032 of a ring cycle after E (table below), so we aim at about 125 ps, which is 76 ps of divider delay (tt, with junctions) plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the delay of w and its output switch.
 
 | Output | mode_trim low | mode_trim high |
 |---|---|---|
@@ -98,10 +104,12 @@ The first rise of `align` after it has been idle has no measured period behind i
 
 - Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. Every block deck (bench/divider.sp, pwc_counter.sp, pfd.sp, pwc.sp and mux.sp) sets `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate, and adds `.ic` only where a bistable state must start one way (the PFD's flops, the mux's latches). A deck that includes these leaves needs the same option (or `uic` with initial conditions). The circuit of each deck was run for 10 ps at tt, ss and ff, each at -40 C and 125 C, in a one-off check that is not kept in the project, and the operating point converged in all 30 runs. In some of them the first Newton attempt met a singular matrix and dynamic gmin stepping completed it.
 - The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's next-state gate was checked at switch level from its netlist, in a cycle simulation from all 32 states of the shift register for each nsel.
-- With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The four output flops now have their own clock pair from the input inverter, and the difference is below 0.04 ps.
+- With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The output flops then got their own clock pair from the input inverter, and the difference fell below 0.04 ps. The 226-device cut keeps that pair for w alone.
+- The first cut with w used a NOR of wb and the select line for each output. At N = 16 and tt it made en_a 0.042 ps narrower than en_b in normal mode. The NOR that had just lost its window kept its inner node charged until the next falling edge of wb, so that edge carried an extra load after every slot except before en_a, the first slot of a frame. The PMOS switch from wd has no inner node, and it brought the difference to -0.035 ps. The rest came from the pair stages' loads on ck and ckn, which change with the count and reached cko through ck0. The buffer ckp brought it to +0.011 ps.
 - The pair count was first clocked on c0 alone, so its clear needed c0 high in the rise cycle. The operating point of bench/pwc_counter.sp left c0 in the other phase, the first frame was never cleared, and en_a was missing from the first full frame (N = 16, tt). The pair clock now also opens on a sampled rise.
 - The gate of the pair clock hangs on ck0, which made every output edge 1.2 ps later. The ck inverter went from 6 to 4 fins to give ck0 its earlier load back, and the outputs now come 0.7 ps earlier than in the 478-device cut.
-- Before the transistor runs, the netlist of the pair counter was run as a switch-level simulation from the all-zero state at N = 14, 16 and 18 in both modes, and its logic was run as a cycle model from random start states. It is in step from the first sampled rise. The loop bench releases every net from 0 V with `align` low, so its first frame has the slots after the rise, and every frame from the second rise on is complete.
+- Before the transistor runs of the 278-device cut, the netlist of the pair counter was run as a switch-level simulation from the all-zero state at N = 14, 16 and 18 in both modes, and its logic was run as a cycle model from random start states. It is in step from the first sampled rise. The loop bench releases every net from 0 V with `align` low, so its first frame has the slots after the rise, and every frame from the second rise on is complete.
+- The logic of the 226-device cut was run first as a cycle model at half-cycle resolution, in a one-off script that is not kept in the project. From the all-zero state at N = 14, 16 and 18 in both modes it gave the slots of the timing table, and the same outputs cycle for cycle as a model of the 252-device logic. From 3000 random start states (fixed seed) it was in step from the first sampled rise, an `align` that stops low left every output quiet, and no window changed at an edge where w changes, except at the first rise after idle, where w may be cleared (see above). The transistor runs below then checked the netlist itself.
 
 ## Results
 
@@ -117,23 +125,48 @@ Feedback divider, bench/divider.sp at tt:
 
 The junctions lengthen clk to fb_clk by 14 ps and raise the power by about a quarter, and the ratio stays exact. The bench took 414 s of CPU at tt (437 s without junctions). At ss and ff with junctions the ratio is right at every N and frequency, and clk to fb_clk is 105.9 to 106.0 ps and 56.4 ps at 4.0 GHz (85.7 and 47.1 ps without junctions). The bench took 439 s and 333 s of CPU there.
 
-Since the divider is slower, the `align` latency the timing section aims at grew from about 110 ps to about 125 ps. That is 0.50 of a ring cycle at 4.0 GHz and 0.56 at 4.5 GHz, still inside the window of 0.06 to 0.96 cycles, which was measured without junctions and has not been measured again.
+Since the divider is slower, the `align` latency the timing section aims at grew from about 110 ps to about 125 ps. That is 0.50 of a ring cycle at 4.0 GHz and 0.56 at 4.5 GHz, still inside the window of the frame counter, which was measured again with junctions for the 226-device cut (below).
 
-Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E. The 278-device cut is the one this note described before, and the 252-device cut is the current schematic. Triples are for N = 14, 16 and 18 (3.5, 4.0 and 4.5 GHz), and the middle edge is for N = 16.
+Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E. The 252-device cut is the one this note described before, and the 226-device cut is the current schematic. Triples are for N = 14, 16 and 18 (3.5, 4.0 and 4.5 GHz), and the middle edge is for N = 16, where it is the same to 0.1 ps at every N in the 226-device cut. All runs are with junctions.
 
-| Figure | 278, no junctions, tt | 278, tt | 252, tt | 278, ss | 252, ss | 278, ff | 252, ff |
-|---|---|---|---|---|---|---|---|
-| en_a width, N = 14 / 16 / 18 (ps) | 577.2 / 505.7 / 450.2 | 578.8 / 507.4 / 451.8 | 579.7 / 508.3 / 452.7 | 582.8 / 511.4 / 455.9 | 583.5 / 512.1 / 456.6 | 576.6 / 505.2 / 449.6 | 577.4 / 506.0 / 450.5 |
-| en_a rise after E (cycles) | -0.854 / -0.833 / -0.812 | -0.826 / -0.801 / -0.777 | -0.880 / -0.863 / -0.846 | -0.760 / -0.726 / -0.693 | -0.836 / -0.813 / -0.789 | -0.870 / -0.852 / -0.833 | -0.910 / -0.897 / -0.884 |
-| en_a middle edge after E (ps) | 44.7 | 53.4 | 38.4 | 74.1 | 52.9 | 39.6 | 28.8 |
-| en_a minus en_b width, normal mode (ps) | -0.014 / -0.012 / -0.015 | -0.022 / -0.029 / -0.038 | -0.021 / -0.026 / -0.032 | -0.047 / -0.085 / -0.028 | -0.050 / -0.074 / -0.049 | -0.017 / -0.016 / -0.019 | -0.012 / -0.012 / -0.014 |
-| en_a minus en_b width, trim mode (ps) | 0.000 / -0.005 / 0.008 | 0.010 / 0.016 / 0.023 | 0.000 / 0.017 / 0.019 | 0.030 / 0.051 / 0.011 | 0.030 / 0.048 / 0.026 | 0.010 / 0.008 / 0.004 | 0.000 / 0.000 / 0.006 |
-| strobe and reset start after E, N = 16 (cycles) | 7.17, 11.17 | 7.20, 11.20 | 7.14, 11.14 | 7.27, 11.27 | 7.19, 11.19 | 7.15, 11.15 | 7.10, 11.10 |
-| div16_clk period / ring period | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 |
-| Power (uW) | 16.0 / 18.1 / 20.1 | 20.0 / 22.5 / 25.0 | 18.4 / 20.7 / 23.0 | 18.0 / 20.3 / 22.5 | 16.6 / 18.6 / 20.7 | 23.6 / 26.6 / 29.5 | 21.8 / 24.6 / 27.3 |
-| CPU time of the bench (s) | 800 | 835 (wall) | 874 (wall) | 839 | 618 | 837 | 701 |
+| Figure | 252, tt | 226, tt | 252, ss | 226, ss | 252, ff | 226, ff |
+|---|---|---|---|---|---|---|
+| Instances | 252 | 226 | 252 | 226 | 252 | 226 |
+| en_a width, N = 14 / 16 / 18 (ps) | 579.7 / 508.3 / 452.7 | 568.7 / 497.3 / 441.7 | 583.5 / 512.1 / 456.6 | 568.4 / 497.0 / 441.4 | 577.4 / 506.0 / 450.5 | 568.8 / 497.3 / 441.8 |
+| en_a rise after E (cycles) | -0.880 / -0.863 / -0.846 | -0.858 / -0.838 / -0.817 | -0.836 / -0.813 / -0.789 | -0.806 / -0.778 / -0.751 | -0.910 / -0.897 / -0.884 | -0.892 / -0.877 / -0.862 |
+| en_a middle edge after E (ps) | 38.4 | 39.2 | 52.9 | 53.9 | 28.8 | 29.4 |
+| en_a minus en_b width, normal mode (ps) | -0.021 / -0.026 / -0.032 | 0.005 / 0.011 / 0.016 | -0.050 / -0.074 / -0.049 | 0.016 / 0.044 / 0.082 | -0.012 / -0.012 / -0.014 | 0.007 / 0.010 / 0.015 |
+| en_a minus en_b width, trim mode (ps) | 0.000 / 0.017 / 0.019 | 0.000 / -0.007 / -0.008 | 0.030 / 0.048 / 0.026 | 0.010 / 0.011 / 0.040 | 0.000 / 0.000 / 0.006 | -0.010 / -0.005 / -0.001 |
+| strobe and reset start after E, N = 16 (cycles) | 7.14, 11.14 | 7.16, 11.16 | 7.19, 11.19 | 7.22, 11.22 | 7.10, 11.10 | 7.12, 11.12 |
+| div16_clk period / ring period | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 | 16.00 / 16.00 / 16.00 |
+| Power (uW) | 18.4 / 20.7 / 23.0 | 19.3 / 21.9 / 24.4 | 16.6 / 18.6 / 20.7 | 17.3 / 19.5 / 21.8 | 21.8 / 24.6 / 27.3 | 22.9 / 26.0 / 29.0 |
+| CPU time of the bench (s) | 874 (wall) | 848 (wall) | 618 | 805 | 701 | 633 |
 
-The 252-device cut drops two inverters from each output chain and the first toggle stage of the divide-by-16, whose place c0 takes. Every output edge therefore comes earlier, by 15 ps at tt, 21 ps at ss and 11 ps at ff, and the en_a middle edge now sits 38 ps after E at tt. Each slot pulse is two ring cycles plus 8.3 ps wide at tt (N = 16), about 1 ps wider than before, because the output's fall delay is that much longer than its rise delay. The same holds for en_a and en_b, so it cancels in the comparison. The en_a minus en_b difference stays within 0.09 ps in both modes, at every corner and in both cuts, and the trim-mode slots fall where the timing table puts them. The divide-by-16 keeps its exact ratio. The 252-device cut draws about 8% less power than the 278-device one at every corner, and its bench runs faster at ss and ff.
+In trim mode every slot starts where the timing table puts it (3.16, 7.16, 11.16 and -0.84 cycles for en_a, en_b, strobe and reset at N = 16, tt), and all eight slot widths of a run agree within 0.02 ps. The rising edges of the outputs come about 6 ps later than in the 252-device cut and the falling edges about 5 ps earlier (tt), so the en_a middle edge moves by only 0.6 to 1.0 ps at every corner. A rising edge passes the slave of w, wb, wd and the switch, one gate more than the old slave and output inverter, while a falling edge goes from wb straight through the output NMOS. Each slot is therefore 2.7 ps shorter than two ring cycles at tt, where it was 8.3 ps longer. The same holds for every output, so it cancels in the comparison, and the reset slot at 4.5 GHz is still 441 ps against the 420 ps the integrators need. The en_a minus en_b difference is within 0.02 ps at tt and ff in both modes. At ss it grows with the ring frequency to 0.082 ps at N = 18 in normal mode (0.074 ps at N = 16 in the 252-device cut). We have not found the cause. It is not the select line of en_b, although W1 opens only one ring cycle before en_b rises: at ss and N = 18 both select lines had settled, and at the rising edge the switch's gate coupling lifted them to 58 mV (en_a) and 61 mV (en_b) alike (a one-off copy of bench/pwc_counter.sp at N = 18 and ss that saved them). The counter draws about 6% more than the 252-device cut, mostly in the extra clock buffer ckp and the 4-fin driver wd. The ss CPU time is the last reading of the running process, a few seconds before it ended.
+
+Start from random states was run with a copy of bench/pwc_counter.sp at N = 16, tt, in normal mode: three counters on one clock and one `align`, each started from its own random state (every internal net at 0 or 0.7 V by `.ic`, seeds 100 to 102). From the first sampled rise on, en_b, strobe and reset started 3.17, 7.17 and 11.17 cycles after E in all three, and en_a started 0.83 cycles before the next E. Before that rise two of them put out stray pulses from their random states. div16_clk ran at 16 ring cycles a period in all three, except one period of 15 cycles at the first rise in one of them. The run took 303 s of CPU.
+
+The loop bench (`signoff sim signoff/datum_inject.toml loop --corner tt`) was run once with the 226-device counter. It gave a lock wander of 1.579 ps, a reference spur of -44.29 dBc, 0.526 mW, 16 output cycles and one feedback edge in each of the last eight periods, and a model agreement of 13.2%. The FTL took four decisions and one of them lowered the code, as in the last CI run with the 252-device counter, which gave 1.62 ps, -43.4 dBc, 0.52 mW and 13.4% at tt. It took 1637 s of CPU (1719 s in that CI run), 1075 s of it in the closed run at 0.045 ns a CPU-second, on a machine shared with other runs.
+
+The 226 devices are still above the 180 planned for this leaf. They divide as follows.
+
+| Part | Devices |
+|---|---|
+| Clock buffers (ck0, ckp, ckn, ck, cko, ckon) | 12 |
+| Input inverters (align_b, trim_b) | 4 |
+| align samples a1, a2 and the rise | 24 |
+| Pair flop c0 | 12 |
+| Pair clock gate | 8 |
+| Pair count, five stages with direction switches, feedback and floor | 76 |
+| Windows | 24 |
+| Mode switches | 16 |
+| Window phase w | 16 |
+| Output switches and wd | 14 |
+| Divide-by-16 after w | 20 |
+
+The pair count with its clock, c0 and the align samples take 120 devices, so a cut to 180 still needs a counter of another kind. Three that we looked at do not get there. A 4-bit shift register with a nonlinear feedback in place of the 5-stage Johnson code has no up/down path of ten states whose feedback is one gate and whose windows are two-input products (searched in the cycle model over every NAND, NOR, AOI21 and OAI21 of up to three bits). Counting quads of ring cycles in a 3-stage Johnson code loses the parity of N/2, which then needs a flop of its own and a second phase of the quad clock, about as many devices as the stage it saves. Clocking the pair count from c0 without the gate saves 6 devices but races a2 against the masters' close, since both follow the same ring edge through one flop.
+
+The 278-device cut before them had its output edges 15 ps (tt), 21 ps (ss) and 11 ps (ff) later than the 252-device cut, the same widths within 1 ps, and en_a minus en_b within 0.09 ps (bench/pwc_counter.sp with junctions).
 
 The 478-device cut (a binary up/down count in static gates) and the 278-device cut side by side, both from bench/pwc_counter.sp at tt without junctions. CPU time is the ngspice user time of the whole bench on one thread.
 
@@ -157,4 +190,14 @@ The align window was found with seven counters side by side in one run at N = 16
 | 1.011 | -1.81 | | one cycle early, rise and fall sampled on different edges |
 | 1.061, 1.111 | 0.19 | 0.17 at 1.058 | one cycle late |
 
-Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, and the align window with junctions. The 252 devices are still above the 180 planned for this leaf. The count pairs, the align samples and the pair clock alone take 144 devices in static C2MOS logic, so a cut to 180 needs a different counter, not a leaner one.
+The 226-device cut was scanned again with junctions, with eight and then four counters side by side in copies of bench/pwc_counter.sp (N = 16, tt), the latency measured from E to `align` at the counter's pins.
+
+| align after E (cycles) | en_a rise after E (cycles), 226 devices | Frame |
+|---|---|---|
+| -0.077, -0.037, 0.003 | -1.82 | one cycle early |
+| 0.043, 0.052, 0.803 to 0.923, 0.992 | -0.82 to -0.83 | correct |
+| 1.032, 1.072 | 0.17 | one cycle late |
+
+The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises one stage later after ck0 than before, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for.
+
+Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, the align window at ss and ff, and spice/pwc.sp with the 226-device counter. bench/pwc.sp drives the integrators from its own pulse drivers and does not include the counter. It was run at tt after the change and gave the figures of doc/notes/pwc.md (slope 0.749 mV/ps, offset -0.064 ps, trim step 0.808 ps, 115 s of CPU).
