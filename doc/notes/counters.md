@@ -198,6 +198,6 @@ The 226-device cut was scanned again with junctions, with eight and then four co
 | 0.043, 0.052, 0.803 to 0.923, 0.992 | -0.82 to -0.83 | correct |
 | 1.032, 1.072 | 0.17 | one cycle late |
 
-The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises one stage later after ck0 than before, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for.
+The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises two stages after ck0 instead of one, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for.
 
 Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, the align window at ss and ff, and spice/pwc.sp with the 226-device counter. bench/pwc.sp drives the integrators from its own pulse drivers and does not include the counter. It was run at tt after the change and gave the figures of doc/notes/pwc.md (slope 0.749 mV/ps, offset -0.064 ps, trim step 0.808 ps, 115 s of CPU).
