@@ -85,7 +85,7 @@ At the first sampled rise after idle, w can be cleared at E + 2, just as W1 open
 
 ### Timing
 
-Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. The measured limits lie between 0.003 and 0.043 and between 0.992 and 1.032 of a ring cycle after E (table below), so we aim at about 125 ps, which is 76 ps of divider delay (tt, with junctions) plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the delay of w and its output switch.
+Let E be the rising ring edge (at the `clk` pin) that the frame's injected edge coincides with, which is also the edge that launches fb_clk. `align` must cross mid-supply at its pin after E and before E + 1 cycle, so that the sample taken at E + 1 is the first one to see it high. At tt the measured limits lie between 0.003 and 0.043 and between 0.992 and 1.032 of a ring cycle after E (table below, with ss and ff after it), so we aim at about 125 ps, which is 76 ps of divider delay (tt, with junctions) plus about 50 ps in the logic and its bridges. If the window keeps its size in cycles, that target stays inside it from 3.5 to 4.5 GHz. Then the outputs are high between the ring edges below, each delayed by the delay of w and its output switch.
 
 | Output | mode_trim low | mode_trim high |
 |---|---|---|
@@ -198,6 +198,6 @@ The 226-device cut was scanned again with junctions, with eight and then four co
 | 0.043, 0.052, 0.803 to 0.923, 0.992 | -0.82 to -0.83 | correct |
 | 1.032, 1.072 | 0.17 | one cycle late |
 
-The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises two stages after ck0 instead of one, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for.
+The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises two stages after ck0 instead of one, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for. At ss and ff the same scan with six counters gave the frame one cycle early at -0.044, -0.004 and 0.036 and correct at 0.906, 0.946 and 0.986 cycles (ss), and one cycle early at 0.024, correct at 0.064, 0.104, 0.974 and 1.014, and one cycle late at 1.054 cycles (ff). The window therefore starts above 0.036 cycles at ss and between 0.024 and 0.064 at ff, and these points do not show whether 0.06 itself is inside it at ss. The aim of about 0.5 cycles is far from both ends at every corner.
 
-Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, the align window at ss and ff, and spice/pwc.sp with the 226-device counter. bench/pwc.sp drives the integrators from its own pulse drivers and does not include the counter. It was run at tt after the change and gave the figures of doc/notes/pwc.md (slope 0.749 mV/ps, offset -0.064 ps, trim step 0.808 ps, 115 s of CPU).
+Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, the exact ends of the align window at ss, and spice/pwc.sp with the 226-device counter. bench/pwc.sp drives the integrators from its own pulse drivers and does not include the counter. It was run at tt after the change and gave the figures of doc/notes/pwc.md (slope 0.749 mV/ps, offset -0.064 ps, trim step 0.808 ps, 115 s of CPU).
