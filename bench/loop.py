@@ -281,13 +281,20 @@ def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None):
     ])
 
 
+def logic_build():
+    """The compiled logic, which `make rtl` builds; d_cosim would only say so in the ngspice log."""
+    if not LOGIC_VVP.is_file():
+        raise common.SimulationFailed(f"{LOGIC_VVP} is missing (run make rtl)")
+    return LOGIC_VVP
+
+
 def run_loop(ctx, codes, edges, stop, name, whole=True, release=None):
     folder = ctx.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
     link = folder / "logic.vvp"
     link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC_VVP)
+    link.symlink_to(logic_build())
     (folder / "waves.txt").unlink(missing_ok=True)
     started = common.cpu_seconds()
     common.ngspice(loop_deck(ctx, codes, edges, stop, name, whole, release), folder, name, minutes=60)
@@ -470,7 +477,7 @@ def behavioural_run(ctx, codes, inject, frequency):
     folder.mkdir(parents=True, exist_ok=True)
     link = folder / "datum_inject_logic.vvp"
     link.unlink(missing_ok=True)
-    link.symlink_to(LOGIC_VVP)
+    link.symlink_to(logic_build())
     deck = (common.ROOT / "bench" / "behavioural_loop.sp").read_text()
     fitted = "\n".join([
         "* fitted to the corner's benches",
