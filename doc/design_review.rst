@@ -115,9 +115,11 @@ Second round
      - high
      - In TRACK, check the feedback edge against the reference edge to within one output cycle; on a slip drop
        lock, stop the FTL and realign the frame.
-     - Logic bench ``slip_advance_1`` to ``_4`` drop lock and realign the frame. ``slip_retard_1`` to ``_4`` are
-       missed: the feedback edge already sits after the reference in TRACK, so a later edge changes neither
-       ``early`` nor the decisions (pending, r2-2-short-slips and logic_bench).
+     - The PFD's second bit ``late`` reads 1 when the feedback edge trails the reference by more than a window
+       (220 ps tt, 297 ps ss, 160 ps ff, ``model`` bench; ``bench/pfd.sp``), and the slip check learns which of
+       three zones the edge sits in. Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to ``_4``
+       drop lock and realign the frame. On transistors the ``loop`` bench at tt locks with ``fb_clk`` 9 to 11 ps
+       ahead of the reference, where an advancing slip changes neither bit (pending, r2-2-short-slips).
    * - R2-3
      - A two-period frame always sees the same toggle direction, so a 6 ps asymmetry between rising and falling
        flips becomes a 6 MHz tracking error that trim can't see.
@@ -179,7 +181,9 @@ stand in ``signoff/pending``.
        and clock mux were cut to lean first cuts. A second cut merged the StrongARM's input units, the
        integrators' NOR pull-downs and the reference buffer's dummy gates into single devices with ``nfin``,
        and took the frame counter to 252 devices (outputs from the flop slaves, the divide-by-16 started from
-       the pair flop). With the re-planned DCO (54 devices against 87) the top went from 813 to 752 instances,
+       the pair flop). With the re-planned DCO (54 devices against 87) the top went from 813 to 752 instances.
+       A third cut took the frame counter to 226 (every output edge from one window-phase flop) and the clock
+       mux from 78 to 55 (one TSPC flop on the ring side), while the PFD's late bit added 26, so the top has 729,
        still above the plan's 700, and the frame counter above its 180 (open). The first reference edge now
        comes on the third divider edge, after the ring and its bias settle.
      - The ``loop`` bench prints ``cpu_s``, the CPU of its start and closed runs and the rate; the README's CPU
@@ -212,8 +216,9 @@ stand in ``signoff/pending``.
      - high
      - Binary resistor legs held at Vgs of the bias reference and one mirror into vring, so a threshold offset
        scales every code alike.
-     - ``fine_dac`` bench: 16 seeds, worst step 0.932 LSB at tt and 0.818 LSB at ss, monotonic in every seed.
-       At ff its operating point fails at one code of one seed (open, doc/notes/dco.md).
+     - ``fine_dac`` bench at every corner (row fine_dac_monotonic): 16 seeds, worst step 0.932 LSB at tt,
+       0.818 LSB at ss and 0.939 LSB at ff, monotonic in every seed. The sweep starts every code from the
+       nominal bias, so the operating point that failed at ff now solves at every code.
    * - L1-7
      - At ss the lock point sits 4 MHz from the lock range's upper edge, and the trim covers about 4σ only at tt.
      - medium
@@ -260,8 +265,8 @@ stand in ``signoff/pending``.
        a ring that is not yet slow for the detector never lands below about 3.2 GHz.
      - Logic bench ``lor_offlock`` (2.45 to 4.94 GHz, worst 3.94 periods), ``search_step_low`` (deaths just
        after the search reaches 2.99 GHz, worst 3.00 periods) and ``lowest_ring``, whose death now comes on
-       band 16 at 3.63 GHz and is flagged in 2.10 periods (3.40 over the harness phases); its check that the
-       ring is still on band 0 fails (pending, logic_bench).
+       band 0 at 3.50 GHz after a band search on a fast ring at N = 14, and is flagged in 1.62 periods (2.43 over
+       the harness phases).
    * - L1-14
      - The CPU budgets did not price every run CI makes.
      - medium

@@ -100,11 +100,13 @@ ngspice's last fallback, the transient operating point, runs for a fixed time an
 
 **The three-cycle sweep misread one code.** At ff, -40 C, band 30 fine 255 read 10 MHz low when measured from 0.8 ns, which made band 30's overlap look like 23.6% instead of 29.6%. The sweep now starts measuring at 1.5 ns.
 
+**A band DAC of resistor legs missed the tuning rows.** We built a band DAC of five binary resistor legs and a standing leg, held at Vgs of a copy of the bias reference by a regulated cascode (1 pF dominant pole), into vring through a 1:16 PMOS mirror with a level shift. It had 12 devices against 21, and under mismatch its worst overlap became -30.9% (tt), -11.6% (ss) and -51.7% (ff) with every seed monotonic and 10 to 14 of 16 seeds overlapping everywhere (`fine_dac` bench). It was not taken. The mirror still scales every step by 0.8 to 1.4 units from seed to seed, `band_overlap` at ff, -40 C fell to 14.3% (band 29 at fine 255 was still speeding up after three cycles, and read 26.2% over 16 cycles in a design run), the fine range drifted to 1.35 to 1.42 band units with temperature, and the `dco` bench at ss, 125 C stopped with "Timestep too small" at its initial time point after an operating point that ngspice had accepted unconverged. The top code at ss was 4.984 GHz and the bottom code at ff 3.100 GHz, both inside the plan's ends with little margin. A band step settled to 0.2% in 32 ns (design run), inside the band search's 64 ns wait.
+
 ## Open points
 
-- The loop bench stops at ss (`signoff sim ... loop --corner ss`): after four start runs the ring ran 1.2 MHz below 4.0 GHz, well inside the bench's 5 MHz, but 0.25 mV of "bias kick" was left against its limit of 0.15 mV. The bench presets vbias against the kick it measured at 5 ns, on the assumption that the bias remembers the ring's start. The new bias recovers from a preset within about 1 ns, and at ss, 125 C vbias sits 0.25 to 0.47 mV below its operating-point level for as long as the ring runs (0.10 mV at tt, 0.01 mV at ff), so no preset can cancel it. The preset and its criterion in `bench/loop.py` no longer fit this DCO.
-
-- The band DAC is not monotonic under 10 mV of threshold mismatch, and adjacent bands leave gaps of up to 3.5 (ss) to 6.3 (ff) fine ranges (`fine_dac` bench, all three corners, see above). No row checks it yet. The fine range itself moves by ±24 to ±36% from part to part.
+- The band DAC is not monotonic under 10 mV of threshold mismatch, and adjacent bands leave gaps of up to 3.5 (ss) to 6.3 (ff) fine ranges (`fine_dac` bench, all three corners, see above). No row checks it yet. The fine range itself moves by ±24 to ±36% from part to part, and that alone opens a gap in some seeds: at tt the fine range of seed 6 is 0.68 of nominal, which leaves -0.9% of overlap even behind an ideal band DAC. Both DACs will likely need one shared follower and one shared mirror, so that a threshold offset scales band and fine steps alike.
+- At code 0 and ss, -40 C the fine DAC's follower has only about 3 mV across it (mirror node 0.3736 V against its legs at 0.3710 V), so it sits in triode there. This was read in a design run of the band DAC and has not been followed up.
+- The `dco` bench judges each code over three cycles from 1.5 ns. A code that settles slowly can read low there, as band 29 at fine 255 did at ff, -40 C with the resistor band DAC below.
 - Kdco at the 4.0 GHz code spreads from 0.44 (ss, 125 C) to 0.85 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
 - Noise has not been simulated. The bias noise now reaches the ring up to about 100 MHz.
 - The band DAC has no vss port, so its input inverters return to the global node 0.
