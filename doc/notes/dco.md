@@ -106,7 +106,7 @@ ngspice's last fallback, the transient operating point, runs for a fixed time an
 
 - The band DAC is not monotonic under 10 mV of threshold mismatch, and adjacent bands leave gaps of up to 3.5 (ss) to 6.3 (ff) fine ranges (`fine_dac` bench, all three corners, see above). No row checks it yet. The fine range itself moves by ±24 to ±36% from part to part, and that alone opens a gap in some seeds: at tt the fine range of seed 6 is 0.68 of nominal, which leaves -0.9% of overlap even behind an ideal band DAC. Both DACs will likely need one shared follower and one shared mirror, so that a threshold offset scales band and fine steps alike.
 - At code 0 and ss, -40 C the fine DAC's follower has only about 3 mV across it (mirror node 0.3736 V against its legs at 0.3710 V), so it sits in triode there. This was read in a design run of the band DAC and has not been followed up.
-- The `dco` bench judges each code over three cycles from 1.5 ns. A code that settles slowly can read low there, as band 29 at fine 255 did at ff, -40 C with the resistor band DAC below.
+- The `dco` bench judges each code over three cycles from 1.5 ns. A code that settles slowly can read low there, as band 29 at fine 255 did at ff, -40 C with the resistor band DAC described above.
 - Kdco at the 4.0 GHz code spreads from 0.44 (ss, 125 C) to 0.85 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
 - Noise has not been simulated. The bias noise now reaches the ring up to about 100 MHz.
 - The band DAC has no vss port, so its input inverters return to the global node 0.
