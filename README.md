@@ -113,8 +113,8 @@ buffer and the stage-2 loads of the top). It finds the band and fine code for 4.
 there, and sweeps one injection kick over eight ring phases to find the lock phase, the peak-to-peak pulling and
 the delay from `ref_in` to a flip. Start runs of 11 ns on the ring with its CSCS, reference buffer, divider,
 output buffer and counter input (the logic in d_cosim, held in reset) then give the frequency in place, the
-divider's edges and a preset for the DCO's bias. The code is retuned until the ring runs within 5 MHz of
-4.0 GHz.
+divider's edges and how far the DCO's bias has moved from its start at 5 ns. The code is retuned until the ring
+runs within 5 MHz of 4.0 GHz.
 
 The whole analog top then runs on transistors with the logic in d_cosim (Icarus). The logic shows the preset codes
 from its first input event and injects from the start. The ring and its bias settle over the first few
