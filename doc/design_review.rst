@@ -118,8 +118,9 @@ Second round
      - The PFD's second bit ``late`` reads 1 when the feedback edge trails the reference by more than a window
        (220 ps tt, 297 ps ss, 160 ps ff, ``model`` bench; ``bench/pfd.sp``), and the slip check learns which of
        three zones the edge sits in. Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to ``_4``
-       drop lock and realign the frame. On transistors the ``loop`` bench at tt locks with ``fb_clk`` 9 to 11 ps
-       ahead of the reference, where an advancing slip changes neither bit (pending, r2-2-short-slips).
+       drop lock and realign the frame. On transistors the ``loop`` bench locks with ``fb_clk`` 9 to 11 ps (tt)
+       and 24 to 25 ps (ff) ahead of the reference, where an advancing slip changes neither bit, and 25 to 27 ps
+       behind it at ss (pending, r2-2-short-slips).
    * - R2-3
      - A two-period frame always sees the same toggle direction, so a 6 ps asymmetry between rising and falling
        flips becomes a 6 MHz tracking error that trim can't see.
@@ -271,5 +272,6 @@ stand in ``signoff/pending``.
      - The CPU budgets did not price every run CI makes.
      - medium
      - Every command bench prints ``cpu_s`` and the README prices every run from CI's own figures, faults
-       included. The ``loop`` bench took 26 to 27 CPU-minutes a corner and the ``model`` bench 5 to 6.
+       included. In the CI run of revision c1ff97b the ``loop`` bench took 27 to 29 CPU-minutes a corner, the
+       ``model`` bench 7.4 to 7.9 and the whole ``.ci/run`` 43.7 minutes.
      - README CPU table.

@@ -39,31 +39,31 @@ ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 �
 | band_targets | ≥ 0 MHz | 76.0 / 26.8 | 32.7 / 46.3 | 41.5 / 25.6 | `dco` bench, −40 / 125 °C, schematic |
 | band_overlap | ≥ 20% | 30.3 / 29.5 | 29.5 / 30.2 | 29.4 / 29.1 | `dco` bench, −40 / 125 °C, schematic |
 | lock_range | ≥ 40 MHz | | 64.3 MHz | | `pdr` bench, 24 kick phases, schematic |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.84 | 1.75 | 2.25 | `model` bench, model |
-| phase_margin | ≥ 45° | 70.3 | 69.6 | 72.1 | `model` bench, model |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.89 | 1.78 | 2.24 | `model` bench, model |
+| phase_margin | ≥ 45° | 70.6 | 69.9 | 72.1 | `model` bench, model |
 | lock_time | ≤ 25 µs | 18.2 | 19.0 | 17.1 | `model` bench, cold start from band 31 at ±56 trim codes, model |
-| lock_typical | ≤ 10 ps | 1.62 ps | | | `loop` bench, ten-period transistor run, schematic |
-| lock_corners | ≤ 10 ps | 1.62 ps | 2.31 ps | 1.82 ps | `loop` bench, schematic |
-| ref_spur | ≤ −32 dBc | −43.4 | −54.6 | −45.5 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
-| power | ≤ 8 mW | 0.52 mW | | | `loop` bench, analog top over the last eight periods, schematic |
-| model_agreement | ≤ 20% | 13.4% | 22.2%, missed | 10.6% | `loop` bench, model replay against the transistor run |
-| mux_min_pulse | ≥ 40% | 49.7% | 49.1% | 49.5% | `mux` deck, schematic |
+| lock_typical | ≤ 10 ps | 1.60 ps | | | `loop` bench, ten-period transistor run, schematic |
+| lock_corners | ≤ 10 ps | 1.60 ps | 2.31 ps | 1.81 ps | `loop` bench, schematic |
+| ref_spur | ≤ −32 dBc | −48.8 | −44.0 | −50.4 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
+| power | ≤ 8 mW | 0.53 mW | | | `loop` bench, analog top over the last eight periods, schematic |
+| model_agreement | ≤ 20% | 13.1% | 21.8%, missed | 10.7% | `loop` bench, model replay against the transistor run |
+| mux_min_pulse | ≥ 40% | 49.8% | 49.3% | 49.4% | `mux` deck, schematic |
 | lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
 | logic_reset | 0 | 0 | | | `logic` bench, RTL |
-| logic_bench | 0 failures | 5, missed | | | `logic` bench, RTL |
+| logic_bench | 0 failures | 0 | | | `logic` bench, RTL |
 | residual_offset, jitter, flow rows | | not built yet | | | |
 
 The project's own rows: every ring started from eight seeded random states ended in the fundamental mode at every
-corner and temperature (`dco` bench), the fine DAC's worst step over 16 mismatch seeds is 0.93 LSB with every
-seed monotonic (`fine_dac` bench, tt), and a ring at zero offset sits at 72% of the lock range at ss (`pdr`
+corner and temperature (`dco` bench), the fine DAC's worst step over 16 mismatch seeds is 0.93 (tt), 0.82 (ss) and
+0.94 LSB (ff) with every seed monotonic (`fine_dac` bench), and a ring at zero offset sits at 72% of the lock range at ss (`pdr`
 bench, inside the 25 to 75% we aim for). The model's own checks (codes within rails, lock held, no slip in TRACK,
 CAL_FAIL only where a case expects it) found no failure at any corner. Rows not met or not built yet stand in
 `signoff/pending`, which CI prints.
 
 The ten-period transistor runs started 28° (tt), 24° (ss) and 28° (ff) before the lock point, the side the measured PDR
-pulls back harder. At tt the output phase against the reference was +19.5 ps in the first period, −2.6 ps in the
-second and within ±0.9 ps after that; the model's replay of the same start removed the same share of the error
-with its first kick (1.00 against 1.13 on transistors). Every period of every run held exactly 16 output cycles.
+pulls back harder. At tt the output phase against the reference was +19.8 ps in the first period, −2.5 ps in the
+second and within ±0.9 ps after that; the model's replay of the same start removed about the same share of the
+error with its first kick (1.00 against 1.13 on transistors). Every period of every run held exactly 16 output cycles.
 The alternation of about 1.4 ps (tt), 2.2 ps (ss) and 1.4 ps (ff) from one period to the next is the two flip directions of the
 CSCS (R2-3 in doc/design_review.rst), and it sets the wander. The FTL took four decisions in each run. The free-running
 offset at the run's code was only +0.06 MHz (tt), −0.17 MHz (ss) and −0.28 MHz (ff), which is 0.06 to 0.28 ps of
@@ -72,8 +72,14 @@ three of four raised it at ss and ff) and their signs are not a test of the FTL'
 starts, which lock from the farthest band, check that direction.
 
 The model bench measures Kdco of 0.64 (tt), 0.45 (ss) and 0.86 (ff) MHz a step at the 4.0 GHz code and a dither
-half-range a of 3.28, 4.15 and 2.56 ps, so Kdco/a spreads 3.1 to 1. The logic's loop-gain calibration scales Kp
-and Ki so that the bandwidth stays within 1.75 to 2.25 MHz.
+half-range a of 3.30, 4.18 and 2.58 ps, so Kdco/a spreads 3.1 to 1. The logic's loop-gain calibration scales Kp
+and Ki so that the bandwidth stays within 1.78 to 2.24 MHz.
+
+The PFD's second bit `late` reads 1 when the feedback edge trails the reference by more than 220 ps (tt), 297 ps
+(ss) or 160 ps (ff) (`model` bench), and the slip check uses it in TRACK. In the transistor runs `fb_clk` locked
+9 to 11 ps (tt) and 24 to 25 ps (ff) ahead of the reference and 25 to 27 ps behind it (ss), and `late` read 0 in
+every one of the last eight periods at every corner. Where the edge locks ahead of the reference, a slip that
+advances the ring changes neither bit (R2-2, `signoff/pending`).
 
 ## Devices
 
@@ -132,28 +138,27 @@ error. Each figure names its run.
 
 ## CPU time
 
-Measured in the CI run of revision 6fa05d7 on a clean clone, one ngspice thread a run, with 8 cores shared by every
-bench. The analog top has 752 BSIM-CMG instances and the closed run went at 0.040 ns (tt), 0.041 ns (ss) and
-0.040 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
+Measured in the CI run of revision c1ff97b on a clean clone, one ngspice thread a run, with 8 cores shared by every
+bench. The analog top has 729 BSIM-CMG instances and the closed run went at 0.047 ns (tt), 0.047 ns (ss) and
+0.044 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
 transistor run would take about an hour a corner and the loop uses the specification's fallback.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 219 to 259 s |
-| pdr | 1 (ss) | 457 s |
-| fine_dac | 1 (tt, 16 seeds) | 35 s |
+| dco | 6 (3 corners × 2 temperatures) | 227 to 257 s |
+| pdr | 1 (ss) | 483 s |
+| fine_dac | 3 (16 seeds each) | 37 s (tt), 34 s (ss), 35 s (ff) |
 | mux | 3 | the deck prints no CPU time |
-| model | 3 | 398 s (tt), 364 s (ss), 395 s (ff) |
-| loop | 3 | 1,719 s (tt), 1,719 s (ss), 1,806 s (ff); of which start runs 136 to 161 s and the closed run 1,176 to 1,217 s |
-| logic | 1 | 168 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 357 s (tt), 335 s (ss), 340 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 135 s |
+| model | 3 | 473 s (tt), 444 s (ss), 449 s (ff) |
+| loop | 3 | 1,652 s (tt), 1,626 s (ss), 1,726 s (ff); of which start runs 117 to 127 s and the closed run 1,031 to 1,104 s |
+| logic | 1 | 137 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 544 s (tt), 540 s (ss), 550 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 171 s |
 
-The loop bench sets CI's length, and signoff runs the faults after the rows. That whole `.ci/run` with an empty
-HOME took 41.9 minutes (171 CPU-minutes) and ended SIGNOFF OPEN, against an aim of 30 and a ceiling of 45. The
-loop bench at ff took 30.1 CPU-minutes there, just over its budget of 30; the run before it, with less load on
-the machine, took 1,549 to 1,633 s a corner. The results above come from the same run, and agree with the run
-before it figure for figure.
+The loop bench sets CI's length, and signoff runs the faults after the rows (33.1 minutes for the rows, 9.3 for
+the faults). That whole `.ci/run` with an empty HOME took 43.7 minutes and ended SIGNOFF OPEN, against an aim of
+30 and a ceiling of 45. Every loop run stayed within its budget of 30 CPU-minutes and every model run within 10.
+The results above come from the same run.
 
 ## Faults
 

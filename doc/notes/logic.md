@@ -167,7 +167,7 @@ The short check runs in TRACK while the FTL runs. The PFD's two bits place the f
 
 The PFD's window W is measured on the schematic at 200 to 220 ps (tt), 280 to 300 ps (ss) and 140 to 160 ps (ff) (bench/pfd.sp, doc/notes/pwc.md). The zones work when the locked feedback edge sits inside the window, so that a slip of one cycle either way leaves it. That is what the logic bench's model does, where the edge trails the reference by a set distance and W is the tt figure of 220 ps.
 
-On transistors it is not where the edge sits. ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip. The loop bench at tt locked with `fb_clk` 9 to 11 ps ahead of the reference, so `early` reads 0 at lock. From there a retarding slip is seen (the edge crosses to `early` 1), but a slip that advances the ring keeps `early` at 0 and `late` at 0 and is not seen. Where the ring locks behind the reference (we expect this at ss from the divider and flip delays, not yet run), both directions are seen. A window that straddles the lock point from both sides, with a third threshold about half a cycle ahead of the reference and `late` brought to about half a cycle behind it, would close the gap at every corner. It is not built (signoff/pending, r2-2).
+On transistors it is not where the edge sits. ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip. In the loop bench's transistor runs `fb_clk` locked 9 to 11 ps (tt) and 24 to 25 ps (ff) ahead of the reference, so `early` reads 0 at lock there. From there a retarding slip is seen (the edge crosses to `early` 1), but a slip that advances the ring keeps `early` at 0 and `late` at 0 and is not seen. At ss the edge locked 25 to 27 ps behind the reference, inside the window, where both directions are seen. A window that straddles the lock point from both sides, with a third threshold about half a cycle ahead of the reference and `late` brought to about half a cycle behind it, would close the gap at every corner. It is not built (signoff/pending, r2-2).
 
 | Slip | Seen by | Within |
 |---|---|---|
@@ -399,7 +399,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 The bench printed `failures = 0`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`.
 
-The retarding slips are caught by the late window. Without it (the same bench with `pfd_late_window_s` left out, so `late` stays 0) every case gave the same check lines as the bench before it used the model top, including the old five misses: lowest_ring's `band_not_raised_yet`, from the old stimulus, and `lock_dropped` in slip_retard_1 to 4. A retarded feedback edge stays on the same side of the reference, and the decision run can't act here, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing.
+The retarding slips are caught by the late window. Without it (a run of the same bench made while the model still let `pfd_late_window_s` be left out, so `late` stayed 0; the entry is now required) every case gave the same check lines as the bench before it used the model top, including the old five misses: lowest_ring's `band_not_raised_yet`, from the old stimulus, and `lock_dropped` in slip_retard_1 to 4. A retarded feedback edge stays on the same side of the reference, and the decision run can't act here, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing.
 
 ## Testbench
 
