@@ -150,7 +150,10 @@ Second round
      - medium
      - While ref_clk is low its enable is cleared through a latch that closes when ref_clk rises; the forced clear
        is kept for a reference stuck high.
-     - ``bench/mux.sp`` sweeps the reference's return across ref_dead.
+     - ``bench/mux.sp`` sweeps the reference's return across ref_dead (80, 40 and 20 ps before it, 8 and 18 ps
+       after), row mux_min_pulse at every corner (49.8, 49.3 and 49.4% in the CI run of revision c1ff97b with
+       the 55-device mux). A copy of the mux with its latch held transparent gives runts that the deck fails at
+       every corner (doc/notes/output.md).
 
 Review of the first landing
 ---------------------------
@@ -219,7 +222,8 @@ stand in ``signoff/pending``.
        scales every code alike.
      - ``fine_dac`` bench at every corner (row fine_dac_monotonic): 16 seeds, worst step 0.932 LSB at tt,
        0.818 LSB at ss and 0.939 LSB at ff, monotonic in every seed. The sweep starts every code from the
-       nominal bias, so the operating point that failed at ff now solves at every code.
+       nominal bias, so the operating point that failed at ff now solves at every code. The same bench sweeps the
+       band DAC under the same mismatch, which is not monotonic (pending, part-band-dac-mismatch).
    * - L1-7
      - At ss the lock point sits 4 MHz from the lock range's upper edge, and the trim covers about 4σ only at tt.
      - medium

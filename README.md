@@ -21,7 +21,7 @@ are SPICE, and the logic is synthesisable SystemVerilog.
            │            fb_divider ÷N       pwc_counter ÷4     (÷16) div16_clk ──► LOR, clock switch
            │                  │ fb_clk        │ slots                                      │
            └──────► pfd_bb ◄──┘               ▼                                            │
-                      │ early          pwc_integrators + trim_dac ─► strongarm ─► dec      │
+                      │ early, late    pwc_integrators + trim_dac ─► strongarm ─► dec      │
                       ▼                                                          │         │
       logic (SV): PI filter + spill, MASH 1-1, FTL, trim loop, sequencer, lock, LOR, clock switch, registers
 ```
@@ -60,7 +60,7 @@ bench, inside the 25 to 75% we aim for). The model's own checks (codes within ra
 CAL_FAIL only where a case expects it) found no failure at any corner. Rows not met or not built yet stand in
 `signoff/pending`, which CI prints.
 
-The ten-period transistor runs started 28° (tt), 24° (ss) and 28° (ff) before the lock point, the side the measured PDR
+The `loop` bench's ten-period transistor runs (schematic, CI run of revision c1ff97b) started 28° (tt), 24° (ss) and 28° (ff) before the lock point, the side the measured PDR
 pulls back harder. At tt the output phase against the reference was +19.8 ps in the first period, −2.5 ps in the
 second and within ±0.9 ps after that; the model's replay of the same start removed about the same share of the
 error with its first kick (1.00 against 1.13 on transistors). Every period of every run held exactly 16 output cycles.
@@ -76,7 +76,8 @@ half-range a of 3.30, 4.18 and 2.58 ps, so Kdco/a spreads 3.1 to 1. The logic's 
 and Ki so that the bandwidth stays within 1.78 to 2.24 MHz.
 
 The PFD's second bit `late` reads 1 when the feedback edge trails the reference by more than 220 ps (tt), 297 ps
-(ss) or 160 ps (ff) (`model` bench), and the slip check uses it in TRACK. In the transistor runs `fb_clk` locked
+(ss) or 160 ps (ff) (`model` bench, schematic), and the slip check uses it in TRACK. In the `loop` bench's
+ten-period transistor runs (schematic) `fb_clk` locked
 9 to 11 ps (tt) and 24 to 25 ps (ff) ahead of the reference and 25 to 27 ps behind it (ss), and `late` read 0 in
 every one of the last eight periods at every corner. Where the edge locks ahead of the reference, a slip that
 advances the ring changes neither bit (R2-2, `signoff/pending`).

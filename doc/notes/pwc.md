@@ -126,7 +126,7 @@ The window W is the delay from the ref pin to `ref_late` less the delay from the
 
 The window was sized for a locked lag of about 125 ps at tt (175 ps at ss, 95 ps at ff), the flip delay plus the divider delay, and for a ring that has lost one cycle at 4.5 GHz, which adds 222 ps (286 ps at 3.5 GHz). With those lags the margins are about 92 ps below W and 130 ps above it at tt, 122 and 100 ps at ss, and 62 and 160 ps at ff. The window follows gate delay, by 1.37 at ss and 0.72 at ff against tt, about as those estimated lags do. The size of W is set by the fins of the 200 nm load inverter (N111, N112). At tt, 9 fins gave W between 260 and 280 ps and 7 fins give 200 to 220 ps.
 
-The loop bench's closed run at tt does not lock there, though. It takes the lock point of the injection's PDR that lies last in phase (188 degrees), and with it `fb_clk` settles 9 to 11 ps ahead of `ref_in` in each of the last eight periods, so `early` reads 0 and `late` reads 0 (0 of 8 periods). A ring that then loses one cycle at 4.5 GHz moves the fb edge to about +212 ps, which is inside W at tt, and `late` would not flag it. At 4.0 GHz the same slip lands at about +240 ps, only 20 to 25 ps beyond W. The PDR's other lock point lies half a ring cycle (125 ps at 4.0 GHz) later, which would put the fb edge at about +115 ps, close to the lag W was sized for. That figure is estimated from the measured lag and has not been run. Which of the two lock points the loop settles on has to be fixed before W can be final.
+The loop doesn't lock there, though. In the closed runs of the `loop` bench (CI run of revision c1ff97b, schematic) `fb_clk` settled 9 to 11 ps ahead of `ref_in` at tt, 25 to 27 ps behind it at ss and 24 to 25 ps ahead at ff, in each of the last eight periods, and `late` read 0 in all of them. A ring that then loses one cycle at 4.5 GHz moves the fb edge at tt to about +212 ps, which is inside W, so `late` would not flag it, although the edge crossing to `early` 1 is still seen by the logic's zone check. At 4.0 GHz the same slip lands at about +240 ps, only 20 to 25 ps beyond W. Where the edge locks ahead of the reference, a slip that advances the ring moves it further ahead and changes neither bit. The PDR's other lock point lies half a ring cycle (125 ps at 4.0 GHz) later, which would put the fb edge at about +115 ps at tt, close to the lag W was sized for. That figure is estimated from the measured lag and has not been run.
 
 Adding `late` costs 26 devices: 8 in the delay, 2 for the matching inverter on the fb pin and 16 in the flop. The detector now has 132 BSIM-CMG instances, against an aim of 90 or fewer. We kept the UP and DN flops with their arm latches and the clear (44 devices), because they give `early` its tri-state behaviour. With the ring slow, two reference edges can fall between feedback edges and `early` stays 1, which model/pfd_model.sv describes. An arbiter fed straight from `ref_clk` and `fb_clk` would save those 44 devices, but it would only compare edges within half a reference period. We have not simulated it. A dither load of three MOS capacitors, which would save 10 devices, has not been tried either.
 
@@ -172,7 +172,8 @@ At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. I
 
 - The first integrator showed a 2.4 ps offset at trim 0. Mirroring the NOR that drives the dump switch did not move it. Disconnecting the trim DAC removed it, and the cause was the DAC group nodes following va in the last part of the ramp. Output cascodes fixed it (-0.06 ps).
 - The first dither load used NMOS switches with binary-sized capacitors. The capacitors only charged to vdd - Vth and the switch capacitance did not scale with fin count, so the steps ran from 0.3 to 3 ps. Seven identical transmission-gate units behind a stronger input inverter gave steps of 0.79 to 0.93 ps at tt.
-- The PFD deck failed its operating point (the cleared flip-flops and the reset loop have no unique DC state). The deck now starts with `uic`.
+- The PFD deck failed its operating point (the cleared flip-flops and the reset loop have no unique DC state). The deck now gives every node a DC path with `rshunt` and starts the bistable flops and latches from `.ic`.
+- The late window was sized for the wrong lock point. We took the locked feedback edge to trail the reference by the flip delay plus the divider delay (about 125 ps at tt). But ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the nearest crossing, so the edge locked within about 27 ps of the reference at every corner in the loop bench. With `early` at 0 and `late` at W as the only thresholds, a slip that advances a ring locked ahead of the reference is not seen. The fix is a window that straddles the lock point, with a third threshold about half a cycle ahead of the reference and W at about half a cycle behind it. It is not built (signoff/pending, r2-2).
 - A 4-fin reset switch, tried to cut the hot leakage, left 3 mV of the previous frame on the capacitor after a 420 ps reset. The switch went back to 8 fins.
 
 ## Timing the counter must give
