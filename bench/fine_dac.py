@@ -128,37 +128,6 @@ def read_points(log, sweep, count):
     return np.array([values[code] for code in range(count)])
 
 
-def band_steps(band, nominal_step):
-    """Smallest and largest step between adjacent bands as shares of the nominal step.
-
-    Returns (smallest, band below it, largest, band below it).
-    """
-    band = np.asarray(band, dtype=float)
-    if band.ndim != 1 or band.size < 2:
-        raise ValueError("need the current of two bands or more")
-    if not np.isfinite(band).all() or not np.isfinite(nominal_step) or not nominal_step > 0:
-        raise ValueError("band currents and the nominal step must be finite, the step positive")
-    shares = np.diff(band) / nominal_step
-    low, high = int(np.argmin(shares)), int(np.argmax(shares))
-    return float(shares[low]), low, float(shares[high]), high
-
-
-def band_overlap(band, fine_range):
-    """Worst overlap of adjacent bands in units of the fine range, and the band below it.
-
-    Band k spans its own current plus 0 to fine_range, so band k and k + 1 overlap by the fine range less
-    the step between them. A step wider than the fine range leaves a gap, a negative overlap.
-    """
-    band = np.asarray(band, dtype=float)
-    if band.ndim != 1 or band.size < 2:
-        raise ValueError("need the current of two bands or more")
-    if not np.isfinite(band).all() or not np.isfinite(fine_range) or not fine_range > 0:
-        raise ValueError("band currents and the fine range must be finite, the range positive")
-    overlaps = 1.0 - np.diff(band) / fine_range
-    code = int(np.argmin(overlaps))
-    return float(overlaps[code]), code
-
-
 def run_seed(ctx, cells, folder, name, vring, bias):
     currents = []
     for sweep in WIDTHS:
@@ -189,7 +158,7 @@ def main():
     nominal_step, _ = measure.worst_step_lsb(fine)
     fine_range = fine[-1] - fine[0]
     unit = (band[-1] - band[0]) / (BAND_CODES - 1)
-    nominal_overlap, _ = band_overlap(band, fine_range)
+    nominal_overlap, _ = measure.band_overlap(band, fine_range)
 
     worst, seeds_monotonic, gains = None, 0, []
     smallest, largest, overlap, bands_monotonic = None, None, None, 0
@@ -202,8 +171,8 @@ def main():
         seeds_monotonic += step > 0
         worst = step if worst is None else min(worst, step)
 
-        low, low_band, high, high_band = band_steps(band_seed, unit)
-        gap, gap_band = band_overlap(band_seed, range_seed)
+        low, low_band, high, high_band = measure.band_steps(band_seed, unit)
+        gap, gap_band = measure.band_overlap(band_seed, range_seed)
         bands_monotonic += low > 0
         smallest = low if smallest is None else min(smallest, low)
         largest = high if largest is None else max(largest, high)

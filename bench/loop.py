@@ -568,9 +568,8 @@ def main():
     # a nonzero count is a figure to read against the window, not a failure of the run
     print(f"late_periods = {sum(result['late'])}")
     print(f"late_samples = {len(result['late'])}")
-    if result["fb_lag_ps"]:
-        print(f"fb_lag_ps_min = {min(result['fb_lag_ps']):.2f}")
-        print(f"fb_lag_ps_max = {max(result['fb_lag_ps']):.2f}")
+    print(f"fb_lag_ps_min = {min(result['fb_lag_ps']):.2f}")
+    print(f"fb_lag_ps_max = {max(result['fb_lag_ps']):.2f}")
     print(f"# FTL decisions {' '.join(str(value) for value in result['decisions'])} (1 = lower the code); "
           f"free-running offset at the run's code {offset / 1e6:+.3f} MHz, so each should be {int(offset > 0)}")
     for k, count in enumerate(result["counts"]):

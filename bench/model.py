@@ -44,8 +44,8 @@ Nn2 out mid vss vss nmos_lvt l=20n nfin=2
 Cw mid 0 {wire_cap}
 .ends"""
 
-# reference delay per dither code, 4 ns frames
-PFD_DECK = """PFD dither step
+# the PFD between drivers, with the logic's loads on early and late
+PFD_DECK = """{title}
 .include {header}
 .include {netlist}
 .options method=trap rshunt=1e9
@@ -54,31 +54,32 @@ vdd vdd 0 {{vdd}}
 
 {driver}
 
-* reference and feedback together at 2, 6 and 10 ns; the dither goes from 0 to 7 at 6.5 ns
-vref src_ref 0 PULSE(0 {{vdd}} 2n 20p 20p 1980p 4n)
-vfb src_fb 0 PULSE(0 {{vdd}} 2n 20p 20p 1980p 4n)
-vdither src_dither 0 PWL(0 0 6.5n 0 6.52n {{vdd}})
+{sources}
 xdref src_ref ref vdd 0 drive
 xdfb src_fb fb vdd 0 drive
 xdd src_dither dither vdd 0 drive
 xpfd vdd 0 ref fb dither dither dither early late pfd_bb
 
-{loads}
+Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
+Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
+Cl earlyb 0 {{wire_cap}}
+Nlpl lateb late vdd vdd pmos_lvt l=20n nfin=2
+Nlnl lateb late 0 0 nmos_lvt l=20n nfin=1
+Cll lateb 0 {{wire_cap}}
 
-* rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
-.tran 0.5p 11n 0 1p
-.meas tran delay_low trig v(ref) val={{vdd/2}} rise=1 td=5n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=5n
-.meas tran delay_high trig v(ref) val={{vdd/2}} rise=1 td=9n targ v(xpfd.ref_clk) val={{vdd/2}} rise=1 td=9n
+{run}
 .end
 """
 
-# logic input loads on early and late
-LOADS = """Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
-Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
-Cl earlyb 0 {wire_cap}
-Nlpl lateb late vdd vdd pmos_lvt l=20n nfin=2
-Nlnl lateb late 0 0 nmos_lvt l=20n nfin=1
-Cll lateb 0 {wire_cap}"""
+# reference delay per dither code, 4 ns frames
+DITHER_SOURCES = """* reference and feedback together at 2, 6 and 10 ns; the dither goes from 0 to 7 at 6.5 ns
+vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 1980p 4n)
+vfb src_fb 0 PULSE(0 {vdd} 2n 20p 20p 1980p 4n)
+vdither src_dither 0 PWL(0 0 6.5n 0 6.52n {vdd})"""
+DITHER_RUN = """* rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
+.tran 0.5p 11n 0 1p
+.meas tran delay_low trig v(ref) val={vdd/2} rise=1 td=5n targ v(xpfd.ref_clk) val={vdd/2} rise=1 td=5n
+.meas tran delay_high trig v(ref) val={vdd/2} rise=1 td=9n targ v(xpfd.ref_clk) val={vdd/2} rise=1 td=9n"""
 
 # Late window: one reference edge every 2 ns from 2 ns, the feedback edge lagging it by one lag a period
 # after a first period at zero lag. A coarse sweep finds the 50 ps step where late turns on, and a fine one
@@ -86,31 +87,9 @@ Cll lateb 0 {wire_cap}"""
 # reference period gives the same window at half the cost.
 LATE_COARSE_PS = list(range(100, 501, 50))
 LATE_FINE_PS = 10
-LATE_DECK = """PFD late window
-.include {header}
-.include {netlist}
-.options method=trap rshunt=1e9
-
-vdd vdd 0 {{vdd}}
-
-{driver}
-
-vref src_ref 0 PULSE(0 {{vdd}} 2n 20p 20p 980p 2n)
-{feedback}
-vdither src_dither 0 0
-xdref src_ref ref vdd 0 drive
-xdfb src_fb fb vdd 0 drive
-xdd src_dither dither vdd 0 drive
-xpfd vdd 0 ref fb dither dither dither early late pfd_bb
-
-{loads}
-
-.ic v(xpfd.up)=0 v(xpfd.up_n)={{vdd}} v(xpfd.down)=0 v(xpfd.down_n)={{vdd}}
-.ic v(early)=0 v(xpfd.slave_in)={{vdd}} v(late)=0 v(xpfd.late_slave_in)={{vdd}}
-.tran 1p {stop}n 0 2p
-{measures}
-.end
-"""
+LATE_REFERENCE = "vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 980p 2n)"
+LATE_START = """.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down_n)={vdd}
+.ic v(early)=0 v(xpfd.slave_in)={vdd} v(late)=0 v(xpfd.late_slave_in)={vdd}"""
 
 # slot widths of each 4 ns frame (a, b in ps) and its trim code
 PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 500, 16), (500, 500, -16)]
@@ -152,8 +131,9 @@ Cl decb 0 {{wire_cap}}
 def pfd_step(ctx):
     """Reference delay added by one dither code, from codes 0 and 7."""
     folder = ctx.folder / "pfd"
-    log = common.ngspice(PFD_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, loads=LOADS), folder,
-                         "pfd")
+    deck = PFD_DECK.format(title="PFD dither step", header=ctx.header, netlist=ctx.netlist, driver=DRIVER,
+                           sources=DITHER_SOURCES, run=DITHER_RUN)
+    log = common.ngspice(deck, folder, "pfd")
     delays = common.measures(log, ["delay_low", "delay_high"])
     try:
         return block_figures.dither_step_s(delays["delay_low"], delays["delay_high"])
@@ -169,46 +149,25 @@ def late_run(ctx, name, lags_ps):
         points += [f"{rise:.4f}n 0", f"{rise + 0.02:.4f}n {{vdd}}", f"{rise + 1:.4f}n {{vdd}}",
                    f"{rise + 1.02:.4f}n 0"]
     measures = [f".meas tran late{k} find v(late) at={2 * k + 3.6:.1f}n" for k in range(1, len(lags_ps) + 1)]
-    deck = LATE_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, loads=LOADS,
-                            feedback=f"vfb src_fb 0 PWL({' '.join(points)})", stop=2 * (len(lags_ps) + 2),
-                            measures="\n".join(measures))
+    sources = [LATE_REFERENCE, f"vfb src_fb 0 PWL({' '.join(points)})", "vdither src_dither 0 0"]
+    run = [LATE_START, f".tran 1p {2 * (len(lags_ps) + 2)}n 0 2p", *measures]
+    deck = PFD_DECK.format(title="PFD late window", header=ctx.header, netlist=ctx.netlist, driver=DRIVER,
+                           sources="\n".join(sources), run="\n".join(run))
     log = common.ngspice(deck, ctx.folder / "late", name)
     found = common.measures(log, [f"late{k}" for k in range(1, len(lags_ps) + 1)])
     return [found[f"late{k}"] for k in range(1, len(lags_ps) + 1)]
-
-
-def late_step(lags_s, lates, vdd):
-    """The lags on either side of where late turns on, from late read after each lag (in volts).
-
-    late must read 0 up to one lag and 1 from the next on, with both present; anything else raises.
-    """
-    if len(lags_s) != len(lates) or len(lags_s) < 2:
-        raise ValueError(f"{len(lates)} late readings for {len(lags_s)} lags")
-    if any(b <= a for a, b in zip(lags_s, lags_s[1:])):
-        raise ValueError("the lags do not rise")
-    if any(not vdd * 0.1 > value > -vdd * 0.1 and not vdd * 1.1 > value > vdd * 0.9 for value in lates):
-        raise ValueError(f"late is not at a logic level: {lates}")
-    high = [value > vdd / 2 for value in lates]
-    if not any(high) or all(high):
-        raise ValueError(f"late does not turn on within {lags_s[0] * 1e12:.0f} to {lags_s[-1] * 1e12:.0f} ps")
-    first = high.index(True)
-    if not all(high[first:]):
-        raise ValueError(f"late turns on at {lags_s[first] * 1e12:.0f} ps and off again")
-    if first == 0:
-        raise ValueError(f"late is already on at {lags_s[0] * 1e12:.0f} ps")
-    return lags_s[first - 1], lags_s[first]
 
 
 def late_window(ctx):
     """Feedback lag, from pin to pin, beyond which late reads 1: the middle of a 10 ps step."""
     coarse = late_run(ctx, "late_coarse", LATE_COARSE_PS)
     try:
-        low, high = late_step([lag * 1e-12 for lag in LATE_COARSE_PS], coarse, ctx.vdd)
+        low, high = block_figures.late_step([lag * 1e-12 for lag in LATE_COARSE_PS], coarse, ctx.vdd)
         fine_ps = [round(low * 1e12) + LATE_FINE_PS / 2 + LATE_FINE_PS * k
                    for k in range(round((high - low) * 1e12 / LATE_FINE_PS))]
         fine = late_run(ctx, "late_fine", fine_ps)
         lags = [low, *(lag * 1e-12 for lag in fine_ps), high]
-        low, high = late_step(lags, [0.0, *fine, ctx.vdd], ctx.vdd)
+        low, high = block_figures.late_step(lags, [0.0, *fine, ctx.vdd], ctx.vdd)
     except ValueError as error:
         raise common.SimulationFailed(f"late window: {error}") from error
     return (low + high) / 2

@@ -47,3 +47,25 @@ def pwc_figures(values, vdd, width_apart_s=100e-12):
     else:
         raise ValueError(f"dec is {int(narrower)} for a narrower and {int(wider)} for a wider slot a")
     return {"slope": slope, "offset": offset, "trim_step": trim_step, "sign": sign}
+
+
+def late_step(lags_s, lates, vdd):
+    """The lags on either side of where late turns on, from late read after each lag (in volts).
+
+    late must read 0 up to one lag and 1 from the next on, with both present; anything else raises.
+    """
+    if len(lags_s) != len(lates) or len(lags_s) < 2:
+        raise ValueError(f"{len(lates)} late readings for {len(lags_s)} lags")
+    if any(b <= a for a, b in zip(lags_s, lags_s[1:])):
+        raise ValueError("the lags do not rise")
+    if any(not vdd * 0.1 > value > -vdd * 0.1 and not vdd * 1.1 > value > vdd * 0.9 for value in lates):
+        raise ValueError(f"late is not at a logic level: {lates}")
+    high = [value > vdd / 2 for value in lates]
+    if not any(high) or all(high):
+        raise ValueError(f"late does not turn on within {lags_s[0] * 1e12:.0f} to {lags_s[-1] * 1e12:.0f} ps")
+    first = high.index(True)
+    if not all(high[first:]):
+        raise ValueError(f"late turns on at {lags_s[first] * 1e12:.0f} ps and off again")
+    if first == 0:
+        raise ValueError(f"late is already on at {lags_s[0] * 1e12:.0f} ps")
+    return lags_s[first - 1], lags_s[first]

@@ -317,6 +317,37 @@ def worst_step_lsb(currents):
     return float(steps[code]), code
 
 
+def band_steps(band, nominal_step):
+    """Smallest and largest step between adjacent bands as shares of the nominal step.
+
+    Returns (smallest, band below it, largest, band below it).
+    """
+    band = np.asarray(band, dtype=float)
+    if band.ndim != 1 or band.size < 2:
+        raise ValueError("need the current of two bands or more")
+    if not np.isfinite(band).all() or not np.isfinite(nominal_step) or not nominal_step > 0:
+        raise ValueError("band currents and the nominal step must be finite, the step positive")
+    shares = np.diff(band) / nominal_step
+    low, high = int(np.argmin(shares)), int(np.argmax(shares))
+    return float(shares[low]), low, float(shares[high]), high
+
+
+def band_overlap(band, fine_range):
+    """Worst overlap of adjacent bands in units of the fine range, and the band below it.
+
+    Band k spans its own current plus 0 to fine_range, so band k and k + 1 overlap by the fine range less
+    the step between them. A step wider than the fine range leaves a gap, a negative overlap.
+    """
+    band = np.asarray(band, dtype=float)
+    if band.ndim != 1 or band.size < 2:
+        raise ValueError("need the current of two bands or more")
+    if not np.isfinite(band).all() or not np.isfinite(fine_range) or not fine_range > 0:
+        raise ValueError("band currents and the fine range must be finite, the range positive")
+    overlaps = 1.0 - np.diff(band) / fine_range
+    code = int(np.argmin(overlaps))
+    return float(overlaps[code]), code
+
+
 def phase_shift_deg(free_edges, edges):
     """Phase of each edge against the free-running edge train of the same start, in degrees (advance positive).
 

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import fine_dac  # noqa: E402
+import measure  # noqa: E402
 
 UNIT = 20e-6
 
@@ -56,13 +57,13 @@ def test_missing_or_garbled_sweeps_are_refused(log):
 # band steps
 
 def test_band_steps_of_an_even_dac_are_one_unit():
-    low, _, high, _ = fine_dac.band_steps(UNIT * np.arange(32) + 90e-6, UNIT)
+    low, _, high, _ = measure.band_steps(UNIT * np.arange(32) + 90e-6, UNIT)
     assert low == pytest.approx(1.0)
     assert high == pytest.approx(1.0)
 
 
 def test_band_steps_are_shares_of_the_nominal_step():
-    low, _, high, _ = fine_dac.band_steps(UNIT * np.arange(32), 2 * UNIT)
+    low, _, high, _ = measure.band_steps(UNIT * np.arange(32), 2 * UNIT)
     assert low == pytest.approx(0.5)
     assert high == pytest.approx(0.5)
 
@@ -70,13 +71,13 @@ def test_band_steps_are_shares_of_the_nominal_step():
 def test_band_steps_pick_the_extremes_in_either_order():
     narrow_first = UNIT * np.array([0.0, 0.5, 1.5, 2.5, 4.0])
     wide_first = UNIT * np.array([0.0, 1.5, 2.5, 3.0, 4.0])
-    assert fine_dac.band_steps(narrow_first, UNIT) == (pytest.approx(0.5), 0, pytest.approx(1.5), 3)
-    assert fine_dac.band_steps(wide_first, UNIT) == (pytest.approx(0.5), 2, pytest.approx(1.5), 0)
+    assert measure.band_steps(narrow_first, UNIT) == (pytest.approx(0.5), 0, pytest.approx(1.5), 3)
+    assert measure.band_steps(wide_first, UNIT) == (pytest.approx(0.5), 2, pytest.approx(1.5), 0)
 
 
 def test_a_band_that_falls_back_gives_a_negative_step():
     currents = UNIT * np.array([0.0, 1.0, 2.0, 3.0, 2.8, 3.8])
-    low, code, _, _ = fine_dac.band_steps(currents, UNIT)
+    low, code, _, _ = measure.band_steps(currents, UNIT)
     assert (low, code) == (pytest.approx(-0.2), 3)
 
 
@@ -90,25 +91,25 @@ def test_a_band_that_falls_back_gives_a_negative_step():
 ])
 def test_band_steps_refuse_garbled_input(band, step):
     with pytest.raises(ValueError):
-        fine_dac.band_steps(band, step)
+        measure.band_steps(band, step)
 
 
 # band overlap
 
 def test_overlap_of_an_even_dac_is_the_fine_range_less_one_step():
-    overlap, _ = fine_dac.band_overlap(UNIT * np.arange(32), 1.43 * UNIT)
+    overlap, _ = measure.band_overlap(UNIT * np.arange(32), 1.43 * UNIT)
     assert overlap == pytest.approx(1 - 1 / 1.43)
 
 
 def test_overlap_picks_the_widest_step_in_either_order():
     wide_first = UNIT * np.array([0.0, 2.0, 3.0, 4.0])
     wide_last = UNIT * np.array([0.0, 1.0, 2.0, 4.0])
-    assert fine_dac.band_overlap(wide_first, 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 0)
-    assert fine_dac.band_overlap(wide_last, 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 2)
+    assert measure.band_overlap(wide_first, 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 0)
+    assert measure.band_overlap(wide_last, 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 2)
 
 
 def test_a_step_wider_than_the_fine_range_is_a_gap():
-    overlap, code = fine_dac.band_overlap(UNIT * np.array([0.0, 1.0, 3.0]), UNIT)
+    overlap, code = measure.band_overlap(UNIT * np.array([0.0, 1.0, 3.0]), UNIT)
     assert (overlap, code) == (pytest.approx(-1.0), 1)
 
 
@@ -121,4 +122,4 @@ def test_a_step_wider_than_the_fine_range_is_a_gap():
 ])
 def test_overlap_refuses_garbled_input(band, fine_range):
     with pytest.raises(ValueError):
-        fine_dac.band_overlap(band, fine_range)
+        measure.band_overlap(band, fine_range)

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model  # noqa: E402
+import block_figures  # noqa: E402
 
 VDD = 0.7
 LAGS = [lag * 1e-12 for lag in range(100, 501, 50)]
@@ -18,50 +19,50 @@ def readings(turn_on_ps):
 
 
 def test_step_brackets_the_window():
-    assert model.late_step(LAGS, readings(230), VDD) == pytest.approx((200e-12, 250e-12))
+    assert block_figures.late_step(LAGS, readings(230), VDD) == pytest.approx((200e-12, 250e-12))
 
 
 def test_step_moves_with_the_window():
-    assert model.late_step(LAGS, readings(330), VDD) == pytest.approx((300e-12, 350e-12))
+    assert block_figures.late_step(LAGS, readings(330), VDD) == pytest.approx((300e-12, 350e-12))
 
 
 def test_reversed_readings_fail():
     with pytest.raises(ValueError):
-        model.late_step(LAGS, [VDD - value for value in readings(230)], VDD)
+        block_figures.late_step(LAGS, [VDD - value for value in readings(230)], VDD)
 
 
 def test_no_turn_on_fails():
     with pytest.raises(ValueError):
-        model.late_step(LAGS, readings(600), VDD)
+        block_figures.late_step(LAGS, readings(600), VDD)
 
 
 def test_on_from_the_first_lag_fails():
     with pytest.raises(ValueError):
-        model.late_step(LAGS, readings(50), VDD)
+        block_figures.late_step(LAGS, readings(50), VDD)
 
 
 def test_turning_off_again_fails():
     values = readings(230)
     values[-1] = 0.0
     with pytest.raises(ValueError):
-        model.late_step(LAGS, values, VDD)
+        block_figures.late_step(LAGS, values, VDD)
 
 
 def test_mid_level_reading_fails():
     values = readings(230)
     values[4] = VDD / 2
     with pytest.raises(ValueError):
-        model.late_step(LAGS, values, VDD)
+        block_figures.late_step(LAGS, values, VDD)
 
 
 def test_missing_reading_fails():
     with pytest.raises(ValueError):
-        model.late_step(LAGS, readings(230)[:-1], VDD)
+        block_figures.late_step(LAGS, readings(230)[:-1], VDD)
 
 
 def test_falling_lags_fail():
     with pytest.raises(ValueError):
-        model.late_step(list(reversed(LAGS)), readings(230), VDD)
+        block_figures.late_step(list(reversed(LAGS)), readings(230), VDD)
 
 
 class Context:

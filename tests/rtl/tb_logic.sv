@@ -392,6 +392,23 @@ module tb_logic;
     #1;
   endtask
 
+  // periods that must pass with no short slip
+  task automatic short_slip_quiet(input int periods, inout bit ok);
+    repeat (periods) begin
+      cycles(1);
+      ok &= !sd_short_slip;
+    end
+  endtask
+
+  // periods until the short slip flag, at most limit
+  task automatic short_slip_wait(input int limit, output int periods);
+    periods = 0;
+    while (!sd_short_slip && periods < limit) begin
+      cycles(1);
+      periods++;
+    end
+  endtask
+
   // behavioural loop
   // The DCO runs at band * 160 + fine in fine steps against a target, and each
   // step of error moves the feedback edge by g_ps a period (0.5 ps is 0.5 MHz a
@@ -1364,26 +1381,13 @@ module tb_logic;
     sd_watch_side = 1'b1;
     sd_early = 1'b1;
     ok = 1'b1;
-    repeat (40) begin
-      cycles(1);
-      ok &= !sd_short_slip;
-    end
+    short_slip_quiet(40, ok);
     sd_early = 1'b0;
-    repeat (7) begin
-      cycles(1);
-      ok &= !sd_short_slip;
-    end
+    short_slip_quiet(7, ok);
     sd_early = 1'b1;
-    repeat (4) begin
-      cycles(1);
-      ok &= !sd_short_slip;
-    end
+    short_slip_quiet(4, ok);
     sd_early = 1'b0;
-    low = 0;
-    while (!sd_short_slip && low < 20) begin
-      cycles(1);
-      low++;
-    end
+    short_slip_wait(20, low);
     ok &= low >= 8 && low <= 9;
     sd_watch_side = 1'b0;
     cycles(2);
@@ -1395,31 +1399,18 @@ module tb_logic;
     for (int learned = 0; learned < 2; learned++) begin
       sd_late = 1'(learned);
       sd_watch_side = 1'b1;
-      repeat (40) begin
-        cycles(1);
-        ok &= !sd_short_slip;
-      end
+      short_slip_quiet(40, ok);
       repeat (20) begin
         sd_late = !sd_late;
         cycles(1);
         ok &= !sd_short_slip;
       end
       sd_late = !1'(learned);
-      repeat (7) begin
-        cycles(1);
-        ok &= !sd_short_slip;
-      end
+      short_slip_quiet(7, ok);
       sd_late = 1'(learned);
-      repeat (4) begin
-        cycles(1);
-        ok &= !sd_short_slip;
-      end
+      short_slip_quiet(4, ok);
       sd_late = !1'(learned);
-      low = 0;
-      while (!sd_short_slip && low < 20) begin
-        cycles(1);
-        low++;
-      end
+      short_slip_wait(20, low);
       ok &= low >= 8 && low <= 9;
       if (!ok) $display("      learned late %0d: flagged after %0d", learned, low);
       sd_watch_side = 1'b0;
