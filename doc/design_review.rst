@@ -277,5 +277,6 @@ stand in ``signoff/pending``.
      - medium
      - Every command bench prints ``cpu_s`` and the README prices every run from CI's own figures, faults
        included. In the CI run of revision c1ff97b the ``loop`` bench took 27 to 29 CPU-minutes a corner, the
-       ``model`` bench 7.4 to 7.9 and the whole ``.ci/run`` 43.7 minutes.
+       ``model`` bench 7.4 to 7.9 and the whole ``.ci/run`` 43.7 minutes. The run of b71b544, with the same
+       decks on a slower machine, took 36 to 37, 9.7 to 10.2 and 56.3 minutes (open, pending part-cpu-margin).
      - README CPU table.

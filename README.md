@@ -161,6 +161,14 @@ the faults). That whole `.ci/run` with an empty HOME took 43.7 minutes and ended
 30 and a ceiling of 45. Every loop run stayed within its budget of 30 CPU-minutes and every model run within 10.
 The results above come from the same run.
 
+The next revision, b71b544, changed only how the benches write their decks (the decks came out byte for byte the
+same) and its tests. Its `.ci/run` on a clean clone printed every figure of the run above unchanged, but every
+bench took 20 to 35% more CPU for the same simulation (`dco` 274 to 324 s, `model` 583 to 611 s, `loop` 2,148 to
+2,240 s with the closed run at 0.034 to 0.036 ns a CPU-second), so the machine ran slower. The loop bench then
+took 36 to 37 CPU-minutes a corner, past its budget of 30, and the whole run took 56.3 minutes (45.3 for the
+rows, 9.4 for the faults), past the ceiling of 45. It ended SIGNOFF OPEN with exit code 0. The loop bench has no
+margin against such a change, which stands in `signoff/pending` (part-cpu-margin).
+
 ## Faults
 
 Two planted faults check that the rows catch a designer's slip. Each is a patch that signoff applies to a copy of
