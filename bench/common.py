@@ -6,6 +6,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,8 +59,9 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def ngspice(deck_text, folder, name, minutes=30):
-    """Run one deck in folder; return its log. Any error, abort or missing run fails."""
+def run_deck(deck_text, folder, name, minutes=30):
+    """Run one deck in folder; return its log and the CPU seconds of that ngspice run alone. Any error, abort or
+    missing run fails."""
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -66,17 +69,45 @@ def ngspice(deck_text, folder, name, minutes=30):
     if "SPICE_USERINIT_DIR" not in env:
         design_run.spiceinit(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True,
-                              timeout=minutes * 60)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes") from error
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    path = folder / f"{name}.log"
+    stopped = threading.Event()
+    with open(path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log_file,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+        def stop():
+            stopped.set()
+            process.kill()
+
+        timer = threading.Timer(minutes * 60, stop)
+        timer.start()
+        try:
+            # wait4 reaps this run alone, so its own CPU time is known even while other runs go on beside it
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if stopped.is_set():
+        raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes")
+    log = path.read_text(errors="replace")
     bad = re.search(r"(?m)^.*(Error|error:|aborted|Timestep too small|Fatal).*$", log)
-    if done.returncode != 0 or bad:
-        raise SimulationFailed(f"{name}: ngspice failed: {bad[0].strip() if bad else done.returncode}")
-    return log
+    if process.returncode != 0 or bad:
+        raise SimulationFailed(f"{name}: ngspice failed: {bad[0].strip() if bad else process.returncode}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def ngspice(deck_text, folder, name, minutes=30):
+    """Run one deck in folder; return its log. Any error, abort or missing run fails."""
+    return run_deck(deck_text, folder, name, minutes)[0]
+
+
+def concurrently(*tasks, workers=None):
+    """Independent simulations side by side, one ngspice process each and at most workers at a time; their
+    results in the order given. Every task is waited for, and the first failure in that order is raised then.
+    """
+    with ThreadPoolExecutor(max_workers=max(min(workers or len(tasks), len(tasks)), 1)) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        return [future.result() for future in futures]
 
 
 def measures(log, names):

@@ -21,6 +21,8 @@ F_TARGET = 4.0e9
 N = 16
 NSEL = 1
 PDR_PHASES = 8
+# kick runs of the PDR side by side
+KICK_WORKERS = 4
 START_OFFSET_DEG = 30
 STEP_PS = 30
 
@@ -37,6 +39,9 @@ LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
 # that, on the third divider edge. The start run reaches that edge and leaves 2 ns of settled ring.
 START_STOP = 11e-9
 FIRST_EDGE_AFTER = 6e-9
+# The closed run starts from the start run's state this long before its first reference edge, enough for the
+# clock mux to pass the ring and for the logic to see a divider edge in reset.
+LEAD_IN = 1.2e-9
 # the free-running error that the run accepts before injection, well inside the injection's pull
 LOCK_MARGIN = 5e6
 # 200 steps a cycle where edges are timed
@@ -166,16 +171,19 @@ def reference_source(edges, vdd):
 def calibrate(ctx):
     """Band and fine code for 4.0 GHz with the CSCS on the ring, and the fine gain there."""
     folder = ctx.folder / "calibration"
-    band, fine, frequency = pdr.tune(ctx, folder, F_TARGET)
+    frequencies = {}
+    band, fine, frequency = pdr.tune(ctx, folder, F_TARGET, frequencies)
     low, high = max(fine - 16, 1), min(fine + 16, 253)
-    f_low = 1 / pdr.free_period(ctx, folder, band, low)[0]
-    f_high = 1 / pdr.free_period(ctx, folder, band, high)[0]
+    neighbour = band - 1 if band > 0 else band + 1
+    missing = [code for code in ((band, low), (band, high), (neighbour, high)) if code not in frequencies]
+    found = common.concurrently(*(lambda code=code: 1 / pdr.free_period(ctx, folder, *code)[0] for code in missing))
+    frequencies.update(zip(missing, found))
+    f_low, f_high = frequencies[band, low], frequencies[band, high]
     kdco = (f_high - f_low) / (high - low)
     if kdco <= 0:
         raise common.SimulationFailed(f"fine gain is {kdco:.3g} Hz a step at band {band}: the DAC does not tune")
     fine = int(np.clip(round(low + (F_TARGET - f_low) / kdco), 1, 253))
-    neighbour = band - 1 if band > 0 else band + 1
-    f_band = 1 / pdr.free_period(ctx, folder, neighbour, high)[0]
+    f_band = frequencies[neighbour, high]
     band_codes = abs(f_high - f_band) / kdco
     return {"band": band, "fine": fine, "kdco_hz": kdco, "band_codes": band_codes}
 
@@ -183,23 +191,27 @@ def calibrate(ctx):
 def injection(ctx, codes):
     """Phase-domain response at the calibrated code, the lock phase, and the delay from ref_in to a flip."""
     folder = ctx.folder / "injection"
-    period, points = pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES)
+
+    def flip_delay():
+        edge = 1.5e-9
+        reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
+        t, _, inject, source, _ = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5, reference)
+        flips = np.sort(np.concatenate([pdr.crossings(t, inject, True), pdr.crossings(t, inject, False)]))
+        arrivals = pdr.crossings(t, source - ctx.vdd / 2)
+        if len(flips) != 1 or len(arrivals) != 1:
+            raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
+        return float(flips[0] - arrivals[0])
+
+    (period, points), delay = common.concurrently(
+        lambda: pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES, workers=KICK_WORKERS), flip_delay)
     phase, shift = (np.array(column) for column in zip(*sorted(points)))
     try:
         # the lock point last in phase, as every run of this bench takes it
         lock = measure.injection_lock_phases_deg(phase, shift)[-1]
     except ValueError as error:
         raise common.SimulationFailed(str(error)) from error
-
-    edge = 1.5e-9
-    reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
-    t, _, inject, source, _ = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5, reference)
-    flips = np.sort(np.concatenate([pdr.crossings(t, inject, True), pdr.crossings(t, inject, False)]))
-    arrivals = pdr.crossings(t, source - ctx.vdd / 2)
-    if len(flips) != 1 or len(arrivals) != 1:
-        raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
     ppp, _ = measure.injection_lock_range_deg(phase, shift)
-    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": float(flips[0] - arrivals[0]),
+    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": delay,
             "period": period, "pdr": list(zip(phase, shift))}
 
 
@@ -258,9 +270,36 @@ def logic_block(ctx, codes, release):
     ])
 
 
-def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None):
-    state = " ".join(f"v({node})={value:.6g}" for node, value in start_state(ctx, whole).items())
+def initial_conditions(values):
+    """.ic lines of a few nodes each, so no line grows past what ngspice reads."""
+    items = [f"v({node})={value:.9g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16))
+
+
+def snapshot(names, row):
+    """Node voltages of the start run at one time point, for the blocks that the whole top shares with it.
+
+    Device-internal nodes (with '#') and the stand-in for the frame counter's input are left out; so are the
+    nets that sources and bridges drive, since the closed run drives them itself. fb_clk is the divider's.
+    """
+    state = {}
+    for name, value in zip(names, row):
+        found = re.fullmatch(r"v\((.+)\)", name)
+        if not found or "#" in found[1]:
+            continue
+        node = found[1]
+        if (node.startswith("xdut.") and not node.startswith("xdut.xcounter_input.")) or node == "fb_clk":
+            state[node] = float(value)
+    if not any(node.startswith("xdut.xdco.") for node in state):
+        raise common.SimulationFailed("the start run's raw file holds no node of the DCO")
+    return state
+
+
+def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None, state=None, raw=False):
+    values = start_state(ctx, whole) | (state or {})
     saves = " ".join(f"v({name})" for name in SAVED) + " i(vdd)"
+    # a raw file of every vector, for the start run whose state the closed run starts from
+    output = ["set filetype=binary", "run", "write waves.raw"] if raw else ["run", f"wrdata waves.txt {saves}"]
     return "\n".join([
         f"* {title}",
         ANALOG_INCLUDES.format(header=ctx.header, netlist=ctx.netlist),
@@ -268,14 +307,13 @@ def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None):
         TOP.format(vdd=ctx.vdd, top="datum_inject_analog" if whole else "datum_inject_start"),
         reference_source(edges, ctx.vdd),
         logic_block(ctx, codes, release),
-        f".ic {state}",
+        initial_conditions(values),
         # A gigaohm from every node to ground gives the floating TSPC nodes a DC solution.
         ".options method=trap rshunt=1e9",
-        f".save {saves}",
+        "" if raw else f".save {saves}",
         f".tran {MAX_STEP / 2:.4e} {stop:.4e} 0 {MAX_STEP:.4e}",
         ".control",
-        "run",
-        f"wrdata waves.txt {saves}",
+        *output,
         ".endc",
         ".end",
     ])
@@ -288,7 +326,9 @@ def logic_build():
     return LOGIC_VVP
 
 
-def run_loop(ctx, codes, edges, stop, name, whole=True, release=None):
+def run_loop(ctx, codes, edges, stop, name, whole=True, release=None, state=None, raw=False):
+    """One transistor run; returns time, the saved waves by name, its CPU seconds and, for a raw run, every
+    vector's name and the whole table."""
     folder = ctx.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
@@ -296,16 +336,29 @@ def run_loop(ctx, codes, edges, stop, name, whole=True, release=None):
     link.unlink(missing_ok=True)
     link.symlink_to(logic_build())
     (folder / "waves.txt").unlink(missing_ok=True)
-    started = common.cpu_seconds()
-    common.ngspice(loop_deck(ctx, codes, edges, stop, name, whole, release), folder, name, minutes=60)
-    cpu = common.cpu_seconds() - started
-    t, table = measure.read_ngspice_table(folder / "waves.txt")
-    names = [*SAVED, "i_vdd"]
-    if table.shape[1] != len(names):
-        raise common.SimulationFailed(f"{name}: waves.txt has {table.shape[1]} vectors, expected {len(names)}")
+    (folder / "waves.raw").unlink(missing_ok=True)
+    _, cpu = common.run_deck(loop_deck(ctx, codes, edges, stop, name, whole, release, state, raw), folder, name,
+                             minutes=60)
+    keys = [*SAVED, "i_vdd"]
+    if raw:
+        vectors, whole_table = measure.read_ngspice_raw(folder / "waves.raw")
+        (folder / "waves.raw").unlink()
+        t = whole_table[:, 0]
+        wanted = [f"v({key})" for key in SAVED] + ["i(vdd)"]
+        missing = [key for key in wanted if key not in vectors]
+        if missing:
+            raise common.SimulationFailed(f"{name}: waves.raw has no {', '.join(missing)}")
+        table = whole_table[:, [vectors.index(key) for key in wanted]]
+    else:
+        t, table = measure.read_ngspice_table(folder / "waves.txt")
+        if table.shape[1] != len(keys):
+            raise common.SimulationFailed(f"{name}: waves.txt has {table.shape[1]} vectors, expected {len(keys)}")
     if t[-1] < float(f"{stop:.4e}") - 1e-13:
         raise common.SimulationFailed(f"{name}: the run stopped at {t[-1]:.4e} s of {stop:.4e} s")
-    return t, {key: table[:, index] for index, key in enumerate(names)}, cpu
+    waves = {key: table[:, index] for index, key in enumerate(keys)}
+    if raw:
+        return t, waves, cpu, (vectors, whole_table)
+    return t, waves, cpu
 
 
 def ring_edges(t, waves):
@@ -324,11 +377,12 @@ def plan(ctx, codes):
     """Start runs of the ring with the CSCS and its loads: the frequency in place and the divider's edges.
 
     The logic is held in reset throughout, so the DACs see the preset codes exactly as in the whole top. The code
-    is retuned until the ring runs within LOCK_MARGIN of 4.0 GHz.
+    is retuned until the ring runs within LOCK_MARGIN of 4.0 GHz. The last run keeps every node's voltage, since
+    the closed run starts from its state.
     """
     cpu = 0.0
     for attempt in range(START_RUNS):
-        t, waves, spent = run_loop(ctx, codes, [], START_STOP, f"start_{attempt}", whole=False)
+        t, waves, spent, record = run_loop(ctx, codes, [], START_STOP, f"start_{attempt}", whole=False, raw=True)
         cpu += spent
         bias = waves["xdut.xdco.vbias"]
         settled = (t > KICK_AT - 0.5e-9) & (t < KICK_AT + 0.5e-9)
@@ -352,7 +406,7 @@ def plan(ctx, codes):
     if len(fb) < 2:
         raise common.SimulationFailed(f"the divider gave {len(fb)} edges in the {START_STOP * 1e9:.0f} ns start run")
     codes["bias_kick_mv"] = 1e3 * kick
-    return codes, frequency, ring, fb, cpu
+    return codes, frequency, ring, fb, record, cpu
 
 
 def decisions(t, waves, vdd):
@@ -367,18 +421,21 @@ def decisions(t, waves, vdd):
     return taken
 
 
-def transistor_run(ctx, codes, inject, frequency, ring, fb):
+def transistor_run(ctx, codes, inject, frequency, ring, fb, record):
     """Ten reference periods on transistors, the first flip 30 degrees off the lock point.
 
     The start goes to the side of the lock point that the PDR pulls back harder, since the unstable zero can sit
     closer than 30 degrees on the other. The first reference edge falls on the ring edge that launches a divider
     edge, so the PWC's EN slot has the injected edge in its middle. The logic leaves reset just after that edge,
-    so its flops have taken their reset on the divider edges before it.
+    so its flops have taken their reset on the divider edge before it.
+
+    The whole top starts LEAD_IN before the first reference edge, from the start run's node voltages at that
+    time (record holds them), so the ring and its bias go on as they were and only the blocks the start run
+    leaves out start from rest. Its times are counted from there.
     """
     period = 1 / frequency
     phase, shift = zip(*inject["pdr"])
     side = measure.pull_in_side(phase, shift, inject["lock_deg"], START_OFFSET_DEG)
-    print(f"start_side = {side}")
     for trigger in fb:
         candidates = ring[ring > trigger - period / 2]
         crossing = candidates[0]
@@ -387,13 +444,20 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb):
             break
     else:
         raise common.SimulationFailed("the start run holds no divider edge late enough for the first reference edge")
+    vectors, table = record
+    row = int(np.searchsorted(table[:, 0], first - LEAD_IN, side="right")) - 1
+    if row < 0 or trigger <= table[row, 0]:
+        raise common.SimulationFailed("the start run holds no state before the divider edge that launches the run")
+    origin = float(table[row, 0])
+
     # held in reset until the first reference edge, so the LOR detector never sees the reference missing
-    release = trigger + 0.3e-9
-    edges = [first + k * T_REF for k in range(TRANSISTOR_PERIODS)]
+    release = trigger + 0.3e-9 - origin
+    edges = [first - origin + k * T_REF for k in range(TRANSISTOR_PERIODS)]
     # one whole period after the last edge, so the spur's FFT has eight whole periods
     stop = edges[-1] + T_REF * 1.05
-    t, waves, cpu = run_loop(ctx, codes, edges, stop, "closed_loop", release=release)
-    return dict(closed_figures(ctx, t, waves, inject, period), cpu=cpu, simulated=stop)
+    t, waves, cpu = run_loop(ctx, codes, edges, stop, "closed_loop", release=release,
+                             state=snapshot(vectors, table[row]))
+    return dict(closed_figures(ctx, t, waves, inject, period), cpu=cpu, simulated=stop, side=side, origin=origin)
 
 
 def late_readings(t, late, fb, refs, periods, vdd):
@@ -531,13 +595,23 @@ def main():
         print(f"cpu_s = {common.cpu_seconds():.1f}")
         return
 
-    codes, frequency, ring, fb, cpu_start = plan(ctx, codes)
+    codes, frequency, ring, fb, record, cpu_start = plan(ctx, codes)
     print(f"bias_kick_mv = {codes['bias_kick_mv']:.4f}")
     print(f"run_band = {codes['band']}")
     print(f"run_fine = {codes['fine']}")
     print(f"free_offset_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
 
-    settling = behavioural_run(ctx, codes, inject, frequency)
+    # The settling run and the block runs of the model's replay need nothing from the closed run, so they go
+    # on beside it, one after another.
+    import model
+
+    def beside():
+        return (behavioural_run(ctx, codes, inject, frequency), model.pfd_step(ctx), model.late_window(ctx),
+                model.pwc_figures(ctx))
+
+    result, (settling, dither_step, late, pwc) = common.concurrently(
+        lambda: transistor_run(ctx, codes, inject, frequency, ring, fb, record), beside)
+
     print(f"settling_first_error_deg = {settling['first_error_deg']:.1f}")
     print(f"settling_wander_ps = {settling['wander_ps']:.3f}")
     print(f"settling_step_response_pct = {settling['step_response_pct']:.1f}")
@@ -546,7 +620,8 @@ def main():
     else:
         print(f"settling_step_periods = {settling['step_settle_periods']}")
 
-    result = transistor_run(ctx, codes, inject, frequency, ring, fb)
+    print(f"start_side = {result['side']}")
+    print(f"closed_run_from_ns = {result['origin'] * 1e9:.4f}")
     if set(result["counts"]) != {N}:
         raise common.SimulationFailed(f"output cycles in the last periods: {result['counts']}, not {N} in each")
     ones = sum(result["decisions"])
@@ -581,10 +656,8 @@ def main():
         print(f"# period {k:2d}: output phase {phase:8.2f} ps")
 
     # the model's replay of the same start, from the same codes
-    import model
     import model_compare
-    params = model.corner_parameters(codes, inject, model.pfd_step(ctx), model.late_window(ctx),
-                                      model.pwc_figures(ctx))
+    params = model.corner_parameters(codes, inject, dither_step, late, pwc)
     replayed = model.replay(params, dict(codes, frequency=frequency), result["start_error_deg"], TRANSISTOR_PERIODS,
                             ctx.folder / "replay", inject["lock_deg"])
     transistor = model_compare.centred_phase_ps(result["output_phase_ps"], 1e12 / frequency, WINDOW)

@@ -349,11 +349,15 @@ def main():
         if f".subckt {cell} " not in netlist:
             raise common.SimulationFailed(f"{ctx.netlist} holds no {cell}")
 
-    codes = loop.calibrate(ctx)
-    inject = loop.injection(ctx, codes)
-    dither_step = pfd_step(ctx)
-    late = late_window(ctx)
-    pwc = pwc_figures(ctx)
+    # the PFD and PWC runs need nothing from the ring's, so they go on beside them, one after another
+    def ring():
+        codes = loop.calibrate(ctx)
+        return codes, loop.injection(ctx, codes)
+
+    def detectors():
+        return pfd_step(ctx), late_window(ctx), pwc_figures(ctx)
+
+    (codes, inject), (dither_step, late, pwc) = common.concurrently(ring, detectors)
     params = corner_parameters(codes, inject, dither_step, late, pwc)
 
     print(f"cal_band = {codes['band']}")
@@ -382,9 +386,16 @@ def run_model(folder, params):
 
     # ACQUIRE starts from above, so the farthest start band is the top one
     far_band = 31
-    runs = {}
-    for offset_codes in (TRIM_REACH_CODES, -TRIM_REACH_CODES):
-        runs[offset_codes] = cold_start(vvp, folder, params, far_band, offset_codes)
+    offsets = (TRIM_REACH_CODES, -TRIM_REACH_CODES)
+    # the final gear's gains, after the loop-gain calibration, from a start at the calibrated code
+    *cold, near = common.concurrently(
+        *(lambda offset_codes=offset_codes: cold_start(vvp, folder, params, far_band, offset_codes)
+          for offset_codes in offsets),
+        lambda: run_case(vvp, folder, "calibrated_start", dict(
+            params, case_first_edge_s=1e-9, case_release_s=RELEASE, case_stop_s=COLD_STOP, case_hold_s=0.5e-6,
+            case_report_periods=0, case_expect_cal_fail=0, case_start_track=0, case_nsel=NSEL,
+            case_preset_band=params["dco_band"], case_preset_fine=params["dco_fine"], case_preset_trim=0)))
+    runs = dict(zip(offsets, cold))
     failures = sum(run["failures"] for run in runs.values())
     for offset_codes, run in runs.items():
         for line in run["failures_listed"][:5]:
@@ -394,11 +405,6 @@ def run_model(folder, params):
         print(f"# cold start from band {far_band}, offset {offset_codes:+d} trim codes: states {states}; "
               f"end band {end['band']} fine {end['fine']} trim {end['trim']} at {end['frequency'] / 1e9:.5f} GHz")
 
-    # the final gear's gains, after the loop-gain calibration, from a start at the calibrated code
-    near = run_case(vvp, folder, "calibrated_start", dict(
-        params, case_first_edge_s=1e-9, case_release_s=RELEASE, case_stop_s=COLD_STOP, case_hold_s=0.5e-6,
-        case_report_periods=0, case_expect_cal_fail=0, case_start_track=0, case_nsel=NSEL,
-        case_preset_band=params["dco_band"], case_preset_fine=params["dco_fine"], case_preset_trim=0))
     states = " ".join(f"{state}@{time * 1e6:.2f}us" for time, state in near["states"])
     print(f"# start at the calibrated code: states {states}; lock "
           + ("never" if near["lock_time"] is None else f"{near['lock_time'] * 1e6:.2f} us after reset release"))

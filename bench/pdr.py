@@ -91,9 +91,12 @@ def free_period(ctx, folder, band, fine, stop_ns=TUNE_NS):
     return float(np.mean(np.diff(edges))), edges
 
 
-def tune(ctx, folder, target_hz):
-    """Band and fine code that put the ring, loaded by the CSCS, nearest target_hz."""
-    cache = {}
+def tune(ctx, folder, target_hz, cache=None):
+    """Band and fine code that put the ring, loaded by the CSCS, nearest target_hz.
+
+    cache maps (band, fine) to the free-running frequency of every code run so far, and is filled in.
+    """
+    cache = {} if cache is None else cache
 
     def frequency(band, fine):
         if (band, fine) not in cache:
@@ -110,7 +113,7 @@ def tune(ctx, folder, target_hz):
     band = low
     if band > 0 and frequency(band, 128) - target_hz > target_hz - frequency(band - 1, 128):
         band -= 1
-    bottom, top = frequency(band, 0), frequency(band, FINE_TOP)
+    bottom, top = common.concurrently(lambda: frequency(band, 0), lambda: frequency(band, FINE_TOP))
     fine = int(round(np.clip((target_hz - bottom) / (top - bottom) * FINE_TOP, 0, FINE_TOP)))
     reached = frequency(band, fine)
     if abs(reached - target_hz) > REACH_HZ:
@@ -119,14 +122,13 @@ def tune(ctx, folder, target_hz):
     return band, fine, reached
 
 
-def pdr(ctx, folder, band, fine, phases):
+def pdr(ctx, folder, band, fine, phases, workers=1):
     stop_ns = SETTLE_NS + 1e9 / TARGET_HZ + RECOVER_NS + MEASURE_NS
     # the free run goes on two cycles longer, so that a late edge of a kicked run still has free edges around it
     period, free_edges = free_period(ctx, folder, band, fine, stop_ns + 2e9 / TARGET_HZ)
     origin = free_edges[0]
 
-    points = []
-    for index in range(phases):
+    def kicked(index):
         kick = origin + index * period / phases - 20e-12
         reference = f"PULSE(0 {{vdd}} {kick:.5e} {EDGE_PS}p {EDGE_PS}p 20n 40n)"
         time, ring, injection, _, _ = simulate(ctx, folder, f"kick{index:02d}", band, fine, stop_ns, reference)
@@ -143,7 +145,11 @@ def pdr(ctx, folder, band, fine, phases):
         spread = float(np.ptp(measure.wrap_deg(shifts - shift)))
         if spread > 2.0:
             raise common.SimulationFailed(f"kick {index}: ring not settled ({spread:.1f} degrees over the window)")
-        points.append((phase_in, shift))
+        return phase_in, shift
+
+    # every kick starts from the same free run, so the kicks can run side by side
+    points = common.concurrently(*(lambda index=index: kicked(index) for index in range(phases)), workers=workers)
+    for index, (phase_in, shift) in enumerate(points):
         print(f"# kick {index:2d}: phase {phase_in:6.1f}  shift {shift:7.2f} deg", file=sys.stderr)
     return period, points
 

@@ -270,6 +270,43 @@ def read_ngspice_table(path):
     return t, values
 
 
+def read_ngspice_raw(path):
+    """Vector names and a table of one row a time point from a binary raw file of real vectors.
+
+    ngspice writes a text header that ends with the line 'Binary:', then one float64 a vector for each
+    point, point after point.
+    """
+    data = Path(path).read_bytes()
+    marker = b"Binary:\n"
+    end = data.find(marker)
+    if end < 0:
+        raise ValueError(f"{path}: no binary section")
+    header = data[:end].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        key, _, value = line.partition(":")
+        fields.setdefault(key.strip(), value.strip())
+    if fields.get("Flags", "").lower() != "real":
+        raise ValueError(f"{path}: not a table of real vectors")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = header.index("Variables:") + 1
+    except (KeyError, ValueError) as error:
+        raise ValueError(f"{path}: header without vector or point count") from error
+    rows = [line.split() for line in header[first:first + count]]
+    if len(rows) != count or any(len(row) < 3 or row[0] != str(k) for k, row in enumerate(rows)):
+        raise ValueError(f"{path}: vector list does not match its count")
+    body = data[end + len(marker):]
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of data for {points} points of {count} vectors")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if np.isnan(table).any():
+        raise ValueError(f"{path}: NaN in the data")
+    if points > 1 and not np.all(np.diff(table[:, 0]) > 0):
+        raise ValueError(f"{path}: time is not strictly increasing")
+    return [row[1] for row in rows], table
+
+
 def _numeric(token):
     try:
         float(token)

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -439,3 +440,63 @@ def test_pull_in_side_refuses_a_bad_offset_or_table():
         measure.pull_in_side([0.0, 90.0, 180.0], [1.0, 0.0, -1.0], 90.0, 0.0)
     with pytest.raises(ValueError):
         measure.pull_in_side([0.0, 90.0], [1.0, 0.0], 90.0, 30.0)
+
+
+# binary raw files
+
+def raw_bytes(names, rows, flags="real", points=None, count=None):
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names) if count is None else count}",
+              f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}" for k, name in enumerate(names)]
+    return ("\n".join(header) + "\nBinary:\n").encode() + np.array(rows, dtype="<f8").tobytes()
+
+
+def test_read_raw_gives_names_and_rows(tmp_path):
+    path = tmp_path / "run.raw"
+    path.write_bytes(raw_bytes(["time", "v(a)", "v(xdut.b)"], [[0, 0.1, 0.7], [1e-12, 0.2, 0.6], [3e-12, 0.3, 0.5]]))
+    names, table = measure.read_ngspice_raw(path)
+    assert names == ["time", "v(a)", "v(xdut.b)"]
+    assert table.shape == (3, 3)
+    assert table[2].tolist() == [3e-12, 0.3, 0.5]
+    assert table[:, 2].tolist() == [0.7, 0.6, 0.5]
+
+
+@pytest.mark.parametrize("change", ["no binary", "complex", "short", "count", "nan", "time"])
+def test_read_raw_rejects_garbled_files(tmp_path, change):
+    names, rows = ["time", "v(a)"], [[0, 0.1], [1e-12, 0.2]]
+    data = raw_bytes(names, rows)
+    if change == "no binary":
+        data = data.replace(b"Binary:\n", b"Values:\n")
+    elif change == "complex":
+        data = raw_bytes(names, rows, flags="complex")
+    elif change == "short":
+        data = data[:-8]
+    elif change == "count":
+        data = raw_bytes(names, rows, count=3)
+    elif change == "nan":
+        data = raw_bytes(names, [[0, 0.1], [1e-12, float("nan")]])
+    elif change == "time":
+        data = raw_bytes(names, [[1e-12, 0.1], [0, 0.2]])
+    path = tmp_path / "bad.raw"
+    path.write_bytes(data)
+    with pytest.raises(ValueError):
+        measure.read_ngspice_raw(path)
+
+
+def test_read_raw_of_an_ngspice_run(tmp_path):
+    # an RC charging from a step: 1 - exp(-t / RC) at the end of the run
+    (tmp_path / "rc.sp").write_text("rc charge\nv1 a 0 PWL(0 0 1p 1)\nr1 a xb.n 1k\nc1 xb.n 0 1p\n"
+                                    ".tran 10p 2n 0 10p\n.control\nset filetype=binary\nrun\nwrite rc.raw\n"
+                                    ".endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    names, table = measure.read_ngspice_raw(tmp_path / "rc.raw")
+    assert names[0] == "time" and "v(xb.n)" in names
+    assert table[-1, 0] == pytest.approx(2e-9)
+    assert table[-1, names.index("v(xb.n)")] == pytest.approx(1 - math.exp(-2), abs=2e-3)
+
+
+def test_read_raw_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        measure.read_ngspice_raw(tmp_path / "absent.raw")
