@@ -69,11 +69,11 @@ def run_deck(deck_text, folder, name, minutes=30):
     if "SPICE_USERINIT_DIR" not in env:
         design_run.spiceinit(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
-    path = folder / f"{name}.log"
+    streams = [folder / f"{name}.stdout", folder / f"{name}.stderr"]
     stopped = threading.Event()
-    with open(path, "w") as log_file:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log_file,
-                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    with open(streams[0], "w") as out, open(streams[1], "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=out, stderr=err,
+                                   stdin=subprocess.DEVNULL)
 
         def stop():
             stopped.set()
@@ -87,9 +87,12 @@ def run_deck(deck_text, folder, name, minutes=30):
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
+    log = "".join(stream.read_text(errors="replace") for stream in streams)
+    (folder / f"{name}.log").write_text(log)
+    for stream in streams:
+        stream.unlink()
     if stopped.is_set():
         raise SimulationFailed(f"{name}: ngspice ran past {minutes} minutes")
-    log = path.read_text(errors="replace")
     bad = re.search(r"(?m)^.*(Error|error:|aborted|Timestep too small|Fatal).*$", log)
     if process.returncode != 0 or bad:
         raise SimulationFailed(f"{name}: ngspice failed: {bad[0].strip() if bad else process.returncode}")

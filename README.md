@@ -123,12 +123,14 @@ output buffer and counter input (the logic in d_cosim, held in reset) then give 
 divider's edges and how far the DCO's bias has moved from its start at 5 ns. The code is retuned until the ring
 runs within 5 MHz of 4.0 GHz.
 
-The whole analog top then runs on transistors with the logic in d_cosim (Icarus). The logic shows the preset codes
-from its first input event and injects from the start. The ring and its bias settle over the first few
-nanoseconds, so the first reference edge comes on the third divider edge, 30° off the lock phase on the ring edge
-that launches it, so the PWC's EN slot has the injected edge in its middle. The start goes to the side of the lock
-point that the measured PDR pulls back harder, because the unstable zero of the PDR can lie closer than 30° on
-the other side. The logic leaves reset just after that edge and enters TRACK three divider edges later. A
+The whole analog top then runs on transistors with the logic in d_cosim (Icarus). The ring and its bias settle
+over the first few nanoseconds of the start run, so the first reference edge comes on the third divider edge, 30°
+off the lock phase on the ring edge that launches it, so the PWC's EN slot has the injected edge in its middle.
+The start goes to the side of the lock point that the measured PDR pulls back harder, because the unstable zero
+of the PDR can lie closer than 30° on the other side. The whole top starts 1.2 ns before that edge, from the last
+start run's node voltages for every block the two share, with the PFD, PWC and clock mux at rest. The logic shows
+the preset codes from its first input event, injects from the start, leaves reset just after the first edge and
+enters TRACK three divider edges later. A
 transistor run of the architecture's 36-period timeline would take over an hour of CPU a corner, so the loop uses
 the specification's fallback: ten reference periods on transistors, whose last eight give the phase wander, the
 spur, the power, the 16 output cycles of every period (a wrong count fails the run) and the FTL's decisions beside

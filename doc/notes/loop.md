@@ -10,13 +10,16 @@ injection kick swept over eight ring phases gives the PDR, its falling zero (the
    buffer and the frame counter's input inverter (about a quarter of the top's instances), with the logic held
    in reset and the reference low. They give the ring's frequency in place and the divider's edges. Until the
    ring runs within 5 MHz of 4.0 GHz, band and fine move together by the measured error and the run is
-   repeated, four runs at most.
-2. The closed run of the whole analog top, from the last start run's codes. The logic shows the preset codes from
-   its first input event and injects from the start (`start_track` set). The first reference edge is placed on
-   the ring edge that launches the third divider edge, 30° off the lock phase, so the ring and its bias have
-   settled and the PWC's EN slot has the injected edge in its middle. The logic leaves reset just after that
-   edge, so its flops have taken their reset on the divider edges before, and enters TRACK three divider edges
-   later. Ten reference periods follow. The last eight give the output phase wander, the reference spur (FFT
+   repeated, four runs at most. Each start run writes every node voltage to a binary raw file.
+2. The closed run of the whole analog top, from the last start run's codes. The first reference edge is placed
+   on the ring edge that launches the third divider edge, 30° off the lock phase, so the ring and its bias have
+   settled and the PWC's EN slot has the injected edge in its middle. The whole top starts 1.2 ns before that
+   edge from the last start run's node voltages at that time, for every block the start run holds, so the ring,
+   its bias, the reference buffer and the divider go on where they were. The PFD, the PWC and the clock mux start
+   from rest, as they did at time zero before. The logic shows the preset codes from its first input event and
+   injects from the start (`start_track` set). It leaves reset just after the first reference edge, so its flops
+   have taken their reset on the divider edge before, and enters TRACK three divider edges later. Ten reference
+   periods follow. The last eight give the output phase wander, the reference spur (FFT
    over whole periods of `clk_out`) and the supply power. The run also prints the output cycles in each of the
    last eight periods, the output phase of every period and the FTL's decisions beside the sign of the
    free-running offset at the run's code. It reads the PFD's `late` half a period after each `fb_clk` edge of the
@@ -27,9 +30,19 @@ injection kick swept over eight ring phases gives the PDR, its falling zero (the
    (`bench/model.py`), and `model_error_pct` is the largest per-period difference of output phase, as a share of
    the start error. Both runs also print the share of the start error that the first kick removes.
 
-Both kinds of deck start from the same state (ring on one side of its latches, reference toggle as in the
-injection bench, TSPC and latch nets at 0 V for the operating point), so the ring and the divider follow the same
-path in both. At tt the divider's first edge came 1.6 ps apart between the start run and the whole top.
+The settling run and the PFD, late-window and PWC runs of the model's replay need nothing from the closed run,
+so they run beside it, one after another, and the eight PDR kicks run four at a time beside the flip-delay run.
+Each run's CPU time is read from its own process, so `start_run_cpu_s` and `closed_run_cpu_s` stay the runs'
+own while others go on, and `cpu_s` is the sum of every run.
+
+The start runs start from a fixed state (ring on one side of its latches, reference toggle as in the
+injection bench, TSPC and latch nets at 0 V for the operating point). The closed run takes the node voltages of
+the last one, device-internal nodes left to its operating point, which settles them from the rest. Its codes still
+reach the DACs about 20 ps into the run, after the logic's first input event, so the ring sees them switch once
+more. We ran a continuation of the tt start run from its own state at 7.1 ns once, in a script that is not kept:
+the late codes lifted vbias by 0.07 mV for 20 ps and left it 0.004 mV low, and the ring edges came 0.35 ps late at
+the first edge and 0.53 ps late by the tenth, against the uninterrupted run. So the first reference edge lands
+within about 1° of where the start run places it.
 
 ## Swaps from the behavioural loop
 
@@ -103,6 +116,16 @@ simulated time per CPU-second at tt, with a 2-minute operating point (gmin stepp
 times time steps. The time step is held at 1.25 ps, 200 steps an output cycle. The lean counters, PFD, trim DAC
 and clock mux brought the top to 813 instances (0.036 ns a CPU-second at tt), and the second leaf cut and the DCO
 re-plan to 752 (0.051 ns a CPU-second at tt).
+
+**The closed run spent 8 ns before its first edge.** The whole top started at time zero, like the start runs, and
+ran about 8 ns of ring settling before its first reference edge, 17% of its 48.5 ns. It now starts 1.2 ns before
+that edge from the start run's state. In one `signoff sim signoff/datum_inject.toml loop --corner tt` before and
+after (schematic, on an otherwise idle machine), the closed run went from 48.5 to 41.4 ns and from 835 to 684
+CPU-seconds, and the bench from 1,352 to 1,080 CPU-seconds and from 22.7 to 14.4 minutes with the runs side by
+side. Wander read 1.595 and 1.567 ps, spur −48.75 dBc both times, power 0.5255 and 0.5256 mW, model error 13.06
+and 12.91%, and the output phase of each period agreed within 0.03 ps from the second period on. The start error
+went from −28.4° to −30.1°, nearer the 30° that the bench aims at, because the whole top no longer runs 8 ns with
+loads that the start run leaves out.
 
 ## Bench failures met on the way
 
