@@ -189,7 +189,9 @@ stand in ``signoff/pending``.
        A third cut took the frame counter to 226 (every output edge from one window-phase flop) and the clock
        mux from 78 to 55 (one TSPC flop on the ring side), while the PFD's late bit added 26, so the top has 729,
        still above the plan's 700, and the frame counter above its 180 (open). The first reference edge now
-       comes on the third divider edge, after the ring and its bias settle.
+       comes on the third divider edge, after the ring and its bias settle. The whole top starts 1.2 ns before
+       that edge from the last start run's node voltages (41.4 ns against 48.5 ns at tt), and the PDR kicks,
+       the settling run and the replay's block runs go on beside the other runs.
      - The ``loop`` bench prints ``cpu_s``, the CPU of its start and closed runs and the rate; the README's CPU
        table comes from CI.
    * - L1-3
