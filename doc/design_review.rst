@@ -280,5 +280,7 @@ stand in ``signoff/pending``.
      - Every command bench prints ``cpu_s`` and the README prices every run from CI's own figures, faults
        included. In the CI run of revision c1ff97b the ``loop`` bench took 27 to 29 CPU-minutes a corner, the
        ``model`` bench 7.4 to 7.9 and the whole ``.ci/run`` 43.7 minutes. The run of b71b544, with the same
-       decks on a slower machine, took 36 to 37, 9.7 to 10.2 and 56.3 minutes (open, pending part-cpu-margin).
+       decks on a slower machine, took 36 to 37, 9.7 to 10.2 and 56.3 minutes. With the closed run started
+       1.2 ns before its first edge from the start run's state and the independent runs side by side, the CI
+       run of 073e6f4 took 19 to 22 CPU-minutes a loop, 5.3 to 5.8 a model bench and 24.7 minutes in all.
      - README CPU table.

@@ -30,7 +30,7 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 Every transistor figure below comes from the schematic (ngspice on the xschem netlists, junction areas on every
 device and estimated wire loads of 0.15 fF a net), and the model rows from the real-number model built from that
-corner's block runs, all in the CI run of this revision (`signoff run` on a clean clone). Nothing is drawn on
+corner's block runs, all in the CI run of revision 073e6f4 (`signoff run` on a clean clone). Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and
 ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 °C.
 
@@ -42,11 +42,11 @@ ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 �
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.89 | 1.78 | 2.24 | `model` bench, model |
 | phase_margin | ≥ 45° | 70.6 | 69.9 | 72.1 | `model` bench, model |
 | lock_time | ≤ 25 µs | 18.2 | 19.0 | 17.1 | `model` bench, cold start from band 31 at ±56 trim codes, model |
-| lock_typical | ≤ 10 ps | 1.60 ps | | | `loop` bench, ten-period transistor run, schematic |
-| lock_corners | ≤ 10 ps | 1.60 ps | 2.31 ps | 1.81 ps | `loop` bench, schematic |
+| lock_typical | ≤ 10 ps | 1.57 ps | | | `loop` bench, ten-period transistor run, schematic |
+| lock_corners | ≤ 10 ps | 1.57 ps | 2.32 ps | 1.82 ps | `loop` bench, schematic |
 | ref_spur | ≤ −32 dBc | −48.8 | −44.0 | −50.4 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
 | power | ≤ 8 mW | 0.53 mW | | | `loop` bench, analog top over the last eight periods, schematic |
-| model_agreement | ≤ 20% | 13.1% | 21.8%, missed | 10.7% | `loop` bench, model replay against the transistor run |
+| model_agreement | ≤ 20% | 12.9% | 20.05%, missed | 9.4% | `loop` bench, model replay against the transistor run |
 | mux_min_pulse | ≥ 40% | 49.8% | 49.3% | 49.4% | `mux` deck, schematic |
 | lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
 | logic_reset | 0 | 0 | | | `logic` bench, RTL |
@@ -60,11 +60,12 @@ bench, inside the 25 to 75% we aim for). The model's own checks (codes within ra
 CAL_FAIL only where a case expects it) found no failure at any corner. Rows not met or not built yet stand in
 `signoff/pending`, which CI prints.
 
-The `loop` bench's ten-period transistor runs (schematic, CI run of revision c1ff97b) started 28° (tt), 24° (ss) and 28° (ff) before the lock point, the side the measured PDR
-pulls back harder. At tt the output phase against the reference was +19.8 ps in the first period, −2.5 ps in the
-second and within ±0.9 ps after that; the model's replay of the same start removed about the same share of the
-error with its first kick (1.00 against 1.13 on transistors). Every period of every run held exactly 16 output cycles.
-The alternation of about 1.4 ps (tt), 2.2 ps (ss) and 1.4 ps (ff) from one period to the next is the two flip directions of the
+The `loop` bench's ten-period transistor runs (schematic, CI run of revision 073e6f4) started 30° (tt), 26° (ss)
+and 31° (ff) before the lock point, the side the measured PDR pulls back harder. At tt the output phase against the
+reference was +20.9 ps in the first period, −2.5 ps in the second and within ±0.9 ps after that; the model's replay
+of the same start removed about the same share of the error with its first kick (0.99 against 1.12 on
+transistors). Every period of every run held exactly 16 output cycles.
+The alternation of about 1.4 ps (tt), 2.2 ps (ss) and 1.3 ps (ff) from one period to the next is the two flip directions of the
 CSCS (R2-3 in doc/design_review.rst), and it sets the wander. The FTL took four decisions in each run. The free-running
 offset at the run's code was only +0.06 MHz (tt), −0.17 MHz (ss) and −0.28 MHz (ff), which is 0.06 to 0.28 ps of
 EN width, well below a trim step of 0.81 ps at tt, so the decisions dither (one of four lowered the code at tt,
@@ -141,35 +142,39 @@ error. Each figure names its run.
 
 ## CPU time
 
-Measured in the CI run of revision c1ff97b on a clean clone, one ngspice thread a run, with 8 cores shared by every
-bench. The analog top has 729 BSIM-CMG instances and the closed run went at 0.047 ns (tt), 0.047 ns (ss) and
-0.044 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
-transistor run would take about an hour a corner and the loop uses the specification's fallback.
+Measured in the CI run of revision 073e6f4 on a clean clone, one ngspice thread a run, with 8 cores shared by every
+bench. The analog top has 729 BSIM-CMG instances and the closed run went at 0.058 ns (tt), 0.061 ns (ss) and
+0.054 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
+transistor run would take about an hour a corner and the loop uses the specification's fallback. The loop and
+model benches run their independent decks side by side (the PDR kicks four at a time, the replay's block runs
+beside the closed run), so a bench can hold more than the one core that signoff gives it while it runs. Each
+figure below is the CPU time of every run the bench made, added up.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 227 to 257 s |
-| pdr | 1 (ss) | 483 s |
-| fine_dac | 3 (16 seeds each) | 37 s (tt), 34 s (ss), 35 s (ff) |
+| dco | 6 (3 corners × 2 temperatures) | 161 to 193 s |
+| pdr | 1 (ss) | 368 s |
+| fine_dac | 3 (16 seeds each) | 35 s (tt), 31 s (ss), 34 s (ff) |
 | mux | 3 | the deck prints no CPU time |
-| model | 3 | 473 s (tt), 444 s (ss), 449 s (ff) |
-| loop | 3 | 1,652 s (tt), 1,626 s (ss), 1,726 s (ff); of which start runs 117 to 127 s and the closed run 1,031 to 1,104 s |
-| logic | 1 | 137 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 544 s (tt), 540 s (ss), 550 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 171 s |
+| model | 3 | 347 s (tt), 319 s (ss), 315 s (ff) |
+| loop | 3 | 1,203 s (tt), 1,164 s (ss), 1,291 s (ff); of which start runs 112 to 123 s and the closed run 674 to 769 s |
+| logic | 1 | 116 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 286 s (tt), 290 s (ss), 290 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 91 s |
 
-The loop bench sets CI's length, and signoff runs the faults after the rows (33.1 minutes for the rows, 9.3 for
-the faults). That whole `.ci/run` with an empty HOME took 43.7 minutes and ended SIGNOFF OPEN, against an aim of
-30 and a ceiling of 45. Every loop run stayed within its budget of 30 CPU-minutes and every model run within 10.
-The results above come from the same run.
+In this run signoff started the `dco`, `pdr` and `model` benches first, in the order of the locked rows, so the
+loop benches started 3.3 to 3.7 minutes in, as the first `dco` runs ended, and they set the length of the rows
+(21.6 minutes). The faults follow the rows and took
+2.3 minutes. The whole `.ci/run` with an empty HOME took 24.7 minutes and ended SIGNOFF OPEN with exit code 0,
+against an aim of 30 and a ceiling of 45. The loop bench took 19 to 22 CPU-minutes a corner against its budget of
+30, and the model bench 5.3 to 5.8 against 10. The results above come from the same run.
 
-The next revision, b71b544, changed only how the benches write their decks (the decks came out byte for byte the
-same) and its tests. Its `.ci/run` on a clean clone printed every figure of the run above unchanged, but every
-bench took 20 to 35% more CPU for the same simulation (`dco` 274 to 324 s, `model` 583 to 611 s, `loop` 2,148 to
-2,240 s with the closed run at 0.034 to 0.036 ns a CPU-second), so the machine ran slower. The loop bench then
-took 36 to 37 CPU-minutes a corner, past its budget of 30, and the whole run took 56.3 minutes (45.3 for the
-rows, 9.4 for the faults), past the ceiling of 45. It ended SIGNOFF OPEN with exit code 0. The loop bench has no
-margin against such a change, which stands in `signoff/pending` (part-cpu-margin).
+The CI run of revision c1ff97b took 27 to 29 CPU-minutes a loop and 43.7 minutes in all, and the run of b71b544,
+with the same decks on a machine that ran every bench 20 to 35% slower, 36 to 37 CPU-minutes a loop and 56.3
+minutes. The loop's closed run now starts 1.2 ns before its first reference edge from the start run's state instead
+of 8 ns before it from rest (doc/notes/loop.md), which took about 15% off its CPU, and the runs side by side
+took the loop bench's time in CI from about 28 to about 17 minutes. A machine 35% slower than this run's would
+still keep the loop within 30 CPU-minutes and CI within 35 minutes.
 
 ## Faults
 
