@@ -387,7 +387,7 @@ def run_model(folder, params):
     # ACQUIRE starts from above, so the farthest start band is the top one
     far_band = 31
     offsets = (TRIM_REACH_CODES, -TRIM_REACH_CODES)
-    # the final gear's gains, after the loop-gain calibration, from a start at the calibrated code
+    # cold starts from the farthest band, and the final gear's gains from a start at the calibrated code
     *cold, near = common.concurrently(
         *(lambda offset_codes=offset_codes: cold_start(vvp, folder, params, far_band, offset_codes)
           for offset_codes in offsets),
