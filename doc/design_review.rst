@@ -284,3 +284,29 @@ stand in ``signoff/pending``.
        1.2 ns before its first edge from the start run's state and the independent runs side by side, the CI
        run of 073e6f4 took 19 to 22 CPU-minutes a loop, 5.3 to 5.8 a model bench and 24.7 minutes in all.
      - README CPU table.
+
+Review of the logic-and-model landing
+-------------------------------------
+
+The second landing was reviewed the same way. Only the findings that work so far has reached are listed here.
+The others are open and stand in ``signoff/pending`` or are still to be taken up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L2-5
+     - CI took 43.7 and 56.3 minutes against 45, with the ``loop`` bench at 27 to 37 CPU-minutes a corner,
+       before the trim bench, the jitter estimate and a third fault are added.
+     - medium
+     - The closed run starts 1.2 ns before its first reference edge from the start run's state, and the
+       ``loop`` and ``model`` benches run their independent decks side by side. The CI run of 073e6f4 took
+       24.7 minutes, the ``loop`` bench 19 to 22 CPU-minutes and the ``model`` bench 5.3 to 5.8. The trim
+       bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
+       (open).
+     - README CPU table, from CI.
