@@ -16,7 +16,7 @@ behavioural loop: TRACK at 4.0 GHz (N = 16) from calibrated codes, ring 30 degre
 
 .param vdd=0.7
 .param f_ref=250e6 t_ref=1n
-.param n_div=16 preset_band=16 preset_fine=128
+.param n_div=16 preset_band=16 preset_fine=128 preset_trim=0
 .param f_out={n_div*f_ref}
 
 * Free ring 2 MHz fast at the preset codes
@@ -56,19 +56,19 @@ Cref ref_in 0 2f
 * would take for vectors inside the logic's bridges.
 Xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0
-+ inj_en align mode_trim trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ inj_en align mode_trim trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + sel_pll ref_dead fb_clk early late dec div16_clk datum_inject_analog
 Cclock_tree clk_out 0 20f
 Vsel_pll sel_pll 0 {vdd}
 Vref_dead ref_dead 0 0
 
-* Logic: straight to TRACK from the preset codes, trim 0
+* Logic: straight to TRACK from the preset codes
 Xlogic vdd 0 logic_clock ref_in rst_n early dec late start_track nsel1 nsel0
 + preset_band4 preset_band3 preset_band2 preset_band1 preset_band0
 + preset_fine7 preset_fine6 preset_fine5 preset_fine4 preset_fine3 preset_fine2 preset_fine1 preset_fine0
-+ preset_trim6 preset_trim5 preset_trim4 preset_trim3 preset_trim2 preset_trim1 preset_trim0
++ preset_trim7 preset_trim6 preset_trim5 preset_trim4 preset_trim3 preset_trim2 preset_trim1 preset_trim0
 + band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 dither2 dither1 dither0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 dither2 dither1 dither0
 + inj_en align mode_trim state2 state1 state0 datum_inject_logic
 Vrst rst_n 0 PWL(0 0 0.3n 0 0.32n {vdd})
 Vboot boot 0 PWL(0 0 10p 0 25p {vdd} 40p {vdd} 55p 0)
@@ -90,13 +90,16 @@ Vpf3 preset_fine3 0 {vdd*(floor(preset_fine/8)-2*floor(preset_fine/16))}
 Vpf2 preset_fine2 0 {vdd*(floor(preset_fine/4)-2*floor(preset_fine/8))}
 Vpf1 preset_fine1 0 {vdd*(floor(preset_fine/2)-2*floor(preset_fine/4))}
 Vpf0 preset_fine0 0 {vdd*(floor(preset_fine/1)-2*floor(preset_fine/2))}
-Vpt6 preset_trim6 0 0
-Vpt5 preset_trim5 0 0
-Vpt4 preset_trim4 0 0
-Vpt3 preset_trim3 0 0
-Vpt2 preset_trim2 0 0
-Vpt1 preset_trim1 0 0
-Vpt0 preset_trim0 0 0
+* The trim preset is two's complement, taken as 0 to 255 here
+.param trim_bits={preset_trim-256*floor(preset_trim/256)}
+Vpt7 preset_trim7 0 {vdd*(floor(trim_bits/128)-2*floor(trim_bits/256))}
+Vpt6 preset_trim6 0 {vdd*(floor(trim_bits/64)-2*floor(trim_bits/128))}
+Vpt5 preset_trim5 0 {vdd*(floor(trim_bits/32)-2*floor(trim_bits/64))}
+Vpt4 preset_trim4 0 {vdd*(floor(trim_bits/16)-2*floor(trim_bits/32))}
+Vpt3 preset_trim3 0 {vdd*(floor(trim_bits/8)-2*floor(trim_bits/16))}
+Vpt2 preset_trim2 0 {vdd*(floor(trim_bits/4)-2*floor(trim_bits/8))}
+Vpt1 preset_trim1 0 {vdd*(floor(trim_bits/2)-2*floor(trim_bits/4))}
+Vpt0 preset_trim0 0 {vdd*(floor(trim_bits/1)-2*floor(trim_bits/2))}
 
 .options method=trap xtrtol=7
 .save v(ref_in) v(clk_out) v(xdut.inj_p) v(xdut.xdco.offset)

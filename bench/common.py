@@ -124,28 +124,81 @@ def measures(log, names):
     return values
 
 
-def dco_at_code(band, fine, load_supply):
-    """The DCO at one code, its bits through 1 kOhm, with the loads that the top puts on stage 2.
+# the leaves that p2 and n2 drive in the top, and their input pins
+STAGE_TWO_LOADS = (("divider_input", "fb_divider", "clk", "p2"), ("counter_input", "pwc_counter", "clk", "p2"),
+                   ("buffer_input", "out_buffer", "in", "n2"))
 
-    p2 clocks the feedback divider and the PWC's frame counter, each through a 2-fin inverter. n2 feeds the
-    output buffer, which a 2-fin inverter stands for here: the buffer's self-biased chain sits at mid-rail while
-    the ring's swing is small in the low bands, and there it stopped the tuning sweep with a time step too small.
+
+def _elements(netlist, cell):
+    body = re.search(rf"(?msi)^\.subckt {cell} .*?$(.*?)^\.ends", netlist)
+    if not body:
+        raise SimulationFailed(f"the netlist holds no {cell}")
+    devices, passives = [], []
+    for line in body[1].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        if words[0][0].upper() == "N":
+            devices.append(words)
+        elif words[0][0].upper() in "RC":
+            passives.append(words)
+        else:
+            raise SimulationFailed(f"{cell}: no input copy for the element {words[0]}")
+    return devices, passives
+
+
+def _through_passives(nets, passives):
+    nets = set(nets)
+    while True:
+        grown = nets | {net for words in passives for net in words[1:3] if {words[1], words[2]} & nets} - {"0"}
+        if grown == nets:
+            return nets
+        nets = grown
+
+
+def input_stages(netlist, cell, pin, name):
+    """An exact copy of the first two stages behind a leaf's input pin, as subcircuit name (vdd vss in).
+
+    Stage one is every device gated by the pin or by a net that a resistor or capacitor joins to it, stage two
+    every device gated by what stage one drives. A net of stage two that leads further into the leaf (the
+    source of a stacked device) is tied to vss, and each kept net keeps its wire load.
     """
+    devices, passives = _elements(netlist, cell)
+    first_nets = _through_passives({pin}, passives)
+    first = [words for words in devices if words[2] in first_nets]
+    second_nets = _through_passives({words[1] for words in first}, passives) - first_nets
+    second = [words for words in devices if words[2] in second_nets and words not in first]
+    if not first or not second:
+        raise SimulationFailed(f"{cell}: no two stages behind {pin}")
+    kept = first_nets | second_nets | {words[1] for words in second} | {"vdd", "vss"}
+    rename = {pin: "in"}
+    lines = [f".subckt {name} vdd vss in"]
+    for words in first + second:
+        nets = [rename.get(net, net if net in kept else "vss") for net in words[1:5]]
+        lines.append(" ".join([words[0], *nets, *words[5:]]))
+    for words in passives:
+        if {words[1], words[2]} <= kept | {"0"}:
+            lines.append(" ".join([words[0], *(rename.get(net, net) for net in words[1:3]), *words[3:]]))
+    return "\n".join(lines + [".ends"])
+
+
+def stage_two_loads(netlist, supply="vdd"):
+    """Subcircuits of the real input stages that the divider, the frame counter and the output buffer put on
+    p2 and n2, and the lines that place them on supply."""
+    subckts, lines = [], []
+    for name, cell, pin, node in STAGE_TWO_LOADS:
+        subckts.append(input_stages(netlist, cell, pin, f"{name}_stages"))
+        lines.append(f"x{name} {supply} 0 {node} {name}_stages")
+    return "\n".join(subckts), "\n".join(lines)
+
+
+def dco_at_code(band, fine, netlist, load_supply):
+    """The DCO at one code, its bits through 1 kOhm, with the input stages that the top puts on p2 and n2, those
+    on load_supply."""
     drive = []
     for bus, value, width in (("band", band, 5), ("fine", fine, 8)):
         for index in reversed(range(width)):
             drive.append(f"r{bus}{index} {'vdd' if (value >> index) & 1 else '0'} {bus}{index} 1k")
     ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
-    return "\n".join([
-        *drive,
-        f"xdco vdd 0 {ports} p1 n1 p2 n2 dco",
-        "",
-        ".subckt load_inverter in supply",
-        "Np out in supply supply pmos_lvt l=20n nfin=2",
-        "Nn out in 0 0 nmos_lvt l=20n nfin=2",
-        "Cw out 0 {wire_cap}",
-        ".ends",
-        f"xdivider_input p2 {load_supply} load_inverter",
-        f"xcounter_input p2 {load_supply} load_inverter",
-        f"xbuffer_input n2 {load_supply} load_inverter",
-    ])
+    subckts, loads = stage_two_loads(netlist, load_supply)
+    return "\n".join([*drive, f"xdco vdd 0 {ports} p1 n1 p2 n2 dco", "", subckts, loads])

@@ -19,7 +19,9 @@ KDCO_SPAN = 16
 SETTLE_NS = 1.5
 CYCLES = 3
 FINE_CYCLES = 8
-MAX_STEP_PS = 5.0
+# 50 steps a cycle up to 8 GHz; at 5 ps the top bands read 10 to 40 MHz low
+MAX_STEP_PS = 2.5
+RETRY_STEP_PS = 1.25
 SLOWEST_HZ = 1.6e9
 
 # random starts of the ring, judged over the last part of each run
@@ -39,8 +41,9 @@ RING_START = ".ic v(p1)=0.4 v(n1)=0 v(p2)=0 v(n2)=0.4"
 
 
 def deck(ctx, band, fine, stop_ns, max_step_ps, cycles, initial=None, measures=True):
-    # Every node gets 1 TOhm to ground, so the operating point is defined where a DAC cell is switched off.
-    # At 1 GOhm the first time point after a random start failed once (ff, 125 C, seed 7).
+    # Every node gets 1 GOhm to ground for a defined operating point. With the old band DAC of switched PMOS
+    # cells that failed one random start (ff, 125 C, seed 7) and 1 TOhm was used; with the resistor legs 1 TOhm
+    # failed the first time point of seed 4 at ff, -40 C.
     probe = f"""
 .meas tran t_start when v(p2)=v(n2) rise=1 td={SETTLE_NS}n
 .meas tran t_end when v(p2)=v(n2) rise={cycles + 1} td={SETTLE_NS}n
@@ -53,11 +56,11 @@ wrdata ring.txt v(p2,n2)
 .include {ctx.header}
 .include {ctx.netlist}
 .include spice/dco.sp
-.options method=trap rshunt=1e12
+.options method=trap rshunt=1e9
 
 vdd vdd 0 {{vdd}}
 vload vload 0 {{vdd}}
-{common.dco_at_code(band, fine, "vload")}
+{common.dco_at_code(band, fine, ctx.netlist.read_text(), "vload")}
 
 * the injection switch loads stage 1 whether it flips or not
 rinjp vdd inj_p 1k
@@ -76,8 +79,17 @@ def _run(ctx, band, fine, folder, cycles=CYCLES):
     if key not in _measured:
         # leave room for every cycle of the slowest band after the settling time
         stop_ns = round(SETTLE_NS + (cycles + 1.5) / SLOWEST_HZ * 1e9, 2)
-        text = deck(ctx, band, fine, stop_ns, MAX_STEP_PS, cycles)
-        log = common.ngspice(text, Path(folder), f"band{band:02d}_fine{fine:03d}_{cycles}")
+        name = f"band{band:02d}_fine{fine:03d}_{cycles}"
+        try:
+            log = common.ngspice(deck(ctx, band, fine, stop_ns, MAX_STEP_PS, cycles), Path(folder), name)
+        except common.SimulationFailed as error:
+            # The ring's start from rest with its loads' input stages at mid-rail can stop trap (band 7, fine
+            # 255 at ff, -40 C, at a 5 ps ceiling); such a run is made again at half the ceiling.
+            if "Timestep too small" not in str(error):
+                raise
+            print(f"# {name}: trap stopped at the {MAX_STEP_PS:g} ps ceiling; run again at {RETRY_STEP_PS:g} ps",
+                  file=sys.stderr)
+            log = common.ngspice(deck(ctx, band, fine, stop_ns, RETRY_STEP_PS, cycles), Path(folder), f"{name}_fine")
         values = common.measures(log, ["t_start", "t_end", "idd"])
         period = (values["t_end"] - values["t_start"]) / cycles
         _measured[key] = (1.0 / period, -values["idd"] * ctx.vdd)

@@ -16,11 +16,17 @@ from logic_results import misses, parse_case, summarise  # noqa: E402
 MODEL_FILES = ["model_params.sv", "dco_model.sv", "injection_model.sv", "divider_model.sv", "pfd_model.sv",
                "pwc_model.sv", "datum_inject_model.sv"]
 
+# The comparator's offset sigma and the mean trim step of the PWC at ss, from the
+# pwc_offset bench over its 16 mismatch seeds (schematic, design run of the 8-bit trim).
+OFFSET_SIGMA = 8.18e-12
+TRIM_STEP = 0.689e-12
+# the logic's trim code, two's complement, checked against the logic by the testbench
+TRIM_WIDTH = 8
+TRIM_TOP = 2 ** (TRIM_WIDTH - 1) - 1
+
 # Block-model parameters of the bench. The logic has no corner, so these are
 # round numbers near the first landing's tt figures, chosen so that 3.5 to
 # 4.5 GHz lie inside the bands and band 0 reaches down to 2.3 GHz.
-TRIM_STEP = 0.9e-12
-OFFSET_SIGMA = 7.0e-12
 NOMINAL = {
     "ref_hz": 250e6,
     "dco_freq_hz": 4.0e9,
@@ -63,8 +69,8 @@ CASES = [
     ("cold_start", {}),
     ("trim_plus_4sigma", {"pwc_offset_s": 4.0 * OFFSET_SIGMA}),
     ("trim_minus_4sigma", {"pwc_offset_s": -4.0 * OFFSET_SIGMA}),
-    # one code past what +63 codes can cancel
-    ("trim_past_rail", {"pwc_offset_s": 64.0 * TRIM_STEP}),
+    # one code past what the top code can cancel
+    ("trim_past_rail", {"pwc_offset_s": (TRIM_TOP + 1) * TRIM_STEP}),
     ("ftl_rail_low", {}),
     ("ftl_rail_high", {}),
     # top code 4.29 GHz, so N = 18 can't be reached
@@ -103,8 +109,8 @@ def compile_bench(folder):
 def run_case(folder, name, changes):
     params = folder / f"params_{name}.txt"
     write_params(params, changes)
-    completed = subprocess.run(["vvp", "-n", "logic_bench.vvp", f"+model_params={params.name}", f"+case={name}"],
-                               cwd=folder, capture_output=True, text=True)
+    completed = subprocess.run(["vvp", "-n", "logic_bench.vvp", f"+model_params={params.name}", f"+case={name}",
+                                f"+trim_width={TRIM_WIDTH}"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(completed.stdout + completed.stderr)
     if completed.returncode != 0:
         raise RuntimeError(f"case {name}: vvp exited with {completed.returncode}")

@@ -38,6 +38,10 @@ module logic_bench;
   int  dco_band_cal;
   int  dco_fine_cal;
 
+  // the trim's width as the script sets its offsets, and its top code
+  int  trim_width;
+  int  trim_top;
+
   task automatic check(input string name, input bit ok, input string detail = "");
     checks++;
     if (ok) begin
@@ -118,13 +122,13 @@ module logic_bench;
   endtask
 
   task automatic start_loop(input logic [1:0] select, input logic [4:0] band_code,
-                            input logic [7:0] fine_code, input bit track);
+                            input logic [7:0] fine_code, input bit track, input int trim_code = 0);
     model.rst_n       = 1'b0;
     model.start_track = track;
     model.preset_nsel = select;
     model.preset_band = band_code;
     model.preset_fine = fine_code;
-    model.preset_trim = 7'd0;
+    model.preset_trim = trim_code;
     model.ref_enable  = 1'b1;
     #(4.0 * ref_period);
     model.rst_n = 1'b1;
@@ -201,6 +205,11 @@ module logic_bench;
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
+  endfunction
+
+  // the trim code as the registers' 8-bit trim fields hold it
+  function automatic logic [7:0] trim_field(input int code);
+    return 8'(code);
   endfunction
 
   function automatic int unknown_outputs();
@@ -490,7 +499,7 @@ module logic_bench;
       model.preset_nsel = 2'd1;
       model.preset_band = band_code;
       model.preset_fine = fine_code;
-      model.preset_trim = 7'd0;
+      model.preset_trim = '0;
       model.ref_enable  = 1'b1;
       #(10.0 * ref_period);
       unknown_during = unknown_outputs();
@@ -519,7 +528,7 @@ module logic_bench;
     #(2.0e6);
     if (expect_cal_fail) begin
       check("cal_fail_set", model.cal_fail === 1'b1);
-      check("trim_at_rail", $signed(model.trim) >= 62 || $signed(model.trim) <= -63,
+      check("trim_at_rail", int'($signed(model.trim)) >= trim_top - 1 || int'($signed(model.trim)) <= -trim_top,
             $sformatf("trim %0d", $signed(model.trim)));
       check("codes_known", unknown_outputs() == 0, $sformatf("state %0d, sel_pll %b", model.state, model.sel_pll));
       // a failed trim keeps trying in TRIM, never locks and leaves the output on the reference
@@ -553,7 +562,11 @@ module logic_bench;
     locked_codes(2'd1, band_code, fine_code);
     check("lock_code_has_two_spellings", band_code == 5'd16 && fine_code <= 8'd85,
           $sformatf("band %0d fine %0d", band_code, fine_code));
-    start_loop(2'd1, band_code, fine_code, 1'b1);
+    // The trim starts on the offset, as TRIM would leave it. A CODES write
+    // carries the trim's code but not its accumulator's fraction, and from a
+    // trim still walking in TRACK that step can hold the FTL's decisions to one
+    // sign for a whole decision run.
+    start_loop(2'd1, band_code, fine_code, 1'b1, int'(get("pwc_offset_s") / get("pwc_trim_step_s")));
     wait_lock(10e6, locked);
     check("locked_before_writes", locked);
     code_jumps      = 0;
@@ -574,9 +587,9 @@ module logic_bench;
           default: begin
             address = CODES;
             if (model.band == 5'd16)
-              value = {9'd0, model.trim, model.fine + 8'd160, 3'd0, 5'd15};
+              value = {8'd0, trim_field(int'($signed(model.trim))), model.fine + 8'd160, 3'd0, 5'd15};
             else
-              value = {9'd0, model.trim, model.fine - 8'd160, 3'd0, 5'd16};
+              value = {8'd0, trim_field(int'($signed(model.trim))), model.fine - 8'd160, 3'd0, 5'd16};
           end
         endcase
 
@@ -611,6 +624,7 @@ module logic_bench;
     logic [4:0]  band_code;
     logic [7:0]  fine_code;
     logic [31:0] data;
+    logic [31:0] value;
     bit          locked;
     int          waits;
 
@@ -676,6 +690,17 @@ module logic_bench;
     apb_write(CONTROL, 32'h0000_0001);
     #(20.0 * ref_period);
     check("bypass_cleared_returns_to_ring", model.sel_pll === 1'b1 && model.state === TRACK);
+
+    // a negative trim through CODES fills the whole trim field, sign bit included
+    value = {8'd0, 8'h9c, model.fine, 3'd0, model.band};
+    apb_write(CODES, value);
+    apb_read(CODES, data);
+    check("codes_trim_readback", data === value, $sformatf("%08h against %08h", data, value));
+    #(20.0 * ref_period);
+    apb_read(LIVE, data);
+    check("live_trim", magnitude(real'($signed(data[23:16])) + 100.0) <= 1.0
+          && magnitude(real'($signed(model.trim)) + 100.0) <= 1.0,
+          $sformatf("%08h against trim %0d", data, $signed(model.trim)));
   endtask
 
   // the FTL pushed to a rail by a free ring off by more than the fine range
@@ -900,7 +925,7 @@ module logic_bench;
     model.preset_nsel = 2'd1;
     model.preset_band = 5'd16;
     model.preset_fine = 8'd128;
-    model.preset_trim = 7'd0;
+    model.preset_trim = '0;
 
     ref_hz         = get("ref_hz");
     dco_freq_hz    = get("dco_freq_hz");
@@ -912,6 +937,11 @@ module logic_bench;
 
     if (!$value$plusargs("case=%s", case_name))
       $fatal(1, "logic_bench: no +case=NAME");
+    if (!$value$plusargs("trim_width=%d", trim_width))
+      $fatal(1, "logic_bench: no +trim_width=BITS");
+    if (trim_width != $bits(model.trim))
+      $fatal(1, "logic_bench: the script's trim is %0d bits and the logic's %0d", trim_width, $bits(model.trim));
+    trim_top = (1 << (trim_width - 1)) - 1;
 
     if (case_name == "lor_sweep")
       case_lor_sweep();

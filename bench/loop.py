@@ -56,9 +56,12 @@ ANALOG_INCLUDES = """.include "{header}"
 .include spice/datum_inject_analog.sp
 """
 
+# the trim code's width at the logic's ports and the top's
+TRIM_BITS = 8
+
 TOP = """xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0 inj_en align mode_trim
-+ trim6 trim5 trim4 trim3 trim2 trim1 trim0 sel_pll ref_dead fb_clk early late dec div16_clk {top}
++ {trims} sel_pll ref_dead fb_clk early late dec div16_clk {top}
 cclock_tree clk_out 0 20f
 vdd vdd 0 {vdd}
 """
@@ -70,16 +73,10 @@ DYNAMIC = {"fb_divider": "xdut.xfb_divider", "pfd_bb": "xdut.xpfd", "pwc_counter
 # the reference toggle starts in the state of the injection bench
 TOGGLE = {"state": 0, "state_b": 1, "data": 0, "first": 1, "twin": 1, "data_b": 1, "first_b": 0}
 
-# Blocks of the top that do not load the ring. The start run leaves them out and puts the frame counter's
-# input inverter on p2 in place of the whole PWC.
+# Blocks of the top that do not load the ring. The start run leaves them out and puts a copy of the frame
+# counter's input stages on p2 in place of the whole PWC.
 OFF_RING = ("xpfd", "xpwc", "xclk_mux")
-COUNTER_INPUT = """xcounter_input vdd vss p2 counter_input_load
-.subckt counter_input_load vdd vss in
-Np out in vdd vdd pmos_lvt l=20n nfin=2
-Nn out in vss vss nmos_lvt l=20n nfin=2
-Cw out vss {wire_cap}
-.ends
-"""
+COUNTER_INPUT = "xcounter_input vdd vss p2 counter_input_stages"
 
 SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en",
          "xdut.xdco.vbias", "late"]
@@ -111,7 +108,7 @@ def internal_nets(netlist, cell):
     return sorted(nets - ports - {"0", "vdd", "vss"})
 
 
-def start_subckt():
+def start_subckt(netlist):
     """The top without the blocks that do not load the ring, under its own name and with the same ports."""
     text = (common.ROOT / "spice" / "datum_inject_analog.sp").read_text()
     lines, dropping = [], False
@@ -122,13 +119,13 @@ def start_subckt():
             continue
         dropping = line.split()[0].lower() in OFF_RING if line.strip() else False
         if line.lower().startswith(".ends"):
-            lines.append(COUNTER_INPUT.split(".subckt")[0].strip())
+            lines.append(COUNTER_INPUT)
         if not dropping:
             lines.append(line)
     body = "\n".join(lines).replace(".subckt datum_inject_analog ", ".subckt datum_inject_start ")
     if body.count(".subckt datum_inject_start ") != 1 or "xcounter_input" not in body:
         raise common.SimulationFailed("spice/datum_inject_analog.sp does not have the expected subcircuit")
-    return body + "\n" + ".subckt" + COUNTER_INPUT.split(".subckt", 1)[1]
+    return body + "\n" + common.input_stages(netlist, "pwc_counter", "clk", "counter_input_stages")
 
 
 def start_state(ctx, whole):
@@ -228,17 +225,18 @@ def logic_block(ctx, codes, release):
     inputs = ["fb_clk", "div16_clk", "ref_clk", "rst_n", "early", "dec", "late", "start_track", "preset_nsel1",
               "preset_nsel0",
               *(f"preset_band{i}" for i in range(4, -1, -1)), *(f"preset_fine{i}" for i in range(7, -1, -1)),
-              *(f"preset_trim{i}" for i in range(6, -1, -1)), "pclk", "psel", "penable", "pwrite",
+              *(f"preset_trim{i}" for i in range(TRIM_BITS - 1, -1, -1)), "pclk", "psel", "penable", "pwrite",
               *(f"paddr{i}" for i in range(5, -1, -1)), *(f"pwdata{i}" for i in range(31, -1, -1))]
     outputs = [*(f"band{i}" for i in range(4, -1, -1)), *(f"fine{i}" for i in range(7, -1, -1)),
-               *(f"trim{i}" for i in range(6, -1, -1)), *(f"dither{i}" for i in range(2, -1, -1)),
+               *(f"trim{i}" for i in range(TRIM_BITS - 1, -1, -1)), *(f"dither{i}" for i in range(2, -1, -1)),
                "inj_en", "align", "mode_trim", "logic_nsel1", "logic_nsel0", "logic_sel_pll", "logic_ref_dead",
                *(f"prdata{i}" for i in range(31, -1, -1)), "pready", "lock", "lor", "cal_fail",
                "state2", "state1", "state0"]
     levels = [("start_track", 1), ("preset_nsel1", bits(NSEL, 2)[0]), ("preset_nsel0", bits(NSEL, 2)[1])]
     levels += [(f"preset_band{i}", b) for i, b in zip(range(4, -1, -1), bits(codes["band"], 5))]
     levels += [(f"preset_fine{i}", b) for i, b in zip(range(7, -1, -1), bits(codes["fine"], 8))]
-    levels += [(f"preset_trim{i}", b) for i, b in zip(range(6, -1, -1), bits(codes.get("trim", 0) & 0x7F, 7))]
+    levels += [(f"preset_trim{i}", b)
+               for i, b in zip(range(TRIM_BITS - 1, -1, -1), bits(codes.get("trim", 0) % 2 ** TRIM_BITS, TRIM_BITS))]
     # The loss-of-reference detector, the clock switch and the registers stay idle in this run, and the mux
     # takes its select from the sources below. div16_clk and pclk get one edge while rst_n is low, so the
     # flops of their domains take their reset, and the APB inputs are held low.
@@ -303,8 +301,9 @@ def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None, state=No
     return "\n".join([
         f"* {title}",
         ANALOG_INCLUDES.format(header=ctx.header, netlist=ctx.netlist),
-        "" if whole else start_subckt(),
-        TOP.format(vdd=ctx.vdd, top="datum_inject_analog" if whole else "datum_inject_start"),
+        "" if whole else start_subckt(ctx.netlist.read_text()),
+        TOP.format(vdd=ctx.vdd, top="datum_inject_analog" if whole else "datum_inject_start",
+                   trims=" ".join(f"trim{i}" for i in range(TRIM_BITS - 1, -1, -1))),
         reference_source(edges, ctx.vdd),
         logic_block(ctx, codes, release),
         initial_conditions(values),
@@ -595,10 +594,14 @@ def main():
         print(f"cpu_s = {common.cpu_seconds():.1f}")
         return
 
+    calibrated = dict(codes)
     codes, frequency, ring, fb, record, cpu_start = plan(ctx, codes)
     print(f"bias_kick_mv = {codes['bias_kick_mv']:.4f}")
     print(f"run_band = {codes['band']}")
     print(f"run_fine = {codes['fine']}")
+    # how far the start runs on the whole ring and its loads moved the calibrated code, in fine steps
+    moved = (codes["band"] - calibrated["band"]) * codes["band_codes"] + codes["fine"] - calibrated["fine"]
+    print(f"retune_codes = {abs(moved):.1f}")
     print(f"free_offset_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
 
     # The settling run and the block runs of the model's replay need nothing from the closed run, so they go

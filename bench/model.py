@@ -30,9 +30,9 @@ RTL = common.ROOT / "rtl"
 RELEASE = 0.5e-6
 COLD_STOP = 40e-6
 LOCK_HOLD = 2e-6
-# The largest comparator offset the cold start carries: 7/8 of the trim's positive reach, the most the
-# trim can cancel and still dither clear of its rail.
-TRIM_REACH_CODES = 56
+# The largest comparator offset the cold start carries is 7/8 of the trim's positive reach, the most the
+# trim can cancel and still dither clear of its rail (trim_reach_codes).
+REACH_SHARE = 7 / 8
 
 # two-inverter driver behind 1k
 DRIVER = """.subckt drive in out vdd vss
@@ -173,20 +173,27 @@ def late_window(ctx):
     return (low + high) / 2
 
 
-def pwc_level():
-    """The PWC level of spice/pwc.sp with its slot counter taken out, so the slots can be driven.
+def pwc_level(text=None):
+    """The PWC level of spice/pwc.sp (or of text) with its slot counter taken out, so the slots can be driven,
+    and its trim ports, MSB first.
 
     Everything else in the level, the comparator's connection included, stays as written.
     """
-    text = (common.ROOT / "spice" / "pwc.sp").read_text()
+    if text is None:
+        text = (common.ROOT / "spice" / "pwc.sp").read_text()
+    # continuation lines joined, since a wider trim can wrap the port list
+    text = re.sub(r"\n[ \t]*\+", " ", text)
     found = re.search(r"(?msi)^\.subckt pwc (.*?)$(.*?)^\.ends", text)
     if not found:
         raise common.SimulationFailed("spice/pwc.sp holds no pwc subcircuit")
     ports = found[1].split()
     trims = [port for port in ports if port.lower().startswith("trim[")]
+    if len(trims) < 2 or [port.lower() for port in trims] != [f"trim[{bit}]" for bit in range(len(trims) - 1, -1, -1)]:
+        raise common.SimulationFailed(f"spice/pwc.sp: trim ports {' '.join(trims) or 'missing'}, not trim[N-1] "
+                                      "down to trim[0]")
     body = [line for line in found[2].splitlines() if not line.lower().startswith("xcounter ")]
-    if len(body) != len(found[2].splitlines()) - 1 or len(trims) != 7:
-        raise common.SimulationFailed("spice/pwc.sp: no single counter instance, or not seven trim bits")
+    if len(body) != len(found[2].splitlines()) - 1:
+        raise common.SimulationFailed("spice/pwc.sp: no single counter instance")
     text = "\n".join(body)
     for net in ("en_a", "en_b", "strobe", "reset", "dec"):
         if not re.search(rf"\b{net}\b", text):
@@ -204,19 +211,25 @@ def pulse_source(name, starts, widths):
     return f"{name} 0 PWL({' '.join(points)})"
 
 
-def pwc_figures(ctx):
-    """Offset, trim step and the decision sign of the PWC level, with the slots driven as widths."""
-    level, trims = pwc_level()
-    frames = len(PWC_FRAMES)
-    starts = [4 * k for k in range(frames)]
-    sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in PWC_FRAMES]),
-               pulse_source("vsb src_b", [s + 2 for s in starts], [b for _, b, _ in PWC_FRAMES])]
-    drivers, nets = [], []
-    for bit in range(6, -1, -1):
+def trim_bits(text=None):
+    """Width of the trim code at the ports of the PWC level."""
+    return len(pwc_level(text)[1])
+
+
+def trim_reach_codes(bits):
+    """The largest comparator offset the cold starts carry, in trim codes, for a trim of that many bits."""
+    return int(REACH_SHARE * 2 ** (bits - 1))
+
+
+def trim_sources(bits):
+    """Sources, drivers and nets of the trim bits, MSB first, stepping through the codes of PWC_FRAMES in two's
+    complement."""
+    sources, drivers, nets = [], [], []
+    for bit in range(bits - 1, -1, -1):
         points = ["0 0"]
         level_now = 0
         for k, (_, _, code) in enumerate(PWC_FRAMES):
-            value = (code & 0x7F) >> bit & 1
+            value = (code % 2 ** bits) >> bit & 1
             if value != level_now:
                 edge = 4 * k + 0.2
                 high_before, high_after = ("{vdd}" if level else "0" for level in (level_now, value))
@@ -225,6 +238,18 @@ def pwc_figures(ctx):
         sources.append(f"vt{bit} src_t{bit} 0 PWL({' '.join(points)})")
         drivers.append(f"xdt{bit} src_t{bit} trim{bit} vdd 0 drive")
         nets.append(f"trim{bit}")
+    return sources, drivers, nets
+
+
+def pwc_figures(ctx):
+    """Offset, trim step and the decision sign of the PWC level, with the slots driven as widths."""
+    level, trims = pwc_level()
+    frames = len(PWC_FRAMES)
+    starts = [4 * k for k in range(frames)]
+    sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in PWC_FRAMES]),
+               pulse_source("vsb src_b", [s + 2 for s in starts], [b for _, b, _ in PWC_FRAMES])]
+    trim_levels, drivers, nets = trim_sources(len(trims))
+    sources += trim_levels
     measures = []
     for k in range(frames):
         measures += [f".meas tran va{k} find v(xlevel.va) at={4 * k + 2.95:.2f}n",
@@ -386,7 +411,11 @@ def run_model(folder, params):
 
     # ACQUIRE starts from above, so the farthest start band is the top one
     far_band = 31
-    offsets = (TRIM_REACH_CODES, -TRIM_REACH_CODES)
+    bits = trim_bits()
+    reach = trim_reach_codes(bits)
+    offsets = (reach, -reach)
+    print(f"# cold starts carry offsets of {reach} trim codes either way, 7/8 of the reach of the PWC level's "
+          f"{bits}-bit trim")
     # cold starts from the farthest band, and the final gear's gains from a start at the calibrated code
     *cold, near = common.concurrently(
         *(lambda offset_codes=offset_codes: cold_start(vvp, folder, params, far_band, offset_codes)

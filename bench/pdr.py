@@ -43,7 +43,7 @@ vdd vdd 0 {{vdd}}
 vinj vinj 0 {{vdd}}
 
 * the loads that the top puts on stage 2
-{common.dco_at_code(band, fine, "vdd")}
+{common.dco_at_code(band, fine, ctx.netlist.read_text(), "vdd")}
 
 * reference through its source resistance, injection enabled
 vref ref_source 0 {reference}

@@ -300,6 +300,30 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
      - Severity
      - Fix
      - Test or run
+   * - L2-1
+     - At 10 mV on every instance the trim could not cancel the comparator at ss. Each StrongARM input was one
+       8-fin instance, about 14 mV for the pair or 26.7 ps at ss, and the 7-bit trim reached 2.1 sigma. The
+       PWC notes had planned 10 mV divided by the square root of the fins for a merged device.
+     - high
+     - One mismatch rule in every bench: 10 mV on each instance as drawn, stated in the README. The StrongARM's
+       inputs are four 2-fin units a side, the integrators' mirror and the trim DAC's cascodes are units, and
+       the trim is an 8-bit DAC of resistor legs in offset binary, monotonic by construction, with a step of
+       0.69 to 0.72 ps.
+     - ``pwc_offset`` bench over 16 seeds at tt and ss, row ``trim_reach`` (at least 4 sigma): 13.1 sigma at
+       tt and 9.3 at ss, sigma 6.1 and 8.2 ps, every seed monotonic (design runs; doc/notes/pwc.md). The
+       trim bench's ``residual_offset`` is not built yet.
+   * - L2-2
+     - The band DAC left gaps that no code reached: worst overlap -487% of the fine range at tt, 14 of 16
+       seeds with a gap, and the fine range moved by 24 to 36% from seed to seed.
+     - high
+     - Band and fine legs of ideal resistors on one follower and one 1:4 mirror, with the switches' on-resistance
+       at about 5% of a band leg and 1% of a fine leg, and the bias, follower and mirror drawn as units with
+       source degeneration, so an offset scales band and fine alike and the range moves little. The band DAC has
+       a vss port and no inverters.
+     - ``fine_dac`` bench over 16 seeds at every corner, rows ``band_overlap_mismatch`` (at least 10%) and
+       ``range_mismatch`` (3.5 and 4.5 GHz inside the worst seed's range on the nominal curve): worst overlap
+       32.0 to 32.1%, range margin 255 to 614 MHz (design runs; doc/notes/dco.md). ``dco`` bench: overlap
+       31.5 to 32.2%, top code 5.067 GHz at ss, 125 C and bottom code 3.098 GHz at ff, 125 C.
    * - L2-5
      - CI took 43.7 and 56.3 minutes against 45, with the ``loop`` bench at 27 to 37 CPU-minutes a corner,
        before the trim bench, the jitter estimate and a third fault are added.
@@ -310,3 +334,48 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
        (open).
      - README CPU table, from CI.
+   * - L2-10
+     - A trim wider than 7 bits, walked one code a decision after the 64-frame coarse gear, would take 4.5 µs
+       for 127 codes and set CAL_FAIL at four times TRIM's budget on a part the DAC can trim.
+     - minor
+     - TRIM starts with a binary search of the trim code, MSB first, then a coarse gear of one code a decision
+       until its first reversal, then the 1/8-code gear; its budget is 2 x (width + 2^(width-3) + 40) periods,
+       160 periods at 8 bits, and CAL_FAIL comes at four times that.
+     - RTL testbench over every offset of the 8-bit range (TRIM within 45 periods, 94 with 0.5 code of noise);
+       logic bench ``trim_plus_4sigma``, ``trim_minus_4sigma`` (the ``pwc_offset`` bench's sigma at ss) and
+       ``trim_past_rail``; the model bench's cold start at 7/8 of the trim's reach (``lock_time``).
+   * - L2-11
+     - The tuning, calibration and PDR decks loaded stage 2 with 2-fin inverters, so the calibration read the
+       ring 30 MHz fast at tt and the start runs retuned the code by 47 fine steps.
+     - medium
+     - Those decks, and the loop's start runs, carry exact copies of the first two stages behind the inputs of
+       the divider, the frame counter and the output buffer, taken from their leaves at run time.
+     - ``loop`` bench, project row ``calibration_agreement`` (``retune_codes`` at most 8) at every corner.
+
+Review of the revised plan
+--------------------------
+
+The plan revised after the logic-and-model landing was reviewed once more by reading and hand calculation. Two of
+its findings reach the design beyond the rows above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A band step of 0.8 of the fine range grows by only a quarter before a gap opens, so with one 10 mV draw a
+       bit even 5% of gm/Id error leaves gaps in about 40% of seed-corners, and drawn units only bring that to
+       18%.
+     - serious
+     - Band weights are ratios of the kit's ideal resistors into the mirror that the fine DAC shares (L2-2).
+     - As L2-2.
+   * - V5
+     - A 9-bit trim walked one code a decision takes past four times TRIM's budget.
+     - minor
+     - As L2-10. The trim is 8 bits, and its search and budget scale with the width.
+     - As L2-10.

@@ -5,8 +5,10 @@
 // the parameter file, and the model prints its events and figures one a line for the bench to read.
 // With OWN_CASE at 0 a testbench around the model drives the reference, reset, straps and APB through
 // hierarchical names instead, and the model reads no case entry, runs no check and never ends the run.
+// TRIM_WIDTH is the logic's trim code width, passed down to the logic and the PWC.
 module datum_inject_model #(
-  parameter bit OWN_CASE = 1'b1
+  parameter bit OWN_CASE   = 1'b1,
+  parameter int TRIM_WIDTH = 8
 );
 
   import model_params::*;
@@ -31,7 +33,7 @@ module datum_inject_model #(
   logic [1:0]  preset_nsel;
   logic [4:0]  preset_band;
   logic [7:0]  preset_fine;
-  logic [6:0]  preset_trim;
+  logic [TRIM_WIDTH-1:0] preset_trim;
   logic        pclk = 1'b0;
   logic        psel = 1'b0;
   logic        penable = 1'b0;
@@ -67,7 +69,7 @@ module datum_inject_model #(
   // logic
   logic [4:0]  band;
   logic [7:0]  fine;
-  logic [6:0]  trim;
+  logic [TRIM_WIDTH-1:0] trim;
   logic [2:0]  dither;
   logic        inj_en;
   logic        align;
@@ -138,7 +140,9 @@ module datum_inject_model #(
     .late    (late)
   );
 
-  pwc_model pwc (
+  pwc_model #(
+    .TRIM_WIDTH (TRIM_WIDTH)
+  ) pwc (
     .align     (align),
     .mode_trim (mode_trim),
     .inj_en    (inj_en),
@@ -148,7 +152,9 @@ module datum_inject_model #(
     .dec       (dec)
   );
 
-  datum_inject_logic logic_top (
+  datum_inject_logic #(
+    .TRIM_WIDTH (TRIM_WIDTH)
+  ) logic_top (
     .fb_clk      (fb_clk),
     .div16_clk   (div16_clk),
     .ref_clk     (ref_clk),
@@ -198,8 +204,9 @@ module datum_inject_model #(
       preset_nsel     = 2'(get_int("case_nsel"));
       preset_band     = 5'(get_int("case_preset_band"));
       preset_fine     = 8'(get_int("case_preset_fine"));
-      preset_trim     = 7'(get_int("case_preset_trim"));
+      preset_trim     = TRIM_WIDTH'(get_int("case_preset_trim"));
       configured      = 1'b1;
+      $display("trim_bits %0d", TRIM_WIDTH);
     end
   end
 
@@ -286,7 +293,8 @@ module datum_inject_model #(
   logic   locked_once = 1'b0;
   logic [4:0] last_band;
   logic [7:0] last_fine;
-  logic [6:0] last_trim;
+  logic [TRIM_WIDTH-1:0] last_trim;
+  logic       last_trim_search = 1'b0;
 
   task automatic fail(input string what);
     failures++;
@@ -329,14 +337,17 @@ module datum_inject_model #(
                       "inj_en %b align %b mode_trim %b nsel %b lock %b lor %b cal_fail %b state %b"},
                      band, fine, trim, dither, inj_en, align, mode_trim, nsel, lock, lor, cal_fail, state));
 
-    // a code that jumps by most of its range has wrapped
+    // A code that jumps by most of its range has wrapped. The trim moves by a code or two a frame, and
+    // further only in TRIM's binary search, whose flag may change on either side of this edge.
     if (band == last_band && (fine > last_fine ? fine - last_fine : last_fine - fine) > 8'd192)
       fail($sformatf("fine wrapped from %0d to %0d", last_fine, fine));
-    if ($signed(trim) - $signed(last_trim) > 2 || $signed(last_trim) - $signed(trim) > 2)
+    if (($signed(trim) - $signed(last_trim) > 2 || $signed(last_trim) - $signed(trim) > 2)
+        && !logic_top.trim_loop.searching && !last_trim_search)
       fail($sformatf("trim wrapped from %0d to %0d", $signed(last_trim), $signed(trim)));
-    last_band = band;
-    last_fine = fine;
-    last_trim = trim;
+    last_band        = band;
+    last_fine        = fine;
+    last_trim        = trim;
+    last_trim_search = logic_top.trim_loop.searching;
 
     if (state == TRACK)
       fb_edges_in_track++;

@@ -6,11 +6,13 @@
 // with f_free averaged over that period. The comparator sees that difference plus its own offset,
 // minus the trim code times the trim step, and dec goes high when the result is positive times the
 // measured decision sign. In trim mode two free slots are compared, so only offset and trim remain.
-module pwc_model (
+module pwc_model #(
+  parameter int TRIM_WIDTH = 8
+) (
   input  logic       align,
   input  logic       mode_trim,
   input  logic       inj_en,
-  input  logic [6:0] trim,
+  input  logic [TRIM_WIDTH-1:0] trim,
   input  logic [1:0] nsel,
   input  real        frequency,
   output logic       dec
@@ -20,6 +22,11 @@ module pwc_model (
 
   // the StrongARM strobes at slot 2, six output cycles into the frame
   localparam real STROBE_PS = 1500.0;
+
+  // The logic moves the trim code on the fb_clk edge that raises align, so the
+  // code is read a little later, as the DAC has it through the frame, rather
+  // than racing that edge.
+  localparam real TRIM_READ_PS = 250.0;
 
   real    f_ref;
   real    offset;
@@ -71,8 +78,9 @@ module pwc_model (
     if (!mode_trim && inj_en === 1'b1 && period_start >= 0.0)
       width_difference = ((cycles_now() - period_start_cycles) / (($realtime - period_start) * 1e-12)
                           - ratio * f_ref) / (ratio * f_ref * f_ref);
+    #(TRIM_READ_PS);
     difference = width_difference + offset - $signed(trim) * trim_step;
-    dec <= #(STROBE_PS) sign * difference > 0.0;
+    dec <= #(STROBE_PS - TRIM_READ_PS) sign * difference > 0.0;
   end
 
 endmodule

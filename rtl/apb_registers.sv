@@ -4,8 +4,12 @@
 // register crosses as one toggle, with the whole configuration held until the
 // receiver acknowledges it, and a second write waits (pready low) until then.
 // Status from fb_clk is refreshed by a running request and acknowledge loop, so
-// a read always returns one coherent snapshot.
-module apb_registers (
+// a read always returns one coherent snapshot. The trim fields of CODES and
+// LIVE are bits 23:16, so TRIM_WIDTH is 8 at most, and a narrower code reads
+// back sign-extended.
+module apb_registers #(
+  parameter int TRIM_WIDTH = 8
+) (
   input  logic        pclk,
   input  logic        fb_clk,
   input  logic        rst_n,
@@ -36,14 +40,14 @@ module apb_registers (
   output logic [2:0]  ki_gear_bits,
   output logic [4:0]  manual_band,
   output logic [7:0]  manual_fine,
-  output logic [6:0]  manual_trim,
+  output logic [TRIM_WIDTH-1:0] manual_trim,
 
   input  logic [2:0]  state,
   input  logic        lock,
   input  logic        cal_fail,
   input  logic [4:0]  band,
   input  logic [7:0]  fine,
-  input  logic [6:0]  trim,
+  input  logic [TRIM_WIDTH-1:0] trim,
   input  logic [15:0] gain_factor,
   input  logic        lor,
   input  logic        sel_pll,
@@ -61,15 +65,20 @@ module apb_registers (
   localparam logic [5:0] LIVE     = 6'h09;
   localparam logic [5:0] GAIN_CAL = 6'h0a;
 
-  localparam int CONFIG_BITS = 58;
-  localparam int STATUS_BITS = 43;
+  localparam int CONFIG_BITS = 51 + TRIM_WIDTH;
+  localparam int STATUS_BITS = 36 + TRIM_WIDTH;
+  localparam int CODES_BITS  = 13 + TRIM_WIDTH;
+
+  if (TRIM_WIDTH > 8) begin : trim_too_wide
+    $error("apb_registers: TRIM_WIDTH is wider than the 8-bit trim fields");
+  end
 
   // reset values, equal to the loop's built-in gains
   localparam logic [8:0]  KP_RESET    = {4'd6, 5'd19};
   localparam logic [8:0]  KI_RESET    = {4'd8, 5'd1};
   localparam logic [8:0]  KF_RESET    = {4'd4, 5'd1};
   localparam logic [7:0]  GEARS_RESET = {3'd3, 3'd3, 2'd3};
-  localparam logic [19:0] CODES_RESET = {7'd0, 8'd128, 5'd16};
+  localparam logic [CODES_BITS-1:0] CODES_RESET = {TRIM_WIDTH'(0), 8'd128, 5'd16};
 
   localparam logic [CONFIG_BITS-1:0] CONFIG_RESET =
     {CODES_RESET, GEARS_RESET, KF_RESET, KI_RESET, KP_RESET, 1'b0, 2'd0};
@@ -80,7 +89,7 @@ module apb_registers (
   logic [8:0]  ki_register;
   logic [8:0]  kf_register;
   logic [7:0]  gears_register;
-  logic [19:0] codes_register;
+  logic [CODES_BITS-1:0] codes_register;
   logic [5:0]  written_register;
 
   logic        access;
@@ -108,7 +117,7 @@ module apb_registers (
   logic        status_cal_fail;
   logic [4:0]  status_band;
   logic [7:0]  status_fine;
-  logic [6:0]  status_trim;
+  logic [TRIM_WIDTH-1:0] status_trim;
   logic [1:0]  status_nsel;
   logic [15:0] status_gain;
   logic [1:0]  nsel_value;
@@ -153,7 +162,7 @@ module apb_registers (
           KI:      ki_register    <= {pwdata[11:8], pwdata[4:0]};
           KF:      kf_register    <= {pwdata[11:8], pwdata[4:0]};
           GEARS:   gears_register <= {pwdata[10:8], pwdata[6:4], pwdata[1:0]};
-          default: codes_register <= {pwdata[22:16], pwdata[15:8], pwdata[4:0]};
+          default: codes_register <= {pwdata[16 +: TRIM_WIDTH], pwdata[15:8], pwdata[4:0]};
         endcase
       end
     end
@@ -184,6 +193,11 @@ module apb_registers (
   assign {status_gain, status_nsel, status_trim, status_fine, status_band, status_cal_fail, status_lock,
           status_state} = status_copy;
 
+  // the trim fields are 8 bits wide
+  function automatic logic [7:0] sign_extend(input logic [TRIM_WIDTH-1:0] code);
+    return 8'(signed'(code));
+  endfunction
+
   // read words
   logic [31:0] control_word;
   logic [31:0] kp_word;
@@ -200,10 +214,11 @@ module apb_registers (
   assign ki_word      = {20'd0, ki_register[8:5], 3'd0, ki_register[4:0]};
   assign kf_word      = {20'd0, kf_register[8:5], 3'd0, kf_register[4:0]};
   assign gears_word   = {21'd0, gears_register[7:5], 1'b0, gears_register[4:2], 2'd0, gears_register[1:0]};
-  assign codes_word   = {9'd0, codes_register[19:13], codes_register[12:5], 3'd0, codes_register[4:0]};
+  assign codes_word   = {8'd0, sign_extend(codes_register[CODES_BITS-1:13]), codes_register[12:5], 3'd0,
+                         codes_register[4:0]};
   assign status_word  = {19'd0, busy, 2'd0, ref_dead_sync[1], sel_pll_sync[1], 1'b0, status_cal_fail,
                          lor_sync[1], status_lock, 1'b0, status_state};
-  assign live_word    = {6'd0, status_nsel, 1'b0, status_trim, status_fine, 3'd0, status_band};
+  assign live_word    = {6'd0, status_nsel, sign_extend(status_trim), status_fine, 3'd0, status_band};
   assign gain_word    = {16'd0, status_gain};
 
   always_comb begin
@@ -226,7 +241,7 @@ module apb_registers (
 
   // bits of pwdata that no register holds
   logic unused_pwdata;
-  assign unused_pwdata = ^{pwdata[31:23], pwdata[7]};
+  assign unused_pwdata = ^{pwdata[31:16+TRIM_WIDTH], pwdata[7]};
 
   // fb_clk side
   register_receiver #(

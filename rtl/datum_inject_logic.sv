@@ -5,8 +5,11 @@
 // watches for slips, and the MASH 1-1 drives the fine DAC. While rst_n is low
 // or the sequencer sits in its load state, every code shows its preset or rest
 // value straight from the inputs, so the DCO runs on the preset codes from the
-// first instant, before any clock edge.
-module datum_inject_logic (
+// first instant, before any clock edge. TRIM_WIDTH is the trim DAC's code
+// width, two's complement, and the register map holds up to 8 bits of it.
+module datum_inject_logic #(
+  parameter int TRIM_WIDTH = 8
+) (
   input  logic        fb_clk,
   input  logic        div16_clk,
   input  logic        ref_clk,
@@ -18,7 +21,7 @@ module datum_inject_logic (
   input  logic [1:0]  preset_nsel,
   input  logic [4:0]  preset_band,
   input  logic [7:0]  preset_fine,
-  input  logic [6:0]  preset_trim,
+  input  logic [TRIM_WIDTH-1:0] preset_trim,
   input  logic        pclk,
   input  logic        psel,
   input  logic        penable,
@@ -27,7 +30,7 @@ module datum_inject_logic (
   input  logic [31:0] pwdata,
   output logic [4:0]  band,
   output logic [7:0]  fine,
-  output logic [6:0]  trim,
+  output logic [TRIM_WIDTH-1:0] trim,
   output logic [2:0]  dither,
   output logic        inj_en,
   output logic        align,
@@ -104,7 +107,7 @@ module datum_inject_logic (
   logic [4:0]  band_code;
   logic [23:0] word;
   logic [7:0]  fine_code;
-  logic [6:0]  trim_code;
+  logic [TRIM_WIDTH-1:0] trim_code;
   logic [2:0]  dither_code;
   logic [7:0]  preset_fine_held;
 
@@ -125,7 +128,7 @@ module datum_inject_logic (
   logic [2:0]  ki_gear_bits;
   logic [4:0]  manual_band;
   logic [7:0]  manual_fine;
-  logic [6:0]  manual_trim;
+  logic [TRIM_WIDTH-1:0] manual_trim;
   logic        lor_div16;
   logic        below_floor;
   logic [1:0]  floor_sync;
@@ -163,7 +166,9 @@ module datum_inject_logic (
 
   assign lor = lor_div16;
 
-  apb_registers apb_registers (
+  apb_registers #(
+    .TRIM_WIDTH (TRIM_WIDTH)
+  ) apb_registers (
     .pclk           (pclk),
     .fb_clk         (fb_clk),
     .rst_n          (rst_n),
@@ -236,7 +241,9 @@ module datum_inject_logic (
     end
   end
 
-  sequencer sequencer (
+  sequencer #(
+    .TRIM_WIDTH (TRIM_WIDTH)
+  ) sequencer (
     .clk              (fb_clk),
     .rst_n            (rst_sync_n),
     .start_track      (start_track),
@@ -391,7 +398,9 @@ module datum_inject_logic (
     .code  (fine_code)
   );
 
-  trim_loop trim_loop (
+  trim_loop #(
+    .WIDTH (TRIM_WIDTH)
+  ) trim_loop (
     .clk            (fb_clk),
     .rst_n          (rst_sync_n),
     .load           (load),

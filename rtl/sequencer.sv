@@ -8,6 +8,7 @@
 // reference to HOLD, and CAL_FAIL is raised on a rail or a state that outlasts
 // four times its budget.
 module sequencer #(
+  parameter int TRIM_WIDTH        = 8,
   parameter int BALANCE_TOLERANCE = 16,
   parameter int INJECT_PERIODS    = 64,
   parameter int HOLD_PERIODS      = 64,
@@ -15,7 +16,9 @@ module sequencer #(
   parameter int RAIL_PERIODS      = 256,
   parameter int ACQUIRE_LIMIT     = 8000,
   parameter int INJECT_LIMIT      = 300,
-  parameter int TRIM_LIMIT        = 1500,
+  // TRIM's budget is the binary search, a coarse walk over an eighth of the
+  // codes and 40 frames for the fine gear, at two periods a frame.
+  parameter int TRIM_LIMIT        = 4 * 2 * (TRIM_WIDTH + (1 << (TRIM_WIDTH - 3)) + 40),
   parameter int TRACK_LIMIT       = 2000
 ) (
   input  logic       clk,

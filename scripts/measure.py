@@ -369,20 +369,35 @@ def band_steps(band, nominal_step):
     return float(shares[low]), low, float(shares[high]), high
 
 
-def band_overlap(band, fine_range):
-    """Worst overlap of adjacent bands in units of the fine range, and the band below it.
+def band_overlap(low, high):
+    """Worst overlap of adjacent bands as a share of the lower band's own fine range, and that band.
 
-    Band k spans its own current plus 0 to fine_range, so band k and k + 1 overlap by the fine range less
-    the step between them. A step wider than the fine range leaves a gap, a negative overlap.
+    low and high hold each band's output at the lowest and the highest fine code. Bands k and k + 1 overlap by
+    high[k] - low[k + 1], so a step wider than band k's fine range leaves a gap, a negative overlap.
     """
-    band = np.asarray(band, dtype=float)
-    if band.ndim != 1 or band.size < 2:
-        raise ValueError("need the current of two bands or more")
-    if not np.isfinite(band).all() or not np.isfinite(fine_range) or not fine_range > 0:
-        raise ValueError("band currents and the fine range must be finite, the range positive")
-    overlaps = 1.0 - np.diff(band) / fine_range
-    code = int(np.argmin(overlaps))
-    return float(overlaps[code]), code
+    low, high = np.asarray(low, dtype=float), np.asarray(high, dtype=float)
+    if low.ndim != 1 or low.shape != high.shape or low.size < 2:
+        raise ValueError("need the lowest and highest output of two bands or more, as many of each")
+    if not (np.isfinite(low).all() and np.isfinite(high).all()):
+        raise ValueError("band outputs must be finite")
+    ranges = high - low
+    if not (ranges > 0).all():
+        raise ValueError("a band's output does not rise over its fine range")
+    overlaps = (high[:-1] - low[1:]) / ranges[:-1]
+    band = int(np.argmin(overlaps))
+    return float(overlaps[band]), band
+
+
+def power_law_frequency(current, points):
+    """Frequency at current on the power law through two (current, frequency) points of a tuning curve."""
+    (current_a, frequency_a), (current_b, frequency_b) = points
+    values = np.array([current, current_a, frequency_a, current_b, frequency_b], dtype=float)
+    if not (np.isfinite(values).all() and (values > 0).all()):
+        raise ValueError("currents and frequencies must be finite and positive")
+    if current_a == current_b or (frequency_b - frequency_a) / (current_b - current_a) <= 0:
+        raise ValueError("the two points do not make a rising tuning curve")
+    slope = np.log(frequency_b / frequency_a) / np.log(current_b / current_a)
+    return float(frequency_a * (current / current_a) ** slope)
 
 
 def phase_shift_deg(free_edges, edges):

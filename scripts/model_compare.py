@@ -10,6 +10,7 @@ import measure
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 LINES = {
+    "trim_bits": re.compile(r"^trim_bits (\d+)$"),
     "period": re.compile(rf"^period (\d+) ({NUMBER}) ({NUMBER})$"),
     "state": re.compile(rf"^state ({NUMBER}) (\d+) band (\d+) fine (\d+|x) trim (-?\d+|x)$"),
     "lock": re.compile(rf"^lock ({NUMBER}) band (\d+) fine (\d+) trim (-?\d+)$"),
@@ -26,7 +27,8 @@ LINES = {
 def parse_model_log(text):
     """Events and figures of one model run. A line of the model's own that does not parse, a missing end,
     or a count of failures that disagrees with the failures listed, raises."""
-    run = {"periods": [], "states": [], "failures_listed": [], "gains": None, "lock": None, "lock_time": None}
+    run = {"periods": [], "states": [], "failures_listed": [], "gains": None, "lock": None, "lock_time": None,
+           "trim_bits": None}
     finished = False
     for line in text.splitlines():
         line = line.strip()
@@ -38,7 +40,9 @@ def parse_model_log(text):
                 break
         else:
             raise ValueError(f"model output line not understood: {line!r}")
-        if kind == "period":
+        if kind == "trim_bits":
+            run["trim_bits"] = int(found[1])
+        elif kind == "period":
             index = int(found[1])
             if index != len(run["periods"]):
                 raise ValueError(f"period {index} out of order")

@@ -18,7 +18,7 @@ def sweep_log(sweep, values, extra=""):
     for code, value in enumerate(values):
         lines += [f"point {sweep} {code}", "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000", ""]
         if value is not None:
-            lines += ["No. of Data Rows : 1", f"v{sweep}_out#branch = {value:.10e}"]
+            lines += ["No. of Data Rows : 1", f"vout#branch = {value:.10e}"]
     return "\n".join(lines) + "\n" + extra
 
 
@@ -96,30 +96,84 @@ def test_band_steps_refuse_garbled_input(band, step):
 
 # band overlap
 
+def even_bands(fine_units=1.43, count=32):
+    low = UNIT * np.arange(count) + 90e-6
+    return low, low + fine_units * UNIT
+
+
 def test_overlap_of_an_even_dac_is_the_fine_range_less_one_step():
-    overlap, _ = measure.band_overlap(UNIT * np.arange(32), 1.43 * UNIT)
+    overlap, _ = measure.band_overlap(*even_bands())
     assert overlap == pytest.approx(1 - 1 / 1.43)
 
 
 def test_overlap_picks_the_widest_step_in_either_order():
     wide_first = UNIT * np.array([0.0, 2.0, 3.0, 4.0])
     wide_last = UNIT * np.array([0.0, 1.0, 2.0, 4.0])
-    assert measure.band_overlap(wide_first, 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 0)
-    assert measure.band_overlap(wide_last, 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 2)
+    assert measure.band_overlap(wide_first, wide_first + 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 0)
+    assert measure.band_overlap(wide_last, wide_last + 1.43 * UNIT) == (pytest.approx(1 - 2 / 1.43), 2)
+
+
+def test_overlap_is_a_share_of_the_lower_bands_own_range():
+    low = UNIT * np.array([0.0, 1.0, 2.0])
+    high = low + UNIT * np.array([2.0, 1.25, 2.0])
+    assert measure.band_overlap(low, high) == (pytest.approx(0.25 / 1.25), 1)
 
 
 def test_a_step_wider_than_the_fine_range_is_a_gap():
-    overlap, code = measure.band_overlap(UNIT * np.array([0.0, 1.0, 3.0]), UNIT)
+    low = UNIT * np.array([0.0, 1.0, 3.0])
+    overlap, code = measure.band_overlap(low, low + UNIT)
     assert (overlap, code) == (pytest.approx(-1.0), 1)
 
 
-@pytest.mark.parametrize("band, fine_range", [
-    ([1e-6], UNIT),
-    ([1e-6, np.inf, 3e-6], UNIT),
-    ([1e-6, 2e-6, 3e-6], 0.0),
-    ([1e-6, 2e-6, 3e-6], -UNIT),
-    ([1e-6, 2e-6, 3e-6], np.nan),
+@pytest.mark.parametrize("low, high", [
+    ([1e-6], [2e-6]),
+    ([1e-6, 2e-6], [2e-6, 3e-6, 4e-6]),
+    ([1e-6, np.inf, 3e-6], [2e-6, 3e-6, 4e-6]),
+    ([1e-6, 2e-6, 3e-6], [2e-6, 2e-6, 4e-6]),
+    ([1e-6, 2e-6, 3e-6], [2e-6, np.nan, 4e-6]),
 ])
-def test_overlap_refuses_garbled_input(band, fine_range):
+def test_overlap_refuses_garbled_input(low, high):
     with pytest.raises(ValueError):
-        measure.band_overlap(band, fine_range)
+        measure.band_overlap(low, high)
+
+
+# frequency on the nominal tuning curve
+
+def test_the_power_law_passes_through_both_points():
+    points = ((200e-6, 2.5e9), (220e-6, 2.6e9))
+    assert measure.power_law_frequency(200e-6, points) == pytest.approx(2.5e9)
+    assert measure.power_law_frequency(220e-6, points) == pytest.approx(2.6e9)
+
+
+def test_the_power_law_follows_its_slope_past_the_points():
+    # f = k sqrt(I): a quarter of the current gives half the frequency, in either order of the points
+    points = ((400e-6, 4.0e9), (900e-6, 6.0e9))
+    assert measure.power_law_frequency(100e-6, points) == pytest.approx(2.0e9)
+    assert measure.power_law_frequency(100e-6, points[::-1]) == pytest.approx(2.0e9)
+
+
+@pytest.mark.parametrize("current, points", [
+    (0.0, ((200e-6, 2.5e9), (220e-6, 2.6e9))),
+    (210e-6, ((200e-6, 2.5e9), (200e-6, 2.6e9))),
+    (210e-6, ((200e-6, 2.6e9), (220e-6, 2.5e9))),
+    (210e-6, ((200e-6, np.nan), (220e-6, 2.6e9))),
+    (210e-6, ((-200e-6, 2.5e9), (220e-6, 2.6e9))),
+])
+def test_the_power_law_refuses_garbled_input(current, points):
+    with pytest.raises(ValueError):
+        measure.power_law_frequency(current, points)
+
+
+# codes solved again
+
+def test_an_even_sweep_has_no_suspect_codes():
+    assert fine_dac.suspect_codes(UNIT * np.arange(256)) == []
+
+
+def test_a_step_back_or_a_double_step_marks_both_codes():
+    fine = UNIT * np.arange(256.0)
+    fine[87] -= 4 * UNIT
+    assert fine_dac.suspect_codes(fine) == [86, 87, 88]
+    fine = UNIT * np.arange(256.0)
+    fine[10:] += UNIT
+    assert fine_dac.suspect_codes(fine) == [9, 10]

@@ -20,8 +20,14 @@ def test_model_log_reads_events_and_figures():
     assert run["end"]["frequency"] == pytest.approx(4.000128e9)
     assert run["gains"] == pytest.approx((0.296875, 0.00390625))
     assert run["failures"] == 0
+    assert run["trim_bits"] == 8
     assert len(run["periods"]) == 3
     assert run["periods"][2] == pytest.approx((9.0e-9, -3.5e-12))
+
+
+def test_model_log_without_trim_width():
+    text = (CASES / "model_cold_start.log").read_text().replace("trim_bits 8\n", "")
+    assert model_compare.parse_model_log(text)["trim_bits"] is None
 
 
 @pytest.mark.parametrize("edit", [
@@ -31,6 +37,7 @@ def test_model_log_reads_events_and_figures():
     lambda text: text.replace("period 1 ", "period 2 "),
     lambda text: text.replace("lock 8.036512e-06 band 30 fine 169 trim 0\n", ""),
     lambda text: text + "strange line\n",
+    lambda text: text.replace("trim_bits 8", "trim_bits eight"),
     lambda text: "",
 ])
 def test_model_log_rejects_garbled_output(edit):

@@ -60,5 +60,26 @@ def test_decision_sign_sets_the_way_the_trim_runs(tmp_path, sign):
         assert run["failures"] == 0
     else:
         assert run["lock_time"] is None
-        assert run["end"]["trim"] == -64
+        assert run["trim_bits"] == 8
+        assert run["end"]["trim"] == -2 ** (run["trim_bits"] - 1)
         assert any("cal_fail" in line for line in run["failures_listed"])
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_trim_cancels_the_largest_offset_of_the_cold_start(tmp_path, side):
+    # the offset the model bench's cold starts carry for the logic's trim, reached by the binary search
+    reach = model.trim_reach_codes(8)
+    params = dict(corner(), pwc_offset_s=side * reach * 0.8e-12, case_first_edge_s=1e-9,
+                  case_release_s=0.5e-6, case_stop_s=30e-6, case_hold_s=0.5e-6, case_report_periods=0,
+                  case_expect_cal_fail=0, case_start_track=0, case_nsel=1, case_preset_band=16,
+                  case_preset_fine=128, case_preset_trim=0)
+    vvp = model.build(tmp_path)
+    run = model.run_case(vvp, tmp_path, f"reach{side:+d}", params)
+    assert reach == 112 and run["trim_bits"] == 8
+    assert run["lock_time"] is not None and run["failures"] == 0
+    assert abs(run["end"]["trim"] - side * reach) <= 2
+    # TRIM (state 3) lasts a few dozen periods, well inside its budget
+    times = [time for time, _ in run["states"]]
+    states = [state for _, state in run["states"]]
+    trim_time = times[states.index(4)] - times[states.index(3)]
+    assert 0 < trim_time < 160 * 4e-9

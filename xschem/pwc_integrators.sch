@@ -99,123 +99,147 @@ C {lab_pin.sym} 1320 430 0 0 {name=l55 lab=idle_s12_1}
 C {lab_pin.sym} 1320 400 0 0 {name=l56 lab=vdd}
 T {NOR stack, fins doubled} 1340 340 0 0 0.2 0.2 {}
 C {pfet.sym} 2080 400 0 0 {name=N17 l=20n nfin=4}
-C {lab_pin.sym} 2100 370 0 0 {name=l65 lab=reset_n}
-C {lab_pin.sym} 2060 400 0 0 {name=l66 lab=reset}
-C {lab_pin.sym} 2100 430 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 2100 400 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 2100 370 0 0 {name=l57 lab=reset_n}
+C {lab_pin.sym} 2060 400 0 0 {name=l58 lab=reset}
+C {lab_pin.sym} 2100 430 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 2100 400 0 0 {name=l60 lab=vdd}
 T {drives both reset switches} 2120 340 0 0 0.2 0.2 {}
 C {nfet.sym} 2340 400 0 0 {name=N18 l=20n nfin=2}
-C {lab_pin.sym} 2360 370 0 0 {name=l69 lab=reset_n}
-C {lab_pin.sym} 2320 400 0 0 {name=l70 lab=reset}
-C {lab_pin.sym} 2360 430 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 2360 400 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 2360 370 0 0 {name=l61 lab=reset_n}
+C {lab_pin.sym} 2320 400 0 0 {name=l62 lab=reset}
+C {lab_pin.sym} 2360 430 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 2360 400 0 0 {name=l64 lab=vss}
 T {inverter pull-down} 2380 340 0 0 0.2 0.2 {}
 T {shared current source} 0 600 0 0 0.2 0.2 {}
-C {res.sym} 0 800 0 0 {name=R1 m=1 value="\{35k*res_scale\}"}
-C {lab_pin.sym} 0 770 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 0 830 0 0 {name=l74 lab=nbias}
-T {sets about 10 uA} 30 760 0 0 0.2 0.2 {}
-C {nfet.sym} 260 800 0 0 {name=N19 l=40n nfin=2}
-C {lab_pin.sym} 280 770 0 0 {name=l75 lab=nbias}
-C {lab_pin.sym} 240 800 0 0 {name=l76 lab=nbias}
-C {lab_pin.sym} 280 830 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 280 800 0 0 {name=l78 lab=vss}
-T {mirror reference} 300 740 0 0 0.2 0.2 {}
-C {nfet.sym} 520 800 0 0 {name=N20 l=40n nfin=8}
-C {lab_pin.sym} 540 770 0 0 {name=l79 lab=tail}
-C {lab_pin.sym} 500 800 0 0 {name=l80 lab=nbias}
-C {lab_pin.sym} 540 830 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 540 800 0 0 {name=l82 lab=vss}
-T {x4 mirror, about 40 uA} 560 740 0 0 0.2 0.2 {}
+C {res.sym} 0 800 0 0 {name=R1 m=1 value="\{41k*res_scale\}"}
+C {lab_pin.sym} 0 770 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 0 830 0 0 {name=l66 lab=nbias}
+T {sets about 9 uA, 41k keeps the ramp depth with the trim current} 30 760 0 0 0.2 0.2 {}
+C {nfet.sym} 260 800 0 0 {name=N19 l=40n nfin=1}
+C {lab_pin.sym} 280 770 0 0 {name=l67 lab=nbias}
+C {lab_pin.sym} 240 800 0 0 {name=l68 lab=nbias}
+C {lab_pin.sym} 280 830 0 0 {name=l69 lab=vss}
+C {lab_pin.sym} 280 800 0 0 {name=l70 lab=vss}
+T {reference unit, one of two} 300 740 0 0 0.2 0.2 {}
+C {nfet.sym} 520 800 0 0 {name=N30 l=40n nfin=1}
+C {lab_pin.sym} 540 770 0 0 {name=l71 lab=nbias}
+C {lab_pin.sym} 500 800 0 0 {name=l72 lab=nbias}
+C {lab_pin.sym} 540 830 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 540 800 0 0 {name=l74 lab=vss}
+T {reference unit, one of two} 560 740 0 0 0.2 0.2 {}
 C {capa.sym} 780 800 0 0 {name=C1 m=1 value="\{20f*cap_scale\}"}
-C {lab_pin.sym} 780 770 0 0 {name=l83 lab=nbias}
-C {lab_pin.sym} 780 830 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 780 770 0 0 {name=l75 lab=nbias}
+C {lab_pin.sym} 780 830 0 0 {name=l76 lab=vss}
 T {holds bias during steering} 810 760 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 800 0 0 {name=N20 l=40n nfin=2}
+C {lab_pin.sym} 1060 770 0 0 {name=l77 lab=tail}
+C {lab_pin.sym} 1020 800 0 0 {name=l78 lab=nbias}
+C {lab_pin.sym} 1060 830 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 1060 800 0 0 {name=l80 lab=vss}
+T {mirror unit, four give x4 and average their offsets} 1080 740 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 800 0 0 {name=N31 l=40n nfin=2}
+C {lab_pin.sym} 1320 770 0 0 {name=l81 lab=tail}
+C {lab_pin.sym} 1280 800 0 0 {name=l82 lab=nbias}
+C {lab_pin.sym} 1320 830 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1320 800 0 0 {name=l84 lab=vss}
+T {mirror unit, four give x4 and average their offsets} 1340 740 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 800 0 0 {name=N32 l=40n nfin=2}
+C {lab_pin.sym} 1580 770 0 0 {name=l85 lab=tail}
+C {lab_pin.sym} 1540 800 0 0 {name=l86 lab=nbias}
+C {lab_pin.sym} 1580 830 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1580 800 0 0 {name=l88 lab=vss}
+T {mirror unit, four give x4 and average their offsets} 1600 740 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 800 0 0 {name=N33 l=40n nfin=2}
+C {lab_pin.sym} 1840 770 0 0 {name=l89 lab=tail}
+C {lab_pin.sym} 1800 800 0 0 {name=l90 lab=nbias}
+C {lab_pin.sym} 1840 830 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} 1840 800 0 0 {name=l92 lab=vss}
+T {mirror unit, four give x4 and average their offsets} 1860 740 0 0 0.2 0.2 {}
 T {steering} 0 1000 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1200 0 0 {name=N21 l=20n nfin=4}
-C {lab_pin.sym} 20 1170 0 0 {name=l85 lab=va}
-C {lab_pin.sym} -20 1200 0 0 {name=l86 lab=en_a_p}
-C {lab_pin.sym} 20 1230 0 0 {name=l87 lab=tail}
-C {lab_pin.sym} 20 1200 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 20 1170 0 0 {name=l93 lab=va}
+C {lab_pin.sym} -20 1200 0 0 {name=l94 lab=en_a_p}
+C {lab_pin.sym} 20 1230 0 0 {name=l95 lab=tail}
+C {lab_pin.sym} 20 1200 0 0 {name=l96 lab=vss}
 T {steer into a} 40 1140 0 0 0.2 0.2 {}
 C {nfet.sym} 260 1200 0 0 {name=N22 l=20n nfin=4}
-C {lab_pin.sym} 280 1170 0 0 {name=l89 lab=vb}
-C {lab_pin.sym} 240 1200 0 0 {name=l90 lab=en_b_p}
-C {lab_pin.sym} 280 1230 0 0 {name=l91 lab=tail}
-C {lab_pin.sym} 280 1200 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 280 1170 0 0 {name=l97 lab=vb}
+C {lab_pin.sym} 240 1200 0 0 {name=l98 lab=en_b_p}
+C {lab_pin.sym} 280 1230 0 0 {name=l99 lab=tail}
+C {lab_pin.sym} 280 1200 0 0 {name=l100 lab=vss}
 T {steer into b} 300 1140 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1200 0 0 {name=N23 l=20n nfin=4}
-C {lab_pin.sym} 540 1170 0 0 {name=l93 lab=vdd}
-C {lab_pin.sym} 500 1200 0 0 {name=l94 lab=idle}
-C {lab_pin.sym} 540 1230 0 0 {name=l95 lab=tail}
-C {lab_pin.sym} 540 1200 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 540 1170 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 500 1200 0 0 {name=l102 lab=idle}
+C {lab_pin.sym} 540 1230 0 0 {name=l103 lab=tail}
+C {lab_pin.sym} 540 1200 0 0 {name=l104 lab=vss}
 T {dump keeps tail near 0.35 V} 560 1140 0 0 0.2 0.2 {}
 C {nfet.sym} 0 1400 0 0 {name=N24 l=20n nfin=1}
-C {lab_pin.sym} 20 1370 0 0 {name=l97 lab=va}
-C {lab_pin.sym} -20 1400 0 0 {name=l98 lab=en_a_p}
-C {lab_pin.sym} 20 1430 0 0 {name=l99 lab=itrim_a}
-C {lab_pin.sym} 20 1400 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 20 1370 0 0 {name=l105 lab=va}
+C {lab_pin.sym} -20 1400 0 0 {name=l106 lab=en_a_p}
+C {lab_pin.sym} 20 1430 0 0 {name=l107 lab=itrim_a}
+C {lab_pin.sym} 20 1400 0 0 {name=l108 lab=vss}
 T {trim current follows its slot} 40 1340 0 0 0.2 0.2 {}
 C {nfet.sym} 260 1400 0 0 {name=N25 l=20n nfin=1}
-C {lab_pin.sym} 280 1370 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 240 1400 0 0 {name=l102 lab=en_a_n}
-C {lab_pin.sym} 280 1430 0 0 {name=l103 lab=itrim_a}
-C {lab_pin.sym} 280 1400 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 280 1370 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 240 1400 0 0 {name=l110 lab=en_a_n}
+C {lab_pin.sym} 280 1430 0 0 {name=l111 lab=itrim_a}
+C {lab_pin.sym} 280 1400 0 0 {name=l112 lab=vss}
 T {trim dump} 300 1340 0 0 0.2 0.2 {}
 C {nfet.sym} 520 1400 0 0 {name=N26 l=20n nfin=1}
-C {lab_pin.sym} 540 1370 0 0 {name=l105 lab=vb}
-C {lab_pin.sym} 500 1400 0 0 {name=l106 lab=en_b_p}
-C {lab_pin.sym} 540 1430 0 0 {name=l107 lab=itrim_b}
-C {lab_pin.sym} 540 1400 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 540 1370 0 0 {name=l113 lab=vb}
+C {lab_pin.sym} 500 1400 0 0 {name=l114 lab=en_b_p}
+C {lab_pin.sym} 540 1430 0 0 {name=l115 lab=itrim_b}
+C {lab_pin.sym} 540 1400 0 0 {name=l116 lab=vss}
 T {trim current follows its slot} 560 1340 0 0 0.2 0.2 {}
 C {nfet.sym} 780 1400 0 0 {name=N27 l=20n nfin=1}
-C {lab_pin.sym} 800 1370 0 0 {name=l109 lab=vdd}
-C {lab_pin.sym} 760 1400 0 0 {name=l110 lab=en_b_n}
-C {lab_pin.sym} 800 1430 0 0 {name=l111 lab=itrim_b}
-C {lab_pin.sym} 800 1400 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 800 1370 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 760 1400 0 0 {name=l118 lab=en_b_n}
+C {lab_pin.sym} 800 1430 0 0 {name=l119 lab=itrim_b}
+C {lab_pin.sym} 800 1400 0 0 {name=l120 lab=vss}
 T {trim dump} 820 1340 0 0 0.2 0.2 {}
 T {integrating capacitors and reset} 0 1600 0 0 0.2 0.2 {}
 C {capa.sym} 0 1800 0 0 {name=C2 m=1 value="\{50f*cap_scale\}"}
-C {lab_pin.sym} 0 1770 0 0 {name=l113 lab=va}
-C {lab_pin.sym} 0 1830 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 0 1770 0 0 {name=l121 lab=va}
+C {lab_pin.sym} 0 1830 0 0 {name=l122 lab=vss}
 T {integrator a} 30 1760 0 0 0.2 0.2 {}
 C {capa.sym} 260 1800 0 0 {name=C3 m=1 value="\{50f*cap_scale\}"}
-C {lab_pin.sym} 260 1770 0 0 {name=l115 lab=vb}
-C {lab_pin.sym} 260 1830 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 260 1770 0 0 {name=l123 lab=vb}
+C {lab_pin.sym} 260 1830 0 0 {name=l124 lab=vss}
 T {integrator b} 290 1760 0 0 0.2 0.2 {}
 C {pfet.sym} 520 1800 0 0 {name=N28 l=20n nfin=8}
-C {lab_pin.sym} 540 1770 0 0 {name=l117 lab=va}
-C {lab_pin.sym} 500 1800 0 0 {name=l118 lab=reset_n}
-C {lab_pin.sym} 540 1830 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 540 1800 0 0 {name=l120 lab=vdd}
+C {lab_pin.sym} 540 1770 0 0 {name=l125 lab=va}
+C {lab_pin.sym} 500 1800 0 0 {name=l126 lab=reset_n}
+C {lab_pin.sym} 540 1830 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} 540 1800 0 0 {name=l128 lab=vdd}
 T {recharges within a 420 ps reset} 560 1740 0 0 0.2 0.2 {}
 C {pfet.sym} 780 1800 0 0 {name=N29 l=20n nfin=8}
-C {lab_pin.sym} 800 1770 0 0 {name=l121 lab=vb}
-C {lab_pin.sym} 760 1800 0 0 {name=l122 lab=reset_n}
-C {lab_pin.sym} 800 1830 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 800 1800 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 800 1770 0 0 {name=l129 lab=vb}
+C {lab_pin.sym} 760 1800 0 0 {name=l130 lab=reset_n}
+C {lab_pin.sym} 800 1830 0 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 800 1800 0 0 {name=l132 lab=vdd}
 T {recharges within a 420 ps reset} 820 1740 0 0 0.2 0.2 {}
 C {wcap.sym} 0 2200 0 0 {name=Cw1}
-C {lab_pin.sym} 0 2200 0 0 {name=l125 lab=en_a_n}
+C {lab_pin.sym} 0 2200 0 0 {name=l133 lab=en_a_n}
 C {wcap.sym} 260 2200 0 0 {name=Cw2}
-C {lab_pin.sym} 260 2200 0 0 {name=l126 lab=en_a_p}
+C {lab_pin.sym} 260 2200 0 0 {name=l134 lab=en_a_p}
 C {wcap.sym} 520 2200 0 0 {name=Cw3}
-C {lab_pin.sym} 520 2200 0 0 {name=l127 lab=en_b_n}
+C {lab_pin.sym} 520 2200 0 0 {name=l135 lab=en_b_n}
 C {wcap.sym} 780 2200 0 0 {name=Cw4}
-C {lab_pin.sym} 780 2200 0 0 {name=l128 lab=en_b_p}
+C {lab_pin.sym} 780 2200 0 0 {name=l136 lab=en_b_p}
 C {wcap.sym} 1040 2200 0 0 {name=Cw5}
-C {lab_pin.sym} 1040 2200 0 0 {name=l129 lab=idle_s8_1}
+C {lab_pin.sym} 1040 2200 0 0 {name=l137 lab=idle_s8_1}
 C {wcap.sym} 1300 2200 0 0 {name=Cw6}
-C {lab_pin.sym} 1300 2200 0 0 {name=l130 lab=idle}
+C {lab_pin.sym} 1300 2200 0 0 {name=l138 lab=idle}
 C {wcap.sym} 1560 2200 0 0 {name=Cw7}
-C {lab_pin.sym} 1560 2200 0 0 {name=l131 lab=idle_s12_1}
+C {lab_pin.sym} 1560 2200 0 0 {name=l139 lab=idle_s12_1}
 C {wcap.sym} 1820 2200 0 0 {name=Cw8}
-C {lab_pin.sym} 1820 2200 0 0 {name=l132 lab=reset_n}
+C {lab_pin.sym} 1820 2200 0 0 {name=l140 lab=reset_n}
 C {wcap.sym} 2080 2200 0 0 {name=Cw9}
-C {lab_pin.sym} 2080 2200 0 0 {name=l133 lab=nbias}
+C {lab_pin.sym} 2080 2200 0 0 {name=l141 lab=nbias}
 C {wcap.sym} 2340 2200 0 0 {name=Cw10}
-C {lab_pin.sym} 2340 2200 0 0 {name=l134 lab=tail}
+C {lab_pin.sym} 2340 2200 0 0 {name=l142 lab=tail}
 C {wcap.sym} 0 2280 0 0 {name=Cw11}
-C {lab_pin.sym} 0 2280 0 0 {name=l135 lab=va}
+C {lab_pin.sym} 0 2280 0 0 {name=l143 lab=va}
 C {wcap.sym} 260 2280 0 0 {name=Cw12}
-C {lab_pin.sym} 260 2280 0 0 {name=l136 lab=vb}
+C {lab_pin.sym} 260 2280 0 0 {name=l144 lab=vb}

@@ -30,18 +30,55 @@ C {lab_pin.sym} -20 600 0 0 {name=l10 lab=clkb}
 C {lab_pin.sym} 20 630 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 20 600 0 0 {name=l12 lab=vdd}
 T {tail, on while clk high} 40 540 0 0 0.2 0.2 {}
-C {pfet.sym} 0 800 0 0 {name=N4 l=20n nfin=8}
+T {input pair, four 2-fin units a side that average their offsets} 0 700 0 0 0.2 0.2 {}
+C {pfet.sym} 0 800 0 0 {name=N4 l=20n nfin=2}
 C {lab_pin.sym} 20 770 0 0 {name=l13 lab=fn}
 C {lab_pin.sym} -20 800 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 20 830 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 20 800 0 0 {name=l16 lab=vdd}
-T {input, four 2-fin units in one device} 40 740 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 800 0 0 {name=N8 l=20n nfin=8}
+T {input unit, drawn alone so mismatch averages} 40 740 0 0 0.2 0.2 {}
+C {pfet.sym} 260 800 0 0 {name=N5 l=20n nfin=2}
+C {lab_pin.sym} 280 770 0 0 {name=l17 lab=fn}
+C {lab_pin.sym} 240 800 0 0 {name=l18 lab=inp}
+C {lab_pin.sym} 280 830 0 0 {name=l19 lab=tail}
+C {lab_pin.sym} 280 800 0 0 {name=l20 lab=vdd}
+T {input unit, drawn alone so mismatch averages} 300 740 0 0 0.2 0.2 {}
+C {pfet.sym} 520 800 0 0 {name=N6 l=20n nfin=2}
+C {lab_pin.sym} 540 770 0 0 {name=l21 lab=fn}
+C {lab_pin.sym} 500 800 0 0 {name=l22 lab=inp}
+C {lab_pin.sym} 540 830 0 0 {name=l23 lab=tail}
+C {lab_pin.sym} 540 800 0 0 {name=l24 lab=vdd}
+T {input unit, drawn alone so mismatch averages} 560 740 0 0 0.2 0.2 {}
+C {pfet.sym} 780 800 0 0 {name=N7 l=20n nfin=2}
+C {lab_pin.sym} 800 770 0 0 {name=l25 lab=fn}
+C {lab_pin.sym} 760 800 0 0 {name=l26 lab=inp}
+C {lab_pin.sym} 800 830 0 0 {name=l27 lab=tail}
+C {lab_pin.sym} 800 800 0 0 {name=l28 lab=vdd}
+T {input unit, drawn alone so mismatch averages} 820 740 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 800 0 0 {name=N8 l=20n nfin=2}
 C {lab_pin.sym} 1060 770 0 0 {name=l29 lab=fp}
 C {lab_pin.sym} 1020 800 0 0 {name=l30 lab=inn}
 C {lab_pin.sym} 1060 830 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 1060 800 0 0 {name=l32 lab=vdd}
-T {input, four 2-fin units in one device} 1080 740 0 0 0.2 0.2 {}
+T {input unit, drawn alone so mismatch averages} 1080 740 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 800 0 0 {name=N9 l=20n nfin=2}
+C {lab_pin.sym} 1320 770 0 0 {name=l33 lab=fp}
+C {lab_pin.sym} 1280 800 0 0 {name=l34 lab=inn}
+C {lab_pin.sym} 1320 830 0 0 {name=l35 lab=tail}
+C {lab_pin.sym} 1320 800 0 0 {name=l36 lab=vdd}
+T {input unit, drawn alone so mismatch averages} 1340 740 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 800 0 0 {name=N10 l=20n nfin=2}
+C {lab_pin.sym} 1580 770 0 0 {name=l37 lab=fp}
+C {lab_pin.sym} 1540 800 0 0 {name=l38 lab=inn}
+C {lab_pin.sym} 1580 830 0 0 {name=l39 lab=tail}
+C {lab_pin.sym} 1580 800 0 0 {name=l40 lab=vdd}
+T {input unit, drawn alone so mismatch averages} 1600 740 0 0 0.2 0.2 {}
+C {pfet.sym} 1820 800 0 0 {name=N11 l=20n nfin=2}
+C {lab_pin.sym} 1840 770 0 0 {name=l41 lab=fp}
+C {lab_pin.sym} 1800 800 0 0 {name=l42 lab=inn}
+C {lab_pin.sym} 1840 830 0 0 {name=l43 lab=tail}
+C {lab_pin.sym} 1840 800 0 0 {name=l44 lab=vdd}
+T {input unit, drawn alone so mismatch averages} 1860 740 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1000 0 0 {name=N12 l=20n nfin=2}
 C {lab_pin.sym} 20 970 0 0 {name=l45 lab=outn}
 C {lab_pin.sym} -20 1000 0 0 {name=l46 lab=outp}

@@ -9,10 +9,10 @@
 .subckt datum_inject_logic vdd vss fb_clk ref_clk rst_n early dec late start_track nsel[1] nsel[0] preset_band[4]
 + preset_band[3] preset_band[2] preset_band[1] preset_band[0] preset_fine[7] preset_fine[6]
 + preset_fine[5] preset_fine[4] preset_fine[3] preset_fine[2] preset_fine[1] preset_fine[0]
-+ preset_trim[6] preset_trim[5] preset_trim[4] preset_trim[3] preset_trim[2] preset_trim[1]
-+ preset_trim[0] band[4] band[3] band[2] band[1] band[0] fine[7] fine[6] fine[5] fine[4] fine[3]
-+ fine[2] fine[1] fine[0] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] dither[2]
-+ dither[1] dither[0] inj_en align mode_trim state[2] state[1] state[0]
++ preset_trim[7] preset_trim[6] preset_trim[5] preset_trim[4] preset_trim[3] preset_trim[2]
++ preset_trim[1] preset_trim[0] band[4] band[3] band[2] band[1] band[0] fine[7] fine[6] fine[5]
++ fine[4] fine[3] fine[2] fine[1] fine[0] trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1]
++ trim[0] dither[2] dither[1] dither[0] inj_en align mode_trim state[2] state[1] state[0]
 Eclock clock 0 fb_clk 0 {1/vdd}
 Xgates clock open_low open_high bhv_clock
 Eresetting resetting one rst_n 0 {-1/vdd}
@@ -75,6 +75,7 @@ Eband3 band[3] vss preset_band[3] 0 1
 Eband2 band[2] vss preset_band[2] 0 1
 Eband1 band[1] vss preset_band[1] 0 1
 Eband0 band[0] vss preset_band[0] 0 1
+Etrim7 trim[7] vss preset_trim[7] 0 1
 Etrim6 trim[6] vss preset_trim[6] 0 1
 Etrim5 trim[5] vss preset_trim[5] 0 1
 Etrim4 trim[4] vss preset_trim[4] 0 1

@@ -4,10 +4,10 @@
 * pwc_center is the count of the injected edge, the middle edge of EN. It equals N when
 * align rises less than one ring cycle after the injected edge, as in the loop decks.
 * Widths are compared in ps: dec = 1 when EN - ON > pwc_offset + pwc_trim_step*trim,
-* with trim[6:0] in two's complement, so a higher trim favours the ON side.
+* with trim[7:0] in two's complement, so a higher trim favours the ON side.
 .param pwc_center=16 pwc_offset=0 pwc_trim_step=0.5
 
-.subckt pwc vdd vss clk align mode_trim trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] dec div16_clk
+.subckt pwc vdd vss clk align mode_trim trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] dec div16_clk
 Eclock clock 0 clk 0 {1/vdd}
 Ealigned aligned 0 align 0 {1/vdd}
 Emode mode 0 mode_trim 0 {1/vdd}
@@ -54,8 +54,8 @@ Rwidth_b width_b 0 1e12
 .model discharge mult(in_offset=[0 0] in_gain=[1 1] out_gain=0.5 out_offset=0)
 
 * Decision on the sign of EN - ON - offset - trim step * trim, held until the next strobe
-Bmargin margin 0 V=v(width_a)-v(width_b)-pwc_offset-pwc_trim_step/vdd*(-64*v(trim[6])+32*v(trim[5])
-+ +16*v(trim[4])+8*v(trim[3])+4*v(trim[2])+2*v(trim[1])+v(trim[0]))
+Bmargin margin 0 V=v(width_a)-v(width_b)-pwc_offset-pwc_trim_step/vdd*(-128*v(trim[7])+64*v(trim[6])
++ +32*v(trim[5])+16*v(trim[4])+8*v(trim[3])+4*v(trim[2])+2*v(trim[1])+v(trim[0]))
 Adecision [strobe] [strobe_bit] to_bit
 Awider [margin] [wider_bit] to_sign
 Adecide wider_bit strobe_bit null null decided_bit null sample

@@ -17,6 +17,14 @@ module tb_logic;
   localparam int KF_STEP   = (1 << 16) >> 4;
   localparam int BAND_STEP = 160;
 
+  // trim code width, its rails, and CAL_FAIL's limit in TRIM (four times its budget)
+  localparam int TRIM_WIDTH = 8;
+  localparam int TRIM_HIGH  = 127;
+  localparam int TRIM_LOW   = -128;
+  localparam int TRIM_LIMIT = 640;
+  // decisions from the first trial to TRIM's exit at the worst offset, noiseless comparator
+  localparam int TRIM_DECISIONS = 21;
+
   int passed = 0;
   int failed = 0;
 
@@ -85,20 +93,20 @@ module tb_logic;
   mash11 mash (.clk (clk), .rst_n (unit_rst_n), .word (mash_word), .code (mash_code));
 
   logic       tl_load;
-  logic [6:0] tl_preset;
+  logic [TRIM_WIDTH-1:0] tl_preset;
   logic       tl_enable;
   logic       tl_tick;
   logic       tl_valid;
   logic       tl_dec;
-  logic [6:0] tl_trim;
+  logic [TRIM_WIDTH-1:0] tl_trim;
   logic       tl_done;
 
   logic       tl_background;
   logic       tl_rail;
 
-  trim_loop tl (
+  trim_loop #(.WIDTH (TRIM_WIDTH)) tl (
     .clk (clk), .rst_n (unit_rst_n), .load (tl_load), .preset_trim (tl_preset), .enable (tl_enable),
-    .background (tl_background), .write (1'b0), .write_value (7'd0), .frame_tick (tl_tick),
+    .background (tl_background), .write (1'b0), .write_value ('0), .frame_tick (tl_tick),
     .decision_valid (tl_valid), .dec (tl_dec),
     .trim (tl_trim), .done (tl_done), .at_rail (tl_rail)
   );
@@ -282,10 +290,10 @@ module tb_logic;
   logic [1:0] nsel;
   logic [4:0] preset_band;
   logic [7:0] preset_fine;
-  logic [6:0] preset_trim;
+  logic [TRIM_WIDTH-1:0] preset_trim;
   logic [4:0] band;
   logic [7:0] fine;
-  logic [6:0] trim;
+  logic [TRIM_WIDTH-1:0] trim;
   logic [2:0] dither;
   logic       inj_en;
   logic       align;
@@ -309,7 +317,7 @@ module tb_logic;
   logic        lor;
   logic        cal_fail;
 
-  datum_inject_logic dut (
+  datum_inject_logic #(.TRIM_WIDTH (TRIM_WIDTH)) dut (
     .fb_clk (clk), .div16_clk (div16_clk), .ref_clk (ref_clk), .rst_n (rst_n), .early (early), .dec (dec),
     .late (late), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
     .preset_fine (preset_fine), .preset_trim (preset_trim), .pclk (pclk), .psel (psel), .penable (penable),
@@ -319,7 +327,7 @@ module tb_logic;
     .pready (pready), .lock (lock), .lor (lor), .cal_fail (cal_fail), .state (state)
   );
 
-  wire [68:0] outputs = {band, fine, trim, dither, inj_en, align, mode_trim, nsel_out, sel_pll, ref_dead, prdata,
+  wire [61+TRIM_WIDTH:0] outputs = {band, fine, trim, dither, inj_en, align, mode_trim, nsel_out, sel_pll, ref_dead, prdata,
                          pready, lock, lor, cal_fail, state};
 
   // At N = 16 the ring's divide-by-16 runs at fb_clk's rate. It is on only
@@ -357,7 +365,7 @@ module tb_logic;
   logic       held_rst_n = 1'b0;
   logic [4:0] held_band;
   logic [7:0] held_fine;
-  logic [6:0] held_trim;
+  logic [TRIM_WIDTH-1:0] held_trim;
   logic [2:0] held_dither;
   logic       held_inj_en;
   logic       held_align;
@@ -399,6 +407,41 @@ module tb_logic;
       ok &= !sd_short_slip;
     end
   endtask
+
+  // One trim frame: a decision taken at the frame tick, then the idle period.
+  // With against set, the decision is that of an ideal comparator facing the
+  // code the frame ran on.
+  task automatic trim_frame(input bit decision, input bit valid = 1'b1);
+    tl_tick  = 1'b1;
+    tl_valid = valid;
+    tl_dec   = decision;
+    cycles(1);
+    tl_tick  = 1'b0;
+    tl_valid = 1'b0;
+    cycles(1);
+  endtask
+
+  function automatic bit trim_decision_for(input real offset_codes);
+    return offset_codes > real'($signed(tl_trim));
+  endfunction
+
+  // TRIM entered afresh: the first frame's decision is dropped, as after a state change
+  task automatic trim_enter();
+    tl_enable = 1'b0;
+    cycles(1);
+    tl_enable = 1'b1;
+    cycles(1);
+    trim_frame(1'b0, 1'b0);
+  endtask
+
+  // the code an ideal binary search ends on, the highest one below the offset
+  function automatic int trim_search_result(input real offset_codes);
+    int code;
+    code = int'($ceil(offset_codes)) - 1;
+    if (code > TRIM_HIGH) code = TRIM_HIGH;
+    if (code < TRIM_LOW) code = TRIM_LOW;
+    return code;
+  endfunction
 
   // periods until the short slip flag, at most limit
   task automatic short_slip_wait(input int limit, output int periods);
@@ -580,7 +623,7 @@ module tb_logic;
     start_track  = 1'b0;
     preset_band  = band_start;
     preset_fine  = fine_start;
-    preset_trim  = 7'd0;
+    preset_trim  = '0;
     target_code  = 12 * BAND_STEP + 180;
     offset_ps    = offset;
     fb_lag_ps    = 0.0;
@@ -652,6 +695,8 @@ module tb_logic;
     int reversals;
     int integral_start;
     int trim_sum;
+    real trim_offsets [8];
+    bit rail_seen;
 
     unit_rst_n     = 1'b0;
     lf_load        = 1'b0;
@@ -706,7 +751,7 @@ module tb_logic;
     rc_gray        = 2'b10;
     mash_word      = 24'd0;
     tl_load        = 1'b0;
-    tl_preset      = 7'd0;
+    tl_preset      = '0;
     tl_enable      = 1'b0;
     tl_tick        = 1'b0;
     tl_valid       = 1'b0;
@@ -726,7 +771,7 @@ module tb_logic;
     nsel        = 2'd1;
     preset_band = 5'd12;
     preset_fine = 8'd100;
-    preset_trim = 7'd5;
+    preset_trim = TRIM_WIDTH'(5);
 
     // reset gives known outputs
     ok = 1'b1;
@@ -735,7 +780,7 @@ module tb_logic;
       ok &= !$isunknown(outputs);
       cycles(1);
     end
-    ok &= band == 5'd12 && fine == 8'd100 && trim == 7'd5 && state == START;
+    ok &= band == 5'd12 && fine == 8'd100 && trim == TRIM_WIDTH'(5) && state == START;
     rst_n = 1'b1;
     repeat (20) begin
       ok &= !$isunknown(outputs);
@@ -919,48 +964,62 @@ module tb_logic;
     end
     check("mash_mean_equals_fraction", ok);
 
-    // trim: one code a decision for 64 decisions, then 1/8 code
-    tl_preset = 7'h70;
+    // trim: a binary search, MSB first, one decision a bit, and no rail flag on its way
+    trim_offsets = '{37.3, -0.4, 0.2, 5.0, -100.7, 126.5, -127.5, 64.0};
+    ok = 1'b1;
+    foreach (trim_offsets[index]) begin
+      int expected;
+      int trial;
+      tl_preset = TRIM_WIDTH'(100);
+      tl_load   = 1'b1;
+      cycles(1);
+      tl_load   = 1'b0;
+      trim_enter();
+      trial = 0;
+      for (int bit_index = TRIM_WIDTH - 1; bit_index >= 0; bit_index--) begin
+        bit decision;
+        ok &= int'($signed(tl_trim)) == trial && tl.searching && !tl_rail;
+        decision = trim_decision_for(trim_offsets[index]);
+        // offset binary: a kept bit leaves the trial, a cleared one takes its weight off
+        if (!decision)
+          trial -= 1 << bit_index;
+        if (bit_index > 0)
+          trial += 1 << (bit_index - 1);
+        trim_frame(decision);
+      end
+      expected = trim_search_result(trim_offsets[index]);
+      ok &= int'($signed(tl_trim)) == expected && trial == expected && !tl.searching && !tl_done;
+      if (!ok) $display("      offset %0.2f: trim %0d, expected %0d", trim_offsets[index], $signed(tl_trim), expected);
+    end
+    check("trim_binary_search", ok);
+
+    // A search left 5 codes low: the coarse gear walks one code a decision, and
+    // its reversing decision takes the first 1/8 step.
+    tl_preset = TRIM_WIDTH'(100);
     tl_load   = 1'b1;
     cycles(1);
     tl_load   = 1'b0;
-    tl_enable = 1'b1;
-    ok = 1'b1;
-    for (int frame = 0; frame < 64; frame++) begin
+    trim_enter();
+    repeat (TRIM_WIDTH) trim_frame(trim_decision_for(37.3));
+    ok = int'($signed(tl_trim)) == 37;
+    decisions = 0;
+    while (!tl_done && decisions < 12 && int'(tl.accumulator) % 8 == 0) begin
       word_before = int'(tl.accumulator);
-      tl_tick  = 1'b1;
-      tl_valid = 1'b1;
-      tl_dec   = 1'b1;
-      cycles(1);
-      ok &= int'(tl.accumulator) == word_before + 8;
-      tl_tick  = 1'b0;
-      tl_valid = 1'b0;
-      cycles(1);
+      trim_frame(trim_decision_for(42.3));
+      decisions++;
+      ok &= int'(tl.accumulator) == word_before + 8 || int'(tl.accumulator) == word_before - 1;
     end
-    ok &= $signed(tl_trim) == 7'sd48 && !tl_done;
-    word_before = int'(tl.accumulator);
-    tl_tick  = 1'b1;
-    tl_valid = 1'b1;
-    cycles(1);
-    ok &= int'(tl.accumulator) == word_before + 1;
-    tl_tick  = 1'b0;
-    tl_valid = 1'b0;
-    cycles(1);
-    check("trim_gear_change", ok, $sformatf("trim %0d", $signed(tl_trim)));
+    ok &= decisions == 7 && int'(tl.accumulator) == 42 * 8 + 7 && !tl.searching && !tl_rail;
+    check("trim_coarse_until_reversal", ok, $sformatf("%0d coarse decisions, accumulator %0d/8", decisions,
+                                                      tl.accumulator));
 
     // trim leaves on the eighth reversal in the fine gear
     ok = 1'b1;
-    reversals = 0;
     for (int frame = 0; frame < 12; frame++) begin
-      tl_tick  = 1'b1;
-      tl_valid = 1'b1;
-      tl_dec   = frame[0];
-      cycles(1);
-      reversals = frame + 1;
-      ok &= tl_done == (reversals >= 8);
-      tl_tick  = 1'b0;
-      tl_valid = 1'b0;
-      cycles(1);
+      word_before = int'(tl.accumulator);
+      trim_frame(!frame[0]);
+      ok &= tl_done == (frame + 1 >= 8);
+      ok &= int'(tl.accumulator) == word_before + (frame[0] ? -1 : 1);
     end
     check("trim_exit_on_eight_reversals", ok);
 
@@ -976,33 +1035,63 @@ module tb_logic;
     tl_tick = 1'b0;
     check("trim_modulator_mean", ok, $sformatf("sum %0d accumulator %0d", trim_sum, tl.accumulator));
 
-    // trim rails
-    tl_enable = 1'b0;
-    tl_preset = 7'd62;
-    tl_load   = 1'b1;
-    cycles(1);
-    tl_load   = 1'b0;
-    tl_enable = 1'b1;
-    tl_tick   = 1'b1;
-    tl_valid  = 1'b1;
-    tl_dec    = 1'b1;
+    // An offset past either end: the search rests on the end code with the
+    // rail flag down, and the fine gear holds the rail with the flag up. The
+    // modulated code never passes the top code.
     ok = 1'b1;
-    repeat (200) begin
-      cycles(1);
-      ok &= tl_trim == 7'd62 || tl_trim == 7'd63;
+    for (int side = 0; side < 2; side++) begin
+      real beyond;
+      beyond = side == 0 ? real'(TRIM_HIGH) + 40.0 : real'(TRIM_LOW) - 40.0;
+      trim_enter();
+      repeat (TRIM_WIDTH) begin
+        ok &= !tl_rail;
+        trim_frame(trim_decision_for(beyond));
+      end
+      ok &= int'($signed(tl_trim)) == (side == 0 ? TRIM_HIGH : TRIM_LOW) && !tl_rail;
+      repeat (200) begin
+        trim_frame(trim_decision_for(beyond));
+        ok &= int'($signed(tl_trim)) <= TRIM_HIGH;
+      end
+      ok &= int'($signed(tl_trim)) == (side == 0 ? TRIM_HIGH : TRIM_LOW) && tl_rail && !tl_done;
+      // back inside the range the flag drops as soon as the fine gear leaves the rail
+      repeat (200) begin
+        trim_frame(trim_decision_for(side == 0 ? real'(TRIM_HIGH) - 0.5 : real'(TRIM_LOW) + 0.5));
+        ok &= int'($signed(tl_trim)) <= TRIM_HIGH;
+      end
+      ok &= !tl_rail && tl_done;
+      if (!ok) $display("      side %0d: trim %0d rail %b done %b", side, $signed(tl_trim), tl_rail, tl_done);
     end
-    ok &= tl_trim == 7'd63;
-    tl_dec = 1'b0;
-    repeat (1200) begin
-      cycles(1);
-      ok &= $signed(tl_trim) <= 7'sd63;
-    end
-    ok &= tl_trim == 7'h40;
-    ok &= tl_rail;
     check("trim_held_at_rails", ok);
+
+    // Every offset inside the reach, in steps of 1/8 code: the exit comes within
+    // TRIM_DECISIONS decisions, on a code within one of the offset, and the rail
+    // flag never rises.
+    ok = 1'b1;
+    high = 0;
+    for (int eighths = TRIM_LOW * 8 + 1; eighths < TRIM_HIGH * 8; eighths++) begin
+      real offset_codes;
+      offset_codes = real'(eighths) / 8.0 + 0.03;
+      trim_enter();
+      decisions = 0;
+      rail_seen = 1'b0;
+      while (!tl_done && decisions < 100) begin
+        trim_frame(trim_decision_for(offset_codes));
+        rail_seen |= tl_rail;
+        decisions++;
+      end
+      if (decisions > high) high = decisions;
+      ok &= tl_done && !rail_seen && real'($signed(tl_trim)) > offset_codes - 1.0
+            && real'($signed(tl_trim)) < offset_codes + 1.0;
+      if (!ok) begin
+        $display("      offset %0.3f: trim %0d after %0d decisions, rail %b", offset_codes, $signed(tl_trim),
+                 decisions, rail_seen);
+        break;
+      end
+    end
+    ok &= high <= TRIM_DECISIONS;
     tl_enable = 1'b0;
-    tl_tick   = 1'b0;
-    tl_valid  = 1'b0;
+    check("trim_exit_over_the_range", ok, $sformatf("%0d decisions at most", high));
+    $display("      trim exit after %0d decisions at most", high);
 
     // reference edges a period from the Gray count, with the count at reset release taken as the start
     unit_rst_n = 1'b0;
@@ -1212,7 +1301,7 @@ module tb_logic;
     end
     check("hold_return_gear_from_error", ok);
 
-    // budgets: ACQUIRE that never balances, then TRACK that never locks
+    // budgets: ACQUIRE that never balances, TRACK that never locks, TRIM that never ends
     unit_rst_n = 1'b0;
     sq_early   = 1'b1;
     cycles(1);
@@ -1233,6 +1322,24 @@ module tb_logic;
     ok &= !sq_cal_fail;
     cycles(20);
     ok &= sq_cal_fail;
+    sq_start_track = 1'b0;
+    unit_rst_n = 1'b0;
+    cycles(1);
+    unit_rst_n = 1'b1;
+    low = 0;
+    while (sq_state != TRIM && low < 5000) begin
+      sq_early    = low[0];
+      sq_cal_done = sq_calibrate && low % 100 == 99;
+      cycles(1);
+      low++;
+    end
+    sq_cal_done = 1'b0;
+    sq_early    = 1'b1;
+    ok &= sq_state == TRIM && !sq_cal_fail;
+    cycles(TRIM_LIMIT - 10);
+    ok &= !sq_cal_fail;
+    cycles(20);
+    ok &= sq_cal_fail && sq_state == TRIM;
     check("state_budgets_set_cal_fail", ok);
 
     // a ring below the LOR detector's floor is lifted a band every 64 periods in ACQUIRE only
@@ -1494,13 +1601,13 @@ module tb_logic;
     start_track = 1'b1;
     preset_band = 5'd12;
     preset_fine = 8'd100;
-    preset_trim = 7'd3;
+    preset_trim = TRIM_WIDTH'(3);
     dec         = 1'b1;
     rst_n       = 1'b0;
     cycles(2);
     rst_n = 1'b1;
     while (state == START) cycles(1);
-    ok = state == TRACK && inj_en && !mode_trim && dither == 3'd0 && band == 5'd12 && trim == 7'd3;
+    ok = state == TRACK && inj_en && !mode_trim && dither == 3'd0 && band == 5'd12 && trim == TRIM_WIDTH'(3);
     integral_start = int'(dut.loop_filter.integral);
     ok &= integral_start == 100 * ONE_STEP;
     decisions = 0;
@@ -1568,7 +1675,7 @@ module tb_logic;
     start_track  = 1'b0;
     preset_band  = 5'd31;
     preset_fine  = 8'd128;
-    preset_trim  = 7'd0;
+    preset_trim  = '0;
     target_code  = 12 * BAND_STEP + 180;
     offset_ps    = 0.0;
     fb_lag_ps    = 0.0;
@@ -1665,9 +1772,10 @@ module tb_logic;
     check("short_slip_drops_lock_and_realigns", ok);
 
     // an offset past the trim's reach raises CAL_FAIL
-    start_up(5'd12, 8'd60, 80.0, 16);
+    start_up(5'd12, 8'd60, real'(TRIM_HIGH) + 16.0, 16);
     model_on = 0;
-    check("trim_past_rail_sets_cal_fail", cal_fail && $signed(trim) >= 7'sd62, $sformatf("trim %0d", $signed(trim)));
+    check("trim_past_rail_sets_cal_fail", cal_fail && state == TRIM && int'($signed(trim)) >= TRIM_HIGH - 1,
+          $sformatf("trim %0d state %0d", $signed(trim), state));
 
     // the reference stops in TRACK for 20 us and returns: HOLD, then lock again and no CAL_FAIL
     div16_on = 1;

@@ -1,0 +1,8 @@
+* PWC level with a 7-bit trim, as drawn at the first landing
+
+.subckt pwc vdd vss clk align mode_trim trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] dec div16_clk
+Xcounter vdd vss clk align mode_trim en_a en_b strobe reset div16_clk pwc_counter
+Xintegrators vdd vss en_a en_b reset itrim_a itrim_b va vb pwc_integrators
+Xtrim vdd vss trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] itrim_a itrim_b trim_dac
+Xcomparator vdd vss strobe vb va dec strongarm
+.ends pwc

@@ -93,6 +93,12 @@ the gate. A 160-fin drain thus has 0.147 µm² and 4.39 µm. The kit's model car
 BSIM-CMG's defaults apply (0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias, 1 V built-in potential),
 which gives that drain about 2.3 fF at zero bias.
 
+Mismatch is the specification's 10 mV sigma threshold offset, drawn from a fixed seed for every transistor
+instance as drawn (BSIM-CMG's DELVTRAND), in every bench that draws it (`fine_dac` and `pwc_offset`, seeds 1 to
+16). An instance with many fins is one transistor and gets one draw. Where the design relies on averaging, the
+units are drawn as separate instances and get a draw each: the DCO's bias, its DAC follower and its mirror, the
+StrongARM's input pairs, the integrators' mirror and the trim DAC's cascodes.
+
 ## Getting started
 
 The project needs these tools on the machine: ngspice 45 with its XSPICE code models and the Icarus bridge
@@ -117,12 +123,14 @@ plain deck with `python3 bench/run.py bench/DECK.sp --corner tt`.
 ## How the loop is run
 
 The `loop` bench first calibrates the ring at the corner on the injection bench's deck (DCO, CSCS, reference
-buffer and the stage-2 loads of the top). It finds the band and fine code for 4.0 GHz, measures the fine gain
+buffer, and exact copies of the input stages that the divider, the frame counter and the output buffer put on
+stage 2). It finds the band and fine code for 4.0 GHz, measures the fine gain
 there, and sweeps one injection kick over eight ring phases to find the lock phase, the peak-to-peak pulling and
 the delay from `ref_in` to a flip. Start runs of 11 ns on the ring with its CSCS, reference buffer, divider,
-output buffer and counter input (the logic in d_cosim, held in reset) then give the frequency in place, the
-divider's edges and how far the DCO's bias has moved from its start at 5 ns. The code is retuned until the ring
-runs within 5 MHz of 4.0 GHz.
+output buffer and the frame counter's input stages (the logic in d_cosim, held in reset) then give the frequency
+in place, the divider's edges and how far the DCO's bias has moved from its start at 5 ns. The code is retuned
+until the ring runs within 5 MHz of 4.0 GHz, and `retune_codes` says how many fine steps that moved the
+calibrated code.
 
 The whole analog top then runs on transistors with the logic in d_cosim (Icarus). The ring and its bias settle
 over the first few nanoseconds of the start run, so the first reference edge comes on the third divider edge, 30°

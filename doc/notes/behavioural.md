@@ -13,13 +13,13 @@ Internal state is kept as plain numbers on nodes (0/1 for logic, integers for co
 | injection switch | cscs.sp | `cscs vdd vss osc oscb inj_p inj_n` |
 | feedback divider | fb_divider.sp | `fb_divider vdd vss clk nsel[1] nsel[0] fb_clk` |
 | bang-bang PFD | pfd_bb.sp | `pfd_bb vdd vss ref fb dither[2] dither[1] dither[0] early late` |
-| PWC level | pwc.sp | `pwc vdd vss clk align mode_trim trim[6] ... trim[0] dec div16_clk` |
+| PWC level | pwc.sp | `pwc vdd vss clk align mode_trim trim[7] ... trim[0] dec div16_clk` |
 | output buffer | out_buffer.sp | `out_buffer vdd vss in out` |
 | clock mux | clk_mux.sp | `clk_mux vdd vss clk_ref clk_pll sel_pll ref_dead clk_out` |
 | loop logic (TRACK only) | logic.sp | `datum_inject_logic vdd vss` + the loop's share of the RTL top's ports (below) |
 | loop logic in d_cosim | logic_cosim.sp | the same ports, wrapping the RTL through bridges |
 
-The two logic files share the port list `vdd vss fb_clk ref_clk rst_n early dec late start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[6:0] band[4:0] fine[7:0] trim[6:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. The d_cosim wrapper holds the RTL top's other inputs (div16_clk, pclk and the APB) itself and leaves its other outputs inside. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
+The two logic files share the port list `vdd vss fb_clk ref_clk rst_n early dec late start_track nsel[1:0] preset_band[4:0] preset_fine[7:0] preset_trim[7:0] band[4:0] fine[7:0] trim[7:0] dither[2:0] inj_en align mode_trim state[2:0]`, buses MSB first. The trim is the logic's 8-bit code (`TRIM_WIDTH` in rtl/datum_inject_logic.sv), two's complement from −128 to +127, and the PWC stand-in reads it the same way. The d_cosim wrapper holds the RTL top's other inputs (div16_clk, pclk and the APB) itself and leaves its other outputs inside. Its vectors list the RTL top's 73 input bits and 70 output bits one by one, in the order the module declares its ports, so a change of `TRIM_WIDTH` has to be carried by hand into logic_cosim.sp, logic.sp, pwc.sp, bench/behavioural_loop.sp and bench/cosim_smoke.sp. primitives.sp holds the shared registers, lag and output driver, and a deck includes it once before any stand-in.
 
 ## Fitted parameters
 
@@ -39,7 +39,7 @@ A fit overrides these with `.param` lines placed after the includes (the last de
 | `div_delay`, `div_count` | 30 ps, 0 | ring edge to fb_clk rise, and the divider count at the start |
 | `pfd_dither_step` | 6/7 ps | ref delay per dither code |
 | `pfd_late_window` | 230 ps | fb lag beyond which late reads 1, a lag on ref alone |
-| `pwc_center`, `pwc_offset`, `pwc_trim_step` | 16, 0 ps, 0.5 ps | count of the injected edge after align rises, comparator offset and trim step, both in ps of width |
+| `pwc_center`, `pwc_offset`, `pwc_trim_step` | 16, 0 ps, 0.5 ps | count of the injected edge after align rises, comparator offset and trim step, both in ps of width (dec = 1 when EN − ON > pwc_offset + pwc_trim_step · trim) |
 | `refbuf_delay` | 47 ps | ref_in to inj_p, both at vdd/2 (the transistor ref_buffer at tt) |
 | `out_delay` | 25 ps | output buffer delay |
 | `logic_kf`, `logic_delay` | 1/16, 50 ps | FTL step of the logic stand-in and its align delay |
@@ -65,7 +65,9 @@ In datum_inject_analog the switch sits on p1/n1, and the dividers and the output
 
 ## Demonstration deck
 
-bench/behavioural_loop.sp instantiates spice/datum_inject_analog.sp with every analog block a stand-in and the RTL in d_cosim, at N = 16, band 16, fine 128 and trim 0 (the parameters `n_div`, `preset_band` and `preset_fine`). The free ring is 2 MHz fast at these codes. The logic goes from reset straight to TRACK (start_track high), which takes three fb_clk edges, so the first kick comes on the fourth reference edge, at 13 ns. The ring's starting phase is planned so that p2 is 30° ahead of the lock point at that kick (θ is taken at the middle of the charge packet, 3.5 ps after inj_p crosses), and the divider's starting count so that fb_clk follows the ring edge next to each kick. The deck then measures the clk_out rising edge nearest to each of the next 40 reference edges.
+bench/behavioural_loop.sp instantiates spice/datum_inject_analog.sp with every analog block a stand-in and the RTL in d_cosim, at N = 16, band 16, fine 128 and trim 0 (the parameters `n_div`, `preset_band`, `preset_fine` and `preset_trim`, the last from −128 to +127). The free ring is 2 MHz fast at these codes. The logic goes from reset straight to TRACK (start_track high), which takes three fb_clk edges, so the first kick comes on the fourth reference edge, at 13 ns. The ring's starting phase is planned so that p2 is 30° ahead of the lock point at that kick (θ is taken at the middle of the charge packet, 3.5 ps after inj_p crosses), and the divider's starting count so that fb_clk follows the ring edge next to each kick. The deck then measures the clk_out rising edge nearest to each of the next 40 reference edges.
+
+That plan holds for the logic stand-in. The RTL passes `inj_en` straight from `start_track` while it is in reset and in START, so with the RTL the first kick comes on the first reference edge, at 1 ns, three periods before the planned one, and the 40 periods are counted from there. A ring 2 MHz fast gains 8.6° in three periods, so the RTL run starts about 21.7° off instead of 30°. At zero free offset the two starts are the same.
 
 Run it from the project root:
 
@@ -86,23 +88,38 @@ Nets that reach the d_cosim logic must carry no brackets, because XSPICE reads b
 
 ## Results
 
-Every figure here comes from the stand-ins, with no transistors and no corner (vdd = 0.7 V, default parameters, not fitted to any corner yet), except the swap check, which uses the tt header and the DCO schematic. The loop figures come from bench/behavioural_loop.sp. The block checks are short decks run by hand in build/run/behavioural/check and are not kept.
+Every figure here comes from the stand-ins, with no transistors and no corner (vdd = 0.7 V), except where a row says otherwise. The rows of the first table were run on the logic with the 8-bit trim, on top of revision e77d73b, one ngspice run at a time on 8 cores shared with other work (load about 6). The settling run's driver and the PWC check are short scripts and decks outside the project and are not kept.
 
 | Run | Figure | Value |
 |---|---|---|
-| bench/behavioural_loop.sp, RTL in d_cosim | start, output phase at the first kick against the settled phase | −30.4° |
-| same | periods until the output phase is within 1 ps of settled | 2 |
-| same | `wander_ps`, last 8 reference periods | 1.06 ps |
-| same | free-running offset, first and last 8 periods | 1.94 and 1.44 MHz |
-| same | CPU time (8 cores shared with other runs, load 5 to 6) | 30 to 43 s user, 35 to 63 s wall |
-| same, N = 14 (band 11) and N = 18 (band 21) | start, `wander_ps` | −30.5° and 1.20 ps, −30.4° and 0.94 ps |
+| bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | start, output phase at the first kick against the settled phase | −21.70° (first kick at 1 ns, see above) |
+| same | periods until the output phase is within 1 ps of settled | 1 |
+| same | `wander_ps`, last 8 reference periods | 1.17 ps |
+| same | free-running offset, first and last 8 periods | 2.00 and 1.44 MHz |
+| same | CPU time | 41.5 s user, 46 s wall |
 | bench/behavioural_loop.sp with logic.sp | start, settle, `wander_ps` | −30.4°, 2 periods, 0.96 ps |
-| same | CPU time | 43 s |
+| same | CPU time | 32.0 s |
+| settling run of bench/loop.py (`behavioural_run`), fitted to the loop bench's tt calibration (band 10, fine 142, Kdco 0.643 MHz a step, Ppp 88.0°, lock phase 188.18°, flip delay 65.84 ps) with the free offset at 0 | `first_error_deg`, `wander_ps`, `step_response_pct`, `step_settle_periods` | −31.1°, 0.216 ps, 99.8%, 0 |
+| same | CPU time | 40.9 s |
+| bench/cosim_smoke.sp (`python3 bench/run.py bench/cosim_smoke.sp --corner tt`) | state from 100 to 200 ns | 4 (TRACK) |
+| same | trim code in reset, preset −91 (sign bit set) | −91 |
+| same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
+| same | CPU time (ngspice and run.py) | 139 s, 148 s wall |
+| pwc stand-in, trim frame, equal free pulses, `pwc_trim_step` 0.5 ps | dec at `pwc_offset` 0 and trim −1, +1, −128, +127 | 1, 0, 1, 0 |
+| same | dec at `pwc_offset` −60 ps and trim 119, 121, 127, −128 | 1, 0, 0, 1 |
+| same | dec at `pwc_offset` +60 ps and trim −121, −119, −128, +127 | 1, 0, 1, 0 |
+
+The loop figures with the RTL are those that the logic notes give for the logic before the 8-bit trim (−21.70°, 1.17 ps, 2.00 and 1.44 MHz), and the stand-in logic gives its earlier −30.4°, 2 periods and 0.96 ps exactly, so the wider trim changed nothing in TRACK at trim 0. The loop bench's own settling run at tt, on the 7-bit logic and at that run's code (fine 189, 0.064 MHz fast), read −30.9°, 0.218 ps, 100.9% and 0 periods. The step response reads 100% from the first period after the step because the next kick puts the ring back on the moved reference edge. The smoke deck's fine codes are those of the 7-bit logic, and with trim −91 the bridges carry the sign bit to the right place.
+
+The rows below are older and were not run again. The first comes from the logic before the band search and the 8-bit trim.
+
+| Run | Figure | Value |
+|---|---|---|
+| bench/behavioural_loop.sp, RTL in d_cosim, N = 14 (band 11) and N = 18 (band 21) | start, `wander_ps` | −30.5° and 1.20 ps, −30.4° and 0.94 ps |
 | one kick at θ from −80° to +80° (dco, cscs and ref_buffer stand-ins), θ taken 3.5 ps after inj_p crosses | largest difference from −35·sin(2θ) | 0.3° |
 | the same with inj_table = 1 and the sine in the table | largest difference from −35·sin(2θ) | 0.9° (straight lines between 15° points) |
 | fb_divider stand-in, nsel = 1, ideal 4 GHz clock | ratio | 16 |
 | pfd_bb stand-in, dither 0 and 7 | skew where early flips | 0.5 to 1 ps of ref lag, and 5 to 6 ps of ref lead |
-| pwc stand-in, trim frame, equal free pulses | dec at trim −1 and +1 | 1 and 0 |
 | transistor ref_buffer (tt) on the cscs and dco stand-ins, one kick at θ = 30° | charge sensed, shift, ref_in to inj_p | 0.999 of `inj_charge`, −31.4°, 47 ps |
 | cscs and ref_buffer stand-ins on the transistor DCO (tt, band 12, fine 60, 20 fC packets) | move of the ring after one kick, against a free run | 0.71 cycle, modulo one cycle, at one kick phase; no PDR taken |
 
@@ -136,8 +153,9 @@ A quick deck of the transistor DCO started from `.ic p1=0 n1=vdd p2=vdd n2=0` wi
 
 ## Open points
 
-- No parameter is fitted to a corner yet. The fit needs f0, band step and Kdco from bench/dco.py and Ppp, the lock phase and the charge of a flip from the PDR bench.
+- The settling run in bench/loop.py fits the ring (band, fine, Kdco and the free offset) and the injection (Ppp, lock phase and flip delay) to the corner. The charge of a flip, the band step, the PFD's dither step and the PWC's offset and trim step stay at their defaults.
+- The start phase is planned for a first kick on the fourth reference edge, where the stand-in logic starts injecting. The RTL injects from the first edge, so with a free offset the RTL run starts off the planned 30°, and in bench/loop.py's settling run the 30 ps step falls on the 24th measured period rather than the 21st.
 - The PFD stand-in decides on XSPICE edges, which sit on the first time step past each crossing, so its decision point moves by up to 1 ps. That is a third of the dither amplitude a and matters for ACQUIRE runs only.
 - The logic stand-in runs TRACK only, with a first-order modulator, and costs as much CPU as d_cosim.
 - The PWC stand-in centres EN on the injected edge N ring edges after align rises and decides before the next rise of align, where the logic takes the decision. bench/pwc_counter.sp measures the transistor counter's EN around the edge at which the next align rises, which may add a frame of latency. The two have not been compared in one loop.
-- Only N = 14, 16 and 18 at the codes above have been run, all with the free ring 2 MHz fast.
+- Only N = 14, 16 and 18 at the deck's codes have been run with the free ring 2 MHz fast, and N = 16 at the tt fit with no free offset.

@@ -13,7 +13,7 @@ The loop logic drives the DCO's band and fine DACs, the trim DAC, the PFD dither
 | `gain_cal` | rtl/gain_cal.sv | loop-gain calibration in ACQUIRE's last gear |
 | `loop_filter` | rtl/loop_filter.sv | PI filter, FTL, spill into the band, band floor, fine limits |
 | `mash11` | rtl/mash11.sv | MASH 1-1 on the 16 fraction bits |
-| `trim_loop` | rtl/trim_loop.sv | trim accumulator, gear change, reversal count, first-order modulator |
+| `trim_loop` | rtl/trim_loop.sv | trim accumulator, binary search, coarse and fine gears, reversal count, first-order modulator |
 | `pwc_frame` | rtl/pwc_frame.sv | `align`, the decision sample, flip-direction alternation, trim frames in TRACK |
 | `dither_lfsr` | rtl/dither_lfsr.sv | 3-bit dither code for the PFD load DAC |
 | `ref_gray_count` | rtl/ref_gray_count.sv | Gray count of reference edges |
@@ -24,7 +24,7 @@ The loop logic drives the DCO's band and fine DACs, the trim DAC, the PFD dither
 
 ## Ports
 
-The port list is the agreed one. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 72 input bits and 69 output bits.
+The port list is the agreed one. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 73 input bits and 70 output bits. The trim's width is the top's one parameter, `TRIM_WIDTH` (8), which the sequencer, the trim loop and the register block take from it.
 
 | Port | Dir | Width | Domain | Use |
 |---|---|---|---|---|
@@ -39,13 +39,13 @@ The port list is the agreed one. The order below is the order d_cosim maps, inpu
 | `preset_nsel` | in | 2 | static | reset value of the N register |
 | `preset_band` | in | 5 | static | reset value of the band |
 | `preset_fine` | in | 8 | static | reset value of the fine integer, held within 1 to 253 |
-| `preset_trim` | in | 7 | static | reset value of the trim (two's complement) |
+| `preset_trim` | in | 8 | static | reset value of the trim (two's complement) |
 | `pclk`, `psel`, `penable`, `pwrite` | in | 1 each | pclk | APB |
 | `paddr` | in | 6 | pclk | APB word address |
 | `pwdata` | in | 32 | pclk | APB |
 | `band` | out | 5 | fb_clk | band DAC code |
 | `fine` | out | 8 | fb_clk | fine DAC code from the MASH 1-1 |
-| `trim` | out | 7 | fb_clk | trim DAC code, −64 to +63 |
+| `trim` | out | 8 | fb_clk | trim DAC code, −128 to +127 |
 | `dither` | out | 3 | fb_clk | PFD load DAC code, 0 outside ACQUIRE |
 | `inj_en`, `align`, `mode_trim` | out | 1 each | fb_clk | injection enable, PWC frame start, PWC trim mode |
 | `nsel` | out | 2 | fb_clk | divider select |
@@ -88,7 +88,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | | `nsel` | out | 2 | fb_clk | N register (`preset_nsel` until written) |
 | | `kp_mantissa`, `kp_shift`, `ki_mantissa`, `ki_shift`, `kf_mantissa`, `kf_shift` | out | 5, 4 each | fb_clk | loop gains, gain = mantissa / 2^shift fine steps |
 | | `gear_count`, `kp_gear_bits`, `ki_gear_bits` | out | 2, 3, 3 | fb_clk | gears |
-| | `manual_band`, `manual_fine`, `manual_trim` | out | 5, 8, 7 | fb_clk | codes of the last CODES write |
+| | `manual_band`, `manual_fine`, `manual_trim` | out | 5, 8, 8 | fb_clk | codes of the last CODES write |
 | | `state`, `lock`, `cal_fail`, `band`, `fine`, `trim`, `gain_factor[15:0]` | in | | fb_clk | read back through a snapshot handshake |
 | | `lor`, `sel_pll`, `ref_dead` | in | 1 each | div16_clk | read back through two-flop synchronisers |
 
@@ -99,7 +99,7 @@ Three more domains sit beside `fb_clk`. The reference clocks only a 2-bit Gray c
 | 0 | START | presets loaded, outputs show the presets | next edge, to TRACK with `start_track`, else ACQUIRE | | |
 | 1 | ACQUIRE | band search, then the PI filter with gears, spill, dither, then the loop-gain calibration | a balanced, slip-free window in the last gear after the calibration | 8 µs | 8000 periods |
 | 2 | INJECT | filter frozen, dither off, `inj_en` high | 64 periods | 0.3 µs | 300 periods |
-| 3 | TRIM | trim loop, `mode_trim` high | 8 decision reversals after the trim's gear change | 1.5 µs | 1500 periods |
+| 3 | TRIM | trim loop (binary search, coarse and fine gears), `mode_trim` high | 8 decision reversals in the fine gear | 0.64 µs | 640 periods |
 | 4 | TRACK | FTL, trim frames now and then, slip checks, lock | a slip or the fine integer at a rail (to ACQUIRE) | 2 µs to lock | 2000 periods without lock |
 | 5 | HOLD | nothing, every code frozen, injection off | the reference has moved for 64 periods | | |
 
@@ -148,7 +148,7 @@ Lock is asserted in TRACK at the end of a 256-period window with no long or shor
 | Cause | Test |
 |---|---|
 | band and fine both at a rail | band 31 with the integral at 253.FFFF, or band 0 with it at 1.0, for 256 periods in a row in ACQUIRE |
-| trim at its rail | trim accumulator at −64.0 or +63.0 in TRIM or TRACK |
+| trim at its rail | a fine-gear decision that would take the trim accumulator past −128.0 or +127.0, in TRIM or TRACK |
 | a state outlasts four times its budget | the timer limits in the state table |
 
 A part whose trim ends at its rail stays in TRIM for good. The trim loop keeps running, so if the comparator's offset comes back within reach (with temperature, say) the reversals come and the sequencer moves on to TRACK. Until then `lock` stays low and the clock switch keeps the output on the reference. We prefer this to going on to TRACK. The FTL would then steer the ring on whatever part of the comparator's offset lies past the trim's reach (1 ps of width left over is 1 MHz of residual offset at N = 16, against a ±10 MHz row), nothing in the logic measures how much that is, and a `lock` would move the output onto a ring whose offset and spur are unknown. The clean reference with `cal_fail` set is the safer thing to hand over, and the system can still set bypass or write CODES. The logic bench's trim_past_rail case checks this.
@@ -232,7 +232,31 @@ Every 32 frames `align` stays low for one more period. Slot 0 then moves to the 
 
 In TRACK a burst of 8 trim-mode frames comes every 128 frames, with the FTL paused. Their decisions go to the trim loop in its fine gear (1/8 code each), which follows an offset that moves with supply or temperature after lock at about 0.85 codes a µs. The burst is centred on an idle period, so each flip direction loses four FTL frames. With the burst at the end of one direction, the testbench's loop settled 3.5 steps off under a 3 ps asymmetry.
 
-The trim accumulator is signed with 7 integer and 3 fraction bits. For the first 64 decisions in TRIM each decision moves it by one code, then by 1/8 code. A decision of 1 raises the trim, because a higher code makes a 1 less likely. A reversal is a decision that differs from the one before it, and TRIM ends on the eighth reversal after the gear change. A first-order modulator adds the fraction's carry to the integer once a frame, and the accumulator is held within −64.0 and +63.0 so the code never wraps.
+The trim accumulator is signed, with `TRIM_WIDTH` (8) integer and 3 fraction bits, and the code is two's complement from −128 to +127. A decision of 1 raises the trim, because a higher code makes a 1 less likely. A reversal is a decision that differs from the one before it. TRIM runs the trim loop through three gears, starting afresh from code 0 at every entry, whatever the trim was before.
+
+| Gear | Each decision | Ends |
+|---|---|---|
+| binary search | decides one bit, MSB first: code 0 is tried first, then ±64, ±32 and so on, and a 1 keeps the bit under trial | after 8 decisions (`TRIM_WIDTH`), on the highest code below the offset |
+| coarse | moves the code by one | on its first reversal, whose own step is already 1/8, or when a step would pass a rail |
+| fine | moves the accumulator by 1/8 code, with the modulator dithering the code | TRIM ends on its eighth reversal |
+
+For example, with an offset of 37.3 codes the search tries 0, 64, 32, 48, 40, 36, 38 and 37, and ends on 37. The coarse gear steps to 38, the next decision reverses and takes the accumulator to 37.875, and the fine gear then dithers the code between 37 and 38.
+
+On a monotonic DAC and a noiseless comparator the search ends a code below the offset and the coarse gear takes two decisions. The search can land further off when comparator noise flips a decision near a trial, or when the DAC is not monotonic at a major carry (the PWC notes expect a step off by a few codes at the sign bit under mismatch). The coarse gear walks that error off at a code a decision, where the fine gear alone would need eight decisions a code.
+
+A first-order modulator adds the fraction's carry to the integer once a frame. The accumulator is held within −128.0 and +127.0, so the code never wraps and never passes +127. The rail flag rises when a decision of the fine gear would take the accumulator past either end, and falls once the accumulator leaves the end. The search and the coarse gear can rest on an end on their way (for an offset of 126.5 codes the search's last trial is 127), and an offset just inside the reach touches an end as its code dithers, so neither sets the flag. The trim therefore cancels offsets from just above −128 to +127 codes, and a larger one leaves the fine gear pushing at the end, which sets CAL_FAIL.
+
+### Trim time and budget
+
+From the first trial to the exit takes 21 decisions at worst (8 searching, 2 coarse and 11 fine), over every offset inside the reach in steps of 1/8 code with a noiseless comparator (tests/rtl/tb_logic.sv, `trim_exit_over_the_range`). With the decision dropped after the state change and the idle periods of the frame schedule, TRIM lasts 45 periods (0.18 µs, about 22 frames) at worst. That figure comes from a sweep of `trim_loop` and `pwc_frame` in Icarus over offsets from −128 to +127 codes in steps of 1/64 code, entered at 16 phases of the frame schedule (a development run, not a project bench), and the model's cold starts at ±112 codes took 44 periods (model notes). With ±0.5 code of uniform noise on every decision the same sweep gave 94 periods at worst.
+
+The budget allows for the search, a coarse walk over an eighth of the codes (16 codes at 8 bits, for a search thrown off as above) and 40 frames of the fine gear, at two periods a frame:
+
+    budget = 2 · (TRIM_WIDTH + 2^(TRIM_WIDTH − 3) + 40) periods
+
+This is 160 periods (0.64 µs) at 8 bits, and the sequencer's `TRIM_LIMIT`, four times the budget, sets CAL_FAIL after 640 periods (2.56 µs). Each further bit adds one decision to the search. A coarser sweep (steps of 1/16 code, 8 entry phases) gave 43 and 47 periods at 7 and 9 bits, against budgets of 126 and 226 periods. The first landing's walk (one code a decision for 64 frames, then 1/8 code) would have needed about 4.5 µs for 127 codes (L2-10).
+
+The architecture's exit, 8 decision reversals after the gear change, is kept with the change into the fine gear as its gear change. Reversals come only once the code has crossed the offset, so the rule still means that the fine gear has reached the offset and dithers about it, however far the search left it.
 
 ## Dither
 
@@ -251,6 +275,7 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
 | start of ACQUIRE's first gear to the first band trial | 6 |
 | band search, start to the chosen band | 1390 to 1896 |
+| TRIM, entry to TRACK | 45 at worst with a noiseless comparator (budget 160) |
 | `relearn` toggle to the LOR detector | 3 `div16_clk` edges, ahead of every band write |
 | register write to `load` | two `fb_clk` flops, then the next frame boundary (up to 3 periods) |
 | `load` with a new N to `nsel` and ACQUIRE | the next frame boundary (up to 3 periods) |
@@ -270,7 +295,7 @@ iverilog -g2012 -s datum_inject_logic -o datum_inject_logic.vvp rtl/*.sv
 .model to_analog dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 input_load=1f t_rise=10p t_fall=10p)
 ```
 
-The instance lists the 72 input bits, then the 69 output bits, each bus MSB first (bench/cosim_smoke.sp has the full lines). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
+The instance lists the 73 input bits, then the 70 output bits, each bus MSB first (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp have the full lines, with the 8-bit trim). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
 
 A domain whose clock never ticks and whose reset never falls keeps unknown flops in simulation, and an unknown `lor` or register load spreads into the loop. Decks that leave the LOR detector and the registers idle therefore give `div16_clk` and `pclk` one edge while `rst_n` is low (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp do). The slip check needs the reference, so these decks feed `ref_clk` from the reference buffer's input.
 
@@ -336,12 +361,12 @@ Status flows the other way through a second toggle pair. The `pclk` side asks fo
 | 0x02 | KI | rw | [4:0] mantissa, [11:8] shift | 1, 8 |
 | 0x03 | KF | rw | [4:0] mantissa, [11:8] shift | 1, 4 |
 | 0x04 | GEARS | rw | [1:0] number of gears, [6:4] Kp bits a gear, [10:8] Ki bits a gear | 3, 3, 3 |
-| 0x05 | CODES | rw | [4:0] band, [15:8] fine, [22:16] trim | 16, 128, 0 |
+| 0x05 | CODES | rw | [4:0] band, [15:8] fine, [23:16] trim | 16, 128, 0 |
 | 0x08 | STATUS | r | [2:0] state, [4] lock, [5] lor, [6] cal_fail, [8] sel_pll, [9] ref_dead, [12] write in flight | |
-| 0x09 | LIVE | r | [4:0] band, [15:8] fine, [22:16] trim, [25:24] N select | |
+| 0x09 | LIVE | r | [4:0] band, [15:8] fine, [23:16] trim, [25:24] N select | |
 | 0x0a | GAIN_CAL | r | [15:0] loop-gain calibration factor as the core gives it | |
 
-A gain is mantissa / 2^shift fine steps. Unused bits read 0, and writes to read-only or unused addresses are ignored. The reset values equal the loop's built-in gains, so a part that is never written runs as before.
+A gain is mantissa / 2^shift fine steps. Unused bits read 0, and writes to read-only or unused addresses are ignored. The reset values equal the loop's built-in gains, so a part that is never written runs as before. The trim fields hold 8 bits. A narrower trim reads back sign-extended, and a wider one needs a new layout, so `apb_registers` stops elaboration when `TRIM_WIDTH` is above 8.
 
 ## Logic bench
 
@@ -349,7 +374,7 @@ bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv w
 
 The closed loop is the model top, `datum_inject_model` with `OWN_CASE` at 0 (see the model notes), so the bench holds no block connection of its own. The cases drive the reset, straps, APB and reference through the top's names and use its `stop_reference`, `drift_codes` and `slip` hooks. The detector harness is separate and wires its own divider, Gray count, LOR detector and clock switch.
 
-The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 7 ps against a 0.9 ps trim step, so 4 sigma is 31 codes. The PDR is −40° · sin(2φ), with lock points half a cycle apart. The PFD's late window is 220 ps, the model bench's figure at tt. With a 20 ps flip delay, a feedback edge one cycle late then passes the window at every N (242 ps at 4.5 GHz).
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 16 ps against a 0.85 ps trim step, so 4 sigma is 75 codes. These two (`OFFSET_SIGMA` and `TRIM_STEP` in bench/logic.py) stand for the PWC at ss and follow the `pwc_offset` bench once it reports its own figures. The PDR is −40° · sin(2φ), with lock points half a cycle apart. The PFD's late window is 220 ps, the model bench's figure at tt. With a 20 ps flip delay, a feedback edge one cycle late then passes the window at every N (242 ps at 4.5 GHz).
 
 | Case | What it does | Passes when |
 |---|---|---|
@@ -360,10 +385,10 @@ The block models take round numbers near the first landing's tt figures, and no 
 | lowest_ring | a fast DCO (5.088 GHz at band 20, fine 128, so band 1 at fine 32 is 3.52 GHz), loop started at N = 14 on band 0, fine 1, the search ending on band 0, reference stopped 150 periods after its last write, then the harness at that ring frequency as in lor_offlock | search over, band still 0, `lor` within 4 periods |
 | search_step_low | cold start at N = 14 from band 31, reference stopped 12 periods after the band search's step from band 16 (3.62 GHz) to band 8 (2.99 GHz), then again from reset with the death a sixteenth of a div16 cycle later, 16 times | `lor` within 4 periods each time |
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
-| register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held |
-| register_writes | locked at N = 16 on band 16, fine 80, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
-| cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±28 ps | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
-| trim_past_rail | offset of 64 codes | CAL_FAIL, trim at its rail, no unknown output, still in TRIM, `lock` never asserted, output on the reference |
+| register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked, then a CODES write with trim −100 | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held, the whole trim field reads back from CODES and LIVE |
+| register_writes | locked at N = 16 on band 16, fine 80 with the trim preset on the offset, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 and carrying the trim's code | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±64 ps (4 sigma) | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
+| trim_past_rail | offset of 128 codes (108.8 ps), one code past what +127 cancels | CAL_FAIL, trim at its rail, no unknown output, still in TRIM, `lock` never asserted, output on the reference |
 | ftl_rail_low, ftl_rail_high | locked, then the free ring moved 200 MHz so the FTL runs into a fine rail | loss of lock, no fine wrap, lock again, no CAL_FAIL |
 | band_rail | N = 18 with the top band 200 MHz short | CAL_FAIL, no fine wrap |
 | n_change | locked at N = 16, CONTROL written to N = 14 | ACQUIRE, lock at N = 14, no CAL_FAIL |
@@ -371,11 +396,13 @@ The block models take round numbers near the first landing's tt figures, and no 
 | outage_drift_hold | reference stopped in TRACK, ring moved 40 MHz during HOLD | HOLD, lock afterwards, no CAL_FAIL |
 | slip_advance_1 to 4, slip_retard_1 to 4 | locked, ring moved by one to four output cycles either way, in kicks of 0.4 cycles 10 ps apart | lock drops, lock again, fine within 16 codes |
 
+A CODES write carries the trim's code but not the fraction of its accumulator. With the trim still walking in TRACK's trim frames, that step of up to a code held the FTL's decisions to one sign for a whole decision run, a short slip, so register_writes starts with the trim where TRIM would have left it.
+
 A fine wrap is a jump of more than 128 codes with the band steady for two cycles, since a spill moves the fine code by a band one cycle after the band. The two spellings in register_writes make every band bit change (16 to 15 and back) with no change in frequency, so a write applied to band and fine in different cycles, or a code that arrives mixed, shows as a step of a band. RTL simulation gives every bit of a bus the same delay, so the case cannot show a crossing that relies on equal bit delays. That safety rests on the design instead, since the data is held still until the toggle, the only signal that passes a synchroniser, has come back.
 
 ### Logic bench results
 
-`signoff sim signoff/datum_inject.toml logic --corner tt` on this branch's logic, Icarus 13.0, RTL around the block models (no corner, no transistors), 160 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`signoff sim signoff/datum_inject.toml logic` on the logic with the 8-bit trim (on top of revision e77d73b), Icarus 13.0, RTL around the block models (no corner, no transistors), 105.8 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
@@ -386,10 +413,10 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | lowest_ring | 83 | 0 | ring on band 0 at 3.495 GHz when the reference dies, 1.62 periods in the loop, worst 2.43 over the 16 harness phases |
 | search_step_low | 16 | 0 | 3.00 periods worst at 2.99 GHz |
 | dead_reference | 6 | 0 | 2.45 periods |
-| register_map | 15 | 0 | the second write waits one `pclk` cycle |
+| register_map | 17 | 0 | the second write waits one `pclk` cycle, trim −100 reads back as 0x9c from CODES and LIVE |
 | register_writes | 8 | 0 | |
-| cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 5, 31 and −31 codes against offsets of 5.6, 31.1 and −31.1 codes |
-| trim_past_rail | 7 | 0 | CAL_FAIL set, trim at +63, still in TRIM, no lock, output on the reference |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 6, 76 and −75 codes against offsets of 5.9, 75.3 and −75.3 codes |
+| trim_past_rail | 7 | 0 | CAL_FAIL set, trim at +127, still in TRIM, no lock, output on the reference |
 | ftl_rail_low, ftl_rail_high | 5 each | 0 | |
 | band_rail | 3 | 0 | CAL_FAIL set |
 | n_change | 5 | 0 | |
@@ -407,7 +434,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 
 | Check | What it shows |
 |---|---|
-| `reset_no_unknown_output` | no X or Z on any of the 69 output bits during reset and after release, with `start_track` low and high |
+| `reset_no_unknown_output` | no X or Z on any of the 70 output bits during reset and after release, with `start_track` low and high |
 | `presets_without_reset_edge` | with no edge on `rst_n` or any clock, the straps reach the DACs and the fine preset is held within 1 to 253 |
 | `pi_early_raises_code`, `pi_late_lowers_code` | Ki into the integral and Kp into the word, each with the right sign |
 | `spill_up_one_band`, `spill_down_one_band` | band ±1 and the integral moved back by 160 codes, and a raise lifts the band alone |
@@ -416,14 +443,17 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `band_raised_below_floor` | with `below_floor` the band is raised 8 times in 512 periods of ACQUIRE, never without it and never in TRACK |
 | `ftl_dec_lowers_fine` | Kf per decision, dec = 1 lowers the code |
 | `mash_mean_equals_fraction` | over 2^16 cycles the code's mean is the fraction within one count, and every code is within −1 to +2 |
-| `trim_gear_change`, `trim_exit_on_eight_reversals` | one code a decision for 64 decisions, then 1/8, and done on the eighth reversal |
-| `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator, never wraps, and the rail flag is up at −64 |
+| `trim_binary_search` | at eight offsets from −127.5 to +126.5 codes, whole ones included, every trial is the expected one, the search ends after 8 decisions on the highest code below the offset, and the rail flag stays down, also on a trial of 127 |
+| `trim_coarse_until_reversal` | from a search left 5 codes low, one code a decision for 6 decisions, then the reversing decision steps 1/8 code |
+| `trim_exit_on_eight_reversals` | in the fine gear 1/8 code a decision, and done on the eighth reversal |
+| `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator; past either end the search rests on 127 or −128 with the flag down, the fine gear holds the end with the flag up and the code never passes 127, and back inside the reach the flag falls and TRIM ends |
+| `trim_exit_over_the_range` | every offset inside the reach in steps of 1/8 code: done within 21 decisions of the first trial, on a code within one of the offset, and the rail flag never up |
 | `ref_step_counts_edges` | 0, 1, 2 and 3 edges a period read right, and the count at reset release is taken as the start |
 | `band_search_finds_band` | against a ring model at g = 0.5 ps, four start phases and start bands 31, 0, 16 and 20, targets 100 steps up a band give exactly that band, one in the tie zone lands 32 to 223 steps up, targets past either end give band 0 or 31, 1390 periods plus 46 for each write past six, fine 128 last, no write lowers the band by more than two, one relearn toggle for each write, every write but the last at least 5 periods after its toggle with `relearn_up` matching its direction, from band 31 at least 13 writes, and a stop part-way writes nothing more |
 | `lor_relearn_after_ring_jump` | the LOR detector alone: a ring at 3.08 GHz (k = 1) raised to 4.44 GHz flags a live reference, and the flag clears again; with a relearn first no flag in 400 cycles, a dead reference then flagged within 5 cycles, and k = 1 back 36 cycles after a relearn on the slow ring |
 | `hold_has_priority_and_masks_timers` | lock after one window, HOLD at once on `lor` even with a slip, 20 000 periods in HOLD with no CAL_FAIL, HOLD left 64 periods after the reference returns, first gear when ACQUIRE never completed |
 | `hold_return_gear_from_error` | after a full pass with one band search, a return with the ring on frequency measures and takes the second gear with no search, and one with an extra edge every eighth period takes the first gear after one search |
-| `state_budgets_set_cal_fail` | CAL_FAIL not at 7990 and set by 8010 periods of an unbalanced ACQUIRE, and likewise at 2000 periods of TRACK without lock |
+| `state_budgets_set_cal_fail` | CAL_FAIL not at 7990 and set by 8010 periods of an unbalanced ACQUIRE, and likewise at 2000 periods of TRACK without lock and at 640 periods of TRIM without an exit |
 | `rails_set_cal_fail` | band and fine at a rail for 250 periods leave CAL_FAIL clear and for 257 set it, and the trim rail in TRACK sets it |
 | `slip_or_fine_rail_loses_lock` | a long slip and the fine rail each drop lock and return to ACQUIRE |
 | `nsel_write_at_frame_boundary` | a new N waits for the frame boundary, with later data ignored, then restarts ACQUIRE |
@@ -440,7 +470,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `flip_asymmetry_averaged` | a ±3 ps flip asymmetry leaves the mean code within 1.5 steps of the target (one direction alone would give 6) |
 | `background_trim_follows_offset` | an offset that moves 6 ps after lock is followed by the trim within 2 codes, with lock held |
 | `short_slip_drops_lock_and_realigns` | a slip of one cycle earlier or later (feedback edge 100 ps behind the reference, window 230 ps) drops lock within 12 periods, with the FTL paused and `align` idle |
-| `trim_past_rail_sets_cal_fail` | an 80 ps offset leaves the trim at its rail with CAL_FAIL |
+| `trim_past_rail_sets_cal_fail` | an offset 16 codes past the top leaves the trim at its rail with CAL_FAIL, still in TRIM |
 | `hold_in_track_and_relock` | the reference stopped in TRACK for 20 µs: HOLD with injection and dither off and the codes frozen, then lock again with no CAL_FAIL |
 | `nsel_write_forces_acquire` | a CONTROL write over APB changes `nsel` and restarts ACQUIRE |
 | `gain_calibration_over_corners` | at five pairs of Kdco and a, the gain within 10% of 256·(1/6)/(g/a), with lock and no CAL_FAIL |
@@ -477,28 +507,33 @@ verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb
 
 ## Results
 
-All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
+All figures come from RTL simulation, with no corner, since the logic has no transistors. The rows down to the model's were run on the logic with the 8-bit trim, on top of revision e77d73b. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
 
 | Run | Figure | Value |
 |---|---|---|
-| tests/rtl/tb_logic.sv, Icarus 13.0 | closing line | `logic: 46 passed, 0 failed` |
-| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 4353 and 4609 (18.4 µs) |
-| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 4353 and 4609 |
-| same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4918 and 4615 |
-| same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 10 and −15 |
-| same, ±3 ps flip asymmetry | mean code against the target | −0.13 steps |
+| tests/rtl/tb_logic.sv, Icarus 13.0 (`make test-rtl`) | closing line | `logic: 48 passed, 0 failed` |
+| same, every offset inside the trim's reach | decisions from the first trial to TRIM's exit, at worst | 21 |
+| same, start 140 fine steps low in the target band | periods from reset to TRACK and to lock | 4229 and 4485 (17.9 µs) |
+| same, start 140 fine steps low one band below | periods from reset to TRACK and to lock | 4223 and 4479 |
+| same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4818 and 4485 |
+| same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −15 |
+| same, ±3 ps flip asymmetry | mean code against the target | +0.13 steps |
 | same, slip of one cycle earlier and later | periods to `lock` low | 10 and 10 |
 | same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| bench/logic.py under `signoff sim` (logic bench around the model top, 27 cases) | `failures`, `lor_detect_periods`, `cpu_s` | 0, 3.937, 159.5 |
-| the model's cold starts (model/ on this branch's logic, parameters of a tt development run of bench/model.py, see below) | reset release to lock, band 31 with +56 and −56 trim codes of offset, and from the calibrated code | 18.44, 18.44 and 17.43 µs |
+| `signoff sim signoff/datum_inject.toml logic` (logic bench around the model top, 27 cases) | `failures`, `reset_unknown_outputs`, `lor_detect_periods`, `cpu_s` | 0, 0, 3.937, 105.8 |
+| `trim_loop` and `pwc_frame` alone in Icarus, every offset from −128 to +127 codes in steps of 1/64 code, 16 entry phases (development run) | TRIM's length at worst, noiseless and with ±0.5 code of noise | 45 and 94 periods |
+| the model bench, `signoff sim ... model` at tt, ss and ff, the model built from the schematic's block figures (model notes) | `lock_time_us`, cold starts at ±56 codes | 17.785, 18.529 and 16.645 µs |
+
+The testbench's cold starts reach TRACK 124 periods sooner than with the first landing's trim walk (4353 periods in the target band), which is the time the binary search saves over 64 coarse frames at these offsets.
+
+The rows below are older and were not run again. They come from the logic before the band search and the 8-bit trim. bench/cosim_smoke.sp, bench/behavioural_loop.sp and bench/behavioural/logic_cosim.sp now carry the 8-bit trim, and their runs with this logic are in doc/notes/behavioural.md.
+
+| Run | Figure | Value |
+|---|---|---|
 | bench/cosim_smoke.sp, ngspice d_cosim | state from 100 to 200 ns | 4 (TRACK) |
 | same | mean fine code before the first decisions, after 0.5 µs of `dec` = 1, after a further 0.5 µs of `dec` = 0 | 127.78, 124.66, 128.00 |
 | bench/behavioural_loop.sp, RTL in d_cosim, deck defaults | `first_error_deg`, `wander_ps`, free offset first and last 8 periods | −21.70°, 1.17 ps, 2.00 and 1.44 MHz |
-| same, with the RTL before this change | same figures | −21.68°, 0.74 ps, 1.94 and 1.44 MHz |
+| same, with the RTL before the frame's first decision was dropped | same figures | −21.68°, 0.74 ps, 1.94 and 1.44 MHz |
 
-The cosim_smoke row was run again on this branch's final logic (`python3 bench/run.py bench/cosim_smoke.sp --corner tt`) and gave the same four figures. The behavioural_loop rows come from the logic before the band search and were not run again. Both decks start with `start_track`, which never enters ACQUIRE, so the search does not run there.
-
-The model row uses the parameter file written by a tt development run of bench/model.py with its PDR settling test widened to 5°, which holds the figures of model.md's tt development run (band 11, fine 150, Kdco 0.5945 MHz a step, 180.7 fine codes a band). We compiled model/ with this branch's rtl/ and ran its three cases with vvp, as bench/model.py does, with no transistor run. From band 31 the search chose band 11 and ACQUIRE took 16.5 µs (7.4 µs of search with ten extra writes on the way down, then the gears and the 4.2 µs calibration), and both starts locked 18.44 µs after reset release. The start on the calibrated code now runs the search too and locks 17.43 µs after release, against 10.2 µs before. So `lock_time` would read 18.44 µs at tt, within the 25 µs limit and above the plan's 12 µs. Before the descent in steps of two bands the same runs gave 16.87 and 15.86 µs. No other corner was run.
-
-The behavioural loop's wander moves because the logic now drops the decision of the first frame after `align` starts, which has no EN pulse behind it. The FTL's first step then comes one frame later and the MASH's pattern over the last eight periods differs. With that one decision kept, the same deck gives the earlier figures exactly.
+The behavioural loop's wander moved because the logic drops the decision of the first frame after `align` starts, which has no EN pulse behind it. The FTL's first step then comes one frame later and the MASH's pattern over the last eight periods differs. With that one decision kept, the same deck gave the earlier figures exactly.

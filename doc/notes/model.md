@@ -67,7 +67,10 @@ count). The comparator sees
 
 and `dec` = 1 when sign · d > 0, 1.5 ns into the frame (the strobe at slot 2). In trim mode two free slots are
 compared, so only the offset and the trim are left. With `inj_en` low there is no injected edge and the width
-term is zero. An error of 1 MHz is 1.0 ps at N = 16.
+term is zero. An error of 1 MHz is 1.0 ps at N = 16. The logic moves the trim code on the same `fb_clk` edge that
+raises `align`, so the model reads the code 250 ps into the frame, as the DAC holds it through the slots. Read
+at the edge itself, the code could be the one before, and the trim's binary search would then judge each trial
+by the frame of the trial before it.
 
 ## Ports
 
@@ -85,7 +88,7 @@ term is zero. An error of 1 MHz is 1.0 ps at N = 16.
 | `pfd_model` | `ref_clk`, `fb_clk`, `dither` | in | logic, logic, logic [2:0] | |
 | | `early` | out | logic | 1 when the delayed reference came first |
 | | `late` | out | logic | 1 when the feedback edge trails its reference edge by more than the window |
-| `pwc_model` | `align`, `mode_trim`, `inj_en`, `trim`, `nsel` | in | logic | from the logic, `trim` in two's complement |
+| `pwc_model` | `align`, `mode_trim`, `inj_en`, `trim`, `nsel` | in | logic | from the logic, `trim` in two's complement, `TRIM_WIDTH` bits (8) |
 | | `frequency` | in | real | from `dco_model` |
 | | `dec` | out | logic | 1 when EN (slot 1 in trim mode) is wider after offset and trim |
 
@@ -123,13 +126,14 @@ equal widths. The slope of the a integrator turns voltages into widths.
 and ties the APB inputs low. The case entries of the parameter file set the straps (`case_start_track`,
 `case_nsel`, `case_preset_band`, `case_preset_fine`, `case_preset_trim`) and the run (`case_stop_s`,
 `case_hold_s`, `case_report_periods`, `case_expect_cal_fail`). The run ends at the stop time or once `lock` has
-held for `case_hold_s`. It prints one line for each event (state changes, lock, the gains of ACQUIRE's final
-gear, the output phase against the first reference edges) and ends with `failures N`.
+held for `case_hold_s`. It prints the trim's width first (`trim_bits 8`, from its parameter `TRIM_WIDTH`, which it
+passes to the logic and the PWC), then one line for each event (state changes, lock, the gains of ACQUIRE's
+final gear, the output phase against the first reference edges), and ends with `failures N`.
 
 | Check | Fails when |
 |---|---|
 | outputs known | any logic output is X or Z at an `fb_clk` edge after reset release |
-| codes within rails | `fine` jumps by more than 192 codes with no band step (a wrap), or `trim` moves by more than 2 codes |
+| codes within rails | `fine` jumps by more than 192 codes with no band step (a wrap), or `trim` moves by more than 2 codes outside TRIM's binary search |
 | lock held | `lock` falls after it was first asserted |
 | no slip in TRACK | reference and feedback edges counted since TRACK began differ by more than 1 |
 | CAL_FAIL only where expected | `cal_fail` rises in a case that expects calibration to succeed, or never rises in one that expects it to fail |
@@ -165,15 +169,18 @@ hooks were added.
 2. runs the short PFD and PWC decks (about 30 and 100 CPU-seconds at tt),
 3. writes the corner's parameters to `model/parameters.txt` in its run folder and compiles the model with the
    logic,
-4. runs two cold starts from reset release at band 31 and fine 128, with the comparator offset moved by +56 and
-   by −56 trim codes,
+4. runs two cold starts from reset release at band 31 and fine 128, with the comparator offset moved by 7/8 of
+   the trim's positive reach either way,
 5. runs one start at the calibrated code, whose final gear gives Kp and Ki after the logic's loop-gain
    calibration, and
 6. computes the loop's crossover and phase margin from those gains, Kdco and the dither step.
 
 ACQUIRE starts from above (the logic keeps the ring over its band floor), so band 31 is the farthest start band.
-56 codes is 7/8 of the trim's positive reach, the largest offset the trim can cancel and still dither clear of
-its rail. `lock_time_us` is the later of the two locks. A cold start that never locks prints the run's own length
+7/8 of the trim's positive reach is the largest offset the trim can cancel and still dither clear of its rail.
+The bench takes the trim's width from the ports of the PWC level in `spice/pwc.sp`, which also sets the trim
+drivers of its PWC deck, so the cold starts carry ±56 codes with a 7-bit level and ±112 codes with an 8-bit one,
+and a comment line names the width. The logic's binary search takes as long at either offset (below).
+`lock_time_us` is the later of the two locks. A cold start that never locks prints the run's own length
 from reset release (39.5 µs) as a lower bound, with a comment line, so a lock that never comes fails the row
 instead of stopping the bench.
 
@@ -225,6 +232,39 @@ from va and vb directly and do not change.
 
 Every figure here is from the model, built from schematic figures (ngspice on the xschem netlists). Nothing is
 from an extracted layout.
+
+### With the 8-bit trim
+
+`signoff sim signoff/datum_inject.toml model --corner C` at tt, ss and ff on revision e77d73b with the 8-bit trim's
+logic, model and bench changes on top and nothing else, and `spice/pwc.sp` still at 7 bits, so the cold starts carried ±56 codes. The last CI figures
+(the review's CI run of revision 7dbea8e, with the 7-bit trim) are given beside them.
+
+| Figure | tt | ss | ff | CI tt / ss / ff |
+|---|---|---|---|---|
+| calibrated code | band 10, fine 142 | band 17, fine 63 | band 6, fine 135 | |
+| `kdco_mhz_per_step` | 0.6431 | 0.4498 | 0.8627 | |
+| `pwc_offset_ps`, `pwc_trim_step_ps`, `pwc_decision_sign` | −0.065, 0.8078, +1 | −1.19, 0.8734, +1 | −0.131, 0.764, +1 | |
+| `kp_steps`, `ki_steps` | 0.26672, 0.0035095 | 0.45343, 0.0059662 | 0.18555, 0.0024414 | |
+| `loop_bw_mhz` | 1.8943 | 1.7839 | 2.2364 | 1.89 / 1.78 / 2.24 |
+| `phase_margin_deg` | 70.56 | 69.89 | 72.08 | 70.6 / 69.9 / 72.1 |
+| `lock_time_us` | 17.785 | 18.529 | 16.645 | 18.2 / 19.0 / 17.1 |
+| TRIM, entry to TRACK, in both cold starts | 0.176 µs | 0.176 µs | 0.180 µs | |
+| `model_assert_failures` | 0 | 0 | 0 | 0 |
+| `cpu_s` | 338.1 | 338.8 | 224 | |
+
+The loop's figures are those of the CI run, since nothing before TRIM changed. Lock comes about 0.46 µs sooner
+at every corner, which is the time the binary search saves. We ran the same two cold starts with the logic and
+model of e77d73b on each corner's parameter file from these runs (vvp only, no transistor run): TRIM took 0.632,
+0.640 and 0.636 µs and the locks came at 18.241, 18.993 and 17.101 µs, the CI figures again.
+
+With the same parameter files the cold starts at ±112 codes, the largest offset of an 8-bit level, locked at
+17.785, 18.529 and 16.645 µs, the same as at ±56 codes, with TRIM again 44 to 45 periods, and ended on trim codes
+of 111 and −113 (tt and ss) and ±112 (ff). These were vvp runs of `cold_start()` from bench/model.py, not a
+bench, and they give `lock_time` at the largest offset of the 8-bit trim until the 8-bit PWC level lands.
+
+### Earlier runs
+
+The runs below are older. They come from before the band search and from the 7-bit trim.
 
 With the re-planned DCO the bench was run under `signoff sim signoff/datum_inject.toml model --corner C` at each
 corner. At ff it ran through (table below). At tt it stops in the PDR sweep of `injection()`, because the ring
@@ -290,8 +330,9 @@ first kick removed 0.93 of the error (1.08 for −30°). The same development ru
 |---|---|
 | tests/test_loop_gain.py | crossover and margin of a proportional loop against its exact answer at three latencies, the PI zero's angle, Kdco doubled, Kp and Ki swapped, garbled gains |
 | tests/test_block_figures.py | offset, trim step and slope of a PWC level with known widths, the decision sign in both orders, a comparator that ignores the width, the dither step |
-| tests/test_model_compare.py | the model's log, folding and centring of the output phase, the first kick's share, `model_error_pct` in both orders, the settled phase of a sine PDR |
-| tests/test_model_run.py | the model in Icarus: the first kick of a sine PDR against start + PDR(lock + start) for ±30°, and the trim running to the offset with sign +1 and to its rail, with `cal_fail` and no lock, with sign −1 |
+| tests/test_model_compare.py | the model's log (its trim width line included), folding and centring of the output phase, the first kick's share, `model_error_pct` in both orders, the settled phase of a sine PDR |
+| tests/test_model_run.py | the model in Icarus: the first kick of a sine PDR against start + PDR(lock + start) for ±30°, the trim running to the offset with sign +1 and to its bottom rail (−128), with `cal_fail` and no lock, with sign −1, and ±112 codes of offset cancelled within 2 codes, with lock and a TRIM shorter than its budget |
+| tests/test_trim_bus.py | the PWC level's trim ports read at 7 and 8 bits, a wrapped port list joined, ports out of order, missing or garbled refused; the reach at 7, 8 and 9 bits; the trim drivers' levels for ±16 in two's complement at 7 and 8 bits; the loop bench's top and bridges against the logic's `TRIM_WIDTH` and the top level's ports |
 
 ## What the model leaves out
 

@@ -2,62 +2,52 @@
 
 ## Pulse-width comparator
 
-One NMOS current source (about 40 uA, mirrored from a resistor reference) is steered into the a integrator while en_a is high, into the b integrator while en_b is high, and into vdd otherwise. Both integrators are 50 fF capacitors (`{50f*cap_scale}`) reset to vdd by PMOS switches while `reset` is high, so they ramp down from vdd and a wider pulse leaves a lower voltage. Because the same device supplies both slots, the source has no mismatch term, and both integrators follow the same trajectory whenever the widths match.
+One NMOS current source (about 32 uA at tt, mirrored x4 from a resistor reference) is steered into the a integrator while en_a is high, into the b integrator while en_b is high, and into vdd otherwise. Both integrators are 50 fF capacitors (`{50f*cap_scale}`) reset to vdd by PMOS switches while `reset` is high, so they ramp down from vdd and a wider pulse leaves a lower voltage. Because the same device supplies both slots, the source has no mismatch term, and both integrators follow the same trajectory whenever the widths match.
+
+The source's mirror is drawn as units: two 1-fin reference devices and four 2-fin output devices. With one instance each, a seed's threshold draws moved the ramp slope by up to 20% at ss, and the offset and the trim range in ps moved with it. The reference resistor is 41k (35k before), because the trim DAC's standing current now adds more to the ramp, and the ramp must end no lower than before (0.32 V at tt, 0.40 V at ss, 0.17 V at ff after a 500 ps slot).
 
 The dump switch is driven by two NOR gates with their PMOS stacks in opposite order and their outputs tied. A single NOR has a faster input and a slower one, so the dump would take over the current at a slightly different time after each slot. The two NORs share their pull-downs, so each input has one 2-fin pull-down device.
 
-The comparator is a PMOS-input StrongARM, because the integrators end near 0.3 V where an NMOS pair would barely conduct. Each input is one 8-fin device standing for four 2-fin units. A mismatch run must give it a threshold shift drawn with 10 mV / sqrt(4) = 5 mV, so that it varies as four independent units would. A NAND SR latch behind the StrongARM holds `dec` between strobes.
+The comparator is a PMOS-input StrongARM, because the integrators end near 0.3 V where an NMOS pair would barely conduct. Each input is four 2-fin units drawn as separate instances, so their threshold offsets average: 10 mV / sqrt(4) a side, 7.1 mV for the pair. A NAND SR latch behind the StrongARM holds `dec` between strobes.
 
 In `spice/pwc.sp` the comparator's positive input is vb and its negative input is va. dec is high when the positive input is higher, so dec = 1 exactly when en_a was wider than en_b (after trim).
 
-| Leaf | Ports |
-|---|---|
-| pwc_integrators | vdd vss en_a en_b reset itrim_a itrim_b va vb |
-| trim_dac | vdd vss trim[6:0] itrim_a itrim_b |
-| strongarm | vdd vss clk inp inn dec |
-| pwc (SPICE) | vdd vss clk align mode_trim trim[6:0] dec div16_clk |
+| Leaf | Ports | Transistors |
+|---|---|---|
+| pwc_integrators | vdd vss en_a en_b reset itrim_a itrim_b va vb | 31 (27 before) |
+| trim_dac | vdd vss trim[7:0] itrim_a itrim_b | 41 (53 before) |
+| strongarm | vdd vss clk inp inn dec | 35 (29 before) |
+| pwc (SPICE) | vdd vss clk align mode_trim trim[7:0] dec div16_clk | |
 
 ## Trim DAC
 
-The trim code is two's complement, -64 to +63. The DAC holds 128 equal unit fins (l = 200n, about 35 nA each) mirrored from a 16-fin reference, and every unit always flows to one of the two outputs. Each bit's group is a single sink with one fin per unit, from 1 fin for bit 0 to 64 fins for the sign bit. Bits 0 to 5 send their 2^k units to itrim_b when set. The sign bit sends its 64 units to itrim_a when set. One fixed single-fin sink always goes to itrim_a. Code v then puts 64 + v units on b and 64 - v units on a, so the difference is 2v units and code 0 is balanced.
+The trim code is 8 bits in two's complement, -128 to +127, and a higher code makes slot b look wider (dec = 1 less likely). Inside the DAC the code is used in offset binary, u = code + 128, which is the code with its sign bit inverted. Each side has its own output cascode and eight resistor legs from the cascode's source node (`sum_a`, `sum_b`) to vss, leg k being `2650k / 2^k` (times `res_scale`) behind an NMOS switch. Leg k of side b is on when bit k of u is 1, and leg k of side a when it is 0, so b carries u units of conductance and a carries 255 - u. Fixed legs without switches add 32 units to b and 33 to a, so code v gives b 160 + v units and a 160 - v units, and code 0 is balanced.
 
-Inside the integrator block each trim current is switched onto its own capacitor only while its slot is on, and dumped to vdd otherwise. The trim therefore acts as a fraction of the slot width, which is the same in normal and trim modes whatever the frame timing. A trim sink adds discharge, so a higher code makes the b slot look wider and dec = 1 less likely.
+Every code step therefore moves exactly one unit of conductance from a to b. The weights are ratios of the kit's ideal resistors, and threshold offsets only enter through the switches' on-resistance and leakage, so the DAC is monotonic by construction. A cascode's threshold offset moves its side's sum node and scales that side's current, which shows up as an offset at code 0 that the trim itself removes. For example, if the cascode units of side a sit 10 mV low on average, a carries about 7% more at code 0 (12 units), which the trim cancels about 6 codes higher.
 
-A cascode on each output (gate at about 0.4 V from a divider) keeps the group nodes still while va and vb ramp. Without it the group nodes followed va in the last 100 mV of the ramp, their capacitance discharged through the integrators unequally, and code 0 gave a 2 ps offset.
+The sum nodes sit near 0.1 V at code 0. Their gate voltage `vcas` comes from a replica of one cascode unit standing on 60k and fed from vdd through 200k, so the leg voltage follows the corner as the main source's current does, and the trim step in ps stays within 0.69 to 0.73 ps over corners. The unit current is then 37 nA at tt (32 nA at ss, 46 nA at ff). Each cascode is four 1-fin units a side, because at 0.1 V a single instance's 10 mV would move its side by about 8%.
 
-Each group has a pair of steering switches whose fins follow the group current (1 fin for groups 0 to 3, then 2, 4 and 8). Each trim input drives one minimum inverter, whose output gates one switch of the pair and a second minimum inverter that gates the other, so the logic sees one small gate a bit. The leaf has 53 transistors.
+The switches sit at the sum-node end of their legs. Bits 0 to 2 use one fin, and from bit 3 on the fins double with the weight (16 for bit 7), so the on-resistance is about 2.5% of a leg at ss. More fins would cut the on-resistance error but add leakage at 125 C (about 1.4 nA a fin), which swaps sides at the sign bit just as the resistance does. The bit inputs drive the switches of one side directly, and one minimum inverter a bit gives the complement for the other side.
 
-BSIM-CMG scales a device's current and capacitance with nfin, so in a nominal run a 64-fin sink behaves as 64 one-fin units. A mismatch run is different. One instance gets one threshold shift, so to stand for independent units its sigma must be divided by the square root of its fin count.
+The fixed legs keep both cascodes conducting at the ends of the code range. Without them the side with no legs on floated its sum node up to 0.27 V, and the first and last steps came out twice the mean step. With 32 units the end steps are about 1.15 times the mean.
 
-The table compares the grouped sinks with the earlier schematic, which drew every unit and the reference as separate one-fin devices and buffered each bit with two inverters (188 transistors). Both come from the schematic with bench/pwc.sp at each corner. The two step rows come from a one-off deck, not kept in the project, that runs the pwc bench's circuit at equal widths through codes 0, -1, 0, 31, 32, +16 and -16 and divides each step in va - vb by the mean step from -16 to +16.
+Inside the integrator block each trim current is switched onto its own capacitor only while its slot is on, and dumped to vdd otherwise. The trim therefore acts as a fraction of the slot width, which is the same in normal and trim modes whatever the frame timing. The DAC's standing current (about 12 uA at tt for both sides) adds to both ramps alike.
 
-| Figure | tt, units | tt, grouped | ss, units | ss, grouped | ff, units | ff, grouped |
-|---|---|---|---|---|---|---|
-| Offset at trim 0 (ps) | -0.059 | -0.059 | -1.198 | -1.198 | -0.093 | -0.093 |
-| Trim step (ps/code) | 0.806 | 0.806 | 0.873 | 0.872 | 0.765 | 0.765 |
-| Trim range (ps) | -51.86 to +50.55 | -51.87 to +50.56 | -55.54 to +56.64 | -55.54 to +56.65 | -49.05 to +47.81 | -49.06 to +47.81 |
-| dec follows a 1 ps difference, both orders | yes | yes | no | no | yes | yes |
-| Supply current of integrators, DAC and comparator (uA) | 55.2 | 55.2 | 44.9 | 44.8 | 70.8 | 70.8 |
-| Step at code -1 to 0 over the mean step | 1.075 | 1.075 | 1.011 | 1.010 | 1.405 | 1.411 |
-| Step at code 31 to 32 over the mean step | 1.101 | 1.101 | 1.330 | 1.330 | 1.336 | 1.335 |
-| CPU time of bench/pwc.sp (s) | 369 | 157 | 316 | 154 | 305 | 159 |
+## Mismatch
 
-The grouped columns were run with one inverter a bit (39 transistors). The second inverter a bit was added afterwards, and bench/pwc.sp at tt gave the same offset (-0.059 ps), step (0.806 ps a code) and range (-51.86 to +50.55 ps). The two schematics agree within 0.01 ps and 0.1 uA at every corner, and the bench takes less than half the CPU time. Note that even without mismatch the steps at the sign-bit transition and at code 31 to 32 are up to 41% larger than the mean step (ff). Both schematics show this, so it does not come from the grouping.
+The specification's mismatch is a 10 mV sigma threshold offset on every transistor instance as drawn. A multi-fin instance is one transistor and gets one 10 mV draw, and only units drawn as separate instances average. Earlier versions of these notes planned 10 mV / sqrt(nfin) for a merged device, which made the 8-fin input devices look like four units each. That was wrong under the rule, and with it the 7-bit trim reached only about 2.1 sigma at ss (L2-1). The comparator inputs, the main mirror and the DAC cascodes are now separate units, and the DAC relies on resistor ratios instead of matched devices.
 
-### Merged units and junctions
+The `pwc_offset` bench (bench/pwc_offset.py, measurements in scripts/pwc_offset_figures.py) runs the PWC level of spice/pwc.sp without its slot counter, the slots driven through real driver inverters and dec loaded by a logic input. Every transistor instance of pwc_integrators, trim_dac and strongarm gets its own `delvtrand` from the seed (seeds 1 to 16), in the order of that list. For each seed it runs three things with the same draws.
 
-The StrongARM's input units and the shared NOR pull-downs of the integrators are now single devices with `nfin`, which takes the comparator from 35 to 29 devices and the integrators from 29 to 27. The device symbols also pass junction areas now. The table gives bench/pwc.sp on the schematic at each corner, before the junctions, with junctions and the separate units, and with junctions and the merged devices.
+| Run | What it gives |
+|---|---|
+| Three 4 ns frames of the level (equal widths at code 0, a 10 ps wider and b 10 ps narrower, equal widths at code +127) | vb - va at equal widths, the slope, and the trim at code +127 |
+| A bisection of the StrongARM alone, one strobe a trial, at the seed's common mode | the comparator's threshold in inp - inn, to 0.1 mV |
+| One operating point for each of the 256 codes of the trim DAC alone, outputs held where the integrator's switches hold them | the shape of the trim curve and every step |
 
-| Figure, tt / ss / ff | No junctions | Junctions, separate units | Junctions, merged |
-|---|---|---|---|
-| Integrator slope (mV/ps) | 0.757 / 0.533 / 0.981 | 0.749 / 0.529 / 0.978 | 0.749 / 0.529 / 0.978 |
-| Offset at trim 0 (ps) | -0.059 / -1.198 / -0.093 | -0.065 / -1.192 / -0.140 | -0.064 / -1.190 / -0.131 |
-| Trim step (ps/code) | 0.806 / 0.872 / 0.765 | 0.808 / 0.873 / 0.764 | 0.808 / 0.873 / 0.764 |
-| Trim range (ps) | -51.87 to +50.56 / -55.54 to +56.65 / -49.06 to +47.81 | -52.05 to +50.73 / -55.63 to +56.61 / -48.93 to +47.85 | -52.05 to +50.73 / -55.63 to +56.61 / -48.93 to +47.83 |
-| dec follows a 1 ps difference, both orders | yes / no / yes | yes / no / yes | yes / no / yes |
-| dec follows the trim sign | not recorded | yes / yes / yes | yes / yes / yes |
-| Supply current (uA) | 55.2 / 44.8 / 70.8 | 55.9 / 45.5 / 71.5 | 55.8 / 45.4 / 71.5 |
-| CPU time of the bench (s) | 157 / 154 / 159 | 199 / 118 / 153 | 191 / 137 / 138 |
+The offset is (vb - va at equal widths - threshold) / slope, positive when a looks wider. The trim curve is the DAC's b - a current, scaled so that code +127 gives what its frame gave. The nominal run adds frames at codes -128 and -1, which agree with the scaled sweep within 0.3 ps at -128 at every corner. As a check on the whole method, the level's own decision at equal widths follows the sign of the computed offset in every seed whose offset is over 2 ps.
+
+Two things about the frames are worth knowing. The reset leaves about 0.9% of a frame's vb - va in the next frame, so the frame before the calibration frame keeps its difference small (10 ps, not 100 ps). And the level runs with a 5 ps step ceiling. Its integrators then agree with bench/pwc.sp (1 ps) within 0.02 ps of offset at every corner, but its comparator's decision moves by a few tenths of a mV, so the comparator search runs with 1 ps.
 
 ## Bang-bang PFD
 
@@ -149,22 +139,62 @@ The late flop's clock gates load the sampling clock, so the sample and the reset
 
 All figures come from the schematic with junction capacitance, in the circuits of xschem/. The typical corner is tt, 0.7 V, 25 C.
 
-| Figure | tt | ss | ff | Deck |
+| Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
-| Integrator slope (mV/ps) | 0.749 | 0.529 | 0.978 | bench/pwc.sp |
-| Integrator level at strobe, 500 ps slot (V) | 0.321 | 0.402 | 0.170 | bench/pwc.sp |
-| Offset at trim 0, positive when a looks wider (ps) | -0.06 | -1.19 | -0.13 | bench/pwc.sp |
-| Trim step (ps/code) | 0.81 | 0.87 | 0.76 | bench/pwc.sp |
-| Trim range (ps) | -52.0 to +50.7 | -55.6 to +56.6 | -48.9 to +47.8 | bench/pwc.sp |
+| Integrator slope (mV/ps) | 0.742 | 0.530 | 0.992 | bench/pwc.sp |
+| Integrator level at strobe, 500 ps slot (V) | 0.324 | 0.401 | 0.179 | bench/pwc.sp |
+| Offset at trim 0, positive when a looks wider (ps) | -0.06 | -1.22 | -0.12 | bench/pwc.sp |
+| Mean trim step (ps/code) | 0.71 | 0.69 | 0.73 | bench/pwc.sp |
+| Trim range (ps) | -91.3 to +90.4 | -89.0 to +88.0 | -93.1 to +92.1 | bench/pwc.sp |
 | dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | bench/pwc.sp |
-| Supply current of integrators, DAC and comparator (uA) | 56 | 45 | 71 | bench/pwc.sp |
+| Supply current of integrators, DAC and comparator (uA) | 58 | 48 | 74 | bench/pwc.sp |
+| Offset sigma over 16 mismatch seeds (ps) | 6.14 | 8.18 | 6.71 | pwc_offset |
+| Trim reach, shortest side of any seed (sigma) | 13.1 | 9.26 | 12.1 | pwc_offset |
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
 | Dither step (ps) | 0.95 | 1.21 | 0.75 | bench/pfd.sp |
 | Dither half range a (ps) | 3.33 | 4.22 | 2.61 | bench/pfd.sp |
 | late window W (ps) | 215 to 220 | 295 to 300 | 155 to 160 | bench/pfd.sp and the model bench method |
 | PFD supply current (uA) | 5.7 | 5.7 | 6.7 | bench/pfd.sp |
 
-The StrongARM offset was estimated in a one-off run that is not kept in the project, with the comparator alone at tt and 16 fixed seeds that give every device a `delvtrand` drawn with a 10 mV sigma. That run had the four input units drawn separately, before they became one device, and had no junction capacitance. The sigma came out at 7.1 mV (2 mV resolution), which is 9.3 ps of width at the tt slope. Four sigma is then 37 ps against a trim range of about +-51 ps. The other offset terms (switch thresholds on 15 ps edges, reset charge injection) are well under 1 ps each. The slot counter's own pulse-width mismatch adds to this, and it has not been included.
+### Figures
+
+Both tables come from the schematic with junction capacitance, in the circuits of xschem/. The first is bench/pwc.sp (`python3 bench/run.py bench/pwc.sp --corner X`), run once at each corner, beside the 7-bit design it replaces. Its trim range is taken against code 0, and code -128 follows a frame at code 0.
+
+| Figure, bench/pwc.sp | tt | ss | ff | 7-bit design, tt / ss / ff |
+|---|---|---|---|---|
+| Integrator slope (mV/ps) | 0.742 | 0.530 | 0.992 | 0.749 / 0.529 / 0.978 |
+| Integrator level at strobe, 500 ps slot (V) | 0.324 | 0.401 | 0.179 | 0.321 / 0.402 / 0.170 |
+| Offset at trim 0, positive when a looks wider (ps) | -0.06 | -1.22 | -0.12 | -0.06 / -1.19 / -0.13 |
+| Trim step, codes -16 to +16 (ps/code) | 0.672 | 0.627 | 0.695 | 0.81 / 0.87 / 0.76 |
+| Mean trim step, codes -128 to +127 (ps/code) | 0.712 | 0.694 | 0.726 | |
+| Step from code -1 to 0 (ps) | 0.654 | 0.662 | 0.860 | |
+| Trim range (ps) | -91.3 to +90.4 | -89.0 to +88.0 | -93.1 to +92.1 | -52.0 to +50.7 / -55.6 to +56.6 / -48.9 to +47.8 |
+| dec follows a 1 ps difference, both orders | yes | no (offset, see below) | yes | yes / no / yes |
+| dec follows the trim sign | yes | yes | yes | yes / yes / yes |
+| Supply current of integrators, DAC and comparator (uA) | 58.0 | 47.7 | 73.8 | 56 / 45 / 71 |
+| CPU time of the bench (s) | 108 | 109 | 109 | |
+
+The second is the `pwc_offset` bench, `signoff sim signoff/datum_inject.toml pwc_offset --corner X` at each corner. The specification's row `trim_reach` asks for at least 4 at tt and ss.
+
+| Figure, pwc_offset | tt | ss | ff |
+|---|---|---|---|
+| Offset sigma over 16 seeds, `offset_sigma_ps` | 6.14 | 8.18 | 6.71 |
+| Mean offset, `offset_mean_ps` | +1.45 | +1.14 | +0.83 |
+| Largest offset, `offset_worst_ps` | +12.39 | -13.94 | -13.10 |
+| Sigma of the integrators' part and the comparator's part (ps) | 3.7 and 7.5 | 4.2 and 10.1 | 3.3 and 7.7 |
+| Sigma of the comparator's threshold (mV) | 5.4 | 5.4 | 7.2 |
+| Slope over the seeds (mV/ps) | 0.627 to 0.854 | 0.471 to 0.624 | 0.741 to 1.002 |
+| Nominal trim step, `trim_step_ps` | 0.712 | 0.689 | 0.719 |
+| Largest step of any seed, `trim_step_largest_ps` | 0.969 | 0.903 | 0.982 |
+| Smallest step of any seed over the nominal step, `trim_worst_step_codes` | 0.78 | 0.47 | 0.80 |
+| Shortest one-sided trim range of any seed (ps) | 80.4 | 75.7 | 81.5 |
+| `trim_reach_sigma` | 13.1 | 9.26 | 12.1 |
+| Nominal sign-bit step, frames and sweep (ps) | 0.656 and 0.626 | 0.662 and 0.638 | 0.867 and 0.644 |
+| `cpu_s`, with the machine shared | 212 | 261 | 255 |
+
+Every seed is monotonic at every corner. The smallest step, 0.47 of the nominal at ss, is seed 9 at the sign bit, where one bit-7 switch has a draw of 2.4 sigma. The largest steps are the end steps (code -128 to -127 or 126 to 127) of seeds with a slow ramp. At ss the bench's CPU splits into 115 s of frames, 79 s of comparator searches and 67 s of DAC sweeps, three runs at a time, on a machine shared with other runs.
+
+These 16 seeds drew a mild comparator. Its threshold sigma came out at 5.4 to 7.2 mV, while the input units alone should give 7.1 mV and the latch adds about 2.6 mV (a one-off run, not kept in the project, that drew the latch devices alone at tt). A comparator of 7.5 mV would give about 10 ps at tt and 14 ps at ss, and the shortest range would still cover more than 5 sigma at ss. With 16 seeds, a sigma is itself only known to about 18%.
 
 At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. It is drain leakage of the reset PMOS at 125 C, which charges va for one slot longer than vb, so an untrimmed 1 ps difference is not resolved there. Trim mode keeps the same slot spacing (en_a on slot 1, en_b on slot 2, strobe on slot 3), so this offset is trimmed out with the rest. Fewer reset fins would leak less, but a 4-fin switch left 3 mV of the previous frame on the capacitor after a 420 ps reset, which is a signal-dependent error the trim cannot remove.
 
@@ -175,13 +205,24 @@ At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. I
 - The PFD deck failed its operating point (the cleared flip-flops and the reset loop have no unique DC state). The deck now gives every node a DC path with `rshunt` and starts the bistable flops and latches from `.ic`.
 - The late window was sized for the wrong lock point. We took the locked feedback edge to trail the reference by the flip delay plus the divider delay (about 125 ps at tt). But ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the nearest crossing, so the edge locked within about 27 ps of the reference at every corner in the loop bench. With `early` at 0 and `late` at W as the only thresholds, a slip that advances a ring locked ahead of the reference is not seen. The fix is a window that straddles the lock point, with a third threshold about half a cycle ahead of the reference and W at about half a cycle behind it. It is not built (signoff/pending, r2-2).
 - A 4-fin reset switch, tried to cut the hot leakage, left 3 mV of the previous frame on the capacitor after a 420 ps reset. The switch went back to 8 fins.
+- The 7-bit trim fell short under the specification's mismatch (L2-1). Each StrongARM input was one 8-fin instance, so the pair's offset was about 14 mV, and the trim reached only about 2.1 sigma at ss. In the trim DAC each binary group was one instance in weak inversion, 25 to 30% off at 10 mV, so the 64-unit sign group could make the step at the sign bit wrong by many codes. Input units, the 8-bit resistor-ratio DAC and mirror units fixed it (9.3 sigma at ss, every seed monotonic).
+- Our first resistor DAC had its switches at the vss end of the legs. At ff the cascodes leave saturation in the last few tens of ps of the ramp and the sum node dips by about 11 mV. The node of an off leg follows through its resistor and gives its charge to that side, and the bit-7 leg is off on opposite sides at codes -1 and 0, so the sign-bit step came out 0.36 ps against a mean step of 0.72 ps. A code change also settled slowly, because an off-going bit-0 leg recharges through 2 megohm for about a nanosecond. With the switches at the sum-node end a code change settles at once, and the same dip makes the sign-bit step larger instead (0.86 against 0.73 ps at ff), which cannot break monotonicity.
+- The DAC's standing current, about twice the old one at code 0, deepened the ramp, and the integrators ended at 0.137 V at ff. The reference resistor of the main source went from 35k to 41k, which brings the end back to 0.18 V.
+- With no fixed legs, the side with no legs on floated its sum node up to 0.27 V at the ends of the code range, and the end steps were twice the mean step. 32 fixed units a side bring them to about 1.15 times the mean.
+- With the main mirror as one 2-fin and one 8-fin instance, the slope spread from 0.45 to 0.66 mV/ps over the seeds at ss. Units (two 1-fin reference devices, four 2-fin output devices) bring it to 0.47 to 0.62 mV/ps.
+- The DAC sweep first ran with `rshunt`, as the other decks do. From a zero start the Newton iterations cycled on the bit inverters' outputs at the rails, every code ended in gmin stepping, and a sweep took about 10 s a seed. Without `rshunt` (every DAC node has a DC path) and with `noopiter` it takes about 3.5 s and gives the same currents within 0.01 nA.
+- The comparator search first ran with a 5 ps step ceiling. At ff one trial stopped with a time step too small, and the threshold sat 0.4 mV away from the 1 ps result. The search now runs with 1 ps.
 
 ## Timing the counter must give
 
-The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and en_a must start no sooner than 150 ps after reset falls. The StrongARM decides within about 50 ps of the strobe's rising edge, and dec then holds until the next strobe. Between the end of en_b and the strobe, va and vb only droop by leakage (about 0.15 mV/ns at tt).
+The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and en_a must start no sooner than 150 ps after reset falls. The StrongARM decides within about 50 ps of the strobe's rising edge, and dec then holds until the next strobe. Between the end of en_b and the strobe, va and vb only droop by leakage (about 0.15 mV/ns at tt). The reset leaves about 0.9% of a frame's vb - va in the next frame.
+
+A trim code change made 0.8 ns before a slot leaves no trace: in one-off runs of the level, not kept in the project, two frames in a row at the same code agreed within 0.01 ps after a change. The code may therefore change anywhere outside the slots.
 
 ## Open points
 
-- The trim DAC units run in weak inversion (about 35 nA on l = 200n), where 10 mV of threshold mismatch is roughly 30% of a unit's current. At the sign-bit transition (code -1 to 0) the 64-unit group swaps with the other 64 units, so the step there can be off by a few codes over mismatch. The trim loop dithers between neighbouring codes and only needs the average, but the step is not guaranteed monotonic there. This has not been simulated.
+- The per-seed steps of the `pwc_offset` bench come from the DAC's DC currents. In the frames the sign-bit step is larger at ff (0.87 ps against 0.64 ps from the sweep in the nominal run), from the sum nodes' dip at the end of the ramp, so the dynamic part of each seed's steps is not checked at ff. At tt and ss frames and sweep agree within 0.03 ps.
+- The logic bench's trim cases take the measured offset sigma (6.14 ps at tt, 8.18 ps at ss). The expected sigma, with a comparator of 7.5 mV, is about 11 ps at tt and 15 ps at ss.
+- The slot counter's own pulse-width mismatch is not in the `pwc_offset` bench, whose slots come from ideal sources through drivers without mismatch.
 - The dither half range a follows the gate delay, from 2.61 ps at ff to 4.22 ps at ss in bench/pfd.sp with junctions, about +-24% around 3.4 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
-- spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
+- spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns, with the 7-bit trim (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. It has not been run with the counter since the trim became 8 bits. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
