@@ -10,15 +10,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import dco  # noqa: E402
+import mismatch  # noqa: E402
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 import measure  # noqa: E402
 
-# Every transistor instance of the bias and both DACs, as drawn, gets its own threshold offset through
-# BSIM-CMG's instance parameter DELVTRAND, drawn with a 10 mV sigma from a fixed seed. A multi-fin instance is
-# one transistor; the units that the design averages are drawn as separate instances.
-SEEDS = range(1, 17)
-SIGMA_V = 0.010
+# Every transistor instance of the bias and both DACs, as drawn, gets its own threshold offset
+# (bench/mismatch.py); the units that the design averages are drawn as separate instances.
 CELLS = ("dco_bias", "dco_fine_dac", "dco_band_dac")
 FINE_CODES = 256
 BAND_CODES = 32
@@ -36,32 +34,6 @@ BIAS_NODES = ("drive", "vbias", "xbias.gate_n", "xbias.sense", "legs", "xfine.mi
 TARGETS_HZ = (3.5e9, 4.5e9)
 BOTTOM_CODES = ((0, 0), (1, 0))
 TOP_CODES = ((BAND_CODES - 2, FINE_TOP), (BAND_CODES - 1, FINE_TOP))
-
-
-def leaves(netlist):
-    """The text of the bias and both DAC subcircuits."""
-    blocks = []
-    for cell in CELLS:
-        found = re.search(rf"(?msi)^\.subckt {cell} .*?^\.ends", netlist)
-        if not found:
-            raise common.SimulationFailed(f"the netlist holds no {cell}")
-        blocks.append(found[0])
-    return blocks
-
-
-def with_mismatch(blocks, seed):
-    """The subcircuits with a drawn DELVTRAND on every transistor line."""
-    draw = np.random.default_rng(seed)
-    lines, devices = [], 0
-    for block in blocks:
-        for line in block.splitlines():
-            if line[:1].upper() == "N" and re.search(r"\s[np]mos_\w+\s", line):
-                line = f"{line} delvtrand={draw.normal(0.0, SIGMA_V):.6g}"
-                devices += 1
-            lines.append(line)
-    if devices == 0:
-        raise common.SimulationFailed("no transistor found in the bias and the DACs")
-    return "\n".join(lines), devices
 
 
 def circuit(ctx, cells, vring):
@@ -219,7 +191,7 @@ def tuning_ends(ctx, nominal):
 def main():
     ctx = common.context(name="fine_dac")
     netlist = ctx.netlist.read_text()
-    blocks = leaves(netlist)
+    blocks = mismatch.leaves(netlist, CELLS)
     folder = ctx.folder / "fine_dac"
     vring = VRING_FRACTION * ctx.vdd
     nominal_cells = "\n".join(blocks)
@@ -242,8 +214,9 @@ def main():
     worst, seeds_monotonic, gains = None, 0, []
     smallest, largest, overlap, bands_monotonic = None, None, None, 0
     bottoms, tops, bottom_hz, top_hz = [], [], [], []
-    for seed in SEEDS:
-        cells, devices = with_mismatch(blocks, seed)
+    for seed in mismatch.SEEDS:
+        drawn, devices = mismatch.with_mismatch(blocks, seed)
+        cells = "\n".join(drawn)
         result = run_seed(ctx, cells, folder, f"seed{seed:02d}", vring, bias)
         step, code = measure.worst_step_lsb(result["fine"])
         range_seed = result["fine"][-1] - result["fine"][0]

@@ -11,15 +11,15 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
+import mismatch  # noqa: E402
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 import pwc_offset_figures as figures  # noqa: E402
 
 # Every transistor instance of the integrators, the trim DAC and the StrongARM gets its own threshold offset
-# through BSIM-CMG's instance parameter DELVTRAND, drawn with a 10 mV sigma from the seed. A multi-fin instance
-# is one transistor with one draw, so only units drawn as separate instances average.
-SEEDS = range(1, 17)
-SIGMA_V = 0.010
+# (bench/mismatch.py).
+SEEDS = mismatch.SEEDS
+SIGMA_V = mismatch.SIGMA_V
 CELLS = ("pwc_integrators", "trim_dac", "strongarm")
 WORKERS = 3
 # Within this margin the level's own decision at equal widths is not held to the offset's sign: the level runs
@@ -152,37 +152,6 @@ SEARCH_SPAN_V = 0.1
 SEARCH_TRIALS = 12
 
 
-def leaves(netlist):
-    """The text of the three PWC leaves."""
-    blocks = []
-    for cell in CELLS:
-        found = re.search(rf"(?msi)^\.subckt {cell} .*?^\.ends", netlist)
-        if not found:
-            raise common.SimulationFailed(f"the netlist holds no {cell}")
-        blocks.append(found[0])
-    return blocks
-
-
-def with_mismatch(blocks, seed):
-    """The leaves with a drawn DELVTRAND on every transistor line, in the order of CELLS; seed None leaves them
-    nominal."""
-    if seed is None:
-        return list(blocks), 0
-    draw = np.random.default_rng(seed)
-    drawn, devices = [], 0
-    for block in blocks:
-        lines = []
-        for line in block.splitlines():
-            if line[:1].upper() == "N" and re.search(r"\s[np]mos_\w+\s", line):
-                line = f"{line} delvtrand={draw.normal(0.0, SIGMA_V):.6g}"
-                devices += 1
-            lines.append(line)
-        drawn.append("\n".join(lines))
-    if devices == 0:
-        raise common.SimulationFailed("no transistor found in the PWC leaves")
-    return drawn, devices
-
-
 def pwc_level():
     """The PWC level of spice/pwc.sp with its slot counter taken out, so the slots can be driven."""
     text = (common.ROOT / "spice" / "pwc.sp").read_text()
@@ -260,7 +229,7 @@ def run_seed(ctx, blocks, level, seed):
     """Frames, comparator search and DAC sweep of one seed (None: nominal)."""
     name = "nominal" if seed is None else f"seed{seed:02d}"
     frames = NOMINAL_FRAMES if seed is None else figures.FRAMES
-    cells, devices = with_mismatch(blocks, seed)
+    cells, devices = mismatch.with_mismatch(blocks, seed)
     folder = ctx.folder / "pwc_offset"
 
     log, cpu_level = common.run_deck(level_deck(ctx, cells, level, frames), folder, f"{name}_level")
@@ -312,7 +281,7 @@ def check_nominal(result, levels, vdd):
 
 def main():
     ctx = common.context(name="pwc_offset")
-    blocks = leaves(ctx.netlist.read_text())
+    blocks = mismatch.leaves(ctx.netlist.read_text(), CELLS)
     level = pwc_level()
 
     tasks = [functools.partial(run_seed, ctx, blocks, level, seed) for seed in (None, *SEEDS)]

@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "bench"))
 
+import mismatch  # noqa: E402
 import pwc_offset  # noqa: E402
 import pwc_offset_figures as figures  # noqa: E402
 
@@ -254,20 +255,20 @@ N4 w inn tail vdd pmos_lvt l=20n nfin=2
 
 
 def test_every_transistor_gets_one_draw_and_nothing_else_does():
-    blocks = pwc_offset.leaves(NETLIST)
-    drawn, devices = pwc_offset.with_mismatch(blocks, 5)
+    blocks = mismatch.leaves(NETLIST, pwc_offset.CELLS)
+    drawn, devices = mismatch.with_mismatch(blocks, 5)
     assert devices == 4
     lines = "\n".join(drawn).splitlines()
     assert sum("delvtrand=" in line for line in lines) == 4
     assert not any("delvtrand" in line for line in lines if line.startswith("R"))
-    assert pwc_offset.with_mismatch(blocks, 5) == (drawn, devices)
-    assert pwc_offset.with_mismatch(blocks, 6)[0] != drawn
-    assert pwc_offset.with_mismatch(blocks, None) == (blocks, 0)
+    assert mismatch.with_mismatch(blocks, 5) == (drawn, devices)
+    assert mismatch.with_mismatch(blocks, 6)[0] != drawn
+    assert mismatch.with_mismatch(blocks, None) == (blocks, 0)
 
 
 def test_a_netlist_without_a_leaf_fails():
     with pytest.raises(pwc_offset.common.SimulationFailed, match="strongarm"):
-        pwc_offset.leaves(NETLIST.split(".subckt strongarm")[0])
+        mismatch.leaves(NETLIST.split(".subckt strongarm")[0], pwc_offset.CELLS)
 
 
 def test_the_level_keeps_eight_trim_bits_and_drops_the_counter():

@@ -137,8 +137,14 @@ same kind of fault against the stop time rounded in the deck, and now compares w
 **The tuning decks lost the output buffer.** The DCO and injection decks first carried the real output buffer on
 n2. Under signoff each bench sees only the leaves in its cell list, which did not hold `out_buffer`, and once it
 was listed the buffer's self-biased chain stopped the tuning sweep with a time step too small in the low bands,
-where the ring's swing is small. A 2-fin inverter now stands for the buffer's input in those decks, and the loop's
-start runs and closed run keep the real buffer.
+where the ring's swing is small. A 2-fin inverter then stood for the buffer's input in those decks, and the
+loop's start runs and closed run kept the real buffer. That stand-in read the ring about 28 MHz fast at tt, and the
+start runs retuned the calibrated code by 47 fine steps (L2-11). The tuning, calibration and PDR decks now carry
+exact copies of the first two stages behind the inputs of the divider, the frame counter and the output buffer,
+taken from the leaves at run time (`common.input_stages`), and the buffer's copy keeps its 5 fF input capacitor and
+self-biased first inverter. The loop's start runs use the same copy of the frame counter's input. In a design run
+at tt (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) the first start run found
+3.99889 GHz at the calibrated code, band 10, fine 45, so `retune_codes` was 0.
 
 **The start runs missed their own criterion at ff.** With three start runs and 0.1 mV of bias kick allowed, the ff
 loop ended 0.104 mV short. The bench now allows four runs and 0.15 mV, about 5 MHz at tt, and the ff run converged
