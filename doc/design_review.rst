@@ -310,8 +310,8 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        the trim is an 8-bit DAC of resistor legs in offset binary, monotonic by construction, with a step of
        0.69 to 0.72 ps.
      - ``pwc_offset`` bench over 16 seeds at tt and ss, row ``trim_reach`` (at least 4 sigma): 13.1 sigma at
-       tt and 9.3 at ss, sigma 6.1 and 8.2 ps, every seed monotonic (design runs; doc/notes/pwc.md). The
-       trim bench's ``residual_offset`` is not built yet.
+       tt and 9.26 at ss, sigma 6.1 and 8.2 ps, every seed monotonic (CI run of ee3df5a; doc/notes/pwc.md).
+       The trim bench's ``residual_offset`` is not built yet (open).
    * - L2-2
      - The band DAC left gaps that no code reached: worst overlap -487% of the fine range at tt, 14 of 16
        seeds with a gap, and the fine range moved by 24 to 36% from seed to seed.
@@ -322,15 +322,16 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        a vss port and no inverters.
      - ``fine_dac`` bench over 16 seeds at every corner, rows ``band_overlap_mismatch`` (at least 10%) and
        ``range_mismatch`` (3.5 and 4.5 GHz inside the worst seed's range on the nominal curve): worst overlap
-       32.0 to 32.1%, range margin 255 to 614 MHz (design runs; doc/notes/dco.md). ``dco`` bench: overlap
-       31.5 to 32.2%, top code 5.067 GHz at ss, 125 C and bottom code 3.098 GHz at ff, 125 C.
+       32.0 to 32.1%, range margin 254 to 613 MHz (CI run of ee3df5a; doc/notes/dco.md). ``dco`` bench:
+       overlap 31.5 to 32.2%, top code 5.067 GHz at ss, 125 C and bottom code 3.098 GHz at ff, 125 C.
    * - L2-5
      - CI took 43.7 and 56.3 minutes against 45, with the ``loop`` bench at 27 to 37 CPU-minutes a corner,
        before the trim bench, the jitter estimate and a third fault are added.
      - medium
      - The closed run starts 1.2 ns before its first reference edge from the start run's state, and the
-       ``loop`` and ``model`` benches run their independent decks side by side. The CI run of 073e6f4 took
-       24.7 minutes, the ``loop`` bench 19 to 22 CPU-minutes and the ``model`` bench 5.3 to 5.8. The trim
+       ``loop`` and ``model`` benches run their independent decks side by side. The CI run of ee3df5a took
+       22.3 minutes, the ``loop`` bench 12.5 to 13.3 CPU-minutes, the ``model`` bench 4.2 to 5.8, the new
+       ``pwc_offset`` bench 2.2 and the ``fine_dac`` bench 0.5 to 3.7, over its 3 at ff (open). The trim
        bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
        (open).
      - README CPU table, from CI.
@@ -350,7 +351,8 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
      - medium
      - Those decks, and the loop's start runs, carry exact copies of the first two stages behind the inputs of
        the divider, the frame counter and the output buffer, taken from their leaves at run time.
-     - ``loop`` bench, project row ``calibration_agreement`` (``retune_codes`` at most 8) at every corner.
+     - ``loop`` bench, project row ``calibration_agreement`` (``retune_codes`` at most 8): 0 at every corner in
+       the CI run of ee3df5a, against 47, 64 and 28 codes before.
 
 Review of the revised plan
 --------------------------

@@ -30,56 +30,67 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 Every transistor figure below comes from the schematic (ngspice on the xschem netlists, junction areas on every
 device and estimated wire loads of 0.15 fF a net), and the model rows from the real-number model built from that
-corner's block runs, all in the CI run of revision 073e6f4 (`signoff run` on a clean clone). Nothing is drawn on
+corner's block runs, all in the CI run of revision ee3df5a (`signoff run` on a clean clone). Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and
 ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 °C.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| band_targets | ≥ 0 MHz | 76.0 / 26.8 | 32.7 / 46.3 | 41.5 / 25.6 | `dco` bench, −40 / 125 °C, schematic |
-| band_overlap | ≥ 20% | 30.3 / 29.5 | 29.5 / 30.2 | 29.4 / 29.1 | `dco` bench, −40 / 125 °C, schematic |
-| lock_range | ≥ 40 MHz | | 64.3 MHz | | `pdr` bench, 24 kick phases, schematic |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.89 | 1.78 | 2.24 | `model` bench, model |
-| phase_margin | ≥ 45° | 70.6 | 69.9 | 72.1 | `model` bench, model |
-| lock_time | ≤ 25 µs | 18.2 | 19.0 | 17.1 | `model` bench, cold start from band 31 at ±56 trim codes, model |
-| lock_typical | ≤ 10 ps | 1.57 ps | | | `loop` bench, ten-period transistor run, schematic |
-| lock_corners | ≤ 10 ps | 1.57 ps | 2.32 ps | 1.82 ps | `loop` bench, schematic |
-| ref_spur | ≤ −32 dBc | −48.8 | −44.0 | −50.4 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
-| power | ≤ 8 mW | 0.53 mW | | | `loop` bench, analog top over the last eight periods, schematic |
-| model_agreement | ≤ 20% | 12.9% | 20.05%, missed | 9.4% | `loop` bench, model replay against the transistor run |
+| band_targets | ≥ 0 MHz | 58.1 / 30.9 | 44.4 / 28.5 | 92.5 / 47.7 | `dco` bench, −40 / 125 °C, schematic |
+| band_overlap | ≥ 20% | 32.0 / 31.6 | 32.1 / 32.2 | 31.9 / 31.5 | `dco` bench, −40 / 125 °C, schematic |
+| lock_range | ≥ 40 MHz | | 64.0 MHz | | `pdr` bench, 24 kick phases, schematic |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.86 | 1.76 | 2.33 | `model` bench, model |
+| phase_margin | ≥ 45° | 70.4 | 69.8 | 72.4 | `model` bench, model |
+| lock_time | ≤ 25 µs | 19.8 | 17.4 | 16.6 | `model` bench, cold start from band 31 at ±112 trim codes, model |
+| lock_typical | ≤ 10 ps | 1.52 ps | | | `loop` bench, ten-period transistor run, schematic |
+| lock_corners | ≤ 10 ps | 1.52 ps | 2.15 ps | 1.55 ps | `loop` bench, schematic |
+| ref_spur | ≤ −32 dBc | −52.6 | −61.0 | −67.7 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
+| power | ≤ 8 mW | 0.59 mW | | | `loop` bench, analog top over the last eight periods, schematic |
+| model_agreement | ≤ 20% | 12.5% | 7.9% | 9.1% | `loop` bench, model replay against the transistor run |
 | mux_min_pulse | ≥ 40% | 49.8% | 49.3% | 49.4% | `mux` deck, schematic |
 | lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
 | logic_reset | 0 | 0 | | | `logic` bench, RTL |
 | logic_bench | 0 failures | 0 | | | `logic` bench, RTL |
 | residual_offset, jitter, flow rows | | not built yet | | | |
 
-The project's own rows: every ring started from eight seeded random states ended in the fundamental mode at every
-corner and temperature (`dco` bench), the fine DAC's worst step over 16 mismatch seeds is 0.93 (tt), 0.82 (ss) and
-0.94 LSB (ff) with every seed monotonic (`fine_dac` bench), and a ring at zero offset sits at 72% of the lock range at ss (`pdr`
-bench, inside the 25 to 75% we aim for). The model's own checks (codes within rails, lock held, no slip in TRACK,
-CAL_FAIL only where a case expects it) found no failure at any corner. Rows not met or not built yet stand in
-`signoff/pending`, which CI prints.
+The project's own rows, from the same run:
 
-The `loop` bench's ten-period transistor runs (schematic, CI run of revision 073e6f4) started 30° (tt), 26° (ss)
-and 31° (ff) before the lock point, the side the measured PDR pulls back harder. At tt the output phase against the
-reference was +20.9 ps in the first period, −2.5 ps in the second and within ±0.9 ps after that; the model's replay
-of the same start removed about the same share of the error with its first kick (0.99 against 1.12 on
-transistors). Every period of every run held exactly 16 output cycles.
-The alternation of about 1.4 ps (tt), 2.2 ps (ss) and 1.3 ps (ff) from one period to the next is the two flip directions of the
-CSCS (R2-3 in doc/design_review.rst), and it sets the wander. The FTL took four decisions in each run. The free-running
-offset at the run's code was only +0.06 MHz (tt), −0.17 MHz (ss) and −0.28 MHz (ff), which is 0.06 to 0.28 ps of
-EN width, well below a trim step of 0.81 ps at tt, so the decisions dither (one of four lowered the code at tt,
-three of four raised it at ss and ff) and their signs are not a test of the FTL's direction. The logic bench and the model's cold
-starts, which lock from the farthest band, check that direction.
+| Row | Limit | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| dco_single_mode | 8 of 8 starts | 8 / 8 | 8 / 8 | 8 / 8 | `dco` bench, −40 / 125 °C, seeded random starts, schematic |
+| fine_dac_monotonic | ≥ 0 LSB | 0.976 | 0.410 | 0.983 | `fine_dac` bench, worst fine step over 16 mismatch seeds, schematic |
+| band_overlap_mismatch | ≥ 10% | 32.1% | 32.0% | 32.1% | `fine_dac` bench, worst band overlap over 16 mismatch seeds, schematic |
+| range_mismatch | ≥ 0 MHz | 613 | 387 | 254 | `fine_dac` bench, 3.5 and 4.5 GHz inside the worst seed's range on the nominal tuning curve, schematic |
+| trim_reach | ≥ 4 sigma | 13.1 | 9.26 | | `pwc_offset` bench, shortest one-sided trim range over 16 seeds in sigmas of the offset, schematic |
+| calibration_agreement | ≤ 8 fine steps | 0 | 0 | 0 | `loop` bench, calibrated code against the start runs' code, schematic |
+| lock_centre | 25 to 75% | | 73.1% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic |
+| model_checks | 0 | 0 | 0 | 0 | `model` bench, the model's assertions (codes within rails, lock held, no slip in TRACK, CAL_FAIL only where a case expects it) |
 
-The model bench measures Kdco of 0.64 (tt), 0.45 (ss) and 0.86 (ff) MHz a step at the 4.0 GHz code and a dither
-half-range a of 3.30, 4.18 and 2.58 ps, so Kdco/a spreads 3.1 to 1. The logic's loop-gain calibration scales Kp
-and Ki so that the bandwidth stays within 1.78 to 2.24 MHz.
+The PWC level's offset over the same 16 seeds has a sigma of 6.1 ps at tt and 8.2 ps at ss (`pwc_offset` bench),
+against a trim step of 0.71 and 0.69 ps and a reach of about 88 ps either side, and the logic bench's trim cases
+take ±4 sigma at ss. Rows not met or not built yet stand in `signoff/pending`, which CI prints.
+
+The `loop` bench's ten-period transistor runs (schematic, CI run of revision ee3df5a) started 31° from the lock
+point at every corner, on the side the measured PDR pulls back harder. At tt the output phase against the
+reference was +21.8 ps in the first period, −2.0 ps in the second and within ±0.8 ps after that; the model's replay
+of the same start removed about the same share of the error with its first kick (0.97 against 1.09 on
+transistors). Every period of every run held exactly 16 output cycles, and the start runs found 4.0 GHz within
+5 MHz at the calibrated code at every corner, so no run was retuned. The alternation of about 1.5 ps (tt), 2.1 ps
+(ss) and 1.2 ps (ff) from one period to the next is the two flip directions of the CSCS (R2-3 in
+doc/design_review.rst), and it sets the wander. The FTL took four decisions in each run. The free-running offset at
+the run's code was −1.11 MHz (tt), −1.50 MHz (ss) and −0.25 MHz (ff), so every decision should raise the code, and
+three of four did at every corner. At ff that offset is 0.25 ps of EN width, below a trim step of 0.70 ps, so the
+signs there are no test of the FTL's direction; the logic bench and the model's cold starts, which lock from the
+farthest band, check it.
+
+The model bench measures Kdco of 0.70 (tt), 0.46 (ss) and 0.95 (ff) MHz a step at the 4.0 GHz code and a dither
+half-range a of 3.30, 4.18 and 2.58 ps, so Kdco/a spreads 3.3 to 1. The logic's loop-gain calibration scales Kp
+and Ki so that the bandwidth stays within 1.76 to 2.33 MHz.
 
 The PFD's second bit `late` reads 1 when the feedback edge trails the reference by more than 220 ps (tt), 297 ps
 (ss) or 160 ps (ff) (`model` bench, schematic), and the slip check uses it in TRACK. In the `loop` bench's
 ten-period transistor runs (schematic) `fb_clk` locked
-9 to 11 ps (tt) and 24 to 25 ps (ff) ahead of the reference and 25 to 27 ps behind it (ss), and `late` read 0 in
+8 to 10 ps (tt) and 23 to 24 ps (ff) ahead of the reference and 23 to 25 ps behind it (ss), and `late` read 0 in
 every one of the last eight periods at every corner. Where the edge locks ahead of the reference, a slip that
 advances the ring changes neither bit (R2-2, `signoff/pending`).
 
@@ -150,39 +161,40 @@ error. Each figure names its run.
 
 ## CPU time
 
-Measured in the CI run of revision 073e6f4 on a clean clone, one ngspice thread a run, with 8 cores shared by every
-bench. The analog top has 729 BSIM-CMG instances and the closed run went at 0.058 ns (tt), 0.061 ns (ss) and
-0.054 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
-transistor run would take about an hour a corner and the loop uses the specification's fallback. The loop and
-model benches run their independent decks side by side (the PDR kicks four at a time, the replay's block runs
-beside the closed run), so a bench can hold more than the one core that signoff gives it while it runs. Each
-figure below is the CPU time of every run the bench made, added up.
+Measured in the CI run of revision ee3df5a on a clean clone, one ngspice thread a run, with 8 cores shared by every
+bench. The analog top has 740 BSIM-CMG instances and the closed run went at 0.086 ns (tt), 0.088 ns (ss) and
+0.081 ns (ff) of simulated time a CPU-second, with a 1.25 ps step ceiling, so the architecture's 36-period
+transistor run would take about 40 CPU-minutes a corner and the loop uses the specification's fallback. The loop,
+model and `pwc_offset` benches run their independent decks side by side (the PDR kicks four at a time, the
+replay's block runs beside the closed run, three seeds at a time), so a bench can hold more than the one core that
+signoff gives it while it runs. Each figure below is the CPU time of every run the bench made, added up.
 
 | Bench | Runs in CI | CPU each |
 |---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 161 to 193 s |
-| pdr | 1 (ss) | 368 s |
-| fine_dac | 3 (16 seeds each) | 35 s (tt), 31 s (ss), 34 s (ff) |
+| dco | 6 (3 corners × 2 temperatures) | 309 to 335 s |
+| pdr | 1 (ss) | 336 s |
+| fine_dac | 3 (16 seeds each) | 29 s (tt), 31 s (ss), 220 s (ff) |
+| pwc_offset | 2 (16 seeds each) | 131 s (tt), 134 s (ss) |
 | mux | 3 | the deck prints no CPU time |
-| model | 3 | 347 s (tt), 319 s (ss), 315 s (ff) |
-| loop | 3 | 1,203 s (tt), 1,164 s (ss), 1,291 s (ff); of which start runs 112 to 123 s and the closed run 674 to 769 s |
-| logic | 1 | 116 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 286 s (tt), 290 s (ss), 290 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 91 s |
+| model | 3 | 345 s (tt), 324 s (ss), 250 s (ff) |
+| loop | 3 | 762 s (tt), 750 s (ss), 795 s (ff); of which start runs 29 to 31 s and the closed run 470 to 512 s |
+| logic | 1 | 62 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 497 s (tt), 513 s (ss), 505 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 123 s |
 
-In this run signoff started the `dco`, `pdr` and `model` benches first, in the order of the locked rows, so the
-loop benches started 3.3 to 3.7 minutes in, as the first `dco` runs ended, and they set the length of the rows
-(21.6 minutes). The faults follow the rows and took
-2.3 minutes. The whole `.ci/run` with an empty HOME took 24.7 minutes and ended SIGNOFF OPEN with exit code 0,
-against an aim of 30 and a ceiling of 45. The loop bench took 19 to 22 CPU-minutes a corner against its budget of
-30, and the model bench 5.3 to 5.8 against 10. The results above come from the same run.
+The rows took 17.6 minutes and the faults 3.8. The whole `.ci/run` with an empty HOME took 22.3 minutes and
+ended with every failure but one on the pending list; the one was the pending row of `model_agreement`, which the
+run met at every corner (12.5, 7.9 and 9.1%), so that row was removed from `signoff/pending`. The loop bench took
+12.5 to 13.3 CPU-minutes a corner against its budget of 30, and the model bench 4.2 to 5.8 against 12. The
+`fine_dac` bench took 220 CPU-s at ff against its 180 (`signoff/pending`). The `dco` bench's sweep runs at a
+2.5 ps step ceiling instead of 5 ps (doc/notes/dco.md), which doubled its CPU time. The results above come from the
+same run.
 
-The CI run of revision c1ff97b took 27 to 29 CPU-minutes a loop and 43.7 minutes in all, and the run of b71b544,
-with the same decks on a machine that ran every bench 20 to 35% slower, 36 to 37 CPU-minutes a loop and 56.3
-minutes. The loop's closed run now starts 1.2 ns before its first reference edge from the start run's state instead
-of 8 ns before it from rest (doc/notes/loop.md), which took about 15% off its CPU, and the runs side by side
-took the loop bench's time in CI from about 28 to about 17 minutes. A machine 35% slower than this run's would
-still keep the loop within 30 CPU-minutes and CI within 35 minutes.
+The CI run of revision 073e6f4 took 24.7 minutes, with the loop bench at 19 to 22 CPU-minutes a corner. In this run
+the calibrated code needed no retuning, so each loop made one start run instead of up to four (29 to 31 CPU-s
+against 112 to 123). Its closed run also took less, 470 to 512 CPU-s against 674 to 769, over the same ten periods
+at the same step ceiling; the DCO's DACs and the PWC changed between the two runs, and we have not separated which
+change saves the time.
 
 ## Faults
 

@@ -42,7 +42,7 @@ Tuning curves from `signoff sim signoff/datum_inject.toml dco --corner C`, which
 | ff, 0.735 V | -40 C | 92.5 | 31.9 | 2.832 GHz | 7.303 GHz | band 6, fine 97 | 0.945 | 0.464 | 8 | 1.09 | 378 |
 | ff, 0.735 V | 125 C | 47.7 | 31.5 | 3.098 GHz | 6.318 GHz | band 6, fine 101 | 0.697 | 0.440 | 8 | 0.09 | 350 |
 
-So the top code at ss is 5.067 GHz at the slower end (125 C) and the bottom code at ff is 3.098 GHz at the end that is faster there (125 C), both inside the plan's 4.95 and 3.2 GHz. Every pair of adjacent bands overlaps by 31.5 to 32.2%. The DCO draws 0.43 to 0.46 mW at its 4.0 GHz code, 0.05 to 0.07 mW more than before, which is the mirror's input side at a quarter of the ring's current, and all 48 random starts ended in the fundamental mode. The sweep's CPU time doubled with the step ceiling (below).
+The CI run of revision ee3df5a gave the same figures, at 309 to 335 CPU-s a run. So the top code at ss is 5.067 GHz at the slower end (125 C) and the bottom code at ff is 3.098 GHz at the end that is faster there (125 C), both inside the plan's 4.95 and 3.2 GHz. Every pair of adjacent bands overlaps by 31.5 to 32.2%. The DCO draws 0.43 to 0.46 mW at its 4.0 GHz code, 0.05 to 0.07 mW more than before, which is the mirror's input side at a quarter of the ring's current, and all 48 random starts ended in the fundamental mode. The sweep's CPU time doubled with the step ceiling (below).
 
 The rows of the specification are `band_targets` (target_inside_mhz ≥ 0) and `band_overlap` (≥ 20%). The plan's margins are a top code of 4.95 GHz or more at ss at the slower temperature and a bottom code of 3.2 GHz or less at ff at the faster one.
 
@@ -58,15 +58,15 @@ The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner 
 
 Each code is solved from an all-zero start. At ff, -40 C Newton's method from there stopped once on a point where one of the eight identical output units carried 0.3% more than the other seven, a step of -3.3 LSB in the nominal sweep (code 86 to 87), while gmin stepping alone reached the point its neighbours lie on. The bench therefore solves again by gmin stepping both codes of any fine step outside 0.5 to 1.5 LSB. It did so for codes 86 to 88 of the nominal sweep at ff, which removed the false step, and for codes 127 and 128 of seeds 7 and 15 at ss, where seed 15's step came out the same (0.410 LSB) the second time.
 
-| Run | LSB | Worst fine step, nominal / 16 seeds | Band unit | Fine range | Overlap, nominal / worst seed | Band steps over seeds | Bottom code, seeds | Top code, seeds | Worst bottom / top on the nominal curve | Range margin | cpu_s |
+| Corner | LSB | Worst fine step, nominal / 16 seeds | Band unit | Fine range | Overlap, nominal / worst seed | Band steps over seeds | Bottom code, seeds | Top code, seeds | Worst bottom / top on the nominal curve | Range margin | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `signoff sim ... fine_dac --corner tt` | 117.0 nA | 0.978 / 0.976 LSB | 20.2 µA | 1.477 units | 32.7 / 32.1% | 86 to 119% | -10.5 to +16.7% | -6.3 to +7.3% | 2.886 / 5.901 GHz | 614 MHz | 36 |
-| `signoff sim ... fine_dac --corner ss` | 95.7 nA | 0.923 / 0.410 LSB | 16.6 µA | 1.471 units | 32.8 / 32.0% | 84 to 121% | -9.1 to +13.2% | -6.1 to +7.3% | 2.576 / 4.882 GHz | 382 MHz | 35 |
-| `signoff sim ... fine_dac --corner ff` | 141.4 nA | 0.984 / 0.983 LSB | 24.4 µA | 1.475 units | 32.5 / 32.1% | 87 to 116% | -11.6 to +19.5% | -6.6 to +7.4% | 3.245 / 6.968 GHz | 255 MHz | 383 |
+| tt | 117.0 nA | 0.978 / 0.976 LSB | 20.2 µA | 1.477 units | 32.7 / 32.1% | 86 to 119% | -10.5 to +16.7% | -6.3 to +7.3% | 2.887 / 5.907 GHz | 613 MHz | 29 |
+| ss | 95.7 nA | 0.923 / 0.410 LSB | 16.6 µA | 1.471 units | 32.8 / 32.0% | 84 to 121% | -9.1 to +13.2% | -6.1 to +7.3% | 2.574 / 4.887 GHz | 387 MHz | 31 |
+| ff | 141.4 nA | 0.984 / 0.983 LSB | 24.4 µA | 1.475 units | 32.5 / 32.1% | 87 to 116% | -11.6 to +19.5% | -6.6 to +7.4% | 3.246 / 6.980 GHz | 254 MHz | 220 |
 
-These are design runs of this revision's circuit, with the ring runs at a 5 ps ceiling (the `dco` bench's ceiling before it went to 2.5 ps). Every seed is monotonic in both DACs at every corner, and no band pair of any seed comes closer than 32% overlap. The band steps of one seed move by -16 to +21% of a unit, but the fine range of the same seed moves with them, so the overlap does not. The worst fine step of 0.41 LSB is seed 15 at ss at the middle carry (127 to 128), where seven legs hand over to the eighth. The seeds' range moves by -11.6 to +19.5% at the bottom code and -6.6 to +7.4% at the top, and the worst seed still reaches 3.5 GHz with 255 MHz to spare (ff) and 4.5 GHz with 382 MHz (ss).
+The figures are from the CI run of revision ee3df5a (`signoff run`, schematic). Every seed is monotonic in both DACs at every corner, and no band pair of any seed comes closer than 32% overlap. The band steps of one seed move by -16 to +21% of a unit, but the fine range of the same seed moves with them, so the overlap does not. The worst fine step of 0.41 LSB is seed 15 at ss at the middle carry (127 to 128), where seven legs hand over to the eighth. The seeds' range moves by -11.6 to +19.5% at the bottom code and -6.6 to +7.4% at the top, and the worst seed still reaches 3.5 GHz with 254 MHz to spare (ff) and 4.5 GHz with 387 MHz (ss).
 
-At ff, -40 C an operating point from the all-zero start takes about 150 Newton iterations against 10 at tt, so the bench takes 383 CPU-s there against its budget of 180 (tt and ss take 36 and 35). Faster starts tried at ff: the nominal levels as a `.nodeset` (every code then needs gmin stepping, slower), gmin stepping alone (31 s a seed), a DC sweep of a decoded code (26 s for the nominal fine sweep, and it too stopped on a wrong point) and a transient through the codes (trap stopped at the first bit edge). Listed in `signoff/pending`.
+At ff, -40 C an operating point from the all-zero start takes about 150 Newton iterations against 10 at tt, so the bench took 220 CPU-s there in CI against its budget of 180 (383 in a design run; tt and ss took 29 and 31). Faster starts tried at ff: the nominal levels as a `.nodeset` (every code then needs gmin stepping, slower), gmin stepping alone (31 s a seed), a DC sweep of a decoded code (26 s for the nominal fine sweep, and it too stopped on a wrong point) and a transient through the codes (trap stopped at the first bit edge). Listed in `signoff/pending`.
 
 #### The earlier band DAC under mismatch
 
@@ -131,7 +131,7 @@ ngspice's last fallback, the transient operating point, runs for a fixed time an
 
 ## Open points
 
-- The `fine_dac` bench takes 383 CPU-s at ff against its budget of 180 (see "DACs under mismatch").
+- The `fine_dac` bench took 220 CPU-s at ff in CI against its budget of 180 (see "DACs under mismatch").
 - At ss, -40 C the follower has only a few mV across it at the top code, where the mirror's Vgs is largest. The top code there is 5.446 GHz, well above what that corner needs, but the last bands compress.
 - The `dco` bench judges each code over three cycles from 1.5 ns. A code that settles slowly can read low there.
 - Kdco at the 4.0 GHz code spreads from 0.46 (ss, 125 C) to 0.95 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
