@@ -329,9 +329,10 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        before the trim bench, the jitter estimate and a third fault are added.
      - medium
      - The closed run starts 1.2 ns before its first reference edge from the start run's state, and the
-       ``loop`` and ``model`` benches run their independent decks side by side. The CI run of ee3df5a took
-       22.3 minutes, the ``loop`` bench 12.5 to 13.3 CPU-minutes, the ``model`` bench 4.2 to 5.8, the new
-       ``pwc_offset`` bench 2.2 and the ``fine_dac`` bench 0.5 to 3.7, over its 3 at ff (open). The trim
+       ``loop`` and ``model`` benches run their independent decks side by side. The CI runs of ee3df5a and
+       e74bffc took 22.3 and 30.9 minutes on a machine whose speed changed between them, the ``loop`` bench
+       12.5 to 21.8 CPU-minutes, the ``model`` bench 4.2 to 7.7, the new ``pwc_offset`` bench 2.2 to 3.7 and
+       the ``fine_dac`` bench 0.5 to 7.0, over its 3 at ff (open). The trim
        bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
        (open).
      - README CPU table, from CI.

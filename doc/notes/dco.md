@@ -66,7 +66,7 @@ Each code is solved from an all-zero start. At ff, -40 C Newton's method from th
 
 The figures are from the CI run of revision ee3df5a (`signoff run`, schematic). Every seed is monotonic in both DACs at every corner, and no band pair of any seed comes closer than 32% overlap. The band steps of one seed move by -16 to +21% of a unit, but the fine range of the same seed moves with them, so the overlap does not. The worst fine step of 0.41 LSB is seed 15 at ss at the middle carry (127 to 128), where seven legs hand over to the eighth. The seeds' range moves by -11.6 to +19.5% at the bottom code and -6.6 to +7.4% at the top, and the worst seed still reaches 3.5 GHz with 254 MHz to spare (ff) and 4.5 GHz with 387 MHz (ss).
 
-At ff, -40 C an operating point from the all-zero start takes about 150 Newton iterations against 10 at tt, so the bench took 220 CPU-s there in CI against its budget of 180 (383 in a design run; tt and ss took 29 and 31). Faster starts tried at ff: the nominal levels as a `.nodeset` (every code then needs gmin stepping, slower), gmin stepping alone (31 s a seed), a DC sweep of a decoded code (26 s for the nominal fine sweep, and it too stopped on a wrong point) and a transient through the codes (trap stopped at the first bit edge). Listed in `signoff/pending`.
+At ff, -40 C an operating point from the all-zero start takes about 150 Newton iterations against 10 at tt, so the bench took 220 and 420 CPU-s there in two CI runs against its budget of 180 (tt and ss took 29 to 57). Faster starts tried at ff: the nominal levels as a `.nodeset` (every code then needs gmin stepping, slower), gmin stepping alone (31 s a seed), a DC sweep of a decoded code (26 s for the nominal fine sweep, and it too stopped on a wrong point) and a transient through the codes (trap stopped at the first bit edge). Listed in `signoff/pending`.
 
 #### The earlier band DAC under mismatch
 
@@ -131,7 +131,7 @@ ngspice's last fallback, the transient operating point, runs for a fixed time an
 
 ## Open points
 
-- The `fine_dac` bench took 220 CPU-s at ff in CI against its budget of 180 (see "DACs under mismatch").
+- The `fine_dac` bench took 220 and 420 CPU-s at ff in two CI runs against its budget of 180 (see "DACs under mismatch").
 - At ss, -40 C the follower has only a few mV across it at the top code, where the mirror's Vgs is largest. The top code there is 5.446 GHz, well above what that corner needs, but the last bands compress.
 - The `dco` bench judges each code over three cycles from 1.5 ns. A code that settles slowly can read low there.
 - Kdco at the 4.0 GHz code spreads from 0.46 (ss, 125 C) to 0.95 MHz a step (ff, -40 C), about twice the resistor spread alone, because the ring's slope in Hz per µA is steeper in the low bands where ff puts 4.0 GHz (L1-10).
