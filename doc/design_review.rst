@@ -38,9 +38,13 @@ First round
        off with no flag.
      - high
      - One code a decision for 64 frames, then 1/8 code, leaving on 8 reversals; CAL_FAIL at the rail; a 7-bit
-       trim DAC with a step of 1 ps or less.
-     - ``tests/rtl/tb_logic.sv`` checks the gear change and the exit. Logic bench ``trim_plus_4sigma``,
-       ``trim_minus_4sigma`` and ``trim_past_rail`` (CAL_FAIL set, the part stays in TRIM on the reference).
+       trim DAC with a step of 1 ps or less. Since L2-1 and L2-10 the trim is 8 bits with a step of 0.69 to
+       0.72 ps, and TRIM opens with a binary search, then one code a decision until the first reversal, then
+       1/8 code, leaving on 8 reversals.
+     - ``tests/rtl/tb_logic.sv`` checks the search, the gear change and the exit over the whole 8-bit range.
+       Logic bench ``trim_plus_4sigma``, ``trim_minus_4sigma`` (±4 sigma of the ``pwc_offset`` bench's 8.18 ps
+       at ss) and ``trim_past_rail`` (CAL_FAIL set, the part stays in TRIM on the reference), all passing in the
+       CI runs of ee3df5a and e74bffc.
    * - DR-4
      - The plan swapped the width sensitivities of N = 14 and N = 18.
      - low
@@ -143,8 +147,11 @@ Second round
        StrongARM's own offset.
      - medium
      - Size the trim to cover 4σ at the slow corner, and take the residual from StrongARM decisions with the real
-       code limits.
-     - Open (pending): the trim bench over seeds at the slow corner.
+       code limits. The StrongARM's inputs are four units a side and the trim is 8 bits (L2-1).
+     - ``pwc_offset`` bench, row ``trim_reach``: the trim reaches 9.26 sigma of the offset at ss and 13.1 at tt,
+       with each seed's StrongARM threshold found by bisection on its own decisions (CI runs of ee3df5a and
+       e74bffc, schematic). The residual with the real code limits waits for the trim bench (pending,
+       ``residual_offset``).
    * - R2-6
      - An asynchronous ref_dead can cut a reference pulse that restarts just as the flag rises into a runt.
      - medium
@@ -224,8 +231,9 @@ stand in ``signoff/pending``.
        scales every code alike.
      - ``fine_dac`` bench at every corner (row fine_dac_monotonic): 16 seeds, worst step 0.932 LSB at tt,
        0.818 LSB at ss and 0.939 LSB at ff, monotonic in every seed. The sweep starts every code from the
-       nominal bias, so the operating point that failed at ff now solves at every code. The same bench sweeps the
-       band DAC under the same mismatch, which is not monotonic (pending, part-band-dac-mismatch).
+       nominal bias, so the operating point that failed at ff now solves at every code. Since L2-2 the band legs
+       share the fine DAC's follower and mirror, and the bench sweeps both together: worst step 0.976, 0.410 and
+       0.983 LSB, every seed monotonic in both DACs (CI runs of ee3df5a and e74bffc, schematic).
    * - L1-7
      - At ss the lock point sits 4 MHz from the lock range's upper edge, and the trim covers about 4σ only at tt.
      - medium

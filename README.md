@@ -66,8 +66,9 @@ The project's own rows, from the same run:
 | lock_centre | 25 to 75% | | 73.1% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic |
 | model_checks | 0 | 0 | 0 | 0 | `model` bench, the model's assertions (codes within rails, lock held, no slip in TRACK, CAL_FAIL only where a case expects it) |
 
-The PWC level's offset over the same 16 seeds has a sigma of 6.1 ps at tt and 8.2 ps at ss (`pwc_offset` bench),
-against a trim step of 0.71 and 0.69 ps and a reach of about 88 ps either side, and the logic bench's trim cases
+The PWC level's offset over the same 16 seeds has a sigma of 6.1 ps at tt and 8.2 ps at ss (`pwc_offset` bench,
+schematic), against a trim step of 0.71 and 0.69 ps and a reach of about 88 ps either side (bench/pwc.sp, tt and ss,
+schematic), and the logic bench's trim cases
 take ±4 sigma at ss. Rows not met or not built yet stand in `signoff/pending`, which CI prints.
 
 The `loop` bench's ten-period transistor runs (schematic, CI run of revision ee3df5a) started 31° from the lock
