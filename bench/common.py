@@ -59,6 +59,13 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def print_figures(figures):
+    """A bench's figures as signoff reads them, then its CPU seconds."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+
+
 def run_deck(deck_text, folder, name, minutes=30):
     """Run one deck in folder; return its log and the CPU seconds of that ngspice run alone. Any error, abort or
     missing run fails."""

@@ -21,7 +21,6 @@ CYCLES = 3
 FINE_CYCLES = 8
 # 50 steps a cycle up to 8 GHz; at 5 ps the top bands read 10 to 40 MHz low
 MAX_STEP_PS = 2.5
-RETRY_STEP_PS = 1.25
 SLOWEST_HZ = 1.6e9
 
 # random starts of the ring, judged over the last part of each run
@@ -80,16 +79,7 @@ def _run(ctx, band, fine, folder, cycles=CYCLES):
         # leave room for every cycle of the slowest band after the settling time
         stop_ns = round(SETTLE_NS + (cycles + 1.5) / SLOWEST_HZ * 1e9, 2)
         name = f"band{band:02d}_fine{fine:03d}_{cycles}"
-        try:
-            log = common.ngspice(deck(ctx, band, fine, stop_ns, MAX_STEP_PS, cycles), Path(folder), name)
-        except common.SimulationFailed as error:
-            # The ring's start from rest with its loads' input stages at mid-rail can stop trap (band 7, fine
-            # 255 at ff, -40 C, at a 5 ps ceiling); such a run is made again at half the ceiling.
-            if "Timestep too small" not in str(error):
-                raise
-            print(f"# {name}: trap stopped at the {MAX_STEP_PS:g} ps ceiling; run again at {RETRY_STEP_PS:g} ps",
-                  file=sys.stderr)
-            log = common.ngspice(deck(ctx, band, fine, stop_ns, RETRY_STEP_PS, cycles), Path(folder), f"{name}_fine")
+        log = common.ngspice(deck(ctx, band, fine, stop_ns, MAX_STEP_PS, cycles), Path(folder), name)
         values = common.measures(log, ["t_start", "t_end", "idd"])
         period = (values["t_end"] - values["t_start"]) / cycles
         _measured[key] = (1.0 / period, -values["idd"] * ctx.vdd)
@@ -233,9 +223,7 @@ def main():
     codes = [(0, 0), (figures["band_4ghz"], figures["fine_4ghz"]), (BANDS - 1, FINE_TOP)]
     figures["fundamental_starts"] = starts(ctx, codes, folder)
     figures["start_error_mhz"] = settling_error(ctx, figures["band_4ghz"], figures["fine_4ghz"], folder) / 1e6
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {common.cpu_seconds():.1f}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -27,7 +27,6 @@ FINE_BAND = 16
 VRING_FRACTION = 0.57
 # a fine step outside these shares of the mean step is solved again
 SUSPECT_STEP = (0.5, 1.5)
-BIAS_NODES = ("drive", "vbias", "xbias.gate_n", "xbias.sense", "legs", "xfine.mirror")
 
 # Each seed's bottom and top code are read as frequencies on the nominal tuning curve, through the power law of
 # the two nominal codes at each end.
@@ -52,17 +51,6 @@ def circuit(ctx, cells, vring):
     return "\n".join(lines) + "\n"
 
 
-def levels_deck(ctx, cells, vring):
-    return f"""bias levels for the DAC sweeps
-{circuit(ctx, cells, vring)}
-.control
-op
-print {" ".join(f"v({node})" for node in BIAS_NODES)}
-.endc
-.end
-"""
-
-
 def codes():
     """The fine sweep in a middle band, then every band at both fine ends."""
     fine = [(FINE_BAND, code) for code in range(FINE_CODES)]
@@ -70,19 +58,17 @@ def codes():
     return fine + bands
 
 
-def sweep_deck(ctx, cells, vring, bias, points, careful=False):
-    """One operating point a code, each from an empty plot, from the nominal levels when bias is given, and by
-    gmin stepping alone when careful."""
+def sweep_deck(ctx, cells, vring, points, careful=False):
+    """One operating point a code, each from an empty plot and an all-zero start, by gmin stepping alone when
+    careful."""
     steps = []
     for index, (band, fine) in enumerate(points):
         steps += [f"alter vband{bit} {ctx.vdd if (band >> bit) & 1 else 0}" for bit in range(5)]
         steps += [f"alter vfine{bit} {ctx.vdd if (fine >> bit) & 1 else 0}" for bit in range(8)]
         steps += ["destroy all", f"echo point dac {index}", "op", "print vout#branch"]
-    nodeset = ".nodeset " + " ".join(f"v({node})={level:.6f}" for node, level in bias.items()) if bias else ""
     careful = ".options noopiter" if careful else ""
     return f"""band and fine DAC sweep with threshold mismatch
 {circuit(ctx, cells, vring)}
-{nodeset}
 {careful}
 .control
 {chr(10).join(steps)}
@@ -117,25 +103,19 @@ def read_points(log, sweep, count):
     return np.array([values[code] for code in range(count)])
 
 
-def run_seed(ctx, cells, folder, name, vring, bias):
+def run_seed(ctx, cells, folder, name, vring):
     """Fine sweep, band currents at fine 0 and at fine 255, bottom and top code.
 
-    Every code is solved from an all-zero start, where Newton's method converges directly and ten times faster
-    than from the nominal levels, which need gmin stepping at every code. A sweep with a code that fails there is
-    run again from the nominal levels.
+    Every code is solved from an all-zero start, where Newton's method converges directly and about ten times
+    faster than from the nominal levels as a .nodeset, which need gmin stepping at every code. A code that does
+    not solve fails the bench.
     """
     points = codes()
+    log = common.ngspice(sweep_deck(ctx, cells, vring, points), folder, name)
     try:
-        log = common.ngspice(sweep_deck(ctx, cells, vring, None, points), folder, name)
         currents = read_points(log, "dac", len(points))
-    except (common.SimulationFailed, ValueError) as error:
-        print(f"# {name}: a code did not solve from the all-zero start; every code solved again from the nominal "
-              f"levels", file=sys.stderr)
-        log = common.ngspice(sweep_deck(ctx, cells, vring, bias, points), folder, f"{name}_levels")
-        try:
-            currents = read_points(log, "dac", len(points))
-        except ValueError as error:
-            raise common.SimulationFailed(f"{name}: {error}") from error
+    except ValueError as error:
+        raise common.SimulationFailed(f"{name}: {error}") from error
     currents = checked(ctx, cells, folder, name, vring, points, currents)
     fine = currents[:FINE_CODES]
     low = currents[FINE_CODES:FINE_CODES + BAND_CODES]
@@ -163,7 +143,7 @@ def checked(ctx, cells, folder, name, vring, points, currents):
     if not again:
         return currents
     subset = [points[index] for index in again]
-    log = common.ngspice(sweep_deck(ctx, cells, vring, None, subset, careful=True), folder, f"{name}_again")
+    log = common.ngspice(sweep_deck(ctx, cells, vring, subset, careful=True), folder, f"{name}_again")
     try:
         values = read_points(log, "dac", len(subset))
     except ValueError as error:
@@ -196,15 +176,7 @@ def main():
     vring = VRING_FRACTION * ctx.vdd
     nominal_cells = "\n".join(blocks)
 
-    log = common.ngspice(levels_deck(ctx, nominal_cells, vring), folder, "levels")
-    bias = {}
-    for node in BIAS_NODES:
-        found = re.search(rf"(?m)^v\({re.escape(node)}\)\s*=\s*({common.NUMBER})\s*$", log)
-        if not found:
-            raise common.SimulationFailed(f"levels: no level of {node}")
-        bias[node] = float(found[1])
-
-    nominal = run_seed(ctx, nominal_cells, folder, "nominal", vring, bias)
+    nominal = run_seed(ctx, nominal_cells, folder, "nominal", vring)
     nominal_step, _ = measure.worst_step_lsb(nominal["fine"])
     fine_range = nominal["fine"][-1] - nominal["fine"][0]
     unit = (nominal["low"][-1] - nominal["low"][0]) / (BAND_CODES - 1)
@@ -217,7 +189,7 @@ def main():
     for seed in mismatch.SEEDS:
         drawn, devices = mismatch.with_mismatch(blocks, seed)
         cells = "\n".join(drawn)
-        result = run_seed(ctx, cells, folder, f"seed{seed:02d}", vring, bias)
+        result = run_seed(ctx, cells, folder, f"seed{seed:02d}", vring)
         step, code = measure.worst_step_lsb(result["fine"])
         range_seed = result["fine"][-1] - result["fine"][0]
         gains.append(range_seed / fine_range)
@@ -266,9 +238,7 @@ def main():
         "range_top_worst_ghz": top_worst / 1e9,
         "range_margin_worst_mhz": min(TARGETS_HZ[0] - bottom_worst, top_worst - TARGETS_HZ[1]) / 1e6,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {common.cpu_seconds():.1f}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":

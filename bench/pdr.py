@@ -271,9 +271,7 @@ def main():
             "lock_centre_pct": measure.lock_position_pct(phase_in, shift),
         }
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {common.cpu_seconds():.1f}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":

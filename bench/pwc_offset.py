@@ -3,7 +3,6 @@
 of the trim DAC for each seed."""
 
 import functools
-import re
 import sys
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import mismatch  # noqa: E402
+from pwc_slots import DRIVER, pulse_source, pwc_level  # noqa: E402
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 import pwc_offset_figures as figures  # noqa: E402
@@ -30,15 +30,6 @@ DECISION_MARGIN_S = 2e-12
 # step across the sign bit, each after a frame at code 0.
 NOMINAL_FRAMES = figures.FRAMES + ((500, 500, 0), (500, 500, -128), (500, 500, 0), (500, 500, -1))
 
-# two-inverter driver behind 1k, as the model bench's
-DRIVER = """.subckt drive in out vdd vss
-Rsrc in in_r {1k*res_scale}
-Np1 mid in_r vdd vdd pmos_lvt l=20n nfin=2
-Nn1 mid in_r vss vss nmos_lvt l=20n nfin=1
-Np2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nn2 out mid vss vss nmos_lvt l=20n nfin=2
-Cw mid 0 {wire_cap}
-.ends"""
 
 LEVEL_DECK = """PWC level at known widths
 .include {header}
@@ -152,33 +143,6 @@ SEARCH_SPAN_V = 0.1
 SEARCH_TRIALS = 12
 
 
-def pwc_level():
-    """The PWC level of spice/pwc.sp with its slot counter taken out, so the slots can be driven."""
-    text = (common.ROOT / "spice" / "pwc.sp").read_text()
-    found = re.search(r"(?msi)^\.subckt pwc (.*?)$(.*?)^\.ends", text)
-    if not found:
-        raise common.SimulationFailed("spice/pwc.sp holds no pwc subcircuit")
-    trims = [port for port in found[1].split() if port.lower().startswith("trim[")]
-    body = [line for line in found[2].splitlines() if not line.lower().startswith("xcounter ")]
-    if len(body) != len(found[2].splitlines()) - 1 or len(trims) != 8:
-        raise common.SimulationFailed("spice/pwc.sp: no single counter instance, or not eight trim bits")
-    text = "\n".join(body)
-    for net in ("en_a", "en_b", "strobe", "reset", "dec", "itrim_a", "itrim_b", "va", "vb"):
-        if not re.search(rf"\b{net}\b", text):
-            raise common.SimulationFailed(f"spice/pwc.sp: the level no longer uses {net}")
-    header = f".subckt pwc_slots vdd vss en_a en_b strobe reset {' '.join(trims)} dec"
-    return header + text + "\n.ends pwc_slots"
-
-
-def pulse_source(name, starts, widths):
-    """A PWL of one pulse a frame, rising at each start (ns) with 20 ps edges."""
-    points = ["0 0"]
-    for start, width in zip(starts, widths):
-        end = start + width / 1000
-        points += [f"{start:.4f}n 0", f"{start + 0.02:.4f}n {{vdd}}", f"{end:.4f}n {{vdd}}", f"{end + 0.02:.4f}n 0"]
-    return f"{name} 0 PWL({' '.join(points)})"
-
-
 def level_deck(ctx, cells, level, frames):
     starts = [4 * k for k in range(len(frames))]
     sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in frames]),
@@ -282,7 +246,9 @@ def check_nominal(result, levels, vdd):
 def main():
     ctx = common.context(name="pwc_offset")
     blocks = mismatch.leaves(ctx.netlist.read_text(), CELLS)
-    level = pwc_level()
+    level, trims = pwc_level()
+    if len(trims) != 8:
+        raise common.SimulationFailed(f"spice/pwc.sp has {len(trims)} trim bits, not the eight this bench sweeps")
 
     tasks = [functools.partial(run_seed, ctx, blocks, level, seed) for seed in (None, *SEEDS)]
     (nominal, nominal_levels, _, _), *runs = everything = common.concurrently(*tasks, workers=WORKERS)
@@ -309,9 +275,7 @@ def main():
         results = figures.summary(nominal, [result for result, *_ in runs])
     except ValueError as error:
         raise common.SimulationFailed(str(error)) from error
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    print(f"cpu_s = {common.cpu_seconds():.1f}")
+    common.print_figures(results)
 
 
 if __name__ == "__main__":

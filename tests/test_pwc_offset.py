@@ -272,7 +272,7 @@ def test_a_netlist_without_a_leaf_fails():
 
 
 def test_the_level_keeps_eight_trim_bits_and_drops_the_counter():
-    level = pwc_offset.pwc_level()
+    level, _ = pwc_offset.pwc_level()
     header = level.splitlines()[0].split()
     assert header[:8] == [".subckt", "pwc_slots", "vdd", "vss", "en_a", "en_b", "strobe", "reset"]
     assert header[8:16] == [f"trim[{bit}]" for bit in range(7, -1, -1)]

@@ -102,7 +102,7 @@ The band DAC does not hold its overlap under this mismatch at any corner. Its wo
 
 **The tuning sweep read the top bands up to 40 MHz low.** At a 5 ps ceiling the ring at 6.2 GHz had 32 steps a cycle and trap read it 10 to 47 MHz low, by a different amount in each run, which made one band pair at ff, -40 C show 22.4% and the next 51%. At 2.5 ps both codes read within 7 MHz of a 1 ps run. The ceiling is now 2.5 ps, which doubles the sweep's CPU time.
 
-**Trap stopped at the ring's start in a few runs.** With the input-stage copies on stage 2 and the band switches' gates on their bits, five runs at ff, -40 C stopped with a time step too small at a 5 ps ceiling, and a random start (seed 4) stopped at its first time point with 1 TOhm from every node to ground. The deck now gives every node 1 GOhm, and a run that stops is made again at half the ceiling; none needed it at 2.5 ps in the runs above.
+**Trap stopped at the ring's start in a few runs.** With the input-stage copies on stage 2 and the band switches' gates on their bits, five runs at ff, -40 C stopped with a time step too small at a 5 ps ceiling, and a random start (seed 4) stopped at its first time point with 1 TOhm from every node to ground. The deck now gives every node 1 GOhm, and at the 2.5 ps ceiling none of the runs above stopped. A run that stops fails the bench; an earlier retry at half the ceiling was taken out, since it mixed two ceilings in one curve.
 
 
 **The top code fell far short once the CSCS and junctions were on.** The l 120n ring had been sized to slow a bare ring, and the CSCS's 22 fF plus about 10 fF of junctions on a node cut its top to 3.1 to 4.3 GHz. At l 60n the ring reaches 5 GHz at ss with vring near 0.42 V, which leaves the DAC about 0.24 V of headroom at 0.665 V. The CSCS was scaled to the smaller node.
