@@ -209,3 +209,27 @@ def dco_at_code(band, fine, netlist, load_supply):
     ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
     subckts, loads = stage_two_loads(netlist, load_supply)
     return "\n".join([*drive, f"xdco vdd 0 {ports} p1 n1 p2 n2 dco", "", subckts, loads])
+
+
+# closed-loop decks: the reference source and the compiled logic
+
+T_REF = 1 / 250e6
+LOGIC_VVP = ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
+
+
+def reference_source(edges, vdd):
+    """Reference with 20 ps edges behind 100 Ohm, as a PWL of rising-edge times; low when there are none."""
+    rise = 20e-12
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        fall = edge + T_REF / 2
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (fall - rise / 2, vdd), (fall + rise / 2, 0.0)]
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"vref ref_source 0 PWL({text})\nrref ref_source ref_in 100\n"
+
+
+def logic_build():
+    """The compiled logic, which `make rtl` builds; d_cosim would only say so in the ngspice log."""
+    if not LOGIC_VVP.is_file():
+        raise SimulationFailed(f"{LOGIC_VVP} is missing (run make rtl)")
+    return LOGIC_VVP

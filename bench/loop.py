@@ -1,40 +1,29 @@
 #!/usr/bin/env python3
-"""Closed loop of datum-inject: the command benches `model` and `loop`."""
+"""The `loop` command bench: the closed loop on transistors with the real logic, its behavioural settling run and the model's replay of its start."""
 
-import argparse
 import re
 import sys
-import time
 
 import numpy as np
 
 import common
-import pdr
+import corner
+import settling
+from corner import F_REF, F_TARGET, N, NSEL
+from model_runs import corner_parameters, replay
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 
 import measure  # noqa: E402
+import model_compare  # noqa: E402
 
-F_REF = 250e6
-T_REF = 1 / F_REF
-F_TARGET = 4.0e9
-N = 16
-NSEL = 1
-PDR_PHASES = 8
-# kick runs of the PDR side by side
-KICK_WORKERS = 4
+T_REF = common.T_REF
 START_OFFSET_DEG = 30
-STEP_PS = 30
 
 # transistor run: settle from 30 degrees off, then 8 periods for wander, spur and power
 TRANSISTOR_PERIODS = 10
 WINDOW = 8
 
-# behavioural settling run on the architecture's timeline
-PERIODS = 36
-SETTLE, SPUR, STEP = range(0, 12), range(12, 20), range(20, 36)
-
-LOGIC_VVP = common.ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
 # The closed run's ring and bias settle over its first 5 ns or so, so the first reference edge comes after
 # that, on the third divider edge. The start run reaches that edge and leaves 2 ns of settled ring.
 START_STOP = 11e-9
@@ -151,67 +140,6 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def reference_source(edges, vdd):
-    """Reference with 20 ps edges behind 100 Ohm, as a PWL of rising-edge times; low when there are none."""
-    rise = 20e-12
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        fall = edge + T_REF / 2
-        points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (fall - rise / 2, vdd), (fall + rise / 2, 0.0)]
-    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"vref ref_source 0 PWL({text})\nrref ref_source ref_in 100\n"
-
-
-# calibration: the ring with its injection switch and loads, injection idle
-
-
-def calibrate(ctx):
-    """Band and fine code for 4.0 GHz with the CSCS on the ring, and the fine gain there."""
-    folder = ctx.folder / "calibration"
-    frequencies = {}
-    band, fine, frequency = pdr.tune(ctx, folder, F_TARGET, frequencies)
-    low, high = max(fine - 16, 1), min(fine + 16, 253)
-    neighbour = band - 1 if band > 0 else band + 1
-    missing = [code for code in ((band, low), (band, high), (neighbour, high)) if code not in frequencies]
-    found = common.concurrently(*(lambda code=code: 1 / pdr.free_period(ctx, folder, *code)[0] for code in missing))
-    frequencies.update(zip(missing, found))
-    f_low, f_high = frequencies[band, low], frequencies[band, high]
-    kdco = (f_high - f_low) / (high - low)
-    if kdco <= 0:
-        raise common.SimulationFailed(f"fine gain is {kdco:.3g} Hz a step at band {band}: the DAC does not tune")
-    fine = int(np.clip(round(low + (F_TARGET - f_low) / kdco), 1, 253))
-    f_band = frequencies[neighbour, high]
-    band_codes = abs(f_high - f_band) / kdco
-    return {"band": band, "fine": fine, "kdco_hz": kdco, "band_codes": band_codes}
-
-
-def injection(ctx, codes):
-    """Phase-domain response at the calibrated code, the lock phase, and the delay from ref_in to a flip."""
-    folder = ctx.folder / "injection"
-
-    def flip_delay():
-        edge = 1.5e-9
-        reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
-        t, _, inject, source, _ = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5, reference)
-        flips = np.sort(np.concatenate([pdr.crossings(t, inject, True), pdr.crossings(t, inject, False)]))
-        arrivals = pdr.crossings(t, source - ctx.vdd / 2)
-        if len(flips) != 1 or len(arrivals) != 1:
-            raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
-        return float(flips[0] - arrivals[0])
-
-    (period, points), delay = common.concurrently(
-        lambda: pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES, workers=KICK_WORKERS), flip_delay)
-    phase, shift = (np.array(column) for column in zip(*sorted(points)))
-    try:
-        # the lock point last in phase, as every run of this bench takes it
-        lock = measure.injection_lock_phases_deg(phase, shift)[-1]
-    except ValueError as error:
-        raise common.SimulationFailed(str(error)) from error
-    ppp, _ = measure.injection_lock_range_deg(phase, shift)
-    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": delay,
-            "period": period, "pdr": list(zip(phase, shift))}
-
-
 # closed loop on transistors with the logic in d_cosim
 
 
@@ -304,7 +232,7 @@ def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None, state=No
         "" if whole else start_subckt(ctx.netlist.read_text()),
         TOP.format(vdd=ctx.vdd, top="datum_inject_analog" if whole else "datum_inject_start",
                    trims=" ".join(f"trim{i}" for i in range(TRIM_BITS - 1, -1, -1))),
-        reference_source(edges, ctx.vdd),
+        common.reference_source(edges, ctx.vdd),
         logic_block(ctx, codes, release),
         initial_conditions(values),
         # A gigaohm from every node to ground gives the floating TSPC nodes a DC solution.
@@ -318,13 +246,6 @@ def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None, state=No
     ])
 
 
-def logic_build():
-    """The compiled logic, which `make rtl` builds; d_cosim would only say so in the ngspice log."""
-    if not LOGIC_VVP.is_file():
-        raise common.SimulationFailed(f"{LOGIC_VVP} is missing (run make rtl)")
-    return LOGIC_VVP
-
-
 def run_loop(ctx, codes, edges, stop, name, whole=True, release=None, state=None, raw=False):
     """One transistor run; returns time, the saved waves by name, its CPU seconds and, for a raw run, every
     vector's name and the whole table."""
@@ -333,7 +254,7 @@ def run_loop(ctx, codes, edges, stop, name, whole=True, release=None, state=None
     # ngspice lowers the case of a path in sim_args, so the compiled logic is linked beside the deck
     link = folder / "logic.vvp"
     link.unlink(missing_ok=True)
-    link.symlink_to(logic_build())
+    link.symlink_to(common.logic_build())
     (folder / "waves.txt").unlink(missing_ok=True)
     (folder / "waves.raw").unlink(missing_ok=True)
     _, cpu = common.run_deck(loop_deck(ctx, codes, edges, stop, name, whole, release, state, raw), folder, name,
@@ -530,59 +451,14 @@ def closed_figures(ctx, t, waves, inject, period):
     }
 
 
-def behavioural_run(ctx, codes, inject, frequency):
-    """The architecture's 36-period timeline on the stand-ins, fitted to this corner's ring and injection.
-
-    The stand-in's PDR is a sine in the phase of p2, whose rising edge leads the rising crossing of p1 - n1 by a
-    quarter cycle, so its lock phase is the measured one plus 90 degrees.
-    """
-    folder = ctx.folder / "settling"
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "datum_inject_logic.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(logic_build())
-    deck = (common.ROOT / "bench" / "behavioural_loop.sp").read_text()
-    fitted = "\n".join([
-        "* fitted to the corner's benches",
-        f".param preset_band={codes['band']} preset_fine={codes['fine']} dco_kdco={codes['kdco_hz']:.6g}",
-        f".param free_offset={frequency - F_TARGET:.6g}",
-        f".param inj_ppp={inject['ppp_deg']:.4g} inj_lock={(inject['lock_deg'] + 90) % 180:.4g}",
-        f".param refbuf_delay={inject['flip_delay']:.4g}",
-    ])
-    # the reference steps by 30 ps at period 20 of the run, which starts at the fourth reference edge
-    edges = [1e-9 - 0.5e-12 + k * T_REF + (STEP_PS * 1e-12 if k >= 3 + STEP.start else 0) for k in range(44)]
-    source = reference_source(edges, ctx.vdd).replace("vref ref_source", "Vref ref_source").split("\n")[0]
-    deck = re.sub(r"(?m)^Vref ref_source 0 PULSE.*$", source, deck)
-    deck = deck.replace("Vdd vdd 0 {vdd}", fitted + "\nVdd vdd 0 {vdd}")
-    log = common.ngspice(deck, folder, "settling")
-    phase = [float(value) for value in re.findall(rf"(?m)^\s*\d+\s+({common.NUMBER})\s*$", log)]
-    if len(phase) != 40:
-        raise common.SimulationFailed(f"settling run: {len(phase)} periods of output phase, expected 40")
-    # the deck takes the next output edge, so fold every phase into one output period around the settled one
-    cycle = 1e12 / F_TARGET
-    settled = float(np.median(phase[SPUR.start:SPUR.stop]))
-    phase = [(value - settled + cycle / 2) % cycle - cycle / 2 for value in phase]
-
-    # output phase against the reference grid before the step, as a share of the step
-    moved = [100 * (phase[k] + STEP_PS - phase[STEP.start - 1]) / STEP_PS for k in STEP]
-    # periods until the response stays within 10% of the step; None if it never does within the run
-    settle = next((index for index in range(len(moved)) if all(abs(value - 100) < 10 for value in moved[index:])),
-                  None)
-    return {"first_error_deg": phase[0] * 1e-12 * F_TARGET * 360, "step_response_pct": moved[-1],
-            "step_settle_periods": settle, "wander_ps": float(np.ptp(phase[SPUR.start:SPUR.stop]))}
-
-
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["model", "loop"])
-    args = parser.parse_args()
-    ctx = common.context(name=args.bench)
+    ctx = common.context(name="loop")
     for cell in ("dco_ring", "cscs", "fb_divider", "pwc_counter", "clk_mux"):
         if f".subckt {cell} " not in ctx.netlist.read_text().lower():
             raise common.SimulationFailed(f"{ctx.netlist} holds no {cell}")
 
-    codes = calibrate(ctx)
-    inject = injection(ctx, codes)
+    codes = corner.calibrate(ctx)
+    inject = corner.injection(ctx, codes)
     print(f"cal_band = {codes['band']}")
     print(f"cal_fine = {codes['fine']}")
     print(f"kdco_mhz_per_step = {codes['kdco_hz'] / 1e6:.4f}")
@@ -590,9 +466,6 @@ def main():
     print(f"ppp_deg = {inject['ppp_deg']:.2f}")
     print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
-    if args.bench == "model":
-        print(f"cpu_s = {common.cpu_seconds():.1f}")
-        return
 
     calibrated = dict(codes)
     codes, frequency, ring, fb, record, cpu_start = plan(ctx, codes)
@@ -606,22 +479,20 @@ def main():
 
     # The settling run and the block runs of the model's replay need nothing from the closed run, so they go
     # on beside it, one after another.
-    import model
-
     def beside():
-        return (behavioural_run(ctx, codes, inject, frequency), model.pfd_step(ctx), model.late_window(ctx),
-                model.pwc_figures(ctx))
+        return (settling.behavioural_run(ctx, codes, inject, frequency), corner.pfd_step(ctx),
+                corner.late_window(ctx), corner.pwc_figures(ctx))
 
-    result, (settling, dither_step, late, pwc) = common.concurrently(
+    result, (settled, dither_step, late, pwc) = common.concurrently(
         lambda: transistor_run(ctx, codes, inject, frequency, ring, fb, record), beside)
 
-    print(f"settling_first_error_deg = {settling['first_error_deg']:.1f}")
-    print(f"settling_wander_ps = {settling['wander_ps']:.3f}")
-    print(f"settling_step_response_pct = {settling['step_response_pct']:.1f}")
-    if settling["step_settle_periods"] is None:
-        print(f"# the settling run's phase-step response stays outside 100 +- 10% to its last period")
+    print(f"settling_first_error_deg = {settled['first_error_deg']:.1f}")
+    print(f"settling_wander_ps = {settled['wander_ps']:.3f}")
+    print(f"settling_step_response_pct = {settled['step_response_pct']:.1f}")
+    if settled["step_settle_periods"] is None:
+        print("# the settling run's phase-step response stays outside 100 +- 10% to its last period")
     else:
-        print(f"settling_step_periods = {settling['step_settle_periods']}")
+        print(f"settling_step_periods = {settled['step_settle_periods']}")
 
     print(f"start_side = {result['side']}")
     print(f"closed_run_from_ns = {result['origin'] * 1e9:.4f}")
@@ -659,9 +530,8 @@ def main():
         print(f"# period {k:2d}: output phase {phase:8.2f} ps")
 
     # the model's replay of the same start, from the same codes
-    import model_compare
-    params = model.corner_parameters(codes, inject, dither_step, late, pwc)
-    replayed = model.replay(params, dict(codes, frequency=frequency), result["start_error_deg"], TRANSISTOR_PERIODS,
+    params = corner_parameters(codes, inject, dither_step, late, pwc)
+    replayed = replay(params, dict(codes, frequency=frequency), result["start_error_deg"], TRANSISTOR_PERIODS,
                             ctx.folder / "replay", inject["lock_deg"])
     transistor = model_compare.centred_phase_ps(result["output_phase_ps"], 1e12 / frequency, WINDOW)
     start_ps = result["start_error_deg"] / 360 / frequency * 1e12

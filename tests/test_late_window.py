@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
-import model  # noqa: E402
+import corner  # noqa: E402
 import block_figures  # noqa: E402
 
 VDD = 0.7
@@ -77,12 +77,12 @@ def test_window_from_coarse_and_fine_runs(monkeypatch, window_ps, expected_ps):
         runs.append(list(lags_ps))
         return [VDD if lag > window_ps else 0.0 for lag in lags_ps]
 
-    monkeypatch.setattr(model, "late_run", fake_run)
-    assert model.late_window(Context()) == pytest.approx(expected_ps * 1e-12)
+    monkeypatch.setattr(corner, "late_run", fake_run)
+    assert corner.late_window(Context()) == pytest.approx(expected_ps * 1e-12)
     assert len(runs) == 2 and len(runs[1]) == 5
 
 
 def test_window_fails_when_late_never_turns_on(monkeypatch):
-    monkeypatch.setattr(model, "late_run", lambda ctx, name, lags_ps: [0.0] * len(lags_ps))
-    with pytest.raises(model.common.SimulationFailed):
-        model.late_window(Context())
+    monkeypatch.setattr(corner, "late_run", lambda ctx, name, lags_ps: [0.0] * len(lags_ps))
+    with pytest.raises(corner.common.SimulationFailed):
+        corner.late_window(Context())

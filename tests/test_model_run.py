@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model  # noqa: E402
+import model_runs  # noqa: E402
 
 pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 
@@ -35,7 +36,7 @@ def corner():
 def test_first_kick_removes_what_the_pdr_says(tmp_path, start):
     # at zero offset the first flip leaves start + PDR(lock + start) of the error
     codes = {"band": 16, "fine": 128, "frequency": F_OUT}
-    replayed = model.replay(corner(), codes, start, 10, tmp_path, LOCK)
+    replayed = model_runs.replay(corner(), codes, start, 10, tmp_path, LOCK)
     left = start - AMPLITUDE * math.sin(math.radians(2 * start))
     assert replayed["first_kick_share"] == pytest.approx(1 - left / start, abs=0.01)
     # the ring ahead of its lock point puts the output edge early
@@ -52,8 +53,8 @@ def test_decision_sign_sets_the_way_the_trim_runs(tmp_path, sign):
                   case_release_s=0.5e-6, case_stop_s=30e-6, case_hold_s=0.5e-6, case_report_periods=0,
                   case_expect_cal_fail=0, case_start_track=0, case_nsel=1, case_preset_band=16,
                   case_preset_fine=128, case_preset_trim=0)
-    vvp = model.build(tmp_path)
-    run = model.run_case(vvp, tmp_path, f"sign{sign:+d}", params)
+    vvp = model_runs.build(tmp_path)
+    run = model_runs.run_case(vvp, tmp_path, f"sign{sign:+d}", params)
     if sign == 1:
         assert run["lock_time"] is not None
         assert abs(run["end"]["trim"] - 20) <= 2
@@ -73,8 +74,8 @@ def test_trim_cancels_the_largest_offset_of_the_cold_start(tmp_path, side):
                   case_release_s=0.5e-6, case_stop_s=30e-6, case_hold_s=0.5e-6, case_report_periods=0,
                   case_expect_cal_fail=0, case_start_track=0, case_nsel=1, case_preset_band=16,
                   case_preset_fine=128, case_preset_trim=0)
-    vvp = model.build(tmp_path)
-    run = model.run_case(vvp, tmp_path, f"reach{side:+d}", params)
+    vvp = model_runs.build(tmp_path)
+    run = model_runs.run_case(vvp, tmp_path, f"reach{side:+d}", params)
     assert reach == 112 and run["trim_bits"] == 8
     assert run["lock_time"] is not None and run["failures"] == 0
     assert abs(run["end"]["trim"] - side * reach) <= 2

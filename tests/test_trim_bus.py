@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 import common  # noqa: E402
 import loop  # noqa: E402
+import corner  # noqa: E402
 import model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -21,8 +22,8 @@ def level(bits):
 
 @pytest.mark.parametrize("bits", [7, 8])
 def test_pwc_level_gives_its_trim_width(bits):
-    header, trims = model.pwc_level(level(bits))
-    assert model.trim_bits(level(bits)) == bits
+    header, trims = corner.pwc_level(level(bits))
+    assert corner.trim_bits(level(bits)) == bits
     assert trims == [f"trim[{bit}]" for bit in range(bits - 1, -1, -1)]
     # the counter is gone and the wrapped port list is one line
     assert header.splitlines()[0].endswith(" ".join(trims) + " dec")
@@ -39,7 +40,7 @@ def test_pwc_level_gives_its_trim_width(bits):
 ])
 def test_pwc_level_rejects_garbled_trim_ports(edit):
     with pytest.raises(common.SimulationFailed):
-        model.pwc_level(edit(level(8)))
+        corner.pwc_level(edit(level(8)))
 
 
 def test_reach_is_seven_eighths_of_the_positive_codes():
@@ -53,21 +54,21 @@ def high_frames(source):
     points = source.split("PWL(")[1].rstrip(")").split()
     times = [float(value.rstrip("n")) for value in points[0::2]]
     levels = [value != "0" for value in points[1::2]]
-    return [k for k in range(len(model.PWC_FRAMES))
+    return [k for k in range(len(corner.PWC_FRAMES))
             if [level for time, level in zip(times, levels) if time <= 4 * k + 1][-1]]
 
 
 @pytest.mark.parametrize("bits", [7, 8])
 def test_trim_sources_step_through_the_codes_in_twos_complement(bits):
-    sources, drivers, nets = model.trim_sources(bits)
+    sources, drivers, nets = corner.trim_sources(bits)
     assert nets == [f"trim{bit}" for bit in range(bits - 1, -1, -1)]
     assert len(sources) == len(drivers) == bits
     for bit, source in zip(range(bits - 1, -1, -1), sources):
-        expected = [k for k, (_, _, code) in enumerate(model.PWC_FRAMES) if (code % 2 ** bits) >> bit & 1]
+        expected = [k for k, (_, _, code) in enumerate(corner.PWC_FRAMES) if (code % 2 ** bits) >> bit & 1]
         assert high_frames(source) == expected
     # code -16 sets every bit from 4 up, the sign bit included, and +16 only bit 4
-    minus = model.PWC_FRAMES.index((500, 500, -16))
-    plus = model.PWC_FRAMES.index((500, 500, 16))
+    minus = corner.PWC_FRAMES.index((500, 500, -16))
+    plus = corner.PWC_FRAMES.index((500, 500, 16))
     assert [minus in high_frames(source) for source in sources] == [True] * (bits - 4) + [False] * 4
     assert [plus in high_frames(source) for source in sources] == [False] * (bits - 5) + [True] + [False] * 4
 

@@ -1,0 +1,255 @@
+"""The corner's block figures on transistors that the model and loop benches both take: the ring's calibration,
+the injection's PDR, the PFD's dither step and late window, and the PWC level's offset, trim step and sign."""
+
+import sys
+
+import numpy as np
+
+import common
+import pdr
+from pwc_slots import DRIVER, pulse_source, pwc_level
+
+sys.path.insert(0, str(common.ROOT / "scripts"))
+
+import block_figures  # noqa: E402
+import measure  # noqa: E402
+
+F_REF = 250e6
+F_TARGET = 4.0e9
+N = 16
+NSEL = 1
+PDR_PHASES = 8
+# kick runs of the PDR side by side
+KICK_WORKERS = 4
+
+
+# calibration: the ring with its injection switch and loads, injection idle
+
+
+def calibrate(ctx):
+    """Band and fine code for 4.0 GHz with the CSCS on the ring, and the fine gain there."""
+    folder = ctx.folder / "calibration"
+    frequencies = {}
+    band, fine, frequency = pdr.tune(ctx, folder, F_TARGET, frequencies)
+    low, high = max(fine - 16, 1), min(fine + 16, 253)
+    neighbour = band - 1 if band > 0 else band + 1
+    missing = [code for code in ((band, low), (band, high), (neighbour, high)) if code not in frequencies]
+    found = common.concurrently(*(lambda code=code: 1 / pdr.free_period(ctx, folder, *code)[0] for code in missing))
+    frequencies.update(zip(missing, found))
+    f_low, f_high = frequencies[band, low], frequencies[band, high]
+    kdco = (f_high - f_low) / (high - low)
+    if kdco <= 0:
+        raise common.SimulationFailed(f"fine gain is {kdco:.3g} Hz a step at band {band}: the DAC does not tune")
+    fine = int(np.clip(round(low + (F_TARGET - f_low) / kdco), 1, 253))
+    f_band = frequencies[neighbour, high]
+    band_codes = abs(f_high - f_band) / kdco
+    return {"band": band, "fine": fine, "kdco_hz": kdco, "band_codes": band_codes}
+
+
+def injection(ctx, codes):
+    """Phase-domain response at the calibrated code, the lock phase, and the delay from ref_in to a flip."""
+    folder = ctx.folder / "injection"
+
+    def flip_delay():
+        edge = 1.5e-9
+        reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
+        t, _, inject, source, _ = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5, reference)
+        flips = np.sort(np.concatenate([pdr.crossings(t, inject, True), pdr.crossings(t, inject, False)]))
+        arrivals = pdr.crossings(t, source - ctx.vdd / 2)
+        if len(flips) != 1 or len(arrivals) != 1:
+            raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
+        return float(flips[0] - arrivals[0])
+
+    (period, points), delay = common.concurrently(
+        lambda: pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES, workers=KICK_WORKERS), flip_delay)
+    phase, shift = (np.array(column) for column in zip(*sorted(points)))
+    try:
+        # the lock point last in phase, as every run of this bench takes it
+        lock = measure.injection_lock_phases_deg(phase, shift)[-1]
+    except ValueError as error:
+        raise common.SimulationFailed(str(error)) from error
+    ppp, _ = measure.injection_lock_range_deg(phase, shift)
+    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": delay,
+            "period": period, "pdr": list(zip(phase, shift))}
+
+
+# PFD and PWC level
+
+
+# the PFD between drivers, with the logic's loads on early and late
+PFD_DECK = """{title}
+.include {header}
+.include {netlist}
+.options method=trap rshunt=1e9
+
+vdd vdd 0 {{vdd}}
+
+{driver}
+
+{sources}
+xdref src_ref ref vdd 0 drive
+xdfb src_fb fb vdd 0 drive
+xdd src_dither dither vdd 0 drive
+xpfd vdd 0 ref fb dither dither dither early late pfd_bb
+
+Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
+Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
+Cl earlyb 0 {{wire_cap}}
+Nlpl lateb late vdd vdd pmos_lvt l=20n nfin=2
+Nlnl lateb late 0 0 nmos_lvt l=20n nfin=1
+Cll lateb 0 {{wire_cap}}
+
+{run}
+.end
+"""
+
+# reference delay per dither code, 4 ns frames
+DITHER_SOURCES = """* reference and feedback together at 2, 6 and 10 ns; the dither goes from 0 to 7 at 6.5 ns
+vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 1980p 4n)
+vfb src_fb 0 PULSE(0 {vdd} 2n 20p 20p 1980p 4n)
+vdither src_dither 0 PWL(0 0 6.5n 0 6.52n {vdd})"""
+DITHER_RUN = """* rshunt gives the cleared flops and the reset loop a DC path; the first edges set their state
+.tran 0.5p 11n 0 1p
+.meas tran delay_low trig v(ref) val={vdd/2} rise=1 td=5n targ v(xpfd.ref_clk) val={vdd/2} rise=1 td=5n
+.meas tran delay_high trig v(ref) val={vdd/2} rise=1 td=9n targ v(xpfd.ref_clk) val={vdd/2} rise=1 td=9n"""
+
+# Late window: one reference edge every 2 ns from 2 ns, the feedback edge lagging it by one lag a period
+# after a first period at zero lag. A coarse sweep finds the 50 ps step where late turns on, and a fine one
+# splits that step into 10 ps. The window's slowest node settles within about 0.5 ns at ss, so half the
+# reference period gives the same window at half the cost.
+LATE_COARSE_PS = list(range(100, 501, 50))
+LATE_FINE_PS = 10
+LATE_REFERENCE = "vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 980p 2n)"
+LATE_START = """.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down_n)={vdd}
+.ic v(early)=0 v(xpfd.slave_in)={vdd} v(late)=0 v(xpfd.late_slave_in)={vdd}"""
+
+# slot widths of each 4 ns frame (a, b in ps) and its trim code
+PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 500, 16), (500, 500, -16)]
+
+PWC_DECK = """PWC level: offset, trim step and decision sign
+.include {header}
+.include {netlist}
+.options method=trap rshunt=1e9
+
+vdd vdd 0 {{vdd}}
+
+* the slot counter's place
+{driver}
+
+{level}
+
+* frames of 4 ns: reset 0.3 to 0.72, en_a from 1.0, en_b from 2.0, strobe 3.0 to 3.5
+{sources}
+vsr src_reset 0 PULSE(0 {{vdd}} 0.3n 20p 20p 420p 4n)
+vss src_strobe 0 PULSE(0 {{vdd}} 3n 20p 20p 480p 4n)
+xda src_a en_a vdd 0 drive
+xdb src_b en_b vdd 0 drive
+xdr src_reset reset vdd 0 drive
+xds src_strobe strobe vdd 0 drive
+{trim_drivers}
+xlevel vdd 0 en_a en_b strobe reset {trim_nets} dec pwc_slots
+
+* logic input load on dec
+Nlp decb dec vdd vdd pmos_lvt l=20n nfin=2
+Nln decb dec 0 0 nmos_lvt l=20n nfin=1
+Cl decb 0 {{wire_cap}}
+
+.tran 0.5p {stop}n 0 1p
+{measures}
+.end
+"""
+
+
+def pfd_step(ctx):
+    """Reference delay added by one dither code, from codes 0 and 7."""
+    folder = ctx.folder / "pfd"
+    deck = PFD_DECK.format(title="PFD dither step", header=ctx.header, netlist=ctx.netlist, driver=DRIVER,
+                           sources=DITHER_SOURCES, run=DITHER_RUN)
+    log = common.ngspice(deck, folder, "pfd")
+    delays = common.measures(log, ["delay_low", "delay_high"])
+    try:
+        return block_figures.dither_step_s(delays["delay_low"], delays["delay_high"])
+    except ValueError as error:
+        raise common.SimulationFailed(f"pfd: {error}") from error
+
+
+def late_run(ctx, name, lags_ps):
+    """late after each lag of one run, a first period at zero lag ahead of them."""
+    points = ["0 0"]
+    for k, lag in enumerate([0, *lags_ps]):
+        rise = 2 + 2 * k + lag / 1000
+        points += [f"{rise:.4f}n 0", f"{rise + 0.02:.4f}n {{vdd}}", f"{rise + 1:.4f}n {{vdd}}",
+                   f"{rise + 1.02:.4f}n 0"]
+    measures = [f".meas tran late{k} find v(late) at={2 * k + 3.6:.1f}n" for k in range(1, len(lags_ps) + 1)]
+    sources = [LATE_REFERENCE, f"vfb src_fb 0 PWL({' '.join(points)})", "vdither src_dither 0 0"]
+    run = [LATE_START, f".tran 1p {2 * (len(lags_ps) + 2)}n 0 2p", *measures]
+    deck = PFD_DECK.format(title="PFD late window", header=ctx.header, netlist=ctx.netlist, driver=DRIVER,
+                           sources="\n".join(sources), run="\n".join(run))
+    log = common.ngspice(deck, ctx.folder / "late", name)
+    found = common.measures(log, [f"late{k}" for k in range(1, len(lags_ps) + 1)])
+    return [found[f"late{k}"] for k in range(1, len(lags_ps) + 1)]
+
+
+def late_window(ctx):
+    """Feedback lag, from pin to pin, beyond which late reads 1: the middle of a 10 ps step."""
+    coarse = late_run(ctx, "late_coarse", LATE_COARSE_PS)
+    try:
+        low, high = block_figures.late_step([lag * 1e-12 for lag in LATE_COARSE_PS], coarse, ctx.vdd)
+        fine_ps = [round(low * 1e12) + LATE_FINE_PS / 2 + LATE_FINE_PS * k
+                   for k in range(round((high - low) * 1e12 / LATE_FINE_PS))]
+        fine = late_run(ctx, "late_fine", fine_ps)
+        lags = [low, *(lag * 1e-12 for lag in fine_ps), high]
+        low, high = block_figures.late_step(lags, [0.0, *fine, ctx.vdd], ctx.vdd)
+    except ValueError as error:
+        raise common.SimulationFailed(f"late window: {error}") from error
+    return (low + high) / 2
+
+
+def trim_bits(text=None):
+    """Width of the trim code at the ports of the PWC level."""
+    return len(pwc_level(text)[1])
+
+
+def trim_sources(bits):
+    """Sources, drivers and nets of the trim bits, MSB first, stepping through the codes of PWC_FRAMES in two's
+    complement."""
+    sources, drivers, nets = [], [], []
+    for bit in range(bits - 1, -1, -1):
+        points = ["0 0"]
+        level_now = 0
+        for k, (_, _, code) in enumerate(PWC_FRAMES):
+            value = (code % 2 ** bits) >> bit & 1
+            if value != level_now:
+                edge = 4 * k + 0.2
+                high_before, high_after = ("{vdd}" if level else "0" for level in (level_now, value))
+                points += [f"{edge:.2f}n {high_before}", f"{edge + 0.02:.2f}n {high_after}"]
+                level_now = value
+        sources.append(f"vt{bit} src_t{bit} 0 PWL({' '.join(points)})")
+        drivers.append(f"xdt{bit} src_t{bit} trim{bit} vdd 0 drive")
+        nets.append(f"trim{bit}")
+    return sources, drivers, nets
+
+
+def pwc_figures(ctx):
+    """Offset, trim step and the decision sign of the PWC level, with the slots driven as widths."""
+    level, trims = pwc_level()
+    frames = len(PWC_FRAMES)
+    starts = [4 * k for k in range(frames)]
+    sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in PWC_FRAMES]),
+               pulse_source("vsb src_b", [s + 2 for s in starts], [b for _, b, _ in PWC_FRAMES])]
+    trim_levels, drivers, nets = trim_sources(len(trims))
+    sources += trim_levels
+    measures = []
+    for k in range(frames):
+        measures += [f".meas tran va{k} find v(xlevel.va) at={4 * k + 2.95:.2f}n",
+                     f".meas tran vb{k} find v(xlevel.vb) at={4 * k + 2.95:.2f}n",
+                     f".meas tran dec{k} find v(dec) at={4 * k + 3.9:.2f}n"]
+    deck = PWC_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, level=level, sources="\n".join(sources),
+                           trim_drivers="\n".join(drivers), trim_nets=" ".join(nets), stop=4 * frames,
+                           measures="\n".join(measures))
+    log = common.ngspice(deck, ctx.folder / "pwc", "pwc")
+    names = [f"{kind}{k}" for k in range(frames) for kind in ("va", "vb", "dec")]
+    try:
+        return block_figures.pwc_figures(common.measures(log, names), ctx.vdd)
+    except ValueError as error:
+        raise common.SimulationFailed(f"pwc: {error}") from error
