@@ -57,13 +57,13 @@ Cref ref_in 0 2f
 Xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0
 + inj_en align mode_trim trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ sel_pll ref_dead fb_clk early late dec div16_clk datum_inject_analog
++ sel_pll ref_dead fb_clk early late ahead dec div16_clk datum_inject_analog
 Cclock_tree clk_out 0 20f
 Vsel_pll sel_pll 0 {vdd}
 Vref_dead ref_dead 0 0
 
 * Logic: straight to TRACK from the preset codes
-Xlogic vdd 0 logic_clock ref_in rst_n early dec late start_track nsel1 nsel0
+Xlogic vdd 0 logic_clock ref_in rst_n early dec late ahead start_track nsel1 nsel0
 + preset_band4 preset_band3 preset_band2 preset_band1 preset_band0
 + preset_fine7 preset_fine6 preset_fine5 preset_fine4 preset_fine3 preset_fine2 preset_fine1 preset_fine0
 + preset_trim7 preset_trim6 preset_trim5 preset_trim4 preset_trim3 preset_trim2 preset_trim1 preset_trim0
@@ -109,9 +109,11 @@ Vpt0 preset_trim0 0 {vdd*(floor(trim_bits/1)-2*floor(trim_bits/2))}
 set num_threads=1
 run
 
-* Output phase against each injected reference edge, from the clk_out rising edge nearest
-* to it. Each delay is one trig/targ pair because absolute times come back with seven
-* digits, which is only 0.1 ps late in the run.
+* Output phase against each injected reference edge, from the last clk_out rising edge
+* before it. That edge comes before the edge's own kick wherever the ring is held, and
+* settling.py folds every phase into one output period around the settled one. Each delay
+* is one trig/targ pair because absolute times come back with seven digits, which is only
+* 0.1 ps late in the run.
 * A failed meas leaves its vector as it was, so each one starts from a value it cannot
 * return and is checked before use.
 let missing = 0
@@ -124,12 +126,12 @@ end
 let first_edge = floor((first_kick - t_ref)*f_ref + 0.5) + 1
 let periods = 40
 let phase = vector(40)
-let half = 0.5/f_out
+let cycle = 1/f_out
 let k = 0
 while k < periods
   let edge = k + first_edge
   meas tran ref_time when v(ref_in)=0.35 rise=$&edge
-  let start = ref_time - half
+  let start = ref_time - cycle
   let delay = 1
   meas tran delay trig v(ref_in) val=0.35 rise=$&edge targ v(clk_out) val=0.35 rise=1 td=$&start
   if delay = 1

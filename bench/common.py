@@ -189,25 +189,47 @@ def input_stages(netlist, cell, pin, name):
     return "\n".join(lines + [".ends"])
 
 
-def stage_two_loads(netlist, supply="vdd"):
+def internal_nets(netlist, cell):
+    """Nets of a leaf that are not its ports."""
+    body = re.search(rf"(?msi)^\.subckt {cell} (.*?)$(.*?)^\.ends", netlist)
+    if not body:
+        raise SimulationFailed(f"the netlist holds no {cell}")
+    ports, nets = set(body[1].split()), set()
+    for line in body[2].splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        kind = words[0][0].lower()
+        if kind == "n":
+            nets.update(words[1:5])
+        elif kind in "rc":
+            nets.update(words[1:3])
+        elif kind == "x":
+            nets.update(word for word in words[1:-1] if "=" not in word)
+    return sorted(nets - ports - {"0", "vdd", "vss"})
+
+
+def stage_two_loads(netlist, supply="vdd", leave_out=()):
     """Subcircuits of the real input stages that the divider, the frame counter and the output buffer put on
     p2 and n2, and the lines that place them on supply."""
     subckts, lines = [], []
     for name, cell, pin, node in STAGE_TWO_LOADS:
+        if cell in leave_out:
+            continue
         subckts.append(input_stages(netlist, cell, pin, f"{name}_stages"))
         lines.append(f"x{name} {supply} 0 {node} {name}_stages")
     return "\n".join(subckts), "\n".join(lines)
 
 
-def dco_at_code(band, fine, netlist, load_supply):
+def dco_at_code(band, fine, netlist, load_supply, leave_out=()):
     """The DCO at one code, its bits through 1 kOhm, with the input stages that the top puts on p2 and n2, those
-    on load_supply."""
+    on load_supply, less those of the leaves in leave_out."""
     drive = []
     for bus, value, width in (("band", band, 5), ("fine", fine, 8)):
         for index in reversed(range(width)):
             drive.append(f"r{bus}{index} {'vdd' if (value >> index) & 1 else '0'} {bus}{index} 1k")
     ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
-    subckts, loads = stage_two_loads(netlist, load_supply)
+    subckts, loads = stage_two_loads(netlist, load_supply, leave_out)
     return "\n".join([*drive, f"xdco vdd 0 {ports} p1 n1 p2 n2 dco", "", subckts, loads])
 
 

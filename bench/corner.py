@@ -1,5 +1,6 @@
 """The corner's block figures on transistors that the model and loop benches both take: the ring's calibration,
-the injection's PDR, the PFD's dither step and late window, and the PWC level's offset, trim step and sign."""
+the injection's PDR, the PFD's dither step and both edges of its slip window, and the PWC level's offset, trim
+step and sign."""
 
 import sys
 
@@ -73,10 +74,70 @@ def injection(ctx, codes):
             "period": period, "pdr": list(zip(phase, shift))}
 
 
+# feedback divider
+
+
+# The ring at its code with the real divider on p2 in place of the divider's input copy, from the PDR decks'
+# start state. fb_clk rises at about 4 and 8 ns at N = 16.
+DIVIDER_DECK = """ring and feedback divider, band {band} fine {fine}
+.include {header}
+.include {netlist}
+.include spice/dco.sp
+.options method=trap rshunt=1e9
+
+vdd vdd 0 {{vdd}}
+
+{dco}
+xdivider vdd 0 p2 nsel1 nsel0 fb_clk fb_divider
+vnsel1 nsel1 0 {nsel1}
+vnsel0 nsel0 0 {nsel0}
+Cfb fb_clk 0 {{wire_cap}}
+
+.ic v(p1)=0 v(n1)={vdd} v(p2)=0 v(n2)={vdd}
+{dynamic}
+.tran 0.5p 9.5n 0 1p
+.control
+run
+wrdata divider.txt v(p1,n1) v(fb_clk)
+.endc
+.end
+"""
+
+
+def divider_delay(ctx, codes):
+    """Delay of a rising fb_clk after the last rising crossing of p1 - n1 before it, at the calibrated code."""
+    folder = ctx.folder / "divider"
+    netlist = ctx.netlist.read_text()
+    dynamic = common.internal_nets(netlist, "fb_divider")
+    held = [f"v(xdivider.{net})=0" for net in dynamic]
+    lines = [".ic " + " ".join(held[k:k + 6]) for k in range(0, len(held), 6)]
+    deck = DIVIDER_DECK.format(band=codes["band"], fine=codes["fine"], header=ctx.header, netlist=ctx.netlist,
+                               dco=common.dco_at_code(codes["band"], codes["fine"], netlist, "vdd",
+                                                      leave_out=("fb_divider",)),
+                               nsel1=ctx.vdd * (NSEL >> 1 & 1), nsel0=ctx.vdd * (NSEL & 1), vdd=ctx.vdd,
+                               dynamic="\n".join(lines))
+    common.ngspice(deck, folder, "divider")
+    path = folder / "divider.txt"
+    if not path.exists():
+        raise common.SimulationFailed("divider run: no waveform written")
+    data = np.loadtxt(path)
+    t, ring, fb = data[:, 0], data[:, 1], data[:, 3]
+    ring_edges = measure.crossings(t, ring, 0.0, rising=True)
+    fb_edges = measure.crossings(t, fb, ctx.vdd / 2, rising=True)
+    # the first divider edge comes out of the reset state, not out of a running count
+    fb_edges = fb_edges[fb_edges > 2e-9]
+    if len(fb_edges) < 2:
+        raise common.SimulationFailed(f"divider run: {len(fb_edges)} fb_clk edges after 2 ns")
+    try:
+        return measure.delay_after(ring_edges, fb_edges)
+    except ValueError as error:
+        raise common.SimulationFailed(f"divider run: {error}") from error
+
+
 # PFD and PWC level
 
 
-# the PFD between drivers, with the logic's loads on early and late
+# the PFD between drivers, with the logic's loads on its three outputs
 PFD_DECK = """{title}
 .include {header}
 .include {netlist}
@@ -90,7 +151,7 @@ vdd vdd 0 {{vdd}}
 xdref src_ref ref vdd 0 drive
 xdfb src_fb fb vdd 0 drive
 xdd src_dither dither vdd 0 drive
-xpfd vdd 0 ref fb dither dither dither early late pfd_bb
+xpfd vdd 0 ref fb dither dither dither early late ahead pfd_bb
 
 Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
 Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
@@ -98,6 +159,9 @@ Cl earlyb 0 {{wire_cap}}
 Nlpl lateb late vdd vdd pmos_lvt l=20n nfin=2
 Nlnl lateb late 0 0 nmos_lvt l=20n nfin=1
 Cll lateb 0 {{wire_cap}}
+Nlpa aheadb ahead vdd vdd pmos_lvt l=20n nfin=2
+Nlna aheadb ahead 0 0 nmos_lvt l=20n nfin=1
+Cla aheadb 0 {{wire_cap}}
 
 {run}
 .end
@@ -113,15 +177,17 @@ DITHER_RUN = """* rshunt gives the cleared flops and the reset loop a DC path; t
 .meas tran delay_low trig v(ref) val={vdd/2} rise=1 td=5n targ v(xpfd.ref_clk) val={vdd/2} rise=1 td=5n
 .meas tran delay_high trig v(ref) val={vdd/2} rise=1 td=9n targ v(xpfd.ref_clk) val={vdd/2} rise=1 td=9n"""
 
-# Late window: one reference edge every 2 ns from 2 ns, the feedback edge lagging it by one lag a period
-# after a first period at zero lag. A coarse sweep finds the 50 ps step where late turns on, and a fine one
-# splits that step into 10 ps. The window's slowest node settles within about 0.5 ns at ss, so half the
-# reference period gives the same window at half the cost.
-LATE_COARSE_PS = list(range(100, 501, 50))
-LATE_FINE_PS = 10
-LATE_REFERENCE = "vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 980p 2n)"
-LATE_START = """.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down_n)={vdd}
-.ic v(early)=0 v(xpfd.slave_in)={vdd} v(late)=0 v(xpfd.late_slave_in)={vdd}"""
+# Slip window: one reference edge every 2 ns from 2 ns, and the feedback edge offset from it by one lag a period
+# after a first period at zero lag (a negative lag leads). A coarse sweep finds the 50 ps steps where late and
+# ahead turn on, and a fine one splits each into 10 ps. The window's slowest node settles within about 0.5 ns at
+# ss, so half the reference period gives the same edges at half the cost. The runs take a 5 ps step ceiling,
+# which moves the window's path delays by at most 2.5 ps against a 1 ps ceiling (tt) and halves the CPU time.
+WINDOW_COARSE_PS = list(range(50, 301, 50))
+WINDOW_FINE_PS = 10
+WINDOW_REFERENCE = "vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 980p 2n)"
+WINDOW_START = """.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down_n)={vdd}
+.ic v(early)=0 v(xpfd.slave_in)={vdd} v(late)=0 v(xpfd.late_slave_in)={vdd}
+.ic v(ahead)=0 v(xpfd.ahead_slave_in)={vdd}"""
 
 # slot widths of each 4 ns frame (a, b in ps) and its trim code
 PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 500, 16), (500, 500, -16)]
@@ -173,36 +239,58 @@ def pfd_step(ctx):
         raise common.SimulationFailed(f"pfd: {error}") from error
 
 
-def late_run(ctx, name, lags_ps):
-    """late after each lag of one run, a first period at zero lag ahead of them."""
+def window_run(ctx, name, lags_ps):
+    """(late, ahead) in volts after each feedback lag of one run, a first period at zero lag ahead of them."""
     points = ["0 0"]
     for k, lag in enumerate([0, *lags_ps]):
         rise = 2 + 2 * k + lag / 1000
         points += [f"{rise:.4f}n 0", f"{rise + 0.02:.4f}n {{vdd}}", f"{rise + 1:.4f}n {{vdd}}",
                    f"{rise + 1.02:.4f}n 0"]
-    measures = [f".meas tran late{k} find v(late) at={2 * k + 3.6:.1f}n" for k in range(1, len(lags_ps) + 1)]
-    sources = [LATE_REFERENCE, f"vfb src_fb 0 PWL({' '.join(points)})", "vdither src_dither 0 0"]
-    run = [LATE_START, f".tran 1p {2 * (len(lags_ps) + 2)}n 0 2p", *measures]
-    deck = PFD_DECK.format(title="PFD late window", header=ctx.header, netlist=ctx.netlist, driver=DRIVER,
+    measures = []
+    for k in range(1, len(lags_ps) + 1):
+        measures += [f".meas tran late{k} find v(late) at={2 * k + 3.6:.1f}n",
+                     f".meas tran ahead{k} find v(ahead) at={2 * k + 3.6:.1f}n"]
+    sources = [WINDOW_REFERENCE, f"vfb src_fb 0 PWL({' '.join(points)})", "vdither src_dither 0 0"]
+    run = [WINDOW_START, f".tran 1p {2 * (len(lags_ps) + 2)}n 0 5p", *measures]
+    deck = PFD_DECK.format(title="PFD slip window", header=ctx.header, netlist=ctx.netlist, driver=DRIVER,
                            sources="\n".join(sources), run="\n".join(run))
-    log = common.ngspice(deck, ctx.folder / "late", name)
-    found = common.measures(log, [f"late{k}" for k in range(1, len(lags_ps) + 1)])
-    return [found[f"late{k}"] for k in range(1, len(lags_ps) + 1)]
+    log = common.ngspice(deck, ctx.folder / "window", name)
+    found = common.measures(log, [f"{bit}{k}" for k in range(1, len(lags_ps) + 1) for bit in ("late", "ahead")])
+    return [(found[f"late{k}"], found[f"ahead{k}"]) for k in range(1, len(lags_ps) + 1)]
 
 
-def late_window(ctx):
-    """Feedback lag, from pin to pin, beyond which late reads 1: the middle of a 10 ps step."""
-    coarse = late_run(ctx, "late_coarse", LATE_COARSE_PS)
-    try:
-        low, high = block_figures.late_step([lag * 1e-12 for lag in LATE_COARSE_PS], coarse, ctx.vdd)
-        fine_ps = [round(low * 1e12) + LATE_FINE_PS / 2 + LATE_FINE_PS * k
-                   for k in range(round((high - low) * 1e12 / LATE_FINE_PS))]
-        fine = late_run(ctx, "late_fine", fine_ps)
-        lags = [low, *(lag * 1e-12 for lag in fine_ps), high]
-        low, high = block_figures.late_step(lags, [0.0, *fine, ctx.vdd], ctx.vdd)
-    except ValueError as error:
-        raise common.SimulationFailed(f"late window: {error}") from error
+def fine_lags_ps(step):
+    """Lags that split a coarse step into 10 ps, the step's ends left out."""
+    low, high = (round(edge * 1e12) for edge in step)
+    return [low + WINDOW_FINE_PS / 2 + WINDOW_FINE_PS * k for k in range(round((high - low) / WINDOW_FINE_PS))]
+
+
+def fine_middle(step, lags_ps, readings, vdd, bit):
+    """Middle of the 10 ps step where the bit turns on, from the fine readings inside a coarse step."""
+    lags = [step[0], *(lag * 1e-12 for lag in lags_ps), step[1]]
+    low, high = block_figures.window_step(lags, [(0.0, 0.0), *readings, (vdd, 0.0)], vdd, bit)
     return (low + high) / 2
+
+
+def window_edges(ctx):
+    """Feedback lead beyond which ahead reads 1 and lag beyond which late reads 1, both positive seconds from pin
+    to pin, each the middle of a 10 ps step."""
+    count = len(WINDOW_COARSE_PS)
+    coarse_s = [lag * 1e-12 for lag in WINDOW_COARSE_PS]
+    try:
+        coarse = window_run(ctx, "window_coarse", [*WINDOW_COARSE_PS, *(-lead for lead in WINDOW_COARSE_PS)])
+        late_step = block_figures.window_step(coarse_s, coarse[:count], ctx.vdd, "late")
+        ahead_step = block_figures.window_step(coarse_s, [(ahead, late) for late, ahead in coarse[count:]], ctx.vdd,
+                                               "ahead")
+
+        late_fine, ahead_fine = fine_lags_ps(late_step), fine_lags_ps(ahead_step)
+        fine = window_run(ctx, "window_fine", [*late_fine, *(-lead for lead in ahead_fine)])
+        late = fine_middle(late_step, late_fine, fine[:len(late_fine)], ctx.vdd, "late")
+        ahead = fine_middle(ahead_step, ahead_fine, [(ahead, late) for late, ahead in fine[len(late_fine):]],
+                            ctx.vdd, "ahead")
+    except ValueError as error:
+        raise common.SimulationFailed(f"slip window: {error}") from error
+    return ahead, late
 
 
 def trim_bits(text=None):

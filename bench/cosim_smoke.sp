@@ -10,6 +10,7 @@ Vrst rst_n 0 PWL(0 0 20.5n 0 20.52n {supply})
 Vstart start_track 0 {supply}
 Vearly early 0 0
 Vlate late 0 0
+Vahead ahead 0 0
 Vdec dec 0 PWL(0 {supply} 520.5n {supply} 520.52n 0)
 * APB address and data held low
 Vpa0 pa0 0 0
@@ -83,15 +84,15 @@ Vpenable penable 0 0
 Vpwrite pwrite 0 0
 
 * logic between bridges, with the reference count fed, div16_clk and the APB held low
-Ain [clk d16 refclk rst_n early dec late start_track nsel1 nsel0 pb4 pb3 pb2 pb1 pb0 pf7 pf6 pf5 pf4 pf3 pf2 pf1
+Ain [clk d16 refclk rst_n early dec late ahead start_track nsel1 nsel0 pb4 pb3 pb2 pb1 pb0 pf7 pf6 pf5 pf4 pf3 pf2 pf1
 + pf0 pt7 pt6 pt5 pt4 pt3 pt2 pt1 pt0 pclk psel penable pwrite pa5 pa4 pa3 pa2 pa1 pa0 pw31 pw30 pw29 pw28 pw27
 + pw26 pw25 pw24 pw23 pw22 pw21 pw20 pw19 pw18 pw17 pw16 pw15 pw14 pw13 pw12 pw11 pw10 pw9 pw8 pw7 pw6 pw5 pw4
-+ pw3 pw2 pw1 pw0] [d_clk d_d16 d_refclk d_rst_n d_early d_dec d_late d_start_track d_nsel1 d_nsel0 d_pb4 d_pb3 d_pb2
++ pw3 pw2 pw1 pw0] [d_clk d_d16 d_refclk d_rst_n d_early d_dec d_late d_ahead d_start_track d_nsel1 d_nsel0 d_pb4 d_pb3 d_pb2
 + d_pb1 d_pb0 d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt7 d_pt6 d_pt5 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0 d_pclk
 + d_psel d_penable d_pwrite d_pa5 d_pa4 d_pa3 d_pa2 d_pa1 d_pa0 d_pw31 d_pw30 d_pw29 d_pw28 d_pw27 d_pw26
 + d_pw25 d_pw24 d_pw23 d_pw22 d_pw21 d_pw20 d_pw19 d_pw18 d_pw17 d_pw16 d_pw15 d_pw14 d_pw13 d_pw12 d_pw11
 + d_pw10 d_pw9 d_pw8 d_pw7 d_pw6 d_pw5 d_pw4 d_pw3 d_pw2 d_pw1 d_pw0] to_digital
-Alogic [d_clk d_d16 d_refclk d_rst_n d_early d_dec d_late d_start_track d_nsel1 d_nsel0 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0
+Alogic [d_clk d_d16 d_refclk d_rst_n d_early d_dec d_late d_ahead d_start_track d_nsel1 d_nsel0 d_pb4 d_pb3 d_pb2 d_pb1 d_pb0
 + d_pf7 d_pf6 d_pf5 d_pf4 d_pf3 d_pf2 d_pf1 d_pf0 d_pt7 d_pt6 d_pt5 d_pt4 d_pt3 d_pt2 d_pt1 d_pt0 d_pclk d_psel
 + d_penable d_pwrite d_pa5 d_pa4 d_pa3 d_pa2 d_pa1 d_pa0 d_pw31 d_pw30 d_pw29 d_pw28 d_pw27 d_pw26 d_pw25
 + d_pw24 d_pw23 d_pw22 d_pw21 d_pw20 d_pw19 d_pw18 d_pw17 d_pw16 d_pw15 d_pw14 d_pw13 d_pw12 d_pw11 d_pw10

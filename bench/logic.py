@@ -37,8 +37,10 @@ NOMINAL = {
     "dco_start_cycles": 0.1,
     "inj_flip_delay_s": 20e-12,
     "pfd_dither_step_s": 6e-12 / 7,
-    # the window the model bench measures at tt
-    "pfd_late_window_s": 220e-12,
+    # the slip windows that the model bench measures on pfd_bb at tt
+    "pfd_late_window_s": 110e-12,
+    "pfd_ahead_window_s": 110e-12,
+    "div_delay_s": 0.0,
     "pwc_offset_s": 5e-12,
     "pwc_trim_step_s": TRIM_STEP,
     "pwc_sign": 1,
@@ -76,17 +78,51 @@ CASES = [
     # top code 4.29 GHz, so N = 18 can't be reached
     ("band_rail", {"dco_freq_hz": 3.35e9}),
     ("n_change", {}),
+    ("lor_n_write_start_track", {}),
+    ("lor_n_write_cold_start", {}),
     ("outage_acquire", {}),
     ("outage_drift_hold", {}),
-    ("slip_advance_1", {}),
-    ("slip_advance_2", {}),
-    ("slip_advance_3", {}),
-    ("slip_advance_4", {}),
-    ("slip_retard_1", {}),
-    ("slip_retard_2", {}),
-    ("slip_retard_3", {}),
-    ("slip_retard_4", {}),
 ]
+
+# Lock lags of fb_clk against the reference in the loop bench's transistor runs
+# (tt 9 to 11 ps ahead, ff 24 to 25 ps ahead, ss 25 to 27 ps behind), each with
+# the ahead and late windows that the model bench measures on pfd_bb at that
+# corner (schematic).
+LOCK_LAGS = [("lead10", -10e-12, 110e-12, 110e-12), ("lead25", -25e-12, 80e-12, 80e-12),
+             ("lag26", 26e-12, 152.5e-12, 160e-12)]
+# a measured lag further than this from its target fails the case
+LAG_TOLERANCE = 3e-12
+
+
+def lock_placement(lag):
+    """Ring start phase and divider delay that lock the feedback edge lag after the reference.
+
+    With start_track on the locked codes the reference rises at time zero, and
+    injection pulls the ring edge nearest each flip onto the PDR's lock phase of
+    0, one flip delay after the reference. A ring started at phase 0 gives its
+    16th edge, the first the divider counts, on the reference, so that counted
+    edge locks at the flip. Started just short of a whole cycle, the counted
+    edge comes a ring cycle before the flip and locks there. The divider's delay
+    then carries the feedback edge from its ring edge to the lag.
+    """
+    flip = NOMINAL["inj_flip_delay_s"]
+    ring_period = 1.0 / NOMINAL["dco_freq_hz"]
+    if lag >= flip:
+        start, delay = 0.0, lag - flip
+    else:
+        start, delay = 1.0 - flip / ring_period, lag - flip + ring_period
+    if not 0.0 <= delay < ring_period:
+        raise ValueError(f"a lock lag of {lag * 1e12:.1f} ps is out of the divider delay's reach")
+    return {"dco_start_cycles": start, "div_delay_s": delay}
+
+
+for lag_name, lag, ahead_window, late_window in LOCK_LAGS:
+    for direction, sign in (("advance", 1), ("retard", -1)):
+        for cycles in range(1, 5):
+            CASES.append((f"slip_{direction}_{cycles}_{lag_name}",
+                          dict(lock_placement(lag), case_lock_lag_s=lag, case_lag_tolerance_s=LAG_TOLERANCE,
+                               case_slip_cycles=sign * cycles, pfd_ahead_window_s=ahead_window,
+                               pfd_late_window_s=late_window)))
 
 
 def write_params(path, changes):
@@ -143,7 +179,8 @@ def main():
             print(f"case {name} did not run: {error}")
             continue
         failed = sum(1 for check in results[name]["checks"] if not check[1])
-        print(f"case {name}: {len(results[name]['checks']) - failed} passed, {failed} failed")
+        lags = "".join(f", lock lag {when} {value:.2f} ps" for when, value in results[name]["lag"])
+        print(f"case {name}: {len(results[name]['checks']) - failed} passed, {failed} failed{lags}")
 
     for miss in misses(results):
         print(f"miss {miss}")

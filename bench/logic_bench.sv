@@ -189,7 +189,14 @@ module logic_bench;
   end
 
   always @(posedge model.cal_fail) cal_fail_rises++;
-  always @(negedge model.lock) lock_falls++;
+  // time of the first fall of lock since lock_falls was cleared
+  real first_lock_fall;
+
+  always @(negedge model.lock) begin
+    if (lock_falls == 0)
+      first_lock_fall = $realtime;
+    lock_falls++;
+  end
   always @(posedge model.lock) lock_rises++;
 
 
@@ -762,6 +769,81 @@ module logic_bench;
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
+  // L2-8: the reference dies within 64 periods of an N write from 18 to 14,
+  // and again just after the search first takes the ring below 4 GHz, where
+  // a k learnt on the faster ring would flag late. From a start_track lock
+  // ACQUIRE has never completed, so the band search starts at once. After a
+  // cold start ACQUIRE measures the ring for a window first. The periods count
+  // from the edge where nsel changes, or where the ring's frequency first
+  // falls below 16 reference periods' worth. A cold start costs ten times a
+  // start_track lock, and its ring holds 4.5 GHz through the first 64 periods,
+  // so it takes three points.
+  task automatic case_lor_n_write(input bit cold);
+    int         after_write [6] = '{4, 8, 16, 32, 48, 64};
+    int         after_fall [4] = '{2, 8, 16, 32};
+    int         write_points;
+    int         fall_points;
+    logic [4:0] band_code;
+    logic [7:0] fine_code;
+    bit         locked;
+    bit         fell;
+    bit         seen;
+    real        ring_hz;
+    real        periods;
+    int         limit;
+    int         wait_periods;
+    string      name;
+    write_points = 6;
+    fall_points  = 4;
+    if (cold) begin
+      after_write  = '{4, 64, 0, 0, 0, 0};
+      after_fall   = '{2, 0, 0, 0};
+      write_points = 2;
+      fall_points  = 1;
+    end
+    locked_codes(2'd2, band_code, fine_code);
+    for (int index = 0; index < write_points + fall_points; index++) begin
+      wait_periods = index < write_points ? after_write[index] : after_fall[index - write_points];
+      if (index < write_points)
+        name = $sformatf("write_%0d", wait_periods);
+      else
+        name = $sformatf("below_4ghz_%0d", wait_periods);
+      if (cold)
+        start_loop(2'd2, 5'd31, 8'd128, 1'b0);
+      else
+        start_loop(2'd2, band_code, fine_code, 1'b1, int'(get("pwc_offset_s") / get("pwc_trim_step_s")));
+      wait_lock(30e6, locked);
+      check({"locked_at_18_", name}, locked && model.nsel === 2'd2,
+            $sformatf("state %0d nsel %0d", model.state, model.nsel));
+      apb_write(CONTROL, 32'h0000_0000);
+      fork : writing
+        wait (model.nsel === 2'd0);
+        #(1e6);
+      join_any
+      disable writing;
+      fell = 1'b1;
+      if (index >= write_points) begin
+        fork : falling
+          wait (model.frequency < 16.0 * ref_hz);
+          #(20e6);
+        join_any
+        disable falling;
+        fell = model.frequency < 16.0 * ref_hz;
+      end
+      #(wait_periods * ref_period);
+      ring_hz = model.frequency;
+      limit   = int'(model.logic_top.lor_detector.limit);
+      model.stop_reference(index % 2 == 1);
+      wait_lor(20.0 * ref_period, seen);
+      periods = seen ? ($realtime - model.ref_first_missing) / ref_period : 99.0;
+      note_periods(name, periods);
+      check({"lor_within_4_", name}, model.nsel === 2'd0 && fell && seen && periods <= 4.0,
+            $sformatf("ring %.3f GHz on band %0d, state %0d, k %0d, %.3f periods", ring_hz * 1e-9, model.band,
+                      model.state, limit, periods));
+    end
+    check("no_cal_fail", cal_fail_rises == 0);
+  endtask
+
   // reference dies while it is the selected output
   task automatic case_dead_reference_selected();
     logic [4:0] band_code;
@@ -885,24 +967,49 @@ module logic_bench;
     check("fine_never_wraps", fine_wraps == 0, $sformatf("%0d jumps over 128 codes", fine_wraps));
   endtask
 
-  // R2-2: slips of one to four output cycles in TRACK, either way
+  // Slips of one to four output cycles in TRACK, either way (positive cycles
+  // advance the ring), with the locked feedback edge at the case's lag. The
+  // trim starts on the offset, as TRIM would leave it. From trim 0 the FTL
+  // holds the ring a few MHz off while TRACK's trim frames walk the offset
+  // out, and the drift between flips then moves the edge by 3 ps or more.
   task automatic case_slip(input int cycles);
     logic [4:0] band_code;
     logic [7:0] fine_code;
     bit         locked;
     logic [7:0] fine_before;
+    real        target_ps;
+    real        tolerance_ps;
+    real        ring_period_ps;
+    real        lag_before;
+    real        lag_after;
+    real        slip_time;
+    target_ps      = get("case_lock_lag_s") * 1e12;
+    tolerance_ps   = get("case_lag_tolerance_s") * 1e12;
+    ring_period_ps = ref_period / ratio_of(2'd1);
     locked_codes(2'd1, band_code, fine_code);
-    start_loop(2'd1, band_code, fine_code, 1'b1);
+    start_loop(2'd1, band_code, fine_code, 1'b1, int'(get("pwc_offset_s") / get("pwc_trim_step_s")));
     wait_lock(10e6, locked);
     check("locked_before_slip", locked);
+    lag_before = model.lock_lag() * 1e12;
+    $display("lag %s before %.3f", case_name, lag_before);
+    check("lock_lag_on_target", magnitude(lag_before - target_ps) <= tolerance_ps,
+          $sformatf("%.2f ps against %.2f ps", lag_before, target_ps));
     fine_before = model.fine;
     lock_falls  = 0;
     @(negedge model.ref_clk);
+    slip_time = $realtime;
     model.slip(real'(cycles));
     #(2000.0 * ref_period);
-    check("lock_dropped", lock_falls > 0);
+    if (lock_falls > 0)
+      check("lock_dropped", 1'b1, $sformatf("%.1f periods after the slip", (first_lock_fall - slip_time) / ref_period));
+    else
+      check("lock_dropped", 1'b0);
     wait_lock(20e6, locked);
     check("relocks", locked);
+    lag_after = model.lock_lag() * 1e12;
+    $display("lag %s after %.3f", case_name, lag_after);
+    check("edge_moved_by_slip", magnitude(lag_after - lag_before + cycles * ring_period_ps) <= tolerance_ps,
+          $sformatf("%.2f ps after, %.2f ps before", lag_after, lag_before));
     check("no_cal_fail", cal_fail_rises == 0);
     check("fine_kept", magnitude(real'(model.fine) - real'(fine_before)) <= 16.0,
           $sformatf("fine %0d before, %0d after", fine_before, model.fine));
@@ -975,28 +1082,18 @@ module logic_bench;
       case_band_rail();
     else if (case_name == "n_change")
       case_n_change();
+    else if (case_name == "lor_n_write_start_track")
+      case_lor_n_write(1'b0);
+    else if (case_name == "lor_n_write_cold_start")
+      case_lor_n_write(1'b1);
     else if (case_name == "dead_reference")
       case_dead_reference_selected();
     else if (case_name == "outage_acquire")
       case_outage(1'b1);
     else if (case_name == "outage_drift_hold")
       case_outage(1'b0);
-    else if (case_name == "slip_advance_1")
-      case_slip(1);
-    else if (case_name == "slip_advance_2")
-      case_slip(2);
-    else if (case_name == "slip_advance_3")
-      case_slip(3);
-    else if (case_name == "slip_advance_4")
-      case_slip(4);
-    else if (case_name == "slip_retard_1")
-      case_slip(-1);
-    else if (case_name == "slip_retard_2")
-      case_slip(-2);
-    else if (case_name == "slip_retard_3")
-      case_slip(-3);
-    else if (case_name == "slip_retard_4")
-      case_slip(-4);
+    else if (case_name.substr(0, 4) == "slip_")
+      case_slip(get_int("case_slip_cycles"));
     else
       $fatal(1, "logic_bench: unknown case %s", case_name);
 

@@ -35,8 +35,8 @@ LEAD_IN = 1.2e-9
 LOCK_MARGIN = 5e6
 # 200 steps a cycle where edges are timed
 MAX_STEP = 1.25e-12
-# fb edge to a settled late: the sampling delay and the flop, 140 ps at ss
-LATE_SETTLE = 0.2e-9
+# fb edge to settled slip bits: ahead's delayed clock and its flop take 231 ps at ss
+SLIP_BITS_SETTLE = 0.3e-9
 
 ANALOG_INCLUDES = """.include "{header}"
 .include "{netlist}"
@@ -47,10 +47,13 @@ ANALOG_INCLUDES = """.include "{header}"
 
 # the trim code's width at the logic's ports and the top's
 TRIM_BITS = 8
+# The closed run's trim code stands this many codes off the calibrated one, so that the comparator sees a
+# known width imbalance of several trim steps and every decision has a sign to check.
+IMBALANCE_CODES = 4
 
 TOP = """xdut vdd 0 ref_in clk_out band4 band3 band2 band1 band0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 nsel1 nsel0 dither2 dither1 dither0 inj_en align mode_trim
-+ {trims} sel_pll ref_dead fb_clk early late dec div16_clk {top}
++ {trims} sel_pll ref_dead fb_clk early late ahead dec div16_clk {top}
 cclock_tree clk_out 0 20f
 vdd vdd 0 {vdd}
 """
@@ -68,33 +71,13 @@ OFF_RING = ("xpfd", "xpwc", "xclk_mux")
 COUNTER_INPUT = "xcounter_input vdd vss p2 counter_input_stages"
 
 SAVED = ["clk_out", "ref_in", "xdut.p1", "xdut.n1", "xdut.p2", "xdut.n2", "fb_clk", "dec", "align", "inj_en",
-         "xdut.xdco.vbias", "late"]
+         "xdut.xdco.vbias", "late", "ahead"]
 
 # The operating point sees band and fine at 0 (d_cosim puts nothing out before its first input event) and the
 # ring held on one side of its latches. When the codes arrive and the ring starts, vbias moves and settles again
 # within a few ns; the start run prints how far it stands from its starting level at 5 ns.
 KICK_AT = 5e-9
 START_RUNS = 4
-
-
-def internal_nets(netlist, cell):
-    """Nets of a leaf that are not its ports."""
-    body = re.search(rf"(?msi)^\.subckt {cell} (.*?)$(.*?)^\.ends", netlist)
-    if not body:
-        raise common.SimulationFailed(f"the netlist holds no {cell}")
-    ports, nets = set(body[1].split()), set()
-    for line in body[2].splitlines():
-        words = line.split()
-        if not words or words[0][0] in "*.+":
-            continue
-        kind = words[0][0].lower()
-        if kind == "n":
-            nets.update(words[1:5])
-        elif kind in "rc":
-            nets.update(words[1:3])
-        elif kind == "x":
-            nets.update(word for word in words[1:-1] if "=" not in word)
-    return sorted(nets - ports - {"0", "vdd", "vss"})
 
 
 def start_subckt(netlist):
@@ -132,7 +115,7 @@ def start_state(ctx, whole):
     netlist = ctx.netlist.read_text()
     for cell, path in DYNAMIC.items():
         if whole or path.split(".")[1] not in OFF_RING:
-            values |= {f"{path}.{net}": 0.0 for net in internal_nets(netlist, cell)}
+            values |= {f"{path}.{net}": 0.0 for net in common.internal_nets(netlist, cell)}
     return values
 
 
@@ -150,7 +133,7 @@ def logic_block(ctx, codes, release):
     it is held, from its first input event.
     """
     vdd = ctx.vdd
-    inputs = ["fb_clk", "div16_clk", "ref_clk", "rst_n", "early", "dec", "late", "start_track", "preset_nsel1",
+    inputs = ["fb_clk", "div16_clk", "ref_clk", "rst_n", "early", "dec", "late", "ahead", "start_track", "preset_nsel1",
               "preset_nsel0",
               *(f"preset_band{i}" for i in range(4, -1, -1)), *(f"preset_fine{i}" for i in range(7, -1, -1)),
               *(f"preset_trim{i}" for i in range(TRIM_BITS - 1, -1, -1)), "pclk", "psel", "penable", "pwrite",
@@ -171,7 +154,7 @@ def logic_block(ctx, codes, release):
     levels += [(name, 0) for name in ("psel", "penable", "pwrite")]
     levels += [(f"paddr{i}", 0) for i in range(6)] + [(f"pwdata{i}", 0) for i in range(32)]
     pulsed = ("div16_clk", "pclk")
-    analog = {"fb_clk", "early", "dec", "late"}
+    analog = {"fb_clk", "early", "dec", "late", "ahead"}
     # the reference count that the slip check reads is taken at the reference buffer's input
     tapped = {"ref_clk": "ref_in"}
     rise = "" if release is None else f" {release:.4e} 0 {release + 20e-12:.4e} {vdd}"
@@ -341,6 +324,29 @@ def decisions(t, waves, vdd):
     return taken
 
 
+def trim_imbalance(offset_hz, codes=IMBALANCE_CODES):
+    """Trim code offset for the closed run and the decision every period should then give.
+
+    A higher trim code makes dec = 1 less likely, and dec = 1 says the free ring runs fast. The offset goes on
+    the side the free-running offset already leans to, so the two add and the sign does not hang on a small
+    free-running offset.
+    """
+    if codes < 2:
+        raise ValueError(f"an imbalance of {codes} trim codes is under two steps")
+    fast = offset_hz > 0
+    return (-codes if fast else codes), int(fast)
+
+
+def decision_check(decisions, expected):
+    """How many decisions agree with the expected one; fewer than a majority raises."""
+    if not decisions or any(value not in (0, 1) for value in decisions) or expected not in (0, 1):
+        raise ValueError(f"decisions {decisions} against an expected {expected}")
+    agreeing = sum(1 for value in decisions if value == expected)
+    if 2 * agreeing <= len(decisions):
+        raise ValueError(f"{agreeing} of {len(decisions)} FTL decisions agree with the expected {expected}")
+    return agreeing
+
+
 def transistor_run(ctx, codes, inject, frequency, ring, fb, record):
     """Ten reference periods on transistors, the first flip 30 degrees off the lock point.
 
@@ -380,21 +386,21 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb, record):
     return dict(closed_figures(ctx, t, waves, inject, period), cpu=cpu, simulated=stop, side=side, origin=origin)
 
 
-def late_readings(t, late, fb, refs, periods, vdd):
-    """late as the logic takes it, half a period after each fb edge of the last periods, and each edge's lag
-    behind the nearest reference edge (negative when fb leads).
+def slip_bit_readings(t, bit, fb, refs, periods, vdd):
+    """A slip bit (late or ahead) as the logic takes it, half a period after each fb edge of the last periods, and
+    each edge's lag behind the nearest reference edge (negative when fb leads).
 
     The run may end less than half a period after the last fb edge, so that edge is read at the end of the run,
-    and left out when the run ends within LATE_SETTLE of it.
+    and left out when the run ends within SLIP_BITS_SETTLE of it.
     """
-    if len(refs) < periods or len(fb) == 0 or len(t) != len(late):
-        raise common.SimulationFailed(f"late readings: {len(refs)} reference and {len(fb)} fb edges, "
-                                      f"{len(t)} times for {len(late)} samples")
+    if len(refs) < periods or len(fb) == 0 or len(t) != len(bit):
+        raise common.SimulationFailed(f"slip bit readings: {len(refs)} reference and {len(fb)} fb edges, "
+                                      f"{len(t)} times for {len(bit)} samples")
     window = refs[-periods:]
-    last = fb[(fb > window[0]) & (fb <= window[-1] + T_REF) & (fb + LATE_SETTLE <= t[-1])]
+    last = fb[(fb > window[0]) & (fb <= window[-1] + T_REF) & (fb + SLIP_BITS_SETTLE <= t[-1])]
     if len(last) == 0:
-        raise common.SimulationFailed("late readings: no fb edge in the last periods")
-    readings = [int(np.interp(min(edge + T_REF / 2, t[-1]), t, late) > vdd / 2) for edge in last]
+        raise common.SimulationFailed("slip bit readings: no fb edge in the last periods")
+    readings = [int(np.interp(min(edge + T_REF / 2, t[-1]), t, bit) > vdd / 2) for edge in last]
     grid = np.append(refs, refs[-1] + T_REF)
     lags = [float(edge - grid[np.argmin(abs(grid - edge))]) for edge in last]
     return readings, lags
@@ -436,7 +442,8 @@ def closed_figures(ctx, t, waves, inject, period):
 
     taken = decisions(t, waves, vdd)
 
-    late, lag = late_readings(t, waves["late"], fb, refs, WINDOW, vdd)
+    late, lag = slip_bit_readings(t, waves["late"], fb, refs, WINDOW, vdd)
+    ahead, _ = slip_bit_readings(t, waves["ahead"], fb, refs, WINDOW, vdd)
     return {
         "lock_wander_ps": wander,
         "ref_spur_dbc": spur,
@@ -447,6 +454,7 @@ def closed_figures(ctx, t, waves, inject, period):
         "fb_counts": fb_counts,
         "decisions": taken,
         "late": late,
+        "ahead": ahead,
         "fb_lag_ps": [1e12 * value for value in lag],
     }
 
@@ -458,7 +466,9 @@ def main():
             raise common.SimulationFailed(f"{ctx.netlist} holds no {cell}")
 
     codes = corner.calibrate(ctx)
-    inject = corner.injection(ctx, codes)
+    inject, delay = common.concurrently(lambda: corner.injection(ctx, codes),
+                                        lambda: corner.divider_delay(ctx, codes))
+    inject["divider_delay"] = delay
     print(f"cal_band = {codes['band']}")
     print(f"cal_fine = {codes['fine']}")
     print(f"kdco_mhz_per_step = {codes['kdco_hz'] / 1e6:.4f}")
@@ -466,6 +476,7 @@ def main():
     print(f"ppp_deg = {inject['ppp_deg']:.2f}")
     print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
+    print(f"divider_delay_ps = {inject['divider_delay'] * 1e12:.2f}")
 
     calibrated = dict(codes)
     codes, frequency, ring, fb, record, cpu_start = plan(ctx, codes)
@@ -476,14 +487,18 @@ def main():
     moved = (codes["band"] - calibrated["band"]) * codes["band_codes"] + codes["fine"] - calibrated["fine"]
     print(f"retune_codes = {abs(moved):.1f}")
     print(f"free_offset_mhz = {(frequency - F_TARGET) / 1e6:.3f}")
+    # the DCO codes stay calibrated, and only the comparator is put off balance
+    imbalance, expected = trim_imbalance(frequency - F_TARGET)
+    codes["trim"] = codes.get("trim", 0) + imbalance
+    print(f"run_trim = {codes['trim']}")
 
     # The settling run and the block runs of the model's replay need nothing from the closed run, so they go
     # on beside it, one after another.
     def beside():
         return (settling.behavioural_run(ctx, codes, inject, frequency), corner.pfd_step(ctx),
-                corner.late_window(ctx), corner.pwc_figures(ctx))
+                corner.window_edges(ctx), corner.pwc_figures(ctx))
 
-    result, (settled, dither_step, late, pwc) = common.concurrently(
+    result, (settled, dither_step, windows, pwc) = common.concurrently(
         lambda: transistor_run(ctx, codes, inject, frequency, ring, fb, record), beside)
 
     print(f"settling_first_error_deg = {settled['first_error_deg']:.1f}")
@@ -493,6 +508,10 @@ def main():
         print("# the settling run's phase-step response stays outside 100 +- 10% to its last period")
     else:
         print(f"settling_step_periods = {settled['step_settle_periods']}")
+    print(f"settling_stand_in_slope = {settled['stand_in_slope']:.3f}")
+    print(f"settling_cpu_s = {settled['cpu']:.1f}")
+    for k, phase in enumerate(settled["output_phase_ps"]):
+        print(f"# settling period {k:2d}: output phase {phase:8.2f} ps")
 
     print(f"start_side = {result['side']}")
     print(f"closed_run_from_ns = {result['origin'] * 1e9:.4f}")
@@ -510,17 +529,21 @@ def main():
     print(f"decisions = {len(result['decisions'])}")
     print(f"decisions_fast = {ones}")
 
-    # dec = 1 asks the FTL for a lower code, which is right when the free ring runs fast
+    # dec = 1 asks the FTL for a lower code
     offset = frequency - F_TARGET
-    agreeing = sum(1 for value in result["decisions"] if value == int(offset > 0))
-    print(f"decisions_agreeing = {agreeing}")
+    print(f"imbalance_codes = {imbalance}")
+    print(f"imbalance_ps = {abs(imbalance) * pwc['trim_step'] * 1e12:.3f}")
+    print(f"decisions_expected = {expected}")
+    print(f"# FTL decisions {' '.join(str(value) for value in result['decisions'])} (1 = lower the code); "
+          f"trim {imbalance:+d} codes from the calibrated one and a free-running offset of {offset / 1e6:+.3f} MHz "
+          f"at the run's code, so each should be {expected}")
+    print(f"decisions_agreeing = {sum(1 for value in result['decisions'] if value == expected)}")
     # a nonzero count is a figure to read against the window, not a failure of the run
     print(f"late_periods = {sum(result['late'])}")
+    print(f"ahead_periods = {sum(result['ahead'])}")
     print(f"late_samples = {len(result['late'])}")
     print(f"fb_lag_ps_min = {min(result['fb_lag_ps']):.2f}")
     print(f"fb_lag_ps_max = {max(result['fb_lag_ps']):.2f}")
-    print(f"# FTL decisions {' '.join(str(value) for value in result['decisions'])} (1 = lower the code); "
-          f"free-running offset at the run's code {offset / 1e6:+.3f} MHz, so each should be {int(offset > 0)}")
     for k, count in enumerate(result["counts"]):
         print(f"# last periods, {k + 1}: {count} output cycles")
     print(f"start_run_cpu_s = {cpu_start:.1f}")
@@ -530,9 +553,9 @@ def main():
         print(f"# period {k:2d}: output phase {phase:8.2f} ps")
 
     # the model's replay of the same start, from the same codes
-    params = corner_parameters(codes, inject, dither_step, late, pwc)
+    params = corner_parameters(codes, inject, dither_step, windows, pwc)
     replayed = replay(params, dict(codes, frequency=frequency), result["start_error_deg"], TRANSISTOR_PERIODS,
-                            ctx.folder / "replay", inject["lock_deg"])
+                      ctx.folder / "replay", inject["lock_deg"])
     transistor = model_compare.centred_phase_ps(result["output_phase_ps"], 1e12 / frequency, WINDOW)
     start_ps = result["start_error_deg"] / 360 / frequency * 1e12
     print(f"model_error_pct = {model_compare.model_error_pct(replayed['phase_ps'], transistor, start_ps):.2f}")
@@ -541,6 +564,12 @@ def main():
     for k, phase in enumerate(replayed["phase_ps"]):
         print(f"# period {k:2d}: model output phase {phase:8.2f} ps")
     print(f"cpu_s = {common.cpu_seconds():.1f}")
+
+    # a wrong majority fails the run once every figure is out
+    try:
+        decision_check(result["decisions"], expected)
+    except ValueError as error:
+        raise common.SimulationFailed(f"FTL sign: {error}") from error
 
 
 if __name__ == "__main__":

@@ -47,13 +47,15 @@ def main():
     # the PFD and PWC runs need nothing from the ring's, so they go on beside them, one after another
     def ring():
         codes = corner.calibrate(ctx)
-        return codes, corner.injection(ctx, codes)
+        inject, delay = common.concurrently(lambda: corner.injection(ctx, codes),
+                                            lambda: corner.divider_delay(ctx, codes))
+        return codes, dict(inject, divider_delay=delay)
 
     def detectors():
-        return corner.pfd_step(ctx), corner.late_window(ctx), corner.pwc_figures(ctx)
+        return corner.pfd_step(ctx), corner.window_edges(ctx), corner.pwc_figures(ctx)
 
-    (codes, inject), (dither_step, late, pwc) = common.concurrently(ring, detectors)
-    params = corner_parameters(codes, inject, dither_step, late, pwc)
+    (codes, inject), (dither_step, windows, pwc) = common.concurrently(ring, detectors)
+    params = corner_parameters(codes, inject, dither_step, windows, pwc)
 
     print(f"cal_band = {codes['band']}")
     print(f"cal_fine = {codes['fine']}")
@@ -62,9 +64,11 @@ def main():
     print(f"ppp_deg = {inject['ppp_deg']:.2f}")
     print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
+    print(f"divider_delay_ps = {inject['divider_delay'] * 1e12:.2f}")
     print(f"dither_step_ps = {dither_step * 1e12:.4f}")
     print(f"dither_a_ps = {dither_step * 3.5e12:.4f}")
-    print(f"late_window_ps = {late * 1e12:.1f}")
+    print(f"ahead_window_ps = {windows[0] * 1e12:.1f}")
+    print(f"late_window_ps = {windows[1] * 1e12:.1f}")
     print(f"kdco_over_a = {codes['kdco_hz'] / 1e6 / (dither_step * 3.5e12):.4f}")
     print(f"pwc_offset_ps = {pwc['offset'] * 1e12:.3f}")
     print(f"pwc_trim_step_ps = {pwc['trim_step'] * 1e12:.4f}")
@@ -108,6 +112,12 @@ def run_model(folder, params):
     print(f"# start at the calibrated code: states {states}; lock "
           + ("never" if near["lock_time"] is None else f"{near['lock_time'] * 1e6:.2f} us after reset release"))
     failures += near["failures"]
+    if near["lock_lag"] is None:
+        print("# the start at the calibrated code printed no lock lag")
+    else:
+        # fb_clk against the reference once locked, negative when fb_clk leads; the loop bench's fb_lag_ps is the
+        # transistor run's
+        print(f"model_lock_lag_ps = {near['lock_lag'] * 1e12:.2f}")
     for line in near["failures_listed"][:5]:
         print(f"# start at the calibrated code: {line}")
     if near["gains"] is None:

@@ -18,7 +18,7 @@ RTL = common.ROOT / "rtl"
 DCO_POWER = 2
 
 
-def corner_parameters(codes, inject, dither_step, late, pwc):
+def corner_parameters(codes, inject, dither_step, windows, pwc):
     """The block models' parameters, in SI units, from the corner's transistor figures."""
     params = {
         "ref_hz": F_REF,
@@ -30,9 +30,11 @@ def corner_parameters(codes, inject, dither_step, late, pwc):
         "dco_power": DCO_POWER,
         "dco_start_cycles": 0.0,
         "inj_flip_delay_s": inject["flip_delay"],
+        "div_delay_s": inject["divider_delay"],
         "inj_pdr_points": len(inject["pdr"]),
         "pfd_dither_step_s": dither_step,
-        "pfd_late_window_s": late,
+        "pfd_ahead_window_s": windows[0],
+        "pfd_late_window_s": windows[1],
         "pwc_offset_s": pwc["offset"],
         "pwc_trim_step_s": pwc["trim_step"],
         "pwc_sign": pwc["sign"],

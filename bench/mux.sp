@@ -72,8 +72,13 @@ rdead_dead_high dead_src_dead_high dead_dead_high 1k
 xdead_high vdd 0 ref_dead_high pll sel_dead_high dead_dead_high out_dead_high clk_mux
 cload_dead_high out_dead_high 0 20f
 
-* reference stopped low restarts around the rise of ref_dead: 80, 40 and 20 ps before it, where an
-* unguarded clear can cut a runt, and 8 and 18 ps after it, on either side of where the latch decides
+* reference returning around the rise of ref_dead at 1.5 ns, sel_pll 50 ps behind it (clock_switch
+* raises both on one div16_clk edge)
+
+* stopped low, restarting 80, 40 and 20 ps before ref_dead and 8, 18 and 60 ps after it
+* The early cases are where an unguarded clear cuts a runt. Until the ref_dead latch decides (between
+* the 8 and 18 ps cases) the first pulse runs until the forced clear, and later the latch passes the
+* clear ahead of the reference.
 vref_restart_early80 ref_src_restart_early80 0 pwl(0 {vdd} 500.0p {vdd} 515.0p 0 1420.0p 0 1435.0p {vdd} 3420.0p {vdd} 3435.0p 0 5420.0p 0 5435.0p {vdd})
 rref_restart_early80 ref_src_restart_early80 ref_restart_early80 500
 vsel_restart_early80 sel_src_restart_early80 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
@@ -119,6 +124,65 @@ rdead_restart_late18 dead_src_restart_late18 dead_restart_late18 1k
 xrestart_late18 vdd 0 ref_restart_late18 pll sel_restart_late18 dead_restart_late18 out_restart_late18 clk_mux
 cload_restart_late18 out_restart_late18 0 20f
 
+vref_restart_late60 ref_src_restart_late60 0 pwl(0 {vdd} 500.0p {vdd} 515.0p 0 1560.0p 0 1575.0p {vdd} 3560.0p {vdd} 3575.0p 0 5560.0p 0 5575.0p {vdd})
+rref_restart_late60 ref_src_restart_late60 ref_restart_late60 500
+vsel_restart_late60 sel_src_restart_late60 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_restart_late60 sel_src_restart_late60 sel_restart_late60 1k
+vdead_restart_late60 dead_src_restart_late60 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_restart_late60 dead_src_restart_late60 dead_restart_late60 1k
+xrestart_late60 vdd 0 ref_restart_late60 pll sel_restart_late60 dead_restart_late60 out_restart_late60 clk_mux
+cload_restart_late60 out_restart_late60 0 20f
+
+* stopped high, back with a short low phase and rising 60, 40 and 20 ps before ref_dead, with it and
+* 40 ps after it
+* A swing that fades and grows back through a squaring stage's offset comes back with short low
+* phases. 170 ps still passes the output rule through the mux at every corner and is far shorter than
+* the 200 ps RC behind the forced clear.
+vref_high_restart_early60 ref_src_high_restart_early60 0 pwl(0 {vdd} 1270.0p {vdd} 1285.0p 0 1440.0p 0 1455.0p {vdd} 3440.0p {vdd} 3455.0p 0 5440.0p 0 5455.0p {vdd})
+rref_high_restart_early60 ref_src_high_restart_early60 ref_high_restart_early60 500
+vsel_high_restart_early60 sel_src_high_restart_early60 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_high_restart_early60 sel_src_high_restart_early60 sel_high_restart_early60 1k
+vdead_high_restart_early60 dead_src_high_restart_early60 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_high_restart_early60 dead_src_high_restart_early60 dead_high_restart_early60 1k
+xhigh_restart_early60 vdd 0 ref_high_restart_early60 pll sel_high_restart_early60 dead_high_restart_early60 out_high_restart_early60 clk_mux
+cload_high_restart_early60 out_high_restart_early60 0 20f
+
+vref_high_restart_early40 ref_src_high_restart_early40 0 pwl(0 {vdd} 1290.0p {vdd} 1305.0p 0 1460.0p 0 1475.0p {vdd} 3460.0p {vdd} 3475.0p 0 5460.0p 0 5475.0p {vdd})
+rref_high_restart_early40 ref_src_high_restart_early40 ref_high_restart_early40 500
+vsel_high_restart_early40 sel_src_high_restart_early40 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_high_restart_early40 sel_src_high_restart_early40 sel_high_restart_early40 1k
+vdead_high_restart_early40 dead_src_high_restart_early40 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_high_restart_early40 dead_src_high_restart_early40 dead_high_restart_early40 1k
+xhigh_restart_early40 vdd 0 ref_high_restart_early40 pll sel_high_restart_early40 dead_high_restart_early40 out_high_restart_early40 clk_mux
+cload_high_restart_early40 out_high_restart_early40 0 20f
+
+vref_high_restart_early20 ref_src_high_restart_early20 0 pwl(0 {vdd} 1310.0p {vdd} 1325.0p 0 1480.0p 0 1495.0p {vdd} 3480.0p {vdd} 3495.0p 0 5480.0p 0 5495.0p {vdd})
+rref_high_restart_early20 ref_src_high_restart_early20 ref_high_restart_early20 500
+vsel_high_restart_early20 sel_src_high_restart_early20 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_high_restart_early20 sel_src_high_restart_early20 sel_high_restart_early20 1k
+vdead_high_restart_early20 dead_src_high_restart_early20 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_high_restart_early20 dead_src_high_restart_early20 dead_high_restart_early20 1k
+xhigh_restart_early20 vdd 0 ref_high_restart_early20 pll sel_high_restart_early20 dead_high_restart_early20 out_high_restart_early20 clk_mux
+cload_high_restart_early20 out_high_restart_early20 0 20f
+
+vref_high_restart_late00 ref_src_high_restart_late00 0 pwl(0 {vdd} 1330.0p {vdd} 1345.0p 0 1500.0p 0 1515.0p {vdd} 3500.0p {vdd} 3515.0p 0 5500.0p 0 5515.0p {vdd})
+rref_high_restart_late00 ref_src_high_restart_late00 ref_high_restart_late00 500
+vsel_high_restart_late00 sel_src_high_restart_late00 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_high_restart_late00 sel_src_high_restart_late00 sel_high_restart_late00 1k
+vdead_high_restart_late00 dead_src_high_restart_late00 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_high_restart_late00 dead_src_high_restart_late00 dead_high_restart_late00 1k
+xhigh_restart_late00 vdd 0 ref_high_restart_late00 pll sel_high_restart_late00 dead_high_restart_late00 out_high_restart_late00 clk_mux
+cload_high_restart_late00 out_high_restart_late00 0 20f
+
+vref_high_restart_late40 ref_src_high_restart_late40 0 pwl(0 {vdd} 1370.0p {vdd} 1385.0p 0 1540.0p 0 1555.0p {vdd} 3540.0p {vdd} 3555.0p 0 5540.0p 0 5555.0p {vdd})
+rref_high_restart_late40 ref_src_high_restart_late40 ref_high_restart_late40 500
+vsel_high_restart_late40 sel_src_high_restart_late40 0 pwl(0 0 1550.0p 0 1570.0p {vdd})
+rsel_high_restart_late40 sel_src_high_restart_late40 sel_high_restart_late40 1k
+vdead_high_restart_late40 dead_src_high_restart_late40 0 pwl(0 0 1500.0p 0 1520.0p {vdd})
+rdead_high_restart_late40 dead_src_high_restart_late40 dead_high_restart_late40 1k
+xhigh_restart_late40 vdd 0 ref_high_restart_late40 pll sel_high_restart_late40 dead_high_restart_late40 out_high_restart_late40 clk_mux
+cload_high_restart_late40 out_high_restart_late40 0 20f
+
 * start-up state
 * The buffer's first stage is self-biased, so without a start value its whole chain would sit
 * at mid-rail. Start the bias node at the bottom of its steady swing instead.
@@ -137,6 +201,22 @@ cload_restart_late18 out_restart_late18 0 20f
 .ic v(xrestart_early20.en_ref)={vdd} v(xrestart_early20.dead_hold)=0 v(xrestart_early20.en_pll_b)={vdd} v(xrestart_early20.en_pll)=0
 .ic v(xrestart_late08.en_ref)={vdd} v(xrestart_late08.dead_hold)=0 v(xrestart_late08.en_pll_b)={vdd} v(xrestart_late08.en_pll)=0
 .ic v(xrestart_late18.en_ref)={vdd} v(xrestart_late18.dead_hold)=0 v(xrestart_late18.en_pll_b)={vdd} v(xrestart_late18.en_pll)=0
+.ic v(xrestart_late60.en_ref)={vdd} v(xrestart_late60.dead_hold)=0 v(xrestart_late60.en_pll_b)={vdd} v(xrestart_late60.en_pll)=0
+.ic v(xhigh_restart_early60.en_ref)={vdd} v(xhigh_restart_early60.dead_hold)=0 v(xhigh_restart_early60.en_pll_b)={vdd} v(xhigh_restart_early60.en_pll)=0
+.ic v(xhigh_restart_early40.en_ref)={vdd} v(xhigh_restart_early40.dead_hold)=0 v(xhigh_restart_early40.en_pll_b)={vdd} v(xhigh_restart_early40.en_pll)=0
+.ic v(xhigh_restart_early20.en_ref)={vdd} v(xhigh_restart_early20.dead_hold)=0 v(xhigh_restart_early20.en_pll_b)={vdd} v(xhigh_restart_early20.en_pll)=0
+.ic v(xhigh_restart_late00.en_ref)={vdd} v(xhigh_restart_late00.dead_hold)=0 v(xhigh_restart_late00.en_pll_b)={vdd} v(xhigh_restart_late00.en_pll)=0
+.ic v(xhigh_restart_late40.en_ref)={vdd} v(xhigh_restart_late40.dead_hold)=0 v(xhigh_restart_late40.en_pll_b)={vdd} v(xhigh_restart_late40.en_pll)=0
+
+* only what the measures read, which keeps the stored waveforms small
+.save v(vdd) v(tree) i(vdd_mux) i(vdd_buffer)
+.save v(out_phase0) v(out_phase1) v(out_phase2) v(out_phase3) v(out_dead_low)
+.save v(out_dead_high) v(out_restart_early80) v(out_restart_early40) v(out_restart_early20) v(out_restart_late08)
+.save v(out_restart_late18) v(out_restart_late60) v(out_high_restart_early60) v(out_high_restart_early40) v(out_high_restart_early20)
+.save v(out_high_restart_late00) v(out_high_restart_late40)
+.save v(xrestart_early80.en_pll) v(xrestart_early40.en_pll) v(xrestart_early20.en_pll) v(xrestart_late08.en_pll)
+.save v(xrestart_late18.en_pll) v(xrestart_late60.en_pll) v(xhigh_restart_early60.en_pll) v(xhigh_restart_early40.en_pll)
+.save v(xhigh_restart_early20.en_pll) v(xhigh_restart_late00.en_pll) v(xhigh_restart_late40.en_pll)
 
 * rshunt gives every latch and dynamic node a DC path, so the operating point converges at
 * every corner.
@@ -161,7 +241,7 @@ foreach name phase0 phase1 phase2 phase3
   end
 end
 
-foreach name phase0 phase1 phase2 phase3 dead_low dead_high restart_early80 restart_early40 restart_early20 restart_late08 restart_late18
+foreach name phase0 phase1 phase2 phase3 dead_low dead_high restart_early80 restart_early40 restart_early20 restart_late08 restart_late18 restart_late60 high_restart_early60 high_restart_early40 high_restart_early20 high_restart_late00 high_restart_late40
   let above = v(out_$name) gt threshold
   let count = length(above)
   let edges = floor(mean(abs(above[1,count-1] - above[0,count-2])) * (count - 1) + 0.5)
@@ -193,6 +273,63 @@ foreach name phase0 phase1 phase2 phase3 dead_low dead_high restart_early80 rest
     let shortest = own
   end
 end
+
+* returning-edge sweep, shortest pulse before the ring side takes over
+* Pulses that start after the ring side's enable rises are the ring's own and stay out. A case whose
+* enable never rises, or that has no pulse before it does, scores zero here and in min_pulse_pct.
+* The enable is sought only after 1.5 ns, because at ss it blips over the threshold at start-up and
+* sel_pll rises at 1.55 ns in every case here.
+compose return_offsets values (-80) (-40) (-20) 8 18 60 (-60) (-40) (-20) 0 40
+compose return_from_high values 0 0 0 0 0 0 1 1 1 1 1
+let index = 0
+let worst = 1
+let return_offset_ps = 0
+let return_stopped_high = 0
+foreach name restart_early80 restart_early40 restart_early20 restart_late08 restart_late18 restart_late60 high_restart_early60 high_restart_early40 high_restart_early20 high_restart_late00 high_restart_late40
+  let takeover = -1
+  meas tran takeover when v(x{$name}.en_pll)=$&threshold rise=1 td=1.5n
+  let above = v(out_$name) gt threshold
+  let count = length(above)
+  let edges = floor(mean(abs(above[1,count-1] - above[0,count-2])) * (count - 1) + 0.5)
+  let own = 1
+  let found = 0
+  let k = 1
+  meas tran edge_a when v(out_$name)=$&threshold cross=1
+  while k < edges
+    let k = k + 1
+    meas tran edge_b when v(out_$name)=$&threshold cross=$&k
+    if edge_a gt start
+      if edge_a lt takeover
+        let found = 1
+        if edge_b - edge_a lt own
+          let own = edge_b - edge_a
+        end
+      end
+    end
+    let edge_a = edge_b
+  end
+  if found lt 1
+    let own = 0
+  end
+  let own_ps = own * 1e12
+  let takeover_ps = takeover * 1e12
+  echo takeover_ps_$name = $&takeover_ps
+  echo return_pulse_ps_$name = $&own_ps
+  if own lt shortest
+    let shortest = own
+  end
+  if own lt worst
+    let worst = own
+    let return_offset_ps = return_offsets[index]
+    let return_stopped_high = return_from_high[index]
+  end
+  let index = index + 1
+end
+let return_pulse_ps = worst * 1e12
+echo return_pulse_ps = $&return_pulse_ps
+echo return_offset_ps = $&return_offset_ps
+echo return_stopped_high = $&return_stopped_high
+
 let min_pulse_ps = shortest * 1e12
 let min_pulse_pct = shortest * 4.5e9 * 100
 echo min_pulse_ps = $&min_pulse_ps

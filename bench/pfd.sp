@@ -1,4 +1,4 @@
-Bang-bang PFD: early on small phase errors, the dither step and the late window
+Bang-bang PFD: early on small phase errors, the dither step and both edges of the slip window
 
 .options method=trap rshunt=1e9
 
@@ -33,8 +33,8 @@ Cw mid 0 {wire_cap}
 *   cycle 15: fb +2 ps, dither 7
 *   cycle 16: fb +10 ps, dither 7
 *   cycle 17: fb -2 ps, dither 7
-*   cycles 18 and 19: fb +60 and +100 ps, dither 7
-*   cycles 20 to 33: fb +140 to +400 ps in 20 ps steps, dither 7
+*   cycles 18 to 31: fb +40 to +300 ps in 20 ps steps, dither 7
+*   cycles 32 to 45: fb -40 to -300 ps in 20 ps steps, dither 7
 
 Vref src_ref 0 PULSE(0 {vdd} 2n 20p 20p 1980p 4n)
 Vfb src_fb 0 PWL(0.0000n 0 2.0000n 0 2.0200n {vdd} 4.0000n {vdd} 4.0200n 0 6.0020n 0 6.0220n {vdd}
@@ -47,16 +47,23 @@ Vfb src_fb 0 PWL(0.0000n 0 2.0000n 0 2.0200n {vdd} 4.0000n {vdd} 4.0200n 0 6.002
 + 52.0000n {vdd} 52.0200n 0 54.0000n 0 54.0200n {vdd} 56.0000n {vdd} 56.0200n 0 58.0000n 0 58.0200n
 + {vdd} 60.0000n {vdd} 60.0200n 0 62.0020n 0 62.0220n {vdd} 64.0020n {vdd} 64.0220n 0 66.0100n 0
 + 66.0300n {vdd} 68.0100n {vdd} 68.0300n 0 69.9980n 0 70.0180n {vdd} 71.9980n {vdd} 72.0180n 0
-+ 74.0600n 0 74.0800n {vdd} 76.0600n {vdd} 76.0800n 0 78.1000n 0 78.1200n {vdd} 80.1000n {vdd}
-+ 80.1200n 0 82.1400n 0 82.1600n {vdd} 84.1400n {vdd} 84.1600n 0 86.1600n 0 86.1800n {vdd}
-+ 88.1600n {vdd} 88.1800n 0 90.1800n 0 90.2000n {vdd} 92.1800n {vdd} 92.2000n 0 94.2000n 0
-+ 94.2200n {vdd} 96.2000n {vdd} 96.2200n 0 98.2200n 0 98.2400n {vdd} 100.2200n {vdd} 100.2400n 0
-+ 102.2400n 0 102.2600n {vdd} 104.2400n {vdd} 104.2600n 0 106.2600n 0 106.2800n {vdd}
-+ 108.2600n {vdd} 108.2800n 0 110.2800n 0 110.3000n {vdd} 112.2800n {vdd} 112.3000n 0 114.3000n 0
-+ 114.3200n {vdd} 116.3000n {vdd} 116.3200n 0 118.3200n 0 118.3400n {vdd} 120.3200n {vdd}
-+ 120.3400n 0 122.3400n 0 122.3600n {vdd} 124.3400n {vdd} 124.3600n 0 126.3600n 0 126.3800n {vdd}
-+ 128.3600n {vdd} 128.3800n 0 130.3800n 0 130.4000n {vdd} 132.3800n {vdd} 132.4000n 0 134.4000n 0
-+ 134.4200n {vdd} 136.4000n {vdd} 136.4200n 0)
++ 74.0400n 0 74.0600n {vdd} 76.0400n {vdd} 76.0600n 0 78.0600n 0 78.0800n {vdd} 80.0600n {vdd}
++ 80.0800n 0 82.0800n 0 82.1000n {vdd} 84.0800n {vdd} 84.1000n 0 86.1000n 0 86.1200n {vdd} 88.1000n
++ {vdd} 88.1200n 0 90.1200n 0 90.1400n {vdd} 92.1200n {vdd} 92.1400n 0 94.1400n 0 94.1600n {vdd}
++ 96.1400n {vdd} 96.1600n 0 98.1600n 0 98.1800n {vdd} 100.1600n {vdd} 100.1800n 0 102.1800n 0
++ 102.2000n {vdd} 104.1800n {vdd} 104.2000n 0 106.2000n 0 106.2200n {vdd} 108.2000n {vdd} 108.2200n
++ 0 110.2200n 0 110.2400n {vdd} 112.2200n {vdd} 112.2400n 0 114.2400n 0 114.2600n {vdd} 116.2400n
++ {vdd} 116.2600n 0 118.2600n 0 118.2800n {vdd} 120.2600n {vdd} 120.2800n 0 122.2800n 0 122.3000n
++ {vdd} 124.2800n {vdd} 124.3000n 0 126.3000n 0 126.3200n {vdd} 128.3000n {vdd} 128.3200n 0
++ 129.9600n 0 129.9800n {vdd} 131.9600n {vdd} 131.9800n 0 133.9400n 0 133.9600n {vdd} 135.9400n
++ {vdd} 135.9600n 0 137.9200n 0 137.9400n {vdd} 139.9200n {vdd} 139.9400n 0 141.9000n 0 141.9200n
++ {vdd} 143.9000n {vdd} 143.9200n 0 145.8800n 0 145.9000n {vdd} 147.8800n {vdd} 147.9000n 0
++ 149.8600n 0 149.8800n {vdd} 151.8600n {vdd} 151.8800n 0 153.8400n 0 153.8600n {vdd} 155.8400n
++ {vdd} 155.8600n 0 157.8200n 0 157.8400n {vdd} 159.8200n {vdd} 159.8400n 0 161.8000n 0 161.8200n
++ {vdd} 163.8000n {vdd} 163.8200n 0 165.7800n 0 165.8000n {vdd} 167.7800n {vdd} 167.8000n 0
++ 169.7600n 0 169.7800n {vdd} 171.7600n {vdd} 171.7800n 0 173.7400n 0 173.7600n {vdd} 175.7400n
++ {vdd} 175.7600n 0 177.7200n 0 177.7400n {vdd} 179.7200n {vdd} 179.7400n 0 181.7000n 0 181.7200n
++ {vdd} 183.7000n {vdd} 183.7200n 0)
 Vd0 src_d0 0 PWL(0.0000n 0 32.5000n 0 32.5200n {vdd} 36.5000n {vdd} 36.5200n 0 40.5000n 0 40.5200n
 + {vdd} 44.5000n {vdd} 44.5200n 0 48.5000n 0 48.5200n {vdd} 52.5000n {vdd} 52.5200n 0 56.5000n 0
 + 56.5200n {vdd})
@@ -70,21 +77,25 @@ Xdd0 src_d0 dither0 vdd 0 drive
 Xdd1 src_d1 dither1 vdd 0 drive
 Xdd2 src_d2 dither2 vdd 0 drive
 
-Xpfd vdd 0 ref fb dither2 dither1 dither0 early late pfd_bb
+Xpfd vdd 0 ref fb dither2 dither1 dither0 early late ahead pfd_bb
 
-* logic input loads on early and late
+* logic input loads on early, late and ahead
 Nlp earlyb early vdd vdd pmos_lvt l=20n nfin=2
 Nln earlyb early 0 0 nmos_lvt l=20n nfin=1
 Cl earlyb 0 {wire_cap}
 Nlpl lateb late vdd vdd pmos_lvt l=20n nfin=2
 Nlnl lateb late 0 0 nmos_lvt l=20n nfin=1
 Cll lateb 0 {wire_cap}
+Nlpa aheadb ahead vdd vdd pmos_lvt l=20n nfin=2
+Nlna aheadb ahead 0 0 nmos_lvt l=20n nfin=1
+Cla aheadb 0 {wire_cap}
 
-* rshunt gives every node a DC path. The flops and the early and late latches are bistable, so they start in
-* the state they hold with both inputs low: up and down cleared, early and late low.
+* rshunt gives every node a DC path. The flops and the early, late and ahead latches are bistable, so they
+* start in the state they hold with both inputs low: up and down cleared, the three bits low.
 .ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down_n)={vdd}
 .ic v(early)=0 v(xpfd.slave_in)={vdd} v(late)=0 v(xpfd.late_slave_in)={vdd}
-.tran 0.5p 136.0n 0 1p
+.ic v(ahead)=0 v(xpfd.ahead_slave_in)={vdd}
+.tran 0.5p 184.0n 0 1p
 
 .meas tran early1 find v(early) at=7.6n
 .meas tran early2 find v(early) at=11.6n
@@ -117,8 +128,15 @@ Cll lateb 0 {wire_cap}
 .meas tran early_ok param='(early1>0.35)*(early2<0.35)*(early3>0.35)*(early4<0.35)*(early5>0.35)*(early6<0.35)*(early15<0.35)*(early16>0.35)*(early17<0.35)'
 .meas tran dither_step_ps param='(delay7-delay0)/7*1e12'
 .meas tran dither_a_ps param='(delay7-delay0)/2*1e12'
+.meas tran late3 find v(late) at=15.6n
+.meas tran late4 find v(late) at=19.6n
 .meas tran late7 find v(late) at=31.6n
 .meas tran late17 find v(late) at=71.6n
+.meas tran ahead3 find v(ahead) at=15.6n
+.meas tran ahead4 find v(ahead) at=19.6n
+.meas tran ahead7 find v(ahead) at=31.6n
+.meas tran ahead17 find v(ahead) at=71.6n
+* late sweep, fb +40 to +300 ps
 .meas tran late18 find v(late) at=75.6n
 .meas tran late19 find v(late) at=79.6n
 .meas tran late20 find v(late) at=83.6n
@@ -133,19 +151,40 @@ Cll lateb 0 {wire_cap}
 .meas tran late29 find v(late) at=119.6n
 .meas tran late30 find v(late) at=123.6n
 .meas tran late31 find v(late) at=127.6n
-.meas tran late32 find v(late) at=131.6n
-.meas tran late33 find v(late) at=135.6n
+.meas tran ahead31 find v(ahead) at=127.6n
+* ahead sweep, fb -40 to -300 ps
+.meas tran ahead32 find v(ahead) at=131.6n
+.meas tran ahead33 find v(ahead) at=135.6n
+.meas tran ahead34 find v(ahead) at=139.6n
+.meas tran ahead35 find v(ahead) at=143.6n
+.meas tran ahead36 find v(ahead) at=147.6n
+.meas tran ahead37 find v(ahead) at=151.6n
+.meas tran ahead38 find v(ahead) at=155.6n
+.meas tran ahead39 find v(ahead) at=159.6n
+.meas tran ahead40 find v(ahead) at=163.6n
+.meas tran ahead41 find v(ahead) at=167.6n
+.meas tran ahead42 find v(ahead) at=171.6n
+.meas tran ahead43 find v(ahead) at=175.6n
+.meas tran ahead44 find v(ahead) at=179.6n
+.meas tran ahead45 find v(ahead) at=183.6n
+.meas tran late45 find v(late) at=183.6n
 * reference pin to the late flop's input, at dither 0 and 7
 .meas tran late_path0 trig v(ref) val={vdd/2} rise=1 td=29n targ v(xpfd.ref_late) val={vdd/2} rise=1 td=29n
 .meas tran late_path7 trig v(ref) val={vdd/2} rise=1 td=57n targ v(xpfd.ref_late) val={vdd/2} rise=1 td=57n
-* feedback pin to the sampling clock, and to the end of the reset (DN falling)
+* reference pin to the ahead flop's input (late_a falls)
+.meas tran ahead_path trig v(ref) val={vdd/2} rise=1 td=29n targ v(xpfd.late_a) val={vdd/2} fall=1 td=29n
+* feedback pin to the sampling clock, to the ahead flop's clock and to the end of the reset (DN falling)
 .meas tran sample_delay trig v(fb) val={vdd/2} rise=1 td=29n targ v(xpfd.sample_clk) val={vdd/2} rise=1 td=29n
+.meas tran ahead_clock_delay trig v(fb) val={vdd/2} rise=1 td=29n targ v(xpfd.ahead_clk) val={vdd/2} rise=1 td=29n
 .meas tran reset_delay trig v(fb) val={vdd/2} rise=1 td=29n targ v(xpfd.down) val={vdd/2} fall=1 td=29n
-* 1 when late is low near lock and at +60 and +100 ps, and flips once in the sweep
-.meas tran late_ok param='(late7<0.35)*(late17<0.35)*(late18<0.35)*(late19<0.35)*(late20<0.35)*(late33>0.35)*((late20<0.35)+(late21>0.35)>0)*((late21<0.35)+(late22>0.35)>0)*((late22<0.35)+(late23>0.35)>0)*((late23<0.35)+(late24>0.35)>0)*((late24<0.35)+(late25>0.35)>0)*((late25<0.35)+(late26>0.35)>0)*((late26<0.35)+(late27>0.35)>0)*((late27<0.35)+(late28>0.35)>0)*((late28<0.35)+(late29>0.35)>0)*((late29<0.35)+(late30>0.35)>0)*((late30<0.35)+(late31>0.35)>0)*((late31<0.35)+(late32>0.35)>0)*((late32<0.35)+(late33>0.35)>0)'
-* window: the middle of the 20 ps step where late flips
-.meas tran late_window_ps param='130+20*((late20<0.35)+(late21<0.35)+(late22<0.35)+(late23<0.35)+(late24<0.35)+(late25<0.35)+(late26<0.35)+(late27<0.35)+(late28<0.35)+(late29<0.35)+(late30<0.35)+(late31<0.35)+(late32<0.35)+(late33<0.35))'
+* 1 when both bits are low within 20 ps of the reference, the other bit stays low at the end of each sweep,
+* and each bit is low at 40 ps, high from 180 ps and flips once in its sweep
+.meas tran window_ok param='(late3<0.35)*(late4<0.35)*(late7<0.35)*(late17<0.35)*(ahead3<0.35)*(ahead4<0.35)*(ahead7<0.35)*(ahead17<0.35)*(ahead31<0.35)*(late45<0.35)*(late18<0.35)*(late25>0.35)*(late31>0.35)*((late18<0.35)+(late19>0.35)>0)*((late19<0.35)+(late20>0.35)>0)*((late20<0.35)+(late21>0.35)>0)*((late21<0.35)+(late22>0.35)>0)*((late22<0.35)+(late23>0.35)>0)*((late23<0.35)+(late24>0.35)>0)*((late24<0.35)+(late25>0.35)>0)*((late25<0.35)+(late26>0.35)>0)*((late26<0.35)+(late27>0.35)>0)*((late27<0.35)+(late28>0.35)>0)*((late28<0.35)+(late29>0.35)>0)*((late29<0.35)+(late30>0.35)>0)*((late30<0.35)+(late31>0.35)>0)*(ahead32<0.35)*(ahead39>0.35)*(ahead45>0.35)*((ahead32<0.35)+(ahead33>0.35)>0)*((ahead33<0.35)+(ahead34>0.35)>0)*((ahead34<0.35)+(ahead35>0.35)>0)*((ahead35<0.35)+(ahead36>0.35)>0)*((ahead36<0.35)+(ahead37>0.35)>0)*((ahead37<0.35)+(ahead38>0.35)>0)*((ahead38<0.35)+(ahead39>0.35)>0)*((ahead39<0.35)+(ahead40>0.35)>0)*((ahead40<0.35)+(ahead41>0.35)>0)*((ahead41<0.35)+(ahead42>0.35)>0)*((ahead42<0.35)+(ahead43>0.35)>0)*((ahead43<0.35)+(ahead44>0.35)>0)*((ahead44<0.35)+(ahead45>0.35)>0)'
+* each edge: the middle of the 20 ps step where its bit flips
+.meas tran late_window_ps param='30+20*((late18<0.35)+(late19<0.35)+(late20<0.35)+(late21<0.35)+(late22<0.35)+(late23<0.35)+(late24<0.35)+(late25<0.35)+(late26<0.35)+(late27<0.35)+(late28<0.35)+(late29<0.35)+(late30<0.35)+(late31<0.35))'
+.meas tran ahead_window_ps param='30+20*((ahead32<0.35)+(ahead33<0.35)+(ahead34<0.35)+(ahead35<0.35)+(ahead36<0.35)+(ahead37<0.35)+(ahead38<0.35)+(ahead39<0.35)+(ahead40<0.35)+(ahead41<0.35)+(ahead42<0.35)+(ahead43<0.35)+(ahead44<0.35)+(ahead45<0.35))'
 .meas tran late_dither_ps param='(late_path7-late_path0)*1e12'
 .meas tran late_edge_ps param='(late_path0-sample_delay)*1e12'
+.meas tran ahead_edge_ps param='(ahead_clock_delay-ahead_path)*1e12'
 .meas tran i_vdd_avg avg i(Vdd) from=4n to=28n
 .end

@@ -119,12 +119,10 @@ Second round
      - high
      - In TRACK, check the feedback edge against the reference edge to within one output cycle; on a slip drop
        lock, stop the FTL and realign the frame.
-     - The PFD's second bit ``late`` reads 1 when the feedback edge trails the reference by more than a window
-       (220 ps tt, 297 ps ss, 160 ps ff, ``model`` bench; ``bench/pfd.sp``), and the slip check learns which of
-       three zones the edge sits in. Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to ``_4``
-       drop lock and realign the frame. On transistors the ``loop`` bench locks with ``fb_clk`` 9 to 11 ps (tt)
-       and 24 to 25 ps (ff) ahead of the reference, where an advancing slip changes neither bit, and 25 to 27 ps
-       behind it at ss (pending, r2-2-short-slips).
+     - The PFD's bits ``ahead`` and ``late`` flag a feedback edge more than about half an output cycle ahead of
+       or behind the reference, and the slip check learns which of four zones the edge sits in (see L2-3).
+       Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to ``_4`` at three lock lags drop lock
+       and realign the frame.
    * - R2-3
      - A two-period frame always sees the same toggle direction, so a 6 ps asymmetry between rising and falling
        flips becomes a 6 MHz tracking error that trim can't see.
@@ -156,11 +154,10 @@ Second round
      - An asynchronous ref_dead can cut a reference pulse that restarts just as the flag rises into a runt.
      - medium
      - While ref_clk is low its enable is cleared through a latch that closes when ref_clk rises; the forced clear
-       is kept for a reference stuck high.
-     - ``bench/mux.sp`` sweeps the reference's return across ref_dead (80, 40 and 20 ps before it, 8 and 18 ps
-       after), row mux_min_pulse at every corner (49.8, 49.3 and 49.4% in the CI run of revision c1ff97b with
-       the 55-device mux). A copy of the mux with its latch held transparent gives runts that the deck fails at
-       every corner (doc/notes/output.md).
+       is kept for a reference stuck high, and its RC is emptied while the reference is low (see L2-9).
+     - ``bench/mux.sp`` sweeps the reference's return across ref_dead, stopped low and stopped high (see L2-9),
+       row mux_min_pulse at every corner. A copy of the mux with its latch held transparent gave runts that the
+       deck failed at every corner (doc/notes/output.md).
 
 Review of the first landing
 ---------------------------
@@ -332,6 +329,29 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        ``range_mismatch`` (3.5 and 4.5 GHz inside the worst seed's range on the nominal curve): worst overlap
        32.0 to 32.1%, range margin 254 to 613 MHz (CI run of ee3df5a; doc/notes/dco.md). ``dco`` bench:
        overlap 31.5 to 32.2%, top code 5.067 GHz at ss, 125 C and bottom code 3.098 GHz at ff, 125 C.
+   * - L2-3
+     - A slip that advances the ring was not seen at tt or ff, where ``fb_clk`` locks 9 to 11 and 24 to 25 ps
+       ahead of the reference: one cycle gained left ``early`` and ``late`` both at 0.
+     - high
+     - ``pfd_bb`` has a third bit ``ahead``, a copy of the early flop clocked by the sampling clock delayed
+       through two long-channel inverters, and ``late`` moved in to about half an output cycle, both from gate
+       delays that track the corner and taken by the logic on the next ``fb_clk`` edge with ``early``. The slip
+       check learns one of four zones (far ahead, ahead, behind, far behind). The model takes the corner's
+       divider delay measured on transistors and both windows.
+     - ``model`` bench at every corner prints both window edges, project rows ``slip_window_ahead`` and
+       ``slip_window_late`` (40 to 182 ps). Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to
+       ``_4`` at lock lags of 10 and 25 ps ahead and 26 ps behind, each with its corner's windows: lock drops
+       and comes back in all 24, and with ``ahead`` taken out of the zone check a copy misses the 8 advancing
+       slips from a leading lock point. Windows over mismatch have no bench (pending).
+   * - L2-4
+     - The ten-period transistor run started at the code where every decision is expected to be zero, so a PWC
+       or FTL with its sign reversed would have passed it.
+     - medium
+     - The run takes its trim code four codes off the calibrated one, on the side the free-running offset leans
+       to, with band and fine calibrated; a wrong majority of decisions fails the run.
+     - ``loop`` bench at every corner prints the imbalance, the expected decision and each decision, project
+       row ``ftl_sign`` (at least 3 of 4). At tt trim +4 read 1 0 0 0 (expected 0) and a copy forced to trim -4
+       read 1 0 1 1 (expected 1), spur and wander unchanged (doc/notes/loop.md).
    * - L2-5
      - CI took 43.7 and 56.3 minutes against 45, with the ``loop`` bench at 27 to 37 CPU-minutes a corner,
        before the trim bench, the jitter estimate and a third fault are added.
@@ -344,6 +364,38 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
        (open).
      - README CPU table, from CI.
+   * - L2-6
+     - ``bench/loop.py`` and ``bench/model.py`` imported each other, so neither bench could be read alone.
+     - minor
+     - The corner's calibration, injection, divider, PFD and PWC figures are in ``bench/corner.py``, the model's
+       runs in ``bench/model_runs.py`` and the settling run in ``bench/settling.py``; both benches import them
+       and not each other.
+     - Read in full at this change; ``tests/test_model_run.py`` and ``tests/test_trim_bus.py`` use the new
+       modules.
+   * - L2-7
+     - doc/notes/model.md still reported the cold start failing while the README gave lock times met from CI.
+     - minor
+     - Each note's results name their revision and run, and older figures say which design they belong to.
+     - Read in full at this change (doc/notes/).
+   * - L2-8
+     - An N write from 18 to 14 could leave the LOR threshold learnt at 4.5 GHz while the ring falls below 4.0
+       GHz, and no case killed the reference in that window.
+     - medium
+     - A sweep of the reference's death over every period from 1 to 320 after the write found one miss (4.06
+       periods at 3.95 GHz): the band search sent the relearn toggle of a falling write six periods early. It now
+       toggles at the write itself for a fall.
+     - Logic bench ``lor_n_write_start_track`` (reference killed 4, 8, 16, 32, 48 and 64 periods after the write
+       and 2 to 32 periods after the ring falls below 4 GHz) and ``lor_n_write_cold_start``, within row
+       ``lor_detect``; worst 3.80 periods. The 1-to-320 sweep was a development run, not kept in the bench.
+   * - L2-9
+     - A returning reference edge that meets the asynchronous clear could leave a runt on ``clk_out``.
+     - medium
+     - Cases at the mux showed it for a reference that stops high and returns with a short low phase, since the
+       forced clear's RC had not emptied. A 3-fin nMOS on ``ref_b`` now empties it whenever the reference is
+       low, so the clear counts from the last rising edge (56 transistors).
+     - ``mux`` deck: the returning edge from 80 ps before to 60 ps after ``ref_dead``, stopped low and stopped
+       high, row ``mux_min_pulse`` at every corner. Before the repair the stopped-high cases gave runts of 78,
+       48 and 70 ps (tt, ss, ff) against 89 ps.
    * - L2-10
      - A trim wider than 7 bits, walked one code a decision after the 64-frame coarse gear, would take 4.5 µs
        for 127 codes and set CAL_FAIL at four times TRIM's budget on a part the DAC can trim.
@@ -362,6 +414,14 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        the divider, the frame counter and the output buffer, taken from their leaves at run time.
      - ``loop`` bench, project row ``calibration_agreement`` (``retune_codes`` at most 8): 0 at every corner in
        the CI run of ee3df5a, against 47, 64 and 28 codes before.
+   * - L2-12
+     - The behavioural settling run did not settle at ff: its PDR stand-in, a sine scaled by Ppp, had a slope of
+       -2.02 at the lock point, past the injection's stability limit.
+     - medium
+     - The stand-in's PDR is fitted to the measured kicks, with the slope at the lock point from the kicks
+       around it, and the 30 ps step falls on period 20 counted from the RTL's first kick.
+     - ``loop`` bench at every corner prints ``settling_stand_in_slope`` beside the transistor run's first-kick
+       share, project row ``settling_step`` (within 10% of the step in at most 8 periods).
 
 Review of the revised plan
 --------------------------

@@ -64,6 +64,7 @@ module datum_inject_model #(
   logic div16_clk;
   logic early;
   logic late;
+  logic ahead;
   logic dec;
 
   // logic
@@ -137,7 +138,8 @@ module datum_inject_model #(
     .fb_clk  (fb_clk),
     .dither  (dither),
     .early   (early),
-    .late    (late)
+    .late    (late),
+    .ahead   (ahead)
   );
 
   pwc_model #(
@@ -162,6 +164,7 @@ module datum_inject_model #(
     .early       (early),
     .dec         (dec),
     .late        (late),
+    .ahead       (ahead),
     .start_track (start_track),
     .preset_nsel (preset_nsel),
     .preset_band (preset_band),
@@ -213,7 +216,7 @@ module datum_inject_model #(
   // reference, rising as soon as it is enabled
   bit  ref_stop_pending = 1'b0;
   bit  ref_stop_high = 1'b0;
-  real ref_last_rise;
+  real ref_last_rise = -1.0;
   real ref_first_missing;
 
   initial begin
@@ -281,6 +284,38 @@ module datum_inject_model #(
     #(release_time);
     rst_n = 1'b1;
   end
+
+  // Lock lag: each feedback edge against the nearest reference edge, negative when the feedback leads. The
+  // last LAG_PERIODS of them are kept for their median.
+  localparam int LAG_PERIODS = 16;
+  real    lags [LAG_PERIODS];
+  integer lag_count = 0;
+  real    lag_now;
+
+  always @(posedge fb_clk) if (ref_enable && ref_last_rise >= 0.0) begin
+    lag_now = $realtime - ref_last_rise;
+    if (lag_now > ref_period / 2.0)
+      lag_now = lag_now - ref_period;
+    lags[lag_count % LAG_PERIODS] = lag_now;
+    lag_count++;
+  end
+
+  // median of the last LAG_PERIODS lags in seconds, 0 before there are that many
+  function automatic real lock_lag();
+    real sorted [LAG_PERIODS];
+    real swap;
+    if (lag_count < LAG_PERIODS)
+      return 0.0;
+    for (int index = 0; index < LAG_PERIODS; index++)
+      sorted[index] = lags[index];
+    for (int pass = 1; pass < LAG_PERIODS; pass++)
+      for (int index = pass; index > 0 && sorted[index - 1] > sorted[index]; index--) begin
+        swap              = sorted[index];
+        sorted[index]     = sorted[index - 1];
+        sorted[index - 1] = swap;
+      end
+    return (sorted[LAG_PERIODS / 2 - 1] + sorted[LAG_PERIODS / 2]) / 2.0 * 1e-12;
+  endfunction
 
   // events for the bench
   integer failures = 0;
@@ -397,6 +432,8 @@ module datum_inject_model #(
       $display("lock_time %.6e", lock_time * 1e-12);
     else
       $display("no_lock");
+    if (lock === 1'b1 && state == TRACK && lag_count >= LAG_PERIODS)
+      $display("lock_lag %.6e", lock_lag());
     $display("failures %0d", failures);
     $finish;
   end

@@ -6,9 +6,10 @@
 // over a window of fb_clk periods tell the sign of the frequency error: more
 // edges than periods means the ring is slow and the trial bit stays. The last
 // write puts the chosen band out with the fine code at mid-range. Every write
-// comes a few periods after a toggle of relearn, which tells the LOR detector
-// to drop what it learned from the ring before, and the band never falls by
-// more than two bands in one write.
+// comes with a toggle of relearn, which tells the LOR detector to drop what it
+// learned from the ring before. A rise is announced a few periods ahead, a
+// fall at the write itself, and the band never falls by more than two bands in
+// one write.
 module band_search #(
   parameter int BAND_STEP = 160,
   parameter int LEAD      = 6,
@@ -38,7 +39,11 @@ module band_search #(
   localparam logic [7:0] SEARCH_FINE = 8'(128 - BAND_STEP / 2 - 16);
 
   // The relearn toggle crosses two flops on div16_clk, whose period is at
-  // most 18/14 of fb_clk's, so LEAD periods are enough for it to land first.
+  // most 18/14 of fb_clk's, so LEAD periods are enough for it to land before
+  // a rise. A fall toggles at the write instead. Announced early, the
+  // detector would learn gaps of the faster ring in the lead and keep them on
+  // the slower one, where they flag late (k = 3 from 4.1 GHz on a ring at
+  // 3.95 GHz takes up to 4.06 periods).
   // A band reached on the way down is held for STAY periods, long enough for
   // the detector's half-window verdict on a slow ring.
   localparam logic [8:0] WRITE_PERIOD = 9'(LEAD - 1);
@@ -96,7 +101,7 @@ module band_search #(
       if (start) begin
         busy       <= 1'b1;
         phase      <= LEADING;
-        relearn    <= !relearn;
+        relearn    <= band_now < 5'd16 ? !relearn : relearn;
         relearn_up <= band_now < 5'd16;
         bit_index  <= 3'd4;
         chosen     <= 5'd0;
@@ -112,6 +117,8 @@ module band_search #(
             if (elapsed == WRITE_PERIOD) begin
               write   <= 1'b1;
               written <= step_to;
+              if (!relearn_up)
+                relearn <= !relearn;
               elapsed <= 9'd0;
               edges   <= 10'd0;
               if (step_to == trial)
@@ -122,7 +129,6 @@ module band_search #(
 
           STAYING:
             if (elapsed == STAY_PERIOD) begin
-              relearn    <= !relearn;
               relearn_up <= 1'b0;
               elapsed    <= 9'd0;
               phase      <= LEADING;
@@ -134,16 +140,16 @@ module band_search #(
             // decide this bit, then try the next or put out the result
             if (elapsed == LAST_PERIOD) begin
               chosen  <= chosen_next;
-              relearn <= !relearn;
               elapsed <= 9'd0;
               if (bit_index == 3'd0) begin
-                // the result is the last trial or one band below, so it falls
-                // by at most one band and needs no lead
+                // the result is the last trial or one band below, a fall
                 busy       <= 1'b0;
                 write      <= 1'b1;
+                relearn    <= !relearn;
                 relearn_up <= 1'b0;
               end else begin
                 bit_index  <= bit_index - 3'd1;
+                relearn    <= trial_next > written ? !relearn : relearn;
                 relearn_up <= trial_next > written;
                 phase      <= LEADING;
               end

@@ -49,23 +49,32 @@ def pwc_figures(values, vdd, width_apart_s=100e-12):
     return {"slope": slope, "offset": offset, "trim_step": trim_step, "sign": sign}
 
 
-def late_step(lags_s, lates, vdd):
-    """The lags on either side of where late turns on, from late read after each lag (in volts).
+def window_step(offsets_s, readings, vdd, bit):
+    """The offsets on either side of where a window bit turns on, from the readings after each offset.
 
-    late must read 0 up to one lag and 1 from the next on, with both present; anything else raises.
+    offsets_s are distances of the feedback edge from the reference, rising, on the bit's own side (lags for
+    late, leads for ahead). Each reading is the pair (bit, other bit) in volts. The bit must read 0 up to one
+    offset and 1 from the next on, with both present, and the other bit must read 0 throughout; anything else
+    raises.
     """
-    if len(lags_s) != len(lates) or len(lags_s) < 2:
-        raise ValueError(f"{len(lates)} late readings for {len(lags_s)} lags")
-    if any(b <= a for a, b in zip(lags_s, lags_s[1:])):
-        raise ValueError("the lags do not rise")
-    if any(not vdd * 0.1 > value > -vdd * 0.1 and not vdd * 1.1 > value > vdd * 0.9 for value in lates):
-        raise ValueError(f"late is not at a logic level: {lates}")
-    high = [value > vdd / 2 for value in lates]
-    if not any(high) or all(high):
-        raise ValueError(f"late does not turn on within {lags_s[0] * 1e12:.0f} to {lags_s[-1] * 1e12:.0f} ps")
+    if len(offsets_s) != len(readings) or len(offsets_s) < 2:
+        raise ValueError(f"{len(readings)} {bit} readings for {len(offsets_s)} offsets")
+    if any(b <= a for a, b in zip(offsets_s, offsets_s[1:])):
+        raise ValueError("the offsets do not rise")
+    if any(not isinstance(pair, (tuple, list)) or len(pair) != 2 for pair in readings):
+        raise ValueError(f"{bit} readings are not pairs: {readings}")
+    values = [value for pair in readings for value in pair]
+    if any(not vdd * 0.1 > value > -vdd * 0.1 and not vdd * 1.1 > value > vdd * 0.9 for value in values):
+        raise ValueError(f"{bit} or the other window bit is not at a logic level: {readings}")
+    if any(other > vdd / 2 for _, other in readings):
+        raise ValueError(f"the other window bit reads 1 on the {bit} side: {readings}")
+    high = [value > vdd / 2 for value, _ in readings]
+    span = f"{offsets_s[0] * 1e12:.0f} to {offsets_s[-1] * 1e12:.0f} ps"
+    if not any(high):
+        raise ValueError(f"{bit} does not turn on within {span}")
     first = high.index(True)
     if not all(high[first:]):
-        raise ValueError(f"late turns on at {lags_s[first] * 1e12:.0f} ps and off again")
+        raise ValueError(f"{bit} turns on at {offsets_s[first] * 1e12:.0f} ps and off again")
     if first == 0:
-        raise ValueError(f"late is already on at {lags_s[0] * 1e12:.0f} ps")
-    return lags_s[first - 1], lags_s[first]
+        raise ValueError(f"{bit} is already on at {offsets_s[0] * 1e12:.0f} ps")
+    return offsets_s[first - 1], offsets_s[first]

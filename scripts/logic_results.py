@@ -5,18 +5,19 @@ import re
 CHECK = re.compile(r"^check (\S+) (\S+) (pass|FAIL)(?: (.*))?$")
 LOR = re.compile(r"^lor (\S+) (\S+) (-?[0-9.]+)$")
 UNKNOWN = re.compile(r"^unknown (\S+) (\S+) ([0-9]+)$")
+LAG = re.compile(r"^lag (\S+) (\S+) (-?[0-9]+\.[0-9]+)$")
 DONE = re.compile(r"^done (\S+) checks ([0-9]+) failures ([0-9]+)$")
-KEYWORDS = ("check ", "lor ", "unknown ", "done ", "worst ", "ring ")
+KEYWORDS = ("check ", "lor ", "unknown ", "lag ", "done ", "worst ", "ring ")
 ERRORS = ("ERROR", "error:", "FATAL", "Segmentation")
 
 
 def parse_case(text, case):
-    """Checks, LOR latencies and unknown-output counts of one case's run.
+    """Checks, LOR latencies, unknown-output counts and lock lags (ps) of one case's run.
 
     Raises ValueError when the run did not finish, printed an error, or
     printed a result line that does not parse or names another case.
     """
-    result = {"checks": [], "lor": [], "unknown": []}
+    result = {"checks": [], "lor": [], "unknown": [], "lag": []}
     done = None
     for line in text.splitlines():
         line = line.strip()
@@ -26,7 +27,7 @@ def parse_case(text, case):
             continue
         if line.startswith(("worst ", "ring ")):
             continue
-        match = CHECK.match(line) or LOR.match(line) or UNKNOWN.match(line) or DONE.match(line)
+        match = CHECK.match(line) or LOR.match(line) or UNKNOWN.match(line) or LAG.match(line) or DONE.match(line)
         if match is None:
             raise ValueError(f"{case}: unreadable line: {line}")
         if match.group(1) != case:
@@ -37,6 +38,8 @@ def parse_case(text, case):
             result["lor"].append((match.group(2), float(match.group(3))))
         elif match.re is UNKNOWN:
             result["unknown"].append((match.group(2), int(match.group(3))))
+        elif match.re is LAG:
+            result["lag"].append((match.group(2), float(match.group(3))))
         else:
             done = (int(match.group(2)), int(match.group(3)))
     if done is None:

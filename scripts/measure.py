@@ -211,6 +211,113 @@ def injection_lock_phases_deg(phase_in, shift):
     return sorted(float(zero) for zero in zeros)
 
 
+def pdr_slope(phase_in, shift, at_deg):
+    """Slope of a measured PDR at a phase, in degrees of shift a degree: the parabola through the three kicks
+    nearest to that phase, differentiated there."""
+    phase, value = _pdr_table(phase_in, shift)
+    distance = wrap_deg(phase - at_deg)
+    nearest = np.argsort(np.abs(distance), kind="stable")[:3]
+    return float(np.polyfit(distance[nearest], value[nearest], 2)[1])
+
+
+# grid on which a fitted PDR is checked, points a lobe
+PDR_GRID = 720
+
+
+def harmonic_pdr_deg(coefficients, offset_deg, lobes=2):
+    """Shift of a harmonic PDR at offset_deg from its lock point, in degrees.
+
+    With x = lobes * offset and coefficients (s1, c1, s2, c2) the shift is
+    s1 sin x + c1 (cos x - 1) + s2 sin 2x + c2 (cos 2x - 1), which is zero at the lock point.
+    """
+    s1, c1, s2, c2 = coefficients
+    x = np.radians(lobes * np.asarray(offset_deg, dtype=float))
+    return s1 * np.sin(x) + c1 * (np.cos(x) - 1) + s2 * np.sin(2 * x) + c2 * (np.cos(2 * x) - 1)
+
+
+def harmonic_pdr_fit(phase_in, shift, lock_deg, slope, lobes=2):
+    """Coefficients of a harmonic PDR (see harmonic_pdr_deg) that falls through zero at lock_deg with the given
+    slope there and follows the measured kicks elsewhere, by least squares.
+
+    The slope fixes s1 + 2 s2. The fit fails unless the curve falls through zero exactly once a lobe.
+    """
+    phase, value = _pdr_table(phase_in, shift)
+    if not (math.isfinite(lock_deg) and math.isfinite(slope) and slope < 0):
+        raise ValueError(f"lock point {lock_deg} with slope {slope}: a lock point needs a falling PDR")
+    x = np.radians(lobes * (phase - lock_deg))
+    fixed = slope * 180 / (np.pi * lobes)
+    # unknowns s2, c1, c2, with s1 = fixed - 2 s2
+    columns = np.column_stack([np.sin(2 * x) - 2 * np.sin(x), np.cos(x) - 1, np.cos(2 * x) - 1])
+    solution, _, rank, _ = np.linalg.lstsq(columns, value - fixed * np.sin(x), rcond=None)
+    if rank < 3:
+        raise ValueError("the kicks sit at too few distinct phases of a lobe for the fit")
+    s2, c1, c2 = (float(item) for item in solution)
+    coefficients = (fixed - 2 * s2, c1, s2, c2)
+
+    curve = harmonic_pdr_deg(coefficients, np.arange(PDR_GRID) * 360.0 / lobes / PDR_GRID - 180.0 / lobes, lobes)
+    falling = np.count_nonzero((curve >= 0) & (np.roll(curve, -1) < 0))
+    if falling != 1:
+        raise ValueError(f"the fitted PDR falls through zero {falling} times a lobe")
+    return coefficients
+
+
+def harmonic_lock_offset_deg(coefficients, shift_deg, lobes=2):
+    """Offset from the lock point at which a harmonic PDR gives shift_deg, on the falling branch through it.
+
+    A ring fast by fERR locks where the shift is -360 fERR/f_ref.
+    """
+    offsets = np.arange(-PDR_GRID // 2, PDR_GRID // 2 + 1) * 360.0 / lobes / PDR_GRID
+    curve = harmonic_pdr_deg(coefficients, offsets, lobes)
+    middle = PDR_GRID // 2
+    if not (np.isfinite(curve).all() and abs(curve[middle]) < 1e-9):
+        raise ValueError("the PDR is not zero at its lock point")
+    rising = np.diff(curve) > 0
+    low = middle - int(np.argmax(rising[:middle][::-1])) if rising[:middle].any() else 0
+    high = middle + int(np.argmax(rising[middle:])) if rising[middle:].any() else len(offsets) - 1
+    if not curve[high] <= shift_deg <= curve[low]:
+        raise ValueError(f"a shift of {shift_deg:.2f} degrees lies outside the falling branch "
+                         f"({curve[high]:.2f} to {curve[low]:.2f})")
+    # the branch falls from low to high, so bisect on it
+    left, right = offsets[low], offsets[high]
+    for _ in range(60):
+        centre = (left + right) / 2
+        if harmonic_pdr_deg(coefficients, centre, lobes) > shift_deg:
+            left = centre
+        else:
+            right = centre
+    return float((left + right) / 2)
+
+
+def step_response_pct(phase_ps, step_period, step_ps, hold=8):
+    """Output phase from a reference step on, as a share of the step in percent, a value for each period from
+    step_period to the end.
+
+    phase_ps holds the delay from each reference edge to the output edge, the reference moving step_ps later
+    at step_period: 0% while the output keeps to the old grid, 100% once it has followed the step. The phase
+    held before the step is the median of the hold periods ahead of it, so one dithered period does not set it.
+    """
+    phase = np.asarray(phase_ps, dtype=float)
+    if phase.ndim != 1 or not 0 < hold <= step_period < phase.size or not np.isfinite(phase).all():
+        raise ValueError(f"{phase.size} phases for a step at period {step_period} after {hold} held, or a phase "
+                         "not a number")
+    if not (math.isfinite(step_ps) and step_ps != 0):
+        raise ValueError(f"a step of {step_ps} ps")
+    held = np.median(phase[step_period - hold:step_period])
+    return 100 * (phase[step_period:] + step_ps - held) / step_ps
+
+
+def settle_periods(response_pct, tolerance_pct=10.0):
+    """Periods from the step until the response stays within 100 +- tolerance_pct to its end; None if it is
+    still outside in the last period."""
+    response = np.asarray(response_pct, dtype=float)
+    if response.ndim != 1 or response.size == 0 or not np.isfinite(response).all():
+        raise ValueError("the step response is empty or not a number")
+    outside = np.flatnonzero(np.abs(response - 100) > tolerance_pct)
+    if outside.size == 0:
+        return 0
+    return None if outside[-1] == response.size - 1 else int(outside[-1] + 1)
+
+
 def edge_sideband_dbc(edges, n, harmonic=1):
     """Sideband of a clock at harmonic/n of its own rate, estimated from its edge times (narrowband PM).
 
@@ -420,3 +527,18 @@ def phase_shift_deg(free_edges, edges):
     before = free[after - 1]
     delay = (edges - before) / (free[after] - before)
     return wrap_deg(-360.0 * delay)
+
+
+def delay_after(triggers, edges, spread=2e-12):
+    """Delay of each edge after the last trigger before it, and their mean; edges with no trigger before them
+    are left out, and a spread past `spread` raises."""
+    triggers, edges = np.asarray(triggers, float), np.asarray(edges, float)
+    if triggers.ndim != 1 or edges.ndim != 1 or np.any(np.diff(triggers) <= 0):
+        raise ValueError("triggers must rise")
+    kept = edges[edges > triggers[0]] if len(triggers) else edges[:0]
+    if len(kept) == 0:
+        raise ValueError("no edge follows a trigger")
+    delays = kept - triggers[np.searchsorted(triggers, kept, side="left") - 1]
+    if np.ptp(delays) > spread:
+        raise ValueError(f"delays spread over {np.ptp(delays) * 1e12:.2f} ps")
+    return float(np.mean(delays))

@@ -19,6 +19,7 @@ LINES = {
     "end": re.compile(rf"^end ({NUMBER}) state (\d+) band (\d+) fine (\d+) trim (-?\d+) frequency ({NUMBER}) "
                       rf"flips (\d+)$"),
     "lock_time": re.compile(rf"^lock_time ({NUMBER})$"),
+    "lock_lag": re.compile(rf"^lock_lag ({NUMBER})$"),
     "no_lock": re.compile(r"^no_lock$"),
     "failures": re.compile(r"^failures (\d+)$"),
 }
@@ -26,9 +27,11 @@ LINES = {
 
 def parse_model_log(text):
     """Events and figures of one model run. A line of the model's own that does not parse, a missing end,
-    or a count of failures that disagrees with the failures listed, raises."""
+    a count of failures that disagrees with the failures listed, or a lock lag without a lock, raises.
+    run["lock_lag"] is the feedback edge's lag behind the reference at the end of a locked run (s, negative
+    when it leads), None when the model printed none."""
     run = {"periods": [], "states": [], "failures_listed": [], "gains": None, "lock": None, "lock_time": None,
-           "trim_bits": None}
+           "trim_bits": None, "lock_lag": None}
     finished = False
     for line in text.splitlines():
         line = line.strip()
@@ -61,6 +64,8 @@ def parse_model_log(text):
                           "flips": int(found[7])}
         elif kind == "lock_time":
             run["lock_time"] = float(found[1])
+        elif kind == "lock_lag":
+            run["lock_lag"] = float(found[1])
         elif kind == "failures":
             run["failures"] = int(found[1])
             finished = True
@@ -70,6 +75,8 @@ def parse_model_log(text):
         raise ValueError(f"the model counts {run['failures']} failures but lists {len(run['failures_listed'])}")
     if (run["lock_time"] is None) != (run["lock"] is None):
         raise ValueError("lock event and lock time disagree")
+    if run["lock_lag"] is not None and run["lock"] is None:
+        raise ValueError("a lock lag from a run that never locked")
     return run
 
 

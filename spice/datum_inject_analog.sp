@@ -4,7 +4,7 @@
 + fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0]
 + nsel[1] nsel[0] dither[2] dither[1] dither[0] inj_en align mode_trim
 + trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
-+ sel_pll ref_dead fb_clk early late dec div16_clk
++ sel_pll ref_dead fb_clk early late ahead dec div16_clk
 
 * oscillator and injection
 xdco vdd vss band[4] band[3] band[2] band[1] band[0]
@@ -14,7 +14,7 @@ xcscs vdd vss p1 n1 inj_p inj_n cscs
 
 * feedback and detectors
 xfb_divider vdd vss p2 nsel[1] nsel[0] fb_clk fb_divider
-xpfd vdd vss ref_in fb_clk dither[2] dither[1] dither[0] early late pfd_bb
+xpfd vdd vss ref_in fb_clk dither[2] dither[1] dither[0] early late ahead pfd_bb
 xpwc vdd vss p2 align mode_trim trim[7] trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] dec div16_clk pwc
 
 * output

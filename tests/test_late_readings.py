@@ -28,14 +28,14 @@ def record(lag_s, late_from):
 
 def test_locked_fb_ahead_reads_no_late_and_a_negative_lag():
     t, late, fb, refs = record(-10e-12, None)
-    readings, lags = loop.late_readings(t, late, fb, refs, 8, VDD)
+    readings, lags = loop.slip_bit_readings(t, late, fb, refs, 8, VDD)
     assert readings == [0] * 8
     assert lags == pytest.approx([-10e-12] * 8, abs=1e-15)
 
 
 def test_slipped_fb_reads_late_from_the_slip_on():
     t, late, fb, refs = record(240e-12, 6)
-    readings, lags = loop.late_readings(t, late, fb, refs, 8, VDD)
+    readings, lags = loop.slip_bit_readings(t, late, fb, refs, 8, VDD)
     assert readings == [0, 0, 0, 0, 1, 1, 1, 1]
     assert lags == pytest.approx([240e-12] * 8, abs=1e-15)
 
@@ -43,30 +43,30 @@ def test_slipped_fb_reads_late_from_the_slip_on():
 def test_too_few_reference_edges_fail():
     t, late, fb, refs = record(100e-12, None)
     with pytest.raises(common.SimulationFailed):
-        loop.late_readings(t, late, fb, refs[:5], 8, VDD)
+        loop.slip_bit_readings(t, late, fb, refs[:5], 8, VDD)
 
 
 def test_edge_near_the_end_is_read_at_the_end():
     t, late, fb, refs = record(100e-12, 9)
     keep = t < fb[9] + 0.5e-9
-    readings, _ = loop.late_readings(t[keep], late[keep], fb, refs, 8, VDD)
+    readings, _ = loop.slip_bit_readings(t[keep], late[keep], fb, refs, 8, VDD)
     assert readings == [0, 0, 0, 0, 0, 0, 0, 1]
 
 
 def test_edge_too_near_the_end_is_left_out():
     t, late, fb, refs = record(100e-12, 9)
     keep = t < fb[9] + 0.1e-9
-    readings, lags = loop.late_readings(t[keep], late[keep], fb, refs, 8, VDD)
+    readings, lags = loop.slip_bit_readings(t[keep], late[keep], fb, refs, 8, VDD)
     assert readings == [0] * 7 and len(lags) == 7
 
 
 def test_no_edge_in_the_last_periods_fails():
     t, late, fb, refs = record(100e-12, None)
     with pytest.raises(common.SimulationFailed):
-        loop.late_readings(t, late, fb[:2], refs, 8, VDD)
+        loop.slip_bit_readings(t, late, fb[:2], refs, 8, VDD)
 
 
 def test_mismatched_record_fails():
     t, late, fb, refs = record(100e-12, None)
     with pytest.raises(common.SimulationFailed):
-        loop.late_readings(t, late[:-1], fb, refs, 8, VDD)
+        loop.slip_bit_readings(t, late[:-1], fb, refs, 8, VDD)

@@ -70,3 +70,30 @@ def test_missing_figures_fail():
         summarise({"reset": parse_case(RESET, "reset")})
     with pytest.raises(ValueError, match="unknown outputs"):
         summarise({"lor_sweep": parse_case(SWEEP, "lor_sweep")})
+
+
+SLIP = """check slip_advance_1_lead10 locked_before_slip pass
+lag slip_advance_1_lead10 before -9.660
+check slip_advance_1_lead10 lock_lag_on_target pass -9.66 ps against -10.00 ps
+lag slip_advance_1_lead10 after -260.370
+done slip_advance_1_lead10 checks 2 failures 0
+"""
+
+
+def test_lock_lags_keep_their_order_and_sign():
+    result = parse_case(SLIP, "slip_advance_1_lead10")
+    assert result["lag"] == [("before", -9.66), ("after", -260.37)]
+    assert parse_case(RESET, "reset")["lag"] == []
+
+
+@pytest.mark.parametrize("line", ["lag slip_advance_1_lead10 before", "lag slip_advance_1_lead10 before -9.6 ps",
+                                  "lag slip_advance_1_lead10 before nan"])
+def test_garbled_lag_fails(line):
+    with pytest.raises(ValueError, match="unreadable"):
+        parse_case(SLIP.replace("lag slip_advance_1_lead10 before -9.660", line), "slip_advance_1_lead10")
+
+
+def test_lag_of_another_case_fails():
+    with pytest.raises(ValueError, match="another case"):
+        parse_case(SLIP.replace("lag slip_advance_1_lead10 after", "lag slip_retard_1_lead10 after"),
+                   "slip_advance_1_lead10")

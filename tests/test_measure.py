@@ -500,3 +500,24 @@ def test_read_raw_of_an_ngspice_run(tmp_path):
 def test_read_raw_fails_on_a_missing_file(tmp_path):
     with pytest.raises(OSError):
         measure.read_ngspice_raw(tmp_path / "absent.raw")
+
+
+def test_delay_after_the_last_trigger():
+    triggers = np.arange(0, 40) * 250e-12
+    edges = np.array([4e-9 + 80e-12, 8e-9 + 80.5e-12])
+    assert measure.delay_after(triggers, edges) == pytest.approx(80.25e-12, abs=1e-15)
+    # an edge before the first trigger is left out
+    assert measure.delay_after(triggers + 1e-9, [0.5e-9, *edges]) == pytest.approx(80.25e-12, abs=1e-15)
+
+
+def test_delay_after_takes_the_trigger_before_not_after():
+    triggers = np.array([0.0, 250e-12, 500e-12])
+    assert measure.delay_after(triggers, [260e-12]) == pytest.approx(10e-12)
+    assert measure.delay_after(triggers, [490e-12]) == pytest.approx(240e-12)
+
+
+@pytest.mark.parametrize("triggers, edges", [([0.0, 1e-9], []), ([1e-9, 0.0], [2e-9]), ([1e-9], [0.5e-9]),
+                                             ([0.0, 250e-12, 500e-12], [260e-12, 520e-12])])
+def test_delay_after_fails_on_nothing_to_read_or_a_spread(triggers, edges):
+    with pytest.raises(ValueError):
+        measure.delay_after(triggers, edges)

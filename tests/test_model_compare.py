@@ -23,11 +23,22 @@ def test_model_log_reads_events_and_figures():
     assert run["trim_bits"] == 8
     assert len(run["periods"]) == 3
     assert run["periods"][2] == pytest.approx((9.0e-9, -3.5e-12))
+    assert run["lock_lag"] == pytest.approx(-10.234e-12)
 
 
 def test_model_log_without_trim_width():
     text = (CASES / "model_cold_start.log").read_text().replace("trim_bits 8\n", "")
     assert model_compare.parse_model_log(text)["trim_bits"] is None
+
+
+def test_model_log_without_lock_lag():
+    text = (CASES / "model_cold_start.log").read_text().replace("lock_lag -1.023400e-11\n", "")
+    assert model_compare.parse_model_log(text)["lock_lag"] is None
+
+
+def test_model_log_lock_lag_keeps_its_sign():
+    text = (CASES / "model_cold_start.log").read_text().replace("lock_lag -1.023400e-11", "lock_lag 2.6e-11")
+    assert model_compare.parse_model_log(text)["lock_lag"] == pytest.approx(26e-12)
 
 
 @pytest.mark.parametrize("edit", [
@@ -38,6 +49,11 @@ def test_model_log_without_trim_width():
     lambda text: text.replace("lock 8.036512e-06 band 30 fine 169 trim 0\n", ""),
     lambda text: text + "strange line\n",
     lambda text: text.replace("trim_bits 8", "trim_bits eight"),
+    lambda text: text.replace("lock_lag -1.023400e-11", "lock_lag -10.2 ps"),
+    lambda text: text.replace("lock_lag -1.023400e-11", "lock_lag"),
+    # a lag from a run that never locked
+    lambda text: text.replace("lock 8.036512e-06 band 30 fine 169 trim 0\n", "").replace(
+        "lock_time 8.036512e-06\n", "no_lock\n"),
     lambda text: "",
 ])
 def test_model_log_rejects_garbled_output(edit):

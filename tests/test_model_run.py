@@ -23,7 +23,8 @@ def corner():
     """A round corner: 4.0 GHz at band 16, fine 128, and a PDR of -20 sin(2 (phi - 60)) degrees."""
     params = {"ref_hz": 250e6, "dco_freq_hz": F_OUT, "dco_band": 16, "dco_fine": 128, "dco_kdco_hz": 0.5e6,
               "dco_band_codes": 160, "dco_power": 2, "dco_start_cycles": 0.0, "inj_flip_delay_s": 50e-12,
-              "pfd_dither_step_s": 0.8e-12, "pfd_late_window_s": 220e-12, "pwc_offset_s": 0.0, "pwc_trim_step_s": 0.8e-12, "pwc_sign": 1,
+              "pfd_dither_step_s": 0.8e-12, "pfd_late_window_s": 120e-12, "pfd_ahead_window_s": 120e-12,
+              "div_delay_s": 0.0, "pwc_offset_s": 0.0, "pwc_trim_step_s": 0.8e-12, "pwc_sign": 1,
               "inj_pdr_points": POINTS}
     for index in range(POINTS):
         phase = 360.0 * index / POINTS
@@ -84,3 +85,18 @@ def test_trim_cancels_the_largest_offset_of_the_cold_start(tmp_path, side):
     states = [state for _, state in run["states"]]
     trim_time = times[states.index(4)] - times[states.index(3)]
     assert 0 < trim_time < 160 * 4e-9
+
+
+@pytest.mark.parametrize("delay, lag", [(0.0, 8.33e-12), (100e-12, -16.67e-12)])
+def test_lock_lag_follows_the_divider_delay(tmp_path, delay, lag):
+    # ACQUIRE puts the feedback edge on the reference and injection then pulls the ring edge to the nearer
+    # lock phase, 60 or 240 degrees, 50 ps after the reference: 8.33 ps behind it or 116.67 ps ahead. The
+    # divider's delay moves the counted ring edge 100 ps earlier, which lands it nearer the second.
+    params = dict(corner(), div_delay_s=delay, pwc_offset_s=20 * 0.8e-12, case_first_edge_s=1e-9,
+                  case_release_s=0.5e-6, case_stop_s=30e-6, case_hold_s=0.5e-6, case_report_periods=0,
+                  case_expect_cal_fail=0, case_start_track=0, case_nsel=1, case_preset_band=16,
+                  case_preset_fine=128, case_preset_trim=0)
+    vvp = model_runs.build(tmp_path)
+    run = model_runs.run_case(vvp, tmp_path, "lag", params)
+    assert run["lock_time"] is not None and run["failures"] == 0
+    assert run["lock_lag"] == pytest.approx(lag, abs=1.5e-12)

@@ -112,7 +112,7 @@ def test_logic_bridges_carry_every_trim_bit():
     cosim = re.search(r"(?m)^a_logic \[(.*?)\] \[(.*?)\] logic$", text)
     inputs, outputs = cosim[1].split(), cosim[2].split()
     # 65 input bits and 62 output bits besides the trim
-    assert len(inputs) == 65 + width and len(outputs) == 62 + width
+    assert len(inputs) == 66 + width and len(outputs) == 62 + width
     assert [name for name in outputs if name.startswith("q_trim")] == [f"q_trim{bit}"
                                                                         for bit in range(width - 1, -1, -1)]
     # -5 in two's complement: every bit high but bit 2

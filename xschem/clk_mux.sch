@@ -81,6 +81,12 @@ C {capa.sym} 1040 450 0 0 {name=C1 value=\{10f*cap_scale\} footprint=1206 device
 C {lab_pin.sym} 1040 420 0 0 {name=l42 lab=stuck}
 C {lab_pin.sym} 1040 480 0 0 {name=l43 lab=vss}
 T {slow input, only at 250 MHz} 1070 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1300 450 0 0 {name=N56 l=20n nfin=3}
+C {lab_pin.sym} 1320 420 0 0 {name=l252 lab=stuck}
+C {lab_pin.sym} 1280 450 0 0 {name=l253 lab=ref_b}
+C {lab_pin.sym} 1320 480 0 0 {name=l254 lab=vss}
+C {lab_pin.sym} 1320 450 0 0 {name=l255 lab=vss}
+T {3 fins empty the RC within a short low phase, so the clear arms a full RC after each rise} 1340 430 0 0 0.2 0.2 {}
 C {wcap.sym} 120 630 0 0 {name=Cw4}
 C {lab_pin.sym} 120 630 0 0 {name=l44 lab=dead_hold}
 C {wcap.sym} 280 630 0 0 {name=Cw5}

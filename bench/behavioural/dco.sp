@@ -12,11 +12,16 @@
 .param dco_start=0
 
 * Injection response (PDR) in degrees of ring phase: one kick of inj_charge (set in
-* primitives.sp) shifts the ring by -inj_ppp/2 * sin(inj_lobes*(theta - inj_lock)),
-* where theta is the phase of p2 at the kick (0 = p2 rising).
+* primitives.sp) shifts the ring by
+*   inj_sin1*sin(x) + inj_cos1*(cos(x)-1) + inj_sin2*sin(2x) + inj_cos2*(cos(2x)-1)
+* with x = inj_lobes*(theta - inj_lock), where theta is the phase of p2 at the kick
+* (0 = p2 rising). The shift is zero at inj_lock by its form, and its slope there is
+* inj_lobes*(inj_sin1 + 2*inj_sin2)*pi/180 degrees a degree. The default is a sine of
+* inj_ppp peak to peak.
 .param inj_ppp=70 inj_lock=0 inj_lobes=2
+.param inj_sin1={-inj_ppp/2} inj_cos1=0 inj_sin2=0 inj_cos2=0
 
-* A measured PDR can replace the sine: set inj_table=1 and give the shift in degrees at
+* A measured PDR can replace that curve: set inj_table=1 and give the shift in degrees at
 * theta = 0, 15, ... 345 degrees in inj_pdr0 ... inj_pdr23 (straight lines in between).
 * The table is an XSPICE pwl model, because a B-source pwl() costs a third of the run.
 .param inj_table=0
@@ -54,8 +59,12 @@ Ashift wrap shift measured_pdr
 + {inj_pdr20} {inj_pdr21} {inj_pdr22} {inj_pdr23} {inj_pdr0}] input_domain=0.01 fraction=TRUE)
 Bphase 0 excess I=(time>dco_start)*1n*(1e6*v(offset)+v(shift)/360*v(kick))
 .else
-Bphase 0 excess I=(time>dco_start)*1n*(1e6*v(offset)
-+ -inj_ppp/720*sin(2*pi*inj_lobes*(dco_fphase*max(time-dco_start,0)+v(before)+dco_phase/360-inj_lock/360))*v(kick))
+* sin(x) and cos(x) on nodes of their own, which keeps each expression to one
+* function of the ever-growing phase
+Blobe_sin lobe_sin 0 V=sin(2*pi*inj_lobes*(dco_fphase*max(time-dco_start,0)+v(before)+dco_phase/360-inj_lock/360))
+Blobe_cos lobe_cos 0 V=cos(2*pi*inj_lobes*(dco_fphase*max(time-dco_start,0)+v(before)+dco_phase/360-inj_lock/360))
+Bphase 0 excess I=(time>dco_start)*1n*(1e6*v(offset)+(v(lobe_sin)*(inj_sin1+2*inj_sin2*v(lobe_cos))
++ +inj_cos1*(v(lobe_cos)-1)-2*inj_cos2*v(lobe_sin)*v(lobe_sin))/360*v(kick))
 .endif
 Cphase excess 0 1n
 Rphase excess 0 1e12

@@ -6,7 +6,7 @@
 * order where the RTL has a MASH 1-1. state reads 0 (START) or 4 (TRACK).
 .param logic_kf=0.0625 logic_delay=50p
 
-.subckt datum_inject_logic vdd vss fb_clk ref_clk rst_n early dec late start_track nsel[1] nsel[0] preset_band[4]
+.subckt datum_inject_logic vdd vss fb_clk ref_clk rst_n early dec late ahead start_track nsel[1] nsel[0] preset_band[4]
 + preset_band[3] preset_band[2] preset_band[1] preset_band[0] preset_fine[7] preset_fine[6]
 + preset_fine[5] preset_fine[4] preset_fine[3] preset_fine[2] preset_fine[1] preset_fine[0]
 + preset_trim[7] preset_trim[6] preset_trim[5] preset_trim[4] preset_trim[3] preset_trim[2]

@@ -173,6 +173,7 @@ module tb_logic;
   logic       sd_watch_side;
   logic       sd_early;
   logic       sd_late;
+  logic       sd_ahead;
   logic       sd_watch_decisions;
   logic       sd_valid;
   logic       sd_dec;
@@ -181,7 +182,8 @@ module tb_logic;
 
   slip_detector sd (
     .clk (clk), .rst_n (unit_rst_n), .arm (sd_arm), .mask (sd_mask), .ref_step (sd_ref_step),
-    .watch_side (sd_watch_side), .early (sd_early), .late (sd_late), .watch_decisions (sd_watch_decisions),
+    .watch_side (sd_watch_side), .early (sd_early), .late (sd_late), .ahead (sd_ahead),
+    .watch_decisions (sd_watch_decisions),
     .decision_valid (sd_valid), .dec (sd_dec), .slip (sd_slip), .short_slip (sd_short_slip)
   );
 
@@ -285,6 +287,7 @@ module tb_logic;
   logic       rst_n;
   logic       early;
   logic       late;
+  logic       ahead;
   logic       dec;
   logic       start_track;
   logic [1:0] nsel;
@@ -319,7 +322,7 @@ module tb_logic;
 
   datum_inject_logic #(.TRIM_WIDTH (TRIM_WIDTH)) dut (
     .fb_clk (clk), .div16_clk (div16_clk), .ref_clk (ref_clk), .rst_n (rst_n), .early (early), .dec (dec),
-    .late (late), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
+    .late (late), .ahead (ahead), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
     .preset_fine (preset_fine), .preset_trim (preset_trim), .pclk (pclk), .psel (psel), .penable (penable),
     .pwrite (pwrite), .paddr (paddr), .pwdata (pwdata),
     .band (band), .fine (fine), .trim (trim), .dither (dither), .inj_en (inj_en), .align (align),
@@ -377,7 +380,7 @@ module tb_logic;
 
   datum_inject_logic held (
     .fb_clk (held_clk), .div16_clk (1'b0), .ref_clk (1'b0), .rst_n (held_rst_n), .early (1'b0), .dec (1'b0),
-    .late (1'b0), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
+    .late (1'b0), .ahead (1'b0), .start_track (start_track), .preset_nsel (nsel), .preset_band (preset_band),
     .preset_fine (preset_fine), .preset_trim (preset_trim), .pclk (1'b0), .psel (1'b0), .penable (1'b0),
     .pwrite (1'b0), .paddr (6'd0), .pwdata (32'd0),
     .band (held_band), .fine (held_fine), .trim (held_trim), .dither (held_dither), .inj_en (held_inj_en),
@@ -443,6 +446,18 @@ module tb_logic;
     return code;
   endfunction
 
+  // zones of the feedback edge as the PFD's three bits give them
+  localparam int ZONE_FAR_AHEAD   = 0;
+  localparam int ZONE_NEAR_AHEAD  = 1;
+  localparam int ZONE_NEAR_BEHIND = 2;
+  localparam int ZONE_FAR_BEHIND  = 3;
+
+  task automatic set_zone(input int zone);
+    sd_ahead = zone == ZONE_FAR_AHEAD;
+    sd_early = zone >= ZONE_NEAR_BEHIND;
+    sd_late  = zone == ZONE_FAR_BEHIND;
+  endtask
+
   // periods until the short slip flag, at most limit
   task automatic short_slip_wait(input int limit, output int periods);
     periods = 0;
@@ -462,8 +477,9 @@ module tb_logic;
   // injection holds the ring, and +-flip_ps from the two flip directions. With
   // injection on the feedback edge sits lock_side_ps behind the reference, and
   // slip_ps moves it by whole ring cycles. late is 1 when the feedback edge
-  // trails by more than late_window_ps. The model works on the falling edge, so
-  // it never races the logic's flops.
+  // trails by more than late_window_ps, ahead when it leads by more than
+  // ahead_window_ps. The model works on the falling edge, so it never races the
+  // logic's flops.
   bit   model_on = 0;
   int   target_code;
   real  g_ps = 0.5;
@@ -471,13 +487,15 @@ module tb_logic;
   real  flip_ps = 0.0;
   real  lock_side_ps = 0.0;
   real  slip_ps = 0.0;
-  real  late_window_ps = 230.0;
+  real  late_window_ps = 120.0;
+  real  ahead_window_ps = 120.0;
   real  fb_lag_ps;
   real  offset_ps;
   real  noise_ps;
   int   seed;
   logic early_pending;
   logic late_pending;
+  logic ahead_pending;
 
   // Reference edges: one a period, and one more or one fewer each time the
   // model's unwrapped lag passes a whole period. ref_stopped kills them.
@@ -505,6 +523,7 @@ module tb_logic;
     seed = 7;
     early_pending = 1'b0;
     late_pending  = 1'b0;
+    ahead_pending = 1'b0;
     forever begin
       @(negedge clk);
       ref_pulses = 1;
@@ -529,6 +548,8 @@ module tb_logic;
       early_pending = dither_ps < fb_lag_ps;
       late          = late_pending;
       late_pending  = fb_lag_ps > late_window_ps;
+      ahead         = ahead_pending;
+      ahead_pending = fb_lag_ps < -ahead_window_ps;
 
       noise_ps = (real'($urandom(seed) % 1001) - 500.0) / 1000.0;
       seed     = seed + 1;
@@ -552,7 +573,8 @@ module tb_logic;
   int search_periods;
   int search_code;
   int search_relearns;
-  int search_early_writes;
+  int search_early_rises;
+  int search_late_falls;
   int search_big_falls;
   int search_wrong_direction;
 
@@ -567,7 +589,8 @@ module tb_logic;
     search_periods = 0;
     search_code    = -1;
     search_relearns = 0;
-    search_early_writes = 0;
+    search_early_rises = 0;
+    search_late_falls = 0;
     search_big_falls = 0;
     search_wrong_direction = 0;
     relearn_last   = bs_relearn;
@@ -582,15 +605,17 @@ module tb_logic;
         relearn_period = search_periods;
         relearn_last   = bs_relearn;
       end
-      // Every trial comes at least five periods after a relearn toggle that
-      // tells its direction, and no write lowers the band by more than two.
-      // The result comes with its toggle and lowers the band by one at most.
+      // A rise comes at least five periods after a relearn toggle that tells
+      // its direction, a fall with its toggle, and no write lowers the band by
+      // more than two. The result lowers the band by one at most.
       if (bs_write) begin
         search_writes++;
-        if (bs_busy) begin
-          search_early_writes    += int'(search_periods - relearn_period < 5);
+        if (int'(bs_band) > band_before)
+          search_early_rises += int'(search_periods - relearn_period < 5);
+        else
+          search_late_falls += int'(relearn_period != search_periods);
+        if (bs_busy)
           search_wrong_direction += int'(bs_relearn_up != (int'(bs_band) > band_before));
-        end
         search_big_falls += int'(band_before - int'(bs_band) > 2);
         band_before = int'(bs_band);
         search_code = int'(bs_band) * BAND_STEP + int'(bs_fine);
@@ -741,6 +766,7 @@ module tb_logic;
     sd_watch_side  = 1'b0;
     sd_early       = 1'b0;
     sd_late        = 1'b0;
+    sd_ahead       = 1'b0;
     sd_watch_decisions = 1'b0;
     sd_valid       = 1'b0;
     sd_dec         = 1'b0;
@@ -760,6 +786,7 @@ module tb_logic;
     rst_n       = 1'b0;
     early       = 1'b0;
     late        = 1'b0;
+    ahead       = 1'b0;
     dec         = 1'b0;
     ref_clk     = 1'b0;
     psel        = 1'b0;
@@ -1127,7 +1154,7 @@ module tb_logic;
     // band's bottom, within the window's resolution of 31.25 steps. Targets
     // 100 steps up have one right band, and those past either end take the end.
     // Each of the five trials takes 278 periods, and each extra write on the
-    // way down 46 more. Every write follows a relearn toggle.
+    // way down 46 more. Every write has its own relearn toggle.
     begin
       int targets [8];
       int expected [8];
@@ -1144,7 +1171,8 @@ module tb_logic;
           fine_target = targets[index] - band_found * BAND_STEP;
           ok &= !bs_busy && search_writes >= 6 && search_periods == 5 * 278 + 46 * (search_writes - 6);
           ok &= bs_fine == 8'd128 && search_relearns == search_writes;
-          ok &= search_early_writes == 0 && search_big_falls == 0 && search_wrong_direction == 0;
+          ok &= search_early_rises == 0 && search_late_falls == 0 && search_big_falls == 0
+                && search_wrong_direction == 0;
           // from band 31 the first trial is reached through 29, 27, ... 17
           if (phase == 0)
             ok &= search_writes >= 13;
@@ -1153,9 +1181,10 @@ module tb_logic;
           else
             ok &= fine_target >= 32 && fine_target < 224;
           if (!ok)
-            $display("      target %0d phase %0d: band %0d, %0d writes in %0d periods, %0d relearns, %0d early, %0d falls, %0d wrong",
+            $display({"      target %0d phase %0d: band %0d, %0d writes in %0d periods, %0d relearns, ",
+                      "%0d early rises, %0d late falls, %0d big falls, %0d wrong"},
                      targets[index], phase, band_found, search_writes, search_periods, search_relearns,
-                     search_early_writes, search_big_falls, search_wrong_direction);
+                     search_early_rises, search_late_falls, search_big_falls, search_wrong_direction);
         end
       end
 
@@ -1484,48 +1513,65 @@ module tb_logic;
     sd_ref_step = 2'd1;
     check("long_slip_two_counts", ok, $sformatf("flagged after %0d", low));
 
-    // short slip: the feedback edge changes side for 8 periods
-    sd_watch_side = 1'b1;
-    sd_early = 1'b1;
+    // short slip: from each of the four zones, 7 periods in another pass, so do
+    // 20 periods that toggle between the two, and 8 in a row are flagged
     ok = 1'b1;
-    short_slip_quiet(40, ok);
-    sd_early = 1'b0;
-    short_slip_quiet(7, ok);
-    sd_early = 1'b1;
-    short_slip_quiet(4, ok);
-    sd_early = 1'b0;
-    short_slip_wait(20, low);
-    ok &= low >= 8 && low <= 9;
-    sd_watch_side = 1'b0;
-    cycles(2);
-    check("short_slip_side_change", ok, $sformatf("flagged after %0d", low));
-
-    // short slip: the feedback edge leaves the late window, or comes back into it
-    sd_early = 1'b1;
-    ok = 1'b1;
-    for (int learned = 0; learned < 2; learned++) begin
-      sd_late = 1'(learned);
-      sd_watch_side = 1'b1;
-      short_slip_quiet(40, ok);
-      repeat (20) begin
-        sd_late = !sd_late;
-        cycles(1);
-        ok &= !sd_short_slip;
+    for (int learned = 0; learned < 4; learned++)
+      for (int moved = 0; moved < 4; moved++) begin
+        if (moved == learned)
+          continue;
+        set_zone(learned);
+        sd_watch_side = 1'b1;
+        short_slip_quiet(40, ok);
+        repeat (10) begin
+          set_zone(moved);
+          short_slip_quiet(1, ok);
+          set_zone(learned);
+          short_slip_quiet(1, ok);
+        end
+        set_zone(moved);
+        short_slip_quiet(7, ok);
+        set_zone(learned);
+        short_slip_quiet(4, ok);
+        set_zone(moved);
+        short_slip_wait(20, low);
+        ok &= low >= 8 && low <= 9;
+        if (!ok) $display("      zone %0d learned, zone %0d: flagged after %0d", learned, moved, low);
+        sd_watch_side = 1'b0;
+        cycles(2);
       end
-      sd_late = !1'(learned);
-      short_slip_quiet(7, ok);
-      sd_late = 1'(learned);
-      short_slip_quiet(4, ok);
-      sd_late = !1'(learned);
+    check("short_slip_four_zones", ok, $sformatf("flagged after %0d", low));
+
+    // short slip with the edge on the reference: early toggles, both inner
+    // zones are learnt as one and a move past either window edge is flagged.
+    // An edge that toggles across a window edge is never learnt.
+    ok = 1'b1;
+    for (int side = 0; side < 2; side++) begin
+      set_zone(ZONE_NEAR_AHEAD);
+      sd_watch_side = 1'b1;
+      repeat (40) begin
+        sd_early = !sd_early;
+        short_slip_quiet(1, ok);
+      end
+      set_zone(side == 0 ? ZONE_FAR_AHEAD : ZONE_FAR_BEHIND);
       short_slip_wait(20, low);
       ok &= low >= 8 && low <= 9;
-      if (!ok) $display("      learned late %0d: flagged after %0d", learned, low);
+      if (!ok) $display("      edge on the reference, side %0d: flagged after %0d", side, low);
       sd_watch_side = 1'b0;
       cycles(2);
     end
-    sd_late  = 1'b0;
-    sd_early = 1'b0;
-    check("short_slip_late_window", ok, $sformatf("flagged after %0d", low));
+    set_zone(ZONE_NEAR_AHEAD);
+    sd_watch_side = 1'b1;
+    repeat (40) begin
+      sd_ahead = !sd_ahead;
+      short_slip_quiet(1, ok);
+    end
+    set_zone(ZONE_FAR_BEHIND);
+    short_slip_quiet(40, ok);
+    sd_watch_side = 1'b0;
+    set_zone(ZONE_NEAR_AHEAD);
+    cycles(2);
+    check("short_slip_edge_on_reference", ok, $sformatf("flagged after %0d", low));
 
     // short slip once locked: 32 FTL decisions of one sign
     sd_watch_side = 1'b1;
@@ -1737,35 +1783,38 @@ module tb_logic;
     check("background_trim_follows_offset", ok, $sformatf("trim %0d mean code %0.2f", $signed(trim),
                                                           real'(low) / 1024.0));
 
-    // A slip of one output cycle either way. Early puts the feedback edge on the
-    // other side of the reference, late takes it past the late window.
-    lock_side_ps = 100.0;
+    // A slip of one output cycle either way, from a lock point 25 ps ahead of
+    // the reference and from one 26 ps behind it. An advance takes the feedback
+    // edge past the ahead window, a retard past the late window.
     ok = 1'b1;
-    for (int direction = 0; direction < 2; direction++) begin
-      bit paused;
-      int idle_run;
-      int longest_idle;
-      start_up(5'd12, 8'd60, 0.0, 256);
-      ok &= lock;
-      slip_ps = direction == 0 ? -250.0 : 250.0;
-      low = 0;
-      while (lock && low < 200) begin
-        cycles(1);
-        low++;
+    for (int side = 0; side < 2; side++)
+      for (int direction = 0; direction < 2; direction++) begin
+        bit paused;
+        int idle_run;
+        int longest_idle;
+        lock_side_ps = side == 0 ? -25.0 : 26.0;
+        start_up(5'd12, 8'd60, 0.0, 256);
+        ok &= lock;
+        slip_ps = direction == 0 ? -250.0 : 250.0;
+        low = 0;
+        while (lock && low < 200) begin
+          cycles(1);
+          low++;
+        end
+        paused = 1'b0;
+        idle_run = 0;
+        longest_idle = 0;
+        repeat (40) begin
+          paused |= !dut.ftl_enable;
+          idle_run = align ? 0 : idle_run + 1;
+          if (idle_run > longest_idle) longest_idle = idle_run;
+          cycles(1);
+        end
+        ok &= !lock && low < 12 && paused && longest_idle >= 3;
+        $display("      lock %0s, slip %0s: lock dropped after %0d periods, align idle for %0d",
+                 side == 0 ? "25 ps ahead" : "26 ps behind", direction == 0 ? "advancing" : "retarding", low,
+                 longest_idle);
       end
-      paused = 1'b0;
-      idle_run = 0;
-      longest_idle = 0;
-      repeat (40) begin
-        paused |= !dut.ftl_enable;
-        idle_run = align ? 0 : idle_run + 1;
-        if (idle_run > longest_idle) longest_idle = idle_run;
-        cycles(1);
-      end
-      ok &= !lock && low < 12 && paused && longest_idle >= 3;
-      $display("      slip %0s: lock dropped after %0d periods, align idle for %0d", direction == 0 ? "early" : "late",
-               low, longest_idle);
-    end
     slip_ps = 0.0;
     lock_side_ps = 0.0;
     model_on = 0;

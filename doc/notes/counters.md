@@ -26,7 +26,7 @@ Stage 1 is also the retiming flop. It samples the gate on `d2` and drives only t
 | 2 | 9 | 18 |
 | 3 | 9 | 18 |
 
-The walking-one ring that came before had 147 instances: eight ring flops, a separate retiming flop and an OR gate in front of it, and its own select decoding. The Johnson counter has 77 and keeps the ratio, the output delay and the duty cycle. The figures below are from the schematic, bench/divider.sp, at tt where no corner is named. Powers are given for N = 14, 16 and 18.
+The walking-one ring that came before had 147 instances: eight ring flops, a separate retiming flop and an OR gate in front of it, and its own select decoding. The Johnson counter has 77 and keeps the ratio, the output delay and the duty cycle. The figures below are from the schematic, bench/divider.sp, at tt where no corner is named, in runs noted in revision d91ea36, before the device symbols carried junction areas. The Results section gives the same divider with junctions. Powers are given for N = 14, 16 and 18.
 
 | Figure | Walking-one ring | Johnson counter |
 |---|---|---|
@@ -45,7 +45,7 @@ The output delay is 0.3 ps longer than before. In the tt run `d2` rises 1.0 ps e
 
 The first feedback gate we tried, `!(q4 & (q3 | nsel[0] | nsel[1]) | q5 & nsel[1])`, gives the right cycle at every nsel but was not self-correcting. In the cycle model of the register it kept a second cycle of 8 states at nsel = 1 (the usual lock-up of a plain Johnson counter) and one of 3 states at nsel = 2 and 3. We then searched every gate of up to four product terms of up to three inputs in that model and took the cheapest one that leaves a single cycle at every nsel, which is the gate above (14 devices, with no select inverters).
 
-Start-up was run at nsel = 1, 4.0 GHz and tt with a copy of bench/divider.sp, from every internal net at 0 (as the loop bench starts it) and from three random states with fixed seeds. In each case `fb_clk` ran with a period of 16 ring cycles and a high time of 8 cycles from the 15th ring cycle on.
+Start-up was run at nsel = 1, 4.0 GHz and tt with a copy of bench/divider.sp at d91ea36 (no junctions), from every internal net at 0 (as the loop bench starts it) and from three random states with fixed seeds. In each case `fb_clk` ran with a period of 16 ring cycles and a high time of 8 cycles from the 15th ring cycle on.
 
 ## Frame counter
 
@@ -102,6 +102,8 @@ The first rise of `align` after it has been idle has no measured period behind i
 
 ## Simulation notes
 
+Each note below was written with the runs it describes, between revisions 29ba1c2 and 5dbdca6, in development runs that are not kept. Those before ab1d211 had no junction areas.
+
 - Both leaves have dynamic nodes (the TSPC outputs and the C2MOS storage nodes) that float at DC. Without help the operating point fails with NaN node voltages. Every block deck (bench/divider.sp, pwc_counter.sp, pfd.sp, pwc.sp and mux.sp) sets `.options rshunt=1e9`, which gives each node 1 GOhm to ground, far too weak to matter at ring rate, and adds `.ic` only where a bistable state must start one way (the PFD's flops, the mux's latches). A deck that includes these leaves needs the same option (or `uic` with initial conditions). The circuit of each deck was run for 10 ps at tt, ss and ff, each at -40 C and 125 C, in a one-off check that is not kept in the project, and the operating point converged in all 30 runs. In some of them the first Newton attempt met a singular matrix and dynamic gmin stepping completed it.
 - The first netlist of `pwc_counter` left the counter's complement outputs unconnected because of a net name mistake, and the counter never counted. The gate list was then checked by a cycle simulation at N = 14, 16 and 18 in both modes, and no net in either leaf is now a gate input without a driver. The divider's next-state gate was checked at switch level from its netlist, in a cycle simulation from all 32 states of the shift register for each nsel.
 - With one clock net for all flops, en_a came out 0.25 ps wider than en_b in normal mode and 0.18 ps narrower in trim mode (bench/pwc_counter.sp, tt). The counter flops load the clock differently at different counts, which moved the output edges by a fraction of a picosecond. Because trim mode calibrates the other sign, the difference would have shown up as about 0.4 MHz of residual offset. The output flops then got their own clock pair from the input inverter, and the difference fell below 0.04 ps. The 226-device cut keeps that pair for w alone.
@@ -113,7 +115,7 @@ The first rise of `align` after it has been idle has no measured period behind i
 
 ## Results
 
-All figures are from the schematic, with the ring clock from an ideal pulse through two inverters, a 1 kOhm series resistor and 1 fF of ring node load, and each output loaded by two 2-fin inverters. The device symbols now pass drain and source junction areas, so both benches were run again. Figures without junctions come from the runs made before that change, at tt (0.7 V, 25 C, wire loads of 0.15 fF on every local net) where no corner is named. CPU times are the ngspice time of the whole bench on one thread.
+All figures are from the schematic, with the ring clock from an ideal pulse through two inverters, a 1 kOhm series resistor and 1 fF of ring node load, and each output loaded by two 2-fin inverters. The device symbols now pass drain and source junction areas, so both benches were run again. Figures without junctions come from the runs made before that change, at tt (0.7 V, 25 C, wire loads of 0.15 fF on every local net) where no corner is named. The runs with junctions were made at revisions 253afdf and 86de0c1 for the divider and 253afdf and 5dbdca6 for the frame counter, and the divider and the 226-device counter are the present circuits of both leaves. CPU times are the ngspice time of the whole bench on one thread.
 
 Feedback divider, bench/divider.sp at tt:
 
@@ -127,7 +129,7 @@ The junctions lengthen clk to fb_clk by 14 ps and raise the power by about a qua
 
 Since the divider is slower, the `align` latency the timing section aims at grew from about 110 ps to about 125 ps. That is 0.50 of a ring cycle at 4.0 GHz and 0.56 at 4.5 GHz, still inside the window of the frame counter, which was measured again with junctions for the 226-device cut (below).
 
-Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E. The 252-device cut is the one this note described before, and the 226-device cut is the current schematic. Triples are for N = 14, 16 and 18 (3.5, 4.0 and 4.5 GHz), and the middle edge is for N = 16, where it is the same to 0.1 ps at every N in the 226-device cut. All runs are with junctions.
+Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E. The 252-device cut is the one this note described before (runs at 253afdf), and the 226-device cut is the current schematic (runs at 5dbdca6). Triples are for N = 14, 16 and 18 (3.5, 4.0 and 4.5 GHz), and the middle edge is for N = 16, where it is the same to 0.1 ps at every N in the 226-device cut. All runs are with junctions.
 
 | Figure | 252, tt | 226, tt | 252, ss | 226, ss | 252, ff | 226, ff |
 |---|---|---|---|---|---|---|
@@ -144,9 +146,9 @@ Frame counter, bench/pwc_counter.sp, with align rising 0.36 cycles after E. The 
 
 In trim mode every slot starts where the timing table puts it (3.16, 7.16, 11.16 and -0.84 cycles for en_a, en_b, strobe and reset at N = 16, tt), and all eight slot widths of a run agree within 0.02 ps. The rising edges of the outputs come about 6 ps later than in the 252-device cut and the falling edges about 5 ps earlier (tt), so the en_a middle edge moves by only 0.6 to 1.0 ps at every corner. A rising edge passes the slave of w, wb, wd and the switch, one gate more than the old slave and output inverter, while a falling edge goes from wb straight through the output NMOS. Each slot is therefore 2.7 ps shorter than two ring cycles at tt, where it was 8.3 ps longer. The same holds for every output, so it cancels in the comparison, and the reset slot at 4.5 GHz is still 441 ps against the 420 ps the integrators need. The en_a minus en_b difference is within 0.02 ps at tt and ff in both modes. At ss it grows with the ring frequency to 0.082 ps at N = 18 in normal mode (0.074 ps at N = 16 in the 252-device cut). We have not found the cause. It is not the select line of en_b, although W1 opens only one ring cycle before en_b rises: at ss and N = 18 both select lines had settled, and at the rising edge the switch's gate coupling lifted them to 58 mV (en_a) and 61 mV (en_b) alike (a one-off copy of bench/pwc_counter.sp at N = 18 and ss that saved them). The counter draws about 6% more than the 252-device cut, mostly in the extra clock buffer ckp and the 4-fin driver wd. The ss CPU time is the last reading of the running process, a few seconds before it ended.
 
-Start from random states was run with a copy of bench/pwc_counter.sp at N = 16, tt, in normal mode: three counters on one clock and one `align`, each started from its own random state (every internal net at 0 or 0.7 V by `.ic`, seeds 100 to 102). From the first sampled rise on, en_b, strobe and reset started 3.17, 7.17 and 11.17 cycles after E in all three, and en_a started 0.83 cycles before the next E. Before that rise two of them put out stray pulses from their random states. div16_clk ran at 16 ring cycles a period in all three, except one period of 15 cycles at the first rise in one of them. The run took 303 s of CPU.
+Start from random states was run at 5dbdca6 with a copy of bench/pwc_counter.sp at N = 16, tt, in normal mode: three counters on one clock and one `align`, each started from its own random state (every internal net at 0 or 0.7 V by `.ic`, seeds 100 to 102). From the first sampled rise on, en_b, strobe and reset started 3.17, 7.17 and 11.17 cycles after E in all three, and en_a started 0.83 cycles before the next E. Before that rise two of them put out stray pulses from their random states. div16_clk ran at 16 ring cycles a period in all three, except one period of 15 cycles at the first rise in one of them. The run took 303 s of CPU.
 
-The loop bench (`signoff sim signoff/datum_inject.toml loop --corner tt`) was run once with the 226-device counter. It gave a lock wander of 1.579 ps, a reference spur of -44.29 dBc, 0.526 mW, 16 output cycles and one feedback edge in each of the last eight periods, and a model agreement of 13.2%. The FTL took four decisions and one of them lowered the code, as in the last CI run with the 252-device counter, which gave 1.62 ps, -43.4 dBc, 0.52 mW and 13.4% at tt. It took 1637 s of CPU (1719 s in that CI run), 1075 s of it in the closed run at 0.045 ns a CPU-second, on a machine shared with other runs.
+The loop bench (`signoff sim signoff/datum_inject.toml loop --corner tt`) was run once with the 226-device counter, at 5dbdca6, before the shared DAC path and the stage-2 input copies of c165541. It gave a lock wander of 1.579 ps, a reference spur of -44.29 dBc, 0.526 mW, 16 output cycles and one feedback edge in each of the last eight periods, and a model agreement of 13.2%. The FTL took four decisions and one of them lowered the code, as in the last CI run with the 252-device counter (the CI run of 6fa05d7), which gave 1.62 ps, -43.4 dBc, 0.52 mW and 13.4% at tt. It took 1637 s of CPU (1719 s in that CI run), 1075 s of it in the closed run at 0.045 ns a CPU-second, on a machine shared with other runs.
 
 The 226 devices are still above the 180 planned for this leaf. They divide as follows.
 
@@ -166,9 +168,9 @@ The 226 devices are still above the 180 planned for this leaf. They divide as fo
 
 The pair count with its clock, c0 and the align samples take 120 devices, so a cut to 180 still needs a counter of another kind. Three that we looked at do not get there. A 4-bit shift register with a nonlinear feedback in place of the 5-stage Johnson code has no up/down path of ten states whose feedback is one gate and whose windows are two-input products (searched in the cycle model over every NAND, NOR, AOI21 and OAI21 of up to three bits). Counting quads of ring cycles in a 3-stage Johnson code loses the parity of N/2, which then needs a flop of its own and a second phase of the quad clock, about as many devices as the stage it saves. Clocking the pair count from c0 without the gate saves 6 devices but races a2 against the masters' close, since both follow the same ring edge through one flop.
 
-The 278-device cut before them had its output edges 15 ps (tt), 21 ps (ss) and 11 ps (ff) later than the 252-device cut, the same widths within 1 ps, and en_a minus en_b within 0.09 ps (bench/pwc_counter.sp with junctions).
+The 278-device cut before them (runs at 253afdf) had its output edges 15 ps (tt), 21 ps (ss) and 11 ps (ff) later than the 252-device cut, the same widths within 1 ps, and en_a minus en_b within 0.09 ps (bench/pwc_counter.sp with junctions).
 
-The 478-device cut (a binary up/down count in static gates) and the 278-device cut side by side, both from bench/pwc_counter.sp at tt without junctions. CPU time is the ngspice user time of the whole bench on one thread.
+The 478-device cut (a binary up/down count in static gates) and the 278-device cut side by side, both from bench/pwc_counter.sp at tt without junctions, at revision 423d92e. CPU time is the ngspice user time of the whole bench on one thread.
 
 | Figure | 478 devices | 278 devices |
 |---|---|---|
@@ -180,7 +182,7 @@ The 478-device cut (a binary up/down count in static gates) and the 278-device c
 | Power | 23.9 / 26.7 / 31.0 uW | 16.0 / 18.1 / 20.1 uW |
 | CPU time of the bench | 1534 s | 800 s |
 
-The align window was found with seven counters side by side in one run at N = 16, 4.0 GHz, tt, each with its own align delay (a copy of bench/pwc_counter.sp). EN is right when the sample at E + 1 is the first to see `align` high. The rows at -0.089 to 0.011 and 0.761 to 0.911 were run before the output flops got their own clock pair, which moves en_a by 0.01 cycle and leaves the sampling as it was. That scan was made on the 478-device cut. The 278-device cut keeps the sampling flop, and its window ends were run again with four counters in a copy of bench/pwc_counter.sp (N = 16, tt, last column).
+The align window was found with seven counters side by side in one run at N = 16, 4.0 GHz, tt, each with its own align delay (a copy of bench/pwc_counter.sp). EN is right when the sample at E + 1 is the first to see `align` high. The rows at -0.089 to 0.011 and 0.761 to 0.911 were run before the output flops got their own clock pair, which moves en_a by 0.01 cycle and leaves the sampling as it was. That scan was made on the 478-device cut (cf38f14). The 278-device cut keeps the sampling flop, and its window ends were run again with four counters in a copy of bench/pwc_counter.sp (N = 16, tt, last column, 423d92e).
 
 | align after E (cycles) | en_a rise after E (cycles), 478 devices | 278 devices | Frame |
 |---|---|---|---|
@@ -190,7 +192,7 @@ The align window was found with seven counters side by side in one run at N = 16
 | 1.011 | -1.81 | | one cycle early, rise and fall sampled on different edges |
 | 1.061, 1.111 | 0.19 | 0.17 at 1.058 | one cycle late |
 
-The 226-device cut was scanned again with junctions, with eight and then four counters side by side in copies of bench/pwc_counter.sp (N = 16, tt), the latency measured from E to `align` at the counter's pins.
+The 226-device cut was scanned again with junctions at 5dbdca6, with eight and then four counters side by side in copies of bench/pwc_counter.sp (N = 16, tt), the latency measured from E to `align` at the counter's pins.
 
 | align after E (cycles) | en_a rise after E (cycles), 226 devices | Frame |
 |---|---|---|
@@ -198,6 +200,6 @@ The 226-device cut was scanned again with junctions, with eight and then four co
 | 0.043, 0.052, 0.803 to 0.923, 0.992 | -0.82 to -0.83 | correct |
 | 1.032, 1.072 | 0.17 | one cycle late |
 
-The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises two stages after ck0 instead of one, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for. At ss and ff the same scan with six counters gave the frame one cycle early at -0.044, -0.004 and 0.036 and correct at 0.906, 0.946 and 0.986 cycles (ss), and one cycle early at 0.024, correct at 0.064, 0.104, 0.974 and 1.014, and one cycle late at 1.054 cycles (ff). The window therefore starts above 0.036 cycles at ss and between 0.024 and 0.064 at ff, and these points do not show whether 0.06 itself is inside it at ss. The aim of about 0.5 cycles is far from both ends at every corner.
+The window still holds 0.06 to 0.96 cycles, and the aim of about 125 ps (0.50 cycles at 4.0 GHz, 0.56 at 4.5 GHz) sits near its middle. The points are too coarse to show whether the ends moved since the 278-device scan. ck now rises two stages after ck0 instead of one, which takes the sample of a rising `align` a few picoseconds later. The two-cycle cases near the ends, where rise and fall are sampled on different edges, were not looked for. At ss and ff the same scan with six counters (ea5eb63) gave the frame one cycle early at -0.044, -0.004 and 0.036 and correct at 0.906, 0.946 and 0.986 cycles (ss), and one cycle early at 0.024, correct at 0.064, 0.104, 0.974 and 1.014, and one cycle late at 1.054 cycles (ff). The window therefore starts above 0.036 cycles at ss and between 0.024 and 0.064 at ff, and these points do not show whether 0.06 itself is inside it at ss. The aim of about 0.5 cycles is far from both ends at every corner.
 
-Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, the exact ends of the align window at ss, and spice/pwc.sp with the 226-device counter. bench/pwc.sp drives the integrators from its own pulse drivers and does not include the counter. It was run at tt after the change and gave the figures of doc/notes/pwc.md (slope 0.749 mV/ps, offset -0.064 ps, trim step 0.808 ps, 115 s of CPU).
+Not run yet: both temperature ends (beyond the operating point), the doubled wire loads, the exact ends of the align window at ss, and spice/pwc.sp with the 226-device counter. bench/pwc.sp drives the integrators from its own pulse drivers and does not include the counter. It was run at tt after the change, at 5dbdca6 with the 7-bit PWC, and gave the 7-bit figures of doc/notes/pwc.md (slope 0.749 mV/ps, offset -0.064 ps, trim step 0.808 ps, 115 s of CPU).

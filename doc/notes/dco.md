@@ -17,21 +17,21 @@ The level above is spice/dco.sp (`dco vdd vss band[4:0] fine[7:0] p1 n1 p2 n2`, 
 
 With 10 mV of threshold offset on every instance, the earlier band DAC of binary PMOS sources left gaps that no code reached (worst overlap -487% of the fine range at tt, 14 of 16 seeds with a gap; the table under "DACs under mismatch" in the history below). Each source was one instance at a gm/Id of about 18 /V, so 10 mV moved it by 18%. Here the band and fine steps are both ratios of the kit's ideal resistors, and the transistors in them are switches whose on-resistance is about 5% of a band leg and 1% of a fine leg, so an offset on a switch moves its leg by about 0.1%. An offset in the follower, the mirror or the bias scales every leg alike, band and fine together, so it moves the range and not the overlap.
 
-What is left to mismatch is the range itself. A single follower and a single 1:4 mirror put the seeds' top-code current at 15 to 33% sigma (design runs at tt, ss and ff, not kept), because the mirror sits in weak inversion. At 0.665 V the stack of `legs` (0.30 to 0.37 V), the follower and the mirror's Vgs leaves no room for strong inversion. Source degeneration and units that average bring it down: 80 mV across each input unit's 3.2k at the top code, and the bias, follower and mirror drawn as 4, 4 and 8 + 8 unit instances, each with its own 10 mV. A design run over 16 seeds put the sigma of the top-code current at 3.5% and of the bottom code at 6 to 7% (the bottom code runs with less degeneration). The `fine_dac` bench below gives the spread over the same seeds at every corner.
+What is left to mismatch is the range itself. A single follower and a single 1:4 mirror put the seeds' top-code current at 15 to 33% sigma (design runs for revision c165541 at tt, ss and ff, not kept), because the mirror sits in weak inversion. At 0.665 V the stack of `legs` (0.30 to 0.37 V), the follower and the mirror's Vgs leaves no room for strong inversion. Source degeneration and units that average bring it down: 80 mV across each input unit's 3.2k at the top code, and the bias, follower and mirror drawn as 4, 4 and 8 + 8 unit instances, each with its own 10 mV. A design run of that revision over 16 seeds put the sigma of the top-code current at 3.5% and of the bottom code at 6 to 7% (the bottom code runs with less degeneration). The `fine_dac` bench below gives the spread over the same seeds at every corner.
 
 The stack also limits the top code at ss, -40 C, where the mirror's Vgs is largest: there the follower has only a few mV across it at band 31 and the top code's current is 4% short of the earlier DAC's. The top code that matters is at 125 C, and there the new DAC gives 5.067 GHz against 5.007 before.
 
 ## How the bias sets the spread
 
-With a current-fed ring the tuning curve moves with the bias current only. We measured the ring alone on an ideal current (design runs, l 60n): at 450 µA it ran at 4.14 to 4.36 GHz at ss and ff, -40 and 125 C, within ±3%. The old PTAT beta multiplier, on the other hand, gives 1.7 times more current at 125 C than at -40 C, and the resistor spread adds 1.15/0.85. Over the plan's ends (top code at ss, bottom code at ff) that is a spread of about 3 to 1 at one code, which would have needed bands more than twice as wide as a fine DAC of about 0.5 MHz a step can cover.
+With a current-fed ring the tuning curve moves with the bias current only. We measured the ring alone on an ideal current (design runs for the re-plan of 0a2336c, l 60n, the present ring): at 450 µA it ran at 4.14 to 4.36 GHz at ss and ff, -40 and 125 C, within ±3%. The old PTAT beta multiplier, on the other hand, gives 1.7 times more current at 125 C than at -40 C, and the resistor spread adds 1.15/0.85. Over the plan's ends (top code at ss, bottom code at ff) that is a spread of about 3 to 1 at one code, which would have needed bands more than twice as wide as a fine DAC of about 0.5 MHz a step can cover.
 
-The new reference puts Vgs of N1 across R1 through the follower N2. N1 runs at about 2 µA a fin, close to its zero-temperature-coefficient point, so the current is nearly flat over temperature, and its threshold term partly offsets the resistor spread. The bias current times res_scale stays within ±5% over every corner and temperature, so what is left is mostly the resistor's own ±15%. The top code at ss and the bottom code at ff set the DAC, and with this spread Kdco at the 4.0 GHz code lies between 0.44 and 0.85 MHz a step.
+The new reference puts Vgs of N1 across R1 through the follower N2. N1 runs at about 2 µA a fin, close to its zero-temperature-coefficient point, so the current is nearly flat over temperature, and its threshold term partly offsets the resistor spread. The bias current times res_scale stays within ±5% over every corner and temperature, so what is left is mostly the resistor's own ±15%. The top code at ss and the bottom code at ff set the DAC, and with this spread Kdco at the 4.0 GHz code lay between 0.44 and 0.85 MHz a step in the re-plan's tuning runs (d0fefec). The present DACs give 0.46 to 0.95 MHz a step (table below).
 
-Both DACs draw their current from resistors held at Vgs(N1) by a second follower on `drive`, so the DCO's current is Vgs(N1) over a resistance, exactly as the bias is. The DAC follower (1600 fins in all) carries the bias follower's current density (200 fins at 24 µA) at the top code, so `legs` sits at Vgs(N1) there and a little above it at lower codes, where it carries less. With a denser follower `legs` fell with temperature and the top code at ss, 125 C lost 6% of its current (design runs).
+Both DACs draw their current from resistors held at Vgs(N1) by a second follower on `drive`, so the DCO's current is Vgs(N1) over a resistance, exactly as the bias is. The DAC follower (1600 fins in all) carries the bias follower's current density (200 fins at 24 µA) at the top code, so `legs` sits at Vgs(N1) there and a little above it at lower codes, where it carries less. With a denser follower `legs` fell with temperature and the top code at ss, 125 C lost 6% of its current (design runs for c165541).
 
 ## Results
 
-Tuning curves from `signoff sim signoff/datum_inject.toml dco --corner C`, which runs both temperatures, schematic. The sweep runs every band at fine 0 and 255, three cycles after 1.5 ns at a 2.5 ps step ceiling. `fundamental_starts` counts eight starts from seeded random levels of p1, n1, p2, n2 and vring at the bottom code, the 4.0 GHz code and the top code, each judged over 5 to 10 ns against an ordinary start of the same code (1% on every period). `start_error_mhz` is the frequency at the 4.0 GHz code over 1 to 3 ns minus its value over 12 to 16 ns. Stage 2 carries exact copies of the first two stages behind the inputs of the divider, the frame counter and the output buffer (`common.input_stages`, taken from their leaves), as in the top.
+Tuning curves from `signoff sim signoff/datum_inject.toml dco --corner C` at revision c165541, which runs both temperatures, schematic. The sweep runs every band at fine 0 and 255, three cycles after 1.5 ns at a 2.5 ps step ceiling. `fundamental_starts` counts eight starts from seeded random levels of p1, n1, p2, n2 and vring at the bottom code, the 4.0 GHz code and the top code, each judged over 5 to 10 ns against an ordinary start of the same code (1% on every period). `start_error_mhz` is the frequency at the 4.0 GHz code over 1 to 3 ns minus its value over 12 to 16 ns. Stage 2 carries exact copies of the first two stages behind the inputs of the divider, the frame counter and the output buffer (`common.input_stages`, taken from their leaves), as in the top.
 
 | Corner | Temperature | target_inside_mhz | band_overlap_pct | Bottom code | Top code | 4.0 GHz code | kdco_mhz_per_step | power_mw | fundamental_starts | start_error_mhz | cpu_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -46,11 +46,11 @@ The CI run of revision ee3df5a gave the same figures, at 309 to 335 CPU-s a run.
 
 The rows of the specification are `band_targets` (target_inside_mhz ≥ 0) and `band_overlap` (≥ 20%). The plan's margins are a top code of 4.95 GHz or more at ss at the slower temperature and a bottom code of 3.2 GHz or less at ff at the faster one.
 
-The figures of the earlier band DAC (binary PMOS sources, 5 ps ceiling, 2-fin stand-ins for the stage-2 loads) were a top code of 5.007 GHz at ss, 125 C, a bottom code of 3.058 GHz at ff, 125 C and overlaps of 29.1 to 31.6%.
+The figures of the earlier band DAC (binary PMOS sources, 5 ps ceiling, 2-fin stand-ins for the stage-2 loads, `signoff sim` at d0fefec) were a top code of 5.007 GHz at ss, 125 C, a bottom code of 3.058 GHz at ff, 125 C and overlaps of 29.1 to 31.6%.
 
-Before the re-plan, with the CSCS but no junctions, the last CI run gave a top code of 4.28 GHz (tt, 125 C), 3.61 GHz (tt, -40 C), 3.75 GHz (ss, 125 C), 3.13 GHz (ss, -40 C) and 4.13 GHz (ff, -40 C), so 4.5 GHz was out of reach almost everywhere.
+Before the re-plan, with the CSCS but no junctions, the last CI run (recorded in 8379526) gave a top code of 4.28 GHz (tt, 125 C), 3.61 GHz (tt, -40 C), 3.75 GHz (ss, 125 C), 3.13 GHz (ss, -40 C) and 4.13 GHz (ff, -40 C), so 4.5 GHz was out of reach almost everywhere.
 
-The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic, with the earlier band DAC) calibrated the DCO at band 10, fine 142, and its start runs retuned it to band 10, fine 185: the calibration read the ring about 28 MHz faster than the start runs did. The calibration's deck put 2-fin inverters on stage 2 where the top has the divider, the frame counter and the output buffer, whose input is a 5 fF capacitor into a self-biased inverter. The calibration, PDR and tuning decks now carry exact copies of those input stages, and the `loop` bench prints how many fine steps the start runs move the calibrated code (`retune_codes`, a project row of at most 8).
+The whole transistor loop (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic, with the earlier band DAC, at 5d3d53a) calibrated the DCO at band 10, fine 142, and its start runs retuned it to band 10, fine 185: the calibration read the ring about 28 MHz faster than the start runs did. The calibration's deck put 2-fin inverters on stage 2 where the top has the divider, the frame counter and the output buffer, whose input is a 5 fF capacitor into a self-biased inverter. The calibration, PDR and tuning decks now carry exact copies of those input stages, and the `loop` bench prints how many fine steps the start runs move the calibrated code (`retune_codes`, a project row of at most 8). In the CI run of e74bffc they moved it by none at every corner (`calibration_agreement` in the README).
 
 ### DACs under mismatch
 
@@ -66,11 +66,11 @@ Each code is solved from an all-zero start. At ff, -40 C Newton's method from th
 
 The figures are from the CI run of revision ee3df5a (`signoff run`, schematic). Every seed is monotonic in both DACs at every corner, and no band pair of any seed comes closer than 32% overlap. The band steps of one seed move by -16 to +21% of a unit, but the fine range of the same seed moves with them, so the overlap does not. The worst fine step of 0.41 LSB is seed 15 at ss at the middle carry (127 to 128), where seven legs hand over to the eighth. The seeds' range moves by -11.6 to +19.5% at the bottom code and -6.6 to +7.4% at the top, and the worst seed still reaches 3.5 GHz with 254 MHz to spare (ff) and 4.5 GHz with 387 MHz (ss).
 
-At ff, -40 C an operating point from the all-zero start takes about 150 Newton iterations against 10 at tt, so the bench took 220 and 420 CPU-s there in two CI runs against its budget of 180 (tt and ss took 29 to 57). Faster starts tried at ff: the nominal levels as a `.nodeset` (every code then needs gmin stepping, slower), gmin stepping alone (31 s a seed), a DC sweep of a decoded code (26 s for the nominal fine sweep, and it too stopped on a wrong point) and a transient through the codes (trap stopped at the first bit edge). Listed in `signoff/pending`.
+At ff, -40 C an operating point from the all-zero start takes about 150 Newton iterations against 10 at tt, so the bench took 220 and 420 CPU-s there in two CI runs (ee3df5a and e74bffc) against its budget of 180 (tt and ss took 29 to 57). Faster starts tried at ff: the nominal levels as a `.nodeset` (every code then needs gmin stepping, slower), gmin stepping alone (31 s a seed), a DC sweep of a decoded code (26 s for the nominal fine sweep, and it too stopped on a wrong point) and a transient through the codes (trap stopped at the first bit edge). Listed in `signoff/pending`.
 
 #### The earlier band DAC under mismatch
 
-These are the runs that led to the shared path, with binary PMOS sources for the bands (38 transistors of the bias and both DACs, the band DAC in a deck of its own).
+These are the runs that led to the shared path, with binary PMOS sources for the bands (38 transistors of the bias and both DACs, the band DAC in a deck of its own), made at revision e1ebd78.
 
 | Run | LSB | Worst step, nominal | Worst step, 16 seeds | Monotonic seeds | Range spread | cpu_s |
 |---|---|---|---|---|---|---|
@@ -91,6 +91,8 @@ For the band DAC the steps are given as shares of the nominal band unit (the mea
 The band DAC does not hold its overlap under this mismatch at any corner. Its worst steps are at the major carries (15 to 16, 7 to 8, 23 to 24), where one wide source takes over from all those below it (the 272-fin source from the other four at 15 to 16). Each binary source is one device at about 1.2 µA a fin with some 38 mV of overdrive, and its gm/Id is 18 /V at tt (operating point of the nominal band deck at band 31, run outside the bench), so 10 mV moves a source by about 18%. At the middle carry the errors of five sources add up to a sigma of about 3.3 band units, against the 0.43 units of margin that a fine range of 1.43 bands leaves. Keeping three sigma inside that margin would take a gm/Id below 1 /V, which no current source reaches, so resizing the sources cannot fix it. A band DAC whose steps are set by ratios, as in the fine DAC, would be needed. Note that the project's mismatch benches give a 272-fin source the same 10 mV as a 1-fin switch. An area-scaled draw would shrink the offsets of the wide sources, and we have not run one.
 
 ## Design failures and fixes
+
+The figures here come from runs of the circuit before each fix, made between revisions 43a0ba9 and c165541 and not kept.
 
 **The band DAC left gaps under mismatch.** Binary PMOS sources, one instance a bit in weak inversion, moved by about 18% a bit at 10 mV, and at the major carries the band step came out up to nine units wide (table above). Band and fine legs of ideal resistors on one follower and one mirror replaced them.
 

@@ -13,9 +13,9 @@ Connect `osc` to `p1` and `oscb` to `n1`. Stage 2 already carries the divider, t
 
 Two inverters square `ref_in` into the clock of two TSPC flops. The first flop's data comes from a small transmission-gate mux. With `inj_en` high it takes the flop's inverted output, so the flop toggles on each rising reference edge. With `inj_en` low it takes the true output, so every edge reloads the same state and the outputs hold still. The dynamic nodes are therefore refreshed every reference period in both modes. `inj_en` enters through two inverters of its own.
 
-The second (twin) flop samples the complement of the same data, so its output is always the inverse of the first. `inj_p` comes from the first flop and `inj_n` from the twin, each through an always-on transmission gate and two tapered inverters (nfin 7, then 28). A TSPC output rises one stage later than it falls, and with both outputs taken from one flop every other flip came about 4 ps late. With two flops each flip has one rising and one falling line, so both flip directions cross at the same time. The twin also carries a dummy copy of the mux and data load that the first flop drives, because without it `inj_n` rose 3.5 ps earlier than it fell. The dummy gates are one 3-fin PMOS and one 2-fin NMOS, each standing for the two gates it copies. A one-off deck with the buffer alone at tt (reference through 1 kOhm, 10 fF on each output, not kept in the project) gave the same crossings with the four separate dummy devices and with the two merged ones, within 0.001 ps: inj_p 67.2 and 68.85 ps after the reference edge and inj_n 68.34 and 65.79 ps, on alternate edges.
+The second (twin) flop samples the complement of the same data, so its output is always the inverse of the first. `inj_p` comes from the first flop and `inj_n` from the twin, each through an always-on transmission gate and two tapered inverters (nfin 7, then 28). A TSPC output rises one stage later than it falls, and with both outputs taken from one flop every other flip came about 4 ps late. With two flops each flip has one rising and one falling line, so both flip directions cross at the same time. The twin also carries a dummy copy of the mux and data load that the first flop drives, because without it `inj_n` rose 3.5 ps earlier than it fell. The dummy gates are one 3-fin PMOS and one 2-fin NMOS, each standing for the two gates it copies. A one-off deck with the buffer alone at tt at revision a8d68ec (reference through 1 kOhm, 10 fF on each output, not kept in the project) gave the same crossings with the four separate dummy devices and with the two merged ones, within 0.001 ps: inj_p 67.2 and 68.85 ps after the reference edge and inj_n 68.34 and 65.79 ps, on alternate edges.
 
-Each TSPC output node floats for the whole 2 ns low phase of the reference, so a weak keeper (nfin 1, l 60n) holds it. A cross-coupled pair (nfin 7) between `inj_p` and `inj_n` pulls their crossings together. The two flip directions now land within about 1 ps of each other at tt, and the delay from `ref_in` to the flip is about 52 ps.
+Each TSPC output node floats for the whole 2 ns low phase of the reference, so a weak keeper (nfin 1, l 60n) holds it. A cross-coupled pair (nfin 7) between `inj_p` and `inj_n` pulls their crossings together. The two flip directions now land within about 1 ps of each other at tt, and the delay from `ref_in` to the flip is about 52 ps (runs at 29ba1c2, before the junction areas and the present CSCS).
 
 ## cscs
 
@@ -25,7 +25,7 @@ CCS charges through two gates in series, and if that RC is a noticeable part of 
 
 ### Sizing at ss
 
-The ring was re-planned at l 60n (see the DCO notes), so CCS and its switches were chosen again. Each column below is a design run of `bench/pdr.py`'s functions at ss, 125 C, with 12 kick phases, the ring tuned to 4.0 GHz with that CSCS, and before the DAC was raised to match the heaviest load. Twelve phases sample the narrow minimum of the PDR coarsely, so these figures only rank the sizes.
+The ring was re-planned at l 60n (see the DCO notes), so CCS and its switches were chosen again. Each column below is a design run of `bench/pdr.py`'s functions for revision 60f051a at ss, 125 C, with 12 kick phases, the ring tuned to 4.0 GHz with that CSCS, and before the DAC was raised to match the heaviest load. Twelve phases sample the narrow minimum of the PDR coarsely, so these figures only rank the sizes.
 
 | CCS, switches (NMOS/PMOS) | 4.0 GHz code | Ppp | PDR min / max | Lock range | Zero offset in the range |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The position of the lock point follows the ratio of switch to capacitor, and Ppp
 
 CCS stays across the ring pair between flips, so it loads the ring all the time, whether injection is enabled or not. This load is the price of the pulling strength. A larger kick and a heavier load both come from the same tracked capacitance, and a resistance that hides the capacitor from the ring also delays its charge. The DCO's tuning curve is therefore always taken with the CSCS attached.
 
-The earlier ring (l 120n, no junctions) lost a quarter of its top to the CSCS, from the top code (band 31, fine 255) of `bench/pdr.py`'s free-running deck:
+The earlier ring (l 120n, no junctions) lost a quarter of its top to the CSCS, from the top code (band 31, fine 255) of `bench/pdr.py`'s free-running deck (runs at 43a0ba9):
 
 | Corner | No CSCS | Switches only (24/12, no CCS) | CCS 20f, switches 12/12 | CCS 20f, switches 24/12 | CCS 22f, switches 28/14 |
 |---|---|---|---|---|---|
@@ -68,17 +68,17 @@ The PDR repeats every 180 degrees, because the two flip directions are the same 
 
 `bench/pdr.py` is a command bench (`common.context(name="pdr")`). It does the following:
 
-1. Finds the band and fine code that put the ring nearest 4.0 GHz, with the CSCS on `p1`/`n1` and three inverter inputs (nfin 2) on each of `p2`/`n2`. It fails when the ring cannot get within 20 MHz.
+1. Finds the band and fine code that put the ring nearest 4.0 GHz, with the CSCS on `p1`/`n1` and exact copies of the first two stages of the divider, the frame counter and the output buffer on `p2` and `n2` (bench/common.py `dco_at_code`). It fails when the ring cannot get within 20 MHz.
 2. Runs the free ring once and then once per kick phase (24 over one cycle, `--phases` to change). Each kick is one rising reference edge through 200 ohms with a 20 ps edge. The shift is read 2 ns after the kick, each kicked edge against the two free-running edges around it, and must have settled within 2 degrees, or the run fails. The free run goes on two cycles longer than the kicked runs, so a late edge still has free edges on both sides.
 3. Prints `ppp_deg`, `pdr_min_deg`, `pdr_max_deg`, `lock_range_ppp_mhz`, `lock_range_mhz`, `lock_center_mhz` and `lock_centre_pct`.
 
 `python3 bench/pdr.py --closed` checks the toggle alone (four enabled edges, then three with `inj_en` low) and then runs 20 reference periods with the ring set 10 MHz above 4.0 GHz. It prints the spread of the ring edge half a period after each reference edge over the last 8 periods (`phase_wander_ps`), the even/odd alternation of that edge, the locked ring frequency, the buffer's power and spur estimates at f_ref and f_ref/2. It fails unless the toggle flips on all four enabled edges and on none of the held ones. The estimates take the f_ref and f_ref/2 harmonics of every ring edge's deviation from a straight line over those 8 periods and apply narrowband PM, so they say nothing about noise.
 
-Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. Every node also gets 1 GΩ to ground (`rshunt`), as in the loop's decks. With the search for 4.0 GHz, a sweep of 24 phases takes about 20 CPU-minutes at tt, and the closed run about 18.
+Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. Every node also gets 1 GΩ to ground (`rshunt`), as in the loop's decks. With the search for 4.0 GHz, a sweep of 24 phases took about 20 CPU-minutes at tt on the old ring (983d5be), and the closed run about 18. The `pdr` bench at ss took 336 and 481 CPU-s in the CI runs of ee3df5a and e74bffc.
 
 ## Results
 
-Present sizes (CCS 16 fF, switches 64/32, drivers 28, twin flop) on the l 60n ring, from `signoff sim signoff/datum_inject.toml pdr --corner C` (24 phases), schematic:
+Present sizes (CCS 16 fF, switches 64/32, drivers 28, twin flop) on the l 60n ring, from `signoff sim signoff/datum_inject.toml pdr --corner C` (24 phases), schematic, at revision d0fefec (ss at -40 C at 78bb21f):
 
 | Corner | Code | f_free | Ppp | PDR min / max | lock_range_mhz | lock_center_mhz | lock_centre_pct | cpu_s |
 |---|---|---|---|---|---|---|---|---|
@@ -87,9 +87,9 @@ Present sizes (CCS 16 fF, switches 64/32, drivers 28, twin flop) on the l 60n ri
 | tt, 0.7 V, 25 C | band 10, fine 144 | 3.9918 GHz | 121.0 deg | -57.3 / 63.7 deg | 84.0 | -2.2 | 52.6% | 506 |
 | ff, 0.735 V, -40 C | band 6, fine 136 | 3.9926 GHz | 127.1 deg | -64.6 / 62.5 deg | 88.3 | +0.7 | 49.2% | 498 |
 
-At ss the row `lock_range` (40 MHz) is met with 64.3 MHz, Ppp is above the 70 degrees we aimed for, and a ring at zero offset sits at 72% of the lock range, inside the middle half but close to its upper quarter. The PDR falls through zero at about 198 and 18 degrees of ring phase at ss, 125 C. Cold, the same corner pulls much harder, so 125 C is the end that sets the row. The closed run (`--closed`) has not been repeated on the new ring, so the table below still describes the old one.
+These runs predate the shared DAC path and the stage-2 input copies of c165541. On the present design the CI run of e74bffc gave a lock range of 64.0 MHz at ss, 125 C, with zero offset at 73.1% of it (`pdr` bench, README). In the runs above the row `lock_range` (40 MHz) is met at ss with 64.3 MHz, Ppp is above the 70 degrees we aimed for, and a ring at zero offset sits at 72% of the lock range, inside the middle half but close to its upper quarter. The PDR falls through zero at about 198 and 18 degrees of ring phase at ss, 125 C. Cold, the same corner pulls much harder, so 125 C is the end that sets the row. The closed run (`--closed`) has not been repeated on the new ring, so the table below still describes the old one.
 
-Before the re-plan (CCS 22 fF, switches 28/14, l 120n ring, no junction areas), schematic:
+Before the re-plan (CCS 22 fF, switches 28/14, l 120n ring, no junction areas), schematic, runs at 983d5be:
 
 | Run | Corner | Code | f_free | Ppp | PDR min / max | Lock range | Centre |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +97,7 @@ Before the re-plan (CCS 22 fF, switches 28/14, l 120n ring, no junction areas), 
 | `bench/pdr.py --phases 24 --codes 28,138`, DCO widened by an ideal 180 µA into `vring` | ss | band 28, fine 138 | 4.0000 GHz | 66.2 deg | -6.1 / 60.1 deg | 46.0 MHz | -18.8 MHz |
 | `bench/pdr.py` (real DCO) | ss | none | fails, 4.0 GHz out of reach | | | | |
 
-`bench/pdr.py --closed` at tt on the old ring (9.9 MHz above 4.0 GHz in its short tuning run, band 30, fine 204):
+`bench/pdr.py --closed` at tt on the old ring (9.9 MHz above 4.0 GHz in its short tuning run, band 30, fine 204), at 983d5be:
 
 | Figure | Value |
 |---|---|
@@ -110,7 +110,7 @@ Before the re-plan (CCS 22 fF, switches 28/14, l 120n ring, no junction areas), 
 
 The edge half a period after each reference edge still crept by about 0.5 ps a period at the end of that run, because the old DCO's bias filter (100 kΩ and 1 pF) was still settling.
 
-Earlier sizes, for comparison (schematic, single toggle flop):
+Earlier sizes, for comparison (schematic, single toggle flop, runs at 43a0ba9):
 
 | Sizes | Run | Corner | Ppp | Lock range | Centre |
 |---|---|---|---|---|---|
@@ -124,6 +124,8 @@ Earlier sizes, for comparison (schematic, single toggle flop):
 Eight phases are too coarse at ss, where the PDR's minimum is narrow. The same circuit gave 74.6 and 57.7 degrees from two eight-point runs whose samples fell 9 degrees apart, so only 24-point figures count.
 
 ## Design failures
+
+The figures here come from runs of the circuit before each fix, made between revisions 43a0ba9 and d0fefec and not kept.
 
 **A 1 fF CCS stopped the ring.** On an early small ring (l 40n, a few fins), 1 fF with one-fin switches was already a strong kick, and some kick phases left the ring latched. The ring has since grown to about 60 fF a node, and CCS was scaled to match.
 
@@ -141,7 +143,7 @@ Eight phases are too coarse at ss, where the PDR's minimum is narrow. The same c
 
 ## Open points
 
-- At ss a ring at zero offset sits at 72% of the lock range, so the margin to the upper quarter is small. Wider switches move it further down at the cost of load (the sizing table), and the DCO would then need more current again.
-- The falling branches stay clear of the slope of -2 at which lock turns into a two-period cycle: their steepest sampled segment is about -1.2 at ff and tt.
+- At ss a ring at zero offset sits at 72% of the lock range (73.1% in the CI run of e74bffc), so the margin to the upper quarter is small. Wider switches move it further down at the cost of load (the sizing table), and the DCO would then need more current again.
+- The falling branches stay clear of the slope of -2 at which lock turns into a two-period cycle: their steepest sampled segment is about -1.2 at ff and tt (runs at d0fefec).
 - tt and ff at their other temperatures and mismatch have not been run for the PDR. The closed injection run and the spur at zero offset have not been repeated on the new ring.
 - The CSCS loads stage 1 with 16 fF and 96 switch fins, so the DCO's tuning curve must always be taken with it (`bench/dco.py` does).

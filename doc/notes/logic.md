@@ -24,7 +24,7 @@ The loop logic drives the DCO's band and fine DACs, the trim DAC, the PFD dither
 
 ## Ports
 
-The port list is the agreed one. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 73 input bits and 70 output bits. The trim's width is the top's one parameter, `TRIM_WIDTH` (8), which the sequencer, the trim loop and the register block take from it.
+The port list is the agreed one. The order below is the order d_cosim maps, inputs first, and each bus is listed MSB first, which is also the bit order the Icarus shim uses. That makes 74 input bits and 70 output bits. The trim's width is the top's one parameter, `TRIM_WIDTH` (8), which the sequencer, the trim loop and the register block take from it.
 
 | Port | Dir | Width | Domain | Use |
 |---|---|---|---|---|
@@ -35,6 +35,7 @@ The port list is the agreed one. The order below is the order d_cosim maps, inpu
 | `early` | in | 1 | fb_clk | PFD bit, 1 when the reference leads the feedback |
 | `dec` | in | 1 | fb_clk | PWC decision, 1 when EN is wider than the free pulse |
 | `late` | in | 1 | fb_clk | PFD bit, 1 when the feedback edge trails the reference edge by more than the PFD's late window |
+| `ahead` | in | 1 | fb_clk | PFD bit, 1 when the feedback edge leads the reference edge by more than the PFD's ahead window |
 | `start_track` | in | 1 | static | bring-up strap, from reset straight to TRACK on the preset codes |
 | `preset_nsel` | in | 2 | static | reset value of the N register |
 | `preset_band` | in | 5 | static | reset value of the band |
@@ -119,7 +120,7 @@ For example, with 4.0 GHz at band 20, fine 128 and 160 fine steps a band, the tr
 
 | Item | Value |
 |---|---|
-| lead before each write | 6 periods (the relearn toggle below) |
+| lead before each write | 6 periods (time for the relearn toggle of a rise, below) |
 | each band on the way down | 40 periods |
 | settling after each trial's write | 16 periods |
 | counting window | 256 periods |
@@ -127,7 +128,7 @@ For example, with 4.0 GHz at band 20, fine 128 and 160 fine steps a band, the tr
 | each extra write on the way down | 46 periods |
 | whole search | 1390 to 1896 periods (at most 11 extra writes), 5.6 to 7.6 µs |
 
-Every write comes 6 periods after a toggle of `relearn` to the LOR detector, with `relearn_up` telling whether the band rises, and the result comes with a toggle too. The detector then restarts its learning from k = 2, and keeps a slow ring's k = 1 when the band falls (see Loss of reference). A search runs at every fresh start of ACQUIRE that has never completed, and after the frequency check on a return to ACQUIRE whenever that check picks the first gear. A restart or HOLD stops it where it is, and the codes of its last trial are kept. When ACQUIRE starts again the search starts from the top bit.
+Every write comes with a toggle of `relearn` to the LOR detector, and `relearn_up` tells whether the band rises. A rise is announced 6 periods ahead of its write, a fall (the result included) at the write itself. The detector then restarts its learning from k = 2, and keeps a slow ring's k = 1 when the band falls (see Loss of reference). A search runs at every fresh start of ACQUIRE that has never completed, and after the frequency check on a return to ACQUIRE whenever that check picks the first gear. A restart or HOLD stops it where it is, and the codes of its last trial are kept. When ACQUIRE starts again the search starts from the top bit.
 
 ### Returning to ACQUIRE
 
@@ -159,24 +160,35 @@ Writes come from `apb_registers` as one `load` pulse at a frame boundary (`frame
 
 ## Slip checks
 
-`slip_detector` has only `early`, `late`, the decisions and the reference count to work with.
+`slip_detector` has only the PFD's three bits (`ahead`, `early`, `late`), the decisions and the reference count to work with.
 
 The long check counts reference edges against `fb_clk` periods. `ref_count_sync` reads the reference's 2-bit Gray count through two flops and gives the number of edges a period. Its first count after reset only sets the starting point, and the check waits for it, because the reference may have run while `fb_clk` was held in reset. The drift (edges less periods) restarts at every state change and every 256 periods, and a drift of 2 is flagged after 8 more periods unless HOLD has begun.
 
-The short check runs in TRACK while the FTL runs. The PFD's two bits place the feedback edge in one of three zones: before the reference (`early` 0), within the late window behind it (`early` 1, `late` 0) or past the window (`late` 1). The check first learns the zone from 32 periods of the same pair of bits. If they are not steady, it keeps trying and the zone check stays off. Once learned, 8 periods in a row in any other zone are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
+The short check runs in TRACK while the FTL runs. The PFD gives a window of about half an output cycle on each side of the reference, and its three bits, all taken from the same feedback edge, place that edge in one of four zones.
 
-The PFD's window W is measured on the schematic at 200 to 220 ps (tt), 280 to 300 ps (ss) and 140 to 160 ps (ff) (bench/pfd.sp, doc/notes/pwc.md). The zones work when the locked feedback edge sits inside the window, so that a slip of one cycle either way leaves it. That is what the logic bench's model does, where the edge trails the reference by a set distance and W is the tt figure of 220 ps.
+| Zone | `ahead` | `early` | `late` | Feedback edge |
+|---|---|---|---|---|
+| far ahead | 1 | 0 | 0 | leads the reference by more than the ahead window Wa |
+| ahead | 0 | 0 | 0 | leads by less than Wa |
+| behind | 0 | 1 | 0 | trails by less than the late window Wl |
+| far behind | 0 | 1 | 1 | trails by more than Wl |
 
-On transistors it is not where the edge sits. ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip. In the loop bench's transistor runs `fb_clk` locked 9 to 11 ps (tt) and 24 to 25 ps (ff) ahead of the reference, so `early` reads 0 at lock there. From there a retarding slip is seen (the edge crosses to `early` 1), but a slip that advances the ring keeps `early` at 0 and `late` at 0 and is not seen. At ss the edge locked 25 to 27 ps behind the reference, inside the window, where both directions are seen. A window that straddles the lock point from both sides, with a third threshold about half a cycle ahead of the reference and `late` brought to about half a cycle behind it, would close the gap at every corner. It is not built (signoff/pending, r2-2).
+`late` decides first and `ahead` second, so a pattern that no single edge gives (`ahead` with `early`, say) still names one zone. The check learns the zone over 32 periods. If every period gave the same zone, that zone is learnt. If the periods gave only the two inner zones, both are learnt together, because an edge locked within a few picoseconds of the reference makes `early` toggle from period to period, and the check must still run there. Any other mix is not steady, so the check keeps trying and the zone check stays off. Once learnt, 8 periods in a row outside the learnt zone are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
 
-| Slip | Seen by | Within |
-|---|---|---|
-| ring gains one or more output cycles (feedback edge moves to the reference's other side) | zone check, `early` | about 9 periods |
-| ring loses one or more output cycles (feedback edge moves past the window) | zone check, `late` | about 9 periods |
-| ring loses cycles and the PWC decisions then keep one sign (the injected edge has left EN's middle) | decision run, only once locked | 32 decisions, about 70 to 90 periods |
-| a drift of 2 reference edges in a window (a lost or a far-off ring) | long check | 8 periods after the drift |
+ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip, so the locked edge sits a little to one side of the reference. In the loop bench's transistor runs (review CI run of revision 7dbea8e) `fb_clk` locked 9 to 11 ps ahead of the reference at tt, 24 to 25 ps ahead at ff and 25 to 27 ps behind at ss. A slip of one output cycle T moves a lock lag L to L − T (an advance) or L + T (a retard). The edge leaves the window when L − T < −Wa and L + T > Wl, and the learnt zone is one of the inner two when |L| is below both windows. With |L| up to 26 ps and T = 222 ps at 4.5 GHz, both windows must therefore lie between 26 and 196 ps at every corner, and we ask the PFD for 40 to 182 ps to keep some margin on each side. The logic bench takes 120 ps for both, near what `pfd_bb` aims for at tt. The windows the PFD gives on the schematic are in the PWC notes.
 
-Injection holds the ring's phase and nothing moves the divider back, so after a slip the feedback edge stays in its new zone. The check learns that zone afresh after the realignment, and lock is earned again there. From the zone past the window a further retard is not seen by the zone check, since `late` stays 1, and only the decision run is left to catch it. A return into the window is seen as usual.
+For example, at tt (L = −10 ps, windows of 120 ps) the edge learns the zone "ahead". One cycle gained at 4.0 GHz puts it 260 ps ahead, past Wa, and one cycle lost puts it 240 ps behind, past Wl. At ss (L = +26 ps) it learns "behind", and the same slips put it 224 ps ahead or 276 ps behind. Under the old three zones (no `ahead`) the advance from tt or ff left both bits as they were, and only a retard was seen.
+
+| Slip | From a lock point | Seen by | Within (logic bench) |
+|---|---|---|---|
+| ring gains one to four output cycles | ahead of the reference (tt, ff) or behind it (ss) | zone check, `ahead` | 9.2 to 9.4 periods |
+| ring loses one to four output cycles | ahead of the reference or behind it | zone check, `late` | 9.6 to 9.8 periods |
+| ring loses cycles and the PWC decisions then keep one sign (the injected edge has left EN's middle) | either | decision run, only once locked | 32 decisions, about 70 to 90 periods |
+| a drift of 2 reference edges in a window (a lost or a far-off ring) | either | long check | 8 periods after the drift |
+
+The periods run from the start of the slip to `lock` low, in the logic bench's slip cases (model + RTL, logic bench on revision f8fb689 with this change), at all three lock lags.
+
+Injection holds the ring's phase and nothing moves the divider back, so after a slip the feedback edge stays in its new zone. The check learns that zone afresh after the realignment, and lock is earned again there. From a far zone a further slip the same way leaves the bits as they are, so the zone check does not see it and only the decision run is left. A slip back into the window is seen as usual. A slip of more than half a reference period (8 output cycles at N = 16) pairs the edge with the neighbouring reference edge and reads as a slip the other way, which is still a slip.
 
 ## Loop filter
 
@@ -200,7 +212,7 @@ In TRACK each valid decision moves the integral by Kf. A decision of 1 means the
 
 ## Loop-gain calibration
 
-The bandwidth of the PI loop is f_c = Kp·Kdco/(2π·a·f_out) with K_bb = 1/a from the dither. Kdco (0.27 to 0.43 MHz a step) and a (2.35 to 3.89 ps) move together over corners and would spread f_c about 2.1 to 1. We measure Kdco/a in the last gear and scale Kp and Ki so that the loop sees its nominal value.
+The bandwidth of the PI loop is f_c = Kp·Kdco/(2π·a·f_out) with K_bb = 1/a from the dither. Kdco (0.27 to 0.43 MHz a step) and a (2.35 to 3.89 ps) move together over corners and would spread f_c about 2.1 to 1. Those are the first landing's figures (revision ebe0201). On the present design the model bench measured Kdco of 0.46 to 0.95 MHz a step and a of 2.58 to 4.18 ps in the CI run of e74bffc, so Kdco/a spreads 3.3 to 1. We measure Kdco/a in the last gear and scale Kp and Ki so that the loop sees its nominal value.
 
 Write g = Kdco/(f_out·f_ref) for the move of the feedback edge per fine step and reference period (0.5 ps at 0.5 MHz a step and 4 GHz). Then f_c = Kp·(g/a)·f_ref/(2π), so holding g/a holds f_c at every N. Kp = 19/64 was sized for Kdco = 0.5 MHz and a = 3 ps, so the nominal is (g/a)₀ = 1/6 and f_c = 1.97 MHz.
 
@@ -212,7 +224,7 @@ C = Σ (2·early − 1)·w = η·(g/a)·A·M·Σw²/(2P+1) = η·(g/a)·57 660,
 
 where η (about 0.87) is what the detector's latency and the dither's eight levels leave of the ideal correlation. The factor is gain = 256·TARGET/C with TARGET = 8400, which sets gain = 256 at the nominal g/a with η = 0.874. The division is done one quotient bit a period, and C is floored at TARGET/4, so the gain runs from 0.25 to 4.0. The gain is kept through HOLD and later passes, and every pass through the last gear measures it again. It is readable as GAIN_CAL (status `gain_factor`, 256 = 1.0).
 
-The whole calibration takes one settling wave period, 1023 periods of correlation and 10 periods of division, 4.2 µs in all. The testbench's behavioural loop at five pairs of Kdco and a gave the table below, so f_c lands within −2% and +3% of 1.97 MHz in that model, a spread of 1.05 to 1. Before the band search the same five pairs gave −4% to +9%, with the largest error at the slow corner, so the spread depends on where ACQUIRE's gears happen to start and the table is one sample of it.
+The whole calibration takes one settling wave period, 1023 periods of correlation and 10 periods of division, 4.2 µs in all. The testbench's behavioural loop at five pairs of Kdco and a gave the table below (tests/rtl/tb_logic.sv, in the runs of the Results section), so f_c lands within −2% and +3% of 1.97 MHz in that model, a spread of 1.05 to 1. Before the band search (at ebe0201) the same five pairs gave −4% to +9%, with the largest error at the slow corner, so the spread depends on where ACQUIRE's gears happen to start and the table is one sample of it.
 
 | Kdco (MHz a step), a (ps) | Gain expected, 256·(1/6)/(g/a) | Gain measured | Error |
 |---|---|---|---|
@@ -230,7 +242,7 @@ At the slow corner the triangle spans only about 2.4 dither steps, so the eight 
 
 Every 32 frames `align` stays low for one more period. Slot 0 then moves to the other reference period, whose rising edge flips the CSCS the other way, so the FTL sees both flip directions for equal numbers of frames and averages any asymmetry between them.
 
-In TRACK a burst of 8 trim-mode frames comes every 128 frames, with the FTL paused. Their decisions go to the trim loop in its fine gear (1/8 code each), which follows an offset that moves with supply or temperature after lock at about 0.85 codes a µs. The burst is centred on an idle period, so each flip direction loses four FTL frames. With the burst at the end of one direction, the testbench's loop settled 3.5 steps off under a 3 ps asymmetry.
+In TRACK a burst of 8 trim-mode frames comes every 128 frames, with the FTL paused. Their decisions go to the trim loop in its fine gear (1/8 code each), which follows an offset that moves with supply or temperature after lock at about 0.85 codes a µs. The burst is centred on an idle period, so each flip direction loses four FTL frames. With the burst at the end of one direction, the testbench's loop settled 3.5 steps off under a 3 ps asymmetry (at ebe0201).
 
 The trim accumulator is signed, with `TRIM_WIDTH` (8) integer and 3 fraction bits, and the code is two's complement from −128 to +127. A decision of 1 raises the trim, because a higher code makes a 1 less likely. A reversal is a decision that differs from the one before it. TRIM runs the trim loop through three gears, starting afresh from code 0 at every entry, whatever the trim was before.
 
@@ -248,7 +260,7 @@ A first-order modulator adds the fraction's carry to the integer once a frame. T
 
 ### Trim time and budget
 
-From the first trial to the exit takes 21 decisions at worst (8 searching, 2 coarse and 11 fine), over every offset inside the reach in steps of 1/8 code with a noiseless comparator (tests/rtl/tb_logic.sv, `trim_exit_over_the_range`). With the decision dropped after the state change and the idle periods of the frame schedule, TRIM lasts 45 periods (0.18 µs, about 22 frames) at worst. That figure comes from a sweep of `trim_loop` and `pwc_frame` in Icarus over offsets from −128 to +127 codes in steps of 1/64 code, entered at 16 phases of the frame schedule (a development run, not a project bench), and the model's cold starts at ±112 codes took 44 periods (model notes). With ±0.5 code of uniform noise on every decision the same sweep gave 94 periods at worst.
+From the first trial to the exit takes 21 decisions at worst (8 searching, 2 coarse and 11 fine), over every offset inside the reach in steps of 1/8 code with a noiseless comparator (tests/rtl/tb_logic.sv, `trim_exit_over_the_range`). With the decision dropped after the state change and the idle periods of the frame schedule, TRIM lasts 45 periods (0.18 µs, about 22 frames) at worst. That figure comes from a sweep of `trim_loop` and `pwc_frame` in Icarus over offsets from −128 to +127 codes in steps of 1/64 code, entered at 16 phases of the frame schedule (a development run at c165541, whose trim logic is the present one, not a project bench), and the model's cold starts at ±112 codes took 44 periods (model notes). With ±0.5 code of uniform noise on every decision the same sweep gave 94 periods at worst.
 
 The budget allows for the search, a coarse walk over an eighth of the codes (16 codes at 8 bits, for a search thrown off as above) and 40 frames of the fine gear, at two periods a frame:
 
@@ -270,13 +282,13 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | `dec` to the fine code | sampled where `align` rises, code 1 later |
 | reference edge to `ref_step` | 3 (two synchroniser flops and the difference) |
 | long slip, drift of 2 to ACQUIRE | 9 |
-| short slip, change of zone (`early` or `late`) to `lock` low | 9 |
+| short slip, change of zone (`ahead`, `early` or `late`) to `lock` low | 9 |
 | `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
 | `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
 | start of ACQUIRE's first gear to the first band trial | 6 |
 | band search, start to the chosen band | 1390 to 1896 |
 | TRIM, entry to TRACK | 45 at worst with a noiseless comparator (budget 160) |
-| `relearn` toggle to the LOR detector | 3 `div16_clk` edges, ahead of every band write |
+| `relearn` toggle to the LOR detector | 3 `div16_clk` edges, sent 6 periods ahead of a band write that raises the ring and with one that lowers it |
 | register write to `load` | two `fb_clk` flops, then the next frame boundary (up to 3 periods) |
 | `load` with a new N to `nsel` and ACQUIRE | the next frame boundary (up to 3 periods) |
 | TRACK entry to `lock` | 256 at least, one clean window |
@@ -295,7 +307,7 @@ iverilog -g2012 -s datum_inject_logic -o datum_inject_logic.vvp rtl/*.sv
 .model to_analog dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 input_load=1f t_rise=10p t_fall=10p)
 ```
 
-The instance lists the 73 input bits, then the 70 output bits, each bus MSB first (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp have the full lines, with the 8-bit trim). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
+The instance lists the 74 input bits, then the 70 output bits, each bus MSB first (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp have the full lines, with the 8-bit trim). The shim takes the first root module it finds, so `-s datum_inject_logic` names the root and a testbench is never compiled into the VVP file.
 
 A domain whose clock never ticks and whose reset never falls keeps unknown flops in simulation, and an unknown `lor` or register load spreads into the loop. Decks that leave the LOR detector and the registers idle therefore give `div16_clk` and `pclk` one edge while `rst_n` is low (bench/loop.py, bench/cosim_smoke.sp and bench/behavioural/logic_cosim.sp do). The slip check needs the reference, so these decks feed `ref_clk` from the reference buffer's input.
 
@@ -309,9 +321,26 @@ When every div16 cycle is well over a reference period long, a late sample of an
 
 ### Band search steps
 
-The learned k suits only the ring it was learned on. When the band search raises a ring that had k = 1 to one faster than the reference over 16, a cycle with no edge is normal there, so the detector would flag a live reference. We saw this in the logic bench's ftl_rail_high case before `relearn` existed. The search put the ring on band 16 (3.43 GHz, k = 1), then raised it to band 24 (4.07 GHz), and `lor` rose. HOLD froze the ring there, the learning stood still while `lor` was up, and `lor` never cleared, so the part sat in HOLD for good. Two changes close this. The step count now runs while `lor` is up (above), so such a flag clears again. And `band_search` toggles `relearn` 6 `fb_clk` periods before every band write (the toggle reaches the detector in 3 `div16_clk` edges), after which the detector starts a fresh window with k = 2. A rise (`relearn_up` high) also drops the slow verdict. At k = 2 only two empty cycles in a row flag, which no ring below 8 GHz gives with a live reference.
+The learned k suits only the ring it was learned on. When the band search raises a ring that had k = 1 to one faster than the reference over 16, a cycle with no edge is normal there, so the detector would flag a live reference. We saw this in the logic bench's ftl_rail_high case before `relearn` existed (the first band search, f40df76). The search put the ring on band 16 (3.43 GHz, k = 1), then raised it to band 24 (4.07 GHz), and `lor` rose. HOLD froze the ring there, the learning stood still while `lor` was up, and `lor` never cleared, so the part sat in HOLD for good. Two changes close this. The step count now runs while `lor` is up (above), so such a flag clears again. And `band_search` toggles `relearn` 6 `fb_clk` periods before every band write that raises the ring (the toggle reaches the detector in 3 `div16_clk` edges), after which the detector starts a fresh window with k = 2. A rise (`relearn_up` high) also drops the slow verdict. At k = 2 only two empty cycles in a row flag, which no ring below 8 GHz gives with a live reference. A write that lowers the ring toggles `relearn` as it writes (see N writes below).
 
-k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. With the search jumping straight from trial to trial, the step from band 16 (3.62 GHz) to band 8 (2.99 GHz) on the way to 3.5 GHz at N = 14 left the detector at k = 2 on a ring where that takes up to 4.3 periods, and the logic bench's search_step_low case measured up to 4.11 periods for deaths 12 periods after the step. The search therefore goes down at most two bands a write and holds each band for 40 periods. A fall keeps the slow verdict, so once a ring is slow it stays at k = 1 all the way down. A ring that is not slow (above 3.56 GHz) falls by two bands to no less than about 3.2 GHz, where k = 2 still flags within 4 periods, and in the 40 periods there the half-window verdict comes if that ring is slow. Two bands is about 5% of the frequency near 3.5 GHz in the logic bench's DCO and about 7% on the re-planned DCO at tt (bands about 120 MHz apart there), so the 10% from 3.56 down to 3.2 GHz is not crossed in one write. The descent adds up to 11 writes, 2.0 µs, to a search.
+k = 2 is too long for a ring below 3.2 GHz, where the worst latency (4 T16 − T) passes 4 periods, until the half-window verdict gives k = 1 about 40 periods later. With the search jumping straight from trial to trial, the step from band 16 (3.62 GHz) to band 8 (2.99 GHz) on the way to 3.5 GHz at N = 14 left the detector at k = 2 on a ring where that takes up to 4.3 periods, and the logic bench's search_step_low case measured up to 4.11 periods for deaths 12 periods after the step (at 1585a63). The search therefore goes down at most two bands a write and holds each band for 40 periods. A fall keeps the slow verdict, so once a ring is slow it stays at k = 1 all the way down. A ring that is not slow (above 3.56 GHz) falls by two bands to no less than about 3.2 GHz, where k = 2 still flags within 4 periods, and in the 40 periods there the half-window verdict comes if that ring is slow. Two bands is about 5% of the frequency near 3.5 GHz in the logic bench's DCO and about 7% on the re-planned DCO at tt (bands about 120 MHz apart there), so the 10% from 3.56 down to 3.2 GHz is not crossed in one write. The descent adds up to 11 writes, 2.0 µs, to a search.
+
+### N writes
+
+A new N restarts ACQUIRE, and the band search then moves the ring to the new target. From N = 18 to N = 14 the ring goes down from 4.5 to 3.5 GHz, and k learnt at 4.5 GHz (3) would take up to 4.7 periods on a ring at 3.5 GHz (L2-8). The search's relearn handles this, provided it comes with the write that lowers the ring. Announced 6 periods ahead, as every write once was, it let the detector learn a gap of 2 from the faster ring in those periods and carry k = 3 onto the slower one. On the logic bench's DCO the step from band 22 (4.11 GHz, where a gap of 2 is normal) to band 20 (3.95 GHz) then gave a flag after up to 5 T16 − T = 4.06 periods. A fall now toggles `relearn` as it writes, so the detector learns only from the new ring. The toggle takes 3 `div16_clk` edges to arrive, and a reference that dies in between is flagged at k = 2 once it does, since the toggle resets the gap limit but not the count of quiet cycles.
+
+The logic bench kills the reference 4, 8, 16, 32, 48 and 64 periods after `nsel` changes, and 2, 8, 16 and 32 periods after the ring first runs below 4.0 GHz, from a part locked at N = 18 with `start_track` (ACQUIRE never completed, so the search starts at once). From a part locked at N = 18 by a cold start, ACQUIRE first measures the ring for a window and holds it at 4.5 GHz, and the bench kills the reference 4 and 64 periods after the write and 2 periods after the ring falls below 4.0 GHz. Model + RTL, logic bench on revision f8fb689 with this change:
+
+| Case | Ring when the reference dies | k | Worst latency |
+|---|---|---|---|
+| lor_n_write_start_track, 4 to 64 periods after the write | 4.50 to 4.11 GHz, bands 26 to 22 | 2 or 3 | 3.80 periods (48 periods after the write, 4.11 GHz, k = 3) |
+| lor_n_write_start_track, 2 to 32 periods after the fall below 4 GHz | 3.95 GHz, band 20 | 2 or 3 | 2.87 periods |
+| lor_n_write_cold_start, 4 and 64 periods after the write | 4.50 GHz, band 26 | 3 | 3.34 periods |
+| lor_n_write_cold_start, 2 periods after the fall below 4 GHz | 3.95 GHz, band 20 | 2 | 2.83 periods |
+
+k is read as the reference dies, so a k of 3 on band 20 is the one learnt above 4 GHz that the write's toggle has not yet replaced.
+
+These points pass with the old relearn timing too, because k = 3 reaches band 20 only when a gap of 2 falls into the few cycles between the early toggle and the write, and the latency then passes 4 periods only for some death phases. The miss was found by a development run (not a project bench) that killed the reference at every period from 1 to 320 after the write, from the start_track lock, each time from a fresh reset: with the early toggle one death of 320, 87 periods after the write, took 4.057 periods (3.95 GHz, band 20, k = 3), and the next worst took 3.806. With the toggle at the write the same sweep gave no miss, and 3.815 periods at worst (4.11 GHz, just before the write to band 20). The RTL testbench checks the toggle's timing on every write of the search (`band_search_finds_band`).
 
 ### Latency
 
@@ -332,7 +361,7 @@ A ring preset below the floor leaves it with the band search's first trial (band
 
 ### Timing exception
 
-`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path through the `ref_sample` nets to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. In a trial synthesis with Yosys and the kit's slow LVT cells, read by OpenSTA with no placement, the constraint found both sample nets and their paths took 85 ps. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
+`ref_sample` is the only flop between `ref_clk` and `div16_clk` logic, and it may go metastable. A second flop would add a div16 cycle, which at N = 18 gives 4.3 periods. We keep the one flop and give it most of a cycle to settle instead. flow/datum_inject_logic.sdc declares the four clocks asynchronous and holds every path through the `ref_sample` nets to 500 ps, so at the 2.0 ns target at least 1.5 ns of each cycle is left for resolution. In a trial synthesis with Yosys and the kit's slow LVT cells at revision c4d66b6, read by OpenSTA with no placement, the constraint found both sample nets and their paths took 85 ps. The Gray code changes one bit per edge, so a sample that resolves either way reads the old or the new count, and the move is seen one cycle late at worst.
 
 ## Clock switch
 
@@ -374,7 +403,9 @@ bench/logic.py is the sign-off bench `logic`. It compiles bench/logic_bench.sv w
 
 The closed loop is the model top, `datum_inject_model` with `OWN_CASE` at 0 (see the model notes), so the bench holds no block connection of its own. The cases drive the reset, straps, APB and reference through the top's names and use its `stop_reference`, `drift_codes` and `slip` hooks. The detector harness is separate and wires its own divider, Gray count, LOR detector and clock switch.
 
-The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 16 ps against a 0.85 ps trim step, so 4 sigma is 75 codes. These two (`OFFSET_SIGMA` and `TRIM_STEP` in bench/logic.py) stand for the PWC at ss and follow the `pwc_offset` bench once it reports its own figures. The PDR is −40° · sin(2φ), with lock points half a cycle apart. The PFD's late window is 220 ps, the model bench's figure at tt. With a 20 ps flip delay, a feedback edge one cycle late then passes the window at every N (242 ps at 4.5 GHz).
+The block models take round numbers near the first landing's tt figures, and no corner: Kdco 0.5 MHz a step, 160 fine steps a band and 4.0 GHz at band 20, fine 128, so the bands span 2.34 to 4.94 GHz. The comparator's offset sigma is 8.18 ps against a 0.689 ps trim step, so 4 sigma is 47.5 codes. These two (`OFFSET_SIGMA` and `TRIM_STEP` in bench/logic.py) stand for the PWC at ss and come from the `pwc_offset` bench. The PDR is −40° · sin(2φ), with lock points half a cycle apart, and the flip comes 20 ps after the reference. Both PFD windows are 120 ps, and the divider's delay is 0 except in the slip cases.
+
+The slip cases place the locked feedback edge where the transistor runs put it, 10 ps ahead of the reference (`lead10`, as at tt), 25 ps ahead (`lead25`, ff) and 26 ps behind (`lag26`, ss). With `start_track` on the locked codes, injection holds the ring edge that the divider counts at the flip, 20 ps after the reference, when the ring starts at phase 0. A lag of 26 ps then takes a divider delay of 6 ps. For a lead the ring starts at 0.92 of a cycle, so that the counted edge is the one a ring cycle before the flip, and the divider's delay (220 and 205 ps) carries it to the lead. Each case starts with the trim on the comparator's offset, as TRIM would leave it, so that the FTL does not hold the ring a few MHz off while the trim frames walk the offset out, which moves the edge by 3 ps or more. The model measures the lag as the median of the last 16 feedback edges against their reference edges.
 
 | Case | What it does | Passes when |
 |---|---|---|
@@ -387,14 +418,16 @@ The block models take round numbers near the first landing's tt figures, and no 
 | dead_reference | reference stopped in ACQUIRE while it is the selected output, then restarted | HOLD, `ref_dead` and `sel_pll` up and down once each |
 | register_map | reset values, read-back, a write issued while another is in flight, a write to STATUS, LIVE against the outputs, bypass set and cleared while locked, then a CODES write with trim −100 | every value as in the map, the second write waits, the output goes to the reference and back to the ring with TRACK held, the whole trim field reads back from CODES and LIVE |
 | register_writes | locked at N = 16 on band 16, fine 80 with the trim preset on the offset, writes to KP, KF, GEARS and CODES with the last `pclk` edge at 16 phases of `fb_clk`, the CODES writes swapping between band 16, fine F and band 15, fine F + 160 and carrying the trim's code | every write applied, band times 160 plus fine never steps by more than 5 codes from one `fb_clk` cycle to the next, lock and TRACK held, read-back and STATUS right |
-| cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±64 ps (4 sigma) | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
-| trim_past_rail | offset of 128 codes (108.8 ps), one code past what +127 cancels | CAL_FAIL, trim at its rail, no unknown output, still in TRIM, `lock` never asserted, output on the reference |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | cold start two bands low with offsets of 5 ps and ±32.7 ps (4 sigma) | lock within 25 µs, no CAL_FAIL, trim within 2 codes of the offset |
+| trim_past_rail | offset of 128 codes (88.2 ps), one code past what +127 cancels | CAL_FAIL, trim at its rail, no unknown output, still in TRIM, `lock` never asserted, output on the reference |
 | ftl_rail_low, ftl_rail_high | locked, then the free ring moved 200 MHz so the FTL runs into a fine rail | loss of lock, no fine wrap, lock again, no CAL_FAIL |
 | band_rail | N = 18 with the top band 200 MHz short | CAL_FAIL, no fine wrap |
 | n_change | locked at N = 16, CONTROL written to N = 14 | ACQUIRE, lock at N = 14, no CAL_FAIL |
 | outage_acquire | reference stopped 2 µs into ACQUIRE for 2 µs | HOLD, lock afterwards, no CAL_FAIL |
 | outage_drift_hold | reference stopped in TRACK, ring moved 40 MHz during HOLD | HOLD, lock afterwards, no CAL_FAIL |
-| slip_advance_1 to 4, slip_retard_1 to 4 | locked, ring moved by one to four output cycles either way, in kicks of 0.4 cycles 10 ps apart | lock drops, lock again, fine within 16 codes |
+| lor_n_write_start_track | locked at N = 18 with `start_track`, CONTROL written to N = 14, reference stopped 4, 8, 16, 32, 48 and 64 periods after `nsel` changes and 2, 8, 16 and 32 periods after the ring first runs below 4.0 GHz, each from reset | lock at N = 18, `lor` within 4 periods each time, no CAL_FAIL |
+| lor_n_write_cold_start | the same from a cold start at N = 18 (ACQUIRE completed), reference stopped 4 and 64 periods after the write and 2 periods after the ring runs below 4.0 GHz | as lor_n_write_start_track |
+| slip_advance_C_L, slip_retard_C_L | C = 1 to 4, L = lead10, lead25, lag26 (24 cases): locked at the lag L, ring moved by C output cycles either way, in kicks of 0.4 cycles 10 ps apart | lag within 3 ps of L, lock drops, lock again, the lag moved by C ring cycles within 3 ps, no CAL_FAIL, fine within 16 codes |
 
 A CODES write carries the trim's code but not the fraction of its accumulator. With the trim still walking in TRACK's trim frames, that step of up to a code held the FTL's decisions to one sign for a whole decision run, a short slip, so register_writes starts with the trim where TRIM would have left it.
 
@@ -402,7 +435,7 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 
 ### Logic bench results
 
-`signoff sim signoff/datum_inject.toml logic` on the logic with the 8-bit trim (on top of revision e77d73b), Icarus 13.0, RTL around the block models (no corner, no transistors), 105.8 CPU-seconds for all 27 cases. The LOR latencies are from the first missing reference edge to `lor`.
+`python3 bench/logic.py` (the command of the sign-off bench `logic`) on revision f8fb689 with this change, Icarus 13.0, model + RTL (no corner, no transistors), 118.0 CPU-seconds for all 45 cases. The LOR latencies are from the first missing reference edge to `lor`. The same bench before this change (27 cases) took 91.1 CPU-seconds on the same machine.
 
 | Case | Checks passed | Failed | Figures |
 |---|---|---|---|
@@ -415,22 +448,23 @@ A fine wrap is a jump of more than 128 codes with the band steady for two cycles
 | dead_reference | 6 | 0 | 2.45 periods |
 | register_map | 17 | 0 | the second write waits one `pclk` cycle, trim −100 reads back as 0x9c from CODES and LIVE |
 | register_writes | 8 | 0 | |
-| cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 6, 76 and −75 codes against offsets of 5.9, 75.3 and −75.3 codes |
+| cold_start, trim_plus_4sigma, trim_minus_4sigma | 4 each | 0 | trim 8, 47 and −48 codes against offsets of 7.3, 47.5 and −47.5 codes |
 | trim_past_rail | 7 | 0 | CAL_FAIL set, trim at +127, still in TRIM, no lock, output on the reference |
 | ftl_rail_low, ftl_rail_high | 5 each | 0 | |
 | band_rail | 3 | 0 | CAL_FAIL set |
 | n_change | 5 | 0 | |
+| lor_n_write_start_track | 21 | 0 | 3.80 periods worst (see N writes) |
+| lor_n_write_cold_start | 7 | 0 | 3.34 periods worst |
 | outage_acquire, outage_drift_hold | 5 each | 0 | 3.51 and 2.01 periods |
-| slip_advance_1 to 4 | 5 each | 0 | |
-| slip_retard_1 to 4 | 5 each | 0 | lock drops and comes back, fine within 9 codes of its value before |
+| slip cases at `lead10` | 7 each | 0 | lag −9.66 ps, after the slip −260.4, −510.3, −760.3, −1010.3 ps (advance 1 to 4) and +239.6, +490.1, +740.0, +990.0 ps (retard 1 to 4) |
+| slip cases at `lead25` | 7 each | 0 | lag −24.66 ps, after the slip −275.4 to −1025.3 ps and +224.6 to +975.0 ps |
+| slip cases at `lag26` | 7 each | 0 | lag +26.00 ps, after the slip −224.4 to −974.3 ps and +276.1 to +1026.0 ps |
 
-The bench printed `failures = 0`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`.
-
-The retarding slips are caught by the late window. Without it (a run of the same bench made while the model still let `pfd_late_window_s` be left out, so `late` stayed 0; the entry is now required) every case gave the same check lines as the bench before it used the model top, including the old five misses: lowest_ring's `band_not_raised_yet`, from the old stimulus, and `lock_dropped` in slip_retard_1 to 4. A retarded feedback edge stays on the same side of the reference, and the decision run can't act here, because the model's PWC computes its decision from the ring's free-running frequency alone and has no slot timing.
+In every slip case lock fell 9.2 to 9.8 periods after the slip started and came back, and the fine code read 128 before and 129 after. The bench printed `failures = 0`, `reset_unknown_outputs = 0` and `lor_detect_periods = 3.937`.
 
 ## Testbench
 
-tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the reference count, the sequencer, the slip checks and the frame timing on their own, then the top module with the real LOR detector, clock switch and registers. For the start-up cases it closes the loop around a small behavioural DCO, PFD and PWC. The DCO runs at `band` × 160 + `fine` fine steps, and each step of error moves the feedback edge by g (0.5 ps by default) a period and the EN width by the same amount. The PFD's dither spreads the reference over ±a (3 ps by default) in eight steps, its memory is held to one period, and its flop adds a period of latency. Its `late` reads 1 when the feedback edge trails by more than 230 ps. The PWC sees a comparator offset that the trim must cancel, and optionally a flip asymmetry that alternates with the frame's parity. With injection on, the feedback edge sits a set distance behind the reference, and a slip moves it by whole ring cycles and (when the edge has left EN) adds 20 ps to EN. The reference edges come from the model's unwrapped phase, one a period plus or minus one for each whole period of drift, and can be stopped. It prints one line a check and a closing line, and ends with `$fatal` when a check fails.
+tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the reference count, the sequencer, the slip checks and the frame timing on their own, then the top module with the real LOR detector, clock switch and registers. For the start-up cases it closes the loop around a small behavioural DCO, PFD and PWC. The DCO runs at `band` × 160 + `fine` fine steps, and each step of error moves the feedback edge by g (0.5 ps by default) a period and the EN width by the same amount. The PFD's dither spreads the reference over ±a (3 ps by default) in eight steps, its memory is held to one period, and its flop adds a period of latency. Its `late` reads 1 when the feedback edge trails by more than 120 ps, and its `ahead` when the edge leads by more than 120 ps. The PWC sees a comparator offset that the trim must cancel, and optionally a flip asymmetry that alternates with the frame's parity. With injection on, the feedback edge sits a set distance from the reference, and a slip moves it by whole ring cycles and (when the edge has left EN) adds 20 ps to EN. The reference edges come from the model's unwrapped phase, one a period plus or minus one for each whole period of drift, and can be stopped. It prints one line a check and a closing line, and ends with `$fatal` when a check fails.
 
 | Check | What it shows |
 |---|---|
@@ -449,7 +483,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `trim_modulator_mean`, `trim_held_at_rails` | the modulated code averages the accumulator; past either end the search rests on 127 or −128 with the flag down, the fine gear holds the end with the flag up and the code never passes 127, and back inside the reach the flag falls and TRIM ends |
 | `trim_exit_over_the_range` | every offset inside the reach in steps of 1/8 code: done within 21 decisions of the first trial, on a code within one of the offset, and the rail flag never up |
 | `ref_step_counts_edges` | 0, 1, 2 and 3 edges a period read right, and the count at reset release is taken as the start |
-| `band_search_finds_band` | against a ring model at g = 0.5 ps, four start phases and start bands 31, 0, 16 and 20, targets 100 steps up a band give exactly that band, one in the tie zone lands 32 to 223 steps up, targets past either end give band 0 or 31, 1390 periods plus 46 for each write past six, fine 128 last, no write lowers the band by more than two, one relearn toggle for each write, every write but the last at least 5 periods after its toggle with `relearn_up` matching its direction, from band 31 at least 13 writes, and a stop part-way writes nothing more |
+| `band_search_finds_band` | against a ring model at g = 0.5 ps, four start phases and start bands 31, 0, 16 and 20, targets 100 steps up a band give exactly that band, one in the tie zone lands 32 to 223 steps up, targets past either end give band 0 or 31, 1390 periods plus 46 for each write past six, fine 128 last, no write lowers the band by more than two, one relearn toggle for each write, every rise at least 5 periods after its toggle and every fall in the same period as its toggle, `relearn_up` matching the direction, from band 31 at least 13 writes, and a stop part-way writes nothing more |
 | `lor_relearn_after_ring_jump` | the LOR detector alone: a ring at 3.08 GHz (k = 1) raised to 4.44 GHz flags a live reference, and the flag clears again; with a relearn first no flag in 400 cycles, a dead reference then flagged within 5 cycles, and k = 1 back 36 cycles after a relearn on the slow ring |
 | `hold_has_priority_and_masks_timers` | lock after one window, HOLD at once on `lor` even with a slip, 20 000 periods in HOLD with no CAL_FAIL, HOLD left 64 periods after the reference returns, first gear when ACQUIRE never completed |
 | `hold_return_gear_from_error` | after a full pass with one band search, a return with the ring on frequency measures and takes the second gear with no search, and one with an extra edge every eighth period takes the first gear after one search |
@@ -458,8 +492,8 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `slip_or_fine_rail_loses_lock` | a long slip and the fine rail each drop lock and return to ACQUIRE |
 | `nsel_write_at_frame_boundary` | a new N waits for the frame boundary, with later data ignored, then restarts ACQUIRE |
 | `long_slip_two_counts` | a drift of one passes, two either way is flagged 8 periods later, and HOLD masks it |
-| `short_slip_side_change` | 7 periods on the other side pass, 8 are flagged |
-| `short_slip_late_window` | with the zone learned inside the window and again past it, 20 periods of `late` toggling and 7 in the other zone pass, 8 are flagged |
+| `short_slip_four_zones` | with each of the four zones learnt and each other zone in turn, 20 periods toggling between the two and 7 in the other zone pass, 8 are flagged |
+| `short_slip_edge_on_reference` | with `early` toggling while the check learns, the two inner zones are learnt together and 8 periods past either window are flagged, and with `ahead` toggling no zone is learnt and 40 periods far behind pass |
 | `short_slip_decision_run` | 31 decisions of one sign pass, 32 are flagged |
 | `frame_parity_and_trim_frames` | over 530 periods, 8 idle periods, 260 frames, 16 trim frames and 13 dropped decisions, each counted from the schedule |
 | `start_track_stays_in_track` | with reset held while the reference runs, the bring-up path enters TRACK and stays there for 1000 periods |
@@ -469,7 +503,7 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `reference_stop_during_search` | the reference stopped 600 periods into a search from band 31: HOLD, the search stopped and the codes frozen for 2000 periods, then one new search and lock on band 12 with no CAL_FAIL |
 | `flip_asymmetry_averaged` | a ±3 ps flip asymmetry leaves the mean code within 1.5 steps of the target (one direction alone would give 6) |
 | `background_trim_follows_offset` | an offset that moves 6 ps after lock is followed by the trim within 2 codes, with lock held |
-| `short_slip_drops_lock_and_realigns` | a slip of one cycle earlier or later (feedback edge 100 ps behind the reference, window 230 ps) drops lock within 12 periods, with the FTL paused and `align` idle |
+| `short_slip_drops_lock_and_realigns` | from a lock point 25 ps ahead of the reference and from one 26 ps behind it, a slip of one cycle either way (windows of 120 ps) drops lock within 12 periods, with the FTL paused and `align` idle |
 | `trim_past_rail_sets_cal_fail` | an offset 16 codes past the top leaves the trim at its rail with CAL_FAIL, still in TRIM |
 | `hold_in_track_and_relock` | the reference stopped in TRACK for 20 µs: HOLD with injection and dither off and the codes frozen, then lock again with no CAL_FAIL |
 | `nsel_write_forces_acquire` | a CONTROL write over APB changes `nsel` and restarts ACQUIRE |
@@ -482,6 +516,8 @@ verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb
 ```
 
 ## Design failures
+
+The figures in this section come from testbench, smoke deck and logic bench runs of the logic just before and after each fix, made between revisions 43a0ba9 and 857dcdb and not kept. The last two notes are of this change.
 
 **Double clocking through adc_bridge.** The first smoke run moved the fine code twice as fast as Kf allows. The bridge had `in_low = 0.3` and `in_high = 0.4`, and between them it outputs X. Icarus takes both 0 to X and X to 1 as rising edges, so every `fb_clk` edge clocked the logic twice. The fix is a single threshold (`in_low = in_high = 0.35`) on every bridge into the logic.
 
@@ -497,7 +533,7 @@ verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb
 
 **Trim frames on one flip direction.** The first trim bursts sat at the end of a 128-frame cycle, inside one flip direction, so that direction lost eight FTL decisions in 64. Under a ±3 ps flip asymmetry the loop settled 3.5 steps off. Centring each burst on a direction change gives both the same count.
 
-**Calibration aligned to the wrong period.** With the weights taken one period late, the gain came out 29% off at the slow corner. Two periods, the code-to-`early` latency of the loop, gives the largest correlation and the 8.8% above.
+**Calibration aligned to the wrong period.** With the weights taken one period late, the gain came out 29% off at the slow corner. Two periods, the code-to-`early` latency of the loop, gives the largest correlation of the alignments tried (run not recorded).
 
 **False loss of reference after a band search step.** The first band search sent ftl_rail_high into HOLD for good. The detector had learned k = 1 on a trial at 3.43 GHz, the next trial raised the ring to 4.07 GHz, where a div16 cycle with no reference edge is normal, and `lor` rose. The learning stood still while `lor` was up, so the slow verdict stayed and `lor` never cleared. The search now toggles `relearn` before every trial, and the detector keeps counting edges while `lor` is up.
 
@@ -505,9 +541,13 @@ verilator --lint-only -Wall --timing --top-module tb_logic rtl/*.sv tests/rtl/tb
 
 **Balanced by accident after the search.** With the gain calibration at 0.35 MHz a step and 3.06 ps, one start spent 26 µs in ACQUIRE and set CAL_FAIL. The first window after the search counted 124 of 256 as early, because the PFD's phase was still recovering from the search's large errors, and the loop dropped to the second gear 50 codes from its target. The first window after a search is now counted as spilled.
 
+**Late flag after a band write below 4 GHz.** After an N write from 18 to 14, the band search's step from band 22 (4.11 GHz) to band 20 (3.95 GHz) could carry k = 3 onto the slower ring, and one death in a development sweep of 320 took 4.057 periods. The relearn toggle for a fall came 6 periods before the write, and the detector learnt a gap of 2 from the faster ring in that time. A fall now toggles at the write (see N writes).
+
+**Advancing slips missed at tt and ff.** The logic bench's slip cases once passed only because the model's locked feedback edge trailed the reference, where `early` changes on an advance. On transistors the edge locks ahead of the reference at tt and ff, and there an advance changed neither `early` nor `late` (L2-3). The PFD now gives `ahead`, the check has four zones, and the bench runs every slip at the three measured lock lags. With `ahead` ignored by the check, the advancing slips from a lead of 10 and 25 ps miss `lock_dropped` (a copy of this change with the `ahead` branch of the zone taken out, slip cases only, development run).
+
 ## Results
 
-All figures come from RTL simulation, with no corner, since the logic has no transistors. The rows down to the model's were run on the logic with the 8-bit trim, on top of revision e77d73b. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
+All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench, lint and logic bench rows were run on revision f8fb689 with the four-zone slip check and the relearn timing of this change, and the testbench rows other than the slip row read as they did on the logic with the 8-bit trim (on top of revision e77d73b). The trim sweep and the model bench rows come from that earlier logic and were not run again. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
 
 | Run | Figure | Value |
 |---|---|---|
@@ -518,16 +558,16 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | same, start on band 31, fine 128 and on band 0, fine 1 | periods from reset to lock | 4818 and 4485 |
 | same, offset 9.3 ps and −14.6 ps | trim code in TRACK | 9 and −15 |
 | same, ±3 ps flip asymmetry | mean code against the target | +0.13 steps |
-| same, slip of one cycle earlier and later | periods to `lock` low | 10 and 10 |
+| same, slip of one cycle either way from 25 ps ahead and from 26 ps behind | periods to `lock` low | 10 in all four |
 | same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| `signoff sim signoff/datum_inject.toml logic` (logic bench around the model top, 27 cases) | `failures`, `reset_unknown_outputs`, `lor_detect_periods`, `cpu_s` | 0, 0, 3.937, 105.8 |
+| `python3 bench/logic.py` (logic bench around the model top, 45 cases) | `failures`, `reset_unknown_outputs`, `lor_detect_periods`, `cpu_s` | 0, 0, 3.937, 118.0 |
 | `trim_loop` and `pwc_frame` alone in Icarus, every offset from −128 to +127 codes in steps of 1/64 code, 16 entry phases (development run) | TRIM's length at worst, noiseless and with ±0.5 code of noise | 45 and 94 periods |
-| the model bench, `signoff sim ... model` at tt, ss and ff, the model built from the schematic's block figures (model notes) | `lock_time_us`, cold starts at ±56 codes | 17.785, 18.529 and 16.645 µs |
+| the model bench, `signoff sim ... model` at tt, ss and ff, the model built from the schematic's block figures (model notes) | `lock_time_us`, cold starts at ±56 codes | 17.785, 18.529 and 16.645 µs, against 19.8, 17.4 and 16.6 µs at ±112 codes for the present design (CI run of e74bffc) |
 
 The testbench's cold starts reach TRACK 124 periods sooner than with the first landing's trim walk (4353 periods in the target band), which is the time the binary search saves over 64 coarse frames at these offsets.
 
-The rows below are older and were not run again. They come from the logic before the band search and the 8-bit trim. bench/cosim_smoke.sp, bench/behavioural_loop.sp and bench/behavioural/logic_cosim.sp now carry the 8-bit trim, and their runs with this logic are in doc/notes/behavioural.md.
+The rows below are older and were not run again. They come from the logic of revision ebe0201, before the band search and the 8-bit trim. bench/cosim_smoke.sp, bench/behavioural_loop.sp and bench/behavioural/logic_cosim.sp now carry the 8-bit trim, and their runs with this logic are in doc/notes/behavioural.md.
 
 | Run | Figure | Value |
 |---|---|---|

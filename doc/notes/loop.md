@@ -1,6 +1,7 @@
 # Closed-loop notes
 
-The loop is closed in `bench/loop.py`, which serves the command benches `model` and `loop`. Both calibrate the
+The loop is closed in `bench/loop.py`, the `loop` command bench. It and the `model` bench take the corner's
+block figures from `bench/corner.py`, and neither imports the other. Both calibrate the
 ring first, on the injection bench's deck (DCO, CSCS, reference buffer and the loads that the top puts on stage 2).
 That finds the band and fine code for 4.0 GHz, the fine gain there and the size of a band step in fine codes. One
 injection kick swept over eight ring phases gives the PDR, its falling zero (the lock phase) and the delay from
@@ -21,16 +22,48 @@ injection kick swept over eight ring phases gives the PDR, its falling zero (the
    have taken their reset on the divider edge before, and enters TRACK three divider edges later. Ten reference
    periods follow. The last eight give the output phase wander, the reference spur (FFT
    over whole periods of `clk_out`) and the supply power. The run also prints the output cycles in each of the
-   last eight periods, the output phase of every period and the FTL's decisions beside the sign of the
-   free-running offset at the run's code. It reads the PFD's `late` half a period after each `fb_clk` edge of the
-   last eight periods and prints how many read 1 (`late_periods`, 0 at lock), with the lag of each of those edges
-   behind the nearest `ref_in` edge (`fb_lag_ps_min`, `fb_lag_ps_max`, negative when `fb_clk` leads). A nonzero
-   count is printed, not failed.
+   last eight periods, the output phase of every period and the FTL's decisions beside the decision that each
+   should be (see below). It reads the PFD's `late` and `ahead` half a period after each `fb_clk` edge of the
+   last eight periods and prints how many read 1 (`late_periods`, `ahead_periods`, 0 at lock), with the lag of
+   each of those edges behind the nearest `ref_in` edge (`fb_lag_ps_min`, `fb_lag_ps_max`, negative when `fb_clk`
+   leads). A nonzero count is printed, not failed.
 3. The real-number model replays the closed run from the same codes and the same start error
-   (`bench/model.py`), and `model_error_pct` is the largest per-period difference of output phase, as a share of
+   (`bench/model_runs.py`), and `model_error_pct` is the largest per-period difference of output phase, as a share of
    the start error. Both runs also print the share of the start error that the first kick removes.
 
-The settling run and the PFD, late-window and PWC runs of the model's replay need nothing from the closed run,
+The closed run's decisions must show the PWC and the FTL working the right way round. At the calibrated trim
+code the free-running offset is about 1 MHz or less, about 1 ps of EN width against a trim step of 0.7 ps, so the
+decisions would carry no sign. The run therefore takes its trim code four codes off the calibrated one (2.7 ps of
+width at tt), on the side the free-running offset already leans to, while band and fine stay calibrated. A higher
+trim code makes `dec` = 1 less likely, and `dec` = 1 says the free ring runs fast, so a ring 1.1 MHz slow gets
+trim +4 and every decision should read 0. The bench prints the imbalance, the expected decision, each decision
+and the free-running offset, and it fails when fewer than a majority agree (row `ftl_sign`, at least 3 of 4).
+The trim moves only the comparator, so the ring, the spur and the wander are those of the calibrated codes.
+
+The first decision is taken while the first kick removes the 30° start error, about 21 ps of phase, and reads 1
+at every corner whatever the trim. In the loop bench at tt (schematic, f8fb689 with the trim offset) the decisions read
+1 0 0 0 at trim +4 (free-running offset −1.11 MHz, expected 0), with wander 1.52 ps and spur −52.6 dBc, the
+figures of the calibrated trim. A copy of the bench that forced trim −4 instead (expected 1) read 1 0 1 1, wander
+1.52 ps and spur −53.1 dBc, so the last two decisions follow the trim's sign. A PWC with its inputs swapped turns
+every decision over, which would leave one of four agreeing (reasoned from these two runs, not run).
+
+The settling run (`bench/settling.py`) takes the architecture's 36 periods on the behavioural stand-ins, fitted
+to the corner's calibration and injection (doc/notes/behavioural.md). Its PDR stand-in is a smooth curve through
+the measured lock phase, with the slope there that the kicks around it give, and it follows the other kicks by
+least squares. It used to be a sine of the measured Ppp, whose slope at the lock point is −Ppp·π/180. At ff that
+reached the injection's stability limit of −2, the output phase alternated by 4 to 24 ps from one period to the
+next, and the step response ended at 76%. The bench prints the stand-in's slope (`settling_stand_in_slope`) beside
+`first_kick_share_transistor`. The reference steps on period 20, counted from the RTL's first kick on the first
+reference edge, where it used to step on period 23.
+
+In settling runs of the stand-ins at f8fb689 with the fitted PDR (a driver outside the project, on the schematic
+calibration and injection of each corner, the ring at its calibrated frequency), the slope read −1.04 (tt), −0.62
+(ss) and −1.04 (ff). The step response came within 10% of the step after 2, 3 and 2 periods and read 100.1, 101.9
+and 96.4% at period 35, and the wander over periods 12 to 19 was 0.67, 0.44 and 0.91 ps. With the sine the same runs
+read 105.2, 100.2 and 76.1% and 0.71, 1.39 and 6.74 ps, and ff never came within 10%. With the ring 1.1, 1.5 and
+0.25 MHz slow the fitted runs read 95.3, 98.6 and 100.1% and 1.35, 0.80 and 0.95 ps.
+
+The settling run and the PFD, slip-window and PWC runs of the model's replay need nothing from the closed run,
 so they run beside it, one after another, and the eight PDR kicks run four at a time beside the flip-delay run.
 Each run's CPU time is read from its own process, so `start_run_cpu_s` and `closed_run_cpu_s` stay the runs'
 own while others go on, and `cpu_s` is the sum of every run.
@@ -39,12 +72,16 @@ The start runs start from a fixed state (ring on one side of its latches, refere
 injection bench, TSPC and latch nets at 0 V for the operating point). The closed run takes the node voltages of
 the last one, device-internal nodes left to its operating point, which settles them from the rest. Its codes still
 reach the DACs about 20 ps into the run, after the logic's first input event, so the ring sees them switch once
-more. We ran a continuation of the tt start run from its own state at 7.1 ns once, in a script that is not kept:
+more. We ran a continuation of the tt start run from its own state at 7.1 ns once, at revision daaf3ce (before the
+circuit changes of c165541), in a script that is not kept:
 the late codes lifted vbias by 0.07 mV for 20 ps and left it 0.004 mV low, and the ring edges came 0.35 ps late at
 the first edge and 0.53 ps late by the tenth, against the uninterrupted run. So the first reference edge lands
 within about 1° of where the start run places it.
 
 ## Swaps from the behavioural loop
+
+Each step ran on the circuits of its day, before the junction areas and the DCO re-plan, and was noted in b17e0fe,
+ae61a7d or 8379526 (the last row from the CI run recorded there). None is a figure of the present design.
 
 | Step | Result |
 |---|---|
@@ -56,6 +93,9 @@ within about 1° of where the start run places it.
 | whole top on transistors with the bias preset (`loop` bench in CI, tt and ff) | locked from 33° off within two periods, 16 output cycles in every period, 0.79 ps (tt) and 0.42 ps (ff) of wander, spur −46.5 dBc (tt) and −40.8 dBc (ff), 0.66 mW at tt |
 
 ## Design failures met while closing the loop
+
+Each figure in this section was measured on the circuit of its time, in runs between revisions b17e0fe and daaf3ce
+that are not kept, so none is a figure of the present design.
 
 **The whole top has no operating point.** The TSPC stages of the divider and the PWC counter, and the latches of
 the PFD, the clock mux and the StrongARM have nets with no DC path, so the transient's operating point failed with
@@ -139,14 +179,17 @@ n2. Under signoff each bench sees only the leaves in its cell list, which did no
 was listed the buffer's self-biased chain stopped the tuning sweep with a time step too small in the low bands,
 where the ring's swing is small. A 2-fin inverter then stood for the buffer's input in those decks, and the
 loop's start runs and closed run kept the real buffer. That stand-in read the ring about 28 MHz fast at tt, and the
-start runs retuned the calibrated code by 47 fine steps (L2-11). The tuning, calibration and PDR decks now carry
-exact copies of the first two stages behind the inputs of the divider, the frame counter and the output buffer,
-taken from the leaves at run time (`common.input_stages`), and the buffer's copy keeps its 5 fF input capacitor and
-self-biased first inverter. The loop's start runs use the same copy of the frame counter's input. In a design run
-at tt (`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) the first start run found
-3.99889 GHz at the calibrated code, band 10, fine 45, so `retune_codes` was 0.
+start runs retuned the calibrated code by 47 fine steps (L2-11, the review's CI run of 7dbea8e). The tuning,
+calibration and PDR decks now carry exact copies of the first two stages behind the inputs of the divider, the
+frame counter and the output buffer, taken from the leaves at run time (`common.input_stages`), and the buffer's
+copy keeps its 5 fF input capacitor and self-biased first inverter. The loop's start runs use the same copy of
+the frame counter's input. In a design run at tt on the circuit of c165541
+(`signoff sim signoff/datum_inject.toml loop --corner tt`, schematic) the first start run found 3.99889 GHz at the
+calibrated code, band 10, fine 45, so `retune_codes` was 0, and the CI run of e74bffc retuned by no code at any corner
+(`calibration_agreement` in the README).
 
 **The start runs missed their own criterion at ff.** With three start runs and 0.1 mV of bias kick allowed, the ff
-loop ended 0.104 mV short. The bench now allows four runs and 0.15 mV, about 5 MHz at tt, and the ff run converged
-at its fourth run with 0.002 mV left.
+loop ended 0.104 mV short (noted in afe5c4b, with the first DCO's bias preset). The bench then allowed four runs and
+0.15 mV, about 5 MHz at tt, and the ff run converged at its fourth run with 0.002 mV left. The bias preset and its
+test have gone since (29fe939).
 

@@ -17,7 +17,7 @@ and a missing or unreadable entry stops the run with `$fatal`.
 | `dco_model` | model/dco_model.sv | DCO level (bias, band and fine DACs, ring) |
 | `injection_model` | model/injection_model.sv | `ref_buffer` and `cscs` |
 | `divider_model` | model/divider_model.sv | `fb_divider`, and the free-running divide-by-16 of `pwc_counter` |
-| `pfd_model` | model/pfd_model.sv | `pfd_bb` with its dither load and its late bit |
+| `pfd_model` | model/pfd_model.sv | `pfd_bb` with its dither load and its late and ahead bits |
 | `pwc_model` | model/pwc_model.sv | PWC level (counter slots, integrators, trim DAC, StrongARM) |
 | `model_params` | model/model_params.sv | package that reads the parameter file |
 | `datum_inject_model` | model/datum_inject_model.sv | top: reference, reset, the blocks, the logic and the checks, also the closed loop of the logic bench |
@@ -27,12 +27,13 @@ so f^p is linear in the codes around the calibrated one:
 
     f^p = f_cal^p + p · f_cal^(p−1) · Kdco · ((band − band_cal) · band_codes + fine − fine_cal)
 
-This has the measured slope Kdco at the calibrated code. The DCO notes' sweep gives frequency as current to the
-power 0.44 to 0.5, so the bench sets p = 2 (`dco_power`). With the tt development run's figures below, the law
-puts band 0, fine 0 at 2.41 GHz and band 31, fine 255 at 5.80 GHz, against 2.49 and 5.52 GHz in the DCO notes'
-tt sweep. The phase θ (in cycles) integrates f. `ring_clk` rises at every whole
-cycle, which is the rising crossing of p1 − n1, and falls half a cycle later. A kick adds to θ at once. A
-retarding kick never takes back an edge already given, so the next edge simply comes later.
+This has the measured slope Kdco at the calibrated code. The DCO notes' sweep of the first ring (l 120n, revision
+467f8e5) gave frequency as current to the power 0.44 to 0.5, so the bench sets p = 2 (`dco_power`). With the
+figures of the tt development run at f853f1b (below), the law puts band 0, fine 0 at 2.41 GHz and band 31, fine 255
+at 5.80 GHz, against 2.49 and 5.52 GHz in that sweep at tt. Both runs predate the present DACs. The phase θ
+(in cycles) integrates f. `ring_clk` rises at every whole cycle, which is the rising crossing of p1 − n1, and
+falls half a cycle later. A kick adds to θ at once. A retarding kick never takes back an edge already given, so
+the next edge simply comes later.
 
 **Injection.** Each rising reference edge with `inj_en` high flips the switch after the flip delay. The ring's
 phase at the flip, φ, is read from the last rising crossing and the present frequency, and the flip adds
@@ -41,19 +42,28 @@ every 360°. The lock phase is therefore not a parameter of the block. It is whe
 −360 · fERR / f_ref on its falling branch, exactly as in the ring.
 
 **Dividers.** `fb_clk` rises on one ring edge in N (14, 16, 18 for `nsel` 0, 1, 2, and 18 for 3) and stays high
-for 8 ring cycles, as the Johnson counter does. `div16_clk` divides the ring by 16 and runs freely.
+for 8 ring cycles, as the Johnson counter does. `div16_clk` divides the ring by 16 and runs freely. Both follow
+the ring edge they count by `div_delay_s`, which sets where the locked feedback edge sits against the reference.
+Injection places the ring's edges, so the delay moves `fb_clk` and leaves the ring alone.
 
 **PFD.** The reference edge is delayed by `dither` × the dither step. A reference edge sets UP, a feedback edge
 sets DN and both together clear, so a large frequency error keeps giving the same bit. `early` is what the
-feedback edge finds (1 when the delayed reference came first). It changes 30 ps after the feedback edge, so the
-logic, which samples on that same edge, takes the bit of the period before, as it does on transistors.
+feedback edge finds (1 when the delayed reference came first). It changes just after the feedback edge (with
+`ahead`, below), so the logic, which samples on that same edge, takes the bit of the period before, as it does on
+transistors.
 
 `late` comes from a second tri-state of the same kind, whose reference is the reference pin delayed by the window
 `pfd_late_window_s` (with no dither). It is 1 when the feedback edge trails the reference edge it pairs with by
-more than the window, and it changes 30 ps after the feedback edge like `early`. The tri-state's memory pairs the
-edges, so a feedback edge that leads the reference reads 0 rather than the remainder of the period before. For
-example, with the window at 220 ps, a feedback edge 20 ps behind the reference reads `early` 1 and `late` 0, and
-the same edge one 4 GHz cycle later (270 ps) reads `late` 1.
+more than the window, and it changes together with `early`. The tri-state's memory pairs the edges, so a
+feedback edge that leads the reference reads 0 rather than the remainder of the period before. For example, with
+the window at 120 ps, a feedback edge 20 ps behind the reference reads `early` 1 and `late` 0, and the same edge
+one 4 GHz cycle later (270 ps) reads `late` 1.
+
+`ahead` comes from a third tri-state, whose feedback is the `fb_clk` edge delayed by `pfd_ahead_window_s` and whose
+reference is the reference pin itself. It is 1 when the feedback edge leads the reference edge it pairs with by
+more than that window. It is known only when the window has passed, so all three bits change together 30 ps after
+the delayed edge, still long before the next `fb_clk` edge. With windows of 120 ps, an edge 10 ps ahead of the
+reference reads `ahead` 0, `early` 0 and `late` 0, and one 4 GHz cycle earlier (260 ps ahead) `ahead` 1.
 
 **PWC.** A frame starts where `align` rises. Under injection the EN slot carries the ring's free-running error
 accumulated over the reference period before it,
@@ -87,7 +97,8 @@ by the frame of the trial before it.
 | | `fb_clk`, `div16_clk` | out | logic | feedback clock, ring / 16 |
 | `pfd_model` | `ref_clk`, `fb_clk`, `dither` | in | logic, logic, logic [2:0] | |
 | | `early` | out | logic | 1 when the delayed reference came first |
-| | `late` | out | logic | 1 when the feedback edge trails its reference edge by more than the window |
+| | `late` | out | logic | 1 when the feedback edge trails its reference edge by more than the late window |
+| | `ahead` | out | logic | 1 when the feedback edge leads its reference edge by more than the ahead window |
 | `pwc_model` | `align`, `mode_trim`, `inj_en`, `trim`, `nsel` | in | logic | from the logic, `trim` in two's complement, `TRIM_WIDTH` bits (8) |
 | | `frequency` | in | real | from `dco_model` |
 | | `dec` | out | logic | 1 when EN (slot 1 in trim mode) is wider after offset and trim |
@@ -109,7 +120,9 @@ The calibration and the PDR are the loop bench's own functions (`calibrate()` an
 | `inj_flip_delay_s` | s | `ref_in` to the switch's flip | `injection()`: one reference edge |
 | `inj_pdr_points`, `inj_pdr_phase_K`, `inj_pdr_shift_K` | deg | PDR, eight kicks over one ring cycle | `injection()` |
 | `pfd_dither_step_s` | s | reference delay per dither code, (code 7 − code 0) / 7 | short PFD run, 11 ns |
-| `pfd_late_window_s` | s | feedback lag from the PFD's `ref` pin to its `fb` pin beyond which `late` reads 1, to 10 ps | two PFD runs at 500 MHz, 22 and 14 ns |
+| `pfd_late_window_s` | s | feedback lag from the PFD's `ref` pin to its `fb` pin beyond which `late` reads 1, to 10 ps | `window_edges()`: two PFD runs at 500 MHz, 28 and 24 ns, both bits |
+| `pfd_ahead_window_s` | s | feedback lead from the PFD's `fb` pin to its `ref` pin beyond which `ahead` reads 1, to 10 ps | the same runs |
+| `div_delay_s` | s | ring edge to the `fb_clk` and `div16_clk` edges it makes, 0 to 1 ns | `divider_delay()`: the ring at its code with the real divider, 9.5 ns, the rising crossing of p1 − n1 to the next `fb_clk` edge |
 | `pwc_offset_s` | s | offset at trim 0, positive when slot a (EN) looks wider | short PWC run, 24 ns |
 | `pwc_trim_step_s` | s | width moved by one trim code, from codes ±16 | short PWC run |
 | `pwc_sign` | ±1 | +1 when `dec` rises for a wider slot a (550 against 500 ps) and falls for a narrower one | short PWC run |
@@ -128,7 +141,10 @@ and ties the APB inputs low. The case entries of the parameter file set the stra
 `case_hold_s`, `case_report_periods`, `case_expect_cal_fail`). The run ends at the stop time or once `lock` has
 held for `case_hold_s`. It prints the trim's width first (`trim_bits 8`, from its parameter `TRIM_WIDTH`, which it
 passes to the logic and the PWC), then one line for each event (state changes, lock, the gains of ACQUIRE's
-final gear, the output phase against the first reference edges), and ends with `failures N`.
+final gear, the output phase against the first reference edges), and ends with `failures N`. A run that ends
+locked in TRACK also prints `lock_lag`, the median over the last 16 `fb_clk` edges of each edge's time less that
+of the nearest reference edge (seconds, negative when the feedback leads). The same median is the top's function
+`lock_lag()`, which the logic bench reads.
 
 | Check | Fails when |
 |---|---|
@@ -155,18 +171,19 @@ above and never ends the run. The testbench drives the stimulus through hierarch
 | `stop_reference(high)` | task | stops the reference after its next rising edge, parked high or low, and sets `ref_first_missing` |
 | `drift_codes` | variable, 0 by default | fine codes added between the logic and the DCO, carried into the band by `dco_band_codes` |
 | `slip(cycles)` | task | moves the ring by whole or part cycles, in kicks of at most 0.4 cycles 10 ps apart |
+| `lock_lag()` | function | median lag of the last 16 `fb_clk` edges behind their reference edges (s, negative when the feedback leads) |
 
 The slip comes in small kicks because one large advance would make the DCO give several edges at one instant,
 which the divider can't count. With `OWN_CASE` at 1 the hooks stay idle, and the three runs of a round corner
 (from band 16, from band 31, and from `start_track`) gave the same output, line for line, as the top before the
-hooks were added.
+hooks were added (revision d28df98).
 
 ## The model bench
 
 `python3 bench/model.py` runs at one corner under `signoff sim ... model` or by hand (`CORNER=tt`). It:
 
-1. calibrates the ring and takes the PDR and the flip delay (about 6 CPU-minutes),
-2. runs the short PFD and PWC decks (about 30 and 100 CPU-seconds at tt),
+1. calibrates the ring and takes the PDR, the flip delay and the divider's delay (about 6 CPU-minutes),
+2. runs the short PFD and PWC decks (about 60 and 100 CPU-seconds at tt),
 3. writes the corner's parameters to `model/parameters.txt` in its run folder and compiles the model with the
    logic,
 4. runs two cold starts from reset release at band 31 and fine 128, with the comparator offset moved by 7/8 of
@@ -187,6 +204,9 @@ instead of stopping the bench.
 | Figure | Meaning |
 |---|---|
 | `kdco_mhz_per_step`, `band_step_codes`, `ppp_deg`, `lock_phase_deg`, `flip_delay_ps` | calibration |
+| `divider_delay_ps` | ring edge to `fb_clk` |
+| `ahead_window_ps`, `late_window_ps` | the PFD's slip windows (rows `slip_window_ahead`, `slip_window_late`) |
+| `model_lock_lag_ps` | the model's `fb_clk` against the reference once locked, from the start at the calibrated code |
 | `dither_step_ps`, `dither_a_ps` | one dither code, and half the spread of the eight codes (3.5 steps) |
 | `kdco_over_a` | Kdco / a in MHz per ps |
 | `pwc_offset_ps`, `pwc_trim_step_ps`, `pwc_decision_sign` | PWC level |
@@ -194,6 +214,14 @@ instead of stopping the bench.
 | `loop_bw_mhz`, `phase_margin_deg` | crossover of the open loop and the phase margin there |
 | `lock_time_us` | reset release to lock, the worse of the two cold starts |
 | `model_assert_failures` | failed checks over the three runs (a goal of 0 in the sign-off configuration) |
+
+The model places its locked feedback edge from the corner's own pieces: the flip delay, the PDR's lock phase and
+the divider's delay. At f8fb689 with the PFD's ahead bit (model bench at tt, schematic figures) that gave a
+divider delay of 71.75 ps and a model lock lag of +6.0 ps, where the loop bench's transistor run at tt locked
+`fb_clk` 8.3 to 9.8 ps ahead of the reference. The difference of about 15 ps, 22° of the ring cycle, is of the
+size that the PDR's coarse sampling leaves: the lock phase is interpolated between kicks 45° apart (170° and
+215° at tt, either side of the 189° zero). Both lie well inside the slip windows of 110 ps, and the logic
+bench places its lock lags at the transistor runs' figures.
 
 ### Loop gain
 
@@ -233,11 +261,27 @@ from va and vb directly and do not change.
 Every figure here is from the model, built from schematic figures (ngspice on the xschem netlists). Nothing is
 from an extracted layout.
 
+The present design's figures come from the CI run of revision e74bffc (`signoff run` on a clean clone, the same
+figures as the CI run of ee3df5a), with the 8-bit trim, the shared DAC path and the stage-2 input copies. Its cold
+starts ran from band 31 with ±112 trim codes.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `lock_time_us` | 19.8 | 17.4 | 16.6 |
+| `loop_bw_mhz` | 1.86 | 1.76 | 2.33 |
+| `phase_margin_deg` | 70.4 | 69.8 | 72.4 |
+| `model_assert_failures` | 0 | 0 | 0 |
+
+At f8fb689 with this change, before the PFD's `ahead` bit went in, the model bench at tt gave `lock_time_us`
+19.769.
+
 ### With the 8-bit trim
 
 `signoff sim signoff/datum_inject.toml model --corner C` at tt, ss and ff on revision e77d73b with the 8-bit trim's
 logic, model and bench changes on top and nothing else, and `spice/pwc.sp` still at 7 bits, so the cold starts carried ±56 codes. The last CI figures
-(the review's CI run of revision 7dbea8e, with the 7-bit trim) are given beside them.
+(the review's CI run of revision 7dbea8e, with the 7-bit trim) are given beside them. These runs are older than the
+present design. They predate the 8-bit PWC level, the shared DAC path and the stage-2 input copies of c165541, and
+the CI figures above replace them.
 
 | Figure | tt | ss | ff | CI tt / ss / ff |
 |---|---|---|---|---|
@@ -260,16 +304,20 @@ model of e77d73b on each corner's parameter file from these runs (vvp only, no t
 With the same parameter files the cold starts at ±112 codes, the largest offset of an 8-bit level, locked at
 17.785, 18.529 and 16.645 µs, the same as at ±56 codes, with TRIM again 44 to 45 periods, and ended on trim codes
 of 111 and −113 (tt and ss) and ±112 (ff). These were vvp runs of `cold_start()` from bench/model.py, not a
-bench, and they give `lock_time` at the largest offset of the 8-bit trim until the 8-bit PWC level lands.
+bench, and they gave `lock_time` at the largest offset of the 8-bit trim until the 8-bit PWC level landed in
+c165541.
 
 ### Earlier runs
 
-The runs below are older. They come from before the band search and from the 7-bit trim.
+The runs below are older. They come from the re-planned DCO of 0a2336c before the CSCS of 60f051a, the band
+search of f40df76 and the 8-bit trim. The `signoff sim` runs were noted in 9090cb3 and 4a9009c, and the tt
+development run was made at f853f1b. The failing cold start they show was mended by the band search (f40df76),
+and the cold starts of every run above lock.
 
 With the re-planned DCO the bench was run under `signoff sim signoff/datum_inject.toml model --corner C` at each
-corner. At ff it ran through (table below). At tt it stops in the PDR sweep of `injection()`, because the ring
-has not settled within 2° two nanoseconds after kick 1 (2.3° over the window). At ss it stops because the
-eight-point PDR has no falling zero, so the ring has no lock point at zero offset. To see the rest of the path
+corner. At ff it ran through (table below). At tt it stopped in the PDR sweep of `injection()`, because the ring
+had not settled within 2° two nanoseconds after kick 1 (2.3° over the window). At ss it stopped because the
+eight-point PDR had no falling zero, so the ring had no lock point at zero offset. To see the rest of the path
 at tt, we ran the same bench by hand with that settling test widened to 5°. The figures of this development run
 judge no row.
 
@@ -292,7 +340,7 @@ judge no row.
 The same `signoff sim` at ff on a copy with `tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1,
 and the start at the calibrated code then set `cal_fail` in TRIM and never locked (`model_assert_failures` 3
 against 2 on the clean copy, 393 CPU-seconds). `lock_time_us` read 39.5 on both copies, because the cold start
-misses without the fault too, so the fault cannot yet show as a row that it turns from met to missed.
+missed without the fault too, so the fault could not yet show as a row that it turns from met to missed.
 
 The loop-gain calibration holds the crossover well: Kdco / a is 0.169 MHz/ps at tt and 0.281 at ff, 1.66 to 1,
 and the calibrated Kp moves the other way (0.284 and 0.196), so the crossover moves only from 1.76 to 2.00 MHz.
@@ -311,15 +359,16 @@ and the calibrated Kp moves the other way (0.284 and 0.196), so the crossover mo
 | cold start from band 31 (±56 codes of offset) | still in ACQUIRE at band 12 after 40 µs, `cal_fail` set, no lock |
 | failed checks | 2 (`cal_fail` in both cold starts) |
 
-The cold start fails because ACQUIRE spills down one band about every 2 µs (one band is 181 fine codes at
-the first gear's Ki), and the 4.0 GHz code now sits 20 bands below the top. The sequencer sets `cal_fail`
-24.5 µs after reset release with ACQUIRE still running, and the ring reaches band 12 by the end of the run. A
-start from above therefore needs a faster way down the bands than the integral's spill.
+The cold start failed because ACQUIRE spilled down one band about every 2 µs (one band is 181 fine codes at
+the first gear's Ki), and the 4.0 GHz code sat 20 bands below the top. The sequencer set `cal_fail`
+24.5 µs after reset release with ACQUIRE still running, and the ring reached band 12 by the end of the run. A
+start from above therefore needed a faster way down the bands than the integral's spill, which the band search
+of f40df76 gives.
 
-Before the DCO re-plan (ring with junction areas, old DACs) the ring topped out at 3.75 GHz at tt, and a
-development run aimed at 3.6 GHz with a 225 MHz reference gave band 29, fine 154, Kdco 0.343 MHz a step, Ppp
-106.3°, a crossover of 1.69 MHz with 70.5° of margin and a lock 18.1 µs after reset release from band 31. The
-replay of a 30° start from those parameters gave output phases of −23.2, −1.6, +0.1 ps and then 0, so the
+Before the DCO re-plan (ring with junction areas, old DACs, revision 7c04f76) the ring topped out at 3.75 GHz at
+tt, and a development run aimed at 3.6 GHz with a 225 MHz reference gave band 29, fine 154, Kdco 0.343 MHz a
+step, Ppp 106.3°, a crossover of 1.69 MHz with 70.5° of margin and a lock 18.1 µs after reset release from band
+31. The replay of a 30° start from those parameters gave output phases of −23.2, −1.6, +0.1 ps and then 0, so the
 first kick removed 0.93 of the error (1.08 for −30°). The same development run on a copy with
 `tests/faults/pwc_inputs_swapped.patch` read a decision sign of −1, drove the trim to −64 and +63, set
 `cal_fail` in TRIM and never locked.
@@ -330,8 +379,8 @@ first kick removed 0.93 of the error (1.08 for −30°). The same development ru
 |---|---|
 | tests/test_loop_gain.py | crossover and margin of a proportional loop against its exact answer at three latencies, the PI zero's angle, Kdco doubled, Kp and Ki swapped, garbled gains |
 | tests/test_block_figures.py | offset, trim step and slope of a PWC level with known widths, the decision sign in both orders, a comparator that ignores the width, the dither step |
-| tests/test_model_compare.py | the model's log (its trim width line included), folding and centring of the output phase, the first kick's share, `model_error_pct` in both orders, the settled phase of a sine PDR |
-| tests/test_model_run.py | the model in Icarus: the first kick of a sine PDR against start + PDR(lock + start) for ±30°, the trim running to the offset with sign +1 and to its bottom rail (−128), with `cal_fail` and no lock, with sign −1, and ±112 codes of offset cancelled within 2 codes, with lock and a TRIM shorter than its budget |
+| tests/test_model_compare.py | the model's log (its trim width and lock lag lines included, a lock lag without a lock refused), folding and centring of the output phase, the first kick's share, `model_error_pct` in both orders, the settled phase of a sine PDR |
+| tests/test_model_run.py | the model in Icarus: the first kick of a sine PDR against start + PDR(lock + start) for ±30°, the trim running to the offset with sign +1 and to its bottom rail (−128), with `cal_fail` and no lock, with sign −1, and ±112 codes of offset cancelled within 2 codes, with lock and a TRIM shorter than its budget; the lock lag 8.3 ps behind the reference with no divider delay and 16.7 ps ahead with 100 ps, as the PDR's two lock phases give |
 | tests/test_trim_bus.py | the PWC level's trim ports read at 7 and 8 bits, a wrapped port list joined, ports out of order, missing or garbled refused; the reach at 7, 8 and 9 bits; the trim drivers' levels for ±16 in two's complement at 7 and 8 bits; the loop bench's top and bridges against the logic's `TRIM_WIDTH` and the top level's ports |
 
 ## What the model leaves out
@@ -344,8 +393,8 @@ first kick removed 0.93 of the error (1.08 for −30°). The same development ru
 - The kick's transient. The PDR is the settled shift 2 ns after a kick, applied at the flip, so the few
   cycles in which the ring's swing recovers are not modelled. The PDR is taken at one code and one offset, and
   from eight points, so its sharp step is a straight line.
-- Delays between the ring and the dividers, the PFD's own offset and the clock mux. The PFD and the PWC take
-  their decisions at fixed times in the period.
+- The dividers' delay beyond one fixed `div_delay_s`, the PFD's own offset and the clock mux. The PFD and the
+  PWC take their decisions at fixed times in the period.
 - The PWC's counter and its slot mismatch, and any signal dependence of the comparator. The PWC sees only the
   mean frequency of the period before each frame.
 
@@ -354,4 +403,5 @@ first kick removed 0.93 of the error (1.08 for −30°). The same development ru
 **A model test ran out of time once the band search came in.** `tests/test_model_run.py` runs the model from band
 16 and expects a lock (decision sign +1) or the trim at its rail (sign −1) within 16 µs. The band search at the
 start of ACQUIRE adds 5.6 to 7.6 µs, so the first clean-clone CI after it stopped in pytest with no lock and the
-trim at −50. The test now runs for 30 µs and checks the same outcomes.
+trim at −50 (that run's revision is not recorded). The test now runs for 30 µs and checks the same outcomes
+(34ec4c9).

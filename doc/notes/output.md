@@ -9,7 +9,7 @@ The ring's `n2` node reaches the clock tree through two leaves. `out_buffer` squ
 
 ## out_buffer
 
-The ring is starved from `vring`, so its nodes swing from vss to about 0.42 V (the DCO bench's band 16, fine 128 deck at tt), not to vdd. We therefore couple the ring node in through C1 (5 fF) and bias the first inverter at its own trip point with R1 (100 kΩ) from its output. The ring then sees about 0.5 fF, and the switching point follows the middle of the ring's swing in every band and corner. The bias settles in about 0.5 ns (R1·C1). A tapered chain follows.
+The ring is starved from `vring`, so its nodes swing from vss to about 0.42 V (the DCO bench's band 16, fine 128 deck at tt, at revision 43a0ba9), not to vdd. We therefore couple the ring node in through C1 (5 fF) and bias the first inverter at its own trip point with R1 (100 kΩ) from its output. The ring then sees about 0.5 fF, and the switching point follows the middle of the ring's swing in every band and corner. The bias settles in about 0.5 ns (R1·C1). A tapered chain follows.
 
 | Stage | nfin (n and p) | l | Drives |
 |---|---|---|---|
@@ -28,7 +28,7 @@ Each side has an enable, and a side's clock reaches the output gate only while i
 - Ring side: `want_pll = sel_pll & !en_ref` is taken on the fall of `clk_pll` by a single-phase (TSPC) flop, and one inverter after it gives `en_pll`. The request's NAND is the flop's first stage.
 - Because each request waits for the other side's enable to fall, the output always stays low for at least one low phase of the incoming clock at a switchover.
 
-The leaf has 55 transistors. The reference enters through one inverter (`ref_b`) and then a long-channel (40 nm) inverter (`ref_late`), which drives the output gate, the flop and the RC of the forced clear. A third inverter gives the flop's complement `ref_late_b`, which therefore lags `ref_late`. The ring clock goes straight to the output gate and the flop, with no inverters of its own. One AOI22 gate merges the two gated clocks and drives a 16/15-fin output inverter. Its pull-up network is shared by both sides, so the enable pMOS are wide (11 fins for `en_ref`, 8 for `en_pll`) and the reference clock's pMOS has a single fin. In both nMOS stacks the enable sits next to the output node, where it shields that node from the idle clock.
+The leaf has 56 transistors. The reference enters through one inverter (`ref_b`) and then a long-channel (40 nm) inverter (`ref_late`), which drives the output gate, the flop and the RC of the forced clear. A third inverter gives the flop's complement `ref_late_b`, which therefore lags `ref_late`. The ring clock goes straight to the output gate and the flop, with no inverters of its own. One AOI22 gate merges the two gated clocks and drives a 16/15-fin output inverter. Its pull-up network is shared by both sides, so the enable pMOS are wide (11 fins for `en_ref`, 8 for `en_pll`) and the reference clock's pMOS has a single fin. In both nMOS stacks the enable sits next to the output node, where it shields that node from the idle clock.
 
 ### Reference flop
 
@@ -55,13 +55,13 @@ The flop is dynamic and has no regenerating latch. A sample taken while `en_ref`
 When the reference stops, its flop gets no more edges, so `ref_dead` must clear `en_ref` by itself. Clearing it asynchronously is safe only if the reference is really stopped. If the reference restarts with a rising edge just as `ref_dead` rises, an unguarded clear would cut that first pulse into a runt. We handle the two ways a reference can stop separately:
 
 1. Stopped low: `ref_dead` goes through a latch (`dead_hold`) that is open while the reference is low and closes on its rising edge. The latch is clocked by `clk_ref` and `ref_b`, while the flop and the output gate see the reference two inverters later (`ref_late`), through the long-channel stage. `dead_hold` drives the gate in front of `en_ref` directly, so a clear that gets through the latch reaches `en_ref` after one gate, before the reference reaches the output gate. A clear that arrives after the rising edge waits in the closed latch.
-2. Stopped high: the latch is closed, so two nMOS in series (`ref_dead` and `stuck`) pull `en_ref` low when `ref_dead` is high and `ref_late` has been high for longer than an RC delay (20 kΩ, 10 fF, about 150 ps). They have no pMOS partners. They overpower the gate's pull-up (two 2-fin pMOS in series against two 3-fin nMOS in series), and once `en_ref` falls, the slave's feedback and the latch's feedback both take up the high `en_ref_b` and hold the clear, so current flows only until `en_ref` has flipped. A long high pulse is then ended early, which is harmless. A reference that restarts just before `ref_dead` rises finds the latch closed, and its first pulse lasts until the forced clear (190 ps at tt), well above the 89 ps limit. Only a restart within about 0.1 ps of the latch's deciding offset shortens it (see the design notes).
+2. Stopped high: the latch is closed, so two nMOS in series (`ref_dead` and `stuck`) pull `en_ref` low when `ref_dead` is high and `ref_late` has been high for longer than an RC delay (20 kΩ, 10 fF, about 150 ps). They have no pMOS partners. They overpower the gate's pull-up (two 2-fin pMOS in series against two 3-fin nMOS in series), and once `en_ref` falls, the slave's feedback and the latch's feedback both take up the high `en_ref_b` and hold the clear, so current flows only until `en_ref` has flipped. A long high pulse is then ended early, which is harmless. The RC has to count from the last rising edge, so a 3-fin nMOS on `ref_b` empties `stuck` whenever the reference is low. Without it a short low phase would leave the RC charged, and the clear would cut the next high phase as soon as `ref_dead` came (see the design notes). A reference that restarts just before `ref_dead` rises finds the latch closed, and its first pulse lasts until the forced clear (about 260 ps at tt, 340 ps at ss and 187 ps at ff in the deck), well above the 89 ps limit. Only a restart close to the latch's deciding offset shortens it (see the design notes).
 
 The latch holds through one pMOS from `en_ref_b`, which conducts while the reference is high. It passes a clear (a high `en_ref_b`) at full swing, so a clear caught part-way at the rising edge regenerates through `en_ref` and the low-threshold inverter. A low `en_ref_b` would reach `dead_hold` only as a pMOS threshold, but in that case the latch's input has already left `dead_hold` at ground in the low phase. A forced clear therefore also sets the latch, and the clear ends only once the reference is low with `ref_dead` low.
 
 ### Figures against the previous circuit
 
-| Figure | Previous circuit (78 transistors) | This circuit (55 transistors) |
+| Figure | Previous circuit (78 transistors) | 55-transistor circuit |
 |---|---|---|
 | min_pulse_pct, tt | 49.7 % (110.4 ps) | 49.8 % (110.6 ps) |
 | min_pulse_pct, ss | 49.1 % (109.2 ps) | 49.3 % (109.5 ps) |
@@ -73,11 +73,11 @@ The latch holds through one pMOS from `en_ref_b`, which conducts while the refer
 | bench CPU time, tt | 213 s, and 183 s in a rerun | 143 s |
 | bench CPU time, ss and ff | 138 s and 174 s | 138 s and 149 s |
 
-Every figure in this table comes from bench/mux.sp on the schematic, with junctions, one ngspice thread. The previous circuit's figures come from its runs with junctions, except the drive figures and the rerun's CPU time, which come from its deck with the drive measures added (tt). The deck for this circuit has one more case (restart_early80, see the design notes). `out_buffer`'s own figures did not change.
+Every figure in this table comes from bench/mux.sp on the schematic, with junctions, one ngspice thread, in runs at revision 6de4b2f for the 55-transistor circuit and at 056e53d for the previous one. The previous circuit's figures come from its runs with junctions, except the drive figures and the rerun's CPU time, which come from its deck with the drive measures added (tt). The 55-transistor deck had one more case (restart_early80, see the design notes). `out_buffer`'s own figures did not change. The discharge device on `stuck` and the stopped-high cases came later, and the figures of the present circuit and deck are in the next section.
 
 ## Testbench
 
-bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 200 Ω into an `out_buffer`, which feeds every mux as in the IP. It drives eleven muxes here against one in the IP, so `clk_pll` has slower edges and a less even duty cycle than in the IP, and the ring's pulses at the output follow it. Each mux has its own reference, `sel_pll` and `ref_dead` sources (500 Ω and 1 kΩ, 15 to 20 ps edges) and a 20 fF load. All cases run side by side in one 5.8 ns transient. `.options rshunt=1e9` gives every latch and dynamic node a DC path, and `.ic` starts each mux in the state its case needs (`en_ref`, `dead_hold`, `en_pll_b` and `en_pll`), so no mux spends a reference period settling and the operating point converges at tt, ss and ff, each at -40 C and 125 C as well (see the design notes).
+bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 200 Ω into an `out_buffer`, which feeds every mux as in the IP. It drives seventeen muxes here against one in the IP, so `clk_pll` has slower edges and a less even duty cycle than in the IP, and the ring's pulses at the output follow it. Each mux has its own reference, `sel_pll` and `ref_dead` sources (500 Ω and 1 kΩ, 15 to 20 ps edges) and a 20 fF load. All cases run side by side in one 5.8 ns transient. `.options rshunt=1e9` gives every latch and dynamic node a DC path, and `.ic` starts each mux in the state its case needs (`en_ref`, `dead_hold`, `en_pll_b` and `en_pll`), so no mux spends a reference period settling and the operating point converges at tt, ss and ff, each at -40 C and 125 C as well (see the design notes).
 
 | Instances | Case |
 |---|---|
@@ -85,34 +85,53 @@ bench/mux.sp drives the ring clock as a 4.5 GHz sine from vss to 0.42 V through 
 | dead_low | reference stops low, then `ref_dead` and `sel_pll` rise |
 | dead_high | reference stops high for 1 ns, then `ref_dead` and `sel_pll` rise |
 | restart_early80, restart_early40, restart_early20 | reference stopped low restarts 80, 40 or 20 ps before `ref_dead` starts to rise |
-| restart_late08, restart_late18 | the restart comes 8 or 18 ps after `ref_dead` (the latch decides between 9.7 and 12 ps at every corner, so the two cases fall on either side) |
+| restart_late08, restart_late18, restart_late60 | the restart comes 8, 18 or 60 ps after `ref_dead` (the latch decides between 9 and 12 ps at every corner, so the first two fall on either side) |
+| high_restart_early60, high_restart_early40, high_restart_early20 | reference stopped high comes back with a 170 ps low phase, whose rising edge comes 60, 40 or 20 ps before `ref_dead` |
+| high_restart_late00, high_restart_late40 | the same rising edge comes with `ref_dead` or 40 ps after it |
+
+The eleven restart cases sweep the reference's returning rising edge across the rise of `ref_dead` at 1.5 ns, from 80 ps before it to 60 ps after it in steps of at most 22 ps, and each stop level has cases on both sides of the latch's decision. In every case `sel_pll` rises 50 ps after `ref_dead`, close behind it as in the logic, where `clock_switch` raises both on one `div16_clk` edge. A reference that stops high can come back with short low phases, because a swing that fades and grows back through a squaring stage's offset leaves that stage high at first. Such a low phase does not give the RC behind the forced clear time to empty, which a stopped-low reference always does. The low phase is 170 ps, long enough that its own copy on `clk_out` passes the rule at every corner (the mux shortens it by 30 to 60 ps, see the open items) and far shorter than the 200 ps RC behind the forced clear.
 
 The deck prints each instance's shortest pulse (`pulse_ps_NAME`), then `min_pulse_pct`, the shortest high or low output pulse after 0.3 ns as a percent of 222.2 ps. A case that stalls counts as a zero-width pulse, so every instance must toggle at least twice after 5 ns (all cases end on the ring), and the phase cases must be high at 4 ns, in the middle of their reference pulse. The deck also prints the mux's supply power with the ring selected, the mux's own edges and duty cycle into its 20 fF on the ring (`mux_rise_ps`, `mux_fall_ps` and `mux_duty_pct`, on dead_low after 3 ns), and a second `out_buffer` on its own supply into 20 fF.
 
-Every figure below comes from bench/mux.sp on the schematic, with drain and source junctions, one ngspice thread.
+For each restart case the deck also prints `return_pulse_ps_NAME`, the shortest pulse that starts before the ring side's enable (`en_pll`) rises, so that the ring's own pulses stay out of it. This covers the returning pulse, the stopped-high case's low phase and the low gap before the ring takes over. `return_pulse_ps` is the worst of them, with its case's offset (`return_offset_ps`, negative before `ref_dead`) and stop level (`return_stopped_high`). These pulses count in `min_pulse_pct` as well, and a case whose enable never rises scores zero in both.
+
+Every figure below comes from the schematic (bench/mux.sp, `signoff sim` mux at tt, ss and ff at f8fb689 with the mux's discharge device and the new cases), with drain and source junctions, one ngspice thread. The deck holds 968 BSIM-CMG instances (seventeen muxes of 56, two `out_buffer` of 8).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| min_pulse_pct | 49.8 % (110.6 ps) | 49.3 % (109.5 ps) | 49.4 % (109.7 ps) |
+| min_pulse_pct | 49.7 % (110.4 ps) | 49.2 % (109.3 ps) | 49.3 % (109.5 ps) |
+| return_pulse_ps (case) | 129.1 ps (high_restart_early60) | 111.2 ps (high_restart_early60) | 132.9 ps (restart_late08) |
 | mux_power_uw (4.5 GHz, ring selected) | 56.2 µW | 50.3 µW | 63.2 µW |
-| mux_rise_ps, mux_fall_ps (20 to 80 %, into 20 fF) | 21.7, 18.5 ps | 32.5, 26.2 ps | 15.0, 13.5 ps |
-| mux_duty_pct | 49.9 % | 49.3 % | 50.5 % |
+| mux_rise_ps, mux_fall_ps (20 to 80 %, into 20 fF) | 21.6, 18.5 ps | 32.5, 26.2 ps | 15.0, 13.5 ps |
+| mux_duty_pct | 49.9 % | 49.2 % | 50.6 % |
 | buffer_power_uw (4.5 GHz into 20 fF) | 63.4 µW | 57.1 µW | 72.5 µW |
 | buffer_rise_ps, buffer_fall_ps | 13.9, 11.3 ps | 21.0, 15.9 ps | 9.5, 8.2 ps |
 | buffer_duty_pct | 50.7 % | 50.0 % | 51.2 % |
-| CPU time of the bench | 143 s | 138 s | 149 s |
+| CPU time of the bench (user time of `signoff sim`) | 155 s | 148 s | 130 s |
 
-The CPU times vary by 10 to 20 % from run to run on the shared machine (the same deck took 147 s at tt in an earlier run).
+The CPU times vary by 10 to 25 % from run to run on the shared machine (128 s and 163 s at tt, 128 s at ss and 153 s at ff in other runs of the same deck and circuit). The eleven-mux deck took 107 s, 94 s and 123 s in runs on the same day.
 
-The shortest pulse comes from the ring clock's own duty cycle, not from a switchover.
+The restart cases give these pulses on `clk_out` (same runs).
+
+| Returning edge | tt | ss | ff |
+|---|---|---|---|
+| 20 to 80 ps before `ref_dead`, first pulse (ended by the forced clear) | 261 to 263 ps | 338 to 342 ps | 187 ps |
+| with `ref_dead` or 8 ps after it, first pulse | 217 to 230 ps | 310 to 320 ps | 133 to 158 ps |
+| 18 ps after `ref_dead` or later | no pulse | no pulse | no pulse |
+| 170 ps low phase of the stopped-high cases | 129 to 132 ps | 111 to 116 ps | 139 to 141 ps |
+| low gap before the ring takes over | 148 ps or more | 224 ps or more | 161 ps or more |
+
+The shortest pulse comes from the ring clock's own duty cycle, not from a switchover. The ring's pulses are 0.2 to 0.3 ps shorter than in the eleven-mux deck, because `out_buffer` now drives seventeen muxes (the 55-transistor circuit in the same deck gives the same pulses within 0.02 ps).
 
 ## Design notes
+
+Where a note names no run of its own, its figures come from one-off runs made with the change it describes, at 43a0ba9 (the buffer and the simulation time), e538409 (the 78-transistor mux) or 6de4b2f (the 55-transistor mux), and those runs are not kept.
 
 **Buffer duty cycle on the real ring.** The first buffer was a DC-coupled chain. On the ring (the band 16, fine 128 deck of the DCO bench at tt, with the buffer on `n2`) its output was high for 75 ps of 227 ps, because the ring swings only to `vring` and the inverter's trip point sat well above the middle of that swing. The AC-coupled, self-biased first stage fixed it (110.6 ps of 227 ps on the same deck).
 
 **Where the 23 transistors went.** The reference flop, the `ref_dead` latch and the clear shared their work more closely, and the ring side became one single-phase flop.
 
-| Group | Previous circuit | This circuit |
+| Group | Previous circuit | 55-transistor circuit |
 |---|---|---|
 | reference clock inverters | 8 (four inverters) | 6 (three inverters) |
 | ring clock inverters | 4 | 0 |
@@ -128,7 +147,7 @@ The shortest pulse comes from the ring clock's own duty cycle, not from a switch
 
 **Runt margin at a reference restart.** The clear from the latch now passes one gate (`dead_hold` into the gate in front of `en_ref`) where the previous circuit needed an AOI21, an inverter and a NOR. The reference therefore needs only two inverters from `clk_ref` to `ref_late`, one of them at 40 nm. We swept the restart of the restart_late08 case around the deciding offset (single-mux 2.2 ns runs with the testbench's sources, schematic) and measured how far the fall of `en_ref` leads the rise of `ref_late`, both at half the supply.
 
-| Restart offset at tt | Previous circuit (decides at 11.1 ps) | This circuit (decides between 11.0 and 11.5 ps) |
+| Restart offset at tt | Previous circuit (decides at 11.1 ps) | 55-transistor circuit (decides between 11.0 and 11.5 ps) |
 |---|---|---|
 | under 0.2 ps past the deciding offset | 10.4 ps | not resolved |
 | 11.5 ps | not run | 6.4 ps |
@@ -136,11 +155,17 @@ The shortest pulse comes from the ring clock's own duty cycle, not from a switch
 | 13 ps (about 13.1 ps for the previous circuit) | 20.0 ps | 12.1 ps |
 | 14 ps | not run | 14.3 ps |
 
-The clear in this circuit leads by less, because the reference reaches the gate through two inverters instead of four, but it still leads at every offset past the deciding one. At ss the latch decides between 11 and 12 ps and the clear leads by 11.1, 14.8 and 19.0 ps at 13, 14 and 16 ps. At ff it decides between 9.70 and 9.75 ps and leads by 3.5, 8.1 and 10.5 ps at 10, 11 and 12 ps. A restart before the deciding offset meets a closed latch, and its first pulse ends at the forced clear, after 190 ps at tt (10.5 ps), 270 ps at ss (11 ps) and 123 ps at ff (9 ps). Closer to the deciding offset that pulse shortens, as the next note describes.
+The clear in the 55-transistor circuit leads by less, because the reference reaches the gate through two inverters instead of four, but it still leads at every offset past the deciding one. At ss the latch decides between 11 and 12 ps and the clear leads by 11.1, 14.8 and 19.0 ps at 13, 14 and 16 ps. At ff it decides between 9.70 and 9.75 ps and leads by 3.5, 8.1 and 10.5 ps at 10, 11 and 12 ps. A restart before the deciding offset meets a closed latch, and its first pulse ends at the forced clear, after 190 ps at tt (10.5 ps), 270 ps at ss (11 ps) and 123 ps at ff (9 ps). Closer to the deciding offset that pulse shortens, as the next note describes.
+
+We repeated the sweep on the 56-transistor circuit in one-off runs of 13 muxes on the buffer (2.3 ns, restarts from 8 to 14 ps in 0.5 ps steps, schematic). The latch decides between 10.5 and 11.0 ps at tt, 11.5 and 12.0 ps at ss and 9.0 and 9.5 ps at ff. At the first step past the deciding offset the clear leads by 4.6, 1.7 and 2.6 ps, and at 14 ps by 15.7, 17.4 and 14.9 ps. At the last step before it the first pulse lasts 193, 278 and 121 ps, and it was no shorter at any step. The discharge device loads `ref_b` and delays `ref_late` a little, so at equal offsets the clear leads by 1 to 4 ps more than on the 55-transistor circuit in the same runs.
 
 **A clear caught part-way.** With a minimum inverter for `en_ref_b`, a restart just past the deciding offset left `dead_hold` at about 0.38 V at ff and `en_ref` at about 0.33 V. `en_ref_b` reached only 0.15 V, which the feedback pMOS cannot pass, so `dead_hold` drifted back down, `en_ref` recovered, and the first pulse started late and ended at the forced clear. In single-mux runs at ff the first pulse was shorter than 109 ps for restarts from 10.0 to about 10.45 ps (87.8 ps at 10.4 ps). A 3-fin pMOS in that inverter narrowed the range to about 0.1 ps (106.7 ps at 9.65 ps, 91.5 ps at 9.70 ps, and no pulse from 9.75 ps). A pulse below 89 ps then needs a restart between 9.70 and 9.75 ps, a range we did not resolve further.
 
-**Why the restart cases sit where they do.** To check that the bench can see the runt that the latch prevents, we ran the deck on a copy of the netlist with the latch held transparent (both pass devices on and the feedback pMOS off), so that `ref_dead` cleared `en_ref` directly. A reference restarting 80 ps before `ref_dead` then gave runts of 62 ps at tt, 42 ps at ss and 69 ps at ff. One restarting 40 ps before gave 8.3 ps at tt and 28 ps at ff, but none at ss, because the clear now arrives through one gate and beats the pulse there. The restart 20 ps before and the restarts after `ref_dead` stayed clean at every corner. The copy's min_pulse_pct was 3.7 % at tt, 18.9 % at ss and 12.5 % at ff, so the deck fails it at every corner. The restart 80 ps before was added for this circuit. The previous circuit's slower clear gave runts already at 20 and 40 ps (13 and 42 ps at tt), and those cases stay in the deck. The operating point of the deck's circuit converges at tt, ss and ff, each at -40 C and 125 C (a one-off check with 10 ps runs, dynamic gmin stepping in every run).
+**Why the restart cases sit where they do.** To check that the bench can see the runt that the latch prevents, we ran the deck on a copy of the netlist with the latch held transparent (both pass devices on and the feedback pMOS off), so that `ref_dead` cleared `en_ref` directly. A reference restarting 80 ps before `ref_dead` then gave runts of 62 ps at tt, 42 ps at ss and 69 ps at ff. One restarting 40 ps before gave 8.3 ps at tt and 28 ps at ff, but none at ss, because the clear now arrives through one gate and beats the pulse there. The restart 20 ps before and the restarts after `ref_dead` stayed clean at every corner. The copy's min_pulse_pct was 3.7 % at tt, 18.9 % at ss and 12.5 % at ff, so the deck fails it at every corner. These runs used the eleven-mux deck on the 55-transistor circuit. The restart 80 ps before was added for this circuit. The previous circuit's slower clear gave runts already at 20 and 40 ps (13 and 42 ps at tt), and those cases stay in the deck. The operating point of the deck's circuit converges at tt, ss and ff, each at -40 C and 125 C (a one-off check with 10 ps runs, dynamic gmin stepping in every run).
+
+**Short low phase after a high stop.** The forced clear assumed that a reference which is high when `ref_dead` comes has been high for a whole RC. On the 55-transistor circuit the RC was charged and emptied through the same 20 kΩ, so a short low phase left it charged. After the stopped-high cases' 170 ps low phase `stuck` still read 0.37 V at tt, 0.43 V at ss and 0.30 V at ff at the next rising edge (one-off runs of six muxes), and the clear cut that pulse as soon as `ref_dead` came. The deck gave runts of 78.1 ps at tt (20 ps before `ref_dead`), 48.4 ps at ss (40 ps before) and 70.3 ps at ff (with `ref_dead`), and `min_pulse_pct` fell to 35.2, 21.8 and 31.7 % (schematic, bench/mux.sp, `signoff sim` mux at tt, ss and ff on the 55-transistor netlist). The stopped-low cases passed, because a reference stopped low has long emptied the RC. We added a 3-fin nMOS on `ref_b` that empties `stuck` while the reference is low, so the clear arms a full RC after every rising edge. In one-off runs of the same kind `stuck` read 15 mV or less at the rising edge after a 150 ps low phase at every corner. A reference that stays high still charges `stuck` through the resistor and is cleared as before (dead_high).
+
+The old RC also loaded `ref_late`. At each fall of the reference the charge on `stuck` flowed back through the resistor against the 40 nm inverter and slowed that fall, so the reference's low phase reached `clk_out` shorter. On the 55-transistor circuit the 170 ps low phase came out as 112 to 117 ps at tt, 72 to 75 ps at ss and 131 to 134 ps at ff in the deck, against 129 to 132, 111 to 116 and 139 to 141 ps now.
 
 **Keepers.** An earlier cut held every latch with a weak long-channel inverter instead of clocked feedback. At 60 nm a keeper still carries about two thirds of a minimum device's current, so the pass gates could not overwrite it. Holding each latch through the output of the next one failed as well, because at the clock edge that loop still carries the old value and overwrites the fresh sample. Every static latch here holds through its own clocked feedback. The `ref_dead` latch holds through a pMOS from `en_ref_b`, which is part of its own loop.
 
@@ -152,10 +177,11 @@ The clear in this circuit leads by less, because the reference reaches the gate 
 
 ## Open items
 
-- The deciding offset lies between 9.7 and 12 ps at every corner, so restart_late08 always meets a closed latch and restart_late18 an open one. The bench itself does not run a restart at the deciding offset. The margin there comes from the sweeps in the design notes.
-- A restart that lands within the latch's metastable window can still end the first pulse at an arbitrary time. At ff the first pulse is shorter than 109 ps for restarts within about 0.1 ps before the deciding offset (design notes). tt and ss were not swept that finely, and the bench does not hit the window.
+- The deciding offset lies between 9.0 and 12.0 ps at every corner, so restart_late08 always meets a closed latch and restart_late18 an open one. The bench itself does not run a restart at the deciding offset. The margin there comes from the sweeps in the design notes.
+- A restart that lands within the latch's metastable window can still end the first pulse at an arbitrary time. At ff the first pulse is shorter than 109 ps for restarts within about 0.1 ps before the deciding offset (design notes). That was the 55-transistor circuit. tt and ss were not swept that finely, the 56-transistor circuit only in 0.5 ps steps, and the bench does not hit the window.
 - The ring flop has no regenerating stage (see Ring flop). Its window for a sample taken while `en_ref` or `sel_pll` moves has not been simulated.
-- The bench takes 2.3 to 2.5 CPU-minutes a corner, still more than the 2 minutes planned for the mux in CI. The restart_early80 case added about a tenth.
+- The bench takes 2.1 to 2.7 CPU-minutes a corner, more than the 2 minutes planned for the mux in CI. The six cases of the returning-edge sweep added about a third against the eleven-mux deck (1.6 to 2.1 CPU-minutes on the same day).
+- The reference path shortens a reference low phase by 38 to 41 ps at tt, 54 to 59 ps at ss and 29 to 31 ps at ff (a 170 ps low phase in the stopped-high cases), because the 1-fin reference pMOS alone pulls the gate up when the reference falls. A reference low phase under about 150 ps at ss therefore reaches `clk_out` under the 89 ps limit whatever the clear does. A running reference has 2 ns low phases, so only a reference coming back from a high stop meets this. The sweep uses one low phase (170 ps) and does not look for the shortest one the mux passes.
 
 ## Measurement library
 

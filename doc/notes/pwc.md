@@ -45,7 +45,7 @@ The `pwc_offset` bench (bench/pwc_offset.py, measurements in scripts/pwc_offset_
 | A bisection of the StrongARM alone, one strobe a trial, at the seed's common mode | the comparator's threshold in inp - inn, to 0.1 mV |
 | One operating point for each of the 256 codes of the trim DAC alone, outputs held where the integrator's switches hold them | the shape of the trim curve and every step |
 
-The offset is (vb - va at equal widths - threshold) / slope, positive when a looks wider. The trim curve is the DAC's b - a current, scaled so that code +127 gives what its frame gave. The nominal run adds frames at codes -128 and -1, which agree with the scaled sweep within 0.3 ps at -128 at every corner. As a check on the whole method, the level's own decision at equal widths follows the sign of the computed offset in every seed whose offset is over 2 ps.
+The offset is (vb - va at equal widths - threshold) / slope, positive when a looks wider. The trim curve is the DAC's b - a current, scaled so that code +127 gives what its frame gave. The nominal run adds frames at codes -128 and -1, which agree with the scaled sweep within 0.3 ps at -128 at every corner in the runs at revision c165541 (section "Figures"). As a check on the whole method, the level's own decision at equal widths follows the sign of the computed offset in every seed whose offset is over 2 ps.
 
 Two things about the frames are worth knowing. The reset leaves about 0.9% of a frame's vb - va in the next frame, so the frame before the calibration frame keeps its difference small (10 ps, not 100 ps). And the level runs with a 5 ps step ceiling. Its integrators then agree with bench/pwc.sp (1 ps) within 0.02 ps of offset at every corner, but its comparator's decision moves by a few tenths of a mV, so the comparator search runs with 1 ps.
 
@@ -55,17 +55,17 @@ Both inputs pass through the same two inverters. On the reference side the first
 
 UP and DN come from static flip-flops with D tied high and an active-low clear. Each has an arm latch of two NAND gates, which is set while its clock is low and cleared by `clear_n`, and one complex gate that sets the output on the rising clock edge while armed and then holds it. `clear_n` acts on that gate directly, so UP and DN fall two gate delays after it whatever the clocks are doing, and a clock that is still high cannot set the output again. A NAND mutual-exclusion latch on UP and DN decides which edge came first. Its output is sampled by a transmission-gate master-slave flip-flop clocked by DN delayed through six inverters, so `early` changes only just after the fb edge and holds for the whole period. early = 1 when ref leads fb.
 
-`late` = 1 when the fb edge trails the ref edge by more than a window W of about one output cycle. A second path taps the ref pin through its own minimum inverter, so the dither load does not reach it, and delays the edge in a 200 nm inverter whose load is the 7-fin, 200 nm gate of the next inverter. A last inverter squares the edge (`ref_late`), and a copy of the early flop samples it on the same sampling clock, so both bits change together just after the fb edge. The fb pin carries a matching minimum inverter with nothing behind it, so both pins see the same load. Every delay in the window is a gate delay, so W follows the divider and flip delays that set the locked lag from corner to corner. The section "Late window" below gives the figures.
+`late` and `ahead` tell the logic on which side of a slip window around the reference the fb edge fell. `late` = 1 when the fb edge trails the ref edge by more than Wl, and `ahead` = 1 when it leads the ref edge by more than Wa. Both windows are about half an output cycle (110 ps at tt). A second path taps the ref pin through its own minimum inverter (`late_a`), so the dither load does not reach it. For `late` the tap is delayed in a 200 nm inverter whose load is the 3-fin, 190 nm gate of the next inverter, and a last inverter squares the edge (`ref_late`). A copy of the early flop samples `ref_late` on the same sampling clock as `early`. For `ahead` a second copy of the flop samples `late_a` itself, which is high until the reference arrives, on the sampling clock delayed through a 200 nm and a 175 nm inverter. All three bits therefore belong to the same fb edge. `ahead` is the last to change, since its clock comes 167 ps after the fb edge at tt and 231 ps at ss, and the logic takes the bits on the next fb edge, 3.1 to 4 ns later. The fb pin carries a matching minimum inverter with nothing behind it, so both pins see the same load. Every delay in both windows is a gate delay, so Wl and Wa move together from corner to corner. The section "Slip window" below gives the figures.
 
 The clear starts from the NAND of UP and the sampling clock and passes two inverters. It therefore always follows the sample, and it lasts until UP has fallen. The first inverter of the sampling delay has its N doubled, so DN carries the same gate load as UP, which drives that NAND.
 
 | Leaf | Ports |
 |---|---|
-| pfd_bb | vdd vss ref fb dither[2:0] early late |
+| pfd_bb | vdd vss ref fb dither[2:0] early late ahead |
 
-The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and starts the UP and DN flops and the early and late latches in the state they hold with both inputs low (`.ic`: UP and DN low, early and late low). Without that `.ic` the operating point failed at ss and -40 C.
+The PFD latches have no unique DC solution. bench/pfd.sp gives every node a DC path with `rshunt`, as the other block decks do, and starts the UP and DN flops and the early, late and ahead latches in the state they hold with both inputs low (`.ic`: UP and DN low, the three bits low). Without that `.ic` the operating point failed at ss and -40 C.
 
-The detector used to have 178 devices, with seven separate dither units, six-NAND flip-flops and an eight-inverter reset delay. The table compares both, from the schematics, with bench/pfd.sp run once at each corner. The step spread is the smallest and the largest of the seven steps divided by their mean.
+The detector used to have 178 devices, with seven separate dither units, six-NAND flip-flops and an eight-inverter reset delay. The table compares both, from the schematics, with bench/pfd.sp run once at each corner as noted in revision 10f1ef7, before the junction areas and the `late` and `ahead` bits. The step spread is the smallest and the largest of the seven steps divided by their mean.
 
 | Figure | 178 devices, tt / ss / ff | 106 devices, tt / ss / ff |
 |---|---|---|
@@ -78,7 +78,7 @@ The detector used to have 178 devices, with seven separate dither units, six-NAN
 
 With equal edges and code 0, early now reads 1 at ff where it read 0 before. The decision point at ff therefore lies between -1 and 0 ps instead of between 0 and +1 ps. The bench does not check that case.
 
-Two things went wrong on the way to 106 devices.
+Two things went wrong on the way to 106 devices (development runs before 7b0217d, not kept).
 
 - With the sampling clock four inverters after DN, as before, early came out 0 at +1 and +2 ps at tt. ref_first reached the master latch only as the sampling edge arrived, and the keeper pulled the master back. Two more delay inverters fixed it.
 - With 0.03 fF units the step came out 0.891 ps at tt, 2.7% above the old figure, although the bit-0 cell was unchanged. We did not isolate the cause. A 0.024 fF unit brings the step back to within 1.2% of the old figure at every corner.
@@ -89,7 +89,7 @@ Once the device symbols carried drain and source junctions, bench/pfd.sp at tt r
 
 The junctions also made the dither 17% stronger at every corner (a = 3.56 ps at tt), because each bit's transmission gate adds the junction of its capacitor side. At ss the full dither then delayed the reference by 9.1 ps, and the bench's case of fb 10 ps late at code 7 left the reference only 0.9 ps ahead, so early read 0 there. The 0.024 fF unit capacitors were only a trim on top of the wire load of each unit (0.15 fF), and the junctions now add more than that trim did, so the capacitors were removed on both inputs. That brings a back to within 8% of the figure without junctions. Note that the part of a junction set by its fixed perimeter does not scale with the bit's fins, so the units of bit 0 are heavier than those of bit 2, and the steps now spread from 0.75 to 1.12 of their mean.
 
-The table gives the figures from the schematic, bench/pfd.sp run once at each corner. With the 20 nm sampling delay and junctions the tt run gave the same step, a and spread as the 40 nm column, with early wrong at +1, +2 and +10 ps.
+The table gives the figures from the schematic, bench/pfd.sp run once at each corner, at 10f1ef7 (no junctions) and cc4b925, with the last column run again at ad3bbfb with the deck's `.ic` start. With the 20 nm sampling delay and junctions the tt run gave the same step, a and spread as the 40 nm column, with early wrong at +1, +2 and +10 ps.
 
 | Figure | No junctions, tt / ss / ff | Junctions, unit capacitors, tt / ss / ff | Junctions, no unit capacitors, tt / ss / ff |
 |---|---|---|---|
@@ -102,42 +102,47 @@ The table gives the figures from the schematic, bench/pfd.sp run once at each co
 
 The last column was the circuit in xschem/pfd_bb.sch, before `late` was added, with the deck's `.ic` start. Started from `rshunt` alone, the same circuit gave the same figures in 181 to 188 s of CPU, and its operating point failed at ss and -40 C. The architecture plans a at about 3 ps, and a now runs from 2.59 ps (ff) to 4.19 ps (ss), 8 to 9% above the figures without junctions. The model takes a from this deck at each corner. With equal edges at code 0, early now reads 0 at every corner, so the decision point lies between 0 and +1 ps at ff as well.
 
-### Late window
+### Slip window
 
-The window W is the delay from the ref pin to `ref_late` less the delay from the fb pin to the sampling clock, with a few ps more for the master to settle. bench/pfd.sp finds it by sweeping the fb lag from +140 to +400 ps in 20 ps steps (one reference period each, dither at code 7) and reading `late` after each. The model bench splits the same step into 10 ps (`pfd_late_window_s`, see doc/notes/model.md), and both agree. All figures are from the schematic.
+In the closed runs of the `loop` bench (CI run of revision c1ff97b, schematic) `fb_clk` locked 9 to 11 ps ahead of `ref_in` at tt, 25 to 27 ps behind it at ss and 24 to 25 ps ahead at ff. The side depends on the corner, because ACQUIRE leaves the fb edge on the reference and injection then pulls the ring to the nearest crossing. A slip moves the edge by one output cycle, 222 ps at 4.5 GHz and 286 ps at 3.5 GHz, either way. Both windows must therefore be wider than 40 ps, so that the lock point reads neither bit, and narrower than 182 ps (one 4.5 GHz cycle less 40 ps), so that a slip from a lag of up to 26 ps either side lands outside the window on the side it went. For example, at ss a ring locked 26 ps behind that gains one cycle at 4.5 GHz puts the fb edge 196 ps ahead, which `ahead` must flag. This must hold at every corner and every N (14, 16 and 18), and N = 18 (4.5 GHz) is the tightest case.
 
-| Figure | tt | ss | ff | Run |
-|---|---|---|---|---|
-| late 0 at lags of -2, 0, +60, +100 and +140 ps, 1 at +400 ps, one flip in the sweep | yes | yes | yes | bench/pfd.sp |
-| W, 20 ps sweep (ps) | 200 to 220 | 280 to 300 | 140 to 160 | bench/pfd.sp |
-| W, 10 ps sweep at 500 MHz, dither 0 (ps) | 215 to 225 | 295 to 300 | 155 to 165 | model bench (`late_window_ps` 220, 297.5, 160) |
-| ref pin to `ref_late` (ps) | 276 | 379 | 204 | bench/pfd.sp |
-| Move of `ref_late` from dither code 0 to 7 (ps) | -0.15 | -0.20 | -0.11 | bench/pfd.sp |
+Wl is the delay from the ref pin to `ref_late` less the delay from the fb pin to the sampling clock, plus the time the master needs to settle. Wa is the delay from the fb pin to the ahead flop's clock less the delay from the ref pin to `late_a`, less that settling time. Wl is set by N111 and N112, and Wa by the two delay inverters. Single `window_edges` runs at tt gave Wl = 220 ps with 7 fins at 200 nm, 120 ps with 3 fins at 200 nm and 110 ps with 3 fins at 190 nm. Wa came out at 70 ps with both delay inverters at 40 nm, 90 ps at 200 and 20 nm, 120 ps at 200 and 200 nm and 110 ps at 200 and 175 nm. The second inverter counts as well as the first, because the master's PMOS still passes a falling `late_a` until the clock has risen.
 
-The window was sized for a locked lag of about 125 ps at tt (175 ps at ss, 95 ps at ff), the flip delay plus the divider delay, and for a ring that has lost one cycle at 4.5 GHz, which adds 222 ps (286 ps at 3.5 GHz). With those lags the margins are about 92 ps below W and 130 ps above it at tt, 122 and 100 ps at ss, and 62 and 160 ps at ff. The window follows gate delay, by 1.37 at ss and 0.72 at ff against tt, about as those estimated lags do. The size of W is set by the fins of the 200 nm load inverter (N111, N112). At tt, 9 fins gave W between 260 and 280 ps and 7 fins give 200 to 220 ps.
+bench/pfd.sp sweeps the fb lag from +40 to +300 ps and from -40 to -300 ps in 20 ps steps, one reference period each with the dither at code 7, and reads `late` and `ahead` after each. `window_ok` is 1 when both bits read 0 within 20 ps of the reference, each bit reads 0 at 40 ps and 1 from 180 ps on its own side and flips once there, and the other bit stays 0 at the far end of each sweep. `window_edges` (bench/corner.py) splits the same steps into 10 ps at 500 MHz with the dither at code 0 and a 5 ps step ceiling. Both agree within their steps.
 
-The loop doesn't lock there, though. In the closed runs of the `loop` bench (CI run of revision c1ff97b, schematic) `fb_clk` settled 9 to 11 ps ahead of `ref_in` at tt, 25 to 27 ps behind it at ss and 24 to 25 ps ahead at ff, in each of the last eight periods, and `late` read 0 in all of them. A ring that then loses one cycle at 4.5 GHz moves the fb edge at tt to about +212 ps, which is inside W, so `late` would not flag it, although the edge crossing to `early` 1 is still seen by the logic's zone check. At 4.0 GHz the same slip lands at about +240 ps, only 20 to 25 ps beyond W. Where the edge locks ahead of the reference, a slip that advances the ring moves it further ahead and changes neither bit. The PDR's other lock point lies half a ring cycle (125 ps at 4.0 GHz) later, which would put the fb edge at about +115 ps at tt, close to the lag W was sized for. That figure is estimated from the measured lag and has not been run.
+The table puts the detector before and after the ahead window side by side. All figures are from the schematic. The first column is bench/pfd.sp at revision f8fb689, run once at each corner. The second is the same deck with the ahead window added to f8fb689, where the deck also carries the ahead sweep and runs 184 ns instead of 136 ns. The 10 ps rows come from the old `late_window` and the new `window_edges` (bench/corner.py), run alone at each corner at the same two revisions.
 
-Adding `late` costs 26 devices: 8 in the delay, 2 for the matching inverter on the fb pin and 16 in the flop. The detector now has 132 BSIM-CMG instances, against an aim of 90 or fewer. We kept the UP and DN flops with their arm latches and the clear (44 devices), because they give `early` its tri-state behaviour. With the ring slow, two reference edges can fall between feedback edges and `early` stays 1, which model/pfd_model.sv describes. An arbiter fed straight from `ref_clk` and `fb_clk` would save those 44 devices, but it would only compare edges within half a reference period. We have not simulated it. A dither load of three MOS capacitors, which would save 10 devices, has not been tried either.
-
-The table puts the detector before and after `late` side by side, from bench/pfd.sp. The 106-device figures of sampling and reset are from a 32 ns run of the old deck at each corner, which is not kept in the project.
-
-| Figure | 106 devices, tt / ss / ff | 132 devices, tt / ss / ff |
+| Figure | 132 devices, tt / ss / ff | 152 devices, tt / ss / ff |
 |---|---|---|
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes / yes / yes | yes / yes / yes |
-| Dither step (ps) | 0.946 / 1.197 / 0.741 | 0.952 / 1.207 / 0.745 |
-| Step spread | 0.75 to 1.12 at every corner | 0.75 to 1.12 at every corner |
-| Dither half range a (ps) | 3.31 / 4.19 / 2.59 | 3.33 / 4.22 / 2.61 |
-| fb pin to sampling clock (ps) | 76.1 / 105.7 / 56.2 | 79.0 / 109.3 / 58.5 |
-| fb pin to the end of DN (reset) (ps) | 130.4 / 180.9 / 97.1 | 133.6 / 185.0 / 99.7 |
-| Supply current (uA) | 4.07 / 4.12 / 4.58 | 5.74 / 5.67 / 6.66 |
-| Bench CPU time (s) | 126 / 146 / 152, 72 ns | 396 / 590 / 455, 136 ns |
+| Lag where early flips (ps) | 0 to +1 at every corner | 0 to +1 at every corner |
+| late and ahead checks (`late_ok`, then `window_ok`) | yes / yes / yes | yes / yes / yes |
+| Wl, 20 ps sweep (ps) | 200 to 220 / 280 to 300 / 140 to 160 | 100 to 120 / 140 to 160 / 80 to 100 |
+| Wa, 20 ps sweep (ps) | none | 100 to 120 / 140 to 160 / 80 to 100 |
+| Wl, 10 ps (ps) | 220 / 297.5 / 160 | 110 / 160 / 80 |
+| Wa, 10 ps (ps) | none | 110 / 152.5 / 80 |
+| ref pin to `ref_late` (ps) | 275.9 / 379.2 / 204.1 | 169.2 / 233.6 / 124.2 |
+| ref pin to `late_a` falling (ps) | not measured | 12.3 / 15.6 / 10.4 |
+| fb pin to sampling clock (ps) | 79.0 / 109.3 / 58.5 | 81.5 / 112.3 / 60.9 |
+| fb pin to the ahead flop's clock (ps) | none | 167.0 / 230.7 / 124.9 |
+| fb pin to the end of DN (reset) (ps) | 133.6 / 185.0 / 99.7 | 136.9 / 188.9 / 102.6 |
+| Move of `ref_late` from dither code 0 to 7 (ps) | -0.15 / -0.20 / -0.11 | -0.12 / -0.18 / -0.08 |
+| Dither step (ps) | 0.952 / 1.207 / 0.746 | 0.950 / 1.204 / 0.745 |
+| Dither half range a (ps) | 3.33 / 4.22 / 2.61 | 3.33 / 4.21 / 2.61 |
+| Supply current (uA) | 5.74 / 5.67 / 6.66 | 5.88 / 5.78 / 6.77 |
+| Bench CPU time (s) | 343 / 263 / 261 | 489 / 470 / 469 |
 
-The late flop's clock gates load the sampling clock, so the sample and the reset come 2 to 4 ps later. That gives the early master a little more time to settle. The extra supply current is the window's slow 200 nm edges.
+Both windows scale by about 1.4 at ss and 0.73 at ff against tt. Their narrowest point is 80 ps at ff, where the lock point sits 25 ps ahead, and their widest is Wl = 160 ps at ss, 22 ps inside the 182 ps limit. `window_edges` at the other end of each corner's temperature range gave Wa and Wl of 97.5 and 90 ps at tt and -40 C, 130 and 140 ps at tt and 125 C, 120 and 110 ps at ss and -40 C, and 110 and 120 ps at ff and 125 C, so ss at 125 C stays the widest case. `window_edges` takes 26 to 30 s of CPU at each corner, against 33 to 35 s for the old `late_window` on the same machine.
+
+Under the specification's mismatch (a 10 mV sigma `delvtrand` on every instance, drawn as bench/mismatch.py draws it), eight seeds of `window_edges` gave Wa from 147.5 to 160 ps and Wl from 140 to 180 ps at ss, and Wa from 80 to 90 ps and Wl from 70 to 90 ps at ff. This was a one-off run, not a project bench, and tt was not run. Wl spreads most at ss, because the weak inverter's slow edge turns the next gate's threshold offset into time. Its widest seed reads 175 to 185 ps, at the 182 ps limit. At ss, though, the lock point trails the reference, so a retarding slip lands near 248 ps, and the limit that matters there is the one on Wa.
+
+The ahead flop's first delay inverter loads the sampling clock, so the sample and the reset come about 3 ps later. `early` stays right in every case of the deck, and the dither step moves by 0.3% at most.
+
+The ahead window costs 20 devices: 4 in the clock delay and 16 in the flop. Its data is the late tap's first inverter, so neither pin carries a new load. `late` had cost 26 (8 in the delay, 2 for the matching inverter on the fb pin and 16 in the flop). The detector now has 152 BSIM-CMG instances and the whole top 761 with the clock mux's new discharge device (doc/notes/output.md), against a plan of about 700. We kept the UP and DN flops with their arm latches and the clear (44 devices), because they give `early` its tri-state behaviour. With the ring slow, two reference edges can fall between feedback edges and `early` stays 1, which model/pfd_model.sv describes. An arbiter fed straight from `ref_clk` and `fb_clk` would save those 44 devices, but it would only compare edges within half a reference period. We have not simulated it. A dither load of three MOS capacitors, which would save 10 devices, has not been tried either.
 
 ## Results
 
-All figures come from the schematic with junction capacitance, in the circuits of xschem/. The typical corner is tt, 0.7 V, 25 C.
+All figures come from the schematic with junction capacitance, in the circuits of xschem/. The typical corner is tt, 0.7 V, 25 C. The PWC rows come from the runs at revision c165541 in the section below, and the CI runs of ee3df5a and e74bffc gave the same offset sigma and trim reach at tt and ss (README). The PFD rows come from the 152-device detector at f8fb689 with this change (section "Slip window").
 
 | Figure | tt | ss | ff | Run |
 |---|---|---|---|---|
@@ -151,14 +156,15 @@ All figures come from the schematic with junction capacitance, in the circuits o
 | Offset sigma over 16 mismatch seeds (ps) | 6.14 | 8.18 | 6.71 | pwc_offset |
 | Trim reach, shortest side of any seed (sigma) | 13.1 | 9.26 | 12.1 | pwc_offset |
 | early correct at +-1, +-2 and +-20 ps and at full dither | yes | yes | yes | bench/pfd.sp |
-| Dither step (ps) | 0.95 | 1.21 | 0.75 | bench/pfd.sp |
-| Dither half range a (ps) | 3.33 | 4.22 | 2.61 | bench/pfd.sp |
-| late window W (ps) | 215 to 220 | 295 to 300 | 155 to 160 | bench/pfd.sp and the model bench method |
-| PFD supply current (uA) | 5.7 | 5.7 | 6.7 | bench/pfd.sp |
+| Dither step (ps) | 0.95 | 1.20 | 0.75 | bench/pfd.sp |
+| Dither half range a (ps) | 3.33 | 4.21 | 2.61 | bench/pfd.sp |
+| Late window Wl (ps) | 110 | 160 | 80 | `window_edges`, 10 ps |
+| Ahead window Wa (ps) | 110 | 152.5 | 80 | `window_edges`, 10 ps |
+| PFD supply current (uA) | 5.9 | 5.8 | 6.8 | bench/pfd.sp |
 
 ### Figures
 
-Both tables come from the schematic with junction capacitance, in the circuits of xschem/. The first is bench/pwc.sp (`python3 bench/run.py bench/pwc.sp --corner X`), run once at each corner, beside the 7-bit design it replaces. Its trim range is taken against code 0, and code -128 follows a frame at code 0.
+Both tables come from the schematic with junction capacitance, in the circuits of xschem/. The first is bench/pwc.sp (`python3 bench/run.py bench/pwc.sp --corner X`), run once at each corner at revision c165541, beside the 7-bit design it replaces (its runs at 8499f05). Its trim range is taken against code 0, and code -128 follows a frame at code 0.
 
 | Figure, bench/pwc.sp | tt | ss | ff | 7-bit design, tt / ss / ff |
 |---|---|---|---|---|
@@ -174,7 +180,7 @@ Both tables come from the schematic with junction capacitance, in the circuits o
 | Supply current of integrators, DAC and comparator (uA) | 58.0 | 47.7 | 73.8 | 56 / 45 / 71 |
 | CPU time of the bench (s) | 108 | 109 | 109 | |
 
-The second is the `pwc_offset` bench, `signoff sim signoff/datum_inject.toml pwc_offset --corner X` at each corner. The specification's row `trim_reach` asks for at least 4 at tt and ss.
+The second is the `pwc_offset` bench, `signoff sim signoff/datum_inject.toml pwc_offset --corner X` at each corner at revision c165541. The CI runs of ee3df5a and e74bffc gave the same offset sigma and trim reach at tt and ss. The specification's row `trim_reach` asks for at least 4 at tt and ss.
 
 | Figure, pwc_offset | tt | ss | ff |
 |---|---|---|---|
@@ -194,16 +200,18 @@ The second is the `pwc_offset` bench, `signoff sim signoff/datum_inject.toml pwc
 
 Every seed is monotonic at every corner. The smallest step, 0.47 of the nominal at ss, is seed 9 at the sign bit, where one bit-7 switch has a draw of 2.4 sigma. The largest steps are the end steps (code -128 to -127 or 126 to 127) of seeds with a slow ramp. At ss the bench's CPU splits into 115 s of frames, 79 s of comparator searches and 67 s of DAC sweeps, three runs at a time, on a machine shared with other runs.
 
-These 16 seeds drew a mild comparator. Its threshold sigma came out at 5.4 to 7.2 mV, while the input units alone should give 7.1 mV and the latch adds about 2.6 mV (a one-off run, not kept in the project, that drew the latch devices alone at tt). A comparator of 7.5 mV would give about 10 ps at tt and 14 ps at ss, and the shortest range would still cover more than 5 sigma at ss. With 16 seeds, a sigma is itself only known to about 18%.
+These 16 seeds drew a mild comparator. Its threshold sigma came out at 5.4 to 7.2 mV, while the input units alone should give 7.1 mV and the latch adds about 2.6 mV (a one-off run at c165541, not kept in the project, that drew the latch devices alone at tt). A comparator of 7.5 mV would give about 10 ps at tt and 14 ps at ss, and the shortest range would still cover more than 5 sigma at ss. With 16 seeds, a sigma is itself only known to about 18%.
 
 At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. It is drain leakage of the reset PMOS at 125 C, which charges va for one slot longer than vb, so an untrimmed 1 ps difference is not resolved there. Trim mode keeps the same slot spacing (en_a on slot 1, en_b on slot 2, strobe on slot 3), so this offset is trimmed out with the rest. Fewer reset fins would leak less, but a 4-fin switch left 3 mV of the previous frame on the capacitor after a 420 ps reset, which is a signal-dependent error the trim cannot remove.
 
 ## Design failures
 
+The figures here come from runs of the circuit before each fix, made between revisions 43a0ba9 and c165541 and not kept.
+
 - The first integrator showed a 2.4 ps offset at trim 0. Mirroring the NOR that drives the dump switch did not move it. Disconnecting the trim DAC removed it, and the cause was the DAC group nodes following va in the last part of the ramp. Output cascodes fixed it (-0.06 ps).
 - The first dither load used NMOS switches with binary-sized capacitors. The capacitors only charged to vdd - Vth and the switch capacitance did not scale with fin count, so the steps ran from 0.3 to 3 ps. Seven identical transmission-gate units behind a stronger input inverter gave steps of 0.79 to 0.93 ps at tt.
 - The PFD deck failed its operating point (the cleared flip-flops and the reset loop have no unique DC state). The deck now gives every node a DC path with `rshunt` and starts the bistable flops and latches from `.ic`.
-- The late window was sized for the wrong lock point. We took the locked feedback edge to trail the reference by the flip delay plus the divider delay (about 125 ps at tt). But ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the nearest crossing, so the edge locked within about 27 ps of the reference at every corner in the loop bench. With `early` at 0 and `late` at W as the only thresholds, a slip that advances a ring locked ahead of the reference is not seen. The fix is a window that straddles the lock point, with a third threshold about half a cycle ahead of the reference and W at about half a cycle behind it. It is not built (signoff/pending, r2-2).
+- The late window was sized for the wrong lock point. We took the locked feedback edge to trail the reference by the flip delay plus the divider delay (about 125 ps at tt). But ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the nearest crossing, so the edge locked within about 27 ps of the reference at every corner in the loop bench. With `early` at 0 and `late` at W as the only thresholds, a slip that advances a ring locked ahead of the reference is not seen. The window now straddles the lock point, with `ahead` about half a cycle ahead of the reference and `late` brought to about half a cycle behind it (section "Slip window").
 - A 4-fin reset switch, tried to cut the hot leakage, left 3 mV of the previous frame on the capacitor after a 420 ps reset. The switch went back to 8 fins.
 - The 7-bit trim fell short under the specification's mismatch (L2-1). Each StrongARM input was one 8-fin instance, so the pair's offset was about 14 mV, and the trim reached only about 2.1 sigma at ss. In the trim DAC each binary group was one instance in weak inversion, 25 to 30% off at 10 mV, so the 64-unit sign group could make the step at the sign bit wrong by many codes. Input units, the 8-bit resistor-ratio DAC and mirror units fixed it (9.3 sigma at ss, every seed monotonic).
 - Our first resistor DAC had its switches at the vss end of the legs. At ff the cascodes leave saturation in the last few tens of ps of the ramp and the sum node dips by about 11 mV. The node of an off leg follows through its resistor and gives its charge to that side, and the bit-7 leg is off on opposite sides at codes -1 and 0, so the sign-bit step came out 0.36 ps against a mean step of 0.72 ps. A code change also settled slowly, because an off-going bit-0 leg recharges through 2 megohm for about a nanosecond. With the switches at the sum-node end a code change settles at once, and the same dip makes the sign-bit step larger instead (0.86 against 0.73 ps at ff), which cannot break monotonicity.
@@ -215,14 +223,14 @@ At ss the integrators show about -1.2 ps of offset at trim 0 with no mismatch. I
 
 ## Timing the counter must give
 
-The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and en_a must start no sooner than 150 ps after reset falls. The StrongARM decides within about 50 ps of the strobe's rising edge, and dec then holds until the next strobe. Between the end of en_b and the strobe, va and vb only droop by leakage (about 0.15 mV/ns at tt). The reset leaves about 0.9% of a frame's vb - va in the next frame.
+The integrators need reset high for at least 420 ps (two cycles at 4.5 GHz), and en_a must start no sooner than 150 ps after reset falls. The StrongARM decides within about 50 ps of the strobe's rising edge, and dec then holds until the next strobe. Between the end of en_b and the strobe, va and vb only droop by leakage (about 0.15 mV/ns at tt, at 43a0ba9 before the junction areas). The reset leaves about 0.9% of a frame's vb - va in the next frame.
 
-A trim code change made 0.8 ns before a slot leaves no trace: in one-off runs of the level, not kept in the project, two frames in a row at the same code agreed within 0.01 ps after a change. The code may therefore change anywhere outside the slots.
+A trim code change made 0.8 ns before a slot leaves no trace: in one-off runs of the level at c165541, not kept in the project, two frames in a row at the same code agreed within 0.01 ps after a change. The code may therefore change anywhere outside the slots.
 
 ## Open points
 
 - The per-seed steps of the `pwc_offset` bench come from the DAC's DC currents. In the frames the sign-bit step is larger at ff (0.87 ps against 0.64 ps from the sweep in the nominal run), from the sum nodes' dip at the end of the ramp, so the dynamic part of each seed's steps is not checked at ff. At tt and ss frames and sweep agree within 0.03 ps.
 - The logic bench's trim cases take the measured offset sigma (6.14 ps at tt, 8.18 ps at ss). The expected sigma, with a comparator of 7.5 mV, is about 11 ps at tt and 15 ps at ss.
 - The slot counter's own pulse-width mismatch is not in the `pwc_offset` bench, whose slots come from ideal sources through drivers without mismatch.
-- The dither half range a follows the gate delay, from 2.61 ps at ff to 4.22 ps at ss in bench/pfd.sp with junctions, about +-24% around 3.4 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
-- spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns, with the 7-bit trim (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. It has not been run with the counter since the trim became 8 bits. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
+- The dither half range a follows the gate delay, from 2.61 ps at ff to 4.22 ps at ss in bench/pfd.sp with junctions (the 132-device detector at f8fb689), about +-24% around 3.4 ps. The loop's bandwidth spread takes this on top of the spread in Kdco.
+- spice/pwc.sp has been run with the slot counter once, at tt in normal mode on a free 4 GHz clock for 40 ns, with the 7-bit trim and the counter of revision 43a0ba9 (a one-off run, not a project bench). Trim +20 gave dec = 0 and trim -20 gave dec = 1, as the signs require. It has not been run with the counter since the trim became 8 bits. The pwc bench itself drives the integrators and comparator from ideal pulses behind driver inverters.
