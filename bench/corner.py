@@ -8,7 +8,7 @@ import numpy as np
 
 import common
 import pdr
-from pwc_slots import DRIVER, pulse_source, pwc_level
+from pwc_slots import DRIVER, level_deck, pulse_source, pwc_level, trim_sources
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 
@@ -192,38 +192,6 @@ WINDOW_START = """.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down
 # slot widths of each 4 ns frame (a, b in ps) and its trim code
 PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 500, 16), (500, 500, -16)]
 
-PWC_DECK = """PWC level: offset, trim step and decision sign
-.include {header}
-.include {netlist}
-.options method=trap rshunt=1e9
-
-vdd vdd 0 {{vdd}}
-
-* the slot counter's place
-{driver}
-
-{level}
-
-* frames of 4 ns: reset 0.3 to 0.72, en_a from 1.0, en_b from 2.0, strobe 3.0 to 3.5
-{sources}
-vsr src_reset 0 PULSE(0 {{vdd}} 0.3n 20p 20p 420p 4n)
-vss src_strobe 0 PULSE(0 {{vdd}} 3n 20p 20p 480p 4n)
-xda src_a en_a vdd 0 drive
-xdb src_b en_b vdd 0 drive
-xdr src_reset reset vdd 0 drive
-xds src_strobe strobe vdd 0 drive
-{trim_drivers}
-xlevel vdd 0 en_a en_b strobe reset {trim_nets} dec pwc_slots
-
-* logic input load on dec
-Nlp decb dec vdd vdd pmos_lvt l=20n nfin=2
-Nln decb dec 0 0 nmos_lvt l=20n nfin=1
-Cl decb 0 {{wire_cap}}
-
-.tran 0.5p {stop}n 0 1p
-{measures}
-.end
-"""
 
 
 def pfd_step(ctx):
@@ -298,26 +266,6 @@ def trim_bits(text=None):
     return len(pwc_level(text)[1])
 
 
-def trim_sources(bits):
-    """Sources, drivers and nets of the trim bits, MSB first, stepping through the codes of PWC_FRAMES in two's
-    complement."""
-    sources, drivers, nets = [], [], []
-    for bit in range(bits - 1, -1, -1):
-        points = ["0 0"]
-        level_now = 0
-        for k, (_, _, code) in enumerate(PWC_FRAMES):
-            value = (code % 2 ** bits) >> bit & 1
-            if value != level_now:
-                edge = 4 * k + 0.2
-                high_before, high_after = ("{vdd}" if level else "0" for level in (level_now, value))
-                points += [f"{edge:.2f}n {high_before}", f"{edge + 0.02:.2f}n {high_after}"]
-                level_now = value
-        sources.append(f"vt{bit} src_t{bit} 0 PWL({' '.join(points)})")
-        drivers.append(f"xdt{bit} src_t{bit} trim{bit} vdd 0 drive")
-        nets.append(f"trim{bit}")
-    return sources, drivers, nets
-
-
 def pwc_figures(ctx):
     """Offset, trim step and the decision sign of the PWC level, with the slots driven as widths."""
     level, trims = pwc_level()
@@ -325,16 +273,15 @@ def pwc_figures(ctx):
     starts = [4 * k for k in range(frames)]
     sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in PWC_FRAMES]),
                pulse_source("vsb src_b", [s + 2 for s in starts], [b for _, b, _ in PWC_FRAMES])]
-    trim_levels, drivers, nets = trim_sources(len(trims))
+    trim_levels, drivers, nets = trim_sources(PWC_FRAMES, len(trims), buffered=True)
     sources += trim_levels
     measures = []
     for k in range(frames):
         measures += [f".meas tran va{k} find v(xlevel.va) at={4 * k + 2.95:.2f}n",
                      f".meas tran vb{k} find v(xlevel.vb) at={4 * k + 2.95:.2f}n",
                      f".meas tran dec{k} find v(dec) at={4 * k + 3.9:.2f}n"]
-    deck = PWC_DECK.format(header=ctx.header, netlist=ctx.netlist, driver=DRIVER, level=level, sources="\n".join(sources),
-                           trim_drivers="\n".join(drivers), trim_nets=" ".join(nets), stop=4 * frames,
-                           measures="\n".join(measures))
+    deck = level_deck("PWC level: offset, trim step and decision sign", ctx.header, f".include {ctx.netlist}", level,
+                      sources, drivers, nets, f".tran 0.5p {4 * frames}n 0 1p", measures)
     log = common.ngspice(deck, ctx.folder / "pwc", "pwc")
     names = [f"{kind}{k}" for k in range(frames) for kind in ("va", "vb", "dec")]
     try:

@@ -11,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402
 import mismatch  # noqa: E402
-from pwc_slots import DRIVER, pulse_source, pwc_level  # noqa: E402
+from pwc_slots import DRIVER, pulse_source, pwc_level, trim_sources  # noqa: E402
+from pwc_slots import level_deck as pwc_level_deck  # noqa: E402
 
 sys.path.insert(0, str(common.ROOT / "scripts"))
 import pwc_offset_figures as figures  # noqa: E402
@@ -31,41 +32,6 @@ DECISION_MARGIN_S = 2e-12
 NOMINAL_FRAMES = figures.FRAMES + ((500, 500, 0), (500, 500, -128), (500, 500, 0), (500, 500, -1))
 
 
-LEVEL_DECK = """PWC level at known widths
-.include {header}
-{cells}
-.options method=trap rshunt=1e9
-
-vdd vdd 0 {{vdd}}
-
-* the slot counter's place
-{driver}
-
-{level}
-
-* frames of 4 ns: reset 0.3 to 0.72, en_a from 1.0, en_b from 2.0, strobe 3.0 to 3.5; the trim bits are
-* static within a frame, so they come from sources behind 1k
-{sources}
-vsr src_reset 0 PULSE(0 {{vdd}} 0.3n 20p 20p 420p 4n)
-vss src_strobe 0 PULSE(0 {{vdd}} 3n 20p 20p 480p 4n)
-xda src_a en_a vdd 0 drive
-xdb src_b en_b vdd 0 drive
-xdr src_reset reset vdd 0 drive
-xds src_strobe strobe vdd 0 drive
-{trim_resistors}
-xlevel vdd 0 en_a en_b strobe reset {trim_nets} dec pwc_slots
-
-* logic input load on dec
-Nlp decb dec vdd vdd pmos_lvt l=20n nfin=2
-Nln decb dec 0 0 nmos_lvt l=20n nfin=1
-Cl decb 0 {{wire_cap}}
-
-* The integrators hold still from the end of en_b to the strobe, so a 5 ps step ceiling gives the same levels
-* as 1 ps within 0.02 ps of width, at a quarter of the time.
-.tran 2p {stop}n 0 5p
-{measures}
-.end
-"""
 
 COMPARATOR_DECK = """StrongARM threshold by bisection
 .include {header}
@@ -147,29 +113,21 @@ def level_deck(ctx, cells, level, frames):
     starts = [4 * k for k in range(len(frames))]
     sources = [pulse_source("vsa src_a", [s + 1 for s in starts], [a for a, _, _ in frames]),
                pulse_source("vsb src_b", [s + 2 for s in starts], [b for _, b, _ in frames])]
-    resistors, nets = [], []
-    for bit in range(7, -1, -1):
-        points, now = ["0 0"], 0
-        for k, (_, _, code) in enumerate(frames):
-            value = (code & 0xFF) >> bit & 1
-            if value != now:
-                edge = 4 * k + 0.2
-                before, after = ("{vdd}" if high else "0" for high in (now, value))
-                points += [f"{edge:.2f}n {before}", f"{edge + 0.02:.2f}n {after}"]
-                now = value
-        sources.append(f"vt{bit} src_t{bit} 0 PWL({' '.join(points)})")
-        resistors.append(f"rt{bit} src_t{bit} trim{bit} 1k")
-        nets.append(f"trim{bit}")
+    # the trim bits are static within a frame, so they come from sources behind 1k
+    trim_levels, resistors, nets = trim_sources(frames, 8, buffered=False)
+    sources += trim_levels
     measures = [".meas tran itrim_a find v(xlevel.itrim_a) at=0.9n",
                 ".meas tran itrim_b find v(xlevel.itrim_b) at=0.9n",
                 ".meas tran dec0 find v(dec) at=3.9n"]
     for k in range(len(frames)):
         measures += [f".meas tran va{k} find v(xlevel.va) at={4 * k + 2.95:.2f}n",
                      f".meas tran vb{k} find v(xlevel.vb) at={4 * k + 2.95:.2f}n"]
-    return LEVEL_DECK.format(header=ctx.header, cells="\n".join(cells), driver=DRIVER, level=level,
-                             sources="\n".join(sources), trim_resistors="\n".join(resistors),
-                             trim_nets=" ".join(nets), stop=f"{max(3.95, 4 * (len(frames) - 1) + 2.97):.2f}",
-                             measures="\n".join(measures))
+    stop = f"{max(3.95, 4 * (len(frames) - 1) + 2.97):.2f}"
+    # The integrators hold still from the end of en_b to the strobe, so a 5 ps step ceiling gives the same levels
+    # as 1 ps within 0.02 ps of width, at a quarter of the time.
+    run = f".tran 2p {stop}n 0 5p"
+    return pwc_level_deck("PWC level at known widths", ctx.header, "\n".join(cells), level, sources, resistors,
+                          nets, run, measures)
 
 
 def comparator_deck(ctx, cells, common_mode):

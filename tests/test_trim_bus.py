@@ -12,6 +12,7 @@ import common  # noqa: E402
 import loop  # noqa: E402
 import corner  # noqa: E402
 import model  # noqa: E402
+import pwc_slots  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -60,9 +61,10 @@ def high_frames(source):
 
 @pytest.mark.parametrize("bits", [7, 8])
 def test_trim_sources_step_through_the_codes_in_twos_complement(bits):
-    sources, drivers, nets = corner.trim_sources(bits)
+    sources, drivers, nets = pwc_slots.trim_sources(corner.PWC_FRAMES, bits, buffered=True)
     assert nets == [f"trim{bit}" for bit in range(bits - 1, -1, -1)]
-    assert len(sources) == len(drivers) == bits
+    assert drivers == [f"xdt{bit} src_t{bit} trim{bit} vdd 0 drive" for bit in range(bits - 1, -1, -1)]
+    assert len(sources) == bits
     for bit, source in zip(range(bits - 1, -1, -1), sources):
         expected = [k for k, (_, _, code) in enumerate(corner.PWC_FRAMES) if (code % 2 ** bits) >> bit & 1]
         assert high_frames(source) == expected
@@ -119,3 +121,9 @@ def test_logic_bridges_carry_every_trim_bit():
     for bit in range(width):
         source = re.search(rf"(?m)^vl_preset_trim{bit} .*$", text)[0]
         assert ("PWL" in source) == (bit != 2)
+
+
+def test_trim_sources_behind_resistors():
+    _, joins, _ = pwc_slots.trim_sources([(500, 500, -1)], 8, buffered=False)
+    assert joins == [f"rt{bit} src_t{bit} trim{bit} 1k" for bit in range(7, -1, -1)]
+
