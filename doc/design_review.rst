@@ -339,7 +339,9 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        check learns one of four zones (far ahead, ahead, behind, far behind). The model takes the corner's
        divider delay measured on transistors and both windows.
      - ``model`` bench at every corner prints both window edges, project rows ``slip_window_ahead`` and
-       ``slip_window_late`` (40 to 182 ps). Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to
+       ``slip_window_late`` (40 to 182 ps): 110 and 110 ps (tt), 152.5 and 160 ps (ss), 80 and 80 ps (ff) in the
+       CI run of 523d220, where the transistor runs locked 8 to 10 ps ahead (tt), 23 to 25 ps behind (ss) and
+       23 to 24 ps ahead (ff) with both bits at 0. Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to
        ``_4`` at lock lags of 10 and 25 ps ahead and 26 ps behind, each with its corner's windows: lock drops
        and comes back in all 24, and with ``ahead`` taken out of the zone check a copy misses the 8 advancing
        slips from a leading lock point. Windows over mismatch have no bench (pending).
@@ -350,8 +352,9 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
      - The run takes its trim code four codes off the calibrated one, on the side the free-running offset leans
        to, with band and fine calibrated; a wrong majority of decisions fails the run.
      - ``loop`` bench at every corner prints the imbalance, the expected decision and each decision, project
-       row ``ftl_sign`` (at least 3 of 4). At tt trim +4 read 1 0 0 0 (expected 0) and a copy forced to trim -4
-       read 1 0 1 1 (expected 1), spur and wander unchanged (doc/notes/loop.md).
+       row ``ftl_sign`` (at least 3 of 4): 1 0 0 0 against an expected 0 at every corner in the CI run of
+       523d220, the first decision taken during the 30° start. A copy forced to trim -4 read 1 0 1 1 at tt
+       (expected 1), spur and wander unchanged (doc/notes/loop.md).
    * - L2-5
      - CI took 43.7 and 56.3 minutes against 45, with the ``loop`` bench at 27 to 37 CPU-minutes a corner,
        before the trim bench, the jitter estimate and a third fault are added.
@@ -360,7 +363,9 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        ``loop`` and ``model`` benches run their independent decks side by side. The CI runs of ee3df5a and
        e74bffc took 22.3 and 30.9 minutes on a machine whose speed changed between them, the ``loop`` bench
        12.5 to 21.8 CPU-minutes, the ``model`` bench 4.2 to 7.7, the new ``pwc_offset`` bench 2.2 to 3.7 and
-       the ``fine_dac`` bench 0.5 to 7.0, over its 3 at ff (open). The trim
+       the ``fine_dac`` bench 0.5 to 7.0, over its 3 at ff (open). The run of 523d220, with the PFD's ahead bit
+       and the mux's new cases, took 21.6 minutes, the ``loop`` bench 11.5 to 12.1 CPU-minutes a corner and the
+       ``model`` bench 5.7 to 5.9. The trim
        bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
        (open).
      - README CPU table, from CI.
@@ -386,7 +391,8 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        toggles at the write itself for a fall.
      - Logic bench ``lor_n_write_start_track`` (reference killed 4, 8, 16, 32, 48 and 64 periods after the write
        and 2 to 32 periods after the ring falls below 4 GHz) and ``lor_n_write_cold_start``, within row
-       ``lor_detect``; worst 3.80 periods. The 1-to-320 sweep was a development run, not kept in the bench.
+       ``lor_detect``; worst 3.80 periods, and ``lor_detect`` 3.94 over every case in the CI run of 523d220.
+       The 1-to-320 sweep was a development run, not kept in the bench.
    * - L2-9
      - A returning reference edge that meets the asynchronous clear could leave a runt on ``clk_out``.
      - medium
@@ -394,8 +400,9 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        forced clear's RC had not emptied. A 3-fin nMOS on ``ref_b`` now empties it whenever the reference is
        low, so the clear counts from the last rising edge (56 transistors).
      - ``mux`` deck: the returning edge from 80 ps before to 60 ps after ``ref_dead``, stopped low and stopped
-       high, row ``mux_min_pulse`` at every corner. Before the repair the stopped-high cases gave runts of 78,
-       48 and 70 ps (tt, ss, ff) against 89 ps.
+       high, row ``mux_min_pulse`` at every corner: 49.7, 49.2 and 49.3% (the ring's own duty), worst returning
+       pulse 129, 111 and 133 ps in the CI run of 523d220. Before the repair the stopped-high cases gave runts of
+       78, 48 and 70 ps (tt, ss, ff) against 89 ps.
    * - L2-10
      - A trim wider than 7 bits, walked one code a decision after the 64-frame coarse gear, would take 4.5 µs
        for 127 codes and set CAL_FAIL at four times TRIM's budget on a part the DAC can trim.
@@ -421,7 +428,9 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
      - The stand-in's PDR is fitted to the measured kicks, with the slope at the lock point from the kicks
        around it, and the 30 ps step falls on period 20 counted from the RTL's first kick.
      - ``loop`` bench at every corner prints ``settling_stand_in_slope`` beside the transistor run's first-kick
-       share, project row ``settling_step`` (within 10% of the step in at most 8 periods).
+       share, project row ``settling_step`` (within 10% of the step in at most 8 periods): slope -1.04, -0.62
+       and -1.04 against first-kick shares of 1.09, 1.01 and 1.19, settled after 2, 3 and 2 periods, step
+       response 95.3, 98.7 and 100.1% at the last period (tt, ss, ff; CI run of 523d220).
 
 Review of the revised plan
 --------------------------

@@ -21,8 +21,8 @@ are SPICE, and the logic is synthesisable SystemVerilog.
            │            fb_divider ÷N       pwc_counter ÷4     (÷16) div16_clk ──► LOR, clock switch
            │                  │ fb_clk        │ slots                                      │
            └──────► pfd_bb ◄──┘               ▼                                            │
-                      │ early, late    pwc_integrators + trim_dac ─► strongarm ─► dec      │
-                      ▼                                                          │         │
+                      │ early, late,   pwc_integrators + trim_dac ─► strongarm ─► dec      │
+                      ▼ ahead                                                    │         │
       logic (SV): PI filter + spill, MASH 1-1, FTL, trim loop, sequencer, lock, LOR, clock switch, registers
 ```
 
@@ -30,7 +30,7 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 Every transistor figure below comes from the schematic (ngspice on the xschem netlists, junction areas on every
 device and estimated wire loads of 0.15 fF a net), and the model rows from the real-number model built from that
-corner's block runs, all in the CI runs of revisions ee3df5a and e74bffc (`signoff run` on a clean clone), which gave the same figures. Nothing is drawn on
+corner's block runs, all in the CI run of revision 523d220 (`signoff run` on a clean clone). Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and
 ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 °C.
 
@@ -39,15 +39,15 @@ ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 �
 | band_targets | ≥ 0 MHz | 58.1 / 30.9 | 44.4 / 28.5 | 92.5 / 47.7 | `dco` bench, −40 / 125 °C, schematic |
 | band_overlap | ≥ 20% | 32.0 / 31.6 | 32.1 / 32.2 | 31.9 / 31.5 | `dco` bench, −40 / 125 °C, schematic |
 | lock_range | ≥ 40 MHz | | 64.0 MHz | | `pdr` bench, 24 kick phases, schematic |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.86 | 1.76 | 2.33 | `model` bench, model |
-| phase_margin | ≥ 45° | 70.4 | 69.8 | 72.4 | `model` bench, model |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.85 | 1.78 | 2.35 | `model` bench, model |
+| phase_margin | ≥ 45° | 70.3 | 69.9 | 72.5 | `model` bench, model |
 | lock_time | ≤ 25 µs | 19.8 | 17.4 | 16.6 | `model` bench, cold start from band 31 at ±112 trim codes, model |
-| lock_typical | ≤ 10 ps | 1.52 ps | | | `loop` bench, ten-period transistor run, schematic |
-| lock_corners | ≤ 10 ps | 1.52 ps | 2.15 ps | 1.55 ps | `loop` bench, schematic |
-| ref_spur | ≤ −32 dBc | −52.6 | −61.0 | −67.7 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
+| lock_typical | ≤ 10 ps | 1.53 ps | | | `loop` bench, ten-period transistor run, schematic |
+| lock_corners | ≤ 10 ps | 1.53 ps | 2.15 ps | 1.55 ps | `loop` bench, schematic |
+| ref_spur | ≤ −32 dBc | −51.2 | −60.5 | −67.6 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
 | power | ≤ 8 mW | 0.59 mW | | | `loop` bench, analog top over the last eight periods, schematic |
-| model_agreement | ≤ 20% | 12.5% | 7.9% | 9.1% | `loop` bench, model replay against the transistor run |
-| mux_min_pulse | ≥ 40% | 49.8% | 49.3% | 49.4% | `mux` deck, schematic |
+| model_agreement | ≤ 20% | 12.6% | 7.9% | 9.1% | `loop` bench, model replay against the transistor run |
+| mux_min_pulse | ≥ 40% | 49.7% | 49.2% | 49.3% | `mux` deck with the returning-reference cases, schematic |
 | lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
 | logic_reset | 0 | 0 | | | `logic` bench, RTL |
 | logic_bench | 0 failures | 0 | | | `logic` bench, RTL |
@@ -63,6 +63,10 @@ The project's own rows, from the same run:
 | range_mismatch | ≥ 0 MHz | 613 | 387 | 254 | `fine_dac` bench, 3.5 and 4.5 GHz inside the worst seed's range on the nominal tuning curve, schematic |
 | trim_reach | ≥ 4 sigma | 13.1 | 9.26 | | `pwc_offset` bench, shortest one-sided trim range over 16 seeds in sigmas of the offset, schematic |
 | calibration_agreement | ≤ 8 fine steps | 0 | 0 | 0 | `loop` bench, calibrated code against the start runs' code, schematic |
+| slip_window_ahead | 40 to 182 ps | 110 | 152.5 | 80 | `model` bench, feedback lead beyond which the PFD's `ahead` reads 1, schematic |
+| slip_window_late | 40 to 182 ps | 110 | 160 | 80 | `model` bench, feedback lag beyond which `late` reads 1, schematic |
+| ftl_sign | ≥ 3 of 4 | 3 | 3 | 3 | `loop` bench, FTL decisions that follow a trim imbalance of four codes, schematic |
+| settling_step | ≤ 8 periods | 2 | 3 | 2 | `loop` bench, behavioural settling run, periods until a 30 ps step stays within 10% |
 | lock_centre | 25 to 75% | | 73.1% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic |
 | model_checks | 0 | 0 | 0 | 0 | `model` bench, the model's assertions (codes within rails, lock held, no slip in TRACK, CAL_FAIL only where a case expects it) |
 
@@ -71,29 +75,29 @@ schematic), against a trim step of 0.71 and 0.69 ps and a reach of about 88 ps e
 schematic), and the logic bench's trim cases
 take ±4 sigma at ss. Rows not met or not built yet stand in `signoff/pending`, which CI prints.
 
-The `loop` bench's ten-period transistor runs (schematic, CI run of revision ee3df5a) started 31° from the lock
-point at every corner, on the side the measured PDR pulls back harder. At tt the output phase against the
-reference was +21.8 ps in the first period, −2.0 ps in the second and within ±0.8 ps after that; the model's replay
-of the same start removed about the same share of the error with its first kick (0.97 against 1.09 on
-transistors). Every period of every run held exactly 16 output cycles, and the start runs found 4.0 GHz within
-5 MHz at the calibrated code at every corner, so no run was retuned. The alternation of about 1.5 ps (tt), 2.1 ps
-(ss) and 1.2 ps (ff) from one period to the next is the two flip directions of the CSCS (R2-3 in
-doc/design_review.rst), and it sets the wander. The FTL took four decisions in each run. The free-running offset at
-the run's code was −1.11 MHz (tt), −1.50 MHz (ss) and −0.25 MHz (ff), so every decision should raise the code, and
-three of four did at every corner. At ff that offset is 0.25 ps of EN width, below a trim step of 0.70 ps, so the
-signs there are no test of the FTL's direction; the logic bench and the model's cold starts, which lock from the
-farthest band, check it.
+The `loop` bench's ten-period transistor runs (schematic, CI run of revision 523d220) started 31° from the lock
+point at every corner, on the side the measured PDR pulls back harder. The output phase against the reference was
++21.6 to +21.7 ps in the first period and within ±1.1 ps from the third on, and the model's replay of the same start removed about the same share of the error with its first kick
+(0.97 against 1.09 on transistors at tt). Every period of every run held exactly 16 output cycles, and the start
+runs found 4.0 GHz within 5 MHz at the calibrated code at every corner, so no run was retuned. The alternation of
+about 1.5 ps (tt), 2.1 ps (ss) and 1.2 ps (ff) from one period to the next is the two flip directions of the CSCS
+(R2-3 in doc/design_review.rst), and it sets the wander. Each run takes its trim code four codes (2.5 to 2.8 ps of
+EN width) off the calibrated one, on the side the free-running offset leans to (−1.11, −1.50 and −0.25 MHz), so
+every FTL decision should be 0. The decisions read 1 0 0 0 at every corner: the first is taken while the first
+kick removes the 30° start error. A copy of the bench with the trim four codes the other way read 1 0 1 1 at tt
+(doc/notes/loop.md), so the decisions follow the trim's sign.
 
 The model bench measures Kdco of 0.70 (tt), 0.46 (ss) and 0.95 (ff) MHz a step at the 4.0 GHz code and a dither
 half-range a of 3.30, 4.18 and 2.58 ps, so Kdco/a spreads 3.3 to 1. The logic's loop-gain calibration scales Kp
 and Ki so that the bandwidth stays within 1.76 to 2.33 MHz.
 
-The PFD's second bit `late` reads 1 when the feedback edge trails the reference by more than 220 ps (tt), 297 ps
-(ss) or 160 ps (ff) (`model` bench, schematic), and the slip check uses it in TRACK. In the `loop` bench's
-ten-period transistor runs (schematic) `fb_clk` locked
-8 to 10 ps (tt) and 23 to 24 ps (ff) ahead of the reference and 23 to 25 ps behind it (ss), and `late` read 0 in
-every one of the last eight periods at every corner. Where the edge locks ahead of the reference, a slip that
-advances the ring changes neither bit (R2-2, `signoff/pending`).
+The PFD's bits `ahead` and `late` read 1 when the feedback edge leads or trails the reference by more than about
+half an output cycle: 110 and 110 ps (tt), 152.5 and 160 ps (ss), 80 and 80 ps (ff) (`model` bench, schematic).
+The slip check learns which of four zones the locked edge sits in, so a slip of a cycle either way leaves it. In
+the `loop` bench's transistor runs `fb_clk` locked 8.2 to 9.7 ps (tt) and 23.1 to 24.4 ps (ff) ahead of the
+reference and 22.9 to 25.1 ps behind it (ss), and both bits read 0 in every one of the last periods at every
+corner. The logic bench slips the ring by one to four cycles either way from lock lags of 10 and 25 ps ahead and
+26 ps behind, with each corner's windows, and lock drops and comes back in every case.
 
 ## Devices
 
@@ -155,45 +159,44 @@ enters TRACK three divider edges later. A
 transistor run of the architecture's 36-period timeline would take over an hour of CPU a corner, so the loop uses
 the specification's fallback: ten reference periods on transistors, whose last eight give the phase wander, the
 spur, the power, the 16 output cycles of every period (a wrong count fails the run) and the FTL's decisions beside
-the sign of the free-running offset, and a behavioural settling run fitted to the corner for the phase-step
-response. The real-number model then replays the transistor run's start from the same codes and start error, and
+the decision that a trim imbalance of four codes asks for (a wrong majority fails the run), and a behavioural
+settling run, whose PDR is fitted to the corner's measured kicks, for the phase-step response. The real-number model then replays the transistor run's start from the same codes and start error, and
 `model_error_pct` is the largest difference of the per-period output phase between the two, as a share of the start
 error. Each figure names its run.
 
 ## CPU time
 
-Measured in two CI runs on a clean clone, of revisions ee3df5a and e74bffc, which differ only in documents and
-`signoff/pending` and gave the same figures to the last digit. One ngspice thread a run, with 8 cores shared by
-every bench. The machine ran every bench 1.4 to 1.9 times slower in the second run, so both are given. The analog
-top has 740 BSIM-CMG instances and the closed run went at 0.081 to 0.088 ns of simulated time a CPU-second in the
-first run and 0.055 to 0.057 ns in the second, with a 1.25 ps step ceiling, so the architecture's 36-period
-transistor run would take 28 to 44 CPU-minutes a corner and the loop uses the specification's fallback. The loop,
-model and `pwc_offset` benches run their independent decks side by side (the PDR kicks four at a time, the
-replay's block runs beside the closed run, three seeds at a time), so a bench can hold more than the one core that
-signoff gives it while it runs. Each figure below is the CPU time of every run the bench made, added up.
+Measured in CI runs on a clean clone: revision e74bffc, before the PFD's ahead bit, and revision 523d220, with it.
+One ngspice thread a run, with 8 cores shared by every bench. The machine's speed changes from day to day (the
+same code ran 1.4 to 1.9 times slower in the run of e74bffc than in one of ee3df5a), so a difference between the
+two columns is not the design's alone. The analog top has 761 BSIM-CMG instances and the closed run went at 0.098
+to 0.104 ns of simulated time a CPU-second in the run of 523d220 (0.055 to 0.057 ns in that of e74bffc), with a
+1.25 ps step ceiling, so the architecture's 36-period transistor run would take 23 to 44 CPU-minutes a corner
+and the loop uses the specification's fallback. The loop, model and `pwc_offset` benches run their independent
+decks side by side (the PDR kicks four at a time, the replay's block runs beside the closed run, three seeds at a
+time), so a bench can hold more than the one core that signoff gives it while it runs. Each figure below is the
+CPU time of every run the bench made, added up.
 
-| Bench | Runs in CI | CPU each, ee3df5a | CPU each, e74bffc |
+| Bench | Runs in CI | CPU each, e74bffc | CPU each, 523d220 |
 |---|---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 309 to 335 s | 419 to 472 s |
-| pdr | 1 (ss) | 336 s | 481 s |
-| fine_dac | 3 (16 seeds each) | 29 s (tt), 31 s (ss), 220 s (ff) | 56 s (tt), 57 s (ss), 420 s (ff) |
-| pwc_offset | 2 (16 seeds each) | 131 s (tt), 134 s (ss) | 206 s (tt), 221 s (ss) |
-| mux | 3 | the deck prints no CPU time | the deck prints no CPU time |
-| model | 3 | 345 s (tt), 324 s (ss), 250 s (ff) | 374 s (tt), 463 s (ss), 440 s (ff) |
-| loop | 3 | 762 s (tt), 750 s (ss), 795 s (ff); start runs 29 to 31 s, closed run 470 to 512 s | 1,271 s (tt), 1,260 s (ss), 1,307 s (ff); start runs 49 to 54 s, closed run 724 to 758 s |
-| logic | 1 | 62 s | 106 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 497 s (tt), 513 s (ss), 505 s (ff) | 416 s (tt), 438 s (ss), 415 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 123 s | 92 s |
+| dco | 6 (3 corners × 2 temperatures) | 419 to 472 s | 323 to 355 s |
+| pdr | 1 (ss) | 481 s | 358 s |
+| fine_dac | 3 (16 seeds each) | 56 s (tt), 57 s (ss), 420 s (ff) | 30 s (tt), 29 s (ss), 213 s (ff) |
+| pwc_offset | 2 (16 seeds each) | 206 s (tt), 221 s (ss) | 122 s (tt), 124 s (ss) |
+| mux | 3 | the deck prints no CPU time | the deck prints no CPU time (17 muxes; 130 to 155 s each by hand) |
+| model | 3 | 374 s (tt), 463 s (ss), 440 s (ff) | 354 s (tt), 351 s (ss), 342 s (ff) |
+| loop | 3 | 1,271 s (tt), 1,260 s (ss), 1,307 s (ff); start runs 49 to 54 s, closed run 724 to 758 s | 710 s (tt), 690 s (ss), 723 s (ff); start runs 27 to 29 s, closed run 397 to 424 s |
+| logic | 1 | 106 s (27 cases) | 81 s (45 cases) |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 416 s (tt), 438 s (ss), 415 s (ff) | 479 s (tt), 484 s (ss), 491 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 92 s | 150 s |
 
-The whole `.ci/run` with an empty HOME took 22.3 minutes (rows 17.6, faults 3.8) in the first run and 30.9 minutes
-(rows 26.5, faults 3.1) in the second, against an aim of 30 and a ceiling of 45. The second ended SIGNOFF OPEN with
-exit code 0. The first ended with every failure but one on the pending list; the one was the pending row of
-`model_agreement`, which that run met at every corner (12.5, 7.9 and 9.1%), so the row was removed for the second.
-The loop bench took 12.5 to 21.8 CPU-minutes a corner against its budget of 30, and the model bench 4.2 to 7.7
-against 12. The `fine_dac` bench took 220 and 420 CPU-s at ff against its 180 (`signoff/pending`). The `dco`
-bench's sweep runs at a 2.5 ps step ceiling instead of 5 ps (doc/notes/dco.md), which doubled its CPU time. Since
-the calibrated code now needs no retuning, each loop makes one start run instead of up to four. The results above
-come from the same runs.
+The whole `.ci/run` with an empty HOME took 30.9 minutes (rows 26.5, faults 3.1) for e74bffc and 21.6 minutes
+(rows 17.0, faults 3.6) for 523d220, against an aim of 30 and a ceiling of 45. Both ended SIGNOFF OPEN with exit
+code 0 and every failure on the pending list. In the run of 523d220 the loop bench took 11.5 to 12.1 CPU-minutes a
+corner against its budget of 30, and the model bench 5.7 to 5.9 against 12. The `fine_dac` bench took 213 CPU-s
+at ff against its 180 (`signoff/pending`). The results above come from the run of 523d220. Revision 77ae9b3 after
+it writes the PWC level deck of the model and `pwc_offset` benches once; it was not run through CI, and the decks
+it writes were compared line for line with those of 523d220 (equal but for comments).
 
 ## Faults
 

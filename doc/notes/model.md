@@ -216,12 +216,13 @@ instead of stopping the bench.
 | `model_assert_failures` | failed checks over the three runs (a goal of 0 in the sign-off configuration) |
 
 The model places its locked feedback edge from the corner's own pieces: the flip delay, the PDR's lock phase and
-the divider's delay. At f8fb689 with the PFD's ahead bit (model bench at tt, schematic figures) that gave a
-divider delay of 71.75 ps and a model lock lag of +6.0 ps, where the loop bench's transistor run at tt locked
-`fb_clk` 8.3 to 9.8 ps ahead of the reference. The difference of about 15 ps, 22° of the ring cycle, is of the
-size that the PDR's coarse sampling leaves: the lock phase is interpolated between kicks 45° apart (170° and
-215° at tt, either side of the 189° zero). Both lie well inside the slip windows of 110 ps, and the logic
-bench places its lock lags at the transistor runs' figures.
+the divider's delay. In the CI run of 523d220 (schematic block figures, model) the divider delay was 71.75, 92.44
+and 65.28 ps and the model's lock lag +6.0, +37.6 and −9.8 ps (tt, ss, ff), where the loop bench's transistor runs
+locked `fb_clk` at −9.7 to −8.2, +22.9 to +25.1 and −24.4 to −23.1 ps. The model's edge thus sits 12 to 16 ps
+later than the transistors' at every corner, 17 to 23° of the ring cycle. The lock phase is interpolated between
+kicks 45° apart (170° and 215° at tt, either side of the 189° zero), which leaves an error of that size, but a
+difference of one sign at every corner points to something systematic as well. We have not found it. Both lags
+lie well inside the slip windows, and the logic bench places its lock lags at the transistor runs' figures.
 
 ### Loop gain
 
