@@ -195,8 +195,9 @@ The whole `.ci/run` with an empty HOME took 30.9 minutes (rows 26.5, faults 3.1)
 code 0 and every failure on the pending list. In the run of 523d220 the loop bench took 11.5 to 12.1 CPU-minutes a
 corner against its budget of 30, and the model bench 5.7 to 5.9 against 12. The `fine_dac` bench took 213 CPU-s
 at ff against its 180 (`signoff/pending`). The results above come from the run of 523d220. Revision 77ae9b3 after
-it writes the PWC level deck of the model and `pwc_offset` benches once; it was not run through CI, and the decks
-it writes were compared line for line with those of 523d220 (equal but for comments).
+it writes the PWC level deck of the model and `pwc_offset` benches once; it was not run through CI. The decks it
+writes are equal line for line to those of 523d220 but for comments, and the `pwc_offset` bench and the corner's
+PWC figures at tt gave the same figures as in CI.
 
 ## Faults
 
