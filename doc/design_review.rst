@@ -120,7 +120,7 @@ Second round
      - In TRACK, check the feedback edge against the reference edge to within one output cycle; on a slip drop
        lock, stop the FTL and realign the frame.
      - The PFD's bits ``ahead`` and ``late`` flag a feedback edge more than about half an output cycle ahead of
-       or behind the reference, and the slip check learns which of four zones the edge sits in (see L2-3).
+       or behind the reference, and the slip check learns which of three zones the edge sits in (see L2-3).
        Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to ``_4`` at three lock lags drop lock
        and realign the frame.
    * - R2-3
@@ -336,7 +336,8 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
      - ``pfd_bb`` has a third bit ``ahead``, a copy of the early flop clocked by the sampling clock delayed
        through two long-channel inverters, and ``late`` moved in to about half an output cycle, both from gate
        delays that track the corner and taken by the logic on the next ``fb_clk`` edge with ``early``. The slip
-       check learns one of four zones (far ahead, ahead, behind, far behind). The model takes the corner's
+       check learns one of three zones (past the window ahead, inside, past it behind), so a lock point that
+       drifts across the reference is no slip. The model takes the corner's
        divider delay measured on transistors and both windows.
      - ``model`` bench at every corner prints both window edges, project rows ``slip_window_ahead`` and
        ``slip_window_late`` (40 to 182 ps): 110 and 110 ps (tt), 152.5 and 160 ps (ss), 80 and 80 ps (ff) in the

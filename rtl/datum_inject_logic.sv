@@ -314,7 +314,6 @@ module datum_inject_logic #(
     .mask            (hold || lor_fb || !ref_valid),
     .ref_step        (ref_step),
     .watch_side      (ftl_enable),
-    .early           (early),
     .late            (late),
     .ahead           (ahead),
     .watch_decisions (lock_code),

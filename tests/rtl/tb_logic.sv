@@ -171,7 +171,6 @@ module tb_logic;
   logic       sd_mask;
   logic [1:0] sd_ref_step;
   logic       sd_watch_side;
-  logic       sd_early;
   logic       sd_late;
   logic       sd_ahead;
   logic       sd_watch_decisions;
@@ -182,7 +181,7 @@ module tb_logic;
 
   slip_detector sd (
     .clk (clk), .rst_n (unit_rst_n), .arm (sd_arm), .mask (sd_mask), .ref_step (sd_ref_step),
-    .watch_side (sd_watch_side), .early (sd_early), .late (sd_late), .ahead (sd_ahead),
+    .watch_side (sd_watch_side), .late (sd_late), .ahead (sd_ahead),
     .watch_decisions (sd_watch_decisions),
     .decision_valid (sd_valid), .dec (sd_dec), .slip (sd_slip), .short_slip (sd_short_slip)
   );
@@ -446,15 +445,13 @@ module tb_logic;
     return code;
   endfunction
 
-  // zones of the feedback edge as the PFD's three bits give them
-  localparam int ZONE_FAR_AHEAD   = 0;
-  localparam int ZONE_NEAR_AHEAD  = 1;
-  localparam int ZONE_NEAR_BEHIND = 2;
-  localparam int ZONE_FAR_BEHIND  = 3;
+  // zones of the feedback edge as the PFD's ahead and late bits give them
+  localparam int ZONE_FAR_AHEAD  = 0;
+  localparam int ZONE_INSIDE     = 1;
+  localparam int ZONE_FAR_BEHIND = 2;
 
   task automatic set_zone(input int zone);
     sd_ahead = zone == ZONE_FAR_AHEAD;
-    sd_early = zone >= ZONE_NEAR_BEHIND;
     sd_late  = zone == ZONE_FAR_BEHIND;
   endtask
 
@@ -764,7 +761,6 @@ module tb_logic;
     sd_mask        = 1'b0;
     sd_ref_step    = 2'd1;
     sd_watch_side  = 1'b0;
-    sd_early       = 1'b0;
     sd_late        = 1'b0;
     sd_ahead       = 1'b0;
     sd_watch_decisions = 1'b0;
@@ -1513,11 +1509,11 @@ module tb_logic;
     sd_ref_step = 2'd1;
     check("long_slip_two_counts", ok, $sformatf("flagged after %0d", low));
 
-    // short slip: from each of the four zones, 7 periods in another pass, so do
+    // short slip: from each of the three zones, 7 periods in another pass, so do
     // 20 periods that toggle between the two, and 8 in a row are flagged
     ok = 1'b1;
-    for (int learned = 0; learned < 4; learned++)
-      for (int moved = 0; moved < 4; moved++) begin
+    for (int learned = 0; learned < 3; learned++)
+      for (int moved = 0; moved < 3; moved++) begin
         if (moved == learned)
           continue;
         set_zone(learned);
@@ -1540,27 +1536,12 @@ module tb_logic;
         sd_watch_side = 1'b0;
         cycles(2);
       end
-    check("short_slip_four_zones", ok, $sformatf("flagged after %0d", low));
+    check("short_slip_three_zones", ok, $sformatf("flagged after %0d", low));
 
-    // short slip with the edge on the reference: early toggles, both inner
-    // zones are learnt as one and a move past either window edge is flagged.
-    // An edge that toggles across a window edge is never learnt.
+    // short slip with the edge on a window edge: a bit that toggles is never
+    // learnt, so nothing is flagged when the edge then settles past it
     ok = 1'b1;
-    for (int side = 0; side < 2; side++) begin
-      set_zone(ZONE_NEAR_AHEAD);
-      sd_watch_side = 1'b1;
-      repeat (40) begin
-        sd_early = !sd_early;
-        short_slip_quiet(1, ok);
-      end
-      set_zone(side == 0 ? ZONE_FAR_AHEAD : ZONE_FAR_BEHIND);
-      short_slip_wait(20, low);
-      ok &= low >= 8 && low <= 9;
-      if (!ok) $display("      edge on the reference, side %0d: flagged after %0d", side, low);
-      sd_watch_side = 1'b0;
-      cycles(2);
-    end
-    set_zone(ZONE_NEAR_AHEAD);
+    set_zone(ZONE_INSIDE);
     sd_watch_side = 1'b1;
     repeat (40) begin
       sd_ahead = !sd_ahead;
@@ -1569,13 +1550,12 @@ module tb_logic;
     set_zone(ZONE_FAR_BEHIND);
     short_slip_quiet(40, ok);
     sd_watch_side = 1'b0;
-    set_zone(ZONE_NEAR_AHEAD);
+    set_zone(ZONE_INSIDE);
     cycles(2);
-    check("short_slip_edge_on_reference", ok, $sformatf("flagged after %0d", low));
+    check("short_slip_window_edge_never_learnt", ok, $sformatf("flagged after %0d", low));
 
     // short slip once locked: 32 FTL decisions of one sign
     sd_watch_side = 1'b1;
-    sd_early = 1'b0;
     sd_watch_decisions = 1'b1;
     ok = 1'b1;
     for (int run = 0; run < 2; run++) begin

@@ -88,16 +88,20 @@ kick removes the 30° start error. A copy of the bench with the trim four codes 
 (doc/notes/loop.md), so the decisions follow the trim's sign.
 
 The model bench measures Kdco of 0.70 (tt), 0.46 (ss) and 0.95 (ff) MHz a step at the 4.0 GHz code and a dither
-half-range a of 3.30, 4.18 and 2.58 ps, so Kdco/a spreads 3.3 to 1. The logic's loop-gain calibration scales Kp
-and Ki so that the bandwidth stays within 1.76 to 2.33 MHz.
+half-range a of 3.29, 4.17 and 2.58 ps, so Kdco/a spreads 3.3 to 1. The logic's loop-gain calibration scales Kp
+and Ki so that the bandwidth stays within 1.78 to 2.35 MHz.
 
 The PFD's bits `ahead` and `late` read 1 when the feedback edge leads or trails the reference by more than about
 half an output cycle: 110 and 110 ps (tt), 152.5 and 160 ps (ss), 80 and 80 ps (ff) (`model` bench, schematic).
-The slip check learns which of four zones the locked edge sits in, so a slip of a cycle either way leaves it. In
-the `loop` bench's transistor runs `fb_clk` locked 8.2 to 9.7 ps (tt) and 23.1 to 24.4 ps (ff) ahead of the
-reference and 22.9 to 25.1 ps behind it (ss), and both bits read 0 in every one of the last periods at every
-corner. The logic bench slips the ring by one to four cycles either way from lock lags of 10 and 25 ps ahead and
-26 ps behind, with each corner's windows, and lock drops and comes back in every case.
+The slip check learns which of three zones the locked edge sits in (past the window ahead, inside it, past it
+behind), so a slip of a cycle either way leaves its zone, while a lock point that drifts across the reference
+does not. In the `loop` bench's transistor runs `fb_clk` locked 8.2 to 9.7 ps (tt) and 23.1 to 24.4 ps (ff)
+ahead of the reference and 22.9 to 25.1 ps behind it (ss), and both bits read 0 in every one of the last periods
+at every corner. The logic bench slips the ring by one to four cycles either way from lock lags of 10 and 25 ps
+ahead and 26 ps behind, with each corner's windows, and lock drops and comes back in every case. The slip check
+with three zones came after the CI run of 523d220, which ran a four-zone check that also split the window at the
+reference with `early`; the logic bench and the RTL testbench were run again with it (0 failures, revision
+d1711dd with the change), and CI was run once more on the result (below).
 
 ## Devices
 

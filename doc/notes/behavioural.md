@@ -147,7 +147,7 @@ The settling run's own ngspice CPU time was 38 to 50 s with the fitted curve and
 
 ## Results
 
-Every figure here comes from the stand-ins, with no transistors and no corner (vdd = 0.7 V), except where a row says otherwise. The rows of the first table were run on the logic with the 8-bit trim, on top of revision e77d73b, one ngspice run at a time on 8 cores shared with other work (load about 6). They were not run again with this change (the PFD's `ahead` bit and the four-zone slip check), and the settling row also predates the fitted PDR and the stage-2 input copies of c165541, so its figures are not the present design's. The settling run's driver and the PWC check are short scripts and decks outside the project and are not kept.
+Every figure here comes from the stand-ins, with no transistors and no corner (vdd = 0.7 V), except where a row says otherwise. The rows of the first table were run on the logic with the 8-bit trim, on top of revision e77d73b, one ngspice run at a time on 8 cores shared with other work (load about 6). They were not run again with this change (the PFD's `ahead` bit and the slip check's new zones), and the settling row also predates the fitted PDR and the stage-2 input copies of c165541, so its figures are not the present design's. The settling run's driver and the PWC check are short scripts and decks outside the project and are not kept.
 
 | Run | Figure | Value |
 |---|---|---|

@@ -160,24 +160,23 @@ Writes come from `apb_registers` as one `load` pulse at a frame boundary (`frame
 
 ## Slip checks
 
-`slip_detector` has only the PFD's three bits (`ahead`, `early`, `late`), the decisions and the reference count to work with.
+`slip_detector` has only the PFD's `ahead` and `late`, the decisions and the reference count to work with.
 
 The long check counts reference edges against `fb_clk` periods. `ref_count_sync` reads the reference's 2-bit Gray count through two flops and gives the number of edges a period. Its first count after reset only sets the starting point, and the check waits for it, because the reference may have run while `fb_clk` was held in reset. The drift (edges less periods) restarts at every state change and every 256 periods, and a drift of 2 is flagged after 8 more periods unless HOLD has begun.
 
-The short check runs in TRACK while the FTL runs. The PFD gives a window of about half an output cycle on each side of the reference, and its three bits, all taken from the same feedback edge, place that edge in one of four zones.
+The short check runs in TRACK while the FTL runs. The PFD gives a window of about half an output cycle on each side of the reference, and its two window bits, taken from the same feedback edge as `early`, place that edge in one of three zones.
 
-| Zone | `ahead` | `early` | `late` | Feedback edge |
-|---|---|---|---|---|
-| far ahead | 1 | 0 | 0 | leads the reference by more than the ahead window Wa |
-| ahead | 0 | 0 | 0 | leads by less than Wa |
-| behind | 0 | 1 | 0 | trails by less than the late window Wl |
-| far behind | 0 | 1 | 1 | trails by more than Wl |
+| Zone | `ahead` | `late` | Feedback edge |
+|---|---|---|---|
+| far ahead | 1 | 0 | leads the reference by more than the ahead window Wa |
+| inside | 0 | 0 | within Wa ahead and the late window Wl behind |
+| far behind | 0 | 1 | trails by more than Wl |
 
-`late` decides first and `ahead` second, so a pattern that no single edge gives (`ahead` with `early`, say) still names one zone. The check learns the zone over 32 periods. If every period gave the same zone, that zone is learnt. If the periods gave only the two inner zones, both are learnt together, because an edge locked within a few picoseconds of the reference makes `early` toggle from period to period, and the check must still run there. Any other mix is not steady, so the check keeps trying and the zone check stays off. Once learnt, 8 periods in a row outside the learnt zone are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither.
+The check learns the zone over 32 periods. If every period gave the same zone, that zone is learnt. Otherwise the check keeps trying and the zone check stays off. Once learnt, 8 periods in a row outside the learnt zone are a slip. Once locked, 32 FTL decisions of one sign in a row are also a slip, because the decisions of a locked loop dither. `early` is left out on purpose. The locked edge sits within about 26 ps of the reference (below), on a side that changes with the corner and can change with temperature, so a zone boundary at the reference itself would turn such a drift into a false slip. A slip of a cycle either way leaves the window, which is all the check needs.
 
-ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip, so the locked edge sits a little to one side of the reference. In the loop bench's transistor runs (review CI run of revision 7dbea8e) `fb_clk` locked 9 to 11 ps ahead of the reference at tt, 24 to 25 ps ahead at ff and 25 to 27 ps behind at ss. A slip of one output cycle T moves a lock lag L to L − T (an advance) or L + T (a retard). The edge leaves the window when L − T < −Wa and L + T > Wl, and the learnt zone is one of the inner two when |L| is below both windows. With |L| up to 26 ps and T = 222 ps at 4.5 GHz, both windows must therefore lie between 26 and 196 ps at every corner, and we ask the PFD for 40 to 182 ps to keep some margin on each side. The logic bench takes 120 ps for both, near what `pfd_bb` aims for at tt. The windows the PFD gives on the schematic are in the PWC notes.
+ACQUIRE leaves the feedback edge on the reference, and injection then pulls the ring by at most half a cycle to the crossing nearest the flip, so the locked edge sits a little to one side of the reference. In the loop bench's transistor runs (review CI run of revision 7dbea8e) `fb_clk` locked 9 to 11 ps ahead of the reference at tt, 24 to 25 ps ahead at ff and 25 to 27 ps behind at ss. A slip of one output cycle T moves a lock lag L to L − T (an advance) or L + T (a retard). The edge leaves the window when L − T < −Wa and L + T > Wl, and the learnt zone is the inside one when |L| is below both windows. With |L| up to 26 ps and T = 222 ps at 4.5 GHz, both windows must therefore lie between 26 and 196 ps at every corner, and we ask the PFD for 40 to 182 ps to keep some margin on each side. The logic bench runs each lock lag with the windows that the model bench measures on `pfd_bb` at that corner (110 and 110 ps at tt, 152.5 and 160 ps at ss, 80 and 80 ps at ff, CI run of 523d220). The PWC notes describe the windows.
 
-For example, at tt (L = −10 ps, windows of 120 ps) the edge learns the zone "ahead". One cycle gained at 4.0 GHz puts it 260 ps ahead, past Wa, and one cycle lost puts it 240 ps behind, past Wl. At ss (L = +26 ps) it learns "behind", and the same slips put it 224 ps ahead or 276 ps behind. Under the old three zones (no `ahead`) the advance from tt or ff left both bits as they were, and only a retard was seen.
+For example, at tt (L = −10 ps, windows of 110 ps) the edge learns the zone "inside". One cycle gained at 4.0 GHz puts it 260 ps ahead, past Wa, and one cycle lost puts it 240 ps behind, past Wl. At ss (L = +26 ps, windows of 152.5 and 160 ps) the same slips put it 224 ps ahead or 276 ps behind. Under the old zones from `early` and `late` the advance from tt or ff left both bits as they were, and only a retard was seen.
 
 | Slip | From a lock point | Seen by | Within (logic bench) |
 |---|---|---|---|
@@ -186,7 +185,7 @@ For example, at tt (L = −10 ps, windows of 120 ps) the edge learns the zone "a
 | ring loses cycles and the PWC decisions then keep one sign (the injected edge has left EN's middle) | either | decision run, only once locked | 32 decisions, about 70 to 90 periods |
 | a drift of 2 reference edges in a window (a lost or a far-off ring) | either | long check | 8 periods after the drift |
 
-The periods run from the start of the slip to `lock` low, in the logic bench's slip cases (model + RTL, logic bench on revision f8fb689 with this change), at all three lock lags.
+The periods run from the start of the slip to `lock` low, in the logic bench's slip cases at all three lock lags with each corner's windows (model + RTL, logic bench at d1711dd with the three-zone check).
 
 Injection holds the ring's phase and nothing moves the divider back, so after a slip the feedback edge stays in its new zone. The check learns that zone afresh after the realignment, and lock is earned again there. From a far zone a further slip the same way leaves the bits as they are, so the zone check does not see it and only the decision run is left. A slip back into the window is seen as usual. A slip of more than half a reference period (8 output cycles at N = 16) pairs the edge with the neighbouring reference edge and reads as a slip the other way, which is still a slip.
 
@@ -282,7 +281,7 @@ A plain 3-bit LFSR never shows 000, which would leave the dither one step short 
 | `dec` to the fine code | sampled where `align` rises, code 1 later |
 | reference edge to `ref_step` | 3 (two synchroniser flops and the difference) |
 | long slip, drift of 2 to ACQUIRE | 9 |
-| short slip, change of zone (`ahead`, `early` or `late`) to `lock` low | 9 |
+| short slip, change of zone (`ahead` or `late`) to `lock` low | 9 |
 | `lor` to HOLD and `inj_en` low | 3 (two synchroniser flops and the state) |
 | `below_floor` to the spill floor | 2, and a band raise every 64 periods in ACQUIRE |
 | start of ACQUIRE's first gear to the first band trial | 6 |
@@ -492,8 +491,8 @@ tests/rtl/tb_logic.sv drives the loop filter, the MASH, the trim loop, the refer
 | `slip_or_fine_rail_loses_lock` | a long slip and the fine rail each drop lock and return to ACQUIRE |
 | `nsel_write_at_frame_boundary` | a new N waits for the frame boundary, with later data ignored, then restarts ACQUIRE |
 | `long_slip_two_counts` | a drift of one passes, two either way is flagged 8 periods later, and HOLD masks it |
-| `short_slip_four_zones` | with each of the four zones learnt and each other zone in turn, 20 periods toggling between the two and 7 in the other zone pass, 8 are flagged |
-| `short_slip_edge_on_reference` | with `early` toggling while the check learns, the two inner zones are learnt together and 8 periods past either window are flagged, and with `ahead` toggling no zone is learnt and 40 periods far behind pass |
+| `short_slip_three_zones` | with each of the three zones learnt and each other zone in turn, 20 periods toggling between the two and 7 in the other zone pass, 8 are flagged |
+| `short_slip_window_edge_never_learnt` | with `ahead` toggling while the check learns, no zone is learnt and 40 periods far behind pass |
 | `short_slip_decision_run` | 31 decisions of one sign pass, 32 are flagged |
 | `frame_parity_and_trim_frames` | over 530 periods, 8 idle periods, 260 frames, 16 trim frames and 13 dropped decisions, each counted from the schedule |
 | `start_track_stays_in_track` | with reset held while the reference runs, the bring-up path enters TRACK and stays there for 1000 periods |
@@ -543,11 +542,11 @@ The figures in this section come from testbench, smoke deck and logic bench runs
 
 **Late flag after a band write below 4 GHz.** After an N write from 18 to 14, the band search's step from band 22 (4.11 GHz) to band 20 (3.95 GHz) could carry k = 3 onto the slower ring, and one death in a development sweep of 320 took 4.057 periods. The relearn toggle for a fall came 6 periods before the write, and the detector learnt a gap of 2 from the faster ring in that time. A fall now toggles at the write (see N writes).
 
-**Advancing slips missed at tt and ff.** The logic bench's slip cases once passed only because the model's locked feedback edge trailed the reference, where `early` changes on an advance. On transistors the edge locks ahead of the reference at tt and ff, and there an advance changed neither `early` nor `late` (L2-3). The PFD now gives `ahead`, the check has four zones, and the bench runs every slip at the three measured lock lags. With `ahead` ignored by the check, the advancing slips from a lead of 10 and 25 ps miss `lock_dropped` (a copy of this change with the `ahead` branch of the zone taken out, slip cases only, development run).
+**Advancing slips missed at tt and ff.** The logic bench's slip cases once passed only because the model's locked feedback edge trailed the reference, where `early` changes on an advance. On transistors the edge locks ahead of the reference at tt and ff, and there an advance changed neither `early` nor `late` (L2-3). The PFD now gives `ahead`, the check has three zones from `ahead` and `late`, and the bench runs every slip at the three measured lock lags. With `ahead` ignored by the check, the advancing slips from a lead of 10 and 25 ps miss `lock_dropped` (a copy of this change with the `ahead` branch of the zone taken out, slip cases only, development run).
 
 ## Results
 
-All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench, lint and logic bench rows were run on revision f8fb689 with the four-zone slip check and the relearn timing of this change, and the testbench rows other than the slip row read as they did on the logic with the 8-bit trim (on top of revision e77d73b). The trim sweep and the model bench rows come from that earlier logic and were not run again. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
+All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench, lint and logic bench rows were run at revision d1711dd with the three-zone slip check (the relearn timing of 523d220), and the testbench rows other than the slip rows read as they did on the logic with the 8-bit trim (on top of revision e77d73b). The trim sweep and the model bench rows come from that earlier logic and were not run again. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
 
 | Run | Figure | Value |
 |---|---|---|
@@ -561,7 +560,7 @@ All figures come from RTL simulation, with no corner, since the logic has no tra
 | same, slip of one cycle either way from 25 ps ahead and from 26 ps behind | periods to `lock` low | 10 in all four |
 | same, five pairs of Kdco and a | worst gain error | +2.9% (0.43 MHz a step, 2.35 ps) |
 | verilator 5.046 `--lint-only -Wall` on rtl/*.sv, and with `--timing` on the testbench | warnings | 0 |
-| `python3 bench/logic.py` (logic bench around the model top, 45 cases) | `failures`, `reset_unknown_outputs`, `lor_detect_periods`, `cpu_s` | 0, 0, 3.937, 118.0 |
+| `python3 bench/logic.py` (logic bench around the model top, 45 cases, `signoff sim ... logic`) | `failures`, `reset_unknown_outputs`, `lor_detect_periods`, `cpu_s` | 0, 0, 3.937, 130.4 |
 | `trim_loop` and `pwc_frame` alone in Icarus, every offset from −128 to +127 codes in steps of 1/64 code, 16 entry phases (development run) | TRIM's length at worst, noiseless and with ±0.5 code of noise | 45 and 94 periods |
 | the model bench, `signoff sim ... model` at tt, ss and ff, the model built from the schematic's block figures (model notes) | `lock_time_us`, cold starts at ±56 codes | 17.785, 18.529 and 16.645 µs, against 19.8, 17.4 and 16.6 µs at ±112 codes for the present design (CI run of e74bffc) |
 
