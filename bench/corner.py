@@ -193,7 +193,6 @@ WINDOW_START = """.ic v(xpfd.up)=0 v(xpfd.up_n)={vdd} v(xpfd.down)=0 v(xpfd.down
 PWC_FRAMES = [(500, 500, 0), (500, 500, 0), (450, 500, 0), (550, 500, 0), (500, 500, 16), (500, 500, -16)]
 
 
-
 def pfd_step(ctx):
     """Reference delay added by one dither code, from codes 0 and 7."""
     folder = ctx.folder / "pfd"

@@ -366,7 +366,8 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        12.5 to 21.8 CPU-minutes, the ``model`` bench 4.2 to 7.7, the new ``pwc_offset`` bench 2.2 to 3.7 and
        the ``fine_dac`` bench 0.5 to 7.0, over its 3 at ff (open). The run of 523d220, with the PFD's ahead bit
        and the mux's new cases, took 21.6 minutes, the ``loop`` bench 11.5 to 12.1 CPU-minutes a corner and the
-       ``model`` bench 5.7 to 5.9. The trim
+       ``model`` bench 5.7 to 5.9; that of 9a3d1d3, with the same figures on a machine running 1.1 to 1.9 times
+       slower, took 30.9 minutes, the ``loop`` bench 20.5 to 21.1 and the ``model`` bench 5.9 to 7.9. The trim
        bench's 20 CPU-minutes, the jitter estimate inside ``model`` and the third fault are not built yet
        (open).
      - README CPU table, from CI.

@@ -30,7 +30,8 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 Every transistor figure below comes from the schematic (ngspice on the xschem netlists, junction areas on every
 device and estimated wire loads of 0.15 fF a net), and the model rows from the real-number model built from that
-corner's block runs, all in the CI run of revision 523d220 (`signoff run` on a clean clone). Nothing is drawn on
+corner's block runs, all in the CI runs of revisions 523d220 and 9a3d1d3 (`signoff run` on a clean clone), which gave
+the same figures. Nothing is drawn on
 ASAP7, so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and
 ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 °C.
 
@@ -100,8 +101,7 @@ ahead of the reference and 22.9 to 25.1 ps behind it (ss), and both bits read 0 
 at every corner. The logic bench slips the ring by one to four cycles either way from lock lags of 10 and 25 ps
 ahead and 26 ps behind, with each corner's windows, and lock drops and comes back in every case. The slip check
 with three zones came after the CI run of 523d220, which ran a four-zone check that also split the window at the
-reference with `early`; the logic bench and the RTL testbench were run again with it (0 failures, revision
-d1711dd with the change), and CI was run once more on the result (below).
+reference with `early`. The CI run of 9a3d1d3, with three zones, gave every figure above again.
 
 ## Devices
 
@@ -170,38 +170,34 @@ error. Each figure names its run.
 
 ## CPU time
 
-Measured in CI runs on a clean clone: revision e74bffc, before the PFD's ahead bit, and revision 523d220, with it.
-One ngspice thread a run, with 8 cores shared by every bench. The machine's speed changes from day to day (the
-same code ran 1.4 to 1.9 times slower in the run of e74bffc than in one of ee3df5a), so a difference between the
-two columns is not the design's alone. The analog top has 761 BSIM-CMG instances and the closed run went at 0.098
-to 0.104 ns of simulated time a CPU-second in the run of 523d220 (0.055 to 0.057 ns in that of e74bffc), with a
-1.25 ps step ceiling, so the architecture's 36-period transistor run would take 23 to 44 CPU-minutes a corner
-and the loop uses the specification's fallback. The loop, model and `pwc_offset` benches run their independent
-decks side by side (the PDR kicks four at a time, the replay's block runs beside the closed run, three seeds at a
-time), so a bench can hold more than the one core that signoff gives it while it runs. Each figure below is the
-CPU time of every run the bench made, added up.
+Measured in two CI runs on a clean clone, of revisions 523d220 and 9a3d1d3, which gave the same figures (between
+them come the single PWC level deck and the slip check's three zones). One ngspice thread a run, with 8 cores shared by every bench. The machine ran the second 1.1 to 1.9 times slower, so both are given.
+The analog top has 761 BSIM-CMG instances and the closed run went at 0.098 to 0.104 ns of simulated time a
+CPU-second in the first run and 0.052 to 0.053 ns in the second, with a 1.25 ps step ceiling, so the
+architecture's 36-period transistor run would take 23 to 46 CPU-minutes a corner and the loop uses the
+specification's fallback. The loop, model and `pwc_offset` benches run their independent decks side by side (the
+PDR kicks four at a time, the replay's block runs beside the closed run, three seeds at a time), so a bench can
+hold more than the one core that signoff gives it while it runs. Each figure below is the CPU time of every run
+the bench made, added up.
 
-| Bench | Runs in CI | CPU each, e74bffc | CPU each, 523d220 |
+| Bench | Runs in CI | CPU each, 523d220 | CPU each, 9a3d1d3 |
 |---|---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 419 to 472 s | 323 to 355 s |
-| pdr | 1 (ss) | 481 s | 358 s |
-| fine_dac | 3 (16 seeds each) | 56 s (tt), 57 s (ss), 420 s (ff) | 30 s (tt), 29 s (ss), 213 s (ff) |
-| pwc_offset | 2 (16 seeds each) | 206 s (tt), 221 s (ss) | 122 s (tt), 124 s (ss) |
-| mux | 3 | the deck prints no CPU time | the deck prints no CPU time (17 muxes; 130 to 155 s each by hand) |
-| model | 3 | 374 s (tt), 463 s (ss), 440 s (ff) | 354 s (tt), 351 s (ss), 342 s (ff) |
-| loop | 3 | 1,271 s (tt), 1,260 s (ss), 1,307 s (ff); start runs 49 to 54 s, closed run 724 to 758 s | 710 s (tt), 690 s (ss), 723 s (ff); start runs 27 to 29 s, closed run 397 to 424 s |
-| logic | 1 | 106 s (27 cases) | 81 s (45 cases) |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 416 s (tt), 438 s (ss), 415 s (ff) | 479 s (tt), 484 s (ss), 491 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 92 s | 150 s |
+| dco | 6 (3 corners × 2 temperatures) | 323 to 355 s | 383 to 426 s |
+| pdr | 1 (ss) | 358 s | 424 s |
+| fine_dac | 3 (16 seeds each) | 30 s (tt), 29 s (ss), 213 s (ff) | 48 s (tt), 36 s (ss), 367 s (ff) |
+| pwc_offset | 2 (16 seeds each) | 122 s (tt), 124 s (ss) | 238 s (tt), 240 s (ss) |
+| mux | 3 | the deck prints no CPU time (17 muxes; 130 to 155 s each by hand) | the deck prints no CPU time |
+| model | 3 | 354 s (tt), 351 s (ss), 342 s (ff) | 472 s (tt), 394 s (ss), 355 s (ff) |
+| loop | 3 | 710 s (tt), 690 s (ss), 723 s (ff); start runs 27 to 29 s, closed run 397 to 424 s | 1,249 s (tt), 1,230 s (ss), 1,268 s (ff); start runs 36 to 54 s, closed run 780 to 798 s |
+| logic | 1 (45 cases) | 81 s | 114 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 479 s (tt), 484 s (ss), 491 s (ff) | 447 s (tt), 438 s (ss), 456 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 150 s | 134 s |
 
-The whole `.ci/run` with an empty HOME took 30.9 minutes (rows 26.5, faults 3.1) for e74bffc and 21.6 minutes
-(rows 17.0, faults 3.6) for 523d220, against an aim of 30 and a ceiling of 45. Both ended SIGNOFF OPEN with exit
-code 0 and every failure on the pending list. In the run of 523d220 the loop bench took 11.5 to 12.1 CPU-minutes a
-corner against its budget of 30, and the model bench 5.7 to 5.9 against 12. The `fine_dac` bench took 213 CPU-s
-at ff against its 180 (`signoff/pending`). The results above come from the run of 523d220. Revision 77ae9b3 after
-it writes the PWC level deck of the model and `pwc_offset` benches once; it was not run through CI. The decks it
-writes are equal line for line to those of 523d220 but for comments, and the `pwc_offset` bench and the corner's
-PWC figures at tt gave the same figures as in CI.
+The whole `.ci/run` with an empty HOME took 21.6 minutes (rows 17.0, faults 3.6) for 523d220 and 30.9 minutes
+(rows 26.3, faults 3.4) for 9a3d1d3, against an aim of 30 and a ceiling of 45. Both ended SIGNOFF OPEN with exit
+code 0 and every failure on the pending list. The loop bench took 11.5 to 21.1 CPU-minutes a corner over the two
+runs against its budget of 30, and the model bench 5.7 to 7.9 against 12. The `fine_dac` bench took 213 and 367
+CPU-s at ff against its 180 (`signoff/pending`). The results above come from both runs.
 
 ## Faults
 
