@@ -193,3 +193,11 @@ loop ended 0.104 mV short (noted in afe5c4b, with the first DCO's bias preset). 
 0.15 mV, about 5 MHz at tt, and the ff run converged at its fourth run with 0.002 mV left. The bias preset and its
 test have gone since (29fe939).
 
+
+**The settling run read the first period after its kick at ff.** The settling deck took the first `clk_out` rising
+edge after 125 ps before each reference edge. At ff the held edge sits about 110 ps before the reference, so the
+start 30° ahead put it outside that window, and period 0 read the edge after the first kick: the run printed a
+first error of +11.4° (before the fitted PDR, +20°) where it had started at −30°. The deck now takes the last
+output edge before each reference edge, which comes before that edge's kick, and `settling.py` folds every phase
+into one output period around the settled one. The loop bench at ff (f8fb689 with the PFD's ahead bit,
+schematic stand-in fit) then printed −30.1°, and CI (523d220, 9a3d1d3) −31.3°, −32.5° and −30.1°.
