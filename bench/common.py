@@ -235,7 +235,8 @@ def dco_at_code(band, fine, netlist, load_supply, leave_out=()):
 
 # closed-loop decks: the reference source and the compiled logic
 
-T_REF = 1 / 250e6
+F_REF = 250e6
+T_REF = 1 / F_REF
 LOGIC_VVP = ROOT / "build" / "rtl" / "datum_inject_logic.vvp"
 
 
@@ -248,6 +249,12 @@ def reference_source(edges, vdd):
         points += [(edge - rise / 2, 0.0), (edge + rise / 2, vdd), (fall - rise / 2, vdd), (fall + rise / 2, 0.0)]
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
     return f"vref ref_source 0 PWL({text})\nrref ref_source ref_in 100\n"
+
+
+def initial_conditions(values):
+    """.ic lines of a few nodes each, so no line grows past what ngspice reads."""
+    items = [f"v({node})={value:.9g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16))
 
 
 def logic_build():

@@ -15,7 +15,7 @@ sys.path.insert(0, str(common.ROOT / "scripts"))
 import block_figures  # noqa: E402
 import measure  # noqa: E402
 
-F_REF = 250e6
+F_REF = common.F_REF
 F_TARGET = 4.0e9
 N = 16
 NSEL = 1
@@ -108,14 +108,13 @@ def divider_delay(ctx, codes):
     """Delay of a rising fb_clk after the last rising crossing of p1 - n1 before it, at the calibrated code."""
     folder = ctx.folder / "divider"
     netlist = ctx.netlist.read_text()
-    dynamic = common.internal_nets(netlist, "fb_divider")
-    held = [f"v(xdivider.{net})=0" for net in dynamic]
-    lines = [".ic " + " ".join(held[k:k + 6]) for k in range(0, len(held), 6)]
+    held = common.initial_conditions({f"xdivider.{net}": 0.0
+                                      for net in common.internal_nets(netlist, "fb_divider")})
     deck = DIVIDER_DECK.format(band=codes["band"], fine=codes["fine"], header=ctx.header, netlist=ctx.netlist,
                                dco=common.dco_at_code(codes["band"], codes["fine"], netlist, "vdd",
                                                       leave_out=("fb_divider",)),
                                nsel1=ctx.vdd * (NSEL >> 1 & 1), nsel0=ctx.vdd * (NSEL & 1), vdd=ctx.vdd,
-                               dynamic="\n".join(lines))
+                               dynamic=held)
     common.ngspice(deck, folder, "divider")
     path = folder / "divider.txt"
     if not path.exists():

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The `loop` command bench: the closed loop on transistors with the real logic, its behavioural settling run and the model's replay of its start."""
+"""The `loop` command bench: the closed loop on transistors with the real logic, its behavioural settling run
+and the model's replay of its start."""
 
 import re
 import sys
@@ -179,12 +180,6 @@ def logic_block(ctx, codes, release):
     ])
 
 
-def initial_conditions(values):
-    """.ic lines of a few nodes each, so no line grows past what ngspice reads."""
-    items = [f"v({node})={value:.9g}" for node, value in values.items()]
-    return "\n".join(".ic " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16))
-
-
 def snapshot(names, row):
     """Node voltages of the start run at one time point, for the blocks that the whole top shares with it.
 
@@ -217,7 +212,7 @@ def loop_deck(ctx, codes, edges, stop, title, whole=True, release=None, state=No
                    trims=" ".join(f"trim{i}" for i in range(TRIM_BITS - 1, -1, -1))),
         common.reference_source(edges, ctx.vdd),
         logic_block(ctx, codes, release),
-        initial_conditions(values),
+        common.initial_conditions(values),
         # A gigaohm from every node to ground gives the floating TSPC nodes a DC solution.
         ".options method=trap rshunt=1e9",
         "" if raw else f".save {saves}",

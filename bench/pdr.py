@@ -13,7 +13,7 @@ import common  # noqa: E402
 sys.path.insert(0, str(common.ROOT / "scripts"))
 import measure  # noqa: E402
 
-F_REF = 250e6
+F_REF = common.F_REF
 N = 16
 TARGET_HZ = N * F_REF
 BANDS = 32

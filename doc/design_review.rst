@@ -191,8 +191,9 @@ stand in ``signoff/pending``.
        and took the frame counter to 252 devices (outputs from the flop slaves, the divide-by-16 started from
        the pair flop). With the re-planned DCO (54 devices against 87) the top went from 813 to 752 instances.
        A third cut took the frame counter to 226 (every output edge from one window-phase flop) and the clock
-       mux from 78 to 55 (one TSPC flop on the ring side), while the PFD's late bit added 26, so the top has 729,
-       still above the plan's 700, and the frame counter above its 180 (open). The first reference edge now
+       mux from 78 to 55 (one TSPC flop on the ring side), while the PFD's late bit added 26, so the top had 729.
+       The DCO's shared DAC path drawn as units (L2-2), the PFD's ahead bit (20, L2-3) and the mux's discharge
+       device (L2-9) bring it to 761, still above the plan's 700, and the frame counter is above its 180 (open). The first reference edge now
        comes on the third divider edge, after the ring and its bias settle. The whole top starts 1.2 ns before
        that edge from the last start run's node voltages (41.4 ns against 48.5 ns at tt), and the PDR kicks,
        the settling run and the replay's block runs go on beside the other runs.
@@ -344,8 +345,9 @@ The others are open and stand in ``signoff/pending`` or are still to be taken up
        CI run of 523d220, where the transistor runs locked 8 to 10 ps ahead (tt), 23 to 25 ps behind (ss) and
        23 to 24 ps ahead (ff) with both bits at 0. Logic bench ``slip_advance_1`` to ``_4`` and ``slip_retard_1`` to
        ``_4`` at lock lags of 10 and 25 ps ahead and 26 ps behind, each with its corner's windows: lock drops
-       and comes back in all 24, and with ``ahead`` taken out of the zone check a copy misses the 8 advancing
-       slips from a leading lock point. Windows over mismatch have no bench (pending).
+       and comes back in all 24 (CI runs of 523d220 and 9a3d1d3). A copy of the four-zone check of 523d220 with
+       ``ahead`` taken out missed the 8 advancing slips from a leading lock point (development run); the
+       three-zone check was not tried without ``ahead``. Windows over mismatch have no bench (pending).
    * - L2-4
      - The ten-period transistor run started at the code where every decision is expected to be zero, so a PWC
        or FTL with its sign reversed would have passed it.

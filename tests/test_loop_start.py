@@ -25,7 +25,7 @@ def test_snapshot_without_the_dco_fails():
 
 def test_initial_conditions_keep_every_node_and_value():
     values = {f"xdut.n{k}": k / 100 for k in range(40)}
-    lines = loop.initial_conditions(values).splitlines()
+    lines = common.initial_conditions(values).splitlines()
     assert len(lines) == 3 and all(line.startswith(".ic ") for line in lines)
     items = " ".join(line[4:] for line in lines).split()
     assert items[0] == "v(xdut.n0)=0" and items[39] == "v(xdut.n39)=0.39"

@@ -186,7 +186,7 @@ the bench made, added up.
 | pdr | 1 (ss) | 358 s | 424 s |
 | fine_dac | 3 (16 seeds each) | 30 s (tt), 29 s (ss), 213 s (ff) | 48 s (tt), 36 s (ss), 367 s (ff) |
 | pwc_offset | 2 (16 seeds each) | 122 s (tt), 124 s (ss) | 238 s (tt), 240 s (ss) |
-| mux | 3 | the deck prints no CPU time (17 muxes; 130 to 155 s each by hand) | the deck prints no CPU time |
+| mux | 3 | the deck prints no CPU time (17 muxes; 130 to 155 s CPU each by hand) | the deck prints no CPU time; 244 s (tt), 271 s (ss), 303 s (ff) of wall time from its run folder's file times, on a loaded machine |
 | model | 3 | 354 s (tt), 351 s (ss), 342 s (ff) | 472 s (tt), 394 s (ss), 355 s (ff) |
 | loop | 3 | 710 s (tt), 690 s (ss), 723 s (ff); start runs 27 to 29 s, closed run 397 to 424 s | 1,249 s (tt), 1,230 s (ss), 1,268 s (ff); start runs 36 to 54 s, closed run 780 to 798 s |
 | logic | 1 (45 cases) | 81 s | 114 s |

@@ -544,6 +544,8 @@ The figures in this section come from testbench, smoke deck and logic bench runs
 
 **Advancing slips missed at tt and ff.** The logic bench's slip cases once passed only because the model's locked feedback edge trailed the reference, where `early` changes on an advance. On transistors the edge locks ahead of the reference at tt and ff, and there an advance changed neither `early` nor `late` (L2-3). The PFD now gives `ahead`, the check has three zones from `ahead` and `late`, and the bench runs every slip at the three measured lock lags. With `ahead` ignored by the check, the advancing slips from a lead of 10 and 25 ps miss `lock_dropped` (a copy of this change with the `ahead` branch of the zone taken out, slip cases only, development run).
 
+**A zone boundary at the reference.** The first slip check with `ahead` had four zones, the window split at the reference by `early` (revision 523d220). Read again after its CI run, a lock point near the reference that drifts across it with temperature (the transistor runs lock 8 to 25 ps from it, on a side that changes with the corner) would have read as a short slip on a part that had not slipped: `lock` drops, the FTL and the trim frames pause for 32 periods and the PWC frame realigns. No run showed it, since no model case moves the lock point after lock. The check now has three zones from `ahead` and `late` alone (9a3d1d3), and a slip of a cycle either way still leaves the window.
+
 ## Results
 
 All figures come from RTL simulation, with no corner, since the logic has no transistors. The testbench, lint and logic bench rows were run at revision d1711dd with the three-zone slip check (the relearn timing of 523d220), and the testbench rows other than the slip rows read as they did on the logic with the 8-bit trim (on top of revision e77d73b). The trim sweep and the model bench rows come from that earlier logic and were not run again. The testbench figures use its behavioural loop (g = 0.5 ps, a = 3 ps unless stated).
