@@ -230,7 +230,7 @@ def dco_at_code(band, fine, netlist, load_supply, leave_out=()):
             drive.append(f"r{bus}{index} {'vdd' if (value >> index) & 1 else '0'} {bus}{index} 1k")
     ports = " ".join([f"band{i}" for i in reversed(range(5))] + [f"fine{i}" for i in reversed(range(8))])
     subckts, loads = stage_two_loads(netlist, load_supply, leave_out)
-    return "\n".join([*drive, f"xdco vdd 0 {ports} p1 n1 p2 n2 dco", "", subckts, loads])
+    return "\n".join([*drive, f"xdco vdd 0 {ports} p1 n1 p2 n2 vring dco", "", subckts, loads])
 
 
 # closed-loop decks: the reference source and the compiled logic

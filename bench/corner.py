@@ -48,20 +48,25 @@ def calibrate(ctx):
 
 
 def injection(ctx, codes):
-    """Phase-domain response at the calibrated code, the lock phase, and the delay from ref_in to a flip."""
+    """Phase-domain response of the pair of flips at the calibrated code, the lock phase, the delay from ref_in to
+    the first flip and from there to the return, and from ref_in to the PFD's reference."""
     folder = ctx.folder / "injection"
 
     def flip_delay():
+        """From ref_in to the first flip of the edge's pair, and from that flip to the return."""
         edge = 1.5e-9
         reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
-        t, _, inject, source, _ = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5, reference)
-        flips = np.sort(np.concatenate([pdr.crossings(t, inject, True), pdr.crossings(t, inject, False)]))
+        t, _, inject, source, _, late = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5,
+                                                     reference, late=True)
+        flips = pdr.flip_times(t, inject)
         arrivals = pdr.crossings(t, source - ctx.vdd / 2)
-        if len(flips) != 1 or len(arrivals) != 1:
-            raise common.SimulationFailed(f"flip delay run: {len(flips)} flips for {len(arrivals)} reference edges")
-        return float(flips[0] - arrivals[0])
+        late_arrivals = pdr.crossings(t, late - ctx.vdd / 2)
+        if len(flips) != pdr.FLIPS or len(arrivals) != 1 or len(late_arrivals) != 1:
+            raise common.SimulationFailed(f"flip delay run: {len(flips)} flips and {len(late_arrivals)} PFD reference "
+                                          f"edges for {len(arrivals)} reference edges")
+        return float(flips[0] - arrivals[0]), float(flips[1] - flips[0]), float(late_arrivals[0] - arrivals[0])
 
-    (period, points), delay = common.concurrently(
+    (period, points), (delay, gap, pfd_delay) = common.concurrently(
         lambda: pdr.pdr(ctx, folder, codes["band"], codes["fine"], PDR_PHASES, workers=KICK_WORKERS), flip_delay)
     phase, shift = (np.array(column) for column in zip(*sorted(points)))
     try:
@@ -70,7 +75,7 @@ def injection(ctx, codes):
     except ValueError as error:
         raise common.SimulationFailed(str(error)) from error
     ppp, _ = measure.injection_lock_range_deg(phase, shift)
-    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": delay,
+    return {"ppp_deg": ppp, "lock_deg": float(lock), "flip_delay": delay, "return_gap": gap, "pfd_ref_delay": pfd_delay,
             "period": period, "pdr": list(zip(phase, shift))}
 
 

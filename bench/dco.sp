@@ -20,7 +20,7 @@ rf2 vdd fine2 1k
 rf1 vdd fine1 1k
 rf0 0 fine0 1k
 
-xdco vdd 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p1 n1 p2 n2 dco
+xdco vdd 0 band4 band3 band2 band1 band0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 p1 n1 p2 n2 vring dco
 
 * divider, PWC counter and output buffer inputs on each side, plus the injection switch
 .subckt load_inverter in supply

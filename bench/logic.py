@@ -37,6 +37,8 @@ NOMINAL = {
     "dco_start_cycles": 0.1,
     "inj_flip_delay_s": 20e-12,
     "pfd_dither_step_s": 6e-12 / 7,
+    # the PFD takes ref_clk itself in these nominal blocks
+    "pfd_ref_delay_s": 0.0,
     # the slip windows that the model bench measures on pfd_bb at tt
     "pfd_late_window_s": 110e-12,
     "pfd_ahead_window_s": 110e-12,

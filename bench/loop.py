@@ -46,6 +46,10 @@ ANALOG_INCLUDES = """.include "{header}"
 .include spice/datum_inject_analog.sp
 """
 
+# Below this the sideband at f_ref/2 is an alternation of under 0.13 ps, a tenth of its budget, and the model is not
+# asked to follow it there.
+HALF_SPUR_FLOOR_DBC = -60.0
+
 # the trim code's width at the logic's ports and the top's
 TRIM_BITS = 8
 # The closed run's trim code stands this many codes off the calibrated one, so that the comparator sees a
@@ -332,6 +336,13 @@ def trim_imbalance(offset_hz, codes=IMBALANCE_CODES):
     return (-codes if fast else codes), int(fast)
 
 
+def half_spur_difference_db(model_dbc, transistor_dbc, floor=HALF_SPUR_FLOOR_DBC):
+    """Difference of the model's and the transistor run's sidebands at f_ref/2, each taken no lower than floor."""
+    if not (np.isfinite(model_dbc) and np.isfinite(transistor_dbc)):
+        raise ValueError(f"sidebands {model_dbc} and {transistor_dbc} dBc")
+    return abs(max(model_dbc, floor) - max(transistor_dbc, floor))
+
+
 def decision_check(decisions, expected):
     """How many decisions agree with the expected one; fewer than a majority raises."""
     if not decisions or any(value not in (0, 1) for value in decisions) or expected not in (0, 1):
@@ -361,6 +372,8 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb, record):
         candidates = ring[ring > trigger - period / 2]
         crossing = candidates[0]
         first = crossing + (inject["lock_deg"] + side * START_OFFSET_DEG) / 360 * period - inject["flip_delay"]
+        # of the lock points half a cycle apart, the one that ACQUIRE leaves next to the PFD's reference edge
+        first += round((trigger - first - inject["pfd_ref_delay"]) / (period / 2)) * period / 2
         if first > FIRST_EDGE_AFTER:
             break
     else:
@@ -425,6 +438,7 @@ def closed_figures(ctx, t, waves, inject, period):
     low = max(int(np.searchsorted(t, window[0])) - 1, 0)
     high = int(np.searchsorted(t, window[0] + WINDOW * T_REF)) + 1
     spur = measure.ref_spur_dbc(t[low:high], waves["clk_out"][low:high], F_REF, F_TARGET, WINDOW)
+    half_spur = measure.half_spur_dbc(t[low:high], waves["clk_out"][low:high], F_REF, F_TARGET, WINDOW)
     power = measure.supply_power_mw(t, waves["i_vdd"], vdd, window[0], window[0] + (WINDOW - 1) * T_REF)
 
     # where the first flip really fell against the lock point the run settled to
@@ -442,6 +456,7 @@ def closed_figures(ctx, t, waves, inject, period):
     return {
         "lock_wander_ps": wander,
         "ref_spur_dbc": spur,
+        "half_spur_dbc": half_spur,
         "power_mw": power,
         "start_error_deg": start_error,
         "output_phase_ps": (offsets - centre) * 1e12,
@@ -515,6 +530,7 @@ def main():
     ones = sum(result["decisions"])
     print(f"lock_wander_ps = {result['lock_wander_ps']:.3f}")
     print(f"ref_spur_dbc = {result['ref_spur_dbc']:.2f}")
+    print(f"half_spur_dbc = {result['half_spur_dbc']:.2f}")
     print(f"power_mw = {result['power_mw']:.4f}")
     print(f"start_error_deg = {result['start_error_deg']:.1f}")
     print(f"cycles_per_period_min = {min(result['counts'])}")
@@ -554,6 +570,15 @@ def main():
     transistor = model_compare.centred_phase_ps(result["output_phase_ps"], 1e12 / frequency, WINDOW)
     start_ps = result["start_error_deg"] / 360 / frequency * 1e12
     print(f"model_error_pct = {model_compare.model_error_pct(replayed['phase_ps'], transistor, start_ps):.2f}")
+
+    # The sideband at f_ref/2 of each run's lasting alternation over its last periods. The FFT above also holds
+    # the FTL's code steps, which the model takes at its own decisions, so the two runs are compared on this.
+    half_model, half_transistor = (
+        measure.alternation_sideband_dbc(measure.persistent_alternation_s(phases[-WINDOW:]) * 1e-12, F_TARGET)
+        for phases in (replayed["phase_ps"], transistor))
+    print(f"model_half_spur_dbc = {half_model:.2f}")
+    print(f"transistor_half_spur_phase_dbc = {half_transistor:.2f}")
+    print(f"model_half_spur_db = {half_spur_difference_db(half_model, half_transistor):.2f}")
     print(f"first_kick_share_model = {replayed['first_kick_share']:.3f}")
     print(f"first_kick_share_transistor = {model_compare.first_kick_share(transistor):.3f}")
     for k, phase in enumerate(replayed["phase_ps"]):

@@ -33,6 +33,7 @@ def corner_parameters(codes, inject, dither_step, windows, pwc):
         "div_delay_s": inject["divider_delay"],
         "inj_pdr_points": len(inject["pdr"]),
         "pfd_dither_step_s": dither_step,
+        "pfd_ref_delay_s": inject["pfd_ref_delay"],
         "pfd_ahead_window_s": windows[0],
         "pfd_late_window_s": windows[1],
         "pwc_offset_s": pwc["offset"],

@@ -5,6 +5,7 @@ import argparse
 import os
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -39,7 +40,10 @@ def spiceinit(folder):
         f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi",
         f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
     ]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    # Runs side by side in one folder write this file together, so it is replaced whole, never rewritten in place.
+    part = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    part.write_text("\n".join(lines) + "\n")
+    os.replace(part, folder / ".spiceinit")
 
 
 def leaves():

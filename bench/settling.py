@@ -57,7 +57,7 @@ def behavioural_run(ctx, codes, inject, frequency):
         f".param inj_lock={(inject['lock_deg'] + 90) % 180:.4f}",
         f".param inj_sin1={sin1:.4f} inj_cos1={cos1:.4f} inj_sin2={sin2:.4f} inj_cos2={cos2:.4f}",
         f".param lock_shift={lock_shift:.4f}",
-        f".param refbuf_delay={inject['flip_delay']:.4g}",
+        f".param refbuf_delay={inject['flip_delay']:.4g} refbuf_late_delay={inject['pfd_ref_delay']:.4g}",
         f".param t_kick={{t_ref+{FIRST_KICK_EDGE}/f_ref+refbuf_delay+3.5p}}",
     ])
     step_edge = FIRST_KICK_EDGE + STEP.start

@@ -463,3 +463,111 @@ its findings reach the design beyond the rows above.
      - minor
      - As L2-10. The trim is 8 bits, and its search and budget scale with the width.
      - As L2-10.
+
+Review of the mismatch and slip landings
+----------------------------------------
+
+The third landing was reviewed on its transistor runs and on cases that no bench ran then. The findings on the
+sideband at half the reference rate and the closed injection run are taken up here. The others are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L3-1
+     - The worst reference sideband was not the one measured. Consecutive flips of the CSCS went opposite ways, so
+       the output phase alternated by ±0.72 ps (tt), ±1.07 ps (ss) and ±0.61 ps (ff) from one period to the next,
+       and an FFT gave -38.9 dBc at f_out ± f_ref/2 at tt, where ``ref_spur_dbc`` read -51.2 dBc at f_out ± f_ref.
+       The model had one PDR for both directions, so its replay never showed the alternation.
+     - high
+     - Each reference edge flips the CSCS twice, the return half an output cycle after the first through two
+       replica ring stages on ``vring``, so every period carries both directions and the model's single PDR of
+       the pair is what the transistors do (doc/notes/injection.md).
+     - ``loop`` bench at every corner, row ``half_spur`` (FFT at f_out ± f_ref/2, at most -32 dBc); ``pdr``
+       bench sweeps the pair in both orders and prints ``flip_skew_ps``; row ``model_half_spur`` (W4).
+   * - L3-2
+     - Over 16 mismatch seeds at ss an injection-only run alternated by 2.41 ps on average, sigma 1.36 ps, worst
+       4.82 ps (-28.3 dBc), and 4 of 16 seeds missed -32 dBc at f_ref/2 whatever the trim did.
+     - high
+     - As L3-1. Even and odd periods carry the same pair of flips, so no threshold offset makes them differ.
+     - ``flip_skew`` bench at ss over seeds 1 to 16 with 10 mV on every instance of the ring, the reference
+       buffer and the CSCS, and a sensitivity sum over every instance; rows ``flip_skew_seeds`` and
+       ``flip_skew_4sigma`` (at most -32 dBc).
+   * - L3-8
+     - ``bench/pdr.py --closed`` stopped 0.1 ns before the end of its window and failed at every corner, and its
+       lock check cut the edge count to 128, so a ring at 16.5 f_ref would have passed.
+     - medium
+     - The closed run ends 0.3 ns after its window, requires 16 ring edges and two flips in every period of the
+       window (``measure.edges_per_period``), and runs inside the ``pdr`` bench.
+     - ``pdr`` bench at ss in CI; ``tests/test_measure.py`` counts a ring at 16.5 f_ref as 16 and 17.
+
+Review of the revised plan after the mismatch and slip landings
+---------------------------------------------------------------
+
+The plan revised after that review was read once more against it, and two ways of making even and odd periods
+alike were worked through by hand. The findings that bear on the half-rate sideband are listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W2
+     - The flip skew reached the PWC: EN opened on one period's lock point and closed on the next, a width bias of
+       dt N f_ref², 2.5 MHz at 2.5 ps, which could leave the FTL anywhere within it.
+     - serious
+     - The pair of flips makes every lock point the same, so EN opens and closes on alike points.
+     - The ``flip_skew`` bench prints each seed's bias in MHz.
+   * - W3
+     - Sixteen seeds cannot bound a 4 sigma skew.
+     - serious
+     - The skew's sigma also comes from a sensitivity sum, and nominal plus 4 sigma is held to -32 dBc.
+     - ``flip_skew`` bench, row ``flip_skew_4sigma``.
+   * - W4
+     - ``model_agreement`` could not see a missing or swapped alternation, which is at most 5% of the start
+       error.
+     - serious
+     - The model's sideband at f_ref/2 is held within 2 dB of the transistor run's, both from the alternation
+       that lasts through the last eight periods and each taken no lower than -60 dBc.
+     - ``loop`` bench, row ``model_half_spur``.
+   * - X1
+     - A delay on one drive line moves both flips' crossings alike and leaves the skew.
+     - serious
+     - No trim is used; the pair removes the skew's effect on even and odd periods.
+     - As L3-2.
+   * - X2
+     - The toggle's state while ``inj_en`` is low was whatever the TSPC held.
+     - serious
+     - With ``inj_en`` low the toggle's data is pulled high, so it rests in state 0 and the first enabled flip
+       always raises ``inj_p``.
+     - ``pdr`` bench: the toggle started in either state, held, enabled for four edges and held again, must
+       rest in state 0, flip twice an edge and start with the same flip.
+   * - X3
+     - A return fired from a ring tap lands at a fixed ring phase and moves the lock point like a frequency
+       offset.
+     - serious
+     - The return is timed from the reference edge through two replica stages, half an output cycle at every N
+       and corner.
+     - ``pdr`` bench sweeps the pair; the return's offset from half a cycle at tt, ss and ff and at 3.5 and 4.5
+       GHz is in doc/notes/injection.md (design runs).
+   * - X4
+     - A calibration waiting on 64-frame signs adds about 4 µs to lock.
+     - serious
+     - No calibration: the pair needs no search.
+     - As L3-2.
+   * - X5
+     - Two equal kicks half a cycle apart double the kick's own spur.
+     - serious
+     - CCS at 8 fF kept Ppp but moved the DCO's tuning curve past ``range_mismatch`` at ff, so CCS stays at
+       16 fF and the pair's spur is measured.
+     - ``loop`` bench at every corner, row ``ref_spur`` with the return in place; ``pdr`` bench, ``lock_range``
+       and ``lock_centre``.

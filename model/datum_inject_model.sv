@@ -133,8 +133,17 @@ module datum_inject_model #(
     .div16_clk (div16_clk)
   );
 
+  // The PFD takes the reference from the reference buffer's tap, late by the first flip's own path.
+  logic pfd_ref = 1'b0;
+  real  pfd_ref_delay;
+
+  initial pfd_ref_delay = get("pfd_ref_delay_s") * 1e12;
+
+  always @(ref_clk)
+    pfd_ref <= #(pfd_ref_delay) ref_clk;
+
   pfd_model pfd (
-    .ref_clk (ref_clk),
+    .ref_clk (pfd_ref),
     .fb_clk  (fb_clk),
     .dither  (dither),
     .early   (early),

@@ -1,9 +1,10 @@
 `timescale 1ps / 1fs
 
 // Reference buffer and CSCS. Each rising reference edge with inj_en high flips the switch after the
-// flip delay, and the flip moves the ring by its phase-domain response PDR(phi), where phi is the ring's
-// phase at the flip from the last rising crossing of p1 - n1. The PDR is the transistor table, read with
-// straight lines between its points and repeated every cycle.
+// flip delay and flips it back half an output cycle later, and the pair moves the ring by its phase-domain
+// response PDR(phi), where phi is the ring's phase at the first flip from the last rising crossing of
+// p1 - n1. The PDR is the transistor table of the pair, read with straight lines between its points and
+// repeated every cycle. Every period carries the same pair, so even and odd periods lock alike.
 module injection_model (
   input  logic ref_clk,
   input  logic inj_en,
@@ -68,7 +69,7 @@ module injection_model (
   always @(posedge ring_clk)
     last_rise = $realtime;
 
-  // The reference period is far longer than the flip delay, so one flip is pending at a time.
+  // The reference period is far longer than the flip delay, so one pair is pending at a time.
   always @(posedge ref_clk)
     if (inj_en === 1'b1) begin
       #(flip_delay);
@@ -76,7 +77,7 @@ module injection_model (
       phase = phase - 360.0 * $floor(phase / 360.0);
       kick  = pdr(phase) / 360.0;
       kick_event = !kick_event;
-      flips++;
+      flips += 2;
     end
 
 endmodule

@@ -62,10 +62,24 @@ def phase_wander_ps(out_edges, ref_edges, n, periods):
 
 
 def ref_spur_dbc(t, v, f_ref, f_out, periods):
-    """Larger reference sideband (f_out - f_ref or f_out + f_ref) against the carrier, in dBc.
+    """Larger reference sideband (f_out - f_ref or f_out + f_ref) against the carrier, in dBc."""
+    return sideband_dbc(t, v, f_ref, f_out, periods, f_ref)
 
-    The last periods reference periods of the record are resampled uniformly, so every
-    frequency of interest falls on an FFT bin and no window is needed.
+
+def half_spur_dbc(t, v, f_ref, f_out, periods):
+    """Larger sideband at half the reference rate (f_out - f_ref/2 or f_out + f_ref/2), in dBc: the one that
+    a lock point alternating between even and odd periods puts out."""
+    if periods % 2:
+        raise ValueError(f"{periods} periods do not hold whole cycles of f_ref/2")
+    return sideband_dbc(t, v, f_ref, f_out, periods, f_ref / 2)
+
+
+def sideband_dbc(t, v, f_ref, f_out, periods, offset):
+    """Larger sideband at f_out - offset or f_out + offset against the carrier, in dBc, from an FFT of the last
+    periods reference periods of the record.
+
+    The record is resampled uniformly, so every frequency of interest falls on an FFT bin and no window is
+    needed; offset must be a whole number of bins (f_ref / periods).
     """
     t, v = _series(t, v)
     span = periods / f_ref
@@ -73,6 +87,9 @@ def ref_spur_dbc(t, v, f_ref, f_out, periods):
         raise ValueError(f"the record is shorter than {periods} reference periods")
     if f_out <= f_ref:
         raise ValueError("the carrier must lie above the reference")
+    bins = offset * span
+    if offset <= 0 or abs(bins - round(bins)) > 1e-6:
+        raise ValueError(f"an offset of {offset:.6g} Hz is not a whole number of bins of {1 / span:.6g} Hz")
 
     # Average over each sample interval instead of picking points: the box filter keeps the
     # harmonics of a square wave from folding onto the sidebands. An odd count that is no
@@ -87,11 +104,47 @@ def ref_spur_dbc(t, v, f_ref, f_out, periods):
 
     resolution = 1 / span
     carrier = int(round(f_out / resolution))
-    offset = int(round(f_ref / resolution))
+    step = int(round(bins))
     if spectrum[carrier] == 0:
         raise ValueError("no carrier at f_out")
-    sideband = max(spectrum[carrier - offset], spectrum[carrier + offset])
+    sideband = max(spectrum[carrier - step], spectrum[carrier + step])
     return 20 * math.log10(max(sideband, 1e-300) / spectrum[carrier])
+
+
+def alternation_s(offsets):
+    """Difference between the mean of the even and the odd entries of a per-period phase record (seconds or
+    any unit), over whole pairs of periods."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or offsets.size % 2 or np.isnan(offsets).any():
+        raise ValueError(f"an alternation needs whole pairs of periods, not {offsets.size} entries")
+    return float(abs(np.mean(offsets[0::2]) - np.mean(offsets[1::2])))
+
+
+def persistent_alternation_s(offsets):
+    """Even/odd alternation of a per-period phase record that lasts through it: the median over its inner
+    periods of how far each stands from the mean of its two neighbours. A lone step or the tail of a settling
+    moves only the few periods next to it, so neither reads as an alternation."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 4 or np.isnan(offsets).any():
+        raise ValueError(f"a persistent alternation needs four periods or more, not {offsets.size}")
+    return float(np.median(np.abs(offsets[1:-1] - (offsets[:-2] + offsets[2:]) / 2)))
+
+
+def alternation_sideband_dbc(alternation, f_out):
+    """Sideband at f_out +- f_ref/2 of a lock point that alternates by alternation seconds between even and odd
+    periods: a square wave of phase, 20 log(2 f_out alternation)."""
+    if not alternation >= 0 or f_out <= 0:
+        raise ValueError(f"an alternation of {alternation} s at {f_out} Hz")
+    return 20 * math.log10(max(2 * f_out * alternation, 1e-15))
+
+
+def edges_per_period(edges, starts, period):
+    """How many edges fall in each period (start, start + period] of the given starts."""
+    edges = np.asarray(edges, dtype=float)
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0 or np.isnan(edges).any() or np.isnan(starts).any() or not period > 0:
+        raise ValueError("edges per period need starts, a positive period and no NaN")
+    return [int(np.sum((edges > start) & (edges <= start + period))) for start in starts]
 
 
 def supply_power_mw(t, i, vdd, t0, t1):

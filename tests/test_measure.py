@@ -521,3 +521,103 @@ def test_delay_after_takes_the_trigger_before_not_after():
 def test_delay_after_fails_on_nothing_to_read_or_a_spread(triggers, edges):
     with pytest.raises(ValueError):
         measure.delay_after(triggers, edges)
+
+
+# the sideband at half the reference rate
+
+def _alternating_clock(skew, f_out=16 * F_REF, periods=8, samples=64):
+    """A clock whose edges sit skew/2 late in even reference periods and skew/2 early in odd ones."""
+    cycles = periods * 16
+    t = np.arange(cycles * samples + 1) / (f_out * samples)
+    period_index = np.floor(t * F_REF).astype(int)
+    shift = np.where(period_index % 2 == 0, skew / 2, -skew / 2)
+    v = np.sin(2 * np.pi * f_out * (t - shift))
+    return t, v, f_out
+
+
+@pytest.mark.parametrize("skew", [1.44e-12, 3.1e-12])
+def test_half_spur_of_a_square_alternation(skew):
+    t, v, f_out = _alternating_clock(skew)
+    # phase steps of +-pi f_out skew: the fundamental is 4/pi of that, and each sideband takes half
+    expected = 20 * math.log10(4 / math.pi * math.pi * f_out * skew / 2)
+    assert measure.half_spur_dbc(t, v, F_REF, f_out, 8) == pytest.approx(expected, abs=0.5)
+    assert measure.alternation_sideband_dbc(skew, f_out) == pytest.approx(expected, abs=0.1)
+
+
+def test_half_spur_doubles_with_the_skew():
+    low = measure.half_spur_dbc(*_alternating_clock(1e-12)[:2], F_REF, 4e9, 8)
+    high = measure.half_spur_dbc(*_alternating_clock(2e-12)[:2], F_REF, 4e9, 8)
+    assert high - low == pytest.approx(6.02, abs=0.3)
+
+
+def test_half_spur_does_not_read_the_reference_spur():
+    t, v, f_out = _phase_modulated(0.02)
+    assert measure.half_spur_dbc(t, v, F_REF, f_out, 8) < -80
+    t, v, f_out = _alternating_clock(2e-12)
+    assert measure.ref_spur_dbc(t, v, F_REF, f_out, 8) < -80
+
+
+def test_half_spur_needs_whole_pairs_of_periods():
+    t, v, f_out = _alternating_clock(2e-12, periods=8)
+    with pytest.raises(ValueError):
+        measure.half_spur_dbc(t, v, F_REF, f_out, 7)
+    with pytest.raises(ValueError):
+        measure.sideband_dbc(t, v, F_REF, f_out, 8, F_REF / 3)
+
+
+@pytest.mark.parametrize("offsets, expected", [([1.0, 3.0, 1.0, 3.0], 2.0), ([3.0, 1.0, 3.0, 1.0], 2.0),
+                                                ([2.0, 2.0, 2.0, 2.0], 0.0)])
+def test_alternation_of_even_and_odd_periods(offsets, expected):
+    assert measure.alternation_s(offsets) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("offsets", [[1.0, 2.0, 3.0], [1.0], [1.0, float("nan")], []])
+def test_alternation_rejects_a_broken_record(offsets):
+    with pytest.raises(ValueError):
+        measure.alternation_s(offsets)
+
+
+def test_alternation_sideband_formula():
+    # 3.1 ps at 4.0 GHz reaches the specification's -32 dBc
+    assert measure.alternation_sideband_dbc(3.1e-12, 4e9) == pytest.approx(-32.1, abs=0.1)
+    assert measure.alternation_sideband_dbc(1.25e-12, 4e9) == pytest.approx(-40.0, abs=0.1)
+    with pytest.raises(ValueError):
+        measure.alternation_sideband_dbc(-1e-12, 4e9)
+
+
+# edges counted a period
+
+def test_edges_per_period_counts_each_window():
+    edges = np.concatenate([np.arange(16) * 0.25 + 0.1, np.arange(15) * 0.26 + 4.1])
+    assert measure.edges_per_period(edges, [0.0, 4.0], 4.0) == [16, 15]
+
+
+def test_edges_per_period_catches_a_ring_locked_off_n():
+    # 16.5 ring cycles a period read 16 and 17 in turn, never 16 throughout
+    edges = np.arange(66) * (4.0 / 16.5)
+    assert set(measure.edges_per_period(edges, [0.0, 4.0, 8.0, 12.0], 4.0)) == {16, 17}
+
+
+@pytest.mark.parametrize("edges, starts, period", [([1.0], [], 1.0), ([1.0], [0.0], 0.0), ([float("nan")], [0.0], 1.0)])
+def test_edges_per_period_rejects_bad_input(edges, starts, period):
+    with pytest.raises(ValueError):
+        measure.edges_per_period(edges, starts, period)
+
+
+@pytest.mark.parametrize("start", [0.5, -0.5])
+def test_persistent_alternation_of_a_square_wave(start):
+    offsets = [start if k % 2 == 0 else -start for k in range(8)]
+    assert measure.persistent_alternation_s(offsets) == pytest.approx(1.0)
+
+
+def test_persistent_alternation_ignores_a_step_and_a_ramp():
+    assert measure.persistent_alternation_s([0, 0, 0, 0, 0, 0, 0.8, 0.8]) == pytest.approx(0.0)
+    assert measure.persistent_alternation_s(np.arange(8) * 0.3) == pytest.approx(0.0, abs=1e-12)
+    settling = [0.4, -0.06, 0.01, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert measure.persistent_alternation_s(settling) < 0.1
+
+
+@pytest.mark.parametrize("offsets", [[1.0, 2.0, 3.0], [0.0, float("nan"), 1.0, 2.0]])
+def test_persistent_alternation_rejects_a_short_or_broken_record(offsets):
+    with pytest.raises(ValueError):
+        measure.persistent_alternation_s(offsets)

@@ -24,6 +24,7 @@ def corner():
     params = {"ref_hz": 250e6, "dco_freq_hz": F_OUT, "dco_band": 16, "dco_fine": 128, "dco_kdco_hz": 0.5e6,
               "dco_band_codes": 160, "dco_power": 2, "dco_start_cycles": 0.0, "inj_flip_delay_s": 50e-12,
               "pfd_dither_step_s": 0.8e-12, "pfd_late_window_s": 120e-12, "pfd_ahead_window_s": 120e-12,
+              "pfd_ref_delay_s": 0.0,
               "div_delay_s": 0.0, "pwc_offset_s": 0.0, "pwc_trim_step_s": 0.8e-12, "pwc_sign": 1,
               "inj_pdr_points": POINTS}
     for index in range(POINTS):

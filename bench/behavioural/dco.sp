@@ -30,7 +30,10 @@
 .param inj_pdr16=0 inj_pdr17=0 inj_pdr18=0 inj_pdr19=0 inj_pdr20=0 inj_pdr21=0 inj_pdr22=0 inj_pdr23=0
 
 .subckt dco vdd vss band[4] band[3] band[2] band[1] band[0] fine[7] fine[6] fine[5] fine[4] fine[3] fine[2]
-+ fine[1] fine[0] p1 n1 p2 n2
++ fine[1] fine[0] p1 n1 p2 n2 vring
+
+* the ring's supply node only feeds the transistor reference buffer's replica stages
+Rvring vring vss 1meg
 
 * Offset from dco_fphase in MHz. The codes are read linearly: the bits come from logic
 * with full swing.

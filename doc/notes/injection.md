@@ -4,18 +4,26 @@ The reference reaches the ring through two leaves. `ref_buffer` squares the refe
 
 | Leaf | Ports (netlist order) |
 |---|---|
-| ref_buffer | vdd vss ref_in inj_en inj_p inj_n |
+| ref_buffer | vdd vss vring ref_in inj_en inj_p inj_n ref_late |
 | cscs | vdd vss osc oscb inj_p inj_n |
 
 Connect `osc` to `p1` and `oscb` to `n1`. Stage 2 already carries the divider, the PWC counter and the output buffer, so putting the CSCS on stage 1 spreads the load over both stages.
 
 ## ref_buffer
 
-Two inverters square `ref_in` into the clock of two TSPC flops. The first flop's data comes from a small transmission-gate mux. With `inj_en` high it takes the flop's inverted output, so the flop toggles on each rising reference edge. With `inj_en` low it takes the true output, so every edge reloads the same state and the outputs hold still. The dynamic nodes are therefore refreshed every reference period in both modes. `inj_en` enters through two inverters of its own.
+Each rising reference edge makes two flips of the CSCS: the first, and a return about half an output cycle later. Both go through the same toggle flop and the same drivers, and the toggle comes back to its starting state before the next edge. Every reference period therefore carries both flip directions in the same order, and even and odd periods lock the ring at the same phase. The second flip lands half a cycle after the first, where the ring's polarity has turned over, so it pulls the same way as the first.
 
-The second (twin) flop samples the complement of the same data, so its output is always the inverse of the first. `inj_p` comes from the first flop and `inj_n` from the twin, each through an always-on transmission gate and two tapered inverters (nfin 7, then 28). A TSPC output rises one stage later than it falls, and with both outputs taken from one flop every other flip came about 4 ps late. With two flops each flip has one rising and one falling line, so both flip directions cross at the same time. The twin also carries a dummy copy of the mux and data load that the first flop drives, because without it `inj_n` rose 3.5 ps earlier than it fell. The dummy gates are one 3-fin PMOS and one 2-fin NMOS, each standing for the two gates it copies. A one-off deck with the buffer alone at tt at revision a8d68ec (reference through 1 kOhm, 10 fF on each output, not kept in the project) gave the same crossings with the four separate dummy devices and with the two merged ones, within 0.001 ps: inj_p 67.2 and 68.85 ps after the reference edge and inj_n 68.34 and 65.79 ps, on alternate edges.
+Two inverters square `ref_in`, and a NAND of `ref_clk` with its copy delayed through four long inverters (l 200n) makes a pulse from each rising edge, about 230 ps wide at tt and 330 ps at ss, long enough for every replica stage to flip fully. The half cycle is timed by copies of the ring's own stages on `vring`, so it follows the ring over corners, temperature and band (N = 14, 16 and 18). Each replica stage is a ring stage at 1/32 of its size: main inverters of 4 fins and a latch of 3, at l 60n. An entry stage takes the pulse down to the ring's swing, and R0 passes it on, so R0 is driven at the ring's swing as R2 is. Two more stages (R1, R2) delay R0's edge by two stage delays, half an output cycle, since the two-stage ring turns over its polarity every two stage delays. MOS gate loads of 3 fins on the outputs of R1 and R2 stand for the CSCS, the stage-2 taps and the junctions on the ring's nodes. R0's edge and R2's edge each go back to `vdd` through a cross-coupled level shifter (12-fin NMOS against 1-fin PMOS of l 40n, so it still flips at -40 C), the two shifters alike, and each rising edge makes a short pulse (a NAND of the edge and its copy delayed by three inverters of l 50n). Either pulse clocks the toggle. The path after R0 is the same for both flips, so the time between them is the delay of R1 and R2 alone.
 
-Each TSPC output node floats for the whole 2 ns low phase of the reference, so a weak keeper (nfin 1, l 60n) holds it. A cross-coupled pair (nfin 7) between `inj_p` and `inj_n` pulls their crossings together. The two flip directions now land within about 1 ps of each other at tt, and the delay from `ref_in` to the flip is about 52 ps (runs at 29ba1c2, before the junction areas and the present CSCS).
+The replicas draw their switching charge from `vring`, a few fC an edge, and the ring loses phase for every fC taken from its supply. A pulse, rather than the reference level, drives them so that they switch only within a few hundred ps after the rising edge, where the kicks follow and the loss lasts the whole period. Taken at the falling edge, the same charge stepped the ring's phase by 4.4 ps in the middle of every period (Design failures).
+
+The first flip now comes about 245 ps after `ref_in` at tt, where the single flip came after about 66 ps, and the extra time is most of a ring cycle. ACQUIRE locks `fb_clk` to the reference that the PFD sees, and injection then pulls the ring by less than a quarter cycle, so with the PFD on `ref_in` the injected edge would sit about a cycle after the ring edge that launches `fb_clk`. The frame counter puts the middle edge of its EN slot on that launching edge (counter notes), so EN would miss the kicks. The buffer therefore gives the PFD its reference as `ref_late`, a buffered copy of the first shifter's output, which is late by the first flip's own path less the pulse gates, toggle and drivers (about 170 ps at tt). A copy of the tap's inverter on the second shifter keeps the two shifters' loads alike. The model delays the PFD's reference by the same measured amount (`pfd_ref_delay_s`).
+
+The toggle is the TSPC flop of the earlier design with its twin. With `inj_en` high its data is its own output, so each pulse flips it. With `inj_en` low a PMOS pulls the data high, so the next pulse sets the state low and it rests there. The toggle's state while injection is held is therefore defined, and the first flip after `inj_en` rises always raises `inj_p`. The logic launches `inj_en` from `fb_clk`, which sits within a few tens of ps of the reference edge once ACQUIRE has locked, so the enable is settled before the first pulse reaches the flop, over 200 ps after the edge. An enable that came between the two pulses would start with the other order. That order is swept too (below), and it locks within a fraction of a ps of the first.
+
+The twin flop samples the complement of the same data, so its output is always the inverse of the first. `inj_p` comes from the first flop and `inj_n` from the twin, each through an always-on transmission gate and two tapered inverters (nfin 7, then 28). A TSPC output rises one stage later than it falls, and with two flops each flip has one rising and one falling line. The twin carries a dummy copy of the mux and data load that the first flop drives. Each TSPC output node floats between pulses, so a weak keeper (nfin 1, l 60n) holds it, and a cross-coupled pair (nfin 7) between `inj_p` and `inj_n` pulls their crossings together.
+
+The buffer has 145 BSIM-CMG instances, against 60 for the single flip. The tuning runs do not see the replicas' charge, since they run without reference edges, and the FTL takes it out with the rest of the free-running offset.
 
 ## cscs
 
@@ -42,6 +50,10 @@ The ring was re-planned at l 60n (see the DCO notes), so CCS and its switches we
 
 The position of the lock point follows the ratio of switch to capacitor, and Ppp follows the capacitor and the switch together. We took 16 fF with 64/32, which leaves margin on both, and raised the DAC currents by about a fifth to pay for its load (the DCO notes give the tuning curve with it).
 
+### CCS with the pair of flips
+
+With two flips a period, each with the full 16 fF, the PDR's span roughly doubles. We tried halving CCS to 8 fF, which keeps Ppp near that of one 16 fF kick (103 degrees, lock range 71.7 MHz, zero offset at 61.6% in a 12-phase design run at ss on band 16, fine 98, without junction areas in the buffer). The lighter node raised the DCO's tuning curve, though, and `range_mismatch` at ff fell from +254 MHz to -205 MHz: the worst of 16 seeds no longer reached down to 3.5 GHz (`signoff sim ... fine_dac --corner ff` at 8 fF, design run, not kept). So CCS stays at 16 fF and the tuning curve stays as it was. The pair at 16 fF pulls twice as hard, and the lock range and the spur of the kicks grow with it (Results). Both flips see nearly the same slope s of the one-flip PDR, half a cycle apart, so a phase error is multiplied by about (1 + s)² each period. That is positive and below 1 wherever one flip alone is stable, so the pair settles without the sign of its error alternating.
+
 ### Load on the ring
 
 CCS stays across the ring pair between flips, so it loads the ring all the time, whether injection is enabled or not. This load is the price of the pulling strength. A larger kick and a heavier load both come from the same tracked capacitance, and a resistance that hides the capacitor from the ring also delays its charge. The DCO's tuning curve is therefore always taken with the CSCS attached.
@@ -53,6 +65,64 @@ The earlier ring (l 120n, no junctions) lost a quarter of its top to the CSCS, f
 | tt | 5.59 GHz | | | | 4.09 GHz |
 | ss | 5.07 GHz | 4.97 GHz | 4.35 GHz | 3.90 GHz | 3.76 GHz |
 | ff | 5.68 GHz | | | | 4.18 GHz |
+
+## Even and odd periods
+
+With one flip an edge, consecutive flips went opposite ways through different devices and kicked opposite pairs of ring nodes, so even and odd periods locked the ring at different phases. That alternation is a square wave of phase at f_ref/2, and a skew dt between the two lock points puts a sideband of 20 log(2 f_out dt) at f_out ± f_ref/2, -32 dBc at 3.1 ps. Injection-only closed runs at revision 296896c (ring, reference buffer and CSCS, codes for 4.0 GHz; not kept in the project) gave 1.40, 2.13 and 1.50 ps at tt, ss and ff, and over 16 mismatch seeds at ss a mean of 2.41 ps, a sigma of 1.36 ps and a worst seed of 4.82 ps (-28.3 dBc), four of them past -32 dBc. The skew also reached the PWC, whose EN slot opens on one period's lock point and closes on the next, as a width bias of dt N f_ref² (1 MHz a ps at N = 16).
+
+Two repairs were open. A calibrated trim would need a bank that moves one flip edge only, with both signs, a range of about ±8 ps and steps of 0.8 ps or less, a search in 8-frame blocks finished before lock is declared, and a toggle that starts every INJECT in a known state. A delay on one drive line does not do, because each flip has one rising and one falling line and the delay moves both flips alike. We took the return flip instead. It removes the alternation and the PWC's bias by construction, at every corner, seed and temperature, with no trim range, polarity or search time to get right. The return is timed from the reference edge, not fired from a ring tap, because a tap would land at a fixed ring phase, add the same advance every period and move the lock point like a frequency offset.
+
+What the pair leaves is the return's offset e from half a cycle, which moves the lock point by about e/(2 - |s|) and makes the two kicks of a period pull slightly apart. Both effects repeat every period, so they reach the reference spur, not the sideband at f_ref/2. Design runs of the injection-only deck (DCO at its 4.0 GHz code, reference buffer, CSCS and the stage-2 loads, three periods, schematic with junction areas, the buffer as committed with this note) gave these times from the first flip to the return:
+
+| Corner, frequency | Half an output cycle | First flip to return | e |
+|---|---|---|---|
+| tt, 3.5 GHz | 142.8 ps | 143.1 ps | +0.2 ps |
+| tt, 4.0 GHz | 125.0 ps | 125.5 ps | +0.5 ps |
+| tt, 4.5 GHz | 111.1 ps | 112.3 ps | +1.2 ps |
+| ss, 3.5 GHz | 142.9 ps | 140.6 ps | -2.2 ps |
+| ss, 4.0 GHz | 125.0 ps | 122.8 ps | -2.2 ps |
+| ff, 4.0 GHz | 125.0 ps | 127.9 ps | +2.9 ps |
+| ff, 4.5 GHz | 111.1 ps | 116.3 ps | +5.2 ps |
+
+The replicas' gate loads set e, at 3 to 4 ps a fin. A differential capacitor of 0.5 fF across R1's outputs, tried so that part of the load would follow `cap_scale` as the CSCS does, added about 30 ps and was dropped (design runs, same deck).
+
+### Over mismatch (`flip_skew` bench)
+
+The pair repeats the same circuit state every reference period, so its lock point can only alternate if the toggle misses its return or the buffer keeps some state for two periods. `bench/flip_skew.py` measures what is left at ss. Each of seeds 1 to 16 draws DELVTRAND with a 10 mV sigma on every transistor instance of `dco_ring`, `ref_buffer` and `cscs` as drawn (bench/mismatch.py), and each transistor of the buffer and the CSCS is also moved by +10 mV alone for a sensitivity sum. A run whose switch does not flip exactly twice in every period fails the bench, because a missed return would bring the alternation back at full size. The bench prints each seed's alternation, its sideband at f_ref/2 and the PWC's width bias. The rows `flip_skew_seeds` and `flip_skew_4sigma` hold the worst seed and the nominal alternation plus 4 sigma (the larger of the seeds' and the sensitivity sum's) to -32 dBc.
+
+A closed run costs about 300 CPU-s for ten periods at ss, so the bench measures the kick instead. It runs the buffer and the CSCS alone, with `osc` and `oscb` driven by B sources that hold nine harmonics of the free ring's `p1` and `n1` at its 4.0 GHz code, placed so that the first flip lands at the lock phase. A reference period is four ring cycles, half of it high, and the buffer flips at the same times as with a 4 ns period, within 0.1 ps. Of three edges the first only brings the buffer into its periodic state, and the other two are compared. Each period's kick is the charge into `osc` less the charge into `oscb` over one ring cycle, counted positive over the half cycle centred on the lock phase and negative over the other half, which holds the return. A differential kick moves the ring's phase one way while `p1 - n1` rises and the other way half a cycle later, so the two flips count with opposite signs. The halves are fixed to the ring's phase, so the charge that the switch's capacitance takes and gives back every cycle counts alike in every period. Runs with the flips moved 5 ps either way against the ring give the kick's slope, and the even/odd skew of the kick over that slope is the even/odd skew tau of its time.
+
+A kick time that alternates by tau settles the lock point into an alternation of tau |s| / (2 - |s|), from the map x' = x + s (x + tau_k) of the ring's phase at the kick, where s is the PDR's slope at the lock point. The bench measures s itself. It tunes the ring, records the buffer's flips with `osc` and `oscb` held at the ring's mean level, and replays them into the ring through ideal sources with `pdr.pdr`'s measure. Three kicks spread over the 180 degrees in which the pair's PDR repeats find its falling zero, two more 10 degrees either side of it bracket it, and the parabola through the three kicks nearest the zero gives s. A replayed kick costs a third of one with the buffer in the deck. With the 8 fF CSCS the replay gave the buffer's own slope within 1% (-0.747 against -0.749 degrees a degree between 127 and 186 degrees), with the whole PDR 3.4 degrees higher (design runs at ss, not kept).
+
+We checked the short measure three ways at ss.
+
+| Check | Closed run | Short measure |
+|---|---|---|
+| Single-flip buffer and CSCS of 296896c, nominal, on the present ring at its 4.0 GHz code (band 16, fine 97) | 2.12 ps | 1.79 ps (kick skew 1.84 ps, s = -0.986) |
+| Pair, nominal and seeds 4, 7, 13 and 14, each drawn on ring, buffer and CSCS, each ring tuned to 4.0 GHz | 0.0002 ps or less | 0.00014 to 0.00018 ps |
+| Pair, nominal, reference edges moved by +1 and -1 ps on alternate periods, a kick skew of 2 ps | 2.02 ps | 1.99 ps (2 ps times 0.994) |
+
+Each closed run is `pdr.deck` for ten periods with the ring at its code, and its alternation is that of the ring edge half a period after each reference edge over the last six periods. For the single-flip buffer the deck took the old ports, and the two schematics were netlisted by the Makefile's xschem command into a temporary folder. The second row is `python3 bench/flip_skew.py --closed 0 4 7 13 14`. The first and the third ran as one-off scripts around the bench's functions, not kept. The pair's rows ran with `ref_buffer.sch` at blob 0c304c4, and their closed runs settled to within 0.001 ps by the fourth period. At the nominal code, before each seed's ring was tuned again, seeds 4 and 14 did not lock and seed 13 locked at N = 16.5, 33 ring edges in two periods (blob ceccf48). The pair's PDR repeats every half cycle, so injection alone holds the ring at N + ½ as readily as at N when the ring starts nearer there.
+
+Our first short measure held `osc` and `oscb` at 0.1 and 0.3 V and took each flip's time as the centroid of its charge. On the single-flip buffer it gave 0.59 ps against the closed run's 2.12 ps, because at the lock point the two flip directions differ more in the charge they leave than in when they switch. Replaying each direction into the ring at the lock phase gave 1.68 ps, and driving the switch's nodes with the ring's waveform, as the bench does, 1.79 ps.
+
+BSIM-CMG through OSDI sets no time step of its own, so the step ceiling sets the accuracy. On the single-flip buffer the short measure's kick skew came out 1.84, 1.73 and 0.84 ps at ceilings of 2, 5 and 10 ps. The bench records the flips for the kicks at 2 ps and runs the nominal and the seeds at 5 ps. The sensitivity runs take 10 ps with reltol 3e-3, at which the pair's periods still repeat within 0.0002 ps, but a real skew would read at half its size. The sensitivity sum therefore shows that no single transistor breaks the repetition rather than sizing one that would. The ring's 16 transistors are drawn in the seeds but not moved alone, since the block deck holds the ring as its free waveform. We have not run tt, ff or other temperatures.
+
+Results from `signoff sim signoff/datum_inject.toml flip_skew --corner ss`, schematic, with `ref_buffer.sch` at blob e35f54e and `cscs.sch` as at 296896c (CCS 16 fF):
+
+| Figure | Value |
+|---|---|
+| 4.0 GHz code, vring | band 16, fine 98 (3.99997 GHz), 0.395 V |
+| Lock phase, PDR slope s | 25.2 degrees, -0.997 |
+| First flip after `ref_in`, return after the first | 282.0 ps, 120.3 ps (sigma 5.7 ps over the seeds) |
+| Nominal alternation | 0.00019 ps (-116.2 dBc) |
+| Seeds' alternation | 0.00016 to 0.00021 ps, signed mean -0.00019 ps, sigma 0.000012 ps |
+| Sensitivity sum over 159 transistors | sigma 0.000017 ps |
+| `worst_half_spur_dbc` | -115.6 dBc |
+| `half_spur_4sigma_dbc` | -113.6 dBc |
+| PWC width bias, worst seed | 0.0002 MHz |
+
+Every alternation here is the measure's own floor. The even/odd charge of every run lies within 0.0003 fC of zero with the same sign, and no transistor moved alone changes it by more than 0.00001 ps. Three `signoff sim` runs took 392 to 508 CPU-s with the machine's 8 cores shared at a load of 4 to 6, and a run by hand 596 CPU-s at a load of 14, against the bench's 10 minutes. The sensitivity runs take two thirds of that.
 
 ## Lock range from the PDR
 
@@ -68,13 +138,12 @@ The PDR repeats every 180 degrees, because the two flip directions are the same 
 
 `bench/pdr.py` is a command bench (`common.context(name="pdr")`). It does the following:
 
-1. Finds the band and fine code that put the ring nearest 4.0 GHz, with the CSCS on `p1`/`n1` and exact copies of the first two stages of the divider, the frame counter and the output buffer on `p2` and `n2` (bench/common.py `dco_at_code`). It fails when the ring cannot get within 20 MHz.
-2. Runs the free ring once and then once per kick phase (24 over one cycle, `--phases` to change). Each kick is one rising reference edge through 200 ohms with a 20 ps edge. The shift is read 2 ns after the kick, each kicked edge against the two free-running edges around it, and must have settled within 2 degrees, or the run fails. The free run goes on two cycles longer than the kicked runs, so a late edge still has free edges on both sides.
-3. Prints `ppp_deg`, `pdr_min_deg`, `pdr_max_deg`, `lock_range_ppp_mhz`, `lock_range_mhz`, `lock_center_mhz` and `lock_centre_pct`.
+1. Runs the toggle alone from either start state, three reference edges with `inj_en` low, four enabled and three held again. It fails unless the toggle rests in state 0 while held, flips twice on every enabled edge, never while held, and starts each enabled stretch by raising `inj_p`.
+2. Finds the band and fine code that put the ring nearest 4.0 GHz, with the CSCS on `p1`/`n1` and exact copies of the first two stages of the divider, the frame counter and the output buffer on `p2` and `n2` (bench/common.py `dco_at_code`). It fails when the ring cannot get within 20 MHz.
+3. Runs the free ring once and then once per kick phase (24 over one cycle, `--phases` to change), each one rising reference edge through 200 ohms with a 20 ps edge, which must make exactly two flips. The phase is that of the first flip, and the shift is read 2 ns after it, each kicked edge against the two free-running edges around it, and must have settled within 2 degrees, or the run fails. The same sweep on every second phase starts the toggle in state 1, so the pair comes in the other order, and the two sweeps' lock points on the same phases give `flip_skew_ps`.
+4. Runs 12 reference periods with the ring 10 MHz above 4.0 GHz and ends 0.3 ns after the last. Every one of the last 8 periods must hold exactly 16 ring edges and two flips. It prints the wander and the even/odd alternation of the ring edge half a period after each reference edge, the time from each first flip to its return against half a ring cycle, and narrowband-PM estimates of the sidebands at f_ref and f_ref/2 from every ring edge's deviation from a straight line, which say nothing about noise.
 
-`python3 bench/pdr.py --closed` checks the toggle alone (four enabled edges, then three with `inj_en` low) and then runs 20 reference periods with the ring set 10 MHz above 4.0 GHz. It prints the spread of the ring edge half a period after each reference edge over the last 8 periods (`phase_wander_ps`), the even/odd alternation of that edge, the locked ring frequency, the buffer's power and spur estimates at f_ref and f_ref/2. It fails unless the toggle flips on all four enabled edges and on none of the held ones. The estimates take the f_ref and f_ref/2 harmonics of every ring edge's deviation from a straight line over those 8 periods and apply narrowband PM, so they say nothing about noise.
-
-Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. Every node also gets 1 GΩ to ground (`rshunt`), as in the loop's decks. With the search for 4.0 GHz, a sweep of 24 phases took about 20 CPU-minutes at tt on the old ring (983d5be), and the closed run about 18. The `pdr` bench at ss took 336 and 481 CPU-s in the CI runs of ee3df5a and e74bffc.
+Every run starts the ring and the toggle from one `.ic`, because the TSPC's operating point is otherwise arbitrary and the sweep's free run must match every kicked run up to the kick. Every node also gets 1 GΩ to ground (`rshunt`), as in the loop's decks. Kick runs go four at a time.
 
 ## Results
 
@@ -138,6 +207,22 @@ The figures here come from runs of the circuit before each fix, made between rev
 **CCS loading moved the tuning curve.** 30 fF with 16-fin switches cut the top of the DCO from 5.5 GHz to 3.85 GHz at tt. We could not cut the load without losing the pulling strength, so 22 fF with 28/14 switches was kept and the DCO had to grow its range. The re-planned DCO takes the present CSCS into its tuning curve.
 
 **Every other reference period locked 8 ps apart.** The first closed run at tt held the ring, but the ring edge alternated by 8 ps between even and odd periods, an estimated -24.6 dBc spur at f_ref/2. Both drives came from one TSPC output, whose rising edge is one stage slower than its falling edge, and a single-kick PDR taken with the other flip direction sat about 7 degrees lower. The twin flop and its dummy load bring the two directions within about 1 ps, and the alternation fell to 0.85 ps (-46.7 dBc).
+
+**Even and odd periods locked apart.** With one flip an edge, even and odd periods locked 1.4 to 2.1 ps apart nominally and up to 4.8 ps over mismatch (Even and odd periods). The return flip removes it.
+
+**A short pulse died in the replica stages.** The first return path fed R0 a 26 ps pulse. A replica stage needs about as long as its own delay, some 60 ps, to flip its latch, so the pulse never got past R1 and the toggle flipped once an edge. The replicas now delay edges of a pulse some 230 ps wide.
+
+**A 21 ps clock pulse flipped the toggle twice.** The TSPC's output node only reached 0.37 V before its clock fell, and the keeper pulled it back, so each pulse made two flips. The clock pulses are now about 35 ps, from three inverters of l 50n.
+
+**The replicas stepped the ring's phase at the reference's falling edge.** Driven by the reference level, the replicas switched at both edges, and the charge they took from `vring` at the falling edge stepped the ring's phase by 4.4 ps in the middle of every period. The `loop` bench at tt read -28.1 dBc at f_ref (design run, not kept). A pulse now drives them, so they switch only near the rising edge, and the design runs of the table above gave spur estimates of -58.0, -59.4 and -44.0 dBc (tt, ss, ff, ring edges over two periods).
+
+**The second level shifter failed at -40 C.** At ff, -40 C the NMOS of an 8-fin shifter barely overcame its 20n pull-up at the ring's swing of 0.34 V, took 74 ps, and in one period did not flip at all, so the return was lost. The shifters now have 12-fin NMOS against 1-fin PMOS of l 40n.
+
+**The return came late at ff.** With R0 driven from `vdd` levels, R0's edge reached its shifter faster than R2's edge reached the other, and e was +12.4 ps at ff against -0.4 ps at ss. An entry stage now brings the pulse to the ring's swing, so both shifters see edges from stages driven alike, and the spread of e over corners fell to 5 ps.
+
+**The injected edge moved a ring cycle off the frame.** With the PFD still on `ref_in`, ACQUIRE would leave fb_clk next to the reference and the first flip, some 245 ps later, a ring cycle after the edge that launches fb_clk, where the counter's EN slot no longer straddles it. The `loop` bench had hidden this, because it places its first reference edge from a divider edge of the start run: its transistor run at tt (design run, not kept) locked with fb_clk 176 ps behind `ref_in` and the PFD's late bit high in every period, a phase that ACQUIRE would not leave. The PFD now takes `ref_late`, and the bench's start takes the lock point that leaves fb_clk next to it.
+
+**CCS halved moved the tuning curve.** See the CSCS section: 8 fF put 3.5 GHz out of the worst seed's range at ff.
 
 **Stale waveforms and arbitrary start states.** An early sweep script read the previous run's waveform file after ngspice had failed, and the TSPC settled in either state from one run to the next. The bench now deletes every waveform after reading it, fails on any ngspice error or missing measure, and starts both flops and the ring from one `.ic`.
 
