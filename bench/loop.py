@@ -38,6 +38,8 @@ LOCK_MARGIN = 5e6
 MAX_STEP = 1.25e-12
 # fb edge to settled slip bits: ahead's delayed clock and its flop take 231 ps at ss
 SLIP_BITS_SETTLE = 0.3e-9
+# fb edge to the rise of align that marks a decision, the divider's and the logic's latency with margin
+DECISION_SETTLE = 0.2e-9
 
 ANALOG_INCLUDES = """.include "{header}"
 .include "{netlist}"
@@ -387,8 +389,9 @@ def transistor_run(ctx, codes, inject, frequency, ring, fb, record):
     # held in reset until the first reference edge, so the LOR detector never sees the reference missing
     release = trigger + 0.3e-9 - origin
     edges = [first - origin + k * T_REF for k in range(TRANSISTOR_PERIODS)]
-    # one whole period after the last edge, so the spur's FFT has eight whole periods
-    stop = edges[-1] + T_REF * 1.05
+    # One whole period after the last edge, so the spur's FFT has eight whole periods, and the PFD's late
+    # reference on top, so that the last frame's decision, taken on the feedback edge there, is in the run.
+    stop = edges[-1] + T_REF * 1.05 + inject["pfd_ref_delay"] + DECISION_SETTLE
     t, waves, cpu = run_loop(ctx, codes, edges, stop, "closed_loop", release=release,
                              state=snapshot(vectors, table[row]))
     return dict(closed_figures(ctx, t, waves, inject, period), cpu=cpu, simulated=stop, side=side, origin=origin)
