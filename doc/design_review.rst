@@ -128,10 +128,9 @@ Second round
        flips becomes a 6 MHz tracking error that trim can't see.
      - medium
      - Alternate slot 0 between odd and even reference periods, so the FTL averages both flips.
-     - ``pwc_frame`` inserts an idle period every 32 frames, so the FTL sees both flip directions
-       (``tests/rtl/tb_logic.sv``). No bench characterises the two directions on transistors (pending). The
-       ``loop`` bench's transistor runs show the output phase alternating by about 1.4 ps (tt and ff) and
-       2.2 ps (ss) from one reference period to the next.
+     - ``pwc_frame`` inserts an idle period every 32 frames (``tests/rtl/tb_logic.sv``). Since L3-1 every period
+       carries both flip directions, so the frame sees the same pair whatever its parity. The ``pdr`` bench
+       sweeps the pair in both orders at ss and prints the skew of their lock points (``flip_skew_ps``).
    * - R2-4
      - The offset is trimmed only at start-up. A current-based trim scales with bias, so a supply moving from
        0.665 V to 0.735 V after lock leaves about 6 ps uncancelled.
@@ -488,16 +487,18 @@ sideband at half the reference rate and the closed injection run are taken up he
      - Each reference edge flips the CSCS twice, the return half an output cycle after the first through two
        replica ring stages on ``vring``, so every period carries both directions and the model's single PDR of
        the pair is what the transistors do (doc/notes/injection.md).
-     - ``loop`` bench at every corner, row ``half_spur`` (FFT at f_out ± f_ref/2, at most -32 dBc); ``pdr``
-       bench sweeps the pair in both orders and prints ``flip_skew_ps``; row ``model_half_spur`` (W4).
+     - ``loop`` bench at every corner, row ``half_spur`` (FFT at f_out ± f_ref/2, at most -32 dBc): -92.5, -98.5
+       and -73.9 dBc at tt, ss and ff against -45.7, -53.1 and -44.0 dBc at f_out ± f_ref (CI run of 05c1f31);
+       ``pdr`` bench sweeps the pair in both orders and prints ``flip_skew_ps``; row ``model_half_spur`` (W4).
    * - L3-2
      - Over 16 mismatch seeds at ss an injection-only run alternated by 2.41 ps on average, sigma 1.36 ps, worst
        4.82 ps (-28.3 dBc), and 4 of 16 seeds missed -32 dBc at f_ref/2 whatever the trim did.
      - high
      - As L3-1. Even and odd periods carry the same pair of flips, so no threshold offset makes them differ.
      - ``flip_skew`` bench at ss over seeds 1 to 16 with 10 mV on every instance of the ring, the reference
-       buffer and the CSCS, and a sensitivity sum over every instance; rows ``flip_skew_seeds`` and
-       ``flip_skew_4sigma`` (at most -32 dBc).
+       buffer and the CSCS, and a sensitivity sum over the buffer's and the CSCS's 159 transistors; rows
+       ``flip_skew_seeds`` and ``flip_skew_4sigma`` (at most -32 dBc): -115.6 and -113.6 dBc, the measure's floor
+       (CI run of 05c1f31).
    * - L3-8
      - ``bench/pdr.py --closed`` stopped 0.1 ns before the end of its window and failed at every corner, and its
        lock check cut the edge count to 128, so a ring at 16.5 f_ref would have passed.
@@ -538,7 +539,8 @@ alike were worked through by hand. The findings that bear on the half-rate sideb
      - serious
      - The model's sideband at f_ref/2 is held within 2 dB of the transistor run's, both from the alternation
        that lasts through the last eight periods and each taken no lower than -60 dBc.
-     - ``loop`` bench, row ``model_half_spur``.
+     - ``loop`` bench, row ``model_half_spur``: 0.0 dB at every corner, both runs under the floor (CI run of
+       05c1f31).
    * - X1
      - A delay on one drive line moves both flips' crossings alike and leaves the skew.
      - serious

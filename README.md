@@ -30,34 +30,43 @@ are SPICE, and the logic is synthesisable SystemVerilog.
 
 Every transistor figure below comes from the schematic (ngspice on the xschem netlists, junction areas on every
 device and estimated wire loads of 0.15 fF a net), and the model rows from the real-number model built from that
-corner's block runs, all in the CI runs of revisions 523d220 and 9a3d1d3 (`signoff run` on a clean clone), which gave
-the same figures. Nothing is drawn on
-ASAP7, so no figure comes from an extracted layout. The corners are tt (0.70 V, 25 °C), ss (0.665 V, 125 °C) and
-ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and 125 °C.
+corner's block runs. Nothing is drawn on ASAP7, so no figure comes from an extracted layout. The corners are tt
+(0.70 V, 25 °C), ss (0.665 V, 125 °C) and ff (0.735 V, −40 °C); the tuning rows also run each corner at −40 and
+125 °C.
+
+Revision 905fdfc added the return flip to the reference buffer, and 05c1f31 lengthened the loop's closed run.
+The figures below come from the `signoff run` of 05c1f31 on a clean clone, except the `pdr` bench, which that run
+stopped at its 30-minute default (the bench now has 90 minutes, 42c2f6e) and which was then run alone by
+`signoff sim` at ss, and the `mux` deck, which the buffer does not reach and whose figures are those of the CI run
+of 9a3d1d3.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band_targets | ≥ 0 MHz | 58.1 / 30.9 | 44.4 / 28.5 | 92.5 / 47.7 | `dco` bench, −40 / 125 °C, schematic |
 | band_overlap | ≥ 20% | 32.0 / 31.6 | 32.1 / 32.2 | 31.9 / 31.5 | `dco` bench, −40 / 125 °C, schematic |
-| lock_range | ≥ 40 MHz | | 64.0 MHz | | `pdr` bench, 24 kick phases, schematic |
-| loop_bandwidth | 1.5 to 2.5 MHz | 1.85 | 1.78 | 2.35 | `model` bench, model |
-| phase_margin | ≥ 45° | 70.3 | 69.9 | 72.5 | `model` bench, model |
-| lock_time | ≤ 25 µs | 19.8 | 17.4 | 16.6 | `model` bench, cold start from band 31 at ±112 trim codes, model |
-| lock_typical | ≤ 10 ps | 1.53 ps | | | `loop` bench, ten-period transistor run, schematic |
-| lock_corners | ≤ 10 ps | 1.53 ps | 2.15 ps | 1.55 ps | `loop` bench, schematic |
-| ref_spur | ≤ −32 dBc | −51.2 | −60.5 | −67.6 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
-| power | ≤ 8 mW | 0.59 mW | | | `loop` bench, analog top over the last eight periods, schematic |
-| model_agreement | ≤ 20% | 12.6% | 7.9% | 9.1% | `loop` bench, model replay against the transistor run |
-| mux_min_pulse | ≥ 40% | 49.7% | 49.2% | 49.3% | `mux` deck with the returning-reference cases, schematic |
+| lock_range | ≥ 40 MHz | | 100.1 MHz | | `pdr` bench, 24 phases of the pair, schematic, `signoff sim` |
+| loop_bandwidth | 1.5 to 2.5 MHz | 1.86 | 1.78 | 2.35 | `model` bench, model |
+| phase_margin | ≥ 45° | 70.4 | 69.9 | 72.5 | `model` bench, model |
+| lock_time | ≤ 25 µs | 18.7 | 17.4 | 16.6 | `model` bench, cold start from band 31 at ±112 trim codes, model |
+| lock_typical | ≤ 10 ps | 0.065 ps | | | `loop` bench, ten-period transistor run, schematic |
+| lock_corners | ≤ 10 ps | 0.065 ps | 0.027 ps | 0.388 ps | `loop` bench, schematic |
+| ref_spur | ≤ −32 dBc | −45.7 | −53.1 | −44.0 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
+| power | ≤ 8 mW | 0.60 mW | | | `loop` bench, analog top over the last eight periods, schematic |
+| model_agreement | ≤ 20% | 1.6% | 1.7% | 3.7% | `loop` bench, model replay against the transistor run |
+| mux_min_pulse | ≥ 40% | 49.7% | 49.2% | 49.3% | `mux` deck with the returning-reference cases, schematic, 9a3d1d3 |
 | lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
 | logic_reset | 0 | 0 | | | `logic` bench, RTL |
 | logic_bench | 0 failures | 0 | | | `logic` bench, RTL |
 | residual_offset, jitter, flow rows | | not built yet | | | |
 
-The project's own rows, from the same run:
+The project's own rows, from the same runs:
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
+| half_spur | ≤ −32 dBc | −92.5 | −98.5 | −73.9 | `loop` bench, FFT of `clk_out` at f_out ± f_ref/2 over the last eight periods, schematic |
+| model_half_spur | ≤ 2 dB | 0.0 | 0.0 | 0.0 | `loop` bench, model's lasting alternation against the transistor run's, both floored at −60 dBc |
+| flip_skew_seeds | ≤ −32 dBc | | −115.6 | | `flip_skew` bench, worst of 16 mismatch seeds, schematic |
+| flip_skew_4sigma | ≤ −32 dBc | | −113.6 | | `flip_skew` bench, nominal plus 4 sigma (seeds and sensitivity sum), schematic |
 | dco_single_mode | 8 of 8 starts | 8 / 8 | 8 / 8 | 8 / 8 | `dco` bench, −40 / 125 °C, seeded random starts, schematic |
 | fine_dac_monotonic | ≥ 0 LSB | 0.976 | 0.410 | 0.983 | `fine_dac` bench, worst fine step over 16 mismatch seeds, schematic |
 | band_overlap_mismatch | ≥ 10% | 32.1% | 32.0% | 32.1% | `fine_dac` bench, worst band overlap over 16 mismatch seeds, schematic |
@@ -67,41 +76,45 @@ The project's own rows, from the same run:
 | slip_window_ahead | 40 to 182 ps | 110 | 152.5 | 80 | `model` bench, feedback lead beyond which the PFD's `ahead` reads 1, schematic |
 | slip_window_late | 40 to 182 ps | 110 | 160 | 80 | `model` bench, feedback lag beyond which `late` reads 1, schematic |
 | ftl_sign | ≥ 3 of 4 | 3 | 3 | 3 | `loop` bench, FTL decisions that follow a trim imbalance of four codes, schematic |
-| settling_step | ≤ 8 periods | 2 | 3 | 2 | `loop` bench, behavioural settling run, periods until a 30 ps step stays within 10% |
-| lock_centre | 25 to 75% | | 73.1% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic |
-| model_checks | 0 | 0 | 0 | 0 | `model` bench, the model's assertions (codes within rails, lock held, no slip in TRACK, CAL_FAIL only where a case expects it) |
+| settling_step | ≤ 8 periods | 2 | 2 | 2 | `loop` bench, behavioural settling run, periods until a 30 ps step stays within 10% |
+| lock_centre | 25 to 75% | | 68.2% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic, `signoff sim` |
+| model_checks | 0 | 0 | 0 | 0 | `model` bench, the model's assertions |
 
 The PWC level's offset over the same 16 seeds has a sigma of 6.1 ps at tt and 8.2 ps at ss (`pwc_offset` bench,
-schematic), against a trim step of 0.71 and 0.69 ps and a reach of about 88 ps either side (bench/pwc.sp, tt and ss,
-schematic), and the logic bench's trim cases
-take ±4 sigma at ss. Rows not met or not built yet stand in `signoff/pending`, which CI prints.
+schematic), against a trim step of 0.71 and 0.69 ps. Rows not met or not built yet stand in `signoff/pending`,
+which CI prints.
 
-The `loop` bench's ten-period transistor runs (schematic, CI run of revision 523d220) started 31° from the lock
-point at every corner, on the side the measured PDR pulls back harder. The output phase against the reference was
-+21.6 to +21.7 ps in the first period and within ±1.1 ps from the third on, and the model's replay of the same start removed about the same share of the error with its first kick
-(0.97 against 1.09 on transistors at tt). Every period of every run held exactly 16 output cycles, and the start
-runs found 4.0 GHz within 5 MHz at the calibrated code at every corner, so no run was retuned. The alternation of
-about 1.5 ps (tt), 2.1 ps (ss) and 1.2 ps (ff) from one period to the next is the two flip directions of the CSCS
-(R2-3 in doc/design_review.rst), and it sets the wander. Each run takes its trim code four codes (2.5 to 2.8 ps of
-EN width) off the calibrated one, on the side the free-running offset leans to (−1.11, −1.50 and −0.25 MHz), so
-every FTL decision should be 0. The decisions read 1 0 0 0 at every corner: the first is taken while the first
-kick removes the 30° start error. A copy of the bench with the trim four codes the other way read 1 0 1 1 at tt
-(doc/notes/loop.md), so the decisions follow the trim's sign.
+Each reference edge now flips the CSCS twice, the return half an output cycle after the first through two replica
+ring stages on `vring`, so every period carries both flip directions and even and odd periods lock alike
+(doc/notes/injection.md). In the `loop` bench's transistor runs the output phase was −0.92, −0.25 and −2.43 ps
+from its median in the second period (tt, ss, ff) and within ±0.4 ps from the third on, and both sidebands are
+given: −45.7, −53.1 and −44.0 dBc at f_out ± f_ref, and −92.5, −98.5 and −73.9 dBc at f_out ± f_ref/2, where the
+single flip gave −38.9 dBc at tt. The pair pulls twice as hard as one flip with the same 16 fF CCS, and the start's
+30° error was gone after the first period (first-kick shares of 1.04, 1.01 and 1.11 on transistors, 1.05, 1.02
+and 1.15 in the model). The PFD takes its reference as `ref_late`, late by the first flip's own path, so
+`fb_clk` locked 178, 226 and 162 ps after `ref_in` and both slip bits read 0 in every one of the last periods.
+Each run takes its trim code four codes (2.5 to 2.7 ps of EN width) off the calibrated one, on the side the
+free-running offset leans to (−0.91, −1.39 and −0.34 MHz), so every FTL decision should be 0. The decisions read
+1 0 0 0 at every corner: the first is taken while the first kicks remove the 30° start error.
+
+The `flip_skew` bench draws the specification's mismatch on the ring, the reference buffer and the CSCS over 16
+seeds at ss and moves each of the buffer's and the CSCS's 159 transistors by 10 mV alone. Every alternation it
+read, 0.0002 ps or less, is its own measuring floor, since even and odd periods are the same circuit state as long
+as the toggle flips twice a period, which the bench checks in every run. The return's time after the first flip
+has a sigma of 5.7 ps over the seeds, which moves the lock point and reaches the reference spur.
 
 The model bench measures Kdco of 0.70 (tt), 0.46 (ss) and 0.95 (ff) MHz a step at the 4.0 GHz code and a dither
 half-range a of 3.29, 4.17 and 2.58 ps, so Kdco/a spreads 3.3 to 1. The logic's loop-gain calibration scales Kp
-and Ki so that the bandwidth stays within 1.78 to 2.35 MHz.
+and Ki so that the bandwidth stays within 1.78 to 2.35 MHz. The model's feedback edge locks 191, 239 and 174 ps
+after `ref_in`, against 178, 226 and 162 ps in the transistor runs.
 
-The PFD's bits `ahead` and `late` read 1 when the feedback edge leads or trails the reference by more than about
-half an output cycle: 110 and 110 ps (tt), 152.5 and 160 ps (ss), 80 and 80 ps (ff) (`model` bench, schematic).
-The slip check learns which of three zones the locked edge sits in (past the window ahead, inside it, past it
-behind), so a slip of a cycle either way leaves its zone, while a lock point that drifts across the reference
-does not. In the `loop` bench's transistor runs `fb_clk` locked 8.2 to 9.7 ps (tt) and 23.1 to 24.4 ps (ff)
-ahead of the reference and 22.9 to 25.1 ps behind it (ss), and both bits read 0 in every one of the last periods
-at every corner. The logic bench slips the ring by one to four cycles either way from lock lags of 10 and 25 ps
-ahead and 26 ps behind, with each corner's windows, and lock drops and comes back in every case. The slip check
-with three zones came after the CI run of 523d220, which ran a four-zone check that also split the window at the
-reference with `early`. The CI run of 9a3d1d3, with three zones, gave every figure above again.
+The PFD's bits `ahead` and `late` read 1 when the feedback edge leads or trails the PFD's reference by more than
+about half an output cycle: 110 and 110 ps (tt), 152.5 and 160 ps (ss), 80 and 80 ps (ff) (`model` bench,
+schematic). The slip check
+learns which of three zones the locked edge sits in (past the window ahead, inside it, past it behind), so a slip
+of a cycle either way leaves its zone, while a lock point that drifts across the reference does not. The logic
+bench slips the ring by one to four cycles either way from lock lags of 10 and 25 ps ahead and 26 ps behind, with
+each corner's windows, and lock drops and comes back in every case.
 
 ## Devices
 
@@ -145,8 +158,9 @@ plain deck with `python3 bench/run.py bench/DECK.sp --corner tt`.
 The `loop` bench first calibrates the ring at the corner on the injection bench's deck (DCO, CSCS, reference
 buffer, and exact copies of the input stages that the divider, the frame counter and the output buffer put on
 stage 2). It finds the band and fine code for 4.0 GHz, measures the fine gain
-there, and sweeps one injection kick over eight ring phases to find the lock phase, the peak-to-peak pulling and
-the delay from `ref_in` to a flip. Start runs of 11 ns on the ring with its CSCS, reference buffer, divider,
+there, and sweeps the pair of flips that one reference edge makes over eight ring phases to find the lock phase,
+the peak-to-peak pulling, the delay from `ref_in` to the first flip and the delay to `ref_late`, the reference
+that the PFD takes. Start runs of 11 ns on the ring with its CSCS, reference buffer, divider,
 output buffer and the frame counter's input stages (the logic in d_cosim, held in reset) then give the frequency
 in place, the divider's edges and how far the DCO's bias has moved from its start at 5 ns. The code is retuned
 until the ring runs within 5 MHz of 4.0 GHz, and `retune_codes` says how many fine steps that moved the
@@ -154,7 +168,9 @@ calibrated code.
 
 The whole analog top then runs on transistors with the logic in d_cosim (Icarus). The ring and its bias settle
 over the first few nanoseconds of the start run, so the first reference edge comes on the third divider edge, 30°
-off the lock phase on the ring edge that launches it, so the PWC's EN slot has the injected edge in its middle.
+off the lock phase, at the one of the two lock points half a cycle apart that leaves the divider edge next to
+`ref_late`, as ACQUIRE would. The injected edge is then the ring edge that launches the divider edge, and the
+PWC's EN slot has it in its middle.
 The start goes to the side of the lock point that the measured PDR pulls back harder, because the unstable zero
 of the PDR can lie closer than 30° on the other side. The whole top starts 1.2 ns before that edge, from the last
 start run's node voltages for every block the two share, with the PFD, PWC and clock mux at rest. The logic shows
@@ -162,42 +178,48 @@ the preset codes from its first input event, injects from the start, leaves rese
 enters TRACK three divider edges later. A
 transistor run of the architecture's 36-period timeline would take over an hour of CPU a corner, so the loop uses
 the specification's fallback: ten reference periods on transistors, whose last eight give the phase wander, the
-spur, the power, the 16 output cycles of every period (a wrong count fails the run) and the FTL's decisions beside
+spur and the sideband at f_ref/2, the power, the 16 output cycles of every period (a wrong count fails the run) and the FTL's decisions beside
 the decision that a trim imbalance of four codes asks for (a wrong majority fails the run), and a behavioural
 settling run, whose PDR is fitted to the corner's measured kicks, for the phase-step response. The real-number model then replays the transistor run's start from the same codes and start error, and
 `model_error_pct` is the largest difference of the per-period output phase between the two, as a share of the start
-error. Each figure names its run.
+error. Each run's sideband at f_ref/2 is also taken from the alternation that lasts through its last eight
+periods (the median distance of each period's phase from the mean of its neighbours), and `model_half_spur_db` is
+their difference, each taken no lower than −60 dBc. The FFT of the transistor run also holds the FTL's code steps,
+which the model takes at its own decisions, so the two runs are compared on the lasting alternation. Each figure
+names its run.
 
 ## CPU time
 
-Measured in two CI runs on a clean clone, of revisions 523d220 and 9a3d1d3, which gave the same figures (between
-them come the single PWC level deck and the slip check's three zones). One ngspice thread a run, with 8 cores shared by every bench. The machine ran the second 1.1 to 1.9 times slower, so both are given.
-The analog top has 761 BSIM-CMG instances and the closed run went at 0.098 to 0.104 ns of simulated time a
-CPU-second in the first run and 0.052 to 0.053 ns in the second, with a 1.25 ps step ceiling, so the
-architecture's 36-period transistor run would take 23 to 46 CPU-minutes a corner and the loop uses the
-specification's fallback. The loop, model and `pwc_offset` benches run their independent decks side by side (the
-PDR kicks four at a time, the replay's block runs beside the closed run, three seeds at a time), so a bench can
-hold more than the one core that signoff gives it while it runs. Each figure below is the CPU time of every run
-the bench made, added up.
+Measured in the CI runs on a clean clone of revisions 9a3d1d3 (the single flip) and 05c1f31 (the return flip),
+one ngspice thread a run, with 8 cores shared by every bench. The analog top has 852 BSIM-CMG instances since the
+return flip (761 before), and the closed run went at 0.032 to 0.034 ns of simulated time a CPU-second in 05c1f31
+against 0.052 to 0.053 ns in 9a3d1d3, with a 1.25 ps step ceiling. The machine ran 05c1f31 more heavily loaded:
+the `dco` bench, which the return flip does not touch, took 1.5 to 1.7 times its CPU of 9a3d1d3. The loop, model,
+`pdr`, `pwc_offset` and `flip_skew` benches run their independent decks side by side (the PDR kicks four at a
+time, the replay's block runs beside the closed run, three seeds or sensitivity runs at a time), so a bench can
+hold more than the one core that signoff gives it. Each figure below is the CPU time of every run the bench made,
+added up.
 
-| Bench | Runs in CI | CPU each, 523d220 | CPU each, 9a3d1d3 |
+| Bench | Runs in CI | CPU each, 9a3d1d3 | CPU each, 05c1f31 |
 |---|---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 323 to 355 s | 383 to 426 s |
-| pdr | 1 (ss) | 358 s | 424 s |
-| fine_dac | 3 (16 seeds each) | 30 s (tt), 29 s (ss), 213 s (ff) | 48 s (tt), 36 s (ss), 367 s (ff) |
-| pwc_offset | 2 (16 seeds each) | 122 s (tt), 124 s (ss) | 238 s (tt), 240 s (ss) |
-| mux | 3 | the deck prints no CPU time (17 muxes; 130 to 155 s CPU each by hand) | the deck prints no CPU time; 244 s (tt), 271 s (ss), 303 s (ff) of wall time from its run folder's file times, on a loaded machine |
-| model | 3 | 354 s (tt), 351 s (ss), 342 s (ff) | 472 s (tt), 394 s (ss), 355 s (ff) |
-| loop | 3 | 710 s (tt), 690 s (ss), 723 s (ff); start runs 27 to 29 s, closed run 397 to 424 s | 1,249 s (tt), 1,230 s (ss), 1,268 s (ff); start runs 36 to 54 s, closed run 780 to 798 s |
-| logic | 1 (45 cases) | 81 s | 114 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 479 s (tt), 484 s (ss), 491 s (ff) | 447 s (tt), 438 s (ss), 456 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 150 s | 134 s |
+| dco | 6 (3 corners × 2 temperatures) | 383 to 426 s | 628 to 715 s |
+| pdr | 1 (ss) | 424 s | stopped at its 30-minute default; now 90 minutes (42c2f6e); 2,499 s by `signoff sim` |
+| fine_dac | 3 (16 seeds each) | 48 s (tt), 36 s (ss), 367 s (ff) | 80 s (tt), 79 s (ss), 581 s (ff) |
+| pwc_offset | 2 (16 seeds each) | 238 s (tt), 240 s (ss) | 334 s (tt), 348 s (ss) |
+| flip_skew | 1 (ss; 16 seeds and 159 sensitivity runs) | | 624 s |
+| mux | 3 | the deck prints no CPU time; 244 s (tt), 271 s (ss), 303 s (ff) of wall time from its run folder's file times | the deck prints no CPU time |
+| model | 3 | 472 s (tt), 394 s (ss), 355 s (ff) | 1,034 s (tt), 984 s (ss), 1,031 s (ff) |
+| loop | 3 | 1,249 s (tt), 1,230 s (ss), 1,268 s (ff); start runs 36 to 54 s, closed run 780 to 798 s | 2,437 s (tt), 2,464 s (ss), 2,500 s (ff); start runs 119 to 132 s, closed run 1,239 to 1,312 s |
+| logic | 1 (45 cases) | 114 s | 245 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 447 s (tt), 438 s (ss), 456 s (ff) | 1,062 s (tt), 1,049 s (ss), 1,070 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 134 s | 258 s |
 
-The whole `.ci/run` with an empty HOME took 21.6 minutes (rows 17.0, faults 3.6) for 523d220 and 30.9 minutes
-(rows 26.3, faults 3.4) for 9a3d1d3, against an aim of 30 and a ceiling of 45. Both ended SIGNOFF OPEN with exit
-code 0 and every failure on the pending list. The loop bench took 11.5 to 21.1 CPU-minutes a corner over the two
-runs against its budget of 30, and the model bench 5.7 to 7.9 against 12. The `fine_dac` bench took 213 and 367
-CPU-s at ff against its 180 (`signoff/pending`). The results above come from both runs.
+The whole `.ci/run` with an empty HOME took 30.9 minutes (rows 26.3, faults 3.4) for 9a3d1d3 and 65.3 minutes (rows 54.5,
+faults 9.2) for 05c1f31, against an aim of 30 and a ceiling of 45. 05c1f31 ended SIGNOFF FAIL: its only failures beyond the
+pending list were `lock_range` and `lock_centre`, whose `pdr` bench signoff stopped at the 30-minute default.
+42c2f6e gives that bench 90 minutes, and the `pdr` bench of 42c2f6e was then run alone by `signoff sim`; the whole
+of CI was not run again. The loop, model and `flip_skew` benches were over their CPU budgets in 05c1f31
+(`signoff/pending`).
 
 ## Faults
 

@@ -147,6 +147,25 @@ Every run starts the ring and the toggle from one `.ic`, because the TSPC's oper
 
 ## Results
 
+With the return flip, from `signoff sim signoff/datum_inject.toml pdr --corner ss` at revision 42c2f6e (schematic):
+
+| Figure | Own order (toggle from 0) | Other order (toggle from 1) |
+|---|---|---|
+| Ppp | 144.2 degrees | 144.2 degrees |
+| PDR min / max | -45.8 / 98.3 degrees | |
+| lock_range_mhz | 100.1 MHz | |
+| lock_centre_pct | 68.2% | |
+| Lock phase (12 common phases) | 194.8 degrees | 195.3 degrees |
+| flip_skew_ps | -0.30 ps | |
+
+The closed run of the same bench, with the ring 10 MHz above 4.0 GHz (band and fine 16, 119), held 16 ring edges and two flips in every one of its last 8 periods, at 4.00006 GHz. Its wander was 0.0000 ps and its even/odd alternation 0.0000 ps, the return came 122.8 ps after the first flip against a half cycle of 125.0 ps, and the narrowband-PM estimates were -28.5 dBc at f_ref and -66.4 dBc at f_ref/2.
+
+The `loop` bench's runs in the CI run of 05c1f31 (schematic) gave a wander of 0.065, 0.027 and 0.388 ps, a reference spur of -45.7, -53.1 and -44.0 dBc and a sideband at f_ref/2 of -92.5, -98.5 and -73.9 dBc (tt, ss, ff). Its 8-phase PDR at the calibrated code gave Ppp of 138.1, 93.1 and 108.3 degrees and a first flip 246, 283 and 229 ps after `ref_in`.
+
+### Single flip
+
+The tables below describe the buffer before the return flip.
+
 Present sizes (CCS 16 fF, switches 64/32, drivers 28, twin flop) on the l 60n ring, from `signoff sim signoff/datum_inject.toml pdr --corner C` (24 phases), schematic, at revision d0fefec (ss at -40 C at 78bb21f):
 
 | Corner | Code | f_free | Ppp | PDR min / max | lock_range_mhz | lock_center_mhz | lock_centre_pct | cpu_s |
@@ -228,7 +247,9 @@ The figures here come from runs of the circuit before each fix, made between rev
 
 ## Open points
 
-- At ss a ring at zero offset sits at 72% of the lock range (73.1% in the CI run of e74bffc), so the margin to the upper quarter is small. Wider switches move it further down at the cost of load (the sizing table), and the DCO would then need more current again.
-- The falling branches stay clear of the slope of -2 at which lock turns into a two-period cycle: their steepest sampled segment is about -1.2 at ff and tt (runs at d0fefec).
-- tt and ff at their other temperatures and mismatch have not been run for the PDR. The closed injection run and the spur at zero offset have not been repeated on the new ring.
+- The return's offset from half a cycle moves with mismatch: over 16 seeds at ss its sigma is 5.7 ps (`flip_skew` bench). It pushes the two kicks of a period apart, which reaches the reference spur, not the sideband at f_ref/2. No bench holds the reference spur over mismatch yet; the trim bench is to print each seed's estimated sideband.
+- The PWC reads the kicks' own disturbance in its EN slot, since the return lands inside it. That term stands in the FTL's zero, and the trim bench is to take it once from the nominal injected ring, as planned for the single flip.
+- Injection alone holds the ring at N + ½ as readily as at N (the pair's PDR repeats every half cycle), so the loop relies on ACQUIRE to bring the ring to N first. The `pdr` bench's closed run fails on any period without 16 ring edges.
+- The falling branches stay clear of the slope of -2 at which lock turns into a two-period cycle, and the pair multiplies an error by about (1 + s)² a period.
+- tt and ff at their other temperatures have not been run for the PDR. The return's offset at 3.5 and 4.5 GHz was run at tt, ss and ff only in the design runs above.
 - The CSCS loads stage 1 with 16 fF and 96 switch fins, so the DCO's tuning curve must always be taken with it (`bench/dco.py` does).
