@@ -158,7 +158,7 @@ With the return flip, from `signoff sim signoff/datum_inject.toml pdr --corner s
 | Lock phase (12 common phases) | 194.8 degrees | 195.3 degrees |
 | flip_skew_ps | -0.30 ps | |
 
-The closed run of the same bench, with the ring 10 MHz above 4.0 GHz (band and fine 16, 119), held 16 ring edges and two flips in every one of its last 8 periods, at 4.00006 GHz. Its wander was 0.0000 ps and its even/odd alternation 0.0000 ps, the return came 122.8 ps after the first flip against a half cycle of 125.0 ps, and the narrowband-PM estimates were -28.5 dBc at f_ref and -66.4 dBc at f_ref/2.
+The closed run of the same bench, with the ring 10 MHz above 4.0 GHz (band and fine 16, 119), held 16 ring edges and two flips in every one of its last 8 periods, at 4.00006 GHz. Its wander was 0.0000 ps and its even/odd alternation 0.0000 ps, the return came 122.8 ps after the first flip against a half cycle of 125.0 ps, and the narrowband-PM estimates were -28.5 dBc at f_ref, which is the sawtooth of its 10 MHz offset (20 log(10/250) = -28 dBc), and -66.4 dBc at f_ref/2.
 
 The `loop` bench's runs in the CI run of 05c1f31 (schematic) gave a wander of 0.065, 0.027 and 0.388 ps, a reference spur of -45.7, -53.1 and -44.0 dBc and a sideband at f_ref/2 of -92.5, -98.5 and -73.9 dBc (tt, ss, ff). Its 8-phase PDR at the calibrated code gave Ppp of 138.1, 93.1 and 108.3 degrees and a first flip 246, 283 and 229 ps after `ref_in`.
 
