@@ -53,7 +53,8 @@ def injection(ctx, codes):
     folder = ctx.folder / "injection"
 
     def flip_delay():
-        """From ref_in to the first flip of the edge's pair, and from that flip to the return."""
+        """From ref_in to the first flip of the edge's pair, from that flip to the return, and from ref_in to
+        ref_late."""
         edge = 1.5e-9
         reference = f"PULSE(0 {{vdd}} {edge:.4e} {pdr.EDGE_PS}p {pdr.EDGE_PS}p 20n 40n)"
         t, _, inject, source, _, late = pdr.simulate(ctx, folder, "flip_delay", codes["band"], codes["fine"], 2.5,

@@ -64,6 +64,7 @@ def main():
     print(f"ppp_deg = {inject['ppp_deg']:.2f}")
     print(f"lock_phase_deg = {inject['lock_deg']:.2f}")
     print(f"flip_delay_ps = {inject['flip_delay'] * 1e12:.2f}")
+    print(f"pfd_ref_delay_ps = {inject['pfd_ref_delay'] * 1e12:.2f}")
     print(f"divider_delay_ps = {inject['divider_delay'] * 1e12:.2f}")
     print(f"dither_step_ps = {dither_step * 1e12:.4f}")
     print(f"dither_a_ps = {dither_step * 3.5e12:.4f}")
