@@ -573,3 +573,22 @@ alike were worked through by hand. The findings that bear on the half-rate sideb
        16 fF and the pair's spur is measured.
      - ``loop`` bench at every corner, row ``ref_spur`` with the return in place; ``pdr`` bench, ``lock_range``
        and ``lock_centre``.
+
+Documents read against the schematic
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - Documents gave ``ref_spur`` without its code, which is not the FTL's, and did not say that lock drops once
+       temperature moves the ring past the fine range.
+     - minor
+     - README and logic notes say both.
+     - Documents only; no run.

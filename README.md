@@ -50,7 +50,7 @@ of 9a3d1d3.
 | lock_time | ≤ 25 µs | 18.7 | 17.4 | 16.6 | `model` bench, cold start from band 31 at ±112 trim codes, model |
 | lock_typical | ≤ 10 ps | 0.065 ps | | | `loop` bench, ten-period transistor run, schematic |
 | lock_corners | ≤ 10 ps | 0.065 ps | 0.027 ps | 0.388 ps | `loop` bench, schematic |
-| ref_spur | ≤ −32 dBc | −45.7 | −53.1 | −44.0 | `loop` bench, FFT of `clk_out` over the last eight periods, schematic |
+| ref_spur | ≤ −32 dBc | −45.7 | −53.1 | −44.0 | `loop` bench, FFT of `clk_out` over the last eight periods, at the code where the free ring without reference edges runs at 4.0 GHz, schematic |
 | power | ≤ 8 mW | 0.60 mW | | | `loop` bench, analog top over the last eight periods, schematic |
 | model_agreement | ≤ 20% | 1.6% | 1.7% | 3.7% | `loop` bench, model replay against the transistor run |
 | mux_min_pulse | ≥ 40% | 49.7% | 49.2% | 49.3% | `mux` deck with the returning-reference cases, schematic, 9a3d1d3 |
@@ -89,7 +89,10 @@ ring stages on `vring`, so every period carries both flip directions and even an
 (doc/notes/injection.md). In the `loop` bench's transistor runs the output phase was −0.92, −0.25 and −2.43 ps
 from its median in the second period (tt, ss, ff) and within ±0.4 ps from the third on, and both sidebands are
 given: −45.7, −53.1 and −44.0 dBc at f_out ± f_ref, and −92.5, −98.5 and −73.9 dBc at f_out ± f_ref/2, where the
-single flip gave −38.9 dBc at tt. The pair pulls twice as hard as one flip with the same 16 fF CCS, and the start's
+single flip gave −38.9 dBc at tt. These runs hold the code at which the free ring, without reference edges, runs
+within 5 MHz of 4.0 GHz. The FTL settles where the EN pulse is as wide as the free one, which is not that code,
+and the spur at the code where the FTL settles has not been run on transistors. The pair pulls twice as hard as
+one flip with the same 16 fF CCS, and the start's
 30° error was gone after the first period (first-kick shares of 1.04, 1.01 and 1.11 on transistors, 1.05, 1.02
 and 1.15 in the model). The PFD takes its reference as `ref_late`, late by the first flip's own path, so
 `fb_clk` locked 178, 226 and 162 ps after `ref_in` and both slip bits read 0 in every one of the last periods.

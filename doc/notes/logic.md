@@ -140,7 +140,7 @@ HOLD has priority over every other event. It is entered on `lor` (from `div16_cl
 
 ### Lock and loss of lock
 
-Lock is asserted in TRACK at the end of a 256-period window with no long or short slip, the FTL not paused, and FTL decisions that dither: at least 16 of them, with a quarter to three quarters at 1. A long slip in INJECT, TRIM or TRACK, or the fine integer at 1.0 or 253.FFFF in TRACK, is a loss of lock and returns to ACQUIRE from the current codes. A short slip in TRACK drops `lock`, pauses the FTL (and the trim frames) for 32 periods and realigns the PWC frame, and lock must then be earned again over a full window.
+Lock is asserted in TRACK at the end of a 256-period window with no long or short slip, the FTL not paused, and FTL decisions that dither: at least 16 of them, with a quarter to three quarters at 1. A long slip in INJECT, TRIM or TRACK, or the fine integer at 1.0 or 253.FFFF in TRACK, is a loss of lock and returns to ACQUIRE from the current codes. In TRACK only the fine code follows the ring, so lock holds while temperature and supply move the ring by no more than the fine range left in the chosen band. Past that the fine integer reaches a rail, `lock` drops and ACQUIRE locks again from the current codes in the next band, with the output on the ring. At tt a 4.5 GHz lock taken at 25 °C runs out of fine range before 125 °C, and at ss a 4.0 GHz lock taken at 125 °C runs out before −40 °C. A short slip in TRACK drops `lock`, pauses the FTL (and the trim frames) for 32 periods and realigns the PWC frame, and lock must then be earned again over a full window.
 
 ### CAL_FAIL
 
