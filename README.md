@@ -35,16 +35,13 @@ corner's block runs. Nothing is drawn on ASAP7, so no figure comes from an extra
 125 °C.
 
 Revision 905fdfc added the return flip to the reference buffer, and 05c1f31 lengthened the loop's closed run.
-The figures below come from the `signoff run` of 05c1f31 on a clean clone, except the `pdr` bench, which that run
-stopped at its 30-minute default (the bench now has 90 minutes, 42c2f6e) and which was then run alone by
-`signoff sim` at ss, and the `mux` deck, which the buffer does not reach and whose figures are those of the CI run
-of 9a3d1d3.
+The figures below come from the CI run of f1d16fd on a clean clone (`.ci/run`, whole), every bench included.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | band_targets | ≥ 0 MHz | 58.1 / 30.9 | 44.4 / 28.5 | 92.5 / 47.7 | `dco` bench, −40 / 125 °C, schematic |
 | band_overlap | ≥ 20% | 32.0 / 31.6 | 32.1 / 32.2 | 31.9 / 31.5 | `dco` bench, −40 / 125 °C, schematic |
-| lock_range | ≥ 40 MHz | | 100.1 MHz | | `pdr` bench, 24 phases of the pair, schematic, `signoff sim` |
+| lock_range | ≥ 40 MHz | | 100.1 MHz | | `pdr` bench, 24 phases of the pair, schematic |
 | loop_bandwidth | 1.5 to 2.5 MHz | 1.86 | 1.78 | 2.35 | `model` bench, model |
 | phase_margin | ≥ 45° | 70.4 | 69.9 | 72.5 | `model` bench, model |
 | lock_time | ≤ 25 µs | 18.7 | 17.4 | 16.6 | `model` bench, cold start from band 31 at ±112 trim codes, model |
@@ -53,7 +50,7 @@ of 9a3d1d3.
 | ref_spur | ≤ −32 dBc | −45.7 | −53.1 | −44.0 | `loop` bench, FFT of `clk_out` over the last eight periods, at the code where the free ring without reference edges runs at 4.0 GHz, schematic |
 | power | ≤ 8 mW | 0.60 mW | | | `loop` bench, analog top over the last eight periods, schematic |
 | model_agreement | ≤ 20% | 1.6% | 1.7% | 3.7% | `loop` bench, model replay against the transistor run |
-| mux_min_pulse | ≥ 40% | 49.7% | 49.2% | 49.3% | `mux` deck with the returning-reference cases, schematic, 9a3d1d3 |
+| mux_min_pulse | ≥ 40% | 49.7% | 49.2% | 49.3% | `mux` deck with the returning-reference cases, schematic |
 | lor_detect | ≤ 4 periods | 3.94 | | | `logic` bench, RTL around the block models |
 | logic_reset | 0 | 0 | | | `logic` bench, RTL |
 | logic_bench | 0 failures | 0 | | | `logic` bench, RTL |
@@ -77,7 +74,7 @@ The project's own rows, from the same runs:
 | slip_window_late | 40 to 182 ps | 110 | 160 | 80 | `model` bench, feedback lag beyond which `late` reads 1, schematic |
 | ftl_sign | ≥ 3 of 4 | 3 | 3 | 3 | `loop` bench, FTL decisions that follow a trim imbalance of four codes, schematic |
 | settling_step | ≤ 8 periods | 2 | 2 | 2 | `loop` bench, behavioural settling run, periods until a 30 ps step stays within 10% |
-| lock_centre | 25 to 75% | | 68.2% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic, `signoff sim` |
+| lock_centre | 25 to 75% | | 68.2% | | `pdr` bench, where a ring at zero offset sits in the lock range, schematic |
 | model_checks | 0 | 0 | 0 | 0 | `model` bench, the model's assertions |
 
 The PWC level's offset over the same 16 seeds has a sigma of 6.1 ps at tt and 8.2 ps at ss (`pwc_offset` bench,
@@ -193,36 +190,34 @@ names its run.
 
 ## CPU time
 
-Measured in the CI runs on a clean clone of revisions 9a3d1d3 (the single flip) and 05c1f31 (the return flip),
+Measured in the CI runs on a clean clone of revisions 9a3d1d3 (the single flip) and f1d16fd (the return flip),
 one ngspice thread a run, with 8 cores shared by every bench. The analog top has 852 BSIM-CMG instances since the
-return flip (761 before), and the closed run went at 0.032 to 0.034 ns of simulated time a CPU-second in 05c1f31
-against 0.052 to 0.053 ns in 9a3d1d3, with a 1.25 ps step ceiling. The machine ran 05c1f31 more heavily loaded:
-the `dco` bench, which the return flip does not touch, took 1.5 to 1.7 times its CPU of 9a3d1d3. The loop, model,
-`pdr`, `pwc_offset` and `flip_skew` benches run their independent decks side by side (the PDR kicks four at a
-time, the replay's block runs beside the closed run, three seeds or sensitivity runs at a time), so a bench can
-hold more than the one core that signoff gives it. Each figure below is the CPU time of every run the bench made,
-added up.
+return flip (761 before), and the closed run went at 0.057 to 0.059 ns of simulated time a CPU-second in f1d16fd
+against 0.052 to 0.053 ns in 9a3d1d3, with a 1.25 ps step ceiling. The `dco` bench, which the return flip does not
+touch, took 438 to 496 s in f1d16fd against 383 to 426 s in 9a3d1d3. The loop, model, `pdr`, `pwc_offset` and
+`flip_skew` benches run their independent decks side by side (the PDR kicks four at a time, the replay's block runs
+beside the closed run, three seeds or sensitivity runs at a time), so a bench can hold more than the one core that
+signoff gives it. Each figure below is the CPU time of every run the bench made, added up.
 
-| Bench | Runs in CI | CPU each, 9a3d1d3 | CPU each, 05c1f31 |
+| Bench | Runs in CI | CPU each, 9a3d1d3 | CPU each, f1d16fd |
 |---|---|---|---|
-| dco | 6 (3 corners × 2 temperatures) | 383 to 426 s | 628 to 715 s |
-| pdr | 1 (ss) | 424 s | stopped at its 30-minute default; now 90 minutes (42c2f6e); 2,499 s by `signoff sim` |
-| fine_dac | 3 (16 seeds each) | 48 s (tt), 36 s (ss), 367 s (ff) | 80 s (tt), 79 s (ss), 581 s (ff) |
-| pwc_offset | 2 (16 seeds each) | 238 s (tt), 240 s (ss) | 334 s (tt), 348 s (ss) |
-| flip_skew | 1 (ss; 16 seeds and 159 sensitivity runs) | | 624 s |
-| mux | 3 | the deck prints no CPU time; 244 s (tt), 271 s (ss), 303 s (ff) of wall time from its run folder's file times | the deck prints no CPU time |
-| model | 3 | 472 s (tt), 394 s (ss), 355 s (ff) | 1,034 s (tt), 984 s (ss), 1,031 s (ff) |
-| loop | 3 | 1,249 s (tt), 1,230 s (ss), 1,268 s (ff); start runs 36 to 54 s, closed run 780 to 798 s | 2,437 s (tt), 2,464 s (ss), 2,500 s (ff); start runs 119 to 132 s, closed run 1,239 to 1,312 s |
-| logic | 1 (45 cases) | 114 s | 245 s |
-| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 447 s (tt), 438 s (ss), 456 s (ff) | 1,062 s (tt), 1,049 s (ss), 1,070 s (ff) |
-| fault clock_switch_unreset_state | 1 (the logic bench) | 134 s | 258 s |
+| dco | 6 (3 corners × 2 temperatures) | 383 to 426 s | 438 to 496 s |
+| pdr | 1 (ss) | 424 s | 1,792 s |
+| fine_dac | 3 (16 seeds each) | 48 s (tt), 36 s (ss), 367 s (ff) | 56 s (tt), 57 s (ss), 375 s (ff) |
+| pwc_offset | 2 (16 seeds each) | 238 s (tt), 240 s (ss) | 233 s (tt), 238 s (ss) |
+| flip_skew | 1 (ss; 16 seeds and 159 sensitivity runs) | | 398 s |
+| mux | 3 | the deck prints no CPU time; 244 s (tt), 271 s (ss), 303 s (ff) of wall time from its run folder's file times | the deck prints no CPU time; 351 s (tt), 337 s (ss), 347 s (ff) of wall time from its run folder's file times |
+| model | 3 | 472 s (tt), 394 s (ss), 355 s (ff) | 743 s (tt), 648 s (ss), 644 s (ff) |
+| loop | 3 | 1,249 s (tt), 1,230 s (ss), 1,268 s (ff); start runs 36 to 54 s, closed run 780 to 798 s | 1,517 s (tt), 1,468 s (ss), 1,499 s (ff); start runs 76 to 85 s, closed run 706 to 730 s |
+| logic | 1 (45 cases) | 114 s | 179 s |
+| fault pwc_inputs_swapped | 3 (the model bench at every corner) | 447 s (tt), 438 s (ss), 456 s (ff) | 590 s (tt), 573 s (ss), 593 s (ff) |
+| fault clock_switch_unreset_state | 1 (the logic bench) | 134 s | 153 s |
 
-The whole `.ci/run` with an empty HOME took 30.9 minutes (rows 26.3, faults 3.4) for 9a3d1d3 and 65.3 minutes (rows 54.5,
-faults 9.2) for 05c1f31, against an aim of 30 and a ceiling of 45. 05c1f31 ended SIGNOFF FAIL: its only failures beyond the
-pending list were `lock_range` and `lock_centre`, whose `pdr` bench signoff stopped at the 30-minute default.
-42c2f6e gives that bench 90 minutes, and the `pdr` bench of 42c2f6e was then run alone by `signoff sim`; the whole
-of CI was not run again. The loop, model and `flip_skew` benches were over their CPU budgets in 05c1f31
-(`signoff/pending`).
+The whole `.ci/run` with an empty HOME took 30.9 minutes (rows 26.3, faults 3.4) for 9a3d1d3 and 39.2 minutes
+(rows 33.3, faults 4.3) for f1d16fd, against an aim of 30 and a ceiling of 45; both ended SIGNOFF OPEN with every
+failure on the pending list. In f1d16fd the model bench at tt took 743 CPU-s against its 12 CPU-minutes and the
+`fine_dac` bench at ff 375 against its 3 (`signoff/pending`); the loop bench took at most 1,517 of its 30
+CPU-minutes a corner.
 
 ## Faults
 
