@@ -591,4 +591,4 @@ Documents read against the schematic
        temperature moves the ring past the fine range.
      - minor
      - README and logic notes say both.
-     - Documents only; no run.
+     - No run; ``part-spur-ftl-code`` pending.
